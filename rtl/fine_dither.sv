@@ -2,13 +2,14 @@ module fine_dither (
     input  logic        clk,
     input  logic        start,
     input  logic [15:0] word,
-    output logic [7:0]  fine
+    output logic [7:0]  fine,
+    output logic [2:0]  dith
 );
 
     logic signed [2:0] mash;
-    logic signed [9:0] code;
+    logic [2:0]        cells;
 
-    // falling reference edge keeps the array switching away from the pump
+    // falling reference edge keeps the dither cells switching away from the pump
     mash11 #(.WIDTH(8)) modulator (
         .clk      (~clk),
         .reset    (~start),
@@ -16,21 +17,21 @@ module fine_dither (
         .mash     (mash)
     );
 
-    assign code = $signed({2'b00, word[15:8]}) + $signed({{7{mash[2]}}, mash});
+    // the binary array moves only with the word, so its carries never see the reference rate
+    assign fine = (word[15:8] == 8'd0) ? 8'd0 : word[15:8] - 8'd1;
 
-    logic [7:0] dithered;
-
-    // a wrap would swing the whole array, so the code saturates
+    // mash + 1 dither cells, as a thermometer
     always_ff @(negedge clk) begin
-        if (code < 10'sd0)
-            dithered <= 8'd0;
-        else if (code > 10'sd255)
-            dithered <= 8'd255;
-        else
-            dithered <= code[7:0];
+        case (mash)
+            -3'sd1:  cells <= 3'b000;
+            3'sd0:   cells <= 3'b001;
+            3'sd1:   cells <= 3'b011;
+            3'sd2:   cells <= 3'b111;
+            default: cells <= 3'b001;
+        endcase
     end
 
-    // held, the array shows its plain code from time zero, with no wait for a clock edge
-    assign fine = start ? dithered : word[15:8];
+    // held, one cell is on, so the ring shows its plain code from time zero
+    assign dith = start ? cells : 3'b001;
 
 endmodule

@@ -3,7 +3,8 @@
 module fine_dither_cosim (
     input  logic       clk,
     input  logic       start,
-    output logic [7:0] fine
+    output logic [7:0] fine,
+    output logic [2:0] dith
 );
 
     logic [15:0] word = 16'h8000;
@@ -20,7 +21,8 @@ module fine_dither_cosim (
         .clk   (clk),
         .start (start),
         .word  (word),
-        .fine  (fine)
+        .fine  (fine),
+        .dith  (dith)
     );
 
 endmodule

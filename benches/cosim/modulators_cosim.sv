@@ -5,7 +5,8 @@ module modulators_cosim (
     input  logic       clk,
     input  logic       start,
     output logic [2:0] p,
-    output logic [7:0] fine
+    output logic [7:0] fine,
+    output logic [2:0] dith
 );
 
     divider_modulus_cosim divider (
@@ -17,7 +18,8 @@ module modulators_cosim (
     fine_dither_cosim array (
         .clk   (clk),
         .start (start),
-        .fine  (fine)
+        .fine  (fine),
+        .dith  (dith)
     );
 
 endmodule

@@ -21,7 +21,7 @@ module tb_mash #(
 
     localparam int FINES = 9;
     localparam logic [FINES*16-1:0] WORDS = {
-        16'hff64, 16'h00c8, 16'h3200, 16'h7b55, 16'h01ff, 16'hfdff, 16'hc880, 16'h6401, 16'h8002
+        16'hfd64, 16'h01c8, 16'h3200, 16'h7b55, 16'h01ff, 16'hfdff, 16'hc880, 16'h6401, 16'h8002
     };
 
     logic clk = 1'b0;
@@ -166,6 +166,11 @@ module tb_mash #(
         localparam longint FRACTION = WORDS[16*i +: 8];
 
         wire [7:0] fine;
+        wire [2:0] dith;
+        int ones;
+        int thermometer = 0;
+        int off_mash = 0;
+        int last_mash = 0;
         longint total = 0;
         int count = 0;
         int low = 999;
@@ -173,15 +178,23 @@ module tb_mash #(
         int stray = 0;
         int history [HISTORY];
 
-        fine_dither dut (.clk(clk), .start(start), .word(word[i]), .fine(fine));
+        fine_dither dut (.clk(clk), .start(start), .word(word[i]), .fine(fine), .dith(dith));
+
+        assign ones = dith[0] + dith[1] + dith[2];
 
         initial word[i] = WORDS[16*i +: 16];
 
-        always @(fine) if ($realtime != last_fall && $realtime > 0) off_edge++;
+        always @(dith) if ($realtime != last_fall && $realtime > 0) off_edge++;
 
+        // the array holds code - 1 and the cells a thermometer of mash + 1, so their sum is the dithered code
         always @(posedge clk) begin
             int value;
-            value = fine;
+            value = fine + ones;
+            if (dith != 3'b000 && dith != 3'b001 && dith != 3'b011 && dith != 3'b111) thermometer++;
+            if (BASE >= 1 && fine != BASE - 1) thermometer++;
+            // the cells follow the modulator one falling edge late
+            if (measure && count > 0 && value != BASE + last_mash) off_mash++;
+            last_mash = dut.modulator.mash;
             if (measure) begin
                 total += value;
                 if (value < low) low = value;
@@ -198,16 +211,15 @@ module tb_mash #(
             name = $sformatf("fine word %04h:", WORDS[16*i +: 16]);
 
             @(armed);
-            if (fine !== BASE) early++;
+            if (fine + ones !== BASE) early++;
 
             @(evaluate);
-            if (BASE == 0) begin
-                check(count == RUN && low >= 0 && high <= 2,
-                      $sformatf("%s saturates low, codes %0d to %0d", name, low, high));
-            end else if (BASE == 255) begin
-                check(count == RUN && low >= 254 && high <= 255,
-                      $sformatf("%s saturates high, codes %0d to %0d", name, low, high));
-            end else begin
+            check(thermometer == 0,
+                  $sformatf("%s %0d cycles with the array off code - 1 or the cells off a thermometer", name,
+                            thermometer));
+            check(off_mash == 0, $sformatf("%s %0d cycles where fine plus cells is not the code plus the mash", name,
+                                           off_mash));
+            begin
                 check(count == RUN && low >= BASE - 1 && high <= BASE + 2,
                       $sformatf("%s codes %0d to %0d", name, low, high));
                 check(mean_holds(total, RUN * (BASE * 256 + FRACTION) + (FRACTION ? ONES : 0), 8),
