@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""The closed loop on transistors at one corner, after a code search on the ring."""
+"""The loop at one corner in the specification's two-run form: code search and ring fit, settling run, transistor run."""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import json
 import math
@@ -13,31 +14,52 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from khatune import measure, raw, spice
 
-from khatune import measure, raw, spice  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 REFERENCE_HZ = 100e6
+PERIOD = 1 / REFERENCE_HZ
 N_INT = 10
 FRACTION = 512
 RATIO = N_INT + FRACTION / 65536
+PATTERN_CYCLES = 65536 // math.gcd(65536, FRACTION)
 START_ERROR_S = 1e-9
-RUN_S = 4e-6
-WINDOW_S = 1e-6
-STEPS_PER_CYCLE = 50
-# KLU and device bypass more than halve the loop run, and the tolerances stay well inside a picosecond of phase
-# no device bypass: with bypass=1 the operating point at ff fell back on gmin stepping and stopped on a state
-# that is no solution (vmid at 6 mV on a resistor ladder from vdd), so the bias came up during the search
+SETTLE_RUN_S = 4e-6
+OFFSET_S = 150e-12
+TEN = 10
+REFERENCE_EDGE_S = 100e-12
 OPTIONS = ".option method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-11"
-SEARCH_KICK = "xosc.xring.s1"
-LOOP_KICK = "xcore.xosc.xring.s1"
+KICK = "xring.s1"
+
+# code search
 SEARCH_SETTLE_S = 10e-9
 SEARCH_CYCLES = 20
+FIT_CYCLES = 40
+SLOWEST_HZ = 0.45e9
 FINE_SPAN = 4
-REFERENCE_EDGE_S = 100e-12
+FIT_SWING_V = 0.2
+
+# settling run
+CLOSE_S = 12e-9
+FIRST_REFERENCE_S = 15e-9
+EDGE_WIDTH = 0.0125
+
+# transistor run
 RELEASE_S = 30e-9
-CLOSE_LEAD_S = 3e-9
+START_LEAD_S = 4e-9
+FILTER_PRESET_S = 1e-9
+# the filter's nominal capacitors, only for the sign of a charge difference
+FILTER_CAPACITANCE = {"v(xcore.vc1)": 25e-12, "v(xcore.xcontrol.cpout)": 0.4e-12, "v(xcore.vctrl)": 0.6e-12}
+
+CODE_LINES = (["mim1", "mim0"] + [f"mid{bit}" for bit in reversed(range(6))] + [f"fine{bit}" for bit in reversed(range(8))]
+              + [f"dith{bit}" for bit in reversed(range(3))])
+CODE_PORTS = " ".join(CODE_LINES)
+CORE_PORTS = f"vdd vss ref rst_div rst_pfd hold en oen {CODE_PORTS} p2 p1 p0 clk_out div wide hi lo"
+STATE = re.compile(r"^state (\d+) divider ((?:-?\d+ ){5}-?\d+) fine ((?:-?\d+ ){5}-?\d+)\s*$", re.M)
+STATE_NAMES = ["stage1", "stage2", "carry", "mash", "lfsr"]
+COSIM_SOURCES = ["tests/cosim/settling_cosim.sv", "tests/cosim/modulators_cosim.sv", "tests/cosim/divider_modulus_cosim.sv",
+                 "tests/cosim/fine_dither_cosim.sv", "rtl/mash11.sv", "rtl/divider_modulus.sv", "rtl/fine_dither.sv"]
 
 
 class BenchError(RuntimeError):
@@ -53,26 +75,14 @@ class Setup:
     corner: str
 
 
-@dataclasses.dataclass
-class Codes:
-    mim: int
-    mid: int
-    fine_word: int
-
-    @property
-    def fine(self):
-        return self.fine_word >> 8
-
-
 def setup(arguments):
     """Under signoff the header, netlist and folder come from its environment; otherwise they are made here."""
     if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        return Setup(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        return Setup(folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
                      float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"))
     folder = Path(arguments.out or ROOT / "build" / "run" / f"loop-{arguments.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
     header = folder / "header.spice"
     header.write_text(spice.header(arguments.corner))
     netlist = folder / "cells.spice"
@@ -81,22 +91,30 @@ def setup(arguments):
     return Setup(folder, header, netlist, spice.corners()[arguments.corner]["vdd"], arguments.corner)
 
 
-def ngspice(run, deck_text, name):
-    """Run one deck in the run folder; any ngspice error stops the bench."""
-    deck = run.folder / f"{name}.sp"
+def ngspice(folder, deck_text, name):
+    """Run one deck in its own folder; any ngspice error stops the bench. Returns the log and the CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    log = run.folder / f"{name}.log"
+    log = folder / f"{name}.log"
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
+    if failed := spice.FAILED_MEASURE.findall(text):
+        errors += [f"measure {name} failed" for name in failed]
     if done.returncode or errors:
         raise BenchError(f"ngspice failed on {deck}: exit code {done.returncode}, {errors[:3]}; see {log}")
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    return text, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
 
 
-def operating_point(vectors, node, run, name):
+def includes(run):
+    return [f'.include "{run.header}"', f'.include "{run.netlist}"', f'.include "{ROOT}/circuits/core.spice"']
+
+
+def check_operating_point(vectors, node, run, name):
     """vmid comes from a resistor ladder on vdd, so at the operating point it is vdd/2; anything else is a false one."""
     first = float(vectors[node][0])
     if abs(first - run.vdd / 2) > 0.01 * run.vdd:
@@ -104,258 +122,489 @@ def operating_point(vectors, node, run, name):
                          "ngspice stopped on a state that is no solution")
 
 
-def bits(value, count, prefix):
-    return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(count)}
+def clock_load():
+    return ["cload clk_out vss 100f", "vload vload 0 {vdd}",
+            "xload clk_out vss vss vload vload load_out sky130_fd_sc_hd__clkbuf_16"]
 
 
-OSC_PORTS = ("vdd vss rst_div hold en oen mim1 mim0 mid5 mid4 mid3 mid2 mid1 mid0 fine7 fine6 fine5 fine4 fine3 fine2 "
-             "fine1 fine0 p2 p1 p0 clk_out div cpout vc1 icp_ref icomp vwin_lo vwin_hi")
-CORE_PORTS = ("vdd vss ref rst_div rst_pfd hold en oen mim1 mim0 mid5 mid4 mid3 mid2 mid1 mid0 fine7 fine6 fine5 fine4 "
-              "fine3 fine2 fine1 fine0 p2 p1 p0 clk_out div wide hi lo")
+# code search and ring fit
 
 
-def common(run, codes, fine_from):
-    """Supplies, the static coarse code, the logic's drivers and the output's load, shared by every deck."""
-    levels = bits(codes.mim, 2, "mim") | bits(codes.mid, 6, "mid")
-    lines = [f'.include "{run.header}"', f'.include "{run.netlist}"', f'.include "{ROOT}/circuits/core.spice"',
-             "vip vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vload vload 0 {vdd}", "vground vss 0 0",
-             "ven en vss {vdd}", "voen oen vss {vdd}"]
-    lines += ["* coarse code, as the registers hold it"]
-    lines += [f"v{name} {name} vss {{vdd*{level}}}" for name, level in levels.items()]
-    lines += ["* clock output load", "cload clk_out vss 100f",
-              "xload clk_out vss vss vload vload load_out sky130_fd_sc_hd__clkbuf_16"]
-    lines += ["* logic drivers"]
-    lines += [f"xbuffine{bit} {fine_from}{bit} vss vss vdd vdd fine{bit} sky130_fd_sc_hd__buf_1" for bit in range(8)]
-    lines += [f"xbufp{bit} p_logic{bit} vss vss vdd vdd p{bit} sky130_fd_sc_hd__buf_1" for bit in range(3)]
-    lines += [f"xbuf{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in ("rst_div", "rst_pfd", "hold")]
-    lines += ["* logic inputs", "xloaddiv div vss vss vdd vdd div_load sky130_fd_sc_hd__inv_1"]
-    return lines
+@dataclasses.dataclass
+class Fit:
+    """The ring near the channel: frequency against vctrl, array code and dither cells, measured at one corner."""
+    mim: int
+    mid: int
+    array: int
+    vmid: float
+    frequency: float
+    slope_v: float
+    curve_v: float
+    array_step: float
+    cell_step: float
+    word: int
+
+    def at(self, vctrl, array, cells=1):
+        swing = vctrl - self.vmid
+        return (self.frequency + self.slope_v * swing + self.curve_v * swing ** 2
+                + self.array_step * (array - self.array) + self.cell_step * (cells - 1))
 
 
-def static_logic(codes):
-    lines = [f"vfine{bit} fine_static{bit} vss {{vdd*{(codes.fine >> bit) & 1}}}" for bit in range(8)]
-    return lines + [f"vp{bit} p_logic{bit} vss {{vdd*{level}}}" for bit, level in bits(N_INT - 8, 3, "").items()]
+class Search:
+    """The control-language lines of the code search, written as one ngspice run."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.lines = []
+
+    def set_line(self, name, level):
+        self.lines.append(f"alter v{name} dc={self.vdd * level:.6g}")
+
+    def trial(self, label, cycles=SEARCH_CYCLES):
+        stop = SEARCH_SETTLE_S + cycles / SLOWEST_HZ
+        self.lines += [f"tran 20p {stop:.6g} 0 20p",
+                       f"meas tran first when v(osc)={self.vdd / 2:.6g} rise=1 td={SEARCH_SETTLE_S:.6g}",
+                       f"meas tran last when v(osc)={self.vdd / 2:.6g} rise={cycles + 1} td={SEARCH_SETTLE_S:.6g}",
+                       f"let f = {cycles} / (last - first)",
+                       f"echo trial {label} mim $&mim mid $&mid array $&array cells $&cells vctrl $&vctrl frequency $&f",
+                       "destroy all"]
+
+    def set_array(self, vector):
+        """Array lines from a control-language vector, bit by bit."""
+        self.lines.append(f"let rest = {vector}")
+        for bit in reversed(range(8)):
+            self.lines += [f"if rest ge {1 << bit}", f"alter vfine{bit} dc={self.vdd:.6g}", f"let rest = rest - {1 << bit}",
+                           "else", f"alter vfine{bit} dc=0", "end"]
+        self.lines.append(f"let array = {vector}")
 
 
-def reference_source(delay):
-    """100 MHz with 100 ps edges, through 50 ohm into a kit buffer on the bench supply."""
-    period = 1 / REFERENCE_HZ
-    edge = REFERENCE_EDGE_S
-    return [f"vrefsource refsource vss pulse(0 {{vdd}} {delay:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})",
-            "rrefsource refsource refpad 50", "xbufref refpad vss vss vbench vbench ref sky130_fd_sc_hd__buf_2"]
+def search_deck(run, target):
+    """MIM band by the centre nearest the target, mid code by successive approximation, then the fine word and the fit."""
+    vdd = run.vdd
+    search = Search(vdd)
+    lines = search.lines
+    lines += [f"let target = {target:.9g}", "let mim = 0", "let mid = 32", "let array = 127", "let cells = 1",
+              f"let vctrl = {vdd / 2:.6g}"]
 
+    # mim band
+    search.set_line("mid5", 1)
+    for band in range(4):
+        search.set_line("mim1", band >> 1)
+        search.set_line("mim0", band & 1)
+        lines.append(f"let mim = {band}")
+        search.trial(f"centre{band}")
+        lines += [f"let distance{band} = abs(ln(f / target))"]
+    lines += ["let mim = 0", "let best = distance0"]
+    for band in range(1, 4):
+        lines += [f"if distance{band} lt best", f"let mim = {band}", f"let best = distance{band}", "end"]
+    for band in range(4):
+        lines += [f"if mim eq {band}", f"alter vmim1 dc={vdd * (band >> 1):.6g}", f"alter vmim0 dc={vdd * (band & 1):.6g}",
+                  "end"]
 
-def oscillator_side(run, codes, title):
-    """The oscillator side alone, filter held at vmid: what the code search and the divider's start need."""
-    lines = [title, *common(run, codes, "fine_static"), *static_logic(codes)]
-    lines += ["vrst_pfd rst_pfd_logic vss {vdd}", "vhold hold_logic vss {vdd}",
-              f"xosc {OSC_PORTS} khatune_osc", "cw_cpout cpout vss 5f"]
-    return lines
-
-
-def search_deck(run, codes):
-    lines = oscillator_side(run, codes, f"code search {codes}") + ["vrst_div rst_div_logic vss {vdd}"]
-    stop = SEARCH_SETTLE_S + SEARCH_CYCLES / (RATIO * REFERENCE_HZ) * 1.6
-    lines += [OPTIONS, f".ic v({SEARCH_KICK})=0", ".control",
-              f"tran 2p {stop:.6g} 0 {1 / (RATIO * REFERENCE_HZ) / STEPS_PER_CYCLE:.6g}",
-              "write search.raw v(xosc.osc) v(xosc.vmid)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def ring_frequency(run, codes, cpu):
-    cpu.append(ngspice(run, search_deck(run, codes), "search"))
-    vectors = raw.read(run.folder / "search.raw")
-    operating_point(vectors, "v(xosc.vmid)", run, "search")
-    edges = measure.rising_edges(vectors["time"], vectors["v(xosc.osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
-    edges = edges[edges > SEARCH_SETTLE_S]
-    if len(edges) < SEARCH_CYCLES // 2:
-        raise BenchError(f"the ring gave {len(edges)} edges after {SEARCH_SETTLE_S * 1e9:g} ns at codes {codes}")
-    return measure.frequency(edges)
-
-
-def search(run, cpu):
-    """MIM band by its centre nearest the target, mid code by successive approximation, fine word by interpolation."""
-    target = RATIO * REFERENCE_HZ
-    trials = []
-
-    known = {}
-
-    def trial(mim, mid, fine):
-        if (mim, mid, fine) in known:
-            return known[mim, mid, fine]
-        frequency = known[mim, mid, fine] = ring_frequency(run, Codes(mim, mid, fine << 8), cpu)
-        trials.append((mim, mid, fine, frequency))
-        print(f"trial mim {mim} mid {mid} fine {fine}: {frequency / 1e9:.6f} GHz", file=sys.stderr)
-        return frequency
-
-    centres = {mim: trial(mim, 32, 128) for mim in range(4)}
-    mim = min(centres, key=lambda band: abs(math.log(centres[band] / target)))
-    mid = 0
+    # mid code, a larger code is slower
+    search.set_line("mid5", 0)
+    lines.append("let mid = 0")
     for bit in reversed(range(6)):
-        if trial(mim, mid | 1 << bit, 128) >= target:
-            mid |= 1 << bit
-    fine = 0
-    for bit in reversed(range(8)):
-        if trial(mim, mid, fine | 1 << bit) >= target:
-            fine |= 1 << bit
-    # interpolate over a few codes, since one code is only a few times the search's frequency resolution
-    lower = min(max(fine - FINE_SPAN // 2, 1), 253 - FINE_SPAN)
-    low, high = trial(mim, mid, lower), trial(mim, mid, lower + FINE_SPAN)
-    if not high < low:
-        raise BenchError(f"fine codes {lower} and {lower + FINE_SPAN} do not step the ring down: {low:.6g} and {high:.6g} Hz")
-    word = round((lower + FINE_SPAN * (low - target) / (low - high)) * 256)
-    return Codes(mim, mid, min(max(word, 1 << 8), (253 << 8) + 255)), trials
+        search.set_line(f"mid{bit}", 1)
+        lines.append(f"let mid = mid + {1 << bit}")
+        search.trial(f"mid{bit}")
+        lines += ["if f lt target", f"alter vmid{bit} dc=0", f"let mid = mid - {1 << bit}", "end"]
+
+    # fine word, from two codes far apart, then two codes FINE_SPAN apart around the estimate
+    for code in (96, 160):
+        search.set_array(code - 1)
+        search.trial(f"wide{code}")
+        lines.append(f"let wide{code} = f")
+    lines += ["let estimate = 96 + 64 * (wide96 - target) / (wide96 - wide160)",
+              f"let low = floor(estimate + 0.5) - {FINE_SPAN // 2}",
+              "if low lt 1", "let low = 1", "end", f"if low gt {253 - FINE_SPAN}", f"let low = {253 - FINE_SPAN}", "end"]
+    search.set_array(f"low + {FINE_SPAN} - 1")
+    search.trial("high", FIT_CYCLES)
+    search.set_array("low - 1")
+    search.trial("low", FIT_CYCLES)
+
+    # control voltage and dither cells at the low code
+    for name, swing in (("minus", -FIT_SWING_V), ("plus", FIT_SWING_V)):
+        lines += [f"alter vvctrl dc={vdd / 2 + swing:.6g}", f"let vctrl = {vdd / 2 + swing:.6g}"]
+        search.trial(name, FIT_CYCLES)
+    lines += [f"alter vvctrl dc={vdd / 2:.6g}", f"let vctrl = {vdd / 2:.6g}"]
+    search.set_line("dith2", 1)
+    search.set_line("dith1", 1)
+    lines.append("let cells = 3")
+    search.trial("cells", FIT_CYCLES)
+
+    levels = {name: 0 for name in CODE_LINES}
+    levels.update({"mid5": 1, "dith0": 1})
+    deck = ["code search and ring fit", *includes(run), "vip vdd 0 {vdd}", "vground vss 0 0", "ven en vss {vdd}",
+            "voen oen vss {vdd}", "xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias", "cw_iring iring vss 5f",
+            f"vvctrl vctrl vss {vdd / 2:.6g}", "* code lines, as the registers hold them"]
+    deck += [f"v{name} {name} vss {vdd * level:.6g}" for name, level in levels.items()]
+    deck += [f"vp{bit} p{bit} vss {vdd * ((N_INT - 8) >> bit & 1):.6g}" for bit in range(3)]
+    deck += [f"vrst_div rst_div vss pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)",
+             f"xoscillator vdd vss vctrl iring rst_div oen {CODE_PORTS} p2 p1 p0 osc div clk_out khatune_oscillator",
+             *clock_load(), "xloaddiv div vss vss vdd vdd div_load sky130_fd_sc_hd__inv_1",
+             OPTIONS, f".ic v(xoscillator.{KICK})=0", ".control", *lines, ".endc", ".end"]
+    return "\n".join(deck) + "\n"
 
 
-COSIM_SOURCES = ["benches/cosim/modulators_cosim.sv", "benches/cosim/divider_modulus_cosim.sv",
-                 "benches/cosim/fine_dither_cosim.sv", "rtl/mash11.sv", "rtl/divider_modulus.sv", "rtl/fine_dither.sv"]
+TRIAL = re.compile(r"^trial (\w+) mim (\S+) mid (\S+) array (\S+) cells (\S+) vctrl (\S+) frequency (\S+)\s*$", re.M)
+
+
+def parse_trials(text):
+    trials = {}
+    for label, *numbers in TRIAL.findall(text):
+        values = [float(number) for number in numbers]
+        if not all(math.isfinite(value) for value in values) or values[-1] <= 0:
+            raise BenchError(f"trial {label} gave {numbers}")
+        trials[label] = dict(zip(["mim", "mid", "array", "cells", "vctrl", "frequency"], values))
+    return trials
+
+
+def fit_from(trials, vdd, target):
+    """The fine word for the target and the ring's local fit, from the search's last trials."""
+    expected = ["centre0", "centre1", "centre2", "centre3", *[f"mid{bit}" for bit in range(6)], "wide96", "wide160",
+                "high", "low", "minus", "plus", "cells"]
+    if missing := [label for label in expected if label not in trials]:
+        raise BenchError(f"the code search printed no trial {', '.join(missing)}")
+    low, high = trials["low"], trials["high"]
+    if not (low["mim"] == high["mim"] and low["mid"] == high["mid"] and high["array"] - low["array"] == FINE_SPAN):
+        raise BenchError(f"the fine trials do not share a coarse code FINE_SPAN apart: {low} and {high}")
+    array_step = (high["frequency"] - low["frequency"]) / FINE_SPAN
+    if not array_step < 0:
+        raise BenchError(f"fine codes {low['array']:g} and {high['array']:g} do not step the ring down")
+    vmid = vdd / 2
+    minus, plus = trials["minus"], trials["plus"]
+    centre = low["frequency"]
+    slope = (plus["frequency"] - minus["frequency"]) / (2 * FIT_SWING_V)
+    curve = (plus["frequency"] + minus["frequency"] - 2 * centre) / (2 * FIT_SWING_V ** 2)
+    if not slope > 0:
+        raise BenchError(f"the ring does not speed up with vctrl: {minus['frequency']:.6g} and {plus['frequency']:.6g} Hz")
+    cell_step = (trials["cells"]["frequency"] - centre) / 2
+    effective = low["array"] + 1 + (target - centre) / array_step
+    word = min(max(round(effective * 256), 1 << 8), (253 << 8) + 255)
+    return Fit(int(low["mim"]), int(low["mid"]), int(low["array"]), vmid, centre, slope, curve, array_step, cell_step, word)
+
+
+# settling run
+
+
+def behavioural_ring(fit, vdd):
+    """Ring and divider as one phase integrator, counted in divider cycles, with its output edge through a kit buffer."""
+    array = "+".join(f"{1 << bit}*v(array{bit})" for bit in range(8))
+    cells = "+".join(f"v(cell{bit})" for bit in range(3))
+    modulus = f"(8+(4*v(modulus2)+2*v(modulus1)+v(modulus0))/{vdd:.6g})"
+    swing = f"(v(vctrl)-{fit.vmid:.6g})"
+    frequency = (f"({fit.frequency:.10g}+{fit.slope_v:.8g}*{swing}+{fit.curve_v:.8g}*{swing}*{swing}"
+                 f"+{fit.array_step:.8g}*(({array})/{vdd:.6g}-{fit.array})+{fit.cell_step:.8g}*(({cells})/{vdd:.6g}-1))")
+    return ["* behavioural ring and divider, fitted at this corner",
+            "cphase phase vss 1n", "rphase phase vss 1e12",
+            f"bphase vss phase i=1e-9*{frequency}/{modulus}",
+            f"bdivider divider_model vss v={vdd:.6g}*0.5*(1+tanh(sin(2*pi*v(phase))/{EDGE_WIDTH}))",
+            "xbufdiv divider_model vss vss vdd vdd div sky130_fd_sc_hd__buf_2", "cw_div div vss 5f",
+            "cw_vctrl vctrl vss 10f $ filter to the three ring stages",
+            "cring_vctrl vctrl vss 30f $ the ring's follower gate",
+            "xring_bias iring iring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
+            "$ the ring's input diode, so the bias sees its load"]
+
+
+def settling_deck(run, fit, stop):
+    vdd = run.vdd
+    rate = fit.at(fit.vmid, fit.array, 1) / N_INT
+    # the model's second edge leads the loop by START_ERROR_S after the first reference edge
+    phase = 2 - (FIRST_REFERENCE_S + START_ERROR_S) * rate
+    lines = ["settling run", *includes(run), "vip vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vground vss 0 0",
+             "ven en vss {vdd}",
+             f"vrefsource refsource vss pulse(0 {{vdd}} {FIRST_REFERENCE_S:.6g} {REFERENCE_EDGE_S:.6g} {REFERENCE_EDGE_S:.6g} "
+             f"{PERIOD / 2 - REFERENCE_EDGE_S:.6g} {PERIOD:.6g})",
+             "rrefsource refsource refpad 50", "xbufref refpad vss vss vbench vbench ref sky130_fd_sc_hd__buf_2",
+             "xcontrol vdd vss ref div rst_pfd hold en vctrl vc1 iring wide hi lo khatune_control",
+             *[f"xload{name} {name} vss vss vdd vdd {name}_load sky130_fd_sc_hd__inv_1" for name in ("wide", "hi", "lo")],
+             "* logic drivers",
+             f"vrst_pfd rst_pfd_logic vss pwl(0 {{vdd}} {CLOSE_S:.6g} {{vdd}} {CLOSE_S + 50e-12:.6g} 0)",
+             f"vhold hold_logic vss pwl(0 {{vdd}} {CLOSE_S:.6g} {{vdd}} {CLOSE_S + 50e-12:.6g} 0)",
+             f"vstart start vss pwl(0 0 {CLOSE_S:.6g} 0 {CLOSE_S + 50e-12:.6g} {{vdd}})",
+             *[f"xbuf{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in ("rst_pfd", "hold")],
+             *behavioural_ring(fit, vdd),
+             "* modulators and the divider's modulus latch",
+             "abridge [ref start div] [ref_event start_event div_event] sense",
+             ".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+             "amodulators [ref_event start_event div_event] [modulus_event2 modulus_event1 modulus_event0 "
+             + " ".join(f"array_event{bit}" for bit in reversed(range(8))) + " "
+             + " ".join(f"cell_event{bit}" for bit in reversed(range(3))) + "] rtl",
+             f'.model rtl d_cosim simulation="ivlng" delay=1p sim_args=["settling.vvp" "+n_int={N_INT}" '
+             f'"+fraction={FRACTION}" "+fine_word={fit.word}" "+dump_state"]',
+             "adrive [modulus_event2 modulus_event1 modulus_event0 "
+             + " ".join(f"array_event{bit}" for bit in reversed(range(8))) + " "
+             + " ".join(f"cell_event{bit}" for bit in reversed(range(3))) + "] [modulus2 modulus1 modulus0 "
+             + " ".join(f"array{bit}" for bit in reversed(range(8))) + " "
+             + " ".join(f"cell{bit}" for bit in reversed(range(3))) + "] drive",
+             ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
+             OPTIONS, f".ic v(phase)={phase:.9g}", ".control", f"tran 20p {stop:.9g} 0 20p",
+             "write settling.raw v(ref) v(div) v(vctrl) v(vc1) v(xcontrol.cpout) v(xcontrol.vmid) v(phase) "
+             "v(modulus2) v(modulus1) v(modulus0)", "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def compile_rtl(run):
     """The modulators' image, built from the RTL into the run folder (ngspice lowers the case of sim_args paths)."""
-    command = ["iverilog", "-g2012", "-o", str(run.folder / "modulators.vvp"), "-s", "modulators_cosim",
-               *(str(ROOT / source) for source in COSIM_SOURCES)]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode:
-        raise BenchError(f"iverilog failed: {done.stdout + done.stderr}")
+    for top, image in (("settling_cosim", "settling.vvp"), ("modulators_cosim", "modulators.vvp")):
+        command = ["iverilog", "-g2012", "-o", str(run.folder / image), "-s", top,
+                   *(str(ROOT / source) for source in COSIM_SOURCES)]
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode:
+            raise BenchError(f"iverilog failed: {done.stdout + done.stderr}")
 
 
 @dataclasses.dataclass
-class Timing:
-    close: float
-    first_divider: float
-    reference_delay: float
-    stop: float
+class Settled:
+    locked: bool
+    decision: measure.Lock
+    reference: list
+    divider: list
+    states: list
+    start_error: float
+    values: dict
 
 
-def full_deck(run, codes, reference_delay, opened, stop, name, vectors):
-    """The whole core with the modulators in the logic. opened is the time at which the detector and filter are
-    released and the divider's modulator is started; None keeps the loop open for the whole run."""
-    lines = [f"{name} {codes}", *common(run, codes, "fine_logic"), *reference_source(reference_delay)]
-    lines += [f"xcore {CORE_PORTS} khatune_core", "xloadwide wide vss vss vdd vdd wide_load sky130_fd_sc_hd__inv_1",
-              "xloadhi hi vss vss vdd vdd hi_load sky130_fd_sc_hd__inv_1",
-              "xloadlo lo vss vss vdd vdd lo_load sky130_fd_sc_hd__inv_1"]
-    lines += [f"vrst_div rst_div_logic vss pwl(0 {{vdd}} {RELEASE_S:.9g} {{vdd}} {RELEASE_S + 50e-12:.9g} 0)"]
-    if opened is None:
-        lines += ["vrst_pfd rst_pfd_logic vss {vdd}", "vhold hold_logic vss {vdd}", "vstart start vss 0"]
-    else:
-        lines += [f"vrst_pfd rst_pfd_logic vss pwl(0 {{vdd}} {opened:.9g} {{vdd}} {opened + 50e-12:.9g} 0)",
-                  f"vhold hold_logic vss pwl(0 {{vdd}} {opened:.9g} {{vdd}} {opened + 50e-12:.9g} 0)",
-                  f"vstart start vss pwl(0 0 {opened:.9g} 0 {opened + 50e-12:.9g} {{vdd}})"]
-    lines += ["* modulators in the logic, one d_cosim image for both",
-              "abridge [ref start] [ref_event start_event] sense",
-              ".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-              "amodulators [ref_event start_event] [p_event2 p_event1 p_event0 fine_event7 fine_event6 fine_event5 "
-              "fine_event4 fine_event3 fine_event2 fine_event1 fine_event0] rtl",
-              f'.model rtl d_cosim simulation="ivlng" delay=100p sim_args=["modulators.vvp" "+n_int={N_INT}" '
-              f'"+fraction={FRACTION}" "+fine_word={codes.fine_word}"]',
-              "adrive [p_event2 p_event1 p_event0 fine_event7 fine_event6 fine_event5 fine_event4 fine_event3 "
-              "fine_event2 fine_event1 fine_event0] [p_logic2 p_logic1 p_logic0 fine_logic7 fine_logic6 fine_logic5 "
-              "fine_logic4 fine_logic3 fine_logic2 fine_logic1 fine_logic0] drive",
-              ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p"]
-    step = 1 / (RATIO * REFERENCE_HZ) / STEPS_PER_CYCLE
-    lines += [OPTIONS, f".ic v({LOOP_KICK})=0", ".control", f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
-              f"write {name}.raw {' '.join(vectors)}", "rusage time", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def parse_states(text):
+    """Modulator states after each falling reference edge, in time order: (time, divider state, fine state)."""
+    states = []
+    for stamp, divider, fine in STATE.findall(text):
+        states.append((int(stamp) * 1e-12, [int(number) for number in divider.split()], [int(number) for number in fine.split()]))
+    if not states:
+        raise BenchError("the settling run printed no modulator state")
+    return states
 
 
-def timing(run, codes, cpu):
-    """Place the reference so that its first edge after loop close leads the divider's first edge by START_ERROR_S.
-
-    The divider's start is taken from the same deck as the loop, held open, so every load on the ring is the loop's.
-    """
-    stop = RELEASE_S + 2.5 / REFERENCE_HZ
-    cpu.append(ngspice(run, full_deck(run, codes, 0, None, stop, "latency", ["v(div)", "v(refsource)", "v(ref)", "v(xcore.xosc.vmid)"]), "latency"))
-    vectors = raw.read(run.folder / "latency.raw")
-    operating_point(vectors, "v(xcore.xosc.vmid)", run, "latency")
-    low, high = 0.3 * run.vdd, 0.7 * run.vdd
-    divider = measure.rising_edges(vectors["time"], vectors["v(div)"], low, high)
-    divider = divider[divider > RELEASE_S]
-    source = measure.rising_edges(vectors["time"], vectors["v(refsource)"], low, high)
-    buffered = measure.rising_edges(vectors["time"], vectors["v(ref)"], low, high)
-    if not len(divider) or not len(source) or not len(buffered):
-        raise BenchError("no divider edge after reset, or no reference edge, in the latency run")
-    buffer_delay = buffered[0] - source[0]
-    first = divider[0]
-    period = 1 / REFERENCE_HZ
-    wanted = first - START_ERROR_S - buffer_delay - REFERENCE_EDGE_S / 2
-    delay = wanted - period * math.floor(wanted / period)
-    close = first - START_ERROR_S
-    return Timing(close, first, delay, float(f"{close + RUN_S:.9g}"))
-
-
-LOOP_VECTORS = ["v(ref)", "v(div)", "v(xcore.xosc.osc)", "v(xcore.xosc.vctrl)", "v(xcore.vc1)", "v(vdd)", "i(vip)",
-                "v(p0)", "v(p1)", "v(p2)", "v(fine0)", "v(fine7)", "v(xcore.xosc.vmid)"]
-
-
-def loop_deck(run, codes, timing):
-    return full_deck(run, codes, timing.reference_delay, timing.close - CLOSE_LEAD_S, timing.stop, "loop", LOOP_VECTORS)
-
-
-def figures(run, codes, timing):
-    vectors = raw.read(run.folder / "loop.raw")
-    operating_point(vectors, "v(xcore.xosc.vmid)", run, "loop")
+def settled(run, text, stop):
+    vectors = raw.read(run.folder / "settling" / "settling.raw")
+    check_operating_point(vectors, "v(xcontrol.vmid)", run, "settling run")
     time_axis = vectors["time"]
-    if time_axis[-1] < timing.stop * (1 - 1e-12):
-        raise BenchError(f"the loop run ends at {time_axis[-1]:g} s, before {timing.stop:g} s")
+    if time_axis[-1] < stop * (1 - 1e-12):
+        raise BenchError(f"the settling run ends at {time_axis[-1]:g} s, before {stop:g} s")
     low, high = 0.3 * run.vdd, 0.7 * run.vdd
     reference = measure.rising_edges(time_axis, vectors["v(ref)"], low, high)
     divider = measure.rising_edges(time_axis, vectors["v(div)"], low, high)
-    oscillator = measure.rising_edges(time_axis, vectors["v(xcore.xosc.osc)"], low, high)
-    start, stop = timing.stop - WINDOW_S, timing.stop
-    decision = measure.lock(reference, divider, start, stop, time_axis[-1])
-    first = measure.pair(reference, divider, 1 / REFERENCE_HZ, timing.close - 5.5e-9, timing.close + 40e-9, time_axis[-1])
-    in_window = oscillator[(oscillator >= start) & (oscillator <= stop)]
-    watts = measure.power(time_axis, vectors["v(vdd)"], -vectors["i(vip)"], start, stop)
-    control = vectors["v(xcore.xosc.vctrl)"]
-    mask = (time_axis >= start) & (time_axis <= stop)
-    return {
-        "locked": int(decision.locked),
+    window = 2 * PATTERN_CYCLES * PERIOD
+    decision = measure.lock(reference, divider, stop - window, stop, time_axis[-1])
+    first = measure.pair(reference, divider, PERIOD, CLOSE_S, CLOSE_S + 1.5 * PERIOD, time_axis[-1])
+    mask = (time_axis >= stop - window) & (time_axis <= stop)
+    values = {
         "static_phase_error_ps": decision.static_phase_error * 1e12,
-        "power_mw": watts * 1e3,
         "period_error_ppm": decision.period_error_ppm,
         "settle_change_ps": decision.settle_change * 1e12,
         "cycle_slips": decision.slips,
         "window_cycles": decision.cycles,
         "start_phase_error_ps": first.errors[0] * 1e12 if len(first.errors) else float("nan"),
-        "oscillator_ghz": measure.frequency(in_window) / 1e9,
-        "vctrl_v": float(control[mask].mean()),
-    }, decision
+        "vctrl_v": float(vectors["v(vctrl)"][mask].mean()),
+    }
+    return Settled(decision.locked, decision, reference, divider, parse_states(text), values["start_phase_error_ps"],
+                   values), vectors
+
+
+def moduli_after(states, index, count):
+    """Moduli of the divider cycles that begin at the reference edges after state index, index + 1, ..."""
+    return [8 + state[1][5] for state in states[index:index + count]]
+
+
+def choose_start(settle, vectors, stop):
+    """A state late in the settled window after which the ten cycles ask for two moduli at least."""
+    window_start = stop - 2 * PATTERN_CYCLES * PERIOD
+    candidates = [index for index, state in enumerate(settle.states)
+                  if state[0] >= window_start and state[0] + (TEN + 1) * PERIOD < stop]
+    for index in reversed(candidates):
+        if len(set(moduli_after(settle.states, index, TEN))) >= 2:
+            break
+    else:
+        raise BenchError("no point of the settled window asks for two moduli in ten cycles")
+    stamp = settle.states[index][0]
+    reference = settle.reference[(settle.reference > stamp) & (settle.reference < stamp + PERIOD)]
+    if len(reference) != 1:
+        raise BenchError(f"no single reference edge follows the falling edge at {stamp:g} s")
+    preset = reference[0] - FILTER_PRESET_S
+    time_axis = vectors["time"]
+    filter_state = {name: float(measure.sample(time_axis, vectors[node], preset))
+                    for name, node in (("vc1", "v(vc1)"), ("vctrl", "v(vctrl)"), ("cpout", "v(xcontrol.cpout)"))}
+    return index, filter_state
+
+
+# transistor run
+
+
+def transistor_deck(run, fit, reference_delay, close, stop, name, state, filter_state):
+    """The whole core on transistors. close releases the detector and starts the modulators; None keeps the loop open."""
+    vdd = run.vdd
+    levels = {"mim1": fit.mim >> 1, "mim0": fit.mim & 1} | {f"mid{bit}": fit.mid >> bit & 1 for bit in range(6)}
+    lines = [f"transistor run {name}", *includes(run), "vip vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vground vss 0 0",
+             "ven en vss {vdd}", "voen oen vss {vdd}",
+             f"vrefsource refsource vss pulse(0 {{vdd}} {reference_delay:.6g} {REFERENCE_EDGE_S:.6g} {REFERENCE_EDGE_S:.6g} "
+             f"{PERIOD / 2 - REFERENCE_EDGE_S:.6g} {PERIOD:.6g})",
+             "rrefsource refsource refpad 50", "xbufref refpad vss vss vbench vbench ref sky130_fd_sc_hd__buf_2",
+             f"xcore {CORE_PORTS} khatune_core", *clock_load(),
+             *[f"xload{name} {name} vss vss vdd vdd {name}_load sky130_fd_sc_hd__inv_1" for name in ("wide", "hi", "lo")],
+             "* coarse code, as the registers hold it"]
+    lines += [f"v{line} {line} vss {vdd * level:.6g}" for line, level in levels.items()]
+    lines += ["* logic drivers", "vhold hold_logic vss 0",
+              f"vrst_div rst_div_logic vss pwl(0 {{vdd}} {RELEASE_S:.9g} {{vdd}} {RELEASE_S + 50e-12:.9g} 0)"]
+    if close is None:
+        lines += ["vrst_pfd rst_pfd_logic vss {vdd}", "vstart start vss 0"]
+    else:
+        lines += [f"vrst_pfd rst_pfd_logic vss pwl(0 {{vdd}} {close:.9g} {{vdd}} {close + 50e-12:.9g} 0)",
+                  f"vstart start vss pwl(0 0 {close:.9g} 0 {close + 50e-12:.9g} {{vdd}})"]
+    logic = ["p2", "p1", "p0", *[f"fine{bit}" for bit in reversed(range(8))], *[f"dith{bit}" for bit in reversed(range(3))]]
+    lines += [f"xbuf{line} {line}_logic vss vss vdd vdd {line} sky130_fd_sc_hd__buf_1"
+              for line in logic + ["rst_div", "rst_pfd", "hold"]]
+    loads = [f"+divider_{key}={value}" for key, value in zip(STATE_NAMES + ["modulated"], state[1])]
+    loads += [f"+fine_{key}={value}" for key, value in zip(STATE_NAMES + ["cells"], state[2])]
+    arguments = " ".join(f'"{argument}"' for argument in
+                         ["modulators.vvp", f"+n_int={N_INT}", f"+fraction={FRACTION}", f"+fine_word={fit.word}", *loads])
+    lines += ["* modulators in the logic, loaded with the settling run's state",
+              "abridge [ref start] [ref_event start_event] sense",
+              ".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+              f"amodulators [ref_event start_event] [{' '.join(line + '_event' for line in logic)}] rtl",
+              f".model rtl d_cosim simulation=\"ivlng\" delay=100p sim_args=[{arguments}]",
+              f"adrive [{' '.join(line + '_event' for line in logic)}] [{' '.join(line + '_logic' for line in logic)}] drive",
+              ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p"]
+    step = 1 / (RATIO * REFERENCE_HZ) / 50
+    saved = ["v(ref)", "v(refsource)", "v(div)", "v(xcore.osc)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(xcore.xcontrol.cpout)",
+             "v(xcore.xcontrol.vmid)", "v(vdd)", "i(vip)", "v(p0)", "v(p1)", "v(p2)"]
+    lines += [OPTIONS, f".ic v(xcore.xoscillator.{KICK})=0 v(xcore.vc1)={filter_state['vc1']:.9g} "
+              f"v(xcore.vctrl)={filter_state['vctrl']:.9g} v(xcore.xcontrol.cpout)={filter_state['cpout']:.9g}",
+              ".control", f"tran {step:.6g} {stop:.9g} 0 {step:.6g}", f"write {name}.raw {' '.join(saved)}", "rusage time",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def first_divider_edge(run, vectors):
+    check_operating_point(vectors, "v(xcore.xcontrol.vmid)", run, "latency run")
+    low, high = 0.3 * run.vdd, 0.7 * run.vdd
+    time_axis = vectors["time"]
+    divider = measure.rising_edges(time_axis, vectors["v(div)"], low, high)
+    divider = divider[divider > RELEASE_S]
+    source = measure.rising_edges(time_axis, vectors["v(refsource)"], low, high)
+    buffered = measure.rising_edges(time_axis, vectors["v(ref)"], low, high)
+    if not len(divider) or not len(source) or not len(buffered):
+        raise BenchError("no divider edge after reset, or no reference edge, in the latency run")
+    return float(divider[0]), float(buffered[0] - source[0])
+
+
+def placed(first, buffer_delay, offset):
+    """Reference delay and loop close for a run whose first compared edges are offset apart (t_div - t_ref)."""
+    reference_edge = first - offset
+    wanted = reference_edge - buffer_delay - REFERENCE_EDGE_S / 2
+    delay = wanted - PERIOD * math.floor(wanted / PERIOD)
+    return delay, reference_edge, reference_edge - START_LEAD_S
+
+
+def ten_cycles(run, vectors, reference_edge, expected):
+    """Counts, moduli and the filter's charge over the ten cycles after the first compared reference edge."""
+    check_operating_point(vectors, "v(xcore.xcontrol.vmid)", run, "transistor run")
+    time_axis = vectors["time"]
+    low, high = 0.3 * run.vdd, 0.7 * run.vdd
+    divider = measure.rising_edges(time_axis, vectors["v(div)"], low, high)
+    oscillator = measure.rising_edges(time_axis, vectors["v(xcore.osc)"], low, high)
+    divider = divider[divider > reference_edge - PERIOD / 2][:TEN + 1]
+    if len(divider) < TEN + 1:
+        raise BenchError(f"the transistor run holds {len(divider)} divider edges after loop close, not {TEN + 1}")
+    counts = measure.counts_between(divider, oscillator)
+    asked = [8 + measure.code_at(time_axis, [vectors["v(p2)"], vectors["v(p1)"], vectors["v(p0)"]], edge - 1e-9, run.vdd)
+             for edge in divider[:-1]]
+    start, stop = divider[0], divider[-1]
+    charge = measure.filter_charge(time_axis, vectors, FILTER_CAPACITANCE, start, stop)
+    watts = measure.power(time_axis, vectors["v(vdd)"], -vectors["i(vip)"], start, stop)
+    return {"counts": counts, "asked": asked, "expected": expected, "charge": charge, "power": watts,
+            "counts_right": counts == asked and asked == expected}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="closed loop on transistors at one corner")
+    parser = argparse.ArgumentParser(description="the loop in its two-run form at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out")
     arguments = parser.parse_args()
     run = setup(arguments)
     began = time.time()
-    cpu = []
+    cpu = {}
+    target = RATIO * REFERENCE_HZ
     try:
         compile_rtl(run)
-        codes, trials = search(run, cpu)
-        search_cpu = sum(cpu)
-        placed = timing(run, codes, cpu)
-        loop_cpu = ngspice(run, loop_deck(run, codes, placed), "loop")
-        values, decision = figures(run, codes, placed)
+
+        text, cpu["search"] = ngspice(run.folder / "search", search_deck(run, target), "search")
+        fit = fit_from(parse_trials(text), run.vdd, target)
+
+        stop = CLOSE_S + SETTLE_RUN_S
+        (run.folder / "settling").mkdir(parents=True, exist_ok=True)
+        (run.folder / "settling" / "settling.vvp").write_bytes((run.folder / "settling.vvp").read_bytes())
+        text, cpu["settling"] = ngspice(run.folder / "settling", settling_deck(run, fit, stop), "settling")
+        settle, vectors = settled(run, text, stop)
+        index, filter_state = choose_start(settle, vectors, stop)
+        state = settle.states[index]
+        expected = moduli_after(settle.states, index, TEN)
+
+        open_folder = run.folder / "latency"
+        open_folder.mkdir(parents=True, exist_ok=True)
+        (open_folder / "modulators.vvp").write_bytes((run.folder / "modulators.vvp").read_bytes())
+        latency_stop = RELEASE_S + 2.5 * PERIOD
+        _, cpu["latency"] = ngspice(open_folder, transistor_deck(run, fit, 0, None, latency_stop, "latency", state,
+                                                                 filter_state), "latency")
+        first, buffer_delay = first_divider_edge(run, raw.read(open_folder / "latency.raw"))
+
+        runs = {}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            for name, offset in (("lagging", OFFSET_S), ("leading", -OFFSET_S)):
+                folder = run.folder / name
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / "modulators.vvp").write_bytes((run.folder / "modulators.vvp").read_bytes())
+                delay, reference_edge, close = placed(first, buffer_delay, offset)
+                deck = transistor_deck(run, fit, delay, close, reference_edge + TEN * PERIOD + 1.5e-9, name, state,
+                                       filter_state)
+                runs[name] = (pool.submit(ngspice, folder, deck, name), reference_edge)
+            results = {}
+            for name, (future, reference_edge) in runs.items():
+                _, cpu[name] = future.result()
+                results[name] = ten_cycles(run, raw.read(run.folder / name / f"{name}.raw"), reference_edge, expected)
     except (BenchError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if not decision.locked:
-        print(f"not locked: {'; '.join(decision.reasons())}", file=sys.stderr)
-    summary = {"corner": run.corner, "vdd": run.vdd, "ratio": RATIO, "reference_period": 1 / REFERENCE_HZ,
-               "close": placed.close, "codes": dataclasses.asdict(codes), **values}
-    (run.folder / "loop.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    # the lagging run must pump more charge into the filter than the leading one
+    charge_difference = results["lagging"]["charge"] - results["leading"]["charge"]
+    counts_right = all(result["counts_right"] for result in results.values())
+    locked = settle.locked and counts_right and charge_difference > 0
+    reasons = settle.decision.reasons()
+    if not counts_right:
+        reasons.append("a divider period of the transistor run misses the modulus asked for")
+    if not charge_difference > 0:
+        reasons.append(f"the pump's net charge difference between the offsets is {charge_difference * 1e15:+.1f} fC")
+    if reasons:
+        print(f"not locked: {'; '.join(reasons)}", file=sys.stderr)
+
+    summary = {"corner": run.corner, "vdd": run.vdd, "ratio": RATIO, "reference_period": PERIOD, "close": CLOSE_S,
+               "fit": dataclasses.asdict(fit), "settling": settle.values, "start_state": index,
+               "transistor": {name: {key: value for key, value in result.items()} for name, result in results.items()},
+               "cpu_s": cpu}
+    (run.folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
+
     print(f"channel_ratio = {RATIO:.7f}")
-    print(f"code_mim = {codes.mim}")
-    print(f"code_mid = {codes.mid}")
-    print(f"code_fine_word = {codes.fine_word}")
-    print(f"search_runs = {len(trials)}")
-    print(f"search_cpu_s = {search_cpu:.1f}")
-    print(f"loop_cpu_s = {loop_cpu:.1f}")
-    print(f"wall_s = {time.time() - began:.1f}")
-    for name, value in values.items():
+    print(f"code_mim = {fit.mim}")
+    print(f"code_mid = {fit.mid}")
+    print(f"code_fine_word = {fit.word}")
+    print(f"fit_frequency_ghz = {fit.frequency / 1e9:.6f}")
+    print(f"fit_kvco_pct_per_v = {fit.slope_v / fit.frequency * 100:.4g}")
+    print(f"fit_fine_step_khz = {-fit.array_step / 1e3:.4g}")
+    print(f"fit_cell_step_khz = {-fit.cell_step / 1e3:.4g}")
+    print(f"locked = {int(locked)}")
+    print(f"settling_locked = {int(settle.locked)}")
+    for name, value in settle.values.items():
         print(f"{name} = {value:.6g}")
+    print(f"transistor_counts_right = {int(counts_right)}")
+    print(f"transistor_moduli = {''.join(str(modulus - 8) for modulus in expected)}")
+    print(f"charge_lagging_fc = {results['lagging']['charge'] * 1e15:.6g}")
+    print(f"charge_leading_fc = {results['leading']['charge'] * 1e15:.6g}")
+    print(f"charge_difference_fc = {charge_difference * 1e15:.6g}")
+    print(f"power_mw = {(results['lagging']['power'] + results['leading']['power']) / 2 * 1e3:.6g}")
+    for name, seconds in cpu.items():
+        print(f"{name}_cpu_s = {seconds:.1f}")
+    print(f"wall_s = {time.time() - began:.1f}")
     return 0
 
 

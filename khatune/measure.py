@@ -164,3 +164,44 @@ def power(time, volts, amps, start, stop):
     grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
     watts = np.interp(grid, time, volts) * np.interp(grid, time, amps)
     return float(np.sum((watts[1:] + watts[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def sample(time, value, at):
+    """value at one instant, linearly interpolated; an instant outside the run fails."""
+    time, value = _checked(time, value)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s is outside the run, {time[0]:g} to {time[-1]:g} s")
+    return float(np.interp(at, time, value))
+
+
+def code_at(time, bits, at, vdd):
+    """Binary value of logic lines (most significant first) at one instant, each read against vdd/2."""
+    code = 0
+    for line in bits:
+        level = sample(time, line, at)
+        if 0.3 * vdd < level < 0.7 * vdd:
+            raise MeasureError(f"a logic line is at {level:.3g} V at {at:g} s, between levels")
+        code = 2 * code + int(level >= vdd / 2)
+    return code
+
+
+def counts_between(divider, oscillator):
+    """Number of oscillator edges in each interval (d[k], d[k+1]] of the divider's edges."""
+    divider, oscillator = np.asarray(divider, dtype=float), np.asarray(oscillator, dtype=float)
+    if len(divider) < 2:
+        raise MeasureError("counting needs two divider edges at least")
+    if np.any(np.diff(divider) <= 0) or np.any(np.diff(oscillator) <= 0):
+        raise MeasureError("edges are not in time order")
+    if not len(oscillator) or oscillator[0] > divider[0] or oscillator[-1] < divider[-1]:
+        raise MeasureError("the oscillator's edges do not span the divider's")
+    return [int(count) for count in np.diff(np.searchsorted(oscillator, divider, side="right"))]
+
+
+def filter_charge(time, voltages, capacitances, start, stop):
+    """Charge taken up by a filter between two instants, the sum over its nodes of C times the change of voltage."""
+    total = 0.0
+    for node, capacitance in capacitances.items():
+        if node not in voltages:
+            raise MeasureError(f"no waveform of {node}")
+        total += capacitance * (sample(time, voltages[node], stop) - sample(time, voltages[node], start))
+    return total

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in ("mash11.sv", "divider_modulus.sv", "fine_dither.sv")]
 BENCH = ROOT / "tests" / "mash" / "tb_mash.sv"
-COSIM = ROOT / "benches" / "cosim"
+COSIM = ROOT / "tests" / "cosim"
 
 SUMMARY = re.compile(r"^mash: (\d+) passed, (\d+) failed$", re.M)
 VERDICT = re.compile(r"^(PASS|FAIL) (.*)$", re.M)

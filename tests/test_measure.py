@@ -148,3 +148,42 @@ def test_power_window_outside_the_run_fails():
         measure.power(time, np.ones_like(time), np.ones_like(time), 0.5e-6, 1.5e-6)
     with pytest.raises(MeasureError):
         measure.power(time, np.ones_like(time), np.ones(1000), 0, 1e-6)
+
+
+def test_sample_interpolates_and_refuses_outside():
+    time = np.array([0.0, 1e-9, 2e-9])
+    value = np.array([0.0, 1.0, 3.0])
+    assert measure.sample(time, value, 1.5e-9) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        measure.sample(time, value, 2.5e-9)
+    with pytest.raises(MeasureError):
+        measure.sample(time[:1], value[:1], 0.0)
+
+
+def test_code_reads_the_most_significant_line_first():
+    time = np.array([0.0, 1e-9])
+    high, low = np.full(2, VDD), np.zeros(2)
+    assert measure.code_at(time, [high, low, low], 0.5e-9, VDD) == 4
+    assert measure.code_at(time, [low, low, high], 0.5e-9, VDD) == 1
+    with pytest.raises(MeasureError):
+        measure.code_at(time, [np.full(2, VDD / 2)], 0.5e-9, VDD)
+
+
+def test_counts_between_divider_edges():
+    oscillator = np.arange(0, 60) * 1e-9 + 0.3e-9
+    divider = np.array([1.35e-9, 11.35e-9, 20.35e-9, 32.35e-9])
+    assert measure.counts_between(divider, oscillator) == [10, 9, 12]
+    with pytest.raises(MeasureError):
+        measure.counts_between(divider[::-1], oscillator)
+    with pytest.raises(MeasureError):
+        measure.counts_between(divider, oscillator[:20])
+
+
+def test_filter_charge_sign_and_size():
+    time = np.array([0.0, 10e-9, 20e-9])
+    voltages = {"a": np.array([0.9, 0.91, 0.92]), "b": np.array([0.9, 0.85, 0.8])}
+    charge = measure.filter_charge(time, voltages, {"a": 25e-12, "b": 1e-12}, 0.0, 20e-9)
+    assert charge == pytest.approx(25e-12 * 0.02 - 1e-12 * 0.1)
+    assert measure.filter_charge(time, voltages, {"a": 25e-12}, 20e-9, 0.0) < 0
+    with pytest.raises(MeasureError):
+        measure.filter_charge(time, voltages, {"c": 1e-12}, 0.0, 20e-9)

@@ -95,7 +95,7 @@ The test also synthesises both tops with Yosys, failing on latches or warnings, 
 
 ## Co-simulation
 
-benches/cosim holds simulation-only shells that put the RTL into an ngspice deck through the d_cosim code model and ivlng, the Icarus Verilog host. Each shell has one input vector and one output vector in the order d_cosim expects, MSB first, and a 1 ps timescale.
+tests/cosim holds simulation-only shells that put the RTL into an ngspice deck through the d_cosim code model and ivlng, the Icarus Verilog host. Each shell has one input vector and one output vector in the order d_cosim expects, MSB first, and a 1 ps timescale.
 
 | Shell | Inputs | Outputs | Settings |
 |---|---|---|---|
@@ -116,10 +116,10 @@ amodulators [ref_d start_d] [p2_d p1_d p0_d fine7_d fine6_d fine5_d fine4_d fine
 ngspice lowers the case of every sim_args string, so the image is named in lower case and relative to the run folder, where ngspice runs. The deck compiles it there from its .control section before the transient. The same command builds it by hand, from the repository root:
 
 ```
-iverilog -g2012 -o build/run/cosim_smoke/modulators.vvp -s modulators_cosim benches/cosim/modulators_cosim.sv benches/cosim/divider_modulus_cosim.sv benches/cosim/fine_dither_cosim.sv rtl/mash11.sv rtl/divider_modulus.sv rtl/fine_dither.sv
+iverilog -g2012 -o build/run/cosim_smoke/modulators.vvp -s modulators_cosim tests/cosim/modulators_cosim.sv tests/cosim/divider_modulus_cosim.sv tests/cosim/fine_dither_cosim.sv rtl/mash11.sv rtl/divider_modulus.sv rtl/fine_dither.sv
 ```
 
-A single use is built the same way with its own shell and top, for example `-s divider_modulus_cosim benches/cosim/divider_modulus_cosim.sv rtl/mash11.sv rtl/divider_modulus.sv`.
+A single use is built the same way with its own shell and top, for example `-s divider_modulus_cosim tests/cosim/divider_modulus_cosim.sv rtl/mash11.sv rtl/divider_modulus.sv`.
 
 ivlng is called at every accepted time point and switches threads each time. Over 4 µs at 20 ps steps (about 206 000 points) the instance costs about 5.6 s of CPU and its eleven dac_bridge outputs about 3.3 s, which is small beside the transistors of a closed-loop run.
 
