@@ -10,43 +10,10 @@ xdiv osc vss vss vdd vdd divin sky130_fd_sc_hd__inv_2
 xout osc vss vss vdd vdd outin sky130_fd_sc_hd__inv_1
 cwire osc vss 10f
 
-* code lines and vctrl, rewritten by the control script
-* 1k stands for the output of the logic that drives each line
-vmim1 dmim1 vss pwl(0 0)
-rmim1 dmim1 mim1 1k
-vmim0 dmim0 vss pwl(0 0)
-rmim0 dmim0 mim0 1k
-vmid5 dmid5 vss pwl(0 0)
-rmid5 dmid5 mid5 1k
-vmid4 dmid4 vss pwl(0 0)
-rmid4 dmid4 mid4 1k
-vmid3 dmid3 vss pwl(0 0)
-rmid3 dmid3 mid3 1k
-vmid2 dmid2 vss pwl(0 0)
-rmid2 dmid2 mid2 1k
-vmid1 dmid1 vss pwl(0 0)
-rmid1 dmid1 mid1 1k
-vmid0 dmid0 vss pwl(0 0)
-rmid0 dmid0 mid0 1k
-vfine7 dfine7 vss pwl(0 0)
-rfine7 dfine7 fine7 1k
-vfine6 dfine6 vss pwl(0 0)
-rfine6 dfine6 fine6 1k
-vfine5 dfine5 vss pwl(0 0)
-rfine5 dfine5 fine5 1k
-vfine4 dfine4 vss pwl(0 0)
-rfine4 dfine4 fine4 1k
-vfine3 dfine3 vss pwl(0 0)
-rfine3 dfine3 fine3 1k
-vfine2 dfine2 vss pwl(0 0)
-rfine2 dfine2 fine2 1k
-vfine1 dfine1 vss pwl(0 0)
-rfine1 dfine1 fine1 1k
-vfine0 dfine0 vss pwl(0 0)
-rfine0 dfine0 fine0 1k
+.include $ROOT/benches/include/code_drivers.spice
 vvctrl vctrl vss pwl(0 0.9)
 
-xring vdd vss vctrl iring mim1 mim0 mid5 mid4 mid3 mid2 mid1 mid0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 osc ring
+xring vdd vss vctrl iring mim1 mim0 mid5 mid4 mid3 mid2 mid1 mid0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith2 dith1 dith0 osc ring
 
 .control
 op

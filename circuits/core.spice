@@ -1,7 +1,7 @@
 .subckt khatune_core vdd vss ref rst_div rst_pfd hold en oen mim1 mim0 mid5 mid4 mid3 mid2 mid1 mid0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 p2 p1 p0 clk_out div wide hi lo
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith2 dith1 dith0 p2 p1 p0 clk_out div wide hi lo
 xosc vdd vss rst_div hold en oen mim1 mim0 mid5 mid4 mid3 mid2 mid1 mid0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 p2 p1 p0 clk_out div cpout vc1 icp_ref icomp vwin_lo vwin_hi khatune_osc
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith2 dith1 dith0 p2 p1 p0 clk_out div cpout vc1 icp_ref icomp vwin_lo vwin_hi khatune_osc
 xpfd vdd vss ref div rst_pfd up upb dn dnb wide pfd
 xcp vdd vss up upb dn dnb icp_ref en cpout cp
 xwincomp vdd vss vc1 vwin_lo vwin_hi icomp hi lo wincomp
@@ -16,10 +16,10 @@ cw_cpout cpout vss 5f $ pump to filter
 
 * the oscillator side, which the code search runs with the filter held
 .subckt khatune_osc vdd vss rst_div hold en oen mim1 mim0 mid5 mid4 mid3 mid2 mid1 mid0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 p2 p1 p0 clk_out div cpout vc1 icp_ref icomp vwin_lo vwin_hi
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith2 dith1 dith0 p2 p1 p0 clk_out div cpout vc1 icp_ref icomp vwin_lo vwin_hi
 xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias
 xring vdd vss vctrl iring mim1 mim0 mid5 mid4 mid3 mid2 mid1 mid0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 osc ring
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith2 dith1 dith0 osc ring
 xlpf vss cpout hold vmid vctrl vc1 lpf
 xdivider vdd vss osc p2 p1 p0 rst_div div divider
 xoutbuf vdd vss osc oen clk_out outbuf
