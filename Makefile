@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN := build/run
 
-.PHONY: setup loop test signoff plots benches clean
+.PHONY: setup loop loop-full test signoff plots benches clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
@@ -10,6 +10,10 @@ setup:
 # the typical-corner lock, as signoff runs it, with its run folder kept
 loop: setup
 	$(PYTHON) benches/loop.py --corner $(CORNER) --out $(RUN)/loop-$(CORNER)
+
+# the whole loop on transistors, about 70 minutes of one core a corner
+loop-full: setup
+	$(PYTHON) benches/loop.py --full --corner $(CORNER) --out $(RUN)/loop-full-$(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q

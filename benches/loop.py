@@ -8,7 +8,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -25,7 +24,7 @@ FRACTION = 512
 RATIO = N_INT + FRACTION / 65536
 PATTERN_CYCLES = 65536 // math.gcd(65536, FRACTION)
 START_ERROR_S = 1e-9
-SETTLE_RUN_S = 4e-6
+SETTLE_RUN_S = 5e-6
 OFFSET_S = 150e-12
 TEN = 10
 REFERENCE_EDGE_S = 100e-12
@@ -33,10 +32,11 @@ OPTIONS = ".option method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-11"
 KICK = "xring.s1"
 
 # code search
-SEARCH_SETTLE_S = 10e-9
-SEARCH_CYCLES = 20
+SEARCH_SETTLE_S = 8e-9
+SEARCH_CYCLES = 12
 FIT_CYCLES = 40
 SLOWEST_HZ = 0.45e9
+FIT_SLOWEST_HZ = 0.85e9
 FINE_SPAN = 4
 FIT_SWING_V = 0.2
 
@@ -98,16 +98,18 @@ def ngspice(folder, deck_text, name):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    # the child's own usage, since two runs may go side by side
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
     errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
     if failed := spice.FAILED_MEASURE.findall(text):
         errors += [f"measure {name} failed" for name in failed]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice failed on {deck}: exit code {done.returncode}, {errors[:3]}; see {log}")
-    return text, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    if process.returncode or errors:
+        raise BenchError(f"ngspice failed on {deck}: exit code {process.returncode}, {errors[:3]}; see {log}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def includes(run):
@@ -151,7 +153,11 @@ class Fit:
 
 
 class Search:
-    """The control-language lines of the code search, written as one ngspice run."""
+    """The control-language lines of the code search, written as one ngspice run.
+
+    Every vector that outlives a trial lives in the const plot, since each transient makes a plot of its own and the
+    trial's plot is destroyed once its frequency has been copied out.
+    """
 
     def __init__(self, vdd):
         self.vdd = vdd
@@ -161,13 +167,15 @@ class Search:
         self.lines.append(f"alter v{name} dc={self.vdd * level:.6g}")
 
     def trial(self, label, cycles=SEARCH_CYCLES):
-        stop = SEARCH_SETTLE_S + cycles / SLOWEST_HZ
+        stop = SEARCH_SETTLE_S + cycles / (SLOWEST_HZ if cycles == SEARCH_CYCLES else FIT_SLOWEST_HZ)
         self.lines += [f"tran 20p {stop:.6g} 0 20p",
                        f"meas tran first when v(osc)={self.vdd / 2:.6g} rise=1 td={SEARCH_SETTLE_S:.6g}",
                        f"meas tran last when v(osc)={self.vdd / 2:.6g} rise={cycles + 1} td={SEARCH_SETTLE_S:.6g}",
-                       f"let f = {cycles} / (last - first)",
-                       f"echo trial {label} mim $&mim mid $&mid array $&array cells $&cells vctrl $&vctrl frequency $&f",
-                       "destroy all"]
+                       f"let trial_frequency = {cycles} / (last - first)",
+                       'set frequency_value = "$&trial_frequency"',
+                       "setplot const", "destroy all", "let f = $frequency_value",
+                       f"echo trial {label} mim $&code_mim mid $&code_mid array $&code_array cells $&code_cells vctrl $&code_vctrl "
+                       "frequency $&f"]
 
     def set_array(self, vector):
         """Array lines from a control-language vector, bit by bit."""
@@ -175,7 +183,7 @@ class Search:
         for bit in reversed(range(8)):
             self.lines += [f"if rest ge {1 << bit}", f"alter vfine{bit} dc={self.vdd:.6g}", f"let rest = rest - {1 << bit}",
                            "else", f"alter vfine{bit} dc=0", "end"]
-        self.lines.append(f"let array = {vector}")
+        self.lines.append(f"let code_array = {vector}")
 
 
 def search_deck(run, target):
@@ -183,32 +191,32 @@ def search_deck(run, target):
     vdd = run.vdd
     search = Search(vdd)
     lines = search.lines
-    lines += [f"let target = {target:.9g}", "let mim = 0", "let mid = 32", "let array = 127", "let cells = 1",
-              f"let vctrl = {vdd / 2:.6g}"]
+    lines += [f"let target = {target:.9g}", "let code_mim = 0", "let code_mid = 32", "let code_array = 127", "let code_cells = 1",
+              f"let code_vctrl = {vdd / 2:.6g}"]
 
     # mim band
     search.set_line("mid5", 1)
     for band in range(4):
         search.set_line("mim1", band >> 1)
         search.set_line("mim0", band & 1)
-        lines.append(f"let mim = {band}")
+        lines.append(f"let code_mim = {band}")
         search.trial(f"centre{band}")
-        lines += [f"let distance{band} = abs(ln(f / target))"]
-    lines += ["let mim = 0", "let best = distance0"]
+        lines += [f"let distance{band} = abs(log(f / target))"]
+    lines += ["let code_mim = 0", "let best = distance0"]
     for band in range(1, 4):
-        lines += [f"if distance{band} lt best", f"let mim = {band}", f"let best = distance{band}", "end"]
+        lines += [f"if distance{band} lt best", f"let code_mim = {band}", f"let best = distance{band}", "end"]
     for band in range(4):
-        lines += [f"if mim eq {band}", f"alter vmim1 dc={vdd * (band >> 1):.6g}", f"alter vmim0 dc={vdd * (band & 1):.6g}",
+        lines += [f"if code_mim eq {band}", f"alter vmim1 dc={vdd * (band >> 1):.6g}", f"alter vmim0 dc={vdd * (band & 1):.6g}",
                   "end"]
 
     # mid code, a larger code is slower
     search.set_line("mid5", 0)
-    lines.append("let mid = 0")
+    lines.append("let code_mid = 0")
     for bit in reversed(range(6)):
         search.set_line(f"mid{bit}", 1)
-        lines.append(f"let mid = mid + {1 << bit}")
+        lines.append(f"let code_mid = code_mid + {1 << bit}")
         search.trial(f"mid{bit}")
-        lines += ["if f lt target", f"alter vmid{bit} dc=0", f"let mid = mid - {1 << bit}", "end"]
+        lines += ["if f lt target", f"alter vmid{bit} dc=0", f"let code_mid = code_mid - {1 << bit}", "end"]
 
     # fine word, from two codes far apart, then two codes FINE_SPAN apart around the estimate
     for code in (96, 160):
@@ -225,16 +233,16 @@ def search_deck(run, target):
 
     # control voltage and dither cells at the low code
     for name, swing in (("minus", -FIT_SWING_V), ("plus", FIT_SWING_V)):
-        lines += [f"alter vvctrl dc={vdd / 2 + swing:.6g}", f"let vctrl = {vdd / 2 + swing:.6g}"]
+        lines += [f"alter vvctrl dc={vdd / 2 + swing:.6g}", f"let code_vctrl = {vdd / 2 + swing:.6g}"]
         search.trial(name, FIT_CYCLES)
-    lines += [f"alter vvctrl dc={vdd / 2:.6g}", f"let vctrl = {vdd / 2:.6g}"]
+    lines += [f"alter vvctrl dc={vdd / 2:.6g}", f"let code_vctrl = {vdd / 2:.6g}"]
     search.set_line("dith2", 1)
     search.set_line("dith1", 1)
-    lines.append("let cells = 3")
+    lines.append("let code_cells = 3")
     search.trial("cells", FIT_CYCLES)
 
     levels = {name: 0 for name in CODE_LINES}
-    levels.update({"mid5": 1, "dith0": 1})
+    levels.update({"mid5": 1, "dith0": 1} | {f"fine{bit}": 1 for bit in range(7)})
     deck = ["code search and ring fit", *includes(run), "vip vdd 0 {vdd}", "vground vss 0 0", "ven en vss {vdd}",
             "voen oen vss {vdd}", "xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias", "cw_iring iring vss 5f",
             f"vvctrl vctrl vss {vdd / 2:.6g}", "* code lines, as the registers hold them"]
@@ -243,7 +251,7 @@ def search_deck(run, target):
     deck += [f"vrst_div rst_div vss pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)",
              f"xoscillator vdd vss vctrl iring rst_div oen {CODE_PORTS} p2 p1 p0 osc div clk_out khatune_oscillator",
              *clock_load(), "xloaddiv div vss vss vdd vdd div_load sky130_fd_sc_hd__inv_1",
-             OPTIONS, f".ic v(xoscillator.{KICK})=0", ".control", *lines, ".endc", ".end"]
+             OPTIONS, f".ic v(xoscillator.{KICK})=0", ".save v(osc)", ".control", *lines, ".endc", ".end"]
     return "\n".join(deck) + "\n"
 
 
@@ -387,7 +395,8 @@ def settled(run, text, stop):
     divider = measure.rising_edges(time_axis, vectors["v(div)"], low, high)
     window = 2 * PATTERN_CYCLES * PERIOD
     decision = measure.lock(reference, divider, stop - window, stop, time_axis[-1])
-    first = measure.pair(reference, divider, PERIOD, CLOSE_S, CLOSE_S + 1.5 * PERIOD, time_axis[-1])
+    early = FIRST_REFERENCE_S - PERIOD / 2 - 1e-9
+    first = measure.pair(reference, divider, PERIOD, early, early + 3 * PERIOD, time_axis[-1])
     mask = (time_axis >= stop - window) & (time_axis <= stop)
     values = {
         "static_phase_error_ps": decision.static_phase_error * 1e12,
@@ -431,8 +440,12 @@ def choose_start(settle, vectors, stop):
 # transistor run
 
 
-def transistor_deck(run, fit, reference_delay, close, stop, name, state, filter_state):
-    """The whole core on transistors. close releases the detector and starts the modulators; None keeps the loop open."""
+def transistor_deck(run, fit, reference_delay, close, stop, name, state=None, filter_state=None, hold=False):
+    """The whole core on transistors. close releases the detector and starts the modulators; None keeps the loop open.
+
+    With a state the modulators continue from it and the filter starts from filter_state with its hold switches off.
+    With hold the filter is held at vmid until close, as after a band search.
+    """
     vdd = run.vdd
     levels = {"mim1": fit.mim >> 1, "mim0": fit.mim & 1} | {f"mid{bit}": fit.mid >> bit & 1 for bit in range(6)}
     lines = [f"transistor run {name}", *includes(run), "vip vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vground vss 0 0",
@@ -444,18 +457,21 @@ def transistor_deck(run, fit, reference_delay, close, stop, name, state, filter_
              *[f"xload{name} {name} vss vss vdd vdd {name}_load sky130_fd_sc_hd__inv_1" for name in ("wide", "hi", "lo")],
              "* coarse code, as the registers hold it"]
     lines += [f"v{line} {line} vss {vdd * level:.6g}" for line, level in levels.items()]
-    lines += ["* logic drivers", "vhold hold_logic vss 0",
-              f"vrst_div rst_div_logic vss pwl(0 {{vdd}} {RELEASE_S:.9g} {{vdd}} {RELEASE_S + 50e-12:.9g} 0)"]
+    released = f"pwl(0 {{vdd}} {close:.9g} {{vdd}} {close + 50e-12:.9g} 0)" if close is not None else "{vdd}"
+    lines += ["* logic drivers", f"vhold hold_logic vss {released if hold else 0}",
+              f"vrst_div rst_div_logic vss pwl(0 {{vdd}} {RELEASE_S:.9g} {{vdd}} {RELEASE_S + 50e-12:.9g} 0)",
+              f"vrst_pfd rst_pfd_logic vss {released}"]
     if close is None:
-        lines += ["vrst_pfd rst_pfd_logic vss {vdd}", "vstart start vss 0"]
+        lines += ["vstart start vss 0"]
     else:
-        lines += [f"vrst_pfd rst_pfd_logic vss pwl(0 {{vdd}} {close:.9g} {{vdd}} {close + 50e-12:.9g} 0)",
-                  f"vstart start vss pwl(0 0 {close:.9g} 0 {close + 50e-12:.9g} {{vdd}})"]
+        lines += [f"vstart start vss pwl(0 0 {close:.9g} 0 {close + 50e-12:.9g} {{vdd}})"]
     logic = ["p2", "p1", "p0", *[f"fine{bit}" for bit in reversed(range(8))], *[f"dith{bit}" for bit in reversed(range(3))]]
     lines += [f"xbuf{line} {line}_logic vss vss vdd vdd {line} sky130_fd_sc_hd__buf_1"
               for line in logic + ["rst_div", "rst_pfd", "hold"]]
-    loads = [f"+divider_{key}={value}" for key, value in zip(STATE_NAMES + ["modulated"], state[1])]
-    loads += [f"+fine_{key}={value}" for key, value in zip(STATE_NAMES + ["cells"], state[2])]
+    loads = []
+    if state is not None:
+        loads += [f"+divider_{key}={value}" for key, value in zip(STATE_NAMES + ["modulated"], state[1])]
+        loads += [f"+fine_{key}={value}" for key, value in zip(STATE_NAMES + ["cells"], state[2])]
     arguments = " ".join(f'"{argument}"' for argument in
                          ["modulators.vvp", f"+n_int={N_INT}", f"+fraction={FRACTION}", f"+fine_word={fit.word}", *loads])
     lines += ["* modulators in the logic, loaded with the settling run's state",
@@ -468,8 +484,11 @@ def transistor_deck(run, fit, reference_delay, close, stop, name, state, filter_
     step = 1 / (RATIO * REFERENCE_HZ) / 50
     saved = ["v(ref)", "v(refsource)", "v(div)", "v(xcore.osc)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(xcore.xcontrol.cpout)",
              "v(xcore.xcontrol.vmid)", "v(vdd)", "i(vip)", "v(p0)", "v(p1)", "v(p2)"]
-    lines += [OPTIONS, f".ic v(xcore.xoscillator.{KICK})=0 v(xcore.vc1)={filter_state['vc1']:.9g} "
-              f"v(xcore.vctrl)={filter_state['vctrl']:.9g} v(xcore.xcontrol.cpout)={filter_state['cpout']:.9g}",
+    preset = ""
+    if filter_state is not None:
+        preset = (f" v(xcore.vc1)={filter_state['vc1']:.9g} v(xcore.vctrl)={filter_state['vctrl']:.9g}"
+                  f" v(xcore.xcontrol.cpout)={filter_state['cpout']:.9g}")
+    lines += [OPTIONS, f".ic v(xcore.xoscillator.{KICK})=0{preset}",
               ".control", f"tran {step:.6g} {stop:.9g} 0 {step:.6g}", f"write {name}.raw {' '.join(saved)}", "rusage time",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -516,10 +535,45 @@ def ten_cycles(run, vectors, reference_edge, expected):
             "counts_right": counts == asked and asked == expected}
 
 
+def full_loop(run, fit, cpu):
+    """The whole loop on transistors from a 1 ns start error for SETTLE_RUN_S, filter held at vmid until close."""
+    folder = run.folder / "full"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "modulators.vvp").write_bytes((run.folder / "modulators.vvp").read_bytes())
+    latency_stop = RELEASE_S + 2.5 * PERIOD
+    _, cpu["latency"] = ngspice(folder, transistor_deck(run, fit, 0, None, latency_stop, "latency", hold=True), "latency")
+    first, buffer_delay = first_divider_edge(run, raw.read(folder / "latency.raw"))
+    delay, reference_edge, close = placed(first, buffer_delay, START_ERROR_S)
+    stop = close + SETTLE_RUN_S
+    _, cpu["loop"] = ngspice(folder, transistor_deck(run, fit, delay, close, stop, "loop", hold=True), "loop")
+    vectors = raw.read(folder / "loop.raw")
+    check_operating_point(vectors, "v(xcore.xcontrol.vmid)", run, "whole loop")
+    time_axis = vectors["time"]
+    if time_axis[-1] < stop * (1 - 1e-12):
+        raise BenchError(f"the whole loop ends at {time_axis[-1]:g} s, before {stop:g} s")
+    low, high = 0.3 * run.vdd, 0.7 * run.vdd
+    reference = measure.rising_edges(time_axis, vectors["v(ref)"], low, high)
+    divider = measure.rising_edges(time_axis, vectors["v(div)"], low, high)
+    window = 2 * PATTERN_CYCLES * PERIOD
+    decision = measure.lock(reference, divider, stop - window, stop, time_axis[-1])
+    start = measure.pair(reference, divider, PERIOD, reference_edge - PERIOD / 2 - 1e-9,
+                         reference_edge + 2.5 * PERIOD, time_axis[-1])
+    return decision, {
+        "locked": int(decision.locked),
+        "static_phase_error_ps": decision.static_phase_error * 1e12,
+        "power_mw": measure.power(time_axis, vectors["v(vdd)"], -vectors["i(vip)"], stop - window, stop) * 1e3,
+        "period_error_ppm": decision.period_error_ppm,
+        "settle_change_ps": decision.settle_change * 1e12,
+        "cycle_slips": decision.slips,
+        "start_phase_error_ps": start.errors[0] * 1e12 if len(start.errors) else float("nan"),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="the loop in its two-run form at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out")
+    parser.add_argument("--full", action="store_true", help="the whole loop on transistors in place of the two runs")
     arguments = parser.parse_args()
     run = setup(arguments)
     began = time.time()
@@ -530,6 +584,19 @@ def main():
 
         text, cpu["search"] = ngspice(run.folder / "search", search_deck(run, target), "search")
         fit = fit_from(parse_trials(text), run.vdd, target)
+
+        if arguments.full:
+            decision, values = full_loop(run, fit, cpu)
+            if not decision.locked:
+                print(f"not locked: {'; '.join(decision.reasons())}", file=sys.stderr)
+            (run.folder / "loop-full.json").write_text(json.dumps({"corner": run.corner, "fit": dataclasses.asdict(fit),
+                                                                   **values, "cpu_s": cpu}, indent=1) + "\n")
+            for name, value in values.items():
+                print(f"{name} = {value:.6g}")
+            for name, seconds in cpu.items():
+                print(f"{name}_cpu_s = {seconds:.1f}")
+            print(f"wall_s = {time.time() - began:.1f}")
+            return 0
 
         stop = CLOSE_S + SETTLE_RUN_S
         (run.folder / "settling").mkdir(parents=True, exist_ok=True)

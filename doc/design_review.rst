@@ -66,6 +66,39 @@ Findings on the plan
      - Bands reach 0.65 to 1.75 GHz at tt, MIM centres about 26% apart, mid step 0.5 to 0.65%, MIM overlap at least 8%.
      - Exists: the ring's sizing bench prints the band ends at tt. Pending: the range rows at every corner, then on the extracted ring.
 
+Findings after the first loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The first ring locks 1.0 GHz at ss only on its fastest MIM band at mid 37, and its ss top is 1.393 GHz with 3 fF of wire on each stage node. An extracted ring at 0.45 to 0.8 of its schematic then tops out at 0.63 to 1.11 GHz, so range_high fails once the ring is drawn.
+     - high
+     - Every ring net carries a wire load from a floorplan, and with those loads the fastest code reaches at least 1.44 GHz at ss and the slowest at most 0.9 GHz at ff.
+     - RING_11
+   * - 12
+     - The ten-cycle transistor run restarted the divider's modulator from reset. At 10 + 1/128 its first overflow comes at cycle 16, so all ten cycles ask for a modulus of 10 and a late or stuck p passes. A correct loop given a small positive offset also ends with net dn charge, because the fraction alone moves each divider edge 7.8 ps earlier.
+     - high
+     - The transistor run starts from a state of the settling run's modulators at which the ten cycles ask for two moduli at least, prints the sequence, and judges the correction by the difference between runs with offsets of +150 ps and −150 ps from the same state.
+     - LOOP_12
+   * - 13
+     - A retry after a failed acquire started after the whole first attempt and repeated the mid search, settle and lock detection, so lock came at 113 µs or later.
+     - medium
+     - A reach check over M/8 at the mid end code, a retry that starts at the mid search, a 4 µs settle, and an acquire that ends at its first loss indication, about 97 µs in all.
+     - LOGIC_13
+   * - 14
+     - Twelve ring jobs on eight cores run in two waves, the loop waits for its fit, and the first loop's code search alone took 532 to 636 s of CPU, so the last corner's chain was about 33 minutes before the flow and faults.
+     - low
+     - The code search runs in one ngspice process, and the budget is taken as the critical path from measured CPU time.
+     - CI_14
+
 Cases from a second reading
 ---------------------------
 

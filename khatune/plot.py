@@ -15,10 +15,10 @@ from khatune import measure, raw  # noqa: E402
 
 
 def lock_transient(folder, output, run_name=None):
-    """vctrl and the phase error of each reference cycle against time, from a loop bench run."""
+    """vctrl and the phase error of each reference cycle against time, from a loop bench's settling run."""
     folder = Path(folder)
     run = json.loads((folder / "loop.json").read_text())
-    vectors = raw.read(folder / "loop.raw")
+    vectors = raw.read(folder / "settling" / "settling.raw")
     time = vectors["time"]
     vdd = run["vdd"]
     reference = measure.rising_edges(time, vectors["v(ref)"], 0.3 * vdd, 0.7 * vdd)
@@ -29,17 +29,18 @@ def lock_transient(folder, output, run_name=None):
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=100)
     shown = time >= close - 20e-9
-    top.plot((time[shown] - close) * 1e6, vectors["v(xcore.xosc.vctrl)"][shown], linewidth=0.6)
+    top.plot((time[shown] - close) * 1e6, vectors["v(vctrl)"][shown], linewidth=0.6)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
     bottom.plot((pairing.reference - close) * 1e6, pairing.errors * 1e12, ".", markersize=2)
-    bottom.axhline(run["static_phase_error_ps"], color="tab:red", linewidth=0.8,
-                   label=f"mean over the last µs: {run['static_phase_error_ps']:.0f} ps")
+    static = run["settling"]["static_phase_error_ps"]
+    bottom.axhline(static, color="tab:red", linewidth=0.8, label=f"mean over the last two fraction patterns: {static:.0f} ps")
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time after loop close (µs)")
     bottom.grid(alpha=0.3)
     bottom.legend(loc="upper right", fontsize=8)
-    title = f"Lock transient, {run['corner']}, N = {run['ratio']:.7f}, transistor schematic"
+    title = (f"Lock transient, {run['corner']}, N = {run['ratio']:.7f}, settling run\n"
+             "detector, pump, filter, comparator and bias on transistors, ring and divider fitted")
     top.set_title(title + (f"\n{run_name}" if run_name else ""), fontsize=9)
     figure.tight_layout()
     figure.savefig(output)

@@ -22,6 +22,7 @@ module settling_cosim (
 
     always @(posedge div) modulus <= p;
 
-    initial modulus = 3'd0;
+    // the first cycles before any divider edge run at the held modulus
+    initial #1 modulus = p;
 
 endmodule
