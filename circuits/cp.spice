@@ -1,15 +1,15 @@
 .subckt cp vdd vss up upb dn dnb icp_ref en out
 
 * pmos reference and source
-xmp_ref icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit at 10u, l=4 for output resistance, w/l=8 keeps vsg near 0.7 and headroom at 1.35 v
-xmp_src psrc icp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 m=10 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ ten units for 100u
+xmp_ref icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ unit at 10u, w/l=16 stays saturated with 0.26 v at vmid + 0.45 and ss, l=6 for output resistance
+xmp_src psrc icp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 nf=4 m=10 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ ten units for 100u
 xmp_out out upb psrc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt trips near 0.5 v as the nmos switches trip 0.5 v below vdd, 5 um holds the drop near 0.1 v
 xmp_dum dummy up psrc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the out switch
 
 * nmos reference and sink
-xmp_mir nb icp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.5 l=4 nf=1 ad=9.135 as=9.135 pd=63.58 ps=63.58 $ unit less 1.5 percent, its vsd is 0.35 v above the diode's
-xmn_ref nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit at 10u, l=4 for output resistance, w/l=4 for headroom at 0.45 v
-xmn_snk nsnk nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ten units for 100u
+xmp_mir nb icp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=94.56 l=6 nf=4 ad=13.71 as=20.57 pd=95.72 ps=143.58 $ unit less 1.5 percent, its vsd is 0.35 v above the diode's
+xmn_ref nb nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit at 10u, w/l=4 for headroom at vmid - 0.45, l=6 for output resistance, one finger as the sink
+xmn_snk nsnk nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 nf=1 m=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ ten units for 100u, single fingers keep the locked offset of the narrower sink
 xmn_out out dn nsnk vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ its drop keeps the sink below 0.9 v vds at high out
 xmn_dum dummy dnb nsnk vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the out switch
 
@@ -25,7 +25,7 @@ xmp_in1 pa out ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=
 xmp_in2 dummy dummy ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xmp_in1
 xmn_ld1 pa pa vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load
 xmn_ld2 dummy pa vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load
-xmp_tl ptail icp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five units of w/l, about 50u
+xmp_tl ptail icp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ five units of w/l, about 50u
 xcap_dum dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1p, holds the dummy through a one-sided pulse
 
 * enable
@@ -43,5 +43,7 @@ cw_dn dn vss 3f $ from the detector
 cw_dnb dnb vss 3f $ from the detector
 cw_en en vss 2f $ enable line
 cw_dummy dummy vss 1f $ local
-cw_nb nb vss 1f $ local
+cw_nb nb vss 4f $ across the sink row
+cw_psrc psrc vss 15f $ across the ten source units
+cw_nsnk nsnk vss 8f $ across the ten sink units
 .ends
