@@ -134,7 +134,15 @@ Standard-threshold 6 µm PMOS switches gave a lighter gate load, but they conduc
 
 ### Headroom at ss
 
-At ss (1.71 V, 125 C) out = 1.35 V leaves the source and its switch only 0.36 V, and the up current falls 8 % below the dn current there (at 1.20 V the mismatch is 1.9 %). This is open. The loop keeps out near vmid = 0.855 V at ss, so it is not expected to settle there.
+At ss (1.71 V, 125 C) the top of the control range, vmid + 0.45 = 1.305 V, left the source and its switch 0.405 V. The switch took 0.14 V of it, the W/L = 8 source units left saturation, and the up current fell 5.1 % below dn there (8.3 % at 1.35 V). The source units are now W/L = 16 at L = 6, which keeps them saturated on the 0.26 V that remains, and the sink units W/L = 4 at L = 6 for output resistance. The pump bench now gives +2.0 to -1.3 % at tt, +2.1 to -2.1 % at ss and +2.0 to -1.7 % at ff over vmid ± 0.45 V, and +0.2, +0.5 and -0.2 % at vmid. The larger gates put about 60 pF on icp_ref, so the pump's current now settles within 1 % 2.2 µs after en rises at tt, against 0.8 µs before.
+
+### Sink fingers moved the locked offset
+
+The first resized sink was drawn as two 12 µm fingers a unit. With the detector, its locked offset at 0.9 V came out about 6 ps more negative than the earlier pump at all three corners (-4.1 ps against 2.1 ps at tt in cp_lock). With single 24 µm fingers it stays within 2 ps of the earlier pump (1.7, 11.6 and -3.2 ps at tt, ss and ff), so the loop sees the same pump near vmid.
+
+### Sweep end lost to rounding
+
+The first pump bench swept the forced output from vmid - 0.45 to vmid + 0.45 V in steps of 0.45 V. Under mismatch vmid moved, rounding dropped the last point, and ngspice printed the vmid value as the high end with only a warning. The sweep now stops 0.15 V past its last point.
 
 ## Loop filter
 
