@@ -136,6 +136,10 @@ Standard-threshold 6 µm PMOS switches gave a lighter gate load, but they conduc
 
 At ss (1.71 V, 125 C) the top of the control range, vmid + 0.45 = 1.305 V, left the source and its switch 0.405 V. The switch took 0.14 V of it, the W/L = 8 source units left saturation, and the up current fell 5.1 % below dn there (8.3 % at 1.35 V). The source units are now W/L = 16 at L = 6, which keeps them saturated on the 0.26 V that remains, and the sink units W/L = 4 at L = 6 for output resistance. The pump bench now gives +2.0 to -1.3 % at tt, +2.1 to -2.1 % at ss and +2.0 to -1.7 % at ff over vmid ± 0.45 V, and +0.2, +0.5 and -0.2 % at vmid. The larger gates put about 60 pF on icp_ref, so the pump's current now settles within 1 % 2.2 µs after en rises at tt, against 0.8 µs before.
 
+### Fast and hot at low supply
+
+The pump bench was run once at four crossings of the specification's ranges. At ff, 125 C and 1.71 V the bias block gives 161 µA in place of 100 µA, the source and its switch need more of the 0.405 V above vmid + 0.45 V, and the up current falls 6.3 % below dn there. The other crossings stay within 2.6 % (ss at -40 C with 1.71 and 1.89 V, ff at 125 C with 1.89 V, where the bias gives 66 to 166 µA). This is open. Either the bias current's spread over the crossings or the switch drop must come down before the crossings can close.
+
 ### Sink fingers moved the locked offset
 
 The first resized sink was drawn as two 12 µm fingers a unit. With the detector, its locked offset at 0.9 V came out about 6 ps more negative than the earlier pump at all three corners (-4.1 ps against 2.1 ps at tt in cp_lock). With single 24 µm fingers it stays within 2 ps of the earlier pump (1.7, 11.6 and -3.2 ps at tt, ss and ff), so the loop sees the same pump near vmid.
