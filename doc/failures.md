@@ -138,7 +138,7 @@ At ss (1.71 V, 125 C) the top of the control range, vmid + 0.45 = 1.305 V, left 
 
 ### Fast and hot at low supply
 
-The pump bench was run once at four crossings of the specification's ranges. At ff, 125 C and 1.71 V the bias block gives 161 µA in place of 100 µA, the source and its switch need more of the 0.405 V above vmid + 0.45 V, and the up current falls 6.3 % below dn there. The other crossings stay within 2.3 % (ss at -40 C with 1.71 and 1.89 V, ff at 125 C with 1.89 V, where the bias gives 66 to 166 µA). This is open. Either the bias current's spread over the crossings or the switch drop must come down before the crossings can close.
+The pump bench was run once at four crossings of the specification's ranges. At ff, 125 C and 1.71 V the bias block gives 161 µA in place of 100 µA, the source and its switch need more of the 0.405 V above vmid + 0.45 V, and the up current falls 6.3 % below dn there. The other crossings stay within 2.3 % (ss at -40 C with 1.71 and 1.89 V, ff at 125 C with 1.89 V, where the bias gives 66 to 166 µA). This is open. In a sizing probe with 161 µA from an ideal reference, 8 µm PMOS switches bring that end to -2.1 %, but they load the detector's up drivers, whose edges were matched on the 5 µm switches, 60 % more. Either the bias current's spread or the switch drop must come down before the crossings can close.
 
 ### Sink fingers moved the locked offset
 
