@@ -1,0 +1,342 @@
+import cocotb
+
+from harness import (CAL, CTRL, FINE, MODE, RATIO, STATUS, Checks, Loop, is_close, microseconds, ratio_word,
+                     record, REFERENCE_HZ)
+
+# cold start to the lock flag, the specification's limit
+LOCK_LIMIT_US = 100
+# about twice the retry's budget, so a late lock is still seen and timed
+RUN_LIMIT_CYCLES = 20000
+IN_LOCK_CYCLES = 512
+# the modulus steps alone move the divider edge by up to two ring periods, so lock is judged against the
+# detector's wide threshold
+WIDE_S = 3e-9
+
+LOCKED, FAILED, DETECT, GATE = 8, 9, 6, 1
+
+
+def channel_name(ratio):
+    return f"{ratio:.5f}".rstrip("0").replace(".", "p")
+
+
+def legal(ratio):
+    return min(max(ratio, 9.0), 12.0)
+
+
+@cocotb.test()
+async def reset_values(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    loop.analog = loop.fresh_model()
+    dut.presetn.value = 0
+    unknown = 0
+    for _ in range(3):
+        await loop.step()
+        for handle in (dut.outputs, dut.prdata, dut.pready, dut.pslverr):
+            unknown += not handle.value.is_resolvable
+    dut.presetn.value = 1
+    loop.cycle = 0
+    for _ in range(600):
+        await loop.step()
+        for handle in (dut.outputs, dut.prdata, dut.pready, dut.pslverr):
+            unknown += not handle.value.is_resolvable
+    check(unknown == 0, f"{unknown} samples with an unknown output in reset and 600 cycles after it")
+    check(await loop.write(CTRL, 1) == 0, "enable written")
+    await loop.run(1000)
+    check(dut.outputs.value.is_resolvable, "outputs known 1000 cycles after enable")
+    value, _ = await loop.read(CAL)
+    check(value & 0x0F000000 == 0x09000000, f"window default M = 512 ({value:#010x})")
+    value, _ = await loop.read(FINE)
+    check(value & 0xFFFF == 0x8000, f"park word default 0x8000 ({value:#010x})")
+    check.done()
+
+
+async def cold_start(loop, check, ratio, label):
+    """A cold start timed from reset to the lock flag, then the ring's mean frequency in lock."""
+    check(await loop.start(ratio) == 0, f"{label}: setup writes accepted")
+    locked = await loop.lock(RUN_LIMIT_CYCLES)
+    if not check(locked is not None and locked.locked, f"{label}: lock flag set "
+                 f"({'cal_fail' if locked is not None else 'nothing'} within {microseconds(RUN_LIMIT_CYCLES):g} us)"):
+        return None
+    time_us = microseconds(locked.cycle)
+    check(time_us <= LOCK_LIMIT_US, f"{label}: lock flag {time_us:.2f} us after reset (limit {LOCK_LIMIT_US} us)")
+    await in_lock(loop, check, ratio, label)
+    check(loop.now.locked and loop.now.oen, f"{label}: lock flag and output gate held {IN_LOCK_CYCLES} cycles later")
+    return time_us
+
+
+async def in_lock(loop, check, ratio, label):
+    frequency, edges, worst = await loop.in_lock(IN_LOCK_CYCLES)
+    check(is_close(frequency, ratio * REFERENCE_HZ, 2e-3),
+          f"{label}: ring at {frequency / 1e9:.6f} GHz in lock, channel {ratio * REFERENCE_HZ / 1e9:.6f} GHz")
+    check(abs(edges - IN_LOCK_CYCLES) <= 1 and worst < WIDE_S,
+          f"{label}: {edges} divider edges in {IN_LOCK_CYCLES} cycles, phase error within {worst * 1e12:.0f} ps")
+
+
+@cocotb.test()
+@cocotb.parametrize(ratio=[9.0, 10 + 1 / 128, 10.5, 11.99, 12.0])
+async def cold_start_channel(dut, ratio):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    time_us = await cold_start(loop, check, ratio, f"N = {ratio:g}")
+    if time_us is not None:
+        record(f"lock_time_us_{channel_name(ratio)}", round(time_us, 3))
+        record("codes_" + channel_name(ratio), f"{loop.now.mim} {loop.now.mid} {loop.now.word:#06x}")
+    check.done()
+
+
+def gap_targets(centres):
+    """A channel between each pair of neighbouring band centres that the channel range reaches."""
+    targets = []
+    for faster, slower in zip(centres, centres[1:]):
+        low, high = slower / REFERENCE_HZ, faster / REFERENCE_HZ
+        middle = (low + high) / 2
+        ratio = legal(middle)
+        if low < ratio < high:
+            targets.append(round(ratio * 65536) / 65536)
+    return targets
+
+
+@cocotb.test()
+async def band_gaps(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    centres = loop.band_centres()
+    dut._log.info("band centres %s GHz", " ".join(f"{centre / 1e9:.4f}" for centre in centres))
+    targets = gap_targets(centres)
+    check(len(targets) >= 2, f"{len(targets)} gaps between band centres lie in the channel range")
+    for ratio in targets:
+        label = f"gap target N = {ratio:.5f}"
+        time_us = await cold_start(loop, check, ratio, label)
+        if time_us is not None:
+            check(not loop.now.retried, f"{label}: locked on the first band ({loop.now.mim})")
+            record(f"gap_lock_time_us_{channel_name(ratio)}", round(time_us, 3))
+    check.done()
+
+
+@cocotb.test()
+async def retry_after_failed_band(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    centres = loop.band_centres()
+    ratio = gap_targets(centres)[0]
+    label = f"forced fail at N = {ratio:.5f}"
+
+    # the first acquire sees a held wide flag on every cycle, as from a loop that cannot lock
+    loop.wide = lambda loop: loop.now.state == DETECT and not loop.now.retried
+    await loop.start(ratio)
+    first = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.retried)
+    if not check(first is not None, f"{label}: the first acquire failed and the retry began"):
+        check.done()
+    first_mim = first.mim
+    loop.keep_history = True
+    locked = await loop.lock(RUN_LIMIT_CYCLES)
+    codes = [now.coarse for now, _ in loop.history]
+    if check(locked is not None and locked.locked, f"{label}: lock flag set after the retry"):
+        time_us = microseconds(locked.cycle)
+        check(time_us <= LOCK_LIMIT_US, f"{label}: lock flag {time_us:.2f} us after reset (limit {LOCK_LIMIT_US} us)")
+        record("retry_lock_time_us", round(time_us, 3))
+    moved = [code for code in codes if code != codes[0]]
+    searched = [mim for mim, _ in moved]
+    check(abs(locked.mim - first_mim) == 1 if locked else False,
+          f"{label}: retry on the neighbouring band ({first_mim} then {locked.mim if locked else '-'})")
+    check(len(set(searched)) == 1, f"{label}: the retry kept one band (bands seen {sorted(set(searched))})")
+    check(bool(moved) and moved[0][1] == 32, f"{label}: the retry began at the mid search (first code {moved[:1]})")
+    check(not any(now.oen for now, _ in loop.history if not now.locked),
+          f"{label}: output gate shut until the lock flag")
+    check.done()
+
+
+@cocotb.test()
+async def calibration_fails(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    # a wide flag stuck high: no acquire can end in lock
+    loop.wide = lambda loop: True
+    await loop.start(10.5)
+    loop.keep_history = True
+    failed = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.cal_fail)
+    check(failed is not None, "cal_fail set")
+    if failed is not None:
+        record("cal_fail_time_us", round(microseconds(failed.cycle), 3))
+        check(failed.retried, "cal_fail only after the retry")
+    await loop.run(500)
+    check(loop.now.cal_fail and loop.now.state == FAILED, "cal_fail held 500 cycles later")
+    check(not any(now.oen for now, _ in loop.history), "output gate never opened")
+    check(loop.now.hold and loop.now.rst_pfd, "loop held open after the failure")
+    status, _ = await loop.read(STATUS)
+    check(status & 0b101 == 0b100, f"status shows cal_fail and no lock ({status:#010x})")
+    check.done()
+
+
+async def locked_at(loop, check, ratio):
+    await loop.start(ratio)
+    locked = await loop.lock(RUN_LIMIT_CYCLES)
+    ok = check(locked is not None and locked.locked, f"locked at N = {ratio:g} before the case")
+    await loop.run(64)
+    return ok
+
+
+@cocotb.test()
+async def freeze_and_release(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    if not await locked_at(loop, check, 10 + 1 / 128):
+        check.done()
+    coarse = loop.now.coarse
+
+    # a held hi moves the word down one LSB every 4 cycles while tracking runs
+    loop.hi = lambda loop: True
+    loop.lo = lambda loop: False
+    before = loop.now.word
+    await loop.run(100)
+    check(loop.now.word < before, f"tracking moves the word ({before:#06x} to {loop.now.word:#06x})")
+
+    check(await loop.write(MODE, 0b11) == 0, "freeze written")
+    frozen = loop.now.word
+    loop.keep_history = True
+    await loop.run(600)
+    words = {now.word for now, _ in loop.history}
+    dithers = {now.dith for now, _ in loop.history}
+    check(words == {frozen}, f"word held while frozen (seen {sorted(words)})")
+    check(len(dithers) >= 2, f"dither still running while frozen (cells {sorted(dithers)})")
+    check(all(now.locked and now.oen and now.state == LOCKED and now.coarse == coarse for now, _ in loop.history),
+          "lock, gate and coarse code held while frozen, with no restart")
+
+    check(await loop.write(MODE, 0b01) == 0, "release written")
+    loop.history = []
+    await loop.run(300)
+    moved = next((index for index, (now, _) in enumerate(loop.history) if now.word != frozen), None)
+    check(moved is not None and moved < 8, f"tracking resumed {moved} cycles after the release")
+    check(all(now.locked and now.oen and now.coarse == coarse for now, _ in loop.history),
+          "lock, gate and coarse code held after the release")
+    check.done()
+
+
+@cocotb.test()
+async def ratio_change_after_lock(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    if not await locked_at(loop, check, 10.0):
+        check.done()
+    old = loop.now.coarse
+    loop.keep_history = True
+    check(await loop.write(RATIO, ratio_word(11.3)) == 0, "new ratio 11.3 accepted")
+    written = loop.cycle
+    dropped = await loop.run(8, until=lambda now: not now.locked)
+    check(dropped is not None, "lock flag dropped by the restart")
+    relocked = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.locked)
+    history = [now for now, _ in loop.history]
+    shut = next((now.cycle for now in history if not now.oen), None)
+    moved = next((now.cycle for now in history if now.coarse != old), None)
+    check(shut is not None and moved is not None and shut < moved,
+          f"gate shut at cycle {shut}, before the codes moved at cycle {moved}")
+    after = [now for now in history if shut is not None and now.cycle >= shut]
+    reopened = [now.cycle for previous, now in zip(after, after[1:]) if now.oen and not previous.oen]
+    if check(relocked is not None, "lock flag set on the new channel"):
+        time_us = microseconds(relocked.cycle - written)
+        check(time_us <= LOCK_LIMIT_US, f"relock {time_us:.2f} us after the write")
+        record("relock_time_us", round(time_us, 3))
+        check(not reopened, f"no edge on the output gate before the new lock (rose at {reopened})")
+        await loop.run(4)
+        check(loop.now.oen, "gate open after the new lock")
+        await in_lock(loop, check, 11.3, "new channel N = 11.3")
+    check.done()
+
+
+@cocotb.test()
+async def chattering_window(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    if not await locked_at(loop, check, 10 + 1 / 128):
+        check.done()
+
+    def pattern(bits):
+        return lambda loop: bits[loop.cycle % len(bits)] == "1"
+
+    # ripple that crosses both thresholds, two samples in four each: no majority
+    loop.hi, loop.lo = pattern("1100"), pattern("0011")
+    await loop.run(8)
+    start = loop.now.word
+    await loop.run(400)
+    check(loop.now.word == start, f"two in four on hi and lo: word held ({start:#06x} to {loop.now.word:#06x})")
+
+    loop.hi, loop.lo = pattern("1010"), pattern("0000")
+    await loop.run(8)
+    start = loop.now.word
+    await loop.run(400)
+    check(loop.now.word == start, f"two in four on hi alone: word held ({start:#06x} to {loop.now.word:#06x})")
+
+    loop.hi, loop.lo = pattern("1110"), pattern("0001")
+    await loop.run(8)
+    start = loop.now.word
+    await loop.run(400)
+    steps = start - loop.now.word
+    check(98 <= steps <= 102, f"three in four on hi: {steps} LSB down in 400 cycles (100 expected)")
+
+    loop.hi, loop.lo = pattern("0100"), pattern("1011")
+    await loop.run(8)
+    start = loop.now.word
+    await loop.run(400)
+    steps = loop.now.word - start
+    check(98 <= steps <= 102, f"three in four on lo: {steps} LSB up in 400 cycles (100 expected)")
+    check(loop.now.locked, "lock held")
+    check.done()
+
+
+@cocotb.test()
+async def wide_from_up_error(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    if not await locked_at(loop, check, 10.5):
+        check.done()
+    count = loop.now.wide_count
+
+    # the detector holds wide after a 4 ns up-leading error until the next rising reference edge samples it
+    def errors_at(cycles):
+        marks = {loop.cycle + offset for offset in cycles}
+        return lambda loop: loop.cycle in marks or loop.result.wide
+
+    loop.wide = errors_at([0, 5, 10])
+    await loop.run(40)
+    check(loop.now.wide_count == count + 3, f"three errors counted ({loop.now.wide_count - count})")
+    check(loop.now.locked, "three in 16: lock held")
+    status, _ = await loop.read(STATUS)
+    check(not status & 0b10, "loss bit clear")
+
+    loop.keep_history = True
+    loop.wide = errors_at([0, 4, 8, 12])
+    fourth = loop.cycle + 12
+    await loop.run(40)
+    dropped = next((now.cycle for now, _ in loop.history if not now.locked), None)
+    check(dropped is not None and fourth < dropped <= fourth + 4,
+          f"four in 16: lock flag dropped at cycle {dropped}, fourth error at {fourth}")
+    check(loop.now.wide_count == count + 7, f"seven errors counted ({loop.now.wide_count - count})")
+    status, _ = await loop.read(STATUS)
+    check(bool(status & 0b10), f"sticky loss bit set ({status:#010x})")
+    check(await loop.write(STATUS, 0b10) == 0 and not (await loop.read(STATUS))[0] & 0b10, "loss bit clears on a one")
+    check.done()
+
+
+@cocotb.test()
+async def illegal_ratio(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    await loop.start(10.5)
+    await loop.run(100)
+    state = loop.now.state
+    for ratio, word in [(8.5, ratio_word(8.5)), (12.5, ratio_word(12.5)), (8.99998, ratio_word(9.0) - 1),
+                        (12.00002, ratio_word(12.0) + 1), ("bit 20", ratio_word(10.5) | 1 << 20)]:
+        error = await loop.write(RATIO, word)
+        value, _ = await loop.read(RATIO)
+        check(error == 1, f"ratio {ratio} refused with pslverr")
+        check(value == ratio_word(10.5), f"ratio {ratio}: old value kept ({value:#x})")
+    await loop.run(2)
+    check(loop.now.state == state, f"no restart after refused writes (state {loop.now.state_name})")
+    for ratio in (9.0, 12.0):
+        error = await loop.write(RATIO, ratio_word(ratio))
+        value, _ = await loop.read(RATIO)
+        check(error == 0 and value == ratio_word(ratio), f"ratio {ratio} accepted ({value:#x})")
+    _, error = await loop.read(0x18)
+    check(error == 1, "unmapped address refused")
+    check.done()
