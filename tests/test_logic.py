@@ -1,0 +1,112 @@
+import importlib.util
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MODULES = ["synchroniser", "edge_counter", "lockdet", "track", "regs", "band", "seq", "khatune_logic"]
+RTL = [ROOT / "rtl" / f"{name}.sv" for name in ["mash11", "divider_modulus", "fine_dither", *MODULES]]
+RESET_BENCH = ROOT / "tests" / "logic" / "tb_reset.sv"
+
+SUMMARY = re.compile(r"^reset: (\d+) passed, (\d+) failed$", re.M)
+VERDICT = re.compile(r"^(PASS|FAIL) (.*)$", re.M)
+YOSYS_WARNING = re.compile(r"^(?!ABC: ).*\bwarning\b", re.M | re.I)
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+@pytest.mark.parametrize("top", MODULES)
+def test_synthesis(top, tmp_path):
+    script = (f"read_slang {' '.join(map(str, RTL))} --top {top}; synth -top {top}; check -assert; "
+              "select -assert-none t:$dlatch t:$adlatch t:$_DLATCH_* t:$_DLATCHSR_*; stat")
+    done = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, timeout=600, cwd=tmp_path)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-3000:]
+    assert not YOSYS_WARNING.findall(log), YOSYS_WARNING.findall(log)
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    image = tmp_path / "tb_reset.vvp"
+    command = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_reset", "-o", str(image),
+               str(RESET_BENCH), *map(str, RTL)]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and not (done.stdout + done.stderr).strip(), done.stdout + done.stderr
+
+    done = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=300)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, text
+    summaries = SUMMARY.findall(text)
+    assert len(summaries) == 1, f"no single summary line:\n{text}"
+    passed, failed = map(int, summaries[0])
+    verdicts = VERDICT.findall(text)
+    assert [kind for kind, _ in verdicts].count("PASS") == passed == 5, text
+    assert failed == 0 and not [what for kind, what in verdicts if kind == "FAIL"], text
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+RESULTS = """<testsuites name="results">
+  <testsuite name="all" package="all">
+    <testcase name="reset_values" classname="cases" file="cases.py" lineno="23" time="1.0" sim_time_ns="10.0"/>
+    <testcase name="cold_start_channel/ratio=9.0" classname="cases" time="1.0">
+      <failure message="N = 9: lock flag 120.00 us after reset (limit 100 us)"/>
+    </testcase>
+    <testcase name="illegal_ratio" classname="cases" time="1.0"><error message="crashed"/></testcase>
+  </testsuite>
+</testsuites>
+"""
+
+
+def test_results_count_every_failure_and_error(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    cases = bench_module().results(path)
+    assert [name for name, _, _ in cases] == ["reset_values", "cold_start_channel/ratio=9.0", "illegal_ratio"]
+    assert [passed for _, passed, _ in cases] == [True, False, False]
+    assert "120.00 us" in cases[1][2] and cases[2][2] == "crashed"
+
+
+def test_results_refuse_a_missing_or_garbled_file(tmp_path):
+    bench = bench_module()
+    with pytest.raises(bench.BenchError):
+        bench.results(tmp_path / "missing.xml")
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS[: len(RESULTS) // 2])
+    with pytest.raises(Exception):
+        bench.results(path)
+
+
+def test_outputs_follow_the_testbench_vector():
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    try:
+        harness = importlib.import_module("harness")
+    finally:
+        sys.path.pop(0)
+    text = (ROOT / "benches" / "logic" / "tb_logic.sv").read_text()
+    packed = re.search(r"wire \[63:0\] outputs = \{(.*?)\};", text, re.S).group(1)
+    names = [name.strip().removeprefix("dut.") for name in packed.split(",")]
+    assert names[::-1] == [name for name, _ in harness.FIELDS]
+    assert sum(width for _, width in harness.FIELDS) <= 64
+
+    # one field at a time, so a swapped or mis-sized field shows
+    offset = 0
+    for name, width in harness.FIELDS:
+        value = (1 << width) - 2 if width > 1 else 1
+        now = harness.Outputs(value << offset, 0)
+        assert getattr(now, name) == value
+        assert all(getattr(now, other) == 0 for other, _ in harness.FIELDS if other != name)
+        offset += width
