@@ -1,0 +1,129 @@
+"""The analog side of the loop around the logic, one reference period a call."""
+
+import dataclasses
+
+import numpy as np
+
+from khatune.model import kernel
+
+
+@dataclasses.dataclass
+class Cycle:
+    divider_edges: tuple
+    wide: bool
+    hi: bool
+    lo: bool
+    vctrl: float
+    vc1: float
+    frequency_hz: float
+    phase_error_s: float
+
+
+def filter_matrix(section, hold):
+    """State matrix of (vin, vc1, vctrl) for the filter, hold switches on or off."""
+    r1, c1, c2, r3, c3 = (section[key] for key in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"))
+    g1, g3 = hold / section["hold_r1_ohm"], hold / section["hold_r3_ohm"]
+    return np.array([[-(1 / r1 + 1 / r3) / c2, 1 / (r1 * c2), 1 / (r3 * c2)],
+                     [1 / (r1 * c1), -(1 / r1 + g1) / c1, 0.0],
+                     [1 / (r3 * c3), 0.0, -(1 / r3 + g3) / c3]])
+
+
+def eigen(matrix):
+    rates, vectors = np.linalg.eig(matrix)
+    if np.max(np.abs(rates.imag)) > 1e-9 * np.max(np.abs(rates.real)):
+        raise ValueError("the filter's state matrix has complex eigenvalues")
+    rates, vectors = rates.real, vectors.real
+    return rates, vectors, np.linalg.inv(vectors)
+
+
+class Analog:
+    """The ring, divider, detector, pump, filter and window comparator, advanced edge by edge."""
+
+    def __init__(self, params, temp_c=27.0, samples_per_cycle=0):
+        self.params = params
+        self.temp_c = float(temp_c)
+        self.samples_per_cycle = samples_per_cycle
+        ring, pfd, filt, window = params["ring"], params["pfd"], params["filter"], params["window"]
+        self.period = 1 / params.reference_hz
+        self.vmid = float(ring["vmid_v"])
+
+        scalars = np.zeros(kernel.SCALAR_SIZE)
+        scalars[kernel.S_TREF] = self.period
+        scalars[kernel.S_VMID] = self.vmid
+        scalars[kernel.S_DRIFT] = ring["drift_per_c"]
+        scalars[kernel.S_TEMP_FIT] = ring["temp_fit_c"]
+        scalars[kernel.S_CARRY_STEP] = ring["carry_step_s"]
+        scalars[kernel.S_DITHER_STEP] = ring["dither_toggle_step_s"]
+        scalars[kernel.S_DIV_DELAY] = params["divider"]["delay_s"]
+        scalars[kernel.S_FIRST_COUNT] = params["divider"]["first_count"]
+        scalars[kernel.S_UP_OVERLAP] = pfd["up_overlap_s"]
+        scalars[kernel.S_DN_OVERLAP] = pfd["dn_overlap_s"]
+        scalars[kernel.S_WIDE_UP] = pfd["wide_up_s"]
+        scalars[kernel.S_WIDE_DN] = pfd["wide_dn_s"]
+        scalars[kernel.S_C1] = filt["c1_f"]
+        scalars[kernel.S_C2] = filt["c2_f"]
+        scalars[kernel.S_C3] = filt["c3_f"]
+        scalars[kernel.S_RH1] = filt["hold_r1_ohm"]
+        scalars[kernel.S_RH3] = filt["hold_r3_ohm"]
+        scalars[kernel.S_WIN_HI] = window["hi_v"]
+        scalars[kernel.S_WIN_LO] = window["lo_v"]
+        scalars[kernel.S_HYSTERESIS] = window["hysteresis_v"]
+        scalars[kernel.S_STEP_PUMP] = 0.25e-9
+        scalars[kernel.S_STEP_IDLE] = 1e-9
+        scalars[kernel.S_VCTRL_SPAN] = ring.get("vctrl_span_v", 0.45)
+        self.scalars = scalars
+
+        self.base = np.asarray(ring["period_base_s"], dtype=float)
+        self.mid_weight = np.asarray(ring["mid_weight_s"], dtype=float)
+        self.fine_weight = np.asarray(ring["fine_weight_s"], dtype=float)
+        self.dith_weight = np.asarray(ring["dither_weight_s"], dtype=float)
+        self.vctrl_gain = np.asarray(ring["vctrl_gain"], dtype=float)
+        self.centre = np.asarray(ring["period_centre_s"], dtype=float)
+        self.curvature = np.asarray(ring["period_curvature_per_s"], dtype=float)
+        pump = params["pump"]
+        self.pump_v = np.asarray(pump["v"], dtype=float)
+        self.pump_up = np.asarray(pump["up_a"], dtype=float)
+        self.pump_dn = np.asarray(pump["dn_a"], dtype=float)
+
+        rates, vectors, inverses = zip(*(eigen(filter_matrix(filt, hold)) for hold in (0, 1)))
+        self.rates, self.vectors, self.inverses = np.array(rates), np.array(vectors), np.array(inverses)
+        self.state = kernel.initial_state(self.vmid)
+
+    def code_frequency(self, mim, mid, fine, dith=1):
+        """Ring frequency at vctrl = vmid and the fit temperature."""
+        return kernel.code_frequency(mim, mid, fine, dith, self.base, self.mid_weight, self.fine_weight,
+                                     self.dith_weight, self.centre, self.curvature)
+
+    def set_voltages(self, vctrl, vc1, vin=None):
+        self.state[kernel.VCTRL] = vctrl
+        self.state[kernel.VC1] = vc1
+        self.state[kernel.VIN] = vctrl if vin is None else vin
+
+    def run(self, codes, temps=None):
+        """Advance one reference period for each row of codes (mim, mid, fine, dith, p, hold, pfd_enable,
+        divider_reset). Returns divider edges, outputs and phase samples, one row a cycle."""
+        codes = np.ascontiguousarray(codes, dtype=np.int64)
+        if codes.ndim != 2 or codes.shape[1] != 8:
+            raise ValueError("codes need eight columns")
+        count = len(codes)
+        temps = np.full(count, self.temp_c) if temps is None else np.asarray(temps, dtype=float)
+        edges = np.full((count, kernel.EDGE_SLOTS), np.nan)
+        out = np.zeros((count, kernel.OUT_SIZE))
+        samples = np.zeros((count, self.samples_per_cycle))
+        kernel.run_cycles(self.state, codes, temps, self.scalars, self.base, self.mid_weight, self.fine_weight,
+                          self.dith_weight, self.centre, self.curvature, self.vctrl_gain, self.pump_v, self.pump_up, self.pump_dn, self.rates,
+                          self.vectors, self.inverses, edges, out, samples)
+        return edges, out, samples
+
+    def cycle(self, mim, mid, fine, dith, p, hold=False, pfd_enable=True, divider_reset=False):
+        for name, value, top in (("mim", mim, 3), ("mid", mid, 63), ("fine", fine, 255), ("dith", dith, 3),
+                                 ("p", p, 7)):
+            if not 0 <= int(value) <= top:
+                raise ValueError(f"{name} = {value} is outside 0 to {top}")
+        row = [[mim, mid, fine, dith, p, int(bool(hold)), int(bool(pfd_enable)), int(bool(divider_reset))]]
+        edges, out, _ = self.run(row)
+        edges, out = edges[0], out[0]
+        return Cycle(tuple(float(edge) for edge in edges if edge == edge), bool(out[kernel.OUT_WIDE]),
+                     bool(out[kernel.OUT_HI]), bool(out[kernel.OUT_LO]), float(out[kernel.OUT_VCTRL]),
+                     float(out[kernel.OUT_VC1]), float(out[kernel.OUT_FREQUENCY]),
+                     float(out[kernel.OUT_PHASE_ERROR]))

@@ -1,0 +1,268 @@
+"""Fit the model's parameters to block measurements at one corner."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from khatune import measure, raw, spice
+from khatune.model import decks
+from khatune.model.params import Params, save_params
+
+BANDS = range(4)
+
+# carry and dither time steps come from the ring_carry deck, which this fit does not run
+CARRY_STEP_S = {"tt": -0.75e-12, "ss": -1.82e-12, "ff": 3.32e-12}
+CARRY_SOURCE = ("ring_carry deck, sign-off run of commit 5dcabb8 (schematic): time step of one 127/128 crossing "
+                "at this corner")
+DITHER_SOURCE = ("estimate until the ring_carry deck measures a dither cell: the carry step scaled to one unit "
+                 "of the 255 that a 127/128 crossing switches")
+WINDOW_SOURCE = "levels from the bias ladder at this corner; hysteresis from the wincomp_ramp sizing bench at tt"
+HYSTERESIS_V = 10.4e-3
+HOLD_SOURCE = ("estimate: the bias ladder's 30 kohm source resistance at vmid plus the hold switch's on "
+               "resistance (about 2.5 kohm on C1, 12 kohm on vctrl)")
+HOLD_R1_OHM = 32.5e3
+HOLD_R3_OHM = 42e3
+FIRST_COUNT = 6
+FIRST_COUNT_SOURCE = "divider subcircuit: div first rises on the sixth clk rising edge after rst falls"
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# ring
+
+def ring_band(segments, frequency, dither):
+    """Period base, bank weights and vctrl gain of one MIM band, each code against the centre holds on
+    either side of it."""
+    period = 1 / np.asarray(frequency)
+    labels = [segment.label for segment in segments]
+    centres = [index for index, label in enumerate(labels) if label == "centre"]
+    centre_period = float(np.mean(period[centres]))
+
+    def change(label):
+        index = labels.index(label)
+        return float(period[index] - (period[index - 1] + period[index + 1]) / 2)
+
+    # the top bits come from the carries, where the per-code step matters, not from code 0
+    fine = [change(f"fine{128 + (1 << bit)}") for bit in range(7)]
+    fine.append(sum(fine) - change("fine127"))
+    mid = [change(f"mid{32 + (1 << bit)}") for bit in range(5)]
+    mid.append(sum(mid) - change("mid31"))
+    base_periods = [period[index] for index, label in enumerate(labels) if label == "step_base"]
+    step_periods = [period[index] for index, label in enumerate(labels) if label == "step"]
+    cell = float(np.mean(step_periods) - np.mean(base_periods)) if dither else fine[0]
+    cells_on = 1 if dither else 0
+    base = centre_period - mid[5] - fine[7] - cells_on * cell
+
+    # a large change of load moves the period by a little more than its bits add up to
+    linear = {"fine0": -fine[7], "fine255": sum(fine[:7]), "mid0": -mid[5], "mid63": sum(mid[:5])}
+    measured = {label: change(label) for label in linear}
+    squares = np.array([linear[label] ** 2 for label in linear])
+    excess = np.array([measured[label] - linear[label] for label in linear])
+    curvature = float(np.sum(excess * squares) / np.sum(squares ** 2))
+
+    offsets = [-0.45, -0.225, 0.0, 0.225, 0.45]
+    vctrl = np.array([frequency[labels.index(f"vctrl{offset:+.3f}")] for offset in offsets])
+    relative = vctrl / vctrl[2] - 1
+    gain2, gain1, _ = np.polyfit(offsets, relative, 2)
+
+    def corrected(label):
+        return linear[label] + curvature * linear[label] ** 2
+
+    checks = {f"{label}_error_pct": 100 * (corrected(label) / measured[label] - 1) for label in linear}
+    checks |= {
+        "centre_spread_ppm": 1e6 * float(np.ptp(period[centres]) / centre_period),
+        "step_measured_hz": float(1 / np.mean(base_periods) - 1 / np.mean(step_periods)),
+    }
+    return {"base": base, "mid": mid, "fine": fine, "cell": cell, "gain": [float(gain1), float(gain2)],
+            "curvature": curvature, "centre_period": centre_period, "checks": checks, "centre_hz": 1 / centre_period}
+
+
+# detector
+
+def pulses_of(time, value, vdd):
+    rises = measure.rising_edges(time, value, 0.3 * vdd, 0.7 * vdd)
+    falls = measure.rising_edges(time, vdd - value, 0.3 * vdd, 0.7 * vdd)
+    pairs = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after):
+            pairs.append((rise, after[0]))
+    return pairs
+
+
+def pfd_fit(path, vdd):
+    vectors = raw.read(path)
+    time = vectors["time"]
+    reference, divider = decks.pfd_edges()
+    if time[-1] < reference[-1] + 5e-9:
+        raise FitError(f"{path} ends at {time[-1]:.4g} s, before its last cycle")
+    up = pulses_of(time, vectors["v(pup)"], vdd)
+    dn = pulses_of(time, vectors["v(pdn)"], vdd)
+    wide = measure.rising_edges(time, vectors["v(pwide)"], 0.3 * vdd, 0.7 * vdd)
+
+    def owned(pairs, start):
+        found = [pair for pair in pairs if abs(pair[0] - start) < 2e-9]
+        if len(found) != 1:
+            raise FitError(f"{len(found)} detector pulses near {start * 1e9:.2f} ns")
+        return found[0]
+
+    aligned_up, aligned_dn, widths = [], [], {}
+    wide_delay = {}
+    for index, (ref, div, offset) in enumerate(zip(reference, divider, decks.PFD_OFFSETS_NS)):
+        if index < 2:
+            continue
+        up_pulse, dn_pulse = owned(up, ref), owned(dn, div)
+        if offset == 0:
+            aligned_up.append(up_pulse[1] - up_pulse[0])
+            aligned_dn.append(dn_pulse[1] - dn_pulse[0])
+        widths[offset] = (up_pulse[1] - up_pulse[0], dn_pulse[1] - dn_pulse[0])
+        leading = up_pulse if offset > 0 else dn_pulse
+        set_at = wide[(wide > leading[0]) & (wide < leading[1] + 1e-9)]
+        if abs(offset) >= 5:
+            if len(set_at) != 1:
+                raise FitError(f"wide did not rise once in a {offset} ns error")
+            wide_delay["up" if offset > 0 else "dn"] = set_at[0] - leading[0]
+        elif abs(offset) >= 2 and len(set_at):
+            raise FitError(f"wide rose in a {offset} ns error")
+    checks = {"up_width_slope": (widths[1][0] - widths[0][0]) / 1e-9,
+              "dn_width_slope": (widths[-1][1] - widths[0][1]) / 1e-9}
+    for name, slope in checks.items():
+        if not 0.9 < slope < 1.1:
+            raise FitError(f"detector pulse width does not follow the error: {name} = {slope:.3f}")
+    return {"up_overlap_s": float(np.mean(aligned_up)), "dn_overlap_s": float(np.mean(aligned_dn)),
+            "wide_up_s": float(wide_delay["up"]), "wide_dn_s": float(wide_delay["dn"])}, checks
+
+
+# filter
+
+def filter_response(values, frequency):
+    r1, c1, c2, r3, c3 = values
+    s = 2j * np.pi * frequency
+    zin = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3)))
+    return zin, 1 / (1 + s * r3 * c3)
+
+
+def filter_fit(columns):
+    frequency = columns["freq"]
+    zin = columns["zin_re"] + 1j * columns["zin_im"]
+    transfer = columns["h_re"] + 1j * columns["h_im"]
+    start = np.log([40e3, 25e-12, 0.4e-12, 5e3, 0.6e-12])
+
+    def residual(logs):
+        model_z, model_h = filter_response(np.exp(logs), frequency)
+        return np.concatenate([np.abs(np.log(model_z / zin)), np.abs(np.log(model_h / transfer))])
+
+    done = least_squares(residual, start, x_scale=1.0)
+    worst = float(np.max(residual(done.x)))
+    if worst > 0.05:
+        raise FitError(f"the filter's five elements miss its AC response by {100 * worst:.1f}%")
+    r1, c1, c2, r3, c3 = np.exp(done.x)
+    return {"r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3}, {"filter_fit_worst_pct": 100 * worst}
+
+
+# whole fit
+
+def run_fit(corner, folder=None, log=sys.stderr):
+    began = time.time()
+    run = decks.setup(corner, folder)
+    dither = decks.ring_has_dither()
+    segments = decks.ring_segments(run.vdd / 2, dither)
+    texts = {f"ring{mim}": decks.ring_deck(run, mim, segments, dither) for mim in BANDS}
+    texts["blocks"] = decks.blocks_deck(run)
+    for name in texts:
+        for suffix in (".raw", ".log"):
+            (run.folder / f"{name}{suffix}").unlink(missing_ok=True)
+    logs = decks.run_all(run, texts)
+    print(f"block runs: {time.time() - began:.0f} s wall", file=log)
+
+    bands, divider_delays, ring_checks = [], [], {}
+    for mim in BANDS:
+        measured = decks.ring_read(run.folder / f"ring{mim}.raw", segments, run.vdd)
+        if abs(measured.vmid - run.vdd / 2) > 0.01 * run.vdd:
+            raise FitError(f"ring{mim}: vmid is {measured.vmid:.4g} V at the operating point, not vdd/2")
+        edges, periods = measured.divider_counts
+        if edges != periods * (8 + decks.DIVIDER_P):
+            raise FitError(f"ring{mim}: the divider counted {edges} ring edges in {periods} periods, "
+                           f"not {8 + decks.DIVIDER_P} each")
+        band = ring_band(segments, measured.frequency, dither)
+        bands.append(band)
+        divider_delays.append(measured.divider_delay)
+        ring_checks[f"band{mim}"] = band["checks"] | {"centre_hz": band["centre_hz"]}
+
+    blocks_log = logs["blocks"]
+    levels = spice.values(blocks_log)
+    pump = decks.table(run.folder / "pump.txt", ["vsweep", "iup", "idn"])
+    pfd, pfd_checks = pfd_fit(run.folder / "pfd.raw", run.vdd)
+    filt, filter_checks = filter_fit(decks.table(run.folder / "lpf.txt", ["freq", "zin_re", "zin_im", "h_re", "h_im"]))
+    carry = CARRY_STEP_S.get(run.corner)
+    if carry is None:
+        raise FitError(f"no carry step is recorded for corner {corner}")
+
+    params = Params({
+        "generator": f"python3 -m khatune.model.fit --corner {run.corner} (do not edit)",
+        "corner": run.corner,
+        "vdd_v": run.vdd,
+        "temp_c": run.temp,
+        "reference_hz": decks.REFERENCE_HZ,
+        "ring": {
+            "vmid_v": levels["vmid_v"],
+            "dither_port": dither,
+            "dither_source": "dither cell measured on its own port" if dither else
+                             "the ring has no dither port, so one fine LSB (fine0 at code 128) stands in for a cell",
+            "period_base_s": [band["base"] for band in bands],
+            "mid_weight_s": [band["mid"] for band in bands],
+            "fine_weight_s": [band["fine"] for band in bands],
+            "dither_weight_s": [band["cell"] for band in bands],
+            "vctrl_gain": [band["gain"] for band in bands],
+            "period_centre_s": [band["centre_period"] for band in bands],
+            "period_curvature_per_s": [band["curvature"] for band in bands],
+            "vctrl_span_v": 0.45,
+            "temp_fit_c": run.temp,
+            "drift_per_c": 0.0,
+            "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
+            "carry_step_s": carry,
+            "carry_source": CARRY_SOURCE,
+            "dither_toggle_step_s": carry / 255,
+            "dither_toggle_source": DITHER_SOURCE,
+        },
+        "divider": {"delay_s": float(np.median(divider_delays)), "first_count": FIRST_COUNT,
+                    "first_count_source": FIRST_COUNT_SOURCE},
+        "pfd": pfd,
+        "pump": {"v": [0.0, *pump["vsweep"].tolist(), run.vdd], "up_a": [pump["iup"][0], *pump["iup"].tolist(), 0.0],
+                 "dn_a": [0.0, *pump["idn"].tolist(), pump["idn"][-1]],
+                 "source": "dc sweep of the pump at this corner; each current taken to zero at the rail it "
+                           "cannot source beyond"},
+        "filter": filt | {"hold_r1_ohm": HOLD_R1_OHM, "hold_r3_ohm": HOLD_R3_OHM, "hold_source": HOLD_SOURCE},
+        "window": {"hi_v": levels["vwin_hi_v"], "lo_v": levels["vwin_lo_v"], "hysteresis_v": HYSTERESIS_V,
+                   "source": WINDOW_SOURCE},
+        "checks": {"ring": ring_checks, "pfd": pfd_checks, "filter": filter_checks,
+                   "divider_delay_spread_s": float(np.ptp(divider_delays))},
+        "run": {"folder": str(run.folder), "wall_s": time.time() - began},
+    })
+    return params
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fit the model to block measurements at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--folder", help="run folder (default build/run/model-CORNER)")
+    arguments = parser.parse_args(argv)
+    try:
+        params = run_fit(arguments.corner, arguments.folder)
+    except (decks.DeckError, FitError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    save_params(params, Path(arguments.out))
+    print(f"wrote {arguments.out}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,212 @@
+import numpy as np
+import pytest
+
+from khatune.model import decks, fit
+
+VDD = 1.8
+
+
+def write_raw(path, vectors, points=None):
+    names = list(vectors)
+    table = np.column_stack([vectors[name] for name in names])
+    header = (f"Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names)}\n"
+              f"No. Points: {points or len(table)}\nVariables:\n"
+              + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
+    path.write_bytes(header.encode() + np.asarray(table, "<f8").tobytes())
+
+
+def square(time, edges_up, edges_down):
+    """A 0 to VDD logic wave, high from each rising edge to the next falling edge, 20 ps ramps."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(edges_up, edges_down):
+        value += np.clip((time - rise) / 20e-12 + 0.5, 0, 1) - np.clip((time - fall) / 20e-12 + 0.5, 0, 1)
+    return VDD * np.clip(value, 0, 1)
+
+
+# ring
+
+def segment_frequencies(segments, base, mid, fine, cell, gain, drift_per_s=0.0, dither=False, curvature=0.0):
+    times = decks.segment_times(segments)
+    found = []
+    centre = base + cell * (1 if dither else 0) + mid[5] + fine[7]
+    for segment, (start, _, _) in zip(segments, times):
+        period = base + cell * (segment.dith if dither else 0)
+        period += sum(weight for bit, weight in enumerate(mid) if segment.mid >> bit & 1)
+        period += sum(weight for bit, weight in enumerate(fine) if segment.fine >> bit & 1)
+        period += curvature * (period - centre) ** 2
+        dv = segment.vctrl - 0.9
+        found.append((1 + gain[0] * dv + gain[1] * dv * dv) * (1 + drift_per_s * start) / period)
+    return found
+
+
+@pytest.mark.parametrize("dither", [False, True])
+def test_ring_band_recovers_the_banks(dither):
+    segments = decks.ring_segments(0.9, dither)
+    mid = [5.7e-12 * 2 ** bit * (1 + 0.01 * bit) for bit in range(6)]
+    fine = [0.7e-12 * 2 ** bit * (1 - 0.004 * bit) for bit in range(8)]
+    cell = 0.68e-12 if dither else fine[0]
+    gain = [0.0243, -0.004]
+    frequency = segment_frequencies(segments, 0.55e-9, mid, fine, cell, gain, drift_per_s=-200, dither=dither)
+    band = fit.ring_band(segments, frequency, dither)
+    assert band["mid"] == pytest.approx(mid, rel=2e-3)
+    assert band["fine"] == pytest.approx(fine, rel=2e-3)
+    assert band["cell"] == pytest.approx(cell, rel=2e-3)
+    assert band["gain"] == pytest.approx(gain, rel=2e-2)
+    assert band["base"] == pytest.approx(0.55e-9, rel=1e-4)
+    assert abs(band["checks"]["fine255_error_pct"]) < 0.2
+    assert band["curvature"] == pytest.approx(0, abs=1e5)
+
+
+def test_ring_band_recovers_the_curvature():
+    segments = decks.ring_segments(0.9, False)
+    mid = [5.7e-12 * 2 ** bit for bit in range(6)]
+    fine = [0.7e-12 * 2 ** bit for bit in range(8)]
+    frequency = segment_frequencies(segments, 0.55e-9, mid, fine, fine[0], [0.025, 0], curvature=4e8)
+    band = fit.ring_band(segments, frequency, False)
+    assert band["curvature"] == pytest.approx(4e8, rel=0.05)
+    assert max(abs(value) for key, value in band["checks"].items() if key.endswith("error_pct")) < 3
+
+
+def test_ring_band_sees_a_doubled_step():
+    segments = decks.ring_segments(0.9, False)
+    mid = [5.7e-12 * 2 ** bit for bit in range(6)]
+    fine = [0.7e-12 * 2 ** bit for bit in range(8)]
+    frequency = segment_frequencies(segments, 0.55e-9, mid, fine, 0.7e-12, [0.025, 0])
+    labels = [segment.label for segment in segments]
+    index = labels.index("fine129")
+    frequency[index] = 1 / (1 / frequency[index] + 0.7e-12)
+    band = fit.ring_band(segments, frequency, False)
+    assert band["fine"][0] == pytest.approx(1.4e-12, rel=2e-3)
+
+
+def ring_raw(path, segments, frequency, stop=None):
+    times = decks.segment_times(segments)
+    end = times[-1][2] + 1e-9 if stop is None else stop
+    time = np.arange(0, end, 5e-12)
+    phase = np.zeros_like(time)
+    rate = np.full_like(time, frequency[0])
+    for (start, _, _), value in zip(times, frequency):
+        rate[time >= start] = value
+    phase = np.concatenate([[0], np.cumsum(rate[:-1] * 5e-12)])
+    osc = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+    count = np.floor(phase - 0.3)
+    div = VDD * ((count % 10) < 5)
+    write_raw(path, {"time": time, "v(osc)": osc, "v(div)": div, "v(vmid)": np.full_like(time, 0.9)})
+
+
+def test_ring_read_gives_segment_frequencies(tmp_path):
+    segments = decks.ring_segments(0.9, False)
+    frequency = list(1e9 * (1 + 0.001 * np.arange(len(segments))))
+    ring_raw(tmp_path / "ring.raw", segments, frequency)
+    band = decks.ring_read(tmp_path / "ring.raw", segments, VDD)
+    assert band.frequency == pytest.approx(frequency, rel=1e-5)
+    edges, periods = band.divider_counts
+    assert edges == 10 * periods
+
+
+def test_truncated_ring_run_fails(tmp_path):
+    segments = decks.ring_segments(0.9, False)
+    frequency = [1e9] * len(segments)
+    ring_raw(tmp_path / "ring.raw", segments, frequency, stop=300e-9)
+    with pytest.raises(decks.DeckError):
+        decks.ring_read(tmp_path / "ring.raw", segments, VDD)
+
+
+# detector
+
+def pfd_raw(path, up_overlap=270e-12, dn_overlap=280e-12, wide_up=3.3e-9, wide_dn=3.4e-9, swap=False, stop=None):
+    reference, divider = decks.pfd_edges()
+    time = np.arange(0, reference[-1] + 8e-9 if stop is None else stop, 5e-12)
+    up_rise, up_fall, dn_rise, dn_fall, wide_rise, wide_fall = [], [], [], [], [], []
+    for ref, div in zip(reference, divider):
+        later = max(ref, div)
+        up_rise.append(ref)
+        up_fall.append(later + up_overlap)
+        dn_rise.append(div)
+        dn_fall.append(later + dn_overlap)
+        if ref - div > wide_dn:
+            wide_rise.append(div + wide_dn)
+            wide_fall.append(ref + 10e-9 + 1e-9)
+        if div - ref > wide_up:
+            wide_rise.append(ref + wide_up)
+            wide_fall.append(ref + 10e-9 + 1e-9)
+    vectors = {"time": time, "v(pref)": square(time, reference, np.array(reference) + 2e-9),
+               "v(pdiv)": square(time, divider, np.array(divider) + 2e-9),
+               "v(pup)": square(time, up_rise, up_fall), "v(pdn)": square(time, dn_rise, dn_fall),
+               "v(pwide)": square(time, wide_rise, wide_fall)}
+    if swap:
+        vectors["v(pup)"], vectors["v(pdn)"] = vectors["v(pdn)"], vectors["v(pup)"]
+    write_raw(path, vectors)
+
+
+def test_pfd_fit_reads_overlap_and_wide_delay(tmp_path):
+    pfd_raw(tmp_path / "pfd.raw")
+    found, checks = fit.pfd_fit(tmp_path / "pfd.raw", VDD)
+    assert found["up_overlap_s"] == pytest.approx(270e-12, abs=2e-12)
+    assert found["dn_overlap_s"] == pytest.approx(280e-12, abs=2e-12)
+    assert found["wide_up_s"] == pytest.approx(3.3e-9, abs=5e-12)
+    assert found["wide_dn_s"] == pytest.approx(3.4e-9, abs=5e-12)
+    assert checks["up_width_slope"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_pfd_fit_refuses_swapped_pulses(tmp_path):
+    pfd_raw(tmp_path / "pfd.raw", swap=True)
+    with pytest.raises(fit.FitError):
+        fit.pfd_fit(tmp_path / "pfd.raw", VDD)
+
+
+def test_pfd_fit_refuses_a_wide_flag_on_short_errors(tmp_path):
+    pfd_raw(tmp_path / "pfd.raw", wide_up=1.5e-9)
+    with pytest.raises(fit.FitError):
+        fit.pfd_fit(tmp_path / "pfd.raw", VDD)
+
+
+def test_truncated_pfd_run_fails(tmp_path):
+    pfd_raw(tmp_path / "pfd.raw", stop=100e-9)
+    with pytest.raises(fit.FitError):
+        fit.pfd_fit(tmp_path / "pfd.raw", VDD)
+
+
+# filter
+
+def filter_columns(values, scale_half=1.0):
+    frequency = np.logspace(3, 9, 61)
+    zin, transfer = fit.filter_response(values, frequency)
+    zin[::2] *= scale_half
+    return {"freq": frequency, "zin_re": zin.real, "zin_im": zin.imag, "h_re": transfer.real, "h_im": transfer.imag}
+
+
+def test_filter_fit_recovers_the_elements():
+    values = [41e3, 24e-12, 0.42e-12, 5.2e3, 0.58e-12]
+    found, checks = fit.filter_fit(filter_columns(values))
+    assert [found[key] for key in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")] == pytest.approx(values, rel=1e-3)
+    assert checks["filter_fit_worst_pct"] < 0.1
+
+
+def test_filter_fit_refuses_a_garbled_response():
+    with pytest.raises(fit.FitError):
+        fit.filter_fit(filter_columns([40e3, 25e-12, 0.4e-12, 5e3, 0.6e-12], scale_half=2.0))
+
+
+# wrdata tables
+
+def test_table_reads_named_columns(tmp_path):
+    path = tmp_path / "pump.txt"
+    path.write_text(" v-sweep vsweep iup idn\n 0.1 0.1 1e-4 9e-5\n 0.2 0.2 1e-4 9.5e-5\n 0.3 0.3 1e-4 9.9e-5\n")
+    columns = decks.table(path, ["vsweep", "idn"])
+    assert columns["idn"] == pytest.approx([9e-5, 9.5e-5, 9.9e-5])
+
+
+@pytest.mark.parametrize("text", [" vsweep iup idn\n 0.1 1e-4\n 0.2 1e-4 2\n 0.3 1 1\n",
+                                  " vsweep iup idn\n 0.1 1e-4 x\n 0.2 1e-4 2\n 0.3 1 1\n",
+                                  " vsweep iup idn\n 0.1 1e-4 1\n", ""])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "pump.txt"
+    path.write_text(text)
+    with pytest.raises(decks.DeckError):
+        decks.table(path, ["vsweep", "iup", "idn"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(decks.DeckError):
+        decks.table(tmp_path / "none.txt", ["vsweep"])

@@ -225,3 +225,13 @@ The loop started with 0.58 ns and then 1.52 ns of phase error against the 1 ns t
 ### Fine interpolation over one code
 
 The search interpolated the fine word between two neighbouring codes, whose frequencies differ by about 600 ppm, while a 20 ns trial resolves about 100 ppm. One run read codes 130 and 131 as 5 kHz apart. The word is now interpolated over four codes, and each trial settles 10 ns and counts 20 cycles.
+
+## Model
+
+### Modulus taken at the rising reference edge
+
+The first model applied each cycle's p from the reference rising edge. In lock the divider's end of count sits within a ring period or two of that edge, and the MASH moves it by whole ring periods, so two ends of count often fell into one reference period and none into the next. One p was then used twice and its neighbour never, the count no longer followed the modulator, and at 10 + 1/128 the ring wandered by about 1.6 ns rms around a frequency 10.016 times the reference. The modulus register changes on the falling reference edge, so the model now changes p there, half a period from where ends of count cluster. The same run then locks at 10.0078 times the reference with about 10 ps rms of phase wander.
+
+### Fine weights read after a large code change
+
+The first ring deck measured each fine bit against code 0 held right after mid 63. Fine bit 0 came out at 0.83 ps of period, against 0.67 ps for the step between codes 128 and 129 held longer in both orders, because the mid bank had not settled from its own change and the ring drifts by a few hundred ppm over its first microsecond. Each code is now held between two holds of the centre code and read against their mean, with bit 7 and mid bit 5 taken as the centre against code 0.
