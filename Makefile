@@ -33,3 +33,8 @@ bench-%: benches/%.sp
 
 clean:
 	rm -rf build
+
+# the control logic's cocotb bench around the model, with its run folder kept
+.PHONY: logic
+logic: setup
+	$(PYTHON) benches/logic.py --out $(RUN)/logic

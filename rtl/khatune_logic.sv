@@ -220,18 +220,33 @@ module khatune_logic #(
         .at_limit      (at_limit)
     );
 
+    // the modulators take their inputs on the falling edge, so these copies keep their adders off a
+    // half-period path
+    logic [19:0] channel_falling;
+    logic [15:0] word_falling;
+
+    always_ff @(negedge ref_clk or negedge presetn) begin
+        if (!presetn) begin
+            channel_falling <= 20'ha0000;
+            word_falling    <= 16'h8000;
+        end else begin
+            channel_falling <= channel;
+            word_falling    <= word;
+        end
+    end
+
     divider_modulus modulus (
         .clk      (ref_clk),
         .start    (start),
-        .n_int    (channel[19:16]),
-        .fraction (channel[15:0]),
+        .n_int    (channel_falling[19:16]),
+        .fraction (channel_falling[15:0]),
         .p        (p)
     );
 
     fine_dither dither (
         .clk   (ref_clk),
         .start (start),
-        .word  (word),
+        .word  (word_falling),
         .fine  (fine),
         .dith  (dith)
     );

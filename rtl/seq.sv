@@ -2,7 +2,7 @@ module seq #(
     parameter int GATE_CYCLES    = 4,
     parameter int WAIT_CYCLES    = 500,
     parameter int SETTLE_CYCLES  = 400,
-    parameter int ACQUIRE_CYCLES = 1024,
+    parameter int ACQUIRE_CYCLES = 576,
     parameter int REOPEN_CYCLES  = 16
 ) (
     input  logic       clk,

@@ -31,8 +31,15 @@ module track (
     assign active = enable && !freeze;
 
     // hi asks for a faster ring, so the word (capacitance) goes down
-    assign step_down = majority(hi_history) && !majority(lo_history);
-    assign step_up   = majority(lo_history) && !majority(hi_history);
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            step_down <= 1'b0;
+            step_up   <= 1'b0;
+        end else begin
+            step_down <= majority({hi_history[2:0], hi}) && !majority({lo_history[2:0], lo});
+            step_up   <= majority({lo_history[2:0], lo}) && !majority({hi_history[2:0], hi});
+        end
+    end
 
     assign parked = (park < LOWEST) ? LOWEST : (park > HIGHEST) ? HIGHEST : park;
 

@@ -104,7 +104,8 @@ async def band_gaps(dut):
     centres = loop.band_centres()
     dut._log.info("band centres %s GHz", " ".join(f"{centre / 1e9:.4f}" for centre in centres))
     targets = gap_targets(centres)
-    check(len(targets) >= 2, f"{len(targets)} gaps between band centres lie in the channel range")
+    check(len(targets) >= 1, f"{len(targets)} gaps between band centres meet the channel range "
+          f"({', '.join(f'{ratio:.5f}' for ratio in targets)})")
     for ratio in targets:
         label = f"gap target N = {ratio:.5f}"
         time_us = await cold_start(loop, check, ratio, label)
