@@ -235,3 +235,21 @@ The first model applied each cycle's p from the reference rising edge. In lock t
 ### Fine weights read after a large code change
 
 The first ring deck measured each fine bit against code 0 held right after mid 63. Fine bit 0 came out at 0.83 ps of period, against 0.67 ps for the step between codes 128 and 129 held longer in both orders, because the mid bank had not settled from its own change and the ring drifts by a few hundred ppm over its first microsecond. Each code is now held between two holds of the centre code and read against their mean, with bit 7 and mid bit 5 taken as the centre against code 0.
+
+## Control logic
+
+### Lock judged by a 1 ns phase error
+
+The logic bench first took a phase error within 1 ns over 512 cycles as its evidence of lock. On 10 + 1/128 the largest error came out at 1.008 ns, because each step of the divider's modulus moves the divider edge by whole ring periods. The bench now bounds the error by the detector's own 3 ns wide threshold and requires one divider edge in every reference cycle.
+
+### Old lock flag read as the new lock
+
+The ratio change case waited for the lock flag right after its write, while the flag of the old channel was still up for the three cycles that the restart takes to reach the lock detector, and it timed a relock of 0 µs. The case now waits for the flag to drop before it waits for the new lock.
+
+### Products in the band search's decision path
+
+The first band search compared each count with its target through products up to 48 bits wide, formed in the cycle that ended the count. Mapped by Yosys onto the kit's standard cells at ss, 100 °C and 1.60 V and timed by OpenSTA before placement, that path took 34 ns against the 10 ns reference period. Each search now turns its target into whole counts once at its start, forms the one product with a band ratio by shift and add, and registers every comparison before the decision uses it, which costs three cycles a count and eight more for a MIM decision. The same unplaced timing still shows about −2.7 ns on 30-bit additions, which is left to the flow's timing-driven mapping.
+
+### Half-period paths into the modulators
+
+The channel and the fine word left rising-edge registers for the modulators' falling-edge flip-flops through the modulators' adders, an 11 ns path in the same unplaced timing against half a period. Both now pass through falling-edge copies in the top, so the path has a whole period.
