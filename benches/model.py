@@ -2,7 +2,9 @@
 """The edge-by-edge model at one corner: block measurements, fit, then the model's figures."""
 
 import argparse
+import re
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -18,6 +20,11 @@ from khatune.model.analog import Analog  # noqa: E402
 from khatune.model.params import save_params  # noqa: E402
 
 STEP_CYCLES = 200
+LOCK_CASES = "cold_start_channel|band_gaps|retry_after_failed_band"
+LOCK_FIGURES = ("lock_time_us_", "gap_lock_time_us_", "retry_lock_time_us")
+LOCK_CHANNELS = ("9p", "10p00781", "10p5", "11p99", "12p")
+# the logic bench gives a start up to 20000 reference cycles
+LOCK_RUN_LIMIT_US = 200.0
 
 
 def model_step(params, mim):
@@ -47,6 +54,28 @@ def fine_step_error(params):
     return figures.worst_magnitude(errors)[1], errors
 
 
+def lock_times(params_path, folder):
+    """Cold-start times from the logic bench's cases around the model with these parameters: every channel, the
+    gap targets and the forced retry. A start that set no lock flag counts as the run's limit."""
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--out", str(folder / "logic"),
+                           "--params", str(params_path), "--case", LOCK_CASES],
+                          capture_output=True, text=True, timeout=3600)
+    (folder / "logic.log").write_text(done.stdout + done.stderr)
+    found = {name: float(value) for name, value in
+             re.findall(r"(?m)^(\w+) = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)$", done.stdout)}
+    cases = re.findall(r"(?m)^case (\S+): (pass|MISS.*)$", done.stdout)
+    if not cases:
+        raise RuntimeError(f"the logic bench ran no case (exit {done.returncode}); see {folder / 'logic.log'}")
+    times = {name: value for name, value in found.items() if name.startswith(LOCK_FIGURES)}
+    expected = [f"lock_time_us_{channel}" for channel in LOCK_CHANNELS] + ["retry_lock_time_us"]
+    missing = [name for name in expected if name not in times]
+    if not any(name.startswith("gap_lock_time_us_") for name in times):
+        missing.append("gap_lock_time_us_*")
+    for name in missing:
+        times[name] = LOCK_RUN_LIMIT_US
+    return times, missing, [(name, verdict) for name, verdict in cases if verdict != "pass"]
+
+
 def main():
     parser = argparse.ArgumentParser(description="the model at one corner")
     parser.add_argument("--corner", default="tt")
@@ -71,6 +100,13 @@ def main():
     bandwidth_ratio, (bandwidth, _) = figures.worst_bandwidth(corners)
     peaking_ratio, (_, peaking) = figures.worst_peaking(corners)
 
+    times, missing, misses = lock_times(folder / f"params_{params['corner']}.json", folder)
+    for name in missing:
+        print(f"no lock flag in {name[:-3] if name.endswith('_us') else name}: counted as {LOCK_RUN_LIMIT_US:g} us",
+              file=sys.stderr)
+    for name, verdict in misses:
+        print(f"logic case {name}: {verdict}", file=sys.stderr)
+
     for mim, error in steps.items():
         print(f"fine_step_error_pct_band{mim} = {error:.4f}")
     print(f"fine_step_error_pct = {worst_step:.4f}")
@@ -90,6 +126,9 @@ def main():
     print(f"bandwidth_channel = {bandwidth_ratio:g}")
     print(f"peaking_db = {peaking:.4f}")
     print(f"peaking_channel = {peaking_ratio:g}")
+    for name, value in sorted(times.items()):
+        print(f"{name} = {value:.3f}")
+    print(f"lock_time_us = {max(times.values()):.3f}")
     print(f"fit_wall_s = {params['run']['wall_s']:.1f}")
     print(f"spice_cpu_s = {spice_cpu:.1f}")
     print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime - model_began:.1f}")

@@ -50,12 +50,16 @@ def ring_band(segments, frequency, dither):
 
     # the top bits come from the carries, where the per-code step matters, not from code 0
     fine = [change(f"fine{128 + (1 << bit)}") for bit in range(7)]
-    fine.append(sum(fine) - change("fine127"))
     mid = [change(f"mid{32 + (1 << bit)}") for bit in range(5)]
     mid.append(sum(mid) - change("mid31"))
     base_periods = [period[index] for index, label in enumerate(labels) if label == "step_base"]
     step_periods = [period[index] for index, label in enumerate(labels) if label == "step"]
-    cell = float(np.mean(step_periods) - np.mean(base_periods)) if dither else fine[0]
+    cell = float(np.mean(step_periods) - np.mean(base_periods))
+    if not dither:
+        # without dither cells the pair is the array's own bit 0, held longer and in both orders
+        checks_bit0 = 100 * (fine[0] / cell - 1)
+        fine[0] = cell
+    fine.append(sum(fine) - change("fine127"))
     cells_on = 1 if dither else 0
     base = centre_period - mid[5] - fine[7] - cells_on * cell
 
@@ -75,6 +79,8 @@ def ring_band(segments, frequency, dither):
         return linear[label] + curvature * linear[label] ** 2
 
     checks = {f"{label}_error_pct": 100 * (corrected(label) / measured[label] - 1) for label in linear}
+    if not dither:
+        checks["bit0_short_hold_error_pct"] = checks_bit0
     checks |= {
         "centre_spread_ppm": 1e6 * float(np.ptp(period[centres]) / centre_period),
         "step_measured_hz": float(1 / np.mean(base_periods) - 1 / np.mean(step_periods)),
@@ -168,17 +174,21 @@ def filter_fit(columns):
 
 # whole fit
 
-def run_fit(corner, folder=None, log=sys.stderr):
+def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
+    """Block runs at the corner, then the fit. With reuse the runs already in the folder are read again."""
     began = time.time()
     run = decks.setup(corner, folder)
     dither = decks.ring_has_dither()
     segments = decks.ring_segments(run.vdd / 2, dither)
     texts = {f"ring{mim}": decks.ring_deck(run, mim, segments, dither) for mim in BANDS}
     texts["blocks"] = decks.blocks_deck(run)
-    for name in texts:
-        for suffix in (".raw", ".log"):
-            (run.folder / f"{name}{suffix}").unlink(missing_ok=True)
-    logs = decks.run_all(run, texts)
+    if reuse:
+        logs = {name: (run.folder / f"{name}.log").read_text() for name in texts}
+    else:
+        for name in texts:
+            for suffix in (".raw", ".log"):
+                (run.folder / f"{name}{suffix}").unlink(missing_ok=True)
+        logs = decks.run_all(run, texts)
     print(f"block runs: {time.time() - began:.0f} s wall", file=log)
 
     bands, divider_delays, ring_checks = [], [], {}
@@ -253,10 +263,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True, help="parameter file to write")
     parser.add_argument("--folder", help="run folder (default build/run/model-CORNER)")
+    parser.add_argument("--reuse", action="store_true", help="fit again from the runs already in the folder")
     arguments = parser.parse_args(argv)
     try:
-        params = run_fit(arguments.corner, arguments.folder)
-    except (decks.DeckError, FitError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
+        params = run_fit(arguments.corner, arguments.folder, reuse=arguments.reuse)
+    except (OSError, decks.DeckError, FitError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     save_params(params, Path(arguments.out))
