@@ -80,12 +80,13 @@ def main():
     parser = argparse.ArgumentParser(description="the model at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", help="run folder outside signoff (default build/run/model-CORNER)")
+    parser.add_argument("--reuse", action="store_true", help="fit again from the block runs already in the folder")
     arguments = parser.parse_args()
     began = time.time()
 
     try:
-        params = fit.run_fit(arguments.corner, arguments.out)
-    except (decks.DeckError, fit.FitError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
+        params = fit.run_fit(arguments.corner, arguments.out, reuse=arguments.reuse)
+    except (OSError, decks.DeckError, fit.FitError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     folder = Path(params["run"]["folder"])
