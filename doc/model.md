@@ -47,6 +47,8 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 `python3 -m khatune.model.fit --corner tt --out khatune/model/params_tt.json` runs five ngspice decks at the corner and writes the parameter file. Each ring deck holds one MIM band and steps the mid, fine and vctrl settings inside one transient. Every code is held between two holds of the centre code (mid 32, array code 128, one cell) and taken against their mean, so the ring's slow settling after the operating point cancels. The bias block feeds the ring, the divider and output buffer load it, and vctrl comes through the filter's 5 kΩ output branch. The fifth deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load. When the ring has no dither port, one fine LSB at code 128 stands in for a dither cell.
 
+`--reuse` fits again from the runs already in the folder, without ngspice.
+
 Inputs that the fit does not measure are written in the file with their source: the carry time step (ring_carry deck), the dither toggle step (an estimate from the carry step), the hold resistances and the comparator hysteresis.
 
 ## Figures
@@ -59,5 +61,6 @@ Inputs that the fit does not measure are written in the file with their source: 
 | sideband_error_db | sideband of the array code toggled by one step at 25 MHz, open loop, against 20·log(Δf/(π·f_t)) with the model's own step |
 | spur_dbc | largest line in the ring's phase spectrum over the channels 9.0, 10 + 1/256, 10 + 1/128, 10.02, 10.5 and 12.0, with the pump's dn current moved by ±2% of the mean, from 200 kHz to 800 MHz; 16384 reference cycles after 1500 of settling |
 | bandwidth_mhz, peaking_db | closed-loop −3 dB bandwidth and peaking of the linear loop (pump current at vmid, filter, ring gain at the channel's codes, half a reference period of delay) over 9.0, 10.0, 10.5 and 12.0, the channel furthest from the middle of the limits for bandwidth and the largest peaking |
+| lock_time_us | worst time from reset to the lock flag in the logic bench's cold starts around the model with this corner's parameters: the channels 9.0, 10 + 1/128, 10.5, 11.99 and 12.0, a target in each gap between MIM band centres, and a start whose first acquire is forced to fail; a start with no lock flag counts as the bench's 200 µs limit |
 
 A spur is a local maximum 6 dB over the median of 64 bins either side. When no bin qualifies, the largest bin is printed and spur_is_line is 0.
