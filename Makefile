@@ -38,3 +38,11 @@ clean:
 .PHONY: logic
 logic: setup
 	$(PYTHON) benches/logic.py --out $(RUN)/logic
+
+# the model bench at one corner, with its block runs kept; the committed typical parameters come from model-params
+.PHONY: model model-params
+model: setup
+	$(PYTHON) benches/model.py --corner $(CORNER) --out $(RUN)/model-$(CORNER)
+
+model-params: setup
+	$(PYTHON) -m khatune.model.fit --corner tt --folder $(RUN)/model-tt --out khatune/model/params_tt.json
