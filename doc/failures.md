@@ -252,4 +252,4 @@ The first band search compared each count with its target through products up to
 
 ### Half-period paths into the modulators
 
-The channel and the fine word left rising-edge registers for the modulators' falling-edge flip-flops through the modulators' adders, an 11 ns path in the same unplaced timing against half a period. Both now pass through falling-edge copies in the top, so the path has a whole period.
+The channel and the fine word left rising-edge registers for the modulators' falling-edge flip-flops through the modulators' adders, an 11 ns path in the same unplaced timing against half a period. Both now pass through falling-edge copies in the top, so the path has a whole period. The modulators' own adders still take about 11 ns from one falling edge to the next in that timing, 1.5 ns over the period, which is also left to the flow.

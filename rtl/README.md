@@ -1,4 +1,134 @@
-# Modulator RTL
+# Logic RTL
+
+The control logic calibrates the ring at start-up, closes the loop, watches for lock and moves the fine word as the die drifts. It runs from the 100 MHz reference. The only other clock is the divider output, which drives a Gray-coded edge counter. The counter reaches the reference domain through a two-flop synchroniser, and so do the analog flags wide, hi and lo. The top module `khatune_logic` wires the parts below to the block ports of the core and to an APB3 slave. The reference enters on `ref_clk`, because `ref` is a SystemVerilog keyword. The modulators take the channel and the fine word from falling-edge copies, so that their adders have a whole reference period rather than half of one.
+
+| Module | Function |
+|---|---|
+| seq | start-up sequence, loop close, acquire, one retry, cal_fail, output gate |
+| band | band search: MIM decision, reach check, mid code by successive approximation |
+| edge_counter | divider edges, Gray-coded, in the divider domain |
+| synchroniser | two flip-flops on wide, hi, lo and the Gray count |
+| lockdet | lock flag, loss indication, wide counter |
+| track | fine word tracking on hi and lo |
+| regs | APB3 registers |
+| divider_modulus, fine_dither | the two modulator uses, described under Modulators below |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | reference clock, the core's ref |
+| presetn | in | 1 | asynchronous reset, active low, also the APB reset |
+| div | in | 1 | divider output |
+| wide, hi, lo | in | 1 each | detector and window comparator flags |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | APB3 request |
+| prdata[31:0], pready, pslverr | out | | APB3 response, pready always high |
+| mim[1:0], mid[5:0] | out | 8 | coarse code |
+| fine[7:0], dith[2:0] | out | 11 | binary array code and dither cells, from fine_dither |
+| p[2:0] | out | 3 | divider modulus code, from divider_modulus |
+| rst_div | out | 1 | divider reset |
+| rst_pfd | out | 1 | detector reset |
+| hold | out | 1 | filter hold switches, vctrl and C1 at vmid |
+| en | out | 1 | bias enable |
+| oen | out | 1 | output gate of clk_out |
+
+After reset the gate is shut, the bias is off, the loop is held open and the divider is held in reset. Every output is known from the first reference edge in reset on.
+
+## Start-up sequence
+
+Software writes ratio and mode and then sets ctrl.enable. The sequencer then runs the steps below. Only a change of ratio, a change between integer and fractional mode or a write of ctrl.restart starts it again, and every restart first shuts the output gate and holds it shut for four cycles before any code moves. The channel in use is copied from the registers at that point, so a register write changes nothing that the ring sees while the gate is still open.
+
+| Step | Outputs | Cycles | Time |
+|---|---|---|---|
+| gate | oen low | 4 | 0.04 µs |
+| bias and precharge wait | en high, hold and rst_pfd high, divider running at N_int, fine word parked | 500 | 5.0 µs |
+| MIM decision | two counts of M/8 | 2 × 80 | 1.60 µs |
+| reach check | one count of M/8 at the mid end code nearest the target | 73 | 0.73 µs |
+| mid search | six counts of M | 6 × 520 | 31.20 µs |
+| nearest-code check | one more count of M only when every trial was slow | 3 or 523 | 0.03 or 5.23 µs |
+| loop close | rst_div for one cycle, then hold, rst_pfd and rst_div low and both modulators started on one edge | 2 | 0.02 µs |
+| settle | loop closed, lock detector off | 400 | 4.0 µs |
+| acquire | lock detector on, until the lock flag | at least 512 | 5.12 µs |
+| locked | oen high, tracking on | | |
+
+A count starts four cycles after the codes move, which covers the ring's settling and the synchroniser's latency. After each count the arithmetic takes three cycles, and eight more for the shift-and-add of a MIM decision, so that no multiplier or wide comparison has to settle within one cycle. A cold start thus reaches the lock flag about 47.8 µs after reset.
+
+An acquire ends at its first loss indication, or after 576 cycles without a lock flag. The first failure opens the loop again and, 16 cycles later, starts a mid search on the neighbouring MIM band (the faster one if the failed mid code lies in the faster half of its band, the slower one otherwise), followed by the close, settle and acquire steps. A failure of the retry sets cal_fail and leaves the loop held open with the gate shut until the next restart. A retry after a loss indication ends about 83.3 µs after reset. The slowest path, a first acquire that runs out its 576 cycles and both searches needing the extra count, adds up to about 9950 cycles (99.5 µs) from reset, within the 100 µs of the specification.
+
+The lock flag drops on a loss indication after lock, and the sticky loss bit is set. The sequencer stays locked, with the gate open and tracking on, and the flag returns after 512 clean cycles, since the codes have not moved.
+
+## Band search
+
+The divider divides by N_int while the search counts and by N from the loop-close edge on. A count of C divider edges over W reference cycles then gives the ring at C·N_int/W times the reference. Each search first turns the target N·W into whole counts (rounded up or down as each comparison needs), so every decision compares integers without a division.
+
+The MIM band is chosen by two counts of M/8 at mid 32 with vctrl at vmid. Band 2 is counted first and compared with the midpoint between the centres of bands 1 and 2. Band 3 or band 1 is then counted and compared with its own midpoint. A band's midpoint with its faster neighbour lies at (1 + gap/512) times its own centre, where gap/256 is the measured ratio of the two centres less one, held in the cal register. Band 0 is never counted, and its centre is taken from band 1's count and their ratio.
+
+The reach check then counts M/8 cycles at mid 0 if the target lies above the chosen band's centre, or at mid 63 otherwise. If that end code does not reach the target, the search moves one MIM band toward it at once. The mid search sets the six bits from the top, keeping a bit when the ring is still at or above the target (a higher mid code is slower). The code found and the next slower code (where there is one) have both been counted on the way, so the nearer of the two is taken without another count. Only when every trial was slow is code 0 counted before it is chosen over code 1.
+
+With M = 512 one count is about 0.2% of the ring, at most half the smallest mid step.
+
+## Lock detection and tracking
+
+The lock flag is set after 512 consecutive cycles without wide. A loss indication is 4 wide samples in the last 16 cycles. It clears the flag and, once locked, sets the sticky loss bit. The detector's wide flag is held until a rising reference edge samples it, so each error over the detector's threshold is one sample. Wide samples are counted, saturating at 255, from each restart.
+
+The tracker keeps the last 4 samples of hi and of lo and acts every 4 cycles by default (cal bits 31:28 give the log2 of the interval). A majority (3 or 4 of the 4 samples) of hi moves the fine word down one LSB, which speeds up the ring and lets vctrl fall, and a majority of lo moves it up. The word is held within 0x0100 to 0xfdff (code 1 to 253), and a step refused at a limit sets the sticky limit bit. Freezing and releasing (mode bit 1) take effect at the next reference edge without a restart, and the fine modulator keeps running on the held word.
+
+## Register map
+
+Registers are 32 bits wide at byte offsets. Any access to another offset ends with pslverr.
+
+| Offset | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | ctrl | RW | 0x00000000 | [0] enable, [1] restart (write 1, reads 0) |
+| 0x04 | ratio | RW | 0x000a0000 | [19:16] integer part, [15:0] fraction in units of 2^−16 |
+| 0x08 | mode | RW | 0x00000001 | [0] fractional, [1] tracking frozen |
+| 0x0c | fine | RW, RO | 0x80008000 | [15:0] park word loaded at each restart (RW), [31:16] fine word in use (RO) |
+| 0x10 | cal | RW | 0x2929353f | [7:0] gap between bands 0 and 1, [15:8] bands 1 and 2, [23:16] bands 2 and 3, [27:24] log2 M (6 to 12), [31:28] log2 of the tracker interval (0 to 11) |
+| 0x14 | status | RO, W1C | 0x00000000 | see below |
+
+A ratio write outside 0x00090000 to 0x000c0000 (9.0 to 12.0), or with bits above 19 set, ends with pslverr and the old value is kept. A cal write with log2 M outside 6 to 12 or an interval above 11 is refused the same way. In integer mode the fraction is ignored.
+
+| Status bits | Name | Meaning |
+|---|---|---|
+| 0 | locked | lock flag |
+| 1 | loss | lock was lost since the bit was last cleared (write 1 to clear) |
+| 2 | cal_fail | the retry failed too |
+| 3 | busy | a calibration is running |
+| 4, 5 | hi, lo | window comparator, after the synchroniser |
+| 6 | limit | the tracker reached a fine limit (write 1 to clear) |
+| 7 | retried | the calibration used its retry |
+| 9:8, 15:10 | mim, mid | coarse code |
+| 23:16 | wide_count | wide samples since the restart |
+| 27:24 | state | sequencer state: 0 idle, 1 gate, 2 wait, 3 search, 4 close, 5 settle, 6 acquire, 7 reopen, 8 locked, 9 failed |
+
+### Calibration defaults
+
+The reset values of the three gaps (63, 53 and 41) are the ratios of neighbouring band centres of the ring at tt (1.248, 1.206 and 1.161), read from the model's typical fit (khatune/model/params_tt.json) at mid 32 and fine code 128 with vctrl at vmid, where the centres are 1.300, 1.042, 0.864 and 0.744 GHz. A gap that is off moves the MIM decision within the overlap of two bands, and the reach check and the retry take up the difference. M = 512 keeps one count within half the smallest mid step, and a tracker interval of 4 cycles moves the ring by about 75 MHz/ms at 1 GHz.
+
+## Synthesis and tests
+
+Every module and the top synthesise with Yosys through read_slang with no latch and no warning besides ABC's note. tests/test_logic.py runs each synthesis and an Icarus reset test (tests/logic/tb_reset.sv) that fails on any unknown or floating output in reset, after it, and through the first 15 µs after enable.
+
+The logic bench (`benches/logic.py`, the command bench logic) runs the cocotb 2 cases of benches/logic/cases.py on Icarus. At each rising reference edge it reads the logic's outputs, advances the model (`khatune.model`, parameters from khatune/model/params_tt.json) by one reference period, plays the returned divider edges on div and drives wide, hi and lo. It prints each case as pass or MISS, the figures failures and cases, the lock times, and its CPU and wall time.
+
+The figures below are from `signoff sim signoff/khatune.toml logic --corner tt` with the model's typical fit, in 27 s of wall time and 27 s of CPU on one core. Every case passed (failures = 0, cases = 14).
+
+| Case | Checks | Result |
+|---|---|---|
+| reset_values | no unknown output in reset, 600 cycles after it and 1000 cycles after enable, and the register defaults | pass |
+| cold_start_channel, N = 9.0, 10 + 1/128, 10.5, 11.99, 12.0 | lock flag within 100 µs of reset, then over 512 cycles the ring within 0.2% of the channel, one divider edge a cycle and the phase error below the detector's 3 ns wide threshold | lock flag at 47.81 µs on each, codes (mim, mid) (2, 23), (1, 39), (1, 31), (0, 43) and (0, 43) |
+| band_gaps | a target halfway between each pair of neighbouring band centres that the channel range meets (N = 11.70807 and 9.52826), locked on the first band | 47.81 µs each |
+| retry_after_failed_band | wide held high through the first acquire at N = 11.70807, then the retry on the neighbouring band starting at mid 32, its lock, and the gate shut until lock | lock flag at 83.30 µs |
+| calibration_fails | wide stuck high: cal_fail after the retry, gate never open, loop held open, status shows cal_fail | cal_fail at 78.21 µs |
+| freeze_and_release | locked at 10 + 1/128 with hi held: word held and dither cells running while frozen, tracking back within 8 cycles of the release, lock, gate and coarse code held throughout | pass |
+| ratio_change_after_lock | 10.0 to 11.3: gate shut before the coarse code moves, no rising edge on oen until the new lock, new channel locked | relock 47.75 µs after the write |
+| chattering_window | hi and lo patterns of 2 in 4 leave the word alone, and 3 in 4 on hi or lo move it 100 LSB in 400 cycles | pass |
+| wide_from_up_error | wide samples as the detector holds them after a 4 ns up-leading error: 3 in 16 counted and lock held, 4 in 16 drop the lock flag within 4 cycles and set the loss bit, which clears on a one | pass |
+| illegal_ratio | 8.5, 12.5, one LSB outside each end and bit 20 refused with pslverr, the old value kept and no restart, then 9.0 and 12.0 accepted and an unmapped offset refused | pass |
+
+The wide case drives the held flag into the logic directly, because the model offers no way to shift the loop's phase by 4 ns. The detector's own bench shows the flag for such an error. The chattering case drives hi and lo the same way, with patterns of the ripple's period rather than the ripple itself. `make logic` runs the bench into build/run/logic.
+
+## Modulators
 
 The fractional part of the divider ratio and the fine capacitor code are both produced by a MASH 1-1 modulator, mash11. The divider instance is 16 bits wide and the fine array instance 8 bits. Both run from the 100 MHz reference on its falling edge.
 
