@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """The logic bench: cocotb cases on Icarus, with the loops closed around the model."""
 
 import argparse
