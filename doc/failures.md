@@ -248,7 +248,7 @@ The ratio change case waited for the lock flag right after its write, while the 
 
 ### Products in the band search's decision path
 
-The first band search compared each count with its target through products up to 48 bits wide, formed in the cycle that ended the count. Mapped by Yosys onto the kit's standard cells at ss, 100 °C and 1.60 V and timed by OpenSTA before placement, that path took 34 ns against the 10 ns reference period. Each search now turns its target into whole counts once at its start, forms the one product with a band ratio by shift and add, and registers every comparison before the decision uses it, which costs three cycles a count and eight more for a MIM decision. The same unplaced timing still shows about −2.7 ns on 30-bit additions, which is left to the flow's timing-driven mapping.
+The first band search compared each count with its target through products up to 48 bits wide, formed in the cycle that ended the count. Mapped by Yosys onto the kit's standard cells at ss, 100 °C and 1.60 V and timed by OpenSTA before placement, that path took 34 ns against the 10 ns reference period. Each search now turns its target into whole counts once at its start, forms the one product with a band ratio by shift and add, and registers every comparison before the decision uses it, which costs four cycles a count and eight more for a MIM decision. The same unplaced timing still shows about −2.7 ns on 30-bit additions, which is left to the flow's timing-driven mapping.
 
 ### Half-period paths into the modulators
 

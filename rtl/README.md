@@ -51,7 +51,7 @@ Software writes ratio and mode and then sets ctrl.enable. The sequencer then run
 | acquire | lock detector on, until the lock flag | at least 512 | 5.12 µs |
 | locked | oen high, tracking on | | |
 
-A count starts four cycles after the codes move, which covers the ring's settling and the synchroniser's latency. After each count the arithmetic takes three cycles, and eight more for the shift-and-add of a MIM decision, so that no multiplier or wide comparison has to settle within one cycle. A cold start thus reaches the lock flag about 47.8 µs after reset.
+A count starts four cycles after the codes move, which covers the ring's settling and the synchroniser's latency. After each count the arithmetic takes four cycles, and eight more for the shift-and-add of a MIM decision, so that no multiplier or wide comparison has to settle within one cycle. A cold start thus reaches the lock flag about 47.8 µs after reset.
 
 An acquire ends at its first loss indication, or after 576 cycles without a lock flag. The first failure opens the loop again and, 16 cycles later, starts a mid search on the neighbouring MIM band (the faster one if the failed mid code lies in the faster half of its band, the slower one otherwise), followed by the close, settle and acquire steps. A failure of the retry sets cal_fail and leaves the loop held open with the gate shut until the next restart. A retry after a loss indication ends about 83.3 µs after reset. The slowest path, a first acquire that runs out its 576 cycles and both searches needing the extra count, adds up to about 9950 cycles (99.5 µs) from reset, within the 100 µs of the specification.
 
