@@ -124,7 +124,7 @@ async def retry_after_failed_band(dut):
     label = f"forced fail at N = {ratio:.5f}"
 
     # the first acquire sees a held wide flag on every cycle, as from a loop that cannot lock
-    loop.wide = lambda loop: loop.now.state == DETECT and not loop.now.retried
+    loop.wide = lambda loop: loop.now.state == DETECT and not loop.now.retried or loop.result.wide
     await loop.start(ratio)
     first = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.retried)
     if not check(first is not None, f"{label}: the first acquire failed and the retry began"):
@@ -145,6 +145,33 @@ async def retry_after_failed_band(dut):
     check(bool(moved) and moved[0][1] == 32, f"{label}: the retry began at the mid search (first code {moved[:1]})")
     check(not any(now.oen for now, _ in loop.history if not now.locked),
           f"{label}: output gate shut until the lock flag")
+    check.done()
+
+
+@cocotb.test()
+async def retry_after_time_out(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    # a target that both neighbouring bands reach, since a retry can only lock where the bands overlap
+    ratio = gap_targets(loop.band_centres())[-1]
+    label = f"timed-out acquire at N = {ratio:.5f}"
+
+    # one wide sample every 64 cycles: never 4 in 16, never 512 clean cycles
+    loop.wide = lambda loop: (loop.now.state == DETECT and not loop.now.retried and loop.cycle % 64 == 0
+                              or loop.result.wide)
+    await loop.start(ratio)
+    detect = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.state == DETECT)
+    first = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.retried)
+    if not check(detect is not None and first is not None, f"{label}: the first acquire ended and the retry began"):
+        check.done()
+    waited = first.cycle - detect.cycle
+    check(570 <= waited <= 584, f"{label}: the acquire gave up after {waited} cycles (time-out 576)")
+    locked = await loop.lock(RUN_LIMIT_CYCLES)
+    if check(locked is not None and locked.locked, f"{label}: lock flag set after the retry"):
+        time_us = microseconds(locked.cycle)
+        check(time_us <= LOCK_LIMIT_US, f"{label}: lock flag {time_us:.2f} us after reset (limit {LOCK_LIMIT_US} us)")
+        record("time_out_lock_time_us", round(time_us, 3))
+        await in_lock(loop, check, ratio, label)
     check.done()
 
 

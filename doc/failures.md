@@ -253,3 +253,7 @@ The first band search compared each count with its target through products up to
 ### Half-period paths into the modulators
 
 The channel and the fine word left rising-edge registers for the modulators' falling-edge flip-flops through the modulators' adders, an 11 ns path in the same unplaced timing against half a period. Both now pass through falling-edge copies in the top, so the path has a whole period. The modulators' own adders still take about 11 ns from one falling edge to the next in that timing, 1.5 ns over the period, which is also left to the flow.
+
+### Forced flags that hid the model's own
+
+The cases that force the first acquire to fail first replaced the model's wide flag for the whole case, so after the retry the lock detector never saw the model's own flag. A new case that lets the first acquire run out its time at N = 10.5 then reported a lock on the retry, although the retry ran on band 0, whose slowest code reaches only 1.063 GHz at tt. With the model's flag passed through outside the forced cycles, that retry ends in cal_fail as the sequence prescribes, because the target sits near the centre of band 1 and neither neighbour reaches it. The forced cases now add their flags to the model's, and the time-out case uses a target between two band centres, where both bands reach.

@@ -53,7 +53,7 @@ Software writes ratio and mode and then sets ctrl.enable. The sequencer then run
 
 A count starts four cycles after the codes move, which covers the ring's settling and the synchroniser's latency. After each count the arithmetic takes four cycles, and eight more for the shift-and-add of a MIM decision, so that no multiplier or wide comparison has to settle within one cycle. A cold start thus reaches the lock flag about 47.8 µs after reset.
 
-An acquire ends at its first loss indication, or after 576 cycles without a lock flag. The first failure opens the loop again and, 16 cycles later, starts a mid search on the neighbouring MIM band (the faster one if the failed mid code lies in the faster half of its band, the slower one otherwise), followed by the close, settle and acquire steps. A failure of the retry sets cal_fail and leaves the loop held open with the gate shut until the next restart. A retry after a loss indication ends about 83.3 µs after reset. The slowest path, a first acquire that runs out its 576 cycles and both searches needing the extra count, adds up to about 9950 cycles (99.5 µs) from reset, within the 100 µs of the specification.
+An acquire ends at its first loss indication, or after 576 cycles without a lock flag. The first failure opens the loop again and, 16 cycles later, starts a mid search on the neighbouring MIM band (the faster one if the failed mid code lies in the faster half of its band, the slower one otherwise), followed by the close, settle and acquire steps. A failure of the retry sets cal_fail and leaves the loop held open with the gate shut until the next restart. A retry can lock only where the two bands overlap, so after a failure on a target near the centre of its band the retry ends in cal_fail. A retry after a loss indication ends about 83.3 µs after reset. The slowest path, a first acquire that runs out its 576 cycles and both searches needing the extra count, adds up to about 9950 cycles (99.5 µs) from reset, within the 100 µs of the specification.
 
 The lock flag drops on a loss indication after lock, and the sticky loss bit is set. The sequencer stays locked, with the gate open and tracking on, and the flag returns after 512 clean cycles, since the codes have not moved.
 
@@ -111,7 +111,7 @@ Every module and the top synthesise with Yosys through read_slang with no latch 
 
 The logic bench (`benches/logic.py`, the command bench logic) runs the cocotb 2 cases of benches/logic/cases.py on Icarus. At each rising reference edge it reads the logic's outputs, advances the model (`khatune.model`, parameters from khatune/model/params_tt.json) by one reference period, plays the returned divider edges on div and drives wide, hi and lo. It prints each case as pass or MISS, the figures failures and cases, the lock times, and its CPU and wall time.
 
-The figures below are from `signoff sim signoff/khatune.toml logic --corner tt` with the model's typical fit, in 27 s of wall time and 27 s of CPU on one core. Every case passed (failures = 0, cases = 14).
+The figures below are from `signoff sim signoff/khatune.toml logic --corner tt` with the model's typical fit, in 27 s of wall time and 27 s of CPU on one core. Every case passed (failures = 0, cases = 15).
 
 | Case | Checks | Result |
 |---|---|---|
@@ -119,6 +119,7 @@ The figures below are from `signoff sim signoff/khatune.toml logic --corner tt` 
 | cold_start_channel, N = 9.0, 10 + 1/128, 10.5, 11.99, 12.0 | lock flag within 100 µs of reset, then over 512 cycles the ring within 0.2% of the channel, one divider edge a cycle and the phase error below the detector's 3 ns wide threshold | lock flag at 47.81 µs on each, codes (mim, mid) (2, 23), (1, 39), (1, 31), (0, 43) and (0, 43) |
 | band_gaps | a target halfway between each pair of neighbouring band centres that the channel range meets (N = 11.70807 and 9.52826), locked on the first band | 47.81 µs each |
 | retry_after_failed_band | wide held high through the first acquire at N = 11.70807, then the retry on the neighbouring band starting at mid 32, its lock, and the gate shut until lock | lock flag at 83.30 µs |
+| retry_after_time_out | one wide sample every 64 cycles through the first acquire at N = 9.52826, which neither locks nor shows a loss, so the acquire gives up after 576 cycles and the retry locks | gave up after 576 cycles, lock flag at 88.99 µs |
 | calibration_fails | wide stuck high: cal_fail after the retry, gate never open, loop held open, status shows cal_fail | cal_fail at 78.21 µs |
 | freeze_and_release | locked at 10 + 1/128 with hi held: word held and dither cells running while frozen, tracking back within 8 cycles of the release, lock, gate and coarse code held throughout | pass |
 | ratio_change_after_lock | 10.0 to 11.3: gate shut before the coarse code moves, no rising edge on oen until the new lock, new channel locked | relock 47.75 µs after the write |
