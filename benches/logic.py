@@ -15,9 +15,8 @@ CASES = ROOT / "benches" / "logic"
 RTL = ["synchroniser", "edge_counter", "mash11", "divider_modulus", "fine_dither", "lockdet", "track", "regs", "band",
        "seq", "khatune_logic"]
 EXPECTED = ["reset_values", "cold_start_channel", "band_gaps", "retry_after_failed_band", "retry_after_time_out",
-            "calibration_fails",
-            "freeze_and_release", "ratio_change_after_lock", "chattering_window", "wide_from_up_error",
-            "illegal_ratio"]
+            "calibration_fails", "freeze_and_release", "ratio_change_after_lock", "chattering_window",
+            "wide_from_up_error", "illegal_ratio"]
 
 
 class BenchError(Exception):
