@@ -12,11 +12,11 @@ IN_LOCK_CYCLES = 512
 # detector's wide threshold
 WIDE_S = 3e-9
 
-LOCKED, FAILED, DETECT, GATE = 8, 9, 6, 1
+LOCKED, FAILED, DETECT = 8, 9, 6
 
 
 def channel_name(ratio):
-    return f"{ratio:.5f}".rstrip("0").replace(".", "p")
+    return f"{ratio:.6g}".replace(".", "p")
 
 
 def legal(ratio):
