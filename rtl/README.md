@@ -111,7 +111,7 @@ Every module and the top synthesise with Yosys through read_slang with no latch 
 
 The logic bench (`benches/logic.py`, the command bench logic) runs the cocotb 2 cases of benches/logic/cases.py on Icarus. At each rising reference edge it reads the logic's outputs, advances the model (`khatune.model`, parameters from khatune/model/params_tt.json) by one reference period, plays the returned divider edges on div and drives wide, hi and lo. It prints each case as pass or MISS, the figures failures and cases, the lock times, and its CPU and wall time.
 
-The figures below are from `signoff sim signoff/khatune.toml logic --corner tt` with the model's typical fit, in 27 s of wall time and 27 s of CPU on one core. Every case passed (failures = 0, cases = 15).
+The figures below are from `signoff sim signoff/khatune.toml logic --corner tt` with the model's typical fit, in 29 s of wall time and 28 s of CPU on one core. Every case passed (failures = 0, cases = 15).
 
 | Case | Checks | Result |
 |---|---|---|
