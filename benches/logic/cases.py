@@ -15,8 +15,9 @@ WIDE_S = 3e-9
 LOCKED, FAILED, DETECT = 8, 9, 6
 
 
+# the model bench reads the lock times under these names
 def channel_name(ratio):
-    return f"{ratio:.6g}".replace(".", "p")
+    return f"{ratio:.5f}".rstrip("0").replace(".", "p")
 
 
 def legal(ratio):
