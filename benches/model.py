@@ -20,8 +20,8 @@ from khatune.model.analog import Analog  # noqa: E402
 from khatune.model.params import save_params  # noqa: E402
 
 STEP_CYCLES = 200
-LOCK_CASES = "cold_start_channel|band_gaps|retry_after_failed_band"
-LOCK_FIGURES = ("lock_time_us_", "gap_lock_time_us_", "retry_lock_time_us")
+LOCK_CASES = "cold_start_channel|band_gaps|retry_after_failed_band|retry_after_time_out"
+LOCK_FIGURES = ("lock_time_us_", "gap_lock_time_us_", "retry_lock_time_us", "time_out_lock_time_us")
 LOCK_CHANNELS = ("9p", "10p00781", "10p5", "11p99", "12p")
 # the logic bench gives a start up to 20000 reference cycles
 LOCK_RUN_LIMIT_US = 200.0
@@ -56,7 +56,7 @@ def fine_step_error(params):
 
 def lock_times(params_path, folder):
     """Cold-start times from the logic bench's cases around the model with these parameters: every channel, the
-    gap targets and the forced retry. A start that set no lock flag counts as the run's limit."""
+    gap targets and the two forced retries. A start that set no lock flag counts as the run's limit."""
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--out", str(folder / "logic"),
                            "--params", str(params_path), "--case", LOCK_CASES],
                           capture_output=True, text=True, timeout=3600)
@@ -67,7 +67,7 @@ def lock_times(params_path, folder):
     if not cases:
         raise RuntimeError(f"the logic bench ran no case (exit {done.returncode}); see {folder / 'logic.log'}")
     times = {name: value for name, value in found.items() if name.startswith(LOCK_FIGURES)}
-    expected = [f"lock_time_us_{channel}" for channel in LOCK_CHANNELS] + ["retry_lock_time_us"]
+    expected = [f"lock_time_us_{channel}" for channel in LOCK_CHANNELS] + ["retry_lock_time_us", "time_out_lock_time_us"]
     missing = [name for name in expected if name not in times]
     if not any(name.startswith("gap_lock_time_us_") for name in times):
         missing.append("gap_lock_time_us_*")
