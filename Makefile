@@ -37,3 +37,16 @@ bench-%: benches/%.sp
 
 clean:
 	rm -rf build
+
+# the control logic's cocotb bench around the model, with its run folder kept
+.PHONY: logic
+logic: setup
+	$(PYTHON) benches/logic.py --out $(RUN)/logic
+
+# the model bench at one corner, with its block runs kept; the committed typical parameters come from model-params
+.PHONY: model model-params
+model: setup
+	$(PYTHON) benches/model.py --corner $(CORNER) --out $(RUN)/model-$(CORNER)
+
+model-params: setup
+	$(PYTHON) -m khatune.model.fit --corner tt --folder $(RUN)/model-tt --out khatune/model/params_tt.json
