@@ -33,3 +33,8 @@ bench-%: benches/%.sp
 
 clean:
 	rm -rf build
+
+# the ring bench at one corner outside signoff, with its run folder kept (KHATUNE_RING_JOBS limits its ngspice runs)
+.PHONY: ring
+ring: setup
+	$(PYTHON) benches/ring.py --corner $(CORNER) --out $(RUN)/ring-$(CORNER)

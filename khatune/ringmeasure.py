@@ -1,0 +1,142 @@
+"""Ring oscillator figures from edge times and measured frequencies: segment frequency, band overlap, fine steps at
+the carries, temperature drift and fine reach."""
+
+import numpy as np
+
+from khatune.measure import MeasureError
+
+
+def _vector(values, name, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < least:
+        raise MeasureError(f"{name} needs {least} values at least, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds values that are not finite")
+    return values
+
+
+def segment_frequency(edges, start, stop, least_periods, multiple=1):
+    """Frequency over whole periods from the first rising edge inside [start, stop], the count of periods rounded down
+    to a multiple of multiple. A load that repeats every few cycles (a divider's first cell) then averages out."""
+    edges = _vector(edges, "edges", 0)
+    if not start < stop:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is empty")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in time order")
+    if multiple < 1 or least_periods < 1:
+        raise MeasureError("the period count and its multiple must be positive")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    periods = max(len(inside) - 1, 0) // multiple * multiple
+    if periods < least_periods:
+        raise MeasureError(f"{periods} whole periods between {start:g} and {stop:g} s, {least_periods} needed")
+    return periods / (inside[periods] - inside[0])
+
+
+def settle_ppm(edges, start, stop, least_periods, multiple=1):
+    """Frequency of the window's second half against its first half, in ppm; a settled segment reads near zero."""
+    middle = (start + stop) / 2
+    early = segment_frequency(edges, start, middle, least_periods, multiple)
+    late = segment_frequency(edges, middle, stop, least_periods, multiple)
+    return (late / early - 1) * 1e6
+
+
+def overlap_pct(low, centre, high):
+    """Overlap of each pair of neighbouring codes' ranges, as a percentage of the step between their centres.
+
+    low, centre and high hold each code's frequency, in code order, at the lowest, middle and highest control voltage.
+    A code whose frequency does not rise with the control voltage, or two codes with the same centre, raise.
+    """
+    low, centre, high = (_vector(values, name, 2) for values, name in ((low, "low"), (centre, "centre"), (high, "high")))
+    if not len(low) == len(centre) == len(high):
+        raise MeasureError(f"{len(low)}, {len(centre)} and {len(high)} codes at the three control voltages")
+    if np.any(~((low < centre) & (centre < high))):
+        bad = int(np.flatnonzero(~((low < centre) & (centre < high)))[0])
+        raise MeasureError(f"code {bad} does not rise with the control voltage: {low[bad]:g}, {centre[bad]:g}, "
+                           f"{high[bad]:g} Hz")
+    step = np.abs(np.diff(centre))
+    if np.any(step == 0):
+        raise MeasureError("two neighbouring codes have the same centre frequency")
+    overlap = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    return 100 * overlap / step
+
+
+def fine_lsb_period(frequencies, first, last):
+    """Mean period step of one fine code between codes first and last. The array must slow the ring as the code rises."""
+    if first not in frequencies or last not in frequencies or not first < last:
+        raise MeasureError(f"codes {first} and {last} are both needed, in that order")
+    lsb = (1 / frequencies[last] - 1 / frequencies[first]) / (last - first)
+    if not lsb > 0:
+        raise MeasureError(f"the period does not grow from code {first} to code {last}")
+    return lsb
+
+
+def fine_steps(frequencies):
+    """{code: frequency step from code - 1 to code, in Hz} for every measured pair of neighbouring codes."""
+    if not frequencies:
+        raise MeasureError("no fine codes measured")
+    for code, value in frequencies.items():
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"fine code {code} has frequency {value}")
+    steps = {code: frequencies[code - 1] - frequencies[code] for code in sorted(frequencies) if code - 1 in frequencies}
+    if not steps:
+        raise MeasureError("no two neighbouring fine codes measured")
+    return steps
+
+
+def carry_errors(frequencies, first, last):
+    """{code: period step from code - 1 to code less one mean step, in mean steps (LSB)}.
+
+    The mean step is taken in period, since a fine unit adds a nearly fixed delay while its frequency step grows as f².
+    """
+    lsb = fine_lsb_period(frequencies, first, last)
+    fine_steps(frequencies)
+    return {code: (1 / frequencies[code] - 1 / frequencies[code - 1]) / lsb - 1
+            for code in sorted(frequencies) if code - 1 in frequencies}
+
+
+def quadratic_spread(temperatures, values, low, high):
+    """Maximum less minimum over [low, high] of the quadratic through three (temperature, value) points."""
+    temperatures = _vector(temperatures, "temperatures", 3)
+    values = _vector(values, "values", 3)
+    if len(temperatures) != 3 or len(values) != 3:
+        raise MeasureError(f"three points are needed, got {len(temperatures)} and {len(values)}")
+    if len(set(temperatures.tolist())) != 3:
+        raise MeasureError("the three temperatures must differ")
+    if not low < high:
+        raise MeasureError(f"the range {low} to {high} is empty")
+    curve = np.polyfit(temperatures, values, 2)
+    points = [low, high]
+    if curve[0] != 0:
+        vertex = -curve[1] / (2 * curve[0])
+        if low < vertex < high:
+            points.append(vertex)
+    fitted = np.polyval(curve, points)
+    return float(fitted.max() - fitted.min()), float(fitted.min())
+
+
+def drift_pct(temperatures, frequencies, low=-40.0, high=125.0):
+    """Spread of the frequency over [low, high] as a percentage of its lowest value on the fitted curve."""
+    spread, lowest = quadratic_spread(temperatures, frequencies, low, high)
+    if not lowest > 0:
+        raise MeasureError(f"the fitted frequency falls to {lowest:g} Hz inside the range")
+    return 100 * spread / lowest
+
+
+def fine_reach(centre, faster, slower):
+    """Reach in % from the mid code towards the fast end (faster) and the slow end (slower) of the array."""
+    for name, value in (("centre", centre), ("faster", faster), ("slower", slower)):
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"the {name} frequency is {value}")
+    up = 100 * (faster / centre - 1)
+    down = 100 * (1 - slower / centre)
+    if not (up > 0 and down > 0):
+        raise MeasureError(f"the fine array does not move the ring both ways from its mid code: +{up:g} %, -{down:g} %")
+    return up, down
+
+
+def reach_over_drift(centre, faster, slower, drift):
+    """The smaller reach of the two directions over the drift, both in %."""
+    up, down = fine_reach(centre, faster, slower)
+    if not drift > 0:
+        raise MeasureError(f"a drift of {drift} % can't be divided into")
+    return min(up, down) / drift
