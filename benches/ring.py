@@ -7,6 +7,7 @@ import json
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 import time
@@ -37,9 +38,9 @@ FINE_CARRIES = sorted({2 ** bit for bit in range(1, 8)} | set(range(16, 256, 16)
 CODE_EDGE_S = 100e-12
 START_SETTLE_S = 40e-9
 VCTRL_SETTLE_S = 20e-9
-SWEEP_SETTLE_S = 3e-9
-SWEEP_COUNT_S = 10e-9
-SIDE_COUNT_S = 8e-9
+SWEEP_SETTLE_S = 2e-9
+SWEEP_COUNT_S = 8e-9
+SIDE_COUNT_S = 7e-9
 SWEEP_STEP_S = 20e-12
 LEAST_SWEEP_PERIODS = 2
 FINE_SETTLE_PERIODS = 4
@@ -51,6 +52,8 @@ STEPS_PER_PERIOD = 50
 SOURCE_OHMS = 1000
 OPTIONS = ".option method=trap klu"
 REPEAT_LIMIT = 2e-3
+# the divider's first cell held out of reset, dividing by two with no swallow
+DIVIDER_TIES = {"rst": "vss", "mod2b": "vdd", "pheld0": "vss"}
 
 REQUIRED_PORTS = (["vdd", "vss", "vctrl", "iring", "mim1", "mim0"] + [f"mid{bit}" for bit in reversed(range(6))]
                   + [f"fine{bit}" for bit in reversed(range(8))] + ["osc"])
@@ -225,15 +228,15 @@ def deck(run, segments, step, title, header):
     ports = ring_ports()
     dithers = dither_lines(ports)
     windows = timeline(segments)
-    divider, divider_ties, divider_text = first_stage("divider", "clk", ["first cell"], ["rst", "mod2b", "pheld0"])
+    divider, divider_ties, divider_text = first_stage("divider", "clk", ["first cell"], list(DIVIDER_TIES))
     outbuf, _, outbuf_text = first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
     lines = [title, f'.include "{header}"', f'.include "{run.netlist}"']
     lines += [divider_text, outbuf_text]
-    lines += ["* supply and enable", f"vsupply vdd 0 {run.vdd:.6g}", "vground vss 0 0", "ven en vss {vdd}".replace("{vdd}", f"{run.vdd:.6g}")]
+    lines += ["* supply and enable", f"vsupply vdd 0 {run.vdd:.6g}", "vground vss 0 0", f"ven en vss {run.vdd:.6g}"]
     lines += ["* bias and ring", "xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias",
               f"xring {' '.join(ports)} ring"]
     lines += ["* first stages of the divider and output buffer",
-              f"xdivider vdd vss osc {' '.join({'rst': 'vss', 'mod2b': 'vdd', 'pheld0': 'vss'}[net] for net in divider_ties)} {divider}",
+              f"xdivider vdd vss osc {' '.join(DIVIDER_TIES[net] for net in divider_ties)} {divider}",
               f"xoutbuf vdd vss osc {outbuf}"]
     lines += ["* wires between blocks", *core_wires({"osc", "vctrl", "iring", "vmid", "icp_ref", "icomp", "vwin_lo", "vwin_hi"})]
 
@@ -286,6 +289,16 @@ def start(run, job):
 def run_jobs(run, jobs):
     """Every job as its own ngspice process, at most run.jobs at once. Any error stops the bench."""
     waiting, running = list(jobs), []
+    try:
+        pending(run, waiting, running)
+    finally:
+        for job in running:
+            if job.process.poll() is None:
+                job.process.kill()
+                job.process.wait()
+
+
+def pending(run, waiting, running):
     while waiting or running:
         while waiting and len(running) < run.jobs:
             job = waiting.pop(0)
@@ -297,8 +310,6 @@ def run_jobs(run, jobs):
             text = (run.folder / job.name / "ring.log").read_text()
             errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
             if job.process.returncode or errors:
-                for other in running:
-                    other.process.kill()
                 raise BenchError(f"ngspice failed on {job.name}: exit code {job.process.returncode}, {errors[:3]}; "
                                  f"see {run.folder / job.name / 'ring.log'}")
 
@@ -361,27 +372,34 @@ class Band:
 
 
 def fine_segments(band, mid, frequency, carries, dithers):
+    """Mid code and reach codes, or, with carries, every end and carry pair in rising order.
+
+    Each carry pair and each dither step is measured in neighbouring segments, so the ring's slow settling after the
+    operating point cancels in the step. The dither cells are stepped down to none just before the 127/128 pair.
+    """
     period = 1 / frequency
     settle, count = FINE_SETTLE_PERIODS * period, FINE_COUNT_PERIODS * period
-    middle = []
-    codes = [FINE_MID, FINE_MID - FINE_REACH, FINE_MID + FINE_REACH]
+    reach = [FINE_MID, FINE_MID - FINE_REACH, FINE_MID + FINE_REACH]
+    codes = reach
     if carries:
-        codes += sorted(set(FINE_ENDS) | {code for carry in FINE_CARRIES for code in (carry - 1, carry)})
+        codes = sorted(set(FINE_ENDS) | {code for carry in FINE_CARRIES for code in (carry - 1, carry)} | set(reach))
+    segments = []
     for code in codes:
-        middle.append(Segment(band.mim, mid, code, 0, None, settle, count, ("fine", mid, code, 0)))
-    if carries:
-        for level in range(1, dithers + 1):
-            middle.append(Segment(band.mim, mid, FINE_MID, level, None, settle, count, ("fine", mid, FINE_MID, level)))
-    return middle
+        levels = [0]
+        if carries and code == FINE_MID:
+            levels = list(range(dithers, -1, -1))
+        for level in levels:
+            segments.append(Segment(band.mim, mid, code, level, None, settle, count, ("fine", mid, code, level)))
+    return segments
 
 
 def fine_job(run, band, carries, dithers):
+    """Reach at both of the band's codes in use; ends, carries and dither cells at the faster, where steps are largest."""
     segments = []
-    fastest = 0.0
+    fastest = max(band.centre[mid] for mid in band.codes())
     for mid in band.codes():
         frequency = band.centre[mid]
-        fastest = max(fastest, frequency)
-        segments += fine_segments(band, mid, frequency, carries, dithers)
+        segments += fine_segments(band, mid, frequency, carries and frequency == fastest, dithers)
     for segment in segments:
         segment.vctrl = run.vdd / 2
     segments[0].settle += START_SETTLE_S
@@ -403,7 +421,12 @@ def drift_job(run, bands, temperature):
                1 / (STEPS_PER_PERIOD * fastest * 1.1), temperature)
 
 
+def stop(signal_number, frame):
+    raise BenchError(f"stopped by signal {signal_number}")
+
+
 def main():
+    signal.signal(signal.SIGTERM, stop)
     parser = argparse.ArgumentParser(description="ring oscillator bench at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out")
