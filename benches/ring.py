@@ -38,13 +38,13 @@ FINE_CARRIES = sorted({2 ** bit for bit in range(1, 8)} | set(range(16, 256, 16)
 CODE_EDGE_S = 100e-12
 START_SETTLE_S = 40e-9
 VCTRL_SETTLE_S = 20e-9
-SWEEP_SETTLE_S = 2e-9
-SWEEP_COUNT_S = 8e-9
-SIDE_COUNT_S = 7e-9
+SWEEP_SETTLE_S = 1.5e-9
+SWEEP_COUNT_S = 6e-9
+SIDE_COUNT_S = 6e-9
 SWEEP_STEP_S = 20e-12
 LEAST_SWEEP_PERIODS = 2
 FINE_SETTLE_PERIODS = 4
-FINE_COUNT_PERIODS = 26
+FINE_COUNT_PERIODS = 16
 # the divider's first cell loads the ring differently on alternate cycles (about 2.5 ps at 1 GHz), so periods are
 # counted in pairs
 PERIOD_MULTIPLE = 2
