@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import fcntl
 import json
 import os
 import re
@@ -272,6 +273,24 @@ class Job:
     step: float
     temperature: float = None
     process: subprocess.Popen = None
+    slot: object = None
+
+
+def take_slot(run):
+    """A free one of run.jobs lock files in KHATUNE_RING_SLOTS, so that benches run side by side share one limit on
+    ngspice runs. Without that folder every start is free."""
+    shared = os.environ.get("KHATUNE_RING_SLOTS")
+    if not shared:
+        return True
+    Path(shared).mkdir(parents=True, exist_ok=True)
+    for index in range(run.jobs):
+        handle = open(Path(shared) / f"slot{index}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            handle.close()
+    return None
 
 
 def start(run, job):
@@ -290,7 +309,7 @@ def run_jobs(run, jobs):
     """Every job as its own ngspice process, at most run.jobs at once. Any error stops the bench."""
     waiting, running = list(jobs), []
     try:
-        pending(run, waiting, running)
+        supervise(run, waiting, running)
     finally:
         for job in running:
             if job.process.poll() is None:
@@ -298,15 +317,21 @@ def run_jobs(run, jobs):
                 job.process.wait()
 
 
-def pending(run, waiting, running):
+def supervise(run, waiting, running):
     while waiting or running:
         while waiting and len(running) < run.jobs:
+            slot = take_slot(run)
+            if not slot:
+                break
             job = waiting.pop(0)
+            job.slot = slot
             start(run, job)
             running.append(job)
         time.sleep(0.5)
         for job in [job for job in running if job.process.poll() is not None]:
             running.remove(job)
+            if job.slot is not True:
+                job.slot.close()
             text = (run.folder / job.name / "ring.log").read_text()
             errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
             if job.process.returncode or errors:

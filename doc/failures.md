@@ -60,6 +60,18 @@ The ring_carry deck first counted its cycles from the first period after 100 ns.
 
 The ring_settle deck (4 us and 1 us of the ring) did not finish within the deck runner's 30 minutes while eight other runs shared the machine. The runner now takes `--minutes`, and the deck ran in about 45 minutes.
 
+### Whole divider and output buffer as the ring bench's load
+
+The first ring bench loaded the ring with the whole divider and output buffer, the latter driving its 100 fF and clock buffer. That deck ran 100 ns of the ring in about 30 s of CPU, against 13 s without the two blocks, and a corner's sweeps, fine codes and drift would not fit in ten minutes on eight cores. The bench now loads the ring with the blocks' first stages only, taken from their own netlists: the divider's first cell and the output buffer's delay line and latch enable, which hold every gate on osc.
+
+### Alternate cycles of the divider's first cell
+
+With the divider's first cell running, the ring's period alternates by about 2.5 ps at 1 GHz, since the cell loads osc differently in its two states. A frequency counted over an odd number of periods is then off by up to half that over the count, about 0.06 of a fine LSB at 26 periods. The bench counts periods in pairs.
+
+### Temperature of the drift runs
+
+The first drift runs set their temperature with `.option temp` after the corner's header, which already holds a `.temp` line. ngspice kept the header's temperature, and the runs at -40, 27 and 125 C gave the same frequency to the last digit. Each drift run now gets a copy of the header with its `.temp` line replaced, and the run at the corner's own temperature must agree with the fine runs within 0.2%.
+
 ## Bias
 
 ### Start-up released too early
