@@ -1,4 +1,4 @@
-ring phase error at the fine array's major carry, 127 and 128 crossed every reference cycle
+ring phase error at the fine array's major carry and at a dither cell, each switched every reference cycle
 .option method=trap
 .include $ROOT/circuits/ring.spice
 
@@ -21,10 +21,8 @@ let vdc = v(vdd)
 setplot const
 let vsup = op1.vdc
 
-* three runs on band 1 mid 39, the loop's preset band, each from its own
-* operating point: fine 127 held, fine 128 held, and the major carry crossed
-* every 10 ns (once a reference cycle, the most the fine dither can do). the
-* mim and mid lines are set once, the fine lines per run.
+* band 1 mid 39, the loop's preset band. the mim and mid lines are set once,
+* the fine and dither lines per run.
 let m = 1
 let d = 39
 let w = 0*vector(2)
@@ -45,12 +43,15 @@ alter @vmid1[pwl] = w
 let w[1] = vsup*(floor(d/1) - 2*floor(d/2))
 alter @vmid0[pwl] = w
 
-* crossing tables: fine7 high in odd slots, fine6..0 high in even ones, 100 ps
-* source edges, the kit buffers shape the rest. both crossings of pair j move
-* by frac(0.618 j) ns, so each even slot stays 10 ns long and the crossings
-* meet the ring at phases spread over its whole cycle. at a fixed 10 ns the
-* ring (about 1.002 ns) would meet 40 crossings within half a cycle, and the
-* figure would follow whatever shifted that phase.
+* one dither cell stays on throughout, as the logic holds it at a plain word
+let w[1] = vsup
+alter @vdith0[pwl] = w
+
+* switching tables: high in odd slots (whigh) or in even ones (wlow), 100 ps
+* source edges. both edges of pair j move by frac(0.618 j) ns, so each slot
+* stays 10 ns long and the edges meet the ring at phases spread over its whole
+* cycle. at a fixed 10 ns the ring would meet 40 edges within half a cycle,
+* and the figure would follow whatever shifted that phase.
 let nslot = 51
 let wlow = 0*vector(4*nslot)
 let whigh = 0*vector(4*nslot)
@@ -71,26 +72,36 @@ end
 let wlow[1] = vsup
 let whigh[1] = 0
 
+* five runs, each from its own operating point: fine 127, fine 128, the two
+* crossed every 10 ns (once a reference cycle), fine 127 with a second
+* dither cell held on, and that cell toggled every 10 ns
 let ta = 1e-7
 let tb = 5e-7
-let fwin = 0*vector(3)
+let fwin = 0*vector(5)
 save v(osc)
 let c = 0
-while c < 3
+while c < 5
   setplot const
   let w[1] = 0
-  let wh = w
+  let wzero = w
   let w[1] = vsup
-  let wl = w
+  let wone = w
+  let wh = wzero
+  let wl = wone
+  let wd = wzero
   if c = 1
-    let w[1] = vsup
-    let wh = w
-    let w[1] = 0
-    let wl = w
+    let wh = wone
+    let wl = wzero
   end
   if c = 2
     let wh = whigh
     let wl = wlow
+  end
+  if c = 3
+    let wd = wone
+  end
+  if c = 4
+    let wd = whigh
   end
   alter @vfine7[pwl] = wh
   alter @vfine6[pwl] = wl
@@ -100,6 +111,7 @@ while c < 3
   alter @vfine2[pwl] = wl
   alter @vfine1[pwl] = wl
   alter @vfine0[pwl] = wl
+  alter @vdith1[pwl] = wd
   tran 1p $&tb 0 10p
 
 * mean frequency over whole cycles from ta to tb
@@ -113,13 +125,12 @@ while c < 3
   let c = c + 1
 end
 
-* a crossing about every 10 ns shifts the ring's time by err each time, so the
-* crossing run's frequency falls short of the mean of the held codes by
-* err/10 ns. err > 0 means the crossing slows the ring (both halves on for a
-* moment). the spur line repeats the estimate for the slowest beat next to
-* the carry: crossings rising and falling between 0 and 1 a cycle every 64
-* reference cycles, fundamental 4/pi^2 of the rate, one sideband of
-* narrow-band fm at 1.5625 MHz.
+* a switching about every 10 ns shifts the ring's time by err each time, so
+* the switched run's frequency falls short of the mean of its two held codes
+* by err/10 ns. err > 0 means the switching slows the ring. the spur line
+* repeats the estimate for the slowest beat next to the carry: crossings
+* rising and falling between 0 and 1 a cycle every 64 reference cycles,
+* fundamental 4/pi^2 of the rate, one sideband of narrow-band fm at 1.5625 mhz.
 setplot const
 let f127 = fwin[0]
 let f128 = fwin[1]
@@ -132,6 +143,12 @@ let carry_step_ps = 1e12*(1/f128 - 1/f127)
 let carry_error_ps = 1e12*1e-8*(fmean - fx)/fmean
 let carry_dev_hz = fmean*abs(carry_error_ps)*1e-12*1e8*4/(pi*pi)
 let carry_spur_estimate_dbc = 20*log10(carry_dev_hz/(2*1.5625e6))
+let fcell = fwin[3]
+let fdither = fwin[4]
+let fcellmean = (f127 + fcell)/2
+let dither_cell_ps = 1e12*(1/fcell - 1/f127)
+let dither_step_ps = 1e12*1e-8*(fcellmean - fdither)/fcellmean
 print f_ghz_fine127 f_ghz_fine128 f_ghz_crossing carry_step_ps carry_error_ps carry_spur_estimate_dbc
+print dither_cell_ps dither_step_ps
 .endc
 .end
