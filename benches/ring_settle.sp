@@ -37,7 +37,7 @@ let fdith = 0*vector(ncase + 1)
 let shift = 0*vector(ncase + 1)
 let w = 0*vector(2)
 let wtog = 0*vector(204)
-save v(osc) v(xring.bext7) v(xring.bmim1s1) v(xring.bmim0s1)
+save v(osc) v(xring.xfine7.extension) v(xring.xmim1s1.bottom) v(xring.xmim0s1.bottom)
 let c = 0
 while c < ncase + 1
   setplot const
@@ -134,12 +134,12 @@ while c < ncase + 1
 * largest move of the bottoms that can float, early window to late window
   let shiftmax = 0
   if ts > 9e-7
-    meas tran vb0 avg v(xring.bext7) from=20n to=40n
-    meas tran vb1 avg v(xring.bext7) from=900n to=1000n
-    meas tran vb2 avg v(xring.bmim1s1) from=20n to=40n
-    meas tran vb3 avg v(xring.bmim1s1) from=900n to=1000n
-    meas tran vb4 avg v(xring.bmim0s1) from=20n to=40n
-    meas tran vb5 avg v(xring.bmim0s1) from=900n to=1000n
+    meas tran vb0 avg v(xring.xfine7.extension) from=20n to=40n
+    meas tran vb1 avg v(xring.xfine7.extension) from=900n to=1000n
+    meas tran vb2 avg v(xring.xmim1s1.bottom) from=20n to=40n
+    meas tran vb3 avg v(xring.xmim1s1.bottom) from=900n to=1000n
+    meas tran vb4 avg v(xring.xmim0s1.bottom) from=20n to=40n
+    meas tran vb5 avg v(xring.xmim0s1.bottom) from=900n to=1000n
     let shiftmax = abs(vb1 - vb0)
     if abs(vb3 - vb2) > shiftmax
       let shiftmax = abs(vb3 - vb2)
