@@ -253,7 +253,7 @@ def deck(run, segments, step, title, header):
         lines += [f"v{name} {name}_logic vss {pwl(points)}",
                   f"xdrive{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1"]
 
-    lines += ["* control voltage through the filter's source resistance"]
+    lines += ["* control voltage through 1 kohm"]
     points = [(0.0, segments[0].vctrl)]
     for index in range(1, len(segments)):
         if segments[index].vctrl != segments[index - 1].vctrl:
@@ -261,7 +261,7 @@ def deck(run, segments, step, title, header):
     lines += [f"vcontrol vcontrol vss {pwl(points)}", f"rcontrol vcontrol vctrl {SOURCE_OHMS}"]
 
     stop = windows[-1][1]
-    lines += [OPTIONS, ".control", f"tran {step / 2:.6g} {stop:.9g} 0 {step:.6g}", "write ring.raw v(osc)", ".endc",
+    lines += [OPTIONS, ".control", f"tran {step / 2:.6g} {stop:.12g} 0 {step:.6g}", "write ring.raw v(osc)", ".endc",
               ".end"]
     return "\n".join(lines) + "\n", windows
 
@@ -346,7 +346,7 @@ def frequencies(run, job, least_periods, settling=False):
         raise BenchError(f"{job.name}: the waveform holds no v(osc)")
     windows = timeline(job.segments)
     stop = windows[-1][1]
-    if vectors["time"][-1] < stop * (1 - 1e-9):
+    if vectors["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{job.name}: the run ends at {vectors['time'][-1]:g} s, before {stop:g} s")
     edges = measure.rising_edges(vectors["time"], vectors["v(osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
     found, settle = [], 0.0
