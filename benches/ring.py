@@ -431,19 +431,17 @@ def fine_job(run, band, carries, dithers):
     return Job(f"fine{band.mim}", segments, 1 / (STEPS_PER_PERIOD * fastest))
 
 
-def drift_job(run, bands, temperature):
-    segments, fastest = [], 0.0
-    for band in bands:
-        for mid in band.codes():
-            frequency = band.centre[mid]
-            fastest = max(fastest, frequency)
-            period = 1 / frequency
-            segments.append(Segment(band.mim, mid, FINE_MID, 0, run.vdd / 2, FINE_SETTLE_PERIODS * period,
-                                    FINE_COUNT_PERIODS * period, ("drift", band.mim, mid)))
+def drift_job(run, band, temperature):
+    """The band's codes in use at fine mid and vmid. A band is never switched inside a run, since the off MIM
+    bottoms settle for hundreds of ns after a change."""
+    segments = []
+    for mid in band.codes():
+        period = 1 / band.centre[mid]
+        segments.append(Segment(band.mim, mid, FINE_MID, 0, run.vdd / 2, FINE_SETTLE_PERIODS * period,
+                                FINE_COUNT_PERIODS * period, ("drift", band.mim, mid)))
     segments[0].settle += START_SETTLE_S
-    # the corner's own temperature still gets its own run, so all three points share one deck and one settling
-    return Job(f"drift{temperature:+.0f}".replace("+", "p").replace("-", "m"), segments,
-               1 / (STEPS_PER_PERIOD * fastest * 1.1), temperature)
+    name = f"drift{band.mim}_{temperature:+.0f}".replace("+", "p").replace("-", "m")
+    return Job(name, segments, 1 / (STEPS_PER_PERIOD * 1.2 * band.centre[band.codes()].max()), temperature)
 
 
 def stop(signal_number, frame):
@@ -498,7 +496,7 @@ def bench(run, simulate=run_jobs):
     edge_bands = {used[0].mim, used[-1].mim}
 
     fines = [fine_job(run, band, band.mim in edge_bands, dithers) for band in used]
-    drifts = [drift_job(run, used, temperature) for temperature in TEMPERATURES]
+    drifts = [drift_job(run, band, temperature) for band in used for temperature in TEMPERATURES]
     simulate(run, fines + drifts)
 
     record = {"corner": run.corner, "vdd": run.vdd, "temperature": run.temperature, "vctrl_span": VCTRL_SPAN,
