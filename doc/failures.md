@@ -80,6 +80,14 @@ The first ring carried 3 fF of estimated wire on each stage node. With the loads
 
 Every bank bit was first written as 2^k separate unit instances, about 2200 devices in all. The ring_reach run at tt gave the same frequencies to five digits as the netlist with one instance per bit (1.40851 against 1.40853 GHz and 0.60730 against 0.60725 GHz) but took 1556 s of analysis against 159 s. At that rate the ring_carry deck and the loop would run about ten times longer, so each bit is one instance of its unit cell with a count parameter n that sets m on the kit devices inside.
 
+### Drift runs that switched MIM bands
+
+The first drift runs measured every band in use in one run per temperature. After each MIM change the off bottoms settled for hundreds of ns, and at tt the run at 27 C read band 2 at 1.02563 GHz where the fine run read 1.02219 GHz at the same code, 0.34% apart. Each band now has its own drift run at each temperature.
+
+### End of run compared too finely
+
+The bench compared the waveform's last time point with the stop time to nine digits, while the deck wrote the stop time to nine significant digits, so a run that had finished was taken as short. The deck now writes twelve digits and the check allows one part in a million.
+
 ## Bias
 
 ### Start-up released too early
