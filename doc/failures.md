@@ -76,6 +76,8 @@ The first drift runs set their temperature with `.option temp` after the corner'
 
 The first ring carried 3 fF of estimated wire on each stage node. With the loads of the floorplan (97 fF on s1, which passes the whole fine array, 28 to 31 fF on s2 and s3, 53 to 84 fF on the code lines and 68 fF on each fine line), the same ring reached only 0.607 to 1.409 GHz at tt (ring_reach deck on a scratch copy of the ring, schematic), against the 0.664 to 1.746 GHz it gave with 3 fF. The ss top would then have been about 1.1 GHz. The stage was scaled by 1.8 (inverters and starve devices together, so Kvco and the bias ratios hold), the MIM unit grew from 5.25 to 7.95 um and the mid unit from l = 0.83 to 1.5 um, so the bands reach about 0.63 to 1.89 GHz at tt. The stronger stage halved the fine unit's step, and a fine unit at l = 1.1 to 1.2 um restored it but loaded s1 enough to cost 80 to 90 ps of period at the fastest code. The unit was set at l = 0.8 um with a 0.2 um extension, which keeps the relative fine step within about 20% between the fastest and slowest bands.
 
+The heavier fine lines (68 fF of wire each) moved the balance at the major carry. The ring_carry runs with the new ring (signoff sim at each corner, schematic) gave -0.75 ps at tt, -2.39 ps at ss and -0.70 ps at ff against 1.37 ps either way, so the row carry_crossing stays pending at ss. One dither cell steps the period by 0.609, 0.786 and 0.448 ps at tt, ss and ff, within 0.5% of the array's LSB at the carry in the same runs.
+
 ### Repeated unit instances
 
 Every bank bit was first written as 2^k separate unit instances, about 2200 devices in all. The ring_reach run at tt gave the same frequencies to five digits as the netlist with one instance per bit (1.40851 against 1.40853 GHz and 0.60730 against 0.60725 GHz) but took 1556 s of analysis against 159 s. At that rate the ring_carry deck and the loop would run about ten times longer, so each bit is one instance of its unit cell with a count parameter n that sets m on the kit devices inside.
