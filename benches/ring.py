@@ -40,6 +40,9 @@ CODE_EDGE_S = 100e-12
 START_SETTLE_S = 40e-9
 VCTRL_SETTLE_S = 20e-9
 SWEEP_SETTLE_S = 1.5e-9
+# a mid carry of four bits or more switches heavily loaded lines from kit buffers, and the ring's period moves for
+# about 2.5 ns after it
+CARRY_SETTLE_S = 4e-9
 SWEEP_COUNT_S = 6e-9
 SIDE_COUNT_S = 6e-9
 SWEEP_STEP_S = 20e-12
@@ -368,6 +371,8 @@ def sweep_job(run, mim):
     for vctrl, count in ((middle, SWEEP_COUNT_S), (middle - VCTRL_SPAN, SIDE_COUNT_S), (middle + VCTRL_SPAN, SIDE_COUNT_S)):
         for mid in range(MIDS):
             settle = SWEEP_SETTLE_S
+            if mid % 8 == 0:
+                settle += CARRY_SETTLE_S
             if mid == 0:
                 settle += START_SETTLE_S if vctrl == middle else VCTRL_SETTLE_S
             segments.append(Segment(mim, mid, FINE_MID, 0, vctrl, settle, count, (vctrl, mid)))
