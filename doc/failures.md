@@ -90,6 +90,10 @@ The first drift runs measured every band in use in one run per temperature. Afte
 
 The bench compared the waveform's last time point with the stop time to nine digits, while the deck wrote the stop time to nine significant digits, so a run that had finished was taken as short. The deck now writes twelve digits and the check allows one part in a million.
 
+### Settling after a mid carry
+
+With 1.5 ns of settling in the coarse sweeps, the segment after each mid carry of five or six bits read fast: at tt on band 0, mid 32 read 1.4261 GHz between 1.388 GHz at mid 31 and 1.3678 GHz at mid 33. The kit buffers switch the heavily loaded mid lines in a few hundred ps, the units pass through a state with most of them off, and the ring's period recovers over about 2.5 ns. A code that is a multiple of 8 now gets 4 ns more.
+
 ## Bias
 
 ### Start-up released too early
