@@ -78,6 +78,10 @@ The first ring carried 3 fF of estimated wire on each stage node. With the loads
 
 The heavier fine lines (68 fF of wire each) moved the balance at the major carry. The ring_carry runs with the new ring (signoff sim at each corner, schematic) gave -0.75 ps at tt, -2.39 ps at ss and -0.70 ps at ff against 1.37 ps either way, so the row carry_crossing stays pending at ss. One dither cell steps the period by 0.609, 0.786 and 0.448 ps at tt, ss and ff, within 0.5% of the array's LSB at the carry in the same runs.
 
+### Drift with the bias block
+
+The loaded ring was run with the bias block's iring at -40, 27 and 125 C (ring_bias_drift deck, band 1 mid 32 and band 2 mid 32, vctrl at vdd/2, schematic). At tt band 1 ran at 0.955, 1.052 and 1.111 GHz and band 2 at 0.756, 0.834 and 0.882 GHz, a spread of 15% against the 5% allowed. At ss the spread was 24% on both codes (0.653 to 0.838 GHz on band 1), and at ff it was 4.6 and 4.9%. The beta multiplier's current rises with temperature, while the ring at a constant current needs about -1300 ppm/K, so the two add. The bias temperature coefficient is not built yet. The ring's gain at 27 C was 2.44, 3.06 and 1.67 %/V at tt, ss and ff, and at tt it fell from 4.71 %/V at -40 C to 1.18 %/V at 125 C with the same bias.
+
 ### Repeated unit instances
 
 Every bank bit was first written as 2^k separate unit instances, about 2200 devices in all. The ring_reach run at tt gave the same frequencies to five digits as the netlist with one instance per bit (1.40851 against 1.40853 GHz and 0.60730 against 0.60725 GHz) but took 1556 s of analysis against 159 s. At that rate the ring_carry deck and the loop would run about ten times longer, so each bit is one instance of its unit cell with a count parameter n that sets m on the kit devices inside.
