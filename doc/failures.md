@@ -80,7 +80,7 @@ The heavier fine lines (68 fF of wire each) moved the balance at the major carry
 
 ### Drift with the bias block
 
-The loaded ring was run with the bias block's iring at -40, 27 and 125 C (ring_bias_drift deck, band 1 mid 32 and band 2 mid 32, vctrl at vdd/2, schematic). At tt band 1 ran at 0.955, 1.052 and 1.111 GHz and band 2 at 0.756, 0.834 and 0.882 GHz, a spread of 15% against the 5% allowed. At ss the spread was 24% on both codes (0.653 to 0.838 GHz on band 1), and at ff it was 4.6 and 4.9%. The beta multiplier's current rises with temperature, while the ring at a constant current needs about -1300 ppm/K, so the two add. The bias temperature coefficient is not built yet. The ring's gain at 27 C was 2.44, 3.06 and 1.67 %/V at tt, ss and ff, and at tt it fell from 4.71 %/V at -40 C to 1.18 %/V at 125 C with the same bias.
+The loaded ring was run with the bias block's iring at -40, 27 and 125 C (ring_bias_drift deck, band 1 mid 32 and band 2 mid 32, vctrl at vdd/2, schematic). At tt band 1 ran at 0.955, 1.052 and 1.111 GHz and band 2 at 0.756, 0.834 and 0.882 GHz, a spread of 15% against the 5% allowed. At ss the spread was 24% on both codes (0.653 to 0.838 GHz on band 1), and at ff it was 4.6 and 4.9%. At a constant 20 uA the same codes at tt gave 1.014, 1.053 and 1.079 GHz and 0.804, 0.835 and 0.855 GHz, a spread of 6.2 and 6.0%, so the loaded ring alone runs faster when hot and already exceeds 5%. The beta multiplier's current rises with temperature and adds to it. The ring needs an iring that falls with temperature, and that temperature coefficient of the bias block is not built yet. The ring's gain at 27 C was 2.44, 3.06 and 1.67 %/V at tt, ss and ff, and at tt it fell from 4.71 %/V at -40 C to 1.18 %/V at 125 C with the same bias.
 
 ### Repeated unit instances
 
