@@ -43,8 +43,8 @@ SWEEP_SETTLE_S = 1.5e-9
 # a mid carry of four bits or more switches heavily loaded lines from kit buffers, and the ring's period moves for
 # about 2.5 ns after it
 CARRY_SETTLE_S = 4e-9
-SWEEP_COUNT_S = 6e-9
-SIDE_COUNT_S = 6e-9
+SWEEP_COUNT_S = 9e-9
+SIDE_COUNT_S = 9e-9
 SWEEP_STEP_S = 20e-12
 LEAST_SWEEP_PERIODS = 2
 FINE_SETTLE_PERIODS = 4
