@@ -98,6 +98,10 @@ The bench compared the waveform's last time point with the stop time to nine dig
 
 With 1.5 ns of settling in the coarse sweeps, the segment after each mid carry of five or six bits read fast: at tt on band 0, mid 32 read 1.4261 GHz between 1.388 GHz at mid 31 and 1.3678 GHz at mid 33. The kit buffers switch the heavily loaded mid lines in a few hundred ps, the units pass through a state with most of them off, and the ring's period recovers over about 2.5 ns. A code that is a multiple of 8 now gets 4 ns more.
 
+### Sweep windows at the slow corner
+
+The coarse sweeps first counted over 6 ns. At ss the slowest band runs at about 0.49 GHz (2.04 ns a period), so a window could hold two edges, one period, which the count in pairs rounds to none, and the bench stopped at band 3, mid 57. The windows are now 9 ns.
+
 ## Bias
 
 ### Start-up released too early
