@@ -50,3 +50,8 @@ model: setup
 
 model-params: setup
 	$(PYTHON) -m khatune.model.fit --corner tt --folder $(RUN)/model-tt --out khatune/model/params_tt.json
+
+# the ring bench at one corner outside signoff, with its run folder kept (KHATUNE_RING_JOBS limits its ngspice runs)
+.PHONY: ring
+ring: setup
+	$(PYTHON) benches/ring.py --corner $(CORNER) --out $(RUN)/ring-$(CORNER)

@@ -60,6 +60,52 @@ The ring_carry deck first counted its cycles from the first period after 100 ns.
 
 The ring_settle deck (4 us and 1 us of the ring) did not finish within the deck runner's 30 minutes while eight other runs shared the machine. The runner now takes `--minutes`, and the deck ran in about 45 minutes.
 
+### Whole divider and output buffer as the ring bench's load
+
+The first ring bench loaded the ring with the whole divider and output buffer, the latter driving its 100 fF and clock buffer. That deck ran 100 ns of the ring in about 30 s of CPU, against 13 s without the two blocks, and a corner's sweeps, fine codes and drift would not fit in ten minutes on eight cores. The bench now loads the ring with the blocks' first stages only, taken from their own netlists: the divider's first cell and the output buffer's delay line and latch enable, which hold every gate on osc.
+
+### Alternate cycles of the divider's first cell
+
+With the divider's first cell running, the ring's period alternates by about 2.5 ps at 1 GHz, since the cell loads osc differently in its two states. A frequency counted over an odd number of periods is then off by up to half that over the count, about 0.06 of a fine LSB at 26 periods. The bench counts periods in pairs.
+
+### Temperature of the drift runs
+
+The first drift runs set their temperature with `.option temp` after the corner's header, which already holds a `.temp` line. ngspice kept the header's temperature, and the runs at -40, 27 and 125 C gave the same frequency to the last digit. Each drift run now gets a copy of the header with its `.temp` line replaced, and the run at the corner's own temperature must agree with the fine runs within 0.2%.
+
+### Floorplan wire on the stage nodes
+
+The first ring carried 3 fF of estimated wire on each stage node. With the loads of the floorplan (97 fF on s1, which passes the whole fine array, 28 to 31 fF on s2 and s3, 53 to 84 fF on the code lines and 68 fF on each fine line), the same ring reached only 0.607 to 1.409 GHz at tt (ring_reach deck on a scratch copy of the ring, schematic), against the 0.664 to 1.746 GHz it gave with 3 fF. The ss top would then have been about 1.1 GHz. The stage was scaled by 1.8 (inverters and starve devices together, so Kvco and the bias ratios hold), the MIM unit grew from 5.25 to 7.95 um and the mid unit from l = 0.83 to 1.5 um, so the bands reach about 0.63 to 1.89 GHz at tt. The stronger stage halved the fine unit's step, and a fine unit at l = 1.1 to 1.2 um restored it but loaded s1 enough to cost 80 to 90 ps of period at the fastest code. The unit was set at l = 0.8 um with a 0.2 um extension, which keeps the relative fine step within about 20% between the fastest and slowest bands.
+
+The heavier fine lines (68 fF of wire each) moved the balance at the major carry. The ring_carry runs with the new ring (signoff sim at each corner, schematic) gave -0.75 ps at tt, -2.39 ps at ss and -0.70 ps at ff against 1.37 ps either way, so the row carry_crossing stays pending at ss. One dither cell steps the period by 0.609, 0.786 and 0.448 ps at tt, ss and ff, within 0.5% of the array's LSB at the carry in the same runs.
+
+### Drift with the bias block
+
+The loaded ring was run with the bias block's iring at -40, 27 and 125 C (ring_bias_drift deck, band 1 mid 32 and band 2 mid 32, vctrl at vdd/2, schematic). At tt band 1 ran at 0.955, 1.052 and 1.111 GHz and band 2 at 0.756, 0.834 and 0.882 GHz, a spread of 15% against the 5% allowed. At ss the spread was 24% on both codes (0.653 to 0.838 GHz on band 1), and at ff it was 4.6 and 4.9%. At a constant 20 uA the same codes at tt gave 1.014, 1.053 and 1.079 GHz and 0.804, 0.835 and 0.855 GHz, a spread of 6.2 and 6.0%, so the loaded ring alone runs faster when hot and already exceeds 5%. The beta multiplier's current rises with temperature and adds to it. The ring needs an iring that falls with temperature, and that temperature coefficient of the bias block is not built yet. The ring's gain at 27 C was 2.44, 3.06 and 1.67 %/V at tt, ss and ff, and at tt it fell from 4.71 %/V at -40 C to 1.18 %/V at 125 C with the same bias.
+
+### Repeated unit instances
+
+Every bank bit was first written as 2^k separate unit instances, about 2200 devices in all. The ring_reach run at tt gave the same frequencies to five digits as the netlist with one instance per bit (1.40851 against 1.40853 GHz and 0.60730 against 0.60725 GHz) but took 1556 s of analysis against 159 s. At that rate the ring_carry deck and the loop would run about ten times longer, so each bit is one instance of its unit cell with a count parameter n that sets m on the kit devices inside.
+
+### Drift runs that switched MIM bands
+
+The first drift runs measured every band in use in one run per temperature. After each MIM change the off bottoms settled for hundreds of ns, and at tt the run at 27 C read band 2 at 1.02563 GHz where the fine run read 1.02219 GHz at the same code, 0.34% apart. Each band now has its own drift run at each temperature.
+
+### End of run compared too finely
+
+The bench compared the waveform's last time point with the stop time to nine digits, while the deck wrote the stop time to nine significant digits, so a run that had finished was taken as short. The deck now writes twelve digits and the check allows one part in a million.
+
+### Settling after a mid carry
+
+With 1.5 ns of settling in the coarse sweeps, the segment after each mid carry of five or six bits read fast: at tt on band 0, mid 32 read 1.4261 GHz between 1.388 GHz at mid 31 and 1.3678 GHz at mid 33. The kit buffers switch the heavily loaded mid lines in a few hundred ps, the units pass through a state with most of them off, and the ring's period recovers over about 2.5 ns. A code that is a multiple of 8 now gets 4 ns more.
+
+### Sweep windows at the slow corner
+
+The coarse sweeps first counted over 6 ns. At ss the slowest band runs at about 0.49 GHz (2.04 ns a period), so a window could hold two edges, one period, which the count in pairs rounds to none, and the bench stopped at band 3, mid 57. The windows are now 9 ns.
+
+### Drift with the ring's own bias block
+
+With iring from the bias block rather than a fixed 20 uA, the ring runs faster as it heats. At tt (ring bench, schematic, fixed codes at fine mid and vmid) it rose from 1.0788 to 1.2902 GHz between -40 and 125 C on band 1 at mid 11 and from 0.8774 to 1.0619 GHz on band 2 at mid 0, a spread of 21.0% at worst. The fine array reaches 6.42% from its mid code, so fine_reach_over_drift is 0.364 against 1. The bias current's temperature coefficient must fall, towards the -1300 ppm/K that the constant-current drift runs called for (Temperature drift differs between bands), before the row can be met. Not yet fixed.
+
 ## Bias
 
 ### Start-up released too early
