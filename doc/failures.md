@@ -284,6 +284,26 @@ The loop started with 0.58 ns and then 1.52 ns of phase error against the 1 ns t
 
 The search interpolated the fine word between two neighbouring codes, whose frequencies differ by about 600 ppm, while a 20 ns trial resolves about 100 ppm. One run read codes 130 and 131 as 5 kHz apart. The word is now interpolated over four codes, and each trial settles 10 ns and counts 20 cycles.
 
+### Code search vectors lost with their plot
+
+The first one-process code search kept its state (band, mid code, frequencies) in control-language vectors. Each transient makes a plot of its own, and `destroy all` after a trial removed the vectors made while that plot was current, so the band decision read an undefined frequency and every later trial ran on band 0. A vector named `vctrl` also stood for the node of that name and printed a whole waveform. The search now copies each trial's frequency out through a variable, keeps every vector that outlives a trial in the const plot, and names them `code_*`.
+
+### Search started at fine code 1
+
+The search's netlist set every code line low before the control section moved them, so the band and mid trials ran at array code 0 (fine code 1) rather than mid array, about 9% faster than intended. The band search then chose a band one step away from the first loop's and put the fine word at its clamp. The deck now sets the array to 127 with one dither cell on before the first trial.
+
+### Behavioural divider counted by eight before its first edge
+
+In the settling run the divider's modulus latch started at 0, so the behavioural divider ran at a modulus of 8 until its first edge, and the first compared edge came 1.3 ns early instead of 1 ns late. The latch now loads the held modulus at time zero.
+
+### Slow tail of the settling run
+
+With R1·C1 near 1 us, the response to the 1 ns start has a tail of about 1.2 us after the first undershoot. In a 4 us settling run at ss the mean phase error still moved by 59.6 ps between the last two fraction patterns (limit 50 ps), and the lock decision failed. The settling run is now 5 us after loop close.
+
+### CPU time of two side-by-side runs counted twice
+
+The two transistor runs with offsets of +150 and -150 ps run side by side, and each took its CPU time from the process's children. The second to finish therefore counted both. Each run now takes its own child's usage from wait4.
+
 ## Model
 
 ### Modulus taken at the rising reference edge
