@@ -104,11 +104,11 @@ The coarse sweeps first counted over 6 ns. At ss the slowest band runs at about 
 
 ### Drift with the ring's own bias block
 
-With iring from the bias block rather than a fixed 20 uA, the ring runs faster as it heats. At tt (ring bench, schematic, fixed codes at fine mid and vmid) it rose from 1.0788 to 1.2902 GHz between -40 and 125 C on band 1 at mid 11 and from 0.8774 to 1.0619 GHz on band 2 at mid 0, a spread of 21.0% at worst. The fine array reaches 6.42% from its mid code, so fine_reach_over_drift is 0.364 against 1. The bias current's temperature coefficient must fall, towards the -1300 ppm/K that the constant-current drift runs called for (Temperature drift differs between bands), before the row can be met. Not yet fixed.
+With iring from the bias block rather than a fixed 20 uA, the ring runs faster as it heats. At tt (ring bench, schematic, fixed codes at fine mid and vmid) it rose from 1.0788 to 1.2902 GHz between -40 and 125 C on band 1 at mid 11 and from 0.8774 to 1.0619 GHz on band 2 at mid 0, a spread of 21.0% at worst. The fine array reaches 6.42% from its mid code, so fine_reach_over_drift is 0.364 against 1. At ss the spread is 34.5% and the figure 0.234. The bias current's temperature coefficient must fall, towards the -1300 ppm/K that the constant-current drift runs called for (Temperature drift differs between bands), before the row can be met. Not yet fixed.
 
 ### Control range at the top of band 0 at ss
 
-At ss (1.71 V, 125 C) the fastest codes of band 0 gain only 1.07 to 1.24 %/V from vctrl, about half of their gain at tt, while a mid step there is 0.6 to 0.94 %. Over vmid ± 0.45 V neighbouring codes then overlap by 8.6 % of their step between mid 0 and 1, and by less than 25 % up to mid 5 (ring bench band job at ss, schematic), so the row band_overlap fails at ss. Not yet fixed.
+At ss (1.71 V, 125 C) the fastest codes of band 0 gain only 1.07 to 1.24 %/V from vctrl, about half of their gain at tt, while a mid step there is 0.6 to 0.94 %. Over vmid ± 0.45 V neighbouring codes then overlap by 8.6 % of their step between mid 0 and 1, and by less than 25 % up to mid 5 (ring bench at ss, schematic), so the row band_overlap fails at ss. Not yet fixed.
 
 ## Bias
 
