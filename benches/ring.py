@@ -130,7 +130,9 @@ def dither_lines(ports):
 
 def core_wires(nets):
     """The core's wire loads between blocks on the nets that this bench holds."""
-    _, body = subcircuit(ROOT / "circuits" / "core.spice", "khatune_osc")
+    body = []
+    for name in ("khatune_oscillator", "khatune_control"):
+        body += subcircuit(ROOT / "circuits" / "core.spice", name)[1]
     wires = [line for line in body if re.match(r"(?i)cw_\w+\s", line)]
     kept = [line for line in wires if line.split()[1] in nets and line.split()[2] == "vss"]
     held = {line.split()[1] for line in kept}

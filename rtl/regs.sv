@@ -1,7 +1,7 @@
 module regs #(
-    parameter logic [7:0] GAP_01 = 8'd63,
-    parameter logic [7:0] GAP_12 = 8'd53,
-    parameter logic [7:0] GAP_23 = 8'd41
+    parameter logic [7:0] GAP_01 = 8'd80,
+    parameter logic [7:0] GAP_12 = 8'd67,
+    parameter logic [7:0] GAP_23 = 8'd51
 ) (
     input  logic        clk,
     input  logic        reset_n,

@@ -1,6 +1,7 @@
 """Fit the model's parameters to block measurements at one corner."""
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -253,7 +254,7 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
                    "source": WINDOW_SOURCE},
         "checks": {"ring": ring_checks, "pfd": pfd_checks, "filter": filter_checks,
                    "divider_delay_spread_s": float(np.ptp(divider_delays))},
-        "run": {"folder": str(run.folder), "wall_s": time.time() - began},
+        "run": {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began},
     })
     return params
 

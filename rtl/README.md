@@ -83,7 +83,7 @@ Registers are 32 bits wide at byte offsets. Any access to another offset ends wi
 | 0x04 | ratio | RW | 0x000a0000 | [19:16] integer part, [15:0] fraction in units of 2^−16 |
 | 0x08 | mode | RW | 0x00000001 | [0] fractional, [1] tracking frozen |
 | 0x0c | fine | RW, RO | 0x80008000 | [15:0] park word loaded at each restart (RW), [31:16] fine word in use (RO) |
-| 0x10 | cal | RW | 0x2929353f | [7:0] gap between bands 0 and 1, [15:8] bands 1 and 2, [23:16] bands 2 and 3, [27:24] log2 M (6 to 12), [31:28] log2 of the tracker interval (0 to 11) |
+| 0x10 | cal | RW | 0x29334350 | [7:0] gap between bands 0 and 1, [15:8] bands 1 and 2, [23:16] bands 2 and 3, [27:24] log2 M (6 to 12), [31:28] log2 of the tracker interval (0 to 11) |
 | 0x14 | status | RO, W1C | 0x00000000 | see below |
 
 A ratio write outside 0x00090000 to 0x000c0000 (9.0 to 12.0), or with bits above 19 set, ends with pslverr and the old value is kept. A cal write with log2 M outside 6 to 12 or an interval above 11 is refused the same way. In integer mode the fraction is ignored.
@@ -103,7 +103,7 @@ A ratio write outside 0x00090000 to 0x000c0000 (9.0 to 12.0), or with bits above
 
 ### Calibration defaults
 
-The reset values of the three gaps (63, 53 and 41) are the ratios of neighbouring band centres of the ring at tt (1.248, 1.206 and 1.161), read from the model's typical fit (khatune/model/params_tt.json) at mid 32 and fine code 128 with vctrl at vmid, where the centres are 1.300, 1.042, 0.864 and 0.744 GHz. A gap that is off moves the MIM decision within the overlap of two bands, and the reach check and the retry take up the difference. M = 512 keeps one count within half the smallest mid step, and a tracker interval of 4 cycles moves the ring by about 75 MHz/ms at 1 GHz.
+The reset values of the three gaps (80, 67 and 51) are the ratios of neighbouring band centres of the ring at tt (1.312, 1.261 and 1.201), read from the model's typical fit (khatune/model/params_tt.json) at mid 32 and fine code 128 with vctrl at vmid, where the centres are 1.377, 1.050, 0.833 and 0.693 GHz. A gap that is off moves the MIM decision within the overlap of two bands, and the reach check and the retry take up the difference. M = 512 keeps one count within half the smallest mid step, and a tracker interval of 4 cycles moves the ring by about 75 MHz/ms at 1 GHz.
 
 ## Synthesis and tests
 
