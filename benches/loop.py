@@ -316,14 +316,16 @@ def behavioural_ring(fit, vdd):
 
 
 def settling_deck(run, fit, stop):
+    """The reference runs a period ahead of the first compared edge, so the modulus register has seen a falling edge
+    before the loop closes; without one, p is unknown at close and the behavioural divider counts by 11.5."""
     vdd = run.vdd
     rate = fit.at(fit.vmid, fit.array, 1) / N_INT
     # the model's second edge leads the loop by START_ERROR_S after the first reference edge
     phase = 2 - (FIRST_REFERENCE_S + START_ERROR_S) * rate
     lines = ["settling run", *includes(run), "vip vdd 0 {vdd}", "vbench vbench 0 {vdd}", "vground vss 0 0",
              "ven en vss {vdd}",
-             f"vrefsource refsource vss pulse(0 {{vdd}} {FIRST_REFERENCE_S:.6g} {REFERENCE_EDGE_S:.6g} {REFERENCE_EDGE_S:.6g} "
-             f"{PERIOD / 2 - REFERENCE_EDGE_S:.6g} {PERIOD:.6g})",
+             f"vrefsource refsource vss pulse(0 {{vdd}} {FIRST_REFERENCE_S - PERIOD:.6g} {REFERENCE_EDGE_S:.6g} "
+             f"{REFERENCE_EDGE_S:.6g} {PERIOD / 2 - REFERENCE_EDGE_S:.6g} {PERIOD:.6g})",
              "rrefsource refsource refpad 50", "xbufref refpad vss vss vbench vbench ref sky130_fd_sc_hd__buf_2",
              "xcontrol vdd vss ref div rst_pfd hold en vctrl vc1 iring wide hi lo khatune_control",
              *[f"xload{name} {name} vss vss vdd vdd {name}_load sky130_fd_sc_hd__inv_1" for name in ("wide", "hi", "lo")],

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, held before any circuit was designed on the requirements and the plan alone. Each finding is a case that failed in the plan as first written, with the fix that the plan now carries and the test or run that covers it. A second set of cases, found later by reading the plan and the specification, follows in its own table. "Exists" names a test or run in the project now; "pending" names the part that will hold it, which stands in ``signoff/pending`` until it exists.
+The findings below come from the design review of the plan, held before any circuit was designed on the requirements and the plan alone. Each finding is a case that failed in the plan as first written, with the fix that the plan now carries and the test or run that covers it. Four findings from a second review, after the first loop and the change to separate dither cells, follow in their own table, and a set of cases found by reading the plan and the specification in a third. "Exists" names a test or run in the project now; "pending" names the part that will hold it, which stands in ``signoff/pending`` until it exists.
 
 Findings on the plan
 --------------------
@@ -19,52 +19,52 @@ Findings on the plan
      - N = 10.5 at tt: the band search sets the ring to 1.05 GHz, but a loop closed with the divider at N_int = 10 aims at 1.00 GHz, beyond the ±1.1% that vctrl reaches. It slips, the retry fails and calibration fails, for every fraction above about 0.06.
      - high
      - The divider divides by N_int only inside the search's count windows. Its modulator is reset and started on the loop-close edge, so a fractional channel closes at its own frequency.
-     - Exists: the transistor loop closes on N = 10 + 1/128 with the divider's modulator started on the loop-close edge (``loop`` bench, row lock_typical). Pending: the model's lock_time on 9.5, 10.5 and 11.99, and the logic bench's cold start on a fractional channel.
+     - Exists: the loop bench closes on N = 10 + 1/128 with the divider's modulator started on the loop-close edge (rows lock_typical and lock_corners). The logic bench's cold starts on 9.0, 10 + 1/128, 10.5, 11.99 and 12.0 reach the lock flag 47.8 µs after reset, and the model bench's lock_time holds the same starts at every corner (model, make model at tt, ss and ff on 2026-12-21).
    * - 2
      - A fine code adds a fixed capacitance, so its frequency step grows as f². At ff on the 0.9 GHz band 125 codes reach 8.3% against 10% drift, and at ss on the 1.2 GHz band code 1 steps 3.0 MHz. No single unit passed both with ±25% spread.
      - high
      - Ring drift is held within 5% by the bias current's temperature coefficient, and the fine unit grows with the MIM bits, so its relative step stays within ±20% over the bands in use.
-     - Exists: the fine unit is switched with the MIM bits in the ring, and the ring's sizing bench prints the fine steps near 1.0 and 1.2 GHz at tt. Pending: the ring bench rows fine_step (codes 1 and 253 on the 1.2 GHz band at ss) and fine_drift (the 0.9 GHz band at ff), and the bias temperature coefficient.
+     - Exists: the ring bench's rows fine_step (codes 1 to 3, 252 to 255 and every carry on the fastest and slowest bands in use) and fine_drift (reach from mid code over the drift at -40, 27 and 125 °C on every band in use), at every corner. fine_step is met (1.20 MHz at tt, 1.38 MHz at ss). fine_drift is missed (0.36 at tt, 0.23 at ss) and pending, because the bias temperature coefficient is not built (ring_bias_tc).
    * - 3
      - The MIM search compared the target with band centres, so it could keep a band whose reach ends short of the target (centres 0.90 and 1.10 GHz, N = 10.6). The retry repeated the same choice.
      - high
      - The MIM band is decided against the midpoints between centres, and a retry after a pinned mid search moves one MIM band.
-     - Pending: logic bench and model cases with targets in each gap between MIM centres.
+     - Exists: the logic bench's band_gaps case (targets between neighbouring band centres, locked on the first band) and the same targets in the model bench's lock_time at every corner.
    * - 4
      - Writing the mode "tracking frozen" while locked restarted the sequence, swept clk_out up to about 1.3 GHz and dropped the lock flag for about 60 µs.
      - medium
      - Freeze and release act at the next reference edge with no restart. Only a ratio change or an integer/fractional change restarts. clk_out is gated off until the first lock.
-     - Pending: logic bench case toggling freeze while locked.
+     - Exists: the logic bench's freeze_and_release case (lock held, fine word and its dither kept).
    * - 5
      - wide entered the reference domain raw, so a 5 ns up-leading error was never sampled and a dn-leading one raced the sampling edge. hi and lo chattered with the modulator's ripple on vctrl.
      - medium
      - wide is held in the detector until a reference rising edge has sampled it. wide, hi and lo pass two-flop synchronisers, the window comparator senses the C1 node, and the tracker acts on a majority of four samples.
-     - Exists: the detector's bench with up- and dn-leading errors of 2, 4, 5, 7 and 9 ns, and the window comparator on vc1. Pending: the logic bench with chattering hi and lo.
+     - Exists: the detector's bench with up- and dn-leading errors of 2, 4, 5, 7 and 9 ns, the window comparator on vc1, and the logic bench's chattering_window case (the tracker moves only on a majority).
    * - 6
      - Pump mismatch folds the divider modulator's noise into in-band fractional tones: 3% mismatch at N = 10 + 1/128 gives about −38 dBc after peaking.
      - medium
      - up and dn within 1% near vmid, and the spur figure carries near-integer channels and a 2% mismatch allowance.
-     - Exists: the pump's bench prints the up/dn mismatch over 0.45 to 1.35 V at tt. Pending: the model's spur over 10 + 1/256, 10 + 1/128 and 10.02, and the pump bench with 30 mismatch samples.
+     - Exists: the pump bench holds the match within 3% at vmid ± 0.45 V and 1% at vmid at every corner (rows pump_match and pump_match_mid) and the offset spread over 30 mismatch samples (pump_offset_sigma, 17.4 ps), and the model bench's spur over the plan's channels with a 2% mismatch allowance (-40.7 dBc at tt).
    * - 7
      - The fine word parks at code 128, the array's major carry, and the modulator toggles across it. With the MSB 0.2% off, the dither makes a −33.5 dBc tone near 1 MHz.
      - high
      - Every bank bit is built from repeated unit cells, for a carry error within 0.1 LSB, and the model takes its per-code steps from the ring bench.
-     - Exists: bits of repeated units, and the ring's sizing bench prints the step at every carry. Pending: the model's spur with per-code steps.
+     - Exists: bits of repeated units, the ring bench's carry errors (within 0.20 LSB at tt and ss), and the model's spur with per-code steps and the ring_carry deck's crossing step. The dither now toggles three separate cells, so the array's carries move only with the tracker.
    * - 8
      - With the detector's half-period delay the planned filter had about 49° of margin, and at ss with Icp·Kvco 60% high peaking reached 3.6 dB.
      - medium
      - R1 ≈ 40 kΩ, C1 ≈ 25 pF, C2 ≈ 0.4 pF, third pole near 50 MHz, Icp·Kvco within ±40% over corners.
-     - Exists: the filter's bench prints the unity-gain frequency and phase margin from its own impedance. Pending: the model's bandwidth and peaking at every corner, and the phase-step agreement.
+     - Exists: the model bench's bandwidth and peaking at every corner (2.38, 1.58 and 3.19 MHz, 0.85, 0.89 and 0.89 dB at tt, ss and ff). Pending: the phase-step agreement between the model and the loop (step_agreement).
    * - 9
      - CI time: the ring bench as one process per corner took about 40 minutes and the critical path 62 to 78 minutes against an aim of 30.
      - high
      - Codes stepped inside one transient, one ring job per MIM band, fine steps at the carries and ends only, the loop bench fitting only the band in use, and the two-run form if the loop passes 30 minutes a corner.
-     - Exists: the loop bench prints its CPU time (4007, 3744 and 4322 s at tt, ss and ff in the CI sign-off run of 2026-12-20, which took about 87 minutes in all; a later CI run took 96), and each bank bit is simulated as one unit with its kit devices multiplied, so the ring costs tens of devices rather than hundreds. Pending: the loop's two-run form (loop_time), and the ring bench with one job per MIM band.
+     - Exists: the loop's two-run form, whose longest ngspice run is the 5 µs settling run, the ring bench with one job per MIM band and codes stepped inside one transient, and each bank bit simulated as one unit with its kit devices multiplied. Each command bench prints its CPU and wall time, and .ci/run prints the wall time of the tests and of the sign-off.
    * - 10
      - Coverage had no margin: 1.6 GHz × 0.75 = 1.20 GHz at ss and 0.7 GHz × 1.25 = 0.875 GHz at ff before wiring, and 5% of wiring fails range_high.
      - medium
      - Bands reach 0.65 to 1.75 GHz at tt, MIM centres about 26% apart, mid step 0.5 to 0.65%, MIM overlap at least 8%.
-     - Exists: the ring's sizing bench prints the band ends at tt. Pending: the range rows at every corner, then on the extracted ring.
+     - Exists: the ring bench's range rows at every corner, with the floorplan's wire loads (0.622 to 1.813 GHz at tt, 0.480 to 1.457 GHz at ss, schematic). Pending: the same rows on the extracted ring (ring_layout).
 
 Findings after the first loop
 -----------------------------
@@ -82,22 +82,22 @@ Findings after the first loop
      - The first ring locks 1.0 GHz at ss only on its fastest MIM band at mid 37, and its ss top is 1.393 GHz with 3 fF of wire on each stage node. An extracted ring at 0.45 to 0.8 of its schematic then tops out at 0.63 to 1.11 GHz, so range_high fails once the ring is drawn.
      - high
      - Every ring net carries a wire load from a floorplan, and with those loads the fastest code reaches at least 1.44 GHz at ss and the slowest at most 0.9 GHz at ff.
-     - RING_11
+     - Exists: the ring bench's range_high with the floorplan's wire loads, 1.457 GHz at ss, and the ring_reach deck's slowest code at ff, 0.836 GHz (schematic). Pending: the row ring_top on the extracted ring (ring_layout).
    * - 12
      - The ten-cycle transistor run restarted the divider's modulator from reset. At 10 + 1/128 its first overflow comes at cycle 16, so all ten cycles ask for a modulus of 10 and a late or stuck p passes. A correct loop given a small positive offset also ends with net dn charge, because the fraction alone moves each divider edge 7.8 ps earlier.
      - high
      - The transistor run starts from a state of the settling run's modulators at which the ten cycles ask for two moduli at least, prints the sequence, and judges the correction by the difference between runs with offsets of +150 ps and −150 ps from the same state.
-     - LOOP_12
+     - Exists: the loop bench's transistor run, which loads both modulators with the settling run's state, prints the moduli of its ten cycles, counts the ring edges of every divider period against p, and compares the filter charge of the +150 and -150 ps runs. Pending: the deliberate test bug that delays the p latch (fault_divider_latch).
    * - 13
      - A retry after a failed acquire started after the whole first attempt and repeated the mid search, settle and lock detection, so lock came at 113 µs or later.
      - medium
      - A reach check over M/8 at the mid end code, a retry that starts at the mid search, a 4 µs settle, and an acquire that ends at its first loss indication, about 97 µs in all.
-     - LOGIC_13
+     - Exists: the logic bench's retry_after_failed_band case (lock flag 83.3 µs after reset) and a first acquire that runs out its time (89.0 µs), and the model bench's lock_time over the same starts at every corner (89.0 µs).
    * - 14
      - Twelve ring jobs on eight cores run in two waves, the loop waits for its fit, and the first loop's code search alone took 532 to 636 s of CPU, so the last corner's chain was about 33 minutes before the flow and faults.
      - low
      - The code search runs in one ngspice process, and the budget is taken as the critical path from measured CPU time.
-     - CI_14
+     - Exists: the code search and ring fit in one ngspice process (242 to 340 s of CPU in the runs of 2026-12-21), and the wall times printed by each command bench and by .ci/run.
 
 Cases from a second reading
 ---------------------------
@@ -120,19 +120,19 @@ Cases from a second reading
      - The tracker rests beside the fine array's major carry, and 20 ps of turn-off skew over the 128 units that swap there gives a −32 dBc tone at 1.56 MHz that settled per-code steps do not show.
      - medium
      - The case held, and more strongly than written: with the fine lines driven straight from the logic, each loaded by its own weight, one crossing moved the ring by -30.5 ps at tt. Each fine line now has the same driver and the same load inside the ring (dummy switch pairs), so the eight lines switch together. The phase step of a crossing is still to be carried into the model's spur and jitter.
-     - Exists: the ring_carry bench and the project's row carry_crossing (at most 1.37 ps either way, which keeps the slowest beat at -35 dBc before the loop), at every corner in the sign-off run: -0.75 ps at tt, met; -1.82 ps at ss and +3.32 ps at ff, unmet and pending. Pending: balance at the slow and fast corners (segmented upper fine bits), and the model's spur and jitter with the crossing step (fine_carry_skew).
+     - Exists: the ring_carry bench and the project's row carry_crossing (at most 1.37 ps either way, which keeps the slowest beat at -35 dBc before the loop): -0.75 ps at tt and -0.70 ps at ff, met, and -2.39 ps at ss, unmet and pending. The dither now toggles three cells beside the array, so the carry is crossed only when the tracker moves the code, and the model's spur takes the crossing step as an input. Pending: balance at ss (segmented upper fine bits), and the crossing step in a jitter estimate (fine_carry_skew).
    * - 3
      - A ratio change after lock restarts the search while clk_out stays on, so the clock tree sees up to about 1.3 GHz during the mid trials, and keeps a wrong frequency on calibration failure.
      - medium
      - Close the output gate before a restart changes the coarse code, and open it only at lock. Keep it closed on calibration failure.
-     - Pending: logic bench case changing the ratio after lock.
+     - Exists: the logic bench's ratio_change_after_lock case (the gate shuts before the coarse code moves and clk_out shows no edge until the new lock, 47.8 µs after the write), and the planted logic fault gate_open_on_restart, which that case catches.
    * - 4
      - The ss corner is at 125 °C and ff at −40 °C, so drift taken from the two end temperatures alone misses a curved drift (for example 1.00 GHz at both ends and 1.04 GHz near 40 °C).
      - medium
      - Run the ring bench at −40, 27 and 125 °C at every process corner, take drift as the spread of the fitted curve, and ramp the model on that curve.
-     - Pending: ring bench at three temperatures per corner, and the model's ramp.
+     - Exists: the ring bench runs every band in use at -40, 27 and 125 °C at each corner and takes the drift as the spread of the quadratic through the three points (row fine_drift). Pending: the model's ramp on that curve (temperature_ramp).
    * - 5
      - A cold start that needs the band retry takes 59 + 45 = 104 µs against 100 µs, and a MIM capacitor 10% high can send a target near a midpoint into the wrong band.
      - medium
      - Count M cycles at the mid end code nearest the target before the mid search, and change MIM band there if the target is out of reach.
-     - Pending: logic bench and model case with a forced wrong-band start, timed against 100 µs.
+     - Exists: the logic's reach check at the mid end code nearest the target, the logic bench's retry_after_failed_band case (83.3 µs) and the model bench's lock_time with the same start at every corner (89.0 µs worst).

@@ -1,98 +1,115 @@
 # khatune
 
-khatune is a fractional-N clock generator IP for the clock tree of a system on chip, built on SKY130 (sky130A) at 1.8 V ±5% from −40 to 125 °C. From a 100 MHz reference it makes 0.9 to 1.2 GHz. The loop is a charge-pump PLL around a three-stage current-starved ring oscillator, tuned by a capacitor bank in three tiers and by its control voltage. The fine tier is an 8-bit array on one ring stage whose code is dithered by a MASH 1-1 at the reference rate, so the fine word moves the ring in steps of a few kHz and the control voltage can be re-centred as the die heats and cools without opening the loop or switching a band.
+khatune is a fractional-N clock generator IP for the clock tree of a system on chip, built on SKY130 (sky130A) at 1.8 V ±5% from −40 to 125 °C. From a 100 MHz reference it makes 0.9 to 1.2 GHz. The loop is a charge-pump PLL around a three-stage current-starved ring oscillator, tuned by a capacitor bank in three tiers and by its control voltage. The fine tier is an 8-bit binary array on one ring stage with three one-LSB dither cells beside it. A MASH 1-1 at the reference rate drives the dither cells from the fraction of a 16-bit fine word, so the fine word moves the ring in steps of a few kHz and the control voltage can be re-centred as the die heats and cools without opening the loop or switching a band. The array's carries are crossed only when the tracker moves the word's code, never at the reference rate.
 
 ```
  ref 100 MHz ──►┌─────┐ up/dn ┌────┐     ┌──────────┐ vctrl ┌──────────────────────┐ osc ┌────────┐
                 │ pfd ├──────►│ cp ├────►│   lpf    ├──────►│ ring  mim[1:0]       ├────►│ outbuf ├─► clk_out
             ┌──►└──┬──┘       └────┘     │ hold→vmid│       │       mid[5:0]       │  │  └───▲────┘
-            │      │ wide            vc1 └────┬─────┘       │       fine[7:0]      │  │      │ en
-            │      ▼                     ┌────▼─────┐       └──────────▲───────────┘  │      │
-            │  ┌────────────────────────┐│ wincomp  │                  │              │      │
-            │  │ logic (ref domain)     │◄ hi / lo  │          coarse, fine           │      │
-            │  │ 2× MASH 1-1 (rtl/)     ├──────────────────────────────┘──────────────┼──────┘
-            │  └──────────▲────────────┘ p[2:0]   ┌──────────────────────┐           │
-            │             │            ──────────►│ divider 2/3 ×3, 8–15 │◄──────────┘
+            │      │ wide            vc1 └────┬─────┘       │       fine[7:0]      │  │      │ oen
+            │      ▼                     ┌────▼─────┐       │       dith[2:0]      │  │      │
+            │  ┌────────────────────────┐│ wincomp  │       └──────────▲───────────┘  │      │
+            │  │ logic (ref domain)     │◄ hi / lo  │                  │              │      │
+            │  │ seq, band, lockdet,    ├──────────────────────────────┘──────────────┼──────┘
+            │  │ regs, track, 2× MASH   │ p[2:0]   ┌──────────────────────┐           │
+            │  └──────────▲────────────┘─────────►│ divider 2/3 ×3, 8–15 │◄──────────┘
             └─────────────┴──── div ──────────────┴──────────────────────┘
   bias: currents for cp, ring, wincomp; vmid and window thresholds from a ladder on vdd
 ```
 
 ## Results
 
-All figures below are from transistor-level schematic simulation; nothing is extracted from a layout yet, and the edge-by-edge model is not built. "Sign-off run" is `signoff run signoff/khatune.toml` as CI ran it on a clean clone of commit 5dcabb8 on 2026-12-20 (verdict SIGNOFF OPEN; the circuits and the loop and ring_carry benches are unchanged since; its loop and ring_carry benches at the three corners of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V −40 °C). Block figures are from the blocks' sizing benches at tt, run with `make bench-NAME`, named by their run folder.
-
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Loop locked at N = 10 + 1/128 (1.000781 GHz), 4 µs after a 1 ns start error | 1 | 1 | 1 | 1 (lock_typical, lock_corners) | sign-off run, loop |
-| Static phase error, mean over the last µs | −36.0 ps | −56.8 ps | −27.1 ps | ±150 ps | sign-off run, loop |
-| Supply power in lock | 4.64 mW | 3.75 mW | 5.87 mW | ≤ 18 mW at tt | sign-off run, loop |
-| Divider period against the reference, last µs | −51 ppm | −57 ppm | −41 ppm | 100 ppm (lock decision) | sign-off run, loop |
-| Codes chosen (MIM, mid, fine word / 256) | 1, 38, 135.64 | 0, 37, 131.33 | 3, 36, 132.27 | — | sign-off run, loop |
-| CPU of the loop run, and of the code search | 4007 s, 592 s | 3744 s, 532 s | 4322 s, 636 s | — | sign-off run, loop |
-| Time step of one 127/128 fine carry crossing | −0.75 ps | −1.82 ps | +3.32 ps | ±1.37 ps (the project's row carry_crossing; pending at ss and ff) | sign-off run, ring_carry |
-| Coarse reach, all codes, vctrl at vdd/2 | 0.664 to 1.749 GHz | | | 0.65 to 1.75 GHz (plan) | ring_tune-tt |
-| Kvco near 1.0 GHz | 2.43 %/V | | | about 2.5 %/V (plan) | ring_tune-tt |
-| Mid step | 0.49 to 0.71 % | | | | ring_tune-tt |
-| Pump up/dn mismatch, 0.45 / 0.9 / 1.35 V | +2.25 / +0.03 / −2.30 % | | | within 1 % near vmid (plan) | cp_match-tt |
-| Filter unity-gain frequency and phase margin | 1.44 MHz, 62.9° | | | | lpf_ac-tt |
-| Detector: wide set, read at the next reference rising edge and cleared, for up and dn errors of 4, 5, 7, 9 ns | yes | yes | yes | the project's row wide_flag | pfd_wide-tt; signoff sim of pfd_wide at each corner, 2026-12-20 |
-| Output duty at 0.9 / 1.0 / 1.2 GHz | 50.4 / 50.5 / 50.5 % | | | | outbuf_enable-tt |
-| Window comparator hysteresis and offset | 10.4 mV, −0.10 mV | | | | wincomp_ramp-tt |
-| Ring drift from 20-40 ns to 0.9-1 µs after the operating point, four bands | −95 to −243 ppm | | | | ring_settle-tt |
-
-The ring_tune, cp_match, lpf_ac, pfd_wide, outbuf_enable and wincomp_ramp runs were made before the fine line drivers were added to the ring; those drivers load no stage node and change none of these blocks. The tt loop figures move by a few ps and tens of ppm between runs of different ring versions (−47.3 ps and −3 ppm in an earlier CI run of the ring without the drivers). The lock transient at tt of the sign-off run:
-
-![lock transient at tt](doc/lock_transient_tt.png)
+RESULTS_PLACEHOLDER
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with its `ivlng` co-simulation library, Icarus Verilog 13, Yosys with `read_slang`, and the sky130A PDK under `$PDK_ROOT`.
+The project needs the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with its `ivlng` co-simulation library, Icarus Verilog 13, Yosys with `read_slang`, and the sky130A PDK under `$PDK_ROOT`. The Python packages (numpy, scipy, numba, matplotlib, cocotb 2 and pytest) are installed by `make setup`.
 
-Two commands cover normal use. The first sets up the Python packages and runs the main job, the closed loop on transistors at the typical corner, keeping its run folder in `build/run/loop-tt`:
+Two commands cover normal use. The first sets up the Python packages and runs the main job, the loop at the typical corner in the two runs that sign-off uses, keeping its run folder in `build/run/loop-tt`:
 
     make loop
 
-The second passes the tests (the measurement functions, the raw-file reader and the modulator RTL):
+The second passes the tests (the measurement functions, the raw-file reader, the modulator and control RTL, the model and the ring bench's functions):
 
     make test
 
-`.ci/run` installs what it uses, runs `make test` and then `signoff run signoff/khatune.toml` whole, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`.ci/run` installs what it uses, runs `make test` and then `signoff run signoff/khatune.toml` whole, prints the wall time of each and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+
+Other targets: `make loop-full CORNER=tt` runs the whole loop on transistors (about 70 minutes of one core), `make ring`, `make model` and `make logic` run those benches outside sign-off, `make model-params` refits the typical parameters that the logic bench uses, and `make bench-NAME CORNER=tt` runs a block's sizing deck.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `circuits/`. `circuits/core.spice` wires them into the IP and is included by the benches. The sizing bench of each block is a plain ngspice deck in `benches/`, run at a corner of the specification by `make bench-NAME CORNER=tt` (`python3 -m khatune.spice` supplies the corner's model header).
+Each block is one hand-written SPICE subcircuit in `circuits/`. `circuits/core.spice` wires them into the IP as `khatune_core`, split into `khatune_control` (bias, detector, pump, filter and window comparator) and `khatune_oscillator` (ring, divider and output buffer), which the loop bench's settling run keeps apart. The ring's wire loads come from the floorplan in `doc/floorplan.md`.
 
-| Block | Ports | Sizing benches |
+| Block | Ports | Signed benches | Sizing decks |
+|---|---|---|---|
+| bias | vdd vss en → icp_ref iring icomp vmid vwin_lo vwin_hi | | bias_grid, bias_startup |
+| ring | vdd vss vctrl iring mim[1:0] mid[5:0] fine[7:0] dith[2:0] → osc | ring, ring_carry | ring_reach, ring_bias_drift, ring_settle |
+| divider | vdd vss clk p[2:0] rst → div | | divider_count, divider_fmax |
+| pfd | vdd vss ref div rst → up upb dn dnb wide | pfd_wide | pfd_gain |
+| cp | vdd vss up upb dn dnb icp_ref en → out | pump | cp_match, cp_lock |
+| lpf | vss in hold vmid → vctrl vc1 | | lpf_ac, lpf_hold |
+| wincomp | vdd vss vc1 vwin_lo vwin_hi icomp → hi lo | | wincomp_ramp, wincomp_step |
+| outbuf | vdd vss osc en → clk_out | | outbuf_enable |
+
+### Pins of khatune_core
+
+| Pin | Direction | Function |
 |---|---|---|
-| bias | vdd vss en → icp_ref iring icomp vmid vwin_lo vwin_hi | bias_grid, bias_startup |
-| ring | vdd vss vctrl iring mim[1:0] mid[5:0] fine[7:0] → osc | ring_tune, ring_fine, ring_corner, ring_drift, ring_speed, ring_settle, ring_carry |
-| divider | vdd vss clk p[2:0] rst → div | divider_count, divider_fmax |
-| pfd | vdd vss ref div rst → up upb dn dnb wide | pfd_wide, pfd_gain |
-| cp | vdd vss up upb dn dnb icp_ref en → out | cp_match, cp_lock |
-| lpf | vss in hold vmid → vctrl vc1 | lpf_ac, lpf_hold |
-| wincomp | vdd vss vc1 vwin_lo vwin_hi icomp → hi lo | wincomp_ramp, wincomp_step |
-| outbuf | vdd vss osc en → clk_out | outbuf_enable |
+| vdd, vss | supply | 1.8 V ±5% |
+| ref | in | 100 MHz reference |
+| rst_div, rst_pfd | in | divider and detector resets from the logic |
+| hold | in | filter hold switches, vctrl and C1 to vmid |
+| en | in | bias enable |
+| oen | in | output gate, switched in the ring's low phase |
+| mim[1:0], mid[5:0] | in | coarse code |
+| fine[7:0] | in | binary fine array, the fine word's code − 1 |
+| dith[2:0] | in | three one-LSB dither cells, thermometer coded, the fine modulator's output + 1 |
+| p[2:0] | in | divider modulus code, divides by 8 + p |
+| clk_out | out | 0.9 to 1.2 GHz output, drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` |
+| div | out | divider output, to the logic's edge counter |
+| wide | out | detector's flag for an up or dn pulse over about 3 ns, held until a reference rising edge has sampled it |
+| hi, lo | out | window comparator on vc1, vmid ± 60 mV |
 
-The two modulators are synthesisable SystemVerilog in `rtl/` (`mash11`, `divider_modulus`, `fine_dither`, described in `rtl/README.md`). In the transistor loop they run through ngspice's `d_cosim` on Icarus, as one image (`benches/cosim/modulators_cosim.sv`), because one ngspice process holds only one Icarus simulation.
+## Control logic
+
+The logic in `rtl/` is synthesisable SystemVerilog on the reference clock (`khatune_logic`), with the divider's edge counter in the divider domain and two-flop synchronisers on wide, hi and lo. It holds the start-up sequencer, the band search, the lock detector, the APB3 registers, the fine-word tracker and the two MASH 1-1 modulators. `rtl/README.md` gives its ports, the register map and the start-up sequence in full.
+
+After software writes the ratio and mode and sets ctrl.enable, the sequencer shuts the output gate, enables the bias and waits 5 µs with the filter held at vmid, decides the MIM band with two counts of M/8 against the midpoints between band centres, checks the reach of the mid end code nearest the target, sets the mid code by successive approximation with counts of M = 512, closes the loop on a reference edge with the divider and its modulator restarted, settles for 4 µs and then waits for 512 cycles without wide. The gate opens at lock. A failed acquire retries once on the neighbouring MIM band from the mid search, and a second failure sets cal_fail with the gate shut. A cold start reaches the lock flag about 48 µs after reset in the model. Only a ratio change or a change between integer and fractional mode restarts the sequence, and every restart shuts the gate before the coarse code moves. Freezing and releasing the tracker act at the next reference edge without a restart.
+
+| Offset | Register | Contents |
+|---|---|---|
+| 0x00 | ctrl | enable, restart |
+| 0x04 | ratio | integer part [19:16] and 16-bit fraction; a ratio outside 9.0 to 12.0 is refused with pslverr and the old value kept |
+| 0x08 | mode | fractional, tracking frozen |
+| 0x0c | fine | park word loaded at each restart, fine word in use |
+| 0x10 | cal | band-centre gaps, log2 M, tracker interval |
+| 0x14 | status | locked, loss (sticky), cal_fail, busy, hi, lo, limit, retried, coarse code, wide count, sequencer state |
 
 ## The loop bench
 
-`benches/loop.py` is the command bench `loop` of `signoff/khatune.toml`. At its corner it finds the codes for the channel N = 10 + 512/65536 (1.000781 GHz) from short runs of the oscillator side with the filter held at vmid: the MIM band whose centre is nearest, the mid code by successive approximation, and the fine word by interpolation between two fine codes four apart. It then runs the loop's own deck held open, measures when the divider's first edge comes after its release, and places the reference so that its first edge after loop close leads that edge by 1 ns. The loop runs 4 µs after loop close with trap and at most 20 ps a step (50 steps a ring cycle). The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and both modulators act through `d_cosim` behind kit buffers. The options are trap, KLU and reltol 2e-3, without device bypass, which once let the operating point at ff stop on a state that is no solution; every deck of the bench fails unless vmid sits at vdd/2 at its operating point.
+`benches/loop.py` is the command bench `loop` of `signoff/khatune.toml`. The whole loop on transistors takes over an hour of one core a corner, so sign-off runs it in the specification's two-run form, on the channel N = 10 + 512/65536 (1.000781 GHz).
 
-The window of one microsecond holds 100 reference cycles, while the fraction 1/128 repeats its quantisation pattern every 128: the phase error takes two branches one ring period apart that follow the first accumulator's slow sawtooth (see the plot), and the divider's mean over a short window stays close to the mean over whole patterns. In the sign-off run below, the mean over the last 128 cycles differs from the mean over the last 100 by 4.4 ps at tt, 4.4 ps at ss and 5.8 ps at ff (read from the run's loop.raw with `khatune.measure`).
+1. Code search and fit, in one ngspice process: the oscillator side (bias, ring, divider, output buffer and its load) with vctrl driven at vmid. The MIM band is the one whose centre at mid 32 is nearest the target, the mid code is found by successive approximation, and the fine word by interpolation between array codes four apart around an estimate from codes 96 and 160. The same process then measures the ring at vmid ± 0.2 V and with three dither cells on, which gives the fit of frequency against vctrl, array code and dither cells around the channel.
+2. Settling run: bias, detector, pump, filter and window comparator on transistors, the ring and divider as one phase integrator fitted in step 1 (the divider's output edge through a kit buffer), and both modulators from the RTL through `d_cosim`. The loop closes with a 1 ns start error and runs 5 µs. It gives the lock decision and the static phase error, both over the last two fraction patterns (2 × 128 reference cycles), because the divider's phase error is a sawtooth of about ±1 ring period over each pattern.
+3. Transistor run: the whole core on transistors, from the settling run's codes and filter voltages and with both modulators loaded with the settling run's state at a point where the next ten cycles ask for two moduli at least. It is run twice, with the first compared edges 150 ps apart in either direction. Each divider period must hold exactly the modulus that p asked for (counted in ring edges), the sequence must equal the settling run's, and the filter must take more charge in the run where the divider lags. It gives the power.
 
-It prints, among others:
+`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
 
-| Figure | Meaning |
-|---|---|
-| locked | 1 when, over the last microsecond, the divider's mean period (least squares over its edges) is within 100 ppm of the reference's, no cycle slipped, and the mean phase error moved by no more than 50 ps between the two halves of that microsecond |
-| static_phase_error_ps | mean of t_div − t_ref over the last microsecond (positive: the divider lags) |
-| power_mw | mean power of the IP's supply over the last microsecond, the logic's drivers included and the clock load's own supply excluded |
-| start_phase_error_ps | the phase error of the first reference edge after loop close |
-| loop_cpu_s, search_cpu_s | CPU time of the loop run and of the code search |
+| Figure | Run | Meaning |
+|---|---|---|
+| locked | both | as above |
+| static_phase_error_ps | settling | mean of t_div − t_ref over the last two fraction patterns (positive: the divider lags) |
+| settle_change_ps | settling | change of the mean phase error between those two patterns, at most 50 ps for lock |
+| transistor_moduli | transistor | p over the ten cycles |
+| charge_difference_fc | transistor | filter charge of the lagging run less that of the leading run, from the filter's node voltages and nominal capacitors |
+| power_mw | transistor | mean power of the IP's supply over the ten cycles, the logic's drivers included and the clock load's supply excluded |
+| *_cpu_s, wall_s | | CPU time of each ngspice run, and the bench's wall time |
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, and the test or run that covers each.
 - `doc/failures.md`: design failures met, with their causes and fixes.
-- `doc/lock_transient_tt.png`: the lock transient at tt, generated by `make plots LOOP_RUN=build/signoff/khatune/spec/loop/tt RUN_NAME=...` (`khatune/plot.py`) from the loop run named in its title; `make plots` alone draws it from `make loop`'s run.
+- `doc/floorplan.md`: the ring's floorplan and the wire load of each net.
+- `doc/model.md`: the edge-by-edge model, its fit and its figures.
+- `doc/lock_transient_tt.png`: the lock transient at tt, drawn by `make plots LOOP_RUN=... RUN_NAME=...` (`khatune/plot.py`) from the settling run of the loop run named in its title.

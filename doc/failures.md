@@ -300,6 +300,10 @@ The search's netlist set every code line low before the control section moved th
 
 In the settling run the divider's modulus latch started at 0, so the behavioural divider ran at a modulus of 8 until its first edge, and the first compared edge came 1.3 ns early instead of 1 ns late. The latch now loads the held modulus at time zero.
 
+### Modulus unknown at loop close
+
+The settling run's reference started at the first compared edge, so the modulus register of the divider's modulator had seen no falling reference edge when start rose at loop close. p was then unknown, the behavioural divider read it as mid-level lines and counted 11.5 ring cycles, and the first compared cycle grew the 1 ns start error to 2.4 ns. The reference now runs one period ahead of the first compared edge.
+
 ### Slow tail of the settling run
 
 With R1·C1 near 1 us, the response to the 1 ns start has a tail of about 1.2 us after the first undershoot. In a 4 us settling run at ss the mean phase error still moved by 59.6 ps between the last two fraction patterns (limit 50 ps), and the lock decision failed. The settling run is now 5 us after loop close.
