@@ -19,7 +19,39 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. The runs were made on 2026-12-21 outside the CI sign-off run, each on the circuits of the commit named: the loop bench `benches/loop.py --corner C` at commit 34a6f32 ("loop"), the ring bench by `signoff sim` at tt and ss and by `benches/ring.py --corner ff` at commit 10749ea ("ring"), the ring_carry deck by `signoff sim` ("ring_carry"), the pump bench by `signoff sim` ("pump"), the model bench `benches/model.py --corner C` at commit 26d9bba ("model", whose ring and pump are those of the loop runs), and the logic bench at commit 10749ea ("logic").
+
+| Figure | tt | ss | ff | Limit | Run, kind |
+|---|---|---|---|---|---|
+| Loop locked at N = 10 + 1/128 (settling run and both transistor runs) | 1 | 1 | 1 | 1 (lock_typical, lock_corners) | loop, schematic |
+| Static phase error, settling run, mean over the last two fraction patterns | −18.5 ps | −41.7 ps | −9.2 ps | ±150 ps | loop, schematic with fitted ring |
+| Change of that mean between the two patterns | 5.0 ps | 10.5 ps | −1.1 ps | 50 ps (lock decision) | loop |
+| Supply power in lock, transistor run | 6.80 mW | 5.43 mW | 8.90 mW | ≤ 18 mW at tt | loop, schematic |
+| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 227 fC | 222 fC | 238 fC | > 0 | loop, schematic |
+| Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | loop, schematic |
+| Codes (MIM, mid, fine word / 256) | 1, 40, 133.01 | 0, 47, 131.32 | 3, 18, 128.80 | | loop |
+| Kvco of the fit near 1.0 GHz | 2.53 %/V | 1.46 %/V | 3.71 %/V | | loop, schematic |
+| CPU of the search, settling run and transistor runs; bench wall time | 235, 583, 233 s; 987 s | 226, 590, 222 s; 979 s | 272, 592, 262 s; 1049 s | | loop |
+| Lowest and highest coarse frequency, vctrl at vmid | 0.622, 1.813 GHz | 0.480, 1.457 GHz | 0.842, 2.398 GHz | ≤ 0.9, ≥ 1.2 GHz | ring, schematic |
+| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 70.5 % | 8.6 % (unmet) | 97.4 % | ≥ 25 % | ring, schematic |
+| Largest fine step (codes 1, 253 and every carry) | 1.195 MHz | 1.375 MHz | 0.971 MHz | ≤ 2.5 MHz | ring, schematic |
+| Ring drift from −40 to 125 °C with its bias block | 21.0 % | 34.5 % | 8.8 % | 5 % (plan) | ring, schematic |
+| Fine reach from mid code over that drift | 0.364 (unmet) | 0.234 (unmet) | 0.748 (unmet) | ≥ 1 | ring, schematic |
+| Time step of a 127/128 carry crossing | −0.75 ps | −2.39 ps (unmet) | −0.70 ps | ±1.37 ps (carry_crossing) | ring_carry, schematic |
+| Time step of one dither cell toggled at the reference rate | −0.08 ps | −0.04 ps | −0.04 ps | | ring_carry, schematic |
+| Pump up/dn mismatch at vmid − 0.45 V, vmid, vmid + 0.45 V | +1.95, +0.19, −1.25 % | +2.13, +0.50, −2.05 % | +1.97, −0.23, −1.66 % | ±3 %, ±1 % at vmid | pump, schematic |
+| Spread of the static offset, 30 mismatch samples | 17.4 ps sigma | | | ≤ 50 ps | pump, schematic |
+| Static phase error with mismatch, worst corner plus 3 sigma | 93.9 ps | | | ≤ 150 ps | loop and pump |
+| Model fine step against the ring's | −0.019 % | −0.024 % | −0.011 % | ±2 % | model |
+| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | model |
+| Largest spur over the plan's channels, 2 % pump mismatch added | −40.7 dBc | −40.2 dBc | −40.7 dBc | ≤ −35 dBc at tt | model |
+| Closed-loop bandwidth and peaking | 2.38 MHz, 0.85 dB | 1.58 MHz, 0.89 dB | 3.19 MHz, 0.89 dB | 1.2 to 5 MHz, ≤ 3 dB | model |
+| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 µs | 89.0 µs | 89.0 µs | ≤ 100 µs | model with the RTL |
+| Logic bench failures and cases | 0 of 15 | | | 0, ≥ 10 | logic, model with the RTL |
+
+The jitter, the temperature ramp, the phase-step agreement between the model and the transistors, and the logic's OpenROAD flow are not built yet, and the drift and overlap rows that are unmet stand in `signoff/pending` with their reasons. The lock transient at tt, from the loop run's settling run:
+
+![lock transient at tt](doc/lock_transient_tt.png)
 
 ## Running it
 
