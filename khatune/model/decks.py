@@ -317,6 +317,10 @@ def table(path, names):
 
 # runs
 
+# a ring deck takes about 12 minutes of one core, and under sign-off it shares the machine with every other bench
+DECK_MINUTES = 100
+
+
 def ngspice(run, name, text):
     deck = run.folder / f"{name}.sp"
     deck.write_text(text)
@@ -325,11 +329,11 @@ def ngspice(run, name, text):
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True, text=True,
-                              timeout=1800)
+                              timeout=DECK_MINUTES * 60)
     except FileNotFoundError:
         raise DeckError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise DeckError(f"{deck} had not finished after 30 minutes") from None
+        raise DeckError(f"{deck} had not finished after {DECK_MINUTES} minutes") from None
     text = done.stdout + done.stderr
     (run.folder / f"{name}.log").write_text(text)
     errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
