@@ -126,7 +126,7 @@ After software writes the ratio and mode and sets ctrl.enable, the sequencer shu
 2. Settling run: bias, detector, pump, filter and window comparator on transistors, the ring and divider as one phase integrator fitted in step 1 (the divider's output edge through a kit buffer), and both modulators from the RTL through `d_cosim`. The loop closes with a 1 ns start error and runs 5 µs. It gives the lock decision and the static phase error, both over the last two fraction patterns (2 × 128 reference cycles), because the divider's phase error is a sawtooth of about ±1 ring period over each pattern.
 3. Transistor run: the whole core on transistors, from the settling run's codes and filter voltages and with both modulators loaded with the settling run's state at a point where the next ten cycles ask for two moduli at least. It is run twice, with the first compared edges 150 ps apart in either direction. Each divider period must hold exactly the modulus that p asked for (counted in ring edges), the sequence must equal the settling run's, and the filter must take more charge in the run where the divider lags. It gives the power.
 
-`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
+`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The whole loop on transistors stays as `make loop-full`, which locked at tt, ss and ff on the first ring (4007, 3744 and 4322 s of CPU in the CI run of 2026-12-20); it has not been run on the present ring with its floorplan loads and dither cells. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
 
 | Figure | Run | Meaning |
 |---|---|---|
