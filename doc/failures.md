@@ -322,6 +322,10 @@ The first model applied each cycle's p from the reference rising edge. In lock t
 
 The first ring deck measured each fine bit against code 0 held right after mid 63. Fine bit 0 came out at 0.83 ps of period, against 0.67 ps for the step between codes 128 and 129 held longer in both orders, because the mid bank had not settled from its own change and the ring drifts by a few hundred ppm over its first microsecond. Each code is now held between two holds of the centre code and read against their mean, with bit 7 and mid bit 5 taken as the centre against code 0.
 
+### Fault patch against an older pump
+
+The planted fault pump_mirror_short was written against the pump before its headroom change, so in the first CI run with both its patch no longer applied and the fault check failed. The patch now narrows the present mirror (w = 90.06 against 94.56).
+
 ### Deck time-out under a loaded machine
 
 The model bench gave each of its block decks 30 minutes. In the first CI run with every bench of this work, 23 ngspice processes shared eight cores, and the first ring deck had not finished after 30 minutes at tt and ss, so the model bench failed at every corner although it meets its rows when run alone. A deck now has 100 minutes, inside the bench's own limit of 110.
