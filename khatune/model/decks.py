@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 REFERENCE_HZ = 100e6
 BLOCKS = ["bias", "ring", "divider", "pfd", "cp", "lpf", "wincomp", "outbuf"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
-PARALLEL = 3
+# the five block decks run at once, so a fault run of the model takes one deck's time
+PARALLEL = 5
 EDGE_S = 100e-12
 MAX_STEP_S = 15e-12
 RING_START_S = 60e-9
