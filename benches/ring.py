@@ -43,12 +43,14 @@ SWEEP_SETTLE_S = 1.5e-9
 # a mid carry of four bits or more switches heavily loaded lines from kit buffers, and the ring's period moves for
 # about 2.5 ns after it
 CARRY_SETTLE_S = 4e-9
-SWEEP_COUNT_S = 9e-9
-SIDE_COUNT_S = 9e-9
+# 3 periods of the slowest code (0.48 GHz at ss) fit in the window, so it always holds one whole pair
+SWEEP_COUNT_S = 7e-9
+# the sides take their windows from the code's frequency at vmid, which they never fall below by more than 3 %
+SIDE_PERIODS = 3.3
 SWEEP_STEP_S = 20e-12
 LEAST_SWEEP_PERIODS = 2
 FINE_SETTLE_PERIODS = 4
-FINE_COUNT_PERIODS = 16
+FINE_COUNT_PERIODS = 10
 # the divider's first cell loads the ring differently on alternate cycles (about 2.5 ps at 1 GHz), so periods are
 # counted in pairs
 PERIOD_MULTIPLE = 2
@@ -202,7 +204,8 @@ def line_levels(segment, lines):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{when:.6g} {value:.6g}" for when, value in points) + ")"
+    # times in full, because edges rounded to six digits met ngspice's breakpoints 1e-23 s apart
+    return "pwl(" + " ".join(f"{when:.15g} {value:.6g}" for when, value in points) + ")"
 
 
 def timeline(segments):
@@ -367,18 +370,25 @@ def frequencies(run, job, least_periods, settling=False):
 
 
 def sweep_job(run, mim):
-    """Every mid code at vmid, then at the low and high ends of the control range, fine word at mid."""
-    middle = run.vdd / 2
+    """Every mid code at vmid, fine word at mid."""
     segments = []
-    for vctrl, count in ((middle, SWEEP_COUNT_S), (middle - VCTRL_SPAN, SIDE_COUNT_S), (middle + VCTRL_SPAN, SIDE_COUNT_S)):
-        for mid in range(MIDS):
-            settle = SWEEP_SETTLE_S
-            if mid % 8 == 0:
-                settle += CARRY_SETTLE_S
-            if mid == 0:
-                settle += START_SETTLE_S if vctrl == middle else VCTRL_SETTLE_S
-            segments.append(Segment(mim, mid, FINE_MID, 0, vctrl, settle, count, (vctrl, mid)))
+    for mid in range(MIDS):
+        settle = SWEEP_SETTLE_S + (CARRY_SETTLE_S if mid % 8 == 0 else 0) + (START_SETTLE_S if mid == 0 else 0)
+        segments.append(Segment(mim, mid, FINE_MID, 0, run.vdd / 2, settle, SWEEP_COUNT_S, (run.vdd / 2, mid)))
     return Job(f"band{mim}", segments, SWEEP_STEP_S)
+
+
+def side_job(run, mim, centre):
+    """Every mid code at the low and then the high end of the control range, each counted over a few of its
+    periods at vmid."""
+    segments = []
+    for vctrl in (run.vdd / 2 - VCTRL_SPAN, run.vdd / 2 + VCTRL_SPAN):
+        for mid in range(MIDS):
+            settle = SWEEP_SETTLE_S + (CARRY_SETTLE_S if mid % 8 == 0 else 0)
+            if mid == 0:
+                settle += START_SETTLE_S if not segments else VCTRL_SETTLE_S
+            segments.append(Segment(mim, mid, FINE_MID, 0, vctrl, settle, SIDE_PERIODS / centre[mid], (vctrl, mid)))
+    return Job(f"side{mim}", segments, SWEEP_STEP_S)
 
 
 def nearest(curve, target):
@@ -482,11 +492,22 @@ def bench(run, simulate=run_jobs):
 
     sweeps = [sweep_job(run, mim) for mim in range(BANDS)]
     simulate(run, sweeps)
+    centres = {job.segments[0].mim: frequencies(run, job, LEAST_SWEEP_PERIODS)[0] for job in sweeps}
+    sides = [side_job(run, mim, centre) for mim, centre in centres.items()]
+    partial = [Band(mim, centre, None, None) for mim, centre in centres.items()]
+    used = [band for band in partial if band.in_use]
+    if not used:
+        raise BenchError("no MIM band reaches 0.9 to 1.2 GHz at vmid")
+    edge_bands = {used[0].mim, used[-1].mim}
+    fines = [fine_job(run, band, band.mim in edge_bands, dithers) for band in used]
+    drifts = [drift_job(run, band, temperature) for band in used for temperature in TEMPERATURES]
+    simulate(run, sides + fines + drifts)
+
     bands, settle = [], 0.0
-    for job in sweeps:
+    for job in sides:
         found, _ = frequencies(run, job, LEAST_SWEEP_PERIODS)
-        centre, low, high = found[:MIDS], found[MIDS:2 * MIDS], found[2 * MIDS:]
-        bands.append(Band(job.segments[0].mim, centre, low, high))
+        mim = job.segments[0].mim
+        bands.append(Band(mim, centres[mim], found[:MIDS], found[MIDS:]))
 
     values["f_low_ghz"] = min(band.centre.min() for band in bands) / 1e9
     values["f_high_ghz"] = max(band.centre.max() for band in bands) / 1e9
@@ -496,15 +517,7 @@ def bench(run, simulate=run_jobs):
         values[f"band{band.mim}_top_ghz"] = band.centre.max() / 1e9
         values[f"band{band.mim}_bottom_ghz"] = band.centre.min() / 1e9
         values[f"band{band.mim}_kvco_pct_per_v"] = float(np.median((band.high - band.low) / band.centre)) * 100 / (2 * VCTRL_SPAN)
-    used = [band for band in bands if band.in_use]
-    if not used:
-        raise BenchError("no MIM band reaches 0.9 to 1.2 GHz at vmid")
     values["bands_in_use"] = len(used)
-    edge_bands = {used[0].mim, used[-1].mim}
-
-    fines = [fine_job(run, band, band.mim in edge_bands, dithers) for band in used]
-    drifts = [drift_job(run, band, temperature) for band in used for temperature in TEMPERATURES]
-    simulate(run, fines + drifts)
 
     record = {"corner": run.corner, "vdd": run.vdd, "temperature": run.temperature, "vctrl_span": VCTRL_SPAN,
               "bands": {band.mim: {"centre": band.centre.tolist(), "low": band.low.tolist(), "high": band.high.tolist()}

@@ -1,11 +1,14 @@
 ring phase error at the fine array's major carry and at a dither cell, each switched every reference cycle
 .option method=trap
 .include $ROOT/circuits/ring.spice
+.include $ROOT/circuits/bias.spice
 
-* supply, ring bias and the loads of osc
+* supply, the ring's own bias block and the loads of osc
 vdd vdd 0 {vdd}
 vss vss 0 0
-iring iring vss dc 20u
+ven en vss {vdd}
+xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias
+cw_iring iring vss 5f
 xdiv osc vss vss vdd vdd divin sky130_fd_sc_hd__inv_2
 xout osc vss vss vdd vdd outin sky130_fd_sc_hd__inv_1
 cwire osc vss 10f
@@ -50,9 +53,9 @@ alter @vdith0[pwl] = w
 * switching tables: high in odd slots (whigh) or in even ones (wlow), 100 ps
 * source edges. both edges of pair j move by frac(0.618 j) ns, so each slot
 * stays 10 ns long and the edges meet the ring at phases spread over its whole
-* cycle. at a fixed 10 ns the ring would meet 40 edges within half a cycle,
+* cycle. at a fixed 10 ns the ring would meet 30 edges within half a cycle,
 * and the figure would follow whatever shifted that phase.
-let nslot = 51
+let nslot = 37
 let wlow = 0*vector(4*nslot)
 let whigh = 0*vector(4*nslot)
 let k = 0
@@ -75,8 +78,8 @@ let whigh[1] = 0
 * five runs, each from its own operating point: fine 127, fine 128, the two
 * crossed every 10 ns (once a reference cycle), fine 127 with a second
 * dither cell held on, and that cell toggled every 10 ns
-let ta = 1e-7
-let tb = 5e-7
+let ta = 6e-8
+let tb = 3.6e-7
 let fwin = 0*vector(5)
 save v(osc)
 let c = 0

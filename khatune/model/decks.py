@@ -85,10 +85,14 @@ class Segment:
     label: str
 
 
-def ring_segments(vmid, dither):
+# band 0 is the fastest; each span holds five periods of its band's slowest code at ss
+RING_SPAN_S = (6e-9, 8e-9, 10e-9, 12e-9)
+
+
+def ring_segments(vmid, dither, span=10e-9):
     """Codes and vctrl held in turn inside one transient of one MIM band. Every code is taken between two
     holds of the centre code, so that the ring's slow settling cancels in the difference."""
-    settle, span, slow = 5e-9, 10e-9, 40e-9
+    settle, slow = 3e-9, 25e-9
     centre = Segment(32, 128, 1, vmid, settle, span, "centre")
     segments = [dataclasses.replace(centre, settle=3 * settle)]
 
@@ -122,7 +126,7 @@ def segment_times(segments):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.15g} {value:.6g}" for time, value in points) + ")"
 
 
 def stepped(levels, starts, initial):

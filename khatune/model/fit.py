@@ -16,11 +16,11 @@ from khatune.model.params import Params, save_params
 BANDS = range(4)
 
 # carry and dither time steps come from the ring_carry deck, which this fit does not run
-CARRY_STEP_S = {"tt": -0.75e-12, "ss": -1.82e-12, "ff": 3.32e-12}
-CARRY_SOURCE = ("ring_carry deck, sign-off run of commit 5dcabb8 (schematic): time step of one 127/128 crossing "
-                "at this corner")
-DITHER_SOURCE = ("estimate until the ring_carry deck measures a dither cell: the carry step scaled to one unit "
-                 "of the 255 that a 127/128 crossing switches")
+CARRY_STEP_S = {"tt": -0.78e-12, "ss": -2.19e-12, "ff": -0.28e-12}
+DITHER_STEP_S = {"tt": -0.108e-12, "ss": -0.074e-12, "ff": -0.071e-12}
+CARRY_SOURCE = ("ring_carry deck with the ring's own bias block, run at each corner on 2026-12-21 (schematic): time "
+                "step of one 127/128 crossing")
+DITHER_SOURCE = "the same ring_carry runs: time step of one dither cell toggled at the reference rate"
 WINDOW_SOURCE = "levels from the bias ladder at this corner; hysteresis from the wincomp_ramp sizing bench at tt"
 HYSTERESIS_V = 10.4e-3
 HOLD_SOURCE = ("estimate: the bias ladder's 30 kohm source resistance at vmid plus the hold switch's on "
@@ -180,8 +180,8 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     began = time.time()
     run = decks.setup(corner, folder)
     dither = decks.ring_has_dither()
-    segments = decks.ring_segments(run.vdd / 2, dither)
-    texts = {f"ring{mim}": decks.ring_deck(run, mim, segments, dither) for mim in BANDS}
+    segments = {mim: decks.ring_segments(run.vdd / 2, dither, decks.RING_SPAN_S[mim]) for mim in BANDS}
+    texts = {f"ring{mim}": decks.ring_deck(run, mim, segments[mim], dither) for mim in BANDS}
     texts["blocks"] = decks.blocks_deck(run)
     if reuse:
         logs = {name: (run.folder / f"{name}.log").read_text() for name in texts}
@@ -194,14 +194,14 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
 
     bands, divider_delays, ring_checks = [], [], {}
     for mim in BANDS:
-        measured = decks.ring_read(run.folder / f"ring{mim}.raw", segments, run.vdd)
+        measured = decks.ring_read(run.folder / f"ring{mim}.raw", segments[mim], run.vdd)
         if abs(measured.vmid - run.vdd / 2) > 0.01 * run.vdd:
             raise FitError(f"ring{mim}: vmid is {measured.vmid:.4g} V at the operating point, not vdd/2")
         edges, periods = measured.divider_counts
         if edges != periods * (8 + decks.DIVIDER_P):
             raise FitError(f"ring{mim}: the divider counted {edges} ring edges in {periods} periods, "
                            f"not {8 + decks.DIVIDER_P} each")
-        band = ring_band(segments, measured.frequency, dither)
+        band = ring_band(segments[mim], measured.frequency, dither)
         bands.append(band)
         divider_delays.append(measured.divider_delay)
         ring_checks[f"band{mim}"] = band["checks"] | {"centre_hz": band["centre_hz"]}
@@ -211,8 +211,7 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     pump = decks.table(run.folder / "pump.txt", ["vsweep", "iup", "idn"])
     pfd, pfd_checks = pfd_fit(run.folder / "pfd.raw", run.vdd)
     filt, filter_checks = filter_fit(decks.table(run.folder / "lpf.txt", ["freq", "zin_re", "zin_im", "h_re", "h_im"]))
-    carry = CARRY_STEP_S.get(run.corner)
-    if carry is None:
+    if run.corner not in CARRY_STEP_S:
         raise FitError(f"no carry step is recorded for corner {corner}")
 
     params = Params({
@@ -237,9 +236,9 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
             "temp_fit_c": run.temp,
             "drift_per_c": 0.0,
             "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
-            "carry_step_s": carry,
+            "carry_step_s": CARRY_STEP_S[run.corner],
             "carry_source": CARRY_SOURCE,
-            "dither_toggle_step_s": carry / 255,
+            "dither_toggle_step_s": DITHER_STEP_S[run.corner],
             "dither_toggle_source": DITHER_SOURCE,
         },
         "divider": {"delay_s": float(np.median(divider_delays)), "first_count": FIRST_COUNT,

@@ -52,6 +52,10 @@ In the ngspice control language `vector(n)` returns 0 to n-1, not zeros. The fir
 
 The fine lines came straight from the logic's buffers, each loaded by its own weight, so the MSB line carried 128 switch pairs and rose about 380 ps after the lower lines fell. At every 127/128 crossing the units then stood all off or all on for a moment. The ring_carry bench (fine 127 and 128 held, and the two crossed about every 10 ns at phases spread over the ring's cycle) measured -30.5 ps per crossing at tt, which by the narrow-band estimate in the bench would put the slowest beat beside the carry tens of dB above the -35 dBc limit. A first version of the bench crossed at a fixed 10 ns and read +16 ps; the crossings then met the ring within half a cycle, and small changes to the drivers moved the figure between -10 and +16 ps, so the crossings were spread over the ring's phase. Each line now has the same two-inverter driver and the same load (dummy switch pairs make up 128 on every line). With the second stage's pmos at 8 and 11 um the error was -0.94 and +1.95 ps at tt, and at 9 um it was -0.24 ps at tt. In the sign-off run with the bench's final cycle count the same ring gave -0.75 ps at tt, -1.82 ps at ss and +3.32 ps at ff, against 1.37 ps either way for the row carry_crossing; the half-picosecond between the two tt figures is about what the bench resolves. The balance of the units' on and off times moves with the corner, so the row stays pending; segmenting the upper fine bits, so that a carry swaps 32 units rather than 255, is the next step.
 
+### Carry deck on an ideal current
+
+The ring_carry deck fed the ring 20 µA from an ideal source in place of its bias block. It now takes iring from the bias block, as every other ring bench does, and counts 30 crossings from 60 ns in place of 40 from 100 ns to save a quarter of its time. On 2026-12-21 (`python3 -m khatune.spice benches/ring_carry.sp --corner C`, schematic) one crossing moved the ring by -0.78, -2.19 and -0.28 ps at tt, ss and ff, and one dither toggle by -0.108, -0.074 and -0.071 ps. The model's spur takes these figures. The ss crossing still misses the row carry_crossing.
+
 ### Cycle count past the end of the run
 
 The ring_carry deck first counted its cycles from the first period after 100 ns. With crossings spread over the ring's phase, that period could fall on a disturbed cycle, the count ran past the end of the run, and ngspice stopped with a measure out of interval at three of five settings. The count now comes from the mean of ten periods, less ten cycles.
@@ -101,6 +105,14 @@ With 1.5 ns of settling in the coarse sweeps, the segment after each mid carry o
 ### Sweep windows at the slow corner
 
 The coarse sweeps first counted over 6 ns. At ss the slowest band runs at about 0.49 GHz (2.04 ns a period), so a window could hold two edges, one period, which the count in pairs rounds to none, and the bench stopped at band 3, mid 57. The windows are now 9 ns.
+
+### Sweep time in the sign-off run
+
+The coarse sweeps counted every mid code for 9 ns at vmid and at both ends of the control range in one run a band, about 2.2 µs of ring each, and the ring bench took most of an hour of CPU a corner. The vmid sweep now counts 7 ns, three periods of the slowest code at ss, and the two ends run afterwards as their own job with windows of 3.3 periods of each code's own vmid frequency. The fine codes count 10 periods in place of 16. At tt the bench's CPU fell from about 5800 s to 4219 s before the fine change (`benches/ring.py --corner tt` on a loaded machine, schematic), and the least overlap read 65.8 % against 70.5 %, since the ends now start from their own operating point.
+
+### Edge times rounded to six digits
+
+The first run of the side sweeps stopped at ss with a time step of 2.5e-23 s at 1.017 µs. The code lines' edges were written to six significant digits, which is 10 ps at 1 µs, and once the windows followed each code's period the rounded edges of neighbouring lines no longer matched ngspice's breakpoints. The same deck with the times in full ran through. Every PWL time is now written to fifteen digits.
 
 ### Drift with the ring's own bias block
 
