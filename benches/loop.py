@@ -13,7 +13,12 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from khatune import measure, raw, spice
+from khatune.model import decks, figures, kernel
+from khatune.model import fit as model_fit
+from khatune.model.params import ParamsError, save_params
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -45,6 +50,11 @@ CLOSE_S = 12e-9
 FIRST_REFERENCE_S = 15e-9
 EDGE_WIDTH = 0.0125
 
+# phase-step comparison with the model
+STEP_SPAN_S = 2e-6
+STEP_MARKS_US = (0.5, 1, 2)
+SAMPLE_LATE = 0.9
+
 # transistor run
 RELEASE_S = 30e-9
 START_LEAD_S = 4e-9
@@ -73,6 +83,7 @@ class Setup:
     netlist: Path
     vdd: float
     corner: str
+    temp: float
 
 
 def setup(arguments):
@@ -80,7 +91,8 @@ def setup(arguments):
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         return Setup(folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-                     float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"))
+                     float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"),
+                     float(os.environ["SIGNOFF_TEMP"]))
     folder = Path(arguments.out or ROOT / "build" / "run" / f"loop-{arguments.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -88,7 +100,8 @@ def setup(arguments):
     netlist = folder / "cells.spice"
     blocks = ["bias", "ring", "divider", "pfd", "cp", "lpf", "wincomp", "outbuf"]
     netlist.write_text("\n".join([f'.include "{spice.kit_cells()}"'] + [f'.include "{ROOT}/circuits/{name}.spice"' for name in blocks]) + "\n")
-    return Setup(folder, header, netlist, spice.corners()[arguments.corner]["vdd"], arguments.corner)
+    entry = spice.corners()[arguments.corner]
+    return Setup(folder, header, netlist, entry["vdd"], arguments.corner, float(entry["temp"]))
 
 
 def ngspice(folder, deck_text, name):
@@ -373,6 +386,7 @@ class Settled:
     divider: list
     states: list
     start_error: float
+    first_reference: float
     values: dict
 
 
@@ -399,6 +413,8 @@ def settled(run, text, stop):
     decision = measure.lock(reference, divider, stop - window, stop, time_axis[-1])
     early = FIRST_REFERENCE_S - PERIOD / 2 - 1e-9
     first = measure.pair(reference, divider, PERIOD, early, early + 3 * PERIOD, time_axis[-1])
+    if not len(first.reference) or abs(first.reference[0] - FIRST_REFERENCE_S) > PERIOD / 2:
+        raise BenchError(f"no compared reference edge and divider edge near {FIRST_REFERENCE_S:g} s")
     mask = (time_axis >= stop - window) & (time_axis <= stop)
     values = {
         "static_phase_error_ps": decision.static_phase_error * 1e12,
@@ -410,7 +426,7 @@ def settled(run, text, stop):
         "vctrl_v": float(vectors["v(vctrl)"][mask].mean()),
     }
     return Settled(decision.locked, decision, reference, divider, parse_states(text), values["start_phase_error_ps"],
-                   values), vectors
+                   float(first.reference[0]), values), vectors
 
 
 def moduli_after(states, index, count):
@@ -437,6 +453,126 @@ def choose_start(settle, vectors, stop):
     filter_state = {name: float(measure.sample(time_axis, vectors[node], preset))
                     for name, node in (("vc1", "v(vc1)"), ("vctrl", "v(vctrl)"), ("cpout", "v(xcontrol.cpout)"))}
     return index, filter_state
+
+
+# the model on the phase step
+
+
+def band_params(run, fit, blocks, divider_delay):
+    """The model at this corner from the blocks run, the search's fit of the band in use and a divider delay."""
+    band = {"mim": fit.mim, "mid": fit.mid, "array": fit.array, "cells": 1, "vctrl_v": fit.vmid,
+            "frequency_hz": fit.frequency, "slope_hz_per_v": fit.slope_v, "curve_hz_per_v2": fit.curve_v,
+            "array_step_hz": fit.array_step, "cell_step_hz": fit.cell_step}
+    try:
+        return model_fit.band_params(run.corner, run.vdd, run.temp, blocks, band, divider_delay,
+                                     f"benches/loop.py --corner {run.corner} (do not edit)")
+    except (model_fit.FitError, ParamsError) as error:
+        raise BenchError(f"the model's parameters: {error}") from None
+
+
+def edge_delay(sources, divider, start, stop):
+    """Median time from each divider edge in [start, stop] back to the last source edge before it."""
+    divider = divider[(divider > start) & (divider < stop)]
+    before = np.searchsorted(sources, divider) - 1
+    if len(divider) < 10 or np.any(before < 0):
+        raise BenchError(f"{len(divider)} divider edges in the window, or one with no source edge before it")
+    delays = divider - sources[before]
+    if not 0 < np.median(delays) < PERIOD / N_INT:
+        raise BenchError(f"a median divider delay of {np.median(delays):g} s")
+    return float(np.median(delays))
+
+
+def whole_crossings(time_axis, phase):
+    """Times at which a rising phase passes each whole number."""
+    whole = np.floor(phase)
+    steps = np.flatnonzero(np.diff(whole) > 0)
+    level = whole[steps + 1]
+    return time_axis[steps] + (level - phase[steps]) * (time_axis[steps + 1] - time_axis[steps]) / (
+        phase[steps + 1] - phase[steps])
+
+
+def settling_sequence(states, first, count):
+    """(moduli, cells on) as the settling run's modulators give them, one a reference cycle from the cycle before
+    the reference edge first: the values registered at each cycle's falling edge, with p at the integer modulus and
+    one cell on until start."""
+    moduli, cells = [], []
+    for row in range(count + 1):
+        begin = first + (row - 1) * PERIOD
+        found = [state for state in states if begin < state[0] < begin + PERIOD]
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} modulator states in the reference cycle from {begin:g} s")
+        stamp, divider, fine = found[0]
+        started = stamp > CLOSE_S
+        moduli.append(8 + divider[5] if started else N_INT)
+        cells.append(bin(fine[5]).count("1") if started else 1)
+    return moduli, cells
+
+
+def line_sequence(vectors, vdd, first, count):
+    """(moduli, cells on) read from the logic lines late in each reference cycle from the one before first."""
+    time_axis = vectors["time"]
+    moduli, cells = [], []
+    for row in range(count + 1):
+        at = first + (row - 1 + SAMPLE_LATE) * PERIOD
+        moduli.append(8 + measure.code_at(time_axis, [vectors[f"v(p{bit})"] for bit in (2, 1, 0)], at, vdd))
+        cells.append(sum(measure.code_at(time_axis, [vectors[f"v(dith{bit})"]], at, vdd) for bit in range(3)))
+    return moduli, cells
+
+
+def model_step(params, fit, reference, divider, first, end, moduli, cells, voltages):
+    """The model from the run's start, driven by its modulators, against the run's phase error per cycle.
+
+    The model starts from the run's own first phase error, which differs from START_ERROR_S by the run's buffer
+    delays, so the two trajectories share their first point. Nothing else is aligned: a difference of static phase
+    error stays in the figure.
+    """
+    nearest = divider[np.argmin(np.abs(divider - first))]
+    start_error = nearest - first
+    if not abs(start_error) < PERIOD / 2:
+        raise BenchError(f"no divider edge within half a period of the first compared reference edge at {first:g} s")
+    code = fit.word >> 8
+    fine = [max(code - 1, 0)] * len(moduli)
+    try:
+        out = figures.sequence_run(params, figures.Codes(fit.mim, fit.mid, fit.word), moduli, fine, cells, start_error,
+                                   voltages["vctrl"], voltages["vc1"], voltages["vin"])
+    except ValueError as error:
+        raise BenchError(f"the model's phase-step run: {error}") from None
+    return measure.step_agreement(reference, divider, out[:, kernel.OUT_PHASE_ERROR], first, PERIOD, STEP_SPAN_S,
+                                  START_ERROR_S, end)
+
+
+def step_figures(agreement, name):
+    found = {"step_agreement_pct": agreement.worst_pct, "step_start_ps": agreement.run[0] * 1e12}
+    for mark in STEP_MARKS_US:
+        run_error, model_error = agreement.at(mark * 1e-6)
+        label = f"{mark:g}".replace(".", "p")
+        found[f"step_{name}_{label}us_ps"] = run_error * 1e12
+        found[f"step_model_{label}us_ps"] = model_error * 1e12
+    return found
+
+
+def step_record(agreement):
+    return {"reference_s": agreement.reference.tolist(), "run_s": agreement.run.tolist(),
+            "model_s": agreement.model.tolist()}
+
+
+def settling_step(run, fit, blocks, settle, vectors):
+    """The settling run's phase step against the model with the ring of the search's fit and the divider delay of the
+    settling run's behavioural divider."""
+    time_axis = vectors["time"]
+    low, high = 0.3 * run.vdd, 0.7 * run.vdd
+    crossings = whole_crossings(time_axis, vectors["v(phase)"])
+    delay = edge_delay(crossings, settle.divider, CLOSE_S, time_axis[-1])
+    params = band_params(run, fit, blocks, delay)
+    save_params(params, run.folder / "settling" / "model_params.json")
+    first = settle.first_reference
+    count = int(round(STEP_SPAN_S / PERIOD)) + 1
+    moduli, cells = settling_sequence(settle.states, first, count)
+    at = first - FILTER_PRESET_S
+    voltages = {name: measure.sample(time_axis, vectors[node], at)
+                for name, node in (("vctrl", "v(vctrl)"), ("vc1", "v(vc1)"), ("vin", "v(xcontrol.cpout)"))}
+    reference = measure.rising_edges(time_axis, vectors["v(ref)"], low, high)
+    return model_step(params, fit, reference, settle.divider, first, time_axis[-1], moduli, cells, voltages), delay
 
 
 # transistor run
@@ -485,7 +621,7 @@ def transistor_deck(run, fit, reference_delay, close, stop, name, state=None, fi
               ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p"]
     step = 1 / (RATIO * REFERENCE_HZ) / 50
     saved = ["v(ref)", "v(refsource)", "v(div)", "v(xcore.osc)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(xcore.xcontrol.cpout)",
-             "v(xcore.xcontrol.vmid)", "v(vdd)", "i(vip)", "v(p0)", "v(p1)", "v(p2)"]
+             "v(xcore.xcontrol.vmid)", "v(vdd)", "i(vip)", "v(p0)", "v(p1)", "v(p2)", "v(dith0)", "v(dith1)", "v(dith2)"]
     preset = ""
     if filter_state is not None:
         preset = (f" v(xcore.vc1)={filter_state['vc1']:.9g} v(xcore.vctrl)={filter_state['vctrl']:.9g}"
@@ -537,8 +673,9 @@ def ten_cycles(run, vectors, reference_edge, expected):
             "counts_right": counts == asked and asked == expected}
 
 
-def full_loop(run, fit, cpu):
-    """The whole loop on transistors from a 1 ns start error for SETTLE_RUN_S, filter held at vmid until close."""
+def full_loop(run, fit, blocks, cpu):
+    """The whole loop on transistors from a 1 ns start error for SETTLE_RUN_S, filter held at vmid until close, and
+    its phase step against the model with the ring of the search's fit and the transistor divider's delay."""
     folder = run.folder / "full"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "modulators.vvp").write_bytes((run.folder / "modulators.vvp").read_bytes())
@@ -560,6 +697,20 @@ def full_loop(run, fit, cpu):
     decision = measure.lock(reference, divider, stop - window, stop, time_axis[-1])
     start = measure.pair(reference, divider, PERIOD, reference_edge - PERIOD / 2 - 1e-9,
                          reference_edge + 2.5 * PERIOD, time_axis[-1])
+    if not len(start.reference):
+        raise BenchError(f"no compared reference edge and divider edge near {reference_edge:g} s")
+    first = float(start.reference[0])
+    oscillator = measure.rising_edges(time_axis, vectors["v(xcore.osc)"], low, high)
+    delay = edge_delay(oscillator, divider, close, time_axis[-1])
+    params = band_params(run, fit, blocks, delay)
+    save_params(params, folder / "model_params.json")
+    count = int(round(STEP_SPAN_S / PERIOD)) + 1
+    moduli, cells = line_sequence(vectors, run.vdd, first, count)
+    at = first - FILTER_PRESET_S
+    voltages = {name: measure.sample(time_axis, vectors[node], at) for name, node in
+                (("vctrl", "v(xcore.vctrl)"), ("vc1", "v(xcore.vc1)"), ("vin", "v(xcore.xcontrol.cpout)"))}
+    agreement = model_step(params, fit, reference, divider, first, time_axis[-1], moduli, cells, voltages)
+    (folder / "step.json").write_text(json.dumps(step_record(agreement) | {"divider_delay_s": delay}) + "\n")
     return decision, {
         "locked": int(decision.locked),
         "static_phase_error_ps": decision.static_phase_error * 1e12,
@@ -567,7 +718,9 @@ def full_loop(run, fit, cpu):
         "period_error_ppm": decision.period_error_ppm,
         "settle_change_ps": decision.settle_change * 1e12,
         "cycle_slips": decision.slips,
-        "start_phase_error_ps": start.errors[0] * 1e12 if len(start.errors) else float("nan"),
+        "start_phase_error_ps": start.errors[0] * 1e12,
+        "model_divider_delay_ps": delay * 1e12,
+        **step_figures(agreement, "transistor"),
     }
 
 
@@ -584,11 +737,18 @@ def main():
     try:
         compile_rtl(run)
 
-        text, cpu["search"] = ngspice(run.folder / "search", search_deck(run, target), "search")
+        # the model's pump, detector, filter and levels come from their own run beside the search
+        blocks_folder = run.folder / "blocks"
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            search_job = pool.submit(ngspice, run.folder / "search", search_deck(run, target), "search")
+            blocks_job = pool.submit(ngspice, blocks_folder, decks.blocks_deck(run), "blocks")
+            text, cpu["search"] = search_job.result()
+            blocks_log, cpu["blocks"] = blocks_job.result()
         fit = fit_from(parse_trials(text), run.vdd, target)
+        blocks = model_fit.blocks_fit(blocks_folder, blocks_log, run.vdd)
 
         if arguments.full:
-            decision, values = full_loop(run, fit, cpu)
+            decision, values = full_loop(run, fit, blocks, cpu)
             if not decision.locked:
                 print(f"not locked: {'; '.join(decision.reasons())}", file=sys.stderr)
             (run.folder / "loop-full.json").write_text(json.dumps({"corner": run.corner, "fit": dataclasses.asdict(fit),
@@ -605,6 +765,7 @@ def main():
         (run.folder / "settling" / "settling.vvp").write_bytes((run.folder / "settling.vvp").read_bytes())
         text, cpu["settling"] = ngspice(run.folder / "settling", settling_deck(run, fit, stop), "settling")
         settle, vectors = settled(run, text, stop)
+        agreement, divider_delay = settling_step(run, fit, blocks, settle, vectors)
         index, filter_state = choose_start(settle, vectors, stop)
         state = settle.states[index]
         expected = moduli_after(settle.states, index, TEN)
@@ -631,7 +792,8 @@ def main():
             for name, (future, reference_edge) in runs.items():
                 _, cpu[name] = future.result()
                 results[name] = ten_cycles(run, raw.read(run.folder / name / f"{name}.raw"), reference_edge, expected)
-    except (BenchError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
+    except (BenchError, spice.SimulationError, measure.MeasureError, raw.RawError, decks.DeckError,
+            model_fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -650,7 +812,7 @@ def main():
     summary = {"corner": run.corner, "vdd": run.vdd, "ratio": RATIO, "reference_period": PERIOD, "close": CLOSE_S,
                "fit": dataclasses.asdict(fit), "settling": settle.values, "start_state": index,
                "transistor": {name: {key: value for key, value in result.items()} for name, result in results.items()},
-               "cpu_s": cpu}
+               "step": step_record(agreement) | {"divider_delay_s": divider_delay}, "cpu_s": cpu}
     (run.folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
 
     print(f"channel_ratio = {RATIO:.7f}")
@@ -671,6 +833,9 @@ def main():
     print(f"charge_leading_fc = {results['leading']['charge'] * 1e15:.6g}")
     print(f"charge_difference_fc = {charge_difference * 1e15:.6g}")
     print(f"power_mw = {(results['lagging']['power'] + results['leading']['power']) / 2 * 1e3:.6g}")
+    print(f"model_divider_delay_ps = {divider_delay * 1e12:.6g}")
+    for name, value in step_figures(agreement, "settling").items():
+        print(f"{name} = {value:.6g}")
     for name, seconds in cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"wall_s = {time.time() - began:.1f}")

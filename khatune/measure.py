@@ -205,3 +205,51 @@ def filter_charge(time, voltages, capacitances, start, stop):
             raise MeasureError(f"no waveform of {node}")
         total += capacitance * (sample(time, voltages[node], stop) - sample(time, voltages[node], start))
     return total
+
+
+@dataclasses.dataclass
+class Agreement:
+    reference: np.ndarray
+    run: np.ndarray
+    model: np.ndarray
+    step: float
+
+    @property
+    def difference(self):
+        return self.model - self.run
+
+    @property
+    def worst_pct(self):
+        return float(100 * np.max(np.abs(self.difference)) / self.step)
+
+    def at(self, offset):
+        """(run, model) phase errors of the reference edge nearest offset after the first one."""
+        index = int(np.argmin(np.abs(self.reference - self.reference[0] - offset)))
+        return float(self.run[index]), float(self.model[index])
+
+
+def step_agreement(reference, divider, model_errors, first, period, span, step, end):
+    """A run's phase error at each reference edge from first to span after it, against the model's, relative to step.
+
+    model_errors holds the model's phase error (t_div - t_ref) of one reference cycle each, the first for the reference
+    edge at first. Every reference edge of the window must hold exactly one divider edge, and the model must give a
+    finite error for each of them. end is the time of the waveforms' last sample.
+    """
+    reference, divider = np.asarray(reference, dtype=float), np.asarray(divider, dtype=float)
+    model_errors = np.asarray(model_errors, dtype=float)
+    if not (period > 0 and step > 0 and span >= period):
+        raise MeasureError("the period, the step and the window must be positive, the window a period at least")
+    count = int(round(span / period)) + 1
+    chosen = reference[reference >= first - period / 2][:count]
+    if len(chosen) < count:
+        raise MeasureError(f"{len(chosen)} reference edges follow {first:g} s, not the {count} of the window")
+    if abs(chosen[0] - first) > period / 4 or np.any(np.abs(np.diff(chosen) - period) > 1e-3 * period):
+        raise MeasureError("the reference edges of the window are not one period apart from the first")
+    pairing = pair(reference, divider, period, chosen[0] - period / 2, chosen[-1] + period / 2, end)
+    if pairing.slips or len(pairing.reference) != count:
+        raise MeasureError(f"{pairing.slips} cycle slips in the window of {count} reference cycles")
+    if model_errors.ndim != 1 or len(model_errors) < count:
+        raise MeasureError(f"the model gives {model_errors.size} phase errors, not the {count} of the window")
+    if not np.all(np.isfinite(model_errors[:count])):
+        raise MeasureError("the model gives no divider edge near a reference edge of the window")
+    return Agreement(pairing.reference, pairing.errors, model_errors[:count], step)

@@ -187,3 +187,95 @@ def test_filter_charge_sign_and_size():
     assert measure.filter_charge(time, voltages, {"a": 25e-12}, 20e-9, 0.0) < 0
     with pytest.raises(MeasureError):
         measure.filter_charge(time, voltages, {"c": 1e-12}, 0.0, 20e-9)
+
+
+# phase step against the model
+
+STEP = 1e-9
+
+
+def ringing(count, start=STEP):
+    """A damped phase step, one error a reference cycle, the first equal to start."""
+    cycle = np.arange(count)
+    return start * np.exp(-cycle / 40) * np.cos(2 * np.pi * cycle / 90)
+
+
+def step_edges(errors, first=20e-9, extra=30):
+    reference = first + np.arange(len(errors) + extra) * 10e-9
+    divider = reference[:len(errors)] + errors
+    return reference, divider, reference[-1] + 5e-9
+
+
+def test_agreement_of_equal_trajectories_is_zero():
+    errors = ringing(201)
+    reference, divider, end = step_edges(errors)
+    found = measure.step_agreement(reference, divider, errors, 20e-9, 10e-9, 2e-6, STEP, end)
+    assert found.worst_pct == pytest.approx(0, abs=1e-9)
+    assert len(found.run) == 201
+    assert found.at(1e-6) == pytest.approx((errors[100], errors[100]), abs=1e-18)
+
+
+def test_agreement_is_the_largest_difference_relative_to_the_step():
+    errors = ringing(201)
+    reference, divider, end = step_edges(errors)
+    model = errors + np.where(np.arange(201) == 150, 73e-12, 0.0)
+    found = measure.step_agreement(reference, divider, model, 20e-9, 10e-9, 2e-6, STEP, end)
+    assert found.worst_pct == pytest.approx(7.3, rel=1e-6)
+    shrunk = measure.step_agreement(reference, divider, 0.9 * errors, 20e-9, 10e-9, 2e-6, STEP, end)
+    assert shrunk.worst_pct == pytest.approx(10, rel=1e-6)
+
+
+def test_a_doubled_step_or_a_sign_disagrees():
+    errors = ringing(201)
+    reference, divider, end = step_edges(errors)
+    assert measure.step_agreement(reference, divider, 2 * errors, 20e-9, 10e-9, 2e-6, STEP, end).worst_pct == \
+        pytest.approx(100, rel=1e-6)
+    assert measure.step_agreement(reference, divider, -errors, 20e-9, 10e-9, 2e-6, STEP, end).worst_pct == \
+        pytest.approx(200, rel=1e-6)
+
+
+def test_swapped_edges_read_the_opposite_sign():
+    errors = ringing(201, start=0.8e-9)
+    reference, divider, end = step_edges(errors)
+    # the divider's edges taken as the reference: each error changes sign, and the window no longer starts
+    # on a regular reference
+    with pytest.raises(MeasureError):
+        measure.step_agreement(divider, reference, errors, 20e-9, 10e-9, 2e-6, STEP, end)
+    lagging = measure.step_agreement(reference, divider, errors, 20e-9, 10e-9, 2e-6, STEP, end)
+    assert lagging.run[0] == pytest.approx(0.8e-9, abs=1e-18)
+    assert measure.step_agreement(reference, divider, errors[::-1], 20e-9, 10e-9, 2e-6, STEP, end).worst_pct > 50
+
+
+def test_agreement_from_waveforms():
+    errors = ringing(201)
+    reference, divider, end = step_edges(errors)
+    reference_wave = square(reference, reference + 5e-9, end)
+    divider_wave = square(divider, divider + 5e-9, end)
+    found = measure.step_agreement(edges(reference_wave), edges(divider_wave), errors, 20e-9, 10e-9, 2e-6, STEP, end)
+    assert found.worst_pct < 1e-3
+
+
+def test_truncated_or_garbled_step_runs_fail():
+    errors = ringing(201)
+    reference, divider, end = step_edges(errors)
+    with pytest.raises(MeasureError):
+        measure.step_agreement(reference, divider, errors, 20e-9, 10e-9, 2e-6, STEP, 1.5e-6)
+    with pytest.raises(MeasureError):
+        measure.step_agreement(reference[:150], divider[:150], errors, 20e-9, 10e-9, 2e-6, STEP, end)
+    with pytest.raises(MeasureError):
+        measure.step_agreement(reference, np.delete(divider, 120), errors, 20e-9, 10e-9, 2e-6, STEP, end)
+    with pytest.raises(MeasureError):
+        measure.step_agreement(reference, np.sort(np.append(divider, divider[60] + 4e-9)), errors, 20e-9, 10e-9,
+                               2e-6, STEP, end)
+    with pytest.raises(MeasureError):
+        measure.step_agreement(reference, divider, errors[:200], 20e-9, 10e-9, 2e-6, STEP, end)
+    broken = errors.copy()
+    broken[30] = np.nan
+    with pytest.raises(MeasureError):
+        measure.step_agreement(reference, divider, broken, 20e-9, 10e-9, 2e-6, STEP, end)
+    time, value = square(divider, divider + 5e-9, end)
+    value[20000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.rising_edges(time, value, 0.3 * VDD, 0.7 * VDD)
+    with pytest.raises(MeasureError):
+        measure.step_agreement(reference, divider, errors, 20e-9, 10e-9, 2e-6, 0.0, end)

@@ -1,7 +1,12 @@
+import copy
+
 import numpy as np
 import pytest
 
-from khatune.model import decks, fit
+from khatune.model import decks, figures, fit
+from khatune.model.analog import Analog
+from khatune.model.params import Params, ParamsError, check, load_params, save_params
+from model_params import synthetic
 
 VDD = 1.8
 
@@ -210,3 +215,81 @@ def test_garbled_table_fails(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(decks.DeckError):
         decks.table(tmp_path / "none.txt", ["vsweep"])
+
+
+# one band from the loop bench's ring fit
+
+BAND = {"mim": 1, "mid": 40, "array": 130, "cells": 1, "vctrl_v": 0.9, "frequency_hz": 1.0008e9,
+        "slope_hz_per_v": 2.5e7, "curve_hz_per_v2": -2e6, "array_step_hz": -21e3, "cell_step_hz": -20e3}
+
+
+def blocks_sections(vmid=0.9):
+    params = synthetic()
+    return {"vmid_v": vmid, **{section: params[section] for section in ("pfd", "pump", "filter", "window")},
+            "checks": {}}
+
+
+def fitted(vctrl, array, cells, band=BAND):
+    swing = vctrl - band["vctrl_v"]
+    return (band["frequency_hz"] + band["slope_hz_per_v"] * swing + band["curve_hz_per_v2"] * swing ** 2
+            + band["array_step_hz"] * (array - band["array"]) + band["cell_step_hz"] * (cells - band["cells"]))
+
+
+def model_frequency(params, vctrl, array, cells):
+    analog = Analog(params)
+    analog.set_voltages(vctrl, vctrl)
+    return analog.cycle(1, 40, array, cells, 2, pfd_enable=False).frequency_hz
+
+
+@pytest.mark.parametrize("vmid", [0.9, 0.894])
+def test_one_band_params_follow_the_ring_fit(vmid):
+    params = check(fit.band_params("tt", 1.8, 27.0, blocks_sections(vmid), BAND, 120e-12, "test"))
+    assert params["ring"]["bands"] == [1]
+    for vctrl in (vmid - 0.2, vmid, vmid + 0.2):
+        assert model_frequency(params, vctrl, 130, 1) == pytest.approx(fitted(vctrl, 130, 1), rel=1e-9)
+    assert model_frequency(params, vmid, 133, 1) == pytest.approx(fitted(vmid, 133, 1), rel=1e-8)
+    assert model_frequency(params, vmid, 130, 3) == pytest.approx(fitted(vmid, 130, 3), rel=1e-8)
+    assert params["divider"]["delay_s"] == 120e-12
+
+
+def test_one_band_params_leave_the_other_bands_unset():
+    params = check(fit.band_params("tt", 1.8, 27.0, blocks_sections(), BAND, 120e-12, "test"))
+    analog = Analog(params)
+    assert not np.isfinite(analog.code_frequency(0, 40, 130, 1))
+    assert figures.channel_codes(analog, 1.0008e9).mim == 1
+    with pytest.raises(ValueError):
+        figures.sequence_run(params, figures.Codes(2, 40, 131 << 8), [10] * 5, [130] * 5, [1] * 5, 1e-9)
+
+
+def test_one_band_params_refuse_a_ring_that_does_not_slow_with_the_code():
+    with pytest.raises(fit.FitError):
+        fit.band_params("tt", 1.8, 27.0, blocks_sections(), BAND | {"array_step_hz": 21e3}, 120e-12, "test")
+    with pytest.raises(fit.FitError):
+        fit.band_params("nokit", 1.8, 27.0, blocks_sections(), BAND, 120e-12, "test")
+
+
+def test_check_holds_every_band_of_a_whole_fit():
+    params = synthetic()
+    params["ring"]["period_base_s"] = [None, *params["ring"]["period_base_s"][1:]]
+    with pytest.raises(ParamsError):
+        check(params)
+
+
+def test_check_refuses_values_on_a_band_that_is_not_named():
+    params = fit.band_params("tt", 1.8, 27.0, blocks_sections(), BAND, 120e-12, "test")
+    for bands in ([0], [1, 1], [4], []):
+        changed = Params(copy.deepcopy(params))
+        changed["ring"]["bands"] = bands
+        with pytest.raises(ParamsError):
+            check(changed)
+    changed = Params(copy.deepcopy(params))
+    changed["ring"]["dither_weight_s"][3] = 1e-14
+    with pytest.raises(ParamsError):
+        check(changed)
+
+
+def test_one_band_params_survive_the_file(tmp_path):
+    params = fit.band_params("tt", 1.8, 27.0, blocks_sections(), BAND, 120e-12, "test")
+    save_params(params, tmp_path / "band.json")
+    again = load_params(tmp_path / "band.json")
+    assert model_frequency(again, 0.9, 130, 1) == pytest.approx(BAND["frequency_hz"], rel=1e-9)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from khatune.model import figures, kernel
+from khatune.model import figures, kernel, mash
 from khatune.model.analog import Analog, filter_matrix
 from model_params import synthetic
 
@@ -71,6 +71,23 @@ def test_phase_step_response_scales_with_the_step():
     small = figures.phase_step_response(params, 10.0, [10] * 30, 1e-9)
     large = figures.phase_step_response(params, 10.0, [10] * 30, 2e-9)
     assert large[5] / small[5] == pytest.approx(2.0, rel=0.05)
+
+
+def test_sequence_run_follows_the_given_modulators():
+    params = synthetic()
+    codes = figures.Codes(1, 32, 128 << 8 | 37)
+    moduli = mash.divider_moduli(10, 512, 120) + 8
+    fine, dith = mash.fine_dither(codes.fine_word, 121)
+    stepped = figures.step_run(params, 10 + 512 / 65536, moduli, 1e-9, codes)
+    given = figures.sequence_run(params, codes, np.concatenate([[moduli[0]], moduli]), fine, dith, 1e-9)
+    assert np.array_equal(given, stepped)
+    late = figures.sequence_run(params, codes, np.concatenate([[moduli[0]] * 2, moduli[:-1]]), fine, dith, 1e-9)
+    assert np.max(np.abs(late[:, kernel.OUT_PHASE_ERROR] - stepped[:, kernel.OUT_PHASE_ERROR])) > 0.3e-9
+
+
+def test_sequence_run_refuses_sequences_of_unequal_length():
+    with pytest.raises(ValueError):
+        figures.sequence_run(synthetic(), figures.Codes(1, 32, 128 << 8), [10] * 10, [127] * 9, [1] * 10, 1e-9)
 
 
 def test_phase_step_response_refuses_a_bad_start():

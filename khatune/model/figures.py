@@ -89,16 +89,37 @@ def step_run(params, ratio, moduli, start_error_s, codes=None, vctrl=None, vc1=N
     moduli (one a reference cycle, 8 to 15) and a first divider edge start_error_s from the first reference edge.
     The fine word is dithered by the fine modulator's twin from its reset."""
     moduli = np.asarray(moduli, dtype=np.int64)
-    if moduli.ndim != 1 or len(moduli) < 1 or np.any((moduli < 8) | (moduli > 15)):
+    if moduli.ndim != 1 or len(moduli) < 1:
         raise ValueError("moduli must be a sequence of divider moduli, 8 to 15")
     analog = Analog(params, temp_c=params["ring"]["temp_fit_c"] if temp_c is None else temp_c)
-    if not -analog.period / 2 < start_error_s < analog.period / 2:
-        raise ValueError(f"a start error of {start_error_s:g} s is not within half a reference period")
     codes = codes or channel_codes(analog, ratio * params.reference_hz)
     fine, dith = mash.fine_dither(codes.fine_word, len(moduli) + 1)
+    return _started(analog, codes, np.concatenate([[moduli[0]], moduli]), fine, dith, start_error_s, vctrl, vc1)
+
+
+def sequence_run(params, codes, moduli, fine, dith, start_error_s, vctrl=None, vc1=None, vin=None, temp_c=None):
+    """step_run driven by a recorded run's modulators: moduli, array codes and dither cells on, one a reference
+    cycle from the cycle before the first compared reference edge (whose p the divider takes at that edge's end
+    of count), and the filter's three voltages at the start (default vmid, vin at vctrl)."""
+    analog = Analog(params, temp_c=params["ring"]["temp_fit_c"] if temp_c is None else temp_c)
+    if not len(moduli) == len(fine) == len(dith) or len(moduli) < 2:
+        raise ValueError("moduli, fine and dith must give one value each for two reference cycles at least")
+    return _started(analog, codes, np.asarray(moduli), np.asarray(fine), np.asarray(dith), start_error_s, vctrl,
+                    vc1, vin)
+
+
+def _started(analog, codes, moduli, fine, dith, start_error_s, vctrl, vc1, vin=None):
+    """Outputs from the second cycle of the rows on, the first divider edge placed start_error_s after the second
+    reference edge."""
+    params = analog.params
+    moduli = np.asarray(moduli, dtype=np.int64)
+    if moduli.ndim != 1 or np.any((moduli < 8) | (moduli > 15)):
+        raise ValueError("moduli must be a sequence of divider moduli, 8 to 15")
+    if not -analog.period / 2 < start_error_s < analog.period / 2:
+        raise ValueError(f"a start error of {start_error_s:g} s is not within half a reference period")
     vctrl = analog.vmid if vctrl is None else vctrl
-    analog.set_voltages(vctrl, analog.vmid if vc1 is None else vc1, vctrl)
-    rows = _rows(codes, fine, dith, np.concatenate([[moduli[0]], moduli]))
+    analog.set_voltages(vctrl, analog.vmid if vc1 is None else vc1, vctrl if vin is None else vin)
+    rows = _rows(codes, fine, dith, moduli)
     rows[0, kernel.PFD_ENABLE] = kernel.RELEASE_AFTER_REFERENCE
 
     # the divider's next end of count is placed so that its edge lands start_error_s from the second reference
@@ -111,7 +132,7 @@ def step_run(params, ratio, moduli, start_error_s, codes=None, vctrl=None, vc1=N
     state[kernel.PREV_DITH] = dith[0]
     frequency = analog.code_frequency(codes.mim, codes.mid, fine[0], dith[0])
     target = frequency * (analog.period + start_error_s - params["divider"]["delay_s"])
-    if target <= 0:
+    if not target > 0:
         raise ValueError("the start error leaves no room for the divider's delay")
     start = state.copy()
     for _ in range(4):

@@ -173,6 +173,109 @@ def filter_fit(columns):
     return {"r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3}, {"filter_fit_worst_pct": 100 * worst}
 
 
+# pump, detector, filter and levels
+
+def blocks_fit(folder, log, vdd):
+    """The sections that a run of decks.blocks_deck in folder gives, with their checks; log is its ngspice log."""
+    folder = Path(folder)
+    levels = spice.values(log)
+    missing = [name for name in ("vmid_v", "vwin_lo_v", "vwin_hi_v") if name not in levels]
+    if missing:
+        raise FitError(f"the blocks run printed no {', '.join(missing)}")
+    pump = decks.table(folder / "pump.txt", ["vsweep", "iup", "idn"])
+    pfd, pfd_checks = pfd_fit(folder / "pfd.raw", vdd)
+    filt, filter_checks = filter_fit(decks.table(folder / "lpf.txt", ["freq", "zin_re", "zin_im", "h_re", "h_im"]))
+    return {
+        "vmid_v": levels["vmid_v"],
+        "pfd": pfd,
+        "pump": {"v": [0.0, *pump["vsweep"].tolist(), vdd], "up_a": [pump["iup"][0], *pump["iup"].tolist(), 0.0],
+                 "dn_a": [0.0, *pump["idn"].tolist(), pump["idn"][-1]],
+                 "source": "dc sweep of the pump at this corner; each current taken to zero at the rail it "
+                           "cannot source beyond"},
+        "filter": filt | {"hold_r1_ohm": HOLD_R1_OHM, "hold_r3_ohm": HOLD_R3_OHM, "hold_source": HOLD_SOURCE},
+        "window": {"hi_v": levels["vwin_hi_v"], "lo_v": levels["vwin_lo_v"], "hysteresis_v": HYSTERESIS_V,
+                   "source": WINDOW_SOURCE},
+        "checks": {"pfd": pfd_checks, "filter": filter_checks},
+    }
+
+
+def carry_step(corner):
+    carry = CARRY_STEP_S.get(corner)
+    if carry is None:
+        raise FitError(f"no carry step is recorded for corner {corner}")
+    return carry
+
+
+# one band
+
+def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator):
+    """Parameters for the band in use alone, from blocks_fit's sections and a local fit of the ring.
+
+    band holds the coarse code (mim, mid), the array code and cells on of the fit point (array, cells), the vctrl
+    that the fit is taken about (vctrl_v), the frequency there (frequency_hz), its first and second derivatives
+    in vctrl (slope_hz_per_v, curve_hz_per_v2), and the steps of one array code and one cell (array_step_hz,
+    cell_step_hz). The other bands are left unset, so a run on them fails.
+    """
+    mim = int(band["mim"])
+    if mim not in BANDS:
+        raise FitError(f"MIM band {mim} does not exist")
+    vmid = blocks["vmid_v"]
+
+    # the fit taken again about the model's vmid, exactly for a quadratic
+    away = vmid - band["vctrl_v"]
+    frequency = band["frequency_hz"] + band["slope_hz_per_v"] * away + band["curve_hz_per_v2"] * away ** 2
+    slope = band["slope_hz_per_v"] + 2 * band["curve_hz_per_v2"] * away
+    if not (frequency > 0 and band["array_step_hz"] < 0 and band["cell_step_hz"] < 0):
+        raise FitError(f"the ring fit of band {mim} has no positive frequency or a step that does not slow it")
+
+    # the base holds the mid code in use, so the mid weights are zero
+    period = 1 / frequency
+    fine_step = -band["array_step_hz"] / frequency ** 2
+    cell = -band["cell_step_hz"] / frequency ** 2
+    base = period - band["array"] * fine_step - band["cells"] * cell
+
+    def one(value):
+        unset = [None] * len(value) if isinstance(value, list) else None
+        return [value if index == mim else unset for index in BANDS]
+
+    carry = carry_step(corner)
+    return Params({
+        "generator": generator,
+        "corner": corner,
+        "vdd_v": vdd,
+        "temp_c": temp,
+        "reference_hz": decks.REFERENCE_HZ,
+        "ring": {
+            "bands": [mim],
+            "mid_code": int(band["mid"]),
+            "vmid_v": vmid,
+            "dither_port": True,
+            "dither_source": "one cell from the ring fit's step between one and three cells on",
+            "period_base_s": one(base),
+            "mid_weight_s": one([0.0] * 6),
+            "fine_weight_s": one([fine_step * (1 << bit) for bit in range(8)]),
+            "dither_weight_s": one(cell),
+            "vctrl_gain": one([slope / frequency, band["curve_hz_per_v2"] / frequency]),
+            "period_centre_s": one(period),
+            "period_curvature_per_s": one(0.0),
+            "source": f"band {mim} alone, fitted at mid {int(band['mid'])} around array code {int(band['array'])}; "
+                      "the base holds that mid code, so no other mid code is fitted",
+            "vctrl_span_v": 0.45,
+            "temp_fit_c": temp,
+            "drift_per_c": 0.0,
+            "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
+            "carry_step_s": carry,
+            "carry_source": CARRY_SOURCE,
+            "dither_toggle_step_s": carry / 255,
+            "dither_toggle_source": DITHER_SOURCE,
+        },
+        "divider": {"delay_s": float(divider_delay_s), "first_count": FIRST_COUNT,
+                    "first_count_source": FIRST_COUNT_SOURCE},
+        **{section: blocks[section] for section in ("pfd", "pump", "filter", "window")},
+        "checks": blocks["checks"],
+    })
+
+
 # whole fit
 
 def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
@@ -206,14 +309,8 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         divider_delays.append(measured.divider_delay)
         ring_checks[f"band{mim}"] = band["checks"] | {"centre_hz": band["centre_hz"]}
 
-    blocks_log = logs["blocks"]
-    levels = spice.values(blocks_log)
-    pump = decks.table(run.folder / "pump.txt", ["vsweep", "iup", "idn"])
-    pfd, pfd_checks = pfd_fit(run.folder / "pfd.raw", run.vdd)
-    filt, filter_checks = filter_fit(decks.table(run.folder / "lpf.txt", ["freq", "zin_re", "zin_im", "h_re", "h_im"]))
-    carry = CARRY_STEP_S.get(run.corner)
-    if carry is None:
-        raise FitError(f"no carry step is recorded for corner {corner}")
+    blocks = blocks_fit(run.folder, logs["blocks"], run.vdd)
+    carry = carry_step(run.corner)
 
     params = Params({
         "generator": f"python3 -m khatune.model.fit --corner {run.corner} (do not edit)",
@@ -222,7 +319,7 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         "temp_c": run.temp,
         "reference_hz": decks.REFERENCE_HZ,
         "ring": {
-            "vmid_v": levels["vmid_v"],
+            "vmid_v": blocks["vmid_v"],
             "dither_port": dither,
             "dither_source": "dither cell measured on its own port" if dither else
                              "the ring has no dither port, so one fine LSB (fine0 at code 128) stands in for a cell",
@@ -244,16 +341,8 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         },
         "divider": {"delay_s": float(np.median(divider_delays)), "first_count": FIRST_COUNT,
                     "first_count_source": FIRST_COUNT_SOURCE},
-        "pfd": pfd,
-        "pump": {"v": [0.0, *pump["vsweep"].tolist(), run.vdd], "up_a": [pump["iup"][0], *pump["iup"].tolist(), 0.0],
-                 "dn_a": [0.0, *pump["idn"].tolist(), pump["idn"][-1]],
-                 "source": "dc sweep of the pump at this corner; each current taken to zero at the rail it "
-                           "cannot source beyond"},
-        "filter": filt | {"hold_r1_ohm": HOLD_R1_OHM, "hold_r3_ohm": HOLD_R3_OHM, "hold_source": HOLD_SOURCE},
-        "window": {"hi_v": levels["vwin_hi_v"], "lo_v": levels["vwin_lo_v"], "hysteresis_v": HYSTERESIS_V,
-                   "source": WINDOW_SOURCE},
-        "checks": {"ring": ring_checks, "pfd": pfd_checks, "filter": filter_checks,
-                   "divider_delay_spread_s": float(np.ptp(divider_delays))},
+        **{section: blocks[section] for section in ("pfd", "pump", "filter", "window")},
+        "checks": {"ring": ring_checks, **blocks["checks"], "divider_delay_spread_s": float(np.ptp(divider_delays))},
         "run": {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began},
     })
     return params

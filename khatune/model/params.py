@@ -18,6 +18,9 @@ REQUIRED = {
 }
 
 
+BANDS = range(4)
+
+
 class ParamsError(ValueError):
     pass
 
@@ -48,13 +51,25 @@ def check(params):
         if missing:
             raise ParamsError(f"{section} lacks {', '.join(missing)}")
     ring = params["ring"]
+
+    # a fit of fewer bands names them, and leaves every other band's rows unset (null)
+    bands = ring.get("bands", list(BANDS))
+    if not (isinstance(bands, list) and bands and len(set(bands)) == len(bands)
+            and all(isinstance(band, int) and band in BANDS for band in bands)):
+        raise ParamsError(f"ring bands {bands} are not distinct MIM bands 0 to 3")
+    unset = [band for band in BANDS if band not in bands]
     shapes = {"period_base_s": (4,), "mid_weight_s": (4, 6), "fine_weight_s": (4, 8), "dither_weight_s": (4,),
               "vctrl_gain": (4, 2), "period_centre_s": (4,), "period_curvature_per_s": (4,)}
     for key, shape in shapes.items():
-        value = np.asarray(ring[key], dtype=float)
-        if value.shape != shape or not np.all(np.isfinite(value)):
-            raise ParamsError(f"ring {key} is not a finite array of shape {shape}")
-    if not np.all(np.asarray(ring["period_base_s"]) > 0):
+        try:
+            value = np.asarray(ring[key], dtype=float)
+        except (TypeError, ValueError):
+            raise ParamsError(f"ring {key} is not an array of numbers") from None
+        if value.shape != shape or not np.all(np.isfinite(value[bands])):
+            raise ParamsError(f"ring {key} is not an array of shape {shape}, finite on bands {bands}")
+        if not np.all(np.isnan(value[unset])):
+            raise ParamsError(f"ring {key} holds values for bands {unset}, which the fit does not name")
+    if not np.all(np.asarray(ring["period_base_s"], dtype=float)[bands] > 0):
         raise ParamsError("ring periods must be positive")
     pump = params["pump"]
     if not len(pump["v"]) == len(pump["up_a"]) == len(pump["dn_a"]) or len(pump["v"]) < 2:
