@@ -699,18 +699,18 @@ def full_loop(run, fit, blocks, cpu):
                          reference_edge + 2.5 * PERIOD, time_axis[-1])
     if not len(start.reference):
         raise BenchError(f"no compared reference edge and divider edge near {reference_edge:g} s")
-    first = float(start.reference[0])
+    compared = float(start.reference[0])
     oscillator = measure.rising_edges(time_axis, vectors["v(xcore.osc)"], low, high)
-    delay = edge_delay(oscillator, divider, close, time_axis[-1])
-    params = band_params(run, fit, blocks, delay)
+    divider_delay = edge_delay(oscillator, divider, close, time_axis[-1])
+    params = band_params(run, fit, blocks, divider_delay)
     save_params(params, folder / "model_params.json")
     count = int(round(STEP_SPAN_S / PERIOD)) + 1
-    moduli, cells = line_sequence(vectors, run.vdd, first, count)
-    at = first - FILTER_PRESET_S
+    moduli, cells = line_sequence(vectors, run.vdd, compared, count)
+    at = compared - FILTER_PRESET_S
     voltages = {name: measure.sample(time_axis, vectors[node], at) for name, node in
                 (("vctrl", "v(xcore.vctrl)"), ("vc1", "v(xcore.vc1)"), ("vin", "v(xcore.xcontrol.cpout)"))}
-    agreement = model_step(params, fit, reference, divider, first, time_axis[-1], moduli, cells, voltages)
-    (folder / "step.json").write_text(json.dumps(step_record(agreement) | {"divider_delay_s": delay}) + "\n")
+    agreement = model_step(params, fit, reference, divider, compared, time_axis[-1], moduli, cells, voltages)
+    (folder / "step.json").write_text(json.dumps(step_record(agreement) | {"divider_delay_s": divider_delay}) + "\n")
     return decision, {
         "locked": int(decision.locked),
         "static_phase_error_ps": decision.static_phase_error * 1e12,
@@ -719,7 +719,7 @@ def full_loop(run, fit, blocks, cpu):
         "settle_change_ps": decision.settle_change * 1e12,
         "cycle_slips": decision.slips,
         "start_phase_error_ps": start.errors[0] * 1e12,
-        "model_divider_delay_ps": delay * 1e12,
+        "model_divider_delay_ps": divider_delay * 1e12,
         **step_figures(agreement, "transistor"),
     }
 

@@ -51,3 +51,22 @@ def test_edge_delay_from_the_counting_edges():
         loop.edge_delay(sources[100:], divider, 0, 300e-9)
     with pytest.raises(loop.BenchError):
         loop.edge_delay(sources, divider, 250e-9, 300e-9)
+
+
+def test_line_sequence_reads_each_cycle_late():
+    time = np.arange(0, 300e-9, 50e-12)
+    first = 105e-9
+    # p and the cells change 0.3 ns after each falling edge, to 1 at that of the cycle before first and up by one
+    # at each edge after it
+    cycle = np.floor((time - first + loop.PERIOD / 2 - 0.3e-9) / loop.PERIOD).astype(int) + 1
+    p = np.clip(cycle, 0, 7)
+    cells = np.clip(cycle, 0, 3)
+    vectors = {"time": time}
+    for bit in range(3):
+        vectors[f"v(p{bit})"] = 1.8 * (p >> bit & 1)
+        vectors[f"v(dith{bit})"] = 1.8 * (cells > bit)
+    moduli, found = loop.line_sequence(vectors, 1.8, first, 5)
+    assert moduli == [9, 10, 11, 12, 13, 14]
+    assert found == [1, 2, 3, 3, 3, 3]
+    with pytest.raises(loop.measure.MeasureError):
+        loop.line_sequence(vectors, 1.8, first, 30)
