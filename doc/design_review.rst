@@ -54,12 +54,12 @@ Findings on the plan
      - With the detector's half-period delay the planned filter had about 49° of margin, and at ss with Icp·Kvco 60% high peaking reached 3.6 dB.
      - medium
      - R1 ≈ 40 kΩ, C1 ≈ 25 pF, C2 ≈ 0.4 pF, third pole near 50 MHz, Icp·Kvco within ±40% over corners.
-     - Exists: the model bench's bandwidth and peaking at every corner (2.38, 1.58 and 3.19 MHz, 0.85, 0.89 and 0.89 dB at tt, ss and ff). Pending: the phase-step agreement between the model and the loop (step_agreement).
+     - Exists: the model bench's bandwidth and peaking at every corner (2.38, 1.58 and 3.19 MHz, 0.85, 0.89 and 0.89 dB at tt, ss and ff). The loop bench's phase-step agreement between the model and the settling run (step_agreement) is 8.4, 10.3 and 9.8 % at tt, ss and ff; the same comparison against the whole transistor loop (make loop-full) has not been run.
    * - 9
      - CI time: the ring bench as one process per corner took about 40 minutes and the critical path 62 to 78 minutes against an aim of 30.
      - high
      - Codes stepped inside one transient, one ring job per MIM band, fine steps at the carries and ends only, the loop bench fitting only the band in use, and the two-run form if the loop passes 30 minutes a corner.
-     - Exists: the loop's two-run form, whose longest ngspice run is the 5 µs settling run, the ring bench with one job per MIM band and codes stepped inside one transient, and each bank bit simulated as one unit with its kit devices multiplied. Each command bench prints its CPU and wall time, and .ci/run prints the wall time of the tests and of the sign-off.
+     - Exists: the loop's two-run form, whose longest ngspice run is the 5 µs settling run, the loop bench's model fit of the band in use from its own code search and the model's blocks deck run beside it, the ring bench with one job per MIM band and codes stepped inside one transient, and each bank bit simulated as one unit with its kit devices multiplied. Each command bench prints its CPU and wall time, and .ci/run prints the wall time of the tests and of the sign-off.
    * - 10
      - Coverage had no margin: 1.6 GHz × 0.75 = 1.20 GHz at ss and 0.7 GHz × 1.25 = 0.875 GHz at ff before wiring, and 5% of wiring fails range_high.
      - medium

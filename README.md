@@ -19,7 +19,7 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 ## Results
 
-Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. The runs were made on 2026-12-21 outside the CI sign-off run, each on the circuits of the commit named: the loop bench `benches/loop.py --corner C` at commit 34a6f32 ("loop"), the ring bench by `signoff sim` at tt and ss and by `benches/ring.py --corner ff` at commit 10749ea ("ring"), the ring_carry deck by `signoff sim` ("ring_carry"), the pump bench by `signoff sim` ("pump"), the model bench `benches/model.py --corner C` at commit 26d9bba ("model", whose ring and pump are those of the loop runs), and the logic bench at commit 10749ea ("logic").
+Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. The runs were made on 2026-12-21 outside the CI sign-off run, each on the circuits of the commit named: the loop bench `benches/loop.py --corner C` at commit 34a6f32 ("loop"), the ring bench by `signoff sim` at tt and ss and by `benches/ring.py --corner ff` at commit 10749ea ("ring"), the ring_carry deck by `signoff sim` ("ring_carry"), the pump bench by `signoff sim` ("pump"), the model bench `benches/model.py --corner C` at commit 26d9bba ("model", whose ring and pump are those of the loop runs), the logic bench at commit 10749ea ("logic"), and the phase-step agreement by the loop bench at commit c172684 for tt and 7607f8b for ss and ff, on the same circuits as "loop" ("loop, step").
 
 | Figure | tt | ss | ff | Limit | Run, kind |
 |---|---|---|---|---|---|
@@ -29,6 +29,8 @@ Every figure below is from schematic simulation or from the edge-by-edge model f
 | Supply power in lock, transistor run | 6.80 mW | 5.43 mW | 8.90 mW | ≤ 18 mW at tt | loop, schematic |
 | Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 227 fC | 222 fC | 238 fC | > 0 | loop, schematic |
 | Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | loop, schematic |
+| Phase-step agreement over the first 2 µs after a 1 ns step, model against the settling run | 8.39 % | 10.26 % | 9.82 % | ≤ 20 % (step_agreement) | loop, step; model against schematic with fitted ring |
+| Phase error at 0.5, 1 and 2 µs, settling run and model | 494, −848, 421 ps; 541, −815, 452 ps | 454, −894, 376 ps; 512, −844, 427 ps | 521, −829, 449 ps; 563, −806, 463 ps | | loop, step |
 | Codes (MIM, mid, fine word / 256) | 1, 40, 133.01 | 0, 47, 131.32 | 3, 18, 128.80 | | loop |
 | Kvco of the fit near 1.0 GHz | 2.53 %/V | 1.46 %/V | 3.71 %/V | | loop, schematic |
 | CPU of the search, settling run and transistor runs; bench wall time | 235, 583, 233 s; 987 s | 226, 590, 222 s; 979 s | 272, 592, 262 s; 1049 s | | loop |
@@ -49,7 +51,7 @@ Every figure below is from schematic simulation or from the edge-by-edge model f
 | Cold start to lock flag, worst of the channels, gaps and retries | 89.0 µs | 89.0 µs | 89.0 µs | ≤ 100 µs | model with the RTL |
 | Logic bench failures and cases | 0 of 15 | | | 0, ≥ 10 | logic, model with the RTL |
 
-The jitter, the temperature ramp, the phase-step agreement between the model and the transistors, and the logic's OpenROAD flow are not built yet, and the drift and overlap rows that are unmet stand in `signoff/pending` with their reasons. The lock transient at tt, from the loop run's settling run:
+The jitter, the temperature ramp and the logic's OpenROAD flow are not built yet, the phase-step agreement against the whole transistor loop (`make loop-full`) has not been run, and the drift and overlap rows that are unmet stand in `signoff/pending` with their reasons. In the phase-step run at tt the model corrects the first 20 cycles faster than the settling run (by up to 84 ps, at cycle 14) and its divider edge then stays about 20 ps later over the second microsecond. The sawtooth of the fraction pattern, about 1.9 ns peak to peak, is the same in both. The lock transient at tt, from the loop run's settling run:
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
@@ -122,11 +124,12 @@ After software writes the ratio and mode and sets ctrl.enable, the sequencer shu
 
 `benches/loop.py` is the command bench `loop` of `signoff/khatune.toml`. The whole loop on transistors takes over an hour of one core a corner, so sign-off runs it in the specification's two-run form, on the channel N = 10 + 512/65536 (1.000781 GHz).
 
-1. Code search and fit, in one ngspice process: the oscillator side (bias, ring, divider, output buffer and its load) with vctrl driven at vmid. The MIM band is the one whose centre at mid 32 is nearest the target, the mid code is found by successive approximation, and the fine word by interpolation between array codes four apart around an estimate from codes 96 and 160. The same process then measures the ring at vmid ± 0.2 V and with three dither cells on, which gives the fit of frequency against vctrl, array code and dither cells around the channel.
+1. Code search and fit, in one ngspice process: the oscillator side (bias, ring, divider, output buffer and its load) with vctrl driven at vmid. The MIM band is the one whose centre at mid 32 is nearest the target, the mid code is found by successive approximation, and the fine word by interpolation between array codes four apart around an estimate from codes 96 and 160. The same process then measures the ring at vmid ± 0.2 V and with three dither cells on, which gives the fit of frequency against vctrl, array code and dither cells around the channel. The model's blocks deck (pump, detector, filter and bias levels, see `doc/model.md`) runs beside it in its own ngspice process, and takes less CPU than the search (180 against 430 s at tt in the run of commit c172684).
 2. Settling run: bias, detector, pump, filter and window comparator on transistors, the ring and divider as one phase integrator fitted in step 1 (the divider's output edge through a kit buffer), and both modulators from the RTL through `d_cosim`. The loop closes with a 1 ns start error and runs 5 µs. It gives the lock decision and the static phase error, both over the last two fraction patterns (2 × 128 reference cycles), because the divider's phase error is a sawtooth of about ±1 ring period over each pattern.
-3. Transistor run: the whole core on transistors, from the settling run's codes and filter voltages and with both modulators loaded with the settling run's state at a point where the next ten cycles ask for two moduli at least. It is run twice, with the first compared edges 150 ps apart in either direction. Each divider period must hold exactly the modulus that p asked for (counted in ring edges), the sequence must equal the settling run's, and the filter must take more charge in the run where the divider lags. It gives the power.
+3. Model step: the edge-by-edge model of the band in use, with the blocks deck's pump, detector and filter, the ring fitted in step 1 and the divider delay of the settling run's behavioural divider. It starts from the settling run's first phase error and filter voltages and takes the settling run's moduli and dither cells, cycle for cycle. `step_agreement_pct` is the largest difference of the two phase-error trajectories over the first 2 µs, relative to the 1 ns step.
+4. Transistor run: the whole core on transistors, from the settling run's codes and filter voltages and with both modulators loaded with the settling run's state at a point where the next ten cycles ask for two moduli at least. It is run twice, with the first compared edges 150 ps apart in either direction. Each divider period must hold exactly the modulus that p asked for (counted in ring edges), the sequence must equal the settling run's, and the filter must take more charge in the run where the divider lags. It gives the power.
 
-`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The whole loop on transistors stays as `make loop-full`, which locked at tt, ss and ff on the first ring (4007, 3744 and 4322 s of CPU in the CI run of 2026-12-20); it has not been run on the present ring with its floorplan loads and dither cells. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
+`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The whole loop on transistors stays as `make loop-full`, which locked at tt, ss and ff on the first ring (4007, 3744 and 4322 s of CPU in the CI run of 2026-12-20); it has not been run on the present ring with its floorplan loads and dither cells. It makes the same phase-step comparison against the whole loop, with the transistor divider's delay and the moduli and dither cells read from the logic lines, and prints it as `step_agreement_pct` with `step_transistor_*`. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
 
 | Figure | Run | Meaning |
 |---|---|---|
@@ -136,6 +139,10 @@ After software writes the ratio and mode and sets ctrl.enable, the sequencer shu
 | transistor_moduli | transistor | p over the ten cycles |
 | charge_difference_fc | transistor | filter charge of the lagging run less that of the leading run, from the filter's node voltages and nominal capacitors |
 | power_mw | transistor | mean power of the IP's supply over the ten cycles, the logic's drivers included and the clock load's supply excluded |
+| step_agreement_pct | settling and model | largest difference of the model's phase error from the settling run's over the first 2 µs after the first compared edge, relative to 1 ns |
+| step_start_ps | settling | first phase error of the step, which the model starts from |
+| step_settling_Tus_ps, step_model_Tus_ps | settling and model | the two phase errors at T = 0.5, 1 and 2 µs after the first compared edge |
+| model_divider_delay_ps | settling | the behavioural divider's delay from its phase to the div edge, as the model takes it |
 | *_cpu_s, wall_s | | CPU time of each ngspice run, and the bench's wall time |
 
 ## Documents

@@ -43,11 +43,15 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 `figures.phase_step_response(params, ratio, moduli, start_error_s, codes=None, vctrl=None, vc1=None, temp_c=None)` returns the phase error in seconds of each reference cycle. The run starts with the first divider edge start_error_s after a reference edge (within half a period either way), uses the divider moduli given for each reference cycle (8 to 15) and dithers the fine word with the fine modulator's twin. By default the codes are the channel's (`figures.channel_codes`), with vctrl and vc1 at vmid.
 
+`figures.sequence_run(params, codes, moduli, fine, dith, start_error_s, vctrl=None, vc1=None, vin=None, temp_c=None)` is the same run driven by a recorded run's modulators. moduli, fine (array code) and dith (cells on) give one value for each reference cycle, starting with the cycle before the first compared reference edge, whose p the divider takes at the end of count that makes the first compared edge. It returns the outputs of the cycles from that edge on, one row each (`kernel.OUT_*`).
+
 ## Fit
 
 `python3 -m khatune.model.fit --corner tt --out khatune/model/params_tt.json` runs five ngspice decks at the corner and writes the parameter file. Each ring deck holds one MIM band and steps the mid, fine and vctrl settings inside one transient. Every code is held between two holds of the centre code (mid 32, array code 128, one cell) and taken against their mean, so the ring's slow settling after the operating point cancels. The bias block feeds the ring, the divider and output buffer load it, and vctrl comes through the filter's 5 kΩ output branch. The fifth deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load. When the ring has no dither port, one fine LSB at code 128 stands in for a dither cell.
 
 `--reuse` fits again from the runs already in the folder, without ngspice.
+
+The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the fifth deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes) and a divider delay. Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
 
 Inputs that the fit does not measure are written in the file with their source: the carry time step (ring_carry deck), the dither toggle step (an estimate from the carry step), the hold resistances and the comparator hysteresis.
 
