@@ -53,7 +53,7 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the fifth deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes) and a divider delay. Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
 
-Inputs that the fit does not measure are written in the file with their source: the carry time step (ring_carry deck), the dither toggle step (an estimate from the carry step), the hold resistances and the comparator hysteresis.
+Inputs that the fit does not measure are written in the file with their source: the carry time step and the dither toggle step (both from the ring_carry deck at each corner), the hold resistances and the comparator hysteresis.
 
 ## Figures
 
