@@ -199,11 +199,14 @@ def blocks_fit(folder, log, vdd):
     }
 
 
-def carry_steps(corner):
-    """Time steps of one carry crossing and one dither toggle at the corner."""
+def unfitted_ring(corner, temp):
+    """Ring inputs that the fit does not measure: the control range, the drift and the ring_carry deck's steps."""
     if corner not in CARRY_STEP_S or corner not in DITHER_STEP_S:
         raise FitError(f"no carry step is recorded for corner {corner}")
-    return CARRY_STEP_S[corner], DITHER_STEP_S[corner]
+    return {"vctrl_span_v": 0.45, "temp_fit_c": temp, "drift_per_c": 0.0,
+            "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
+            "carry_step_s": CARRY_STEP_S[corner], "carry_source": CARRY_SOURCE,
+            "dither_toggle_step_s": DITHER_STEP_S[corner], "dither_toggle_source": DITHER_SOURCE}
 
 
 # one band
@@ -238,7 +241,6 @@ def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator):
         unset = [None] * len(value) if isinstance(value, list) else None
         return [value if index == mim else unset for index in BANDS]
 
-    carry, dither_toggle = carry_steps(corner)
     return Params({
         "generator": generator,
         "corner": corner,
@@ -260,14 +262,7 @@ def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator):
             "period_curvature_per_s": one(0.0),
             "source": f"band {mim} alone, fitted at mid {int(band['mid'])} around array code {int(band['array'])}; "
                       "the base holds that mid code, so no other mid code is fitted",
-            "vctrl_span_v": 0.45,
-            "temp_fit_c": temp,
-            "drift_per_c": 0.0,
-            "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
-            "carry_step_s": carry,
-            "carry_source": CARRY_SOURCE,
-            "dither_toggle_step_s": dither_toggle,
-            "dither_toggle_source": DITHER_SOURCE,
+            **unfitted_ring(corner, temp),
         },
         "divider": {"delay_s": float(divider_delay_s), "first_count": FIRST_COUNT,
                     "first_count_source": FIRST_COUNT_SOURCE},
@@ -310,7 +305,6 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         ring_checks[f"band{mim}"] = band["checks"] | {"centre_hz": band["centre_hz"]}
 
     blocks = blocks_fit(run.folder, logs["blocks"], run.vdd)
-    carry, dither_toggle = carry_steps(run.corner)
 
     params = Params({
         "generator": f"python3 -m khatune.model.fit --corner {run.corner} (do not edit)",
@@ -330,14 +324,7 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
             "vctrl_gain": [band["gain"] for band in bands],
             "period_centre_s": [band["centre_period"] for band in bands],
             "period_curvature_per_s": [band["curvature"] for band in bands],
-            "vctrl_span_v": 0.45,
-            "temp_fit_c": run.temp,
-            "drift_per_c": 0.0,
-            "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
-            "carry_step_s": carry,
-            "carry_source": CARRY_SOURCE,
-            "dither_toggle_step_s": dither_toggle,
-            "dither_toggle_source": DITHER_SOURCE,
+            **unfitted_ring(run.corner, run.temp),
         },
         "divider": {"delay_s": float(np.median(divider_delays)), "first_count": FIRST_COUNT,
                     "first_count_source": FIRST_COUNT_SOURCE},
