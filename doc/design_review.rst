@@ -54,7 +54,7 @@ Findings on the plan
      - With the detector's half-period delay the planned filter had about 49° of margin, and at ss with Icp·Kvco 60% high peaking reached 3.6 dB.
      - medium
      - R1 ≈ 40 kΩ, C1 ≈ 25 pF, C2 ≈ 0.4 pF, third pole near 50 MHz, Icp·Kvco within ±40% over corners.
-     - Exists: the model bench's bandwidth and peaking at every corner (2.32, 1.48 and 3.19 MHz, 0.86, 0.92 and 0.89 dB at tt, ss and ff, model bench at commit edee944 for tt and ss and 26d9bba for ff). The loop bench's phase-step agreement between the model and the settling run (step_agreement) is 8.4, 10.3 and 9.8 % at tt, ss and ff; the same comparison against the whole transistor loop (make loop-full) has not been run.
+     - Exists: the model bench's bandwidth and peaking at every corner (2.32, 1.48 and 3.16 MHz, 0.86, 0.92 and 0.90 dB at tt, ss and ff, model bench at commit edee944 for tt and ss and in the CI run of d067cf8 for ff). The loop bench's phase-step agreement between the model and the settling run (step_agreement) is 8.4, 10.3 and 9.8 % at tt, ss and ff; the same comparison against the whole transistor loop (make loop-full) has not been run.
    * - 9
      - CI time: the ring bench as one process per corner took about 40 minutes and the critical path 62 to 78 minutes against an aim of 30.
      - high

@@ -19,7 +19,7 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 ## Results
 
-Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. The runs were made on 2026-12-21 outside the CI sign-off run, each on the circuits of the commit named: the loop bench `benches/loop.py --corner C` at commit 34a6f32 ("loop"), the ring bench by `signoff sim` at tt and ss and by `benches/ring.py --corner ff` at commit 10749ea ("ring"), the ring_carry deck with the ring's own bias block by `python3 -m khatune.spice benches/ring_carry.sp --corner C` at commit edee944 ("ring_carry"), the pump bench by `signoff sim` ("pump"), the model bench `benches/model.py --corner C` at commit edee944 for tt and ss and at 26d9bba for ff ("model", whose ring and pump are those of the loop runs), the logic bench at commit 10749ea ("logic"), and the phase-step agreement by the loop bench at commit c172684 for tt and 7607f8b for ss and ff, on the same circuits as "loop" ("loop, step").
+Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. The runs were made on 2026-12-21 outside the CI sign-off run, each on the circuits of the commit named: the loop bench `benches/loop.py --corner C` at commit 34a6f32 ("loop"), the ring bench by `signoff sim` at tt and ss and by `benches/ring.py --corner ff` at commit 10749ea ("ring"), the ring_carry deck with the ring's own bias block by `python3 -m khatune.spice benches/ring_carry.sp --corner C` at commit edee944 ("ring_carry"), the pump bench by `signoff sim` ("pump"), the model bench `benches/model.py --corner C` at commit edee944 for tt and ss and in the CI run of d067cf8 for ff ("model", whose ring and pump are those of the loop runs), the logic bench at commit 10749ea ("logic"), and the phase-step agreement by the loop bench at commit c172684 for tt and 7607f8b for ss and ff, on the same circuits as "loop" ("loop, step").
 
 | Figure | tt | ss | ff | Limit | Run, kind |
 |---|---|---|---|---|---|
@@ -34,24 +34,24 @@ Every figure below is from schematic simulation or from the edge-by-edge model f
 | Codes (MIM, mid, fine word / 256) | 1, 40, 133.01 | 0, 47, 131.32 | 3, 18, 128.80 | | loop |
 | Kvco of the fit near 1.0 GHz | 2.53 %/V | 1.46 %/V | 3.71 %/V | | loop, schematic |
 | CPU of the search, settling run and transistor runs; bench wall time | 235, 583, 233 s; 987 s | 226, 590, 222 s; 979 s | 272, 592, 262 s; 1049 s | | loop |
-| Lowest and highest coarse frequency, vctrl at vmid | 0.622, 1.813 GHz | 0.480, 1.457 GHz | 0.842, 2.398 GHz | ≤ 0.9, ≥ 1.2 GHz | ring, schematic |
-| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 70.5 % | 8.6 % (unmet) | 97.4 % | ≥ 25 % | ring, schematic |
-| Largest fine step (codes 1, 253 and every carry) | 1.195 MHz | 1.375 MHz | 0.971 MHz | ≤ 2.5 MHz | ring, schematic |
-| Ring drift from −40 to 125 °C with its bias block | 21.0 % | 34.5 % | 8.8 % | 5 % (plan) | ring, schematic |
-| Fine reach from mid code over that drift | 0.364 (unmet) | 0.234 (unmet) | 0.748 (unmet) | ≥ 1 | ring, schematic |
+| Lowest and highest coarse frequency, vctrl at vmid | 0.622, 1.813 GHz | 0.480, 1.457 GHz | 0.842, 2.398 GHz | ≤ 0.9, ≥ 1.2 GHz | ring (CI), schematic |
+| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 65.8 % | 2.0 % (unmet) | 89.3 % | ≥ 25 % | ring (CI), schematic |
+| Largest fine step (codes 1, 253 and every carry) | 1.190 MHz | 1.329 MHz | 0.963 MHz | ≤ 2.5 MHz | ring (CI), schematic |
+| Ring drift from −40 to 125 °C with its bias block | 21.0 % | 34.5 % | 8.8 % | 5 % (plan) | ring (CI), schematic |
+| Fine reach from mid code over that drift | 0.363 (unmet) | 0.234 (unmet) | 0.749 (unmet) | ≥ 1 | ring (CI), schematic |
 | Time step of a 127/128 carry crossing | −0.78 ps | −2.19 ps (unmet) | −0.28 ps | ±1.37 ps (carry_crossing) | ring_carry, schematic |
 | Time step of one dither cell toggled at the reference rate | −0.108 ps | −0.074 ps | −0.071 ps | | ring_carry, schematic |
 | Pump up/dn mismatch at vmid − 0.45 V, vmid, vmid + 0.45 V | +1.95, +0.19, −1.25 % | +2.13, +0.50, −2.05 % | +1.97, −0.23, −1.66 % | ±3 %, ±1 % at vmid | pump, schematic |
 | Spread of the static offset, 30 mismatch samples | 17.4 ps sigma | | | ≤ 50 ps | pump, schematic |
 | Static phase error with mismatch, worst corner plus 3 sigma | 93.9 ps | | | ≤ 150 ps | loop and pump |
-| Model fine step against the ring's | −0.015 % | +0.048 % | −0.011 % | ±2 % | model |
+| Model fine step against the ring's | −0.015 % | +0.048 % | −0.009 % | ±2 % | model |
 | Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | model |
-| Largest spur over the plan's channels, 2 % pump mismatch added | −40.8 dBc | −40.2 dBc | −40.7 dBc | ≤ −35 dBc at tt | model |
-| Closed-loop bandwidth and peaking | 2.32 MHz, 0.86 dB | 1.48 MHz, 0.92 dB | 3.19 MHz, 0.89 dB | 1.2 to 5 MHz, ≤ 3 dB | model |
+| Largest spur over the plan's channels, 2 % pump mismatch added | −40.8 dBc | −40.2 dBc | −40.8 dBc | ≤ −35 dBc at tt | model |
+| Closed-loop bandwidth and peaking | 2.32 MHz, 0.86 dB | 1.48 MHz, 0.92 dB | 3.16 MHz, 0.90 dB | 1.2 to 5 MHz, ≤ 3 dB | model |
 | Cold start to lock flag, worst of the channels, gaps and retries | 89.0 µs | 89.0 µs | 89.0 µs | ≤ 100 µs | model with the RTL |
 | Logic bench failures and cases | 0 of 15 | | | 0, ≥ 10 | logic, model with the RTL |
 
-The ring bench's sweeps were shortened at commit edee944: the ends of the control range now run after the vmid sweep with windows of 3.3 periods of each code, and the fine codes count 10 periods. Before the fine change the shortened bench read at tt the same range, a least overlap of 65.8 % in place of 70.5 % and a largest fine step of 1.178 MHz (`benches/ring.py --corner tt`), and it has not been run at ss and ff outside sign-off. The jitter, the temperature ramp and the logic's OpenROAD flow are not built yet, the phase-step agreement against the whole transistor loop (`make loop-full`) has not been run, and the drift and overlap rows that are unmet stand in `signoff/pending` with their reasons. In the phase-step run at tt the model corrects the first 20 cycles faster than the settling run (by up to 84 ps, at cycle 14) and its divider edge then stays about 20 ps later over the second microsecond. The sawtooth of the fraction pattern, about 1.9 ns peak to peak, is the same in both. The lock transient at tt, from the loop run's settling run:
+The ring bench's sweeps were shortened at commit edee944: the ends of the control range now run after the vmid sweep with windows of 3.3 periods of each code, and the fine codes count 10 periods. Its rows marked "ring (CI)" come from the whole `.ci/run` on a clean clone of commit d067cf8 with an empty HOME, run on 2026-12-21 before this stop. The earlier sweeps read a least overlap of 70.5 %, 8.6 % and 97.4 % at tt, ss and ff (commit 10749ea). At the top of band 0 at ss, where the control voltage moves the ring by about 1.1 %/V against a mid step of 0.94 %, the overlap is a small difference of large figures, and the two benches differ by more there than elsewhere. The jitter, the temperature ramp and the logic's OpenROAD flow are not built yet, the phase-step agreement against the whole transistor loop (`make loop-full`) has not been run, and the drift and overlap rows that are unmet stand in `signoff/pending` with their reasons. In the phase-step run at tt the model corrects the first 20 cycles faster than the settling run (by up to 84 ps, at cycle 14) and its divider edge then stays about 20 ps later over the second microsecond. The sawtooth of the fraction pattern, about 1.9 ns peak to peak, is the same in both. The lock transient at tt, from the loop run's settling run:
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
