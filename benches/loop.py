@@ -15,12 +15,13 @@ from pathlib import Path
 
 import numpy as np
 
-from khatune import measure, raw, spice
-from khatune.model import decks, figures, kernel
-from khatune.model import fit as model_fit
-from khatune.model.params import ParamsError, save_params
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from khatune import measure, raw, spice  # noqa: E402
+from khatune.model import decks, figures, kernel  # noqa: E402
+from khatune.model import fit as model_fit  # noqa: E402
+from khatune.model.params import ParamsError, save_params  # noqa: E402
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
