@@ -1,4 +1,4 @@
-ring phase error at the fine array's major carry and at a dither cell, each switched every reference cycle
+ring frequency at fine 127 or 128 held, or with the major carry or a dither cell switched every reference cycle, one case a run
 .option method=trap
 .include $ROOT/circuits/ring.spice
 .include $ROOT/circuits/bias.spice
@@ -75,83 +75,53 @@ end
 let wlow[1] = vsup
 let whigh[1] = 0
 
-* five runs, each from its own operating point: fine 127, fine 128, the two
-* crossed every 10 ns (once a reference cycle), fine 127 with a second
+* the case of this run, which benches/ring_carry.py sets: fine 127, fine 128,
+* the two crossed every 10 ns (once a reference cycle), fine 127 with a second
 * dither cell held on, and that cell toggled every 10 ns
+let c = 0
 let ta = 6e-8
 let tb = 3.6e-7
-let fwin = 0*vector(5)
 save v(osc)
-let c = 0
-while c < 5
-  setplot const
-  let w[1] = 0
-  let wzero = w
-  let w[1] = vsup
-  let wone = w
-  let wh = wzero
-  let wl = wone
-  let wd = wzero
-  if c = 1
-    let wh = wone
-    let wl = wzero
-  end
-  if c = 2
-    let wh = whigh
-    let wl = wlow
-  end
-  if c = 3
-    let wd = wone
-  end
-  if c = 4
-    let wd = whigh
-  end
-  alter @vfine7[pwl] = wh
-  alter @vfine6[pwl] = wl
-  alter @vfine5[pwl] = wl
-  alter @vfine4[pwl] = wl
-  alter @vfine3[pwl] = wl
-  alter @vfine2[pwl] = wl
-  alter @vfine1[pwl] = wl
-  alter @vfine0[pwl] = wl
-  alter @vdith1[pwl] = wd
-  tran 1p $&tb 0 10p
+setplot const
+let w[1] = 0
+let wzero = w
+let w[1] = vsup
+let wone = w
+let wh = wzero
+let wl = wone
+let wd = wzero
+if c = 1
+  let wh = wone
+  let wl = wzero
+end
+if c = 2
+  let wh = whigh
+  let wl = wlow
+end
+if c = 3
+  let wd = wone
+end
+if c = 4
+  let wd = whigh
+end
+alter @vfine7[pwl] = wh
+alter @vfine6[pwl] = wl
+alter @vfine5[pwl] = wl
+alter @vfine4[pwl] = wl
+alter @vfine3[pwl] = wl
+alter @vfine2[pwl] = wl
+alter @vfine1[pwl] = wl
+alter @vfine0[pwl] = wl
+alter @vdith1[pwl] = wd
+tran 1p $&tb 0 10p
 
 * mean frequency over whole cycles from ta to tb
-  meas tran t0 when v(osc)=0.9 rise=1 td=$&ta
-  meas tran t10 when v(osc)=0.9 rise=11 td=$&ta
-  let ncyc = floor(10*(tb - t0)/(t10 - t0)) - 10
-  let nrise = ncyc + 1
-  meas tran tn when v(osc)=0.9 rise=$&nrise td=$&ta
-  let fwin[c] = ncyc/(tn - t0)
-  destroy $curplot
-  let c = c + 1
-end
-
-* a switching about every 10 ns shifts the ring's time by err each time, so
-* the switched run's frequency falls short of the mean of its two held codes
-* by err/10 ns. err > 0 means the switching slows the ring. the spur line
-* repeats the estimate for the slowest beat next to the carry: crossings
-* rising and falling between 0 and 1 a cycle every 64 reference cycles,
-* fundamental 4/pi^2 of the rate, one sideband of narrow-band fm at 1.5625 mhz.
-setplot const
-let f127 = fwin[0]
-let f128 = fwin[1]
-let fx = fwin[2]
-let fmean = (f127 + f128)/2
-let f_ghz_fine127 = f127/1e9
-let f_ghz_fine128 = f128/1e9
-let f_ghz_crossing = fx/1e9
-let carry_step_ps = 1e12*(1/f128 - 1/f127)
-let carry_error_ps = 1e12*1e-8*(fmean - fx)/fmean
-let carry_dev_hz = fmean*abs(carry_error_ps)*1e-12*1e8*4/(pi*pi)
-let carry_spur_estimate_dbc = 20*log10(carry_dev_hz/(2*1.5625e6))
-let fcell = fwin[3]
-let fdither = fwin[4]
-let fcellmean = (f127 + fcell)/2
-let dither_cell_ps = 1e12*(1/fcell - 1/f127)
-let dither_step_ps = 1e12*1e-8*(fcellmean - fdither)/fcellmean
-print f_ghz_fine127 f_ghz_fine128 f_ghz_crossing carry_step_ps carry_error_ps carry_spur_estimate_dbc
-print dither_cell_ps dither_step_ps
+meas tran t0 when v(osc)=0.9 rise=1 td=$&ta
+meas tran t10 when v(osc)=0.9 rise=11 td=$&ta
+let ncyc = floor(10*(tb - t0)/(t10 - t0)) - 10
+let nrise = ncyc + 1
+meas tran tn when v(osc)=0.9 rise=$&nrise td=$&ta
+let f_case = ncyc/(tn - t0)
+print f_case
 .endc
 .end

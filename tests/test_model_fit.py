@@ -62,6 +62,25 @@ def test_ring_band_recovers_the_banks(dither):
     assert band["curvature"] == pytest.approx(0, abs=1e5)
 
 
+@pytest.mark.parametrize("dither", [False, True])
+def test_ring_parts_run_apart_give_the_same_banks(dither):
+    segments = decks.ring_segments(0.9, dither)
+    fine_part, mid_part = decks.ring_parts(segments)
+    assert {segment.label for segment in fine_part + mid_part} == {segment.label for segment in segments}
+    assert fine_part[0].label == mid_part[0].label == "centre"
+    mid = [5.7e-12 * 2 ** bit for bit in range(6)]
+    fine = [0.7e-12 * 2 ** bit for bit in range(8)]
+    cell = 0.68e-12 if dither else fine[0]
+    frequency = []
+    for part in (fine_part, mid_part):
+        frequency += segment_frequencies(part, 0.55e-9, mid, fine, cell, [0.0243, -0.004], drift_per_s=-200,
+                                         dither=dither)
+    band = fit.ring_band(fine_part + mid_part, frequency, dither)
+    assert band["mid"] == pytest.approx(mid, rel=2e-3)
+    assert band["fine"] == pytest.approx(fine, rel=2e-3)
+    assert band["cell"] == pytest.approx(cell, rel=2e-3)
+
+
 def test_ring_band_recovers_the_curvature():
     segments = decks.ring_segments(0.9, False)
     mid = [5.7e-12 * 2 ** bit for bit in range(6)]

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 REFERENCE_HZ = 100e6
 BLOCKS = ["bias", "ring", "divider", "pfd", "cp", "lpf", "wincomp", "outbuf"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
-# the five block decks run at once, so a fault run of the model takes one deck's time
-PARALLEL = 5
+# the nine block decks run at once, so a fault run of the model takes one deck's time
+PARALLEL = 9
 EDGE_S = 100e-12
 MAX_STEP_S = 15e-12
 RING_START_S = 60e-9
@@ -87,6 +87,7 @@ class Segment:
 
 # band 0 is the fastest; each span holds five periods of its band's slowest code at ss
 RING_SPAN_S = (6e-9, 8e-9, 10e-9, 12e-9)
+VCTRL_ENDS = (-0.45, 0.45)
 
 
 def ring_segments(vmid, dither, span=10e-9):
@@ -111,10 +112,23 @@ def ring_segments(vmid, dither, span=10e-9):
     base = dataclasses.replace(centre, span=2 * span, label="step_base")
     segments.extend([base, step, step, base])
 
-    # vctrl settles through slow bias nodes, so it is stepped in one direction with long holds
-    for offset in (-0.45, -0.225, 0.0, 0.225, 0.45):
+    # vctrl settles through slow bias nodes, so each end of the range is held long, between two long holds at vmid
+    for offset in VCTRL_ENDS:
+        segments.append(Segment(32, 128, 1, vmid, slow, span, "vctrl_centre"))
         segments.append(Segment(32, 128, 1, vmid + offset, slow, span, f"vctrl{offset:+.3f}"))
+    segments.append(Segment(32, 128, 1, vmid, slow, span, "vctrl_centre"))
     return segments
+
+
+def ring_parts(segments):
+    """A band's holds as two decks that run side by side: the fine codes and the cell step, then the mid codes and
+    the vctrl holds. Each starts from the long centre hold, and every code keeps its centre holds on either side."""
+    labels = [segment.label for segment in segments]
+    first_mid = next(index for index, label in enumerate(labels) if label.startswith("mid"))
+    step = labels.index("step_base")
+    first_vctrl = next(index for index, label in enumerate(labels) if label.startswith("vctrl"))
+    head = segments[0]
+    return segments[:first_mid] + segments[step:first_vctrl], [head] + segments[first_mid:step] + segments[first_vctrl:]
 
 
 def segment_times(segments):
@@ -139,7 +153,7 @@ def stepped(levels, starts, initial):
     return pwl(points)
 
 
-def ring_deck(run, mim, segments, dither):
+def ring_deck(run, mim, segments, dither, name=None):
     times = segment_times(segments)
     starts = [start for start, _, _ in times]
     stop = times[-1][2] + 1e-9
@@ -170,8 +184,9 @@ def ring_deck(run, mim, segments, dither):
     lines += [f"v{name} {name}_logic vss {stepped(levels, starts, levels[0])}" for name, levels in coded]
     names = ["mim1", "mim0", "p2", "p1", "p0", "rst"] + [name for name, _ in coded]
     lines += [f"xbuf{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in names]
-    lines += [".option method=trap", ".ic v(xring.s1)=0", ".save v(osc) v(div) v(vmid)", ".control",
-              f"tran 5p {stop:.6g} 0 {MAX_STEP_S:.6g}", f"write ring{mim}.raw v(osc) v(div) v(vmid)", ".endc", ".end"]
+    lines += [".option method=trap klu", ".ic v(xring.s1)=0", ".save v(osc) v(div) v(vmid)", ".control",
+              f"tran 5p {stop:.6g} 0 {MAX_STEP_S:.6g}", f"write {name or f'ring{mim}'}.raw v(osc) v(div) v(vmid)",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -322,7 +337,7 @@ def table(path, names):
 
 # runs
 
-# a ring deck takes about 12 minutes of one core, and under sign-off it shares the machine with every other bench
+# a ring deck takes about 6 minutes of one core, and under sign-off it shares the machine with every other bench
 DECK_MINUTES = 100
 
 

@@ -71,10 +71,14 @@ def ring_band(segments, frequency, dither):
     excess = np.array([measured[label] - linear[label] for label in linear])
     curvature = float(np.sum(excess * squares) / np.sum(squares ** 2))
 
-    offsets = [-0.45, -0.225, 0.0, 0.225, 0.45]
-    vctrl = np.array([frequency[labels.index(f"vctrl{offset:+.3f}")] for offset in offsets])
-    relative = vctrl / vctrl[2] - 1
-    gain2, gain1, _ = np.polyfit(offsets, relative, 2)
+    # each end of the control range against the vmid holds on either side, so that the ring's slow drift cancels
+    low, high = decks.VCTRL_ENDS
+    ends = []
+    for offset in (low, high):
+        index = labels.index(f"vctrl{offset:+.3f}")
+        ends.append(frequency[index] / ((frequency[index - 1] + frequency[index + 1]) / 2) - 1)
+    gain1 = (ends[1] * low ** 2 - ends[0] * high ** 2) / (low * high * (low - high))
+    gain2 = (ends[1] * low - ends[0] * high) / (low * high * (high - low))
 
     def corrected(label):
         return linear[label] + curvature * linear[label] ** 2
@@ -279,7 +283,9 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     run = decks.setup(corner, folder)
     dither = decks.ring_has_dither()
     segments = {mim: decks.ring_segments(run.vdd / 2, dither, decks.RING_SPAN_S[mim]) for mim in BANDS}
-    texts = {f"ring{mim}": decks.ring_deck(run, mim, segments[mim], dither) for mim in BANDS}
+    parts = {f"ring{mim}{half}": (mim, part) for mim in BANDS
+             for half, part in zip(("fine", "mid"), decks.ring_parts(segments[mim]))}
+    texts = {name: decks.ring_deck(run, mim, part, dither, name) for name, (mim, part) in parts.items()}
     texts["blocks"] = decks.blocks_deck(run)
     if reuse:
         logs = {name: (run.folder / f"{name}.log").read_text() for name in texts}
@@ -292,16 +298,20 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
 
     bands, divider_delays, ring_checks = [], [], {}
     for mim in BANDS:
-        measured = decks.ring_read(run.folder / f"ring{mim}.raw", segments[mim], run.vdd)
-        if abs(measured.vmid - run.vdd / 2) > 0.01 * run.vdd:
-            raise FitError(f"ring{mim}: vmid is {measured.vmid:.4g} V at the operating point, not vdd/2")
-        edges, periods = measured.divider_counts
-        if edges != periods * (8 + decks.DIVIDER_P):
-            raise FitError(f"ring{mim}: the divider counted {edges} ring edges in {periods} periods, "
-                           f"not {8 + decks.DIVIDER_P} each")
-        band = ring_band(segments[mim], measured.frequency, dither)
+        held, frequency = [], []
+        for name, (_, part) in [(name, entry) for name, entry in parts.items() if entry[0] == mim]:
+            measured = decks.ring_read(run.folder / f"{name}.raw", part, run.vdd)
+            if abs(measured.vmid - run.vdd / 2) > 0.01 * run.vdd:
+                raise FitError(f"{name}: vmid is {measured.vmid:.4g} V at the operating point, not vdd/2")
+            edges, periods = measured.divider_counts
+            if edges != periods * (8 + decks.DIVIDER_P):
+                raise FitError(f"{name}: the divider counted {edges} ring edges in {periods} periods, "
+                               f"not {8 + decks.DIVIDER_P} each")
+            held += part
+            frequency += measured.frequency
+            divider_delays.append(measured.divider_delay)
+        band = ring_band(held, frequency, dither)
         bands.append(band)
-        divider_delays.append(measured.divider_delay)
         ring_checks[f"band{mim}"] = band["checks"] | {"centre_hz": band["centre_hz"]}
 
     blocks = blocks_fit(run.folder, logs["blocks"], run.vdd)

@@ -67,9 +67,9 @@ The second passes the tests (the measurement functions, the raw-file reader, the
 
     make test
 
-`.ci/run` installs what it uses, runs `make test` and then `signoff run signoff/khatune.toml` whole, prints the wall time of each and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+`.ci/run` installs what it uses, runs `make test` and then `signoff run signoff/khatune.toml` whole, prints the wall time of each, the wall time of every bench run (from the files of its run folder) and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
 
-Other targets: `make loop-full CORNER=tt` runs the whole loop on transistors (about 70 minutes of one core), `make ring`, `make model` and `make logic` run those benches outside sign-off, `make model-params` refits the typical parameters that the logic bench uses, and `make bench-NAME CORNER=tt` runs a block's sizing deck.
+Other targets: `make loop-full CORNER=tt` runs the whole loop on transistors (about 70 minutes of one core), `make ring`, `make ring-carry`, `make model` and `make logic` run those benches outside sign-off, `make model-params` refits the typical parameters that the logic bench uses, and `make bench-NAME CORNER=tt` runs a block's sizing deck.
 
 ## Blocks
 

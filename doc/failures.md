@@ -342,6 +342,10 @@ The planted fault pump_mirror_short was written against the pump before its head
 
 The model bench gave each of its block decks 30 minutes. In the first CI run with every bench of this work, 23 ngspice processes shared eight cores, and the first ring deck had not finished after 30 minutes at tt and ss, so the model bench failed at every corner although it meets its rows when run alone. A deck now has 100 minutes, inside the bench's own limit of 110.
 
+### Control gain taken in one direction
+
+The ring decks stepped vctrl once through five levels from vmid − 0.45 V to vmid + 0.45 V at the end of each band's run and fitted a quadratic to them. The ring still drifts by several hundred ppm over that run (the centre holds of band 0 spread by 860 ppm at tt), and a drift that slows down adds curvature of its own. When the decks were split in two so that a band's runs go side by side, the vctrl steps came about 250 ns earlier in band 0's run and its curvature k2 doubled, from −0.0010 to −0.0021 per V² (`benches/model.py --corner tt`, schematic). The worst bandwidth then moved from 2.32 MHz at channel 10 to 2.10 MHz at channel 12. Each end of the range is now held between two holds at vmid and read against their mean, as the codes are, and k1 and k2 are the quadratic through the two ends and vmid.
+
 ## Control logic
 
 ### Lock judged by a 1 ns phase error

@@ -47,11 +47,11 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 ## Fit
 
-`python3 -m khatune.model.fit --corner tt --out khatune/model/params_tt.json` runs five ngspice decks at the corner and writes the parameter file. Each ring deck holds one MIM band and steps the mid, fine and vctrl settings inside one transient. Every code is held between two holds of the centre code (mid 32, array code 128, one cell) and taken against their mean, so the ring's slow settling after the operating point cancels. The bias block feeds the ring, the divider and output buffer load it, and vctrl comes through the filter's 5 kΩ output branch. The fifth deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load. When the ring has no dither port, one fine LSB at code 128 stands in for a dither cell.
+`python3 -m khatune.model.fit --corner tt --out khatune/model/params_tt.json` runs nine ngspice decks at the corner side by side and writes the parameter file. Each MIM band has two ring decks, one for the fine codes and the cell step, the other for the mid codes and the control voltage, each stepping its settings inside one transient. Every code is held between two holds of the centre code (mid 32, array code 128, one cell) and taken against their mean, so the ring's slow settling after the operating point cancels. Each end of the control range (vmid ± 0.45 V) is held in the same way between two holds at vmid, and the gain k1 and curvature k2 are the quadratic through the two ends and vmid. The bias block feeds the ring, the divider and output buffer load it, and vctrl comes through the filter's 5 kΩ output branch. The ninth deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load. When the ring has no dither port, one fine LSB at code 128 stands in for a dither cell.
 
 `--reuse` fits again from the runs already in the folder, without ngspice.
 
-The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the fifth deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes) and a divider delay. Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
+The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the ninth deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes) and a divider delay. Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
 
 Inputs that the fit does not measure are written in the file with their source: the carry time step and the dither toggle step (both from the ring_carry deck at each corner), the hold resistances and the comparator hysteresis.
 
