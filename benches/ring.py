@@ -309,7 +309,8 @@ def start(run, job):
     text, _ = deck(run, job.segments, job.step, f"ring bench {job.name} at {run.corner}", header)
     (folder / "ring.sp").write_text(text)
     log = open(folder / "ring.log", "w")
-    job.process = subprocess.Popen(["ngspice", "-b", "ring.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    job.process = subprocess.Popen([*spice.SIDE_BY_SIDE, "ngspice", "-b", "ring.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
     log.close()
 
 

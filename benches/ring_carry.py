@@ -63,8 +63,8 @@ def run_case(folder, header, netlist, case):
     (path / ".spiceinit").write_text(spice.SPICEINIT)
     (path / "ring_carry.sp").write_text(case_deck(header, netlist, case))
     try:
-        done = subprocess.run(["ngspice", "-b", "ring_carry.sp"], cwd=path, capture_output=True, text=True,
-                              timeout=MINUTES * 60)
+        done = subprocess.run([*spice.SIDE_BY_SIDE, "ngspice", "-b", "ring_carry.sp"], cwd=path, capture_output=True,
+                              text=True, timeout=MINUTES * 60)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:

@@ -27,6 +27,11 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!", re.M | re.I)
 
 
+# benches that run many ngspice processes side by side start them at a lower priority, so that under sign-off the
+# loop bench's chain of single runs keeps a whole core
+SIDE_BY_SIDE = ["nice", "-n", "10"]
+
+
 class SimulationError(RuntimeError):
     pass
 

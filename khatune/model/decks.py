@@ -348,8 +348,8 @@ def ngspice(run, name, text):
         (run.folder / ".spiceinit").write_text(spice.SPICEINIT)
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True, text=True,
-                              timeout=DECK_MINUTES * 60)
+        done = subprocess.run([*spice.SIDE_BY_SIDE, "ngspice", "-b", deck.name], cwd=run.folder, capture_output=True,
+                              text=True, timeout=DECK_MINUTES * 60)
     except FileNotFoundError:
         raise DeckError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
