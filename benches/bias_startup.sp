@@ -23,7 +23,8 @@ xbufs vdds 0 0 vdds vdds ens sky130_fd_sc_hd__buf_1
 xslow vdds 0 ens icp_refs irings icomps vmids vwin_los vwin_his bias
 vmicps dicps icp_refs 0
 xdicps dicps dicps vdds vdds sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrings irings irings vdds vdds sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+vmrings drings irings 0
+xdrings drings drings vdds vdds sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xdcomps icomps icomps vdds vdds sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 .option method=trap
@@ -35,6 +36,7 @@ let icp = i(vmicp)*1e6
 let ring = i(vmring)*1e6
 let comp = i(vmcomp)*1e6
 let slow = i(vmicps)*1e6
+let slow_ring = i(vmrings)*1e6
 let kick = @m.xbias.xmnkick.msky130_fd_pr__nfet_01v8[id]*1e9
 let drain_icp = @m.xbias.xmoicp.msky130_fd_pr__nfet_01v8[id]*1e9
 let drain_ring = @m.xbias.xmoring.msky130_fd_pr__nfet_01v8[id]*1e9
@@ -66,6 +68,20 @@ meas tran t_on when icp=$&target rise=1 from=10u
 let en_start_ns = (t_on - 10u)*1e9
 echo en_start_ns = $&en_start_ns
 
+* the ring current has its own generator, started after the core
+let target = 0.9*iring_ua
+meas tran t_ring_ramp when ring=$&target rise=1
+let ring_ramp_start_us = t_ring_ramp*1e6
+echo ring_ramp_start_us = $&ring_ramp_start_us
+let target = 0.1*iring_ua
+meas tran t_ring_off when ring=$&target fall=1 from=6u
+let ring_en_off_ns = (t_ring_off - 6u)*1e9
+echo ring_en_off_ns = $&ring_en_off_ns
+let target = 0.9*iring_ua
+meas tran t_ring_on when ring=$&target rise=1 from=10u
+let ring_en_start_ns = (t_ring_on - 10u)*1e9
+echo ring_en_start_ns = $&ring_en_start_ns
+
 * kick device once started
 meas tran kick_na avg kick from=5u to=5.9u
 meas tran kick_late_na avg kick from=100u to=120u
@@ -77,6 +93,11 @@ meas tran t_slow when slow=$&target rise=1
 let slow_ramp_start_us = t_slow*1e6
 echo slow_ramp_start_us = $&slow_ramp_start_us
 meas tran slow_vdd_at_start find v(vdds) when slow=$&target rise=1
+meas tran slow_ring_settled_ua find slow_ring at=119u
+let target = 0.9*slow_ring_settled_ua
+meas tran t_slow_ring when slow_ring=$&target rise=1
+let slow_ring_ramp_start_us = t_slow_ring*1e6
+echo slow_ring_ramp_start_us = $&slow_ring_ramp_start_us
 
 * power, loads included and not
 meas tran i_supply avg i(vsup) from=5u to=5.9u

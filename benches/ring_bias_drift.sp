@@ -1,5 +1,5 @@
-ring drift and gain with its bias block, two codes near 1 ghz at vctrl = vdd/2 and one at vdd/2 +- 0.45 v
-.option method=trap
+ring drift and gain with its bias block, codes of the bands in use at vctrl = vdd/2 and one at vdd/2 +- 0.45 v
+.option method=trap klu
 .include $ROOT/circuits/ring.spice
 .include $ROOT/circuits/bias.spice
 
@@ -26,17 +26,18 @@ setplot const
 let vsup = op1.vdc
 let vhalf = vsup/2
 
-* band 1 mid 32 and band 2 mid 32 at vdd/2, then band 1 at vdd/2 - 0.45 v and
-* + 0.45 v. the temperature comes from the runner's --temp, because an option
-* set here would not replace the header's .temp line.
-let f = 0*vector(4)
-compose cm values 1 2 1 1
-compose cd values 32 32 32 32
-let cv = 0*vector(4)
-let cv[2] = -0.45
-let cv[3] = 0.45
+* band 0 mid 20, mid 0 of bands 1 to 3 and mid 32 of bands 1 and 2 at vdd/2, then
+* band 1 mid 32 at vdd/2 - 0.45 v and + 0.45 v. the temperature comes from the
+* runner's --temp, because an option set here would not replace the header's
+* .temp line.
+let f = 0*vector(8)
+compose cm values 0 1 2 3 1 2 1 1
+compose cd values 20 0 0 0 32 32 32 32
+let cv = 0*vector(8)
+let cv[6] = -0.45
+let cv[7] = 0.45
 let b = 0
-while b < 4
+while b < 8
   setplot const
   let w = 0*vector(2)
   let w[1] = vsup
@@ -78,9 +79,13 @@ while b < 4
 end
 
 setplot const
-let fa_ghz = f[0]/1e9
-let fb_ghz = f[1]/1e9
-let kvco_pct_per_v = 100*(f[3] - f[2])/(0.9*f[0])
-print fa_ghz fb_ghz kvco_pct_per_v
+let band0_mid20_ghz = f[0]/1e9
+let band1_mid0_ghz = f[1]/1e9
+let band2_mid0_ghz = f[2]/1e9
+let band3_mid0_ghz = f[3]/1e9
+let band1_mid32_ghz = f[4]/1e9
+let band2_mid32_ghz = f[5]/1e9
+let kvco_pct_per_v = 100*(f[7] - f[6])/(0.9*f[4])
+print band0_mid20_ghz band1_mid0_ghz band2_mid0_ghz band3_mid0_ghz band1_mid32_ghz band2_mid32_ghz kvco_pct_per_v
 .endc
 .end
