@@ -19,7 +19,7 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 ## Results
 
-Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. The runs were made on 2026-12-21 outside the CI sign-off run, each on the circuits of the commit named: the loop bench `benches/loop.py --corner C` at commit 34a6f32 ("loop"), the ring bench by `signoff sim` at tt and ss and by `benches/ring.py --corner ff` at commit 10749ea ("ring"), the ring_carry deck by `signoff sim` ("ring_carry"), the pump bench by `signoff sim` ("pump"), the model bench `benches/model.py --corner C` at commit 26d9bba ("model", whose ring and pump are those of the loop runs), and the logic bench at commit 10749ea ("logic").
+Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. The runs were made on 2026-12-21 outside the CI sign-off run, each on the circuits of the commit named: the loop bench `benches/loop.py --corner C` at commit 34a6f32 ("loop"), the ring bench by `make ring CORNER=C` at commit 3434ac7 at tt and ss and at commit 10749ea at ff, before iring had its own generator ("ring"), the bias_grid deck at the same commit ("bias_grid"), the ring_carry deck by `signoff sim` ("ring_carry"), the pump bench by `signoff sim` ("pump"), the model bench `benches/model.py --corner C` at commit 26d9bba ("model", whose ring and pump are those of the loop runs), and the logic bench at commit 10749ea ("logic").
 
 | Figure | tt | ss | ff | Limit | Run, kind |
 |---|---|---|---|---|---|
@@ -32,11 +32,12 @@ Every figure below is from schematic simulation or from the edge-by-edge model f
 | Codes (MIM, mid, fine word / 256) | 1, 40, 133.01 | 0, 47, 131.32 | 3, 18, 128.80 | | loop |
 | Kvco of the fit near 1.0 GHz | 2.53 %/V | 1.46 %/V | 3.71 %/V | | loop, schematic |
 | CPU of the search, settling run and transistor runs; bench wall time | 235, 583, 233 s; 987 s | 226, 590, 222 s; 979 s | 272, 592, 262 s; 1049 s | | loop |
-| Lowest and highest coarse frequency, vctrl at vmid | 0.622, 1.813 GHz | 0.480, 1.457 GHz | 0.842, 2.398 GHz | ≤ 0.9, ≥ 1.2 GHz | ring, schematic |
-| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 70.5 % | 8.6 % (unmet) | 97.4 % | ≥ 25 % | ring, schematic |
-| Largest fine step (codes 1, 253 and every carry) | 1.195 MHz | 1.375 MHz | 0.971 MHz | ≤ 2.5 MHz | ring, schematic |
-| Ring drift from −40 to 125 °C with its bias block | 21.0 % | 34.5 % | 8.8 % | 5 % (plan) | ring, schematic |
-| Fine reach from mid code over that drift | 0.364 (unmet) | 0.234 (unmet) | 0.748 (unmet) | ≥ 1 | ring, schematic |
+| Ring current at −40, 27 and 125 °C, 1.8 V | 23.03, 20.04, 16.69 µA | 22.29, 19.37, 16.05 µA | 24.08, 21.03, 17.69 µA | | bias_grid, schematic |
+| Lowest and highest coarse frequency, vctrl at vmid | 0.622, 1.813 GHz | 0.460, 1.413 GHz | 0.842, 2.398 GHz | ≤ 0.9, ≥ 1.2 GHz | ring, schematic |
+| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 73.2 % | 49.8 % | 97.4 % | ≥ 25 % | ring, schematic |
+| Largest fine step (codes 1, 253 and every carry) | 1.182 MHz | 1.468 MHz | 0.971 MHz | ≤ 2.5 MHz | ring, schematic |
+| Ring drift from −40 to 125 °C with its bias block | 3.89 % | 10.95 % | 8.8 % | 5 % (plan) | ring, schematic |
+| Fine reach from mid code over that drift | 1.87 | 0.736 (unmet) | 0.748 (unmet) | ≥ 1 | ring, schematic |
 | Time step of a 127/128 carry crossing | −0.75 ps | −2.39 ps (unmet) | −0.70 ps | ±1.37 ps (carry_crossing) | ring_carry, schematic |
 | Time step of one dither cell toggled at the reference rate | −0.08 ps | −0.04 ps | −0.04 ps | | ring_carry, schematic |
 | Pump up/dn mismatch at vmid − 0.45 V, vmid, vmid + 0.45 V | +1.95, +0.19, −1.25 % | +2.13, +0.50, −2.05 % | +1.97, −0.23, −1.66 % | ±3 %, ±1 % at vmid | pump, schematic |
@@ -76,7 +77,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. `circuits/core.s
 | Block | Ports | Signed benches | Sizing decks |
 |---|---|---|---|
 | bias | vdd vss en → icp_ref iring icomp vmid vwin_lo vwin_hi | | bias_grid, bias_startup |
-| ring | vdd vss vctrl iring mim[1:0] mid[5:0] fine[7:0] dith[2:0] → osc | ring, ring_carry | ring_reach, ring_bias_drift, ring_settle |
+| ring | vdd vss vctrl iring mim[1:0] mid[5:0] fine[7:0] dith[2:0] → osc | ring, ring_carry | ring_reach, ring_bias_reach, ring_bias_drift, ring_settle, ring_current_sweep |
 | divider | vdd vss clk p[2:0] rst → div | | divider_count, divider_fmax |
 | pfd | vdd vss ref div rst → up upb dn dnb wide | pfd_wide | pfd_gain |
 | cp | vdd vss up upb dn dnb icp_ref en → out | pump | cp_match, cp_lock |

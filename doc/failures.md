@@ -104,7 +104,7 @@ The coarse sweeps first counted over 6 ns. At ss the slowest band runs at about 
 
 ### Drift with the ring's own bias block
 
-With iring from the bias block rather than a fixed 20 uA, the ring runs faster as it heats. At tt (ring bench, schematic, fixed codes at fine mid and vmid) it rose from 1.0788 to 1.2902 GHz between -40 and 125 C on band 1 at mid 11 and from 0.8774 to 1.0619 GHz on band 2 at mid 0, a spread of 21.0% at worst. The fine array reaches 6.42% from its mid code, so fine_reach_over_drift is 0.364 against 1. At ss the spread is 34.5% and the figure 0.234. The bias current's temperature coefficient must fall, towards the -1300 ppm/K that the constant-current drift runs called for (Temperature drift differs between bands), before the row can be met. Not yet fixed.
+With iring from the bias block rather than a fixed 20 uA, the ring runs faster as it heats. At tt (ring bench, schematic, fixed codes at fine mid and vmid) it rose from 1.0788 to 1.2902 GHz between -40 and 125 C on band 1 at mid 11 and from 0.8774 to 1.0619 GHz on band 2 at mid 0, a spread of 21.0% at worst. The fine array reaches 6.42% from its mid code, so fine_reach_over_drift is 0.364 against 1. At ss the spread is 34.5% and the figure 0.234. The bias current's temperature coefficient must fall, towards the -1300 ppm/K that the constant-current drift runs called for (Temperature drift differs between bands), before the row can be met. The bias block now gives iring its own generator (Bias, Ring current that rose with temperature), which meets the row at tt but not at ss.
 
 ### Control range at the top of band 0 at ss
 
@@ -123,6 +123,24 @@ A 0.8 pF MIM capacitor on vbn, meant to keep load kicks off the mirror gates, sl
 ### Temperature sweep step
 
 The first grid deck swept temperature with `dc vsup ... temp -40 125 82.5`, whose middle point is 42.5 C, not 27 C. The core resistor was tuned on that point and the current came out 4 % low at 27 C. The deck now sets each of the three temperatures with `option temp` before its supply sweep, and the resistor was retuned.
+
+### Ring current that rose with temperature
+
+iring was a mirror of the beta multiplier, whose current rises by 2700 ppm/K (bias_grid at tt, schematic) and speeds the ring further as it heats (Drift with the ring's own bias block). iring now has its own generator. A follower holds the vgs of an lvt sense device, taken at 5 uA from the core, across a 55 kohm n+ diffusion resistor, and two mirrors copy the resistor's 10 uA as 20 uA. The bias_grid runs (schematic) give 23.03, 20.04 and 16.69 uA at -40, 27 and 125 C at tt, a coefficient of -1919 ppm/K, with -1953 and -1841 ppm/K at ss and ff and a change of 1.6 % from 1.71 to 1.89 V. icp_ref and icomp still come from the multiplier and did not move (10.00 uA and +2703 ppm/K at tt). The block's own power rose from 0.063 to 0.125 mW at tt. With a res_high_po resistor the same generator fell by only 980 ppm/K and moved by -8 and +12 % at ss and ff (27 C, 1.8 V), while the diffusion resistor moves it by -3 and +5 %. Since the sense device is fed from the core, the generator starts with the core and has no start-up of its own. The bias_startup runs at every corner at -40 and 125 C bring iring to 90 % within 74 to 262 ns of en.
+
+In the ring bench (make ring, schematic) the ring now drifts by 3.89 % at tt and 10.95 % at ss from -40 to 125 C, against 21.0 and 34.5 % before, and fine_reach_over_drift is 1.87 at tt and 0.736 at ss. At ss the fastest code of band 1 (mid 0) limits the row with a drift of 10.95 % against a reach of 8.06 %, as the ring_current_sweep runs foresaw. The coarse range is 0.622 to 1.813 GHz at tt and 0.460 to 1.413 GHz at ss. The least overlap at ss rose from 8.6 to 49.8 %, because the smaller iring at 125 C leaves the control voltage a larger share of the starve current and band 0 gains 1.99 %/V. At ff the ring_bias_drift runs give 1.8 to 7.0 % on its codes, and ring_bias_reach puts the slowest code at 0.876 GHz at -40 C, against 0.842 GHz before and 0.9 GHz allowed. The ring_bias_drift runs also show a steadier gain, 2.63, 2.44 and 2.10 %/V at -40, 27 and 125 C at tt on band 1 mid 32, where the beta multiplier gave 4.71 to 1.18 %/V.
+
+### Threshold-referenced source with its own loop
+
+The first generator was the usual threshold-referenced source, with the follower's current returned to the sense device by a pmos mirror and iring mirrored from the sense device's gate. The pmos loop added a pole at the mirror gates, and the source fell into a relaxation oscillation between about 10 and 27 uA with a period of several microseconds (bias_startup at tt on that version, schematic). Mirroring from the sense gate also moved iring by 13 % over temperature, because the sense device's drain and the iring pin sit at different voltages that move apart with temperature. Feeding the sense device from the core removed the pmos loop, and taking iring from the resistor branch through its own diode removed the drain error.
+
+### Ring drift at a fixed current differs between corners
+
+The ring_current_sweep runs (schematic) hold the ring at a fixed iring of 16 and 24 uA at -40, 27 and 125 C on the codes in use at each corner. The frequency moves by 0.25 to 0.28 of a current change at -40 C, 0.18 to 0.21 at 27 C and 0.12 to 0.15 at 125 C. At 20 uA the ring alone drifts by 3.8 to 10.6 % at tt, 7.6 to 18.1 % at ss and 2.1 to 3.8 % at ff, and the mid 0 code of a band drifts most. The linear coefficient that best cancels the worst code is -2100 ppm/K at tt, -3550 ppm/K at ss and -150 ppm/K at ff, and even then the spread between codes leaves 3.4, 4.8 and 3.4 %. No single coefficient meets the fine reach at all three corners. The best common one lies near -1900 to -2000 ppm/K, where the generator was sized, and at -2000 ppm/K the sweep leaves 3.7, 10.5 and 9.1 %.
+
+### Core current blended into the ring current
+
+A share of the beta multiplier's current added to a steeper generator gives the coefficient a process dependence in the right direction, since the core's current falls at ss and rises at ff. With 15 % of it the blend fell by 2070 ppm/K at ss and 1730 ppm/K at ff (operating points of that version at each corner, schematic, applied to the ring_current_sweep results), far from the -3550 and -150 ppm/K that the ring asks for, and the worst reach over drift stayed at 0.63. It was not built.
 
 ## Divider
 
