@@ -108,7 +108,7 @@ With iring from the bias block rather than a fixed 20 uA, the ring runs faster a
 
 ### Control range at the top of band 0 at ss
 
-At ss (1.71 V, 125 C) the fastest codes of band 0 gain only 1.07 to 1.24 %/V from vctrl, about half of their gain at tt, while a mid step there is 0.6 to 0.94 %. Over vmid ± 0.45 V neighbouring codes then overlap by 8.6 % of their step between mid 0 and 1, and by less than 25 % up to mid 5 (ring bench at ss, schematic), so the row band_overlap fails at ss. Not yet fixed.
+At ss (1.71 V, 125 C) the fastest codes of band 0 gain only 1.07 to 1.24 %/V from vctrl, about half of their gain at tt, while a mid step there is 0.6 to 0.94 %. Over vmid ± 0.45 V neighbouring codes then overlap by 8.6 % of their step between mid 0 and 1, and by less than 25 % up to mid 5 (ring bench at ss, schematic), so the row band_overlap fails at ss. With the ring current that falls with temperature (Bias, Ring current that rose with temperature) band 0 gains 1.99 %/V at ss and the least overlap there is 49.8 % (ring bench at ss, schematic).
 
 ## Bias
 
