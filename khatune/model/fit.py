@@ -16,11 +16,11 @@ from khatune.model.params import Params, save_params
 BANDS = range(4)
 
 # carry and dither time steps come from the ring_carry deck, which this fit does not run
-CARRY_STEP_S = {"tt": -0.75e-12, "ss": -1.82e-12, "ff": 3.32e-12}
-CARRY_SOURCE = ("ring_carry deck, sign-off run of commit 5dcabb8 (schematic): time step of one 127/128 crossing "
-                "at this corner")
-DITHER_SOURCE = ("estimate until the ring_carry deck measures a dither cell: the carry step scaled to one unit "
-                 "of the 255 that a 127/128 crossing switches")
+CARRY_STEP_S = {"tt": -0.78e-12, "ss": -2.19e-12, "ff": -0.28e-12}
+DITHER_STEP_S = {"tt": -0.108e-12, "ss": -0.074e-12, "ff": -0.071e-12}
+CARRY_SOURCE = ("ring_carry deck with the ring's own bias block, run at each corner on 2026-12-21 (schematic): time "
+                "step of one 127/128 crossing")
+DITHER_SOURCE = "the same ring_carry runs: time step of one dither cell toggled at the reference rate"
 WINDOW_SOURCE = "levels from the bias ladder at this corner; hysteresis from the wincomp_ramp sizing bench at tt"
 HYSTERESIS_V = 10.4e-3
 HOLD_SOURCE = ("estimate: the bias ladder's 30 kohm source resistance at vmid plus the hold switch's on "
@@ -173,6 +173,104 @@ def filter_fit(columns):
     return {"r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3}, {"filter_fit_worst_pct": 100 * worst}
 
 
+# pump, detector, filter and levels
+
+def blocks_fit(folder, log, vdd):
+    """The sections that a run of decks.blocks_deck in folder gives, with their checks; log is its ngspice log."""
+    folder = Path(folder)
+    levels = spice.values(log)
+    missing = [name for name in ("vmid_v", "vwin_lo_v", "vwin_hi_v") if name not in levels]
+    if missing:
+        raise FitError(f"the blocks run printed no {', '.join(missing)}")
+    pump = decks.table(folder / "pump.txt", ["vsweep", "iup", "idn"])
+    pfd, pfd_checks = pfd_fit(folder / "pfd.raw", vdd)
+    filt, filter_checks = filter_fit(decks.table(folder / "lpf.txt", ["freq", "zin_re", "zin_im", "h_re", "h_im"]))
+    return {
+        "vmid_v": levels["vmid_v"],
+        "pfd": pfd,
+        "pump": {"v": [0.0, *pump["vsweep"].tolist(), vdd], "up_a": [pump["iup"][0], *pump["iup"].tolist(), 0.0],
+                 "dn_a": [0.0, *pump["idn"].tolist(), pump["idn"][-1]],
+                 "source": "dc sweep of the pump at this corner; each current taken to zero at the rail it "
+                           "cannot source beyond"},
+        "filter": filt | {"hold_r1_ohm": HOLD_R1_OHM, "hold_r3_ohm": HOLD_R3_OHM, "hold_source": HOLD_SOURCE},
+        "window": {"hi_v": levels["vwin_hi_v"], "lo_v": levels["vwin_lo_v"], "hysteresis_v": HYSTERESIS_V,
+                   "source": WINDOW_SOURCE},
+        "checks": {"pfd": pfd_checks, "filter": filter_checks},
+    }
+
+
+def unfitted_ring(corner, temp):
+    """Ring inputs that the fit does not measure: the control range, the drift and the ring_carry deck's steps."""
+    if corner not in CARRY_STEP_S or corner not in DITHER_STEP_S:
+        raise FitError(f"no carry step is recorded for corner {corner}")
+    return {"vctrl_span_v": 0.45, "temp_fit_c": temp, "drift_per_c": 0.0,
+            "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
+            "carry_step_s": CARRY_STEP_S[corner], "carry_source": CARRY_SOURCE,
+            "dither_toggle_step_s": DITHER_STEP_S[corner], "dither_toggle_source": DITHER_SOURCE}
+
+
+# one band
+
+def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator):
+    """Parameters for the band in use alone, from blocks_fit's sections and a local fit of the ring.
+
+    band holds the coarse code (mim, mid), the array code and cells on of the fit point (array, cells), the vctrl
+    that the fit is taken about (vctrl_v), the frequency there (frequency_hz), its first and second derivatives
+    in vctrl (slope_hz_per_v, curve_hz_per_v2), and the steps of one array code and one cell (array_step_hz,
+    cell_step_hz). The other bands are left unset, so a run on them fails.
+    """
+    mim = int(band["mim"])
+    if mim not in BANDS:
+        raise FitError(f"MIM band {mim} does not exist")
+    vmid = blocks["vmid_v"]
+
+    # the fit taken again about the model's vmid, exactly for a quadratic
+    away = vmid - band["vctrl_v"]
+    frequency = band["frequency_hz"] + band["slope_hz_per_v"] * away + band["curve_hz_per_v2"] * away ** 2
+    slope = band["slope_hz_per_v"] + 2 * band["curve_hz_per_v2"] * away
+    if not (frequency > 0 and band["array_step_hz"] < 0 and band["cell_step_hz"] < 0):
+        raise FitError(f"the ring fit of band {mim} has no positive frequency or a step that does not slow it")
+
+    # the base holds the mid code in use, so the mid weights are zero
+    period = 1 / frequency
+    fine_step = -band["array_step_hz"] / frequency ** 2
+    cell = -band["cell_step_hz"] / frequency ** 2
+    base = period - band["array"] * fine_step - band["cells"] * cell
+
+    def one(value):
+        unset = [None] * len(value) if isinstance(value, list) else None
+        return [value if index == mim else unset for index in BANDS]
+
+    return Params({
+        "generator": generator,
+        "corner": corner,
+        "vdd_v": vdd,
+        "temp_c": temp,
+        "reference_hz": decks.REFERENCE_HZ,
+        "ring": {
+            "bands": [mim],
+            "mid_code": int(band["mid"]),
+            "vmid_v": vmid,
+            "dither_port": True,
+            "dither_source": "one cell from the ring fit's step between one and three cells on",
+            "period_base_s": one(base),
+            "mid_weight_s": one([0.0] * 6),
+            "fine_weight_s": one([fine_step * (1 << bit) for bit in range(8)]),
+            "dither_weight_s": one(cell),
+            "vctrl_gain": one([slope / frequency, band["curve_hz_per_v2"] / frequency]),
+            "period_centre_s": one(period),
+            "period_curvature_per_s": one(0.0),
+            "source": f"band {mim} alone, fitted at mid {int(band['mid'])} around array code {int(band['array'])}; "
+                      "the base holds that mid code, so no other mid code is fitted",
+            **unfitted_ring(corner, temp),
+        },
+        "divider": {"delay_s": float(divider_delay_s), "first_count": FIRST_COUNT,
+                    "first_count_source": FIRST_COUNT_SOURCE},
+        **{section: blocks[section] for section in ("pfd", "pump", "filter", "window")},
+        "checks": blocks["checks"],
+    })
+
+
 # whole fit
 
 def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
@@ -180,8 +278,8 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     began = time.time()
     run = decks.setup(corner, folder)
     dither = decks.ring_has_dither()
-    segments = decks.ring_segments(run.vdd / 2, dither)
-    texts = {f"ring{mim}": decks.ring_deck(run, mim, segments, dither) for mim in BANDS}
+    segments = {mim: decks.ring_segments(run.vdd / 2, dither, decks.RING_SPAN_S[mim]) for mim in BANDS}
+    texts = {f"ring{mim}": decks.ring_deck(run, mim, segments[mim], dither) for mim in BANDS}
     texts["blocks"] = decks.blocks_deck(run)
     if reuse:
         logs = {name: (run.folder / f"{name}.log").read_text() for name in texts}
@@ -194,26 +292,19 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
 
     bands, divider_delays, ring_checks = [], [], {}
     for mim in BANDS:
-        measured = decks.ring_read(run.folder / f"ring{mim}.raw", segments, run.vdd)
+        measured = decks.ring_read(run.folder / f"ring{mim}.raw", segments[mim], run.vdd)
         if abs(measured.vmid - run.vdd / 2) > 0.01 * run.vdd:
             raise FitError(f"ring{mim}: vmid is {measured.vmid:.4g} V at the operating point, not vdd/2")
         edges, periods = measured.divider_counts
         if edges != periods * (8 + decks.DIVIDER_P):
             raise FitError(f"ring{mim}: the divider counted {edges} ring edges in {periods} periods, "
                            f"not {8 + decks.DIVIDER_P} each")
-        band = ring_band(segments, measured.frequency, dither)
+        band = ring_band(segments[mim], measured.frequency, dither)
         bands.append(band)
         divider_delays.append(measured.divider_delay)
         ring_checks[f"band{mim}"] = band["checks"] | {"centre_hz": band["centre_hz"]}
 
-    blocks_log = logs["blocks"]
-    levels = spice.values(blocks_log)
-    pump = decks.table(run.folder / "pump.txt", ["vsweep", "iup", "idn"])
-    pfd, pfd_checks = pfd_fit(run.folder / "pfd.raw", run.vdd)
-    filt, filter_checks = filter_fit(decks.table(run.folder / "lpf.txt", ["freq", "zin_re", "zin_im", "h_re", "h_im"]))
-    carry = CARRY_STEP_S.get(run.corner)
-    if carry is None:
-        raise FitError(f"no carry step is recorded for corner {corner}")
+    blocks = blocks_fit(run.folder, logs["blocks"], run.vdd)
 
     params = Params({
         "generator": f"python3 -m khatune.model.fit --corner {run.corner} (do not edit)",
@@ -222,7 +313,7 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         "temp_c": run.temp,
         "reference_hz": decks.REFERENCE_HZ,
         "ring": {
-            "vmid_v": levels["vmid_v"],
+            "vmid_v": blocks["vmid_v"],
             "dither_port": dither,
             "dither_source": "dither cell measured on its own port" if dither else
                              "the ring has no dither port, so one fine LSB (fine0 at code 128) stands in for a cell",
@@ -233,27 +324,12 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
             "vctrl_gain": [band["gain"] for band in bands],
             "period_centre_s": [band["centre_period"] for band in bands],
             "period_curvature_per_s": [band["curvature"] for band in bands],
-            "vctrl_span_v": 0.45,
-            "temp_fit_c": run.temp,
-            "drift_per_c": 0.0,
-            "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
-            "carry_step_s": carry,
-            "carry_source": CARRY_SOURCE,
-            "dither_toggle_step_s": carry / 255,
-            "dither_toggle_source": DITHER_SOURCE,
+            **unfitted_ring(run.corner, run.temp),
         },
         "divider": {"delay_s": float(np.median(divider_delays)), "first_count": FIRST_COUNT,
                     "first_count_source": FIRST_COUNT_SOURCE},
-        "pfd": pfd,
-        "pump": {"v": [0.0, *pump["vsweep"].tolist(), run.vdd], "up_a": [pump["iup"][0], *pump["iup"].tolist(), 0.0],
-                 "dn_a": [0.0, *pump["idn"].tolist(), pump["idn"][-1]],
-                 "source": "dc sweep of the pump at this corner; each current taken to zero at the rail it "
-                           "cannot source beyond"},
-        "filter": filt | {"hold_r1_ohm": HOLD_R1_OHM, "hold_r3_ohm": HOLD_R3_OHM, "hold_source": HOLD_SOURCE},
-        "window": {"hi_v": levels["vwin_hi_v"], "lo_v": levels["vwin_lo_v"], "hysteresis_v": HYSTERESIS_V,
-                   "source": WINDOW_SOURCE},
-        "checks": {"ring": ring_checks, "pfd": pfd_checks, "filter": filter_checks,
-                   "divider_delay_spread_s": float(np.ptp(divider_delays))},
+        **{section: blocks[section] for section in ("pfd", "pump", "filter", "window")},
+        "checks": {"ring": ring_checks, **blocks["checks"], "divider_delay_spread_s": float(np.ptp(divider_delays))},
         "run": {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began},
     })
     return params

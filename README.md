@@ -19,7 +19,7 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 ## Results
 
-Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. The runs were made on 2026-12-21 outside the CI sign-off run, each on the circuits of the commit named: the loop bench `benches/loop.py --corner C` at commit 34a6f32 ("loop"), the ring bench by `make ring CORNER=C` at commit 3434ac7 at tt and ss and at commit 10749ea at ff, before iring had its own generator ("ring"), the bias_grid deck at the same commit ("bias_grid"), the ring_carry deck by `signoff sim` ("ring_carry"), the pump bench by `signoff sim` ("pump"), the model bench `benches/model.py --corner C` at commit 26d9bba ("model", whose ring and pump are those of the loop runs), and the logic bench at commit 10749ea ("logic").
+Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. The runs were made on 2026-12-21 outside the CI sign-off run, each on the circuits of the commit named. The ring bench by `make ring CORNER=C` at commit 3434ac7 at tt and ss ("ring") and the bias_grid deck at the same commit ("bias_grid") ran with iring from its own generator. The following runs were made before that generator, on the ring current mirrored from the beta multiplier: the loop bench `benches/loop.py --corner C` at commit 34a6f32 ("loop"), the ring bench at ff by `benches/ring.py --corner ff` at commit 10749ea (the ff column of the "ring" rows), the ring_carry deck with the ring's own bias block by `python3 -m khatune.spice benches/ring_carry.sp --corner C` at commit edee944 ("ring_carry"), the model bench `benches/model.py --corner C` at commit edee944 for tt and ss and in the CI run of d067cf8 for ff ("model", whose ring and pump are those of the loop runs), and the phase-step agreement by the loop bench at commit c172684 for tt and 7607f8b for ss and ff, on the same circuits as "loop" ("loop, step"). The pump bench by `signoff sim` ("pump") and the logic bench at commit 10749ea ("logic") do not use iring.
 
 | Figure | tt | ss | ff | Limit | Run, kind |
 |---|---|---|---|---|---|
@@ -29,6 +29,8 @@ Every figure below is from schematic simulation or from the edge-by-edge model f
 | Supply power in lock, transistor run | 6.80 mW | 5.43 mW | 8.90 mW | ≤ 18 mW at tt | loop, schematic |
 | Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 227 fC | 222 fC | 238 fC | > 0 | loop, schematic |
 | Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | loop, schematic |
+| Phase-step agreement over the first 2 µs after a 1 ns step, model against the settling run | 8.39 % | 10.26 % | 9.82 % | ≤ 20 % (step_agreement) | loop, step; model against schematic with fitted ring |
+| Phase error at 0.5, 1 and 2 µs, settling run and model | 494, −848, 421 ps; 541, −815, 452 ps | 454, −894, 376 ps; 512, −844, 427 ps | 521, −829, 449 ps; 563, −806, 463 ps | | loop, step |
 | Codes (MIM, mid, fine word / 256) | 1, 40, 133.01 | 0, 47, 131.32 | 3, 18, 128.80 | | loop |
 | Kvco of the fit near 1.0 GHz | 2.53 %/V | 1.46 %/V | 3.71 %/V | | loop, schematic |
 | CPU of the search, settling run and transistor runs; bench wall time | 235, 583, 233 s; 987 s | 226, 590, 222 s; 979 s | 272, 592, 262 s; 1049 s | | loop |
@@ -38,19 +40,19 @@ Every figure below is from schematic simulation or from the edge-by-edge model f
 | Largest fine step (codes 1, 253 and every carry) | 1.182 MHz | 1.468 MHz | 0.971 MHz | ≤ 2.5 MHz | ring, schematic |
 | Ring drift from −40 to 125 °C with its bias block | 3.89 % | 10.95 % | 8.8 % | 5 % (plan) | ring, schematic |
 | Fine reach from mid code over that drift | 1.87 | 0.736 (unmet) | 0.748 (unmet) | ≥ 1 | ring, schematic |
-| Time step of a 127/128 carry crossing | −0.75 ps | −2.39 ps (unmet) | −0.70 ps | ±1.37 ps (carry_crossing) | ring_carry, schematic |
-| Time step of one dither cell toggled at the reference rate | −0.08 ps | −0.04 ps | −0.04 ps | | ring_carry, schematic |
+| Time step of a 127/128 carry crossing | −0.78 ps | −2.19 ps (unmet) | −0.28 ps | ±1.37 ps (carry_crossing) | ring_carry, schematic |
+| Time step of one dither cell toggled at the reference rate | −0.108 ps | −0.074 ps | −0.071 ps | | ring_carry, schematic |
 | Pump up/dn mismatch at vmid − 0.45 V, vmid, vmid + 0.45 V | +1.95, +0.19, −1.25 % | +2.13, +0.50, −2.05 % | +1.97, −0.23, −1.66 % | ±3 %, ±1 % at vmid | pump, schematic |
 | Spread of the static offset, 30 mismatch samples | 17.4 ps sigma | | | ≤ 50 ps | pump, schematic |
 | Static phase error with mismatch, worst corner plus 3 sigma | 93.9 ps | | | ≤ 150 ps | loop and pump |
-| Model fine step against the ring's | −0.019 % | −0.024 % | −0.011 % | ±2 % | model |
+| Model fine step against the ring's | −0.015 % | +0.048 % | −0.009 % | ±2 % | model |
 | Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | model |
-| Largest spur over the plan's channels, 2 % pump mismatch added | −40.7 dBc | −40.2 dBc | −40.7 dBc | ≤ −35 dBc at tt | model |
-| Closed-loop bandwidth and peaking | 2.38 MHz, 0.85 dB | 1.58 MHz, 0.89 dB | 3.19 MHz, 0.89 dB | 1.2 to 5 MHz, ≤ 3 dB | model |
+| Largest spur over the plan's channels, 2 % pump mismatch added | −40.8 dBc | −40.2 dBc | −40.8 dBc | ≤ −35 dBc at tt | model |
+| Closed-loop bandwidth and peaking | 2.32 MHz, 0.86 dB | 1.48 MHz, 0.92 dB | 3.16 MHz, 0.90 dB | 1.2 to 5 MHz, ≤ 3 dB | model |
 | Cold start to lock flag, worst of the channels, gaps and retries | 89.0 µs | 89.0 µs | 89.0 µs | ≤ 100 µs | model with the RTL |
 | Logic bench failures and cases | 0 of 15 | | | 0, ≥ 10 | logic, model with the RTL |
 
-The jitter, the temperature ramp, the phase-step agreement between the model and the transistors, and the logic's OpenROAD flow are not built yet, and the drift and overlap rows that are unmet stand in `signoff/pending` with their reasons. The lock transient at tt, from the loop run's settling run:
+The ring bench's sweeps were shortened at commit edee944: the ends of the control range now run after the vmid sweep with windows of 3.3 periods of each code, and the fine codes count 10 periods. The "ring" rows at tt and ss come from the earlier sweeps. Before the ring current generator, the whole `.ci/run` on a clean clone of commit d067cf8 with an empty HOME read with the shortened sweeps a range of 0.622 to 1.813, 0.480 to 1.457 and 0.842 to 2.398 GHz, a least overlap of 65.8, 2.0 and 89.3 %, a largest fine step of 1.190, 1.329 and 0.963 MHz, a drift of 21.0, 34.5 and 8.8 % and a fine reach over drift of 0.363, 0.234 and 0.749 at tt, ss and ff, where the earlier sweeps read a least overlap of 70.5, 8.6 and 97.4 % (commit 10749ea). At the top of band 0 at ss, where the control voltage then moved the ring by about 1.1 %/V against a mid step of 0.94 %, the overlap is a small difference of large figures, and the two benches differ by more there than elsewhere. The jitter, the temperature ramp and the logic's OpenROAD flow are not built yet, the phase-step agreement against the whole transistor loop (`make loop-full`) has not been run, and the drift and overlap rows that are unmet stand in `signoff/pending` with their reasons. In the phase-step run at tt the model corrects the first 20 cycles faster than the settling run (by up to 84 ps, at cycle 14) and its divider edge then stays about 20 ps later over the second microsecond. The sawtooth of the fraction pattern, about 1.9 ns peak to peak, is the same in both. The lock transient at tt, from the loop run's settling run:
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
@@ -123,11 +125,12 @@ After software writes the ratio and mode and sets ctrl.enable, the sequencer shu
 
 `benches/loop.py` is the command bench `loop` of `signoff/khatune.toml`. The whole loop on transistors takes over an hour of one core a corner, so sign-off runs it in the specification's two-run form, on the channel N = 10 + 512/65536 (1.000781 GHz).
 
-1. Code search and fit, in one ngspice process: the oscillator side (bias, ring, divider, output buffer and its load) with vctrl driven at vmid. The MIM band is the one whose centre at mid 32 is nearest the target, the mid code is found by successive approximation, and the fine word by interpolation between array codes four apart around an estimate from codes 96 and 160. The same process then measures the ring at vmid ± 0.2 V and with three dither cells on, which gives the fit of frequency against vctrl, array code and dither cells around the channel.
+1. Code search and fit, in one ngspice process: the oscillator side (bias, ring, divider, output buffer and its load) with vctrl driven at vmid. The MIM band is the one whose centre at mid 32 is nearest the target, the mid code is found by successive approximation, and the fine word by interpolation between array codes four apart around an estimate from codes 96 and 160. The same process then measures the ring at vmid ± 0.2 V and with three dither cells on, which gives the fit of frequency against vctrl, array code and dither cells around the channel. The model's blocks deck (pump, detector, filter and bias levels, see `doc/model.md`) runs beside it in its own ngspice process, and takes less CPU than the search (180 against 430 s at tt in the run of commit c172684).
 2. Settling run: bias, detector, pump, filter and window comparator on transistors, the ring and divider as one phase integrator fitted in step 1 (the divider's output edge through a kit buffer), and both modulators from the RTL through `d_cosim`. The loop closes with a 1 ns start error and runs 5 µs. It gives the lock decision and the static phase error, both over the last two fraction patterns (2 × 128 reference cycles), because the divider's phase error is a sawtooth of about ±1 ring period over each pattern.
-3. Transistor run: the whole core on transistors, from the settling run's codes and filter voltages and with both modulators loaded with the settling run's state at a point where the next ten cycles ask for two moduli at least. It is run twice, with the first compared edges 150 ps apart in either direction. Each divider period must hold exactly the modulus that p asked for (counted in ring edges), the sequence must equal the settling run's, and the filter must take more charge in the run where the divider lags. It gives the power.
+3. Model step: the edge-by-edge model of the band in use, with the blocks deck's pump, detector and filter, the ring fitted in step 1 and the divider delay of the settling run's behavioural divider. It starts from the settling run's first phase error and filter voltages and takes the settling run's moduli and dither cells, cycle for cycle. `step_agreement_pct` is the largest difference of the two phase-error trajectories over the first 2 µs, relative to the 1 ns step.
+4. Transistor run: the whole core on transistors, from the settling run's codes and filter voltages and with both modulators loaded with the settling run's state at a point where the next ten cycles ask for two moduli at least. It is run twice, with the first compared edges 150 ps apart in either direction. Each divider period must hold exactly the modulus that p asked for (counted in ring edges), the sequence must equal the settling run's, and the filter must take more charge in the run where the divider lags. It gives the power.
 
-`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The whole loop on transistors stays as `make loop-full`, which locked at tt, ss and ff on the first ring (4007, 3744 and 4322 s of CPU in the CI run of 2026-12-20); it has not been run on the present ring with its floorplan loads and dither cells. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
+`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The whole loop on transistors stays as `make loop-full`, which locked at tt, ss and ff on the first ring (4007, 3744 and 4322 s of CPU in the CI run of 2026-12-20); it has not been run on the present ring with its floorplan loads and dither cells. It makes the same phase-step comparison against the whole loop, with the transistor divider's delay and the moduli and dither cells read from the logic lines, and prints it as `step_agreement_pct` with `step_transistor_*`. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
 
 | Figure | Run | Meaning |
 |---|---|---|
@@ -137,6 +140,10 @@ After software writes the ratio and mode and sets ctrl.enable, the sequencer shu
 | transistor_moduli | transistor | p over the ten cycles |
 | charge_difference_fc | transistor | filter charge of the lagging run less that of the leading run, from the filter's node voltages and nominal capacitors |
 | power_mw | transistor | mean power of the IP's supply over the ten cycles, the logic's drivers included and the clock load's supply excluded |
+| step_agreement_pct | settling and model | largest difference of the model's phase error from the settling run's over the first 2 µs after the first compared edge, relative to 1 ns |
+| step_start_ps | settling | first phase error of the step, which the model starts from |
+| step_settling_Tus_ps, step_model_Tus_ps | settling and model | the two phase errors at T = 0.5, 1 and 2 µs after the first compared edge |
+| model_divider_delay_ps | settling | the behavioural divider's delay from its phase to the div edge, as the model takes it |
 | *_cpu_s, wall_s | | CPU time of each ngspice run, and the bench's wall time |
 
 ## Documents
