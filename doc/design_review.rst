@@ -24,7 +24,7 @@ Findings on the plan
      - A fine code adds a fixed capacitance, so its frequency step grows as f². At ff on the 0.9 GHz band 125 codes reach 8.3% against 10% drift, and at ss on the 1.2 GHz band code 1 steps 3.0 MHz. No single unit passed both with ±25% spread.
      - high
      - Ring drift is held within 5% by the bias current's temperature coefficient, and the fine unit grows with the MIM bits, so its relative step stays within ±20% over the bands in use.
-     - Exists: the ring bench's rows fine_step (codes 1 to 3, 252 to 255 and every carry on the fastest and slowest bands in use) and fine_drift (reach from mid code over the drift at -40, 27 and 125 °C on every band in use), at every corner. fine_step is met (1.20 MHz at tt, 1.38 MHz at ss). fine_drift is missed (0.36 at tt, 0.23 at ss) and pending, because the bias temperature coefficient is not built (ring_bias_tc).
+     - Exists: the ring bench's rows fine_step (codes 1 to 3, 252 to 255 and every carry on the fastest and slowest bands in use) and fine_drift (reach from mid code over the drift at -40, 27 and 125 °C on every band in use), at every corner. fine_step is met (1.18 MHz at tt, 1.47 MHz at ss and 1.11 MHz at ff). With the ring current's own generator fine_drift is met at tt (1.87) and missed at ss (0.74) and ff (0.69), and pending, because no one coefficient suits the three corners (ring_bias_tc).
    * - 3
      - The MIM search compared the target with band centres, so it could keep a band whose reach ends short of the target (centres 0.90 and 1.10 GHz, N = 10.6). The retry repeated the same choice.
      - high
@@ -54,7 +54,7 @@ Findings on the plan
      - With the detector's half-period delay the planned filter had about 49° of margin, and at ss with Icp·Kvco 60% high peaking reached 3.6 dB.
      - medium
      - R1 ≈ 40 kΩ, C1 ≈ 25 pF, C2 ≈ 0.4 pF, third pole near 50 MHz, Icp·Kvco within ±40% over corners.
-     - Exists: the model bench's bandwidth and peaking at every corner (2.32, 1.48 and 3.16 MHz, 0.86, 0.92 and 0.90 dB at tt, ss and ff, model bench at commit edee944 for tt and ss and in the CI run of d067cf8 for ff). The loop bench's phase-step agreement between the model and the settling run (step_agreement) is 8.4, 10.3 and 9.8 % at tt, ss and ff; the same comparison against the whole transistor loop (make loop-full) has not been run.
+     - Exists: the model bench's bandwidth and peaking at every corner (2.32, 1.48 and 3.16 MHz, 0.86, 0.92 and 0.90 dB at tt, ss and ff, model bench at commit edee944 for tt and ss and in the CI run of d067cf8 for ff, before the ring current generator). The loop bench's phase-step agreement between the model and the settling run (step_agreement) is 8.5, 8.0 and 9.2 % at tt, ss and ff (loop bench at commit ec92c3c); the same comparison against the whole transistor loop (make loop-full) has not been run.
    * - 9
      - CI time: the ring bench as one process per corner took about 40 minutes and the critical path 62 to 78 minutes against an aim of 30.
      - high
@@ -120,7 +120,7 @@ Cases from a second reading
      - The tracker rests beside the fine array's major carry, and 20 ps of turn-off skew over the 128 units that swap there gives a −32 dBc tone at 1.56 MHz that settled per-code steps do not show.
      - medium
      - The case held, and more strongly than written: with the fine lines driven straight from the logic, each loaded by its own weight, one crossing moved the ring by -30.5 ps at tt. Each fine line now has the same driver and the same load inside the ring (dummy switch pairs), so the eight lines switch together. The phase step of a crossing is still to be carried into the model's spur and jitter.
-     - Exists: the ring_carry bench and the project's row carry_crossing (at most 1.37 ps either way, which keeps the slowest beat at -35 dBc before the loop): -0.78 ps at tt and -0.28 ps at ff, met, and -2.19 ps at ss, unmet and pending (ring_carry deck with the ring's own bias block, commit edee944). The dither now toggles three cells beside the array, so the carry is crossed only when the tracker moves the code, and the model's spur takes the crossing step as an input. Pending: balance at ss (segmented upper fine bits), and the crossing step in a jitter estimate (fine_carry_skew).
+     - Exists: the ring_carry bench and the project's row carry_crossing (at most 1.37 ps either way, which keeps the slowest beat at -35 dBc before the loop): -0.78 ps at tt and -0.28 ps at ff, met (ring_carry deck with the ring's own bias block before the ring current generator, commit edee944), and -2.51 ps at ss with the generator (commit ec92c3c), unmet and pending. The dither now toggles three cells beside the array, so the carry is crossed only when the tracker moves the code, and the model's spur takes the crossing step as an input. Pending: balance at ss (segmented upper fine bits), and the crossing step in a jitter estimate (fine_carry_skew).
    * - 3
      - A ratio change after lock restarts the search while clk_out stays on, so the clock tree sees up to about 1.3 GHz during the mid trials, and keeps a wrong frequency on calibration failure.
      - medium

@@ -54,7 +54,7 @@ The fine lines came straight from the logic's buffers, each loaded by its own we
 
 ### Carry deck on an ideal current
 
-The ring_carry deck fed the ring 20 µA from an ideal source in place of its bias block. It now takes iring from the bias block, as every other ring bench does, and counts 30 crossings from 60 ns in place of 40 from 100 ns to save a quarter of its time. On 2026-12-21, before iring had its own generator (`python3 -m khatune.spice benches/ring_carry.sp --corner C` at commit edee944, schematic), one crossing moved the ring by -0.78, -2.19 and -0.28 ps at tt, ss and ff, and one dither toggle by -0.108, -0.074 and -0.071 ps. The model's spur takes these figures. The ss crossing still misses the row carry_crossing.
+The ring_carry deck fed the ring 20 µA from an ideal source in place of its bias block. It now takes iring from the bias block, as every other ring bench does, and counts 30 crossings from 60 ns in place of 40 from 100 ns to save a quarter of its time. On 2026-12-21, before iring had its own generator (`python3 -m khatune.spice benches/ring_carry.sp --corner C` at commit edee944, schematic), one crossing moved the ring by -0.78, -2.19 and -0.28 ps at tt, ss and ff, and one dither toggle by -0.108, -0.074 and -0.071 ps. The model's spur takes these figures. The ss crossing still misses the row carry_crossing. With the ring current generator the ss crossing moves the ring by -2.51 ps and a dither toggle by -0.084 ps (the same command at commit ec92c3c, schematic), so the ring's slower current at 125 C does not close the gap.
 
 ### Cycle count past the end of the run
 
@@ -116,7 +116,7 @@ The first run of the side sweeps stopped at ss with a time step of 2.5e-23 s at 
 
 ### Drift with the ring's own bias block
 
-With iring from the bias block rather than a fixed 20 uA, the ring runs faster as it heats. At tt (ring bench, schematic, fixed codes at fine mid and vmid) it rose from 1.0788 to 1.2902 GHz between -40 and 125 C on band 1 at mid 11 and from 0.8774 to 1.0619 GHz on band 2 at mid 0, a spread of 21.0% at worst. The fine array reaches 6.42% from its mid code, so fine_reach_over_drift is 0.364 against 1. At ss the spread is 34.5% and the figure 0.234. The bias current's temperature coefficient must fall, towards the -1300 ppm/K that the constant-current drift runs called for (Temperature drift differs between bands), before the row can be met. The bias block now gives iring its own generator (Bias, Ring current that rose with temperature), which meets the row at tt but not at ss.
+With iring from the bias block rather than a fixed 20 uA, the ring runs faster as it heats. At tt (ring bench, schematic, fixed codes at fine mid and vmid) it rose from 1.0788 to 1.2902 GHz between -40 and 125 C on band 1 at mid 11 and from 0.8774 to 1.0619 GHz on band 2 at mid 0, a spread of 21.0% at worst. The fine array reaches 6.42% from its mid code, so fine_reach_over_drift is 0.364 against 1. At ss the spread is 34.5% and the figure 0.234. The bias current's temperature coefficient must fall, towards the -1300 ppm/K that the constant-current drift runs called for (Temperature drift differs between bands), before the row can be met. The bias block now gives iring its own generator (Bias, Ring current that rose with temperature), which meets the row at tt but not at ss or ff.
 
 ### Control range at the top of band 0 at ss
 
@@ -140,7 +140,7 @@ The first grid deck swept temperature with `dc vsup ... temp -40 125 82.5`, whos
 
 iring was a mirror of the beta multiplier, whose current rises by 2700 ppm/K (bias_grid at tt, schematic) and speeds the ring further as it heats (Drift with the ring's own bias block). iring now has its own generator. A follower holds the vgs of an lvt sense device, taken at 5 uA from the core, across a 55 kohm n+ diffusion resistor, and two mirrors copy the resistor's 10 uA as 20 uA. The bias_grid runs (schematic) give 23.03, 20.04 and 16.69 uA at -40, 27 and 125 C at tt, a coefficient of -1919 ppm/K, with -1953 and -1841 ppm/K at ss and ff and a change of 1.6 % from 1.71 to 1.89 V. icp_ref and icomp still come from the multiplier and did not move (10.00 uA and +2703 ppm/K at tt). The block's own power rose from 0.063 to 0.125 mW at tt. With a res_high_po resistor the same generator fell by only 980 ppm/K and moved by -8 and +12 % at ss and ff (27 C, 1.8 V), while the diffusion resistor moves it by -3 and +5 %. Since the sense device is fed from the core, the generator starts with the core and has no start-up of its own. The bias_startup runs at every corner at -40 and 125 C bring iring to 90 % within 74 to 262 ns of en.
 
-In the ring bench (make ring, schematic) the ring now drifts by 3.89 % at tt and 10.95 % at ss from -40 to 125 C, against 21.0 and 34.5 % before, and fine_reach_over_drift is 1.87 at tt and 0.736 at ss. At ss the fastest code of band 1 (mid 0) limits the row with a drift of 10.95 % against a reach of 8.06 %, as the ring_current_sweep runs foresaw. The coarse range is 0.622 to 1.813 GHz at tt and 0.460 to 1.413 GHz at ss. The least overlap at ss rose from 8.6 to 49.8 %, because the smaller iring at 125 C leaves the control voltage a larger share of the starve current and band 0 gains 1.99 %/V. At ff the ring_bias_drift runs give 1.8 to 7.0 % on its codes, and ring_bias_reach puts the slowest code at 0.876 GHz at -40 C, against 0.842 GHz before and 0.9 GHz allowed. The ring_bias_drift runs also show a steadier gain, 2.63, 2.44 and 2.10 %/V at -40, 27 and 125 C at tt on band 1 mid 32, where the beta multiplier gave 4.71 to 1.18 %/V.
+In the ring bench (make ring at commit 3434ac7, with the sweeps of before their shortening, schematic) the ring now drifts by 3.89 % at tt and 10.95 % at ss from -40 to 125 C, against 21.0 and 34.5 % before, and fine_reach_over_drift is 1.87 at tt and 0.736 at ss. At ss the fastest code of band 1 (mid 0) limits the row with a drift of 10.95 % against a reach of 8.06 %, as the ring_current_sweep runs foresaw. The coarse range is 0.622 to 1.813 GHz at tt and 0.460 to 1.413 GHz at ss. The least overlap at ss rose from 8.6 to 49.8 %, because the smaller iring at 125 C leaves the control voltage a larger share of the starve current and band 0 gains 1.99 %/V. At ff the ring_bias_drift runs gave 1.8 to 7.0 % on its codes, and ring_bias_reach put the slowest code at 0.876 GHz at -40 C, against 0.842 GHz before and 0.9 GHz allowed. The ring bench at ff (`KHATUNE_RING_JOBS=2 python3 benches/ring.py --corner ff` at commit ec92c3c, shortened sweeps, schematic) gives a range of 0.876 to 2.458 GHz, a least overlap of 45.2 % and a largest fine step of 1.108 MHz. There the ring slows as it heats, because the current falls faster than the ring's own drift at ff asks for. Band 2 mid 63 falls by 9.29 % from 1.0167 to 0.9302 GHz against a reach of 6.38 %, so fine_reach_over_drift is 0.687, and band 3 mid 55 gives 0.693 (8.44 % against 5.85 %). The ring_bias_drift runs also show a steadier gain, 2.63, 2.44 and 2.10 %/V at -40, 27 and 125 C at tt on band 1 mid 32, where the beta multiplier gave 4.71 to 1.18 %/V.
 
 ### Threshold-referenced source with its own loop
 
