@@ -15,11 +15,11 @@ from khatune.model.params import Params, save_params
 
 BANDS = range(4)
 
-# carry and dither time steps come from the ring_carry deck, which this fit does not run
-CARRY_STEP_S = {"tt": -0.78e-12, "ss": -2.19e-12, "ff": -0.28e-12}
-DITHER_STEP_S = {"tt": -0.108e-12, "ss": -0.074e-12, "ff": -0.071e-12}
-CARRY_SOURCE = ("ring_carry deck with the ring's own bias block, run at each corner on 2026-12-21 (schematic): time "
-                "step of one 127/128 crossing")
+# carry and dither time steps come from the ring_carry bench, which this fit does not run
+CARRY_STEP_S = {"tt": -0.91e-12, "ss": -2.51e-12, "ff": -0.017e-12}
+DITHER_STEP_S = {"tt": -0.110e-12, "ss": -0.084e-12, "ff": -0.089e-12}
+CARRY_SOURCE = ("ring_carry bench with the ring's own bias block and its ring current generator, run at each corner "
+                "on 2026-12-21 (schematic): time step of one 127/128 crossing")
 DITHER_SOURCE = "the same ring_carry runs: time step of one dither cell toggled at the reference rate"
 WINDOW_SOURCE = "levels from the bias ladder at this corner; hysteresis from the wincomp_ramp sizing bench at tt"
 HYSTERESIS_V = 10.4e-3

@@ -385,3 +385,14 @@ The channel and the fine word left rising-edge registers for the modulators' fal
 ### Forced flags that hid the model's own
 
 The cases that force the first acquire to fail first replaced the model's wide flag for the whole case, so after the retry the lock detector never saw the model's own flag. A new case that lets the first acquire run out its time at N = 10.5 then reported a lock on the retry, although the retry ran on band 0, whose slowest code reaches only 1.063 GHz at tt. With the model's flag passed through outside the forced cycles, that retry ends in cal_fail as the sequence prescribes, because the target sits near the centre of band 1 and neither neighbour reaches it. The forced cases now add their flags to the model's, and the time-out case uses a target between two band centres, where both bands reach.
+
+## Sign-off run
+
+### Sign-off time
+
+The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, against the plan's 40 minutes. It ran about 590 CPU-minutes on eight cores, so even a perfect packing would have needed 74 minutes. Three things stretched it further. The ring_carry deck ran its five transients one after another in one ngspice process (about 1400 s of CPU a corner) and started only after 70 minutes, the loop bench's chain of single runs (about 1600 s of CPU) shared the cores with up to forty other processes and took 68 minutes, and the model's fault run repeated its longest ring deck alone at the end (845 s).
+
+- The ring_carry cases now run as five processes side by side (`benches/ring_carry.py`). At tt they took 291 s of wall time and gave the same figures as the single deck to six digits (carry −0.780 ps).
+- Each of the model's band decks is split in two, the fine codes with the cell step and the mid codes with the vctrl holds, so that its nine decks run at once and the fault run takes half a band's time. The ring decks use KLU, which ran about 10 % faster than the default solver on a part of the ring bench's sweep.
+- The ring, model and ring_carry benches start their ngspice runs at nice 10, so that the loop bench's single runs keep a whole core, and the ring bench takes six runs a corner.
+- Raising the ring bench's sweep step from 20 to 40 ps moved the frequency at band 0 by up to 1 % and a mid step by up to 22 %, and device bypass moved it by 0.27 %, so both were dropped. Static code lines driven through 1 kΩ in place of kit buffers saved only 15 % of a sweep's time and were dropped as well.
