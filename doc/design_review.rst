@@ -120,7 +120,7 @@ Cases from a second reading
      - The tracker rests beside the fine array's major carry, and 20 ps of turn-off skew over the 128 units that swap there gives a −32 dBc tone at 1.56 MHz that settled per-code steps do not show.
      - medium
      - The case held, and more strongly than written: with the fine lines driven straight from the logic, each loaded by its own weight, one crossing moved the ring by -30.5 ps at tt. Each fine line now has the same driver and the same load inside the ring (dummy switch pairs), so the eight lines switch together. The phase step of a crossing is still to be carried into the model's spur and jitter.
-     - Exists: the ring_carry bench and the project's row carry_crossing (at most 1.37 ps either way, which keeps the slowest beat at -35 dBc before the loop): -0.78 ps at tt and -0.28 ps at ff, met (ring_carry deck with the ring's own bias block before the ring current generator, commit edee944), and -2.51 ps at ss with the generator (commit ec92c3c), unmet and pending. The dither now toggles three cells beside the array, so the carry is crossed only when the tracker moves the code, and the model's spur takes the crossing step as an input. Pending: balance at ss (segmented upper fine bits), and the crossing step in a jitter estimate (fine_carry_skew).
+     - Exists: the ring_carry bench and the project's row carry_crossing (at most 1.37 ps either way, which keeps the slowest beat at -35 dBc before the loop): -0.91 ps at tt and -0.02 ps at ff, met, and -2.51 ps at ss, unmet and pending (ring_carry bench with the ring's own bias block and its ring current generator, commit fbc585e at tt and ff and ec92c3c at ss, schematic). The dither now toggles three cells beside the array, so the carry is crossed only when the tracker moves the code, and the model's spur takes the crossing step as an input. Pending: balance at ss (segmented upper fine bits), and the crossing step in a jitter estimate (fine_carry_skew).
    * - 3
      - A ratio change after lock restarts the search while clk_out stays on, so the clock tree sees up to about 1.3 GHz during the mid trials, and keeps a wrong frequency on calibration failure.
      - medium
