@@ -364,6 +364,10 @@ The model bench gave each of its block decks 30 minutes. In the first CI run wit
 
 The ring decks stepped vctrl once through five levels from vmid − 0.45 V to vmid + 0.45 V at the end of each band's run and fitted a quadratic to them. The ring still drifts by several hundred ppm over that run (the centre holds of band 0 spread by 860 ppm at tt), and a drift that slows down adds curvature of its own. When the decks were split in two so that a band's runs go side by side, the vctrl steps came about 250 ns earlier in band 0's run and its curvature k2 doubled, from −0.0010 to −0.0021 per V² (`benches/model.py --corner tt`, schematic). The worst bandwidth then moved from 2.32 MHz at channel 10 to 2.10 MHz at channel 12. Each end of the range is now held between two holds at vmid and read against their mean, as the codes are, and k1 and k2 are the quadratic through the two ends and vmid.
 
+### Retry band at the top of the range at ff
+
+With the ring current generator the ring runs faster at ff and −40 °C, and band 1's slowest code reaches only 1.2204 GHz at vmid and 1.2041 GHz at vmid − 0.45 V (ring bench at commit ec92c3c, schematic). The logic bench's case retry_after_failed_band takes the first channel between two band centres, which at ff is N = 12, forces the first band (2) to fail and retries on band 1, which cannot come down to 1.2 GHz, so the lock flag is never set and the model bench counts the case as 200 µs (`benches/model.py --corner ff` at commit a8e7cb3). Only band 2 reaches that channel at ff. Not fixed yet: band 1 needs a slower bottom at ff (a heavier top mid bit on the fast bands, or less current from the generator at −40 °C), and the row lock_time is pending.
+
 ## Control logic
 
 ### Lock judged by a 1 ns phase error
