@@ -269,7 +269,9 @@ def deck(run, segments, step, title, header):
     lines += [f"vcontrol vcontrol vss {pwl(points)}", f"rcontrol vcontrol vctrl {SOURCE_OHMS}"]
 
     stop = windows[-1][1]
-    lines += [OPTIONS, ".control", f"tran {step / 2:.6g} {stop:.12g} 0 {step:.6g}", "write ring.raw v(osc)", ".endc",
+    # only osc is kept, since sign-off runs many such jobs at once and each would hold every node of its sweep
+    lines += [OPTIONS, ".save v(osc)", ".control", f"tran {step / 2:.6g} {stop:.12g} 0 {step:.6g}", "write ring.raw v(osc)",
+              ".endc",
               ".end"]
     return "\n".join(lines) + "\n", windows
 
