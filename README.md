@@ -19,40 +19,37 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 ## Results
 
-Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. The runs were made on 2026-12-21 outside the CI sign-off run, each on the circuits of the commit named. These ran with iring from its own generator: the loop bench `benches/loop.py --corner C` at commit ec92c3c ("loop", and "loop, step" for its phase-step agreement), the ring bench by `make ring CORNER=C` at commit 3434ac7 at tt and ss, with the sweeps of before commit edee944, and by `KHATUNE_RING_JOBS=2 python3 benches/ring.py --corner ff` at commit ec92c3c ("ring"), the bias_grid deck at commit 3434ac7 ("bias_grid"), and the ring_carry deck at ss by `python3 -m khatune.spice benches/ring_carry.sp --corner ss` at commit ec92c3c ("ring_carry"). These ran before that generator, on the ring current mirrored from the beta multiplier: the ring_carry deck with the ring's own bias block at tt and ff by the same command at commit edee944 ("ring_carry"), and the model bench `benches/model.py --corner C` at commit edee944 for tt and ss and in the CI run of d067cf8 for ff ("model"). The pump bench by `signoff sim` ("pump") and the logic bench at commit 10749ea ("logic") do not use iring.
+Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. Unless the last column says otherwise, each figure comes from the whole `.ci/run` on a clean clone of commit 5856d2b with an empty HOME, run on 2026-12-21 ("CI"), whose tests took 51 s and sign-off 5687 s of wall time and printed SIGNOFF OPEN, with the three planted faults caught. The ring current at three temperatures comes from the bias_grid deck at commit 3434ac7 ("bias_grid").
 
 | Figure | tt | ss | ff | Limit | Run, kind |
 |---|---|---|---|---|---|
-| Loop locked at N = 10 + 1/128 (settling run and both transistor runs) | 1 | 1 | 1 | 1 (lock_typical, lock_corners) | loop, schematic |
-| Static phase error, settling run, mean over the last two fraction patterns | −18.9 ps | −39.6 ps | −10.0 ps | ±150 ps | loop, schematic with fitted ring |
-| Change of that mean between the two patterns | 2.7 ps | 4.3 ps | 0.2 ps | 50 ps (lock decision) | loop |
-| Supply power in lock, transistor run | 6.84 mW | 5.26 mW | 9.30 mW | ≤ 18 mW at tt | loop, schematic |
-| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 227 fC | 215 fC | 256 fC | > 0 | loop, schematic |
-| Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | loop, schematic |
-| Phase-step agreement over the first 2 µs after a 1 ns step, model against the settling run | 8.54 % | 8.03 % | 9.24 % | ≤ 20 % (step_agreement) | loop, step; model against schematic with fitted ring |
-| Phase error at 0.5, 1 and 2 µs, settling run and model | 491, −848, 422 ps; 535, −818, 449 ps | 462, −855, 392 ps; 532, −817, 443 ps | 481, −852, 437 ps; 530, −819, 459 ps | | loop, step |
-| Codes (MIM, mid, fine word / 256) | 1, 40, 133.58 | 0, 42, 127.91 | 3, 27, 129.20 | | loop |
-| Kvco of the fit near 1.0 GHz | 2.52 %/V | 2.06 %/V | 2.82 %/V | | loop, schematic |
-| CPU of the search, blocks deck, settling run, latency run and the two transistor runs; bench wall time | 397, 190, 1221, 74, 187, 189 s; 2007 s | 399, 193, 1144, 64, 154, 156 s; 1867 s | 510, 202, 1256, 80, 206, 208 s; 2104 s | | loop |
+| Loop locked at N = 10 + 1/128 (settling run and both transistor runs) | 1 | 1 | 1 | 1 (lock_typical, lock_corners) | CI loop, schematic |
+| Static phase error, settling run, mean over the last two fraction patterns | −18.9 ps | −39.6 ps | −10.0 ps | ±150 ps | CI loop, schematic with fitted ring |
+| Supply power in lock, transistor run | 6.84 mW | 5.26 mW | 9.30 mW | ≤ 18 mW at tt | CI loop, schematic |
+| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 227 fC | 215 fC | 256 fC | > 0 | CI loop, schematic |
+| Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | CI loop, schematic |
+| Phase-step agreement over the first 2 µs after a 1 ns step, model against the settling run | 8.54 % | 8.02 % | 9.25 % | ≤ 20 % (step_agreement) | CI loop; model against schematic with fitted ring |
+| Codes (MIM, mid, fine word / 256) | 1, 40, 133.58 | 0, 42, 127.91 | 3, 27, 129.20 | | CI loop |
+| Kvco of the fit near 1.0 GHz | 2.52 %/V | 2.06 %/V | 2.82 %/V | | CI loop, schematic |
 | Ring current at −40, 27 and 125 °C, 1.8 V | 23.03, 20.04, 16.69 µA | 22.29, 19.37, 16.05 µA | 24.08, 21.03, 17.69 µA | | bias_grid, schematic |
-| Lowest and highest coarse frequency, vctrl at vmid | 0.622, 1.813 GHz | 0.460, 1.413 GHz | 0.876, 2.458 GHz | ≤ 0.9, ≥ 1.2 GHz | ring, schematic |
-| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 73.2 % | 49.8 % | 45.2 % | ≥ 25 % | ring, schematic |
-| Largest fine step (codes 1, 253 and every carry) | 1.182 MHz | 1.468 MHz | 1.108 MHz | ≤ 2.5 MHz | ring, schematic |
-| Ring drift from −40 to 125 °C with its bias block | 3.89 % | 10.95 % | 9.29 % | 5 % (plan) | ring, schematic |
-| Fine reach from mid code over that drift | 1.87 | 0.736 (unmet) | 0.687 (unmet) | ≥ 1 | ring, schematic |
-| Time step of a 127/128 carry crossing | −0.78 ps | −2.51 ps (unmet) | −0.28 ps | ±1.37 ps (carry_crossing) | ring_carry, schematic |
-| Time step of one dither cell toggled at the reference rate | −0.108 ps | −0.084 ps | −0.071 ps | | ring_carry, schematic |
-| Pump up/dn mismatch at vmid − 0.45 V, vmid, vmid + 0.45 V | +1.95, +0.19, −1.25 % | +2.13, +0.50, −2.05 % | +1.97, −0.23, −1.66 % | ±3 %, ±1 % at vmid | pump, schematic |
-| Spread of the static offset, 30 mismatch samples | 17.4 ps sigma | | | ≤ 50 ps | pump, schematic |
-| Static phase error with mismatch, worst corner plus 3 sigma | 91.8 ps | | | ≤ 150 ps | loop and pump |
-| Model fine step against the ring's | −0.015 % | +0.048 % | −0.009 % | ±2 % | model |
-| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | model |
-| Largest spur over the plan's channels, 2 % pump mismatch added | −40.8 dBc | −40.2 dBc | −40.8 dBc | ≤ −35 dBc at tt | model |
-| Closed-loop bandwidth and peaking | 2.32 MHz, 0.86 dB | 1.48 MHz, 0.92 dB | 3.16 MHz, 0.90 dB | 1.2 to 5 MHz, ≤ 3 dB | model |
-| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 µs | 89.0 µs | 89.0 µs | ≤ 100 µs | model with the RTL |
-| Logic bench failures and cases | 0 of 15 | | | 0, ≥ 10 | logic, model with the RTL |
+| Lowest and highest coarse frequency, vctrl at vmid | 0.622, 1.813 GHz | 0.460, 1.413 GHz | 0.876, 2.458 GHz | ≤ 0.9, ≥ 1.2 GHz | CI ring, schematic |
+| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 74.2 % | 50.3 % | 45.2 % | ≥ 25 % | CI ring, schematic |
+| Largest fine step (codes 1, 253 and every carry) | 1.197 MHz | 1.441 MHz | 1.108 MHz | ≤ 2.5 MHz | CI ring, schematic |
+| Ring drift from −40 to 125 °C with its bias block | 3.90 % | 10.95 % | 9.29 % | 5 % (plan) | CI ring, schematic |
+| Fine reach from mid code over that drift | 1.87 | 0.737 (unmet) | 0.687 (unmet) | ≥ 1 | CI ring, schematic |
+| Time step of a 127/128 carry crossing | −0.91 ps | −2.51 ps (unmet) | −0.02 ps | ±1.37 ps (carry_crossing) | CI ring_carry, schematic |
+| Time step of one dither cell toggled at the reference rate | −0.110 ps | −0.084 ps | −0.089 ps | | CI ring_carry, schematic |
+| Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI pump, schematic |
+| Spread of the static offset, 30 mismatch samples | 16.6 ps sigma | | | ≤ 50 ps | CI pump, schematic |
+| Static phase error with mismatch, worst corner plus 3 sigma | 89.5 ps | | | ≤ 150 ps (goal) | CI loop and pump |
+| Model fine step against the ring's | −0.014 % | +0.028 % | −0.013 % | ±2 % | CI model |
+| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | CI model |
+| Largest spur over the plan's channels, 2 % pump mismatch added | −40.8 dBc | −40.1 dBc | −42.1 dBc | ≤ −35 dBc at tt | CI model |
+| Closed-loop bandwidth and peaking, worst channel | 2.21 MHz, 0.88 dB | 2.00 MHz, 0.80 dB | 2.25 MHz, 1.04 dB | 1.2 to 5 MHz, ≤ 3 dB | CI model |
+| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 µs | 89.0 µs | 200 µs (unmet: the retry at N = 12 never locks) | ≤ 100 µs | CI model with the RTL |
+| Logic bench failures and cases | 0 of 15 | | | 0, ≥ 10 | CI logic, model with the RTL |
 
-The ring bench's sweeps were shortened at commit edee944: the ends of the control range now run after the vmid sweep with windows of 3.3 periods of each code, and the fine codes count 10 periods. The "ring" rows at tt and ss come from the earlier sweeps and those at ff from the shortened ones. With the generator, the least overlap at tt and ss has been measured with the earlier sweeps only. Before the ring current generator, the whole `.ci/run` on a clean clone of commit d067cf8 with an empty HOME read with the shortened sweeps a range of 0.622 to 1.813, 0.480 to 1.457 and 0.842 to 2.398 GHz, a least overlap of 65.8, 2.0 and 89.3 %, a largest fine step of 1.190, 1.329 and 0.963 MHz, a drift of 21.0, 34.5 and 8.8 % and a fine reach over drift of 0.363, 0.234 and 0.749 at tt, ss and ff, where the earlier sweeps read a least overlap of 70.5, 8.6 and 97.4 % (commit 10749ea). At the top of band 0 at ss, where the control voltage then moved the ring by about 1.1 %/V against a mid step of 0.94 %, the overlap is a small difference of large figures, and the two benches differ by more there than elsewhere. The jitter, the temperature ramp and the logic's OpenROAD flow are not built yet, the phase-step agreement against the whole transistor loop (`make loop-full`) has not been run, and the drift and carry rows that are unmet stand in `signoff/pending` with their reasons. Every settling run started 943 ps after the reference edge, against the 1 ns that the divider's start is placed for. In the phase-step run at tt the model corrects the first 20 cycles faster than the settling run (by up to 85 ps, at cycle 12) and its divider edge then stays about 19 ps later over the second microsecond. The sawtooth of the fraction pattern, about 1.9 ns peak to peak, is the same in both. The lock transient at tt, from the loop run's settling run:
+The ring current now comes from its own generator in the bias block, which holds an lvt device's vgs across an n+ diffusion resistor, so it falls by about 1900 ppm/K. The ring's own drift at a fixed current asks for about −2100, −3550 and −150 ppm/K at tt, ss and ff, so fine_drift is met at tt only. At ff the faster ring leaves band 1's slowest code at 1.2204 GHz, so a forced retry at N = 12 has no band to lock on, and lock_time is pending there (doc/failures.md, "Retry band at the top of the range at ff"). The whole loop on transistors (`make loop-full`) was started at tt, ss and ff on this ring, but the kernel stopped the runs after about 80 minutes of CPU, when they held 4.5 GB each while the CI run shared the machine, so it has no result on this ring. The jitter, the temperature ramp and the logic's OpenROAD flow are not built yet, and the rows that are unmet stand in `signoff/pending` with their reasons. Every settling run starts 943 ps after the reference edge, against the 1 ns that the divider's start is placed for. The lock transient at tt, from a loop run at commit ec92c3c:
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 

@@ -398,5 +398,6 @@ The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, 
 
 - The ring_carry cases now run as five processes side by side (`benches/ring_carry.py`). At tt they took 291 s of wall time and gave the same figures as the single deck to six digits (carry −0.780 ps).
 - Each of the model's band decks is split in two, the fine codes with the cell step and the mid codes with the vctrl holds, so that its nine decks run at once and the fault run takes half a band's time. The ring decks use KLU, which ran about 10 % faster than the default solver on a part of the ring bench's sweep.
-- The ring, model and ring_carry benches start their ngspice runs at nice 10, so that the loop bench's single runs keep a whole core, and the ring bench takes six runs a corner.
+- The ring, model and ring_carry benches start their ngspice runs at nice 10, so that the loop bench's single runs keep a whole core.
+- Each ngspice run of the kit's models holds about 350 to 450 MB. With the ring bench at six runs a corner beside the model's nine decks a corner, and a whole-loop run of 4.5 GB on the same machine, the machine ran out of its 23 GB during a CI run and the kernel stopped the whole-loop runs. The ring bench now keeps only v(osc) in memory and takes four runs a corner in CI.
 - Raising the ring bench's sweep step from 20 to 40 ps moved the frequency at band 0 by up to 1 % and a mid step by up to 22 %, and device bypass moved it by 0.27 %, so both were dropped. Static code lines driven through 1 kΩ in place of kit buffers saved only 15 % of a sweep's time and were dropped as well.
