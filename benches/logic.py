@@ -12,11 +12,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "benches" / "logic"
+# the runner hands this process's path to the simulator's Python, so the cases take the model from this tree
+sys.path[:0] = [str(ROOT), str(CASES)]
 RTL = ["synchroniser", "edge_counter", "mash11", "divider_modulus", "fine_dither", "lockdet", "track", "regs", "band",
        "seq", "khatune_logic"]
 EXPECTED = ["reset_values", "cold_start_channel", "band_gaps", "retry_after_failed_band", "retry_after_time_out",
-            "calibration_fails", "freeze_and_release", "ratio_change_after_lock", "chattering_window",
-            "wide_from_up_error", "illegal_ratio"]
+            "calibration_fails", "freeze_and_release", "ratio_change_after_lock", "cal_write_during_search",
+            "tracker_interval_write", "chattering_window", "wide_from_up_error", "illegal_ratio"]
 
 
 class BenchError(Exception):
@@ -57,7 +59,7 @@ def main():
                  hdl_toplevel="tb_logic", build_dir=out / "sim_build", build_args=["-g2012"],
                  timescale=("1ns", "1ps"), always=True, log_file=out / "build.log")
     environment = {"KHATUNE_PARAMS": str(Path(arguments.params).resolve()), "KHATUNE_LOGIC_FIGURES": str(figures_path),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT), str(CASES), os.environ.get("PYTHONPATH", "")])}
+                   "KHATUNE_ROOT": str(ROOT)}
     runner.test(test_module="cases", hdl_toplevel="tb_logic", build_dir=out / "sim_build", test_dir=CASES,
                 results_xml=str(results_path), extra_env=environment, seed=1, test_filter=arguments.case,
                 log_file=out / "cases.log")

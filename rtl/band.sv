@@ -54,24 +54,52 @@ module band #(
     logic        have_above;
     logic        have_below;
 
+    logic [3:0]  window_used;
+    logic [23:0] gaps_used;
     logic [12:0] window;
     logic [7:0]  gap;
     logic [3:0]  short_log2;
 
-    // the ratio over the long window, kept current so that each search takes its thresholds in one cycle
+    // the cal fields are taken at each search's start, so a register write cannot move a window or a
+    // threshold under a running search
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)
-            base <= '0;
-        else
-            base <= {12'd0, ratio} << window_log2;
+        if (!reset_n) begin
+            window_used <= 4'd9;
+            gaps_used   <= '0;
+        end else if (search || retry) begin
+            window_used <= window_log2;
+            gaps_used   <= gaps;
+        end
     end
 
-    assign short_log2 = window_log2 - 4'd3;
-    assign window     = (step == MID || step == CHECK) ? 13'd1 << window_log2 : 13'd1 << short_log2;
+    // the ratio over the long window, and the thresholds from it, follow the latched window within two
+    // cycles, long before the first count ends
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            base           <= '0;
+            long_ceiling   <= '0;
+            short_ceiling  <= '0;
+            midpoint_floor <= '0;
+            centre_ceiling <= '0;
+            pair_floor     <= '0;
+        end else begin
+            base <= {12'd0, ratio} << window_used;
+
+            // thresholds in whole counts: the ratio carries 16 fraction bits, and the short window is M/8
+            long_ceiling   <= 16'(base >> 16) + 16'(|base[15:0]);
+            short_ceiling  <= 16'(base >> 19) + 16'(|base[18:0]);
+            midpoint_floor <= 30'(base >> 10);
+            centre_ceiling <= 29'(base >> 11) + 29'(|base[10:0]);
+            pair_floor     <= 21'(base >> 15);
+        end
+    end
+
+    assign short_log2 = window_used - 4'd3;
+    assign window     = (step == MID || step == CHECK) ? 13'd1 << window_used : 13'd1 << short_log2;
 
     // gaps holds each ratio of neighbouring band centres as 1 + gap / 256, so the midpoint between
     // band m - 1 and band m lies at 1 + gap / 512 times the centre of band m
-    assign gap = (mim == 2'd1) ? gaps[7:0] : (mim == 2'd2) ? gaps[15:8] : gaps[23:16];
+    assign gap = (mim == 2'd1) ? gaps_used[7:0] : (mim == 2'd2) ? gaps_used[15:8] : gaps_used[23:16];
 
     // the faster neighbour when the mid code sits in the faster half of its band
     always_comb begin
@@ -101,11 +129,6 @@ module band #(
             faster_short   <= 1'b0;
             below_midpoint <= 1'b0;
             nearer         <= 1'b0;
-            long_ceiling   <= '0;
-            short_ceiling  <= '0;
-            midpoint_floor <= '0;
-            centre_ceiling <= '0;
-            pair_floor     <= '0;
             rate_high      <= '0;
             centre         <= '0;
             toward_fast    <= 1'b0;
@@ -122,19 +145,13 @@ module band #(
             done <= 1'b0;
 
             if (search || retry) begin
-                phase          <= GUARD;
-                timer          <= 13'(GUARD_CYCLES - 1);
-                // thresholds in whole counts: the ratio carries 16 fraction bits, and the short window is M/8
-                long_ceiling   <= 16'(base >> 16) + 16'(|base[15:0]);
-                short_ceiling  <= 16'(base >> 19) + 16'(|base[18:0]);
-                midpoint_floor <= 30'(base >> 10);
-                centre_ceiling <= 29'(base >> 11) + 29'(|base[10:0]);
-                pair_floor     <= 21'(base >> 15);
-                mid            <= 6'd32;
-                sar            <= '0;
-                bit_index      <= 3'd5;
-                have_above     <= 1'b0;
-                have_below     <= 1'b0;
+                phase      <= GUARD;
+                timer      <= 13'(GUARD_CYCLES - 1);
+                mid        <= 6'd32;
+                sar        <= '0;
+                bit_index  <= 3'd5;
+                have_above <= 1'b0;
+                have_below <= 1'b0;
                 if (search) begin
                     mim  <= 2'd2;
                     step <= MIM_HIGH;

@@ -60,7 +60,8 @@ module track (
                 ticks <= '0;
             end else if (!active) begin
                 ticks <= '0;
-            end else if (ticks != (12'd1 << interval_log2) - 12'd1) begin
+            end else if (ticks < (12'd1 << interval_log2) - 12'd1) begin
+                // a less-than, so that a shorter interval written mid-count acts at once, not after a wrap
                 ticks <= ticks + 1'b1;
             end else begin
                 ticks <= '0;

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import re
 import shutil
 import subprocess
@@ -90,12 +91,16 @@ def test_results_refuse_a_missing_or_garbled_file(tmp_path):
         bench.results(path)
 
 
-def test_outputs_follow_the_testbench_vector():
+def harness_module():
     sys.path.insert(0, str(ROOT / "benches" / "logic"))
     try:
-        harness = importlib.import_module("harness")
+        return importlib.import_module("harness")
     finally:
         sys.path.pop(0)
+
+
+def test_outputs_follow_the_testbench_vector():
+    harness = harness_module()
     text = (ROOT / "benches" / "logic" / "tb_logic.sv").read_text()
     packed = re.search(r"wire \[63:0\] outputs = \{(.*?)\};", text, re.S).group(1)
     names = [name.strip().removeprefix("dut.") for name in packed.split(",")]
@@ -110,3 +115,26 @@ def test_outputs_follow_the_testbench_vector():
         assert getattr(now, name) == value
         assert all(getattr(now, other) == 0 for other, _ in harness.FIELDS if other != name)
         offset += width
+
+
+def test_detector_released_after_the_closing_edge():
+    harness = harness_module()
+    loop = object.__new__(harness.Loop)
+    loop.detector_reset = True
+    release = harness.kernel.RELEASE_AFTER_REFERENCE
+    enables = [loop.detector_enable(rst_pfd) for rst_pfd in (1, 1, 0, 0, 0, 1, 0, 1)]
+    assert enables == [0, 0, release, 1, 1, 0, release, 0]
+
+
+def test_slowed_ring_runs_slower_at_every_code():
+    harness = harness_module()
+    params = harness.load_params(ROOT / "khatune" / "model" / "params_tt.json")
+    original = json.dumps(params, sort_keys=True)
+    slow = harness.slowed(params, 1.5)
+    assert json.dumps(params, sort_keys=True) == original
+    fast_model, slow_model = harness.Analog(params), harness.Analog(slow)
+    for mim, mid, fine, dith in [(0, 0, 127, 1), (1, 41, 0, 0), (2, 63, 252, 3), (3, 17, 200, 2)]:
+        ratio = fast_model.code_frequency(mim, mid, fine, dith) / slow_model.code_frequency(mim, mid, fine, dith)
+        assert ratio == pytest.approx(1.5, rel=1e-12)
+    assert harness.Analog(harness.slowed(params, 0.5)).code_frequency(0, 0, 127, 1) == pytest.approx(
+        2 * fast_model.code_frequency(0, 0, 127, 1), rel=1e-12)

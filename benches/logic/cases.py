@@ -1,7 +1,7 @@
 import cocotb
 
 from harness import (CAL, CTRL, FINE, MODE, RATIO, STATUS, Checks, Loop, is_close, microseconds, ratio_word,
-                     record, REFERENCE_HZ)
+                     record, slowed, REFERENCE_HZ)
 
 # cold start to the lock flag, the specification's limit
 LOCK_LIMIT_US = 100
@@ -12,7 +12,7 @@ IN_LOCK_CYCLES = 512
 # detector's wide threshold
 WIDE_S = 3e-9
 
-LOCKED, FAILED, DETECT = 8, 9, 6
+SEARCH, CLOSE, DETECT, LOCKED, FAILED = 3, 4, 6, 8, 9
 
 
 # the model bench reads the lock times under these names
@@ -176,26 +176,57 @@ async def retry_after_time_out(dut):
     check.done()
 
 
+# a channel that no band reaches: the fastest code sits this far below it
+UNREACHED_RATIO = 12.0
+UNREACHED_SHORTFALL = 1.25
+
+
 @cocotb.test()
 async def calibration_fails(dut):
     loop = Loop(dut)
     check = Checks(dut._log)
-    # a wide flag stuck high: no acquire can end in lock
-    loop.wide = lambda loop: True
-    await loop.start(10.5)
+    fastest = max(loop.fresh_model().code_frequency(mim, 0, 127, 1) for mim in range(4))
+    factor = UNREACHED_SHORTFALL * fastest / (UNREACHED_RATIO * REFERENCE_HZ)
+    loop.params = slowed(loop.params, factor)
+    fastest = max(loop.fresh_model().code_frequency(mim, 0, 127, 1) for mim in range(4))
+    label = f"N = {UNREACHED_RATIO:g}, fastest code {fastest / 1e9:.4f} GHz"
+    check(fastest < UNREACHED_RATIO * REFERENCE_HZ / 1.2, f"{label}: ring periods scaled by {factor:.4f}")
+
+    await loop.start(UNREACHED_RATIO)
     loop.keep_history = True
-    failed = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.cal_fail)
-    check(failed is not None, "cal_fail set")
-    if failed is not None:
+    failed = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.cal_fail or now.locked)
+    history = [now for now, _ in loop.history]
+    if check(failed is not None and failed.cal_fail, f"{label}: cal_fail set"):
         record("cal_fail_time_us", round(microseconds(failed.cycle), 3))
-        check(failed.retried, "cal_fail only after the retry")
+        check(failed.retried, f"{label}: cal_fail only after the retry")
+
+    # each search ends on code 0, counted once more before it is chosen over code 1
+    closes = [now for previous, now in zip(history, history[1:]) if now.state == CLOSE and previous.state != CLOSE]
+    check([now.mid for now in closes] == [0, 0] and [now.mim for now in closes] == [0, 1],
+          f"{label}: the searches closed at mid 0 on bands 0 and 1 (closed at {[now.coarse for now in closes]})")
+    held = []
+    for search in range(2):
+        cycles = [now for now in history if now.state == SEARCH and now.retried == search]
+        held.append(longest_run(cycles, lambda now: now.mid == 0))
+    check(all(cycles >= 512 for cycles in held), f"{label}: code 0 counted in each search (held {held} cycles)")
+    acquires = [len([now for now in history if now.state == DETECT and now.retried == attempt]) for attempt in range(2)]
+    record("cal_fail_acquire_cycles", " ".join(map(str, acquires)))
+
     await loop.run(500)
-    check(loop.now.cal_fail and loop.now.state == FAILED, "cal_fail held 500 cycles later")
-    check(not any(now.oen for now, _ in loop.history), "output gate never opened")
-    check(loop.now.hold and loop.now.rst_pfd, "loop held open after the failure")
+    check(loop.now.cal_fail and loop.now.state == FAILED, f"{label}: cal_fail held 500 cycles later")
+    check(not any(now.oen or now.locked for now, _ in loop.history), f"{label}: no lock flag and the gate never open")
+    check(loop.now.hold and loop.now.rst_pfd, f"{label}: loop held open after the failure")
     status, _ = await loop.read(STATUS)
-    check(status & 0b101 == 0b100, f"status shows cal_fail and no lock ({status:#010x})")
+    check(status & 0b101 == 0b100, f"{label}: status shows cal_fail and no lock ({status:#010x})")
     check.done()
+
+
+def longest_run(history, holds):
+    longest = length = 0
+    for now in history:
+        length = length + 1 if holds(now) else 0
+        longest = max(longest, length)
+    return longest
 
 
 async def locked_at(loop, check, ratio):
@@ -270,6 +301,86 @@ async def ratio_change_after_lock(dut):
         await loop.run(4)
         check(loop.now.oen, "gate open after the new lock")
         await in_lock(loop, check, 11.3, "new channel N = 11.3")
+    check.done()
+
+
+# band search steps, as the search engine numbers them
+MIM_HIGH, MID_SEARCH = 1, 5
+
+
+def band_step(dut):
+    return int(dut.dut.search_engine.step.value)
+
+
+@cocotb.test()
+@cocotb.parametrize(during=["mim", "mid"])
+async def cal_write_during_search(dut, during):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    ratio = 10.0
+    label = f"cal write during the {during} search at N = {ratio:g}"
+
+    await loop.start(ratio)
+    plain = await loop.lock(RUN_LIMIT_CYCLES)
+    if not check(plain is not None and plain.locked, f"N = {ratio:g}: lock flag set with no write"):
+        check.done()
+
+    # log2 M from 9 to 10 and every gap to 255, written part way through a count of the running search
+    await loop.start(ratio)
+    step, delay = (MIM_HIGH, 40) if during == "mim" else (MID_SEARCH, 1000)
+    await loop.run(RUN_LIMIT_CYCLES, until=lambda now: band_step(dut) == step)
+    await loop.run(delay)
+    value, _ = await loop.read(CAL)
+    written = value & 0xF0000000 | 10 << 24 | 0xFFFFFF
+    check(band_step(dut) == step and await loop.write(CAL, written) == 0,
+          f"{label}: cal {written:#010x} written in search step {band_step(dut)}")
+    locked = await loop.lock(RUN_LIMIT_CYCLES)
+    if check(locked is not None and locked.locked, f"{label}: lock flag set"):
+        check(locked.cycle == plain.cycle and locked.coarse == plain.coarse,
+              f"{label}: lock at cycle {locked.cycle} on {locked.coarse}, "
+              f"unwritten at cycle {plain.cycle} on {plain.coarse}")
+        await in_lock(loop, check, ratio, label)
+    check((await loop.read(CAL))[0] == written, f"{label}: cal reads back the written value")
+
+    # the next search takes the written window, so the mid search alone lasts six counts of 1024
+    if during == "mid":
+        loop.keep_history = True
+        check(await loop.write(CTRL, 0b11) == 0, f"{label}: restart written")
+        relocked = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.locked and now.state == LOCKED)
+        searched = sum(now.state == SEARCH for now, _ in loop.history)
+        check(relocked is not None and searched >= 6 * 1024,
+              f"{label}: the search after the restart took {searched} cycles (mid search 6 x 1024)")
+    check.done()
+
+
+@cocotb.test()
+async def tracker_interval_write(dut):
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    if not await locked_at(loop, check, 10 + 1 / 128):
+        check.done()
+    loop.hi = lambda loop: True
+    loop.lo = lambda loop: False
+    value, _ = await loop.read(CAL)
+
+    # 2048 cycles a step, so 1000 cycles move the word at most once
+    check(await loop.write(CAL, value & 0x0FFFFFFF | 11 << 28) == 0, "tracker interval 2048 written")
+    start = loop.now.word
+    await loop.run(1000)
+    steps = start - loop.now.word
+    check(0 <= steps <= 1, f"interval 2048: {steps} LSB down in 1000 cycles")
+
+    # back to 4 cycles part way through the long count
+    loop.keep_history = True
+    check(await loop.write(CAL, value & 0x0FFFFFFF | 2 << 28) == 0, "tracker interval 4 written")
+    written = loop.cycle
+    before = loop.now.word
+    await loop.run(400)
+    moved = next((now.cycle - written for now, _ in loop.history if now.word != before), None)
+    check(moved is not None and moved <= 8, f"interval 4: the word moved {moved} cycles after the write")
+    steps = before - loop.now.word
+    check(98 <= steps <= 102, f"interval 4: {steps} LSB down in 400 cycles (100 expected)")
+    check(loop.now.locked, "lock held")
     check.done()
 
 

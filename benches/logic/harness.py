@@ -1,11 +1,19 @@
+import copy
 import json
 import math
 import os
 from pathlib import Path
 
+import numpy as np
 from cocotb.triggers import RisingEdge
 
-from khatune.model import Analog, load_params
+import khatune
+from khatune.model import Analog, Params, kernel, load_params
+from khatune.model.analog import Cycle
+
+# an installed copy of the package elsewhere would hide this tree's model
+if "KHATUNE_ROOT" in os.environ and Path(os.environ["KHATUNE_ROOT"]) not in Path(khatune.__file__).resolve().parents:
+    raise ImportError(f"the model comes from {khatune.__file__}, outside {os.environ['KHATUNE_ROOT']}")
 
 REFERENCE_HZ = 100e6
 PERIOD_S = 1 / REFERENCE_HZ
@@ -39,6 +47,16 @@ class Outputs:
         return STATES[self.state] if self.state < len(STATES) else str(self.state)
 
 
+def slowed(params, factor):
+    """A copy of the parameters with every ring period scaled by factor, so every code runs factor times slower."""
+    other = Params(copy.deepcopy(params))
+    ring = other["ring"]
+    for key in ("period_base_s", "mid_weight_s", "fine_weight_s", "dither_weight_s", "period_centre_s"):
+        ring[key] = (np.asarray(ring[key], dtype=float) * factor).tolist()
+    ring["period_curvature_per_s"] = (np.asarray(ring["period_curvature_per_s"], dtype=float) / factor).tolist()
+    return other
+
+
 def ratio_word(ratio):
     return round(ratio * 65536)
 
@@ -69,6 +87,7 @@ class Loop:
         self.keep_history = False
         self.toggle = 0
         self.last_state = None
+        self.detector_reset = True
         # each is None or a function of the loop that replaces the model's flag
         self.wide = None
         self.hi = None
@@ -80,8 +99,32 @@ class Loop:
     def fresh_model(self):
         return Analog(self.params, temp_c=27.0)
 
+    def detector_enable(self, rst_pfd):
+        """The model's pfd_enable for the cycle that starts at this reference edge."""
+        # rst_pfd comes from a flop on this edge and clears the detector's flops asynchronously, so the edge on
+        # which it falls still finds them in reset and the first comparison is the divider's edge
+        if rst_pfd:
+            enable = 0
+        elif self.detector_reset:
+            enable = kernel.RELEASE_AFTER_REFERENCE
+        else:
+            enable = 1
+        self.detector_reset = bool(rst_pfd)
+        return enable
+
+    def advance(self, now):
+        row = np.array([[now.mim, now.mid, now.fine, bin(now.dith).count("1"), now.p, now.hold,
+                         self.detector_enable(now.rst_pfd), now.rst_div]], dtype=np.int64)
+        edges, out, _ = self.analog.run(row)
+        edges, out = edges[0], out[0]
+        return Cycle(tuple(float(edge) for edge in edges if edge == edge), bool(out[kernel.OUT_WIDE]),
+                     bool(out[kernel.OUT_HI]), bool(out[kernel.OUT_LO]), float(out[kernel.OUT_VCTRL]),
+                     float(out[kernel.OUT_VC1]), float(out[kernel.OUT_FREQUENCY]),
+                     float(out[kernel.OUT_PHASE_ERROR]))
+
     async def reset(self, cycles=4):
         self.analog = self.fresh_model()
+        self.detector_reset = True
         self.dut.psel.value = 0
         self.dut.penable.value = 0
         self.dut.pwrite.value = 0
@@ -95,9 +138,7 @@ class Loop:
     async def step(self):
         await RisingEdge(self._sample)
         now = Outputs(int(self._outputs.value), self.cycle)
-        result = self.analog.cycle(mim=now.mim, mid=now.mid, fine=now.fine, dith=bin(now.dith).count("1"), p=now.p,
-                                   hold=bool(now.hold), pfd_enable=not now.rst_pfd,
-                                   divider_reset=bool(now.rst_div))
+        result = self.advance(now)
         self.now, self.result = now, result
         wide = result.wide if self.wide is None else self.wide(self)
         hi = result.hi if self.hi is None else self.hi(self)
