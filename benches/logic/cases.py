@@ -342,14 +342,16 @@ async def cal_write_during_search(dut, during):
         await in_lock(loop, check, ratio, label)
     check((await loop.read(CAL))[0] == written, f"{label}: cal reads back the written value")
 
-    # the next search takes the written window, so the mid search alone lasts six counts of 1024
+    # with the gaps put back, the next search takes the written window: six mid counts of 1024 and the rest
     if during == "mid":
+        check(await loop.write(CAL, value & 0xF0FFFFFF | 10 << 24) == 0, f"{label}: gaps put back")
         loop.keep_history = True
         check(await loop.write(CTRL, 0b11) == 0, f"{label}: restart written")
-        relocked = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.locked and now.state == LOCKED)
+        await loop.run(8, until=lambda now: not now.locked)
+        relocked = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.locked)
         searched = sum(now.state == SEARCH for now, _ in loop.history)
-        check(relocked is not None and searched >= 6 * 1024,
-              f"{label}: the search after the restart took {searched} cycles (mid search 6 x 1024)")
+        check(relocked is not None and not relocked.retried and 6 * 1024 <= searched <= 6 * 1024 + 1200,
+              f"{label}: {searched} cycles of search after the restart (six counts of 1024 and at most 1200 more)")
     check.done()
 
 

@@ -390,6 +390,26 @@ The channel and the fine word left rising-edge registers for the modulators' fal
 
 The cases that force the first acquire to fail first replaced the model's wide flag for the whole case, so after the retry the lock detector never saw the model's own flag. A new case that lets the first acquire run out its time at N = 10.5 then reported a lock on the retry, although the retry ran on band 0, whose slowest code reaches only 1.063 GHz at tt. With the model's flag passed through outside the forced cycles, that retry ends in cal_fail as the sequence prescribes, because the target sits near the centre of band 1 and neither neighbour reaches it. The forced cases now add their flags to the model's, and the time-out case uses a target between two band centres, where both bands reach.
 
+### Detector released on the loop-close edge
+
+The bench released the model's detector on the reference edge that closes the loop, so the model compared that edge with the divider's first edge. On the chip rst_pfd comes from a flip-flop on that edge and clears the detector's flip-flops asynchronously, so the edge finds them still in reset and the first comparison is the divider's edge. The two starts drive vctrl to opposite sides: over the first 1,000 cycles after the close at N = 10.0 the control voltage rose to 1.675 V with the wrong release and fell to 0.144 V with the chip's (model with the typical fit, driven by the logic bench's harness in a one-off probe). The bench now releases the model's detector just after the edge on which rst_pfd falls. The lock flag times did not change, since the loop settles within the 4 µs settle step either way.
+
+### Cal fields read under a running search
+
+The band search read log2 M and the gaps from the cal register on every cycle, so a write during a search changed the count window and the thresholds part way through it. At N = 10.0 a write of log2 M = 10 and gaps of 255 during the MIM decision or during the mid search ended without a lock flag. Each search now latches both fields on its first cycle and derives its thresholds from the latched window, so such a write acts from the next search on, and the same starts lock on the same cycle and code as with no write.
+
+### Tracker stalled by a shorter interval
+
+The tracker stepped when its count equalled the terminal count of the interval. A change from 2048 cycles to 4 with the count at about 1,000 left the count above the new terminal, so it ran on to 4,095 and wrapped, and the word did not move for about 3,000 cycles. The compare is now a less-than, so the count steps on the next cycle after such a write.
+
+### Failed calibration tested with a stuck flag
+
+The case for a calibration that can't succeed held wide high for the whole case, which tests a stuck detector and never runs the search's saturation or the check at code 0 with the model's own flags. It now runs N = 12.0 on a ring whose periods are all scaled by 1.89, so that its fastest code runs at 0.96 GHz. Both searches end on mid 0 after counting code 0, each acquire ends at its first loss indication, and cal_fail comes 88.64 µs after reset with the gate never open (model, typical fit).
+
+### Bench model taken from another tree
+
+cocotb's runner hands the bench's own sys.path to the simulator's Python and drops the PYTHONPATH that the bench gave it, so the cases imported khatune from the editable install, which pointed at another checkout. The bench now puts its own tree first on its sys.path, and the harness refuses to run with a model from outside that tree.
+
 ## Sign-off run
 
 ### Sign-off time

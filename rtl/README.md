@@ -53,6 +53,8 @@ Software writes ratio and mode and then sets ctrl.enable. The sequencer then run
 
 A count starts four cycles after the codes move, which covers the ring's settling and the synchroniser's latency. After each count the arithmetic takes four cycles, and eight more for the shift-and-add of a MIM decision, so that no multiplier or wide comparison has to settle within one cycle. A cold start thus reaches the lock flag about 47.8 µs after reset.
 
+rst_pfd is a flip-flop output that clears the detector's flip-flops asynchronously. It falls just after the loop-close edge, so that edge finds the detector still in reset, and the first comparison after the close is the divider's first edge followed by the next reference edge.
+
 An acquire ends at its first loss indication, or after 576 cycles without a lock flag. The first failure opens the loop again and, 16 cycles later, starts a mid search on the neighbouring MIM band (the faster one if the failed mid code lies in the faster half of its band, the slower one otherwise), followed by the close, settle and acquire steps. A failure of the retry sets cal_fail and leaves the loop held open with the gate shut until the next restart. A retry can lock only where the two bands overlap, so after a failure on a target near the centre of its band the retry ends in cal_fail. A retry after a loss indication ends about 83.3 µs after reset. The slowest path, a first acquire that runs out its 576 cycles and both searches needing the extra count, adds up to about 9950 cycles (99.5 µs) from reset, within the 100 µs of the specification.
 
 The lock flag drops on a loss indication after lock, and the sticky loss bit is set. The sequencer stays locked, with the gate open and tracking on, and the flag returns after 512 clean cycles, since the codes have not moved.
@@ -67,11 +69,13 @@ The reach check then counts M/8 cycles at mid 0 if the target lies above the cho
 
 With M = 512 one count is about 0.2% of the ring, at most half the smallest mid step.
 
+Each search, the first one and the retry alike, takes log2 M and the three gaps from the cal register on its first cycle and keeps them to its end. A cal write during a search is accepted but acts only from the next search, so it can't change a count window or a threshold under the running search. Refusing such writes with pslverr was the alternative, but it would also refuse a tracker interval written while a calibration runs.
+
 ## Lock detection and tracking
 
 The lock flag is set after 512 consecutive cycles without wide. A loss indication is 4 wide samples in the last 16 cycles. It clears the flag and, once locked, sets the sticky loss bit. The detector's wide flag is held until a rising reference edge samples it, so each error over the detector's threshold is one sample. Wide samples are counted, saturating at 255, from each restart.
 
-The tracker keeps the last 4 samples of hi and of lo and acts every 4 cycles by default (cal bits 31:28 give the log2 of the interval). A majority (3 or 4 of the 4 samples) of hi moves the fine word down one LSB, which speeds up the ring and lets vctrl fall, and a majority of lo moves it up. The word is held within 0x0100 to 0xfdff (code 1 to 253), and a step refused at a limit sets the sticky limit bit. Freezing and releasing (mode bit 1) take effect at the next reference edge without a restart, and the fine modulator keeps running on the held word.
+The tracker keeps the last 4 samples of hi and of lo and acts every 4 cycles by default (cal bits 31:28 give the log2 of the interval). A new interval acts at once. A count that is already at or past the new terminal count steps on the next cycle, so a change from a long interval to a short one never waits for the 12-bit count to wrap. A majority (3 or 4 of the 4 samples) of hi moves the fine word down one LSB, which speeds up the ring and lets vctrl fall, and a majority of lo moves it up. The word is held within 0x0100 to 0xfdff (code 1 to 253), and a step refused at a limit sets the sticky limit bit. Freezing and releasing (mode bit 1) take effect at the next reference edge without a restart, and the fine modulator keeps running on the held word.
 
 ## Register map
 
@@ -103,35 +107,39 @@ A ratio write outside 0x00090000 to 0x000c0000 (9.0 to 12.0), or with bits above
 
 ### Calibration defaults
 
-The reset values of the three gaps (80, 67 and 51) are the ratios of neighbouring band centres of the ring at tt (1.312, 1.261 and 1.201), read from the model's typical fit (khatune/model/params_tt.json) at mid 32 and fine code 128 with vctrl at vmid, where the centres are 1.377, 1.050, 0.833 and 0.693 GHz. A gap that is off moves the MIM decision within the overlap of two bands, and the reach check and the retry take up the difference. M = 512 keeps one count within half the smallest mid step, and a tracker interval of 4 cycles moves the ring by about 75 MHz/ms at 1 GHz.
+The reset values of the three gaps (80, 67 and 51) are the ratios of neighbouring band centres of the ring at tt (1.312, 1.261 and 1.201), read from the model's typical fit (khatune/model/params_tt.json) at mid 32 with the array at 127 and one dither cell on (code 128) and vctrl at vmid, where the centres are 1.379, 1.051, 0.833 and 0.694 GHz. A gap that is off moves the MIM decision within the overlap of two bands, and the reach check and the retry take up the difference. M = 512 keeps one count within half the smallest mid step. A tracker interval of 4 cycles moves the ring by about 62 MHz/ms at 1 GHz, from the same fit's step of 0.63 MHz a code on band 1 at mid 41, where N = 10 locks.
 
 ## Synthesis and tests
 
-Every module and the top synthesise with Yosys through read_slang with no latch and no warning besides ABC's note. tests/test_logic.py runs each synthesis and an Icarus reset test (tests/logic/tb_reset.sv) that fails on any unknown or floating output in reset, after it, and through the first 15 µs after enable.
+Every module and the top synthesise with Yosys through read_slang with no latch and no warning besides ABC's note. The top, `yosys -p 'read_slang rtl/*.sv; synth -top khatune_logic'`, gives 4379 cells, 835 of them flip-flops. tests/test_logic.py runs each synthesis and an Icarus reset test (tests/logic/tb_reset.sv) that fails on any unknown or floating output in reset, after it, and through the first 15 µs after enable. It also checks the bench's reading of its results file, the packing of the testbench's output vector, the detector release at the loop-close edge and the slowed ring of the failed calibration.
 
-The logic bench (`benches/logic.py`, the command bench logic) runs the cocotb 2 cases of benches/logic/cases.py on Icarus. At each rising reference edge it reads the logic's outputs, advances the model (`khatune.model`, parameters from khatune/model/params_tt.json) by one reference period, plays the returned divider edges on div and drives wide, hi and lo. It prints each case as pass or MISS, the figures failures and cases, the lock times, and its CPU and wall time.
+The logic bench (`benches/logic.py`, the command bench logic) runs the cocotb 2 cases of benches/logic/cases.py on Icarus. At each rising reference edge it reads the logic's outputs, advances the model (`khatune.model` of the same tree, parameters from khatune/model/params_tt.json or `--params`) by one reference period, plays the returned divider edges on div and drives wide, hi and lo. The model's detector is held in reset while rst_pfd is high and released just after the edge on which it falls, as on the chip. The bench prints each case as pass or MISS, the figures failures and cases, the lock times, and its CPU and wall time.
 
-The figures below are from `signoff sim signoff/khatune.toml logic --corner tt` with the model's typical fit, in 29 s of wall time and 28 s of CPU on one core. Every case passed (failures = 0, cases = 15).
+The figures below are from `python3 benches/logic.py --out DIR` with the model's typical fit, in 24 s of wall time and 22.5 s of CPU on one core. Every case passed (failures = 0, cases = 18).
 
 | Case | Checks | Result |
 |---|---|---|
 | reset_values | no unknown output in reset, 600 cycles after it and 1000 cycles after enable, and the register defaults | pass |
-| cold_start_channel, N = 9.0, 10 + 1/128, 10.5, 11.99, 12.0 | lock flag within 100 µs of reset, then over 512 cycles the ring within 0.2% of the channel, one divider edge a cycle and the phase error below the detector's 3 ns wide threshold | lock flag at 47.81 µs on each, codes (mim, mid) (2, 23), (1, 39), (1, 31), (0, 43) and (0, 43) |
-| band_gaps | a target halfway between each pair of neighbouring band centres that the channel range meets (N = 11.70807 and 9.52826), locked on the first band | 47.81 µs each |
-| retry_after_failed_band | wide held high through the first acquire at N = 11.70807, then the retry on the neighbouring band starting at mid 32, its lock, and the gate shut until lock | lock flag at 83.30 µs |
-| retry_after_time_out | one wide sample every 64 cycles through the first acquire at N = 9.52826, which neither locks nor shows a loss, so the acquire gives up after 576 cycles and the retry locks | gave up after 576 cycles, lock flag at 88.99 µs |
-| calibration_fails | wide stuck high: cal_fail after the retry, gate never open, loop held open, status shows cal_fail | cal_fail at 78.21 µs |
+| cold_start_channel, N = 9.0, 10 + 1/128, 10.5, 11.99, 12.0 | lock flag within 100 µs of reset, then over 512 cycles the ring within 0.2% of the channel, one divider edge a cycle and the phase error below the detector's 3 ns wide threshold | lock flag at 47.81 µs on each, codes (mim, mid) (2, 16), (1, 41), (1, 32), (1, 11) and (1, 11) |
+| band_gaps | a target halfway between each pair of neighbouring band centres that the channel range meets, clamped to 12.0 (N = 12.00000 and 9.42212), locked on the first band | 47.81 µs each |
+| retry_after_failed_band | wide held high through the first acquire at N = 12.0, then the retry on the neighbouring band starting at mid 32, its lock, and the gate shut until lock | band 1 then band 0, lock flag at 83.30 µs |
+| retry_after_time_out | one wide sample every 64 cycles through the first acquire at N = 9.42212, which neither locks nor shows a loss, so the acquire gives up after 576 cycles and the retry locks | gave up after 576 cycles, lock flag at 88.99 µs |
+| calibration_fails | N = 12.0 on a ring whose periods are all scaled by 1.89, so its fastest code runs at 0.96 GHz, with the model's own flags: both searches end on mid 0 (bands 0 and 1) after counting code 0, cal_fail after the retry, no lock flag, gate never open, loop held open, status shows cal_fail | cal_fail at 88.64 µs, each acquire ended by a loss indication (after 5 and 8 cycles) |
 | freeze_and_release | locked at 10 + 1/128 with hi held: word held and dither cells running while frozen, tracking back within 8 cycles of the release, lock, gate and coarse code held throughout | pass |
 | ratio_change_after_lock | 10.0 to 11.3: gate shut before the coarse code moves, no rising edge on oen until the new lock, new channel locked | relock 47.75 µs after the write |
+| cal_write_during_search, during the MIM decision and during the mid search | N = 10.0 with cal written to log2 M = 10 and every gap 255 part way through a count: lock at the same cycle and on the same code as a start with no write, then (mid) a restart with the gaps put back, whose search takes the new M | pass, lock at cycle 4781 on (1, 41) in both, 6622 cycles of search after the restart |
+| tracker_interval_write | locked at 10 + 1/128 with hi held: interval 2048 moves the word at most once in 1000 cycles, then interval 4 written part way through the long count moves it within 8 cycles and 100 LSB in 400 cycles | pass, first step on the cycle after the write |
 | chattering_window | hi and lo patterns of 2 in 4 leave the word alone, and 3 in 4 on hi or lo move it 100 LSB in 400 cycles | pass |
 | wide_from_up_error | wide samples as the detector holds them after a 4 ns up-leading error: 3 in 16 counted and lock held, 4 in 16 drop the lock flag within 4 cycles and set the loss bit, which clears on a one | pass |
 | illegal_ratio | 8.5, 12.5, one LSB outside each end and bit 20 refused with pslverr, the old value kept and no restart, then 9.0 and 12.0 accepted and an unmapped offset refused | pass |
+
+Both cal_write cases and tracker_interval_write fail on the logic as it was before the cal fields were latched and the tracker's compare became a less-than. With the search reading the cal register live the two cal writes end without a lock flag, and with the old compare the word does not move in the 400 cycles after the interval write.
 
 The wide case drives the held flag into the logic directly, because the model offers no way to shift the loop's phase by 4 ns. The detector's own bench shows the flag for such an error. The chattering case drives hi and lo the same way, with patterns of the ripple's period rather than the ripple itself. `make logic` runs the bench into build/run/logic.
 
 ## Modulators
 
-The fractional part of the divider ratio and the fine capacitor code are both produced by a MASH 1-1 modulator, mash11. The divider instance is 16 bits wide and the fine array instance 8 bits. Both run from the 100 MHz reference on its falling edge.
+The divider modulus and the dither cells beside the fine array are both driven by a MASH 1-1 modulator, mash11. The divider instance is 16 bits wide and runs on the ratio's fraction, and the fine instance is 8 bits wide and runs on the fine word's fraction. Both run from the 100 MHz reference on its falling edge.
 
 ## mash11
 
@@ -161,7 +169,7 @@ The half LSB is the price of the dither and is not corrected.
 | Use | WIDTH | Dither offset | Effect |
 |---|---|---|---|
 | divider | 16 | 7.6·10^−6 in N | 763 Hz at the output (0.76 ppm at N = 10) |
-| fine array | 8 | 0.002 code | negligible |
+| fine dither cells | 8 | 0.002 code | negligible |
 
 ### Reset
 
@@ -185,12 +193,15 @@ p is n_int + mash − 8, registered on the falling edge of the reference, so the
 |---|---|---|---|
 | clk | in | 1 | reference, falling edge |
 | start | in | 1 | as for divider_modulus |
-| word | in | 16 | array code in [15:8], held within 1 to 253, and fraction in [7:0] |
-| fine | out | 8 | array code |
+| word | in | 16 | code in [15:8], held within 1 to 253 by the tracker, and fraction in [7:0] |
+| fine | out | 8 | binary array code, word[15:8] − 1 |
+| dith | out | 3 | thermometer of the three dither cells, the modulator output plus one |
 
-fine is word[15:8] + mash(word[7:0]), which stays within word[15:8] − 1 to word[15:8] + 2. While start is low fine shows word[15:8] through a multiplexer from time zero, so the ring holds its plain code before the loop closes. The code saturates at 0 and 255, because a code held outside 1 to 253 would otherwise wrap and swing the whole array.
+The binary array holds fine = word[15:8] − 1 and moves only when the tracker moves the code, never at the reference rate, so its carries are crossed only at tracker steps. The modulator runs on the fraction word[7:0], and its output plus one (0 to 3) turns on that many dither cells as a thermometer (000, 001, 011, 111), registered on the falling edge. Each cell is one fine LSB, so the array and the cells together give word[15:8] + mash, within word[15:8] − 1 to word[15:8] + 2. The cells follow the modulator output one falling edge late.
 
-The falling edge is used so that the array switches in the middle of the reference period. The phase detector and the pump act around the rising edge, and keeping the switching of the array and of the modulator flops away from it keeps their supply and substrate disturbance out of the pump pulses. Both uses then share one clock edge and one timing path from start.
+While start is low dith shows 001 through a multiplexer from time zero, so the array and one cell hold the plain code word[15:8] before the loop closes. With the code held within 1 to 253 the array stays within 0 to 252 and the sum within 0 to 255. A word with code 0, which the tracker never produces, leaves the array at 0 rather than wrapping to 255.
+
+The falling edge is used so that the cells switch in the middle of the reference period. The array follows the falling-edge copy of the word in the top, so it moves there too. The phase detector and the pump act around the rising edge, and keeping the switching of the cells, the array and the modulator flops away from it keeps their supply and substrate disturbance out of the pump pulses. Both uses then share one clock edge and one timing path from start.
 
 ## Synthesis
 
@@ -202,8 +213,8 @@ yosys -p "read_slang rtl/mash11.sv rtl/divider_modulus.sv rtl/fine_dither.sv --t
 
 | Top | Cells | Flip-flops |
 |---|---|---|
-| divider_modulus | 297 | 54 |
-| fine_dither | 211 | 43 |
+| divider_modulus | 300 | 54 |
+| fine_dither | 186 | 38 |
 
 There are no latches and no warnings apart from ABC's note that the network is combinational. The clock inversion folds into falling-edge flip-flops and !start into an active-low asynchronous reset, so no logic sits in a clock path.
 
@@ -214,13 +225,14 @@ tests/test_mash.py compiles tests/mash/tb_mash.sv with Icarus (`iverilog -g2012`
 | Check | Channels |
 |---|---|
 | range of p (0 to 6) and of the modulator output (−1 to 2) | divider at fraction words 512 (1/128), 256 (1/256), 32768 (0.5), 65535, 1, 12345 and 40961 |
-| range of the fine code (word[15:8] − 1 to + 2) | fine words 8002, 6401, c880, fdff, 01ff and 7b55 (hex) |
-| sum of the outputs equal to (N·fraction + 16384)/2^WIDTH within ±2 | every channel |
-| no period of 512 cycles or fewer in the last 4096 outputs | every channel with a nonzero fraction |
-| output exactly zero, p exactly n_int − 8, code exactly word[15:8] | zero fraction, bare modulators at both widths |
-| idle values before start, and settling at once when the fraction drops to zero | every channel |
-| saturation without wrap | fine words 00c8 and ff64 |
-| outputs change only on the falling edge | every channel |
+| array at word[15:8] − 1 and the cells a thermometer | fine words 8002, 6401, c880, fdff, 01ff, 7b55, 3200, 01c8 and fd64 (hex) |
+| array plus cells equal to word[15:8] plus the modulator output of the falling edge before | every fine word |
+| range of array plus cells (word[15:8] − 1 to + 2) | every fine word |
+| sum of the outputs equal to (N·fraction + 16384)/2^WIDTH within ±2 | every channel and fine word |
+| no period of 512 cycles or fewer in the last 4096 outputs | every channel and fine word with a nonzero fraction |
+| output exactly zero, p exactly n_int − 8, array plus cells exactly word[15:8] | zero fraction (fine word 3200), bare modulators at both widths |
+| idle values before start, and settling at once when the fraction drops to zero | every channel and fine word |
+| outputs change only on the falling edge | every channel and fine word |
 
 The test also synthesises both tops with Yosys, failing on latches or warnings, and compiles the co-simulation shells and checks that they take their settings from the command line.
 
@@ -231,15 +243,15 @@ tests/cosim holds simulation-only shells that put the RTL into an ngspice deck t
 | Shell | Inputs | Outputs | Settings |
 |---|---|---|---|
 | divider_modulus_cosim | clk start | p[2:0] | +n_int (10), +fraction (0) |
-| fine_dither_cosim | clk start | fine[7:0] | +fine_word (32768) |
-| modulators_cosim | clk start | p[2:0] fine[7:0] | all of the above |
+| fine_dither_cosim | clk start | fine[7:0] dith[2:0] | +fine_word (32768) |
+| modulators_cosim | clk start | p[2:0] fine[7:0] dith[2:0] | all of the above |
 
 The settings are decimal plusargs that ivlng passes to vvp from sim_args, so a channel is chosen per run without touching the RTL. The defaults are in parentheses.
 
-libvvp runs one simulation a process and cannot be loaded twice, so a deck can hold only one ivlng instance. A deck that needs both uses takes modulators_cosim, whose output vector is p followed by fine:
+libvvp runs one simulation a process and cannot be loaded twice, so a deck can hold only one ivlng instance. A deck that needs both uses takes modulators_cosim, whose output vector is p, then fine, then dith:
 
 ```
-amodulators [ref_d start_d] [p2_d p1_d p0_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d] rtl
+amodulators [ref_d start_d] [p2_d p1_d p0_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d dith2_d dith1_d dith0_d] rtl
 .model rtl d_cosim simulation="ivlng" delay=100p
 + sim_args=["modulators.vvp" "+n_int=10" "+fraction=512" "+fine_word=32770"]
 ```
@@ -260,4 +272,4 @@ benches/cosim_smoke.sp runs a 100 MHz reference and a loop-close edge through ki
 python3 -m khatune.spice benches/cosim_smoke.sp --corner tt --out build/run/cosim_smoke
 ```
 
-It prints the mean modulus over 384 reference periods (n_mean), the range of p, and the mean, range and out-of-window count of the fine code.
+It prints the mean modulus over 384 reference periods (n_mean), the range of p, and the mean, range and out-of-window count of the dithered code, the array code plus the cells that are on.
