@@ -115,7 +115,7 @@ Every module and the top synthesise with Yosys through read_slang with no latch 
 
 The logic bench (`benches/logic.py`, the command bench logic) runs the cocotb 2 cases of benches/logic/cases.py on Icarus. At each rising reference edge it reads the logic's outputs, advances the model (`khatune.model` of the same tree, parameters from khatune/model/params_tt.json or `--params`) by one reference period, plays the returned divider edges on div and drives wide, hi and lo. The model's detector is held in reset while rst_pfd is high and released just after the edge on which it falls, as on the chip. The bench prints each case as pass or MISS, the figures failures and cases, the lock times, and its CPU and wall time.
 
-The figures below are from `python3 benches/logic.py --out DIR` with the model's typical fit, in 24 s of wall time and 22.5 s of CPU on one core. Every case passed (failures = 0, cases = 18).
+The figures below are from `python3 benches/logic.py --out DIR` with the model's typical fit, in 22 s of wall time and 21 s of CPU on one core. Every case passed (failures = 0, cases = 18).
 
 | Case | Checks | Result |
 |---|---|---|
@@ -264,7 +264,7 @@ iverilog -g2012 -o build/run/cosim_smoke/modulators.vvp -s modulators_cosim test
 
 A single use is built the same way with its own shell and top, for example `-s divider_modulus_cosim tests/cosim/divider_modulus_cosim.sv rtl/mash11.sv rtl/divider_modulus.sv`.
 
-ivlng is called at every accepted time point and switches threads each time. Over 4 µs at 20 ps steps (about 206 000 points) the instance costs about 5.6 s of CPU and its eleven dac_bridge outputs about 3.3 s, which is small beside the transistors of a closed-loop run.
+ivlng is called at every accepted time point and switches threads each time. Over 4 µs at 20 ps steps (about 206 000 points) the instance costs about 5.6 s of CPU and the eleven dac_bridge outputs it had then about 3.3 s (the three dither lines came later), which is small beside the transistors of a closed-loop run.
 
 benches/cosim_smoke.sp runs a 100 MHz reference and a loop-close edge through kit buffers into modulators_cosim and back out through kit buffers, with N = 10 + 1/128 and the fine word 128 + 2/256. From the repository root:
 
