@@ -28,7 +28,7 @@ plots:
 	$(PYTHON) -m khatune.plot lock $(LOOP_RUN) doc/lock_transient_tt.png --run "$(RUN_NAME)"
 
 # block sizing benches, one deck each
-BENCHES := $(basename $(notdir $(filter-out benches/ring_carry.sp,$(wildcard benches/*.sp))))
+BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
 benches: $(addprefix bench-,$(BENCHES))
 
@@ -55,8 +55,3 @@ model-params: setup
 .PHONY: ring
 ring: setup
 	$(PYTHON) benches/ring.py --corner $(CORNER) --out $(RUN)/ring-$(CORNER)
-
-# the ring's time step at the major carry and at a dither cell, its five runs side by side
-.PHONY: ring-carry
-ring-carry: setup
-	$(PYTHON) benches/ring_carry.py --corner $(CORNER) --out $(RUN)/ring_carry-$(CORNER)

@@ -15,57 +15,43 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from khatune import measure, raw, spice  # noqa: E402
-from khatune.model import decks, figures, fit, kernel  # noqa: E402
-from khatune.model.analog import Analog  # noqa: E402
+from khatune.model import decks, figures, fit  # noqa: E402
 from khatune.model.params import save_params  # noqa: E402
 
-STEP_CYCLES = 200
-LOCK_CASES = "cold_start_channel|band_gaps|retry_after_failed_band|retry_after_time_out"
 LOCK_FIGURES = ("lock_time_us_", "gap_lock_time_us_", "retry_lock_time_us", "time_out_lock_time_us")
 LOCK_CHANNELS = ("9p", "10p00781", "10p5", "11p99", "12p")
 # the logic bench gives a start up to 20000 reference cycles
 LOCK_RUN_LIMIT_US = 200.0
 
 
-def model_step(params, mim):
-    """Frequency step of the model's ring between the codes of the measured step, from its own phase."""
-    analog = Analog(params, samples_per_cycle=1)
-    if params["ring"]["dither_port"]:
-        codes = [(128, 1), (128, 2)]
-    else:
-        codes = [(128, 1), (129, 1)]
-    found = []
-    for fine, dith in codes:
-        analog.state = kernel.initial_state(analog.vmid)
-        rows = np.zeros((STEP_CYCLES, 8), dtype=np.int64)
-        rows[:, kernel.MIM], rows[:, kernel.MID], rows[:, kernel.FINE], rows[:, kernel.DITH] = mim, 32, fine, dith
-        rows[:, kernel.P] = 2
-        _, _, samples = analog.run(rows)
-        found.append((samples[-1, 0] - samples[1, 0]) / ((STEP_CYCLES - 2) * analog.period))
-    return found[0] - found[1]
-
-
-def fine_step_error(params):
-    """(worst error in %, per band) of the model's step against the measured one."""
+def fine_step_errors(params):
+    """{case: error in %} of the model's array and cell steps against the steps measured at codes the fit did not
+    use."""
     errors = {}
-    for mim in range(4):
-        measured = params["checks"]["ring"][f"band{mim}"]["step_measured_hz"]
-        errors[mim] = 100 * (model_step(params, mim) / measured - 1)
-    return figures.worst_magnitude(errors)[1], errors
+    for case, found in params["checks"]["steps"].items():
+        if case.endswith("_frequency"):
+            continue
+        if not found["measured_hz"] > 0:
+            raise ValueError(f"the measured step {case} does not slow the ring: {found['measured_hz']:g} Hz")
+        errors[case] = 100 * (found["model_hz"] / found["measured_hz"] - 1)
+    if not errors:
+        raise ValueError("no measured step to judge the model's against")
+    return errors
 
 
-def lock_times(params_path, folder):
-    """Cold-start times from the logic bench's cases around the model with these parameters: every channel, the
-    gap targets and the two forced retries. A start that set no lock flag counts as the run's limit."""
+def logic_run(params_path, folder):
+    """Every case of the logic bench around the model with these parameters: lock times, the names that were not
+    found, and the cases that missed. A start that set no lock flag counts as the run's limit."""
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--out", str(folder / "logic"),
-                           "--params", str(params_path), "--case", LOCK_CASES],
-                          capture_output=True, text=True, timeout=3600)
+                           "--params", str(params_path)], capture_output=True, text=True, timeout=3600)
     (folder / "logic.log").write_text(done.stdout + done.stderr)
     found = {name: float(value) for name, value in
              re.findall(r"(?m)^(\w+) = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)$", done.stdout)}
     cases = re.findall(r"(?m)^case (\S+): (pass|MISS.*)$", done.stdout)
-    if not cases:
-        raise RuntimeError(f"the logic bench ran no case (exit {done.returncode}); see {folder / 'logic.log'}")
+    if done.returncode or not cases or "failures" not in found or found["failures"] != sum(
+            verdict != "pass" for _, verdict in cases):
+        raise RuntimeError(f"the logic bench did not finish its cases (exit {done.returncode}); see "
+                           f"{folder / 'logic.log'}")
     times = {name: value for name, value in found.items() if name.startswith(LOCK_FIGURES)}
     expected = [f"lock_time_us_{channel}" for channel in LOCK_CHANNELS] + ["retry_lock_time_us", "time_out_lock_time_us"]
     missing = [name for name in expected if name not in times]
@@ -73,7 +59,7 @@ def lock_times(params_path, folder):
         missing.append("gap_lock_time_us_*")
     for name in missing:
         times[name] = LOCK_RUN_LIMIT_US
-    return times, missing, [(name, verdict) for name, verdict in cases if verdict != "pass"]
+    return times, missing, [(name, verdict) for name, verdict in cases if verdict != "pass"], found.get("cpu_s")
 
 
 def main():
@@ -94,23 +80,45 @@ def main():
     spice_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     model_began = resource.getrusage(resource.RUSAGE_SELF).ru_utime
 
-    worst_step, steps = fine_step_error(params)
+    try:
+        steps = fine_step_errors(params)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    worst_step = fit.worst(steps.values())
     sideband_error, sideband, expected, step = figures.fine_sideband(params)
     spur, spur_ratio, spur_offset, spur_mismatch, spur_line = figures.worst_spur(params)
     corners = figures.loop_corners(params)
     bandwidth_ratio, (bandwidth, _) = figures.worst_bandwidth(corners)
     peaking_ratio, (_, peaking) = figures.worst_peaking(corners)
 
-    times, missing, misses = lock_times(folder / f"params_{params['corner']}.json", folder)
+    try:
+        times, missing, misses, logic_cpu = logic_run(folder / f"params_{params['corner']}.json", folder)
+    except (OSError, RuntimeError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     for name in missing:
         print(f"no lock flag in {name[:-3] if name.endswith('_us') else name}: counted as {LOCK_RUN_LIMIT_US:g} us",
               file=sys.stderr)
     for name, verdict in misses:
         print(f"logic case {name}: {verdict}", file=sys.stderr)
 
-    for mim, error in steps.items():
-        print(f"fine_step_error_pct_band{mim} = {error:.4f}")
+    for case, error in steps.items():
+        found = params["checks"]["steps"][case]
+        print(f"fine_step_error_pct_{case}_mid{found['mid']} = {error:.4f}")
     print(f"fine_step_error_pct = {worst_step:.4f}")
+    for case, found in params["checks"]["steps"].items():
+        if case.endswith("_frequency"):
+            print(f"model_frequency_error_pct_{case[:-10]}_mid{found['mid']} = "
+                  f"{100 * (found['model_hz'] / found['measured_hz'] - 1):.4f}")
+    time_steps = params["checks"]["time_steps"]
+    for mim, found in time_steps.items():
+        print(f"carry_error_ps_band{mim}_mid{found['mid']} = {1e12 * found['carry_s']:.4f}")
+        print(f"carry_spread_ps_band{mim} = {1e12 * np.ptp(found['carry_each_s']):.4f}")
+        print(f"dither_step_ps_band{mim}_mid{found['mid']} = {1e12 * found['dither_s']:.4f}")
+        print(f"dither_spread_ps_band{mim} = {1e12 * np.ptp(found['dither_each_s']):.4f}")
+    print(f"carry_error_ps = {1e12 * params['ring']['carry_step_s']:.4f}")
+    print(f"dither_step_ps = {1e12 * params['ring']['dither_toggle_step_s']:.4f}")
     print(f"sideband_dbc = {sideband:.3f}")
     print(f"sideband_expected_dbc = {expected:.3f}")
     print(f"sideband_step_hz = {step:.1f}")
@@ -130,9 +138,15 @@ def main():
     for name, value in sorted(times.items()):
         print(f"{name} = {value:.3f}")
     print(f"lock_time_us = {max(times.values()):.3f}")
+    print(f"logic_misses = {len(misses)}")
+    if logic_cpu is not None:
+        print(f"logic_cpu_s = {logic_cpu:.1f}")
     print(f"fit_wall_s = {params['run']['wall_s']:.1f}")
     print(f"spice_cpu_s = {spice_cpu:.1f}")
     print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime - model_began:.1f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
     print(f"wall_s = {time.time() - began:.1f}")
     return 0
 

@@ -140,3 +140,60 @@ def reach_over_drift(centre, faster, slower, drift):
     if not drift > 0:
         raise MeasureError(f"a drift of {drift} % can't be divided into")
     return min(up, down) / drift
+
+
+def held_period(edges, skip, periods):
+    """Mean period over periods whole periods (an even count) from the edge skip edges after the first. A hold
+    started from its operating point is taken over the same edges as every other hold, so the ring's start cancels
+    in their differences."""
+    edges = _vector(edges, "edges", 0)
+    if periods < 2 or periods % 2 or skip < 0:
+        raise MeasureError(f"{periods} periods after {skip} edges: an even count of two or more is needed")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in time order")
+    if len(edges) < skip + periods + 1:
+        raise MeasureError(f"{len(edges)} edges, {skip + periods + 1} needed")
+    return (edges[skip + periods] - edges[skip]) / periods
+
+
+def _slot_line(edges, begin, end, least):
+    """(a, b) of t = a + b k + c (-1)^k over the edges inside [begin, end], k counting from the first edge."""
+    index = np.flatnonzero((edges >= begin) & (edges <= end))
+    if len(index) < least:
+        raise MeasureError(f"{len(index)} edges between {begin:g} and {end:g} s, {least} needed")
+    design = np.column_stack([np.ones(len(index)), index, (-1.0) ** index])
+    (a, b, _), *_ = np.linalg.lstsq(design, edges[index], rcond=None)
+    return a, b
+
+
+def switch_steps(edges, switches, start, stop, skip, least=6):
+    """Time step of the ring at each switch of its code, in s, above zero when the ring lost time.
+
+    The edges of each slot between switches, from skip after the slot's switch on (from start for the first slot, up
+    to stop for the last), are fitted with a line in edge count plus a term that alternates each cycle, since the
+    divider's first cell loads alternate cycles differently. Both neighbouring lines are taken to the switch, and
+    the step is their difference in edge count times the mean of their periods.
+    """
+    edges = _vector(edges, "edges", 0)
+    switches = _vector(switches, "switches", 1)
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(switches) <= 0):
+        raise MeasureError("edges or switches are not in time order")
+    if not (start < switches[0] and switches[-1] + skip < stop):
+        raise MeasureError("the switches must lie between start and stop, with skip to spare after the last")
+    if len(edges) < 3 or edges[-1] < stop - 2 * np.median(np.diff(edges)):
+        raise MeasureError(f"the edges end before the last slot ends at {stop:g} s")
+    bounds = [start] + [switch + skip for switch in switches]
+    ends = list(switches) + [stop]
+    lines = [_slot_line(edges, begin, end, least) for begin, end in zip(bounds, ends)]
+    steps = []
+    for switch, (a0, b0), (a1, b1) in zip(switches, lines[:-1], lines[1:]):
+        steps.append(((switch - a0) / b0 - (switch - a1) / b1) * (b0 + b1) / 2)
+    return np.array(steps)
+
+
+def pair_mean(steps):
+    """Mean of the steps over whole pairs of switches, one each way."""
+    steps = _vector(steps, "steps", 2)
+    if len(steps) % 2:
+        raise MeasureError(f"{len(steps)} switches do not make whole pairs")
+    return float(np.mean(steps))

@@ -6,6 +6,7 @@ import pytest
 from khatune.model import decks, figures, fit
 from khatune.model.analog import Analog
 from khatune.model.params import Params, ParamsError, check, load_params, save_params
+from khatune.raw import RawError
 from model_params import synthetic
 
 VDD = 1.8
@@ -30,110 +31,124 @@ def square(time, edges_up, edges_down):
 
 # ring
 
-def segment_frequencies(segments, base, mid, fine, cell, gain, drift_per_s=0.0, dither=False, curvature=0.0):
-    times = decks.segment_times(segments)
-    found = []
-    centre = base + cell * (1 if dither else 0) + mid[5] + fine[7]
-    for segment, (start, _, _) in zip(segments, times):
-        period = base + cell * (segment.dith if dither else 0)
-        period += sum(weight for bit, weight in enumerate(mid) if segment.mid >> bit & 1)
-        period += sum(weight for bit, weight in enumerate(fine) if segment.fine >> bit & 1)
+def hold_periods(holds, base, mid, fine, cell, gain, curvature=0.0, coarse_offset=0.0):
+    """Periods of the holds for exact banks, the vctrl gain applied on the frequency; the coarse holds read
+    coarse_offset longer, as a coarser time step would."""
+    centre = base + cell + mid[5] + fine[7]
+    found = {}
+    for hold in holds:
+        period = base + cell * hold.dith
+        period += sum(weight for bit, weight in enumerate(mid) if hold.mid >> bit & 1)
+        period += sum(weight for bit, weight in enumerate(fine) if hold.fine >> bit & 1)
         period += curvature * (period - centre) ** 2
-        dv = segment.vctrl - 0.9
-        found.append((1 + gain[0] * dv + gain[1] * dv * dv) * (1 + drift_per_s * start) / period)
+        dv = hold.vctrl - 0.9
+        found[hold.label] = period / (1 + gain[0] * dv + gain[1] * dv * dv) + (0 if hold.precise else coarse_offset)
     return found
 
 
-@pytest.mark.parametrize("dither", [False, True])
-def test_ring_band_recovers_the_banks(dither):
-    segments = decks.ring_segments(0.9, dither)
-    mid = [5.7e-12 * 2 ** bit * (1 + 0.01 * bit) for bit in range(6)]
-    fine = [0.7e-12 * 2 ** bit * (1 - 0.004 * bit) for bit in range(8)]
-    cell = 0.68e-12 if dither else fine[0]
-    gain = [0.0243, -0.004]
-    frequency = segment_frequencies(segments, 0.55e-9, mid, fine, cell, gain, drift_per_s=-200, dither=dither)
-    band = fit.ring_band(segments, frequency, dither)
-    assert band["mid"] == pytest.approx(mid, rel=2e-3)
-    assert band["fine"] == pytest.approx(fine, rel=2e-3)
-    assert band["cell"] == pytest.approx(cell, rel=2e-3)
-    assert band["gain"] == pytest.approx(gain, rel=2e-2)
-    assert band["base"] == pytest.approx(0.55e-9, rel=1e-4)
-    assert abs(band["checks"]["fine255_error_pct"]) < 0.2
+MID = [5.7e-12 * 2 ** bit * (1 + 0.01 * bit) for bit in range(6)]
+FINE = [0.7e-12 * 2 ** bit * (1 - 0.004 * bit) for bit in range(8)]
+
+
+def test_ring_band_recovers_the_banks():
+    periods = hold_periods(decks.fit_holds(0.9), 0.55e-9, MID, FINE, 0.68e-12, [0.0243, -0.004], coarse_offset=1e-12)
+    band = fit.ring_band(periods)
+    assert band["mid"] == pytest.approx(MID, rel=1e-6)
+    assert band["fine"] == pytest.approx(FINE, rel=1e-6)
+    assert band["cell"] == pytest.approx(0.68e-12, rel=1e-6)
+    assert band["gain"] == pytest.approx([0.0243, -0.004], rel=1e-2)
+    assert band["base"] == pytest.approx(0.55e-9, rel=1e-9)
     assert band["curvature"] == pytest.approx(0, abs=1e5)
 
 
-@pytest.mark.parametrize("dither", [False, True])
-def test_ring_parts_run_apart_give_the_same_banks(dither):
-    segments = decks.ring_segments(0.9, dither)
-    fine_part, mid_part = decks.ring_parts(segments)
-    assert {segment.label for segment in fine_part + mid_part} == {segment.label for segment in segments}
-    assert fine_part[0].label == mid_part[0].label == "centre"
-    mid = [5.7e-12 * 2 ** bit for bit in range(6)]
-    fine = [0.7e-12 * 2 ** bit for bit in range(8)]
-    cell = 0.68e-12 if dither else fine[0]
-    frequency = []
-    for part in (fine_part, mid_part):
-        frequency += segment_frequencies(part, 0.55e-9, mid, fine, cell, [0.0243, -0.004], drift_per_s=-200,
-                                         dither=dither)
-    band = fit.ring_band(fine_part + mid_part, frequency, dither)
-    assert band["mid"] == pytest.approx(mid, rel=2e-3)
-    assert band["fine"] == pytest.approx(fine, rel=2e-3)
-    assert band["cell"] == pytest.approx(cell, rel=2e-3)
+def test_ring_band_scales_every_period_to_the_settled_ring():
+    periods = hold_periods(decks.fit_holds(0.9), 0.55e-9, MID, FINE, 0.68e-12, [0.0243, -0.004])
+    band = fit.ring_band(periods, 1.006)
+    assert band["fine"] == pytest.approx([1.006 * weight for weight in FINE], rel=1e-6)
+    assert band["base"] == pytest.approx(1.006 * 0.55e-9, rel=1e-9)
+    assert band["gain"] == pytest.approx([0.0243, -0.004], rel=1e-2)
 
 
 def test_ring_band_recovers_the_curvature():
-    segments = decks.ring_segments(0.9, False)
     mid = [5.7e-12 * 2 ** bit for bit in range(6)]
-    fine = [0.7e-12 * 2 ** bit for bit in range(8)]
-    frequency = segment_frequencies(segments, 0.55e-9, mid, fine, fine[0], [0.025, 0], curvature=4e8)
-    band = fit.ring_band(segments, frequency, False)
+    periods = hold_periods(decks.fit_holds(0.9), 0.55e-9, mid, FINE, 0.7e-12, [0.025, 0], curvature=4e8)
+    band = fit.ring_band(periods)
     assert band["curvature"] == pytest.approx(4e8, rel=0.05)
     assert max(abs(value) for key, value in band["checks"].items() if key.endswith("error_pct")) < 3
 
 
-def test_ring_band_sees_a_doubled_step():
-    segments = decks.ring_segments(0.9, False)
-    mid = [5.7e-12 * 2 ** bit for bit in range(6)]
-    fine = [0.7e-12 * 2 ** bit for bit in range(8)]
-    frequency = segment_frequencies(segments, 0.55e-9, mid, fine, 0.7e-12, [0.025, 0])
-    labels = [segment.label for segment in segments]
-    index = labels.index("fine129")
-    frequency[index] = 1 / (1 / frequency[index] + 0.7e-12)
-    band = fit.ring_band(segments, frequency, False)
-    assert band["fine"][0] == pytest.approx(1.4e-12, rel=2e-3)
+def test_ring_band_sees_a_doubled_step_and_a_swapped_vctrl():
+    periods = hold_periods(decks.fit_holds(0.9), 0.55e-9, MID, FINE, 0.7e-12, [0.025, 0])
+    periods["fine129"] += FINE[0]
+    assert fit.ring_band(periods)["fine"][0] == pytest.approx(2 * FINE[0], rel=1e-6)
+    periods["vctrl-0.450"], periods["vctrl+0.450"] = periods["vctrl+0.450"], periods["vctrl-0.450"]
+    assert fit.ring_band(periods)["gain"][0] == pytest.approx(-0.025, rel=1e-2)
 
 
-def ring_raw(path, segments, frequency, stop=None):
-    times = decks.segment_times(segments)
-    end = times[-1][2] + 1e-9 if stop is None else stop
-    time = np.arange(0, end, 5e-12)
-    phase = np.zeros_like(time)
-    rate = np.full_like(time, frequency[0])
-    for (start, _, _), value in zip(times, frequency):
-        rate[time >= start] = value
-    phase = np.concatenate([[0], np.cumsum(rate[:-1] * 5e-12)])
-    osc = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+def test_settle_scale_refuses_a_ring_still_moving():
+    assert fit.settle_scale(0.945e-9, 0.951e-9, 0.95095e-9) == pytest.approx(0.951 / 0.945)
+    with pytest.raises(fit.FitError):
+        fit.settle_scale(0.945e-9, 0.951e-9, 0.9505e-9)
+
+
+def ring_raw(path, period, stop, alternate=0.0):
+    time = np.arange(0, stop, 5e-12)
+    phase = time / period
+    osc = VDD / 2 * (1 + np.sin(2 * np.pi * phase + alternate * np.sin(np.pi * phase)))
     count = np.floor(phase - 0.3)
     div = VDD * ((count % 10) < 5)
     write_raw(path, {"time": time, "v(osc)": osc, "v(div)": div, "v(vmid)": np.full_like(time, 0.9)})
 
 
-def test_ring_read_gives_segment_frequencies(tmp_path):
-    segments = decks.ring_segments(0.9, False)
-    frequency = list(1e9 * (1 + 0.001 * np.arange(len(segments))))
-    ring_raw(tmp_path / "ring.raw", segments, frequency)
-    band = decks.ring_read(tmp_path / "ring.raw", segments, VDD)
-    assert band.frequency == pytest.approx(frequency, rel=1e-5)
-    edges, periods = band.divider_counts
-    assert edges == 10 * periods
+def test_hold_periods_read_each_hold(tmp_path):
+    holds = decks.fit_holds(0.9)[:3]
+    for index, period in enumerate((1.0e-9, 1.001e-9, 0.998e-9)):
+        ring_raw(tmp_path / f"holds1_{index:02d}.raw", period, decks.hold_stop(holds[index], 1e-9))
+    found = decks.hold_periods(tmp_path, "holds1", holds, 1e-9, VDD)
+    assert [found[hold.label] for hold in holds] == pytest.approx([1.0e-9, 1.001e-9, 0.998e-9], rel=1e-5)
 
 
-def test_truncated_ring_run_fails(tmp_path):
-    segments = decks.ring_segments(0.9, False)
-    frequency = [1e9] * len(segments)
-    ring_raw(tmp_path / "ring.raw", segments, frequency, stop=300e-9)
+def test_a_truncated_or_missing_hold_fails(tmp_path):
+    holds = decks.fit_holds(0.9)[:2]
+    ring_raw(tmp_path / "holds1_00.raw", 1e-9, decks.hold_stop(holds[0], 1e-9))
+    ring_raw(tmp_path / "holds1_01.raw", 1e-9, 3e-9)
     with pytest.raises(decks.DeckError):
-        decks.ring_read(tmp_path / "ring.raw", segments, VDD)
+        decks.hold_periods(tmp_path, "holds1", holds, 1e-9, VDD)
+    with pytest.raises((decks.DeckError, OSError, RawError)):
+        decks.hold_periods(tmp_path, "holds2", holds, 1e-9, VDD)
+
+
+def test_switch_sources_cross_the_carry_then_toggle_a_cell():
+    switching = decks.Switching(pairs=2)
+    tables = decks.switch_sources(switching, 40, 1, VDD)
+    times = switching.times()
+    assert len(times) == 8 and np.all(np.diff(times) > 9e-9)
+
+    def level(line, when):
+        points = tables[line]
+        return [value for moment, value in points if moment <= when][-1]
+
+    carry, dither = switching.carry(), switching.dither()
+    assert level("fine7", carry[0] - 1e-9) == 0 and level("fine6", carry[0] - 1e-9) == VDD
+    assert level("fine7", carry[0] + 1e-9) == VDD and level("fine0", carry[0] + 1e-9) == 0
+    assert level("fine7", carry[1] + 1e-9) == 0
+    assert level("dith1", dither[0] - 1e-9) == 0 and level("dith1", dither[0] + 1e-9) == VDD
+    assert level("dith1", dither[1] + 1e-9) == 0 and level("dith0", dither[1] + 1e-9) == VDD
+    assert level("fine7", dither[0] + 1e-9) == 0 and level("mim0", 0) == VDD and level("mid3", 0) == VDD
+
+
+def test_step_checks_compare_the_model_with_the_measured_steps():
+    params = synthetic()
+    analog = Analog(params)
+    periods = {f"fine{code}": 1 / analog.code_frequency(1, 40, code, 1)
+               for code in sorted({code - 1 for code in decks.CHECK_CODES} | set(decks.CHECK_CODES))}
+    periods["cell"] = 1 / analog.code_frequency(1, 40, 128, 2)
+    found = fit.step_checks(params, 1, 40, periods, 1.0)
+    for case in ("band1_code1", "band1_code128", "band1_code253", "band1_cell"):
+        assert found[case]["model_hz"] == pytest.approx(found[case]["measured_hz"], rel=1e-9)
+    periods["fine127"] -= 0.7e-12
+    found = fit.step_checks(params, 1, 40, periods, 1.0)
+    assert found["band1_code128"]["measured_hz"] == pytest.approx(2 * found["band1_code128"]["model_hz"], rel=0.01)
 
 
 # detector
@@ -283,8 +298,12 @@ def test_one_band_params_leave_the_other_bands_unset():
 def test_one_band_params_refuse_a_ring_that_does_not_slow_with_the_code():
     with pytest.raises(fit.FitError):
         fit.band_params("tt", 1.8, 27.0, blocks_sections(), BAND | {"array_step_hz": 21e3}, 120e-12, "test")
-    with pytest.raises(fit.FitError):
-        fit.band_params("nokit", 1.8, 27.0, blocks_sections(), BAND, 120e-12, "test")
+
+
+def test_one_band_params_carry_the_time_steps_given():
+    params = fit.band_params("tt", 1.8, 27.0, blocks_sections(), BAND, 120e-12, "test", -0.9e-12, -0.1e-12)
+    assert params["ring"]["carry_step_s"] == -0.9e-12
+    assert params["ring"]["dither_toggle_step_s"] == -0.1e-12
 
 
 def test_check_holds_every_band_of_a_whole_fit():

@@ -218,3 +218,83 @@ def test_reach_over_drift_takes_the_smaller_direction_either_way():
 def test_reach_over_drift_fails_on_no_drift():
     with pytest.raises(MeasureError):
         ringmeasure.reach_over_drift(1.0e9, 1.05e9, 0.9e9, 0.0)
+
+
+# held periods and time steps at switches
+
+def test_held_period_takes_whole_pairs_after_the_skip():
+    periods = np.concatenate([[2e-9, 1.5e-9], np.tile([1.002e-9, 0.998e-9], 4)])
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert ringmeasure.held_period(edges, 2, 4) == pytest.approx(1e-9, rel=1e-12)
+    assert ringmeasure.held_period(edges, 0, 4) > 1.2e-9
+
+
+def test_held_period_fails_on_too_few_edges_or_an_odd_count():
+    edges = np.arange(6) * 1e-9
+    with pytest.raises(MeasureError):
+        ringmeasure.held_period(edges, 2, 4)
+    with pytest.raises(MeasureError):
+        ringmeasure.held_period(np.arange(20) * 1e-9, 2, 3)
+    with pytest.raises(MeasureError):
+        ringmeasure.held_period(np.array([0.0, 2e-9, 1e-9, 3e-9, 4e-9]), 0, 2)
+
+
+def switched_edges(switches, step, stop, periods=(1.0e-9, 1.0006e-9), alternate=1e-12, jitter=0.0):
+    """Rising edges of a ring whose period toggles at each switch between two values and whose time jumps by step
+    there, with a load that lengthens and shortens alternate cycles by alternate."""
+    rng = np.random.default_rng(7)
+    edges, phase, now, state = [], 0.0, 0.0, 0
+    bounds = list(switches) + [stop]
+    for bound in bounds:
+        period = periods[state]
+        while True:
+            following = (len(edges) - phase) * period + now
+            if following > bound:
+                break
+            edges.append(following)
+            phase, now = len(edges) - 1.0, following
+        phase += (bound - now) / period
+        now = bound
+        if bound < stop:
+            phase -= step / periods[1 - state]
+            state = 1 - state
+    edges = np.array(edges)
+    edges += alternate * (-1.0) ** np.arange(len(edges)) + jitter * rng.standard_normal(len(edges))
+    return edges
+
+
+SWITCHES = 20e-9 + 10e-9 * np.arange(6) + 1e-9 * np.array([0, 0, 0.618, 0.618, 0.236, 0.236])
+
+
+@pytest.mark.parametrize("step", [0.0, 0.9e-12, -0.9e-12, 2e-12])
+def test_switch_steps_recover_a_known_step_and_its_sign(step):
+    edges = switched_edges(SWITCHES, step, 90e-9)
+    found = ringmeasure.switch_steps(edges, SWITCHES, 12e-9, 90e-9, 2e-9)
+    assert found == pytest.approx(np.full(6, step), abs=0.01e-12)
+    assert ringmeasure.pair_mean(found) == pytest.approx(step, abs=0.01e-12)
+
+
+def test_switch_steps_average_edge_noise_over_pairs():
+    edges = switched_edges(SWITCHES, 0.5e-12, 90e-9, jitter=0.02e-12)
+    assert ringmeasure.pair_mean(ringmeasure.switch_steps(edges, SWITCHES, 12e-9, 90e-9, 2e-9)) == pytest.approx(
+        0.5e-12, abs=0.05e-12)
+
+
+def test_switch_steps_fail_on_a_truncated_run():
+    edges = switched_edges(SWITCHES, 0.5e-12, 90e-9)
+    with pytest.raises(MeasureError):
+        ringmeasure.switch_steps(edges[edges < 82e-9], SWITCHES, 12e-9, 90e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        ringmeasure.switch_steps(edges[edges < 60e-9], SWITCHES, 12e-9, 90e-9, 2e-9)
+
+
+def test_switch_steps_fail_on_garbled_input():
+    edges = switched_edges(SWITCHES, 0.5e-12, 90e-9)
+    with pytest.raises(MeasureError):
+        ringmeasure.switch_steps(edges[::-1], SWITCHES, 12e-9, 90e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        ringmeasure.switch_steps(edges, SWITCHES[::-1], 12e-9, 90e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        ringmeasure.switch_steps(edges, SWITCHES, 30e-9, 90e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        ringmeasure.pair_mean([1e-12, 1e-12, 1e-12])

@@ -10,18 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from khatune import measure, raw, spice
+from khatune import measure, raw, ringmeasure, spice
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 REFERENCE_HZ = 100e6
 BLOCKS = ["bias", "ring", "divider", "pfd", "cp", "lpf", "wincomp", "outbuf"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
-# the nine block decks run at once, so a fault run of the model takes one deck's time
-PARALLEL = 9
 EDGE_S = 100e-12
-MAX_STEP_S = 15e-12
-RING_START_S = 60e-9
-RESET_S = 10e-9
+RESET_S = 4e-9
 DIVIDER_P = 2
 PUMP_SWEEP = (0.1, 1.7, 0.05)
 PFD_OFFSETS_NS = [0, 0, 0, 0, 1, 0, -1, 0, 5, 0, 0, -5, 0, 0, 2, 0, 0, -2, 0, 0]
@@ -74,128 +70,204 @@ def ring_has_dither():
 
 # ring
 
+CODE_LINES = (["mim1", "mim0"] + [f"mid{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(7, -1, -1)]
+              + ["dith2", "dith1", "dith0"])
+# every hold of a kind is counted over the same edges from its own operating point; the fine bits and the cell sum
+# to the carries' steps, so they take twice the time points and periods of the rest
+HOLD_SKIP = 2
+PRECISE_PERIODS = 4
+PRECISE_POINTS = 80
+COARSE_PERIODS = 2
+COARSE_POINTS = 40
+SWITCH_POINTS = 40
+SETTLE_RUN_S = 40e-9
+SETTLE_STEP_S = 20e-12
+# the ring drifts for about 40 ns after it starts (a time constant near 12 ns), so the first switch waits
+SWITCH_START_S = 20e-9
+SWITCH_SLOT_S = 10e-9
+SWITCH_SKIP_S = 2e-9
+SWITCH_PAIRS = 3
+VCTRL_ENDS = (-0.45, 0.45)
+
+
 @dataclasses.dataclass
-class Segment:
+class Hold:
     mid: int
     fine: int
     dith: int
     vctrl: float
-    settle: float
-    span: float
     label: str
+    precise: bool = False
+    slower: float = 1.05
 
 
-# band 0 is the fastest; each span holds five periods of its band's slowest code at ss
-RING_SPAN_S = (6e-9, 8e-9, 10e-9, 12e-9)
-VCTRL_ENDS = (-0.45, 0.45)
+def code_levels(mim, mid, fine, dith):
+    levels = {"mim1": mim >> 1 & 1, "mim0": mim & 1}
+    levels |= {f"mid{bit}": mid >> bit & 1 for bit in range(6)}
+    levels |= {f"fine{bit}": fine >> bit & 1 for bit in range(8)}
+    levels |= {f"dith{cell}": int(dith > cell) for cell in range(3)}
+    return levels
 
 
-def ring_segments(vmid, dither, span=10e-9):
-    """Codes and vctrl held in turn inside one transient of one MIM band. Every code is taken between two
-    holds of the centre code, so that the ring's slow settling cancels in the difference."""
-    settle, slow = 3e-9, 25e-9
-    centre = Segment(32, 128, 1, vmid, settle, span, "centre")
-    segments = [dataclasses.replace(centre, settle=3 * settle)]
-
-    def around(segment):
-        segments.extend([segment, centre])
-
-    # the two smallest bits set the per-code step, so they are held longer
-    for fine in (129, 130, 132, 136, 144, 160, 192, 127, 0, 255):
-        around(Segment(32, fine, 1, vmid, settle, 2 * span if fine < 131 else span, f"fine{fine}"))
-    for mid in (33, 34, 36, 40, 48, 31, 0, 63):
-        around(Segment(mid, 128, 1, vmid, settle, span, f"mid{mid}"))
-
-    # one cell against the centre, held longer and taken twice
-    step = Segment(32, 128, 2, vmid, settle, 2 * span, "step") if dither else \
-        Segment(32, 129, 1, vmid, settle, 2 * span, "step")
-    base = dataclasses.replace(centre, span=2 * span, label="step_base")
-    segments.extend([base, step, step, base])
-
-    # vctrl settles through slow bias nodes, so each end of the range is held long, between two long holds at vmid
-    for offset in VCTRL_ENDS:
-        segments.append(Segment(32, 128, 1, vmid, slow, span, "vctrl_centre"))
-        segments.append(Segment(32, 128, 1, vmid + offset, slow, span, f"vctrl{offset:+.3f}"))
-    segments.append(Segment(32, 128, 1, vmid, slow, span, "vctrl_centre"))
-    return segments
+def fit_holds(vmid):
+    """The codes of one MIM band that the fit takes, each against the centre hold of its own kind."""
+    precise = [Hold(32, 128, 1, vmid, "centre", True)]
+    precise += [Hold(32, 128 + (1 << bit), 1, vmid, f"fine{128 + (1 << bit)}", True) for bit in range(7)]
+    precise += [Hold(32, 127, 1, vmid, "fine127", True), Hold(32, 128, 2, vmid, "cell", True)]
+    coarse = [Hold(32, 128, 1, vmid, "centre_coarse")]
+    coarse += [Hold(32 + (1 << bit), 128, 1, vmid, f"mid{32 + (1 << bit)}") for bit in range(5)]
+    coarse += [Hold(31, 128, 1, vmid, "mid31"), Hold(0, 128, 1, vmid, "mid0"), Hold(63, 128, 1, vmid, "mid63", slower=1.35)]
+    coarse += [Hold(32, 128, 1, vmid + offset, f"vctrl{offset:+.3f}", slower=1.1) for offset in VCTRL_ENDS]
+    return precise + coarse
 
 
-def ring_parts(segments):
-    """A band's holds as two decks that run side by side: the fine codes and the cell step, then the mid codes and
-    the vctrl holds. Each starts from the long centre hold, and every code keeps its centre holds on either side."""
-    labels = [segment.label for segment in segments]
-    first_mid = next(index for index, label in enumerate(labels) if label.startswith("mid"))
-    step = labels.index("step_base")
-    first_vctrl = next(index for index, label in enumerate(labels) if label.startswith("vctrl"))
-    head = segments[0]
-    return segments[:first_mid] + segments[step:first_vctrl], [head] + segments[first_mid:step] + segments[first_vctrl:]
+# the array's step at code c is taken between codes c - 1 and c
+CHECK_CODES = (1, 32, 64, 128, 253)
 
 
-def segment_times(segments):
-    times, start = [], RING_START_S
-    for segment in segments:
-        times.append((start, start + segment.settle, start + segment.settle + segment.span))
-        start += segment.settle + segment.span
-    return times
+def check_holds(mid, vmid):
+    """Array steps at both ends and at three carries, and one cell, at one mid code; none of them is a fit code."""
+    codes = sorted({code - 1 for code in CHECK_CODES} | set(CHECK_CODES))
+    holds = [Hold(mid, code, 1, vmid, f"fine{code}", True, 1.15 if code > 200 else 1.05) for code in codes]
+    return holds + [Hold(mid, 128, 2, vmid, "cell", True, 1.05)]
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.15g} {value:.6g}" for time, value in points) + ")"
-
-
-def stepped(levels, starts, initial):
-    """A PWL that holds each level from its start time, with 100 ps edges."""
-    points, previous = [(0, initial)], initial
-    for level, start in zip(levels, starts):
-        if level != previous:
-            points += [(start, previous), (start + EDGE_S, level)]
-            previous = level
-    return pwl(points)
-
-
-def ring_deck(run, mim, segments, dither, name=None):
-    times = segment_times(segments)
-    starts = [start for start, _, _ in times]
-    stop = times[-1][2] + 1e-9
+def netlist(run, title):
+    """The ring with its bias block, loaded by the divider and output buffer, its code lines from kit buffers and
+    vctrl through the filter's output branch. Every code line is a PWL source that the control section rewrites."""
     vdd = run.vdd
-    ports = " ".join(["mim1 mim0", " ".join(f"mid{bit}" for bit in range(5, -1, -1)),
-                      " ".join(f"fine{bit}" for bit in range(7, -1, -1)), "dith2 dith1 dith0" if dither else ""])
-    lines = [f"ring band {mim} for the model", f'.include "{run.header}"', f'.include "{run.netlist}"',
+    lines = [title, f'.include "{run.header}"', f'.include "{run.netlist}"',
              "vdd vdd 0 {vdd}", "vss vss 0 0", "ven en vss {vdd}",
              "xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias",
-             f"xring vdd vss vctrl iring {ports} osc ring",
+             f"xring vdd vss vctrl iring {' '.join(CODE_LINES)} osc ring",
              "xdivider vdd vss osc p2 p1 p0 rst div divider",
              "xoutbuf vdd vss osc en clk_out outbuf",
              "cload clk_out vss 100f",
              "xloaddiv div vss vss vdd vdd div_load sky130_fd_sc_hd__inv_1",
              "cw_osc osc vss 10f", "cw_div div vss 5f", "cw_iring iring vss 5f", "cw_vmid vmid vss 5f",
              "", "* vctrl through the filter's output branch",
-             f"vvctrl vsource vss {stepped([s.vctrl for s in segments], starts, segments[0].vctrl)}",
-             "rvctrl vsource vctrl 5k", "cvctrl vctrl vss 0.6p", "cw_vctrl vctrl vss 10f",
-             "", "* logic drivers"]
-    lines += [f"v{name} {name}_logic vss {{vdd*{level}}}" for name, level in
-              (("mim1", mim >> 1 & 1), ("mim0", mim & 1), ("p2", DIVIDER_P >> 2 & 1), ("p1", DIVIDER_P >> 1 & 1),
-               ("p0", DIVIDER_P & 1))]
-    lines.append(f"vrst rst_logic vss {pwl([(0, vdd), (RESET_S, vdd), (RESET_S + EDGE_S, 0)])}")
-    coded = [(f"mid{bit}", [vdd * (s.mid >> bit & 1) for s in segments]) for bit in range(6)]
-    coded += [(f"fine{bit}", [vdd * (s.fine >> bit & 1) for s in segments]) for bit in range(8)]
-    if dither:
-        coded += [(f"dith{cell}", [vdd * (s.dith > cell) for s in segments]) for cell in range(3)]
-    lines += [f"v{name} {name}_logic vss {stepped(levels, starts, levels[0])}" for name, levels in coded]
-    names = ["mim1", "mim0", "p2", "p1", "p0", "rst"] + [name for name, _ in coded]
-    lines += [f"xbuf{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in names]
-    lines += [".option method=trap klu", ".ic v(xring.s1)=0", ".save v(osc) v(div) v(vmid)", ".control",
-              f"tran 5p {stop:.6g} 0 {MAX_STEP_S:.6g}", f"write {name or f'ring{mim}'}.raw v(osc) v(div) v(vmid)",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+             f"vvctrl vsource vss dc {vdd / 2:.6g}", "rvctrl vsource vctrl 5k", "cvctrl vctrl vss 0.6p",
+             "cw_vctrl vctrl vss 10f", "", "* logic drivers"]
+    lines += [f"v{name} {name}_logic vss {{vdd*{DIVIDER_P >> bit & 1}}}" for name, bit in (("p2", 2), ("p1", 1), ("p0", 0))]
+    lines.append("vrst rst_logic vss pwl(0 0)")
+    lines += [f"v{name} {name}_logic vss pwl(0 0)" for name in CODE_LINES]
+    lines += [f"xbuf{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1"
+              for name in ["p2", "p1", "p0", "rst", *CODE_LINES]]
+    # the ring starts from its operating point with one stage pulled low
+    lines += [".option method=trap klu", ".ic v(xring.s1)=0", ".save v(osc) v(div) v(vmid)"]
+    return lines
+
+
+def alter_code(levels, vdd, previous=None):
+    return [f"alter @v{name}[pwl] = [ 0 {vdd * level:.6g} ]" for name, level in levels.items()
+            if previous is None or previous[name] != level]
+
+
+def run_lines(step, stop, raw_name):
+    return [f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}", f"write {raw_name} v(osc) v(div) v(vmid)", "destroy all"]
+
+
+def settle_deck(run, mim, name):
+    """The centre code held long, for the ring's drift after its start and the period that sets the holds' steps."""
+    lines = netlist(run, f"ring band {mim} settling for the model") + [".control"]
+    lines += alter_code(code_levels(mim, 32, 128, 1), run.vdd)
+    lines += run_lines(SETTLE_STEP_S, SETTLE_RUN_S, f"{name}.raw")
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def hold_count(hold):
+    return PRECISE_PERIODS if hold.precise else COARSE_PERIODS
+
+
+def hold_stop(hold, period):
+    return (HOLD_SKIP + hold_count(hold) + 1) * period * hold.slower
+
+
+def hold_deck(run, mim, holds, period, name):
+    """Each hold from its own operating point, one short transient a code."""
+    lines = netlist(run, f"ring band {mim} holds for the model") + [".control"]
+    previous = None
+    for index, hold in enumerate(holds):
+        levels = code_levels(mim, hold.mid, hold.fine, hold.dith)
+        lines += alter_code(levels, run.vdd, previous) + [f"alter vvctrl dc = {hold.vctrl:.6g}"]
+        step = period / (PRECISE_POINTS if hold.precise else COARSE_POINTS)
+        lines += run_lines(step, hold_stop(hold, period), f"{name}_{index:02d}.raw")
+        previous = levels
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 @dataclasses.dataclass
-class RingBand:
-    frequency: list
-    divider_delay: float
-    divider_counts: list
-    vmid: float
+class Switching:
+    """Switch times of the array's 127/128 carry, then of one dither cell at array code 127, a slot of one
+    reference period each. Both switches of a pair move by the same fraction of a nanosecond, spread by the golden
+    ratio, so that the switches meet the ring at phases spread over its cycle."""
+    pairs: int = SWITCH_PAIRS
+
+    def times(self):
+        found = []
+        for index in range(4 * self.pairs):
+            pair = index // 2
+            found.append(SWITCH_START_S + index * SWITCH_SLOT_S + 1e-9 * ((0.6180339887 * pair) % 1))
+        return np.array(found)
+
+    def carry(self):
+        return self.times()[:2 * self.pairs]
+
+    def dither(self):
+        return self.times()[2 * self.pairs:]
+
+    @property
+    def stop(self):
+        return self.times()[-1] + SWITCH_SLOT_S
+
+    def start(self):
+        """Start of the first slot's fit and end of the last one's, for the carry and for the cell."""
+        times = self.times()
+        return (SWITCH_START_S - SWITCH_SLOT_S + SWITCH_SKIP_S, times[2 * self.pairs]), \
+            (times[2 * self.pairs - 1] + SWITCH_SKIP_S, self.stop)
+
+
+def switch_sources(switching, mid, mim, vdd):
+    """PWL tables of every code line: array 127 and one cell, the carry crossed at each carry switch, then the
+    second cell toggled at each dither switch."""
+    states = [(127, 1)]
+    for index in range(2 * switching.pairs):
+        states.append((128 if index % 2 == 0 else 127, 1))
+    for index in range(2 * switching.pairs):
+        states.append((127, 2 if index % 2 == 0 else 1))
+    levels = [code_levels(mim, mid, fine, dith) for fine, dith in states]
+    times = switching.times()
+    tables = {}
+    for name in CODE_LINES:
+        points = [(0.0, vdd * levels[0][name])]
+        for index, when in enumerate(times):
+            before, after = levels[index][name], levels[index + 1][name]
+            if before != after:
+                points += [(when, vdd * before), (when + EDGE_S, vdd * after)]
+        tables[name] = points
+    return tables
+
+
+def check_deck(run, mim, mid, holds, period, switching, name):
+    """The check holds at one mid code, then one transient with the carry and a dither cell switched."""
+    lines = netlist(run, f"ring band {mim} mid {mid} checks and time steps for the model") + [".control"]
+    previous = None
+    for index, hold in enumerate(holds):
+        levels = code_levels(mim, hold.mid, hold.fine, hold.dith)
+        lines += alter_code(levels, run.vdd, previous) + [f"alter vvctrl dc = {hold.vctrl:.6g}"]
+        lines += run_lines(period / PRECISE_POINTS, hold_stop(hold, period), f"{name}_{index:02d}.raw")
+        previous = levels
+    # the divider is reset while the ring starts, so that it counts from a known state
+    lines += [f"alter vvctrl dc = {run.vdd / 2:.6g}",
+              f"alter @vrst[pwl] = [ 0 {run.vdd:.6g} {RESET_S:.6g} {run.vdd:.6g} {RESET_S + EDGE_S:.6g} 0 ]"]
+    for line, points in switch_sources(switching, mid, mim, run.vdd).items():
+        lines.append(f"alter @v{line}[pwl] = [ {' '.join(f'{when:.12g} {value:.6g}' for when, value in points)} ]")
+    lines += run_lines(period / SWITCH_POINTS, switching.stop, f"{name}_switch.raw")
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.15g} {value:.6g}" for time, value in points) + ")"
 
 
 def refined_edges(time, value, low, high):
@@ -218,32 +290,74 @@ def refined_edges(time, value, low, high):
     return np.array(refined)
 
 
-def ring_read(path, segments, vdd):
+def ring_edges(path, vdd, stop):
+    """Refined osc edges, the div edges and vmid at the start of one transient; a run that ends early fails."""
     vectors = raw.read(path)
+    missing = [name for name in ("time", "v(osc)", "v(div)", "v(vmid)") if name not in vectors]
+    if missing:
+        raise DeckError(f"{path} holds no {', '.join(missing)}")
     time = vectors["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise DeckError(f"{path} ends at {time[-1]:.4g} s, before {stop:.4g} s")
     osc = refined_edges(time, vectors["v(osc)"], 0.3 * vdd, 0.7 * vdd)
     div = measure.rising_edges(time, vectors["v(div)"], 0.3 * vdd, 0.7 * vdd)
-    times = segment_times(segments)
-    if time[-1] < times[-1][2]:
-        raise DeckError(f"{path} ends at {time[-1]:.4g} s, before its last segment")
-    frequency = []
-    for segment, (_, begin, end) in zip(segments, times):
-        inside = osc[(osc >= begin) & (osc <= end)]
-        if len(inside) < 5:
-            raise DeckError(f"{path}: {len(inside)} ring edges in segment {segment.label}")
-        frequency.append(1 / measure.mean_period(inside))
+    return osc, div, float(vectors["v(vmid)"][0])
 
-    # divider delay from the ring edge that ends each count
-    div = div[div > RING_START_S]
+
+def hold_periods(folder, name, holds, period, vdd):
+    """{label: period} of a deck's holds, each over the same edges."""
+    found = {}
+    for index, hold in enumerate(holds):
+        path = Path(folder) / f"{name}_{index:02d}.raw"
+        osc, _, _ = ring_edges(path, vdd, hold_stop(hold, period))
+        try:
+            found[hold.label] = ringmeasure.held_period(osc, HOLD_SKIP, hold_count(hold))
+        except measure.MeasureError as error:
+            raise DeckError(f"{path}: {error}") from None
+    return found
+
+
+def settle_read(path, vdd):
+    """(period over the holds' edges, period at the end of the settling run, vmid)."""
+    osc, _, vmid = ring_edges(path, vdd, SETTLE_RUN_S)
+    try:
+        early = ringmeasure.held_period(osc, HOLD_SKIP, PRECISE_PERIODS)
+        last = len(osc) - 1 - PRECISE_PERIODS
+        last -= (last - HOLD_SKIP) % 2
+        late = ringmeasure.held_period(osc, last, PRECISE_PERIODS)
+        before = ringmeasure.held_period(osc, last - PRECISE_PERIODS, PRECISE_PERIODS)
+    except measure.MeasureError as error:
+        raise DeckError(f"{path}: {error}") from None
+    return early, late, before, vmid
+
+
+@dataclasses.dataclass
+class Steps:
+    carry: list
+    dither: list
+    divider_delay: float
+    divider_counts: tuple
+    vmid: float
+
+
+def switch_read(path, switching, vdd):
+    """Time steps of each carry and cell switch, and the divider's delay from the ring edge that ends its count."""
+    osc, div, vmid = ring_edges(path, vdd, switching.stop)
+    (carry_start, carry_stop), (dither_start, dither_stop) = switching.start()
+    try:
+        carry = ringmeasure.switch_steps(osc[osc <= carry_stop], switching.carry(), carry_start, carry_stop,
+                                         SWITCH_SKIP_S)
+        dither = ringmeasure.switch_steps(osc[osc >= dither_start - SWITCH_SLOT_S], switching.dither(),
+                                          dither_start, dither_stop, SWITCH_SKIP_S)
+    except measure.MeasureError as error:
+        raise DeckError(f"{path}: {error}") from None
+    div = div[div > SWITCH_START_S]
     if len(div) < 10:
-        raise DeckError(f"{path}: {len(div)} divider edges after the reset")
+        raise DeckError(f"{path}: {len(div)} divider edges after the ring settled")
     before = np.searchsorted(osc, div) - 1
-    if np.any(before < 0):
-        raise DeckError(f"{path}: a divider edge comes before any ring edge")
     delays = div - osc[before]
-    counts = [int(before[-1] - before[0]), len(div) - 1]
-    vmid = float(vectors["v(vmid)"][0])
-    return RingBand(frequency, float(np.median(delays)), counts, vmid)
+    counts = (int(before[-1] - before[0]), len(div) - 1)
+    return Steps(carry.tolist(), dither.tolist(), float(np.median(delays)), counts, vmid)
 
 
 # pump, detector, filter and the bias levels
@@ -337,8 +451,8 @@ def table(path, names):
 
 # runs
 
-# a ring deck takes about 6 minutes of one core, and under sign-off it shares the machine with every other bench
-DECK_MINUTES = 100
+# a ring deck takes about a minute of one core, and under sign-off it shares the machine with every other bench
+DECK_MINUTES = 30
 
 
 def ngspice(run, name, text):
@@ -362,8 +476,20 @@ def ngspice(run, name, text):
     return text, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
 
 
+def jobs():
+    """Decks run side by side: KHATUNE_MODEL_JOBS, or one a core."""
+    value = os.environ.get("KHATUNE_MODEL_JOBS") or os.cpu_count() or 1
+    try:
+        count = int(value)
+    except ValueError:
+        raise DeckError(f"KHATUNE_MODEL_JOBS is {value!r}, not a count") from None
+    if count < 1:
+        raise DeckError(f"KHATUNE_MODEL_JOBS is {count}, not a positive count")
+    return count
+
+
 def run_all(run, decks):
-    """{name: log text} of decks run side by side, at most PARALLEL at once; the first failure raises."""
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+    """{name: log text} of decks run side by side, at most jobs() at once; the first failure raises."""
+    with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
         futures = {name: pool.submit(ngspice, run, name, text) for name, text in decks.items()}
         return {name: future.result()[0] for name, future in futures.items()}

@@ -9,18 +9,15 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from khatune import measure, raw, spice
-from khatune.model import decks
+from khatune import measure, raw, ringmeasure, spice
+from khatune.model import decks, figures
+from khatune.model.analog import Analog
 from khatune.model.params import Params, save_params
 
 BANDS = range(4)
+STEP_RATIO = 10 + 1 / 128
+CHANNELS = np.linspace(9.0, 12.0, 61)
 
-# carry and dither time steps come from the ring_carry bench, which this fit does not run
-CARRY_STEP_S = {"tt": -0.91e-12, "ss": -2.51e-12, "ff": -0.017e-12}
-DITHER_STEP_S = {"tt": -0.110e-12, "ss": -0.084e-12, "ff": -0.089e-12}
-CARRY_SOURCE = ("ring_carry bench with the ring's own bias block and its ring current generator, run at each corner "
-                "on 2026-12-21 (schematic): time step of one 127/128 crossing")
-DITHER_SOURCE = "the same ring_carry runs: time step of one dither cell toggled at the reference rate"
 WINDOW_SOURCE = "levels from the bias ladder at this corner; hysteresis from the wincomp_ramp sizing bench at tt"
 HYSTERESIS_V = 10.4e-3
 HOLD_SOURCE = ("estimate: the bias ladder's 30 kohm source resistance at vmid plus the hold switch's on "
@@ -29,6 +26,8 @@ HOLD_R1_OHM = 32.5e3
 HOLD_R3_OHM = 42e3
 FIRST_COUNT = 6
 FIRST_COUNT_SOURCE = "divider subcircuit: div first rises on the sixth clk rising edge after rst falls"
+# the settled period must hold within this over the settling run's last two pairs of periods
+SETTLED_PPM = 300
 
 
 class FitError(RuntimeError):
@@ -37,46 +36,35 @@ class FitError(RuntimeError):
 
 # ring
 
-def ring_band(segments, frequency, dither):
-    """Period base, bank weights and vctrl gain of one MIM band, each code against the centre holds on
-    either side of it."""
-    period = 1 / np.asarray(frequency)
-    labels = [segment.label for segment in segments]
-    centres = [index for index, label in enumerate(labels) if label == "centre"]
-    centre_period = float(np.mean(period[centres]))
+def ring_band(periods, scale=1.0):
+    """Period base, bank weights, curvature and vctrl gain of one MIM band from its holds' periods, each code against
+    the centre hold of the same time step. scale takes every period from the holds' edges to the settled ring."""
+    periods = {label: value * scale for label, value in periods.items()}
+
+    precise = {hold.label for hold in decks.fit_holds(0.0) if hold.precise}
 
     def change(label):
-        index = labels.index(label)
-        return float(period[index] - (period[index - 1] + period[index + 1]) / 2)
+        centre = periods["centre"] if label in precise else periods["centre_coarse"]
+        return float(periods[label] - centre)
 
-    # the top bits come from the carries, where the per-code step matters, not from code 0
     fine = [change(f"fine{128 + (1 << bit)}") for bit in range(7)]
+    fine.append(sum(fine) - change("fine127"))
     mid = [change(f"mid{32 + (1 << bit)}") for bit in range(5)]
     mid.append(sum(mid) - change("mid31"))
-    base_periods = [period[index] for index, label in enumerate(labels) if label == "step_base"]
-    step_periods = [period[index] for index, label in enumerate(labels) if label == "step"]
-    cell = float(np.mean(step_periods) - np.mean(base_periods))
-    if not dither:
-        # without dither cells the pair is the array's own bit 0, held longer and in both orders
-        checks_bit0 = 100 * (fine[0] / cell - 1)
-        fine[0] = cell
-    fine.append(sum(fine) - change("fine127"))
-    cells_on = 1 if dither else 0
-    base = centre_period - mid[5] - fine[7] - cells_on * cell
+    cell = change("cell")
+    centre_period = float(periods["centre"])
+    base = centre_period - mid[5] - fine[7] - cell
 
     # a large change of load moves the period by a little more than its bits add up to
-    linear = {"fine0": -fine[7], "fine255": sum(fine[:7]), "mid0": -mid[5], "mid63": sum(mid[:5])}
+    linear = {"mid0": -mid[5], "mid63": sum(mid[:5])}
     measured = {label: change(label) for label in linear}
     squares = np.array([linear[label] ** 2 for label in linear])
     excess = np.array([measured[label] - linear[label] for label in linear])
     curvature = float(np.sum(excess * squares) / np.sum(squares ** 2))
 
-    # each end of the control range against the vmid holds on either side, so that the ring's slow drift cancels
+    # frequency against vctrl, a quadratic through both ends and vmid, applied on the frequency
     low, high = decks.VCTRL_ENDS
-    ends = []
-    for offset in (low, high):
-        index = labels.index(f"vctrl{offset:+.3f}")
-        ends.append(frequency[index] / ((frequency[index - 1] + frequency[index + 1]) / 2) - 1)
+    ends = [periods["centre_coarse"] / periods[f"vctrl{offset:+.3f}"] - 1 for offset in (low, high)]
     gain1 = (ends[1] * low ** 2 - ends[0] * high ** 2) / (low * high * (low - high))
     gain2 = (ends[1] * low - ends[0] * high) / (low * high * (high - low))
 
@@ -84,14 +72,56 @@ def ring_band(segments, frequency, dither):
         return linear[label] + curvature * linear[label] ** 2
 
     checks = {f"{label}_error_pct": 100 * (corrected(label) / measured[label] - 1) for label in linear}
-    if not dither:
-        checks["bit0_short_hold_error_pct"] = checks_bit0
-    checks |= {
-        "centre_spread_ppm": 1e6 * float(np.ptp(period[centres]) / centre_period),
-        "step_measured_hz": float(1 / np.mean(base_periods) - 1 / np.mean(step_periods)),
-    }
+    checks["step_centres_ppm"] = 1e6 * (periods["centre_coarse"] / periods["centre"] - 1)
     return {"base": base, "mid": mid, "fine": fine, "cell": cell, "gain": [float(gain1), float(gain2)],
             "curvature": curvature, "centre_period": centre_period, "checks": checks, "centre_hz": 1 / centre_period}
+
+
+def settle_scale(early, late, before):
+    """Settled period over the holds' period, the settling run's last two pairs of periods agreeing."""
+    if abs(late / before - 1) > SETTLED_PPM * 1e-6:
+        raise FitError(f"the ring has not settled by the end of its settling run: {1e6 * (late / before - 1):.0f} ppm "
+                       "between its last two pairs of periods")
+    return late / early
+
+
+def bands_in_use(params):
+    """MIM bands that some channel from 9.0 to 12.0 takes, fastest first."""
+    analog = Analog(params)
+    found = set()
+    for ratio in CHANNELS:
+        try:
+            found.add(figures.channel_codes(analog, ratio * params.reference_hz).mim)
+        except ValueError:
+            raise FitError(f"no code of the fitted ring reaches N = {ratio:g}") from None
+    return sorted(found)
+
+
+def step_codes(params):
+    """{mim: mid} at which the time steps and the array's steps are checked: on the fastest and slowest bands in use,
+    the mid code that puts array code 127 nearest the channel 10 + 1/128."""
+    analog = Analog(params)
+    used = bands_in_use(params)
+    target = STEP_RATIO * params.reference_hz
+    return {mim: int(np.argmin([abs(analog.code_frequency(mim, mid, 127, 1) - target) for mid in range(64)]))
+            for mim in sorted({used[0], used[-1]})}
+
+
+def step_checks(params, mim, mid, periods, scale):
+    """Measured array and cell steps at codes the fit did not use, in Hz, with the model's."""
+    analog = Analog(params)
+    frequency = {label: 1 / (value * scale) for label, value in periods.items()}
+    found = {}
+    for code in decks.CHECK_CODES:
+        measured = frequency[f"fine{code - 1}"] - frequency[f"fine{code}"]
+        model = analog.code_frequency(mim, mid, code - 1, 1) - analog.code_frequency(mim, mid, code, 1)
+        found[f"band{mim}_code{code}"] = {"mid": mid, "measured_hz": measured, "model_hz": model}
+    measured = frequency["fine128"] - frequency["cell"]
+    model = analog.code_frequency(mim, mid, 128, 1) - analog.code_frequency(mim, mid, 128, 2)
+    found[f"band{mim}_cell"] = {"mid": mid, "measured_hz": measured, "model_hz": model}
+    found[f"band{mim}_frequency"] = {"mid": mid, "measured_hz": frequency["fine128"],
+                                    "model_hz": analog.code_frequency(mim, mid, 128, 1)}
+    return found
 
 
 # detector
@@ -203,25 +233,24 @@ def blocks_fit(folder, log, vdd):
     }
 
 
-def unfitted_ring(corner, temp):
-    """Ring inputs that the fit does not measure: the control range, the drift and the ring_carry deck's steps."""
-    if corner not in CARRY_STEP_S or corner not in DITHER_STEP_S:
-        raise FitError(f"no carry step is recorded for corner {corner}")
+def unfitted_ring(temp, carry_step_s, carry_source, dither_step_s, dither_source):
+    """Ring inputs that the holds do not give: the control range, the drift and the time steps at switches."""
     return {"vctrl_span_v": 0.45, "temp_fit_c": temp, "drift_per_c": 0.0,
             "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
-            "carry_step_s": CARRY_STEP_S[corner], "carry_source": CARRY_SOURCE,
-            "dither_toggle_step_s": DITHER_STEP_S[corner], "dither_toggle_source": DITHER_SOURCE}
+            "carry_step_s": carry_step_s, "carry_source": carry_source,
+            "dither_toggle_step_s": dither_step_s, "dither_toggle_source": dither_source}
 
 
 # one band
 
-def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator):
+def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator, carry_step_s=0.0, dither_step_s=0.0):
     """Parameters for the band in use alone, from blocks_fit's sections and a local fit of the ring.
 
     band holds the coarse code (mim, mid), the array code and cells on of the fit point (array, cells), the vctrl
     that the fit is taken about (vctrl_v), the frequency there (frequency_hz), its first and second derivatives
     in vctrl (slope_hz_per_v, curve_hz_per_v2), and the steps of one array code and one cell (array_step_hz,
-    cell_step_hz). The other bands are left unset, so a run on them fails.
+    cell_step_hz). The other bands are left unset, so a run on them fails. The time steps at a carry and a cell
+    switch are the model bench's measurements; a caller that has none gives the model none.
     """
     mim = int(band["mim"])
     if mim not in BANDS:
@@ -266,7 +295,8 @@ def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator):
             "period_curvature_per_s": one(0.0),
             "source": f"band {mim} alone, fitted at mid {int(band['mid'])} around array code {int(band['array'])}; "
                       "the base holds that mid code, so no other mid code is fitted",
-            **unfitted_ring(corner, temp),
+            **unfitted_ring(temp, carry_step_s, "given by the caller (none when it gives zero)", dither_step_s,
+                            "given by the caller (none when it gives zero)"),
         },
         "divider": {"delay_s": float(divider_delay_s), "first_count": FIRST_COUNT,
                     "first_count_source": FIRST_COUNT_SOURCE},
@@ -277,46 +307,16 @@ def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator):
 
 # whole fit
 
-def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
-    """Block runs at the corner, then the fit. With reuse the runs already in the folder are read again."""
-    began = time.time()
-    run = decks.setup(corner, folder)
-    dither = decks.ring_has_dither()
-    segments = {mim: decks.ring_segments(run.vdd / 2, dither, decks.RING_SPAN_S[mim]) for mim in BANDS}
-    parts = {f"ring{mim}{half}": (mim, part) for mim in BANDS
-             for half, part in zip(("fine", "mid"), decks.ring_parts(segments[mim]))}
-    texts = {name: decks.ring_deck(run, mim, part, dither, name) for name, (mim, part) in parts.items()}
-    texts["blocks"] = decks.blocks_deck(run)
-    if reuse:
-        logs = {name: (run.folder / f"{name}.log").read_text() for name in texts}
-    else:
-        for name in texts:
-            for suffix in (".raw", ".log"):
-                (run.folder / f"{name}{suffix}").unlink(missing_ok=True)
-        logs = decks.run_all(run, texts)
-    print(f"block runs: {time.time() - began:.0f} s wall", file=log)
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
 
-    bands, divider_delays, ring_checks = [], [], {}
-    for mim in BANDS:
-        held, frequency = [], []
-        for name, (_, part) in [(name, entry) for name, entry in parts.items() if entry[0] == mim]:
-            measured = decks.ring_read(run.folder / f"{name}.raw", part, run.vdd)
-            if abs(measured.vmid - run.vdd / 2) > 0.01 * run.vdd:
-                raise FitError(f"{name}: vmid is {measured.vmid:.4g} V at the operating point, not vdd/2")
-            edges, periods = measured.divider_counts
-            if edges != periods * (8 + decks.DIVIDER_P):
-                raise FitError(f"{name}: the divider counted {edges} ring edges in {periods} periods, "
-                               f"not {8 + decks.DIVIDER_P} each")
-            held += part
-            frequency += measured.frequency
-            divider_delays.append(measured.divider_delay)
-        band = ring_band(held, frequency, dither)
-        bands.append(band)
-        ring_checks[f"band{mim}"] = band["checks"] | {"centre_hz": band["centre_hz"]}
 
-    blocks = blocks_fit(run.folder, logs["blocks"], run.vdd)
-
-    params = Params({
+def ring_params(run, bands, blocks, divider_delay, steps, source):
+    """The parameter tree from the fitted bands, the blocks' sections and the time steps."""
+    carry = worst([found["carry_s"] for found in steps.values()]) if steps else 0.0
+    dither = worst([found["dither_s"] for found in steps.values()]) if steps else 0.0
+    return Params({
         "generator": f"python3 -m khatune.model.fit --corner {run.corner} (do not edit)",
         "corner": run.corner,
         "vdd_v": run.vdd,
@@ -324,9 +324,8 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         "reference_hz": decks.REFERENCE_HZ,
         "ring": {
             "vmid_v": blocks["vmid_v"],
-            "dither_port": dither,
-            "dither_source": "dither cell measured on its own port" if dither else
-                             "the ring has no dither port, so one fine LSB (fine0 at code 128) stands in for a cell",
+            "dither_port": True,
+            "dither_source": "dither cell measured on its own port",
             "period_base_s": [band["base"] for band in bands],
             "mid_weight_s": [band["mid"] for band in bands],
             "fine_weight_s": [band["fine"] for band in bands],
@@ -334,14 +333,90 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
             "vctrl_gain": [band["gain"] for band in bands],
             "period_centre_s": [band["centre_period"] for band in bands],
             "period_curvature_per_s": [band["curvature"] for band in bands],
-            **unfitted_ring(run.corner, run.temp),
+            **unfitted_ring(run.temp, carry, f"{source}: worst time step of one 127/128 crossing over the codes checked",
+                            dither, f"{source}: worst time step of one dither cell toggled, over the codes checked"),
         },
-        "divider": {"delay_s": float(np.median(divider_delays)), "first_count": FIRST_COUNT,
+        "divider": {"delay_s": float(divider_delay), "first_count": FIRST_COUNT,
                     "first_count_source": FIRST_COUNT_SOURCE},
         **{section: blocks[section] for section in ("pfd", "pump", "filter", "window")},
-        "checks": {"ring": ring_checks, **blocks["checks"], "divider_delay_spread_s": float(np.ptp(divider_delays))},
-        "run": {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began},
     })
+
+
+def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
+    """Block runs at the corner, then the fit. With reuse the runs already in the folder are read again.
+
+    Three rounds of decks: each band's centre held long, with the blocks deck; each band's holds, with time steps
+    from the centre's period; then the checks and time steps at the codes in use that the first fit gives.
+    """
+    began = time.time()
+    run = decks.setup(corner, folder)
+    if not decks.ring_has_dither():
+        raise FitError("the ring has no dither port")
+    vmid = run.vdd / 2
+
+    def simulate(texts):
+        if reuse:
+            return {name: (run.folder / f"{name}.log").read_text() for name in texts}
+        for name in texts:
+            for path in run.folder.glob(f"{name}*.raw"):
+                path.unlink()
+            (run.folder / f"{name}.log").unlink(missing_ok=True)
+        return decks.run_all(run, texts)
+
+    texts = {f"settle{mim}": decks.settle_deck(run, mim, f"settle{mim}") for mim in BANDS}
+    texts["blocks"] = decks.blocks_deck(run)
+    logs = simulate(texts)
+    settled, ring_checks = {}, {}
+    for mim in BANDS:
+        early, late, before, vmid_found = decks.settle_read(run.folder / f"settle{mim}.raw", run.vdd)
+        if abs(vmid_found - vmid) > 0.01 * run.vdd:
+            raise FitError(f"settle{mim}: vmid is {vmid_found:.4g} V at the operating point, not vdd/2")
+        settled[mim] = (early, settle_scale(early, late, before))
+        ring_checks[f"band{mim}"] = {"settle_scale": settled[mim][1], "settled_hz": 1 / late}
+    blocks = blocks_fit(run.folder, logs["blocks"], run.vdd)
+    print(f"first round: {time.time() - began:.0f} s wall", file=log)
+
+    holds = decks.fit_holds(vmid)
+    simulate({f"holds{mim}": decks.hold_deck(run, mim, holds, settled[mim][0], f"holds{mim}") for mim in BANDS})
+    bands = []
+    for mim in BANDS:
+        periods = decks.hold_periods(run.folder, f"holds{mim}", holds, settled[mim][0], run.vdd)
+        band = ring_band(periods, settled[mim][1])
+        bands.append(band)
+        ring_checks[f"band{mim}"] |= band["checks"] | {"centre_hz": band["centre_hz"]}
+    print(f"second round: {time.time() - began:.0f} s wall", file=log)
+
+    # the codes in use and the checks there come from this first fit, which has no time steps yet
+    first = ring_params(run, bands, blocks, 0.0, {}, "none")
+    codes = step_codes(first)
+    switching = decks.Switching()
+    texts = {}
+    for mim, mid in codes.items():
+        holds = decks.check_holds(mid, vmid)
+        period = settled[mim][0] * Analog(first).code_frequency(mim, 32, 128, 1) / Analog(first).code_frequency(mim, mid, 128, 1)
+        texts[f"checks{mim}"] = (holds, period, decks.check_deck(run, mim, mid, holds, period, switching, f"checks{mim}"))
+    simulate({name: text for name, (_, _, text) in texts.items()})
+    steps, step_figures, delays = {}, {}, []
+    for mim, mid in codes.items():
+        holds, period, _ = texts[f"checks{mim}"]
+        periods = decks.hold_periods(run.folder, f"checks{mim}", holds, period, run.vdd)
+        step_figures |= step_checks(first, mim, mid, periods, settled[mim][1])
+        found = decks.switch_read(run.folder / f"checks{mim}_switch.raw", switching, run.vdd)
+        edges, counts = found.divider_counts
+        if edges != counts * (8 + decks.DIVIDER_P):
+            raise FitError(f"checks{mim}: the divider counted {edges} ring edges in {counts} periods, "
+                           f"not {8 + decks.DIVIDER_P} each")
+        steps[mim] = {"mid": mid, "carry_s": ringmeasure.pair_mean(found.carry),
+                      "dither_s": ringmeasure.pair_mean(found.dither), "carry_each_s": found.carry,
+                      "dither_each_s": found.dither}
+        delays.append(found.divider_delay)
+    print(f"third round: {time.time() - began:.0f} s wall", file=log)
+
+    source = f"model bench at {run.corner}, checks{'/'.join(str(mim) for mim in codes)}"
+    params = ring_params(run, bands, blocks, float(np.median(delays)), steps, source)
+    params["checks"] = {"ring": ring_checks, **blocks["checks"], "steps": step_figures, "time_steps": steps,
+                        "divider_delay_spread_s": float(np.ptp(delays))}
+    params["run"] = {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began}
     return params
 
 

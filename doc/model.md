@@ -6,8 +6,8 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 | Block | Model |
 |---|---|
-| ring | period = base(mim) + bank weights of the set mid and fine bits + one cell weight for each dither cell on, times (1 + k1·dv + k2·dv²) with dv = vctrl − vmid held to ±0.45 V |
-| fine time steps | each switched fine unit moves the ring's edges by carry_step/255, each dither cell toggle by dither_toggle_step |
+| ring | period P = base(mim) + bank weights of the set mid and fine bits + one cell weight for each dither cell on; the code's frequency is 1/(P + c·(P − P_centre)²), with the curvature c and P_centre the period at mid 32, array code 128 and one cell; vctrl scales that frequency by (1 + k1·dv + k2·dv²), with dv = vctrl − vmid held to ±0.45 V |
+| fine time steps | each switched fine unit moves the ring's edges by carry_step/255, each dither cell toggle by dither_toggle_step, both measured by the fit at its corner |
 | divider | end of count after 8 + p ring rising edges, p latched at its own end of count; edge after the measured delay; first edge on the sixth ring edge after reset |
 | detector | up from the reference edge, dn from the divider edge, both ended by the measured reset overlap after the later one; wide set when a pulse outlasts the measured threshold, sampled and cleared by the reference edge that ends the cycle |
 | pump | measured up and dn currents against the filter input voltage, zero at the rail that each cannot source beyond |
@@ -47,13 +47,34 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 ## Fit
 
-`python3 -m khatune.model.fit --corner tt --out khatune/model/params_tt.json` runs nine ngspice decks at the corner side by side and writes the parameter file. Each MIM band has two ring decks, one for the fine codes and the cell step, the other for the mid codes and the control voltage, each stepping its settings inside one transient. Every code is held between two holds of the centre code (mid 32, array code 128, one cell) and taken against their mean, so the ring's slow settling after the operating point cancels. Each end of the control range (vmid ± 0.45 V) is held in the same way between two holds at vmid, and the gain k1 and curvature k2 are the quadratic through the two ends and vmid. The bias block feeds the ring, the divider and output buffer load it, and vctrl comes through the filter's 5 kΩ output branch. The ninth deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load. When the ring has no dither port, one fine LSB at code 128 stands in for a dither cell.
+`python3 -m khatune.model.fit --corner tt --folder DIR --out khatune/model/params_tt.json` runs the block decks at the corner and writes the parameter file. The ring decks hold the ring with its own bias block, loaded by the whole divider (dividing by 10, so its first cell divides by two) and the output buffer with its load, with vctrl through the filter's 5 kΩ output branch and every code line through a kit buffer. Each ring deck is one ngspice process whose control section sets the code lines with `alter` and runs one short transient for each code from its own operating point, started by holding one stage node low at that point. The period of a hold is the mean over whole pairs of periods after the first two edges, so every hold of one kind is taken over the same edges and the ring's start cancels in the differences between codes. Decks run side by side, at most KHATUNE_MODEL_JOBS or one a core at once.
+
+The fit runs three rounds of decks.
+
+| Round | Decks | Gives |
+|---|---|---|
+| 1 | each band at mid 32, array code 128 and one cell, held 40 ns from its operating point; the pump, detector and filter deck | the period that sets each band's time steps, and the ratio of the settled period to the period over the holds' edges |
+| 2 | each band's holds | base, mid and fine weights, cell weight, curvature, vctrl gain |
+| 3 | on the fastest and slowest bands in use, at the mid code that puts array code 127 nearest 10 + 1/128 (1.000781 GHz) | array and cell steps at codes the fit did not use, the time steps at a carry and a cell switch, the divider's delay |
+
+The holds of one band are these, each against the centre hold of its own kind (mid 32, array code 128, one cell, vctrl at vmid).
+
+| Kind | Codes | Counted over | Time step |
+|---|---|---|---|
+| precise | array codes 129, 130, 132, 136, 144, 160, 192 and 127, two cells at code 128 | 4 periods | period / 80 |
+| coarse | mid codes 33, 34, 36, 40, 48, 31, 0 and 63, vctrl at vmid ± 0.45 V | 2 periods | period / 40 |
+
+Fine bit k is the step from code 128 to 128 + 2^k, and the top bit comes from code 127, so the weights carry the array's own steps at its carries. The mid weights come from mid 32 in the same way. The fine weights and the cell sum to the 127/128 step, so they are held with twice the time points and periods of the rest. The curvature c is fitted to mid 0 and mid 63 against the sum of their weights. The vctrl gain is applied on the frequency, and k1 and k2 are the quadratic through both ends of the range and vmid. Every period is then multiplied by the band's ratio from round 1 (about 1.006 at tt), since the ring runs about 0.6% faster over the holds' edges than after its bias has settled with the ring running. The 40 ns hold must end with its last two pairs of periods within 300 ppm.
+
+The ring's time step at a switch is measured in one transient a band in round 3. After 20 ns of settling the array crosses its 127/128 carry six times, each a reference period after the last, and then the second dither cell toggles six times at array code 127. Both switches of a pair move by the same fraction of a nanosecond, spread by the golden ratio, so that the switches meet the ring at phases spread over its cycle. The edges of each slot, from 2 ns after its switch to the next, are fitted with a line in edge count and a term that alternates each cycle (the divider's first cell loads alternate cycles differently), and the step is the difference of the two neighbouring lines at the switch, in time. A step above zero slows the ring. The figure is the mean over whole pairs of switches, one each way, and the model takes the worst of the bands checked, with its sign.
+
+The ninth deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load.
 
 `--reuse` fits again from the runs already in the folder, without ngspice.
 
-The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the ninth deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes) and a divider delay. Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
+The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the blocks deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes), a divider delay and the time steps that the caller gives (none when it gives none). Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
 
-Inputs that the fit does not measure are written in the file with their source: the carry time step and the dither toggle step (both from the ring_carry deck at each corner), the hold resistances and the comparator hysteresis.
+Inputs that the fit does not measure are written in the file with their source: the hold resistances and the comparator hysteresis.
 
 ## Figures
 
@@ -61,10 +82,13 @@ Inputs that the fit does not measure are written in the file with their source: 
 
 | Figure | Meaning |
 |---|---|
-| fine_step_error_pct | the model ring's frequency step between the measured step's codes, against that step, worst band |
+| fine_step_error_pct | the model's frequency step against the one measured in round 3, at array codes 1, 32, 64, 128 and 253 (the step from the code below) and for one cell, on the fastest and slowest bands in use; the worst case, with its sign |
+| carry_error_ps | time step of one 127/128 crossing, worst band checked, with its sign; per band beside it |
+| dither_step_ps | time step of one dither cell toggle, worst band checked, with its sign |
 | sideband_error_db | sideband of the array code toggled by one step at 25 MHz, open loop, against 20·log(Δf/(π·f_t)) with the model's own step |
 | spur_dbc | largest line in the ring's phase spectrum over the channels 9.0, 10 + 1/256, 10 + 1/128, 10.02, 10.5 and 12.0, with the pump's dn current moved by ±2% of the mean, from 200 kHz to 800 MHz; 16384 reference cycles after 1500 of settling |
 | bandwidth_mhz, peaking_db | closed-loop −3 dB bandwidth and peaking of the linear loop (pump current at vmid, filter, ring gain at the channel's codes, half a reference period of delay) over 9.0, 10.0, 10.5 and 12.0, the channel furthest from the middle of the limits for bandwidth and the largest peaking |
 | lock_time_us | worst time from reset to the lock flag in the logic bench's cold starts around the model with this corner's parameters: the channels 9.0, 10 + 1/128, 10.5, 11.99 and 12.0, a target in each gap between MIM band centres, and a start whose first acquire is forced to fail; a start with no lock flag counts as the bench's 200 µs limit |
+| logic_misses | cases of the logic bench, every one of them run around the model with this corner's parameters, that miss; their names go to stderr |
 
 A spur is a local maximum 6 dB over the median of 64 bins either side. When no bin qualifies, the largest bin is printed and spur_is_line is 0.
