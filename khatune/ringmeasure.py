@@ -156,23 +156,14 @@ def held_period(edges, skip, periods):
     return (edges[skip + periods] - edges[skip]) / periods
 
 
-def _slot_line(edges, begin, end, least):
-    """(a, b) of t = a + b k + c (-1)^k over the edges inside [begin, end], k counting from the first edge."""
-    index = np.flatnonzero((edges >= begin) & (edges <= end))
-    if len(index) < least:
-        raise MeasureError(f"{len(index)} edges between {begin:g} and {end:g} s, {least} needed")
-    design = np.column_stack([np.ones(len(index)), index, (-1.0) ** index])
-    (a, b, _), *_ = np.linalg.lstsq(design, edges[index], rcond=None)
-    return a, b
-
-
-def switch_steps(edges, switches, start, stop, skip, least=6):
+def switch_steps(edges, switches, start, stop, skip, least=2):
     """Time step of the ring at each switch of its code, in s, above zero when the ring lost time.
 
-    The edges of each slot between switches, from skip after the slot's switch on (from start for the first slot, up
-    to stop for the last), are fitted with a line in edge count plus a term that alternates each cycle, since the
-    divider's first cell loads alternate cycles differently. Both neighbouring lines are taken to the switch, and
-    the step is their difference in edge count times the mean of their periods.
+    The code alternates between two states at the switches, the first slot in the first state. The edges of every
+    slot, from skip after its switch on (from start for the first slot, up to stop for the last), are fitted at once
+    with an offset of their own for each slot, a period for each state, a term that alternates each cycle (the
+    divider's first cell loads alternate cycles differently) and a slow drift of the period common to the run. The
+    step at a switch is the difference of the two neighbouring slots' lines there, in time.
     """
     edges = _vector(edges, "edges", 0)
     switches = _vector(switches, "switches", 1)
@@ -184,10 +175,33 @@ def switch_steps(edges, switches, start, stop, skip, least=6):
         raise MeasureError(f"the edges end before the last slot ends at {stop:g} s")
     bounds = [start] + [switch + skip for switch in switches]
     ends = list(switches) + [stop]
-    lines = [_slot_line(edges, begin, end, least) for begin, end in zip(bounds, ends)]
+    slots = len(bounds)
+    rows, times = [], []
+    for slot, (begin, end) in enumerate(zip(bounds, ends)):
+        index = np.flatnonzero((edges >= begin) & (edges <= end))
+        if len(index) < least:
+            raise MeasureError(f"{len(index)} edges between {begin:g} and {end:g} s, {least} needed")
+        for k in index:
+            row = np.zeros(slots + 4)
+            row[slot] = 1.0
+            row[slots + slot % 2] = k
+            row[slots + 2] = (-1.0) ** k
+            row[slots + 3] = k * k
+            rows.append(row)
+            times.append(edges[k])
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)
+    offsets, periods, drift = solution[:slots], solution[slots:slots + 2], solution[slots + 3]
+
+    def count(slot, when):
+        """Edge count at a time on one slot's line, the drift taken at the count first found."""
+        guess = (when - offsets[slot]) / periods[slot % 2]
+        return (when - offsets[slot] - drift * guess * guess) / periods[slot % 2]
+
     steps = []
-    for switch, (a0, b0), (a1, b1) in zip(switches, lines[:-1], lines[1:]):
-        steps.append(((switch - a0) / b0 - (switch - a1) / b1) * (b0 + b1) / 2)
+    for slot, switch in enumerate(switches):
+        before, after = count(slot, switch), count(slot + 1, switch)
+        period = (periods[0] + periods[1]) / 2 + 2 * drift * before
+        steps.append((before - after) * period)
     return np.array(steps)
 
 

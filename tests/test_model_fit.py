@@ -119,10 +119,10 @@ def test_a_truncated_or_missing_hold_fails(tmp_path):
 
 
 def test_switch_sources_cross_the_carry_then_toggle_a_cell():
-    switching = decks.Switching(pairs=2)
+    switching = decks.Switching(1e-9, count=4)
     tables = decks.switch_sources(switching, 40, 1, VDD)
     times = switching.times()
-    assert len(times) == 8 and np.all(np.diff(times) > 9e-9)
+    assert len(times) == 8 and np.diff(times) == pytest.approx(np.full(7, 6.25e-9))
 
     def level(line, when):
         points = tables[line]

@@ -239,21 +239,22 @@ def test_held_period_fails_on_too_few_edges_or_an_odd_count():
         ringmeasure.held_period(np.array([0.0, 2e-9, 1e-9, 3e-9, 4e-9]), 0, 2)
 
 
-def switched_edges(switches, step, stop, periods=(1.0e-9, 1.0006e-9), alternate=1e-12, jitter=0.0):
+def switched_edges(switches, step, stop, periods=(1.0e-9, 1.0006e-9), alternate=1e-12, jitter=0.0, drift=0.0):
     """Rising edges of a ring whose period toggles at each switch between two values and whose time jumps by step
-    there, with a load that lengthens and shortens alternate cycles by alternate."""
+    there, with a load that lengthens and shortens alternate cycles by alternate. The period grows by drift a
+    second."""
     rng = np.random.default_rng(7)
     edges, phase, now, state = [], 0.0, 0.0, 0
     bounds = list(switches) + [stop]
     for bound in bounds:
-        period = periods[state]
         while True:
+            period = periods[state] * (1 + drift * now)
             following = (len(edges) - phase) * period + now
             if following > bound:
                 break
             edges.append(following)
             phase, now = len(edges) - 1.0, following
-        phase += (bound - now) / period
+        phase += (bound - now) / (periods[state] * (1 + drift * now))
         now = bound
         if bound < stop:
             phase -= step / periods[1 - state]
@@ -263,7 +264,7 @@ def switched_edges(switches, step, stop, periods=(1.0e-9, 1.0006e-9), alternate=
     return edges
 
 
-SWITCHES = 20e-9 + 10e-9 * np.arange(6) + 1e-9 * np.array([0, 0, 0.618, 0.618, 0.236, 0.236])
+SWITCHES = 20.37e-9 + 10e-9 * np.arange(6) + 1e-9 * np.array([0, 0, 0.618, 0.618, 0.236, 0.236])
 
 
 @pytest.mark.parametrize("step", [0.0, 0.9e-12, -0.9e-12, 2e-12])
@@ -272,6 +273,14 @@ def test_switch_steps_recover_a_known_step_and_its_sign(step):
     found = ringmeasure.switch_steps(edges, SWITCHES, 12e-9, 90e-9, 2e-9)
     assert found == pytest.approx(np.full(6, step), abs=0.01e-12)
     assert ringmeasure.pair_mean(found) == pytest.approx(step, abs=0.01e-12)
+
+
+def test_switch_steps_follow_short_slots_on_a_drifting_ring():
+    switches = 15.37e-9 + 5e-9 * np.arange(16) + np.arange(16) * 1e-9 / 16
+    for step in (0.0, 0.9e-12, -1.8e-12):
+        edges = switched_edges(switches, step, 100e-9, drift=2e3)
+        found = ringmeasure.switch_steps(edges, switches, 8e-9, 100e-9, 1.5e-9, least=3)
+        assert found == pytest.approx(np.full(16, step), abs=0.005e-12)
 
 
 def test_switch_steps_average_edge_noise_over_pairs():

@@ -82,11 +82,14 @@ COARSE_POINTS = 40
 SWITCH_POINTS = 40
 SETTLE_RUN_S = 40e-9
 SETTLE_STEP_S = 20e-12
-# the ring drifts for about 40 ns after it starts (a time constant near 12 ns), so the first switch waits
-SWITCH_START_S = 20e-9
-SWITCH_SLOT_S = 10e-9
-SWITCH_SKIP_S = 2e-9
-SWITCH_PAIRS = 3
+# a switch disturbs the ring for about one period, so each slot is fitted from 1.5 ns after its switch with three
+# edges at least; the ring still drifts slowly when the first switch comes, which the fit follows
+SWITCH_FIT_S = 8e-9
+SWITCH_START_S = 15e-9
+SWITCH_SLOT_S = 6e-9
+SWITCH_SKIP_S = 1.5e-9
+SWITCH_LEAST = 3
+SWITCH_COUNT = 16
 VCTRL_ENDS = (-0.45, 0.45)
 
 
@@ -112,7 +115,8 @@ def code_levels(mim, mid, fine, dith):
 def fit_holds(vmid):
     """The codes of one MIM band that the fit takes, each against the centre hold of its own kind."""
     precise = [Hold(32, 128, 1, vmid, "centre", True)]
-    precise += [Hold(32, 128 + (1 << bit), 1, vmid, f"fine{128 + (1 << bit)}", True) for bit in range(7)]
+    precise += [Hold(32, 128 + (1 << bit), 1, vmid, f"fine{128 + (1 << bit)}", True, 1.1 if bit > 4 else 1.05)
+                for bit in range(7)]
     precise += [Hold(32, 127, 1, vmid, "fine127", True), Hold(32, 128, 2, vmid, "cell", True)]
     coarse = [Hold(32, 128, 1, vmid, "centre_coarse")]
     coarse += [Hold(32 + (1 << bit), 128, 1, vmid, f"mid{32 + (1 << bit)}") for bit in range(5)]
@@ -180,7 +184,7 @@ def hold_count(hold):
 
 
 def hold_stop(hold, period):
-    return (HOLD_SKIP + hold_count(hold) + 1) * period * hold.slower
+    return (HOLD_SKIP + hold_count(hold) + 1.5) * period * hold.slower
 
 
 def hold_deck(run, mim, holds, period, name):
@@ -198,42 +202,42 @@ def hold_deck(run, mim, holds, period, name):
 
 @dataclasses.dataclass
 class Switching:
-    """Switch times of the array's 127/128 carry, then of one dither cell at array code 127, a slot of one
-    reference period each. Both switches of a pair move by the same fraction of a nanosecond, spread by the golden
-    ratio, so that the switches meet the ring at phases spread over its cycle."""
-    pairs: int = SWITCH_PAIRS
+    """Switch times of the array's 127/128 carry, then of the second dither cell at array code 127. Each switch
+    comes a whole number of ring periods and 1/count of a period after the last, so the switches of each kind meet
+    the ring at phases spread evenly over its cycle, each way at every other phase."""
+    period: float
+    count: int = SWITCH_COUNT
+
+    @property
+    def slot(self):
+        return (max(1, round(SWITCH_SLOT_S / self.period)) + 1 / self.count) * self.period
 
     def times(self):
-        found = []
-        for index in range(4 * self.pairs):
-            pair = index // 2
-            found.append(SWITCH_START_S + index * SWITCH_SLOT_S + 1e-9 * ((0.6180339887 * pair) % 1))
-        return np.array(found)
+        return SWITCH_START_S + self.slot * np.arange(2 * self.count)
 
     def carry(self):
-        return self.times()[:2 * self.pairs]
+        return self.times()[:self.count]
 
     def dither(self):
-        return self.times()[2 * self.pairs:]
+        return self.times()[self.count:]
 
     @property
     def stop(self):
-        return self.times()[-1] + SWITCH_SLOT_S
+        return self.times()[-1] + self.slot
 
-    def start(self):
+    def windows(self):
         """Start of the first slot's fit and end of the last one's, for the carry and for the cell."""
         times = self.times()
-        return (SWITCH_START_S - SWITCH_SLOT_S + SWITCH_SKIP_S, times[2 * self.pairs]), \
-            (times[2 * self.pairs - 1] + SWITCH_SKIP_S, self.stop)
+        return (SWITCH_FIT_S, times[self.count]), (times[self.count - 1] + SWITCH_SKIP_S, self.stop)
 
 
 def switch_sources(switching, mid, mim, vdd):
     """PWL tables of every code line: array 127 and one cell, the carry crossed at each carry switch, then the
     second cell toggled at each dither switch."""
     states = [(127, 1)]
-    for index in range(2 * switching.pairs):
+    for index in range(switching.count):
         states.append((128 if index % 2 == 0 else 127, 1))
-    for index in range(2 * switching.pairs):
+    for index in range(switching.count):
         states.append((127, 2 if index % 2 == 0 else 1))
     levels = [code_levels(mim, mid, fine, dith) for fine, dith in states]
     times = switching.times()
@@ -343,15 +347,15 @@ class Steps:
 def switch_read(path, switching, vdd):
     """Time steps of each carry and cell switch, and the divider's delay from the ring edge that ends its count."""
     osc, div, vmid = ring_edges(path, vdd, switching.stop)
-    (carry_start, carry_stop), (dither_start, dither_stop) = switching.start()
+    (carry_start, carry_stop), (dither_start, dither_stop) = switching.windows()
     try:
-        carry = ringmeasure.switch_steps(osc[osc <= carry_stop], switching.carry(), carry_start, carry_stop,
-                                         SWITCH_SKIP_S)
-        dither = ringmeasure.switch_steps(osc[osc >= dither_start - SWITCH_SLOT_S], switching.dither(),
-                                          dither_start, dither_stop, SWITCH_SKIP_S)
+        carry = ringmeasure.switch_steps(osc[osc <= carry_stop + SWITCH_SKIP_S], switching.carry(), carry_start,
+                                         carry_stop, SWITCH_SKIP_S, SWITCH_LEAST)
+        dither = ringmeasure.switch_steps(osc, switching.dither(), dither_start, dither_stop, SWITCH_SKIP_S,
+                                          SWITCH_LEAST)
     except measure.MeasureError as error:
         raise DeckError(f"{path}: {error}") from None
-    div = div[div > SWITCH_START_S]
+    div = div[div > SWITCH_FIT_S]
     if len(div) < 10:
         raise DeckError(f"{path}: {len(div)} divider edges after the ring settled")
     before = np.searchsorted(osc, div) - 1

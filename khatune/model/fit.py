@@ -85,16 +85,22 @@ def settle_scale(early, late, before):
     return late / early
 
 
+def search_band(analog, frequency):
+    """The MIM band that the band search leaves for a target: the band whose centre (mid 32, array code 128) lies
+    nearest in ratio, moved one band when the target lies beyond the nearer end of that band's mid codes."""
+    centres = np.array([analog.code_frequency(mim, 32, 128, 1) for mim in BANDS])
+    mim = int(np.argmin(np.abs(np.log(centres / frequency))))
+    if frequency > analog.code_frequency(mim, 0, 127, 1) and mim > 0:
+        mim -= 1
+    elif frequency < analog.code_frequency(mim, 63, 127, 1) and mim < BANDS[-1]:
+        mim += 1
+    return mim
+
+
 def bands_in_use(params):
-    """MIM bands that some channel from 9.0 to 12.0 takes, fastest first."""
+    """MIM bands that the band search takes for some channel from 9.0 to 12.0, fastest first."""
     analog = Analog(params)
-    found = set()
-    for ratio in CHANNELS:
-        try:
-            found.add(figures.channel_codes(analog, ratio * params.reference_hz).mim)
-        except ValueError:
-            raise FitError(f"no code of the fitted ring reaches N = {ratio:g}") from None
-    return sorted(found)
+    return sorted({search_band(analog, ratio * params.reference_hz) for ratio in CHANNELS})
 
 
 def step_codes(params):
@@ -388,17 +394,19 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
 
     # the codes in use and the checks there come from this first fit, which has no time steps yet
     first = ring_params(run, bands, blocks, 0.0, {}, "none")
+    analog = Analog(first)
     codes = step_codes(first)
-    switching = decks.Switching()
     texts = {}
     for mim, mid in codes.items():
         holds = decks.check_holds(mid, vmid)
-        period = settled[mim][0] * Analog(first).code_frequency(mim, 32, 128, 1) / Analog(first).code_frequency(mim, mid, 128, 1)
-        texts[f"checks{mim}"] = (holds, period, decks.check_deck(run, mim, mid, holds, period, switching, f"checks{mim}"))
-    simulate({name: text for name, (_, _, text) in texts.items()})
+        period = settled[mim][0] * analog.code_frequency(mim, 32, 128, 1) / analog.code_frequency(mim, mid, 128, 1)
+        switching = decks.Switching(period)
+        texts[f"checks{mim}"] = (holds, period, switching,
+                                 decks.check_deck(run, mim, mid, holds, period, switching, f"checks{mim}"))
+    simulate({name: entry[-1] for name, entry in texts.items()})
     steps, step_figures, delays = {}, {}, []
     for mim, mid in codes.items():
-        holds, period, _ = texts[f"checks{mim}"]
+        holds, period, switching, _ = texts[f"checks{mim}"]
         periods = decks.hold_periods(run.folder, f"checks{mim}", holds, period, run.vdd)
         step_figures |= step_checks(first, mim, mid, periods, settled[mim][1])
         found = decks.switch_read(run.folder / f"checks{mim}_switch.raw", switching, run.vdd)
