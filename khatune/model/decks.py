@@ -168,7 +168,7 @@ def alter_code(levels, vdd, previous=None):
 
 
 def run_lines(step, stop, raw_name):
-    return [f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}", f"write {raw_name} v(osc) v(div) v(vmid)", "destroy all"]
+    return [f"tran {step / 2:.6g} {stop:.12g} 0 {step:.6g}", f"write {raw_name} v(osc) v(div) v(vmid)", "destroy all"]
 
 
 def settle_deck(run, mim, name):
