@@ -141,6 +141,8 @@ def main():
     print(f"logic_misses = {len(misses)}")
     if logic_cpu is not None:
         print(f"logic_cpu_s = {logic_cpu:.1f}")
+    for name, seconds in params["run"]["deck_cpu_s"].items():
+        print(f"deck_cpu_s_{name} = {seconds:.1f}")
     print(f"fit_wall_s = {params['run']['wall_s']:.1f}")
     print(f"spice_cpu_s = {spice_cpu:.1f}")
     print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime - model_began:.1f}")

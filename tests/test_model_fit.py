@@ -31,16 +31,15 @@ def square(time, edges_up, edges_down):
 
 # ring
 
-def hold_periods(holds, base, mid, fine, cell, gain, curvature=0.0, coarse_offset=0.0):
-    """Periods of the holds for exact banks, the vctrl gain applied on the frequency; the coarse holds read
-    coarse_offset longer, as a coarser time step would."""
+def hold_periods(holds, base, mid, fine, cell, gain, curvature=0.0, coarse_offset=0.0, fine_curvature=0.0):
+    """Periods of the holds for exact banks on the model's law, the vctrl gain applied on the frequency; the coarse
+    holds read coarse_offset longer, as a coarser time step would."""
     centre = base + cell + mid[5] + fine[7]
     found = {}
     for hold in holds:
-        period = base + cell * hold.dith
-        period += sum(weight for bit, weight in enumerate(mid) if hold.mid >> bit & 1)
-        period += sum(weight for bit, weight in enumerate(fine) if hold.fine >> bit & 1)
-        period += curvature * (period - centre) ** 2
+        load = cell * hold.dith + sum(weight for bit, weight in enumerate(fine) if hold.fine >> bit & 1)
+        period = base + load + sum(weight for bit, weight in enumerate(mid) if hold.mid >> bit & 1)
+        period += curvature * (period - centre) ** 2 + fine_curvature * (load - fine[7] - cell) ** 2
         dv = hold.vctrl - 0.9
         found[hold.label] = period / (1 + gain[0] * dv + gain[1] * dv * dv) + (0 if hold.precise else coarse_offset)
     return found
@@ -75,6 +74,20 @@ def test_ring_band_recovers_the_curvature():
     band = fit.ring_band(periods)
     assert band["curvature"] == pytest.approx(4e8, rel=0.05)
     assert max(abs(value) for key, value in band["checks"].items() if key.endswith("error_pct")) < 3
+
+
+def test_ring_band_recovers_both_curvatures_and_the_carries_under_them():
+    mid = [5.7e-12 * 2 ** bit for bit in range(6)]
+    fine = [0.7e-12 * 2 ** bit for bit in range(8)]
+    periods = hold_periods(decks.fit_holds(0.9), 0.55e-9, mid, fine, 0.7e-12, [0.025, 0], curvature=-1.2e8,
+                           fine_curvature=-8e8)
+    band = fit.ring_band(periods)
+    assert band["curvature"] == pytest.approx(-1.2e8, rel=0.01)
+    assert band["fine_curvature"] == pytest.approx(-8e8, rel=0.01)
+    assert band["fine"] == pytest.approx(fine, rel=1e-4)
+    assert band["cell"] == pytest.approx(0.7e-12, rel=1e-4)
+    linear = fit.ring_band(hold_periods(decks.fit_holds(0.9), 0.55e-9, mid, fine, 0.7e-12, [0.025, 0]))
+    assert linear["fine_curvature"] == pytest.approx(0, abs=1e6)
 
 
 def test_ring_band_sees_a_doubled_step_and_a_swapped_vctrl():
@@ -119,7 +132,7 @@ def test_a_truncated_or_missing_hold_fails(tmp_path):
 
 
 def test_switch_sources_cross_the_carry_then_toggle_a_cell():
-    switching = decks.Switching(1e-9, count=4)
+    switching = decks.Switching(1e-9, carries=4, toggles=4)
     tables = decks.switch_sources(switching, 40, 1, VDD)
     times = switching.times()
     assert len(times) == 8 and np.diff(times) == pytest.approx(np.full(7, 6.25e-9))

@@ -4,8 +4,8 @@ import concurrent.futures
 import dataclasses
 import os
 import re
-import resource
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -81,7 +81,8 @@ COARSE_PERIODS = 2
 COARSE_POINTS = 40
 SWITCH_POINTS = 40
 SETTLE_RUN_S = 40e-9
-SETTLE_STEP_S = 20e-12
+# about 30 time points a period of each band's centre at ff
+SETTLE_STEP_S = (15e-12, 20e-12, 25e-12, 30e-12)
 # a switch disturbs the ring for about one period, so each slot is fitted from 1.5 ns after its switch with three
 # edges at least; the ring still drifts slowly when the first switch comes, which the fit follows
 SWITCH_FIT_S = 8e-9
@@ -89,7 +90,8 @@ SWITCH_START_S = 15e-9
 SWITCH_SLOT_S = 6e-9
 SWITCH_SKIP_S = 1.5e-9
 SWITCH_LEAST = 3
-SWITCH_COUNT = 16
+SWITCH_CARRIES = 16
+SWITCH_TOGGLES = 8
 VCTRL_ENDS = (-0.45, 0.45)
 
 
@@ -121,6 +123,7 @@ def fit_holds(vmid):
     coarse = [Hold(32, 128, 1, vmid, "centre_coarse")]
     coarse += [Hold(32 + (1 << bit), 128, 1, vmid, f"mid{32 + (1 << bit)}") for bit in range(5)]
     coarse += [Hold(31, 128, 1, vmid, "mid31"), Hold(0, 128, 1, vmid, "mid0"), Hold(63, 128, 1, vmid, "mid63", slower=1.35)]
+    coarse += [Hold(32, 0, 1, vmid, "fine0"), Hold(32, 255, 1, vmid, "fine255", slower=1.15)]
     coarse += [Hold(32, 128, 1, vmid + offset, f"vctrl{offset:+.3f}", slower=1.1) for offset in VCTRL_ENDS]
     return precise + coarse
 
@@ -175,7 +178,7 @@ def settle_deck(run, mim, name):
     """The centre code held long, for the ring's drift after its start and the period that sets the holds' steps."""
     lines = netlist(run, f"ring band {mim} settling for the model") + [".control"]
     lines += alter_code(code_levels(mim, 32, 128, 1), run.vdd)
-    lines += run_lines(SETTLE_STEP_S, SETTLE_RUN_S, f"{name}.raw")
+    lines += run_lines(SETTLE_STEP_S[mim], SETTLE_RUN_S, f"{name}.raw")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -203,41 +206,40 @@ def hold_deck(run, mim, holds, period, name):
 @dataclasses.dataclass
 class Switching:
     """Switch times of the array's 127/128 carry, then of the second dither cell at array code 127. Each switch
-    comes a whole number of ring periods and 1/count of a period after the last, so the switches of each kind meet
-    the ring at phases spread evenly over its cycle, each way at every other phase."""
+    comes a whole number of ring periods and 1/count of a period after the last, count being the number of switches
+    of its kind, so they meet the ring at phases spread evenly over its cycle, each way at every other phase."""
     period: float
-    count: int = SWITCH_COUNT
+    carries: int = SWITCH_CARRIES
+    toggles: int = SWITCH_TOGGLES
 
-    @property
-    def slot(self):
-        return (max(1, round(SWITCH_SLOT_S / self.period)) + 1 / self.count) * self.period
-
-    def times(self):
-        return SWITCH_START_S + self.slot * np.arange(2 * self.count)
+    def slot(self, count):
+        return (max(1, round(SWITCH_SLOT_S / self.period)) + 1 / count) * self.period
 
     def carry(self):
-        return self.times()[:self.count]
+        return SWITCH_START_S + self.slot(self.carries) * np.arange(self.carries)
 
     def dither(self):
-        return self.times()[self.count:]
+        return self.carry()[-1] + self.slot(self.carries) + self.slot(self.toggles) * np.arange(self.toggles)
+
+    def times(self):
+        return np.concatenate([self.carry(), self.dither()])
 
     @property
     def stop(self):
-        return self.times()[-1] + self.slot
+        return self.dither()[-1] + self.slot(self.toggles)
 
     def windows(self):
         """Start of the first slot's fit and end of the last one's, for the carry and for the cell."""
-        times = self.times()
-        return (SWITCH_FIT_S, times[self.count]), (times[self.count - 1] + SWITCH_SKIP_S, self.stop)
+        return (SWITCH_FIT_S, self.dither()[0]), (self.carry()[-1] + SWITCH_SKIP_S, self.stop)
 
 
 def switch_sources(switching, mid, mim, vdd):
     """PWL tables of every code line: array 127 and one cell, the carry crossed at each carry switch, then the
     second cell toggled at each dither switch."""
     states = [(127, 1)]
-    for index in range(switching.count):
+    for index in range(switching.carries):
         states.append((128 if index % 2 == 0 else 127, 1))
-    for index in range(switching.count):
+    for index in range(switching.toggles):
         states.append((127, 2 if index % 2 == 0 else 1))
     levels = [code_levels(mim, mid, fine, dith) for fine, dith in states]
     times = switching.times()
@@ -424,7 +426,7 @@ def blocks_deck(run):
              "let freq = real(frequency)", "let zin_re = real(v(lin))", "let zin_im = imag(v(lin))",
              "let h_re = real(v(lvctrl)/v(lin))", "let h_im = imag(v(lvctrl)/v(lin))",
              "wrdata lpf.txt freq zin_re zin_im h_re h_im",
-             f"tran 2p {stop:.6g} 0 5p",
+             f"tran 5p {stop:.6g} 0 10p",
              "write pfd.raw v(pref) v(pdiv) v(pup) v(pdn) v(pwide)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -460,24 +462,34 @@ DECK_MINUTES = 30
 
 
 def ngspice(run, name, text):
+    """(log, CPU seconds) of one deck run in the run folder."""
     deck = run.folder / f"{name}.sp"
     deck.write_text(text)
     if not (run.folder / ".spiceinit").exists():
         (run.folder / ".spiceinit").write_text(spice.SPICEINIT)
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = run.folder / f"{name}.log"
+    began = time.monotonic()
     try:
-        done = subprocess.run([*spice.SIDE_BY_SIDE, "ngspice", "-b", deck.name], cwd=run.folder, capture_output=True,
-                              text=True, timeout=DECK_MINUTES * 60)
+        with open(log, "w") as output:
+            process = subprocess.Popen([*spice.SIDE_BY_SIDE, "ngspice", "-b", deck.name], cwd=run.folder,
+                                       stdout=output, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise DeckError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DeckError(f"{deck} had not finished after {DECK_MINUTES} minutes") from None
-    text = done.stdout + done.stderr
-    (run.folder / f"{name}.log").write_text(text)
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() - began > DECK_MINUTES * 60:
+            process.kill()
+            process.wait()
+            raise DeckError(f"{deck} had not finished after {DECK_MINUTES} minutes")
+        time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text()
     errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
-    if done.returncode or errors:
-        raise DeckError(f"ngspice failed on {deck}: exit code {done.returncode}, {errors[:3]}")
-    return text, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    if process.returncode or errors:
+        raise DeckError(f"ngspice failed on {deck}: exit code {process.returncode}, {errors[:3]}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def jobs():
@@ -492,8 +504,12 @@ def jobs():
     return count
 
 
-def run_all(run, decks):
-    """{name: log text} of decks run side by side, at most jobs() at once; the first failure raises."""
+def run_all(run, decks, cpu=None):
+    """{name: log text} of decks run side by side, at most jobs() at once; the first failure raises. Each deck's
+    CPU seconds go into cpu."""
     with concurrent.futures.ThreadPoolExecutor(jobs()) as pool:
         futures = {name: pool.submit(ngspice, run, name, text) for name, text in decks.items()}
-        return {name: future.result()[0] for name, future in futures.items()}
+        found = {name: future.result() for name, future in futures.items()}
+    if cpu is not None:
+        cpu.update({name: seconds for name, (_, seconds) in found.items()})
+    return {name: text for name, (text, _) in found.items()}

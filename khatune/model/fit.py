@@ -36,45 +36,65 @@ class FitError(RuntimeError):
 
 # ring
 
-def ring_band(periods, scale=1.0):
-    """Period base, bank weights, curvature and vctrl gain of one MIM band from its holds' periods, each code against
-    the centre hold of the same time step. scale takes every period from the holds' edges to the settled ring."""
-    periods = {label: value * scale for label, value in periods.items()}
+def linear_load(change, curvature):
+    """The linear load y whose change of period is y + curvature y²."""
+    if curvature == 0:
+        return change
+    return 2 * change / (1 + np.sqrt(1 + 4 * curvature * change))
 
+
+def end_curvature(changes, linear, other=0.0):
+    """Least-squares curvature q of changes = y + (q + other) y² over the linear loads y."""
+    y = np.array(linear)
+    excess = np.array(changes) - y - other * y ** 2
+    return float(np.sum(excess * y ** 2) / np.sum(y ** 4))
+
+
+def ring_band(periods, scale=1.0):
+    """Period base, bank weights, curvatures and vctrl gain of one MIM band from its holds' periods, each code against
+    the centre hold of its own kind. scale takes every period from the holds' edges to the settled ring.
+
+    The period follows the linear load P of the set bits and cells as P + c (P - P_centre)² + k (L - L_centre)², L
+    being the load of the array and the cells alone. Each weight is taken from its change on that law, and c and k
+    from the ends of the mid and fine ranges, three times over.
+    """
+    periods = {label: value * scale for label, value in periods.items()}
     precise = {hold.label for hold in decks.fit_holds(0.0) if hold.precise}
 
     def change(label):
         centre = periods["centre"] if label in precise else periods["centre_coarse"]
         return float(periods[label] - centre)
 
-    fine = [change(f"fine{128 + (1 << bit)}") for bit in range(7)]
-    fine.append(sum(fine) - change("fine127"))
-    mid = [change(f"mid{32 + (1 << bit)}") for bit in range(5)]
-    mid.append(sum(mid) - change("mid31"))
-    cell = change("cell")
+    curvature = fine_curvature = 0.0
+    for _ in range(3):
+        load = curvature + fine_curvature
+        fine = [linear_load(change(f"fine{128 + (1 << bit)}"), load) for bit in range(7)]
+        fine.append(sum(fine) - linear_load(change("fine127"), load))
+        cell = linear_load(change("cell"), load)
+        mid = [linear_load(change(f"mid{32 + (1 << bit)}"), curvature) for bit in range(5)]
+        mid.append(sum(mid) - linear_load(change("mid31"), curvature))
+        ends = {"mid0": -mid[5], "mid63": sum(mid[:5]), "fine0": -fine[7], "fine255": sum(fine[:7])}
+        curvature = end_curvature([change("mid0"), change("mid63")], [ends["mid0"], ends["mid63"]])
+        fine_curvature = end_curvature([change("fine0"), change("fine255")], [ends["fine0"], ends["fine255"]],
+                                       curvature)
     centre_period = float(periods["centre"])
     base = centre_period - mid[5] - fine[7] - cell
 
-    # a large change of load moves the period by a little more than its bits add up to
-    linear = {"mid0": -mid[5], "mid63": sum(mid[:5])}
-    measured = {label: change(label) for label in linear}
-    squares = np.array([linear[label] ** 2 for label in linear])
-    excess = np.array([measured[label] - linear[label] for label in linear])
-    curvature = float(np.sum(excess * squares) / np.sum(squares ** 2))
-
     # frequency against vctrl, a quadratic through both ends and vmid, applied on the frequency
     low, high = decks.VCTRL_ENDS
-    ends = [periods["centre_coarse"] / periods[f"vctrl{offset:+.3f}"] - 1 for offset in (low, high)]
-    gain1 = (ends[1] * low ** 2 - ends[0] * high ** 2) / (low * high * (low - high))
-    gain2 = (ends[1] * low - ends[0] * high) / (low * high * (high - low))
+    ratios = [periods["centre_coarse"] / periods[f"vctrl{offset:+.3f}"] - 1 for offset in (low, high)]
+    gain1 = (ratios[1] * low ** 2 - ratios[0] * high ** 2) / (low * high * (low - high))
+    gain2 = (ratios[1] * low - ratios[0] * high) / (low * high * (high - low))
 
-    def corrected(label):
-        return linear[label] + curvature * linear[label] ** 2
+    def model(label):
+        y = ends[label]
+        return y + (curvature + (fine_curvature if label.startswith("fine") else 0.0)) * y ** 2
 
-    checks = {f"{label}_error_pct": 100 * (corrected(label) / measured[label] - 1) for label in linear}
+    checks = {f"{label}_error_pct": 100 * (model(label) / change(label) - 1) for label in ends}
     checks["step_centres_ppm"] = 1e6 * (periods["centre_coarse"] / periods["centre"] - 1)
     return {"base": base, "mid": mid, "fine": fine, "cell": cell, "gain": [float(gain1), float(gain2)],
-            "curvature": curvature, "centre_period": centre_period, "checks": checks, "centre_hz": 1 / centre_period}
+            "curvature": curvature, "fine_curvature": fine_curvature, "centre_period": centre_period,
+            "checks": checks, "centre_hz": 1 / centre_period}
 
 
 def settle_scale(early, late, before):
@@ -299,6 +319,7 @@ def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator, car
             "vctrl_gain": one([slope / frequency, band["curve_hz_per_v2"] / frequency]),
             "period_centre_s": one(period),
             "period_curvature_per_s": one(0.0),
+            "fine_curvature_per_s": one(0.0),
             "source": f"band {mim} alone, fitted at mid {int(band['mid'])} around array code {int(band['array'])}; "
                       "the base holds that mid code, so no other mid code is fitted",
             **unfitted_ring(temp, carry_step_s, "given by the caller (none when it gives zero)", dither_step_s,
@@ -339,6 +360,7 @@ def ring_params(run, bands, blocks, divider_delay, steps, source):
             "vctrl_gain": [band["gain"] for band in bands],
             "period_centre_s": [band["centre_period"] for band in bands],
             "period_curvature_per_s": [band["curvature"] for band in bands],
+            "fine_curvature_per_s": [band["fine_curvature"] for band in bands],
             **unfitted_ring(run.temp, carry, f"{source}: worst time step of one 127/128 crossing over the codes checked",
                             dither, f"{source}: worst time step of one dither cell toggled, over the codes checked"),
         },
@@ -359,15 +381,17 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     if not decks.ring_has_dither():
         raise FitError("the ring has no dither port")
     vmid = run.vdd / 2
+    cpu = {}
 
     def simulate(texts):
         if reuse:
             return {name: (run.folder / f"{name}.log").read_text() for name in texts}
         for name in texts:
-            for path in run.folder.glob(f"{name}*.raw"):
+            for path in run.folder.glob(f"{name}_*.raw"):
                 path.unlink()
-            (run.folder / f"{name}.log").unlink(missing_ok=True)
-        return decks.run_all(run, texts)
+            for path in (run.folder / f"{name}.raw", run.folder / f"{name}.log"):
+                path.unlink(missing_ok=True)
+        return decks.run_all(run, texts, cpu)
 
     texts = {f"settle{mim}": decks.settle_deck(run, mim, f"settle{mim}") for mim in BANDS}
     texts["blocks"] = decks.blocks_deck(run)
@@ -424,7 +448,8 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     params = ring_params(run, bands, blocks, float(np.median(delays)), steps, source)
     params["checks"] = {"ring": ring_checks, **blocks["checks"], "steps": step_figures, "time_steps": steps,
                         "divider_delay_spread_s": float(np.ptp(delays))}
-    params["run"] = {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began}
+    params["run"] = {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began,
+                     "deck_cpu_s": cpu}
     return params
 
 

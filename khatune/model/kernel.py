@@ -100,16 +100,20 @@ def _interp(x, xs, ys):
 
 
 @njit(cache=True)
-def code_frequency(mim, mid, fine, dith, base, mid_weight, fine_weight, dith_weight, centre, curvature):
-    period = base[mim] + dith * dith_weight[mim]
+def code_frequency(mim, mid, fine, dith, base, mid_weight, fine_weight, dith_weight, centre, curvature,
+                   fine_curvature):
+    # the array and the cells load one stage, and their step shrinks as that load grows
+    load = dith * dith_weight[mim]
+    for bit in range(8):
+        if (fine >> bit) & 1:
+            load += fine_weight[mim, bit]
+    period = base[mim] + load
     for bit in range(6):
         if (mid >> bit) & 1:
             period += mid_weight[mim, bit]
-    for bit in range(8):
-        if (fine >> bit) & 1:
-            period += fine_weight[mim, bit]
     away = period - centre[mim]
-    return 1.0 / (period + curvature[mim] * away * away)
+    load_away = load - fine_weight[mim, 7] - dith_weight[mim]
+    return 1.0 / (period + curvature[mim] * away * away + fine_curvature[mim] * load_away * load_away)
 
 
 @njit(cache=True)
@@ -147,7 +151,8 @@ def _divider_edge(state, time, scalars):
 
 
 @njit(cache=True)
-def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith_weight, centre, curvature, vctrl_gain,
+def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith_weight, centre, curvature, fine_curvature,
+               vctrl_gain,
                pump_v, pump_up, pump_dn, rates, vectors, inverses, edges_out, out, samples_out):
     """Advance the state by one reference period for each row of codes, filling edges_out, out and samples_out."""
     period = scalars[S_TREF]
@@ -167,7 +172,7 @@ def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith
         divider_reset = codes[cycle, DIVIDER_RESET] != 0
         drift = 1.0 + scalars[S_DRIFT] * (temps[cycle] - scalars[S_TEMP_FIT])
         code_f = code_frequency(mim, mid, fine, dith, base, mid_weight, fine_weight, dith_weight, centre,
-                                curvature) * drift
+                                curvature, fine_curvature) * drift
         gain1 = vctrl_gain[mim, 0]
         gain2 = vctrl_gain[mim, 1]
 

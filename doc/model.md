@@ -66,7 +66,7 @@ The holds of one band are these, each against the centre hold of its own kind (m
 
 Fine bit k is the step from code 128 to 128 + 2^k, and the top bit comes from code 127, so the weights carry the array's own steps at its carries. The mid weights come from mid 32 in the same way. The fine weights and the cell sum to the 127/128 step, so they are held with twice the time points and periods of the rest. The curvature c is fitted to mid 0 and mid 63 against the sum of their weights. The vctrl gain is applied on the frequency, and k1 and k2 are the quadratic through both ends of the range and vmid. Every period is then multiplied by the band's ratio from round 1 (about 1.006 at tt), since the ring runs about 0.6% faster over the holds' edges than after its bias has settled with the ring running. The 40 ns hold must end with its last two pairs of periods within 300 ppm.
 
-The ring's time step at a switch is measured in one transient a band in round 3, with the divider reset for the first 4 ns. From 15 ns on, the array crosses its 127/128 carry 16 times, and then the second dither cell toggles 16 times at array code 127. Each switch comes a whole number of ring periods (about 6 ns) and one sixteenth of a period after the last, so the switches of each kind meet the ring at phases spread evenly over its cycle, each way at every other phase. That spread matters, since one crossing moves the ring by anything from about −16 to +3 ps depending on where in its cycle the lines switch. A switch disturbs the ring for about one period. The edges from 8 ns on are fitted at once, from 1.5 ns after each switch to the next, with an offset for each slot, a period for each state, a term that alternates each cycle (the divider's first cell loads alternate cycles differently) and a slow drift of the period. The step at a switch is the difference of the neighbouring slots' lines there, in time, and a step above zero slows the ring. The figure is the mean over the 16 switches, and the model takes the worst of the bands checked, with its sign.
+The ring's time step at a switch is measured in one transient a band in round 3, with the divider reset for the first 4 ns. From 15 ns on, the array crosses its 127/128 carry 16 times, and then the second dither cell toggles 8 times at array code 127. Each switch comes a whole number of ring periods (about 6 ns) and one sixteenth (one eighth for the cell) of a period after the last, so the switches of each kind meet the ring at phases spread evenly over its cycle, each way at every other phase. That spread matters, since one crossing moves the ring by anything from about −16 to +3 ps depending on where in its cycle the lines switch. A switch disturbs the ring for about one period. The edges from 8 ns on are fitted at once, from 1.5 ns after each switch to the next, with an offset for each slot, a period for each state, a term that alternates each cycle (the divider's first cell loads alternate cycles differently) and a slow drift of the period. The step at a switch is the difference of the neighbouring slots' lines there, in time, and a step above zero slows the ring. Each figure is the mean over its switches, and the model takes the worst of the bands checked, with its sign.
 
 The blocks deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load.
 
