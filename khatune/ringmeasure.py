@@ -156,14 +156,15 @@ def held_period(edges, skip, periods):
     return (edges[skip + periods] - edges[skip]) / periods
 
 
-def switch_steps(edges, switches, start, stop, skip, least=2):
+def switch_steps(edges, switches, start, stop, skip, least=2, drift_order=3):
     """Time step of the ring at each switch of its code, in s, above zero when the ring lost time.
 
     The code alternates between two states at the switches, the first slot in the first state. The edges of every
     slot, from skip after its switch on (from start for the first slot, up to stop for the last), are fitted at once
     with an offset of their own for each slot, a period for each state, a term that alternates each cycle (the
-    divider's first cell loads alternate cycles differently) and a slow drift of the period common to the run. The
-    step at a switch is the difference of the two neighbouring slots' lines there, in time.
+    divider's first cell loads alternate cycles differently) and a slow drift of the period common to the run, a
+    polynomial in edge count of degree drift_order - 1. The step at a switch is the difference of the two
+    neighbouring slots' lines there, in time.
     """
     edges = _vector(edges, "edges", 0)
     switches = _vector(switches, "switches", 1)
@@ -176,32 +177,39 @@ def switch_steps(edges, switches, start, stop, skip, least=2):
     bounds = [start] + [switch + skip for switch in switches]
     ends = list(switches) + [stop]
     slots = len(bounds)
-    rows, times = [], []
-    for slot, (begin, end) in enumerate(zip(bounds, ends)):
-        index = np.flatnonzero((edges >= begin) & (edges <= end))
+    inside = [np.flatnonzero((edges >= begin) & (edges <= end)) for begin, end in zip(bounds, ends)]
+    for index, begin, end in zip(inside, bounds, ends):
         if len(index) < least:
             raise MeasureError(f"{len(index)} edges between {begin:g} and {end:g} s, {least} needed")
-        for k in index:
-            row = np.zeros(slots + 4)
-            row[slot] = 1.0
-            row[slots + slot % 2] = k
-            row[slots + 2] = (-1.0) ** k
-            row[slots + 3] = k * k
-            rows.append(row)
-            times.append(edges[k])
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)
-    offsets, periods, drift = solution[:slots], solution[slots:slots + 2], solution[slots + 3]
+    first, last = inside[0][0], inside[-1][-1]
+    middle, half = (first + last) / 2, max((last - first) / 2, 1)
+    powers = np.arange(2, drift_order + 1)
+
+    def drift_terms(k):
+        return ((np.asarray(k, dtype=float)[..., None] - middle) / half) ** powers
+
+    rows, times = [], []
+    for slot, index in enumerate(inside):
+        block = np.zeros((len(index), slots + 3 + len(powers)))
+        block[:, slot] = 1.0
+        block[:, slots + slot % 2] = index
+        block[:, slots + 2] = (-1.0) ** index
+        block[:, slots + 3:] = drift_terms(index)
+        rows.append(block)
+        times.append(edges[index])
+    solution, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(times), rcond=None)
+    offsets, periods, drift = solution[:slots], solution[slots:slots + 2], solution[slots + 3:]
 
     def count(slot, when):
-        """Edge count at a time on one slot's line, the drift taken at the count first found."""
-        guess = (when - offsets[slot]) / periods[slot % 2]
-        return (when - offsets[slot] - drift * guess * guess) / periods[slot % 2]
+        """Edge count at a time on one slot's line, found by Newton's method from the straight line."""
+        k = (when - offsets[slot]) / periods[slot % 2]
+        for _ in range(4):
+            k -= (offsets[slot] + periods[slot % 2] * k + drift_terms(k) @ drift - when) / periods[slot % 2]
+        return k
 
     steps = []
     for slot, switch in enumerate(switches):
-        before, after = count(slot, switch), count(slot + 1, switch)
-        period = (periods[0] + periods[1]) / 2 + 2 * drift * before
-        steps.append((before - after) * period)
+        steps.append((count(slot, switch) - count(slot + 1, switch)) * (periods[0] + periods[1]) / 2)
     return np.array(steps)
 
 

@@ -54,9 +54,10 @@ def ring_band(periods, scale=1.0):
     """Period base, bank weights, curvatures and vctrl gain of one MIM band from its holds' periods, each code against
     the centre hold of its own kind. scale takes every period from the holds' edges to the settled ring.
 
-    The period follows the linear load P of the set bits and cells as P + c (P - P_centre)² + k (L - L_centre)², L
-    being the load of the array and the cells alone. Each weight is taken from its change on that law, and c and k
-    from the ends of the mid and fine ranges, three times over.
+    The period follows the linear load P of the set bits and cells as P + c (P - P_centre)² + k (L - L_centre)²
+    + g (L - L_centre)(M - M_centre), L being the load of the array and the cells alone and M that of the mid bits.
+    Each weight is taken from its change on that law, c and k from the ends of the mid and fine ranges, three times
+    over, and g from the array's ends at both ends of the mid range.
     """
     periods = {label: value * scale for label, value in periods.items()}
     precise = {hold.label for hold in decks.fit_holds(0.0) if hold.precise}
@@ -80,6 +81,17 @@ def ring_band(periods, scale=1.0):
     centre_period = float(periods["centre"])
     base = centre_period - mid[5] - fine[7] - cell
 
+    # the array's span at the ends of the mid range gives the coupling of the two loads
+    crossed = {"mid0_fine0": (-fine[7], -mid[5]), "mid63_fine255": (sum(fine[:7]), sum(mid[:5]))}
+
+    def uncoupled(label):
+        load, mid_load = crossed[label]
+        return load + mid_load + curvature * (load + mid_load) ** 2 + fine_curvature * load ** 2
+
+    products = np.array([load * mid_load for load, mid_load in crossed.values()])
+    excess = np.array([change(label) - uncoupled(label) for label in crossed])
+    coupling = float(np.sum(excess * products) / np.sum(products ** 2))
+
     # frequency against vctrl, a quadratic through both ends and vmid, applied on the frequency
     low, high = decks.VCTRL_ENDS
     ratios = [periods["centre_coarse"] / periods[f"vctrl{offset:+.3f}"] - 1 for offset in (low, high)]
@@ -91,9 +103,12 @@ def ring_band(periods, scale=1.0):
         return y + (curvature + (fine_curvature if label.startswith("fine") else 0.0)) * y ** 2
 
     checks = {f"{label}_error_pct": 100 * (model(label) / change(label) - 1) for label in ends}
+    checks |= {f"{label}_error_pct": 100 * ((uncoupled(label) + coupling * np.prod(crossed[label])) / change(label) - 1)
+               for label in crossed}
     checks["step_centres_ppm"] = 1e6 * (periods["centre_coarse"] / periods["centre"] - 1)
     return {"base": base, "mid": mid, "fine": fine, "cell": cell, "gain": [float(gain1), float(gain2)],
-            "curvature": curvature, "fine_curvature": fine_curvature, "centre_period": centre_period,
+            "curvature": curvature, "fine_curvature": fine_curvature, "coupling": coupling,
+            "centre_period": centre_period,
             "checks": checks, "centre_hz": 1 / centre_period}
 
 
@@ -320,6 +335,7 @@ def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator, car
             "period_centre_s": one(period),
             "period_curvature_per_s": one(0.0),
             "fine_curvature_per_s": one(0.0),
+            "fine_mid_coupling_per_s": one(0.0),
             "source": f"band {mim} alone, fitted at mid {int(band['mid'])} around array code {int(band['array'])}; "
                       "the base holds that mid code, so no other mid code is fitted",
             **unfitted_ring(temp, carry_step_s, "given by the caller (none when it gives zero)", dither_step_s,
@@ -361,6 +377,7 @@ def ring_params(run, bands, blocks, divider_delay, steps, source):
             "period_centre_s": [band["centre_period"] for band in bands],
             "period_curvature_per_s": [band["curvature"] for band in bands],
             "fine_curvature_per_s": [band["fine_curvature"] for band in bands],
+            "fine_mid_coupling_per_s": [band["coupling"] for band in bands],
             **unfitted_ring(run.temp, carry, f"{source}: worst time step of one 127/128 crossing over the codes checked",
                             dither, f"{source}: worst time step of one dither cell toggled, over the codes checked"),
         },
@@ -424,7 +441,8 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     for mim, mid in codes.items():
         holds = decks.check_holds(mid, vmid)
         period = settled[mim][0] * analog.code_frequency(mim, 32, 128, 1) / analog.code_frequency(mim, mid, 128, 1)
-        switching = decks.Switching(period)
+        # the switches' phases step by a sixteenth of the settled period, which the first fit gives
+        switching = decks.Switching(1 / analog.code_frequency(mim, mid, 127, 1))
         texts[f"checks{mim}"] = (holds, period, switching,
                                  decks.check_deck(run, mim, mid, holds, period, switching, f"checks{mim}"))
     simulate({name: entry[-1] for name, entry in texts.items()})

@@ -101,19 +101,22 @@ def _interp(x, xs, ys):
 
 @njit(cache=True)
 def code_frequency(mim, mid, fine, dith, base, mid_weight, fine_weight, dith_weight, centre, curvature,
-                   fine_curvature):
-    # the array and the cells load one stage, and their step shrinks as that load grows
+                   fine_curvature, coupling):
+    # the array and the cells load one stage, and their step shrinks as that load grows and as the mid load falls
     load = dith * dith_weight[mim]
     for bit in range(8):
         if (fine >> bit) & 1:
             load += fine_weight[mim, bit]
-    period = base[mim] + load
+    mid_load = 0.0
     for bit in range(6):
         if (mid >> bit) & 1:
-            period += mid_weight[mim, bit]
+            mid_load += mid_weight[mim, bit]
+    period = base[mim] + load + mid_load
     away = period - centre[mim]
     load_away = load - fine_weight[mim, 7] - dith_weight[mim]
-    return 1.0 / (period + curvature[mim] * away * away + fine_curvature[mim] * load_away * load_away)
+    mid_away = mid_load - mid_weight[mim, 5]
+    return 1.0 / (period + curvature[mim] * away * away + fine_curvature[mim] * load_away * load_away
+                  + coupling[mim] * load_away * mid_away)
 
 
 @njit(cache=True)
@@ -152,7 +155,7 @@ def _divider_edge(state, time, scalars):
 
 @njit(cache=True)
 def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith_weight, centre, curvature, fine_curvature,
-               vctrl_gain,
+               coupling, vctrl_gain,
                pump_v, pump_up, pump_dn, rates, vectors, inverses, edges_out, out, samples_out):
     """Advance the state by one reference period for each row of codes, filling edges_out, out and samples_out."""
     period = scalars[S_TREF]
@@ -172,7 +175,7 @@ def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith
         divider_reset = codes[cycle, DIVIDER_RESET] != 0
         drift = 1.0 + scalars[S_DRIFT] * (temps[cycle] - scalars[S_TEMP_FIT])
         code_f = code_frequency(mim, mid, fine, dith, base, mid_weight, fine_weight, dith_weight, centre,
-                                curvature, fine_curvature) * drift
+                                curvature, fine_curvature, coupling) * drift
         gain1 = vctrl_gain[mim, 0]
         gain2 = vctrl_gain[mim, 1]
 
