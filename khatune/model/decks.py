@@ -117,9 +117,9 @@ def code_levels(mim, mid, fine, dith):
 def fit_holds(vmid):
     """The codes of one MIM band that the fit takes, each against the centre hold of its own kind."""
     precise = [Hold(32, 128, 1, vmid, "centre", True)]
-    precise += [Hold(32, 128 + (1 << bit), 1, vmid, f"fine{128 + (1 << bit)}", True, 1.1 if bit > 4 else 1.05)
-                for bit in range(7)]
-    precise += [Hold(32, 127, 1, vmid, "fine127", True), Hold(32, 128, 2, vmid, "cell", True)]
+    precise += [Hold(32, 128 + (1 << bit), 1, vmid, f"fine{128 + (1 << bit)}", True) for bit in range(6)]
+    precise += [Hold(32, code, 1, vmid, f"fine{code}", True) for code in (63, 64, 127)]
+    precise += [Hold(32, 128, 2, vmid, "cell", True)]
     coarse = [Hold(32, 128, 1, vmid, "centre_coarse")]
     coarse += [Hold(32 + (1 << bit), 128, 1, vmid, f"mid{32 + (1 << bit)}") for bit in range(5)]
     coarse += [Hold(31, 128, 1, vmid, "mid31"), Hold(0, 128, 1, vmid, "mid0"), Hold(63, 128, 1, vmid, "mid63", slower=1.35)]
@@ -427,7 +427,7 @@ def blocks_deck(run):
              "let freq = real(frequency)", "let zin_re = real(v(lin))", "let zin_im = imag(v(lin))",
              "let h_re = real(v(lvctrl)/v(lin))", "let h_im = imag(v(lvctrl)/v(lin))",
              "wrdata lpf.txt freq zin_re zin_im h_re h_im",
-             f"tran 5p {stop:.6g} 0 10p",
+             f"tran 10p {stop:.6g} 0 20p",
              "write pfd.raw v(pref) v(pdiv) v(pup) v(pdn) v(pwide)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"

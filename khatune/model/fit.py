@@ -56,8 +56,9 @@ def ring_band(periods, scale=1.0):
 
     The period follows the linear load P of the set bits and cells as P + c (P - P_centre)² + k (L - L_centre)²
     + g (L - L_centre)(M - M_centre), L being the load of the array and the cells alone and M that of the mid bits.
-    Each weight is taken from its change on that law, c and k from the ends of the mid and fine ranges, three times
-    over, and g from the array's ends at both ends of the mid range.
+    Each weight is taken from its change on that law (bit 6 from the 63/64 carry, bit 7 from the 127/128 carry), c
+    and k from the ends of the mid and fine ranges, three times over, and g from the array's ends at both ends of the
+    mid range.
     """
     periods = {label: value * scale for label, value in periods.items()}
     precise = {hold.label for hold in decks.fit_holds(0.0) if hold.precise}
@@ -67,10 +68,14 @@ def ring_band(periods, scale=1.0):
         return float(periods[label] - centre)
 
     curvature = fine_curvature = 0.0
+    fine = None
     for _ in range(3):
         load = curvature + fine_curvature
-        fine = [linear_load(change(f"fine{128 + (1 << bit)}"), load) for bit in range(7)]
-        fine.append(sum(fine) - linear_load(change("fine127"), load))
+        # bit 6 from its own carry, whose two codes sit on the curved law about L_centre - 38 ps at tt
+        spread = 0.0 if fine is None else sum(fine[:7]) - 2 * fine[7]
+        bits = [linear_load(change(f"fine{128 + (1 << bit)}"), load) for bit in range(6)]
+        bits.append(sum(bits) + (change("fine64") - change("fine63")) / (1 + load * spread))
+        fine = bits + [sum(bits) - linear_load(change("fine127"), load)]
         cell = linear_load(change("cell"), load)
         mid = [linear_load(change(f"mid{32 + (1 << bit)}"), curvature) for bit in range(5)]
         mid.append(sum(mid) - linear_load(change("mid31"), curvature))

@@ -6,7 +6,7 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 | Block | Model |
 |---|---|
-| ring | linear period P = base(mim) + bank weights of the set mid and fine bits + one cell weight for each dither cell on, of which L is the array's and the cells' part; the code's frequency is 1/(P + c·(P − P_centre)² + k·(L − L_centre)²), the centre being mid 32, array code 128 and one cell; vctrl scales that frequency by (1 + k1·dv + k2·dv²), with dv = vctrl − vmid held to ±0.45 V |
+| ring | linear period P = base(mim) + bank weights of the set mid and fine bits + one cell weight for each dither cell on, of which L is the array's and the cells' part and M the mid bits'; the code's frequency is 1/(P + c·(P − P_centre)² + k·(L − L_centre)² + g·(L − L_centre)·(M − M_centre)), the centre being mid 32, array code 128 and one cell; vctrl scales that frequency by (1 + k1·dv + k2·dv²), with dv = vctrl − vmid held to ±0.45 V |
 | fine time steps | each switched fine unit moves the ring's edges by carry_step/255, each dither cell toggle by dither_toggle_step, both measured by the fit at its corner |
 | divider | end of count after 8 + p ring rising edges, p latched at its own end of count; edge after the measured delay; first edge on the sixth ring edge after reset |
 | detector | up from the reference edge, dn from the divider edge, both ended by the measured reset overlap after the later one; wide set when a pulse outlasts the measured threshold, sampled and cleared by the reference edge that ends the cycle |
@@ -61,10 +61,10 @@ The holds of one band are these, each against the centre hold of its own kind (m
 
 | Kind | Codes | Counted over | Time step |
 |---|---|---|---|
-| precise | array codes 129, 130, 132, 136, 144, 160, 192 and 127, two cells at code 128 | 4 periods | period / 80 |
-| coarse | mid codes 33, 34, 36, 40, 48, 31, 0 and 63, array codes 0 and 255, vctrl at vmid ± 0.45 V | 2 periods | period / 40 |
+| precise | array codes 129, 130, 132, 136, 144, 160, 63, 64 and 127, two cells at code 128 | 4 periods | period / 80 |
+| coarse | mid codes 33, 34, 36, 40, 48, 31, 0 and 63, array codes 0 and 255, array code 0 at mid 0 and 255 at mid 63, vctrl at vmid ± 0.45 V | 2 periods | period / 40 |
 
-Fine bit k is the step from code 128 to 128 + 2^k, and the top bit comes from code 127, so the weights carry the array's own steps at its carries. The mid weights come from mid 32 in the same way. The fine weights and the cell sum to the 127/128 step, so they are held with twice the time points and periods of the rest. The array and the cells load one stage, and their step shrinks as that load grows: at tt on band 1 one code moves the period by 0.68 ps at code 1 and 0.56 ps at code 253. A linear array model then misses the step at the 63/64 carry by its whole size, so the array has its own curvature k. The curvature c is fitted to mid 0 and mid 63 and k to array codes 0 and 255, each against the linear sum of their weights, and every weight is taken from its change on that law, three times over. The vctrl gain is applied on the frequency, and k1 and k2 are the quadratic through both ends of the range and vmid. Every period is then multiplied by the band's ratio from round 1 (about 1.006 at tt), since the ring runs about 0.6% faster over the holds' edges than after its bias has settled with the ring running. The 40 ns hold must end with its last two pairs of periods within 300 ppm.
+Fine bits 0 to 5 are the steps from code 128 to 128 + 2^k, bit 6 comes from the 63/64 carry and bit 7 from the 127/128 carry, so the weights carry the array's own steps at its two largest carries. The mid weights come from mid 32 in the same way. The fine weights and the cell sum to the 127/128 step, so they are held with twice the time points and periods of the rest. The array and the cells load one stage, and their step shrinks as that load grows: at tt on band 1 one code moves the period by 0.68 ps at code 1 and 0.56 ps at code 253. A linear array model then misses the step at the 63/64 carry by its whole size, so the array has its own curvature k, and its step also shrinks as the mid load falls, which the coupling g carries. The curvature c is fitted to mid 0 and mid 63, k to array codes 0 and 255 and g to array codes 0 and 255 at mid 0 and mid 63, each against the linear sum of their weights, and every weight is taken from its change on that law, three times over. Note that the fit's carries are taken at mid 32, while round 3 checks them at the mid code in use, so that check tests how well the law carries the array to other codes and bands rather than the holds themselves. The vctrl gain is applied on the frequency, and k1 and k2 are the quadratic through both ends of the range and vmid. Every period is then multiplied by the band's ratio from round 1 (about 1.006 at tt), since the ring runs about 0.6% faster over the holds' edges than after its bias has settled with the ring running. The 40 ns hold must end with its last two pairs of periods within 300 ppm.
 
 The ring's time step at a switch is measured in one transient a band in round 3, with the divider reset for the first 4 ns. From 15 ns on, the array crosses its 127/128 carry 16 times, and then the second dither cell toggles 8 times at array code 127. Each switch comes a whole number of ring periods (about 6 ns) and one sixteenth (one eighth for the cell) of a period after the last, so the switches of each kind meet the ring at phases spread evenly over its cycle, each way at every other phase. That spread matters, since one crossing moves the ring by anything from about −16 to +3 ps depending on where in its cycle the lines switch. A switch disturbs the ring for about one period. The edges from 8 ns on are fitted at once, from 1.5 ns after each switch to the next, with an offset for each slot, a period for each state, a term that alternates each cycle (the divider's first cell loads alternate cycles differently) and a slow drift of the period. The step at a switch is the difference of the neighbouring slots' lines there, in time, and a step above zero slows the ring. Each figure is the mean over its switches, and the model takes the worst of the bands checked, with its sign.
 
