@@ -141,6 +141,8 @@ def test_switch_sources_cross_the_carry_then_toggle_a_cell():
     tables = decks.switch_sources(switching, 40, 1, VDD)
     times = switching.times()
     assert len(times) == 8 and np.diff(times) == pytest.approx(np.full(7, 6.25e-9))
+    phases = (times / 1e-9) % 1
+    assert sorted(np.round(phases[:4] - phases[0], 6) % 1) == pytest.approx([0, 0.25, 0.5, 0.75])
 
     def level(line, when):
         points = tables[line]

@@ -207,14 +207,17 @@ def hold_deck(run, mim, holds, period, name):
 @dataclasses.dataclass
 class Switching:
     """Switch times of the array's 127/128 carry, then of the second dither cell at array code 127. Each switch
-    comes a whole number of ring periods and 1/count of a period after the last, count being the number of switches
-    of its kind, so they meet the ring at phases spread evenly over its cycle, each way at every other phase."""
+    comes a whole number of ring periods and count / 2 - 1 times 1/count of a period after the last, count being
+    the number of switches of its kind (a multiple of four), so they meet the ring at phases spread evenly over its
+    cycle, each way at every other phase, in an order that does not follow the ring's slow drift."""
     period: float
     carries: int = SWITCH_CARRIES
     toggles: int = SWITCH_TOGGLES
 
     def slot(self, count):
-        return (max(1, round(SWITCH_SLOT_S / self.period)) + 1 / count) * self.period
+        if count % 4:
+            raise DeckError(f"{count} switches of one kind: a multiple of four is needed")
+        return (max(1, round(SWITCH_SLOT_S / self.period)) + (count // 2 - 1) / count) * self.period
 
     def carry(self):
         return SWITCH_START_S + self.slot(self.carries) * np.arange(self.carries)
