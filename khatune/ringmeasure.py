@@ -213,9 +213,27 @@ def switch_steps(edges, switches, start, stop, skip, least=2, drift_order=3):
     return np.array(steps)
 
 
-def pair_mean(steps):
-    """Mean of the steps over whole pairs of switches, one each way."""
+def switch_phases(edges, switches):
+    """Phase of the ring at each switch, 0 to 1 from its last rising edge, in its local period."""
+    edges = _vector(edges, "edges", 3)
+    switches = _vector(switches, "switches", 1)
+    index = np.searchsorted(edges, switches)
+    if np.any(index < 1) or np.any(index >= len(edges)):
+        raise MeasureError("a switch lies outside the edges")
+    return (switches - edges[index - 1]) / (edges[index] - edges[index - 1])
+
+
+def phase_mean(steps, phases):
+    """Mean of the steps over the ring's cycle, the trapezoid through them around the circle of phases, so that
+    switches that bunch in phase do not weigh more."""
     steps = _vector(steps, "steps", 2)
-    if len(steps) % 2:
-        raise MeasureError(f"{len(steps)} switches do not make whole pairs")
-    return float(np.mean(steps))
+    phases = _vector(phases, "phases", 2)
+    if len(steps) != len(phases) or np.any((phases < 0) | (phases > 1)):
+        raise MeasureError("each step needs a phase from 0 to 1")
+    order = np.argsort(phases)
+    phases, steps = phases[order], steps[order]
+    widths = np.diff(np.concatenate([phases, [phases[0] + 1]]))
+    if widths.max() > 0.5:
+        raise MeasureError(f"the switches leave {widths.max():.2f} of the cycle without a step")
+    following = np.roll(steps, -1)
+    return float(np.sum(widths * (steps + following) / 2))

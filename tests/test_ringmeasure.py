@@ -272,7 +272,6 @@ def test_switch_steps_recover_a_known_step_and_its_sign(step):
     edges = switched_edges(SWITCHES, step, 90e-9)
     found = ringmeasure.switch_steps(edges, SWITCHES, 12e-9, 90e-9, 2e-9)
     assert found == pytest.approx(np.full(6, step), abs=0.01e-12)
-    assert ringmeasure.pair_mean(found) == pytest.approx(step, abs=0.01e-12)
 
 
 def test_switch_steps_follow_short_slots_on_a_drifting_ring():
@@ -285,7 +284,7 @@ def test_switch_steps_follow_short_slots_on_a_drifting_ring():
 
 def test_switch_steps_average_edge_noise_over_pairs():
     edges = switched_edges(SWITCHES, 0.5e-12, 90e-9, jitter=0.02e-12)
-    assert ringmeasure.pair_mean(ringmeasure.switch_steps(edges, SWITCHES, 12e-9, 90e-9, 2e-9)) == pytest.approx(
+    assert np.mean(ringmeasure.switch_steps(edges, SWITCHES, 12e-9, 90e-9, 2e-9)) == pytest.approx(
         0.5e-12, abs=0.05e-12)
 
 
@@ -305,5 +304,31 @@ def test_switch_steps_fail_on_garbled_input():
         ringmeasure.switch_steps(edges, SWITCHES[::-1], 12e-9, 90e-9, 2e-9)
     with pytest.raises(MeasureError):
         ringmeasure.switch_steps(edges, SWITCHES, 30e-9, 90e-9, 2e-9)
+
+
+def test_phase_mean_weighs_the_cycle_evenly():
+    phases = np.array([0.0, 0.05, 0.1, 0.15, 0.5, 0.75])
+    steps = np.where(phases < 0.3, -4e-12, 2e-12)
+    found = ringmeasure.phase_mean(steps, phases)
+    # the step is -4 ps over about a third of the cycle and 2 ps over the rest
+    assert -1.5e-12 < found < 0.5e-12
+    assert np.mean(steps) < -1.9e-12
+    assert ringmeasure.phase_mean(steps[::-1], phases[::-1]) == pytest.approx(found)
+    cosine = 1e-12 + 3e-12 * np.cos(2 * np.pi * np.arange(8) / 8)
+    assert ringmeasure.phase_mean(cosine, np.arange(8) / 8) == pytest.approx(1e-12, rel=1e-9)
+
+
+def test_phase_mean_fails_on_a_bare_half_cycle_or_bad_phases():
     with pytest.raises(MeasureError):
-        ringmeasure.pair_mean([1e-12, 1e-12, 1e-12])
+        ringmeasure.phase_mean([1e-12, 2e-12, 3e-12], [0.0, 0.1, 0.2])
+    with pytest.raises(MeasureError):
+        ringmeasure.phase_mean([1e-12, 2e-12], [0.0, 1.5])
+    with pytest.raises(MeasureError):
+        ringmeasure.phase_mean([1e-12, 2e-12], [0.0])
+
+
+def test_switch_phases_of_a_known_train():
+    edges = np.arange(20) * 1e-9
+    assert ringmeasure.switch_phases(edges, [2.25e-9, 7.9e-9]) == pytest.approx([0.25, 0.9])
+    with pytest.raises(MeasureError):
+        ringmeasure.switch_phases(edges, [25e-9])

@@ -345,6 +345,10 @@ def settle_read(path, vdd):
 class Steps:
     carry: list
     dither: list
+    carry_phases: list
+    dither_phases: list
+    carry_mean: float
+    dither_mean: float
     divider_delay: float
     divider_counts: tuple
     vmid: float
@@ -359,6 +363,10 @@ def switch_read(path, switching, vdd):
                                          carry_stop, SWITCH_SKIP_S, SWITCH_LEAST)
         dither = ringmeasure.switch_steps(osc, switching.dither(), dither_start, dither_stop, SWITCH_SKIP_S,
                                           SWITCH_LEAST)
+        carry_phases = ringmeasure.switch_phases(osc, switching.carry())
+        dither_phases = ringmeasure.switch_phases(osc, switching.dither())
+        carry_mean = ringmeasure.phase_mean(carry, carry_phases)
+        dither_mean = ringmeasure.phase_mean(dither, dither_phases)
     except measure.MeasureError as error:
         raise DeckError(f"{path}: {error}") from None
     div = div[div > SWITCH_FIT_S]
@@ -367,7 +375,8 @@ def switch_read(path, switching, vdd):
     before = np.searchsorted(osc, div) - 1
     delays = div - osc[before]
     counts = (int(before[-1] - before[0]), len(div) - 1)
-    return Steps(carry.tolist(), dither.tolist(), float(np.median(delays)), counts, vmid)
+    return Steps(carry.tolist(), dither.tolist(), carry_phases.tolist(), dither_phases.tolist(), carry_mean,
+                 dither_mean, float(np.median(delays)), counts, vmid)
 
 
 # pump, detector, filter and the bias levels

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from khatune import measure, raw, ringmeasure, spice
+from khatune import measure, raw, spice
 from khatune.model import decks, figures
 from khatune.model.analog import Analog
 from khatune.model.params import Params, save_params
@@ -461,9 +461,9 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         if edges != counts * (8 + decks.DIVIDER_P):
             raise FitError(f"checks{mim}: the divider counted {edges} ring edges in {counts} periods, "
                            f"not {8 + decks.DIVIDER_P} each")
-        steps[mim] = {"mid": mid, "carry_s": ringmeasure.pair_mean(found.carry),
-                      "dither_s": ringmeasure.pair_mean(found.dither), "carry_each_s": found.carry,
-                      "dither_each_s": found.dither}
+        steps[mim] = {"mid": mid, "carry_s": found.carry_mean, "dither_s": found.dither_mean,
+                      "carry_each_s": found.carry, "carry_phases": found.carry_phases,
+                      "dither_each_s": found.dither, "dither_phases": found.dither_phases}
         delays.append(found.divider_delay)
     print(f"third round: {time.time() - began:.0f} s wall", file=log)
 
