@@ -82,11 +82,11 @@ COARSE_POINTS = 40
 SWITCH_POINTS = 40
 SETTLE_RUN_S = 40e-9
 # about 30 time points a period of each band's centre at ff
-SETTLE_STEP_S = (15e-12, 20e-12, 25e-12, 30e-12)
+SETTLE_STEP_S = (18e-12, 24e-12, 30e-12, 36e-12)
 # a switch disturbs the ring for about one period, so each slot is fitted from 1.5 ns after its switch with three
 # edges at least; the ring still drifts slowly when the first switch comes, which the fit follows
-SWITCH_FIT_S = 15e-9
-SWITCH_START_S = 25e-9
+SWITCH_FIT_S = 12e-9
+SWITCH_START_S = 20e-9
 SWITCH_SLOT_S = 6e-9
 SWITCH_SKIP_S = 1.5e-9
 SWITCH_LEAST = 3
@@ -122,9 +122,9 @@ def fit_holds(vmid):
     precise += [Hold(32, 128, 2, vmid, "cell", True)]
     coarse = [Hold(32, 128, 1, vmid, "centre_coarse")]
     coarse += [Hold(32 + (1 << bit), 128, 1, vmid, f"mid{32 + (1 << bit)}") for bit in range(5)]
-    coarse += [Hold(31, 128, 1, vmid, "mid31"), Hold(0, 128, 1, vmid, "mid0"), Hold(63, 128, 1, vmid, "mid63", slower=1.35)]
+    coarse += [Hold(31, 128, 1, vmid, "mid31"), Hold(0, 128, 1, vmid, "mid0"), Hold(63, 128, 1, vmid, "mid63", slower=1.3)]
     coarse += [Hold(32, 0, 1, vmid, "fine0"), Hold(32, 255, 1, vmid, "fine255", slower=1.15)]
-    coarse += [Hold(0, 0, 1, vmid, "mid0_fine0"), Hold(63, 255, 1, vmid, "mid63_fine255", slower=1.45)]
+    coarse += [Hold(0, 0, 1, vmid, "mid0_fine0"), Hold(63, 255, 1, vmid, "mid63_fine255", slower=1.4)]
     coarse += [Hold(32, 128, 1, vmid + offset, f"vctrl{offset:+.3f}", slower=1.1) for offset in VCTRL_ENDS]
     return precise + coarse
 
