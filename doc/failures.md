@@ -368,6 +368,22 @@ The ring decks stepped vctrl once through five levels from vmid − 0.45 V to vm
 
 With the ring current generator the ring runs faster at ff and −40 °C, and band 1's slowest code reaches only 1.2204 GHz at vmid and 1.2041 GHz at vmid − 0.45 V (ring bench at commit ec92c3c, schematic). The logic bench's case retry_after_failed_band takes the first channel between two band centres, which at ff is N = 12, forces the first band (2) to fail and retries on band 1, which cannot come down to 1.2 GHz, so the lock flag is never set and the model bench counts the case as 200 µs (`benches/model.py --corner ff` at commit a8e7cb3). Only band 2 reaches that channel at ff. Not fixed yet: band 1 needs a slower bottom at ff (a heavier top mid bit on the fast bands, or less current from the generator at −40 °C), and the row lock_time is pending.
 
+### Ring holds started from their operating points
+
+The model's ring decks settled each code inside one long transient between centre holds, which cost about 16 CPU-minutes a corner (987 s at tt at commit 5af6b38). Each code now runs its own short transient from its operating point, so the ring's start is the same for every code and cancels in their differences. The ring started that way runs 0.4 to 0.6% fast over its first periods and settles with a time constant near 12 ns, so each band's periods are scaled by the ratio of its settled period to its period over the holds' edges, from one 40 ns hold a band. The settled centres then agree with the old fit's within 0.1% (model-tt-8 against model-old-tt-1). The first holds' stop times were written to six digits, which fell up to 5 ppm short of the reader's check, and are now written in full.
+
+### Fine array read as a linear bank
+
+The first fit of the new bench took each fine bit from code 128 to 128 + 2^k and added the bits linearly. Checked at the codes in use (band 1 mid 41 and band 2 mid 0 at tt, model-tt-3 at commit fe572e1), the model missed the step at the 63/64 carry by −108% and −119%, because the array's and cells' step shrinks as that stage's load grows (0.68 ps a code at code 1 against 0.56 ps at code 253 on band 1) and as the mid load falls. A curvature of the array's own load brought the worst case to +29% (commit c350d79), a coupling between the array's and the mid load to +17% (d52ff65), and bit 6 taken from its own 63/64 carry to −6.2% (127a6ab). At e867de0 the worst case is +4.56% at band 1's 31/32 carry, and a 0.07% change of the holds' time step moved that case by 5%, so single-code steps between two holds of four periods scatter by a few percent. The row model_fine_step stays unmet at tt, since the holds would need more periods or a tighter solver tolerance to resolve it, and the CPU budget has no room for either.
+
+### Carry switches bunched in phase
+
+The carry's time step changes with the moment in the ring's cycle at which the lines switch, from about −25 to +3 ps a crossing at tt. The first runs stepped each switch by a sixteenth of the period over the holds' edges, which is 0.6% short of the settled ring, so the 16 switches covered only 0.02 to 0.41 of the cycle and gave −0.58 and −6.75 ps on band 1 and band 2 (model-tt-3). A longer run that met the phases in order read −1.79 ps on band 1 against −4.44 ps in a run that met them out of order, because the ring's slow drift then read as a phase dependence. The switches now step by seven sixteenths of the settled period from the first fit, and the mean is taken over the measured phases, so that the bench gives −3.73 and −6.96 ps against −3.70 and −7.61 ps in a run of 32 crossings at the reference rate (carry-long-tt-3).
+
+### Carry crossing at tt
+
+With the steps measured at phases spread over the whole cycle, one 127/128 crossing moves the ring by −3.73 ps on band 1 at mid 41 (the code for 10 + 1/128) and −6.96 ps on band 2 at mid 0 at tt (model-tt-8, commit e867de0, schematic), against 1.37 ps either way for the row carry_crossing. Most of it comes from crossings that fall between about 0.75 and 1.0 of the cycle after osc rises, where one crossing moves the ring by 10 to 25 ps. The ring_carry bench read −0.91 ps at tt on band 1 at mid 39 from the mean frequency of a toggled run against two held ones. The two methods were not run side by side on one code here, so that difference is not explained. The row is unmet at tt, and the carry is crossed only at tracker steps. Balancing the lines' timing against the ring's phase, or segmenting the upper fine bits so that a carry swaps 32 units rather than 255, is the next step.
+
 ## Control logic
 
 ### Lock judged by a 1 ns phase error
