@@ -57,6 +57,8 @@ The fit runs three rounds of decks.
 | 2 | each band's holds | base, mid and fine weights, cell weight, curvature, vctrl gain |
 | 3 | on the fastest and slowest bands in use, at the mid code that puts array code 127 nearest 10 + 1/128 (1.000781 GHz) | array and cell steps at codes the fit did not use, the time steps at a carry and a cell switch, the divider's delay |
 
+The bands in use are those that the band search takes for some channel from 9.0 to 12.0 in the first fit: the band whose centre lies nearest the target in ratio, moved one band when the target lies beyond the nearer end of that band's mid codes. At tt they are bands 1 and 2, checked at mid 41 and mid 0.
+
 The holds of one band are these, each against the centre hold of its own kind (mid 32, array code 128, one cell, vctrl at vmid).
 
 | Kind | Codes | Counted over | Time step |
