@@ -121,7 +121,8 @@ def fit_holds(vmid):
     precise += [Hold(32, code, 1, vmid, f"fine{code}", True) for code in (63, 64, 127)]
     precise += [Hold(32, 128, 2, vmid, "cell", True)]
     coarse = [Hold(32, 128, 1, vmid, "centre_coarse")]
-    coarse += [Hold(32 + (1 << bit), 128, 1, vmid, f"mid{32 + (1 << bit)}") for bit in range(5)]
+    coarse += [Hold(32 + (1 << bit), 128, 1, vmid, f"mid{32 + (1 << bit)}", slower=1.05 + 0.025 * (1 << bit) / 4)
+               for bit in range(5)]
     coarse += [Hold(31, 128, 1, vmid, "mid31"), Hold(0, 128, 1, vmid, "mid0"), Hold(63, 128, 1, vmid, "mid63", slower=1.3)]
     coarse += [Hold(32, 0, 1, vmid, "fine0"), Hold(32, 255, 1, vmid, "fine255", slower=1.15)]
     coarse += [Hold(0, 0, 1, vmid, "mid0_fine0"), Hold(63, 255, 1, vmid, "mid63_fine255", slower=1.4)]
