@@ -53,7 +53,8 @@ def logic_run(params_path, folder):
         raise RuntimeError(f"the logic bench did not finish its cases (exit {done.returncode}); see "
                            f"{folder / 'logic.log'}")
     times = {name: value for name, value in found.items() if name.startswith(LOCK_FIGURES)}
-    expected = [f"lock_time_us_{channel}" for channel in LOCK_CHANNELS] + ["retry_lock_time_us", "time_out_lock_time_us"]
+    expected = [f"lock_time_us_{channel}" for channel in LOCK_CHANNELS]
+    expected += ["retry_lock_time_us", "time_out_lock_time_us"]
     missing = [name for name in expected if name not in times]
     if not any(name.startswith("gap_lock_time_us_") for name in times):
         missing.append("gap_lock_time_us_*")

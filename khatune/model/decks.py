@@ -123,7 +123,8 @@ def fit_holds(vmid):
     coarse = [Hold(32, 128, 1, vmid, "centre_coarse")]
     coarse += [Hold(32 + (1 << bit), 128, 1, vmid, f"mid{32 + (1 << bit)}", slower=1.05 + 0.025 * (1 << bit) / 4)
                for bit in range(5)]
-    coarse += [Hold(31, 128, 1, vmid, "mid31"), Hold(0, 128, 1, vmid, "mid0"), Hold(63, 128, 1, vmid, "mid63", slower=1.3)]
+    coarse += [Hold(31, 128, 1, vmid, "mid31"), Hold(0, 128, 1, vmid, "mid0"),
+               Hold(63, 128, 1, vmid, "mid63", slower=1.3)]
     coarse += [Hold(32, 0, 1, vmid, "fine0"), Hold(32, 255, 1, vmid, "fine255", slower=1.15)]
     coarse += [Hold(0, 0, 1, vmid, "mid0_fine0"), Hold(63, 255, 1, vmid, "mid63_fine255", slower=1.4)]
     coarse += [Hold(32, 128, 1, vmid + offset, f"vctrl{offset:+.3f}", slower=1.1) for offset in VCTRL_ENDS]
@@ -157,7 +158,8 @@ def netlist(run, title):
              "", "* vctrl through the filter's output branch",
              f"vvctrl vsource vss dc {vdd / 2:.6g}", "rvctrl vsource vctrl 5k", "cvctrl vctrl vss 0.6p",
              "cw_vctrl vctrl vss 10f", "", "* logic drivers"]
-    lines += [f"v{name} {name}_logic vss {{vdd*{DIVIDER_P >> bit & 1}}}" for name, bit in (("p2", 2), ("p1", 1), ("p0", 0))]
+    lines += [f"v{name} {name}_logic vss {{vdd*{DIVIDER_P >> bit & 1}}}"
+              for name, bit in (("p2", 2), ("p1", 1), ("p0", 0))]
     lines.append("vrst rst_logic vss pwl(0 0)")
     lines += [f"v{name} {name}_logic vss pwl(0 0)" for name in CODE_LINES]
     lines += [f"xbuf{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1"

@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from khatune import measure, raw, spice
-from khatune.model import decks, figures
+from khatune.model import decks
 from khatune.model.analog import Analog
 from khatune.model.params import Params, save_params
 
@@ -383,8 +383,9 @@ def ring_params(run, bands, blocks, divider_delay, steps, source):
             "period_curvature_per_s": [band["curvature"] for band in bands],
             "fine_curvature_per_s": [band["fine_curvature"] for band in bands],
             "fine_mid_coupling_per_s": [band["coupling"] for band in bands],
-            **unfitted_ring(run.temp, carry, f"{source}: worst time step of one 127/128 crossing over the codes checked",
-                            dither, f"{source}: worst time step of one dither cell toggled, over the codes checked"),
+            **unfitted_ring(run.temp, carry, f"{source}: worst time step of one 127/128 crossing over the codes "
+                            "checked", dither, f"{source}: worst time step of one dither cell toggled, over the codes "
+                            "checked"),
         },
         "divider": {"delay_s": float(divider_delay), "first_count": FIRST_COUNT,
                     "first_count_source": FIRST_COUNT_SOURCE},

@@ -154,8 +154,8 @@ def _divider_edge(state, time, scalars):
 
 
 @njit(cache=True)
-def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith_weight, centre, curvature, fine_curvature,
-               coupling, vctrl_gain,
+def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith_weight, centre, curvature,
+               fine_curvature, coupling, vctrl_gain,
                pump_v, pump_up, pump_dn, rates, vectors, inverses, edges_out, out, samples_out):
     """Advance the state by one reference period for each row of codes, filling edges_out, out and samples_out."""
     period = scalars[S_TREF]
