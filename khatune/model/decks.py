@@ -103,6 +103,7 @@ class Hold:
     vctrl: float
     label: str
     precise: bool = False
+    # longest period expected, against the centre's
     slower: float = 1.05
 
 
