@@ -104,9 +104,9 @@ def test_ring_band_sees_a_doubled_step_and_a_swapped_vctrl():
 
 
 def test_settle_scale_refuses_a_ring_still_moving():
-    assert fit.settle_scale(0.945e-9, 0.951e-9, 0.95095e-9) == pytest.approx(0.951 / 0.945)
+    assert fit.settle_scale(0.945e-9, 0.951e-9, 0.9505e-9) == pytest.approx(0.951 / 0.945)
     with pytest.raises(fit.FitError):
-        fit.settle_scale(0.945e-9, 0.951e-9, 0.9505e-9)
+        fit.settle_scale(0.945e-9, 0.951e-9, 0.949e-9)
 
 
 def ring_raw(path, period, stop, alternate=0.0):

@@ -332,14 +332,17 @@ def hold_periods(folder, name, holds, period, vdd):
 
 
 def settle_read(path, vdd):
-    """(period over the holds' edges, period at the end of the settling run, vmid)."""
+    """(period over the holds' edges, period over the last divider count of the settling run and over the count
+    before it, vmid)."""
     osc, _, vmid = ring_edges(path, vdd, SETTLE_RUN_S)
+    # the divider's later cells load the ring in a pattern of one whole count, which shows at ff
+    count = 8 + DIVIDER_P
     try:
         early = ringmeasure.held_period(osc, HOLD_SKIP, PRECISE_PERIODS)
-        last = len(osc) - 1 - PRECISE_PERIODS
+        last = len(osc) - 1 - count
         last -= (last - HOLD_SKIP) % 2
-        late = ringmeasure.held_period(osc, last, PRECISE_PERIODS)
-        before = ringmeasure.held_period(osc, last - PRECISE_PERIODS, PRECISE_PERIODS)
+        late = ringmeasure.held_period(osc, last, count)
+        before = ringmeasure.held_period(osc, last - count, count)
     except measure.MeasureError as error:
         raise DeckError(f"{path}: {error}") from None
     return early, late, before, vmid

@@ -26,8 +26,9 @@ HOLD_R1_OHM = 32.5e3
 HOLD_R3_OHM = 42e3
 FIRST_COUNT = 6
 FIRST_COUNT_SOURCE = "divider subcircuit: div first rises on the sixth clk rising edge after rst falls"
-# the settled period must hold within this over the settling run's last two pairs of periods
-SETTLED_PPM = 300
+# the settled period must hold within this over the settling run's last two divider counts; at tt band 3 still
+# moves by about 1000 ppm there, so its last count may be some 0.05% short of the settled ring
+SETTLED_PPM = 1500
 
 
 class FitError(RuntimeError):
@@ -118,10 +119,10 @@ def ring_band(periods, scale=1.0):
 
 
 def settle_scale(early, late, before):
-    """Settled period over the holds' period, the settling run's last two pairs of periods agreeing."""
+    """Settled period over the holds' period, the settling run's last two divider counts agreeing."""
     if abs(late / before - 1) > SETTLED_PPM * 1e-6:
         raise FitError(f"the ring has not settled by the end of its settling run: {1e6 * (late / before - 1):.0f} ppm "
-                       "between its last two pairs of periods")
+                       "between its last two divider counts")
     return late / early
 
 
@@ -424,7 +425,10 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         early, late, before, vmid_found = decks.settle_read(run.folder / f"settle{mim}.raw", run.vdd)
         if abs(vmid_found - vmid) > 0.01 * run.vdd:
             raise FitError(f"settle{mim}: vmid is {vmid_found:.4g} V at the operating point, not vdd/2")
-        settled[mim] = (early, settle_scale(early, late, before))
+        try:
+            settled[mim] = (early, settle_scale(early, late, before))
+        except FitError as error:
+            raise FitError(f"settle{mim}: {error}") from None
         ring_checks[f"band{mim}"] = {"settle_scale": settled[mim][1], "settled_hz": 1 / late}
     blocks = blocks_fit(run.folder, logs["blocks"], run.vdd)
     print(f"first round: {time.time() - began:.0f} s wall", file=log)

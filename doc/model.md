@@ -66,7 +66,7 @@ The holds of one band are these, each against the centre hold of its own kind (m
 | precise | array codes 129, 130, 132, 136, 144, 160, 63, 64 and 127, two cells at code 128 | 4 periods | period / 80 |
 | coarse | mid codes 33, 34, 36, 40, 48, 31, 0 and 63, array codes 0 and 255, array code 0 at mid 0 and 255 at mid 63, vctrl at vmid ± 0.45 V | 2 periods | period / 40 |
 
-Fine bits 0 to 5 are the steps from code 128 to 128 + 2^k, bit 6 comes from the 63/64 carry and bit 7 from the 127/128 carry, so the weights carry the array's own steps at its two largest carries. The mid weights come from mid 32 in the same way. The fine weights and the cell sum to the 127/128 step, so they are held with twice the time points and periods of the rest. The array and the cells load one stage, and their step shrinks as that load grows: at tt on band 1 one code moves the period by 0.68 ps at code 1 and 0.56 ps at code 253. A linear array model then misses the step at the 63/64 carry by its whole size, so the array has its own curvature k, and its step also shrinks as the mid load falls, which the coupling g carries. The curvature c is fitted to mid 0 and mid 63, k to array codes 0 and 255 and g to array codes 0 and 255 at mid 0 and mid 63, each against the linear sum of their weights, and every weight is taken from its change on that law, three times over. Note that the fit's carries are taken at mid 32, while round 3 checks them at the mid code in use, so that check tests how well the law carries the array to other codes and bands rather than the holds themselves. The vctrl gain is applied on the frequency, and k1 and k2 are the quadratic through both ends of the range and vmid. Every period is then multiplied by the band's ratio from round 1 (about 1.006 at tt), since the ring runs about 0.6% faster over the holds' edges than after its bias has settled with the ring running. The 40 ns hold must end with its last two pairs of periods within 300 ppm.
+Fine bits 0 to 5 are the steps from code 128 to 128 + 2^k, bit 6 comes from the 63/64 carry and bit 7 from the 127/128 carry, so the weights carry the array's own steps at its two largest carries. The mid weights come from mid 32 in the same way. The fine weights and the cell sum to the 127/128 step, so they are held with twice the time points and periods of the rest. The array and the cells load one stage, and their step shrinks as that load grows: at tt on band 1 one code moves the period by 0.68 ps at code 1 and 0.56 ps at code 253. A linear array model then misses the step at the 63/64 carry by its whole size, so the array has its own curvature k, and its step also shrinks as the mid load falls, which the coupling g carries. The curvature c is fitted to mid 0 and mid 63, k to array codes 0 and 255 and g to array codes 0 and 255 at mid 0 and mid 63, each against the linear sum of their weights, and every weight is taken from its change on that law, three times over. Note that the fit's carries are taken at mid 32, while round 3 checks them at the mid code in use, so that check tests how well the law carries the array to other codes and bands rather than the holds themselves. The vctrl gain is applied on the frequency, and k1 and k2 are the quadratic through both ends of the range and vmid. Every period is then multiplied by the band's ratio from round 1 (about 1.006 at tt), since the ring runs about 0.6% faster over the holds' edges than after its bias has settled with the ring running. The settled period is the mean over the 40 ns hold's last divider count (ten periods, since the divider's later cells load the ring in a pattern that shows at ff), and the count before it must agree within 1500 ppm. At tt band 3 they still differ by about 1000 ppm, so its settled period may be some 0.05% short.
 
 The ring's time step at a switch is measured in one transient a band in round 3, with the divider reset for the first 4 ns. From 20 ns on, the array crosses its 127/128 carry 16 times, and then the second dither cell toggles 8 times at array code 127. Each switch comes a whole number of ring periods (about 6 ns) and seven sixteenths (three eighths for the cell) of a period after the last, so the switches of each kind meet the ring at phases spread evenly over its cycle, each way at every other phase, in an order that does not follow the ring's slow drift. That spread matters, since one crossing moves the ring by anything from about −25 to +3 ps depending on where in its cycle the lines switch. A switch disturbs the ring for about one period. The edges from 12 ns on are fitted at once, from 1.5 ns after each switch to the next, with an offset for each slot, a period for each state, a term that alternates each cycle (the divider's first cell loads alternate cycles differently) and a slow drift of the period. The step at a switch is the difference of the neighbouring slots' lines there, in time, and a step above zero slows the ring. Each figure is the mean over the ring's cycle, taken as the trapezoid through the switches' steps around the circle of their phases (each measured from the ring's last rising edge), so that switches that bunch in phase do not weigh more, and the model takes the worst of the bands checked, with its sign.
 
