@@ -97,26 +97,26 @@ A spur is a local maximum 6 dB over the median of 64 bins either side. When no b
 
 ## Measured at tt
 
-The schematic at tt, from `python3 benches/model.py --corner tt` at commit e867de0 (run folder model-tt-8), gives these figures. The bench took 504.6 s of CPU on a loaded machine (load average about 8 on 8 cores): 470.1 s in the ngspice decks (settling runs 44.6, blocks 21.0, holds 248.5, checks 156.0), 17.7 s in the logic bench and 13.9 s in the model. The previous bench, with two ring decks a band settling each code between centre holds, took 987 s at commit 5af6b38 on the same machine.
+The schematic at tt, from `python3 benches/model.py --corner tt` at commit 4b24bc6 (run folder model-tt-10), gives these figures. The bench took 564.6 s of CPU on a loaded machine: 525.7 s in the ngspice decks (settling runs 44.5, blocks 22.2, holds 304.0, checks 155.0), 21.0 s in the logic bench and 15.1 s in the model. The same decks took 511.0 s in all at commit bad73c2 (run folder model-tt-9) with less else on the machine, so the CPU time moves by about 10% with the load. The previous bench, with two ring decks a band settling each code between centre holds, took 987 s at commit 5af6b38 on the same machine.
 
 | Figure | Value |
 |---|---|
 | fine_step_error_pct | +4.56 (band 1, 31/32 carry at mid 41); band 1 from −3.53 to +4.56, band 2 (mid 0) from −3.64 to +2.00 |
-| carry_error_ps | −6.96 (band 2 mid 0); −3.73 on band 1 mid 41 |
-| dither_step_ps | −0.099 (band 1 mid 41); −0.017 on band 2 mid 0 |
+| carry_error_ps | −7.08 (band 2 mid 0); −3.75 on band 1 mid 41 |
+| dither_step_ps | −0.136 (band 2 mid 0); −0.084 on band 1 mid 41 |
 | sideband_error_db | 0.002 |
-| spur_dbc | −40.83 (10 + 1/128, 775 kHz, +2% mismatch) |
+| spur_dbc | −40.79 (10 + 1/128, 775 kHz, +2% mismatch) |
 | bandwidth_mhz, peaking_db | 1.99 at N = 12, 0.93 dB |
 | lock_time_us | 88.99 (the start whose first acquire times out) |
 | logic_misses | 0 of 15 cases |
 
-The fit's parameters against the previous bench's at tt (commit 5af6b38, run folder model-old-tt-1), old / new, are these. The centres agree within 0.1%, the mid weights within 5% and the vctrl gain k1 within 2%. The old fine bit 0 and cell came from single long holds between centre holds and differ from each other by up to 16%, while the new ones agree with each other, since the cell is one fine unit. The old top bit is 1.5 to 2.7 ps smaller, because it held the array's compression at code 255 as a linear weight.
+The fit's parameters against the previous bench's at tt (commit 5af6b38, run folder model-old-tt-1), old / new (model-tt-10), are these. The centres agree within 0.1%, the mid weights within 5% and the vctrl gain k1 within 2%. The old fine bit 0 and cell came from single long holds between centre holds and differ from each other by up to 16%, while the new ones agree with each other, since the cell is one fine unit. The old top bit is 1.5 to 2.7 ps smaller, because it held the array's compression at code 255 as a linear weight.
 
 | Band | Centre (GHz) | Base (ps) | Mid bit 0 (ps) | Mid bit 5 (ps) | Fine bit 0 (ps) | Fine bit 7 (ps) | Cell (ps) | k1 (1/V) | k2 (1/V²) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.3777 / 1.3788 | 487.0 / 484.8 | 5.462 / 5.352 | 172.84 / 172.95 | 0.499 / 0.517 | 65.47 / 66.98 | 0.521 / 0.517 | 0.0211 / 0.0208 | −0.0038 / −0.0039 |
-| 1 | 1.0503 / 1.0508 | 698.5 / 694.8 | 5.622 / 5.754 | 177.44 / 179.09 | 0.521 / 0.596 | 75.49 / 77.14 | 0.605 / 0.596 | 0.0229 / 0.0226 | −0.0035 / −0.0050 |
-| 2 | 0.8328 / 0.8329 | 928.8 / 925.0 | 5.622 / 5.887 | 176.68 / 177.69 | 0.818 / 0.756 | 94.56 / 97.19 | 0.758 / 0.756 | 0.0239 / 0.0234 | −0.0041 / −0.0044 |
-| 3 | 0.6935 / 0.6937 | 1168.1 / 1165.0 | 5.415 / 5.228 | 173.53 / 174.10 | 0.719 / 0.742 | 99.43 / 101.72 | 0.802 / 0.742 | 0.0242 / 0.0243 | −0.0040 / −0.0032 |
+| 0 | 1.3777 / 1.3789 | 487.0 / 484.8 | 5.462 / 5.352 | 172.84 / 172.94 | 0.499 / 0.517 | 65.47 / 66.98 | 0.521 / 0.517 | 0.0211 / 0.0208 | −0.0038 / −0.0039 |
+| 1 | 1.0503 / 1.0509 | 698.5 / 694.8 | 5.622 / 5.754 | 177.44 / 179.09 | 0.521 / 0.596 | 75.49 / 77.14 | 0.605 / 0.596 | 0.0229 / 0.0226 | −0.0035 / −0.0050 |
+| 2 | 0.8328 / 0.8330 | 928.8 / 924.9 | 5.622 / 5.886 | 176.68 / 177.68 | 0.818 / 0.756 | 94.56 / 97.18 | 0.758 / 0.756 | 0.0239 / 0.0234 | −0.0041 / −0.0044 |
+| 3 | 0.6935 / 0.6938 | 1168.1 / 1164.9 | 5.415 / 5.227 | 173.53 / 174.08 | 0.719 / 0.742 | 99.43 / 101.71 | 0.802 / 0.742 | 0.0242 / 0.0243 | −0.0040 / −0.0032 |
 
-The time steps were checked against a longer run at tt (run folder carry-long-tt-3, schematic): the same deck with slots of about 10 ns, one a reference period, 32 crossings and 16 toggles at phases spread evenly and out of order, at band 1 mid 41 and band 2 mid 0, about 100 s of CPU each. It gave −3.70 and −7.61 ps a crossing and −0.156 and −0.232 ps a toggle, against −3.73 and −6.96 ps and −0.099 and −0.017 ps in the bench. A single LSB step between two holds repeats only to a few percent. When the holds' time step moved by 0.07% (11.838 against 11.846 ps on band 1, commits 127a6ab and e867de0, whose holds are otherwise the same), the error at band 1's 31/32 carry moved from −0.45% to +4.56% and the cell's from +1.23% to −2.67%, so the row's ±2% is within the holds' own scatter.
+The time steps were checked against a longer run at tt (run folder carry-long-tt-3, schematic): the same deck with slots of about 10 ns, one a reference period, 32 crossings and 16 toggles at phases spread evenly and out of order, at band 1 mid 41 and band 2 mid 0, about 100 s of CPU each. It gave −3.70 and −7.61 ps a crossing and −0.156 and −0.232 ps a toggle, against −3.75 and −7.08 ps and −0.084 and −0.136 ps in the bench (model-tt-10), and −3.73 and −6.96 ps and −0.099 and −0.017 ps in a bench run whose switches fell at slightly other phases (model-tt-9). A single LSB step between two holds repeats only to a few percent. When the holds' time step moved by 0.07% (11.838 against 11.846 ps on band 1, commits 127a6ab and e867de0, whose holds are otherwise the same), the error at band 1's 31/32 carry moved from −0.45% to +4.56% and the cell's from +1.23% to −2.67%, so the row's ±2% is within the holds' own scatter.
