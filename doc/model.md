@@ -110,6 +110,19 @@ The schematic at tt, from `python3 benches/model.py --corner tt` at commit 4b24b
 | lock_time_us | 88.99 (the start whose first acquire times out) |
 | logic_misses | 0 of 15 cases |
 
+At ss (commit bad73c2, run folder model-ss-1) and ff (commit 4b24bc6, run folder model-ff-2), schematic, the bench checked bands 0 and 1 at ss and bands 2 and 3 at ff.
+
+| Figure | ss | ff |
+|---|---|---|
+| fine_step_error_pct | −4.71 (band 1 mid 0, code 1) | +7.39 (band 2 mid 63, 31/32 carry) |
+| carry_error_ps | −9.92 (band 1 mid 0); −9.14 on band 0 mid 42 | −3.42 (band 2 mid 63); −2.73 on band 3 mid 27 |
+| dither_step_ps | −0.338 (band 0 mid 42) | −0.133 (band 2 mid 63) |
+| spur_dbc | −39.26 | −42.02 |
+| bandwidth_mhz, peaking_db | 2.14, 0.85 dB | 2.08, 1.09 dB |
+| lock_time_us | 88.99 | 200 (the forced retry at N = 12 sets no lock flag) |
+| logic_misses | 0 | 1 (retry_after_failed_band) |
+| CPU | 580.7 s | 778.3 s |
+
 The fit's parameters against the previous bench's at tt (commit 5af6b38, run folder model-old-tt-1), old / new (model-tt-10), are these. The centres agree within 0.1%, the mid weights within 5% and the vctrl gain k1 within 2%. The old fine bit 0 and cell came from single long holds between centre holds and differ from each other by up to 16%, while the new ones agree with each other, since the cell is one fine unit. The old top bit is 1.5 to 2.7 ps smaller, because it held the array's compression at code 255 as a linear weight.
 
 | Band | Centre (GHz) | Base (ps) | Mid bit 0 (ps) | Mid bit 5 (ps) | Fine bit 0 (ps) | Fine bit 7 (ps) | Cell (ps) | k1 (1/V) | k2 (1/V²) |
