@@ -140,3 +140,100 @@ def reach_over_drift(centre, faster, slower, drift):
     if not drift > 0:
         raise MeasureError(f"a drift of {drift} % can't be divided into")
     return min(up, down) / drift
+
+
+def held_period(edges, skip, periods):
+    """Mean period over periods whole periods (an even count) from the edge skip edges after the first. A hold
+    started from its operating point is taken over the same edges as every other hold, so the ring's start cancels
+    in their differences."""
+    edges = _vector(edges, "edges", 0)
+    if periods < 2 or periods % 2 or skip < 0:
+        raise MeasureError(f"{periods} periods after {skip} edges: an even count of two or more is needed")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in time order")
+    if len(edges) < skip + periods + 1:
+        raise MeasureError(f"{len(edges)} edges, {skip + periods + 1} needed")
+    return (edges[skip + periods] - edges[skip]) / periods
+
+
+def switch_steps(edges, switches, start, stop, skip, least=2, drift_order=3):
+    """Time step of the ring at each switch of its code, in s, above zero when the ring lost time.
+
+    The code alternates between two states at the switches, the first slot in the first state. The edges of every
+    slot, from skip after its switch on (from start for the first slot, up to stop for the last), are fitted at once
+    with an offset of their own for each slot, a period for each state, a term that alternates each cycle (the
+    divider's first cell loads alternate cycles differently) and a slow drift of the period common to the run, a
+    polynomial in edge count of degree drift_order - 1. The step at a switch is the difference of the two
+    neighbouring slots' lines there, in time.
+    """
+    edges = _vector(edges, "edges", 0)
+    switches = _vector(switches, "switches", 1)
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(switches) <= 0):
+        raise MeasureError("edges or switches are not in time order")
+    if not (start < switches[0] and switches[-1] + skip < stop):
+        raise MeasureError("the switches must lie between start and stop, with skip to spare after the last")
+    if len(edges) < 3 or edges[-1] < stop - 2 * np.median(np.diff(edges)):
+        raise MeasureError(f"the edges end before the last slot ends at {stop:g} s")
+    bounds = [start] + [switch + skip for switch in switches]
+    ends = list(switches) + [stop]
+    slots = len(bounds)
+    inside = [np.flatnonzero((edges >= begin) & (edges <= end)) for begin, end in zip(bounds, ends)]
+    for index, begin, end in zip(inside, bounds, ends):
+        if len(index) < least:
+            raise MeasureError(f"{len(index)} edges between {begin:g} and {end:g} s, {least} needed")
+    first, last = inside[0][0], inside[-1][-1]
+    middle, half = (first + last) / 2, max((last - first) / 2, 1)
+    powers = np.arange(2, drift_order + 1)
+
+    def drift_terms(k):
+        return ((np.asarray(k, dtype=float)[..., None] - middle) / half) ** powers
+
+    rows, times = [], []
+    for slot, index in enumerate(inside):
+        block = np.zeros((len(index), slots + 3 + len(powers)))
+        block[:, slot] = 1.0
+        block[:, slots + slot % 2] = index
+        block[:, slots + 2] = (-1.0) ** index
+        block[:, slots + 3:] = drift_terms(index)
+        rows.append(block)
+        times.append(edges[index])
+    solution, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(times), rcond=None)
+    offsets, periods, drift = solution[:slots], solution[slots:slots + 2], solution[slots + 3:]
+
+    def count(slot, when):
+        """Edge count at a time on one slot's line, found by Newton's method from the straight line."""
+        k = (when - offsets[slot]) / periods[slot % 2]
+        for _ in range(4):
+            k -= (offsets[slot] + periods[slot % 2] * k + drift_terms(k) @ drift - when) / periods[slot % 2]
+        return k
+
+    steps = []
+    for slot, switch in enumerate(switches):
+        steps.append((count(slot, switch) - count(slot + 1, switch)) * (periods[0] + periods[1]) / 2)
+    return np.array(steps)
+
+
+def switch_phases(edges, switches):
+    """Phase of the ring at each switch, 0 to 1 from its last rising edge, in its local period."""
+    edges = _vector(edges, "edges", 3)
+    switches = _vector(switches, "switches", 1)
+    index = np.searchsorted(edges, switches)
+    if np.any(index < 1) or np.any(index >= len(edges)):
+        raise MeasureError("a switch lies outside the edges")
+    return (switches - edges[index - 1]) / (edges[index] - edges[index - 1])
+
+
+def phase_mean(steps, phases):
+    """Mean of the steps over the ring's cycle, the trapezoid through them around the circle of phases, so that
+    switches that bunch in phase do not weigh more."""
+    steps = _vector(steps, "steps", 2)
+    phases = _vector(phases, "phases", 2)
+    if len(steps) != len(phases) or np.any((phases < 0) | (phases > 1)):
+        raise MeasureError("each step needs a phase from 0 to 1")
+    order = np.argsort(phases)
+    phases, steps = phases[order], steps[order]
+    widths = np.diff(np.concatenate([phases, [phases[0] + 1]]))
+    if widths.max() > 0.5:
+        raise MeasureError(f"the switches leave {widths.max():.2f} of the cycle without a step")
+    following = np.roll(steps, -1)
+    return float(np.sum(widths * (steps + following) / 2))

@@ -6,8 +6,8 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 | Block | Model |
 |---|---|
-| ring | period = base(mim) + bank weights of the set mid and fine bits + one cell weight for each dither cell on, times (1 + k1·dv + k2·dv²) with dv = vctrl − vmid held to ±0.45 V |
-| fine time steps | each switched fine unit moves the ring's edges by carry_step/255, each dither cell toggle by dither_toggle_step |
+| ring | linear period P = base(mim) + bank weights of the set mid and fine bits + one cell weight for each dither cell on, of which L is the array's and the cells' part and M the mid bits'; the code's frequency is 1/(P + c·(P − P_centre)² + k·(L − L_centre)² + g·(L − L_centre)·(M − M_centre)), the centre being mid 32, array code 128 and one cell; vctrl scales that frequency by (1 + k1·dv + k2·dv²), with dv = vctrl − vmid held to ±0.45 V |
+| fine time steps | each switched fine unit moves the ring's edges by carry_step/255, each dither cell toggle by dither_toggle_step, both measured by the fit at its corner |
 | divider | end of count after 8 + p ring rising edges, p latched at its own end of count; edge after the measured delay; first edge on the sixth ring edge after reset |
 | detector | up from the reference edge, dn from the divider edge, both ended by the measured reset overlap after the later one; wide set when a pulse outlasts the measured threshold, sampled and cleared by the reference edge that ends the cycle |
 | pump | measured up and dn currents against the filter input voltage, zero at the rail that each cannot source beyond |
@@ -47,13 +47,36 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 ## Fit
 
-`python3 -m khatune.model.fit --corner tt --out khatune/model/params_tt.json` runs nine ngspice decks at the corner side by side and writes the parameter file. Each MIM band has two ring decks, one for the fine codes and the cell step, the other for the mid codes and the control voltage, each stepping its settings inside one transient. Every code is held between two holds of the centre code (mid 32, array code 128, one cell) and taken against their mean, so the ring's slow settling after the operating point cancels. Each end of the control range (vmid ± 0.45 V) is held in the same way between two holds at vmid, and the gain k1 and curvature k2 are the quadratic through the two ends and vmid. The bias block feeds the ring, the divider and output buffer load it, and vctrl comes through the filter's 5 kΩ output branch. The ninth deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load. When the ring has no dither port, one fine LSB at code 128 stands in for a dither cell.
+`python3 -m khatune.model.fit --corner tt --folder DIR --out khatune/model/params_tt.json` runs the block decks at the corner and writes the parameter file. The ring decks hold the ring with its own bias block, loaded by the whole divider (dividing by 10, so its first cell divides by two) and the output buffer with its load, with vctrl through the filter's 5 kΩ output branch and every code line through a kit buffer. Each ring deck is one ngspice process whose control section sets the code lines with `alter` and runs one short transient for each code from its own operating point, started by holding one stage node low at that point. The period of a hold is the mean over whole pairs of periods after the first two edges, so every hold of one kind is taken over the same edges and the ring's start cancels in the differences between codes. Decks run side by side, at most KHATUNE_MODEL_JOBS or one a core at once.
+
+The fit runs three rounds of decks.
+
+| Round | Decks | Gives |
+|---|---|---|
+| 1 | each band at mid 32, array code 128 and one cell, held 40 ns from its operating point; the pump, detector and filter deck | the period that sets each band's time steps, and the ratio of the settled period to the period over the holds' edges |
+| 2 | each band's holds | base, mid and fine weights, cell weight, curvature, vctrl gain |
+| 3 | on the fastest and slowest bands in use, at the mid code that puts array code 127 nearest 10 + 1/128 (1.000781 GHz) | array and cell steps at codes the fit did not use, the time steps at a carry and a cell switch, the divider's delay |
+
+The bands in use are those that the band search takes for some channel from 9.0 to 12.0 in the first fit: the band whose centre lies nearest the target in ratio, moved one band when the target lies beyond the nearer end of that band's mid codes. At tt they are bands 1 and 2, checked at mid 41 and mid 0.
+
+The holds of one band are these, each against the centre hold of its own kind (mid 32, array code 128, one cell, vctrl at vmid).
+
+| Kind | Codes | Counted over | Time step |
+|---|---|---|---|
+| precise | array codes 129, 130, 132, 136, 144, 160, 63, 64 and 127, two cells at code 128 | 4 periods | period / 80 |
+| coarse | mid codes 33, 34, 36, 40, 48, 31, 0 and 63, array codes 0 and 255, array code 0 at mid 0 and 255 at mid 63, vctrl at vmid ± 0.45 V | 2 periods | period / 40 |
+
+Fine bits 0 to 5 are the steps from code 128 to 128 + 2^k, bit 6 comes from the 63/64 carry and bit 7 from the 127/128 carry, so the weights carry the array's own steps at its two largest carries. The mid weights come from mid 32 in the same way. The fine weights and the cell sum to the 127/128 step, so they are held with twice the time points and periods of the rest. The array and the cells load one stage, and their step shrinks as that load grows: at tt on band 1 one code moves the period by 0.68 ps at code 1 and 0.56 ps at code 253. A linear array model then misses the step at the 63/64 carry by its whole size, so the array has its own curvature k, and its step also shrinks as the mid load falls, which the coupling g carries. The curvature c is fitted to mid 0 and mid 63, k to array codes 0 and 255 and g to array codes 0 and 255 at mid 0 and mid 63, each against the linear sum of their weights, and every weight is taken from its change on that law, three times over. Note that the fit's carries are taken at mid 32, while round 3 checks them at the mid code in use, so that check tests how well the law carries the array to other codes and bands rather than the holds themselves. The vctrl gain is applied on the frequency, and k1 and k2 are the quadratic through both ends of the range and vmid. Every period is then multiplied by the band's ratio from round 1 (about 1.006 at tt), since the ring runs about 0.6% faster over the holds' edges than after its bias has settled with the ring running. The settled period is the mean over the 40 ns hold's last divider count (ten periods, since the divider's later cells load the ring in a pattern that shows at ff), and the count before it must agree within 1500 ppm. At tt band 3 they still differ by about 1000 ppm, so its settled period may be some 0.05% short.
+
+The ring's time step at a switch is measured in one transient a band in round 3, with the divider reset for the first 4 ns. From 20 ns on, the array crosses its 127/128 carry 16 times, and then the second dither cell toggles 8 times at array code 127. Each switch comes a whole number of ring periods (about 6 ns) and seven sixteenths (three eighths for the cell) of a period after the last, so the switches of each kind meet the ring at phases spread evenly over its cycle, each way at every other phase, in an order that does not follow the ring's slow drift. That spread matters, since one crossing moves the ring by anything from about −25 to +3 ps depending on where in its cycle the lines switch. A switch disturbs the ring for about one period. The edges from 12 ns on are fitted at once, from 1.5 ns after each switch to the next, with an offset for each slot, a period for each state, a term that alternates each cycle (the divider's first cell loads alternate cycles differently) and a slow drift of the period. The step at a switch is the difference of the neighbouring slots' lines there, in time, and a step above zero slows the ring. Each figure is the mean over the ring's cycle, taken as the trapezoid through the switches' steps around the circle of their phases (each measured from the ring's last rising edge), so that switches that bunch in phase do not weigh more, and the model takes the worst of the bands checked, with its sign.
+
+The blocks deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load.
 
 `--reuse` fits again from the runs already in the folder, without ngspice.
 
-The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the ninth deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes) and a divider delay. Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
+The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the blocks deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes), a divider delay and the time steps that the caller gives (none when it gives none). Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
 
-Inputs that the fit does not measure are written in the file with their source: the carry time step and the dither toggle step (both from the ring_carry deck at each corner), the hold resistances and the comparator hysteresis.
+Inputs that the fit does not measure are written in the file with their source: the hold resistances and the comparator hysteresis.
 
 ## Figures
 
@@ -61,10 +84,52 @@ Inputs that the fit does not measure are written in the file with their source: 
 
 | Figure | Meaning |
 |---|---|
-| fine_step_error_pct | the model ring's frequency step between the measured step's codes, against that step, worst band |
+| fine_step_error_pct | the model's frequency step against the one measured in round 3, at array codes 1, 32, 64, 128 and 253 (the step from the code below) and for one cell, on the fastest and slowest bands in use; the worst case, with its sign |
+| carry_error_ps | time step of one 127/128 crossing, worst band checked, with its sign; per band beside it |
+| dither_step_ps | time step of one dither cell toggle, worst band checked, with its sign |
 | sideband_error_db | sideband of the array code toggled by one step at 25 MHz, open loop, against 20·log(Δf/(π·f_t)) with the model's own step |
 | spur_dbc | largest line in the ring's phase spectrum over the channels 9.0, 10 + 1/256, 10 + 1/128, 10.02, 10.5 and 12.0, with the pump's dn current moved by ±2% of the mean, from 200 kHz to 800 MHz; 16384 reference cycles after 1500 of settling |
 | bandwidth_mhz, peaking_db | closed-loop −3 dB bandwidth and peaking of the linear loop (pump current at vmid, filter, ring gain at the channel's codes, half a reference period of delay) over 9.0, 10.0, 10.5 and 12.0, the channel furthest from the middle of the limits for bandwidth and the largest peaking |
 | lock_time_us | worst time from reset to the lock flag in the logic bench's cold starts around the model with this corner's parameters: the channels 9.0, 10 + 1/128, 10.5, 11.99 and 12.0, a target in each gap between MIM band centres, and a start whose first acquire is forced to fail; a start with no lock flag counts as the bench's 200 µs limit |
+| logic_misses | cases of the logic bench, every one of them run around the model with this corner's parameters, that miss; their names go to stderr |
 
 A spur is a local maximum 6 dB over the median of 64 bins either side. When no bin qualifies, the largest bin is printed and spur_is_line is 0.
+
+## Measured at tt
+
+The schematic at tt, from `python3 benches/model.py --corner tt` at commit 4b24bc6 (run folder model-tt-10), gives these figures. The bench took 564.6 s of CPU on a loaded machine: 525.7 s in the ngspice decks (settling runs 44.5, blocks 22.2, holds 304.0, checks 155.0), 21.0 s in the logic bench and 15.1 s in the model. The same decks took 511.0 s in all at commit bad73c2 (run folder model-tt-9) with less else on the machine, so the CPU time moves by about 10% with the load. The previous bench, with two ring decks a band settling each code between centre holds, took 987 s at commit 5af6b38 on the same machine.
+
+| Figure | Value |
+|---|---|
+| fine_step_error_pct | +4.56 (band 1, 31/32 carry at mid 41); band 1 from −3.53 to +4.56, band 2 (mid 0) from −3.64 to +2.00 |
+| carry_error_ps | −7.08 (band 2 mid 0); −3.75 on band 1 mid 41 |
+| dither_step_ps | −0.136 (band 2 mid 0); −0.084 on band 1 mid 41 |
+| sideband_error_db | 0.002 |
+| spur_dbc | −40.79 (10 + 1/128, 775 kHz, +2% mismatch) |
+| bandwidth_mhz, peaking_db | 1.99 at N = 12, 0.93 dB |
+| lock_time_us | 88.99 (the start whose first acquire times out) |
+| logic_misses | 0 of 15 cases |
+
+At ss (commit bad73c2, run folder model-ss-1) and ff (commit 4b24bc6, run folder model-ff-2), schematic, the bench checked bands 0 and 1 at ss and bands 2 and 3 at ff.
+
+| Figure | ss | ff |
+|---|---|---|
+| fine_step_error_pct | −4.71 (band 1 mid 0, code 1) | +7.39 (band 2 mid 63, 31/32 carry) |
+| carry_error_ps | −9.92 (band 1 mid 0); −9.14 on band 0 mid 42 | −3.42 (band 2 mid 63); −2.73 on band 3 mid 27 |
+| dither_step_ps | −0.338 (band 0 mid 42) | −0.133 (band 2 mid 63) |
+| spur_dbc | −39.26 | −42.02 |
+| bandwidth_mhz, peaking_db | 2.14, 0.85 dB | 2.08, 1.09 dB |
+| lock_time_us | 88.99 | 200 (the forced retry at N = 12 sets no lock flag) |
+| logic_misses | 0 | 1 (retry_after_failed_band) |
+| CPU | 580.7 s | 778.3 s |
+
+The fit's parameters against the previous bench's at tt (commit 5af6b38, run folder model-old-tt-1), old / new (model-tt-10), are these. The centres agree within 0.1%, the mid weights within 5% and the vctrl gain k1 within 2%. The old fine bit 0 and cell came from single long holds between centre holds and differ from each other by up to 16%, while the new ones agree with each other, since the cell is one fine unit. The old top bit is 1.5 to 2.7 ps smaller, because it held the array's compression at code 255 as a linear weight.
+
+| Band | Centre (GHz) | Base (ps) | Mid bit 0 (ps) | Mid bit 5 (ps) | Fine bit 0 (ps) | Fine bit 7 (ps) | Cell (ps) | k1 (1/V) | k2 (1/V²) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.3777 / 1.3789 | 487.0 / 484.8 | 5.462 / 5.352 | 172.84 / 172.94 | 0.499 / 0.517 | 65.47 / 66.98 | 0.521 / 0.517 | 0.0211 / 0.0208 | −0.0038 / −0.0039 |
+| 1 | 1.0503 / 1.0509 | 698.5 / 694.8 | 5.622 / 5.754 | 177.44 / 179.09 | 0.521 / 0.596 | 75.49 / 77.14 | 0.605 / 0.596 | 0.0229 / 0.0226 | −0.0035 / −0.0050 |
+| 2 | 0.8328 / 0.8330 | 928.8 / 924.9 | 5.622 / 5.886 | 176.68 / 177.68 | 0.818 / 0.756 | 94.56 / 97.18 | 0.758 / 0.756 | 0.0239 / 0.0234 | −0.0041 / −0.0044 |
+| 3 | 0.6935 / 0.6938 | 1168.1 / 1164.9 | 5.415 / 5.227 | 173.53 / 174.08 | 0.719 / 0.742 | 99.43 / 101.71 | 0.802 / 0.742 | 0.0242 / 0.0243 | −0.0040 / −0.0032 |
+
+The time steps were checked against a longer run at tt (run folder carry-long-tt-3, schematic): the same deck with slots of about 10 ns, one a reference period, 32 crossings and 16 toggles at phases spread evenly and out of order, at band 1 mid 41 and band 2 mid 0, about 100 s of CPU each. It gave −3.70 and −7.61 ps a crossing and −0.156 and −0.232 ps a toggle, against −3.75 and −7.08 ps and −0.084 and −0.136 ps in the bench (model-tt-10), and −3.73 and −6.96 ps and −0.099 and −0.017 ps in a bench run whose switches fell at slightly other phases (model-tt-9). A single LSB step between two holds repeats only to a few percent. When the holds' time step moved by 0.07% (11.838 against 11.846 ps on band 1, commits 127a6ab and e867de0, whose holds are otherwise the same), the error at band 1's 31/32 carry moved from −0.45% to +4.56% and the cell's from +1.23% to −2.67%, so the row's ±2% is within the holds' own scatter.
