@@ -53,7 +53,8 @@ def slowed(params, factor):
     ring = other["ring"]
     for key in ("period_base_s", "mid_weight_s", "fine_weight_s", "dither_weight_s", "period_centre_s"):
         ring[key] = (np.asarray(ring[key], dtype=float) * factor).tolist()
-    ring["period_curvature_per_s"] = (np.asarray(ring["period_curvature_per_s"], dtype=float) / factor).tolist()
+    for key in ("period_curvature_per_s", "fine_curvature_per_s", "fine_mid_coupling_per_s"):
+        ring[key] = (np.asarray(ring[key], dtype=float) / factor).tolist()
     return other
 
 
