@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The ring oscillator with its own bias at one corner: coarse range, band overlap, fine steps and drift."""
+"""The ring oscillator with its own bias at one corner: coarse range, band overlap and cover, fine steps and drift."""
 
 import argparse
 import dataclasses
@@ -23,6 +23,7 @@ from khatune import measure, raw, ringmeasure, spice  # noqa: E402
 
 BANDS = 4
 MIDS = 64
+CENTRE_MID = 32
 FINE_MID = 127
 FINE_REACH = 125
 FINE_FIRST = 1
@@ -32,31 +33,46 @@ CHANNEL_HIGH_HZ = 1.2e9
 VCTRL_SPAN = 0.45
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# fine codes on the array: both ends, the bit carries and every multiple of 16
-FINE_ENDS = (0, 1, 2, 3, 252, 253, 254, 255)
-FINE_CARRIES = sorted({2 ** bit for bit in range(1, 8)} | set(range(16, 256, 16)))
+# fine codes on the fastest and slowest bands in use: codes 1 and 253 with their neighbours, and the binary carries
+FINE_ENDS = (0, 1, 2, 3, 252, 253)
+FINE_CARRIES = [2 ** bit for bit in range(1, 8)]
+# the full characterisation adds both array ends and every multiple of 16
+FULL_FINE_ENDS = (0, 1, 2, 3, 252, 253, 254, 255)
+FULL_FINE_CARRIES = sorted(set(FINE_CARRIES) | set(range(16, 256, 16)))
 
 CODE_EDGE_S = 100e-12
-START_SETTLE_S = 40e-9
-VCTRL_SETTLE_S = 20e-9
-SWEEP_SETTLE_S = 1.5e-9
-# a mid carry of four bits or more switches heavily loaded lines from kit buffers, and the ring's period moves for
-# about 2.5 ns after it
-CARRY_SETTLE_S = 4e-9
-# 3 periods of the slowest code (0.48 GHz at ss) fit in the window, so it always holds one whole pair
-SWEEP_COUNT_S = 7e-9
-# the sides take their windows from the code's frequency at vmid, which they never fall below by more than 3 %
-SIDE_PERIODS = 3.3
-SWEEP_STEP_S = 20e-12
-LEAST_SWEEP_PERIODS = 2
-FINE_SETTLE_PERIODS = 4
-FINE_COUNT_PERIODS = 10
+SOURCE_OHMS = 1000
+OPTIONS = ".option method=trap klu"
+STEPS_PER_PERIOD = 50
 # the divider's first cell loads the ring differently on alternate cycles (about 2.5 ps at 1 GHz), so periods are
 # counted in pairs
 PERIOD_MULTIPLE = 2
-STEPS_PER_PERIOD = 50
-SOURCE_OHMS = 1000
-OPTIONS = ".option method=trap klu"
+
+# end codes of each band, counted loosely, to size the sweep's windows and time step
+PROBE_MIDS = (0, MIDS - 1)
+PROBE_START_S = 10e-9
+PROBE_SETTLE_S = 5e-9
+PROBE_COUNT_S = 7e-9
+PROBE_STEP_S = 25e-12
+
+# a run starts from its operating point, and the ring's period still moves by about 2e-4 after 25 ns
+SWEEP_START_S = 40e-9
+RUN_START_S = 25e-9
+# settling after a mid code change, by the number of code lines that switch: the kit buffers switch the loaded lines
+# a few hundred ps apart, so a carry of four bits or more passes through a state with most units off
+FLIP_SETTLE_S = (0.0, 1.0e-9, 1.2e-9, 1.8e-9, 2.5e-9, 3.2e-9, 4.6e-9)
+VCTRL_SETTLE_S = 15e-9
+SWEEP_PAIRS = 1
+SIDE_STEP = 16
+# the ends of the control range never move a code's period by more than this from its value at vmid
+SIDE_SPREAD = 0.05
+WINDOW_MARGIN = 0.06
+FINE_SETTLE_PERIODS = 4
+FINE_PAIRS = 4
+DRIFT_PAIRS = 2
+# the fine reach and the drift never slow the ring by more than these from its sweep frequency
+FINE_SPREAD = 0.12
+DRIFT_SPREAD = 0.15
 REPEAT_LIMIT = 2e-3
 # the divider's first cell held out of reset, dividing by two with no swallow
 DIVIDER_TIES = {"rst": "vss", "mod2b": "vdd", "pheld0": "vss"}
@@ -78,6 +94,7 @@ class Setup:
     corner: str
     temperature: float
     jobs: int
+    full: bool = False
 
 
 def setup(arguments):
@@ -86,7 +103,7 @@ def setup(arguments):
     if "SIGNOFF_DIR" in os.environ:
         return Setup(Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]),
                      Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
-                     os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_TEMP"]), jobs)
+                     os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_TEMP"]), jobs, arguments.full)
     folder = Path(arguments.out or ROOT / "build" / "run" / f"ring-{arguments.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -96,7 +113,7 @@ def setup(arguments):
     netlist.write_text("\n".join([f'.include "{spice.kit_cells()}"']
                                  + [f'.include "{ROOT}/circuits/{name}.spice"' for name in blocks]) + "\n")
     entry = spice.corners()[arguments.corner]
-    return Setup(folder, header, netlist, entry["vdd"], arguments.corner, float(entry["temp"]), jobs)
+    return Setup(folder, header, netlist, entry["vdd"], arguments.corner, float(entry["temp"]), jobs, arguments.full)
 
 
 def subcircuit(path, name):
@@ -193,6 +210,7 @@ class Segment:
     settle: float
     count: float
     label: tuple = ()
+    pairs: int = 1
 
 
 def line_levels(segment, lines):
@@ -201,6 +219,17 @@ def line_levels(segment, lines):
     levels |= {f"fine{bit}": (segment.fine >> bit) & 1 for bit in range(8)}
     levels |= {line: int(index < segment.dither) for index, line in enumerate(lines)}
     return levels
+
+
+def flip_settle(previous, mid):
+    """Settling after the mid code changes from previous to mid."""
+    return FLIP_SETTLE_S[bin(previous ^ mid).count("1")]
+
+
+def window(period, pairs, spread=0.0):
+    """A count window that holds pairs whole period pairs from the first edge of either sign inside it, for a period
+    up to spread above the expected one."""
+    return (2 * pairs + 0.5) * period * (1 + spread) * (1 + WINDOW_MARGIN)
 
 
 def pwl(points):
@@ -218,28 +247,41 @@ def timeline(segments):
     return windows
 
 
-def job_header(run, folder, temperature):
-    """The corner's header with its temperature replaced, since a later .option temp does not override its .temp."""
-    if temperature is None:
-        return run.header
-    text = run.header.read_text()
-    kept = [line for line in text.split("\n") if not re.match(r"(?i)\s*\.temp\b", line)]
-    if any(re.search(r"(?i)\btemp\s*=", line) for line in kept):
-        raise BenchError(f"{run.header} sets the temperature in a way that this bench can't replace")
-    if len(kept) == len(text.split("\n")):
-        raise BenchError(f"{run.header} has no .temp line to replace")
-    path = folder / "header.spice"
-    path.write_text("\n".join(kept + [f".temp {temperature:g}"]) + "\n")
-    return path
+@dataclasses.dataclass
+class Run:
+    """One transient of a job: its temperature (None for the corner's own) and the segments it runs through."""
+    temperature: float
+    segments: int
+
+    @property
+    def name(self):
+        if self.temperature is None:
+            return "corner"
+        return f"t{self.temperature:+.0f}".replace("+", "p").replace("-", "m")
 
 
-def deck(run, segments, step, title, header):
+@dataclasses.dataclass
+class Job:
+    name: str
+    segments: list
+    step: float
+    runs: list = None
+    process: subprocess.Popen = None
+    slot: object = None
+
+    def __post_init__(self):
+        if self.runs is None:
+            self.runs = [Run(None, len(self.segments))]
+
+
+def deck(run, job):
     ports = ring_ports()
     dithers = dither_lines(ports)
+    segments = job.segments
     windows = timeline(segments)
     divider, divider_ties, divider_text = first_stage("divider", "clk", ["first cell"], list(DIVIDER_TIES))
     outbuf, _, outbuf_text = first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
-    lines = [title, f'.include "{header}"', f'.include "{run.netlist}"']
+    lines = [f"ring bench {job.name} at {run.corner}", f'.include "{run.header}"', f'.include "{run.netlist}"']
     lines += [divider_text, outbuf_text]
     lines += ["* supply and enable", f"vsupply vdd 0 {run.vdd:.6g}", "vground vss 0 0", f"ven en vss {run.vdd:.6g}"]
     lines += ["* bias and ring", "xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias",
@@ -268,22 +310,15 @@ def deck(run, segments, step, title, header):
             points += [(starts[index], segments[index - 1].vctrl), (starts[index] + CODE_EDGE_S, segments[index].vctrl)]
     lines += [f"vcontrol vcontrol vss {pwl(points)}", f"rcontrol vcontrol vctrl {SOURCE_OHMS}"]
 
-    stop = windows[-1][1]
     # only osc is kept, since sign-off runs many such jobs at once and each would hold every node of its sweep
-    lines += [OPTIONS, ".save v(osc)", ".control", f"tran {step / 2:.6g} {stop:.12g} 0 {step:.6g}", "write ring.raw v(osc)",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n", windows
-
-
-@dataclasses.dataclass
-class Job:
-    name: str
-    segments: list
-    step: float
-    temperature: float = None
-    process: subprocess.Popen = None
-    slot: object = None
+    control = [".control"]
+    for item in job.runs:
+        stop = windows[item.segments - 1][1]
+        temperature = run.temperature if item.temperature is None else item.temperature
+        control += [f"option temp={temperature:g}", f"tran {job.step / 2:.6g} {stop:.12g} 0 {job.step:.6g}",
+                    f"write {item.name}.raw v(osc)"]
+    lines += [OPTIONS, ".save v(osc)", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def take_slot(run):
@@ -307,9 +342,7 @@ def start(run, job):
     folder = run.folder / job.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    header = job_header(run, folder, job.temperature)
-    text, _ = deck(run, job.segments, job.step, f"ring bench {job.name} at {run.corner}", header)
-    (folder / "ring.sp").write_text(text)
+    (folder / "ring.sp").write_text(deck(run, job))
     log = open(folder / "ring.log", "w")
     job.process = subprocess.Popen([*spice.SIDE_BY_SIDE, "ngspice", "-b", "ring.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
@@ -338,60 +371,97 @@ def supervise(run, waiting, running):
             job.slot = slot
             start(run, job)
             running.append(job)
-        time.sleep(0.5)
+        time.sleep(0.2)
         for job in [job for job in running if job.process.poll() is not None]:
             running.remove(job)
             if job.slot is not True:
                 job.slot.close()
-            text = (run.folder / job.name / "ring.log").read_text()
-            errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
-            if job.process.returncode or errors:
-                raise BenchError(f"ngspice failed on {job.name}: exit code {job.process.returncode}, {errors[:3]}; "
-                                 f"see {run.folder / job.name / 'ring.log'}")
+            check_log(run, job)
 
 
-def frequencies(run, job, least_periods, settling=False):
-    """Frequency of each segment from the job's waveform and, for long windows, the worst settling in ppm."""
-    vectors = raw.read(run.folder / job.name / "ring.raw")
+def check_log(run, job):
+    """No error in the log, and one analysis at each run's temperature, in order."""
+    text = (run.folder / job.name / "ring.log").read_text()
+    errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
+    if job.process.returncode or errors:
+        raise BenchError(f"ngspice failed on {job.name}: exit code {job.process.returncode}, {errors[:3]}; "
+                         f"see {run.folder / job.name / 'ring.log'}")
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+\d.eE]+)", text)]
+    wanted = [run.temperature if item.temperature is None else item.temperature for item in job.runs]
+    if len(found) != len(wanted) or any(abs(got - want) > 1e-6 for got, want in zip(found, wanted)):
+        raise BenchError(f"{job.name}: ngspice ran at {found} C, not at {wanted} C")
+
+
+def frequencies(run, job, item, settling=False):
+    """Frequency of each segment of one run from its waveform and, with settling, the worst settling in ppm over
+    the segments that count two pairs or more."""
+    path = run.folder / job.name / f"{item.name}.raw"
+    vectors = raw.read(path)
     if "v(osc)" not in vectors:
-        raise BenchError(f"{job.name}: the waveform holds no v(osc)")
-    windows = timeline(job.segments)
+        raise BenchError(f"{path}: the waveform holds no v(osc)")
+    segments = job.segments[:item.segments]
+    windows = timeline(segments)
     stop = windows[-1][1]
     if vectors["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{job.name}: the run ends at {vectors['time'][-1]:g} s, before {stop:g} s")
-    edges = measure.rising_edges(vectors["time"], vectors["v(osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
+        raise BenchError(f"{path}: the run ends at {vectors['time'][-1]:g} s, before {stop:g} s")
+    rising = measure.rising_edges(vectors["time"], vectors["v(osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
+    falling = measure.rising_edges(vectors["time"], run.vdd - vectors["v(osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
     found, settle = [], 0.0
-    for segment, (begin, end) in zip(job.segments, windows):
+    for segment, (begin, end) in zip(segments, windows):
         try:
-            found.append(ringmeasure.segment_frequency(edges, begin, end, least_periods, PERIOD_MULTIPLE))
-            if settling:
-                half = max(PERIOD_MULTIPLE, least_periods // 2 - PERIOD_MULTIPLE)
-                settle = max(settle, abs(ringmeasure.settle_ppm(edges, begin, end, half, PERIOD_MULTIPLE)))
+            found.append(ringmeasure.either_edge_frequency(rising, falling, begin, end, 2 * segment.pairs,
+                                                           PERIOD_MULTIPLE))
+            if settling and segment.pairs >= 2:
+                half = (begin + end) / 2
+                least = 2 * (segment.pairs // 2)
+                early = ringmeasure.either_edge_frequency(rising, falling, begin, half, least, PERIOD_MULTIPLE)
+                late = ringmeasure.either_edge_frequency(rising, falling, half, end, least, PERIOD_MULTIPLE)
+                settle = max(settle, abs(late / early - 1) * 1e6)
         except measure.MeasureError as error:
-            raise BenchError(f"{job.name}, segment {segment}: {error}") from None
+            raise BenchError(f"{job.name} {item.name}, segment {segment}: {error}") from None
     return np.array(found), settle
 
 
-def sweep_job(run, mim):
-    """Every mid code at vmid, fine word at mid."""
+def probe_job(run, mim):
+    """Both end codes of a band at vmid, counted loosely from a short start."""
     segments = []
+    for index, mid in enumerate(PROBE_MIDS):
+        settle = PROBE_START_S if index == 0 else PROBE_SETTLE_S
+        segments.append(Segment(mim, mid, FINE_MID, 0, run.vdd / 2, settle, PROBE_COUNT_S, ("probe", mid)))
+    return Job(f"probe{mim}", segments, PROBE_STEP_S)
+
+
+def expected_periods(probe):
+    """Each mid code's period at vmid, straight between the band's end codes."""
+    first, last = (1 / value for value in probe)
+    return first + (last - first) * np.arange(MIDS) / (MIDS - 1)
+
+
+def side_codes(full):
+    if full:
+        return list(range(MIDS))
+    return sorted(set(range(0, MIDS, SIDE_STEP)) | {MIDS - 1})
+
+
+def sweep_job(run, mim, periods):
+    """Every mid code at vmid, then the side codes at the low and at the high end of the control range, fine word
+    at mid. The sides run down the codes and back up, so the control voltage steps only twice."""
+    segments, previous = [], 0
+    pairs = 3 * SWEEP_PAIRS if run.full else SWEEP_PAIRS
+
+    def add(mid, vctrl, settle, spread, label):
+        nonlocal previous
+        segments.append(Segment(mim, mid, FINE_MID, 0, vctrl, max(settle, flip_settle(previous, mid)),
+                                window(periods[mid], pairs, spread), label, pairs))
+        previous = mid
+
     for mid in range(MIDS):
-        settle = SWEEP_SETTLE_S + (CARRY_SETTLE_S if mid % 8 == 0 else 0) + (START_SETTLE_S if mid == 0 else 0)
-        segments.append(Segment(mim, mid, FINE_MID, 0, run.vdd / 2, settle, SWEEP_COUNT_S, (run.vdd / 2, mid)))
-    return Job(f"band{mim}", segments, SWEEP_STEP_S)
-
-
-def side_job(run, mim, centre):
-    """Every mid code at the low and then the high end of the control range, each counted over a few of its
-    periods at vmid."""
-    segments = []
-    for vctrl in (run.vdd / 2 - VCTRL_SPAN, run.vdd / 2 + VCTRL_SPAN):
-        for mid in range(MIDS):
-            settle = SWEEP_SETTLE_S + (CARRY_SETTLE_S if mid % 8 == 0 else 0)
-            if mid == 0:
-                settle += START_SETTLE_S if not segments else VCTRL_SETTLE_S
-            segments.append(Segment(mim, mid, FINE_MID, 0, vctrl, settle, SIDE_PERIODS / centre[mid], (vctrl, mid)))
-    return Job(f"side{mim}", segments, SWEEP_STEP_S)
+        add(mid, run.vdd / 2, SWEEP_START_S if mid == 0 else 0.0, 0.0, ("centre", mid))
+    sides = side_codes(run.full)
+    for vctrl, codes, name in ((run.vdd / 2 - VCTRL_SPAN, sides[::-1], "low"), (run.vdd / 2 + VCTRL_SPAN, sides, "high")):
+        for index, mid in enumerate(codes):
+            add(mid, vctrl, VCTRL_SETTLE_S if index == 0 else 0.0, SIDE_SPREAD, (name, mid))
+    return Job(f"band{mim}", segments, periods.min() / STEPS_PER_PERIOD)
 
 
 def nearest(curve, target):
@@ -416,56 +486,75 @@ class Band:
         return sorted({fast, slow})
 
 
-def fine_segments(band, mid, frequency, carries, dithers):
-    """Mid code and reach codes, or, with carries, every end and carry pair in rising order.
+def sides(found, centre, codes):
+    """Each code's frequency at one end of the control range, from its ratio to vmid at the measured codes, taken
+    straight between them."""
+    ratios = np.asarray(found) / centre[codes]
+    return centre * np.interp(np.arange(len(centre)), codes, ratios)
 
-    Each carry pair and each dither step is measured in neighbouring segments, so the ring's slow settling after the
-    operating point cancels in the step. The dither cells are stepped down to none just before the 127/128 pair.
-    """
-    period = 1 / frequency
-    settle, count = FINE_SETTLE_PERIODS * period, FINE_COUNT_PERIODS * period
-    reach = [FINE_MID, FINE_MID - FINE_REACH, FINE_MID + FINE_REACH]
-    codes = reach
-    if carries:
-        codes = sorted(set(FINE_ENDS) | {code for carry in FINE_CARRIES for code in (carry - 1, carry)} | set(reach))
-    segments = []
-    for code in codes:
-        levels = [0]
-        if carries and code == FINE_MID:
-            levels = list(range(dithers, -1, -1))
-        for level in levels:
-            segments.append(Segment(band.mim, mid, code, level, None, settle, count, ("fine", mid, code, level)))
-    return segments
+
+def fine_codes(carries, full):
+    """Array codes in rising order: the reach codes, and with carries every end and carry pair."""
+    reach = {FINE_MID, FINE_MID - FINE_REACH, FINE_MID + FINE_REACH}
+    if not carries:
+        return sorted(reach)
+    ends, steps = (FULL_FINE_ENDS, FULL_FINE_CARRIES) if full else (FINE_ENDS, FINE_CARRIES)
+    return sorted(set(ends) | {code for carry in steps for code in (carry - 1, carry)} | reach)
 
 
 def fine_job(run, band, carries, dithers):
-    """Reach at both of the band's codes in use; ends, carries and dither cells at the faster, where steps are largest."""
-    segments = []
-    fastest = max(band.centre[mid] for mid in band.codes())
-    for mid in band.codes():
-        frequency = band.centre[mid]
-        segments += fine_segments(band, mid, frequency, carries and frequency == fastest, dithers)
-    for segment in segments:
-        segment.vctrl = run.vdd / 2
-    segments[0].settle += START_SETTLE_S
-    return Job(f"fine{band.mim}", segments, 1 / (STEPS_PER_PERIOD * fastest))
+    """A band in use at its own operating point: its codes in use at fine mid, which every temperature runs, then at
+    the corner's temperature the reach codes at both and the ends, carries and dither cells at the faster.
 
-
-def drift_job(run, band, temperature):
-    """The band's codes in use at fine mid and vmid. A band is never switched inside a run, since the off MIM
-    bottoms settle for hundreds of ns after a change."""
-    segments = []
-    for mid in band.codes():
+    A band is never switched inside a run, since the off MIM bottoms settle for tens of ns after a change. Each carry
+    pair and each dither step is measured in neighbouring segments, so the ring's slow settling after the operating
+    point cancels in the step. The dither cells are stepped down to none just before the 127/128 pair.
+    """
+    mids = band.codes()
+    fastest = max(band.centre[mid] for mid in mids)
+    segments, previous = [], mids[0]
+    for mid in mids:
         period = 1 / band.centre[mid]
-        segments.append(Segment(band.mim, mid, FINE_MID, 0, run.vdd / 2, FINE_SETTLE_PERIODS * period,
-                                FINE_COUNT_PERIODS * period, ("drift", band.mim, mid)))
-    segments[0].settle += START_SETTLE_S
-    name = f"drift{band.mim}_{temperature:+.0f}".replace("+", "p").replace("-", "m")
-    return Job(name, segments, 1 / (STEPS_PER_PERIOD * 1.2 * band.centre[band.codes()].max()), temperature)
+        settle = (RUN_START_S if not segments else flip_settle(previous, mid)) + FINE_SETTLE_PERIODS * period * (1 + DRIFT_SPREAD)
+        segments.append(Segment(band.mim, mid, FINE_MID, 0, run.vdd / 2, settle, window(period, DRIFT_PAIRS, DRIFT_SPREAD),
+                                ("drift", mid), DRIFT_PAIRS))
+        previous = mid
+    drift = len(segments)
+
+    pairs = FINE_PAIRS + 1 if run.full else FINE_PAIRS
+    for mid in sorted(mids, key=lambda mid: -band.centre[mid]):
+        period = 1 / band.centre[mid]
+        stepped = carries and band.centre[mid] == fastest
+        for code in fine_codes(stepped, run.full):
+            if code == FINE_MID and not stepped:
+                continue
+            for level in (range(dithers, -1, -1) if code == FINE_MID else [0]):
+                settle = flip_settle(previous, mid) + FINE_SETTLE_PERIODS * period
+                spread = FINE_SPREAD if code > FINE_MID else 0.0
+                segments.append(Segment(band.mim, mid, code, level, run.vdd / 2, settle, window(period, pairs, spread),
+                                        ("fine", mid, code, level), pairs))
+                previous = mid
+    others = [temperature for temperature in TEMPERATURES if temperature != run.temperature]
+    runs = [Run(None, len(segments))] + [Run(temperature, drift) for temperature in others]
+    step = 1 / (STEPS_PER_PERIOD * (1 + DRIFT_SPREAD / 2) * fastest)
+    return Job(f"fine{band.mim}", segments, step, runs)
 
 
 def stop(signal_number, frame):
     raise BenchError(f"stopped by signal {signal_number}")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def stage(run, name, jobs, simulate):
+    began = cpu_seconds()
+    print(f"ring: {name}, {len(jobs)} runs, started at {began:.0f} s of CPU", file=sys.stderr, flush=True)
+    simulate(run, jobs)
+    print(f"ring: {name} done, {cpu_seconds() - began:.0f} s of CPU", file=sys.stderr, flush=True)
 
 
 def main():
@@ -473,6 +562,8 @@ def main():
     parser = argparse.ArgumentParser(description="ring oscillator bench at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out")
+    parser.add_argument("--full", action="store_true",
+                        help="both ends of the control range at every mid code, longer counts and every 16th fine code")
     arguments = parser.parse_args()
     began = time.time()
     try:
@@ -481,8 +572,7 @@ def main():
     except (BenchError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values["bench_cpu_s"] = usage.ru_utime + usage.ru_stime
+    values["bench_cpu_s"] = cpu_seconds()
     values["bench_wall_s"] = time.time() - began
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
@@ -493,29 +583,41 @@ def bench(run, simulate=run_jobs):
     values = {}
     dithers = len(dither_lines(ring_ports()))
 
-    sweeps = [sweep_job(run, mim) for mim in range(BANDS)]
-    simulate(run, sweeps)
-    centres = {job.segments[0].mim: frequencies(run, job, LEAST_SWEEP_PERIODS)[0] for job in sweeps}
-    sides = [side_job(run, mim, centre) for mim, centre in centres.items()]
-    partial = [Band(mim, centre, None, None) for mim, centre in centres.items()]
-    used = [band for band in partial if band.in_use]
+    probes = [probe_job(run, mim) for mim in range(BANDS)]
+    stage(run, "end codes", probes, simulate)
+    periods = {job.segments[0].mim: expected_periods(frequencies(run, job, job.runs[0])[0]) for job in probes}
+
+    sweeps = [sweep_job(run, mim, periods[mim]) for mim in range(BANDS)]
+    stage(run, "sweeps", sweeps, simulate)
+    bands, measured_sides = [], {}
+    for job in sweeps:
+        found, _ = frequencies(run, job, job.runs[0])
+        labels = [segment.label for segment in job.segments]
+        by_kind = {}
+        for label, value in zip(labels, found):
+            by_kind.setdefault(label[0], {})[label[1]] = value
+        centre = np.array([by_kind["centre"][mid] for mid in range(MIDS)])
+        codes = side_codes(run.full)
+        low = sides([by_kind["low"][mid] for mid in codes], centre, codes)
+        high = sides([by_kind["high"][mid] for mid in codes], centre, codes)
+        mim = job.segments[0].mim
+        bands.append(Band(mim, centre, low, high))
+        measured_sides[mim] = {kind: {mid: by_kind[kind][mid] for mid in codes} for kind in ("low", "high")}
+
+    used = [band for band in bands if band.in_use]
     if not used:
         raise BenchError("no MIM band reaches 0.9 to 1.2 GHz at vmid")
     edge_bands = {used[0].mim, used[-1].mim}
     fines = [fine_job(run, band, band.mim in edge_bands, dithers) for band in used]
-    drifts = [drift_job(run, band, temperature) for band in used for temperature in TEMPERATURES]
-    simulate(run, sides + fines + drifts)
-
-    bands, settle = [], 0.0
-    for job in sides:
-        found, _ = frequencies(run, job, LEAST_SWEEP_PERIODS)
-        mim = job.segments[0].mim
-        bands.append(Band(mim, centres[mim], found[:MIDS], found[MIDS:]))
+    stage(run, "fine codes and drift", fines, simulate)
 
     values["f_low_ghz"] = min(band.centre.min() for band in bands) / 1e9
     values["f_high_ghz"] = max(band.centre.max() for band in bands) / 1e9
     overlaps = [ringmeasure.overlap_pct(band.low, band.centre, band.high) for band in bands]
     values["overlap_min_pct"] = min(float(overlap.min()) for overlap in overlaps)
+    curves = [(band.low, band.centre, band.high) for band in bands]
+    values["cover_gap_pct"] = ringmeasure.cover_gap_pct(curves, CHANNEL_LOW_HZ, CHANNEL_HIGH_HZ)
+    values["retry_gap_pct"] = ringmeasure.retry_gap_pct(curves, CHANNEL_LOW_HZ, CHANNEL_HIGH_HZ, CENTRE_MID)
     for band in bands:
         values[f"band{band.mim}_top_ghz"] = band.centre.max() / 1e9
         values[f"band{band.mim}_bottom_ghz"] = band.centre.min() / 1e9
@@ -523,28 +625,35 @@ def bench(run, simulate=run_jobs):
     values["bands_in_use"] = len(used)
 
     record = {"corner": run.corner, "vdd": run.vdd, "temperature": run.temperature, "vctrl_span": VCTRL_SPAN,
-              "bands": {band.mim: {"centre": band.centre.tolist(), "low": band.low.tolist(), "high": band.high.tolist()}
-                        for band in bands},
+              "full": run.full, "side_codes": side_codes(run.full),
+              "bands": {band.mim: {"centre": band.centre.tolist(), "low": band.low.tolist(), "high": band.high.tolist(),
+                                   "overlap": overlap.tolist(),
+                                   "measured_low": list(measured_sides[band.mim]["low"].values()),
+                                   "measured_high": list(measured_sides[band.mim]["high"].values())}
+                        for band, overlap in zip(bands, overlaps)},
               "fine": [], "drift": []}
-    steps, carries, dither_errors, reach, ratios = [], [], [], [], []
-    measured = {}
+    settle = 0.0
+    measured, drift = {}, {}
     for job in fines:
-        found, worst = frequencies(run, job, FINE_COUNT_PERIODS // 2, settling=True)
-        settle = max(settle, worst)
-        for segment, frequency in zip(job.segments, found):
-            measured[(segment.mim,) + segment.label[1:]] = frequency
-    drift = {}
-    for job in drifts:
-        found, worst = frequencies(run, job, FINE_COUNT_PERIODS // 2, settling=True)
-        settle = max(settle, worst)
-        for segment, frequency in zip(job.segments, found):
-            drift.setdefault(segment.label[1:], {})[job.temperature] = frequency
+        mim = job.segments[0].mim
+        for item in job.runs:
+            found, worst = frequencies(run, job, item, settling=item.temperature is None)
+            temperature = run.temperature if item.temperature is None else item.temperature
+            for segment, frequency in zip(job.segments, found):
+                if segment.label[0] == "drift":
+                    drift.setdefault((mim, segment.mid), {})[temperature] = frequency
+                    if item.temperature is None:
+                        measured[(mim, segment.mid, FINE_MID, 0)] = frequency
+                elif item.temperature is None:
+                    measured[(mim,) + segment.label[1:]] = frequency
+            settle = max(settle, worst)
     record["fine"] = [{"mim": key[0], "mid": key[1], "fine": key[2], "dither": key[3], "hz": value}
                       for key, value in sorted(measured.items())]
-    record["drift"] = [{"mim": key[0], "mid": key[1], "hz": {f"{temp:g}": value for temp, value in points.items()}}
+    record["drift"] = [{"mim": key[0], "mid": key[1], "hz": {f"{temp:g}": value for temp, value in sorted(points.items())}}
                        for key, points in sorted(drift.items())]
     (run.folder / "ring.json").write_text(json.dumps(record, indent=1) + "\n")
 
+    steps, carries, dither_errors, reach, ratios = [], [], [], [], []
     for band in used:
         for mid in band.codes():
             array = {code: value for (mim, code_mid, code, level), value in measured.items()
@@ -558,7 +667,7 @@ def bench(run, simulate=run_jobs):
                 continue
             steps += [abs(step) for step in ringmeasure.fine_steps(array).values()]
             errors = ringmeasure.carry_errors(array, FINE_FIRST, FINE_LAST)
-            carries += [abs(errors[code]) for code in FINE_CARRIES]
+            carries += [abs(errors[code]) for code in (FULL_FINE_CARRIES if run.full else FINE_CARRIES)]
             if dithers:
                 lsb = ringmeasure.fine_lsb_period(array, FINE_FIRST, FINE_LAST)
                 previous = array[FINE_MID]
@@ -576,15 +685,12 @@ def bench(run, simulate=run_jobs):
     values["fine_reach_over_drift"] = min(ratio for ratio, _ in ratios)
     values["segment_settle_ppm_max"] = settle
 
-    # the run at the corner's own temperature repeats the fine runs' mid codes, so the two must agree
-    own = [points[run.temperature] for points in drift.values() if run.temperature in points]
-    if len(own) != len(drift):
-        raise BenchError(f"the corner's temperature {run.temperature:g} C is not one of the drift runs")
+    # the fine runs at the corner's temperature repeat the sweep's codes at vmid and fine mid, so the two must agree
     for (mim, mid), points in drift.items():
-        fine = measured[(mim, mid, FINE_MID, 0)]
-        if abs(points[run.temperature] / fine - 1) > REPEAT_LIMIT:
-            raise BenchError(f"band {mim} mid {mid}: the drift run at {run.temperature:g} C gives "
-                             f"{points[run.temperature]:.6g} Hz against {fine:.6g} Hz in the fine run")
+        swept = next(band.centre[mid] for band in bands if band.mim == mim)
+        if abs(points[run.temperature] / swept - 1) > REPEAT_LIMIT:
+            raise BenchError(f"band {mim} mid {mid}: the fine run at {run.temperature:g} C gives "
+                             f"{points[run.temperature]:.6g} Hz against {swept:.6g} Hz in the sweep")
     return values
 
 

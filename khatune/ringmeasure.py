@@ -32,6 +32,31 @@ def segment_frequency(edges, start, stop, least_periods, multiple=1):
     return periods / (inside[periods] - inside[0])
 
 
+def _whole_periods(edges, start, stop, multiple):
+    edges = _vector(edges, "edges", 0)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in time order")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    periods = max(len(inside) - 1, 0) // multiple * multiple
+    return periods, (inside[periods] - inside[0]) if periods else 0.0
+
+
+def either_edge_frequency(rising, falling, start, stop, least_periods, multiple=1):
+    """Frequency over whole periods inside [start, stop] from the rising or the falling edges, whichever give more
+    periods (the rising ones on a tie). Counting from the first edge of either sign shortens the wait for a whole
+    count by up to half a period."""
+    if not start < stop:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is empty")
+    if multiple < 1 or least_periods < 1:
+        raise MeasureError("the period count and its multiple must be positive")
+    counts = [_whole_periods(edges, start, stop, multiple) for edges in (rising, falling)]
+    periods, span = max(counts, key=lambda count: count[0])
+    if periods < least_periods:
+        raise MeasureError(f"{periods} whole periods of either edge between {start:g} and {stop:g} s, "
+                           f"{least_periods} needed")
+    return periods / span
+
+
 def settle_ppm(edges, start, stop, least_periods, multiple=1):
     """Frequency of the window's second half against its first half, in ppm; a settled segment reads near zero."""
     middle = (start + stop) / 2
@@ -140,3 +165,97 @@ def reach_over_drift(centre, faster, slower, drift):
     if not drift > 0:
         raise MeasureError(f"a drift of {drift} % can't be divided into")
     return min(up, down) / drift
+
+
+def code_ranges(low, centre, high):
+    """(slowest, fastest) frequency of each code over the control range, from its frequencies at the two ends and at
+    vmid. Every code must move the same way with the control voltage, and the middle must lie between the ends."""
+    low, centre, high = (_vector(values, name) for values, name in ((low, "low"), (centre, "centre"), (high, "high")))
+    if not len(low) == len(centre) == len(high):
+        raise MeasureError(f"{len(low)}, {len(centre)} and {len(high)} codes at the three control voltages")
+    if np.any(np.minimum(low, high) <= 0):
+        raise MeasureError("a frequency is not positive")
+    rising = (low < centre) & (centre < high)
+    falling = (low > centre) & (centre > high)
+    if not (np.all(rising) or np.all(falling)):
+        bad = int(np.flatnonzero(~rising if np.any(rising) else ~falling)[0])
+        raise MeasureError(f"code {bad} does not move with the control voltage like the others: {low[bad]:g}, "
+                           f"{centre[bad]:g}, {high[bad]:g} Hz")
+    return np.stack([np.minimum(low, high), np.maximum(low, high)], axis=1)
+
+
+def _union(ranges):
+    merged = []
+    for start, stop in sorted(map(tuple, ranges)):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
+    return merged
+
+
+def _gaps(ranges, start, stop):
+    """Parts of [start, stop] that none of the ranges holds, each of some width."""
+    gaps, edge = [], start
+    for low, high in _union(ranges):
+        if low > edge:
+            gaps.append((edge, min(low, stop)))
+        edge = max(edge, high)
+        if edge >= stop:
+            break
+    if edge < stop:
+        gaps.append((edge, stop))
+    return [(low, high) for low, high in gaps if high > low]
+
+
+def _widest_pct(gaps):
+    """The widest gap as a percentage of the frequency at its own centre, zero for none."""
+    return max((200 * (high - low) / (high + low) for low, high in gaps), default=0.0)
+
+
+def _band_ranges(bands):
+    if len(bands) < 1:
+        raise MeasureError("no bands given")
+    return [code_ranges(*band) for band in bands]
+
+
+def _channel(start, stop):
+    if not (np.isfinite(start) and np.isfinite(stop) and 0 < start < stop):
+        raise MeasureError(f"the range {start:g} to {stop:g} Hz is empty")
+
+
+def cover_gap_pct(bands, start, stop):
+    """Widest part of [start, stop] that no code of any band reaches, in % of the frequency at its centre.
+
+    bands holds (low, centre, high) for each band, each a frequency per code at the low end of the control range, at
+    vmid and at the high end.
+    """
+    _channel(start, stop)
+    ranges = np.concatenate(_band_ranges(bands))
+    return _widest_pct(_gaps(ranges, start, stop))
+
+
+def retry_gap_pct(bands, start, stop, centre_code):
+    """Widest part of [start, stop] between the centres of two neighbouring bands that is not reached by both, in % of
+    the frequency at its centre.
+
+    bands are (low, centre, high) in band order, so that neighbours sit side by side, and a band's centre is its
+    centre_code at vmid.
+    """
+    _channel(start, stop)
+    ranges = _band_ranges(bands)
+    if len(ranges) < 2:
+        raise MeasureError("two bands at least are needed")
+    widest = 0.0
+    for index in range(len(bands) - 1):
+        if not 0 <= centre_code < len(ranges[index]) or not 0 <= centre_code < len(ranges[index + 1]):
+            raise MeasureError(f"code {centre_code} is not measured")
+        centres = sorted(float(band[1][centre_code]) for band in bands[index:index + 2])
+        if centres[0] == centres[1]:
+            raise MeasureError(f"bands {index} and {index + 1} have the same centre")
+        low, high = max(centres[0], start), min(centres[1], stop)
+        if low >= high:
+            continue
+        missed = _union(_gaps(ranges[index], low, high) + _gaps(ranges[index + 1], low, high))
+        widest = max(widest, _widest_pct(missed))
+    return widest

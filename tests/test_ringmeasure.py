@@ -57,6 +57,40 @@ def test_truncated_waveform_gives_too_few_periods():
         ringmeasure.segment_frequency(edges, 5e-9, 35e-9, 10)
 
 
+def test_either_edge_takes_the_sign_with_more_whole_periods():
+    # 1 GHz with its rising edges on whole ns and its falling edges between them
+    rising = np.arange(0, 10) * 1e-9
+    falling = rising + 0.5e-9
+    # from 0.3 ns the falling edges give two periods by 2.5 ns, the rising ones only one
+    assert ringmeasure.either_edge_frequency(rising, falling, 0.3e-9, 2.6e-9, 2) == pytest.approx(1e9)
+    assert ringmeasure.either_edge_frequency(falling, rising, 0.3e-9, 2.6e-9, 2) == pytest.approx(1e9)
+    with pytest.raises(MeasureError):
+        ringmeasure.segment_frequency(rising, 0.3e-9, 2.6e-9, 2)
+
+
+def test_either_edge_keeps_a_count_in_pairs_and_picks_the_right_sign():
+    # the falling edges run at 1.25 GHz: they win only where they hold more whole pairs
+    rising = np.arange(0, 10) * 1e-9
+    falling = 0.1e-9 + np.arange(0, 12) * 0.8e-9
+    assert ringmeasure.either_edge_frequency(rising, falling, 0.05e-9, 4.2e-9, 4, multiple=2) == pytest.approx(1.25e9)
+    assert ringmeasure.either_edge_frequency(falling, rising, 0.05e-9, 4.2e-9, 4, multiple=2) == pytest.approx(1.25e9)
+    assert ringmeasure.either_edge_frequency(rising, falling, 0.0, 2.05e-9, 2, multiple=2) == pytest.approx(1e9)
+
+
+def test_either_edge_fails_on_short_or_garbled_edges():
+    rising = np.arange(0, 3) * 1e-9
+    with pytest.raises(MeasureError):
+        ringmeasure.either_edge_frequency(rising, rising + 0.5e-9, 0.2e-9, 2.2e-9, 2)
+    with pytest.raises(MeasureError):
+        ringmeasure.either_edge_frequency(rising, np.array([2e-9, 1e-9, 3e-9]), 0, 3e-9, 1)
+    with pytest.raises(MeasureError):
+        ringmeasure.either_edge_frequency(rising, np.array([0.5e-9, np.nan]), 0, 3e-9, 1)
+    with pytest.raises(MeasureError):
+        ringmeasure.either_edge_frequency(rising, rising + 0.5e-9, 3e-9, 3e-9, 1)
+    with pytest.raises(MeasureError):
+        ringmeasure.either_edge_frequency([], [], 0, 3e-9, 1)
+
+
 def test_settle_sees_a_frequency_that_moves_and_its_sign():
     periods = np.concatenate([np.full(20, 1.001e-9), np.full(20, 1.0e-9)])
     edges = np.concatenate([[0.0], np.cumsum(periods)])
@@ -218,3 +252,147 @@ def test_reach_over_drift_takes_the_smaller_direction_either_way():
 def test_reach_over_drift_fails_on_no_drift():
     with pytest.raises(MeasureError):
         ringmeasure.reach_over_drift(1.0e9, 1.05e9, 0.9e9, 0.0)
+
+
+# band cover
+
+def band(slowest, fastest, codes=65, span=0.02):
+    """A band whose codes run from fastest down to slowest at vmid, each reaching span either way with vctrl."""
+    centre = np.linspace(fastest, slowest, codes)
+    return centre * (1 - span), centre, centre * (1 + span)
+
+
+def test_code_ranges_follow_either_sign_of_the_control_voltage():
+    low, centre, high = band(0.9e9, 1.1e9, codes=3)
+    rising = ringmeasure.code_ranges(low, centre, high)
+    falling = ringmeasure.code_ranges(high, centre, low)
+    assert rising == pytest.approx(falling)
+    assert rising[0] == pytest.approx([1.1e9 * 0.98, 1.1e9 * 1.02])
+
+
+def test_code_ranges_fail_on_mixed_signs_or_garbled_codes():
+    low, centre, high = band(0.9e9, 1.1e9, codes=3)
+    low[1], high[1] = high[1], low[1]
+    with pytest.raises(MeasureError):
+        ringmeasure.code_ranges(low, centre, high)
+    with pytest.raises(MeasureError):
+        ringmeasure.code_ranges([0.98e9, np.nan], [1.0e9, 0.99e9], [1.02e9, 1.01e9])
+    with pytest.raises(MeasureError):
+        ringmeasure.code_ranges([0.98e9], [1.0e9, 0.99e9], [1.02e9, 1.01e9])
+    with pytest.raises(MeasureError):
+        ringmeasure.code_ranges([], [], [])
+
+
+def test_cover_gap_of_bands_that_overlap_is_zero():
+    bands = [band(1.05e9, 1.4e9), band(0.85e9, 1.1e9)]
+    assert ringmeasure.cover_gap_pct(bands, 0.9e9, 1.2e9) == 0.0
+
+
+def test_cover_gap_of_a_known_gap():
+    # the slow band tops out at 1.0 * 1.02 GHz and the fast one starts at 1.1 * 0.98 GHz
+    bands = [band(1.1e9, 1.4e9), band(0.8e9, 1.0e9)]
+    low, high = 1.0e9 * 1.02, 1.1e9 * 0.98
+    assert ringmeasure.cover_gap_pct(bands, 0.9e9, 1.2e9) == pytest.approx(200 * (high - low) / (high + low))
+    assert ringmeasure.cover_gap_pct(bands, 0.9e9, 1.2e9) == pytest.approx(5.53, abs=0.01)
+
+
+def test_cover_gap_counts_the_channel_ends():
+    # nothing reaches below 0.95 * 0.98 GHz, so 0.9 to 0.931 GHz is a gap
+    bands = [band(0.95e9, 1.3e9)]
+    assert ringmeasure.cover_gap_pct(bands, 0.9e9, 1.2e9) == pytest.approx(200 * 0.031 / 1.831, rel=1e-6)
+    assert ringmeasure.cover_gap_pct(bands, 0.94e9, 1.2e9) == 0.0
+
+
+def test_cover_gap_takes_the_wider_of_two_gaps_in_either_order():
+    narrow = [band(1.12e9, 1.4e9), band(0.8e9, 1.06e9)]
+    wide = [band(1.12e9, 1.4e9), band(0.8e9, 0.95e9)]
+    three = [band(1.12e9, 1.4e9), band(0.98e9, 1.06e9, codes=4), band(0.8e9, 0.9e9)]
+    upper = 200 * (1.12e9 * 0.98 - 1.06e9 * 1.02) / (1.12e9 * 0.98 + 1.06e9 * 1.02)
+    lower = 200 * (0.98e9 * 0.98 - 0.9e9 * 1.02) / (0.98e9 * 0.98 + 0.9e9 * 1.02)
+    assert ringmeasure.cover_gap_pct(three, 0.8e9, 1.3e9) == pytest.approx(max(upper, lower))
+    assert ringmeasure.cover_gap_pct(three[::-1], 0.8e9, 1.3e9) == pytest.approx(max(upper, lower))
+    assert ringmeasure.cover_gap_pct(wide, 0.9e9, 1.2e9) > ringmeasure.cover_gap_pct(narrow, 0.9e9, 1.2e9) > 0
+
+
+def test_cover_gap_sees_a_gap_inside_a_band():
+    low, centre, high = band(0.9e9, 1.2e9, codes=4, span=0.01)
+    assert ringmeasure.cover_gap_pct([(low, centre, high)], 0.9e9, 1.2e9) > 5
+
+
+def test_cover_gap_fails_on_garbled_input():
+    with pytest.raises(MeasureError):
+        ringmeasure.cover_gap_pct([], 0.9e9, 1.2e9)
+    with pytest.raises(MeasureError):
+        ringmeasure.cover_gap_pct([band(0.9e9, 1.2e9)], 1.2e9, 0.9e9)
+    low, centre, high = band(0.9e9, 1.2e9)
+    with pytest.raises(MeasureError):
+        ringmeasure.cover_gap_pct([(low, centre, high[:-1])], 0.9e9, 1.2e9)
+    with pytest.raises(MeasureError):
+        ringmeasure.cover_gap_pct([(low, centre, np.full_like(high, np.inf))], 0.9e9, 1.2e9)
+
+
+# retry between neighbouring bands
+
+def test_retry_gap_of_bands_that_reach_past_each_other_is_zero():
+    fast, slow = band(0.95e9, 1.3e9), band(0.85e9, 1.15e9)
+    # centres (code 32) at 1.125 and 1.0 GHz; each band reaches over the span between them
+    assert ringmeasure.retry_gap_pct([fast, slow], 0.9e9, 1.2e9, 32) == 0.0
+
+
+def test_retry_gap_of_a_known_case_at_the_channel_top():
+    # as at ff: the faster band's slowest code sits above 1.2 GHz, so 1.2 GHz lies in the slower band alone
+    fast, slow = band(1.25e9, 1.8e9), band(0.9e9, 1.24e9)
+    slow_centre = slow[1][32]
+    assert slow_centre == pytest.approx(1.07e9)
+    expected = 200 * (1.2e9 - slow_centre) / (1.2e9 + slow_centre)
+    assert ringmeasure.retry_gap_pct([fast, slow], 0.9e9, 1.2e9, 32) == pytest.approx(expected)
+    assert ringmeasure.retry_gap_pct([slow, fast], 0.9e9, 1.2e9, 32) == pytest.approx(expected)
+    # the cover alone sees no gap there
+    assert ringmeasure.cover_gap_pct([fast, slow], 0.9e9, 1.2e9) == 0.0
+
+
+def test_retry_gap_takes_the_wider_part_that_one_band_misses():
+    # centres 1.15 and 0.95 GHz; the fast band misses 0.95 to 1.029 GHz and the slow band 1.071 to 1.15 GHz
+    fast, slow = band(1.05e9, 1.25e9), band(0.85e9, 1.05e9)
+    expected = 200 * (1.029e9 - 0.95e9) / (1.029e9 + 0.95e9)
+    assert ringmeasure.retry_gap_pct([fast, slow], 0.9e9, 1.2e9, 32) == pytest.approx(expected)
+    assert ringmeasure.retry_gap_pct([slow, fast], 0.9e9, 1.2e9, 32) == pytest.approx(expected)
+
+
+def test_retry_gap_joins_the_parts_that_each_band_misses():
+    # centres 1.175 and 0.925 GHz; the fast band misses up to 1.078 GHz and the slow band from 1.02 GHz
+    fast, slow = band(1.1e9, 1.25e9), band(0.85e9, 1.0e9)
+    low, high = 0.925e9, 1.175e9
+    assert ringmeasure.retry_gap_pct([fast, slow], 0.9e9, 1.2e9, 32) == pytest.approx(200 * (high - low) / (high + low))
+    assert ringmeasure.cover_gap_pct([fast, slow], 0.9e9, 1.2e9) == pytest.approx(200 * 0.058 / 2.098)
+
+
+def test_retry_gap_takes_the_wider_pair_in_either_order():
+    bands = [band(1.2e9, 1.6e9), band(1.0e9, 1.3e9), band(0.8e9, 1.02e9)]
+    # centres 1.4, 1.15 and 0.91 GHz; the upper pair misses 1.15 to 1.176 GHz, the lower 1.0404 to 1.15 GHz
+    upper = 200 * (1.2e9 * 0.98 - 1.15e9) / (1.2e9 * 0.98 + 1.15e9)
+    lower = 200 * (1.15e9 - 1.02e9 * 1.02) / (1.15e9 + 1.02e9 * 1.02)
+    assert lower > upper > 0
+    assert ringmeasure.retry_gap_pct(bands, 0.9e9, 1.2e9, 32) == pytest.approx(lower)
+    assert ringmeasure.retry_gap_pct(bands[::-1], 0.9e9, 1.2e9, 32) == pytest.approx(lower)
+    assert ringmeasure.retry_gap_pct(bands[:2], 0.9e9, 1.2e9, 32) == pytest.approx(upper)
+    assert ringmeasure.retry_gap_pct(bands[1:], 0.9e9, 1.2e9, 32) == pytest.approx(lower)
+
+
+def test_retry_gap_outside_the_channels_is_zero():
+    fast, slow = band(1.4e9, 1.8e9), band(1.25e9, 1.45e9)
+    assert ringmeasure.retry_gap_pct([fast, slow], 0.9e9, 1.2e9, 32) == 0.0
+
+
+def test_retry_gap_fails_on_garbled_input():
+    fast, slow = band(0.95e9, 1.3e9), band(0.85e9, 1.15e9)
+    with pytest.raises(MeasureError):
+        ringmeasure.retry_gap_pct([fast], 0.9e9, 1.2e9, 32)
+    with pytest.raises(MeasureError):
+        ringmeasure.retry_gap_pct([fast, slow], 0.9e9, 1.2e9, 65)
+    with pytest.raises(MeasureError):
+        ringmeasure.retry_gap_pct([fast, fast], 0.9e9, 1.2e9, 32)
+    with pytest.raises(MeasureError):
+        ringmeasure.retry_gap_pct([fast, (slow[0], slow[1], slow[2] * np.nan)], 0.9e9, 1.2e9, 32)
+    with pytest.raises(MeasureError):
+        ringmeasure.retry_gap_pct([fast, (slow[0][:-1], slow[1][:-1], slow[2][:-1])], 0.9e9, 1.2e9, 64)
