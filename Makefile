@@ -56,6 +56,18 @@ model-params: setup
 ring: setup
 	$(PYTHON) benches/ring.py --corner $(CORNER) --out $(RUN)/ring-$(CORNER)
 
+# the ring bench against its full characterisation (both ends of the control range at every mid code, longer
+# counts, every 16th fine code) at one corner, the largest difference of each figure and of the per-code
+# frequencies and overlaps; RING_REFERENCE names another reference run folder and skips the full run
+RING_REFERENCE ?= $(RUN)/ring-full-$(CORNER)
+.PHONY: ring-check
+ring-check: setup
+ifeq ($(RING_REFERENCE),$(RUN)/ring-full-$(CORNER))
+	$(PYTHON) benches/ring.py --full --corner $(CORNER) --out $(RING_REFERENCE)
+endif
+	$(PYTHON) benches/ring.py --corner $(CORNER) --out $(RUN)/ring-$(CORNER)
+	$(PYTHON) -m khatune.ringcheck $(RING_REFERENCE) $(RUN)/ring-$(CORNER)
+
 # the ring's time step at the major carry and at a dither cell, its five runs side by side
 .PHONY: ring-carry
 ring-carry: setup

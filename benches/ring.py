@@ -44,6 +44,9 @@ CODE_EDGE_S = 100e-12
 SOURCE_OHMS = 1000
 OPTIONS = ".option method=trap klu"
 STEPS_PER_PERIOD = 50
+# the sweeps give their band's fastest code 40 steps a period and the slower codes more; trap's bias at 40 steps
+# moves slowly along a band, so the steps between neighbouring codes keep it out
+SWEEP_STEPS_PER_PERIOD = 40
 # the divider's first cell loads the ring differently on alternate cycles (about 2.5 ps at 1 GHz), so periods are
 # counted in pairs
 PERIOD_MULTIPLE = 2
@@ -58,18 +61,22 @@ PROBE_STEP_S = 25e-12
 # a run starts from its operating point, and the ring's period still moves by about 2e-4 after 25 ns
 SWEEP_START_S = 40e-9
 RUN_START_S = 25e-9
-# settling after a mid code change, by the number of code lines that switch: the kit buffers switch the loaded lines
-# a few hundred ps apart, so a carry of four bits or more passes through a state with most units off
-FLIP_SETTLE_S = (0.0, 1.0e-9, 1.2e-9, 1.8e-9, 2.5e-9, 3.2e-9, 4.6e-9)
-VCTRL_SETTLE_S = 15e-9
+# settling after a mid code change, by the units switched on and off, each indexed by the bit length of their count.
+# The kit buffers drive the heavily loaded lines slowly, and a unit that turns on must pull its bottom down from
+# vdd through its switch, so units that turn on take longest; after a carry of 16 units or more the ring's period
+# still moves by 1e-4 for 3 to 5 ns.
+SETTLE_ON_S = (0.0, 1.4e-9, 1.6e-9, 2.0e-9, 2.8e-9, 3.5e-9, 5.0e-9)
+SETTLE_OFF_S = (0.0, 1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.8e-9, 2.0e-9)
+# the control path settles with a time constant near 4 ns
+VCTRL_SETTLE_S = 20e-9
 SWEEP_PAIRS = 1
 SIDE_STEP = 16
 # the ends of the control range never move a code's period by more than this from its value at vmid
 SIDE_SPREAD = 0.05
 WINDOW_MARGIN = 0.06
-FINE_SETTLE_PERIODS = 4
-FINE_PAIRS = 4
-DRIFT_PAIRS = 2
+FINE_SETTLE_PERIODS = 3
+FINE_PAIRS = 3
+DRIFT_PAIRS = 1
 # the fine reach and the drift never slow the ring by more than these from its sweep frequency
 FINE_SPREAD = 0.12
 DRIFT_SPREAD = 0.15
@@ -223,7 +230,8 @@ def line_levels(segment, lines):
 
 def flip_settle(previous, mid):
     """Settling after the mid code changes from previous to mid."""
-    return FLIP_SETTLE_S[bin(previous ^ mid).count("1")]
+    on, off = mid & ~previous, previous & ~mid
+    return max(SETTLE_ON_S[on.bit_length()], SETTLE_OFF_S[off.bit_length()])
 
 
 def window(period, pairs, spread=0.0):
@@ -315,7 +323,8 @@ def deck(run, job):
     for item in job.runs:
         stop = windows[item.segments - 1][1]
         temperature = run.temperature if item.temperature is None else item.temperature
-        control += [f"option temp={temperature:g}", f"tran {job.step / 2:.6g} {stop:.12g} 0 {job.step:.6g}",
+        # the stop time is written as the code edges are, since a drift run ends on the next segment's edge
+        control += [f"option temp={temperature:g}", f"tran {job.step / 2:.6g} {stop:.15g} 0 {job.step:.6g}",
                     f"write {item.name}.raw v(osc)"]
     lines += [OPTIONS, ".save v(osc)", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -461,7 +470,7 @@ def sweep_job(run, mim, periods):
     for vctrl, codes, name in ((run.vdd / 2 - VCTRL_SPAN, sides[::-1], "low"), (run.vdd / 2 + VCTRL_SPAN, sides, "high")):
         for index, mid in enumerate(codes):
             add(mid, vctrl, VCTRL_SETTLE_S if index == 0 else 0.0, SIDE_SPREAD, (name, mid))
-    return Job(f"band{mim}", segments, periods.min() / STEPS_PER_PERIOD)
+    return Job(f"band{mim}", segments, periods.min() / SWEEP_STEPS_PER_PERIOD)
 
 
 def nearest(curve, target):
@@ -691,6 +700,8 @@ def bench(run, simulate=run_jobs):
         if abs(points[run.temperature] / swept - 1) > REPEAT_LIMIT:
             raise BenchError(f"band {mim} mid {mid}: the fine run at {run.temperature:g} C gives "
                              f"{points[run.temperature]:.6g} Hz against {swept:.6g} Hz in the sweep")
+    record["figures"] = values
+    (run.folder / "ring.json").write_text(json.dumps(record, indent=1) + "\n")
     return values
 
 

@@ -58,3 +58,91 @@ def test_band_codes_in_use():
     assert abs(band.centre[fast] - 1.2e9) < 5e6 and abs(band.centre[slow] - 0.9e9) < 5e6
     assert band.in_use
     assert not ring.Band(0, np.linspace(1.8e9, 1.25e9, 64), None, None).in_use
+
+
+def test_settle_follows_the_units_that_switch_and_their_direction():
+    assert ring.flip_settle(0, 1) == ring.SETTLE_ON_S[1]
+    assert ring.flip_settle(1, 0) == ring.SETTLE_OFF_S[1]
+    # the major carry turns 32 units on and 31 off; back down it turns 31 on and 32 off
+    assert ring.flip_settle(31, 32) == ring.SETTLE_ON_S[6]
+    assert ring.flip_settle(32, 31) == ring.SETTLE_ON_S[5]
+    assert ring.flip_settle(31, 32) > ring.flip_settle(32, 31) > ring.flip_settle(32, 0)
+    assert ring.flip_settle(5, 5) == 0.0
+
+
+def test_window_holds_its_pairs_from_an_edge_of_either_sign():
+    assert ring.window(1e-9, 1) == pytest.approx(2.5e-9 * (1 + ring.WINDOW_MARGIN))
+    assert ring.window(1e-9, 2, 0.1) == pytest.approx(4.5e-9 * 1.1 * (1 + ring.WINDOW_MARGIN))
+
+
+def test_sides_follow_the_ratio_between_measured_codes():
+    import numpy as np
+    centre = np.linspace(1.8e9, 1.1e9, 64)
+    ratio = 1.01 + 0.002 * np.arange(64) / 63
+    codes = [0, 16, 32, 48, 63]
+    found = ring.sides(centre[codes] * ratio[codes], centre, codes)
+    assert found == pytest.approx(centre * ratio, rel=1e-12)
+    assert found[0] == pytest.approx(1.8e9 * 1.01)
+
+
+def test_side_codes_span_the_band():
+    assert ring.side_codes(False) == [0, 16, 32, 48, 63]
+    assert ring.side_codes(True) == list(range(64))
+
+
+def test_fine_codes_hold_both_ends_and_every_carry_pair():
+    codes = ring.fine_codes(True, False)
+    assert codes == sorted(set(codes))
+    assert {0, 1, 2, 3, 252, 253} <= set(codes)
+    assert all(carry - 1 in codes and carry in codes for carry in (2, 4, 8, 16, 32, 64, 128))
+    assert {ring.FINE_MID - ring.FINE_REACH, ring.FINE_MID, ring.FINE_MID + ring.FINE_REACH} <= set(codes)
+    assert 255 not in codes and 255 in ring.fine_codes(True, True)
+    assert ring.fine_codes(False, False) == [2, 127, 252]
+
+
+def make_run(full=False):
+    return ring.Setup(ROOT, ROOT / "header.spice", ROOT / "cells.spice", 1.8, "tt", 27.0, 1, full)
+
+
+def test_sweep_job_runs_every_code_then_both_sides_with_the_control_voltage_settled():
+    import numpy as np
+    periods = np.linspace(0.55e-9, 0.9e-9, 64)
+    job = ring.sweep_job(make_run(), 1, periods)
+    labels = [segment.label for segment in job.segments]
+    assert labels[:64] == [("centre", mid) for mid in range(64)]
+    assert labels[64:] == [("low", mid) for mid in (63, 48, 32, 16, 0)] + [("high", mid) for mid in (0, 16, 32, 48, 63)]
+    assert job.segments[64].vctrl == pytest.approx(0.45) and job.segments[69].vctrl == pytest.approx(1.35)
+    assert job.segments[64].settle >= ring.VCTRL_SETTLE_S and job.segments[69].settle >= ring.VCTRL_SETTLE_S
+    assert job.segments[0].settle >= ring.SWEEP_START_S
+    assert job.segments[32].settle == ring.SETTLE_ON_S[6]
+    assert job.step == pytest.approx(0.55e-9 / ring.SWEEP_STEPS_PER_PERIOD)
+    assert all(segment.mim == 1 for segment in job.segments)
+
+
+def test_fine_job_runs_the_drift_codes_first_at_every_temperature():
+    import numpy as np
+    band = ring.Band(2, np.linspace(1.3e9, 0.8e9, 64), None, None)
+    job = ring.fine_job(make_run(), band, True, 3)
+    drift = [segment for segment in job.segments if segment.label[0] == "drift"]
+    assert job.segments[:len(drift)] == drift and [segment.mid for segment in drift] == band.codes()
+    assert [item.temperature for item in job.runs] == [None, -40.0, 125.0]
+    assert job.runs[0].segments == len(job.segments) and job.runs[1].segments == job.runs[2].segments == len(drift)
+    fast = band.codes()[0]
+    dithers = [segment.dither for segment in job.segments if segment.label[:3] == ("fine", fast, ring.FINE_MID)]
+    assert dithers == [3, 2, 1, 0]
+    slow = [segment.fine for segment in job.segments if segment.label[:2] == ("fine", band.codes()[1])]
+    assert slow == [2, 252]
+
+
+def test_deck_runs_each_temperature_to_its_own_stop():
+    import numpy as np
+    band = ring.Band(2, np.linspace(1.3e9, 0.8e9, 64), None, None)
+    job = ring.fine_job(make_run(), band, False, 3)
+    text = ring.deck(make_run(), job)
+    temperatures = re.findall(r"(?m)^option temp=(\S+)$", text)
+    stops = [float(value) for value in re.findall(r"(?m)^tran \S+ (\S+) 0 \S+$", text)]
+    writes = re.findall(r"(?m)^write (\S+) v\(osc\)$", text)
+    assert temperatures == ["27", "-40", "125"]
+    windows = ring.timeline(job.segments)
+    assert stops == pytest.approx([windows[-1][1], windows[1][1], windows[1][1]])
+    assert writes == ["corner.raw", "tm40.raw", "tp125.raw"]
