@@ -15,6 +15,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy import interpolate
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -44,42 +45,53 @@ CODE_EDGE_S = 100e-12
 SOURCE_OHMS = 1000
 OPTIONS = ".option method=trap klu"
 STEPS_PER_PERIOD = 50
-# the sweeps give their band's fastest code 40 steps a period and the slower codes more; trap's bias at 40 steps
-# moves slowly along a band, so the steps between neighbouring codes keep it out
-SWEEP_STEPS_PER_PERIOD = 40
+# the sweeps give their band's fastest code 45 steps a period and the slower codes more. At 1.82 GHz a pair of
+# periods then reads within about 4e-5 rms of its neighbours and 1e-3 slow of the converged frequency; at 40 steps
+# the spread is 1e-4 rms, at 28 steps (20 ps) 2.3e-4 and 3.4e-3 slow.
+SWEEP_STEPS_PER_PERIOD = 45
 # the divider's first cell loads the ring differently on alternate cycles (about 2.5 ps at 1 GHz), so periods are
 # counted in pairs
 PERIOD_MULTIPLE = 2
 
 # end codes of each band, counted loosely, to size the sweep's windows and time step
 PROBE_MIDS = (0, MIDS - 1)
-PROBE_START_S = 10e-9
+# the slowest band's ring takes about 10 ns to start from its operating point at tt, so each probe counts its last
+# pair of periods
+PROBE_START_S = 12e-9
 PROBE_SETTLE_S = 5e-9
-PROBE_COUNT_S = 7e-9
-PROBE_STEP_S = 25e-12
+PROBE_COUNT_S = 9e-9
+PROBE_STEP_S = 35e-12
 
-# a run starts from its operating point, and the ring's period still moves by about 2e-4 after 25 ns
-SWEEP_START_S = 40e-9
-RUN_START_S = 25e-9
+# a run starts from its operating point, where the off MIM bottoms sit away from their stage node's mean and then
+# settle with a time constant near 7.5 ns; the sweeps wait until that is below 5e-5, and the fine runs, which
+# measure steps between neighbouring segments and a drift from runs that all start alike, until about 1e-3
+SWEEP_START_S = 35e-9
+RUN_START_S = 20e-9
 # settling after a mid code change, by the units switched on and off, each indexed by the bit length of their count.
 # The kit buffers drive the heavily loaded lines slowly, and a unit that turns on must pull its bottom down from
 # vdd through its switch, so units that turn on take longest; after a carry of 16 units or more the ring's period
 # still moves by 1e-4 for 3 to 5 ns.
 SETTLE_ON_S = (0.0, 1.4e-9, 1.6e-9, 2.0e-9, 2.8e-9, 3.5e-9, 5.0e-9)
 SETTLE_OFF_S = (0.0, 1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.8e-9, 2.0e-9)
-# the control path settles with a time constant near 4 ns
-VCTRL_SETTLE_S = 20e-9
+# a large step in frequency moves the bias nodes, which then pull the ring back by about 1.5 % of the step with a
+# time constant near 9 ns
+SLOW_SHARE = 0.015
+SLOW_TAU_S = 9e-9
+SLOW_LIMIT = 1e-4
 SWEEP_PAIRS = 1
 SIDE_STEP = 16
+SIDE_SETTLE_S = 5e-9
 # the ends of the control range never move a code's period by more than this from its value at vmid
 SIDE_SPREAD = 0.05
 WINDOW_MARGIN = 0.06
 FINE_SETTLE_PERIODS = 3
-FINE_PAIRS = 3
+FINE_PAIRS = 2
 DRIFT_PAIRS = 1
 # the fine reach and the drift never slow the ring by more than these from its sweep frequency
 FINE_SPREAD = 0.12
 DRIFT_SPREAD = 0.15
+# one fine code moves the ring by about this share, to size the settling after a jump between codes
+FINE_LSB_SHARE = 5e-4
 REPEAT_LIMIT = 2e-3
 # the divider's first cell held out of reset, dividing by two with no swallow
 DIVIDER_TIES = {"rst": "vss", "mod2b": "vdd", "pheld0": "vss"}
@@ -213,7 +225,6 @@ class Segment:
     mid: int
     fine: int
     dither: int
-    vctrl: float
     settle: float
     count: float
     label: tuple = ()
@@ -232,6 +243,13 @@ def flip_settle(previous, mid):
     """Settling after the mid code changes from previous to mid."""
     on, off = mid & ~previous, previous & ~mid
     return max(SETTLE_ON_S[on.bit_length()], SETTLE_OFF_S[off.bit_length()])
+
+
+def slow_settle(step):
+    """Settling for the bias nodes' slow pull after a step in frequency of this fraction, down to SLOW_LIMIT."""
+    if step <= 0:
+        return 0.0
+    return SLOW_TAU_S * max(0.0, np.log(SLOW_SHARE * step / SLOW_LIMIT))
 
 
 def window(period, pairs, spread=0.0):
@@ -257,15 +275,12 @@ def timeline(segments):
 
 @dataclasses.dataclass
 class Run:
-    """One transient of a job: its temperature (None for the corner's own) and the segments it runs through."""
+    """One transient of a job from its own operating point: its temperature and control voltage (None for the
+    corner's own and vmid) and the number of segments it runs through."""
     temperature: float
     segments: int
-
-    @property
-    def name(self):
-        if self.temperature is None:
-            return "corner"
-        return f"t{self.temperature:+.0f}".replace("+", "p").replace("-", "m")
+    vctrl: float = None
+    name: str = "corner"
 
 
 @dataclasses.dataclass
@@ -280,6 +295,10 @@ class Job:
     def __post_init__(self):
         if self.runs is None:
             self.runs = [Run(None, len(self.segments))]
+
+
+def run_name(temperature):
+    return f"t{temperature:+.0f}".replace("+", "p").replace("-", "m")
 
 
 def deck(run, job):
@@ -311,20 +330,18 @@ def deck(run, job):
         lines += [f"v{name} {name}_logic vss {pwl(points)}",
                   f"xdrive{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1"]
 
-    lines += ["* control voltage through 1 kohm"]
-    points = [(0.0, segments[0].vctrl)]
-    for index in range(1, len(segments)):
-        if segments[index].vctrl != segments[index - 1].vctrl:
-            points += [(starts[index], segments[index - 1].vctrl), (starts[index] + CODE_EDGE_S, segments[index].vctrl)]
-    lines += [f"vcontrol vcontrol vss {pwl(points)}", f"rcontrol vcontrol vctrl {SOURCE_OHMS}"]
+    lines += ["* control voltage through 1 kohm", f"vcontrol vcontrol vss dc {run.vdd / 2:.6g}",
+              f"rcontrol vcontrol vctrl {SOURCE_OHMS}"]
 
     # only osc is kept, since sign-off runs many such jobs at once and each would hold every node of its sweep
     control = [".control"]
     for item in job.runs:
         stop = windows[item.segments - 1][1]
         temperature = run.temperature if item.temperature is None else item.temperature
-        # the stop time is written as the code edges are, since a drift run ends on the next segment's edge
-        control += [f"option temp={temperature:g}", f"tran {job.step / 2:.6g} {stop:.15g} 0 {job.step:.6g}",
+        vctrl = run.vdd / 2 if item.vctrl is None else item.vctrl
+        # the stop time is written as the code edges are, since a shorter run ends on the next segment's edge
+        control += [f"option temp={temperature:g}", f"alter vcontrol dc = {vctrl:.6g}",
+                    f"tran {job.step / 2:.6g} {stop:.15g} 0 {job.step:.6g}",
                     f"write {item.name}.raw v(osc)"]
     lines += [OPTIONS, ".save v(osc)", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -436,8 +453,27 @@ def probe_job(run, mim):
     segments = []
     for index, mid in enumerate(PROBE_MIDS):
         settle = PROBE_START_S if index == 0 else PROBE_SETTLE_S
-        segments.append(Segment(mim, mid, FINE_MID, 0, run.vdd / 2, settle, PROBE_COUNT_S, ("probe", mid)))
+        segments.append(Segment(mim, mid, FINE_MID, 0, settle, PROBE_COUNT_S, ("probe", mid)))
     return Job(f"probe{mim}", segments, PROBE_STEP_S)
+
+
+def probe_frequencies(run, job):
+    """Each probe segment's frequency over the last pair of periods in its window."""
+    path = run.folder / job.name / f"{job.runs[0].name}.raw"
+    vectors = raw.read(path)
+    if "v(osc)" not in vectors:
+        raise BenchError(f"{path}: the waveform holds no v(osc)")
+    windows = timeline(job.segments)
+    if vectors["time"][-1] < windows[-1][1] * (1 - 1e-6):
+        raise BenchError(f"{path}: the run ends at {vectors['time'][-1]:g} s, before {windows[-1][1]:g} s")
+    edges = measure.rising_edges(vectors["time"], vectors["v(osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
+    found = []
+    for segment, (begin, end) in zip(job.segments, windows):
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if len(inside) < 3:
+            raise BenchError(f"{path}: {len(inside)} rising edges in the window of {segment.label}, 3 needed")
+        found.append(ringmeasure.segment_frequency(inside[-3:], begin, end, PERIOD_MULTIPLE, PERIOD_MULTIPLE))
+    return np.array(found)
 
 
 def expected_periods(probe):
@@ -453,24 +489,28 @@ def side_codes(full):
 
 
 def sweep_job(run, mim, periods):
-    """Every mid code at vmid, then the side codes at the low and at the high end of the control range, fine word
-    at mid. The sides run down the codes and back up, so the control voltage steps only twice."""
+    """The side codes and then every mid code, down, at vmid, fine word at mid; and the side codes alone at the low
+    and the high end of the control range, each from its own operating point.
+
+    The three runs of the side codes have the same schedule, so the ring's slow settling after its start and after
+    each jump between side codes is nearly the same in all three and drops out of their ratio. The codes at vmid run
+    down, since a code that turns units off settles faster than one that turns them on.
+    """
     segments, previous = [], 0
     pairs = 3 * SWEEP_PAIRS if run.full else SWEEP_PAIRS
-
-    def add(mid, vctrl, settle, spread, label):
-        nonlocal previous
-        segments.append(Segment(mim, mid, FINE_MID, 0, vctrl, max(settle, flip_settle(previous, mid)),
-                                window(periods[mid], pairs, spread), label, pairs))
-        previous = mid
-
-    for mid in range(MIDS):
-        add(mid, run.vdd / 2, SWEEP_START_S if mid == 0 else 0.0, 0.0, ("centre", mid))
     sides = side_codes(run.full)
-    for vctrl, codes, name in ((run.vdd / 2 - VCTRL_SPAN, sides[::-1], "low"), (run.vdd / 2 + VCTRL_SPAN, sides, "high")):
-        for index, mid in enumerate(codes):
-            add(mid, vctrl, VCTRL_SETTLE_S if index == 0 else 0.0, SIDE_SPREAD, (name, mid))
-    return Job(f"band{mim}", segments, periods.min() / SWEEP_STEPS_PER_PERIOD)
+    for index, mid in enumerate(sides):
+        settle = SWEEP_START_S if index == 0 else max(SIDE_SETTLE_S, flip_settle(previous, mid))
+        segments.append(Segment(mim, mid, FINE_MID, 0, settle, window(periods[mid], pairs, SIDE_SPREAD), ("side", mid),
+                                pairs))
+        previous = mid
+    for mid in reversed(range(MIDS)):
+        segments.append(Segment(mim, mid, FINE_MID, 0, flip_settle(previous, mid), window(periods[mid], pairs),
+                                ("centre", mid), pairs))
+        previous = mid
+    runs = [Run(None, len(segments))] + [Run(None, len(sides), run.vdd / 2 + sign * VCTRL_SPAN, name)
+                                          for sign, name in ((-1, "low"), (1, "high"))]
+    return Job(f"band{mim}", segments, periods.min() / SWEEP_STEPS_PER_PERIOD, runs)
 
 
 def nearest(curve, target):
@@ -495,29 +535,37 @@ class Band:
         return sorted({fast, slow})
 
 
-def sides(found, centre, codes):
-    """Each code's frequency at one end of the control range, from its ratio to vmid at the measured codes, taken
-    straight between them."""
-    ratios = np.asarray(found) / centre[codes]
-    return centre * np.interp(np.arange(len(centre)), codes, ratios)
+def sides(ratios, centre, codes):
+    """Each code's frequency at one end of the control range, from its ratio to vmid at the measured codes, joined
+    by a monotone cubic, since the ratio bends most near mid 0, where a straight line between the codes cuts the
+    bend off."""
+    return centre * interpolate.PchipInterpolator(codes, ratios)(np.arange(len(centre)))
 
 
-def fine_codes(carries, full):
-    """Array codes in rising order: the reach codes, and with carries every end and carry pair."""
-    reach = {FINE_MID, FINE_MID - FINE_REACH, FINE_MID + FINE_REACH}
+def fine_groups(carries, full, dithers):
+    """(code, dither cells) of the fine segments at one mid code, in groups run one after the other: the reach codes
+    alone, or with carries palindromes over both ends of the array and each carry pair, the 127/128 pair around the
+    dither cells. Every entry of a palindrome has its mean at the group's middle, so a ring that drifts steadily
+    through the group gives the steps inside it unchanged."""
     if not carries:
-        return sorted(reach)
-    ends, steps = (FULL_FINE_ENDS, FULL_FINE_CARRIES) if full else (FINE_ENDS, FINE_CARRIES)
-    return sorted(set(ends) | {code for carry in steps for code in (carry - 1, carry)} | reach)
+        return [[(FINE_MID - FINE_REACH, 0)], [(FINE_MID + FINE_REACH, 0)]]
+    low, high = (FULL_FINE_ENDS, FULL_FINE_CARRIES) if full else (FINE_ENDS, FINE_CARRIES)
+    first = sorted({code for code in low if code < FINE_MID} | {3, 4})
+    last = sorted(code for code in low if code > FINE_MID)
+    groups = [[(code, 0) for code in first + first[-2::-1]]]
+    groups += [[(carry - 1, 0), (carry, 0), (carry - 1, 0)] for carry in high if first[-1] < carry != FINE_MID + 1]
+    cells = [(FINE_MID, level) for level in range(dithers + 1)]
+    groups.append([(FINE_MID + 1, 0)] + cells + cells[-2::-1] + [(FINE_MID + 1, 0)])
+    groups.append([(code, 0) for code in last + last[-2::-1]])
+    return sorted(groups, key=lambda group: group[0][0])
 
 
 def fine_job(run, band, carries, dithers):
     """A band in use at its own operating point: its codes in use at fine mid, which every temperature runs, then at
     the corner's temperature the reach codes at both and the ends, carries and dither cells at the faster.
 
-    A band is never switched inside a run, since the off MIM bottoms settle for tens of ns after a change. Each carry
-    pair and each dither step is measured in neighbouring segments, so the ring's slow settling after the operating
-    point cancels in the step. The dither cells are stepped down to none just before the 127/128 pair.
+    A band is never switched inside a run, since the off MIM bottoms settle for tens of ns after a change. A group
+    that starts with a jump in frequency waits for the bias nodes' slow pull to fall below SLOW_LIMIT.
     """
     mids = band.codes()
     fastest = max(band.centre[mid] for mid in mids)
@@ -525,26 +573,28 @@ def fine_job(run, band, carries, dithers):
     for mid in mids:
         period = 1 / band.centre[mid]
         settle = (RUN_START_S if not segments else flip_settle(previous, mid)) + FINE_SETTLE_PERIODS * period * (1 + DRIFT_SPREAD)
-        segments.append(Segment(band.mim, mid, FINE_MID, 0, run.vdd / 2, settle, window(period, DRIFT_PAIRS, DRIFT_SPREAD),
+        segments.append(Segment(band.mim, mid, FINE_MID, 0, settle, window(period, DRIFT_PAIRS, DRIFT_SPREAD),
                                 ("drift", mid), DRIFT_PAIRS))
         previous = mid
     drift = len(segments)
 
     pairs = FINE_PAIRS + 1 if run.full else FINE_PAIRS
+    frequency, code = band.centre[previous], FINE_MID
     for mid in sorted(mids, key=lambda mid: -band.centre[mid]):
         period = 1 / band.centre[mid]
-        stepped = carries and band.centre[mid] == fastest
-        for code in fine_codes(stepped, run.full):
-            if code == FINE_MID and not stepped:
-                continue
-            for level in (range(dithers, -1, -1) if code == FINE_MID else [0]):
+        for group in fine_groups(carries and band.centre[mid] == fastest, run.full, dithers):
+            jump = abs(band.centre[mid] / frequency - 1) + FINE_LSB_SHARE * abs(group[0][0] - code)
+            for index, (code, level) in enumerate(group):
                 settle = flip_settle(previous, mid) + FINE_SETTLE_PERIODS * period
+                if index == 0 and len(group) > 1:
+                    settle += slow_settle(jump)
                 spread = FINE_SPREAD if code > FINE_MID else 0.0
-                segments.append(Segment(band.mim, mid, code, level, run.vdd / 2, settle, window(period, pairs, spread),
+                segments.append(Segment(band.mim, mid, code, level, settle, window(period, pairs, spread),
                                         ("fine", mid, code, level), pairs))
                 previous = mid
+            frequency = band.centre[mid]
     others = [temperature for temperature in TEMPERATURES if temperature != run.temperature]
-    runs = [Run(None, len(segments))] + [Run(temperature, drift) for temperature in others]
+    runs = [Run(None, len(segments))] + [Run(temperature, drift, None, run_name(temperature)) for temperature in others]
     step = 1 / (STEPS_PER_PERIOD * (1 + DRIFT_SPREAD / 2) * fastest)
     return Job(f"fine{band.mim}", segments, step, runs)
 
@@ -594,24 +644,21 @@ def bench(run, simulate=run_jobs):
 
     probes = [probe_job(run, mim) for mim in range(BANDS)]
     stage(run, "end codes", probes, simulate)
-    periods = {job.segments[0].mim: expected_periods(frequencies(run, job, job.runs[0])[0]) for job in probes}
+    periods = {job.segments[0].mim: expected_periods(probe_frequencies(run, job)) for job in probes}
 
     sweeps = [sweep_job(run, mim, periods[mim]) for mim in range(BANDS)]
     stage(run, "sweeps", sweeps, simulate)
     bands, measured_sides = [], {}
+    codes = side_codes(run.full)
     for job in sweeps:
-        found, _ = frequencies(run, job, job.runs[0])
-        labels = [segment.label for segment in job.segments]
-        by_kind = {}
-        for label, value in zip(labels, found):
-            by_kind.setdefault(label[0], {})[label[1]] = value
-        centre = np.array([by_kind["centre"][mid] for mid in range(MIDS)])
-        codes = side_codes(run.full)
-        low = sides([by_kind["low"][mid] for mid in codes], centre, codes)
-        high = sides([by_kind["high"][mid] for mid in codes], centre, codes)
+        found = {item.name: frequencies(run, job, item)[0] for item in job.runs}
+        main = dict(zip([segment.label for segment in job.segments], found["corner"]))
+        centre = np.array([main[("centre", mid)] for mid in range(MIDS)])
+        reference = np.array([main[("side", mid)] for mid in codes])
         mim = job.segments[0].mim
-        bands.append(Band(mim, centre, low, high))
-        measured_sides[mim] = {kind: {mid: by_kind[kind][mid] for mid in codes} for kind in ("low", "high")}
+        bands.append(Band(mim, centre, sides(found["low"] / reference, centre, codes),
+                          sides(found["high"] / reference, centre, codes)))
+        measured_sides[mim] = {"vmid": reference.tolist(), "low": found["low"].tolist(), "high": found["high"].tolist()}
 
     used = [band for band in bands if band.in_use]
     if not used:
@@ -636,13 +683,13 @@ def bench(run, simulate=run_jobs):
     record = {"corner": run.corner, "vdd": run.vdd, "temperature": run.temperature, "vctrl_span": VCTRL_SPAN,
               "full": run.full, "side_codes": side_codes(run.full),
               "bands": {band.mim: {"centre": band.centre.tolist(), "low": band.low.tolist(), "high": band.high.tolist(),
-                                   "overlap": overlap.tolist(),
-                                   "measured_low": list(measured_sides[band.mim]["low"].values()),
-                                   "measured_high": list(measured_sides[band.mim]["high"].values())}
+                                   "overlap": overlap.tolist(), "sides": measured_sides[band.mim]}
                         for band, overlap in zip(bands, overlaps)},
               "fine": [], "drift": []}
+    # a code that a palindrome measures more than once takes its mean there; the mid code's value at fine mid comes
+    # from the drift segments only where no palindrome holds it
     settle = 0.0
-    measured, drift = {}, {}
+    measured, repeats, drift = {}, {}, {}
     for job in fines:
         mim = job.segments[0].mim
         for item in job.runs:
@@ -654,8 +701,9 @@ def bench(run, simulate=run_jobs):
                     if item.temperature is None:
                         measured[(mim, segment.mid, FINE_MID, 0)] = frequency
                 elif item.temperature is None:
-                    measured[(mim,) + segment.label[1:]] = frequency
+                    repeats.setdefault((mim,) + segment.label[1:], []).append(frequency)
             settle = max(settle, worst)
+    measured |= {key: float(np.mean(values)) for key, values in repeats.items()}
     record["fine"] = [{"mim": key[0], "mid": key[1], "fine": key[2], "dither": key[3], "hz": value}
                       for key, value in sorted(measured.items())]
     record["drift"] = [{"mim": key[0], "mid": key[1], "hz": {f"{temp:g}": value for temp, value in sorted(points.items())}}

@@ -2,6 +2,7 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,7 +44,7 @@ def test_ring_ports_are_those_that_the_bench_drives():
 
 
 def test_code_lines_follow_the_segments():
-    segment = ring.Segment(2, 37, 200, 2, 0.9, 1e-9, 1e-9)
+    segment = ring.Segment(2, 37, 200, 2, 1e-9, 1e-9)
     levels = ring.line_levels(segment, ["dith0", "dith1", "dith2"])
     assert (levels["mim1"], levels["mim0"]) == (1, 0)
     assert [levels[f"mid{bit}"] for bit in reversed(range(6))] == [1, 0, 0, 1, 0, 1]
@@ -80,9 +81,16 @@ def test_sides_follow_the_ratio_between_measured_codes():
     centre = np.linspace(1.8e9, 1.1e9, 64)
     ratio = 1.01 + 0.002 * np.arange(64) / 63
     codes = [0, 16, 32, 48, 63]
-    found = ring.sides(centre[codes] * ratio[codes], centre, codes)
+    found = ring.sides(ratio[codes], centre, codes)
     assert found == pytest.approx(centre * ratio, rel=1e-12)
     assert found[0] == pytest.approx(1.8e9 * 1.01)
+    # a ratio that bends near mid 0 is followed between the codes without overshoot
+    bent = 1.01 - 0.003 * np.exp(-np.arange(64) / 12)
+    found = ring.sides(bent[codes], centre, codes) / centre
+    straight = np.interp(np.arange(64), codes, bent[codes])
+    assert np.max(np.abs(found - bent)) < 0.4 * np.max(np.abs(straight - bent))
+    assert np.max(np.abs(found - bent)) < 1.5e-4
+    assert np.all(np.diff(found) > 0)
 
 
 def test_side_codes_span_the_band():
@@ -90,31 +98,24 @@ def test_side_codes_span_the_band():
     assert ring.side_codes(True) == list(range(64))
 
 
-def test_fine_codes_hold_both_ends_and_every_carry_pair():
-    codes = ring.fine_codes(True, False)
-    assert codes == sorted(set(codes))
-    assert {0, 1, 2, 3, 252, 253} <= set(codes)
-    assert all(carry - 1 in codes and carry in codes for carry in (2, 4, 8, 16, 32, 64, 128))
-    assert {ring.FINE_MID - ring.FINE_REACH, ring.FINE_MID, ring.FINE_MID + ring.FINE_REACH} <= set(codes)
-    assert 255 not in codes and 255 in ring.fine_codes(True, True)
-    assert ring.fine_codes(False, False) == [2, 127, 252]
-
-
 def make_run(full=False):
     return ring.Setup(ROOT, ROOT / "header.spice", ROOT / "cells.spice", 1.8, "tt", 27.0, 1, full)
 
 
-def test_sweep_job_runs_every_code_then_both_sides_with_the_control_voltage_settled():
+def test_sweep_job_runs_the_side_codes_three_times_and_every_code_down():
     import numpy as np
     periods = np.linspace(0.55e-9, 0.9e-9, 64)
     job = ring.sweep_job(make_run(), 1, periods)
     labels = [segment.label for segment in job.segments]
-    assert labels[:64] == [("centre", mid) for mid in range(64)]
-    assert labels[64:] == [("low", mid) for mid in (63, 48, 32, 16, 0)] + [("high", mid) for mid in (0, 16, 32, 48, 63)]
-    assert job.segments[64].vctrl == pytest.approx(0.45) and job.segments[69].vctrl == pytest.approx(1.35)
-    assert job.segments[64].settle >= ring.VCTRL_SETTLE_S and job.segments[69].settle >= ring.VCTRL_SETTLE_S
+    assert labels[:5] == [("side", mid) for mid in (0, 16, 32, 48, 63)]
+    assert labels[5:] == [("centre", mid) for mid in reversed(range(64))]
+    assert [(item.name, item.segments, item.vctrl) for item in job.runs] == [
+        ("corner", 69, None), ("low", 5, pytest.approx(0.45)), ("high", 5, pytest.approx(1.35))]
     assert job.segments[0].settle >= ring.SWEEP_START_S
-    assert job.segments[32].settle == ring.SETTLE_ON_S[6]
+    assert all(segment.settle >= ring.SIDE_SETTLE_S for segment in job.segments[1:5])
+    # from 32 down to 31 turns 31 units on and 32 off
+    assert job.segments[5 + 63 - 31].settle == ring.SETTLE_ON_S[5]
+    assert job.segments[5 + 63 - 30].settle == ring.SETTLE_OFF_S[1]
     assert job.step == pytest.approx(0.55e-9 / ring.SWEEP_STEPS_PER_PERIOD)
     assert all(segment.mim == 1 for segment in job.segments)
 
@@ -125,11 +126,13 @@ def test_fine_job_runs_the_drift_codes_first_at_every_temperature():
     job = ring.fine_job(make_run(), band, True, 3)
     drift = [segment for segment in job.segments if segment.label[0] == "drift"]
     assert job.segments[:len(drift)] == drift and [segment.mid for segment in drift] == band.codes()
-    assert [item.temperature for item in job.runs] == [None, -40.0, 125.0]
+    assert [(item.temperature, item.name) for item in job.runs] == [(None, "corner"), (-40.0, "tm40"), (125.0, "tp125")]
     assert job.runs[0].segments == len(job.segments) and job.runs[1].segments == job.runs[2].segments == len(drift)
     fast = band.codes()[0]
     dithers = [segment.dither for segment in job.segments if segment.label[:3] == ("fine", fast, ring.FINE_MID)]
-    assert dithers == [3, 2, 1, 0]
+    assert dithers == [0, 1, 2, 3, 2, 1, 0]
+    carry = [segment.fine for segment in job.segments if segment.label[:2] == ("fine", fast)]
+    assert carry[-12:] == [128, 127, 127, 127, 127, 127, 127, 127, 128, 252, 253, 252]
     slow = [segment.fine for segment in job.segments if segment.label[:2] == ("fine", band.codes()[1])]
     assert slow == [2, 252]
 
@@ -146,3 +149,24 @@ def test_deck_runs_each_temperature_to_its_own_stop():
     windows = ring.timeline(job.segments)
     assert stops == pytest.approx([windows[-1][1], windows[1][1], windows[1][1]])
     assert writes == ["corner.raw", "tm40.raw", "tp125.raw"]
+    assert re.findall(r"(?m)^alter vcontrol dc = (\S+)$", text) == ["0.9", "0.9", "0.9"]
+
+
+def test_palindromes_hold_every_step_with_its_mean_at_the_middle():
+    for group in ring.fine_groups(True, False, 3):
+        positions = {}
+        for index, entry in enumerate(group):
+            positions.setdefault(entry, []).append(index)
+        middle = (len(group) - 1) / 2
+        assert all(sum(places) / len(places) == pytest.approx(middle) for places in positions.values())
+    codes = {code for group in ring.fine_groups(True, False, 3) for code, _ in group}
+    assert all(carry - 1 in codes and carry in codes for carry in ring.FINE_CARRIES)
+    assert set(ring.FINE_ENDS) <= codes
+    assert ring.fine_groups(False, False, 3) == [[(2, 0)], [(252, 0)]]
+
+
+def test_slow_settle_grows_with_the_jump():
+    assert ring.slow_settle(0.0) == 0.0
+    assert ring.slow_settle(0.001) == 0.0
+    assert ring.slow_settle(0.08) > ring.slow_settle(0.04) > ring.slow_settle(0.01) > 0
+    assert ring.slow_settle(0.08) == pytest.approx(ring.SLOW_TAU_S * np.log(ring.SLOW_SHARE * 0.08 / ring.SLOW_LIMIT))
