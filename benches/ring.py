@@ -62,11 +62,12 @@ PROBE_SETTLE_S = 5e-9
 PROBE_COUNT_S = 9e-9
 PROBE_STEP_S = 35e-12
 
-# a run starts from its operating point, where the off MIM bottoms sit away from their stage node's mean and then
-# settle with a time constant near 7.5 ns; the sweeps wait until that is below 5e-5, and the fine runs, which
-# measure steps between neighbouring segments and a drift from runs that all start alike, until about 1e-3
+# a run starts from its operating point, and the ring's frequency then settles with a time constant near 9 ns,
+# 2e-3 away from its end value after 22 ns on band 2 at tt. The sweeps' side runs all start alike, so the start drops out of their
+# ratios, and the codes at vmid follow 30 ns later; the fine runs measure steps inside palindromes and a drift from
+# runs that all start alike, and read their codes in use within 1e-3 of the sweep.
 SWEEP_START_S = 35e-9
-RUN_START_S = 20e-9
+RUN_START_S = 30e-9
 # settling after a mid code change, by the units switched on and off, each indexed by the bit length of their count.
 # The kit buffers drive the heavily loaded lines slowly, and a unit that turns on must pull its bottom down from
 # vdd through its switch, so units that turn on take longest; after a carry of 16 units or more the ring's period
@@ -82,8 +83,8 @@ SWEEP_PAIRS = 1
 SIDE_STEP = 16
 SIDE_SETTLE_S = 5e-9
 # the ends of the control range never move a code's period by more than this from its value at vmid
-SIDE_SPREAD = 0.05
-WINDOW_MARGIN = 0.06
+SIDE_SPREAD = 0.03
+WINDOW_MARGIN = 0.04
 FINE_SETTLE_PERIODS = 3
 FINE_PAIRS = 2
 DRIFT_PAIRS = 1
@@ -438,11 +439,9 @@ def frequencies(run, job, item, settling=False):
             found.append(ringmeasure.either_edge_frequency(rising, falling, begin, end, 2 * segment.pairs,
                                                            PERIOD_MULTIPLE))
             if settling and segment.pairs >= 2:
-                half = (begin + end) / 2
-                least = 2 * (segment.pairs // 2)
-                early = ringmeasure.either_edge_frequency(rising, falling, begin, half, least, PERIOD_MULTIPLE)
-                late = ringmeasure.either_edge_frequency(rising, falling, half, end, least, PERIOD_MULTIPLE)
-                settle = max(settle, abs(late / early - 1) * 1e6)
+                least = 4 * (segment.pairs // 2)
+                settle = max(settle, abs(ringmeasure.either_edge_settle_ppm(rising, falling, begin, end, least,
+                                                                             PERIOD_MULTIPLE)))
         except measure.MeasureError as error:
             raise BenchError(f"{job.name} {item.name}, segment {segment}: {error}") from None
     return np.array(found), settle

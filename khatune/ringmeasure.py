@@ -57,6 +57,23 @@ def either_edge_frequency(rising, falling, start, stop, least_periods, multiple=
     return periods / span
 
 
+def either_edge_settle_ppm(rising, falling, start, stop, least_periods, multiple=1):
+    """Frequency of the later half of the counted periods against the earlier half, in ppm, on the edges that
+    either_edge_frequency counts; a settled segment reads near zero. Each half holds whole multiples."""
+    if least_periods < 2 * multiple or least_periods % (2 * multiple):
+        raise MeasureError(f"{least_periods} periods can't be split into two halves of whole multiples of {multiple}")
+    counts = [_whole_periods(edges, start, stop, multiple) for edges in (rising, falling)]
+    chosen = rising if counts[0][0] >= counts[1][0] else falling
+    if max(counts[0][0], counts[1][0]) < least_periods:
+        raise MeasureError(f"fewer than {least_periods} whole periods between {start:g} and {stop:g} s")
+    inside = np.asarray(chosen, dtype=float)
+    inside = inside[(inside >= start) & (inside <= stop)]
+    half = least_periods // 2
+    early = half / (inside[half] - inside[0])
+    late = half / (inside[2 * half] - inside[half])
+    return (late / early - 1) * 1e6
+
+
 def settle_ppm(edges, start, stop, least_periods, multiple=1):
     """Frequency of the window's second half against its first half, in ppm; a settled segment reads near zero."""
     middle = (start + stop) / 2

@@ -91,6 +91,28 @@ def test_either_edge_fails_on_short_or_garbled_edges():
         ringmeasure.either_edge_frequency([], [], 0, 3e-9, 1)
 
 
+def test_either_edge_settle_compares_the_halves_of_the_count():
+    # four periods of 1.0 ns, then four of 0.998 ns, on the falling edges; the rising ones hold too few
+    periods = np.concatenate([np.full(4, 1.0e-9), np.full(4, 0.998e-9)])
+    falling = np.concatenate([[0.1e-9], 0.1e-9 + np.cumsum(periods)])
+    rising = falling[::3] + 0.5e-9
+    faster = ringmeasure.either_edge_settle_ppm(rising, falling, 0, 9e-9, 8, multiple=2)
+    assert faster == pytest.approx(1e6 * (1.0 / 0.998 - 1), rel=1e-6)
+    slower = ringmeasure.either_edge_settle_ppm(falling, rising, 0, 9e-9, 8, multiple=2)
+    assert slower == pytest.approx(faster)
+    reversed_edges = falling[-1] + 0.1e-9 - falling[::-1]
+    assert ringmeasure.either_edge_settle_ppm(reversed_edges, rising, 0, 9e-9, 8, 2) == pytest.approx(
+        1e6 * (0.998 / 1.0 - 1), rel=1e-6)
+
+
+def test_either_edge_settle_fails_on_a_short_or_odd_count():
+    edges = np.arange(0, 6) * 1e-9
+    with pytest.raises(MeasureError):
+        ringmeasure.either_edge_settle_ppm(edges, edges + 0.5e-9, 0, 5.2e-9, 8, 2)
+    with pytest.raises(MeasureError):
+        ringmeasure.either_edge_settle_ppm(edges, edges + 0.5e-9, 0, 5.2e-9, 6, 2)
+
+
 def test_settle_sees_a_frequency_that_moves_and_its_sign():
     periods = np.concatenate([np.full(20, 1.001e-9), np.full(20, 1.0e-9)])
     edges = np.concatenate([[0.0], np.cumsum(periods)])
