@@ -44,11 +44,10 @@ FULL_FINE_CARRIES = sorted(set(FINE_CARRIES) | set(range(16, 256, 16)))
 CODE_EDGE_S = 100e-12
 SOURCE_OHMS = 1000
 OPTIONS = ".option method=trap klu"
-STEPS_PER_PERIOD = 50
-# the sweeps give their band's fastest code 45 steps a period and the slower codes more. At 1.82 GHz a pair of
-# periods then reads within about 4e-5 rms of its neighbours and 1e-3 slow of the converged frequency; at 40 steps
-# the spread is 1e-4 rms, at 28 steps (20 ps) 2.3e-4 and 3.4e-3 slow.
-SWEEP_STEPS_PER_PERIOD = 45
+# each run gives its fastest code 45 steps a period and the slower codes more. At 1.82 GHz a pair of periods then
+# reads within about 4e-5 rms of its neighbours and 1e-3 slow of the converged frequency; at 40 steps the spread is
+# 1e-4 rms, at 28 steps (20 ps) 2.3e-4 and 3.4e-3 slow.
+STEPS_PER_PERIOD = 45
 # the divider's first cell loads the ring differently on alternate cycles (about 2.5 ps at 1 GHz), so periods are
 # counted in pairs
 PERIOD_MULTIPLE = 2
@@ -509,7 +508,7 @@ def sweep_job(run, mim, periods):
         previous = mid
     runs = [Run(None, len(segments))] + [Run(None, len(sides), run.vdd / 2 + sign * VCTRL_SPAN, name)
                                           for sign, name in ((-1, "low"), (1, "high"))]
-    return Job(f"band{mim}", segments, periods.min() / SWEEP_STEPS_PER_PERIOD, runs)
+    return Job(f"band{mim}", segments, periods.min() / STEPS_PER_PERIOD, runs)
 
 
 def nearest(curve, target):

@@ -116,7 +116,7 @@ def test_sweep_job_runs_the_side_codes_three_times_and_every_code_down():
     # from 32 down to 31 turns 31 units on and 32 off
     assert job.segments[5 + 63 - 31].settle == ring.SETTLE_ON_S[5]
     assert job.segments[5 + 63 - 30].settle == ring.SETTLE_OFF_S[1]
-    assert job.step == pytest.approx(0.55e-9 / ring.SWEEP_STEPS_PER_PERIOD)
+    assert job.step == pytest.approx(0.55e-9 / ring.STEPS_PER_PERIOD)
     assert all(segment.mim == 1 for segment in job.segments)
 
 
