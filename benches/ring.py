@@ -498,7 +498,11 @@ def sweep_job(run, mim, periods):
     pairs = 3 * SWEEP_PAIRS if run.full else SWEEP_PAIRS
     sides = side_codes(run.full)
     for index, mid in enumerate(sides):
-        settle = SWEEP_START_S if index == 0 else max(SIDE_SETTLE_S, flip_settle(previous, mid))
+        settle = flip_settle(previous, mid)
+        if index == 0:
+            settle = SWEEP_START_S
+        elif mid - previous > 1:
+            settle = max(settle, SIDE_SETTLE_S)
         segments.append(Segment(mim, mid, FINE_MID, 0, settle, window(periods[mid], pairs, SIDE_SPREAD), ("side", mid),
                                 pairs))
         previous = mid

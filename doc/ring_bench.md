@@ -1,0 +1,49 @@
+# Ring oscillator bench
+
+The ring bench (`benches/ring.py`) runs the ring with its own bias block at one corner, loaded by the first stages of the divider and the output buffer and by the core's wires between blocks. Every code line is driven from a stepped source through a sky130_fd_sc_hd__buf_1, and the control voltage through 1 kΩ. Only v(osc) is kept. Each run counts whole pairs of periods, since the divider's first cell loads the ring differently on alternate cycles, from the first edge of either sign in its window.
+
+## Runs
+
+The bench runs in three stages, each as separate ngspice processes, at most `KHATUNE_RING_JOBS` at once (the machine's core count by default).
+
+| Stage | Processes | Transients |
+|---|---|---|
+| End codes | one a MIM band | mid 0 and mid 63 at vmid, from a 12 ns start, each counted over its last pair of periods |
+| Sweeps | one a MIM band | at vmid: the side codes 0, 16, 32, 48 and 63, then every mid code from 63 down; at vmid − 0.45 V and vmid + 0.45 V: the side codes alone, each from its own operating point |
+| Fine codes and drift | one a band in use | at the corner's temperature: the band's codes in use at fine mid, then the reach codes 2 and 252 at both, and at the faster one on the fastest and slowest bands in use the fine palindromes; at each other temperature of −40, 27 and 125 °C: the codes in use alone |
+
+The end codes give each band's time step (45 steps a period of its fastest code) and the expected period of every mid code, taken straight between mid 0 and mid 63, which holds within 0.7 % at tt. Each count window holds one pair of periods (two in the fine palindromes) of the expected period, with 4 % to spare and 3 % more at the ends of the control range.
+
+The ends of the control range are measured as ratios to the same side codes at vmid in the sweep's first transient, which has the same schedule, so the ring's slow settling after its start and after each jump between side codes drops out. The ratios are joined between the side codes by a monotone cubic and applied to every code's vmid frequency.
+
+The fine palindromes are 0 1 2 3 4 3 2 1 0, each carry pair c − 1, c, c − 1 for c = 8, 16, 32 and 64, 128 with the dither cells stepped up to three and back down between its two visits to 127, and 252 253 252. Every entry of a palindrome has its mean time at the palindrome's middle, so a ring that drifts steadily through it gives its steps unchanged. The codes in use are those nearest 0.9 and 1.2 GHz, or the band's ends, at vmid.
+
+## Settling
+
+| Change | Wait |
+|---|---|
+| run start from the operating point | 35 ns in the sweeps, 30 ns in the fine runs, 12 ns in the end codes |
+| mid code, units switched on (1, 2 to 3, 4 to 7, 8 to 15, 16 to 31, 32 to 63) | 1.4, 1.6, 2.0, 2.8, 3.5 and 5.0 ns |
+| mid code, units switched off, same groups | 1.0, 1.2, 1.4, 1.6, 1.8 and 2.0 ns |
+| jump between side codes | 5 ns at least |
+| fine code | 3 periods |
+| step in frequency by a share s before a palindrome | 9 ns × ln(0.015 s / 1e-4) more |
+
+A unit that turns on must pull its bottom down from vdd through its switch while the kit buffer drives a heavily loaded line, so units that turn on settle slowest. A large step in frequency moves the bias nodes, which pull the ring back by about 1.5 % of the step with a time constant near 9 ns. The same time constant follows a step of the control voltage: 20 ns after a step of 0.45 V the ring was still 6 % of the step short (band 0, mid 32, tt, schematic, ngspice deck run from the bench's own netlist).
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| f_low_ghz, f_high_ghz | slowest and fastest mid code of all bands at vmid |
+| overlap_min_pct | least overlap of neighbouring mid codes' ranges over vmid ± 0.45 V, in % of their step, over every pair in every band |
+| cover_gap_pct | widest part of 0.9 to 1.2 GHz that no code of any band reaches over vmid ± 0.45 V, in % of the frequency at its centre |
+| retry_gap_pct | widest part of the span between two neighbouring bands' centres (mid 32 at vmid), inside 0.9 to 1.2 GHz, that is not reached by both bands, in % of the frequency at its centre |
+| bandN_top_ghz, bandN_bottom_ghz, bandN_kvco_pct_per_v | each band's range at vmid and median gain |
+| fine_step_mhz | largest step at codes 1 and 253, their neighbours and the binary carries, fastest and slowest bands in use |
+| carry_error_lsb_max, dither_match_pct | largest carry error in mean period steps, largest dither cell error against one mean step |
+| fine_reach_min_pct, drift_pct, fine_reach_over_drift | fine reach from mid code, drift over −40 to 125 °C from the quadratic through three runs, and their least ratio over the codes in use |
+| segment_settle_ppm_max | largest difference between the halves of a palindrome's count |
+| bench_cpu_s, bench_wall_s | CPU of the bench and its ngspice runs, and wall time |
+
+The bench fails when a waveform is short, garbled or missing, when a window holds too few periods, when ngspice ran at another temperature than the one asked for, or when a fine run at the corner's temperature reads a code in use more than 0.2 % away from the sweep. `--full` measures both ends of the control range at every mid code, counts three pairs in the sweeps and three in the palindromes, and adds every 16th fine code and codes 254 and 255.
