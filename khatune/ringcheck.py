@@ -59,7 +59,9 @@ def compare(reference, short):
         if name not in reference["figures"] and name not in short["figures"]:
             continue
         if name not in reference["figures"] or name not in short["figures"]:
-            lines.append(f"{name:24} {reference['figures'].get(name, '-')!s:>12} {short['figures'].get(name, '-')!s:>12}")
+            shown = [f"{figures[name]:12.6g}" if name in figures else f"{'-':>12}"
+                     for figures in (reference["figures"], short["figures"])]
+            lines.append(f"{name:24} {shown[0]} {shown[1]}")
             continue
         old, new = reference["figures"][name], short["figures"][name]
         largest[name] = new - old
@@ -80,8 +82,12 @@ def compare(reference, short):
         lines.append(f"largest {kind} frequency difference {ppm:+.0f} ppm, band {mim} mid {mid}")
     gaps = {}
     for mim in bands:
-        for mid, (a, b) in enumerate(zip(overlaps(reference["bands"][mim]), overlaps(short["bands"][mim]))):
-            gaps[(int(mim), mid)] = b - a
+        old, new = overlaps(reference["bands"][mim]), overlaps(short["bands"][mim])
+        band = {(int(mim), mid): b - a for mid, (a, b) in enumerate(zip(old, new))}
+        key = max(band, key=lambda key: abs(band[key]))
+        lines.append(f"band {mim}: least overlap {old.min():.2f} and {new.min():.2f} %, largest difference "
+                     f"{band[key]:+.2f} points at mids {key[1]}/{key[1] + 1}")
+        gaps |= band
     key = max(gaps, key=lambda key: abs(gaps[key]))
     largest["overlap_points"] = gaps[key]
     lines.append(f"largest overlap difference {gaps[key]:+.2f} points of the step, band {key[0]} mids {key[1]}/{key[1] + 1}")

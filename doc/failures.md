@@ -401,3 +401,37 @@ The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, 
 - The ring, model and ring_carry benches start their ngspice runs at nice 10, so that the loop bench's single runs keep a whole core.
 - Each ngspice run of the kit's models holds about 350 to 450 MB. With the ring bench at six runs a corner beside the model's nine decks a corner, and a whole-loop run of 4.5 GB on the same machine, the machine ran out of its 23 GB during a CI run and the kernel stopped the whole-loop runs. The ring bench now keeps only v(osc) in memory and takes four runs a corner in CI.
 - Raising the ring bench's sweep step from 20 to 40 ps moved the frequency at band 0 by up to 1 % and a mid step by up to 22 %, and device bypass moved it by 0.27 %, so both were dropped. Static code lines driven through 1 kΩ in place of kit buffers saved only 15 % of a sweep's time and were dropped as well.
+
+## Ring bench
+
+### Ring bench over its CPU budget
+
+The ring bench counted every mid code for 7 ns at vmid and again at both ends of the control range, each end in its own run, and ran 16 ngspice processes a corner. At tt it took 1154 s of CPU on a machine shared with other work (`KHATUNE_RING_JOBS=1 nice -n 5 python3 benches/ring.py --corner tt` at commit 5af6b38, schematic), about 396,000 time points, against about 61 CPU-minutes a corner in the clean-clone CI. The bench now sizes every window and time step from its band's end codes, measures the ends of the control range at five mid codes and joins their ratios to vmid between them, and runs the three temperatures of a band in one process with the fine codes. At tt it took 529 s of CPU and about 163,000 time points (`KHATUNE_RING_JOBS=2 nice -n 5 python3 benches/ring.py --corner tt` at commit 16cf1e5, schematic), 41 % of the points and 46 % of the CPU of the bench it replaced. That is about 27 CPU-minutes a corner in the CI's terms, over the 12 allowed, and the budget is not met. Of the points, the four sweeps take 100,000, the fine and drift runs 59,000 and the end codes 4,000.
+
+### Sweep step of 20 ps
+
+The coarse sweeps stepped at 20 ps at every corner, 28 steps a period of band 0's fastest code at tt and about 20 at ff. A run of band 0 mid 0 at tt (the band 0 sweep deck of the bench, schematic) read 1.8136 GHz at 20 ps, 1.8190 GHz at 10 ps and 1.8199 GHz at 7 ps, and pairs of periods scattered by 2.3e-4 rms at 20 ps, 1.0e-4 at 13.7 ps, 3.7e-5 at 12.1 ps and 2.8e-5 at 10 ps. One pair of periods at 20 ps then moves a band overlap by several points of the step. Every run now gives its fastest code 45 steps a period.
+
+### Ends of the control range read 20 ns after a step
+
+With the ends of the control range counted in the sweep's own run, 20 ns after a step of the control voltage, every code's span read 5 to 8 % short (band 0's gain 2.19 against 2.25 %/V) and the least overlap fell to 60.2 % against 74.2 % (commit 95fc88c at tt, schematic). After a step of 0.45 V at band 0 mid 32 the ring was still 6 % of its step short after 20 ns and settled with a time constant near 9 ns. The ends now run from their own operating points with the schedule of a run at vmid, so the start and the jumps between codes drop out of their ratios, and band 0's gain reads 2.25 %/V.
+
+### Side codes after a jump
+
+A jump of 16 mid codes moves the ring by about 15 %, and 1.5 ns after it the ring was still thousands of ppm from its end value, since units turning on settle slowly and the bias nodes pull the ring back by about 1.5 % of any step with a time constant near 9 ns. Settling is now set by the units that switch on and off, at least 5 ns between side codes, and the slow pull drops out of the ratios.
+
+### Fine steps after a jump
+
+The fine codes ran in rising order with no stepping stones, so a carry pair often followed a jump of 4 to 8 % (code 64 to 127, 128 to 252). The ring then drifted by hundreds of ppm through the pair, and the fine steps scattered by up to 30 % (fine_step 1.347 MHz against 1.197 MHz, band 2's step at 253 1.35 MHz against 0.55 MHz, commit 95fc88c at tt). The steps are now measured in palindromes, each after a wait for the slow pull to fall below 1e-4, and fine_step reads 1.162 MHz.
+
+### Drift run stopped on a code edge
+
+A drift run at another temperature stops at the end of the codes in use, which is the next segment's code edge. Written to 12 digits against the edge's 15, the stop fell 3e-21 s after the edge, and ngspice stopped with a time step too small. The stop is now written as the edges are.
+
+### End codes counted during start-up
+
+The slowest band's ring at tt gave its first edge 10.6 ns after its operating point, so the end code counted from 8 ns read its start-up pair 4.7 % fast, close to the windows' margin. The end codes now start 12 ns in and count their last pair of periods.
+
+### Fine run too early after its start
+
+The fine runs started counting 20 ns after their operating point, and at tt band 2 mid 0 read 0.983384 GHz against 0.981358 GHz in the sweep, 2.07e-3 apart against the bench's 2e-3. They now start 30 ns in.
