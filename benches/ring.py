@@ -61,10 +61,10 @@ PROBE_SETTLE_S = 5e-9
 PROBE_COUNT_S = 9e-9
 PROBE_STEP_S = 35e-12
 
-# a run starts from its operating point, and the ring's frequency then settles with a time constant near 9 ns,
-# 2e-3 away from its end value after 22 ns on band 2 at tt. The sweeps' side runs all start alike, so the start drops out of their
-# ratios, and the codes at vmid follow 30 ns later; the fine runs measure steps inside palindromes and a drift from
-# runs that all start alike, and read their codes in use within 1e-3 of the sweep.
+# a run starts from its operating point, and the ring's frequency then settles with a time constant near 9 ns; on
+# band 2 at tt it was still 2e-3 off after 22 ns. The three runs of the side codes start alike, so the start drops
+# out of their ratios, and the codes at vmid follow them. The fine runs measure steps inside palindromes and drift
+# from runs that all start alike.
 SWEEP_START_S = 35e-9
 RUN_START_S = 30e-9
 # settling after a mid code change, by the units switched on and off, each indexed by the bit length of their count.
@@ -87,7 +87,7 @@ WINDOW_MARGIN = 0.04
 FINE_SETTLE_PERIODS = 3
 FINE_PAIRS = 2
 DRIFT_PAIRS = 1
-# the fine reach and the drift never slow the ring by more than these from its sweep frequency
+# the fine reach and the drift never lengthen the period by more than these from its value in the sweep
 FINE_SPREAD = 0.12
 DRIFT_SPREAD = 0.15
 # one fine code moves the ring by about this share, to size the settling after a jump between codes
@@ -574,7 +574,8 @@ def fine_job(run, band, carries, dithers):
     segments, previous = [], mids[0]
     for mid in mids:
         period = 1 / band.centre[mid]
-        settle = (RUN_START_S if not segments else flip_settle(previous, mid)) + FINE_SETTLE_PERIODS * period * (1 + DRIFT_SPREAD)
+        settle = RUN_START_S if not segments else flip_settle(previous, mid)
+        settle += FINE_SETTLE_PERIODS * period * (1 + DRIFT_SPREAD)
         segments.append(Segment(band.mim, mid, FINE_MID, 0, settle, window(period, DRIFT_PAIRS, DRIFT_SPREAD),
                                 ("drift", mid), DRIFT_PAIRS))
         previous = mid

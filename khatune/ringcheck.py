@@ -90,7 +90,8 @@ def compare(reference, short):
         gaps |= band
     key = max(gaps, key=lambda key: abs(gaps[key]))
     largest["overlap_points"] = gaps[key]
-    lines.append(f"largest overlap difference {gaps[key]:+.2f} points of the step, band {key[0]} mids {key[1]}/{key[1] + 1}")
+    lines.append(f"largest overlap difference {gaps[key]:+.2f} points of the step, band {key[0]} "
+                 f"mids {key[1]}/{key[1] + 1}")
 
     old = {(row["mim"], row["mid"], row["fine"], row["dither"]): row["hz"] for row in reference["fine"]}
     new = {(row["mim"], row["mid"], row["fine"], row["dither"]): row["hz"] for row in short["fine"]}
