@@ -422,7 +422,7 @@ A jump of 16 mid codes moves the ring by about 15 %, and 1.5 ns after it the rin
 
 ### Fine steps after a jump
 
-The fine codes ran in rising order with no stepping stones, so a carry pair often followed a jump of 4 to 8 % (code 64 to 127, 128 to 252). The ring then drifted by hundreds of ppm through the pair, and the fine steps scattered by up to 30 % (fine_step 1.347 MHz against 1.197 MHz, band 2's step at 253 1.35 MHz against 0.55 MHz, commit 95fc88c at tt). The steps are now measured in palindromes, each after a wait for the slow pull to fall below 1e-4, and fine_step reads 1.162 MHz.
+The fine codes ran in rising order with no stepping stones, so a carry pair often followed a jump of 4 to 8 % (code 64 to 127, 128 to 252). The ring then drifted by hundreds of ppm through the pair, and the fine steps scattered by up to 30 % (fine_step 1.347 MHz against 1.197 MHz, band 2's step at 253 1.35 MHz against 0.55 MHz, commit 95fc88c at tt). The steps are now measured in palindromes, each after a wait for the slow pull to fall below 1e-4, and fine_step reads 1.162 MHz against 1.196 MHz in the full characterisation (`benches/ring.py --full` at commit 8943945, tt, schematic).
 
 ### Drift run stopped on a code edge
 

@@ -47,3 +47,42 @@ A unit that turns on must pull its bottom down from vdd through its switch while
 | bench_cpu_s, bench_wall_s | CPU of the bench and its ngspice runs, and wall time |
 
 The bench fails when a waveform is short, garbled or missing, when a window holds too few periods, when ngspice ran at another temperature than the one asked for, or when a fine run at the corner's temperature reads a code in use more than 0.2 % away from the sweep. `--full` measures both ends of the control range at every mid code, counts three pairs in the sweeps and three in the palindromes, and adds every 16th fine code and codes 254 and 255.
+
+## Against the full characterisation
+
+`make ring-check CORNER=tt` runs the bench with `--full` and without, and `python3 -m khatune.ringcheck` prints the difference of every figure and the largest difference of the per-code frequencies and overlaps. At tt, schematic, on a machine shared with other work:
+
+| Figure | Replaced bench | Full | This bench |
+|---|---|---|---|
+| f_low_ghz | 0.6221 | 0.6218 | 0.6218 |
+| f_high_ghz | 1.8134 | 1.8176 | 1.8177 |
+| overlap_min_pct | 74.24 | 78.00 | 75.67 |
+| cover_gap_pct | | 0 | 0 |
+| retry_gap_pct | | 5.853 | 5.874 |
+| fine_step_mhz | 1.197 | 1.196 | 1.162 |
+| carry_error_lsb_max | 0.236 | 0.245 | 0.284 |
+| dither_match_pct | 8.3 | 13.1 | 11.6 |
+| fine_reach_min_pct | 6.419 | 6.426 | 6.423 |
+| drift_pct | 3.896 | 3.905 | 3.900 |
+| fine_reach_over_drift | 1.866 | 1.864 | 1.867 |
+| bench_cpu_s | 1154 | 1939 | 529 |
+
+The replaced bench is commit 5af6b38 run with one ngspice process at a time, the full run is `--full` at commit 8943945 and this bench is commit 16cf1e5, both with two at a time. Against the full run, every code's frequency at vmid is within 261 ppm, the ends of the control range within 377 ppm, the drift points within 219 ppm and the fine codes within 868 ppm (band 2 mid 16 code 252, a reach code counted once after a jump). The overlaps of band 0, which holds the least overlap, are within 6.8 points of the step, and those of band 2, near 290 %, within 45 points. The replaced bench read band 0 up to 2350 ppm slow, since its 20 ps step gave 28 steps a period there.
+
+## Corners
+
+This bench at ss (commit 0bbcba7) and ff (commit 8943945), schematic, against the replaced bench's figures from the last clean-clone CI:
+
+| Figure | ss, replaced | ss | ff, replaced | ff |
+|---|---|---|---|---|
+| f_low_ghz | 0.460 | 0.4599 | 0.876 | 0.8756 |
+| f_high_ghz | 1.413 | 1.4138 | 2.458 | 2.4727 |
+| overlap_min_pct | 50.3 | 58.38 | 45.2 | 65.19 |
+| cover_gap_pct | | 0 | | 0 |
+| retry_gap_pct | | 6.429 | | 2.967 |
+| fine_step_mhz | 1.441 | 1.313 | 1.108 | 1.120 |
+| drift_pct | 10.95 | 10.88 | 9.29 | 9.29 |
+| fine_reach_over_drift | 0.737 | 0.741 | 0.687 | 0.683 |
+| bench_cpu_s | | 424 | | 589 |
+
+The replaced bench stepped at 20 ps, which gave band 0's fastest codes 35 steps a period at ss and 20 at ff, where one pair of periods scatters by 2e-4 or more and the ends of the control range were counted over one pair each, so its least overlaps there read low. No MIM band leaves a gap in 0.9 to 1.2 GHz at any corner, but a retry on the neighbouring band can't lock everywhere between band centres. At tt band 2 reaches up to 0.9915 GHz, short of band 1's centre at 1.0515 GHz, and at ss band 1 reaches up to 1.0095 GHz, short of band 0's centre at 1.0766 GHz. At ff band 1's slowest code runs at 1.2216 GHz at vmid and reaches down to 1.2052 GHz, so from band 2's centre at 1.1649 GHz up to 1.2 GHz only band 2 reaches.
