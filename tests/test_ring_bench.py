@@ -170,3 +170,45 @@ def test_slow_settle_grows_with_the_jump():
     assert ring.slow_settle(0.001) == 0.0
     assert ring.slow_settle(0.08) > ring.slow_settle(0.04) > ring.slow_settle(0.01) > 0
     assert ring.slow_settle(0.08) == pytest.approx(ring.SLOW_TAU_S * np.log(ring.SLOW_SHARE * 0.08 / ring.SLOW_LIMIT))
+
+
+def write_raw(path, time, value):
+    rows = "".join(f"{index}\t{when:.15e}\n\t{level:.6e}\n" for index, (when, level) in enumerate(zip(time, value)))
+    path.write_text(f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: {len(time)}\n"
+                    f"Variables:\n\t0\ttime\ttime\n\t1\tv(osc)\tvoltage\nValues:\n{rows}")
+
+
+def square_between(edges, stop, step=2e-12):
+    """A 1.8 V wave that rises at each of the given times and falls halfway to the next."""
+    time = np.arange(0, stop, step)
+    value = np.zeros_like(time)
+    for rise, following in zip(edges[:-1], edges[1:]):
+        value[(time >= rise) & (time < (rise + following) / 2)] = 1.8
+    return time, value
+
+
+def test_end_codes_count_their_last_pair_after_a_slow_start(tmp_path):
+    run = ring.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, "tt", 27.0, 1)
+    job = ring.probe_job(run, 2)
+    windows = ring.timeline(job.segments)
+    # 1.2 GHz until the first window ends, with its periods 10 % long until 2 ns into it, then 0.8 GHz
+    start = list(np.arange(3e-9, 14e-9, 1.1 / 1.2e9)) + list(np.arange(14e-9, windows[0][1] + 1e-12, 1 / 1.2e9))
+    edges = np.array(start + list(np.arange(start[-1] + 1 / 0.8e9, windows[1][1] + 2e-9, 1 / 0.8e9)))
+    (tmp_path / job.name).mkdir()
+    write_raw(tmp_path / job.name / "corner.raw", *square_between(edges, windows[1][1] + 1e-9))
+    assert ring.probe_frequencies(run, job) == pytest.approx([1.2e9, 0.8e9], rel=1e-3)
+
+
+def test_end_codes_fail_on_a_short_run(tmp_path):
+    run = ring.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, "tt", 27.0, 1)
+    job = ring.probe_job(run, 0)
+    (tmp_path / job.name).mkdir()
+    write_raw(tmp_path / job.name / "corner.raw", *square_between(np.arange(0, 20e-9, 1e-9), 20e-9))
+    with pytest.raises(ring.BenchError):
+        ring.probe_frequencies(run, job)
+
+
+def test_expected_periods_run_straight_between_the_end_codes():
+    periods = ring.expected_periods([2e9, 1e9])
+    assert periods[0] == pytest.approx(0.5e-9) and periods[-1] == pytest.approx(1e-9)
+    assert periods[21] == pytest.approx(0.5e-9 + 0.5e-9 * 21 / 63)
