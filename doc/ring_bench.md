@@ -12,7 +12,7 @@ The bench runs in three stages, each as separate ngspice processes, at most `KHA
 | Sweeps | one a MIM band | at vmid: the side codes 0, 16, 32, 48 and 63, then every mid code from 63 down; at vmid − 0.45 V and vmid + 0.45 V: the side codes alone, each from its own operating point |
 | Fine codes and drift | one a band in use | at the corner's temperature: the band's codes in use at fine mid, then the reach codes 2 and 252 at both, and at the faster one on the fastest and slowest bands in use the fine palindromes; at each other temperature of −40, 27 and 125 °C: the codes in use alone |
 
-The end codes give each band's time step (45 steps a period of its fastest code) and the expected period of every mid code, taken straight between mid 0 and mid 63, which holds within 0.7 % at tt. Each count window holds one pair of periods (two in the fine palindromes) of the expected period, with 4 % to spare and 3 % more at the ends of the control range.
+The end codes give each band's time step (45 steps a period of its fastest code) and the expected period of every mid code, taken straight between mid 0 and mid 63, which held every code within 0.8 % at tt, ss and ff. Each count window holds one pair of periods (two in the fine palindromes) of the expected period, with 4 % to spare and 3 % more at the ends of the control range.
 
 The ends of the control range are measured as ratios to the same side codes at vmid in the sweep's first transient, which has the same schedule, so the ring's slow settling after its start and after each jump between side codes drops out. The ratios are joined between the side codes by a monotone cubic and applied to every code's vmid frequency.
 
