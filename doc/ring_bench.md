@@ -85,4 +85,6 @@ This bench at ss (commit 0bbcba7) and ff (commit 8943945), schematic, against th
 | fine_reach_over_drift | 0.737 | 0.741 | 0.687 | 0.683 |
 | bench_cpu_s | | 424 | | 589 |
 
-The replaced bench stepped at 20 ps, which gave band 0's fastest codes 35 steps a period at ss and 20 at ff, where one pair of periods scatters by 2e-4 or more and the ends of the control range were counted over one pair each, so its least overlaps there read low. No MIM band leaves a gap in 0.9 to 1.2 GHz at any corner, but a retry on the neighbouring band can't lock everywhere between band centres. At tt band 2 reaches up to 0.9915 GHz, short of band 1's centre at 1.0515 GHz, and at ss band 1 reaches up to 1.0095 GHz, short of band 0's centre at 1.0766 GHz. At ff band 1's slowest code runs at 1.2216 GHz at vmid and reaches down to 1.2052 GHz, so from band 2's centre at 1.1649 GHz up to 1.2 GHz only band 2 reaches.
+The replaced bench stepped at 20 ps, which gave band 0's fastest codes 35 steps a period at ss and 20 at ff, where one pair of periods scatters by 2e-4 or more and the ends of the control range were counted over one pair each, so its least overlaps there read low. The full characterisation at ff (`--full` at commit 1e345c7, 2210 s of CPU) reads a least overlap of 67.83 % against 65.19 % here, a range of 0.8756 to 2.4723 GHz, a retry gap of 2.979 %, a drift of 9.283 % and a reach over drift of 0.685, and agrees with this bench within 300 ppm on every code at vmid, 582 ppm at the ends of the control range and 143 ppm on the drift points.
+
+The fine steps between neighbouring codes scatter by about ±0.15 MHz about their mean in every variant, the replaced bench and the full characterisation included (at ff 0.86 to 1.22 MHz over codes 1 to 4 in the full run), since a step is 1e-3 of the frequency and a count of two or three pairs resolves about 1e-4. fine_step takes the largest, so it reads 1.196 and 1.162 MHz at tt and 1.221 and 1.120 MHz at ff in the full run and here, which is far inside the 2.5 MHz limit but moves by about 10 % from run to run. No MIM band leaves a gap in 0.9 to 1.2 GHz at any corner, but a retry on the neighbouring band can't lock everywhere between band centres. At tt band 2 reaches up to 0.9915 GHz, short of band 1's centre at 1.0515 GHz, and at ss band 1 reaches up to 1.0095 GHz, short of band 0's centre at 1.0766 GHz. At ff band 1's slowest code runs at 1.2216 GHz at vmid and reaches down to 1.2052 GHz, so from band 2's centre at 1.1649 GHz up to 1.2 GHz only band 2 reaches.
