@@ -406,7 +406,7 @@ The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, 
 
 ### Ring bench over its CPU budget
 
-The ring bench counted every mid code for 7 ns at vmid and again at both ends of the control range, each end in its own run, and ran 16 ngspice processes a corner. At tt it took 1154 s of CPU on a machine shared with other work (`KHATUNE_RING_JOBS=1 nice -n 5 python3 benches/ring.py --corner tt` at commit 5af6b38, schematic), about 396,000 time points, against about 61 CPU-minutes a corner in the clean-clone CI. The bench now sizes every window and time step from its band's end codes, measures the ends of the control range at five mid codes and joins their ratios to vmid between them, and runs the three temperatures of a band in one process with the fine codes. At tt it took 529 s of CPU and about 163,000 time points (`KHATUNE_RING_JOBS=2 nice -n 5 python3 benches/ring.py --corner tt` at commit 16cf1e5, schematic), 41 % of the points and 46 % of the CPU of the bench it replaced. That is about 27 CPU-minutes a corner in the CI's terms, over the 12 allowed, and the budget is not met. Of the points, the four sweeps take 100,000, the fine and drift runs 59,000 and the end codes 4,000.
+The ring bench counted every mid code for 7 ns at vmid and again at both ends of the control range, each end in its own run, and ran 16 ngspice processes a corner. At tt it took 1154 s of CPU on a machine shared with other work (`KHATUNE_RING_JOBS=1 nice -n 5 python3 benches/ring.py --corner tt` at commit 5af6b38, schematic), about 396,000 time points, against about 61 CPU-minutes a corner in the clean-clone CI. The bench now sizes every window and time step from its band's end codes, measures the ends of the control range at five mid codes and joins their ratios to vmid between them, and runs the three temperatures of a band in one process with the fine codes. At tt it took 529 s of CPU and about 163,000 time points (`KHATUNE_RING_JOBS=2 nice -n 5 python3 benches/ring.py --corner tt` at commit 16cf1e5, schematic), 41 % of the points and 46 % of the CPU of the bench it replaced. The same run at commit d9678bf gave the same figures and time points and took 683 s while the machine was busier, so the points are the steadier measure. That is about 27 to 36 CPU-minutes a corner in the CI's terms, over the 12 allowed, and the budget is not met. Of the points, the four sweeps take 100,000, the fine and drift runs 59,000 and the end codes 4,000.
 
 ### Sweep step of 20 ps
 
