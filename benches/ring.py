@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The ring oscillator with its own bias at one corner: coarse range, band overlap, fine steps and drift."""
+"""The ring oscillator with its own bias at one corner: coarse range, band overlap and cover, fine steps and drift."""
 
 import argparse
 import dataclasses
@@ -15,6 +15,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy import interpolate
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -23,6 +24,7 @@ from khatune import measure, raw, ringmeasure, spice  # noqa: E402
 
 BANDS = 4
 MIDS = 64
+CENTRE_MID = 32
 FINE_MID = 127
 FINE_REACH = 125
 FINE_FIRST = 1
@@ -32,31 +34,64 @@ CHANNEL_HIGH_HZ = 1.2e9
 VCTRL_SPAN = 0.45
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# fine codes on the array: both ends, the bit carries and every multiple of 16
-FINE_ENDS = (0, 1, 2, 3, 252, 253, 254, 255)
-FINE_CARRIES = sorted({2 ** bit for bit in range(1, 8)} | set(range(16, 256, 16)))
+# fine codes on the fastest and slowest bands in use: codes 1 and 253 with their neighbours, and the binary carries
+FINE_ENDS = (0, 1, 2, 3, 252, 253)
+FINE_CARRIES = [2 ** bit for bit in range(1, 8)]
+# the full characterisation adds both array ends and every multiple of 16
+FULL_FINE_ENDS = (0, 1, 2, 3, 252, 253, 254, 255)
+FULL_FINE_CARRIES = sorted(set(FINE_CARRIES) | set(range(16, 256, 16)))
 
 CODE_EDGE_S = 100e-12
-START_SETTLE_S = 40e-9
-VCTRL_SETTLE_S = 20e-9
-SWEEP_SETTLE_S = 1.5e-9
-# a mid carry of four bits or more switches heavily loaded lines from kit buffers, and the ring's period moves for
-# about 2.5 ns after it
-CARRY_SETTLE_S = 4e-9
-# 3 periods of the slowest code (0.48 GHz at ss) fit in the window, so it always holds one whole pair
-SWEEP_COUNT_S = 7e-9
-# the sides take their windows from the code's frequency at vmid, which they never fall below by more than 3 %
-SIDE_PERIODS = 3.3
-SWEEP_STEP_S = 20e-12
-LEAST_SWEEP_PERIODS = 2
-FINE_SETTLE_PERIODS = 4
-FINE_COUNT_PERIODS = 10
+SOURCE_OHMS = 1000
+OPTIONS = ".option method=trap klu"
+# each run gives its fastest code 45 steps a period and the slower codes more. At 1.82 GHz a pair of periods then
+# reads within about 4e-5 rms of its neighbours and 1e-3 slow of the converged frequency; at 40 steps the spread is
+# 1e-4 rms, at 28 steps (20 ps) 2.3e-4 and 3.4e-3 slow.
+STEPS_PER_PERIOD = 45
 # the divider's first cell loads the ring differently on alternate cycles (about 2.5 ps at 1 GHz), so periods are
 # counted in pairs
 PERIOD_MULTIPLE = 2
-STEPS_PER_PERIOD = 50
-SOURCE_OHMS = 1000
-OPTIONS = ".option method=trap klu"
+
+# end codes of each band, counted loosely, to size the sweep's windows and time step
+PROBE_MIDS = (0, MIDS - 1)
+# the slowest band's ring takes about 10 ns to start from its operating point at tt, so each probe counts its last
+# pair of periods
+PROBE_START_S = 12e-9
+PROBE_SETTLE_S = 5e-9
+PROBE_COUNT_S = 9e-9
+PROBE_STEP_S = 35e-12
+
+# a run starts from its operating point, and the ring's frequency then settles with a time constant near 9 ns; on
+# band 2 at tt it was still 2e-3 off after 22 ns. The three runs of the side codes start alike, so the start drops
+# out of their ratios, and the codes at vmid follow them. The fine runs measure steps inside palindromes and drift
+# from runs that all start alike.
+SWEEP_START_S = 35e-9
+RUN_START_S = 30e-9
+# settling after a mid code change, by the units switched on and off, each indexed by the bit length of their count.
+# The kit buffers drive the heavily loaded lines slowly, and a unit that turns on must pull its bottom down from
+# vdd through its switch, so units that turn on take longest; after a carry of 16 units or more the ring's period
+# still moves by 1e-4 for 3 to 5 ns.
+SETTLE_ON_S = (0.0, 1.4e-9, 1.6e-9, 2.0e-9, 2.8e-9, 3.5e-9, 5.0e-9)
+SETTLE_OFF_S = (0.0, 1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.8e-9, 2.0e-9)
+# a large step in frequency moves the bias nodes, which then pull the ring back by about 1.5 % of the step with a
+# time constant near 9 ns
+SLOW_SHARE = 0.015
+SLOW_TAU_S = 9e-9
+SLOW_LIMIT = 1e-4
+SWEEP_PAIRS = 1
+SIDE_STEP = 16
+SIDE_SETTLE_S = 5e-9
+# the ends of the control range never move a code's period by more than this from its value at vmid
+SIDE_SPREAD = 0.03
+WINDOW_MARGIN = 0.04
+FINE_SETTLE_PERIODS = 3
+FINE_PAIRS = 2
+DRIFT_PAIRS = 1
+# the fine reach and the drift never lengthen the period by more than these from its value in the sweep
+FINE_SPREAD = 0.12
+DRIFT_SPREAD = 0.15
+# one fine code moves the ring by about this share, to size the settling after a jump between codes
+FINE_LSB_SHARE = 5e-4
 REPEAT_LIMIT = 2e-3
 # the divider's first cell held out of reset, dividing by two with no swallow
 DIVIDER_TIES = {"rst": "vss", "mod2b": "vdd", "pheld0": "vss"}
@@ -78,6 +113,7 @@ class Setup:
     corner: str
     temperature: float
     jobs: int
+    full: bool = False
 
 
 def setup(arguments):
@@ -86,7 +122,7 @@ def setup(arguments):
     if "SIGNOFF_DIR" in os.environ:
         return Setup(Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]),
                      Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
-                     os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_TEMP"]), jobs)
+                     os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_TEMP"]), jobs, arguments.full)
     folder = Path(arguments.out or ROOT / "build" / "run" / f"ring-{arguments.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -96,7 +132,7 @@ def setup(arguments):
     netlist.write_text("\n".join([f'.include "{spice.kit_cells()}"']
                                  + [f'.include "{ROOT}/circuits/{name}.spice"' for name in blocks]) + "\n")
     entry = spice.corners()[arguments.corner]
-    return Setup(folder, header, netlist, entry["vdd"], arguments.corner, float(entry["temp"]), jobs)
+    return Setup(folder, header, netlist, entry["vdd"], arguments.corner, float(entry["temp"]), jobs, arguments.full)
 
 
 def subcircuit(path, name):
@@ -189,10 +225,10 @@ class Segment:
     mid: int
     fine: int
     dither: int
-    vctrl: float
     settle: float
     count: float
     label: tuple = ()
+    pairs: int = 1
 
 
 def line_levels(segment, lines):
@@ -201,6 +237,25 @@ def line_levels(segment, lines):
     levels |= {f"fine{bit}": (segment.fine >> bit) & 1 for bit in range(8)}
     levels |= {line: int(index < segment.dither) for index, line in enumerate(lines)}
     return levels
+
+
+def flip_settle(previous, mid):
+    """Settling after the mid code changes from previous to mid."""
+    on, off = mid & ~previous, previous & ~mid
+    return max(SETTLE_ON_S[on.bit_length()], SETTLE_OFF_S[off.bit_length()])
+
+
+def slow_settle(step):
+    """Settling for the bias nodes' slow pull after a step in frequency of this fraction, down to SLOW_LIMIT."""
+    if step <= 0:
+        return 0.0
+    return SLOW_TAU_S * max(0.0, np.log(SLOW_SHARE * step / SLOW_LIMIT))
+
+
+def window(period, pairs, spread=0.0):
+    """A count window that holds pairs whole period pairs from the first edge of either sign inside it, for a period
+    up to spread above the expected one."""
+    return (2 * pairs + 0.5) * period * (1 + spread) * (1 + WINDOW_MARGIN)
 
 
 def pwl(points):
@@ -218,28 +273,42 @@ def timeline(segments):
     return windows
 
 
-def job_header(run, folder, temperature):
-    """The corner's header with its temperature replaced, since a later .option temp does not override its .temp."""
-    if temperature is None:
-        return run.header
-    text = run.header.read_text()
-    kept = [line for line in text.split("\n") if not re.match(r"(?i)\s*\.temp\b", line)]
-    if any(re.search(r"(?i)\btemp\s*=", line) for line in kept):
-        raise BenchError(f"{run.header} sets the temperature in a way that this bench can't replace")
-    if len(kept) == len(text.split("\n")):
-        raise BenchError(f"{run.header} has no .temp line to replace")
-    path = folder / "header.spice"
-    path.write_text("\n".join(kept + [f".temp {temperature:g}"]) + "\n")
-    return path
+@dataclasses.dataclass
+class Run:
+    """One transient of a job from its own operating point: its temperature and control voltage (None for the
+    corner's own and vmid) and the number of segments it runs through."""
+    temperature: float
+    segments: int
+    vctrl: float = None
+    name: str = "corner"
 
 
-def deck(run, segments, step, title, header):
+@dataclasses.dataclass
+class Job:
+    name: str
+    segments: list
+    step: float
+    runs: list = None
+    process: subprocess.Popen = None
+    slot: object = None
+
+    def __post_init__(self):
+        if self.runs is None:
+            self.runs = [Run(None, len(self.segments))]
+
+
+def run_name(temperature):
+    return f"t{temperature:+.0f}".replace("+", "p").replace("-", "m")
+
+
+def deck(run, job):
     ports = ring_ports()
     dithers = dither_lines(ports)
+    segments = job.segments
     windows = timeline(segments)
     divider, divider_ties, divider_text = first_stage("divider", "clk", ["first cell"], list(DIVIDER_TIES))
     outbuf, _, outbuf_text = first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
-    lines = [title, f'.include "{header}"', f'.include "{run.netlist}"']
+    lines = [f"ring bench {job.name} at {run.corner}", f'.include "{run.header}"', f'.include "{run.netlist}"']
     lines += [divider_text, outbuf_text]
     lines += ["* supply and enable", f"vsupply vdd 0 {run.vdd:.6g}", "vground vss 0 0", f"ven en vss {run.vdd:.6g}"]
     lines += ["* bias and ring", "xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias",
@@ -261,29 +330,21 @@ def deck(run, segments, step, title, header):
         lines += [f"v{name} {name}_logic vss {pwl(points)}",
                   f"xdrive{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1"]
 
-    lines += ["* control voltage through 1 kohm"]
-    points = [(0.0, segments[0].vctrl)]
-    for index in range(1, len(segments)):
-        if segments[index].vctrl != segments[index - 1].vctrl:
-            points += [(starts[index], segments[index - 1].vctrl), (starts[index] + CODE_EDGE_S, segments[index].vctrl)]
-    lines += [f"vcontrol vcontrol vss {pwl(points)}", f"rcontrol vcontrol vctrl {SOURCE_OHMS}"]
+    lines += ["* control voltage through 1 kohm", f"vcontrol vcontrol vss dc {run.vdd / 2:.6g}",
+              f"rcontrol vcontrol vctrl {SOURCE_OHMS}"]
 
-    stop = windows[-1][1]
     # only osc is kept, since sign-off runs many such jobs at once and each would hold every node of its sweep
-    lines += [OPTIONS, ".save v(osc)", ".control", f"tran {step / 2:.6g} {stop:.12g} 0 {step:.6g}", "write ring.raw v(osc)",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n", windows
-
-
-@dataclasses.dataclass
-class Job:
-    name: str
-    segments: list
-    step: float
-    temperature: float = None
-    process: subprocess.Popen = None
-    slot: object = None
+    control = [".control"]
+    for item in job.runs:
+        stop = windows[item.segments - 1][1]
+        temperature = run.temperature if item.temperature is None else item.temperature
+        vctrl = run.vdd / 2 if item.vctrl is None else item.vctrl
+        # the stop time is written as the code edges are, since a shorter run ends on the next segment's edge
+        control += [f"option temp={temperature:g}", f"alter vcontrol dc = {vctrl:.6g}",
+                    f"tran {job.step / 2:.6g} {stop:.15g} 0 {job.step:.6g}",
+                    f"write {item.name}.raw v(osc)"]
+    lines += [OPTIONS, ".save v(osc)", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def take_slot(run):
@@ -307,9 +368,7 @@ def start(run, job):
     folder = run.folder / job.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    header = job_header(run, folder, job.temperature)
-    text, _ = deck(run, job.segments, job.step, f"ring bench {job.name} at {run.corner}", header)
-    (folder / "ring.sp").write_text(text)
+    (folder / "ring.sp").write_text(deck(run, job))
     log = open(folder / "ring.log", "w")
     job.process = subprocess.Popen([*spice.SIDE_BY_SIDE, "ngspice", "-b", "ring.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
@@ -338,60 +397,122 @@ def supervise(run, waiting, running):
             job.slot = slot
             start(run, job)
             running.append(job)
-        time.sleep(0.5)
+        time.sleep(0.2)
         for job in [job for job in running if job.process.poll() is not None]:
             running.remove(job)
             if job.slot is not True:
                 job.slot.close()
-            text = (run.folder / job.name / "ring.log").read_text()
-            errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
-            if job.process.returncode or errors:
-                raise BenchError(f"ngspice failed on {job.name}: exit code {job.process.returncode}, {errors[:3]}; "
-                                 f"see {run.folder / job.name / 'ring.log'}")
+            check_log(run, job)
 
 
-def frequencies(run, job, least_periods, settling=False):
-    """Frequency of each segment from the job's waveform and, for long windows, the worst settling in ppm."""
-    vectors = raw.read(run.folder / job.name / "ring.raw")
+def check_log(run, job):
+    """No error in the log, and one analysis at each run's temperature, in order."""
+    text = (run.folder / job.name / "ring.log").read_text()
+    errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
+    if job.process.returncode or errors:
+        raise BenchError(f"ngspice failed on {job.name}: exit code {job.process.returncode}, {errors[:3]}; "
+                         f"see {run.folder / job.name / 'ring.log'}")
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+\d.eE]+)", text)]
+    wanted = [run.temperature if item.temperature is None else item.temperature for item in job.runs]
+    if len(found) != len(wanted) or any(abs(got - want) > 1e-6 for got, want in zip(found, wanted)):
+        raise BenchError(f"{job.name}: ngspice ran at {found} C, not at {wanted} C")
+
+
+def frequencies(run, job, item, settling=False):
+    """Frequency of each segment of one run from its waveform and, with settling, the worst settling in ppm over
+    the segments that count two pairs or more."""
+    path = run.folder / job.name / f"{item.name}.raw"
+    vectors = raw.read(path)
     if "v(osc)" not in vectors:
-        raise BenchError(f"{job.name}: the waveform holds no v(osc)")
-    windows = timeline(job.segments)
+        raise BenchError(f"{path}: the waveform holds no v(osc)")
+    segments = job.segments[:item.segments]
+    windows = timeline(segments)
     stop = windows[-1][1]
     if vectors["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{job.name}: the run ends at {vectors['time'][-1]:g} s, before {stop:g} s")
-    edges = measure.rising_edges(vectors["time"], vectors["v(osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
+        raise BenchError(f"{path}: the run ends at {vectors['time'][-1]:g} s, before {stop:g} s")
+    rising = measure.rising_edges(vectors["time"], vectors["v(osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
+    falling = measure.rising_edges(vectors["time"], run.vdd - vectors["v(osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
     found, settle = [], 0.0
-    for segment, (begin, end) in zip(job.segments, windows):
+    for segment, (begin, end) in zip(segments, windows):
         try:
-            found.append(ringmeasure.segment_frequency(edges, begin, end, least_periods, PERIOD_MULTIPLE))
-            if settling:
-                half = max(PERIOD_MULTIPLE, least_periods // 2 - PERIOD_MULTIPLE)
-                settle = max(settle, abs(ringmeasure.settle_ppm(edges, begin, end, half, PERIOD_MULTIPLE)))
+            found.append(ringmeasure.either_edge_frequency(rising, falling, begin, end, 2 * segment.pairs,
+                                                           PERIOD_MULTIPLE))
+            if settling and segment.pairs >= 2:
+                least = 4 * (segment.pairs // 2)
+                settle = max(settle, abs(ringmeasure.either_edge_settle_ppm(rising, falling, begin, end, least,
+                                                                             PERIOD_MULTIPLE)))
         except measure.MeasureError as error:
-            raise BenchError(f"{job.name}, segment {segment}: {error}") from None
+            raise BenchError(f"{job.name} {item.name}, segment {segment}: {error}") from None
     return np.array(found), settle
 
 
-def sweep_job(run, mim):
-    """Every mid code at vmid, fine word at mid."""
+def probe_job(run, mim):
+    """Both end codes of a band at vmid, counted loosely from a short start."""
     segments = []
-    for mid in range(MIDS):
-        settle = SWEEP_SETTLE_S + (CARRY_SETTLE_S if mid % 8 == 0 else 0) + (START_SETTLE_S if mid == 0 else 0)
-        segments.append(Segment(mim, mid, FINE_MID, 0, run.vdd / 2, settle, SWEEP_COUNT_S, (run.vdd / 2, mid)))
-    return Job(f"band{mim}", segments, SWEEP_STEP_S)
+    for index, mid in enumerate(PROBE_MIDS):
+        settle = PROBE_START_S if index == 0 else PROBE_SETTLE_S
+        segments.append(Segment(mim, mid, FINE_MID, 0, settle, PROBE_COUNT_S, ("probe", mid)))
+    return Job(f"probe{mim}", segments, PROBE_STEP_S)
 
 
-def side_job(run, mim, centre):
-    """Every mid code at the low and then the high end of the control range, each counted over a few of its
-    periods at vmid."""
-    segments = []
-    for vctrl in (run.vdd / 2 - VCTRL_SPAN, run.vdd / 2 + VCTRL_SPAN):
-        for mid in range(MIDS):
-            settle = SWEEP_SETTLE_S + (CARRY_SETTLE_S if mid % 8 == 0 else 0)
-            if mid == 0:
-                settle += START_SETTLE_S if not segments else VCTRL_SETTLE_S
-            segments.append(Segment(mim, mid, FINE_MID, 0, vctrl, settle, SIDE_PERIODS / centre[mid], (vctrl, mid)))
-    return Job(f"side{mim}", segments, SWEEP_STEP_S)
+def probe_frequencies(run, job):
+    """Each probe segment's frequency over the last pair of periods in its window."""
+    path = run.folder / job.name / f"{job.runs[0].name}.raw"
+    vectors = raw.read(path)
+    if "v(osc)" not in vectors:
+        raise BenchError(f"{path}: the waveform holds no v(osc)")
+    windows = timeline(job.segments)
+    if vectors["time"][-1] < windows[-1][1] * (1 - 1e-6):
+        raise BenchError(f"{path}: the run ends at {vectors['time'][-1]:g} s, before {windows[-1][1]:g} s")
+    edges = measure.rising_edges(vectors["time"], vectors["v(osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
+    found = []
+    for segment, (begin, end) in zip(job.segments, windows):
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if len(inside) < 3:
+            raise BenchError(f"{path}: {len(inside)} rising edges in the window of {segment.label}, 3 needed")
+        found.append(ringmeasure.segment_frequency(inside[-3:], begin, end, PERIOD_MULTIPLE, PERIOD_MULTIPLE))
+    return np.array(found)
+
+
+def expected_periods(probe):
+    """Each mid code's period at vmid, straight between the band's end codes."""
+    first, last = (1 / value for value in probe)
+    return first + (last - first) * np.arange(MIDS) / (MIDS - 1)
+
+
+def side_codes(full):
+    if full:
+        return list(range(MIDS))
+    return sorted(set(range(0, MIDS, SIDE_STEP)) | {MIDS - 1})
+
+
+def sweep_job(run, mim, periods):
+    """The side codes and then every mid code, down, at vmid, fine word at mid; and the side codes alone at the low
+    and the high end of the control range, each from its own operating point.
+
+    The three runs of the side codes have the same schedule, so the ring's slow settling after its start and after
+    each jump between side codes is nearly the same in all three and drops out of their ratio. The codes at vmid run
+    down, since a code that turns units off settles faster than one that turns them on.
+    """
+    segments, previous = [], 0
+    pairs = 3 * SWEEP_PAIRS if run.full else SWEEP_PAIRS
+    sides = side_codes(run.full)
+    for index, mid in enumerate(sides):
+        settle = flip_settle(previous, mid)
+        if index == 0:
+            settle = SWEEP_START_S
+        elif mid - previous > 1:
+            settle = max(settle, SIDE_SETTLE_S)
+        segments.append(Segment(mim, mid, FINE_MID, 0, settle, window(periods[mid], pairs, SIDE_SPREAD), ("side", mid),
+                                pairs))
+        previous = mid
+    for mid in reversed(range(MIDS)):
+        segments.append(Segment(mim, mid, FINE_MID, 0, flip_settle(previous, mid), window(periods[mid], pairs),
+                                ("centre", mid), pairs))
+        previous = mid
+    runs = [Run(None, len(segments))] + [Run(None, len(sides), run.vdd / 2 + sign * VCTRL_SPAN, name)
+                                          for sign, name in ((-1, "low"), (1, "high"))]
+    return Job(f"band{mim}", segments, periods.min() / STEPS_PER_PERIOD, runs)
 
 
 def nearest(curve, target):
@@ -416,56 +537,86 @@ class Band:
         return sorted({fast, slow})
 
 
-def fine_segments(band, mid, frequency, carries, dithers):
-    """Mid code and reach codes, or, with carries, every end and carry pair in rising order.
+def sides(ratios, centre, codes):
+    """Each code's frequency at one end of the control range, from its ratio to vmid at the measured codes, joined
+    by a monotone cubic, since the ratio bends most near mid 0, where a straight line between the codes cuts the
+    bend off."""
+    return centre * interpolate.PchipInterpolator(codes, ratios)(np.arange(len(centre)))
 
-    Each carry pair and each dither step is measured in neighbouring segments, so the ring's slow settling after the
-    operating point cancels in the step. The dither cells are stepped down to none just before the 127/128 pair.
-    """
-    period = 1 / frequency
-    settle, count = FINE_SETTLE_PERIODS * period, FINE_COUNT_PERIODS * period
-    reach = [FINE_MID, FINE_MID - FINE_REACH, FINE_MID + FINE_REACH]
-    codes = reach
-    if carries:
-        codes = sorted(set(FINE_ENDS) | {code for carry in FINE_CARRIES for code in (carry - 1, carry)} | set(reach))
-    segments = []
-    for code in codes:
-        levels = [0]
-        if carries and code == FINE_MID:
-            levels = list(range(dithers, -1, -1))
-        for level in levels:
-            segments.append(Segment(band.mim, mid, code, level, None, settle, count, ("fine", mid, code, level)))
-    return segments
+
+def fine_groups(carries, full, dithers):
+    """(code, dither cells) of the fine segments at one mid code, in groups run one after the other: the reach codes
+    alone, or with carries palindromes over both ends of the array and each carry pair, the 127/128 pair around the
+    dither cells. Every entry of a palindrome has its mean at the group's middle, so a ring that drifts steadily
+    through the group gives the steps inside it unchanged."""
+    if not carries:
+        return [[(FINE_MID - FINE_REACH, 0)], [(FINE_MID + FINE_REACH, 0)]]
+    low, high = (FULL_FINE_ENDS, FULL_FINE_CARRIES) if full else (FINE_ENDS, FINE_CARRIES)
+    first = sorted({code for code in low if code < FINE_MID} | {3, 4})
+    last = sorted(code for code in low if code > FINE_MID)
+    groups = [[(code, 0) for code in first + first[-2::-1]]]
+    groups += [[(carry - 1, 0), (carry, 0), (carry - 1, 0)] for carry in high if first[-1] < carry != FINE_MID + 1]
+    cells = [(FINE_MID, level) for level in range(dithers + 1)]
+    groups.append([(FINE_MID + 1, 0)] + cells + cells[-2::-1] + [(FINE_MID + 1, 0)])
+    groups.append([(code, 0) for code in last + last[-2::-1]])
+    return sorted(groups, key=lambda group: group[0][0])
 
 
 def fine_job(run, band, carries, dithers):
-    """Reach at both of the band's codes in use; ends, carries and dither cells at the faster, where steps are largest."""
-    segments = []
-    fastest = max(band.centre[mid] for mid in band.codes())
-    for mid in band.codes():
-        frequency = band.centre[mid]
-        segments += fine_segments(band, mid, frequency, carries and frequency == fastest, dithers)
-    for segment in segments:
-        segment.vctrl = run.vdd / 2
-    segments[0].settle += START_SETTLE_S
-    return Job(f"fine{band.mim}", segments, 1 / (STEPS_PER_PERIOD * fastest))
+    """A band in use at its own operating point: its codes in use at fine mid, which every temperature runs, then at
+    the corner's temperature the reach codes at both and the ends, carries and dither cells at the faster.
 
-
-def drift_job(run, band, temperature):
-    """The band's codes in use at fine mid and vmid. A band is never switched inside a run, since the off MIM
-    bottoms settle for hundreds of ns after a change."""
-    segments = []
-    for mid in band.codes():
+    A band is never switched inside a run, since the off MIM bottoms settle for tens of ns after a change. A group
+    that starts with a jump in frequency waits for the bias nodes' slow pull to fall below SLOW_LIMIT.
+    """
+    mids = band.codes()
+    fastest = max(band.centre[mid] for mid in mids)
+    segments, previous = [], mids[0]
+    for mid in mids:
         period = 1 / band.centre[mid]
-        segments.append(Segment(band.mim, mid, FINE_MID, 0, run.vdd / 2, FINE_SETTLE_PERIODS * period,
-                                FINE_COUNT_PERIODS * period, ("drift", band.mim, mid)))
-    segments[0].settle += START_SETTLE_S
-    name = f"drift{band.mim}_{temperature:+.0f}".replace("+", "p").replace("-", "m")
-    return Job(name, segments, 1 / (STEPS_PER_PERIOD * 1.2 * band.centre[band.codes()].max()), temperature)
+        settle = RUN_START_S if not segments else flip_settle(previous, mid)
+        settle += FINE_SETTLE_PERIODS * period * (1 + DRIFT_SPREAD)
+        segments.append(Segment(band.mim, mid, FINE_MID, 0, settle, window(period, DRIFT_PAIRS, DRIFT_SPREAD),
+                                ("drift", mid), DRIFT_PAIRS))
+        previous = mid
+    drift = len(segments)
+
+    pairs = FINE_PAIRS + 1 if run.full else FINE_PAIRS
+    frequency, code = band.centre[previous], FINE_MID
+    for mid in sorted(mids, key=lambda mid: -band.centre[mid]):
+        period = 1 / band.centre[mid]
+        for group in fine_groups(carries and band.centre[mid] == fastest, run.full, dithers):
+            jump = abs(band.centre[mid] / frequency - 1) + FINE_LSB_SHARE * abs(group[0][0] - code)
+            for index, (code, level) in enumerate(group):
+                settle = flip_settle(previous, mid) + FINE_SETTLE_PERIODS * period
+                if index == 0 and len(group) > 1:
+                    settle += slow_settle(jump)
+                spread = FINE_SPREAD if code > FINE_MID else 0.0
+                segments.append(Segment(band.mim, mid, code, level, settle, window(period, pairs, spread),
+                                        ("fine", mid, code, level), pairs))
+                previous = mid
+            frequency = band.centre[mid]
+    others = [temperature for temperature in TEMPERATURES if temperature != run.temperature]
+    runs = [Run(None, len(segments))] + [Run(temperature, drift, None, run_name(temperature)) for temperature in others]
+    step = 1 / (STEPS_PER_PERIOD * (1 + DRIFT_SPREAD / 2) * fastest)
+    return Job(f"fine{band.mim}", segments, step, runs)
 
 
 def stop(signal_number, frame):
     raise BenchError(f"stopped by signal {signal_number}")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def stage(run, name, jobs, simulate):
+    began = cpu_seconds()
+    print(f"ring: {name}, {len(jobs)} runs, started at {began:.0f} s of CPU", file=sys.stderr, flush=True)
+    simulate(run, jobs)
+    print(f"ring: {name} done, {cpu_seconds() - began:.0f} s of CPU", file=sys.stderr, flush=True)
 
 
 def main():
@@ -473,6 +624,8 @@ def main():
     parser = argparse.ArgumentParser(description="ring oscillator bench at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out")
+    parser.add_argument("--full", action="store_true",
+                        help="both ends of the control range at every mid code, longer counts and every 16th fine code")
     arguments = parser.parse_args()
     began = time.time()
     try:
@@ -481,8 +634,7 @@ def main():
     except (BenchError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values["bench_cpu_s"] = usage.ru_utime + usage.ru_stime
+    values["bench_cpu_s"] = cpu_seconds()
     values["bench_wall_s"] = time.time() - began
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
@@ -493,29 +645,38 @@ def bench(run, simulate=run_jobs):
     values = {}
     dithers = len(dither_lines(ring_ports()))
 
-    sweeps = [sweep_job(run, mim) for mim in range(BANDS)]
-    simulate(run, sweeps)
-    centres = {job.segments[0].mim: frequencies(run, job, LEAST_SWEEP_PERIODS)[0] for job in sweeps}
-    sides = [side_job(run, mim, centre) for mim, centre in centres.items()]
-    partial = [Band(mim, centre, None, None) for mim, centre in centres.items()]
-    used = [band for band in partial if band.in_use]
+    probes = [probe_job(run, mim) for mim in range(BANDS)]
+    stage(run, "end codes", probes, simulate)
+    periods = {job.segments[0].mim: expected_periods(probe_frequencies(run, job)) for job in probes}
+
+    sweeps = [sweep_job(run, mim, periods[mim]) for mim in range(BANDS)]
+    stage(run, "sweeps", sweeps, simulate)
+    bands, measured_sides = [], {}
+    codes = side_codes(run.full)
+    for job in sweeps:
+        found = {item.name: frequencies(run, job, item)[0] for item in job.runs}
+        main = dict(zip([segment.label for segment in job.segments], found["corner"]))
+        centre = np.array([main[("centre", mid)] for mid in range(MIDS)])
+        reference = np.array([main[("side", mid)] for mid in codes])
+        mim = job.segments[0].mim
+        bands.append(Band(mim, centre, sides(found["low"] / reference, centre, codes),
+                          sides(found["high"] / reference, centre, codes)))
+        measured_sides[mim] = {"vmid": reference.tolist(), "low": found["low"].tolist(), "high": found["high"].tolist()}
+
+    used = [band for band in bands if band.in_use]
     if not used:
         raise BenchError("no MIM band reaches 0.9 to 1.2 GHz at vmid")
     edge_bands = {used[0].mim, used[-1].mim}
     fines = [fine_job(run, band, band.mim in edge_bands, dithers) for band in used]
-    drifts = [drift_job(run, band, temperature) for band in used for temperature in TEMPERATURES]
-    simulate(run, sides + fines + drifts)
-
-    bands, settle = [], 0.0
-    for job in sides:
-        found, _ = frequencies(run, job, LEAST_SWEEP_PERIODS)
-        mim = job.segments[0].mim
-        bands.append(Band(mim, centres[mim], found[:MIDS], found[MIDS:]))
+    stage(run, "fine codes and drift", fines, simulate)
 
     values["f_low_ghz"] = min(band.centre.min() for band in bands) / 1e9
     values["f_high_ghz"] = max(band.centre.max() for band in bands) / 1e9
     overlaps = [ringmeasure.overlap_pct(band.low, band.centre, band.high) for band in bands]
     values["overlap_min_pct"] = min(float(overlap.min()) for overlap in overlaps)
+    curves = [(band.low, band.centre, band.high) for band in bands]
+    values["cover_gap_pct"] = ringmeasure.cover_gap_pct(curves, CHANNEL_LOW_HZ, CHANNEL_HIGH_HZ)
+    values["retry_gap_pct"] = ringmeasure.retry_gap_pct(curves, CHANNEL_LOW_HZ, CHANNEL_HIGH_HZ, CENTRE_MID)
     for band in bands:
         values[f"band{band.mim}_top_ghz"] = band.centre.max() / 1e9
         values[f"band{band.mim}_bottom_ghz"] = band.centre.min() / 1e9
@@ -523,28 +684,36 @@ def bench(run, simulate=run_jobs):
     values["bands_in_use"] = len(used)
 
     record = {"corner": run.corner, "vdd": run.vdd, "temperature": run.temperature, "vctrl_span": VCTRL_SPAN,
-              "bands": {band.mim: {"centre": band.centre.tolist(), "low": band.low.tolist(), "high": band.high.tolist()}
-                        for band in bands},
+              "full": run.full, "side_codes": side_codes(run.full),
+              "bands": {band.mim: {"centre": band.centre.tolist(), "low": band.low.tolist(), "high": band.high.tolist(),
+                                   "overlap": overlap.tolist(), "sides": measured_sides[band.mim]}
+                        for band, overlap in zip(bands, overlaps)},
               "fine": [], "drift": []}
-    steps, carries, dither_errors, reach, ratios = [], [], [], [], []
-    measured = {}
+    # a code that a palindrome measures more than once takes its mean there; the mid code's value at fine mid comes
+    # from the drift segments only where no palindrome holds it
+    settle = 0.0
+    measured, repeats, drift = {}, {}, {}
     for job in fines:
-        found, worst = frequencies(run, job, FINE_COUNT_PERIODS // 2, settling=True)
-        settle = max(settle, worst)
-        for segment, frequency in zip(job.segments, found):
-            measured[(segment.mim,) + segment.label[1:]] = frequency
-    drift = {}
-    for job in drifts:
-        found, worst = frequencies(run, job, FINE_COUNT_PERIODS // 2, settling=True)
-        settle = max(settle, worst)
-        for segment, frequency in zip(job.segments, found):
-            drift.setdefault(segment.label[1:], {})[job.temperature] = frequency
+        mim = job.segments[0].mim
+        for item in job.runs:
+            found, worst = frequencies(run, job, item, settling=item.temperature is None)
+            temperature = run.temperature if item.temperature is None else item.temperature
+            for segment, frequency in zip(job.segments, found):
+                if segment.label[0] == "drift":
+                    drift.setdefault((mim, segment.mid), {})[temperature] = frequency
+                    if item.temperature is None:
+                        measured[(mim, segment.mid, FINE_MID, 0)] = frequency
+                elif item.temperature is None:
+                    repeats.setdefault((mim,) + segment.label[1:], []).append(frequency)
+            settle = max(settle, worst)
+    measured |= {key: float(np.mean(values)) for key, values in repeats.items()}
     record["fine"] = [{"mim": key[0], "mid": key[1], "fine": key[2], "dither": key[3], "hz": value}
                       for key, value in sorted(measured.items())]
-    record["drift"] = [{"mim": key[0], "mid": key[1], "hz": {f"{temp:g}": value for temp, value in points.items()}}
+    record["drift"] = [{"mim": key[0], "mid": key[1], "hz": {f"{temp:g}": value for temp, value in sorted(points.items())}}
                        for key, points in sorted(drift.items())]
     (run.folder / "ring.json").write_text(json.dumps(record, indent=1) + "\n")
 
+    steps, carries, dither_errors, reach, ratios = [], [], [], [], []
     for band in used:
         for mid in band.codes():
             array = {code: value for (mim, code_mid, code, level), value in measured.items()
@@ -558,7 +727,7 @@ def bench(run, simulate=run_jobs):
                 continue
             steps += [abs(step) for step in ringmeasure.fine_steps(array).values()]
             errors = ringmeasure.carry_errors(array, FINE_FIRST, FINE_LAST)
-            carries += [abs(errors[code]) for code in FINE_CARRIES]
+            carries += [abs(errors[code]) for code in (FULL_FINE_CARRIES if run.full else FINE_CARRIES)]
             if dithers:
                 lsb = ringmeasure.fine_lsb_period(array, FINE_FIRST, FINE_LAST)
                 previous = array[FINE_MID]
@@ -576,15 +745,14 @@ def bench(run, simulate=run_jobs):
     values["fine_reach_over_drift"] = min(ratio for ratio, _ in ratios)
     values["segment_settle_ppm_max"] = settle
 
-    # the run at the corner's own temperature repeats the fine runs' mid codes, so the two must agree
-    own = [points[run.temperature] for points in drift.values() if run.temperature in points]
-    if len(own) != len(drift):
-        raise BenchError(f"the corner's temperature {run.temperature:g} C is not one of the drift runs")
+    # the fine runs at the corner's temperature repeat the sweep's codes at vmid and fine mid, so the two must agree
     for (mim, mid), points in drift.items():
-        fine = measured[(mim, mid, FINE_MID, 0)]
-        if abs(points[run.temperature] / fine - 1) > REPEAT_LIMIT:
-            raise BenchError(f"band {mim} mid {mid}: the drift run at {run.temperature:g} C gives "
-                             f"{points[run.temperature]:.6g} Hz against {fine:.6g} Hz in the fine run")
+        swept = next(band.centre[mid] for band in bands if band.mim == mim)
+        if abs(points[run.temperature] / swept - 1) > REPEAT_LIMIT:
+            raise BenchError(f"band {mim} mid {mid}: the fine run at {run.temperature:g} C gives "
+                             f"{points[run.temperature]:.6g} Hz against {swept:.6g} Hz in the sweep")
+    record["figures"] = values
+    (run.folder / "ring.json").write_text(json.dumps(record, indent=1) + "\n")
     return values
 
 
