@@ -105,8 +105,16 @@ def setup(arguments):
     return Setup(folder, header, netlist, entry["vdd"], arguments.corner, float(entry["temp"]))
 
 
+def progress(step, seconds=None):
+    """A line to stderr as each step starts and ends, since the bench prints its figures only at the end."""
+    stamp = time.strftime("%H:%M:%S")
+    state = "started" if seconds is None else f"done, {seconds:.0f} s of CPU"
+    print(f"loop {stamp} {step} {state}", file=sys.stderr, flush=True)
+
+
 def ngspice(folder, deck_text, name):
     """Run one deck in its own folder; any ngspice error stops the bench. Returns the log and the CPU seconds."""
+    progress(name)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
     deck = folder / f"{name}.sp"
@@ -123,7 +131,9 @@ def ngspice(folder, deck_text, name):
         errors += [f"measure {name} failed" for name in failed]
     if process.returncode or errors:
         raise BenchError(f"ngspice failed on {deck}: exit code {process.returncode}, {errors[:3]}; see {log}")
-    return text, usage.ru_utime + usage.ru_stime
+    seconds = usage.ru_utime + usage.ru_stime
+    progress(name, seconds)
+    return text, seconds
 
 
 def includes(run):
@@ -524,8 +534,8 @@ def model_step(params, fit, reference, divider, first, end, moduli, cells, volta
     """The model from the run's start, driven by its modulators, against the run's phase error per cycle.
 
     The model starts from the run's own first phase error, which differs from START_ERROR_S by the run's buffer
-    delays, so the two trajectories share their first point. Nothing else is aligned: a difference of static phase
-    error stays in the figure.
+    delays, so the two trajectories share their first point, and the agreement is taken relative to that error.
+    Nothing else is aligned: a difference of static phase error stays in the figure.
     """
     nearest = divider[np.argmin(np.abs(divider - first))]
     start_error = nearest - first
@@ -539,7 +549,7 @@ def model_step(params, fit, reference, divider, first, end, moduli, cells, volta
     except ValueError as error:
         raise BenchError(f"the model's phase-step run: {error}") from None
     return measure.step_agreement(reference, divider, out[:, kernel.OUT_PHASE_ERROR], first, PERIOD, STEP_SPAN_S,
-                                  START_ERROR_S, end)
+                                  abs(start_error), end)
 
 
 def step_figures(agreement, name):
@@ -627,7 +637,7 @@ def transistor_deck(run, fit, reference_delay, close, stop, name, state=None, fi
     if filter_state is not None:
         preset = (f" v(xcore.vc1)={filter_state['vc1']:.9g} v(xcore.vctrl)={filter_state['vctrl']:.9g}"
                   f" v(xcore.xcontrol.cpout)={filter_state['cpout']:.9g}")
-    lines += [OPTIONS, f".ic v(xcore.xoscillator.{KICK})=0{preset}",
+    lines += [OPTIONS, f".ic v(xcore.xoscillator.{KICK})=0{preset}", f".save {' '.join(saved)}",
               ".control", f"tran {step:.6g} {stop:.9g} 0 {step:.6g}", f"write {name}.raw {' '.join(saved)}", "rusage time",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -703,6 +713,8 @@ def full_loop(run, fit, blocks, cpu):
     compared = float(start.reference[0])
     oscillator = measure.rising_edges(time_axis, vectors["v(xcore.osc)"], low, high)
     divider_delay = edge_delay(oscillator, divider, close, time_axis[-1])
+    progress("model step")
+    began_step = time.process_time()
     params = band_params(run, fit, blocks, divider_delay)
     save_params(params, folder / "model_params.json")
     count = int(round(STEP_SPAN_S / PERIOD)) + 1
@@ -711,6 +723,8 @@ def full_loop(run, fit, blocks, cpu):
     voltages = {name: measure.sample(time_axis, vectors[node], at) for name, node in
                 (("vctrl", "v(xcore.vctrl)"), ("vc1", "v(xcore.vc1)"), ("vin", "v(xcore.xcontrol.cpout)"))}
     agreement = model_step(params, fit, reference, divider, compared, time_axis[-1], moduli, cells, voltages)
+    cpu["model_step"] = time.process_time() - began_step
+    progress("model step", cpu["model_step"])
     (folder / "step.json").write_text(json.dumps(step_record(agreement) | {"divider_delay_s": divider_delay}) + "\n")
     return decision, {
         "locked": int(decision.locked),
@@ -766,7 +780,11 @@ def main():
         (run.folder / "settling" / "settling.vvp").write_bytes((run.folder / "settling.vvp").read_bytes())
         text, cpu["settling"] = ngspice(run.folder / "settling", settling_deck(run, fit, stop), "settling")
         settle, vectors = settled(run, text, stop)
+        progress("model step")
+        began_step = time.process_time()
         agreement, divider_delay = settling_step(run, fit, blocks, settle, vectors)
+        cpu["model_step"] = time.process_time() - began_step
+        progress("model step", cpu["model_step"])
         index, filter_state = choose_start(settle, vectors, stop)
         state = settle.states[index]
         expected = moduli_after(settle.states, index, TEN)
