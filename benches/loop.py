@@ -38,18 +38,32 @@ OPTIONS = ".option method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-11"
 KICK = "xring.s1"
 
 # code search
-SEARCH_SETTLE_S = 8e-9
-SEARCH_CYCLES = 12
-FIT_CYCLES = 40
+START_SETTLE_S = 20e-9
+CODE_SETTLE_S = 2e-9
+VCTRL_SETTLE_S = 16e-9
+SEARCH_CYCLES = N_INT
+FIT_CYCLES = 2 * N_INT
 SLOWEST_HZ = 0.45e9
-FIT_SLOWEST_HZ = 0.85e9
+BAND_RATIO = 0.6
+MID_RATIO = 0.7
+NEAR_RATIO = 0.85
+SEARCH_STOP_S = 2e-6
 FINE_SPAN = 4
 FIT_SWING_V = 0.2
 
 # settling run
 CLOSE_S = 12e-9
 FIRST_REFERENCE_S = 15e-9
-EDGE_WIDTH = 0.0125
+RATE_UNIT_HZ = 1e8
+DIVIDER_EDGE_S = 20e-12
+DIVIDER_EVENT_DELAY_S = 1e-12
+RATE_HOLD_S = 100e-12
+LINE_DELAY_S = 1e-12
+LINE_EDGE_S = 10e-12
+# the step is free to grow between edges; trtol=1 keeps it short through the detector's and the buffers' edges,
+# whose node charges are too small for the default truncation-error control
+SETTLING_STEP_S = 20e-12
+SETTLING_MAX_STEP_S = 200e-12
 
 # phase-step comparison with the model
 STEP_SPAN_S = 2e-6
@@ -109,7 +123,8 @@ def progress(step, seconds=None):
     """A line to stderr as each step starts and ends, since the bench prints its figures only at the end."""
     stamp = time.strftime("%H:%M:%S")
     state = "started" if seconds is None else f"done, {seconds:.0f} s of CPU"
-    print(f"loop {stamp} {step} {state}", file=sys.stderr, flush=True)
+    sys.stderr.write(f"loop {stamp} {step} {state}\n")
+    sys.stderr.flush()
 
 
 def ngspice(folder, deck_text, name):
@@ -177,27 +192,32 @@ class Fit:
 
 
 class Search:
-    """The control-language lines of the code search, written as one ngspice run.
+    """The control-language lines of the code search, written as one transient that stops for each trial.
 
-    Every vector that outlives a trial lives in the const plot, since each transient makes a plot of its own and the
-    trial's plot is destroyed once its frequency has been copied out.
+    The ring runs on from trial to trial, so a trial needs only CODE_SETTLE_S after its code lines change; only the
+    first trial waits for the ring to start. Each trial measures whole divider periods, since the divider's load
+    pulls the ring's period by about a picosecond in a pattern that repeats every N_INT cycles. A trial's window is
+    sized from the slowest frequency it can have, and a ring slower than that fails its measure.
     """
 
     def __init__(self, vdd):
         self.vdd = vdd
-        self.lines = []
+        self.lines = ["let now = 0"]
+        self.started = False
 
     def set_line(self, name, level):
         self.lines.append(f"alter v{name} dc={self.vdd * level:.6g}")
 
-    def trial(self, label, cycles=SEARCH_CYCLES):
-        stop = SEARCH_SETTLE_S + cycles / (SLOWEST_HZ if cycles == SEARCH_CYCLES else FIT_SLOWEST_HZ)
-        self.lines += [f"tran 20p {stop:.6g} 0 20p",
-                       f"meas tran first when v(osc)={self.vdd / 2:.6g} rise=1 td={SEARCH_SETTLE_S:.6g}",
-                       f"meas tran last when v(osc)={self.vdd / 2:.6g} rise={cycles + 1} td={SEARCH_SETTLE_S:.6g}",
-                       f"let trial_frequency = {cycles} / (last - first)",
-                       'set frequency_value = "$&trial_frequency"',
-                       "setplot const", "destroy all", "let f = $frequency_value",
+    def trial(self, label, slowest, cycles=SEARCH_CYCLES, settle=CODE_SETTLE_S):
+        """slowest is a control-language expression in Hz."""
+        self.lines += [f"let begin = now + {settle:.6g}", f"let until = begin + {cycles + 1.5} / ({slowest})",
+                       "delete all", "stop when time > $&until"]
+        self.lines.append("resume" if self.started else f"tran 20p {SEARCH_STOP_S:.6g} 0 20p")
+        self.started = True
+        self.lines += ["let now = time[length(time) - 1]",
+                       f"meas tran first when v(osc)={self.vdd / 2:.6g} rise=1 td=$&begin",
+                       f"meas tran last when v(osc)={self.vdd / 2:.6g} rise={cycles + 1} td=$&begin",
+                       f"let f = {cycles} / (last - first)",
                        f"echo trial {label} mim $&code_mim mid $&code_mid array $&code_array cells $&code_cells vctrl $&code_vctrl "
                        "frequency $&f"]
 
@@ -218,52 +238,61 @@ def search_deck(run, target):
     lines += [f"let target = {target:.9g}", "let code_mim = 0", "let code_mid = 32", "let code_array = 127", "let code_cells = 1",
               f"let code_vctrl = {vdd / 2:.6g}"]
 
-    # mim band
+    # mim band, from the fastest, each band slower than the last
     search.set_line("mid5", 1)
     for band in range(4):
         search.set_line("mim1", band >> 1)
         search.set_line("mim0", band & 1)
         lines.append(f"let code_mim = {band}")
-        search.trial(f"centre{band}")
-        lines += [f"let distance{band} = abs(log(f / target))"]
-    lines += ["let code_mim = 0", "let best = distance0"]
+        if band:
+            search.trial(f"centre{band}", f"{BAND_RATIO} * f")
+        else:
+            search.trial("centre0", f"{SLOWEST_HZ:.6g}", settle=START_SETTLE_S)
+        lines += [f"let centre{band} = f", f"let distance{band} = abs(log(f / target))"]
+    lines += ["let code_mim = 0", "let best = distance0", "let centre = centre0"]
     for band in range(1, 4):
-        lines += [f"if distance{band} lt best", f"let code_mim = {band}", f"let best = distance{band}", "end"]
+        lines += [f"if distance{band} lt best", f"let code_mim = {band}", f"let best = distance{band}",
+                  f"let centre = centre{band}", "end"]
     for band in range(4):
         lines += [f"if code_mim eq {band}", f"alter vmim1 dc={vdd * (band >> 1):.6g}", f"alter vmim0 dc={vdd * (band & 1):.6g}",
                   "end"]
 
-    # mid code, a larger code is slower
-    search.set_line("mid5", 0)
-    lines.append("let code_mid = 0")
-    for bit in reversed(range(6)):
+    # mid code, a larger code is slower; mid 32 is the band's centre, measured above
+    lines += ["let f = centre",
+              "echo trial mid5 mim $&code_mim mid $&code_mid array $&code_array cells $&code_cells vctrl $&code_vctrl "
+              "frequency $&f",
+              "if f lt target", f"alter vmid5 dc=0", "let code_mid = 0", "end"]
+    for bit in reversed(range(5)):
         search.set_line(f"mid{bit}", 1)
         lines.append(f"let code_mid = code_mid + {1 << bit}")
-        search.trial(f"mid{bit}")
+        search.trial(f"mid{bit}", f"{MID_RATIO} * centre")
         lines += ["if f lt target", f"alter vmid{bit} dc=0", f"let code_mid = code_mid - {1 << bit}", "end"]
 
     # fine word, from two codes far apart, then two codes FINE_SPAN apart around the estimate
+    near = f"{NEAR_RATIO} * target"
     for code in (96, 160):
         search.set_array(code - 1)
-        search.trial(f"wide{code}")
+        search.trial(f"wide{code}", near)
         lines.append(f"let wide{code} = f")
     lines += ["let estimate = 96 + 64 * (wide96 - target) / (wide96 - wide160)",
               f"let low = floor(estimate + 0.5) - {FINE_SPAN // 2}",
               "if low lt 1", "let low = 1", "end", f"if low gt {253 - FINE_SPAN}", f"let low = {253 - FINE_SPAN}", "end"]
     search.set_array(f"low + {FINE_SPAN} - 1")
-    search.trial("high", FIT_CYCLES)
+    search.trial("high", near, FIT_CYCLES)
     search.set_array("low - 1")
-    search.trial("low", FIT_CYCLES)
+    search.trial("low", near, FIT_CYCLES)
 
-    # control voltage and dither cells at the low code
-    for name, swing in (("minus", -FIT_SWING_V), ("plus", FIT_SWING_V)):
-        lines += [f"alter vvctrl dc={vdd / 2 + swing:.6g}", f"let code_vctrl = {vdd / 2 + swing:.6g}"]
-        search.trial(name, FIT_CYCLES)
-    lines += [f"alter vvctrl dc={vdd / 2:.6g}", f"let code_vctrl = {vdd / 2:.6g}"]
+    # dither cells, then the control voltage, at the low code
     search.set_line("dith2", 1)
     search.set_line("dith1", 1)
     lines.append("let code_cells = 3")
-    search.trial("cells", FIT_CYCLES)
+    search.trial("cells", near, FIT_CYCLES)
+    search.set_line("dith2", 0)
+    search.set_line("dith1", 0)
+    lines.append("let code_cells = 1")
+    for name, swing in (("minus", -FIT_SWING_V), ("plus", FIT_SWING_V)):
+        lines += [f"alter vvctrl dc={vdd / 2 + swing:.6g}", f"let code_vctrl = {vdd / 2 + swing:.6g}"]
+        search.trial(name, near, FIT_CYCLES, VCTRL_SETTLE_S)
 
     levels = {name: 0 for name in CODE_LINES}
     levels.update({"mid5": 1, "dith0": 1} | {f"fine{bit}": 1 for bit in range(7)})
@@ -320,23 +349,42 @@ def fit_from(trials, vdd, target):
 # settling run
 
 
-def behavioural_ring(fit, vdd):
-    """Ring and divider as one phase integrator, counted in divider cycles, with its output edge through a kit buffer."""
+def behavioural_ring(fit, vdd, phase, rate):
+    """Ring and divider as one phase integrator, counted in divider cycles, with its output edge through a kit buffer.
+
+    The divider's edges come from a d_osc on the same rate, so each edge is an event at its own time and the analog
+    step can stay long between edges. v(phase) keeps the integral, whose whole crossings give the divider delay.
+    """
     array = "+".join(f"{1 << bit}*v(array{bit})" for bit in range(8))
     cells = "+".join(f"v(cell{bit})" for bit in range(3))
     modulus = f"(8+(4*v(modulus2)+2*v(modulus1)+v(modulus0))/{vdd:.6g})"
     swing = f"(v(vctrl)-{fit.vmid:.6g})"
     frequency = (f"({fit.frequency:.10g}+{fit.slope_v:.8g}*{swing}+{fit.curve_v:.8g}*{swing}*{swing}"
                  f"+{fit.array_step:.8g}*(({array})/{vdd:.6g}-{fit.array})+{fit.cell_step:.8g}*(({cells})/{vdd:.6g}-1))")
+    # d_osc rises at a phase of one half, so its own phase leads v(phase) by a half cycle, and by the time to the
+    # middle of the drive's edge, so that the buffer's input crosses mid-rail as v(phase) crosses a whole cycle
+    lead = (DIVIDER_EDGE_S / 2 + DIVIDER_EVENT_DELAY_S) * rate
+    start = 360 * ((phase + 0.5 + lead) % 1)
+    # the rate is held at its start value through the operating point, where the modulators' lines are still
+    # unknown: d_osc takes its first edge from the rate at the operating point and would place it 250 ps early
     return ["* behavioural ring and divider, fitted at this corner",
-            "cphase phase vss 1n", "rphase phase vss 1e12",
-            f"bphase vss phase i=1e-9*{frequency}/{modulus}",
-            f"bdivider divider_model vss v={vdd:.6g}*0.5*(1+tanh(sin(2*pi*v(phase))/{EDGE_WIDTH}))",
+            f"brate rate vss v=time<{RATE_HOLD_S:.6g} ? {rate / RATE_UNIT_HZ:.10g} : {frequency}/{modulus}/{RATE_UNIT_HZ:.6g}",
+            "cphase phase vss 1n", "rphase phase vss 1e12", f"bphase vss phase i={1e-9 * RATE_UNIT_HZ:.6g}*v(rate)",
+            "adivider rate divider_event divider_edges",
+            f".model divider_edges d_osc cntl_array=[0 1] freq_array=[0 {RATE_UNIT_HZ:.6g}] duty_cycle=0.5 "
+            f"init_phase={start:.9g} rise_delay={DIVIDER_EVENT_DELAY_S:.6g} fall_delay={DIVIDER_EVENT_DELAY_S:.6g}",
+            "adivider_drive [divider_event] [divider_model] divider_drive",
+            f".model divider_drive dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} "
+            f"t_rise={DIVIDER_EDGE_S:.6g} t_fall={DIVIDER_EDGE_S:.6g}",
             "xbufdiv divider_model vss vss vdd vdd div sky130_fd_sc_hd__buf_2", "cw_div div vss 5f",
             "cw_vctrl vctrl vss 10f $ filter to the three ring stages",
             "cring_vctrl vctrl vss 30f $ the ring's follower gate",
             "xring_bias iring iring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
             "$ the ring's input diode, so the bias sees its load"]
+
+
+SETTLING_SAVED = ["v(ref)", "v(div)", "v(vctrl)", "v(vc1)", "v(xcontrol.cpout)", "v(xcontrol.vmid)", "v(phase)",
+                  "v(divider_model)", "v(modulus2)", "v(modulus1)", "v(modulus0)"]
 
 
 def settling_deck(run, fit, stop):
@@ -358,24 +406,25 @@ def settling_deck(run, fit, stop):
              f"vhold hold_logic vss pwl(0 {{vdd}} {CLOSE_S:.6g} {{vdd}} {CLOSE_S + 50e-12:.6g} 0)",
              f"vstart start vss pwl(0 0 {CLOSE_S:.6g} 0 {CLOSE_S + 50e-12:.6g} {{vdd}})",
              *[f"xbuf{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in ("rst_pfd", "hold")],
-             *behavioural_ring(fit, vdd),
+             *behavioural_ring(fit, vdd, phase, rate),
              "* modulators and the divider's modulus latch",
-             "abridge [ref start div] [ref_event start_event div_event] sense",
+             "abridge [ref start] [ref_event start_event] sense",
              ".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-             "amodulators [ref_event start_event div_event] [modulus_event2 modulus_event1 modulus_event0 "
+             "amodulators [ref_event start_event divider_event] [modulus_event2 modulus_event1 modulus_event0 "
              + " ".join(f"array_event{bit}" for bit in reversed(range(8))) + " "
              + " ".join(f"cell_event{bit}" for bit in reversed(range(3))) + "] rtl",
-             f'.model rtl d_cosim simulation="ivlng" delay=1p sim_args=["settling.vvp" "+n_int={N_INT}" '
+             f'.model rtl d_cosim simulation="ivlng" delay={LINE_DELAY_S:.6g} sim_args=["settling.vvp" "+n_int={N_INT}" '
              f'"+fraction={FRACTION}" "+fine_word={fit.word}" "+dump_state"]',
              "adrive [modulus_event2 modulus_event1 modulus_event0 "
              + " ".join(f"array_event{bit}" for bit in reversed(range(8))) + " "
              + " ".join(f"cell_event{bit}" for bit in reversed(range(3))) + "] [modulus2 modulus1 modulus0 "
              + " ".join(f"array{bit}" for bit in reversed(range(8))) + " "
              + " ".join(f"cell{bit}" for bit in reversed(range(3))) + "] drive",
-             ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
-             OPTIONS, f".ic v(phase)={phase:.9g}", ".control", f"tran 20p {stop:.9g} 0 20p",
-             "write settling.raw v(ref) v(div) v(vctrl) v(vc1) v(xcontrol.cpout) v(xcontrol.vmid) v(phase) "
-             "v(modulus2) v(modulus1) v(modulus0)", "rusage time", ".endc", ".end"]
+             f".model drive dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={LINE_EDGE_S:.6g} "
+             f"t_fall={LINE_EDGE_S:.6g}",
+             OPTIONS, ".option trtol=1", f".ic v(phase)={phase:.9g}", f".save {' '.join(SETTLING_SAVED)}", ".control",
+             f"tran {SETTLING_STEP_S:.6g} {stop:.9g} 0 {SETTLING_MAX_STEP_S:.6g}",
+             f"write settling.raw {' '.join(SETTLING_SAVED)}", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -829,6 +878,7 @@ def main():
         print(f"not locked: {'; '.join(reasons)}", file=sys.stderr)
 
     summary = {"corner": run.corner, "vdd": run.vdd, "ratio": RATIO, "reference_period": PERIOD, "close": CLOSE_S,
+               "pattern_cycles": PATTERN_CYCLES,
                "fit": dataclasses.asdict(fit), "settling": settle.values, "start_state": index,
                "transistor": {name: {key: value for key, value in result.items()} for name, result in results.items()},
                "step": step_record(agreement) | {"divider_delay_s": divider_delay}, "cpu_s": cpu}

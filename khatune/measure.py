@@ -107,6 +107,32 @@ def pair(reference, divider, period, start, stop, end):
     return Pairing(chosen[good], divider[first[good]], slips)
 
 
+def pattern_means(reference, errors, first, period, cycles):
+    """(starts, means) of the phase error over each whole run of cycles reference edges from the first edge at or after first.
+
+    reference and errors are a pairing's edges and phase errors. A run that misses an edge fails, and so does a
+    waveform that holds no whole run; a part run at the end is left out.
+    """
+    reference, errors = np.asarray(reference, dtype=float), np.asarray(errors, dtype=float)
+    if reference.ndim != 1 or reference.shape != errors.shape:
+        raise MeasureError(f"edges and errors differ in shape: {reference.shape} and {errors.shape}")
+    if not (period > 0 and cycles >= 1):
+        raise MeasureError("the period and the cycle count must be positive")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(errors))):
+        raise MeasureError("the edges or errors hold values that are not finite")
+    if np.any(np.diff(reference) <= 0):
+        raise MeasureError("edges are not in time order")
+    kept = reference >= first - period / 4
+    reference, errors = reference[kept], errors[kept]
+    count = len(reference) // cycles
+    if count == 0:
+        raise MeasureError(f"{len(reference)} paired edges follow {first:g} s, fewer than one run of {cycles}")
+    if np.any(np.abs(np.diff(reference[:count * cycles]) - period) > period / 4):
+        raise MeasureError("a reference cycle of the runs has no paired edge")
+    starts = reference[:count * cycles:cycles]
+    return starts, errors[:count * cycles].reshape(count, cycles).mean(axis=1)
+
+
 @dataclasses.dataclass
 class Lock:
     locked: bool

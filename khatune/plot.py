@@ -32,7 +32,14 @@ def lock_transient(folder, output, run_name=None):
     top.plot((time[shown] - close) * 1e6, vectors["v(vctrl)"][shown], linewidth=0.6)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
-    bottom.plot((pairing.reference - close) * 1e6, pairing.errors * 1e12, ".", markersize=2)
+    bottom.plot((pairing.reference - close) * 1e6, pairing.errors * 1e12, ".", markersize=2, color="tab:gray",
+                label="each reference cycle")
+    cycles = run["pattern_cycles"]
+    starts, means = measure.pattern_means(pairing.reference, pairing.errors, close, run["reference_period"], cycles)
+    span = cycles * run["reference_period"]
+    edges = np.append(starts, starts[-1] + span)
+    bottom.step((edges - close) * 1e6, np.append(means, means[-1]) * 1e12, where="post", color="tab:blue",
+                linewidth=1.2, label=f"mean over each fraction pattern ({cycles} cycles)")
     static = run["settling"]["static_phase_error_ps"]
     bottom.axhline(static, color="tab:red", linewidth=0.8, label=f"mean over the last two fraction patterns: {static:.0f} ps")
     bottom.set_ylabel("phase error (ps)")
