@@ -107,11 +107,12 @@ def pair(reference, divider, period, start, stop, end):
     return Pairing(chosen[good], divider[first[good]], slips)
 
 
-def pattern_means(reference, errors, first, period, cycles):
-    """(starts, means) of the phase error over each whole run of cycles reference edges from the first edge at or after first.
+def pattern_means(reference, errors, period, cycles):
+    """(centres, means) of the phase error over every run of cycles consecutive paired reference edges.
 
-    reference and errors are a pairing's edges and phase errors. A run that misses an edge fails, and so does a
-    waveform that holds no whole run; a part run at the end is left out.
+    reference and errors are a pairing's edges and phase errors, and the centre is the middle of each run's edges.
+    Over a whole fraction pattern the modulator's sawtooth averages out. A run that misses an edge fails, and so does
+    a waveform shorter than one run.
     """
     reference, errors = np.asarray(reference, dtype=float), np.asarray(errors, dtype=float)
     if reference.ndim != 1 or reference.shape != errors.shape:
@@ -120,17 +121,14 @@ def pattern_means(reference, errors, first, period, cycles):
         raise MeasureError("the period and the cycle count must be positive")
     if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(errors))):
         raise MeasureError("the edges or errors hold values that are not finite")
-    if np.any(np.diff(reference) <= 0):
-        raise MeasureError("edges are not in time order")
-    kept = reference >= first - period / 4
-    reference, errors = reference[kept], errors[kept]
-    count = len(reference) // cycles
-    if count == 0:
-        raise MeasureError(f"{len(reference)} paired edges follow {first:g} s, fewer than one run of {cycles}")
-    if np.any(np.abs(np.diff(reference[:count * cycles]) - period) > period / 4):
-        raise MeasureError("a reference cycle of the runs has no paired edge")
-    starts = reference[:count * cycles:cycles]
-    return starts, errors[:count * cycles].reshape(count, cycles).mean(axis=1)
+    if len(reference) < cycles:
+        raise MeasureError(f"{len(reference)} paired edges, fewer than one run of {cycles}")
+    if np.any(np.abs(np.diff(reference) - period) > period / 4):
+        raise MeasureError("a reference cycle has no paired edge, or the edges are out of order")
+    sums = np.concatenate([[0.0], np.cumsum(errors)])
+    means = (sums[cycles:] - sums[:-cycles]) / cycles
+    centres = (reference[cycles - 1:] + reference[:len(reference) - cycles + 1]) / 2
+    return centres, means
 
 
 @dataclasses.dataclass

@@ -34,18 +34,23 @@ def lock_transient(folder, output, run_name=None):
     top.grid(alpha=0.3)
     bottom.plot((pairing.reference - close) * 1e6, pairing.errors * 1e12, ".", markersize=2, color="tab:gray",
                 label="each reference cycle")
-    cycles = run["pattern_cycles"]
-    starts, means = measure.pattern_means(pairing.reference, pairing.errors, close, run["reference_period"], cycles)
-    span = cycles * run["reference_period"]
-    edges = np.append(starts, starts[-1] + span)
-    bottom.step((edges - close) * 1e6, np.append(means, means[-1]) * 1e12, where="post", color="tab:blue",
-                linewidth=1.2, label=f"mean over each fraction pattern ({cycles} cycles)")
-    static = run["settling"]["static_phase_error_ps"]
-    bottom.axhline(static, color="tab:red", linewidth=0.8, label=f"mean over the last two fraction patterns: {static:.0f} ps")
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time after loop close (µs)")
     bottom.grid(alpha=0.3)
-    bottom.legend(loc="upper right", fontsize=8)
+
+    # the pattern means sit within tens of ps of zero, so they get a scale of their own
+    cycles = run["pattern_cycles"]
+    centres, means = measure.pattern_means(pairing.reference, pairing.errors, run["reference_period"], cycles)
+    static = run["settling"]["static_phase_error_ps"]
+    right = bottom.twinx()
+    right.plot((centres - close) * 1e6, means * 1e12, color="tab:blue", linewidth=1.2,
+               label=f"mean over one fraction pattern ({cycles} cycles), right scale")
+    right.axhline(static, color="tab:red", linewidth=0.8,
+                  label=f"mean over the last two fraction patterns: {static:.0f} ps")
+    right.set_ylabel("pattern mean (ps)", color="tab:blue")
+    right.tick_params(axis="y", colors="tab:blue")
+    handles = bottom.get_legend_handles_labels()[0] + right.get_legend_handles_labels()[0]
+    right.legend(handles=handles, loc="lower right", fontsize=7)
     title = (f"Lock transient, {run['corner']}, N = {run['ratio']:.7f}, settling run\n"
              "detector, pump, filter, comparator and bias on transistors, ring and divider fitted")
     top.set_title(title + (f"\n{run_name}" if run_name else ""), fontsize=9)

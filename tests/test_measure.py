@@ -281,43 +281,47 @@ def test_truncated_or_garbled_step_runs_fail():
         measure.step_agreement(reference, divider, errors, 20e-9, 10e-9, 2e-6, 0.0, end)
 
 
-def pattern_errors(count, cycles, means):
-    """count reference edges 10 ns apart from 20 ns, each run of cycles a sawtooth around its own mean."""
+def pattern_errors(count, cycles, base):
+    """count reference edges 10 ns apart from 20 ns with a sawtooth of cycles edges around base."""
     reference = 20e-9 + np.arange(count) * 10e-9
-    saw = (np.arange(count) % cycles - (cycles - 1) / 2) * 1e-12
-    return reference, saw + np.repeat(means, cycles)[:count]
+    saw = (np.arange(count) % cycles - (cycles - 1) / 2) * 8e-12
+    return reference, saw + base
 
 
-def test_pattern_means_of_a_sawtooth():
-    means = np.array([900e-12, 300e-12, -40e-12, -20e-12])
-    reference, errors = pattern_errors(4 * 128 + 50, 128, np.append(means, 0))
-    starts, found = measure.pattern_means(reference, errors, 20e-9, 10e-9, 128)
-    assert found == pytest.approx(means, abs=1e-16)
-    assert starts == pytest.approx(20e-9 + np.arange(4) * 1280e-9, abs=1e-15)
-    # half the pattern gives the sawtooth's halves, not its mean
-    _, halves = measure.pattern_means(reference, errors, 20e-9, 10e-9, 64)
-    assert halves[0] == pytest.approx(900e-12 - 32e-12, abs=1e-16)
-    assert halves[1] == pytest.approx(900e-12 + 32e-12, abs=1e-16)
+def test_pattern_means_remove_the_sawtooth():
+    reference, errors = pattern_errors(400, 128, 30e-12)
+    centres, means = measure.pattern_means(reference, errors, 10e-9, 128)
+    assert len(means) == 400 - 127
+    assert means == pytest.approx(np.full(400 - 127, 30e-12), abs=1e-18)
+    assert centres[0] == pytest.approx(20e-9 + 63.5 * 10e-9, abs=1e-15)
+    # half the pattern leaves the sawtooth in
+    _, halves = measure.pattern_means(reference, errors, 10e-9, 64)
+    assert halves[0] == pytest.approx(30e-12 - 64 * 4e-12, abs=1e-18)
+    assert np.ptp(halves) > 400e-12
 
 
-def test_pattern_means_start_at_first():
-    reference, errors = pattern_errors(3 * 128, 128, np.array([500e-12, 100e-12, 0.0]))
-    starts, found = measure.pattern_means(reference, errors, reference[128], 10e-9, 128)
-    assert starts == pytest.approx([reference[128], reference[256]], abs=1e-15)
-    assert found == pytest.approx([100e-12, 0.0], abs=1e-16)
+def test_pattern_means_follow_a_settling_error_at_the_run_centre():
+    reference = 20e-9 + np.arange(300) * 10e-9
+    errors = 1e-12 * np.arange(300)
+    centres, means = measure.pattern_means(reference, errors, 10e-9, 128)
+    assert means[0] == pytest.approx(63.5e-12, abs=1e-18)
+    assert means[-1] == pytest.approx(235.5e-12, abs=1e-18)
+    assert centres == pytest.approx(20e-9 + (np.arange(len(means)) + 63.5) * 10e-9, abs=1e-15)
+    falling = measure.pattern_means(reference, errors[::-1], 10e-9, 128)[1]
+    assert falling[0] == pytest.approx(235.5e-12, abs=1e-18)
 
 
 def test_pattern_means_fail_on_bad_input():
-    reference, errors = pattern_errors(2 * 128, 128, np.array([100e-12, 0.0]))
+    reference, errors = pattern_errors(300, 128, 0.0)
     with pytest.raises(MeasureError):
-        measure.pattern_means(np.delete(reference, 60), np.delete(errors, 60), 20e-9, 10e-9, 128)
+        measure.pattern_means(np.delete(reference, 60), np.delete(errors, 60), 10e-9, 128)
     with pytest.raises(MeasureError):
-        measure.pattern_means(reference[:100], errors[:100], 20e-9, 10e-9, 128)
+        measure.pattern_means(reference[:100], errors[:100], 10e-9, 128)
     with pytest.raises(MeasureError):
-        measure.pattern_means(reference, errors[:-1], 20e-9, 10e-9, 128)
+        measure.pattern_means(reference, errors[:-1], 10e-9, 128)
     broken = errors.copy()
     broken[7] = np.nan
     with pytest.raises(MeasureError):
-        measure.pattern_means(reference, broken, 20e-9, 10e-9, 128)
+        measure.pattern_means(reference, broken, 10e-9, 128)
     with pytest.raises(MeasureError):
-        measure.pattern_means(reference[::-1], errors, 20e-9, 10e-9, 128)
+        measure.pattern_means(reference[::-1], errors, 10e-9, 128)
