@@ -1,6 +1,7 @@
 """Plots for the documentation, drawn from a run folder."""
 
 import argparse
+import io
 import json
 import sys
 from pathlib import Path
@@ -10,6 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 from khatune import measure, raw  # noqa: E402
 
@@ -55,7 +57,11 @@ def lock_transient(folder, output, run_name=None):
              "detector, pump, filter, comparator and bias on transistors, ring and divider fitted")
     top.set_title(title + (f"\n{run_name}" if run_name else ""), fontsize=9)
     figure.tight_layout()
-    figure.savefig(output)
+    # a palette image keeps the committed plot small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(output, optimize=True)
     return output
 
 
