@@ -401,3 +401,15 @@ The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, 
 - The ring, model and ring_carry benches start their ngspice runs at nice 10, so that the loop bench's single runs keep a whole core.
 - Each ngspice run of the kit's models holds about 350 to 450 MB. With the ring bench at six runs a corner beside the model's nine decks a corner, and a whole-loop run of 4.5 GB on the same machine, the machine ran out of its 23 GB during a CI run and the kernel stopped the whole-loop runs. The ring bench now keeps only v(osc) in memory and takes four runs a corner in CI.
 - Raising the ring bench's sweep step from 20 to 40 ps moved the frequency at band 0 by up to 1 % and a mid step by up to 22 %, and device bypass moved it by 0.27 %, so both were dropped. Static code lines driven through 1 kΩ in place of kit buffers saved only 15 % of a sweep's time and were dropped as well.
+
+### Loop bench time
+
+The loop bench took about 25 CPU-minutes a corner in the clean-clone CI run, and 724 s of CPU at tt on a loaded eight-core machine (commit e2cf324, schematic), of which the settling run took 404 s and the code search 120 s. The settling run held its step at 20 ps for the whole 5 µs, although it has no node faster than the 100 MHz reference. A longer step alone failed. The behavioural divider's edge was a tanh of the phase integrator, which ngspice evaluates only at its time points, so with a 200 ps maximum step each divider edge fell on whichever point came after the phase crossing, and the per-cycle phase error of the first microsecond moved by up to 470 ps. The truncation-error control did not shorten the step there, since the current through the edge scales its own tolerance, nor through the detector's and the buffers' edges, whose node charges lie below the default chgtol.
+
+- The divider's edges now come from a `d_osc` on the same rate as the phase integrator, through a `dac_bridge` into the kit buffer, so that each edge is an event at its own time, and the modulus is latched at that event. The deck runs with `trtol=1` and a 200 ps maximum step. Over the first microsecond at tt the per-cycle phase error moved by at most 5 ps (2.3 ps rms) against the same deck at a 20 ps step, and the run took 30 s of CPU against 71 s.
+- `d_osc` takes the rate that it sees at the operating point for its first edge, and there the modulators' lines are still unknown, which placed that edge 250 ps early. The rate is now held at its start value for the first 100 ps.
+- The code search restarted the ring from its operating point in each of 17 trials and counted 12 or 40 cycles after 8 ns. The ring's frequency still drifts by about 0.8 % over its first 20 ns, and twelve cycles are no whole number of divider periods, whose load pulls alternate ring periods by about 1 ps. The search is now one transient that stops for each trial (`stop when`, `alter`, `resume`), measures one or two whole divider periods after 2 ns, and waits 30 ns after a change of vctrl, whose follower settles over about 40 ns.
+
+With these changes the bench took 461 s of CPU at tt, 424 s at ss and 519 s at ff (commit 8a0f790, schematic, each run beside the three whole-loop runs). At tt the static phase error moved from −18.9 to −16.2 ps and the phase-step agreement from 9.1 to 8.6 % (both relative to the run's own start error), and the loop locked in both runs.
+
+The whole loop on transistors (`make loop-full`) kept every node of the core in memory, about 4.5 GB a run, and was stopped by the kernel beside a CI run. Its decks now save only the vectors that the bench reads, about 520 MB a run.
