@@ -404,7 +404,7 @@ The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, 
 
 ### Loop bench time
 
-The loop bench took about 25 CPU-minutes a corner in the clean-clone CI run, and 724 s of CPU at tt on a loaded eight-core machine (commit e2cf324, schematic), of which the settling run took 404 s and the code search 120 s. The settling run held its step at 20 ps for the whole 5 µs, although it has no node faster than the 100 MHz reference. A longer step alone failed. The behavioural divider's edge was a tanh of the phase integrator, which ngspice evaluates only at its time points, so with a 200 ps maximum step each divider edge fell on whichever point came after the phase crossing, and the per-cycle phase error of the first microsecond moved by up to 470 ps. The truncation-error control did not shorten the step there, since the current through the edge scales its own tolerance, nor through the detector's and the buffers' edges, whose node charges lie below the default chgtol.
+The loop bench took about 25 CPU-minutes a corner in the clean-clone CI run, and 724 s of CPU at tt on a loaded eight-core machine (commit e2cf324, schematic), of which the settling run took 404 s and the code search 120 s. The settling run held its step at 20 ps for the whole 5 µs, although it has no node faster than the 100 MHz reference. A longer step alone failed. The behavioural divider's edge was a tanh of the phase integrator, which ngspice evaluates only at its time points, so with a 200 ps maximum step each divider edge fell on whichever point came after the phase crossing, and the per-cycle phase error of the first microsecond moved by up to 470 ps. A 1 pF capacitor on the edge's node did not make the truncation-error control shorten the step there. The detector's and the buffers' node charges lie below the default chgtol as well, and with chgtol at 1e-16 the error still came to 46 ps rms.
 
 - The divider's edges now come from a `d_osc` on the same rate as the phase integrator, through a `dac_bridge` into the kit buffer, so that each edge is an event at its own time, and the modulus is latched at that event. The deck runs with `trtol=1` and a 200 ps maximum step. Over the first microsecond at tt the per-cycle phase error moved by at most 5 ps (2.3 ps rms) against the same deck at a 20 ps step, and the run took 30 s of CPU against 71 s.
 - `d_osc` takes the rate that it sees at the operating point for its first edge, and there the modulators' lines are still unknown, which placed that edge 250 ps early. The rate is now held at its start value for the first 100 ps.
