@@ -406,7 +406,7 @@ The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, 
 
 The loop bench took about 25 CPU-minutes a corner in the clean-clone CI run, and 724 s of CPU at tt on a loaded eight-core machine (commit e2cf324, schematic), of which the settling run took 404 s and the code search 120 s. The settling run held its step at 20 ps for the whole 5 µs, although it has no node faster than the 100 MHz reference. A longer step alone failed. The behavioural divider's edge was a tanh of the phase integrator, which ngspice evaluates only at its time points, so with a 200 ps maximum step each divider edge fell on whichever point came after the phase crossing, and the per-cycle phase error of the first microsecond moved by up to 470 ps. A 1 pF capacitor on the edge's node did not make the truncation-error control shorten the step there. The detector's and the buffers' node charges lie below the default chgtol as well, and with chgtol at 1e-16 the error still came to 46 ps rms.
 
-- The divider's edges now come from a `d_osc` on the same rate as the phase integrator, through a `dac_bridge` into the kit buffer, so that each edge is an event at its own time, and the modulus is latched at that event. The deck runs with `trtol=1` and a 200 ps maximum step. Over the first microsecond the per-cycle phase error moved by at most 5.8, 6.7 and 5.5 ps (2.2, 3.3 and 2.3 ps rms) at tt, ss and ff against the same deck at a 20 ps step, and the run took 29 to 39 s of CPU against 78 s. The margin is narrow on one side: with `trtol=2` the error came to 170 ps rms, while `trtol=0.5` gave 1.9 ps rms for 15 % more time.
+- The divider's edges now come from a `d_osc` on the same rate as the phase integrator, through a `dac_bridge` into the kit buffer, so that each edge is an event at its own time, and the modulus is latched at that event. The deck runs with `trtol=1` and a 200 ps maximum step. Over the first microsecond the per-cycle phase error moved by at most 7.6, 6.7 and 5.5 ps (2.5, 3.3 and 2.3 ps rms) at tt, ss and ff against the same deck at a 20 ps step, and the run took 30 to 39 s of CPU against 78 to 80 s. The margin is narrow on one side: with `trtol=2` the error came to 170 ps rms, while `trtol=0.5` gave 1.9 ps rms for 15 % more time.
 - `d_osc` takes the rate that it sees at the operating point for its first edge, and there the modulators' lines are still unknown, which placed that edge 250 ps early. The rate is now held at its start value for the first 100 ps.
 - The code search restarted the ring from its operating point in each of 17 trials and counted 12 or 40 cycles after 8 ns. The ring's frequency still drifts by about 0.8 % over its first 20 ns, and twelve cycles are no whole number of divider periods, whose load pulls alternate ring periods by about 1 ps. The search is now one transient that stops for each trial (`stop when`, `alter`, `resume`), measures one or two whole divider periods after 2 ns, and waits 30 ns after a change of vctrl, whose follower settles over about 40 ns.
 
