@@ -119,11 +119,15 @@ def setup(arguments):
     return Setup(folder, header, netlist, entry["vdd"], arguments.corner, float(entry["temp"]))
 
 
+STEP_NAMES = {"search": "code search", "blocks": "blocks deck", "settling": "settling run", "latency": "latency run",
+              "lagging": "transistor run lagging", "leading": "transistor run leading", "loop": "whole loop"}
+
+
 def progress(step, seconds=None):
     """A line to stderr as each step starts and ends, since the bench prints its figures only at the end."""
     stamp = time.strftime("%H:%M:%S")
     state = "started" if seconds is None else f"done, {seconds:.0f} s of CPU"
-    sys.stderr.write(f"loop {stamp} {step} {state}\n")
+    sys.stderr.write(f"loop {stamp} {STEP_NAMES.get(step, step)} {state}\n")
     sys.stderr.flush()
 
 
