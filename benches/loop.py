@@ -470,6 +470,8 @@ def settled(run, text, stop):
     time_axis = vectors["time"]
     if time_axis[-1] < stop * (1 - 1e-12):
         raise BenchError(f"the settling run ends at {time_axis[-1]:g} s, before {stop:g} s")
+    # ngspice's last point can fall a rounding error short of the stop that it was given
+    stop = min(stop, time_axis[-1])
     low, high = 0.3 * run.vdd, 0.7 * run.vdd
     reference = measure.rising_edges(time_axis, vectors["v(ref)"], low, high)
     divider = measure.rising_edges(time_axis, vectors["v(div)"], low, high)
@@ -747,13 +749,19 @@ def full_loop(run, fit, blocks, cpu):
     _, cpu["latency"] = ngspice(folder, transistor_deck(run, fit, 0, None, latency_stop, "latency", hold=True), "latency")
     first, buffer_delay = first_divider_edge(run, raw.read(folder / "latency.raw"))
     delay, reference_edge, close = placed(first, buffer_delay, START_ERROR_S)
-    stop = close + SETTLE_RUN_S
+    # the deck's stop, as written, since its last time point is that and not the unrounded sum
+    stop = float(f"{close + SETTLE_RUN_S:.9g}")
     _, cpu["loop"] = ngspice(folder, transistor_deck(run, fit, delay, close, stop, "loop", hold=True), "loop")
+    return whole_loop_figures(run, fit, blocks, folder, reference_edge, close, stop, cpu)
+
+
+def whole_loop_figures(run, fit, blocks, folder, reference_edge, close, stop, cpu):
     vectors = raw.read(folder / "loop.raw")
     check_operating_point(vectors, "v(xcore.xcontrol.vmid)", run, "whole loop")
     time_axis = vectors["time"]
     if time_axis[-1] < stop * (1 - 1e-12):
         raise BenchError(f"the whole loop ends at {time_axis[-1]:g} s, before {stop:g} s")
+    stop = min(stop, time_axis[-1])
     low, high = 0.3 * run.vdd, 0.7 * run.vdd
     reference = measure.rising_edges(time_axis, vectors["v(ref)"], low, high)
     divider = measure.rising_edges(time_axis, vectors["v(div)"], low, high)
