@@ -413,3 +413,5 @@ The loop bench took about 25 CPU-minutes a corner in the clean-clone CI run, and
 With these changes the bench took 461 s of CPU at tt, 424 s at ss and 519 s at ff (commit 8a0f790, schematic, each run beside the three whole-loop runs). At tt the static phase error moved from −18.9 to −16.2 ps and the phase-step agreement from 9.1 to 8.6 % (both relative to the run's own start error), and the loop locked in both runs.
 
 The whole loop on transistors (`make loop-full`) kept every node of the core in memory, about 4.5 GB a run, and was stopped by the kernel beside a CI run. Its decks now save only the vectors that the bench reads, about 520 MB a run.
+
+The first whole-loop runs with the smaller memory (commit e2cf324) ran to their end at tt and ss and then failed the check that they had reached their stop. The deck writes the stop to nine digits, a few fs short of the unrounded sum that the check used, and ngspice's last point can fall a rounding error short of the stop that it was given, after which the lock window ended past the waveform. The stop is now taken as the deck writes it, and the windows end at the last time point. The figures of those two runs were taken again from their own waveforms with the corrected code.
