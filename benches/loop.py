@@ -388,7 +388,7 @@ def behavioural_ring(fit, vdd, phase, rate):
 
 
 SETTLING_SAVED = ["v(ref)", "v(div)", "v(vctrl)", "v(vc1)", "v(xcontrol.cpout)", "v(xcontrol.vmid)", "v(phase)",
-                  "v(divider_model)", "v(modulus2)", "v(modulus1)", "v(modulus0)"]
+                  "v(modulus2)", "v(modulus1)", "v(modulus0)"]
 
 
 def settling_deck(run, fit, stop):
