@@ -438,6 +438,20 @@ The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, 
 - Each ngspice run of the kit's models holds about 350 to 450 MB. With the ring bench at six runs a corner beside the model's nine decks a corner, and a whole-loop run of 4.5 GB on the same machine, the machine ran out of its 23 GB during a CI run and the kernel stopped the whole-loop runs. The ring bench now keeps only v(osc) in memory and takes four runs a corner in CI.
 - Raising the ring bench's sweep step from 20 to 40 ps moved the frequency at band 0 by up to 1 % and a mid step by up to 22 %, and device bypass moved it by 0.27 %, so both were dropped. Static code lines driven through 1 kΩ in place of kit buffers saved only 15 % of a sweep's time and were dropped as well.
 
+### Loop bench time
+
+The loop bench took about 25 CPU-minutes a corner in the clean-clone CI run, and 724 s of CPU at tt on a loaded eight-core machine (commit e2cf324, schematic), of which the settling run took 404 s and the code search 120 s. The settling run held its step at 20 ps for the whole 5 µs, although it has no node faster than the 100 MHz reference. A longer step alone failed. The behavioural divider's edge was a tanh of the phase integrator, which ngspice evaluates only at its time points, so with a 200 ps maximum step each divider edge fell on whichever point came after the phase crossing, and the per-cycle phase error of the first microsecond moved by up to 470 ps. A 1 pF capacitor on the edge's node did not make the truncation-error control shorten the step there. The detector's and the buffers' node charges lie below the default chgtol as well, and with chgtol at 1e-16 the error still came to 46 ps rms.
+
+- The divider's edges now come from a `d_osc` on the same rate as the phase integrator, through a `dac_bridge` into the kit buffer, so that each edge is an event at its own time, and the modulus is latched at that event. The deck runs with `trtol=1` and a 200 ps maximum step. Over the first microsecond the per-cycle phase error moved by at most 7.6, 6.7 and 5.5 ps (2.5, 3.3 and 2.3 ps rms) at tt, ss and ff against the same deck at a 20 ps step, and the run took 30 to 39 s of CPU against 78 to 80 s. The margin is narrow on one side: with `trtol=2` the error came to 170 ps rms, while `trtol=0.5` gave 1.9 ps rms for 15 % more time.
+- `d_osc` takes the rate that it sees at the operating point for its first edge, and there the modulators' lines are still unknown, which placed that edge 250 ps early. The rate is now held at its start value for the first 100 ps.
+- The code search restarted the ring from its operating point in each of 17 trials and counted 12 or 40 cycles after 8 ns. The ring's frequency still drifts by about 0.8 % over its first 20 ns, and twelve cycles are no whole number of divider periods, whose load pulls alternate ring periods by about 1 ps. The search is now one transient that stops for each trial (`stop when`, `alter`, `resume`), measures one or two whole divider periods after 2 ns, and waits 30 ns after a change of vctrl, whose follower settles over about 40 ns.
+
+With these changes the bench took 461 s of CPU at tt, 424 s at ss and 519 s at ff (commit 8a0f790, schematic, each run beside the three whole-loop runs). At tt the static phase error moved from −18.9 to −16.2 ps and the phase-step agreement from 9.1 to 8.6 % (both relative to the run's own start error), and the loop locked in both runs.
+
+The whole loop on transistors (`make loop-full`) kept every node of the core in memory, about 4.5 GB a run, and was stopped by the kernel beside a CI run. Its decks now save only the vectors that the bench reads, about 520 MB a run.
+
+The first whole-loop runs with the smaller memory (commit e2cf324) ran to their end at tt and ss and then failed the check that they had reached their stop. The deck writes the stop to nine digits, a few fs short of the unrounded sum that the check used, and ngspice's last point can fall a rounding error short of the stop that it was given, after which the lock window ended past the waveform. The stop is now taken as the deck writes it, and the windows end at the last time point. The figures of those two runs were taken again from their own waveforms with the corrected code.
+
 ## Ring bench
 
 ### Ring bench over its CPU budget
