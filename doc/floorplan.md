@@ -9,7 +9,7 @@ The units of each mid and fine bit are spread along their bank rather than group
 | Cell | Devices | Pitch along its lines (µm) | Count | Rows |
 |---|---|---|---|---|
 | ring_stage | inverter and starve pair | 20 | 1 a stage | 3 stage rows, 20 µm apart |
-| ring_mim_unit | 7.95 µm MIM, switch, hold resistor | 9.2 | 3 a stage | in the stage rows |
+| ring_mim_unit | 7.4 µm MIM, switch, hold resistor | 8.65 | 3 a stage | in the stage rows |
 | ring_mid_unit | lvt nmos capacitor, switch, pull-up | 1.4 | 63 a stage | in the stage rows |
 | ring_fine_unit | lvt nmos capacitor, mim1 extension, switches, pull-ups | 1.4 | 255 array units and 3 dither cells | 3 rows of 86, 10 µm apart |
 | ring_line_driver | two inverters | 6 | 11 | at the array end |
@@ -29,17 +29,17 @@ Stage nodes, bias lines and pins run on metal2 above the unit straps. Code, fine
 
 ## Net loads
 
-The length of each net is the unit pitch times the number of units it passes, plus the runs between rows (20 µm between stage rows, 10 µm between fine rows). A stage node also runs to the next stage's input, 20 µm for s1 and s2 and 40 µm for s3, which returns to stage 1. For example, s1 passes its stage (20 µm), three MIM units (27.6 µm), 63 mid units (88.2 µm) and 258 fine units (361.2 µm), crosses the three fine rows (30 µm) and runs 20 µm to stage 2, which gives 547 µm. The bias lines pass the three stages and cross the stage rows to the mirrors. The loads are written as plain capacitors in the ring's schematic and are removed once the ring is drawn and extracted.
+The length of each net is the unit pitch times the number of units it passes, plus the runs between rows (20 µm between stage rows, 10 µm between fine rows). A stage node also runs to the next stage's input, 20 µm for s1 and s2 and 40 µm for s3, which returns to stage 1. For example, s1 passes its stage (20 µm), three MIM units (25.95 µm), 63 mid units (88.2 µm) and 258 fine units (361.2 µm), crosses the three fine rows (30 µm) and runs 20 µm to stage 2, which gives 545 µm. The bias lines pass the three stages and cross the stage rows to the mirrors. The loads are written as plain capacitors in the ring's schematic and are removed once the ring is drawn and extracted.
 
 | Net | Metal | Length (µm) | Load (fF) |
 |---|---|---|---|
-| s1 | metal2 | 547 | 97.4 |
-| s2 | metal2 | 156 | 27.7 |
-| s3 | metal2 | 176 | 31.3 |
+| s1 | metal2 | 545 | 97.0 |
+| s2 | metal2 | 154 | 27.4 |
+| s3 | metal2 | 174 | 31.0 |
 | nbias, pbias | metal2 | 110 | 19.6 each |
 | vctrl, iring, osc | metal2 | 10 | 1.8 each |
-| mim1 | metal1 | 486 | 84.1 |
-| mim0 | metal1 | 68 | 11.7 |
+| mim1 | metal1 | 483 | 83.6 |
+| mim0 | metal1 | 66 | 11.4 |
 | mid5 to mid0 | metal1 | 305 | 52.7 each |
 | lf7 to lf0, ld2 to ld0 | metal1 | 391 | 67.7 each |
 | fine7 to fine0, dith2 to dith0 | metal1 | 10 | 1.7 each |
