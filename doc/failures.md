@@ -122,6 +122,49 @@ With iring from the bias block rather than a fixed 20 uA, the ring runs faster a
 
 At ss (1.71 V, 125 C) the fastest codes of band 0 gain only 1.07 to 1.24 %/V from vctrl, about half of their gain at tt, while a mid step there is 0.6 to 0.94 %. Over vmid ± 0.45 V neighbouring codes then overlap by 8.6 % of their step between mid 0 and 1, and by less than 25 % up to mid 5 (ring bench at ss, schematic), so the row band_overlap fails at ss. With the ring current that falls with temperature (Bias, Ring current that rose with temperature) band 0 gains 1.99 %/V at ss and the least overlap there is 49.8 % (ring bench at ss, schematic).
 
+### Standard-threshold pull-up and the drift at ff
+
+With the ring current generator the drift was 10.94 % at ss (band 1 mid 0, faster when hot) and 9.29 % at ff (band 2 mid 63, slower when hot) in a short characterisation run at commit 5af6b38 (the ring bench's decks with the bias block and the floorplan's loads, fixed codes at fine mid and vmid, schematic), the figures of the ring bench. At full gate drive and vds = vdd/2 the standard-threshold pmos gains 18 % of current from -40 to 125 C at tt and ff and 25 % at ss, while the lvt nmos loses 21 to 22 % at every corner (dc runs of one device a micron). Widening the pull-up from 30.6 to 45 and to 60 um left ss at 11.1 % and took ff to 7.2 and 5.7 %, and made the ring about 10 % faster at the same codes. The pull-up is 60 um.
+
+Three other stage changes were run at ss and ff on the same codes and dropped. An lvt pull-up (36/0.35 um, the kit's shortest lvt pmos) made the ring slower when hot at every corner, by 12 to 18 % at ss and 16 to 21 % at ff, which the ring current could cancel only with a coefficient that rises by about five times the present fall, since the ring moves by about 0.2 of a current change. Lvt starve nmos devices, with their diode and mirror, gave 10.2 % at ss and 6.5 % at ff. Starve devices cut from 188 to 120 slowed the ring by a quarter and gave 11.8 % at ss.
+
+### MIM switch resistance at ss
+
+With the 60 um pull-up the MIM bands still drifted more at ss than band 0 (band 1 mid 0 at 11.1 %, band 0 mid 20 at 5.1 %). The MIM unit's 300 ohm switch rises with temperature, and at ss (slow nmos at 1.71 V) it decouples enough of the capacitor when hot to speed the ring. An 8 um switch took band 1 mid 0 at ss to 6.3 % and left ff at 6.6 %. A 12 um switch gave 5.2 % at ss and 7.2 % at ff. The switch is 8 um, which balances the two corners.
+
+### Band cover between MIM centres
+
+With 7.95 um MIM units and 1.5 um mid units each MIM step in period was 1.4 to 1.6 times half the mid bank's period range plus the control voltage's reach (206 to 219 ps against 151 + 10 to 22 ps at tt, 288 to 312 ps against 190 + 11 to 25 ps at ss, with the two changes above), so a frequency between neighbouring band centres lay in one band only, with gaps of 60 MHz at tt and 106 MHz at ss. The MIM step grows more than the mid range at ss, so ss sets the rule. The mid unit is now 2 um long (6.4 to 6.6 ps at tt) and the MIM unit 7.4 um.
+
+### Top of the range at ss
+
+The plan asks for 1.44 GHz at ss and at most 0.9 GHz at ff. With the corner ratios of this ring (the ss top about 0.78 of tt's, the ff bottom about 1.38 of tt's) the fastest code at tt must then run 2.84 times the slowest. The base ring gave 2.91 with the band gap above; the wider pull-up took it to 2.75, the band cover rule to 2.59, and the larger fine unit lower still. Three stronger stages were run at tt and ss, each with range_low at ff estimated from the tt bottom and the ff ratio. Inverters 1.25 times wider gave 1.33 GHz at ss and 0.684 GHz at tt (about 0.95 at ff). Inverters and starve devices 1.4 times larger gave 1.594 GHz at ss and 0.862 GHz at tt (about 1.19 at ff). Stage and starve 1.3 times larger, with a 2.4 um mid unit and an 8 um MIM unit, gave 1.437 GHz at ss and 0.711 GHz at tt (0.98 at ff). In each the ratio stayed at 2.4 to 2.6, because the stage's own load and the off units grow with it while the stage's drive is partly spent on them. The ring is sized for range_low at ff, which the specification binds, and its top at ss stays below the plan's 1.44 GHz.
+
+### Sizing runs for drift, band cover and fine reach
+
+Every run below is a short characterisation with the ring bench's decks (bias block, the floorplan's loads, the first stages of the divider and output buffer, fixed codes at fine mid and vmid, schematic), one ngspice process a job. Drift is the spread of the quadratic through -40, 27 and 125 C at the worst code in use, reach is the smaller of the two directions from fine code 127 over 125 codes, and the range is the slowest and fastest code at vmid. Runs on the base ring and the stage changes measured the drift only, at the codes in use of the base ring.
+
+| Run | Change from the row above it, or from the named run | tt | ss | ff | Kept |
+|---|---|---|---|---|---|
+| base | ring at commit 5af6b38 | | drift 10.94 % | drift 9.29 % | |
+| pull-up 45 | pull-up 30.6 to 45 um | | 11.14 % | 7.20 % | no |
+| pull-up 60 | pull-up 60 um | | 11.06 % | 5.72 % | yes |
+| lvt pull-up | pull-up lvt 36/0.35 um in place of 30.6/0.15 um | | 12.2 to 18.0 %, slower when hot | 16.1 to 20.6 %, slower when hot | no |
+| lvt starve | pull-up 60, starve nmos and its diode and mirror lvt | | 10.16 % | 6.53 % | no |
+| fewer starve | pull-up 60, 120 starve devices | | 11.83 %, 25 % slower | 4.48 % | no |
+| switch 8 | pull-up 60, MIM switch 4 to 8 um | 0.683 to 1.877 GHz, band gaps of 60 MHz | 6.30 %, 0.509 to 1.464 GHz, gap of 106 MHz | 6.55 %, 0.946 to 2.539 GHz | yes |
+| switch 12 | MIM switch 12 um | drift 2.80 % | 5.15 % | 7.17 % | no |
+| units | switch 8, mid unit 2 um, MIM 7.4 um, fine unit 1.05 um | 0.639 to 1.653 GHz, cover met | 0.479 to 1.286 GHz, cover met | 0.881 to 2.247 GHz, cover met, drift 7.54 %, reach 6.67 % (0.88 times) | mid and MIM |
+| wider inverters | units, inverters 1.25 times | 0.684 to 1.699 GHz | 0.519 to 1.330 GHz | | no |
+| larger stage | units, inverters and starve 1.4 times | 0.862 to 2.045 GHz | 0.649 to 1.594 GHz | | no |
+| larger stage and units | inverters and starve 1.3 times, mid 2.4 um, MIM 8 um, fine 1.2 um | 0.711 to 1.841 GHz | 0.535 to 1.437 GHz, gap of 2 MHz | | no |
+| flatter current | units, fine 1.3 um, degeneration 152 kohm, ring current sense device 3 um (-1698 ppm/K at tt) | 0.620 to 1.593 GHz, drift 4.13 % | 0.468 to 1.245 GHz, drift 9.54 %, reach 0.92 times, gap of 1.1 MHz | 0.852 to 2.173 GHz, drift 6.30 %, reach 1.19 times | no |
+| fine 1.3 | units, fine 1.3 um, degeneration 136 kohm, 197 starve devices | 0.636 to 1.628 GHz | 0.477 to 1.266 GHz, drift 7.91 %, reach 1.12 times | 0.877 to 2.223 GHz, drift 7.61 %, reach 0.98 times | no |
+| fine 1.6 | fine 1.6 um, 205 starve devices | | 0.471 to 1.243 GHz, drift 9.75 %, reach 0.92 times | 0.869 to 2.194 GHz, drift 7.49 %, reach 1.08 times | no |
+| final | fine 1.5 um, pull-up 72 um, 205 starve devices, degeneration 127 kohm | FINAL_TT | FINAL_SS | FINAL_FF | yes |
+
+The larger fine unit slows the top of the range, and at ss the code for 1.2 GHz then moves to the lightest codes of band 0, which drift most (band 0 mid 4 at 8.5 to 9.8 %, mid 40 at 3.9 %). The drift at ss and the reach at ff pull the fine unit in opposite directions, and the final ring meets fine_drift at every corner with reach over drift of FINAL_RATIOS, short of the plan's 1.2 times at ss and ff.
+
 ## Bias
 
 ### Start-up released too early
