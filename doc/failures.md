@@ -124,7 +124,7 @@ At ss (1.71 V, 125 C) the fastest codes of band 0 gain only 1.07 to 1.24 %/V fro
 
 ### Standard-threshold pull-up and the drift at ff
 
-With the ring current generator the drift was 10.94 % at ss (band 1 mid 0, faster when hot) and 9.29 % at ff (band 2 mid 63, slower when hot) in a short characterisation run at commit 5af6b38 (the ring bench's decks with the bias block and the floorplan's loads, fixed codes at fine mid and vmid, schematic), the figures of the ring bench. At full gate drive and vds = vdd/2 the standard-threshold pmos gains 18 % of current from -40 to 125 C at tt and ff and 25 % at ss, while the lvt nmos loses 21 to 22 % at every corner (dc runs of one device a micron). Widening the pull-up from 30.6 to 45 and to 60 um left ss at 11.1 % and took ff to 7.2 and 5.7 %, and made the ring about 10 % faster at the same codes. The pull-up is 60 um.
+With the ring current generator the drift was 10.94 % at ss (band 1 mid 0, faster when hot) and 9.29 % at ff (band 2 mid 63, slower when hot) in a short characterisation run at commit 5af6b38 (the ring bench's decks with the bias block and the floorplan's loads, fixed codes at fine mid and vmid, schematic), the figures of the ring bench. At full gate drive and vds = vdd/2 the standard-threshold pmos gains 18 % of current from -40 to 125 C at tt and ff and 25 % at ss, while the lvt nmos loses 21 to 22 % at every corner (dc runs of one device a micron). Widening the pull-up from 30.6 to 45 and to 60 um left ss at 11.1 % and took ff to 7.2 and 5.7 %, and made the ring about 10 % faster at the same codes. The pull-up was set to 60 um, and to 72 um once the larger fine unit had slowed the ring (table below).
 
 Three other stage changes were run at ss and ff on the same codes and dropped. An lvt pull-up (36/0.35 um, the kit's shortest lvt pmos) made the ring slower when hot at every corner, by 12 to 18 % at ss and 16 to 21 % at ff, which the ring current could cancel only with a coefficient that rises by about five times the present fall, since the ring moves by about 0.2 of a current change. Lvt starve nmos devices, with their diode and mirror, gave 10.2 % at ss and 6.5 % at ff. Starve devices cut from 188 to 120 slowed the ring by a quarter and gave 11.8 % at ss.
 
@@ -134,11 +134,11 @@ With the 60 um pull-up the MIM bands still drifted more at ss than band 0 (band 
 
 ### Band cover between MIM centres
 
-With 7.95 um MIM units and 1.5 um mid units each MIM step in period was 1.4 to 1.6 times half the mid bank's period range plus the control voltage's reach (206 to 219 ps against 151 + 10 to 22 ps at tt, 288 to 312 ps against 190 + 11 to 25 ps at ss, with the two changes above), so a frequency between neighbouring band centres lay in one band only, with gaps of 60 MHz at tt and 106 MHz at ss. The MIM step grows more than the mid range at ss, so ss sets the rule. The mid unit is now 2 um long (6.4 to 6.6 ps at tt) and the MIM unit 7.4 um.
+With 7.95 um MIM units and 1.5 um mid units each MIM step in period was 1.4 to 1.6 times half the mid bank's period range plus the control voltage's reach (206 to 219 ps against 151 + 10 to 22 ps at tt, 288 to 312 ps against 190 + 11 to 25 ps at ss, with the two changes above), so a frequency between neighbouring band centres lay in one band only, with gaps of 60 MHz at tt and 106 MHz at ss. The MIM step grows more than the mid range at ss, so ss sets the rule. The mid unit is now 2 um long and the MIM unit 7.4 um. With the final ring (last row of the table below) the mid unit is 6.0 to 6.3 ps at tt with steps of 0.40 to 0.92 %. The MIM steps are 175 to 192 ps at tt against half the mid range (190 to 197 ps) plus the control voltage's reach (10 to 19 ps). At ss the step from band 0 to band 1 is 252 ps against 245 ps plus 12 to 15 ps, while the slower steps (272 and 252 ps) exceed the rule by a few ps where both band centres lie below 0.9 GHz. Every frequency of 0.9 to 1.2 GHz between two band centres therefore lies in both bands at tt, ss and ff. At ss the margin is 2 MHz, between band 0's centre at 0.9526 GHz and band 1's top at 0.9546 GHz.
 
 ### Top of the range at ss
 
-The plan asks for 1.44 GHz at ss and at most 0.9 GHz at ff. With the corner ratios of this ring (the ss top about 0.78 of tt's, the ff bottom about 1.38 of tt's) the fastest code at tt must then run 2.84 times the slowest. The base ring gave 2.91 with the band gap above; the wider pull-up took it to 2.75, the band cover rule to 2.59, and the larger fine unit lower still. Three stronger stages were run at tt and ss, each with range_low at ff estimated from the tt bottom and the ff ratio. Inverters 1.25 times wider gave 1.33 GHz at ss and 0.684 GHz at tt (about 0.95 at ff). Inverters and starve devices 1.4 times larger gave 1.594 GHz at ss and 0.862 GHz at tt (about 1.19 at ff). Stage and starve 1.3 times larger, with a 2.4 um mid unit and an 8 um MIM unit, gave 1.437 GHz at ss and 0.711 GHz at tt (0.98 at ff). In each the ratio stayed at 2.4 to 2.6, because the stage's own load and the off units grow with it while the stage's drive is partly spent on them. The ring is sized for range_low at ff, which the specification binds, and its top at ss stays below the plan's 1.44 GHz.
+The plan asks for 1.44 GHz at ss and at most 0.9 GHz at ff. With the corner ratios of this ring (the ss top about 0.78 of tt's, the ff bottom about 1.38 of tt's) the fastest code at tt must then run 2.84 times the slowest. The base ring gave 2.91 with the band gap above; the wider pull-up took it to 2.75, the band cover rule to 2.59, and the larger fine unit lower still. Three stronger stages were run at tt and ss, each with range_low at ff estimated from the tt bottom and the ff ratio. Inverters 1.25 times wider gave 1.33 GHz at ss and 0.684 GHz at tt (about 0.95 at ff). Inverters and starve devices 1.4 times larger gave 1.594 GHz at ss and 0.862 GHz at tt (about 1.19 at ff). Stage and starve 1.3 times larger, with a 2.4 um mid unit and an 8 um MIM unit, gave 1.437 GHz at ss and 0.711 GHz at tt (0.98 at ff). In each the ratio stayed at 2.4 to 2.6, because the stage's own load and the off units grow with it while the stage's drive is partly spent on them. The ring is sized for range_low at ff, which the specification binds, and its top at ss stays below the plan's 1.44 GHz: the final ring (table below) runs from 0.887 GHz at ff to 1.244 GHz at ss, 3.7 % above range_high's 1.2 GHz, against 1.413 GHz for the base ring. An extracted ring that runs at 0.8 of the schematic would miss range_high.
 
 ### Sizing runs for drift, band cover and fine reach
 
@@ -161,9 +161,9 @@ Every run below is a short characterisation with the ring bench's decks (bias bl
 | flatter current | units, fine 1.3 um, degeneration 152 kohm, ring current sense device 3 um (-1698 ppm/K at tt) | 0.620 to 1.593 GHz, drift 4.13 % | 0.468 to 1.245 GHz, drift 9.54 %, reach 0.92 times, gap of 1.1 MHz | 0.852 to 2.173 GHz, drift 6.30 %, reach 1.19 times | no |
 | fine 1.3 | units, fine 1.3 um, degeneration 136 kohm, 197 starve devices | 0.636 to 1.628 GHz | 0.477 to 1.266 GHz, drift 7.91 %, reach 1.12 times | 0.877 to 2.223 GHz, drift 7.61 %, reach 0.98 times | no |
 | fine 1.6 | fine 1.6 um, 205 starve devices | | 0.471 to 1.243 GHz, drift 9.75 %, reach 0.92 times | 0.869 to 2.194 GHz, drift 7.49 %, reach 1.08 times | no |
-| final | fine 1.5 um, pull-up 72 um, 205 starve devices, degeneration 127 kohm | FINAL_TT | FINAL_SS | FINAL_FF | yes |
+| final | fine 1.5 um, pull-up 72 um, 205 starve devices, degeneration 127 kohm | 0.644 to 1.600 GHz, cover met, drift 2.85 %, reach 3.05 times, largest fine step 2.04 MHz | 0.485 to 1.244 GHz, cover met, drift 8.50 %, reach 1.05 times, 1.85 MHz | 0.887 to 2.190 GHz, cover met, drift 6.96 %, reach 1.10 times, 1.59 MHz | yes |
 
-The larger fine unit slows the top of the range, and at ss the code for 1.2 GHz then moves to the lightest codes of band 0, which drift most (band 0 mid 4 at 8.5 to 9.8 %, mid 40 at 3.9 %). The drift at ss and the reach at ff pull the fine unit in opposite directions, and the final ring meets fine_drift at every corner with reach over drift of FINAL_RATIOS, short of the plan's 1.2 times at ss and ff.
+The larger fine unit slows the top of the range, and at ss the code for 1.2 GHz then moves to the lightest codes of band 0, which drift most (band 0 mid 4 at 8.5 to 9.8 %, mid 40 at 3.9 %). The drift at ss and the reach at ff pull the fine unit in opposite directions, and the final ring meets fine_drift at every corner with reach over drift of 3.05, 1.05 and 1.10 at tt, ss and ff, short of the plan's 1.2 times at ss and ff. The final row is from commit 49c18f9.
 
 ## Bias
 
@@ -192,6 +192,8 @@ The first generator was the usual threshold-referenced source, with the follower
 ### Ring drift at a fixed current differs between corners
 
 The ring_current_sweep runs (schematic) hold the ring at a fixed iring of 16 and 24 uA at -40, 27 and 125 C on the codes in use at each corner. The frequency moves by 0.25 to 0.28 of a current change at -40 C, 0.18 to 0.21 at 27 C and 0.12 to 0.15 at 125 C. At 20 uA the ring alone drifts by 3.8 to 10.6 % at tt, 7.6 to 18.1 % at ss and 2.1 to 3.8 % at ff, and the mid 0 code of a band drifts most. The linear coefficient that best cancels the worst code is -2100 ppm/K at tt, -3550 ppm/K at ss and -150 ppm/K at ff, and even then the spread between codes leaves 3.4, 4.8 and 3.4 %. No single coefficient meets the fine reach at all three corners. The best common one lies near -1900 to -2000 ppm/K, where the generator was sized, and at -2000 ppm/K the sweep leaves 3.7, 10.5 and 9.1 %.
+
+The generator was left at about -1900 ppm/K, and the ring's stage was changed instead (Ring oscillator, Standard-threshold pull-up and the drift at ff, MIM switch resistance at ss), which holds the drift within 9 % at every corner. A sense device of 3 um in place of 6 um, with the resistor retuned to 497 um, flattened the generator to -1698 ppm/K at tt (bias_grid on a scratch copy, schematic) and took the drift at ss to 9.54 %, so it was not kept.
 
 ### Core current blended into the ring current
 
@@ -409,7 +411,7 @@ The ring decks stepped vctrl once through five levels from vmid − 0.45 V to vm
 
 ### Retry band at the top of the range at ff
 
-With the ring current generator the ring runs faster at ff and −40 °C, and band 1's slowest code reaches only 1.2204 GHz at vmid and 1.2041 GHz at vmid − 0.45 V (ring bench at commit ec92c3c, schematic). The logic bench's case retry_after_failed_band takes the first channel between two band centres, which at ff is N = 12, forces the first band (2) to fail and retries on band 1, which cannot come down to 1.2 GHz, so the lock flag is never set and the model bench counts the case as 200 µs (`benches/model.py --corner ff` at commit a8e7cb3). Only band 2 reaches that channel at ff. Not fixed yet: band 1 needs a slower bottom at ff (a heavier top mid bit on the fast bands, or less current from the generator at −40 °C), and the row lock_time is pending.
+With the ring current generator the ring runs faster at ff and −40 °C, and band 1's slowest code reaches only 1.2204 GHz at vmid and 1.2041 GHz at vmid − 0.45 V (ring bench at commit ec92c3c, schematic). The logic bench's case retry_after_failed_band takes the first channel between two band centres, which at ff is N = 12, forces the first band (2) to fail and retries on band 1, which cannot come down to 1.2 GHz, so the lock flag is never set and the model bench counts the case as 200 µs (`benches/model.py --corner ff` at commit a8e7cb3). Only band 2 reaches that channel at ff. Not fixed yet: band 1 needs a slower bottom at ff (a heavier top mid bit on the fast bands, or less current from the generator at −40 °C), and the row lock_time is pending. The ring sized for band cover (Ring oscillator, Band cover between MIM centres) brings band 1's slowest code at ff to 1.1315 GHz at vmid and 1.1129 GHz at vmid − 0.45 V, so 1.2 GHz lies in bands 1 and 2 there (characterisation run at commit 49c18f9, schematic). The model bench has not been run on that ring.
 
 ## Control logic
 
