@@ -165,6 +165,23 @@ Every run below is a short characterisation with the ring bench's decks (bias bl
 
 The larger fine unit slows the top of the range, and at ss the code for 1.2 GHz then moves to the lightest codes of band 0, which drift most (band 0 mid 4 at 8.5 to 9.8 %, mid 40 at 3.9 %). The drift at ss and the reach at ff pull the fine unit in opposite directions, and the final ring meets fine_drift at every corner with reach over drift of 3.05, 1.05 and 1.10 at tt, ss and ff, short of the plan's 1.2 times at ss and ff. The final row is from commit 49c18f9.
 
+The ring bench at commit 49c18f9 (`KHATUNE_RING_JOBS=2 python3 benches/ring.py --corner C`, schematic) gives:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Slowest code at vmid | 0.6441 GHz | 0.4845 GHz | 0.8871 GHz |
+| Fastest code at vmid, fine at mid | 1.6000 GHz | 1.2441 GHz | 2.1902 GHz |
+| Least overlap of neighbouring mid codes | 106.4 % | 88.8 % | 92.9 % |
+| Largest fine step | 1.859 MHz | 1.880 MHz | 1.707 MHz |
+| Largest carry error | 0.33 LSB | 0.34 LSB | 0.39 LSB |
+| Drift with the bias block | 2.85 % | 8.52 % | 6.97 % |
+| Least fine reach from mid code | 8.22 % | 8.63 % | 7.68 % |
+| Fine reach over drift | 3.053 | 1.044 | 1.101 |
+| Dither cell against the mean LSB | 7.66 % | 7.97 % | 10.87 % |
+| Worst segment settling | 281 ppm | 741 ppm | 478 ppm |
+
+The dither figure is of the size of the segments' settling over one count window, so it does not resolve the cells' match.
+
 ## Bias
 
 ### Start-up released too early
