@@ -180,7 +180,7 @@ The ring bench at commit 49c18f9 (`KHATUNE_RING_JOBS=2 python3 benches/ring.py -
 | Dither cell against the mean LSB | 7.66 % | 7.97 % | 10.87 % |
 | Worst segment settling | 281 ppm | 741 ppm | 478 ppm |
 
-The dither figure is of the size of the segments' settling over one count window, so it does not resolve the cells' match.
+A dither figure of 8 to 11 % of an LSB stands for 60 to 80 ppm of frequency, a fraction of the worst segment settling in the same runs, so it may be settling rather than the cells' match. The plan's 2 % was not resolved here, and the ring_carry deck, which measures the dither step as a time step, was not run on this ring.
 
 ## Bias
 
