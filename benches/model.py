@@ -108,6 +108,10 @@ def main():
         found = params["checks"]["steps"][case]
         print(f"fine_step_error_pct_{case}_mid{found['mid']} = {error:.4f}")
     print(f"fine_step_error_pct = {worst_step:.4f}")
+    repeats = params["checks"]["step_repeats"]
+    for mim, found in repeats.items():
+        print(f"fine_step_repeat_pct_band{mim}_mid{found['mid']} = {found['error_pct']:.4f}")
+    print(f"fine_step_repeat_pct = {fit.worst([found['error_pct'] for found in repeats.values()]):.4f}")
     for case, found in params["checks"]["steps"].items():
         if case.endswith("_frequency"):
             print(f"model_frequency_error_pct_{case[:-10]}_mid{found['mid']} = "

@@ -351,3 +351,19 @@ def test_one_band_params_survive_the_file(tmp_path):
     save_params(params, tmp_path / "band.json")
     again = load_params(tmp_path / "band.json")
     assert model_frequency(again, 0.9, 130, 1) == pytest.approx(BAND["frequency_hz"], rel=1e-9)
+
+
+def test_step_repeat_gives_the_second_step_against_the_first():
+    base = 1e-9
+    periods = {"fine0": base, "fine1": base + 0.7e-12, "fine0_repeat": base + 1e-15,
+               "fine1_repeat": base + 1e-15 + 0.714e-12}
+    assert fit.step_repeat(periods) == pytest.approx(2.0, abs=0.02)
+    periods["fine0"], periods["fine1"] = periods["fine0_repeat"], periods["fine1_repeat"]
+    periods["fine0_repeat"], periods["fine1_repeat"] = base, base + 0.7e-12
+    assert fit.step_repeat(periods) == pytest.approx(-1.96, abs=0.02)
+    periods["fine1_repeat"] = base - 0.7e-12
+    with pytest.raises(fit.FitError):
+        fit.step_repeat(periods)
+    del periods["fine1_repeat"]
+    with pytest.raises(KeyError):
+        fit.step_repeat(periods)

@@ -73,10 +73,11 @@ def ring_has_dither():
 CODE_LINES = (["mim1", "mim0"] + [f"mid{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(7, -1, -1)]
               + ["dith2", "dith1", "dith0"])
 # every hold of a kind is counted over the same edges from its own operating point; the fine bits and the cell sum
-# to the carries' steps, so they take twice the time points and periods of the rest
+# to the carries' steps, so they take four times the time points of the rest. At 80 points a period single edges
+# still scatter by about 20 fs between codes, some 3% of one array step, while at 160 they agree within 2 fs.
 HOLD_SKIP = 2
-PRECISE_PERIODS = 4
-PRECISE_POINTS = 80
+PRECISE_PERIODS = 2
+PRECISE_POINTS = 160
 COARSE_PERIODS = 2
 COARSE_POINTS = 40
 SWITCH_POINTS = 40
@@ -105,6 +106,8 @@ class Hold:
     precise: bool = False
     # longest period expected, against the centre's
     slower: float = 1.05
+    # time step against the kind's own, for a repeated hold on a shifted grid
+    step_scale: float = 1.0
 
 
 def code_levels(mim, mid, fine, dith):
@@ -134,12 +137,15 @@ def fit_holds(vmid):
 
 # the array's step at code c is taken between codes c - 1 and c
 CHECK_CODES = (1, 32, 64, 128, 253)
+# the code 1 pair is held again on a grid 0.07% finer, whose step shows the checks' own scatter
+REPEAT_STEP_SCALE = 1 / 1.0007
 
 
 def check_holds(mid, vmid):
     """Array steps at both ends and at three carries, and one cell, at one mid code; none of them is a fit code."""
     codes = sorted({code - 1 for code in CHECK_CODES} | set(CHECK_CODES))
     holds = [Hold(mid, code, 1, vmid, f"fine{code}", True, 1.15 if code > 200 else 1.05) for code in codes]
+    holds += [Hold(mid, code, 1, vmid, f"fine{code}_repeat", True, step_scale=REPEAT_STEP_SCALE) for code in (0, 1)]
     return holds + [Hold(mid, 128, 2, vmid, "cell", True, 1.05)]
 
 
@@ -202,7 +208,7 @@ def hold_deck(run, mim, holds, period, name):
     for index, hold in enumerate(holds):
         levels = code_levels(mim, hold.mid, hold.fine, hold.dith)
         lines += alter_code(levels, run.vdd, previous) + [f"alter vvctrl dc = {hold.vctrl:.6g}"]
-        step = period / (PRECISE_POINTS if hold.precise else COARSE_POINTS)
+        step = period / (PRECISE_POINTS if hold.precise else COARSE_POINTS) * hold.step_scale
         lines += run_lines(step, hold_stop(hold, period), f"{name}_{index:02d}.raw")
         previous = levels
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -269,7 +275,8 @@ def check_deck(run, mim, mid, holds, period, switching, name):
     for index, hold in enumerate(holds):
         levels = code_levels(mim, hold.mid, hold.fine, hold.dith)
         lines += alter_code(levels, run.vdd, previous) + [f"alter vvctrl dc = {hold.vctrl:.6g}"]
-        lines += run_lines(period / PRECISE_POINTS, hold_stop(hold, period), f"{name}_{index:02d}.raw")
+        lines += run_lines(period / PRECISE_POINTS * hold.step_scale, hold_stop(hold, period),
+                           f"{name}_{index:02d}.raw")
         previous = levels
     # the divider is reset while the ring starts, so that it counts from a known state
     lines += [f"alter vvctrl dc = {run.vdd / 2:.6g}",

@@ -171,6 +171,15 @@ def step_checks(params, mim, mid, periods, scale):
     return found
 
 
+def step_repeat(periods):
+    """The code 1 step held again on a shifted grid, against the first, in %."""
+    first = 1 / periods["fine0"] - 1 / periods["fine1"]
+    again = 1 / periods["fine0_repeat"] - 1 / periods["fine1_repeat"]
+    if not (first > 0 and again > 0):
+        raise FitError(f"a code 1 step does not slow the ring: {first:g} and {again:g} Hz")
+    return 100 * (again / first - 1)
+
+
 # detector
 
 def pulses_of(time, value, vdd):
@@ -456,11 +465,12 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         texts[f"checks{mim}"] = (holds, period, switching,
                                  decks.check_deck(run, mim, mid, holds, period, switching, f"checks{mim}"))
     simulate({name: entry[-1] for name, entry in texts.items()})
-    steps, step_figures, delays = {}, {}, []
+    steps, step_figures, repeats, delays = {}, {}, {}, []
     for mim, mid in codes.items():
         holds, period, switching, _ = texts[f"checks{mim}"]
         periods = decks.hold_periods(run.folder, f"checks{mim}", holds, period, run.vdd)
         step_figures |= step_checks(first, mim, mid, periods, settled[mim][1])
+        repeats[mim] = {"mid": mid, "error_pct": step_repeat(periods)}
         found = decks.switch_read(run.folder / f"checks{mim}_switch.raw", switching, run.vdd)
         edges, counts = found.divider_counts
         if edges != counts * (8 + decks.DIVIDER_P):
@@ -474,7 +484,8 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
 
     source = f"model bench at {run.corner}, checks{'/'.join(str(mim) for mim in codes)}"
     params = ring_params(run, bands, blocks, float(np.median(delays)), steps, source)
-    params["checks"] = {"ring": ring_checks, **blocks["checks"], "steps": step_figures, "time_steps": steps,
+    params["checks"] = {"ring": ring_checks, **blocks["checks"], "steps": step_figures,
+                        "step_repeats": repeats, "time_steps": steps,
                         "divider_delay_spread_s": float(np.ptp(delays))}
     params["run"] = {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began,
                      "deck_cpu_s": cpu}
