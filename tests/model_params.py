@@ -18,6 +18,7 @@ def synthetic(**changes):
                  "fine_weight_s": [[FINE_STEP_S * 2 ** bit for bit in range(8)]] * 4,
                  "dither_weight_s": [FINE_STEP_S] * 4, "period_centre_s": [PERIOD_S * scale for scale in (1.3, 1.0, 0.8, 0.65)],
                  "period_curvature_per_s": [0.0] * 4, "fine_curvature_per_s": [0.0] * 4,
+                 "fine_cubic_per_s2": [0.0] * 4,
                  "fine_mid_coupling_per_s": [0.0] * 4, "vctrl_gain": [[KVCO_PER_V, 0.0]] * 4, "vctrl_span_v": 0.45,
                  "dither_port": False, "temp_fit_c": 27.0, "drift_per_c": 0.0, "carry_step_s": 0.0,
                  "dither_toggle_step_s": 0.0},

@@ -32,7 +32,7 @@ def square(time, edges_up, edges_down):
 # ring
 
 def hold_periods(holds, base, mid, fine, cell, gain, curvature=0.0, coarse_offset=0.0, fine_curvature=0.0,
-                 coupling=0.0):
+                 coupling=0.0, fine_cubic=0.0):
     """Periods of the holds for exact banks on the model's law, the vctrl gain applied on the frequency; the coarse
     holds read coarse_offset longer, as a coarser time step would."""
     centre = base + cell + mid[5] + fine[7]
@@ -42,7 +42,7 @@ def hold_periods(holds, base, mid, fine, cell, gain, curvature=0.0, coarse_offse
         mid_load = sum(weight for bit, weight in enumerate(mid) if hold.mid >> bit & 1)
         period = base + load + mid_load
         period += curvature * (period - centre) ** 2 + fine_curvature * (load - fine[7] - cell) ** 2
-        period += coupling * (load - fine[7] - cell) * (mid_load - mid[5])
+        period += coupling * (load - fine[7] - cell) * (mid_load - mid[5]) + fine_cubic * (load - fine[7] - cell) ** 3
         dv = hold.vctrl - 0.9
         found[hold.label] = period / (1 + gain[0] * dv + gain[1] * dv * dv) + (0 if hold.precise else coarse_offset)
     return found
@@ -93,6 +93,27 @@ def test_ring_band_recovers_both_curvatures_and_the_carries_under_them():
     linear = fit.ring_band(hold_periods(decks.fit_holds(0.9), 0.55e-9, mid, fine, 0.7e-12, [0.025, 0]))
     assert linear["fine_curvature"] == pytest.approx(0, abs=1e6)
     assert linear["coupling"] == pytest.approx(0, abs=1e6)
+    assert linear["fine_cubic"] == pytest.approx(0, abs=1e14)
+
+
+def test_ring_band_recovers_the_fine_cubic_and_its_steps_at_the_ends():
+    mid = [5.7e-12 * 2 ** bit for bit in range(6)]
+    fine = [0.7e-12 * 2 ** bit for bit in range(8)]
+    periods = hold_periods(decks.fit_holds(0.9), 0.55e-9, mid, fine, 0.7e-12, [0.025, 0], curvature=-1.2e8,
+                           fine_curvature=-8e8, coupling=5e8, fine_cubic=1e18)
+    band = fit.ring_band(periods)
+    assert band["fine_cubic"] == pytest.approx(1e18, rel=0.01)
+    assert band["fine_curvature"] == pytest.approx(-8e8, rel=0.01)
+    assert band["fine"] == pytest.approx(fine, rel=1e-4)
+    flipped = fit.ring_band(hold_periods(decks.fit_holds(0.9), 0.55e-9, mid, fine, 0.7e-12, [0.025, 0],
+                                         fine_curvature=-8e8, fine_cubic=-1e18))
+    assert flipped["fine_cubic"] == pytest.approx(-1e18, rel=0.01)
+
+
+def test_end_terms_need_ends_on_both_sides():
+    assert fit.end_terms([-1.02e-10, 1.0e-10], [-1e-10, 1e-10]) == pytest.approx((-1e8, 1e18), rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.end_terms([1e-10, 2e-10], [1e-10, 2e-10])
 
 
 def test_ring_band_sees_a_doubled_step_and_a_swapped_vctrl():

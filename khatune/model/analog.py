@@ -81,6 +81,7 @@ class Analog:
         self.centre = np.asarray(ring["period_centre_s"], dtype=float)
         self.curvature = np.asarray(ring["period_curvature_per_s"], dtype=float)
         self.fine_curvature = np.asarray(ring["fine_curvature_per_s"], dtype=float)
+        self.fine_cubic = np.asarray(ring["fine_cubic_per_s2"], dtype=float)
         self.coupling = np.asarray(ring["fine_mid_coupling_per_s"], dtype=float)
         pump = params["pump"]
         self.pump_v = np.asarray(pump["v"], dtype=float)
@@ -95,7 +96,7 @@ class Analog:
         """Ring frequency at vctrl = vmid and the fit temperature."""
         return kernel.code_frequency(mim, mid, fine, dith, self.base, self.mid_weight, self.fine_weight,
                                      self.dith_weight, self.centre, self.curvature, self.fine_curvature,
-                                     self.coupling)
+                                     self.fine_cubic, self.coupling)
 
     def set_voltages(self, vctrl, vc1, vin=None):
         self.state[kernel.VCTRL] = vctrl
@@ -114,7 +115,8 @@ class Analog:
         out = np.zeros((count, kernel.OUT_SIZE))
         samples = np.zeros((count, self.samples_per_cycle))
         kernel.run_cycles(self.state, codes, temps, self.scalars, self.base, self.mid_weight, self.fine_weight,
-                          self.dith_weight, self.centre, self.curvature, self.fine_curvature, self.coupling,
+                          self.dith_weight, self.centre, self.curvature, self.fine_curvature, self.fine_cubic,
+                          self.coupling,
                           self.vctrl_gain,
                           self.pump_v, self.pump_up, self.pump_dn, self.rates, self.vectors, self.inverses, edges, out,
                           samples)

@@ -37,11 +37,12 @@ class FitError(RuntimeError):
 
 # ring
 
-def linear_load(change, curvature):
-    """The linear load y whose change of period is y + curvature y²."""
-    if curvature == 0:
-        return change
-    return 2 * change / (1 + np.sqrt(1 + 4 * curvature * change))
+def linear_load(change, curvature, cubic=0.0):
+    """The linear load y whose change of period is y + curvature y² + cubic y³."""
+    y = change if curvature == 0 else 2 * change / (1 + np.sqrt(1 + 4 * curvature * change))
+    for _ in range(4):
+        y -= (y + curvature * y ** 2 + cubic * y ** 3 - change) / (1 + 2 * curvature * y + 3 * cubic * y ** 2)
+    return y
 
 
 def end_curvature(changes, linear, other=0.0):
@@ -51,15 +52,26 @@ def end_curvature(changes, linear, other=0.0):
     return float(np.sum(excess * y ** 2) / np.sum(y ** 4))
 
 
+def end_terms(changes, linear, other=0.0):
+    """Curvature q and cubic r with changes = y + (q + other) y² + r y³ exactly at two linear loads y of either
+    sign."""
+    y = np.array(linear, dtype=float)
+    if y.shape != (2,) or not y[0] * y[1] < 0:
+        raise FitError(f"the fine range's ends {y} do not lie on both sides of its centre")
+    excess = np.array(changes) - y - other * y ** 2
+    curvature, cubic = np.linalg.solve(np.column_stack([y ** 2, y ** 3]), excess)
+    return float(curvature), float(cubic)
+
+
 def ring_band(periods, scale=1.0):
     """Period base, bank weights, curvatures and vctrl gain of one MIM band from its holds' periods, each code against
     the centre hold of its own kind. scale takes every period from the holds' edges to the settled ring.
 
     The period follows the linear load P of the set bits and cells as P + c (P - P_centre)² + k (L - L_centre)²
-    + g (L - L_centre)(M - M_centre), L being the load of the array and the cells alone and M that of the mid bits.
-    Each weight is taken from its change on that law (bit 6 from the 63/64 carry, bit 7 from the 127/128 carry), c
-    and k from the ends of the mid and fine ranges, three times over, and g from the array's ends at both ends of the
-    mid range.
+    + h (L - L_centre)³ + g (L - L_centre)(M - M_centre), L being the load of the array and the cells alone and M
+    that of the mid bits. Each weight is taken from its change on that law (bit 6 from the 63/64 carry, bit 7 from
+    the 127/128 carry), c from the ends of the mid range and k and h from both ends of the fine range, three times
+    over, and g from the array's ends at both ends of the mid range.
     """
     periods = {label: value * scale for label, value in periods.items()}
     precise = {hold.label for hold in decks.fit_holds(0.0) if hold.precise}
@@ -68,22 +80,23 @@ def ring_band(periods, scale=1.0):
         centre = periods["centre"] if label in precise else periods["centre_coarse"]
         return float(periods[label] - centre)
 
-    curvature = fine_curvature = 0.0
+    curvature = fine_curvature = fine_cubic = 0.0
     fine = None
     for _ in range(3):
         load = curvature + fine_curvature
         # bit 6 from its own carry, whose two codes sit on the curved law about L_centre - 38 ps at tt
         spread = 0.0 if fine is None else sum(fine[:7]) - 2 * fine[7]
-        bits = [linear_load(change(f"fine{128 + (1 << bit)}"), load) for bit in range(6)]
-        bits.append(sum(bits) + (change("fine64") - change("fine63")) / (1 + load * spread))
-        fine = bits + [sum(bits) - linear_load(change("fine127"), load)]
-        cell = linear_load(change("cell"), load)
+        bits = [linear_load(change(f"fine{128 + (1 << bit)}"), load, fine_cubic) for bit in range(6)]
+        bits.append(sum(bits) + (change("fine64") - change("fine63"))
+                    / (1 + load * spread + 0.75 * fine_cubic * spread ** 2))
+        fine = bits + [sum(bits) - linear_load(change("fine127"), load, fine_cubic)]
+        cell = linear_load(change("cell"), load, fine_cubic)
         mid = [linear_load(change(f"mid{32 + (1 << bit)}"), curvature) for bit in range(5)]
         mid.append(sum(mid) - linear_load(change("mid31"), curvature))
         ends = {"mid0": -mid[5], "mid63": sum(mid[:5]), "fine0": -fine[7], "fine255": sum(fine[:7])}
         curvature = end_curvature([change("mid0"), change("mid63")], [ends["mid0"], ends["mid63"]])
-        fine_curvature = end_curvature([change("fine0"), change("fine255")], [ends["fine0"], ends["fine255"]],
-                                       curvature)
+        fine_curvature, fine_cubic = end_terms([change("fine0"), change("fine255")],
+                                               [ends["fine0"], ends["fine255"]], curvature)
     centre_period = float(periods["centre"])
     base = centre_period - mid[5] - fine[7] - cell
 
@@ -92,7 +105,8 @@ def ring_band(periods, scale=1.0):
 
     def uncoupled(label):
         load, mid_load = crossed[label]
-        return load + mid_load + curvature * (load + mid_load) ** 2 + fine_curvature * load ** 2
+        return (load + mid_load + curvature * (load + mid_load) ** 2 + fine_curvature * load ** 2
+                + fine_cubic * load ** 3)
 
     products = np.array([load * mid_load for load, mid_load in crossed.values()])
     excess = np.array([change(label) - uncoupled(label) for label in crossed])
@@ -106,14 +120,17 @@ def ring_band(periods, scale=1.0):
 
     def model(label):
         y = ends[label]
-        return y + (curvature + (fine_curvature if label.startswith("fine") else 0.0)) * y ** 2
+        if label.startswith("fine"):
+            return y + (curvature + fine_curvature) * y ** 2 + fine_cubic * y ** 3
+        return y + curvature * y ** 2
 
     checks = {f"{label}_error_pct": 100 * (model(label) / change(label) - 1) for label in ends}
     checks |= {f"{label}_error_pct": 100 * ((uncoupled(label) + coupling * np.prod(crossed[label])) / change(label) - 1)
                for label in crossed}
     checks["step_centres_ppm"] = 1e6 * (periods["centre_coarse"] / periods["centre"] - 1)
     return {"base": base, "mid": mid, "fine": fine, "cell": cell, "gain": [float(gain1), float(gain2)],
-            "curvature": curvature, "fine_curvature": fine_curvature, "coupling": coupling,
+            "curvature": curvature, "fine_curvature": fine_curvature, "fine_cubic": fine_cubic,
+            "coupling": coupling,
             "centre_period": centre_period,
             "checks": checks, "centre_hz": 1 / centre_period}
 
@@ -350,6 +367,7 @@ def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator, car
             "period_centre_s": one(period),
             "period_curvature_per_s": one(0.0),
             "fine_curvature_per_s": one(0.0),
+            "fine_cubic_per_s2": one(0.0),
             "fine_mid_coupling_per_s": one(0.0),
             "source": f"band {mim} alone, fitted at mid {int(band['mid'])} around array code {int(band['array'])}; "
                       "the base holds that mid code, so no other mid code is fitted",
@@ -392,6 +410,7 @@ def ring_params(run, bands, blocks, divider_delay, steps, source):
             "period_centre_s": [band["centre_period"] for band in bands],
             "period_curvature_per_s": [band["curvature"] for band in bands],
             "fine_curvature_per_s": [band["fine_curvature"] for band in bands],
+            "fine_cubic_per_s2": [band["fine_cubic"] for band in bands],
             "fine_mid_coupling_per_s": [band["coupling"] for band in bands],
             **unfitted_ring(run.temp, carry, f"{source}: worst time step of one 127/128 crossing over the codes "
                             "checked", dither, f"{source}: worst time step of one dither cell toggled, over the codes "

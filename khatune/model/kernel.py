@@ -101,7 +101,7 @@ def _interp(x, xs, ys):
 
 @njit(cache=True)
 def code_frequency(mim, mid, fine, dith, base, mid_weight, fine_weight, dith_weight, centre, curvature,
-                   fine_curvature, coupling):
+                   fine_curvature, fine_cubic, coupling):
     # the array and the cells load one stage, and their step shrinks as that load grows and as the mid load falls
     load = dith * dith_weight[mim]
     for bit in range(8):
@@ -116,7 +116,7 @@ def code_frequency(mim, mid, fine, dith, base, mid_weight, fine_weight, dith_wei
     load_away = load - fine_weight[mim, 7] - dith_weight[mim]
     mid_away = mid_load - mid_weight[mim, 5]
     return 1.0 / (period + curvature[mim] * away * away + fine_curvature[mim] * load_away * load_away
-                  + coupling[mim] * load_away * mid_away)
+                  + fine_cubic[mim] * load_away * load_away * load_away + coupling[mim] * load_away * mid_away)
 
 
 @njit(cache=True)
@@ -155,7 +155,7 @@ def _divider_edge(state, time, scalars):
 
 @njit(cache=True)
 def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith_weight, centre, curvature,
-               fine_curvature, coupling, vctrl_gain,
+               fine_curvature, fine_cubic, coupling, vctrl_gain,
                pump_v, pump_up, pump_dn, rates, vectors, inverses, edges_out, out, samples_out):
     """Advance the state by one reference period for each row of codes, filling edges_out, out and samples_out."""
     period = scalars[S_TREF]
@@ -175,7 +175,7 @@ def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith
         divider_reset = codes[cycle, DIVIDER_RESET] != 0
         drift = 1.0 + scalars[S_DRIFT] * (temps[cycle] - scalars[S_TEMP_FIT])
         code_f = code_frequency(mim, mid, fine, dith, base, mid_weight, fine_weight, dith_weight, centre,
-                                curvature, fine_curvature, coupling) * drift
+                                curvature, fine_curvature, fine_cubic, coupling) * drift
         gain1 = vctrl_gain[mim, 0]
         gain2 = vctrl_gain[mim, 1]
 

@@ -8,7 +8,7 @@ import numpy as np
 
 REQUIRED = {
     "ring": ["vmid_v", "period_base_s", "mid_weight_s", "fine_weight_s", "dither_weight_s", "vctrl_gain",
-             "period_centre_s", "period_curvature_per_s", "fine_curvature_per_s",
+             "period_centre_s", "period_curvature_per_s", "fine_curvature_per_s", "fine_cubic_per_s2",
              "fine_mid_coupling_per_s",
              "temp_fit_c", "drift_per_c", "carry_step_s", "dither_toggle_step_s"],
     "divider": ["delay_s", "first_count"],
@@ -61,7 +61,7 @@ def check(params):
     unset = [band for band in BANDS if band not in bands]
     shapes = {"period_base_s": (4,), "mid_weight_s": (4, 6), "fine_weight_s": (4, 8), "dither_weight_s": (4,),
               "vctrl_gain": (4, 2), "period_centre_s": (4,), "period_curvature_per_s": (4,),
-              "fine_curvature_per_s": (4,), "fine_mid_coupling_per_s": (4,)}
+              "fine_curvature_per_s": (4,), "fine_cubic_per_s2": (4,), "fine_mid_coupling_per_s": (4,)}
     for key, shape in shapes.items():
         try:
             value = np.asarray(ring[key], dtype=float)
