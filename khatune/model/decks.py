@@ -81,7 +81,8 @@ PRECISE_POINTS = 160
 COARSE_PERIODS = 2
 COARSE_POINTS = 40
 SWITCH_POINTS = 40
-SETTLE_RUN_S = 40e-9
+# four whole divider counts and more of each band at ss, where band 3 runs at about 0.51 GHz
+SETTLE_RUN_S = (42e-9, 56e-9, 70e-9, 86e-9)
 # about 30 time points a period of each band's centre at ff
 SETTLE_STEP_S = (18e-12, 24e-12, 30e-12, 36e-12)
 # a switch disturbs the ring for about one period, so each slot is fitted from 1.5 ns after its switch with three
@@ -189,7 +190,7 @@ def settle_deck(run, mim, name):
     """The centre code held long, for the ring's drift after its start and the period that sets the holds' steps."""
     lines = netlist(run, f"ring band {mim} settling for the model") + [".control"]
     lines += alter_code(code_levels(mim, 32, 128, 1), run.vdd)
-    lines += run_lines(SETTLE_STEP_S[mim], SETTLE_RUN_S, f"{name}.raw")
+    lines += run_lines(SETTLE_STEP_S[mim], SETTLE_RUN_S[mim], f"{name}.raw")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -338,10 +339,10 @@ def hold_periods(folder, name, holds, period, vdd):
     return found
 
 
-def settle_read(path, vdd):
+def settle_read(path, vdd, mim):
     """(period over the holds' edges, period over the last divider count of the settling run and over the count
     before it, vmid)."""
-    osc, _, vmid = ring_edges(path, vdd, SETTLE_RUN_S)
+    osc, _, vmid = ring_edges(path, vdd, SETTLE_RUN_S[mim])
     # the divider's later cells load the ring in a pattern of one whole count, which shows at ff
     count = 8 + DIVIDER_P
     try:

@@ -450,7 +450,7 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     logs = simulate(texts)
     settled, ring_checks = {}, {}
     for mim in BANDS:
-        early, late, before, vmid_found = decks.settle_read(run.folder / f"settle{mim}.raw", run.vdd)
+        early, late, before, vmid_found = decks.settle_read(run.folder / f"settle{mim}.raw", run.vdd, mim)
         if abs(vmid_found - vmid) > 0.01 * run.vdd:
             raise FitError(f"settle{mim}: vmid is {vmid_found:.4g} V at the operating point, not vdd/2")
         try:
