@@ -384,6 +384,16 @@ The carry's time step changes with the moment in the ring's cycle at which the l
 
 With the steps measured at phases spread over the whole cycle, one 127/128 crossing moves the ring by −3.73 ps on band 1 at mid 41 (the code for 10 + 1/128) and −6.96 ps on band 2 at mid 0 at tt (model-tt-8, commit e867de0, schematic), against 1.37 ps either way for the row carry_crossing. Most of it comes from crossings that fall between about 0.75 and 1.0 of the cycle after osc rises, where one crossing moves the ring by 10 to 25 ps. The ring_carry bench read −0.91 ps at tt on band 1 at mid 39 from the mean frequency of a toggled run against two held ones. The two methods were not run side by side on one code here, so that difference is not explained. The row is unmet at tt, and the carry is crossed only at tracker steps. Balancing the lines' timing against the ring's phase, or segmenting the upper fine bits so that a carry swaps 32 units rather than 255, is the next step.
 
+### Fine step check below its own scatter
+
+The row model_fine_step compares single array steps of about 0.06% of the period, so ±2% of a step is about 1e-5 of the period (10 fs at 1 GHz). Each attempt is listed with its figures, all on the schematic.
+
+1. The check holds of four periods at period / 80 (commit 4b24bc6) gave +4.56% at tt (model-tt-10), −4.71% at ss (model-ss-1, commit bad73c2) and +7.39% at ff (model-ff-2). A change of 0.07% in the holds' time step moved single steps by up to 5%. The code 1 and code 253 pairs of band 1 at tt held for 16 periods (run folder model2/probe-1) showed why. At period / 80 the step read from one period to the next scattered by ±40 fs about 694 fs, and at period / 160 by ±3 fs. The run at period / 160 thinned to every other point scattered as much when its edges were placed by the cubic through four points, but within ±2 fs when they were placed by the area under the edge. The run at period / 80 scattered by ±40 fs with either, so its own solution moves the edges, and only a finer time step removes that. The fit's bits carry the same scatter, and the model's step at the 31/32 carry is the difference of six of them.
+2. The precise holds and the checks now run at period / 160 over two periods, and round 3 holds the code 1 pair again on a step 0.07% finer. At tt (model2/model-tt-1, commit 69d6f2e) the repeat agreed within 0.38%, the carries and the cell within 1.7%, and the ends of the array came out low: −2.85% and −2.17% at codes 1 and 253 on band 1, −4.28% and −2.52% on band 2. The quadratic law had also missed both ends of the array in the fit by −0.3 to −1.0%, so the step does not fall linearly with the code.
+3. The array's law has a cubic term, fitted with its curvature exactly to array codes 0 and 255. The same holds read again gave −1.82% at tt, and the runs at commit e8e266d gave −1.82% at tt (model2/model-tt-3), −2.54% at ss (model2/model-ss-3, band 1 mid 0, code 1, repeat +0.07%) and +3.68% at ff (model2/model-ff-3, band 2 mid 63, 31/32 carry), where the repeat itself moved by up to 1.83%.
+
+A cubic term on the whole period, fitted exactly to mid 0 and mid 63 as well, was tried by refitting the holds of model2/model-ss-3. It moved band 1's steps at mid 0 up by 3 to 5% and was dropped. The step at code 1 on the slowest band in use at ss, at mid 0 where the mid load is smallest, is still 2.5% below the measured one. The coupling between the array and the mid load is one product fitted to the two crossed ends, and a second term for it is the next step. At ff the code 1 repeat moves by 1.1 to 1.8%, so period / 160 does not yet resolve ±2% of a step there, and the +3.68% at ff is within about twice that scatter. The row stays unmet at ss and ff with these figures.
+
 ## Control logic
 
 ### Lock judged by a 1 ns phase error

@@ -98,31 +98,33 @@ A spur is a local maximum 6 dB over the median of 64 bins either side. When no b
 
 ## Measured at tt
 
-The schematic at tt, from `python3 benches/model.py --corner tt` at commit 4b24bc6 (run folder model-tt-10), gives these figures. The bench took 564.6 s of CPU on a loaded machine: 525.7 s in the ngspice decks (settling runs 44.5, blocks 22.2, holds 304.0, checks 155.0), 21.0 s in the logic bench and 15.1 s in the model. The same decks took 511.0 s in all at commit bad73c2 (run folder model-tt-9) with less else on the machine, so the CPU time moves by about 10% with the load. The previous bench, with two ring decks a band settling each code between centre holds, took 987 s at commit 5af6b38 on the same machine.
+The schematic at tt, from `python3 benches/model.py --corner tt` at commit e8e266d (run folder model2/model-tt-3, one deck at a time), gives these figures. The bench took 721.2 s of CPU on a loaded machine: 682.4 s in the ngspice decks (settling runs 70.3, blocks 27.0, holds 367.3, checks 217.8), 18.2 s in the logic bench and 17.3 s in the model. The precise holds at period / 160 cost about 150 s more than at period / 80 (564.6 s in all at commit 4b24bc6, run folder model-tt-10), and the longer settling runs about 25 s. The CPU time moves by about 10% with the load on the machine.
 
 | Figure | Value |
 |---|---|
-| fine_step_error_pct | +4.56 (band 1, 31/32 carry at mid 41); band 1 from −3.53 to +4.56, band 2 (mid 0) from −3.64 to +2.00 |
-| carry_error_ps | −7.08 (band 2 mid 0); −3.75 on band 1 mid 41 |
-| dither_step_ps | −0.136 (band 2 mid 0); −0.084 on band 1 mid 41 |
+| fine_step_error_pct | −1.82 (band 1 mid 41, code 1); band 1 from −1.82 to +1.57, band 2 (mid 0) from −1.36 to +0.80 |
+| fine_step_repeat_pct | −0.38 (band 2 mid 0); −0.16 on band 1 mid 41 |
+| carry_error_ps | −6.76 (band 2 mid 0); −3.55 on band 1 mid 41 |
+| dither_step_ps | −0.227 (band 1 mid 41); −0.166 on band 2 mid 0 |
 | sideband_error_db | 0.002 |
-| spur_dbc | −40.79 (10 + 1/128, 775 kHz, +2% mismatch) |
+| spur_dbc | −40.65 (10 + 1/128, 775 kHz, +2% mismatch) |
 | bandwidth_mhz, peaking_db | 1.99 at N = 12, 0.93 dB |
 | lock_time_us | 88.99 (the start whose first acquire times out) |
 | logic_misses | 0 of 15 cases |
 
-At ss (commit bad73c2, run folder model-ss-1) and ff (commit 4b24bc6, run folder model-ff-2), schematic, the bench checked bands 0 and 1 at ss and bands 2 and 3 at ff.
+At ss and ff (commit e8e266d, run folders model2/model-ss-3 and model2/model-ff-3, schematic), the bench checked bands 0 and 1 at ss and bands 2 and 3 at ff.
 
 | Figure | ss | ff |
 |---|---|---|
-| fine_step_error_pct | −4.71 (band 1 mid 0, code 1) | +7.39 (band 2 mid 63, 31/32 carry) |
-| carry_error_ps | −9.92 (band 1 mid 0); −9.14 on band 0 mid 42 | −3.42 (band 2 mid 63); −2.73 on band 3 mid 27 |
-| dither_step_ps | −0.338 (band 0 mid 42) | −0.133 (band 2 mid 63) |
-| spur_dbc | −39.26 | −42.02 |
-| bandwidth_mhz, peaking_db | 2.14, 0.85 dB | 2.08, 1.09 dB |
+| fine_step_error_pct | −2.54 (band 1 mid 0, code 1); band 0 (mid 42) from −0.10 to +1.21 | +3.68 (band 2 mid 63, 31/32 carry); band 3 (mid 27) from −1.59 to +1.78 |
+| fine_step_repeat_pct | +0.07 | +1.83 (band 3 mid 27); −1.07 on band 2 mid 63 |
+| carry_error_ps | −10.08 (band 1 mid 0); −9.16 on band 0 mid 42 | −3.38 (band 2 mid 63); −2.80 on band 3 mid 27 |
+| dither_step_ps | −0.283 (band 0 mid 42) | +0.458 (band 3 mid 27); −0.017 on band 2 mid 63 |
+| spur_dbc | −39.68 | −41.77 |
+| bandwidth_mhz, peaking_db | 2.13, 0.85 dB | 2.12 at N = 10.5, 1.08 dB |
 | lock_time_us | 88.99 | 200 (the forced retry at N = 12 sets no lock flag) |
 | logic_misses | 0 | 1 (retry_after_failed_band) |
-| CPU | 580.7 s | 778.3 s |
+| CPU | 757.0 s | 800.9 s |
 
 The fit's parameters against the previous bench's at tt (commit 5af6b38, run folder model-old-tt-1), old / new (model-tt-10), are these. The centres agree within 0.1%, the mid weights within 5% and the vctrl gain k1 within 2%. The old fine bit 0 and cell came from single long holds between centre holds and differ from each other by up to 16%, while the new ones agree with each other, since the cell is one fine unit. The old top bit is 1.5 to 2.7 ps smaller, because it held the array's compression at code 255 as a linear weight.
 
@@ -133,4 +135,6 @@ The fit's parameters against the previous bench's at tt (commit 5af6b38, run fol
 | 2 | 0.8328 / 0.8330 | 928.8 / 924.9 | 5.622 / 5.886 | 176.68 / 177.68 | 0.818 / 0.756 | 94.56 / 97.18 | 0.758 / 0.756 | 0.0239 / 0.0234 | −0.0041 / −0.0044 |
 | 3 | 0.6935 / 0.6938 | 1168.1 / 1164.9 | 5.415 / 5.227 | 173.53 / 174.08 | 0.719 / 0.742 | 99.43 / 101.71 | 0.802 / 0.742 | 0.0242 / 0.0243 | −0.0040 / −0.0032 |
 
-The time steps were checked against a longer run at tt (run folder carry-long-tt-3, schematic): the same deck with slots of about 10 ns, one a reference period, 32 crossings and 16 toggles at phases spread evenly and out of order, at band 1 mid 41 and band 2 mid 0, about 100 s of CPU each. It gave −3.70 and −7.61 ps a crossing and −0.156 and −0.232 ps a toggle, against −3.75 and −7.08 ps and −0.084 and −0.136 ps in the bench (model-tt-10), and −3.73 and −6.96 ps and −0.099 and −0.017 ps in a bench run whose switches fell at slightly other phases (model-tt-9). A single LSB step between two holds repeats only to a few percent. When the holds' time step moved by 0.07% (11.838 against 11.846 ps on band 1, commits 127a6ab and e867de0, whose holds are otherwise the same), the error at band 1's 31/32 carry moved from −0.45% to +4.56% and the cell's from +1.23% to −2.67%, so the row's ±2% is within the holds' own scatter.
+The time steps were checked against a longer run at tt (run folder carry-long-tt-3, schematic): the same deck with slots of about 10 ns, one a reference period, 32 crossings and 16 toggles at phases spread evenly and out of order, at band 1 mid 41 and band 2 mid 0, about 100 s of CPU each. It gave −3.70 and −7.61 ps a crossing and −0.156 and −0.232 ps a toggle, against −3.55 and −6.76 ps and −0.227 and −0.166 ps in the bench (model2/model-tt-3). The toggle's time step is a few tens of femtoseconds and still moves by about 0.1 ps between runs whose switches fall at slightly other phases.
+
+The fine step check is judged against its own scatter. The code 1 pair held again on a time step 0.07% finer moves its step by at most 0.38% at tt and 0.07% at ss, so the checks resolve a few tenths of a percent of one array step there. At ff the same repeat moves by up to 1.83%, so there the row's ±2% is still near the checks' own scatter. The bench costs most at ff, where every hold's operating point fails the dynamic gmin stepping and needs the true gmin stepping, about 0.8 s of CPU each for 26 holds a band and 13 checks (run folder model2/op-ff-1: six operating points in 16.8 s with about 12 s of the kit's loading). A fixed gmin ladder, with or without the direct iteration, took 18.1 and 20.5 s there and was not used. The holds also cost about a third more a time point at ff (holds1: 10918 points in 107 s at ff against 10935 in 80 s at tt, model-ff-2 and model-tt-10).
