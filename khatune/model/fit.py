@@ -37,11 +37,12 @@ class FitError(RuntimeError):
 
 # ring
 
-def linear_load(change, curvature):
-    """The linear load y whose change of period is y + curvature y²."""
-    if curvature == 0:
-        return change
-    return 2 * change / (1 + np.sqrt(1 + 4 * curvature * change))
+def linear_load(change, curvature, cubic=0.0):
+    """The linear load y whose change of period is y + curvature y² + cubic y³."""
+    y = change if curvature == 0 else 2 * change / (1 + np.sqrt(1 + 4 * curvature * change))
+    for _ in range(4):
+        y -= (y + curvature * y ** 2 + cubic * y ** 3 - change) / (1 + 2 * curvature * y + 3 * cubic * y ** 2)
+    return y
 
 
 def end_curvature(changes, linear, other=0.0):
@@ -51,15 +52,26 @@ def end_curvature(changes, linear, other=0.0):
     return float(np.sum(excess * y ** 2) / np.sum(y ** 4))
 
 
+def end_terms(changes, linear, other=0.0):
+    """Curvature q and cubic r with changes = y + (q + other) y² + r y³ exactly at two linear loads y of either
+    sign."""
+    y = np.array(linear, dtype=float)
+    if y.shape != (2,) or not y[0] * y[1] < 0:
+        raise FitError(f"the fine range's ends {y} do not lie on both sides of its centre")
+    excess = np.array(changes) - y - other * y ** 2
+    curvature, cubic = np.linalg.solve(np.column_stack([y ** 2, y ** 3]), excess)
+    return float(curvature), float(cubic)
+
+
 def ring_band(periods, scale=1.0):
     """Period base, bank weights, curvatures and vctrl gain of one MIM band from its holds' periods, each code against
     the centre hold of its own kind. scale takes every period from the holds' edges to the settled ring.
 
     The period follows the linear load P of the set bits and cells as P + c (P - P_centre)² + k (L - L_centre)²
-    + g (L - L_centre)(M - M_centre), L being the load of the array and the cells alone and M that of the mid bits.
-    Each weight is taken from its change on that law (bit 6 from the 63/64 carry, bit 7 from the 127/128 carry), c
-    and k from the ends of the mid and fine ranges, three times over, and g from the array's ends at both ends of the
-    mid range.
+    + h (L - L_centre)³ + g (L - L_centre)(M - M_centre), L being the load of the array and the cells alone and M
+    that of the mid bits. Each weight is taken from its change on that law (bit 6 from the 63/64 carry, bit 7 from
+    the 127/128 carry), c from the ends of the mid range and k and h from both ends of the fine range, three times
+    over, and g from the array's ends at both ends of the mid range.
     """
     periods = {label: value * scale for label, value in periods.items()}
     precise = {hold.label for hold in decks.fit_holds(0.0) if hold.precise}
@@ -68,22 +80,23 @@ def ring_band(periods, scale=1.0):
         centre = periods["centre"] if label in precise else periods["centre_coarse"]
         return float(periods[label] - centre)
 
-    curvature = fine_curvature = 0.0
+    curvature = fine_curvature = fine_cubic = 0.0
     fine = None
     for _ in range(3):
         load = curvature + fine_curvature
         # bit 6 from its own carry, whose two codes sit on the curved law about L_centre - 38 ps at tt
         spread = 0.0 if fine is None else sum(fine[:7]) - 2 * fine[7]
-        bits = [linear_load(change(f"fine{128 + (1 << bit)}"), load) for bit in range(6)]
-        bits.append(sum(bits) + (change("fine64") - change("fine63")) / (1 + load * spread))
-        fine = bits + [sum(bits) - linear_load(change("fine127"), load)]
-        cell = linear_load(change("cell"), load)
+        bits = [linear_load(change(f"fine{128 + (1 << bit)}"), load, fine_cubic) for bit in range(6)]
+        bits.append(sum(bits) + (change("fine64") - change("fine63"))
+                    / (1 + load * spread + 0.75 * fine_cubic * spread ** 2))
+        fine = bits + [sum(bits) - linear_load(change("fine127"), load, fine_cubic)]
+        cell = linear_load(change("cell"), load, fine_cubic)
         mid = [linear_load(change(f"mid{32 + (1 << bit)}"), curvature) for bit in range(5)]
         mid.append(sum(mid) - linear_load(change("mid31"), curvature))
         ends = {"mid0": -mid[5], "mid63": sum(mid[:5]), "fine0": -fine[7], "fine255": sum(fine[:7])}
         curvature = end_curvature([change("mid0"), change("mid63")], [ends["mid0"], ends["mid63"]])
-        fine_curvature = end_curvature([change("fine0"), change("fine255")], [ends["fine0"], ends["fine255"]],
-                                       curvature)
+        fine_curvature, fine_cubic = end_terms([change("fine0"), change("fine255")],
+                                               [ends["fine0"], ends["fine255"]], curvature)
     centre_period = float(periods["centre"])
     base = centre_period - mid[5] - fine[7] - cell
 
@@ -92,7 +105,8 @@ def ring_band(periods, scale=1.0):
 
     def uncoupled(label):
         load, mid_load = crossed[label]
-        return load + mid_load + curvature * (load + mid_load) ** 2 + fine_curvature * load ** 2
+        return (load + mid_load + curvature * (load + mid_load) ** 2 + fine_curvature * load ** 2
+                + fine_cubic * load ** 3)
 
     products = np.array([load * mid_load for load, mid_load in crossed.values()])
     excess = np.array([change(label) - uncoupled(label) for label in crossed])
@@ -106,14 +120,17 @@ def ring_band(periods, scale=1.0):
 
     def model(label):
         y = ends[label]
-        return y + (curvature + (fine_curvature if label.startswith("fine") else 0.0)) * y ** 2
+        if label.startswith("fine"):
+            return y + (curvature + fine_curvature) * y ** 2 + fine_cubic * y ** 3
+        return y + curvature * y ** 2
 
     checks = {f"{label}_error_pct": 100 * (model(label) / change(label) - 1) for label in ends}
     checks |= {f"{label}_error_pct": 100 * ((uncoupled(label) + coupling * np.prod(crossed[label])) / change(label) - 1)
                for label in crossed}
     checks["step_centres_ppm"] = 1e6 * (periods["centre_coarse"] / periods["centre"] - 1)
     return {"base": base, "mid": mid, "fine": fine, "cell": cell, "gain": [float(gain1), float(gain2)],
-            "curvature": curvature, "fine_curvature": fine_curvature, "coupling": coupling,
+            "curvature": curvature, "fine_curvature": fine_curvature, "fine_cubic": fine_cubic,
+            "coupling": coupling,
             "centre_period": centre_period,
             "checks": checks, "centre_hz": 1 / centre_period}
 
@@ -169,6 +186,15 @@ def step_checks(params, mim, mid, periods, scale):
     found[f"band{mim}_frequency"] = {"mid": mid, "measured_hz": frequency["fine128"],
                                     "model_hz": analog.code_frequency(mim, mid, 128, 1)}
     return found
+
+
+def step_repeat(periods):
+    """The code 1 step held again on a shifted grid, against the first, in %."""
+    first = 1 / periods["fine0"] - 1 / periods["fine1"]
+    again = 1 / periods["fine0_repeat"] - 1 / periods["fine1_repeat"]
+    if not (first > 0 and again > 0):
+        raise FitError(f"a code 1 step does not slow the ring: {first:g} and {again:g} Hz")
+    return 100 * (again / first - 1)
 
 
 # detector
@@ -341,6 +367,7 @@ def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator, car
             "period_centre_s": one(period),
             "period_curvature_per_s": one(0.0),
             "fine_curvature_per_s": one(0.0),
+            "fine_cubic_per_s2": one(0.0),
             "fine_mid_coupling_per_s": one(0.0),
             "source": f"band {mim} alone, fitted at mid {int(band['mid'])} around array code {int(band['array'])}; "
                       "the base holds that mid code, so no other mid code is fitted",
@@ -383,6 +410,7 @@ def ring_params(run, bands, blocks, divider_delay, steps, source):
             "period_centre_s": [band["centre_period"] for band in bands],
             "period_curvature_per_s": [band["curvature"] for band in bands],
             "fine_curvature_per_s": [band["fine_curvature"] for band in bands],
+            "fine_cubic_per_s2": [band["fine_cubic"] for band in bands],
             "fine_mid_coupling_per_s": [band["coupling"] for band in bands],
             **unfitted_ring(run.temp, carry, f"{source}: worst time step of one 127/128 crossing over the codes "
                             "checked", dither, f"{source}: worst time step of one dither cell toggled, over the codes "
@@ -422,7 +450,7 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     logs = simulate(texts)
     settled, ring_checks = {}, {}
     for mim in BANDS:
-        early, late, before, vmid_found = decks.settle_read(run.folder / f"settle{mim}.raw", run.vdd)
+        early, late, before, vmid_found = decks.settle_read(run.folder / f"settle{mim}.raw", run.vdd, mim)
         if abs(vmid_found - vmid) > 0.01 * run.vdd:
             raise FitError(f"settle{mim}: vmid is {vmid_found:.4g} V at the operating point, not vdd/2")
         try:
@@ -456,11 +484,12 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         texts[f"checks{mim}"] = (holds, period, switching,
                                  decks.check_deck(run, mim, mid, holds, period, switching, f"checks{mim}"))
     simulate({name: entry[-1] for name, entry in texts.items()})
-    steps, step_figures, delays = {}, {}, []
+    steps, step_figures, repeats, delays = {}, {}, {}, []
     for mim, mid in codes.items():
         holds, period, switching, _ = texts[f"checks{mim}"]
         periods = decks.hold_periods(run.folder, f"checks{mim}", holds, period, run.vdd)
         step_figures |= step_checks(first, mim, mid, periods, settled[mim][1])
+        repeats[mim] = {"mid": mid, "error_pct": step_repeat(periods)}
         found = decks.switch_read(run.folder / f"checks{mim}_switch.raw", switching, run.vdd)
         edges, counts = found.divider_counts
         if edges != counts * (8 + decks.DIVIDER_P):
@@ -474,7 +503,8 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
 
     source = f"model bench at {run.corner}, checks{'/'.join(str(mim) for mim in codes)}"
     params = ring_params(run, bands, blocks, float(np.median(delays)), steps, source)
-    params["checks"] = {"ring": ring_checks, **blocks["checks"], "steps": step_figures, "time_steps": steps,
+    params["checks"] = {"ring": ring_checks, **blocks["checks"], "steps": step_figures,
+                        "step_repeats": repeats, "time_steps": steps,
                         "divider_delay_spread_s": float(np.ptp(delays))}
     params["run"] = {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began,
                      "deck_cpu_s": cpu}

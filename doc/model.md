@@ -6,7 +6,7 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 | Block | Model |
 |---|---|
-| ring | linear period P = base(mim) + bank weights of the set mid and fine bits + one cell weight for each dither cell on, of which L is the array's and the cells' part and M the mid bits'; the code's frequency is 1/(P + c·(P − P_centre)² + k·(L − L_centre)² + g·(L − L_centre)·(M − M_centre)), the centre being mid 32, array code 128 and one cell; vctrl scales that frequency by (1 + k1·dv + k2·dv²), with dv = vctrl − vmid held to ±0.45 V |
+| ring | linear period P = base(mim) + bank weights of the set mid and fine bits + one cell weight for each dither cell on, of which L is the array's and the cells' part and M the mid bits'; the code's frequency is 1/(P + c·(P − P_centre)² + k·(L − L_centre)² + h·(L − L_centre)³ + g·(L − L_centre)·(M − M_centre)), the centre being mid 32, array code 128 and one cell; vctrl scales that frequency by (1 + k1·dv + k2·dv²), with dv = vctrl − vmid held to ±0.45 V |
 | fine time steps | each switched fine unit moves the ring's edges by carry_step/255, each dither cell toggle by dither_toggle_step, both measured by the fit at its corner |
 | divider | end of count after 8 + p ring rising edges, p latched at its own end of count; edge after the measured delay; first edge on the sixth ring edge after reset |
 | detector | up from the reference edge, dn from the divider edge, both ended by the measured reset overlap after the later one; wide set when a pulse outlasts the measured threshold, sampled and cleared by the reference edge that ends the cycle |
@@ -53,9 +53,9 @@ The fit runs three rounds of decks.
 
 | Round | Decks | Gives |
 |---|---|---|
-| 1 | each band at mid 32, array code 128 and one cell, held 40 ns from its operating point; the pump, detector and filter deck | the period that sets each band's time steps, and the ratio of the settled period to the period over the holds' edges |
+| 1 | each band at mid 32, array code 128 and one cell, held 42, 56, 70 and 86 ns from its operating point on bands 0 to 3 (four divider counts and more at ss); the pump, detector and filter deck | the period that sets each band's time steps, and the ratio of the settled period to the period over the holds' edges |
 | 2 | each band's holds | base, mid and fine weights, cell weight, curvature, vctrl gain |
-| 3 | on the fastest and slowest bands in use, at the mid code that puts array code 127 nearest 10 + 1/128 (1.000781 GHz) | array and cell steps at codes the fit did not use, the time steps at a carry and a cell switch, the divider's delay |
+| 3 | on the fastest and slowest bands in use, at the mid code that puts array code 127 nearest 10 + 1/128 (1.000781 GHz) | array and cell steps at codes the fit did not use, the code 1 step again on a shifted grid, the time steps at a carry and a cell switch, the divider's delay |
 
 The bands in use are those that the band search takes for some channel from 9.0 to 12.0 in the first fit: the band whose centre lies nearest the target in ratio, moved one band when the target lies beyond the nearer end of that band's mid codes. At tt they are bands 1 and 2, checked at mid 41 and mid 0.
 
@@ -63,10 +63,10 @@ The holds of one band are these, each against the centre hold of its own kind (m
 
 | Kind | Codes | Counted over | Time step |
 |---|---|---|---|
-| precise | array codes 129, 130, 132, 136, 144, 160, 63, 64 and 127, two cells at code 128 | 4 periods | period / 80 |
+| precise | array codes 129, 130, 132, 136, 144, 160, 63, 64 and 127, two cells at code 128 | 2 periods | period / 160 |
 | coarse | mid codes 33, 34, 36, 40, 48, 31, 0 and 63, array codes 0 and 255, array code 0 at mid 0 and 255 at mid 63, vctrl at vmid ± 0.45 V | 2 periods | period / 40 |
 
-Fine bits 0 to 5 are the steps from code 128 to 128 + 2^k, bit 6 comes from the 63/64 carry and bit 7 from the 127/128 carry, so the weights carry the array's own steps at its two largest carries. The mid weights come from mid 32 in the same way. The fine weights and the cell sum to the 127/128 step, so they are held with twice the time points and periods of the rest. The array and the cells load one stage, and their step shrinks as that load grows: at tt on band 1 one code moves the period by 0.68 ps at code 1 and 0.56 ps at code 253. A linear array model then misses the step at the 63/64 carry by its whole size, so the array has its own curvature k, and its step also shrinks as the mid load falls, which the coupling g carries. The curvature c is fitted to mid 0 and mid 63, k to array codes 0 and 255 and g to array codes 0 and 255 at mid 0 and mid 63, each against the linear sum of their weights, and every weight is taken from its change on that law, three times over. Note that the fit's carries are taken at mid 32, while round 3 checks them at the mid code in use, so that check tests how well the law carries the array to other codes and bands rather than the holds themselves. The vctrl gain is applied on the frequency, and k1 and k2 are the quadratic through both ends of the range and vmid. Every period is then multiplied by the band's ratio from round 1 (about 1.006 at tt), since the ring runs about 0.6% faster over the holds' edges than after its bias has settled with the ring running. The settled period is the mean over the 40 ns hold's last divider count (ten periods, since the divider's later cells load the ring in a pattern that shows at ff), and the count before it must agree within 1500 ppm. At tt band 3 they still differ by about 1000 ppm, so its settled period may be some 0.05% short.
+Fine bits 0 to 5 are the steps from code 128 to 128 + 2^k, bit 6 comes from the 63/64 carry and bit 7 from the 127/128 carry, so the weights carry the array's own steps at its two largest carries. The mid weights come from mid 32 in the same way. The fine weights and the cell sum to the 127/128 step, so they are held with four times the time points of the rest. At period / 80 the edges of two codes still scatter by about 20 fs against each other, some 3% of one array step, because the edge falls between time points at another phase in each code. At period / 160 they agree within about 2 fs, which is why the precise holds take the finer step over fewer periods. The array and the cells load one stage, and their step shrinks as that load grows: at tt on band 1 one code moves the period by 0.68 ps at code 1 and 0.56 ps at code 253. A linear array model then misses the step at the 63/64 carry by its whole size, so the array has its own curvature k and cubic term h, and its step also shrinks as the mid load falls, which the coupling g carries. Without h the step at both ends of the array comes out 1 to 3% below the measured one, because the step does not fall linearly with the code. The curvature c is fitted to mid 0 and mid 63, k and h exactly to array codes 0 and 255, and g to array codes 0 and 255 at mid 0 and mid 63, each against the linear sum of their weights, and every weight is taken from its change on that law, three times over. Note that the fit's carries are taken at mid 32, while round 3 checks them at the mid code in use, so that check tests how well the law carries the array to other codes and bands rather than the holds themselves. The vctrl gain is applied on the frequency, and k1 and k2 are the quadratic through both ends of the range and vmid. Every period is then multiplied by the band's ratio from round 1 (about 1.006 at tt), since the ring runs about 0.6% faster over the holds' edges than after its bias has settled with the ring running. The settled period is the mean over the long hold's last divider count (ten periods, since the divider's later cells load the ring in a pattern that shows at ff), and the count before it must agree within 1500 ppm. At tt band 3 they still differ by about 1000 ppm, so its settled period may be some 0.05% short.
 
 The ring's time step at a switch is measured in one transient a band in round 3, with the divider reset for the first 4 ns. From 20 ns on, the array crosses its 127/128 carry 16 times, and then the second dither cell toggles 8 times at array code 127. Each switch comes a whole number of ring periods (about 6 ns) and seven sixteenths (three eighths for the cell) of a period after the last, so the switches of each kind meet the ring at phases spread evenly over its cycle, each way at every other phase, in an order that does not follow the ring's slow drift. That spread matters, since one crossing moves the ring by anything from about −25 to +3 ps depending on where in its cycle the lines switch. A switch disturbs the ring for about one period. The edges from 12 ns on are fitted at once, from 1.5 ns after each switch to the next, with an offset for each slot, a period for each state, a term that alternates each cycle (the divider's first cell loads alternate cycles differently) and a slow drift of the period. The step at a switch is the difference of the neighbouring slots' lines there, in time, and a step above zero slows the ring. Each figure is the mean over the ring's cycle, taken as the trapezoid through the switches' steps around the circle of their phases (each measured from the ring's last rising edge), so that switches that bunch in phase do not weigh more, and the model takes the worst of the bands checked, with its sign.
 
@@ -85,6 +85,7 @@ Inputs that the fit does not measure are written in the file with their source: 
 | Figure | Meaning |
 |---|---|
 | fine_step_error_pct | the model's frequency step against the one measured in round 3, at array codes 1, 32, 64, 128 and 253 (the step from the code below) and for one cell, on the fastest and slowest bands in use; the worst case, with its sign |
+| fine_step_repeat_pct | the code 1 step held again in round 3 on a time step 0.07% finer, against the first, worst band checked; the checks' own scatter |
 | carry_error_ps | time step of one 127/128 crossing, worst band checked, with its sign; per band beside it |
 | dither_step_ps | time step of one dither cell toggle, worst band checked, with its sign |
 | sideband_error_db | sideband of the array code toggled by one step at 25 MHz, open loop, against 20·log(Δf/(π·f_t)) with the model's own step |
@@ -97,31 +98,33 @@ A spur is a local maximum 6 dB over the median of 64 bins either side. When no b
 
 ## Measured at tt
 
-The schematic at tt, from `python3 benches/model.py --corner tt` at commit 4b24bc6 (run folder model-tt-10), gives these figures. The bench took 564.6 s of CPU on a loaded machine: 525.7 s in the ngspice decks (settling runs 44.5, blocks 22.2, holds 304.0, checks 155.0), 21.0 s in the logic bench and 15.1 s in the model. The same decks took 511.0 s in all at commit bad73c2 (run folder model-tt-9) with less else on the machine, so the CPU time moves by about 10% with the load. The previous bench, with two ring decks a band settling each code between centre holds, took 987 s at commit 5af6b38 on the same machine.
+The schematic at tt, from `python3 benches/model.py --corner tt` at commit e8e266d (run folder model2/model-tt-3, one deck at a time), gives these figures. The bench took 721.2 s of CPU on a loaded machine: 682.4 s in the ngspice decks (settling runs 70.3, blocks 27.0, holds 367.3, checks 217.8), 18.2 s in the logic bench and 17.3 s in the model. The precise holds at period / 160 cost about 150 s more than at period / 80 (564.6 s in all at commit 4b24bc6, run folder model-tt-10), and the longer settling runs about 25 s. The CPU time moves by about 10% with the load on the machine.
 
 | Figure | Value |
 |---|---|
-| fine_step_error_pct | +4.56 (band 1, 31/32 carry at mid 41); band 1 from −3.53 to +4.56, band 2 (mid 0) from −3.64 to +2.00 |
-| carry_error_ps | −7.08 (band 2 mid 0); −3.75 on band 1 mid 41 |
-| dither_step_ps | −0.136 (band 2 mid 0); −0.084 on band 1 mid 41 |
+| fine_step_error_pct | −1.82 (band 1 mid 41, code 1); band 1 from −1.82 to +1.57, band 2 (mid 0) from −1.36 to +0.80 |
+| fine_step_repeat_pct | −0.38 (band 2 mid 0); −0.16 on band 1 mid 41 |
+| carry_error_ps | −6.76 (band 2 mid 0); −3.55 on band 1 mid 41 |
+| dither_step_ps | −0.227 (band 1 mid 41); −0.166 on band 2 mid 0 |
 | sideband_error_db | 0.002 |
-| spur_dbc | −40.79 (10 + 1/128, 775 kHz, +2% mismatch) |
+| spur_dbc | −40.65 (10 + 1/128, 775 kHz, +2% mismatch) |
 | bandwidth_mhz, peaking_db | 1.99 at N = 12, 0.93 dB |
 | lock_time_us | 88.99 (the start whose first acquire times out) |
 | logic_misses | 0 of 15 cases |
 
-At ss (commit bad73c2, run folder model-ss-1) and ff (commit 4b24bc6, run folder model-ff-2), schematic, the bench checked bands 0 and 1 at ss and bands 2 and 3 at ff.
+At ss and ff (commit e8e266d, run folders model2/model-ss-3 and model2/model-ff-3, schematic), the bench checked bands 0 and 1 at ss and bands 2 and 3 at ff.
 
 | Figure | ss | ff |
 |---|---|---|
-| fine_step_error_pct | −4.71 (band 1 mid 0, code 1) | +7.39 (band 2 mid 63, 31/32 carry) |
-| carry_error_ps | −9.92 (band 1 mid 0); −9.14 on band 0 mid 42 | −3.42 (band 2 mid 63); −2.73 on band 3 mid 27 |
-| dither_step_ps | −0.338 (band 0 mid 42) | −0.133 (band 2 mid 63) |
-| spur_dbc | −39.26 | −42.02 |
-| bandwidth_mhz, peaking_db | 2.14, 0.85 dB | 2.08, 1.09 dB |
+| fine_step_error_pct | −2.54 (band 1 mid 0, code 1); band 0 (mid 42) from −0.10 to +1.21 | +3.68 (band 2 mid 63, 31/32 carry); band 3 (mid 27) from −1.59 to +1.78 |
+| fine_step_repeat_pct | +0.07 | +1.83 (band 3 mid 27); −1.07 on band 2 mid 63 |
+| carry_error_ps | −10.08 (band 1 mid 0); −9.16 on band 0 mid 42 | −3.38 (band 2 mid 63); −2.80 on band 3 mid 27 |
+| dither_step_ps | −0.283 (band 0 mid 42) | +0.458 (band 3 mid 27); −0.017 on band 2 mid 63 |
+| spur_dbc | −39.68 | −41.77 |
+| bandwidth_mhz, peaking_db | 2.13, 0.85 dB | 2.12 at N = 10.5, 1.08 dB |
 | lock_time_us | 88.99 | 200 (the forced retry at N = 12 sets no lock flag) |
 | logic_misses | 0 | 1 (retry_after_failed_band) |
-| CPU | 580.7 s | 778.3 s |
+| CPU | 757.0 s | 800.9 s |
 
 The fit's parameters against the previous bench's at tt (commit 5af6b38, run folder model-old-tt-1), old / new (model-tt-10), are these. The centres agree within 0.1%, the mid weights within 5% and the vctrl gain k1 within 2%. The old fine bit 0 and cell came from single long holds between centre holds and differ from each other by up to 16%, while the new ones agree with each other, since the cell is one fine unit. The old top bit is 1.5 to 2.7 ps smaller, because it held the array's compression at code 255 as a linear weight.
 
@@ -132,4 +135,6 @@ The fit's parameters against the previous bench's at tt (commit 5af6b38, run fol
 | 2 | 0.8328 / 0.8330 | 928.8 / 924.9 | 5.622 / 5.886 | 176.68 / 177.68 | 0.818 / 0.756 | 94.56 / 97.18 | 0.758 / 0.756 | 0.0239 / 0.0234 | −0.0041 / −0.0044 |
 | 3 | 0.6935 / 0.6938 | 1168.1 / 1164.9 | 5.415 / 5.227 | 173.53 / 174.08 | 0.719 / 0.742 | 99.43 / 101.71 | 0.802 / 0.742 | 0.0242 / 0.0243 | −0.0040 / −0.0032 |
 
-The time steps were checked against a longer run at tt (run folder carry-long-tt-3, schematic): the same deck with slots of about 10 ns, one a reference period, 32 crossings and 16 toggles at phases spread evenly and out of order, at band 1 mid 41 and band 2 mid 0, about 100 s of CPU each. It gave −3.70 and −7.61 ps a crossing and −0.156 and −0.232 ps a toggle, against −3.75 and −7.08 ps and −0.084 and −0.136 ps in the bench (model-tt-10), and −3.73 and −6.96 ps and −0.099 and −0.017 ps in a bench run whose switches fell at slightly other phases (model-tt-9). A single LSB step between two holds repeats only to a few percent. When the holds' time step moved by 0.07% (11.838 against 11.846 ps on band 1, commits 127a6ab and e867de0, whose holds are otherwise the same), the error at band 1's 31/32 carry moved from −0.45% to +4.56% and the cell's from +1.23% to −2.67%, so the row's ±2% is within the holds' own scatter.
+The time steps were checked against a longer run at tt (run folder carry-long-tt-3, schematic): the same deck with slots of about 10 ns, one a reference period, 32 crossings and 16 toggles at phases spread evenly and out of order, at band 1 mid 41 and band 2 mid 0, about 100 s of CPU each. It gave −3.70 and −7.61 ps a crossing and −0.156 and −0.232 ps a toggle, against −3.55 and −6.76 ps and −0.227 and −0.166 ps in the bench (model2/model-tt-3). The toggle's time step is a few tens of femtoseconds and still moves by about 0.1 ps between runs whose switches fall at slightly other phases.
+
+The fine step check is judged against its own scatter. The code 1 pair held again on a time step 0.07% finer moves its step by at most 0.38% at tt and 0.07% at ss, so the checks resolve a few tenths of a percent of one array step there. At ff the same repeat moves by up to 1.83%, so there the row's ±2% is still near the checks' own scatter. The bench costs most at ff, where every hold's operating point fails the dynamic gmin stepping and needs the true gmin stepping, about 0.8 s of CPU each for 26 holds a band and 13 checks (run folder model2/op-ff-1: six operating points in 16.8 s with about 12 s of the kit's loading). A fixed gmin ladder, with or without the direct iteration, took 18.1 and 20.5 s there and was not used. The holds also cost about a third more a time point at ff (holds1: 10918 points in 107 s at ff against 10935 in 80 s at tt, model-ff-2 and model-tt-10).
