@@ -55,6 +55,7 @@ def slowed(params, factor):
         ring[key] = (np.asarray(ring[key], dtype=float) * factor).tolist()
     for key in ("period_curvature_per_s", "fine_curvature_per_s", "fine_mid_coupling_per_s"):
         ring[key] = (np.asarray(ring[key], dtype=float) / factor).tolist()
+    ring["fine_cubic_per_s2"] = (np.asarray(ring["fine_cubic_per_s2"], dtype=float) / factor ** 2).tolist()
     return other
 
 
