@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, held before any circuit was designed on the requirements and the plan alone. Each finding is a case that failed in the plan as first written, with the fix that the plan now carries and the test or run that covers it. Four findings from a second review, after the first loop and the change to separate dither cells, follow in their own table, and a set of cases found by reading the plan and the specification in a third. "Exists" names a test or run in the project now; "pending" names the part that will hold it, which stands in ``signoff/pending`` until it exists.
+The findings below come from the design review of the plan, held before any circuit was designed on the requirements and the plan alone. Each finding is a case that failed in the plan as first written, with the fix that the plan now carries and the test or run that covers it. Four findings from a second review, after the first loop and the change to separate dither cells, follow in their own table, then the findings of a third and fourth review on the landed logic, model and corners, and a set of cases found by reading the plan and the specification. "Exists" names a test or run in the project now; "pending" names the part that will hold it, which stands in ``signoff/pending`` until it exists.
 
 Findings on the plan
 --------------------
@@ -49,7 +49,7 @@ Findings on the plan
      - The fine word parks at code 128, the array's major carry, and the modulator toggles across it. With the MSB 0.2% off, the dither makes a −33.5 dBc tone near 1 MHz.
      - high
      - Every bank bit is built from repeated unit cells, for a carry error within 0.1 LSB, and the model takes its per-code steps from the ring bench.
-     - Exists: bits of repeated units, the ring bench's carry errors (within 0.20 LSB at tt and ss), and the model's spur with per-code steps and the ring_carry deck's crossing step. The dither now toggles three separate cells, so the array's carries move only with the tracker.
+     - Exists: bits of repeated units, the ring bench's carry errors (within 0.26, 0.46 LSB at tt and ff on the resized ring, benches/ring.py at commit b97e5b1, schematic), and the model's spur with the array law fitted at its corner and the crossing and dither time steps that the model bench measures there. The dither toggles three separate cells, so the array's carries move only with the tracker.
    * - 8
      - With the detector's half-period delay the planned filter had about 49° of margin, and at ss with Icp·Kvco 60% high peaking reached 3.6 dB.
      - medium
@@ -82,7 +82,7 @@ Findings after the first loop
      - The first ring locks 1.0 GHz at ss only on its fastest MIM band at mid 37, and its ss top is 1.393 GHz with 3 fF of wire on each stage node. An extracted ring at 0.45 to 0.8 of its schematic then tops out at 0.63 to 1.11 GHz, so range_high fails once the ring is drawn.
      - high
      - Every ring net carries a wire load from a floorplan, and with those loads the fastest code reaches at least 1.44 GHz at ss and the slowest at most 0.9 GHz at ff.
-     - Exists: the ring bench's range_high with the floorplan's wire loads, 1.457 GHz at ss, and the ring_reach deck's slowest code at ff, 0.836 GHz (schematic). Pending: the row ring_top on the extracted ring (ring_layout).
+     - Exists: the ring bench's range rows with the floorplan's wire loads. The resized ring of the band cover and fine reach (findings 19, 20, 25 to 27) gives 1.244 GHz at ss and 0.887 GHz at ff (benches/ring.py at commits 61b0ed3 and b97e5b1, schematic), so range_high is met but the 1.44 GHz that leaves room for layout is not (ring_top_margin). Pending: the row ring_top on the extracted ring (ring_layout).
    * - 12
      - The ten-cycle transistor run restarted the divider's modulator from reset. At 10 + 1/128 its first overflow comes at cycle 16, so all ten cycles ask for a modulus of 10 and a late or stuck p passes. A correct loop given a small positive offset also ends with net dn charge, because the fraction alone moves each divider edge 7.8 ps earlier.
      - high
@@ -97,7 +97,95 @@ Findings after the first loop
      - Twelve ring jobs on eight cores run in two waves, the loop waits for its fit, and the first loop's code search alone took 532 to 636 s of CPU, so the last corner's chain was about 33 minutes before the flow and faults.
      - low
      - The code search runs in one ngspice process, and the budget is taken as the critical path from measured CPU time.
-     - Exists: the code search and ring fit in one ngspice process (242 to 340 s of CPU in the runs of 2026-12-21), and the wall times printed by each command bench and by .ci/run.
+     - Exists: the code search and ring fit as one transient in one ngspice process that stops for each trial (86 to 109 s of CPU at tt, benches/loop.py on 2026-12-22), and the wall and sampled CPU time of every bench run printed by .ci/run.
+
+Findings on the landed logic, model and corners
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The clean-clone CI run takes 79 minutes on 8 cores and 589 CPU-minutes, so a 2-core machine can't end it within 120 minutes. The model bench's ring decks repeat most of the ring bench's sweep, and the model's fault reruns the whole model bench.
+     - high
+     - The ring bench sizes each count from the code's own period, measures the control range at every 16th mid code and runs its temperatures in one process a band. The model holds each code from its own operating point, measures only what it fits and checks, and the carry bench is gone. The loop's settling run takes its divider edges as events and steps up to 200 ps between them. .ci/run gives the ring and model benches a quarter of the cores each.
+     - Exists: .ci/run prints each bench run's wall and sampled CPU time and the sign-off's whole CPU. Bench runs on 2026-12-22 (schematic, on a loaded machine): ring 420 to 703 s of CPU a corner, model 646 to 853 s, loop about 440 s at tt. Pending: the budget itself, judged from the CI run (ci_cpu_budget).
+   * - 16
+     - model_fine_step compared the model's dither-cell step with the two holds it was fitted from, so no change to the ring could fail it.
+     - high
+     - The model's array step at codes 1 and 253 and at the carries, and its cell step, are judged against holds at codes the fit did not use on the fastest and slowest bands in use, with the check's own repeatability printed beside it.
+     - Exists: the model bench's fine_step_error_pct and fine_step_repeat_pct. On the resized ring +3.48, -0.89 and +2.99 % at tt, ss and ff, repeat within 0.61 % (benches/model.py at commit 486e790, model against schematic), so the row is missed at tt and ff and stands in signoff/pending with its three attempts.
+   * - 17
+     - The model's carry and dither time steps were typed-in figures from one earlier run, so the spur row followed no change to the ring.
+     - high
+     - The model bench measures both at its corner and the fit takes them from the same run.
+     - Exists: the model bench's carry_error_ps and dither_step_ps, which enter its spur (-40.68 dBc at tt on the resized ring, benches/model.py at commit 486e790).
+   * - 18
+     - The carry bench measured band 1 mid 39 at every corner, where no channel locks at ss or ff, and its count window held 15 slots of one state and 14 of the other, which reads about -0.1 ps with no step at all.
+     - medium
+     - Crossings and toggles at the loop's code for 10 + 1/128 on the fastest and slowest bands in use, with vctrl at vmid and osc loaded as in the core, spread evenly over the ring's cycle and fitted with a period for each state.
+     - Exists: khatune.ringmeasure.switch_steps with pytest cases of a known zero and a known non-zero step, and the row carry_crossing on the model bench's figure (missed at every corner, see case 2 of the second reading).
+   * - 19
+     - The range rows took only the slowest and fastest code of the whole ring and the overlap row stayed inside one MIM band, so a gap between bands passed. At ff 1.2 GHz lay in band 2 alone, so a retry after band 2 failed could not lock (lock_time 200 µs).
+     - high
+     - Rows cover_gap and retry_gap on the ring bench, held at zero, and the MIM and mid tiers re-sized to meet them.
+     - Exists: ring.cover_gap_pct and ring.retry_gap_pct, 0 at tt, ss and ff on the resized ring (benches/ring.py at commits b97e5b1 and 61b0ed3, schematic), and the model bench's lock_time of 88.99 µs at every corner with the forced retry (benches/model.py at commit 486e790).
+   * - 20
+     - With one ring current coefficient the drift was 3.9, 11.0 and 9.3 % at tt, ss and ff, and the fine array reached only 8.1 and 6.4 % from mid code at ss and ff.
+     - high
+     - The stage's pull-up is 72 µm and the MIM switches 8 µm, so the stage's drift depends less on the corner (the standard-threshold pull-up no longer sets the speed at ss, and the MIM switch no longer decouples its capacitor when hot), and the fine unit is 1.5 µm, sized for reach.
+     - Exists: the ring bench's fine_drift, 3.13, 1.06 and 1.10 at tt, ss and ff with drifts of 2.79, 8.41 and 7.01 % (benches/ring.py at commits b97e5b1 and 61b0ed3, schematic), met; the plan's 1.2 times is not (ring_top_margin). The dither's jitter waits for the noise estimate (fine_carry_skew).
+   * - 21
+     - The logic bench released the model's detector on the edge that closed the loop, while the chip's flop releases it after that edge, and the two drove vctrl toward opposite rails.
+     - medium
+     - The harness releases the model's detector after the closing edge.
+     - Exists: the logic bench's cold starts (lock flag 47.8 µs after reset) and a pytest case on the release order.
+   * - 22
+     - The case of a calibration that can't succeed forced wide high for the whole case, so it tested a stuck detector.
+     - medium
+     - The case runs with the model's own flags on N = 12 with every ring period scaled so that no band reaches the target.
+     - Exists: the logic bench's calibration_fails case (cal_fail 88.6 µs after reset, output gate never open).
+   * - 23
+     - The logic's verdict was taken at tt alone, and at ss and ff the model bench printed other misses to stderr, so a start that locked on a wrong band passed.
+     - medium
+     - The model bench runs every logic case with its corner's fit and prints the misses as a row.
+     - Exists: the project's row logic_misses on model.logic_misses, 0 at tt, ss and ff on the resized ring (benches/model.py at commit 486e790).
+   * - 24
+     - A cal write during a search changed the count window and band gaps under the running search, and a tracker interval write could stall tracking for up to 4,095 cycles.
+     - medium
+     - log2 M and the gaps are latched at the start of each search, and the tracker's terminal compare acts at once on a shorter interval.
+     - Exists: the logic bench's cases cal_write_during_search (during the MIM decision and the mid search) and tracker_interval_write, which fail on the earlier RTL.
+   * - 25
+     - Bands are evenly spaced in period, not in ratio, so with the mid step held to 0.65 % the mid range allows a MIM step of at most 179 ps for the cover between centres.
+     - high
+     - The mid unit is 2 µm long and the MIM unit 7.4 µm, so each MIM step in period stays within half the mid range plus the control voltage's reach.
+     - Exists: the ring bench's retry_gap_pct (0 at every corner), range_low (0.887 GHz at ff), range_high (1.244 GHz at ss) and band_overlap (98 % or more), benches/ring.py at commits b97e5b1 and 61b0ed3, schematic.
+   * - 26
+     - At ss no fine step within 2.5 MHz could reach 1.2 times the 11 % drift.
+     - high
+     - The drift is brought down first, by the stage, and the step sized from it.
+     - Exists: fine_step 1.69, 1.77 and 1.65 MHz and fine_drift 3.13, 1.06 and 1.10 at tt, ss and ff (benches/ring.py, schematic). The plan's 1.2 times at ss and ff is not reached and is listed (ring_top_margin).
+   * - 27
+     - A larger fine unit loads s1 even at mid code, and the top at ss falls toward 1.23 GHz before layout.
+     - high
+     - The stage grows with the units (205 starve devices, 72 µm pull-up). Three stronger stages reached 1.33 to 1.59 GHz at ss but took the slowest code at ff over 0.9 GHz.
+     - Exists: range_high at ss, 1.244 GHz (benches/ring.py at commit 61b0ed3, schematic), met against 1.2 GHz but not against the plan's 1.44 GHz. Pending: ring_top_margin, and the row on the extracted ring (ring_layout).
+   * - 28
+     - The CPU budget per bench was far under the measured cost, the carry steps sat in two benches, and an unmerged extracted ring runs about ten times slower than the schematic.
+     - high
+     - Budgets from measured CPU, the carry and dither steps in the model bench alone, faults on short decks.
+     - Exists: .ci/run's CPU per bench run and in all. Pending: the extracted ring's device count and sweep time (ring_layout).
+   * - 29
+     - A row asking that all of 0.9 to 1.2 GHz lie in two MIM bands can't pass at the range ends.
+     - medium
+     - Single cover over 0.9 to 1.2 GHz (cover_gap), and cover by both bands only between neighbouring centres (retry_gap).
+     - Exists: the two rows as written, both 0 at every corner on the resized ring.
 
 Cases from a second reading
 ---------------------------
@@ -120,7 +208,7 @@ Cases from a second reading
      - The tracker rests beside the fine array's major carry, and 20 ps of turn-off skew over the 128 units that swap there gives a −32 dBc tone at 1.56 MHz that settled per-code steps do not show.
      - medium
      - The case held, and more strongly than written: with the fine lines driven straight from the logic, each loaded by its own weight, one crossing moved the ring by -30.5 ps at tt. Each fine line now has the same driver and the same load inside the ring (dummy switch pairs), so the eight lines switch together. The phase step of a crossing is still to be carried into the model's spur and jitter.
-     - Exists: the ring_carry bench and the project's row carry_crossing (at most 1.37 ps either way, which keeps the slowest beat at -35 dBc before the loop): -0.91 ps at tt and -0.02 ps at ff, met, and -2.51 ps at ss, unmet and pending (ring_carry bench with the ring's own bias block and its ring current generator, commit fbc585e at tt and ff and ec92c3c at ss, schematic). The dither now toggles three cells beside the array, so the carry is crossed only when the tracker moves the code, and the model's spur takes the crossing step as an input. Pending: balance at ss (segmented upper fine bits), and the crossing step in a jitter estimate (fine_carry_skew).
+     - Exists: the project's row carry_crossing (at most 1.37 ps either way, which keeps the slowest beat at -35 dBc before the loop), now measured by the model bench at the loop's code for 10 + 1/128 on the fastest and slowest bands in use, as the mean of 16 crossings spread over the ring's cycle. It misses at every corner on the resized ring (-13.56, -19.27 and -6.35 ps at tt, ss and ff, benches/model.py at commit 486e790, schematic), because crossings late in the ring's cycle move it by 10 to 25 ps, and it stands in signoff/pending. The earlier figures (-0.91 ps at tt) came from crossings at one phase of the cycle. The carry is crossed only when the tracker moves the code, and the model's spur takes the measured step. Pending: switching the lines in a quiet part of the cycle or segmented upper fine bits, and the crossing step in a jitter estimate (fine_carry_skew).
    * - 3
      - A ratio change after lock restarts the search while clk_out stays on, so the clock tree sees up to about 1.3 GHz during the mid trials, and keeps a wrong frequency on calibration failure.
      - medium
