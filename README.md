@@ -65,9 +65,9 @@ The second passes the tests (the measurement functions, the raw-file reader, the
 
     make test
 
-`.ci/run` installs what it uses, runs `make test` and then `signoff run signoff/khatune.toml` whole, prints the wall time of each, the wall time of every bench run (from the files of its run folder) and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+`.ci/run` installs what it uses, runs `make test` and then `signoff run signoff/khatune.toml` whole, and fails on SIGNOFF FAIL or ERROR. It prints the wall time of each, the CPU time of the sign-off's whole process tree, the wall and CPU time of every bench run and their total, and `signoff/pending`. A bench run's wall time spans the files of its run folder, and its CPU time is sampled from `/proc` every half second over every process that works in that folder (its ngspice, Icarus and Python children included), so a process that lives less than that is missed. The ring and model benches start several ngspice runs of their own and take a quarter of the machine's cores each (`KHATUNE_RING_JOBS`, `KHATUNE_MODEL_JOBS`).
 
-Other targets: `make loop-full CORNER=tt` runs the whole loop on transistors (about 70 minutes of one core), `make ring`, `make ring-carry`, `make model` and `make logic` run those benches outside sign-off, `make model-params` refits the typical parameters that the logic bench uses, and `make bench-NAME CORNER=tt` runs a block's sizing deck.
+Other targets: `make loop-full CORNER=tt` runs the whole loop on transistors (about 40 minutes of one core), `make ring`, `make model` and `make logic` run those benches outside sign-off, `make ring-check CORNER=tt` compares the ring bench with its full characterisation (`doc/ring_bench.md`), `make model-params` refits the typical parameters that the logic bench uses, and `make bench-NAME CORNER=tt` runs a block's sizing deck. `make loop` prints a line as each step of the loop bench starts and ends, with its CPU time.
 
 ## Blocks
 
@@ -76,7 +76,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. `circuits/core.s
 | Block | Ports | Signed benches | Sizing decks |
 |---|---|---|---|
 | bias | vdd vss en → icp_ref iring icomp vmid vwin_lo vwin_hi | | bias_grid, bias_startup |
-| ring | vdd vss vctrl iring mim[1:0] mid[5:0] fine[7:0] dith[2:0] → osc | ring, ring_carry | ring_reach, ring_bias_reach, ring_bias_drift, ring_settle, ring_current_sweep |
+| ring | vdd vss vctrl iring mim[1:0] mid[5:0] fine[7:0] dith[2:0] → osc | ring, model | ring_reach, ring_bias_reach, ring_bias_drift, ring_settle, ring_current_sweep |
 | divider | vdd vss clk p[2:0] rst → div | | divider_count, divider_fmax |
 | pfd | vdd vss ref div rst → up upb dn dnb wide | pfd_wide | pfd_gain |
 | cp | vdd vss up upb dn dnb icp_ref en → out | pump | cp_match, cp_lock |
@@ -107,7 +107,9 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. `circuits/core.s
 
 The logic in `rtl/` is synthesisable SystemVerilog on the reference clock (`khatune_logic`), with the divider's edge counter in the divider domain and two-flop synchronisers on wide, hi and lo. It holds the start-up sequencer, the band search, the lock detector, the APB3 registers, the fine-word tracker and the two MASH 1-1 modulators. `rtl/README.md` gives its ports, the register map and the start-up sequence in full.
 
-After software writes the ratio and mode and sets ctrl.enable, the sequencer shuts the output gate, enables the bias and waits 5 µs with the filter held at vmid, decides the MIM band with two counts of M/8 against the midpoints between band centres, checks the reach of the mid end code nearest the target, sets the mid code by successive approximation with counts of M = 512, closes the loop on a reference edge with the divider and its modulator restarted, settles for 4 µs and then waits for 512 cycles without wide. The gate opens at lock. A failed acquire retries once on the neighbouring MIM band from the mid search, and a second failure sets cal_fail with the gate shut. A cold start reaches the lock flag about 48 µs after reset in the model. Only a ratio change or a change between integer and fractional mode restarts the sequence, and every restart shuts the gate before the coarse code moves. Freezing and releasing the tracker act at the next reference edge without a restart.
+After software writes the ratio and mode and sets ctrl.enable, the sequencer shuts the output gate, enables the bias and waits 5 µs with the filter held at vmid, decides the MIM band with two counts of M/8 against the midpoints between band centres, checks the reach of the mid end code nearest the target, sets the mid code by successive approximation with counts of M = 512, closes the loop on a reference edge with the divider and its modulator restarted (the detector leaves reset just after that edge, so its first comparison is the divider's first edge), settles for 4 µs and then waits for 512 cycles without wide. The gate opens at lock. A failed acquire retries once on the neighbouring MIM band from the mid search, and a second failure sets cal_fail with the gate shut. A cold start reaches the lock flag about 48 µs after reset in the model. Only a ratio change or a change between integer and fractional mode restarts the sequence, and every restart shuts the gate before the coarse code moves. Freezing and releasing the tracker act at the next reference edge without a restart.
+
+With tracking frozen the control voltage alone holds the ring, over vmid ± 0.45 V, which moves it by about ±1.3, ±1.1 and ±1.6 % near 1.0 GHz at tt, ss and ff (control gain 2.98, 2.42 and 3.46 %/V). Against the measured drift of 2.8, 8.4 and 7.0 % over −40 to 125 °C (ring bench, schematic) that is about ±80, ±21 and ±37 °C at the drift's mean slope, so a frozen loop must be released well before the die moves by 20 °C at ss.
 
 | Offset | Register | Contents |
 |---|---|---|
@@ -115,19 +117,30 @@ After software writes the ratio and mode and sets ctrl.enable, the sequencer shu
 | 0x04 | ratio | integer part [19:16] and 16-bit fraction; a ratio outside 9.0 to 12.0 is refused with pslverr and the old value kept |
 | 0x08 | mode | fractional, tracking frozen |
 | 0x0c | fine | park word loaded at each restart, fine word in use |
-| 0x10 | cal | band-centre gaps, log2 M, tracker interval |
+| 0x10 | cal | band-centre gaps and log2 M, taken at the start of each search; tracker interval, which acts at once |
 | 0x14 | status | locked, loss (sticky), cal_fail, busy, hi, lo, limit, retried, coarse code, wide count, sequencer state |
 
 ## The loop bench
 
-`benches/loop.py` is the command bench `loop` of `signoff/khatune.toml`. The whole loop on transistors takes over an hour of one core a corner, so sign-off runs it in the specification's two-run form, on the channel N = 10 + 512/65536 (1.000781 GHz).
+`benches/loop.py` is the command bench `loop` of `signoff/khatune.toml`. The whole loop on transistors takes over half an hour of one core a corner, so sign-off runs it in the specification's two-run form, on the channel N = 10 + 512/65536 (1.000781 GHz). Each step prints a line to stderr when it starts and when it ends, with its CPU time, and the run ends with its figures on stdout.
 
-1. Code search and fit, in one ngspice process: the oscillator side (bias, ring, divider, output buffer and its load) with vctrl driven at vmid. The MIM band is the one whose centre at mid 32 is nearest the target, the mid code is found by successive approximation, and the fine word by interpolation between array codes four apart around an estimate from codes 96 and 160. The same process then measures the ring at vmid ± 0.2 V and with three dither cells on, which gives the fit of frequency against vctrl, array code and dither cells around the channel. The model's blocks deck (pump, detector, filter and bias levels, see `doc/model.md`) runs beside it in its own ngspice process, and takes less CPU than the search (180 against 430 s at tt in the run of commit c172684).
-2. Settling run: bias, detector, pump, filter and window comparator on transistors, the ring and divider as one phase integrator fitted in step 1 (the divider's output edge through a kit buffer), and both modulators from the RTL through `d_cosim`. The loop closes with a 1 ns start error and runs 5 µs. It gives the lock decision and the static phase error, both over the last two fraction patterns (2 × 128 reference cycles), because the divider's phase error is a sawtooth of about ±1 ring period over each pattern.
-3. Model step: the edge-by-edge model of the band in use, with the blocks deck's pump, detector and filter, the ring fitted in step 1 and the divider delay of the settling run's behavioural divider. It starts from the settling run's first phase error and filter voltages and takes the settling run's moduli and dither cells, cycle for cycle. `step_agreement_pct` is the largest difference of the two phase-error trajectories over the first 2 µs, relative to the 1 ns step.
-4. Transistor run: the whole core on transistors, from the settling run's codes and filter voltages and with both modulators loaded with the settling run's state at a point where the next ten cycles ask for two moduli at least. It is run twice, with the first compared edges 150 ps apart in either direction. Each divider period must hold exactly the modulus that p asked for (counted in ring edges), the sequence must equal the settling run's, and the filter must take more charge in the run where the divider lags. It gives the power.
+1. Code search and fit, in one ngspice process: the oscillator side (bias, ring, divider, output buffer and its load) with vctrl driven at vmid. The search is one transient that stops for each trial, changes the code lines and runs on, so the ring starts once (20 ns) and each later trial waits only 2 ns after its codes change, or 30 ns after vctrl changes. A trial counts one or two whole divider periods (10 or 20 ring cycles), in a window sized from the slowest frequency that its code can have. The MIM band is the one whose centre at mid 32 is nearest the target, the mid code is found by successive approximation, and the fine word by interpolation between array codes four apart around an estimate from codes 96 and 160. The same run then measures the ring with three dither cells on and at vmid ± 0.2 V, which gives the fit of frequency against vctrl, array code and dither cells around the channel. The model's blocks deck (pump, detector, filter and bias levels, see `doc/model.md`) runs beside it in its own ngspice process.
+2. Settling run: bias, detector, pump, filter and window comparator on transistors, the ring and divider as one phase integrator fitted in step 1, and both modulators from the RTL through `d_cosim`. The divider's edges are events of a `d_osc` on the integrator's rate, driven through a `dac_bridge` into a kit buffer, and the modulus is latched at each of them. The step is free up to 200 ps between edges with `trtol=1`, which stays within 8 ps of a 20 ps step over the first microsecond at tt, ss and ff. The loop closes with a 1 ns start error and runs 5 µs. It gives the lock decision and the static phase error, both over the last two fraction patterns (2 × 128 reference cycles), because the divider's phase error is a sawtooth of about ±1 ring period over each pattern.
+3. Model step: the edge-by-edge model of the band in use, with the blocks deck's pump, detector and filter, the ring fitted in step 1 and the divider delay of the settling run's behavioural divider. It starts from the settling run's first phase error and filter voltages and takes the settling run's moduli and dither cells, cycle for cycle. `step_agreement_pct` is the largest difference of the two phase-error trajectories over the first 2 µs, relative to the settling run's own first phase error (`step_start_ps`, about 950 ps).
+4. Transistor run: the whole core on transistors, from the settling run's codes and filter voltages and with both modulators loaded with the settling run's state at a point where the next ten cycles ask for two moduli at least. An open-loop latency run places the reference, and the ten cycles are run twice, with the first compared edges 150 ps apart in either direction. Each divider period must hold exactly the modulus that p asked for (counted in ring edges), the sequence must equal the settling run's, and the filter must take more charge in the run where the divider lags. It gives the power.
 
-`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The whole loop on transistors stays as `make loop-full`, which locked at tt, ss and ff on the first ring (4007, 3744 and 4322 s of CPU in the CI run of 2026-12-20); it has not been run on the present ring with its floorplan loads and dither cells. It makes the same phase-step comparison against the whole loop, with the transistor divider's delay and the moduli and dither cells read from the logic lines, and prints it as `step_agreement_pct` with `step_transistor_*`. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
+`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The bench took 461, 424 and 519 s of CPU at tt, ss and ff at commit 8a0f790 (each run beside three whole-loop runs on an eight-core machine), against 724 s at tt before the settling run's step and the search were changed (commit e2cf324).
+
+| Step | tt | ss | ff |
+|---|---|---|---|
+| Code search | 87 s | 82 s | 106 s |
+| Blocks deck | 68 s | 66 s | 80 s |
+| Settling run | 155 s | 155 s | 190 s |
+| Model step | 4 s | 0.3 s | 0.3 s |
+| Latency run | 25 s | 22 s | 32 s |
+| Transistor runs, lagging and leading | 63 + 63 s | 51 + 51 s | 58 + 56 s |
+
+The whole loop on transistors stays as `make loop-full`: the same core from a 1 ns start error for 5 µs with the filter held at vmid until close, whose decks keep only the vectors that the bench reads (about 520 MB a run). At commit 44db634 on 2026-12-22, on the ring before its re-sizing for band cover and drift, it locked at tt, ss and ff with static phase errors of −18.0, −36.7 and −8.0 ps and 6.85, 5.26 and 9.30 mW, and agreed with the model on the phase step within 10.8, 8.6 and 11.1 %, in 2574, 2459 and 2833 s of CPU. It makes the same phase-step comparison against the whole loop, with the transistor divider's delay and the moduli and dither cells read from the logic lines, and prints it as `step_agreement_pct` with `step_transistor_*`. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
 
 | Figure | Run | Meaning |
 |---|---|---|
@@ -137,16 +150,17 @@ After software writes the ratio and mode and sets ctrl.enable, the sequencer shu
 | transistor_moduli | transistor | p over the ten cycles |
 | charge_difference_fc | transistor | filter charge of the lagging run less that of the leading run, from the filter's node voltages and nominal capacitors |
 | power_mw | transistor | mean power of the IP's supply over the ten cycles, the logic's drivers included and the clock load's supply excluded |
-| step_agreement_pct | settling and model | largest difference of the model's phase error from the settling run's over the first 2 µs after the first compared edge, relative to 1 ns |
+| step_agreement_pct | settling and model | largest difference of the model's phase error from the settling run's over the first 2 µs after the first compared edge, relative to that run's own first phase error (step_start_ps) |
 | step_start_ps | settling | first phase error of the step, which the model starts from |
 | step_settling_Tus_ps, step_model_Tus_ps | settling and model | the two phase errors at T = 0.5, 1 and 2 µs after the first compared edge |
 | model_divider_delay_ps | settling | the behavioural divider's delay from its phase to the div edge, as the model takes it |
-| *_cpu_s, wall_s | | CPU time of each ngspice run, and the bench's wall time |
+| *_cpu_s, wall_s | | CPU time of each ngspice run and of the model step, and the bench's wall time |
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, and the test or run that covers each.
 - `doc/failures.md`: design failures met, with their causes and fixes.
 - `doc/floorplan.md`: the ring's floorplan and the wire load of each net.
+- `doc/ring_bench.md`: how the ring bench measures its rows, and its check against the full characterisation.
 - `doc/model.md`: the edge-by-edge model, its fit and its figures.
 - `doc/lock_transient_tt.png`: the lock transient at tt, drawn by `make plots LOOP_RUN=... RUN_NAME=...` (`khatune/plot.py`) from the settling run of the loop run named in its title.
