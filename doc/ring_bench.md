@@ -50,7 +50,7 @@ The bench fails when a waveform is short, garbled or missing, when a window hold
 
 ## Against the full characterisation
 
-`make ring-check CORNER=tt` runs the bench with `--full` and without, and `python3 -m khatune.ringcheck` prints the difference of every figure and the largest difference of the per-code frequencies and overlaps. At tt, schematic, on a machine shared with other work:
+`make ring-check CORNER=tt` runs the bench with `--full` and without, and `python3 -m khatune.ringcheck` prints the difference of every figure and the largest difference of the per-code frequencies and overlaps. The comparison below was made on the ring before its re-sizing for band cover and drift (the ring of commit 5af6b38), at tt, schematic, on a machine shared with other work:
 
 | Figure | Replaced bench | Full | This bench |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The replaced bench is commit 5af6b38 run with one ngspice process at a time, the
 
 ## Corners
 
-This bench at ss (commit 0bbcba7) and ff (commit 8943945), schematic, against the replaced bench's figures from the last clean-clone CI:
+On the same ring, this bench at ss (commit 0bbcba7) and ff (commit 8943945), schematic, against the replaced bench's figures from the last clean-clone CI:
 
 | Figure | ss, replaced | ss | ff, replaced | ff |
 |---|---|---|---|---|
@@ -88,3 +88,5 @@ This bench at ss (commit 0bbcba7) and ff (commit 8943945), schematic, against th
 The replaced bench stepped at 20 ps, which gave band 0's fastest codes 35 steps a period at ss and 20 at ff, where one pair of periods scatters by 2e-4 or more and the ends of the control range were counted over one pair each, so its least overlaps there read low. The full characterisation at ff (`--full` at commit 1e345c7, 2210 s of CPU) reads a least overlap of 67.83 % against 65.19 % here, a range of 0.8756 to 2.4723 GHz, a retry gap of 2.979 %, a drift of 9.283 % and a reach over drift of 0.685, and agrees with this bench within 300 ppm on every code at vmid, 582 ppm at the ends of the control range and 143 ppm on the drift points.
 
 The fine steps between neighbouring codes scatter by about ±0.15 MHz about their mean in every variant, the replaced bench and the full characterisation included (at ff 0.86 to 1.22 MHz over codes 1 to 4 in the full run), since a step is 1e-3 of the frequency and a count of two or three pairs resolves about 1e-4. fine_step takes the largest, so it reads 1.196 and 1.162 MHz at tt and 1.221 and 1.120 MHz at ff in the full run and here, which is far inside the 2.5 MHz limit but moves by about 10 % from run to run. No MIM band leaves a gap in 0.9 to 1.2 GHz at any corner, but a retry on the neighbouring band can't lock everywhere between band centres. At tt band 2 reaches up to 0.9915 GHz, short of band 1's centre at 1.0515 GHz, and at ss band 1 reaches up to 1.0095 GHz, short of band 0's centre at 1.0766 GHz. At ff band 1's slowest code runs at 1.2216 GHz at vmid and reaches down to 1.2052 GHz, so from band 2's centre at 1.1649 GHz up to 1.2 GHz only band 2 reaches.
+
+On the resized ring (72 µm pull-up, 8 µm MIM switches, 2 µm mid unit, 7.4 µm MIM unit, 1.5 µm fine unit) the bench gives cover and retry gaps of 0 at tt, ss and ff, least overlaps of 116.6, 114.2 and 98.3 %, a range of 0.644 to 2.199 GHz over the corners, drifts of 2.79, 8.41 and 7.01 % and reach over drift of 3.13, 1.06 and 1.10, in 613, 420 and 703 s of CPU (benches/ring.py at commit b97e5b1 for tt and ff and 61b0ed3 for ss, schematic, two ngspice runs at a time beside other work).
