@@ -19,37 +19,40 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 ## Results
 
-Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. Unless the last column says otherwise, each figure comes from the whole `.ci/run` on a clean clone of commit 5856d2b with an empty HOME, run on 2026-12-21 ("CI"), whose tests took 51 s and sign-off 5687 s of wall time and printed SIGNOFF OPEN, with the three planted faults caught. The ring current at three temperatures comes from the bias_grid deck at commit 3434ac7 ("bias_grid").
+Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. Unless the last column says otherwise, each figure comes from the whole `.ci/run` on a clean clone of commit 31fa483 with an empty HOME, run on 2026-12-22 ("CI"). Its tests took 31 s and its sign-off 1581 s of wall time and 136 CPU-minutes, and it printed SIGNOFF OPEN with the three planted faults caught. Three whole-loop runs (`make loop-full`) shared the eight-core machine with it.
 
 | Figure | tt | ss | ff | Limit | Run, kind |
 |---|---|---|---|---|---|
 | Loop locked at N = 10 + 1/128 (settling run and both transistor runs) | 1 | 1 | 1 | 1 (lock_typical, lock_corners) | CI loop, schematic |
-| Static phase error, settling run, mean over the last two fraction patterns | −18.9 ps | −39.6 ps | −10.0 ps | ±150 ps | CI loop, schematic with fitted ring |
-| Supply power in lock, transistor run | 6.84 mW | 5.26 mW | 9.30 mW | ≤ 18 mW at tt | CI loop, schematic |
-| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 227 fC | 215 fC | 256 fC | > 0 | CI loop, schematic |
+| Static phase error, settling run, mean over the last two fraction patterns | −15.5 ps | −35.1 ps | −7.0 ps | ±150 ps | CI loop, schematic with fitted ring |
+| Supply power in lock, transistor run | 8.39 mW | 6.39 mW | 11.50 mW | ≤ 18 mW at tt | CI loop, schematic |
+| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 223 fC | 211 fC | 246 fC | > 0 | CI loop, schematic |
 | Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | CI loop, schematic |
-| Phase-step agreement over the first 2 µs after a 1 ns step, model against the settling run | 8.54 % | 8.02 % | 9.25 % | ≤ 20 % (step_agreement) | CI loop; model against schematic with fitted ring |
-| Codes (MIM, mid, fine word / 256) | 1, 40, 133.58 | 0, 42, 127.91 | 3, 27, 129.20 | | CI loop |
-| Kvco of the fit near 1.0 GHz | 2.52 %/V | 2.06 %/V | 2.82 %/V | | CI loop, schematic |
-| Ring current at −40, 27 and 125 °C, 1.8 V | 23.03, 20.04, 16.69 µA | 22.29, 19.37, 16.05 µA | 24.08, 21.03, 17.69 µA | | bias_grid, schematic |
-| Lowest and highest coarse frequency, vctrl at vmid | 0.622, 1.813 GHz | 0.460, 1.413 GHz | 0.876, 2.458 GHz | ≤ 0.9, ≥ 1.2 GHz | CI ring, schematic |
-| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 74.2 % | 50.3 % | 45.2 % | ≥ 25 % | CI ring, schematic |
-| Largest fine step (codes 1, 253 and every carry) | 1.197 MHz | 1.441 MHz | 1.108 MHz | ≤ 2.5 MHz | CI ring, schematic |
-| Ring drift from −40 to 125 °C with its bias block | 3.90 % | 10.95 % | 9.29 % | 5 % (plan) | CI ring, schematic |
-| Fine reach from mid code over that drift | 1.87 | 0.737 (unmet) | 0.687 (unmet) | ≥ 1 | CI ring, schematic |
-| Time step of a 127/128 carry crossing | −0.91 ps | −2.51 ps (unmet) | −0.02 ps | ±1.37 ps (carry_crossing) | CI ring_carry, schematic |
-| Time step of one dither cell toggled at the reference rate | −0.110 ps | −0.084 ps | −0.089 ps | | CI ring_carry, schematic |
+| Phase-step agreement over the first 2 µs, model against the settling run, relative to the run's own start error (about 950 ps) | 9.15 % | 7.57 % | 11.10 % | ≤ 20 % (step_agreement) | CI loop; model against schematic with fitted ring |
+| Codes (MIM, mid, fine word / 256) | 1, 31, 129.84 | 0, 25, 131.74 | 3, 35, 128.46 | | CI loop |
+| Kvco of the fit near 1.0 GHz | 2.98 %/V | 2.30 %/V | 3.47 %/V | | CI loop, schematic |
+| Lowest and highest coarse frequency, vctrl at vmid | 0.644, 1.602 GHz | 0.484, 1.244 GHz | 0.887, 2.199 GHz | ≤ 0.9, ≥ 1.2 GHz | CI ring, schematic |
+| Widest part of 0.9 to 1.2 GHz that no MIM band reaches, and of the span between neighbouring band centres not reached by both | 0, 0 % | 0, 0 % | 0, 0 % | 0 (cover_gap, retry_gap) | CI ring, schematic |
+| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 116.6 % | 114.2 % | 98.3 % | ≥ 25 % | CI ring, schematic |
+| Largest fine step (codes 1, 253 and every carry) | 1.693 MHz | 1.769 MHz | 1.655 MHz | ≤ 2.5 MHz | CI ring, schematic |
+| Ring drift from −40 to 125 °C with its bias block | 2.79 % | 8.41 % | 7.01 % | 9 % (plan) | CI ring, schematic |
+| Fine reach from mid code over that drift | 3.13 | 1.06 | 1.10 | ≥ 1 | CI ring, schematic |
+| Time step of a 127/128 carry crossing, mean over the ring's cycle, worst band in use | −13.56 ps (unmet) | −19.27 ps (unmet) | −6.35 ps (unmet) | ±1.37 ps (carry_crossing) | CI model, schematic |
+| Time step of one dither cell toggled at the reference rate | −0.333 ps | −0.398 ps | −0.319 ps | | CI model, schematic |
 | Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI pump, schematic |
 | Spread of the static offset, 30 mismatch samples | 16.6 ps sigma | | | ≤ 50 ps | CI pump, schematic |
-| Static phase error with mismatch, worst corner plus 3 sigma | 89.5 ps | | | ≤ 150 ps (goal) | CI loop and pump |
-| Model fine step against the ring's | −0.014 % | +0.028 % | −0.013 % | ±2 % | CI model |
+| Static phase error with mismatch, worst corner plus 3 sigma | 85.0 ps | | | ≤ 150 ps (goal) | CI loop and pump |
+| Model fine step against holds at codes the fit did not use, and the holds' own repeat | +3.48 % (unmet), 0.14 % | −0.89 %, 0.02 % | +2.99 % (unmet), 0.61 % | ±2 % | CI model against schematic |
 | Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | CI model |
-| Largest spur over the plan's channels, 2 % pump mismatch added | −40.8 dBc | −40.1 dBc | −42.1 dBc | ≤ −35 dBc at tt | CI model |
-| Closed-loop bandwidth and peaking, worst channel | 2.21 MHz, 0.88 dB | 2.00 MHz, 0.80 dB | 2.25 MHz, 1.04 dB | 1.2 to 5 MHz, ≤ 3 dB | CI model |
-| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 µs | 89.0 µs | 200 µs (unmet: the retry at N = 12 never locks) | ≤ 100 µs | CI model with the RTL |
-| Logic bench failures and cases | 0 of 15 | | | 0, ≥ 10 | CI logic, model with the RTL |
+| Largest spur over the plan's channels, 2 % pump mismatch added | −40.7 dBc | −39.7 dBc | −42.1 dBc | ≤ −35 dBc at tt | CI model |
+| Closed-loop bandwidth and peaking, worst channel | 2.78 MHz, 0.84 dB | 2.58 MHz, 0.95 dB | 2.65 MHz, 0.96 dB | 1.2 to 5 MHz, ≤ 3 dB | CI model |
+| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 µs | 89.0 µs | 89.0 µs | ≤ 100 µs | CI model with the RTL |
+| Logic cases that miss around the corner's fit | 0 of 18 | 0 of 18 | 0 of 18 | 0 (logic_misses) | CI model with the RTL |
+| Logic bench failures and cases | 0 of 18 | | | 0, ≥ 10 | CI logic, model with the RTL |
 
-The ring current now comes from its own generator in the bias block, which holds an lvt device's vgs across an n+ diffusion resistor, so it falls by about 1900 ppm/K. The ring's own drift at a fixed current asks for about −2100, −3550 and −150 ppm/K at tt, ss and ff, so fine_drift is met at tt only. At ff the faster ring leaves band 1's slowest code at 1.2204 GHz, so a forced retry at N = 12 has no band to lock on, and lock_time is pending there (doc/failures.md, "Retry band at the top of the range at ff"). The whole loop on transistors (`make loop-full`) was started at tt, ss and ff on this ring, but the kernel stopped the runs after about 80 minutes of CPU, when they held 4.5 GB each while the CI run shared the machine, so it has no result on this ring. The jitter, the temperature ramp and the logic's OpenROAD flow are not built yet, and the rows that are unmet stand in `signoff/pending` with their reasons. Every settling run starts 943 ps after the reference edge, against the 1 ns that the divider's start is placed for. The lock transient at tt, from a loop run at commit ec92c3c:
+The ring was re-sized for band cover and drift. Bands are evenly spaced in period, so the mid unit is 2 µm long and the MIM unit 7.4 µm, which keeps each MIM step within half the mid bank's period range plus the control voltage's reach, and a retry on the neighbouring band can lock anywhere between two band centres. The ring current still falls by about 1900 ppm/K at every corner, but the stage's pull-up is now 72 µm and the MIM switches 8 µm, so the slow pull-up no longer sets the ring's speed at ss and the MIM switch no longer decouples its capacitor when hot. The fine unit is 1.5 µm, sized for reach, and the larger units took the top of the range at ss from 1.413 to 1.244 GHz, which meets range_high but not the 1.44 GHz that the plan keeps for layout (doc/failures.md, "Top of the range at ss"). The carry crossing misses at every corner, because a crossing late in the ring's cycle moves it by 10 to 25 ps, and the model's fine step misses at tt and ff by more than the repeat of its checks. The jitter, the temperature ramp and the logic's OpenROAD flow are not built yet, and every row that is unmet stands in `signoff/pending` with its reason.
+
+The CI run's costliest bench runs were the model bench at ff (1146 s of CPU, 1219 s of wall time), at tt (908 s) and at ss (862 s), and the ring bench at ff (895 s). The ring bench took 634 to 895 s a corner, the loop 409 to 536 s, the pump's 33 runs 20 s or less each, and the planted pump fault, which reruns the model bench at tt, 638 s. The lock transient at tt, from a loop run at commit a19e985 on the ring before its re-sizing:
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
