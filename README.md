@@ -52,7 +52,7 @@ Every figure below is from schematic simulation or from the edge-by-edge model f
 
 The ring was re-sized for band cover and drift. Bands are evenly spaced in period, so the mid unit is 2 µm long and the MIM unit 7.4 µm, which keeps each MIM step within half the mid bank's period range plus the control voltage's reach, and a retry on the neighbouring band can lock anywhere between two band centres. The ring current still falls by about 1900 ppm/K at every corner, but the stage's pull-up is now 72 µm and the MIM switches 8 µm, so the slow pull-up no longer sets the ring's speed at ss and the MIM switch no longer decouples its capacitor when hot. The fine unit is 1.5 µm, sized for reach, and the larger units took the top of the range at ss from 1.413 to 1.244 GHz, which meets range_high but not the 1.44 GHz that the plan keeps for layout (doc/failures.md, "Top of the range at ss"). The carry crossing misses at every corner, because a crossing late in the ring's cycle moves it by 10 to 25 ps, and the model's fine step misses at tt and ff by more than the repeat of its checks. The jitter, the temperature ramp and the logic's OpenROAD flow are not built yet, and every row that is unmet stands in `signoff/pending` with its reason.
 
-The CI run's costliest bench runs were the model bench at ff (1146 s of CPU, 1219 s of wall time), at tt (908 s) and at ss (862 s), and the ring bench at ff (895 s). The ring bench took 634 to 895 s a corner, the loop 409 to 536 s, the pump's 33 runs 20 s or less each, and the planted pump fault, which reruns the model bench at tt, 638 s. The lock transient at tt, from a loop run at commit a19e985 on the ring before its re-sizing:
+The CI run's costliest bench runs were the model bench at ff (1146 s of CPU, 1219 s of wall time), at tt (908 s) and at ss (862 s), and the ring bench at ff (895 s). The ring bench took 634 to 895 s a corner, the loop 409 to 536 s, the pump's 33 runs 20 s or less each, and the planted pump fault, which reruns the model bench at tt, 638 s. The lock transient at tt, drawn by `make plots` from the CI run's loop bench folder at tt:
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
