@@ -446,6 +446,8 @@ The carry's time step changes with the moment in the ring's cycle at which the l
 
 With the steps measured at phases spread over the whole cycle, one 127/128 crossing moves the ring by −3.73 ps on band 1 at mid 41 (the code for 10 + 1/128) and −6.96 ps on band 2 at mid 0 at tt (model-tt-8, commit e867de0, schematic), against 1.37 ps either way for the row carry_crossing. Most of it comes from crossings that fall between about 0.75 and 1.0 of the cycle after osc rises, where one crossing moves the ring by 10 to 25 ps. The ring_carry bench read −0.91 ps at tt on band 1 at mid 39 from the mean frequency of a toggled run against two held ones. The two methods were not run side by side on one code here, so that difference is not explained. The row is unmet at tt, and the carry is crossed only at tracker steps. Balancing the lines' timing against the ring's phase, or segmenting the upper fine bits so that a carry swaps 32 units rather than 255, is the next step.
 
+On the resized ring, whose fine unit is 1.5 µm, the crossing moves the ring by −13.56, −19.27 and −6.35 ps at tt, ss and ff on the worst band in use (the clean-clone CI of commit 31fa483, schematic), and the row misses at every corner. The three attempts are recorded above: lines loaded by their own weight (−30.5 ps at tt), matched line drivers with dummy loads (−0.91 ps at tt at one phase of the cycle, −2.51 ps at ss), and the mean over crossings spread across the cycle, which is the figure that the row now takes.
+
 ### Fine step check below its own scatter
 
 The row model_fine_step compares single array steps of about 0.06% of the period, so ±2% of a step is about 1e-5 of the period (10 fs at 1 GHz). Each attempt is listed with its figures, all on the schematic.
@@ -455,6 +457,8 @@ The row model_fine_step compares single array steps of about 0.06% of the period
 3. The array's law has a cubic term, fitted with its curvature exactly to array codes 0 and 255. The same holds read again gave −1.82% at tt, and the runs at commit e8e266d gave −1.82% at tt (model2/model-tt-3), −2.54% at ss (model2/model-ss-3, band 1 mid 0, code 1, repeat +0.07%) and +3.68% at ff (model2/model-ff-3, band 2 mid 63, 31/32 carry), where the repeat itself moved by up to 1.83%.
 
 A cubic term on the whole period, fitted exactly to mid 0 and mid 63 as well, was tried by refitting the holds of model2/model-ss-3. It moved band 1's steps at mid 0 up by 3 to 5% and was dropped. The step at code 1 on the slowest band in use at ss, at mid 0 where the mid load is smallest, is still 2.5% below the measured one. The coupling between the array and the mid load is one product fitted to the two crossed ends, and a second term for it is the next step. At ff the code 1 repeat moves by 1.1 to 1.8%, so period / 160 does not yet resolve ±2% of a step there, and the +3.68% at ff is within about twice that scatter. The row stays unmet at ss and ff with these figures.
+
+On the resized ring (the clean-clone CI of commit 31fa483, schematic) the same bench gives +3.48% at tt (repeat 0.14%), −0.89% at ss (repeat 0.02%) and +2.99% at ff (repeat 0.61%), so the row is met at ss and missed at tt and ff by more than its checks' own scatter. The array law, not the check, is what misses there, and the row stays in the pending list with these figures.
 
 ## Control logic
 
