@@ -132,7 +132,7 @@ With tracking frozen the control voltage alone holds the ring, over vmid ± 0.45
 3. Model step: the edge-by-edge model of the band in use, with the blocks deck's pump, detector and filter, the ring fitted in step 1 and the divider delay of the settling run's behavioural divider. It starts from the settling run's first phase error and filter voltages and takes the settling run's moduli and dither cells, cycle for cycle. `step_agreement_pct` is the largest difference of the two phase-error trajectories over the first 2 µs, relative to the settling run's own first phase error (`step_start_ps`, about 950 ps).
 4. Transistor run: the whole core on transistors, from the settling run's codes and filter voltages and with both modulators loaded with the settling run's state at a point where the next ten cycles ask for two moduli at least. An open-loop latency run places the reference, and the ten cycles are run twice, with the first compared edges 150 ps apart in either direction. Each divider period must hold exactly the modulus that p asked for (counted in ring edges), the sequence must equal the settling run's, and the filter must take more charge in the run where the divider lags. It gives the power.
 
-`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The bench took 461, 424 and 519 s of CPU at tt, ss and ff at commit 8a0f790 (each run beside three whole-loop runs on an eight-core machine), against 724 s at tt before the settling run's step and the search were changed (commit e2cf324).
+`locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The bench took 461, 424 and 519 s of CPU at tt, ss and ff at commit 8a0f790 (each run beside three whole-loop runs on an eight-core machine), against 724 s at tt before the settling run's step and the search were changed (commit e2cf324). In the CI run of commit 31fa483, on the resized ring, it took 420, 409 and 536 s.
 
 | Step | tt | ss | ff |
 |---|---|---|---|
