@@ -54,7 +54,7 @@ Findings on the plan
      - With the detector's half-period delay the planned filter had about 49° of margin, and at ss with Icp·Kvco 60% high peaking reached 3.6 dB.
      - medium
      - R1 ≈ 40 kΩ, C1 ≈ 25 pF, C2 ≈ 0.4 pF, third pole near 50 MHz, Icp·Kvco within ±40% over corners.
-     - Exists: the model bench's bandwidth and peaking at every corner (2.32, 1.48 and 3.16 MHz, 0.86, 0.92 and 0.90 dB at tt, ss and ff, model bench at commit edee944 for tt and ss and in the CI run of d067cf8 for ff, before the ring current generator). The loop bench's phase-step agreement between the model and the settling run (step_agreement) is 8.5, 8.0 and 9.2 % at tt, ss and ff (loop bench at commit ec92c3c); the same comparison against the whole transistor loop (make loop-full) has not been run.
+     - Exists: the model bench's bandwidth and peaking at every corner (2.32, 1.48 and 3.16 MHz, 0.86, 0.92 and 0.90 dB at tt, ss and ff, model bench at commit edee944 for tt and ss and in the CI run of d067cf8 for ff, before the ring current generator). The loop bench's phase-step agreement between the model and the settling run (step_agreement) is 8.5, 8.0 and 9.2 % at tt, ss and ff (loop bench at commit ec92c3c). On the resized ring the model bench gives 2.78, 2.58 and 2.65 MHz with 0.84, 0.95 and 0.96 dB, and the phase-step agreement is 9.2, 7.6 and 11.1 % against the settling run (the clean-clone CI of commit 31fa483) and 11.1, 10.4 and 12.8 % against the whole transistor loop (make loop-full at commit 5babd39).
    * - 9
      - CI time: the ring bench as one process per corner took about 40 minutes and the critical path 62 to 78 minutes against an aim of 30.
      - high

@@ -143,7 +143,7 @@ With tracking frozen the control voltage alone holds the ring, over vmid ± 0.45
 | Latency run | 25 s | 22 s | 32 s |
 | Transistor runs, lagging and leading | 63 + 63 s | 51 + 51 s | 58 + 56 s |
 
-The whole loop on transistors stays as `make loop-full`: the same core from a 1 ns start error for 5 µs with the filter held at vmid until close, whose decks keep only the vectors that the bench reads (about 520 MB a run). At commit 44db634 on 2026-12-22, on the ring before its re-sizing for band cover and drift, it locked at tt, ss and ff with static phase errors of −18.0, −36.7 and −8.0 ps and 6.85, 5.26 and 9.30 mW, and agreed with the model on the phase step within 10.8, 8.6 and 11.1 %, in 2574, 2459 and 2833 s of CPU. It makes the same phase-step comparison against the whole loop, with the transistor divider's delay and the moduli and dither cells read from the logic lines, and prints it as `step_agreement_pct` with `step_transistor_*`. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
+The whole loop on transistors stays as `make loop-full`: the same core from a 1 ns start error for 5 µs with the filter held at vmid until close, whose decks keep only the vectors that the bench reads (about 520 MB a run). On the resized ring (commit 5babd39, 2026-12-22, the three corners side by side) it locked at tt, ss and ff with static phase errors of −17.4, −35.6 and −7.7 ps and 8.39, 6.40 and 11.49 mW, and agreed with the model on the phase step within 11.1, 10.4 and 12.8 % of its own start error (about 999 ps), in 2221, 2149 and 2417 s of CPU, of which the whole-loop deck took 2092, 2013 and 2272 s. On the ring before its re-sizing (commit 44db634) it had locked at all three corners with −18.0, −36.7 and −8.0 ps, 6.85, 5.26 and 9.30 mW and agreements of 10.8, 8.6 and 11.1 %, in 2574, 2459 and 2833 s of CPU. It makes the same phase-step comparison against the whole loop, with the transistor divider's delay and the moduli and dither cells read from the logic lines, and prints it as `step_agreement_pct` with `step_transistor_*`. The reference is a 100 ps-edged pulse through 50 Ω into a kit buffer, clk_out drives 100 fF and a `sky130_fd_sc_hd__clkbuf_16` input, and every deck fails unless vmid sits at vdd/2 at its operating point.
 
 | Figure | Run | Meaning |
 |---|---|---|
