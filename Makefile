@@ -51,6 +51,14 @@ model: setup
 model-params: setup
 	$(PYTHON) -m khatune.model.fit --corner tt --folder $(RUN)/model-tt --out khatune/model/params_tt.json
 
+# the phase noise plot from a model bench's run folder at tt (make model's, or signoff's
+# build/signoff/khatune/spec/model/tt)
+MODEL_RUN ?= $(RUN)/model-tt
+MODEL_RUN_NAME ?= make model at tt
+.PHONY: phase-noise
+phase-noise:
+	$(PYTHON) -m khatune.plot phase-noise $(MODEL_RUN) doc/phase_noise.png --run "$(MODEL_RUN_NAME)"
+
 # the ring bench at one corner outside signoff, with its run folder kept (KHATUNE_RING_JOBS limits its ngspice runs)
 .PHONY: ring
 ring: setup

@@ -2,6 +2,7 @@
 """The edge-by-edge model at one corner: block measurements, fit, then the model's figures."""
 
 import argparse
+import json
 import re
 import resource
 import subprocess
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from khatune import measure, raw, spice  # noqa: E402
-from khatune.model import decks, figures, fit  # noqa: E402
+from khatune.model import decks, figures, fit, jitter  # noqa: E402
 from khatune.model.params import save_params  # noqa: E402
 
 LOCK_FIGURES = ("lock_time_us_", "gap_lock_time_us_", "retry_lock_time_us", "time_out_lock_time_us")
@@ -104,6 +105,24 @@ def main():
     for name, verdict in misses:
         print(f"logic case {name}: {verdict}", file=sys.stderr)
 
+    # the jitter row is held at tt alone, so the other corners spend nothing on it
+    estimate = None
+    if params["corner"] == "tt":
+        jitter_began = resource.getrusage(resource.RUSAGE_SELF)
+        jitter_decks = {}
+        try:
+            estimate = jitter.estimate(params, decks.setup(params["corner"], ROOT / folder), jitter_decks)
+        except (OSError, decks.DeckError, jitter.JitterError, spice.SimulationError, measure.MeasureError,
+                raw.RawError, ValueError) as error:
+            print(f"error: jitter: {error}", file=sys.stderr)
+            return 1
+        jitter_ended = resource.getrusage(resource.RUSAGE_SELF)
+        estimate["cpu_s"] = (sum(jitter_decks.values()) + jitter_ended.ru_utime + jitter_ended.ru_stime
+                             - jitter_began.ru_utime - jitter_began.ru_stime)
+        estimate["deck_cpu_s"] = jitter_decks
+        (ROOT / folder / "jitter.json").write_text(json.dumps(estimate, indent=1) + "\n")
+        print(jitter.NOTE, file=sys.stderr)
+
     for case, error in steps.items():
         found = params["checks"]["steps"][case]
         print(f"fine_step_error_pct_{case}_mid{found['mid']} = {error:.4f}")
@@ -144,6 +163,13 @@ def main():
         print(f"{name} = {value:.3f}")
     print(f"lock_time_us = {max(times.values()):.3f}")
     print(f"logic_misses = {len(misses)}")
+    if estimate is not None:
+        print(f"jitter_ps = {1e12 * estimate['jitter_s']:.3f}")
+        for source, seconds in estimate["source_s"].items():
+            print(f"jitter_{source}_ps = {1e12 * seconds:.3f}")
+        print(f"jitter_kick_linearity = {estimate['isf']['linearity']:.4f}")
+        print(f"jitter_held_kvco_ratio = {estimate['held_kvco_hz_per_v'] / estimate['lock']['kvco']:.4f}")
+        print(f"jitter_cpu_s = {estimate['cpu_s']:.1f}")
     if logic_cpu is not None:
         print(f"logic_cpu_s = {logic_cpu:.1f}")
     for name, seconds in params["run"]["deck_cpu_s"].items():

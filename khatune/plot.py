@@ -57,22 +57,59 @@ def lock_transient(folder, output, run_name=None):
              "detector, pump, filter, comparator and bias on transistors, ring and divider fitted")
     top.set_title(title + (f"\n{run_name}" if run_name else ""), fontsize=9)
     figure.tight_layout()
+    return _save_small(figure, output)
+
+
+def _save_small(figure, output, colours=64, method=None):
     # a palette image keeps the committed plot small
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
     plt.close(figure)
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(output, optimize=True)
+    Image.open(buffer).convert("RGB").quantize(colors=colours, method=method).save(output, optimize=True)
     return output
+
+
+SOURCE_NAMES = {"ring": "ring", "pump": "pump", "filter": "filter", "bias": "bias block", "reference": "reference buffer",
+                "mash": "divider MASH", "dither": "fine dither"}
+
+
+def phase_noise(folder, output, run_name=None):
+    """Phase noise of each source at the output against offset, from a model bench's jitter estimate."""
+    estimate = json.loads((Path(folder) / "jitter.json").read_text())
+    frequency = np.asarray(estimate["frequency_hz"])
+    figure, axis = plt.subplots(figsize=(7, 4.5), dpi=100)
+    total = np.zeros_like(frequency)
+    colours = plt.get_cmap("tab10").colors
+    for index, (source, level) in enumerate(estimate["phase_noise_dbc"].items()):
+        total += 10 ** (np.asarray(level) / 10)
+        axis.semilogx(frequency, level, linewidth=1.0, color=colours[index % len(colours)],
+                      label=f"{SOURCE_NAMES.get(source, source)}: {1e12 * estimate['source_s'][source]:.2f} ps")
+    axis.semilogx(frequency, 10 * np.log10(total), color="black", linewidth=1.6,
+                  label=f"all sources: {1e12 * estimate['jitter_s']:.2f} ps rms")
+    axis.semilogx(frequency, estimate["free_ring_dbc"], color="gray", linestyle="--", linewidth=0.8,
+                  label="ring alone, loop open")
+    axis.set_xlim(frequency[0], frequency[-1])
+    axis.set_ylim(-170, -50)
+    axis.set_xlabel("offset from the carrier (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="lower left")
+    title = (f"Phase noise at {estimate['carrier_hz'] / 1e9:.4f} GHz (N = 10 + 1/128), tt, model estimate\n"
+             "ring from its impulse sensitivity and .noise on the schematic, jitter integrated 10 kHz to 50 MHz")
+    axis.set_title(title + (f"\n{run_name}" if run_name else ""), fontsize=9)
+    figure.tight_layout()
+    return _save_small(figure, output, 256, Image.Quantize.FASTOCTREE)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw a documentation plot from a run folder")
-    parser.add_argument("kind", choices=["lock"])
+    parser.add_argument("kind", choices=["lock", "phase-noise"])
     parser.add_argument("folder")
     parser.add_argument("output")
     parser.add_argument("--run", help="the name of the run, printed under the title")
     arguments = parser.parse_args(argv)
-    lock_transient(arguments.folder, arguments.output, arguments.run)
+    draw = {"lock": lock_transient, "phase-noise": phase_noise}[arguments.kind]
+    draw(arguments.folder, arguments.output, arguments.run)
     return 0
 
 

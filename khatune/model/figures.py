@@ -211,9 +211,21 @@ def worst_spur(params, channels=SPUR_CHANNELS, mismatch=SPUR_MISMATCH):
     return max(found)
 
 
-def closed_loop(params, ratio, frequency=None):
-    """(frequency, closed-loop magnitude in dB) of the linear loop at ratio: pump current at vmid, filter
-    transimpedance, ring gain at the channel's codes, the detector's half-period delay."""
+@dataclasses.dataclass
+class Loop:
+    """The linear loop at a channel: open-loop gain, ring gain (Hz/V), pump current and the filter's transimpedance
+    from its input to vctrl, at each frequency."""
+    frequency: np.ndarray
+    open_loop: np.ndarray
+    kvco: float
+    icp: float
+    transimpedance: np.ndarray
+    ratio: float
+
+
+def linear_loop(params, ratio, frequency=None):
+    """The loop at ratio: pump current at vmid, filter transimpedance, ring gain at the channel's codes, the
+    detector's half-period delay."""
     analog = Analog(params)
     codes = channel_codes(analog, ratio * params.reference_hz)
     fine, dith = (codes.fine_word >> 8) - 1, 1
@@ -221,13 +233,19 @@ def closed_loop(params, ratio, frequency=None):
     pump = params["pump"]
     icp = (np.interp(analog.vmid, pump["v"], pump["up_a"]) + np.interp(analog.vmid, pump["v"], pump["dn_a"])) / 2
     filt = params["filter"]
-    frequency = np.logspace(4, 8, 2001) if frequency is None else frequency
+    frequency = np.logspace(4, 8, 2001) if frequency is None else np.asarray(frequency, dtype=float)
     s = 2j * np.pi * frequency
     zin = 1 / (s * filt["c2_f"] + 1 / (filt["r1_ohm"] + 1 / (s * filt["c1_f"])) + 1 / (filt["r3_ohm"] + 1 / (s * filt["c3_f"])))
     transimpedance = zin / (1 + s * filt["r3_ohm"] * filt["c3_f"])
     open_loop = icp * transimpedance * kvco / (s * ratio) * np.exp(-s * analog.period / 2)
-    closed = open_loop / (1 + open_loop)
-    return frequency, 20 * np.log10(np.abs(closed))
+    return Loop(frequency, open_loop, float(kvco), float(icp), transimpedance, ratio)
+
+
+def closed_loop(params, ratio, frequency=None):
+    """(frequency, closed-loop magnitude in dB) of the linear loop at ratio."""
+    loop = linear_loop(params, ratio, frequency)
+    closed = loop.open_loop / (1 + loop.open_loop)
+    return loop.frequency, 20 * np.log10(np.abs(closed))
 
 
 def worst_bandwidth(corners, limits_hz=BANDWIDTH_LIMITS_HZ):
