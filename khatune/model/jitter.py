@@ -26,6 +26,8 @@ KICK_SLOT_PERIODS = 3
 KICK_START_S = 15e-9
 KICK_FIT_S = 10e-9
 KICK_SKIP_PERIODS = 1.2
+# 100 points a period, not the 200 usual for jitter: a run without charge reads about 50 fs rms against shifts of
+# about 1.6 ps rms at 8 fC, and this transient is most of the estimate's CPU
 ISF_POINTS = 100
 LINEARITY_LIMIT = 0.15
 # the ring drifts by some 10 ps over the kicks as its bias settles, which a polynomial of degree 9 in edge count
@@ -145,7 +147,8 @@ def kick_shifts(edges, kicks, skip, start, stop, pattern=8 + decks.DIVIDER_P, dr
 
     The edges from start to stop, less those within skip after a kick, are fitted at once with an offset of their
     own between kicks, one period, a pattern of the edge count modulo pattern (the divider's cells load the ring
-    in a pattern of one whole count, some ±2 ps at tt) and a slow drift, a polynomial in edge count of degree
+    in a pattern of one whole count, about ±1.3 ps at tt) and a slow drift of the period, a polynomial in edge
+    count of degree
     drift_order - 1. The shift at a kick is the step of the offset there.
     """
     edges, kicks = np.asarray(edges, dtype=float), np.asarray(kicks, dtype=float)

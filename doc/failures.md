@@ -561,3 +561,21 @@ The slowest band's ring at tt gave its first edge 10.6 ns after its operating po
 ### Fine run too early after its start
 
 The fine runs started counting 20 ns after their operating point, and at tt band 2 mid 0 read 0.983384 GHz against 0.981358 GHz in the sweep, 2.07e-3 apart against the bench's 2e-3. They now start 30 ns in.
+
+## Jitter estimate
+
+### Flicker of the ring's bias mirror
+
+The first jitter estimate at tt read 33.65 ps against the 30 ps row (model bench at commit 70ef1ea, run folder jitter/model-tt-1, schematic). The ring gave 30.1 ps of it, and 97% of the ring's part is flicker noise of xndiode and xnmirror, the two nmos devices that set nbias and mirror it to pbias. Each is two units of w = 1 µm and l = 0.25 µm, 0.5 µm² of gate in all, and their noise moves the starve current of all three stages together, so no change of sign over the cycle cancels it. The bias block's ring current mirror adds 10.8 ps the same way. The fix belongs in the ring's bias: a larger gate area for the nbias diode and its mirror, with the starve devices resized to keep the mirror ratio. Flicker power falls with the area, so sixteen times the area would take those two devices' part from about 29 to about 7 ps. It is not applied yet, because the ring is being redrawn, and the row stays unmet.
+
+### Kick shifts lost in the ring's drift
+
+The kicks were first fitted as the carry steps are, with a drift of degree 2 and a term that alternates each cycle. The same deck without charge then read shifts of up to 3.9 ps, and twice the charge gave 0.13 to 0.75 times the shift that the single kicks predicted. The ring's period still moves by some 10 ps over the run as its bias settles, and the divider loads it in a pattern of ten edges. The fit now has a pattern of ten edges and a drift of degree 9, the run without charge reads about 50 fs rms, and twice the charge gives 1.01 to 1.02 times the shift.
+
+### Resistors missing from the noise sums
+
+The first reading took the transistors' vectors alone (onoise.m.NAME, mechanisms after a dot). ngspice names a resistor's or diode's vectors onoise_r.NAME and onoise_d.NAME, with the mechanisms after an underscore, so every resistor was left out and the filter read 0.001 ps. Both forms are read now, and the filter reads 0.11 ps.
+
+### Noise plot named after earlier analyses
+
+The reference buffer's deck runs two DC sweeps before its `.noise`, and the noise plot was then not noise1, so `setplot noise1` failed. The deck now destroys the earlier plots before its `.noise`.

@@ -93,8 +93,64 @@ Inputs that the fit does not measure are written in the file with their source: 
 | bandwidth_mhz, peaking_db | closed-loop −3 dB bandwidth and peaking of the linear loop (pump current at vmid, filter, ring gain at the channel's codes, half a reference period of delay) over 9.0, 10.0, 10.5 and 12.0, the channel furthest from the middle of the limits for bandwidth and the largest peaking |
 | lock_time_us | worst time from reset to the lock flag in the logic bench's cold starts around the model with this corner's parameters: the channels 9.0, 10 + 1/128, 10.5, 11.99 and 12.0, a target in each gap between MIM band centres, and a start whose first acquire is forced to fail; a start with no lock flag counts as the bench's 200 µs limit |
 | logic_misses | cases of the logic bench, every one of them run around the model with this corner's parameters, that miss; their names go to stderr |
+| jitter_ps | at tt alone: integrated jitter from 10 kHz to 50 MHz on the channel 10 + 1/128, root sum of the sources below; an estimate, as its line on stderr says |
+| jitter_ring_ps, jitter_pump_ps, jitter_filter_ps, jitter_bias_ps, jitter_reference_ps, jitter_mash_ps, jitter_dither_ps | each source's share, at the output after the loop |
+| jitter_kick_linearity, jitter_held_kvco_ratio | the checks of the ring's sensitivity described under Jitter |
+| jitter_cpu_s | CPU of the jitter decks and their reading |
 
 A spur is a local maximum 6 dB over the median of 64 bins either side. When no bin qualifies, the largest bin is printed and spur_is_line is 0.
+
+## Jitter
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the jitter is estimated from the ring's impulse sensitivity and from `.noise` at fixed operating points (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", IEEE JSSC, 1998). The estimate runs at tt only. At ss and ff the bench prints no jitter figure and runs none of its decks. Its decks and results (`jitter.json`) go to the subfolder `jitter` of the run folder.
+
+The ring is held at the codes that the model's code search gives for 10 + 1/128 (the MIM band, the mid code and the array code of the fine word less one, with one dither cell on), with vctrl at the voltage at which the fit puts that code on the channel. The ring decks are the model bench's own ring netlist (bias block, divider, output buffer, kit drivers on the code lines), and no node inside the ring is named except the stage nodes s1, s2 and s3.
+
+| Deck | Run | Gives |
+|---|---|---|
+| isf | one transient at a time step of period / 100, with KLU; from 15 ns on, a kick every three periods: 14 phases on each stage node at 8 fC (a 20 ps current pulse), then 8 kicks of 16 fC at phases spread over the cycle and the three nodes | each node's edge shift per unit charge against the ring's phase, the linearity, and the stage voltages over the cycle before the first kick |
+| noise | 16 even phases of that cycle with the three stage nodes held at their voltages, no KLU: `.noise` from 10 kHz to 100 MHz of the sum of the held nodes' currents, each weighted by its node's sensitivity at the phase, then AC at 1 kHz from vctrl and into the iring pin | each device's white and flicker density as a rate at which it moves the ring's edges, and the held ring's gain from vctrl and from iring |
+| pump_noise | the pump with both switches on and its output held at the lock vctrl | the output current's noise during the reset overlap |
+| filter_noise | the filter with the pump off, the hold switches open and vctrl loaded by its wire, a 1 GΩ noiseless resistor to the lock vctrl for the operating point | vctrl's noise with the loop open |
+| bias_noise | the bias block loaded by the pump and comparator, its ring current held at the ring pin's mean voltage in the isf run | the ring current's noise |
+| reference_noise | the reference pad buffer (kit buf_2) from 50 Ω, loaded by the detector, its input at the switching threshold; then one 100 ps edge | the buffer's noise referred to its input, and the input and output slews |
+
+The edges of the isf run from 10 ns on, less those within 1.2 periods after a kick, are fitted at once with an offset for each stretch between kicks, one period, a pattern of ten edges and a slow drift of degree 9 in edge count, and the shift at a kick is the step of the offset there. The pattern is needed because the divider's cells load the ring in a pattern of one whole count (about ±1.3 ps at tt). The drift is needed because the ring's period still moves by some 10 ps over the run as its bias settles, and a drift of degree 2 left errors of several ps, where the same deck without charge now reads about 50 fs rms. Each single kick gives its node's sensitivity at its phase, interpolated linearly around the cycle. The doubles are compared with twice the single kicks' sensitivity at their phases, and the bench fails when that ratio is more than 15% from 1. At 4, 8 and 16 fC it read 1.02, 1.01 and 1.01, and the ring's jitter came out within 0.1% at 8 and 16 fC (schematic at tt, the codes of the committed typical parameters, band 0 mid 60, run folders jitter/isf-1, jitter/e2e-1 and jitter/isf-16f, with isf-zero the run without charge).
+
+The device densities combine as in the general theory. White noise adds in power at each phase, so each device's white power is averaged over the cycle (Γ_rms). A device's flicker is one slow process whose size follows the phase, so its density is signed and averaged over the cycle first, and the square of that mean counts (Γ_dc). A device of one stage takes the sign of its node's sensitivity at the phase. The mirrors and the vctrl converter that bias all three stages keep one sign over the cycle, since a rise in their current speeds up both edges of every stage. The bias block's own devices are left out of the ring and counted from its own deck.
+
+Holding the stage nodes at fixed voltages misses the charge that the starve nodes carry through a transition, so the held ring's vctrl gain differs from the fit's. The devices shared by all stages and the bias block's ring current act on the ring through its bias lines as vctrl does, so their rates are scaled by the fit's Kvco over the held gain. The devices of single stages are not scaled. jitter_held_kvco_ratio prints the held gain over the fit's.
+
+| Source | Density | To the output |
+|---|---|---|
+| ring | the sum above, as a time density S/(2πf)² | 1/(1 + G) |
+| pump | output current during the reset overlap, white power times the duty d (the mean of the detector's up and dn overlaps over the reference period) and flicker times d²; the pump's off state from the filter deck | (N/Icp)·G/(1 + G) in ring periods; the off state as filter noise |
+| filter | open-loop vctrl | Kvco/(j2πf)/(1 + G) |
+| bias | ring current, times the held ring's gain from iring; the reference current through the pump and the filter deck as those paths | 1/(1 + G); as the pump and filter |
+| reference | slow noise referred to the buffer's input over the input's slew, and white output noise up to 25 GHz over the output's slew, sampled once a reference period | G/(1 + G) |
+| mash | the divider's accumulated error in ring periods, from the modulator's twin over 2^18 reference cycles (Welch, 2^15 a segment) | G/(1 + G) |
+| dither | the cells on from the fine modulator's twin times the model's cell step at the channel's codes, each held one reference period | 1/(1 + G) |
+
+G is the linear loop of the bandwidth figure (`figures.linear_loop`). The densities are integrated from 10 kHz to 50 MHz on 400 points spaced evenly in log frequency. The estimate leaves out the divider's and output buffer's own noise, the supply, the time steps of the dither cells' toggles and the tones that the pump's mismatch adds.
+
+`make phase-noise MODEL_RUN=FOLDER` draws doc/phase_noise.png from a run folder's `jitter.json`.
+
+### Measured at tt
+
+The model bench at tt (`python3 benches/model.py --corner tt`, commit 70ef1ea, run folder jitter/model-tt-1, schematic, two decks at a time on a loaded machine) held the ring at band 0, mid 60 and array code 125 (fine word 126 + 108/256), with vctrl at 0.886 V. It gives an estimate of 33.65 ps, which misses the 30 ps row and the 22 ps stretch.
+
+| Source | Jitter (ps) | Share of the variance |
+|---|---|---|
+| ring | 30.14 | 80.2% |
+| bias block | 10.82 | 10.3% |
+| divider MASH | 10.05 | 8.9% |
+| fine dither | 2.35 | 0.49% |
+| pump | 0.64 | 0.04% |
+| reference buffer | 0.36 | 0.01% |
+| filter | 0.11 | < 0.01% |
+| all (root sum) | 33.65 | |
+
+The kicks' linearity read 1.011 and the held ring's vctrl gain 1.45 times the fit's (36.7 against 25.3 MHz/V), so the shared devices and the bias block were scaled by 0.69. The ring's free-running phase noise is −78.7 dBc/Hz at 1 MHz and −107.4 dBc/Hz at 10 MHz, almost all of it flicker. Of the ring's share, 76% comes from the flicker of the nmos diode that sets nbias (xndiode) and 21% from the nmos that mirrors it to the pmos side (xnmirror), both w = 1 µm and l = 0.25 µm with two units, and less than 4% from the stages themselves. The jitter decks took 158.5 s of CPU (isf 113.2 s, noise 35.1 s, the four block decks 8.4 s), within a bench run of 826.4 s of CPU.
 
 ## Measured at tt
 
