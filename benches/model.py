@@ -122,6 +122,9 @@ def main():
         estimate["deck_cpu_s"] = jitter_decks
         (ROOT / folder / "jitter.json").write_text(json.dumps(estimate, indent=1) + "\n")
         print(jitter.NOTE, file=sys.stderr)
+        largest = list(estimate["ring_devices_s"].items())[:3]
+        print("largest ring sources: " + ", ".join(f"{name} {1e12 * seconds:.2f} ps" for name, seconds in largest),
+              file=sys.stderr)
 
     for case, error in steps.items():
         found = params["checks"]["steps"][case]

@@ -314,3 +314,122 @@ def test_phase_noise_plot_is_small(tmp_path):
     (tmp_path / "jitter.json").write_text(json.dumps(estimate))
     output = plot.phase_noise(tmp_path, tmp_path / "phase_noise.png", "test run")
     assert 0 < output.stat().st_size < 200e3
+
+
+# reading the decks' runs
+
+def write_raw(path, vectors, plot="Transient Analysis"):
+    names = list(vectors)
+    table = np.column_stack([vectors[name] for name in names])
+    header = (f"Title: test\nDate: today\nPlotname: {plot}\nFlags: real\nNo. Variables: {len(names)}\n"
+              f"No. Points: {len(table)}\nVariables:\n"
+              + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
+    path.write_bytes(header.encode() + np.asarray(table, "<f8").tobytes())
+
+
+def ring_run(path, kicks, isf, stop=None):
+    """A ring of PERIOD_S whose rising edges move by isf(node, phase) times the charge at each kick, as a clipped
+    sine with ramps of about 30 ps, and its stage nodes as sines."""
+    edges = 0.2e-9 + PERIOD_S * np.arange(int(kicks.stop / PERIOD_S) + 3)
+    for (node, charge), when in zip(kicks.plan(), kicks.times()):
+        last = edges[edges <= when][-1]
+        edges = np.where(edges > when, edges + isf(node, (when - last) / PERIOD_S) * charge, edges)
+    time = np.arange(0, stop or kicks.stop + 1e-9, 4e-12)
+    phase = np.interp(time, edges, np.arange(len(edges)))
+    osc = 0.9 + 0.9 * np.clip(np.sin(2 * np.pi * phase) / 0.1, -1, 1)
+    vectors = {"time": time, "v(osc)": osc}
+    for node in range(3):
+        vectors[f"v(xring.s{node + 1})"] = 0.9 + 0.8 * np.sin(2 * np.pi * (phase - node / 3))
+    vectors["v(iring)"] = np.full_like(time, 1.0)
+    write_raw(path, vectors)
+    return edges
+
+
+def test_isf_read_recovers_a_known_sensitivity(tmp_path):
+    kicks = jitter.Kicks(PERIOD_S, 8e-15)
+    ring_run(tmp_path / "isf.raw", kicks, sine_isf)
+    found, shifts, phases, voltages, frequency, iring = jitter.isf_read(tmp_path / "isf.raw", 1.8, kicks)
+    for node in range(3):
+        for phase in (0.1, 0.35, 0.6, 0.85):
+            assert found.at(node, phase) == pytest.approx(sine_isf(node, phase), abs=15.0)
+    assert found.linearity == pytest.approx(1.0, abs=0.03)
+    assert frequency == pytest.approx(1 / PERIOD_S, rel=1e-3)
+    assert voltages.shape == (jitter.NOISE_PHASES, 3)
+    assert iring == pytest.approx(1.0)
+
+
+def test_isf_read_refuses_a_short_run(tmp_path):
+    kicks = jitter.Kicks(PERIOD_S, 8e-15)
+    ring_run(tmp_path / "isf.raw", kicks, sine_isf, stop=kicks.stop / 2)
+    with pytest.raises(jitter.JitterError):
+        jitter.isf_read(tmp_path / "isf.raw", 1.8, kicks)
+
+
+def noise_vectors(frequency, devices, gain=None):
+    vectors = {"frequency": frequency}
+    total = np.zeros_like(frequency)
+    for name, (white, flicker) in devices.items():
+        prefix, rest = name.split(".", 1)
+        key = f"onoise.{name}" if prefix == "m" else f"onoise_{prefix}.{rest}"
+        vectors[key] = np.sqrt(white ** 2 + flicker ** 2)
+        vectors[key + (".1overf" if prefix == "m" else "_1overf")] = flicker
+        total += white ** 2 + flicker ** 2
+    vectors["onoise_spectrum"] = np.sqrt(total)
+    vectors["inoise_spectrum"] = np.sqrt(total) / (1.0 if gain is None else gain)
+    return vectors
+
+
+FREQUENCY = np.logspace(4, 8, 17)
+
+
+def test_ring_rates_read_every_phase_and_leave_the_bias_block_out(tmp_path):
+    log = []
+    for phase in range(4):
+        devices = {"m.xring.xstage1.xninv.mn": (np.full(17, 1e-8 * (phase + 1)), 1e-6 / np.sqrt(FREQUENCY)),
+                   "m.xbias.xmoring.mn": (np.full(17, 1.0), np.full(17, 1.0))}
+        write_raw(tmp_path / f"noise{phase:02d}.raw", noise_vectors(FREQUENCY, devices), "Noise Spectral Density")
+        log += [f"vctrl_rate_{phase:02d} = {-0.04 - 0.01 * phase}", f"iring_rate_{phase:02d} = {2e4}"]
+    frequency, devices, vctrl, iring = jitter.ring_rates(tmp_path, None, "\n".join(log), phases=4)
+    assert list(devices) == ["m.xring.xstage1.xninv.mn"]
+    white, flicker = devices["m.xring.xstage1.xninv.mn"]
+    assert white[:, 0] == pytest.approx([1e-8, 2e-8, 3e-8, 4e-8])
+    assert flicker[0] == pytest.approx(1e-6 / np.sqrt(FREQUENCY))
+    assert vctrl == pytest.approx([-0.04, -0.05, -0.06, -0.07])
+    with pytest.raises(jitter.JitterError):
+        jitter.ring_rates(tmp_path, None, "\n".join(log[:-1]), phases=4)
+    (tmp_path / "noise03.raw").write_bytes((tmp_path / "noise03.raw").read_bytes()[:-100])
+    with pytest.raises(Exception):
+        jitter.ring_rates(tmp_path, None, "\n".join(log), phases=4)
+
+
+def test_block_densities_group_devices(tmp_path):
+    devices = {"m.xcp.xmn_ref.mn": (np.full(17, 3.0), np.full(17, 4.0)),
+               "m.xbias.xmnd.mn": (np.full(17, 1.0), np.zeros(17)),
+               "r.xlpf.xr1.rbody": (np.full(17, 2.0), np.zeros(17))}
+    write_raw(tmp_path / "block.raw", noise_vectors(FREQUENCY, devices), "Noise Spectral Density")
+    _, found = jitter.block_densities(tmp_path / "block.raw", [("bias", ".xbias."), ("pump", ".xcp."), ("rest", None)])
+    assert found["pump"][0] == pytest.approx(np.full(17, 9.0))
+    assert found["pump"][1] == pytest.approx(np.full(17, 16.0))
+    assert found["bias"][0] == pytest.approx(np.full(17, 1.0))
+    assert found["rest"][0] == pytest.approx(np.full(17, 4.0))
+
+
+def test_reference_time_density_from_input_noise_and_slews(tmp_path):
+    frequency = np.logspace(4, 10, 31)
+    devices = {"m.xbufref.x5.mn": (np.full(31, 1e-8), 1e-5 / np.sqrt(frequency))}
+    write_raw(tmp_path / "reference_noise.raw", noise_vectors(frequency, devices, gain=10.0), "Noise Spectral Density")
+    time = np.linspace(0, 2e-9, 2001)
+    write_raw(tmp_path / "reference_edge.raw", {"time": time, "v(pad)": np.clip((time - 1e-9) * 18e9 + 0.9, 0, 1.8),
+                                                "v(ref)": np.clip((time - 1.05e-9) * 36e9 + 0.9, 0, 1.8)})
+    at = np.array([1e4, 1e6])
+    found = jitter.reference_time_density(tmp_path / "reference_noise.raw", tmp_path / "reference_edge.raw", 1.8,
+                                          100e6, at)
+    slow = (1e-16 + 1e-10 / at) / 100 / 18e9 ** 2
+    fast = 2 * np.trapezoid(np.full(31, 1e-16), frequency) / 36e9 ** 2 / 100e6
+    assert found == pytest.approx(slow + fast, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_keeps_the_largest_in_either_order(order):
+    shares = dict(list({"a": 1e-12, "b": 5e-12, "c": 3e-12}.items())[::order])
+    assert list(jitter.largest(shares, 2)) == ["b", "c"]

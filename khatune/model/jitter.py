@@ -148,8 +148,7 @@ def kick_shifts(edges, kicks, skip, start, stop, pattern=8 + decks.DIVIDER_P, dr
     The edges from start to stop, less those within skip after a kick, are fitted at once with an offset of their
     own between kicks, one period, a pattern of the edge count modulo pattern (the divider's cells load the ring
     in a pattern of one whole count, about ±1.3 ps at tt) and a slow drift of the period, a polynomial in edge
-    count of degree
-    drift_order - 1. The shift at a kick is the step of the offset there.
+    count of degree drift_order - 1. The shift at a kick is the step of the offset there.
     """
     edges, kicks = np.asarray(edges, dtype=float), np.asarray(kicks, dtype=float)
     if edges.ndim != 1 or kicks.ndim != 1 or len(kicks) < 1:
@@ -628,6 +627,11 @@ def modulator_densities(loop, lock, reference_hz):
 
 # the whole estimate
 
+def largest(shares, count=8):
+    """The count largest entries, largest first."""
+    return dict(sorted(shares.items(), key=lambda item: item[1], reverse=True)[:count])
+
+
 NOTE = ("jitter_ps is an estimate, not a periodic noise analysis: the ring's impulse sensitivity from charge kicks "
         "in one transient, each device's noise from .noise at the cycle's bias points and the other blocks' "
         "from .noise at their lock points, shaped by the model's linear loop")
@@ -666,9 +670,16 @@ def estimate(params, run, cpu):
     scale = lock.kvco / held_kvco
     devices = {name: (pair if device_node(name) is not None else (scale * pair[0], scale * pair[1]))
                for name, pair in devices.items()}
-    white, flicker = cyclostationary_rate(devices, device_signs(devices, weights))
+    signs = device_signs(devices, weights)
+    white, flicker = cyclostationary_rate(devices, signs)
     ring_rate = log_interp(swept, white + flicker, frequency)
     bias_rate = scale * float(np.mean(iring_rates))
+    ring_devices = {}
+    for name, pair in devices.items():
+        own = sum(cyclostationary_rate({name: pair}, {name: signs[name]}))
+        ring_devices[name] = integrated_s(frequency, log_interp(swept, own, frequency) * transfer.rate)
+    above = np.flatnonzero(white >= flicker)
+    corner = float(swept[above[0]]) if len(above) else float("nan")
 
     def block(name, groups):
         swept, found = block_densities(folder / f"{name}_noise.raw", groups)
@@ -680,6 +691,10 @@ def estimate(params, run, cpu):
     pump = block("pump", [("bias", ".xbias."), ("pump", None)])
     filt = block("filter", [("bias", ".xbias."), ("pump", ".xcp."), ("filter", None)])
     bias = block("bias", [("bias", None)])
+    swept_bias, bias_devices = device_densities(raw.read(folder / "bias_noise.raw"))
+    bias_devices = {name: integrated_s(frequency, bias_rate ** 2 * log_interp(swept_bias, white ** 2 + flicker ** 2,
+                                                                             frequency) * transfer.rate)
+                    for name, (white, flicker) in bias_devices.items()}
     densities = {
         "ring": ring_rate * transfer.rate,
         "pump": gated(*pump["pump"], duty) * transfer.pump + filt["pump"] * transfer.vctrl,
@@ -703,6 +718,10 @@ def estimate(params, run, cpu):
         "isf": {"phases": found.phases, "s_per_c": found.values, "linearity": found.linearity,
                 "kick_charge_c": kicks.charge, "ring_hz": ring_hz},
         "held_kvco_hz_per_v": held_kvco,
+        "ring_devices_s": largest(ring_devices), "bias_devices_s": largest(bias_devices),
+        "ring_flicker_corner_hz": corner,
+        "isf_dc_over_rms": [float(np.mean(values) / np.sqrt(np.mean(values ** 2)))
+                            for values in (found.at(node, np.arange(256) / 256) for node in range(3))],
         "bias_rate_per_a": bias_rate, "pump_duty": duty,
         "loop": {"kvco_hz_per_v": loop.kvco, "icp_a": loop.icp},
     }
