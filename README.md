@@ -49,7 +49,7 @@ Every figure below is from schematic simulation or from the edge-by-edge model f
 | Cold start to lock flag, worst of the channels, gaps and retries | 89.0 µs | 89.0 µs | 89.0 µs | ≤ 100 µs | CI model with the RTL |
 | Logic cases that miss around the corner's fit | 0 of 18 | 0 of 18 | 0 of 18 | 0 (logic_misses) | CI model with the RTL |
 | Logic bench failures and cases | 0 of 18 | | | 0, ≥ 10 | CI logic, model with the RTL |
-| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 33.65 ps (unmet) | | | ≤ 30 ps, stretch 22 ps | model bench at tt, commit 70ef1ea, run folder jitter/model-tt-1; model estimate from the schematic ring |
+| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 33.65 ps (unmet) | | | ≤ 30 ps, stretch 22 ps | model bench at tt, commit 4f89c3f, run folder jitter/model-tt-2; model estimate from the schematic ring |
 
 The ring was re-sized for band cover and drift. Bands are evenly spaced in period, so the mid unit is 2 µm long and the MIM unit 7.4 µm, which keeps each MIM step within half the mid bank's period range plus the control voltage's reach, and a retry on the neighbouring band can lock anywhere between two band centres. The ring current still falls by about 1900 ppm/K at every corner, but the stage's pull-up is now 72 µm and the MIM switches 8 µm, so the slow pull-up no longer sets the ring's speed at ss and the MIM switch no longer decouples its capacitor when hot. The fine unit is 1.5 µm, sized for reach, and the larger units took the top of the range at ss from 1.413 to 1.244 GHz, which meets range_high but not the 1.44 GHz that the plan keeps for layout (doc/failures.md, "Top of the range at ss"). The carry crossing misses at every corner, because a crossing late in the ring's cycle moves it by 10 to 25 ps, and the model's fine step misses at tt and ff by more than the repeat of its checks. The jitter estimate misses its row, as the next section shows. The temperature ramp and the logic's OpenROAD flow are not built yet, and every row that is unmet stands in `signoff/pending` with its reason.
 
@@ -59,7 +59,7 @@ The CI run's costliest bench runs were the model bench at ff (1146 s of CPU, 121
 
 ### Jitter
 
-The jitter is a model estimate from the schematic ring, not a periodic noise analysis. The ring's impulse sensitivity comes from charge kicks in one transient, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points, and the modulators' quantisation from their twins, all shaped by the model's linear loop (doc/model.md, "Jitter"). The model bench at tt (commit 70ef1ea, run folder jitter/model-tt-1) gives these shares on the channel 10 + 1/128.
+The jitter is a model estimate from the schematic ring, not a periodic noise analysis. The ring's impulse sensitivity comes from charge kicks in one transient, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points, and the modulators' quantisation from their twins, all shaped by the model's linear loop (doc/model.md, "Jitter"). The model bench at tt (commit 4f89c3f, run folder jitter/model-tt-2) gives these shares on the channel 10 + 1/128. Its jitter decks took 118.7 s of CPU.
 
 | Source | Jitter | Share |
 |---|---|---|
@@ -72,7 +72,7 @@ The jitter is a model estimate from the schematic ring, not a periodic noise ana
 | filter | 0.11 ps | < 0.1 % |
 | all sources, root sum | 33.65 ps | |
 
-The share is each source's part of the variance. The ring's part is almost all flicker noise of the two small nmos devices that set and mirror its nbias line (w = 1 µm, l = 0.25 µm, two units each), which modulate all three stages at once. The bias block's part is the flicker of its ring current mirror. The plot is drawn by `make phase-noise` from that run folder.
+The share is each source's part of the variance. The ring's part is almost all flicker noise of the two small nmos devices that set and mirror its nbias line (w = 1 µm, l = 0.25 µm, two units each), 26.2 and 13.9 ps, which modulate all three stages at once. The bias block's part is the flicker of its ring current mirror. The plot is drawn by `make phase-noise` from that run folder.
 
 ![phase noise at tt](doc/phase_noise.png)
 

@@ -566,7 +566,7 @@ The fine runs started counting 20 ns after their operating point, and at tt band
 
 ### Flicker of the ring's bias mirror
 
-The first jitter estimate at tt read 33.65 ps against the 30 ps row (model bench at commit 70ef1ea, run folder jitter/model-tt-1, schematic). The ring gave 30.1 ps of it, and 97% of the ring's part is flicker noise of xndiode and xnmirror, the two nmos devices that set nbias and mirror it to pbias. Each is two units of w = 1 µm and l = 0.25 µm, 0.5 µm² of gate in all, and their noise moves the starve current of all three stages together, so no change of sign over the cycle cancels it. The bias block's ring current mirror adds 10.8 ps the same way. The fix belongs in the ring's bias: a larger gate area for the nbias diode and its mirror, with the starve devices resized to keep the mirror ratio. Flicker power falls with the area, so sixteen times the area would take those two devices' part from about 29 to about 7 ps. It is not applied yet, because the ring is being redrawn, and the row stays unmet.
+The first jitter estimate at tt read 33.65 ps against the 30 ps row (model bench at commit 70ef1ea, run folder jitter/model-tt-1, schematic). The ring gave 30.1 ps of it, and 97% of the ring's variance comes from xndiode and xnmirror, almost all of it their flicker noise. These are the two nmos devices that set nbias and mirror it to pbias. Each is two units of w = 1 µm and l = 0.25 µm, 0.5 µm² of gate in all, and their noise moves the starve current of all three stages together, so no change of sign over the cycle cancels it. The bias block's ring current mirror adds 10.8 ps the same way. The fix belongs in the ring's bias: a larger gate area for the nbias diode and its mirror, with the starve devices resized to keep the mirror ratio. Flicker power falls with the area, so sixteen times the area would take those two devices' part from about 29 to about 7 ps. It is not applied yet, because the ring is being redrawn, and the row stays unmet.
 
 ### Kick shifts lost in the ring's drift
 

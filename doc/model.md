@@ -115,7 +115,7 @@ The ring is held at the codes that the model's code search gives for 10 + 1/128 
 | bias_noise | the bias block loaded by the pump and comparator, its ring current held at the ring pin's mean voltage in the isf run | the ring current's noise |
 | reference_noise | the reference pad buffer (kit buf_2) from 50 Ω, loaded by the detector, its input at the switching threshold; then one 100 ps edge | the buffer's noise referred to its input, and the input and output slews |
 
-The edges of the isf run from 10 ns on, less those within 1.2 periods after a kick, are fitted at once with an offset for each stretch between kicks, one period, a pattern of ten edges and a slow drift of degree 9 in edge count, and the shift at a kick is the step of the offset there. The pattern is needed because the divider's cells load the ring in a pattern of one whole count (about ±1.3 ps at tt). The drift is needed because the ring's period still moves by some 10 ps over the run as its bias settles, and a drift of degree 2 left errors of several ps, where the same deck without charge now reads about 50 fs rms. Each single kick gives its node's sensitivity at its phase, interpolated linearly around the cycle. The doubles are compared with twice the single kicks' sensitivity at their phases, and the bench fails when that ratio is more than 15% from 1. At 4, 8 and 16 fC it read 1.02, 1.01 and 1.01, and the ring's jitter came out within 0.1% at 8 and 16 fC (schematic at tt, the codes of the committed typical parameters, band 0 mid 60, run folders jitter/isf-1, jitter/e2e-1 and jitter/isf-16f, with isf-zero the run without charge).
+The edges of the isf run from 10 ns on, less those within 1.2 periods after a kick, are fitted at once with an offset for each stretch between kicks, one period, a pattern of ten edges and a slow drift of degree 9 in edge count, and the shift at a kick is the step of the offset there. The pattern is needed because the divider's cells load the ring in a pattern of one whole count (about ±1.3 ps at tt). The drift is needed because the ring's period still moves by some 10 ps over the run as its bias settles, and a drift of degree 2 left errors of several ps, where the same deck without charge now reads about 50 fs rms. Each single kick gives its node's sensitivity at its phase, interpolated linearly around the cycle. The doubles are compared with twice the single kicks' sensitivity at their phases, and the bench fails when that ratio is more than 15% from 1. At 4, 8 and 16 fC it read 1.02, 1.01 and 1.01, and the ring's jitter came out within 0.1% at 8 and 16 fC (schematic at tt, the codes of the committed typical parameters, band 0 mid 60, run folders jitter/isf-1, jitter/e2e-1 and jitter/isf-16f, with isf-zero the run without charge, each read again with the fit of commit 70ef1ea).
 
 The device densities combine as in the general theory. White noise adds in power at each phase, so each device's white power is averaged over the cycle (Γ_rms). A device's flicker is one slow process whose size follows the phase, so its density is signed and averaged over the cycle first, and the square of that mean counts (Γ_dc). A device of one stage takes the sign of its node's sensitivity at the phase. The mirrors and the vctrl converter that bias all three stages keep one sign over the cycle, since a rise in their current speeds up both edges of every stage. The bias block's own devices are left out of the ring and counted from its own deck.
 
@@ -135,9 +135,9 @@ G is the linear loop of the bandwidth figure (`figures.linear_loop`). The densit
 
 `make phase-noise MODEL_RUN=FOLDER` draws doc/phase_noise.png from a run folder's `jitter.json`.
 
-### Measured at tt
+### Jitter at tt
 
-The model bench at tt (`python3 benches/model.py --corner tt`, commit 70ef1ea, run folder jitter/model-tt-1, schematic, two decks at a time on a loaded machine) held the ring at band 0, mid 60 and array code 125 (fine word 126 + 108/256), with vctrl at 0.886 V. It gives an estimate of 33.65 ps, which misses the 30 ps row and the 22 ps stretch.
+The model bench at tt (`python3 benches/model.py --corner tt`, commit 4f89c3f, run folder jitter/model-tt-2, schematic, two decks at a time on a loaded machine) held the ring at band 0, mid 60 and array code 125 (fine word 126 + 108/256), with vctrl at 0.886 V. It gives an estimate of 33.65 ps, which misses the 30 ps row and the 22 ps stretch. The first run (commit 70ef1ea, jitter/model-tt-1) gave the same figures.
 
 | Source | Jitter (ps) | Share of the variance |
 |---|---|---|
@@ -150,7 +150,7 @@ The model bench at tt (`python3 benches/model.py --corner tt`, commit 70ef1ea, r
 | filter | 0.11 | < 0.01% |
 | all (root sum) | 33.65 | |
 
-The kicks' linearity read 1.011 and the held ring's vctrl gain 1.45 times the fit's (36.7 against 25.3 MHz/V), so the shared devices and the bias block were scaled by 0.69. The ring's free-running phase noise is −78.7 dBc/Hz at 1 MHz and −107.4 dBc/Hz at 10 MHz, almost all of it flicker. Of the ring's share, 76% comes from the flicker of the nmos diode that sets nbias (xndiode) and 21% from the nmos that mirrors it to the pmos side (xnmirror), both w = 1 µm and l = 0.25 µm with two units, and less than 4% from the stages themselves. The jitter decks took 158.5 s of CPU (isf 113.2 s, noise 35.1 s, the four block decks 8.4 s), within a bench run of 826.4 s of CPU.
+The kicks' linearity read 1.011 and the held ring's vctrl gain 1.45 times the fit's (36.7 against 25.3 MHz/V), so the shared devices and the bias block were scaled by 0.69. Γ_dc over Γ_rms reads 0.007, 0.149 and 0.112 on s1, s2 and s3. The ring's free-running phase noise is −78.7 dBc/Hz at 1 MHz and −107.4 dBc/Hz at 10 MHz, and its flicker stays above its white noise up to 56 MHz. Of the ring's 30.14 ps, the flicker of the nmos diode that sets nbias (xndiode) gives 26.18 ps (75% of its variance) and the nmos that mirrors it to the pmos side (xnmirror) 13.85 ps (21%), both w = 1 µm and l = 0.25 µm with two units. The pmos diode and mirror that take the bias current give 3.73 and 2.82 ps, and no stage device reaches 1 ps. Of the bias block's 10.82 ps, its ring current mirror (xmoring, xmnring, xmpring, xmpcopy) gives 6.35, 6.27, 4.03 and 2.91 ps. The jitter decks took 118.7 s of CPU (isf 79.2 s, noise 30.8 s, the four block decks 7.6 s, reading and the modulators 1.1 s), within a bench run of 718.5 s of CPU and 446 s of wall time; the first run's took 158.5 s on a busier machine.
 
 ## Measured at tt
 
