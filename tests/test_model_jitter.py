@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from khatune.model import figures, jitter
+from khatune.raw import RawError
 from model_params import synthetic
 
 PERIOD_S = 1e-9
@@ -398,7 +399,7 @@ def test_ring_rates_read_every_phase_and_leave_the_bias_block_out(tmp_path):
     with pytest.raises(jitter.JitterError):
         jitter.ring_rates(tmp_path, None, "\n".join(log[:-1]), phases=4)
     (tmp_path / "noise03.raw").write_bytes((tmp_path / "noise03.raw").read_bytes()[:-100])
-    with pytest.raises(Exception):
+    with pytest.raises(RawError):
         jitter.ring_rates(tmp_path, None, "\n".join(log), phases=4)
 
 
