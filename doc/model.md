@@ -150,7 +150,7 @@ The model bench at tt (`python3 benches/model.py --corner tt`, commit 4f89c3f, r
 | filter | 0.11 | < 0.01% |
 | all (root sum) | 33.65 | |
 
-The kicks' linearity read 1.011 and the held ring's vctrl gain 1.45 times the fit's (36.7 against 25.3 MHz/V), so the shared devices and the bias block were scaled by 0.69. Γ_dc over Γ_rms reads 0.007, 0.149 and 0.112 on s1, s2 and s3. The ring's free-running phase noise is −78.7 dBc/Hz at 1 MHz and −107.4 dBc/Hz at 10 MHz, and its flicker stays above its white noise up to 56 MHz. Of the ring's 30.14 ps, the flicker of the nmos diode that sets nbias (xndiode) gives 26.18 ps (75% of its variance) and the nmos that mirrors it to the pmos side (xnmirror) 13.85 ps (21%), both w = 1 µm and l = 0.25 µm with two units. The pmos diode and mirror that take the bias current give 3.73 and 2.82 ps, and no stage device reaches 1 ps. Of the bias block's 10.82 ps, its ring current mirror (xmoring, xmnring, xmpring, xmpcopy) gives 6.35, 6.27, 4.03 and 2.91 ps. The jitter decks took 118.7 s of CPU (isf 79.2 s, noise 30.8 s, the four block decks 7.6 s, reading and the modulators 1.1 s), within a bench run of 718.5 s of CPU and 446 s of wall time; the first run's took 158.5 s on a busier machine.
+The kicks' linearity read 1.011 and the held ring's vctrl gain 1.45 times the fit's (36.7 against 25.3 MHz/V), so the shared devices and the bias block were scaled by 0.69. Γ_dc over Γ_rms reads 0.007, 0.149 and 0.112 on s1, s2 and s3. The ring's free-running phase noise is −78.7 dBc/Hz at 1 MHz and −107.4 dBc/Hz at 10 MHz, and its flicker stays above its white noise up to 56 MHz. Of the ring's 30.14 ps, the flicker of the nmos diode that sets nbias (xndiode) gives 26.18 ps (75% of its variance) and the nmos that mirrors it to the pmos side (xnmirror) 13.85 ps (21%), both w = 1 µm and l = 0.25 µm with two units. A quasi-static check agrees for the largest of them: xndiode's noise on nbias from `.noise` of the held ring, over nbias's gain from vctrl, times the fit's Kvco, gives −79.9 dBc/Hz at 1 MHz (run folder jitter/qs-1, one deck of 3.9 s of CPU, not part of the bench), and its 75% of the ring's −78.7 dBc/Hz is −79.9 dBc/Hz. The pmos diode and mirror that take the bias current give 3.73 and 2.82 ps, and no stage device reaches 1 ps. Of the bias block's 10.82 ps, its ring current mirror (xmoring, xmnring, xmpring, xmpcopy) gives 6.35, 6.27, 4.03 and 2.91 ps. The jitter decks took 118.7 s of CPU (isf 79.2 s, noise 30.8 s, the four block decks 7.6 s, reading and the modulators 1.1 s), within a bench run of 718.5 s of CPU and 446 s of wall time; the first run's took 158.5 s on a busier machine.
 
 ## Measured at tt
 
