@@ -298,13 +298,80 @@ def block_line_index(blocks, line):
     return order.index(line)
 
 
+def resistor(cell, x, y, length, segments):
+    """res_high_po of width 0.35 as vertical segments 1 um apart joined on li; returns both terminal heads"""
+    body = [snap(length / segments)] * (segments - 1)
+    body.append(round(length - sum(body), 3))
+    top = y + 4.16 + max(body)
+    cell.box("rpm", x - 0.635, y - 0.2, x + (segments - 1) + 0.635, top + 0.2)
+    cell.box("psdm", x - 0.285, y - 0.11, x + (segments - 1) + 0.285, top + 0.11)
+    heads = []
+    for number, size in enumerate(body):
+        cx = x + number
+        upper = y + 4.16 + size
+        cell.box("poly", cx - 0.175, y, cx + 0.175, upper)
+        cell.box("npc", cx - 0.27, y - 0.095, cx + 0.27, upper + 0.095)
+        cell.box("polyres", cx - 0.175, y + 2.08, cx + 0.175, y + 2.08 + size)
+        for low in (y, upper - 2.08):
+            cell.box("licon", cx - 0.095, low + 0.08, cx + 0.095, low + 2.08)
+            cell.box("li", cx - 0.175, low, cx + 0.175, low + 2.16)
+        heads.append(((cx, y + 1.08), (cx, upper - 1.08)))
+    for number in range(segments - 1):
+        end = 1 if number % 2 == 0 else 0
+        low = heads[number][end][1] - 1.08
+        cell.box("li", x + number, low, x + number + 1, low + 2.16)
+    first = heads[0][0]
+    last = heads[-1][1 if segments % 2 == 1 else 0]
+    for cx, cy in (first, last):
+        for number in range(5):
+            cell.square("mcon", cx, cy - 0.72 + number * 0.36, 0.085)
+        cell.box("m1", cx - 0.145, cy - 0.95, cx + 0.145, cy + 0.95)
+    return first, last
+
+
+def mim(cell, x, y):
+    """a 7.4 um cap_mim_m3_1 from (x, y): met3 bottom plate reaching right to its via2 column, met4 top plate"""
+    cell.box("capm", x, y, x + 7.4, y + 7.4)
+    cell.box("m3", x - 0.2, y - 0.2, x + 8.6, y + 7.6)
+    cell.box("m4", x + 0.1, y + 0.1, x + 7.3, y + 7.3)
+    for column in range(17):
+        for row in range(17):
+            cell.square("via3", x + 0.5 + column * 0.4, y + 0.5 + row * 0.4, 0.1)
+    for row in range(6):
+        cell.via(x + 8.2, y + 0.6 + row * 1.2, "m2", "m3")
+    cell.box("m2", x + 8.015, y + 0.415, x + 8.385, y + 6.785)
+    return x + 8.2
+
+
+def stage(cell, x, y):
+    """one starved inverter from (x, y): nstarve, ninv, pinv and pstarve side by side, sharing their spines"""
+    x_nstarve = x
+    x_ninv = x_nstarve + 10.25 + 1.05
+    x_pinv = x_ninv + 7.65 + 1.05
+    x_pstarve = x_pinv + 9 + 1.05
+    nstarve = cell.stack(x_nstarve, y, 10.25, 20, 0.25, "n")
+    ninv = cell.stack(x_ninv, y, 7.65, 2, 0.15, "n", lvt=True)
+    pinv = cell.stack(x_pinv, y, 9, 8, 0.15, "p")
+    pstarve = cell.stack(x_pstarve, y, 10.25, 28, 0.35, "p", lvt=True)
+    right = x_pstarve + 10.25 + 0.5
+    cell.box("nwell", x_pinv - 0.18 - 0.5, y - 1.58, right + 0.3, pstarve["top"] + 1.0)
+    cell.tap("p", x_nstarve - 0.85, x_ninv + 7.65, y - 1.2)
+    cell.tap("n", x_pinv - 0.5, right, y - 1.2)
+    cell.tap("p", x_nstarve - 0.85, x_nstarve + 10.75, nstarve["top"] + 0.27)
+    cell.tap("n", x_pinv - 0.5, right, pstarve["top"] + 0.27)
+    return {"nstarve": nstarve, "ninv": ninv, "pinv": pinv, "pstarve": pstarve, "right": right}
+
+
 def main():
     cell = Cell()
     fine_blocks = halves([("lf7", 128), ("lf6", 64), ("lf5", 32), ("lf4", 16), ("lf3", 8), ("lf2", 4), ("lf1", 2)],
                          [("ld2", 1), ("ld1", 1), ("lf0", 1), ("ld0", 1)])
     bank(cell, 2.0, 0.0, fine_blocks, FINE, True)
     mid_blocks = halves([(f"mid{bit}", 2 ** bit) for bit in range(5, 0, -1)], [("mid0", 1)])
-    bank(cell, 2.0, 12.0, mid_blocks, MID, False)
+    bank(cell, 50.0, 12.0, mid_blocks, MID, False)
+    stage(cell, 3.0, 14.0)
+    mim(cell, 50, 22)
+    resistor(cell, 60, 20, 50, 8)
     OUT.parent.mkdir(parents=True, exist_ok=True)
     cell.layout.write(str(OUT))
 
