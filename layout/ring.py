@@ -22,7 +22,7 @@ TEXTS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 
 ROW = 0.29
 # half pad of each metal at a via, by layer, and the cut between it and the next layer up
 PAD = {("li", "mcon"): 0.165, ("m1", "mcon"): 0.145, ("m1", "via"): 0.16, ("m2", "via"): 0.16,
-       ("m2", "via2"): 0.185, ("m3", "via2"): 0.185, ("m3", "via3"): 0.19, ("m4", "via3"): 0.19}
+       ("m2", "via2"): 0.14, ("m3", "via2"): 0.25, ("m3", "via3"): 0.25, ("m4", "via3"): 0.19}
 CUT = {"li": ("mcon", 0.085), "m1": ("via", 0.075), "m2": ("via2", 0.1), "m3": ("via3", 0.1)}
 METALS = ["li", "m1", "m2", "m3", "m4"]
 WIDTH = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
@@ -67,8 +67,10 @@ class Cell:
             low_metal, high_metal = METALS[level], METALS[level + 1]
             cut, half = CUT[low_metal]
             self.square(cut, x, y, half)
-            self.square(low_metal, x, y, PAD[low_metal, cut])
-            self.square(high_metal, x, y, PAD[high_metal, cut])
+            for metal in (low_metal, high_metal):
+                half = PAD[metal, cut]
+                wide = 0.185 if (metal, cut) == ("m2", "via2") else half
+                self.box(metal, x - wide, y - half, x + wide, y + half)
 
     def poly_contact(self, x, y, high="li"):
         self.square("poly", x, y, 0.165)
@@ -81,14 +83,15 @@ class Cell:
     def contacts(self, x1, x2, y, mcon=True):
         """licons across a contact row centred on y, with li over them and mcons up to a met1 bar"""
         count = int((x2 - x1 - 0.12 - 0.17) / 0.34 + 1e-6) + 1
-        start = (x1 + x2) / 2 - (count - 1) * 0.17
+        start = snap((x1 + x2) / 2 - (count - 1) * 0.17)
         for number in range(count):
             self.square("licon", start + number * 0.34, y, 0.085)
         self.box("li", start - 0.165, y - 0.085, start + (count - 1) * 0.34 + 0.165, y + 0.085)
+        low, high = start - 0.165, start + (count - 1) * 0.34 + 0.165
         if not mcon:
-            return start - 0.165, start + (count - 1) * 0.34 + 0.165
-        count = int((x2 - x1 - 0.12 - 0.17) / 0.36 + 1e-6) + 1
-        start = (x1 + x2) / 2 - (count - 1) * 0.18
+            return low, high
+        count = int((high - low - 0.17) / 0.36 + 1e-6) + 1
+        start = snap((low + high) / 2 - (count - 1) * 0.18)
         for number in range(count):
             self.square("mcon", start + number * 0.36, y, 0.085)
         return start - 0.145, start + (count - 1) * 0.36 + 0.145
@@ -186,7 +189,7 @@ def bank(cell, x0, y0, blocks, rows, fine):
     if fine:
         cell.box("li", left, y(ntap + 0.12), x_end, y(ntap + 0.29))
         cell.box("m1", left, y(ntap + 0.09), x_end, y(ntap + 0.32))
-        cell.box("li", x0 + 0.2, y(rows["vdd_rail"][0]), x_end, y(rows["vdd_rail"][1]))
+        cell.box("li", left, y(rows["vdd_rail"][0]), x_end - 0.2, y(rows["vdd_rail"][1]))
     else:
         cell.box("li", left, y(rows["top_rail"][0]), x_end, y(rows["top_rail"][1]))
         cell.box("m1", left, y(rows["top_rail"][0] - 0.03), x_end, y(rows["top_rail"][1] + 0.03))
@@ -201,14 +204,15 @@ def bank(cell, x0, y0, blocks, rows, fine):
     cell.box("poly", x0 + 0.8, y(rows["cap"][0]), x_end - 0.2, y(rows["cap"][1]))
     if fine:
         cell.box("poly", x0 + 0.8, y(rows["cext"][0]), x_end - 0.2, y(rows["cext"][1]))
-        cell.box("poly", x0 - 0.5, y(rows["pass"][0]), x_end - 0.2, y(rows["pass"][1]))
-        cell.box("poly", x0 - 0.5, y(rows["hext"][0]), x_end - 0.2, y(rows["hext"][1]))
-        mx = x0 - 0.2
+        cell.box("poly", x0 + 0.8, y(rows["pass"][0]), x_end + 0.5, y(rows["pass"][1]))
+        cell.box("poly", x0 + 0.8, y(rows["hext"][0]), x_end + 0.5, y(rows["hext"][1]))
+        mx = x_end + 0.2
         for bar, centre in (("pass", 3.06), ("hext", 5.035)):
             cell.box("poly", mx - 0.165, y(min(rows[bar][0], centre - 0.165)), mx + 0.165,
                      y(max(rows[bar][1], centre + 0.165)))
             cell.poly_contact(mx, y(centre), high="m1")
-        cell.vwire("m1", mx, y(3.06 - 0.16), y(5.035 + 0.16), 0.32)
+        cell.vwire("m1", mx, y(rows["stage_track"] - 0.16), y(5.035 + 0.16), 0.32)
+        cell.via(mx, y(rows["stage_track"]), "m1", "m2")
 
     slots_a, slots_b = {}, []
     x = x0
@@ -354,7 +358,7 @@ def stage(cell, x, y):
     pinv = cell.stack(x_pinv, y, 9, 8, 0.15, "p")
     pstarve = cell.stack(x_pstarve, y, 10.25, 28, 0.35, "p", lvt=True)
     right = x_pstarve + 10.25 + 0.5
-    cell.box("nwell", x_pinv - 0.18 - 0.5, y - 1.58, right + 0.3, pstarve["top"] + 1.0)
+    cell.box("nwell", x_pinv - 0.18 - 0.5, y - 1.58, right + 0.3, pstarve["top"] + 0.86)
     cell.tap("p", x_nstarve - 0.85, x_ninv + 7.65, y - 1.2)
     cell.tap("n", x_pinv - 0.5, right, y - 1.2)
     cell.tap("p", x_nstarve - 0.85, x_nstarve + 10.75, nstarve["top"] + 0.27)
@@ -362,16 +366,243 @@ def stage(cell, x, y):
     return {"nstarve": nstarve, "ninv": ninv, "pinv": pinv, "pstarve": pstarve, "right": right}
 
 
+XF = 14.0
+XS = 5.0
+XB = 50.0
+ROWS = [12.0, 34.0, 56.0]
+# vertical trunks at the left edge
+VSS_X, VDD_X = 0.8, 2.0
+# stage nodes climb between rows on met3 just left of the banks
+STAGE_X = {"s1": 46.45, "s2": 47.25, "s3": 48.05}
+PLATE_X = 48.85
+# lanes above each mid bank, relative to its row
+LANES = {"nbias": 5.6, "pbias": 6.1, "mim1": 6.6, "mim0": 7.1}
+DUMMIES = {"lf7": 0, "lf6": 64, "lf5": 96, "lf4": 112, "lf3": 120, "lf2": 124, "lf1": 126, "lf0": 127,
+           "ld2": 127, "ld1": 127, "ld0": 127}
+INPUTS = {"lf7": "fine7", "lf6": "fine6", "lf5": "fine5", "lf4": "fine4", "lf3": "fine3", "lf2": "fine2",
+          "lf1": "fine1", "lf0": "fine0", "ld2": "dith2", "ld1": "dith1", "ld0": "dith0"}
+
+
+def power_stack(cell, x, y, strap):
+    cell.via(x, y, "m1", "m4")
+
+
+def stage_row(cell, row, y, input_net, output_net, mid_blocks):
+    parts = stage(cell, XS, y)
+    ninv, pinv, nstarve, pstarve = parts["ninv"], parts["pinv"], parts["nstarve"], parts["pstarve"]
+
+    # supplies: starve spines run down and up to their taps, then climb to the row straps
+    cell.box("m1", XS - 0.85, y - 1.1, XS - 0.55, nstarve["top"] + 0.5)
+    vdd_spine = pstarve["source"]
+    cell.box("m1", vdd_spine - 0.15, y - 1.1, vdd_spine + 0.15, pstarve["top"] + 0.5)
+    cell.via(XS - 0.7, y - 1.0, "m1", "m4")
+    cell.via(vdd_spine, y + 4.65, "m1", "m4")
+
+    # input: both inverter gates, joined below the stripes and reached from the stage node's climb
+    gate_n, gate_p = ninv["gate"], pinv["gate"]
+    cell.via(*gate_n, "m1", "m2")
+    cell.via(*gate_p, "m1", "m2")
+    cell.hwire("m2", gate_n[0], gate_p[0], gate_n[1], 0.32)
+    cell.vwire("m2", gate_n[0], gate_n[1], y + 3.0, 0.26)
+    cell.hwire("m2", gate_n[0] - 0.13, STAGE_X[input_net] + 0.185, y + 3.0, 0.26)
+    cell.via(STAGE_X[input_net], y + 3.0, "m2", "m3")
+
+    # output: the shared inverter drain spine out to the bank's stage track
+    out_x = ninv["source"]
+    cell.via(out_x, y + 1.465, "m1", "m2")
+    cell.vwire("m2", out_x, y + 1.465, y + 1.94, 0.32)
+    cell.hwire("m2", out_x, XB + SLOT_B, y + 1.94, TRACK)
+    cell.via(STAGE_X[output_net], y + 1.94, "m2", "m3")
+
+    # bias gates: nbias on met2, pbias dropped on met3 past the stage's own met2
+    cell.via(*nstarve["gate"], "m1", "m2")
+    cell.vwire("m2", nstarve["gate"][0], nstarve["gate"][1], y + LANES["nbias"] + 0.13, 0.26)
+    gate = pstarve["gate"]
+    cell.via(*gate, "m1", "m3")
+    cell.vwire("m3", gate[0], gate[1], y + LANES["pbias"])
+    cell.via(gate[0], y + LANES["pbias"], "m2", "m3")
+
+    # bank and its supply straps
+    slots, x_end = bank(cell, XB, y, mid_blocks, MID, False)
+    for x in (XB + 3.0, XB + 22.0, XB + 40.0, x_end - 3.0):
+        cell.via(x, y - 0.45, "m1", "m4")
+        cell.via(x, y + 4.65, "m1", "m4")
+    cell.hwire("m4", VSS_X - 0.2, x_end + 12.0, y - 0.8, 1.0)
+    cell.hwire("m4", VDD_X - 0.2, x_end + 12.0, y + 4.65, 0.8)
+    cell.via(VSS_X, y - 0.8, "m3", "m4")
+    cell.via(VDD_X, y + 4.65, "m3", "m4")
+
+    # mim units: switch below, cap, and the hold resistor beside it; top plates joined on met4
+    lines = ["mim1", "mim0", "mim1"]
+    tops = []
+    for number, line in enumerate(lines):
+        xm = XB + 0.5 + 18.4 * number
+        switch = cell.stack(xm, y + 8.0, 4.0, 2, 0.15, "n")
+        cell.tap("p", xm - 0.85, xm + 4.5, y + 9.44)
+        cell.box("m1", xm + 4.2, y + 8.03, xm + 4.5, y + 9.75)
+        cell.via(xm + 4.35, y + 8.145, "m1", "m3")
+        cell.vwire("m3", xm + 4.35, y - 0.8, y + 8.145)
+        cell.via(xm + 4.35, y - 0.8, "m3", "m4")
+        mim(cell, xm, y + 10.5)
+        first, last = resistor(cell, xm + 9.5, y + 7.6, 50.0, 8)
+        # bottom: switch drain, plate and resistor
+        cell.via(xm - 0.7, y + 8.585, "m1", "m2")
+        cell.vwire("m2", xm - 0.7, y + 8.585, y + 9.93, 0.26)
+        cell.hwire("m2", xm - 0.83, xm + 9.63, y + 9.8, 0.26)
+        cell.vwire("m2", xm + 8.2, y + 9.67, y + 11.0, 0.37)
+        cell.via(first[0], y + 9.3, "m1", "m2")
+        cell.vwire("m2", first[0], y + 9.3, y + 9.93, 0.26)
+        # stage end of the resistor
+        cell.via(last[0], y + 9.0, "m1", "m3")
+        cell.vwire("m3", last[0], y + 9.0, y + 14.0)
+        cell.via(last[0], y + 14.0, "m3", "m4")
+        tops.append(last[0])
+        # code line
+        gate = switch["gate"]
+        lane = y + LANES[line]
+        cell.vwire("m1", gate[0], lane - 0.16, gate[1], 0.29)
+        cell.via(gate[0], lane, "m1", "m2")
+    cell.hwire("m4", PLATE_X - 0.19, tops[-1] + 0.19, y + 14.0, 0.4)
+    cell.via(PLATE_X, y + 14.0, "m3", "m4")
+    cell.vwire("m3", PLATE_X, y + 1.94, y + 14.0)
+    cell.via(PLATE_X, y + 1.94, "m2", "m3")
+
+    # lanes to the verticals at the bank's right end
+    right = {}
+    for number, line in enumerate([f"mid{bit}" for bit in range(5, -1, -1)] + ["mim1", "mim0", "nbias", "pbias"]):
+        right[line] = x_end + 0.6 + 0.8 * number
+    for line in [f"mid{bit}" for bit in range(5, -1, -1)]:
+        track = y + MID["tracks"][block_line_index(mid_blocks, line)]
+        cell.hwire("m2", slots[line] - 0.16, right[line] + 0.185, track, TRACK)
+        cell.via(right[line], track, "m2", "m3")
+    starts = {"nbias": nstarve["gate"][0], "pbias": pstarve["gate"][0], "mim1": XB + 0.5 - 0.24,
+              "mim0": XB + 0.5 + 18.4 - 0.24}
+    for line, start in starts.items():
+        cell.hwire("m2", start - 0.13, right[line] + 0.185, y + LANES[line], 0.26)
+        cell.via(right[line], y + LANES[line], "m2", "m3")
+    return right, x_end
+
+
+def line_cell(cell, x, y, dummies):
+    """driver of one fine or dither line with its dummy switch pairs"""
+    total = 0.42 * dummies
+    fingers = math.ceil(total / 6.0)
+    width = snap(total / fingers) if fingers else 6.0
+    x_dn = x + 1.0
+    x_n2 = x_dn + 6.0 + 1.6
+    x_n1 = x_n2 + 4.0 + 1.6
+    x_p1 = x_n1 + 0.84 + 1.6
+    x_p2 = x_p1 + 1.68 + 1.6
+    x_dp = x_p2 + 9.0 + 1.6
+    n2 = cell.stack(x_n2, y, 4.0, 1, 0.15, "n")
+    n1 = cell.stack(x_n1, y, 0.84, 1, 0.15, "n")
+    p1 = cell.stack(x_p1, y, 1.68, 1, 0.15, "p")
+    p2 = cell.stack(x_p2, y, 9.0, 1, 0.15, "p")
+    stacks = [n2, n1, p1, p2]
+    if fingers:
+        dn = cell.stack(x_dn, y, width, fingers, 0.15, "n")
+        dp = cell.stack(x_dp, y, width, fingers, 0.15, "p")
+        stacks += [dn, dp]
+    right = x_dp + 6.0 + 0.5
+    cell.tap("p", x, x_n1 + 0.84 + 0.5, y - 1.2)
+    cell.tap("n", x_p1 - 0.5, right + 0.5, y - 1.2)
+    for stack in stacks:
+        cell.box("m1", stack["source"] - 0.15, y - 1.1, stack["source"] + 0.15, y + 0.2)
+
+    # input, mid node, line and the dummy drains
+    cell.via(*n1["gate"], "m1", "m2")
+    cell.via(*p1["gate"], "m1", "m2")
+    cell.hwire("m2", n1["gate"][0], p1["gate"][0], n1["gate"][1], 0.32)
+    drains = [(n1, 1.0), (p1, 1.0), (n2, 1.5), (p2, 1.5)]
+    gates = [(n2, 1.0), (p2, 1.0)]
+    if fingers:
+        drains += [(dn, 2.345), (dp, 2.345)]
+        gates += [(dn, 1.5), (dp, 1.5)]
+    for stack, lane in drains:
+        if lane < 2.0:
+            cell.box("m1", stack["drain"] - 0.15, y + 0.44, stack["drain"] + 0.15, y + lane + 0.16)
+        cell.via(stack["drain"], y + lane, "m1", "m2")
+    for stack, lane in gates:
+        cell.via(*stack["gate"], "m1", "m2")
+        cell.vwire("m2", stack["gate"][0], stack["gate"][1], y + lane + 0.13, 0.26)
+    cell.hwire("m2", n1["drain"] - 0.13, p2["gate"][0] + 0.13, y + 1.0, 0.26)
+    line_left = dn["gate"][0] if fingers else n2["drain"]
+    line_right = dp["gate"][0] if fingers else p2["drain"]
+    cell.hwire("m2", x - 0.5, line_right + 0.13, y + 1.5, 0.26)
+    if fingers:
+        cell.hwire("m2", dn["drain"] - 0.13, dp["drain"] + 0.13, y + 2.345, 0.26)
+    return {"input": n1["gate"], "line": (x - 0.5, y + 1.5), "right": right}
+
+
 def main():
     cell = Cell()
     fine_blocks = halves([("lf7", 128), ("lf6", 64), ("lf5", 32), ("lf4", 16), ("lf3", 8), ("lf2", 4), ("lf1", 2)],
                          [("ld2", 1), ("ld1", 1), ("lf0", 1), ("ld0", 1)])
-    bank(cell, 2.0, 0.0, fine_blocks, FINE, True)
     mid_blocks = halves([(f"mid{bit}", 2 ** bit) for bit in range(5, 0, -1)], [("mid0", 1)])
-    bank(cell, 50.0, 12.0, mid_blocks, MID, False)
-    stage(cell, 3.0, 14.0)
-    mim(cell, 50, 22)
-    resistor(cell, 60, 20, 50, 8)
+
+    # fine bank on stage node s1, with its supply straps
+    fine_slots, fine_end = bank(cell, XF, 0.0, fine_blocks, FINE, True)
+    cell.hwire("m4", VSS_X - 0.2, fine_end + 11.0, -0.3, 0.8)
+    cell.hwire("m4", VDD_X - 0.2, fine_end + 11.0, 6.5, 0.6)
+    cell.via(VSS_X, -0.3, "m3", "m4")
+    cell.via(VDD_X, 6.5, "m3", "m4")
+    for number in range(10):
+        x = XF + 3.0 + 20.5 * number
+        cell.via(x, -0.3, "m1", "m4")
+        cell.via(x, 6.525, "m1", "m4")
+
+    # stage rows, each with its own mid bank and mim units
+    nets = ["s1", "s2", "s3"]
+    verticals = {}
+    for number, y in enumerate(ROWS):
+        right, mid_end = stage_row(cell, number, y, nets[number - 1], nets[number], mid_blocks)
+        verticals = right
+    top = ROWS[-1] + 20.0
+    for line, x in verticals.items():
+        low = ROWS[0] + (LANES[line] if line in LANES else MID["tracks"][block_line_index(mid_blocks, line)])
+        if line == "mim1":
+            low = 8.8
+        high = ROWS[-1] + (LANES[line] if line in LANES else MID["tracks"][block_line_index(mid_blocks, line)])
+        cell.vwire("m3", x, low - 0.185, high + 0.185)
+    cell.vwire("m3", VSS_X, -1.0, top, 0.6)
+    cell.vwire("m3", VDD_X, -1.0, top, 0.6)
+
+    # stage node climbs: s1 also drops to the fine bank, s3 returns to stage 1
+    cell.vwire("m3", STAGE_X["s1"], FINE["stage_track"] - 0.185, ROWS[1] + 3.185)
+    cell.via(STAGE_X["s1"], FINE["stage_track"], "m2", "m3")
+    cell.vwire("m3", STAGE_X["s2"], ROWS[1] + 1.755, ROWS[2] + 3.185)
+    cell.vwire("m3", STAGE_X["s3"], ROWS[0] + 2.815, ROWS[2] + 2.125)
+
+    # mim1 from the right end of the fine bank to its vertical
+    mx = fine_end + 0.2
+    turn = fine_end + 9.8
+    cell.hwire("m2", mx, turn + 0.185, FINE["stage_track"], 0.26)
+    cell.via(turn, FINE["stage_track"], "m2", "m3")
+    cell.vwire("m3", turn, FINE["stage_track"], 8.8)
+    cell.via(turn, 8.8, "m2", "m3")
+    cell.hwire("m2", verticals["mim1"] - 0.185, turn + 0.185, 8.8, 0.26)
+    cell.via(verticals["mim1"], 8.8, "m2", "m3")
+
+    # line drivers right of the fine bank, one row each, lines climbing on met3
+    x_cells = fine_end + 11.0
+    x_well = x_cells + 1.0 + 6.0 + 1.6 + 4.0 + 1.6 + 0.84 + 1.6 - 0.68
+    cell.box("nwell", x_well, -0.3, x_cells + 38.5, 1.5 + 6.4 * 10 + 5.0)
+    order = []
+    for line, _ in fine_blocks:
+        if line not in order:
+            order.append(line)
+    for number, line in enumerate(order):
+        y = 1.5 + 6.4 * number
+        parts = line_cell(cell, x_cells, y, DUMMIES[line])
+        climb = fine_end + 0.8 + 0.8 * number
+        track = FINE["tracks"][number]
+        cell.hwire("m2", fine_slots[line] - 0.16, climb + 0.185, track, TRACK)
+        cell.via(climb, track, "m2", "m3")
+        cell.vwire("m3", climb, track, parts["line"][1])
+        cell.via(climb, parts["line"][1], "m2", "m3")
+        cell.hwire("m2", climb, parts["line"][0], parts["line"][1], 0.26)
+        cell.label("m2", parts["input"][0] + 1.0, parts["input"][1], INPUTS[line])
+
     OUT.parent.mkdir(parents=True, exist_ok=True)
     cell.layout.write(str(OUT))
 
