@@ -302,8 +302,9 @@ def block_line_index(blocks, line):
     return order.index(line)
 
 
-def resistor(cell, x, y, length, segments):
-    """res_high_po of width 0.35 as vertical segments 1 um apart joined on li; returns both terminal heads"""
+def resistor(cell, x, y, length, segments, ends="bottom"):
+    """res_high_po of width 0.35 as vertical segments 1 um apart joined on li; returns both terminal heads,
+    which sit at the bottom or, for an even count, at the top"""
     body = [snap(length / segments)] * (segments - 1)
     body.append(round(length - sum(body), 3))
     top = y + 4.16 + max(body)
@@ -320,12 +321,13 @@ def resistor(cell, x, y, length, segments):
             cell.box("licon", cx - 0.095, low + 0.08, cx + 0.095, low + 2.08)
             cell.box("li", cx - 0.175, low, cx + 0.175, low + 2.16)
         heads.append(((cx, y + 1.08), (cx, upper - 1.08)))
+    start = 0 if ends == "bottom" else 1
     for number in range(segments - 1):
-        end = 1 if number % 2 == 0 else 0
+        end = (1 - start) if number % 2 == 0 else start
         low = heads[number][end][1] - 1.08
         cell.box("li", x + number, low, x + number + 1, low + 2.16)
-    first = heads[0][0]
-    last = heads[-1][1 if segments % 2 == 1 else 0]
+    first = heads[0][start]
+    last = heads[-1][start if segments % 2 == 0 else 1 - start]
     for cx, cy in (first, last):
         for number in range(5):
             cell.square("mcon", cx, cy - 0.72 + number * 0.36, 0.085)
@@ -534,6 +536,110 @@ def line_cell(cell, x, y, dummies):
     return {"input": n1["gate"], "line": (x - 0.5, y + 1.5), "right": right}
 
 
+# lanes of the bias block, between its resistors below and its devices above
+BIAS_LANES = {"vss": 33.2, "vref": 35.4, "vfol": 35.9, "vrefs": 36.4, "nbias": 36.9, "pbias": 37.4,
+              "iring": 37.9, "vdd": 38.65, "vctrl": 39.3}
+BIAS_BASE = 41.0
+
+
+def drop(cell, x, y, lane, width=0.3):
+    """a met1 run from a device pin down to its met2 lane"""
+    cell.box("m1", x - width / 2, lane - 0.16, x + width / 2, y)
+    cell.via(x, lane, "m1", "m2")
+
+
+def bias(cell, verticals):
+    """mirrors, the control pair and its resistors"""
+    pins = {name: [] for name in BIAS_LANES}
+
+    # resistors with both heads at the top
+    for x, length, segments, top_net, other_net in ((121.0, 213.79, 12, "vdd", "vref"),
+                                                     (134.5, 213.79, 12, "vref", "vss"),
+                                                     (148.0, 135.0, 8, "vfol", "vrefs"),
+                                                     (157.5, 39.29, 4, "vdd", "vrefs"),
+                                                     (163.0, 9.76, 2, "vdd", "vfol")):
+        first, last = resistor(cell, x, 12.0, length, segments, ends="top")
+        for (hx, hy), net in ((first, top_net), (last, other_net)):
+            cell.box("m1", hx - 0.145, hy, hx + 0.145, BIAS_LANES[net] + 0.16)
+            cell.via(hx, BIAS_LANES[net], "m1", "m2")
+            pins[net].append(hx)
+
+    # devices: the vdd mirrors share a well, the control pair has one well per device on its source
+    base = BIAS_BASE
+    devices = [("pdiode", 168.0, 2.0, 1, 0.5, "p", "iring", "iring", "vdd"),
+               ("pmirror", 172.0, 2.0, 2, 0.5, "p", "iring", "nbias", "vdd"),
+               ("pdiode2", 176.0, 1.4, 2, 0.35, "p", "pbias", "pbias", "vdd"),
+               ("ndiode", 181.0, 1.0, 2, 0.25, "n", "nbias", "nbias", "vss"),
+               ("nmirror", 184.0, 1.0, 2, 0.25, "n", "nbias", "pbias", "vss"),
+               ("vsteer", 189.0, 10.0, 1, 0.35, "p", "vref", "nbias", "vrefs"),
+               ("vfollow", 202.5, 10.0, 1, 0.35, "p", "vctrl", "vss", "vfol")]
+    for name, x, width, fingers, length, kind, gate_net, drain_net, source_net in devices:
+        stack = cell.stack(x, base, width, fingers, length, kind, lvt=kind == "p")
+        gx, gy = stack["gate"]
+        if gate_net == drain_net:
+            cell.box("m1", stack["drain"] - 0.15, gy - 0.145, gx, stack["rows"][1])
+        else:
+            drop(cell, gx, gy, BIAS_LANES[gate_net], 0.29)
+            pins[gate_net].append(gx)
+        drop(cell, stack["drain"], stack["rows"][1], BIAS_LANES[drain_net])
+        pins[drain_net].append(stack["drain"])
+        drop(cell, stack["source"], base + 0.2, BIAS_LANES[source_net])
+        pins[source_net].append(stack["source"])
+        cell.box("m1", stack["source"] - 0.15, base, stack["source"] + 0.15, base + 2.6)
+    cell.box("nwell", 167.0, base - 0.8, 177.8, base + 2.95)
+    cell.tap("n", 167.5, 177.3, base + 2.2)
+    cell.tap("p", 180.0, 185.4, base + 2.2)
+    cell.box("nwell", 188.0, base - 0.8, 199.7, base + 2.95)
+    cell.tap("n", 188.5, 199.2, base + 2.2)
+    cell.box("nwell", 201.5, base - 0.8, 213.2, base + 2.95)
+    cell.tap("n", 202.0, 212.7, base + 2.2)
+
+    # lanes, the bias lines out to their verticals and the supplies to the row straps
+    pins["nbias"].append(verticals["nbias"])
+    pins["pbias"].append(verticals["pbias"])
+    cell.via(verticals["nbias"], BIAS_LANES["nbias"], "m2", "m3")
+    cell.via(verticals["pbias"], BIAS_LANES["pbias"], "m2", "m3")
+    for net, y in (("vss", ROWS[1] - 0.8), ("vdd", ROWS[1] + 4.65)):
+        pins[net].append(117.0)
+        cell.via(117.0, y, "m2", "m4")
+    for net, xs in pins.items():
+        if xs:
+            cell.hwire("m2", min(xs) - 0.16, max(xs) + 0.16, BIAS_LANES[net], 0.26)
+    cell.label("m2", pins["iring"][0], BIAS_LANES["iring"], "iring")
+    cell.label("m2", pins["vctrl"][0], BIAS_LANES["vctrl"], "vctrl")
+
+
+def output_buffer(cell, climb):
+    """two inverters on s2 above the third stage row, driving osc"""
+    base = ROWS[-1] + 23.0
+    lanes = {"vdd": base - 3.2, "vss": base - 2.7, "osc": base - 2.2, "oscb": base - 1.7, "s2": base - 1.2}
+    pins = {name: [] for name in lanes}
+    devices = [(41.0, 1.0, "n", "s2", "oscb", "vss"), (44.0, 2.0, "n", "oscb", "osc", "vss"),
+               (50.0, 2.0, "p", "s2", "oscb", "vdd"), (54.0, 4.0, "p", "oscb", "osc", "vdd")]
+    for x, width, kind, gate_net, drain_net, source_net in devices:
+        stack = cell.stack(x, base, width, 1, 0.15, kind)
+        gx, gy = stack["gate"]
+        drop(cell, gx, gy, lanes[gate_net], 0.29)
+        drop(cell, stack["drain"], stack["rows"][1], lanes[drain_net])
+        drop(cell, stack["source"], base + 0.2, lanes[source_net])
+        cell.box("m1", stack["source"] - 0.15, base, stack["source"] + 0.15, base + 1.2)
+        for net, px in ((gate_net, gx), (drain_net, stack["drain"]), (source_net, stack["source"])):
+            pins[net].append(px)
+    cell.tap("p", 40.0, 46.5, base + 1.0)
+    cell.box("nwell", 48.8, base - 0.8, 59.2, base + 1.75)
+    cell.tap("n", 49.3, 58.7, base + 1.0)
+    pins["s2"].append(climb)
+    cell.via(climb, lanes["s2"], "m2", "m3")
+    cell.vwire("m3", climb, ROWS[-1], lanes["s2"])
+    for net, trunk in (("vss", VSS_X), ("vdd", VDD_X)):
+        pins[net].append(trunk)
+        cell.via(trunk, lanes[net], "m2", "m3")
+    for net, xs in pins.items():
+        cell.hwire("m2", min(xs) - 0.16, max(xs) + 0.16, lanes[net], 0.26)
+    cell.label("m2", pins["osc"][0], lanes["osc"], "osc")
+    return lanes["vdd"]
+
+
 def main():
     cell = Cell()
     fine_blocks = halves([("lf7", 128), ("lf6", 64), ("lf5", 32), ("lf4", 16), ("lf3", 8), ("lf2", 4), ("lf1", 2)],
@@ -542,8 +648,8 @@ def main():
 
     # fine bank on stage node s1, with its supply straps
     fine_slots, fine_end = bank(cell, XF, 0.0, fine_blocks, FINE, True)
-    cell.hwire("m4", VSS_X - 0.2, fine_end + 11.0, -0.3, 0.8)
-    cell.hwire("m4", VDD_X - 0.2, fine_end + 11.0, 6.5, 0.6)
+    cell.hwire("m4", VSS_X - 0.2, fine_end + 52.0, -0.3, 0.8)
+    cell.hwire("m4", VDD_X - 0.2, fine_end + 52.0, 6.5, 0.6)
     cell.via(VSS_X, -0.3, "m3", "m4")
     cell.via(VDD_X, 6.5, "m3", "m4")
     for number in range(10):
@@ -563,9 +669,17 @@ def main():
         if line == "mim1":
             low = 8.8
         high = ROWS[-1] + (LANES[line] if line in LANES else MID["tracks"][block_line_index(mid_blocks, line)])
+        if line in ("nbias", "pbias"):
+            low = min(low, BIAS_LANES[line])
         cell.vwire("m3", x, low - 0.185, high + 0.185)
-    cell.vwire("m3", VSS_X, -1.0, top, 0.6)
-    cell.vwire("m3", VDD_X, -1.0, top, 0.6)
+        if not line.endswith("bias"):
+            cell.label("m3", x, high, line)
+    top = output_buffer(cell, STAGE_X["s2"])
+    cell.vwire("m3", VSS_X, -1.0, top + 1.0, 0.6)
+    cell.vwire("m3", VDD_X, -1.0, top + 0.5, 0.6)
+    cell.label("m3", VSS_X, 5.0, "vss")
+    cell.label("m3", VDD_X, 5.0, "vdd")
+    bias(cell, verticals)
 
     # stage node climbs: s1 also drops to the fine bank, s3 returns to stage 1
     cell.vwire("m3", STAGE_X["s1"], FINE["stage_track"] - 0.185, ROWS[1] + 3.185)
@@ -602,6 +716,13 @@ def main():
         cell.via(climb, parts["line"][1], "m2", "m3")
         cell.hwire("m2", climb, parts["line"][0], parts["line"][1], 0.26)
         cell.label("m2", parts["input"][0] + 1.0, parts["input"][1], INPUTS[line])
+        cell.via(x_cells + 0.4, y - 0.995, "m1", "m3")
+        cell.via(parts["right"] + 0.4, y - 0.995, "m1", "m3")
+        last = y
+    cell.vwire("m3", x_cells + 0.4, -0.3, last - 0.995)
+    cell.vwire("m3", parts["right"] + 0.4, -0.995, max(last - 0.995, 6.5))
+    cell.via(x_cells + 0.4, -0.3, "m3", "m4")
+    cell.via(parts["right"] + 0.4, 6.5, "m3", "m4")
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     cell.layout.write(str(OUT))
