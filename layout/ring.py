@@ -527,7 +527,7 @@ def line_cell(cell, x, y, dummies):
     for stack, lane in gates:
         cell.via(*stack["gate"], "m1", "m2")
         cell.vwire("m2", stack["gate"][0], stack["gate"][1], y + lane + 0.13, 0.26)
-    cell.hwire("m2", n1["drain"] - 0.13, p2["gate"][0] + 0.13, y + 1.0, 0.26)
+    cell.hwire("m2", n2["gate"][0] - 0.13, p2["gate"][0] + 0.13, y + 1.0, 0.26)
     line_left = dn["gate"][0] if fingers else n2["drain"]
     line_right = dp["gate"][0] if fingers else p2["drain"]
     cell.hwire("m2", x - 0.5, line_right + 0.13, y + 1.5, 0.26)
@@ -585,7 +585,8 @@ def bias(cell, verticals):
         pins[drain_net].append(stack["drain"])
         drop(cell, stack["source"], base + 0.2, BIAS_LANES[source_net])
         pins[source_net].append(stack["source"])
-        cell.box("m1", stack["source"] - 0.15, base, stack["source"] + 0.15, base + 2.6)
+        cell.box("m1", stack["source"] - 0.15, base, stack["source"] + 0.15, base + 2.52)
+        cell.box("m1", stack["source"] - 1.0, base + 2.29, stack["source"] + 0.15, base + 2.52)
     cell.box("nwell", 167.0, base - 0.8, 177.8, base + 2.95)
     cell.tap("n", 167.5, 177.3, base + 2.2)
     cell.tap("p", 180.0, 185.4, base + 2.2)
@@ -700,13 +701,13 @@ def main():
     # line drivers right of the fine bank, one row each, lines climbing on met3
     x_cells = fine_end + 11.0
     x_well = x_cells + 1.0 + 6.0 + 1.6 + 4.0 + 1.6 + 0.84 + 1.6 - 0.68
-    cell.box("nwell", x_well, -0.3, x_cells + 38.5, 1.5 + 6.4 * 10 + 5.0)
+    cell.box("nwell", x_well, 6.1, x_cells + 38.5, 7.9 + 6.4 * 10 + 5.0)
     order = []
     for line, _ in fine_blocks:
         if line not in order:
             order.append(line)
     for number, line in enumerate(order):
-        y = 1.5 + 6.4 * number
+        y = 7.9 + 6.4 * number
         parts = line_cell(cell, x_cells, y, DUMMIES[line])
         climb = fine_end + 0.8 + 0.8 * number
         track = FINE["tracks"][number]
