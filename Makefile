@@ -68,3 +68,14 @@ endif
 	$(PYTHON) benches/ring.py --corner $(CORNER) --out $(RUN)/ring-$(CORNER)
 	$(PYTHON) -m khatune.ringcheck $(RING_REFERENCE) $(RUN)/ring-$(CORNER)
 
+
+# the drawn ring: its GDS, Magic's extraction and the merged netlist that the benches can simulate
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+.PHONY: ring-layout ring-plot
+ring-layout:
+	$(KLAYOUT_PYTHON) layout/ring.py
+	signoff extract signoff/ring.toml
+	$(PYTHON) layout/merge.py
+
+ring-plot: ring-layout
+	$(KLAYOUT_PYTHON) layout/plot.py
