@@ -71,9 +71,11 @@ endif
 
 # the drawn ring: its GDS, Magic's extraction and the merged netlist that the benches can simulate
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-.PHONY: ring-layout ring-plot
-ring-layout:
+.PHONY: ring-gds ring-layout ring-plot
+ring-gds:
 	$(KLAYOUT_PYTHON) layout/ring.py
+
+ring-layout: ring-gds
 	signoff extract signoff/ring.toml
 	$(PYTHON) layout/merge.py
 
