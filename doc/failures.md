@@ -182,6 +182,18 @@ The ring bench at commit 49c18f9 (`KHATUNE_RING_JOBS=2 python3 benches/ring.py -
 
 A dither figure of 8 to 11 % of an LSB stands for 60 to 80 ppm of frequency, a fraction of the worst segment settling in the same runs, so it may be settling rather than the cells' match. The plan's 2 % was not resolved here, and the ring_carry deck, which measures the dither step as a time step, was not run on this ring.
 
+### Drawn ring: gates of the pass device beside the lvt capacitor
+
+The fine column first had a 0.4 µm contact row between the lvt capacitor's gate and the pass device's gate, so the lvtn layer, which must enclose the capacitor's gate by 0.18 µm, ended 0.22 µm from the pass gate. Magic's rules want 0.415 µm between lvtn and a standard-threshold gate (lvtn.3b), and every fine column failed. The row is now 0.6 µm long.
+
+### Drawn ring: a line driver's output over the other lines' vias
+
+The lowest line driver first sat beside the fine bank's tracks, and its output ran on metal2 at the height of the tracks, across the via pads where two other lines leave their tracks. Lines lf7, lf3 and lf2 were shorted. The driver column now starts above the tracks.
+
+### Drawn ring: floating wells of the control pair
+
+The control pair's pmos devices each sit in their own well tied to their source. The tap strips first stopped short of the source spines, so both wells floated and LVS found the body of the follower and the steering device open. A short metal1 strap now joins each tap to its spine.
+
 ## Bias
 
 ### Start-up released too early

@@ -45,3 +45,28 @@ The length of each net is the unit pitch times the number of units it passes, pl
 | fine7 to fine0, dith2 to dith0 | metal1 | 10 | 1.7 each |
 
 Wiring inside a unit cell (a few µm of local interconnect) is left to the extraction.
+
+## Drawn layout
+
+The ring is drawn by `layout/ring.py` as one flat cell of 266.2 by 81.8 µm (21,763 µm²), using metal1 to metal4 and the MIM layers, and `make ring-layout` builds it, extracts it and merges its devices. `make ring-plot` redraws the picture below.
+
+![Drawn ring](ring_layout.png)
+
+The fine bank is one row of 258 columns along the bottom of the cell, 200.7 µm long, with the line drivers and their dummy pairs in a column at its right end. The three stage rows sit above the left part of the fine bank, 22 µm apart. Each holds its stage on the left and its mid bank to the right, with the three MIM units and their hold resistors above the mid bank. The bias block sits above the fine bank to the right of the stage rows, and the output buffer sits above stage row 3.
+
+Every mid and fine unit is a column 0.69 µm wide: an n stripe with the switch, the capacitor and (fine) the pass device and extension, and a p stripe with the pull-ups. The gate bars of the stage node and of mim1 run the whole bank, and the code line bars run the length of one block. Each bit above bit 0 is split into two blocks of 2^(k-1) columns placed symmetrically about the bank's centre, with bit 0 and the dither cells (fine bank order ld2, ld1, lf0, ld0) at the centre. A block's columns share their bottom and extension nodes on local interconnect, and a gap of 1.45 µm at the left of every block holds the contacts of its code line and of the stage node. The schematic writes each half as its own instance, so the simulated ring has the same devices.
+
+| Item | Table above | Drawn |
+|---|---|---|
+| Mid and fine unit pitch | 1.4 µm | 0.69 µm, plus a 1.45 µm gap for each block |
+| Fine array | 3 rows of 86 | 1 row of 258, 200.7 µm |
+| MIM units | in the stage row, 8.65 µm pitch | above the mid bank, 18.4 µm pitch |
+| Stage | 20 µm | 41 µm, rows 22 µm apart |
+| Code and fine lines | metal1 | metal2 tracks above the units, metal3 between rows |
+| Stage nodes | metal2 | metal2 tracks, metal3 between rows, MIM top plates on metal4 |
+
+Devices that only need an area are drawn as few wide fingers, and LVS compares their total width: the starve pmos as 28 fingers of 10.25 µm and the starve nmos as 20 fingers of 10.25 µm, the inverter pmos as 8 fingers of 9 µm and nmos as 2 of 7.65 µm, the dummy pairs as fingers of at most 6 µm (9 fingers of 5.925 µm for 127 pairs), and each MIM switch as 2 fingers of 4 µm. The resistors are drawn as straight segments joined on local interconnect, 6.25 µm long for the MIM holds and about 17.8 to 19.6 µm long in the bias block.
+
+Magic's extraction of this layout holds 2,651 devices (1,152 nfet, 453 lvt nfet, 836 pfet, 91 lvt pfet, 110 resistor segments and 9 MIM capacitors) and 2,027 capacitors with 2,539 fF in total, against 328 device lines in the schematic. `layout/merge.py` merges identical devices on identical nets into 422 lines. The extracted load of s1 is 243 fF, of s2 106 fF and of s3 104 fF (each net's capacitors summed, couplings included), against 97, 27 and 31 fF in the estimate above.
+
+The ring_top deck (`benches/ring_top.sp`) runs the drawn ring alone at its fastest code, with vctrl at vmid + 0.45 V through 1 kΩ, 20 µA drawn from iring by a copy of the bias block's sink mirror, and osc loaded by a kit inv_2 for the divider, an inv_1 for the output buffer and 10 fF. On Magic's extraction it gave 1.537, 1.243 and 1.958 GHz at tt, ss and ff (`signoff run signoff/ring.toml` at commit 7301374), against 1.2 GHz. The same deck gave 2.126 GHz on the schematic at tt (`signoff sim signoff/ring.toml ring_top --corner tt --schematic`), which no longer holds the estimated wire loads, so the drawn ring runs at 0.72 of its bare schematic. On the merged netlist it gave 1.537 GHz at tt, equal to Magic's extraction within 1e-5, in 17 s of CPU against 304 s for Magic's extraction and 31 s for the schematic (40 ns at a 10 ps step, one ngspice process each).
