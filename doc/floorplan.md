@@ -29,7 +29,7 @@ Stage nodes, bias lines and pins run on metal2 above the unit straps. Code, fine
 
 ## Net loads
 
-The length of each net is the unit pitch times the number of units it passes, plus the runs between rows (20 µm between stage rows, 10 µm between fine rows). A stage node also runs to the next stage's input, 20 µm for s1 and s2 and 40 µm for s3, which returns to stage 1. For example, s1 passes its stage (20 µm), three MIM units (25.95 µm), 63 mid units (88.2 µm) and 258 fine units (361.2 µm), crosses the three fine rows (30 µm) and runs 20 µm to stage 2, which gives 545 µm. The bias lines pass the three stages and cross the stage rows to the mirrors. The loads are written as plain capacitors in the ring's schematic and are removed once the ring is drawn and extracted.
+The length of each net is the unit pitch times the number of units it passes, plus the runs between rows (20 µm between stage rows, 10 µm between fine rows). A stage node also runs to the next stage's input, 20 µm for s1 and s2 and 40 µm for s3, which returns to stage 1. For example, s1 passes its stage (20 µm), three MIM units (25.95 µm), 63 mid units (88.2 µm) and 258 fine units (361.2 µm), crosses the three fine rows (30 µm) and runs 20 µm to stage 2, which gives 545 µm. The bias lines pass the three stages and cross the stage rows to the mirrors. The loads were written as plain capacitors in the ring's schematic until the ring was drawn. They are now left out of the schematic, and the ring's extraction gives its own wiring, so the table below stays only as the record of the estimate.
 
 | Net | Metal | Length (µm) | Load (fF) |
 |---|---|---|---|
@@ -69,4 +69,4 @@ Devices that only need an area are drawn as few wide fingers, and LVS compares t
 
 Magic's extraction of this layout holds 2,651 devices (1,152 nfet, 453 lvt nfet, 836 pfet, 91 lvt pfet, 110 resistor segments and 9 MIM capacitors) and 2,027 capacitors with 2,539 fF in total, against 328 device lines in the schematic. `layout/merge.py` merges identical devices on identical nets into 422 lines. The extracted load of s1 is 243 fF, of s2 106 fF and of s3 104 fF (each net's capacitors summed, couplings included), against 97, 27 and 31 fF in the estimate above.
 
-The ring_top deck (`benches/ring_top.sp`) runs the drawn ring alone at its fastest code, with vctrl at vmid + 0.45 V through 1 kΩ, 20 µA drawn from iring by a copy of the bias block's sink mirror, and osc loaded by a kit inv_2 for the divider, an inv_1 for the output buffer and 10 fF. On Magic's extraction it gave 1.537, 1.243 and 1.958 GHz at tt, ss and ff (`signoff run signoff/ring.toml` at commit 7301374), against 1.2 GHz. The same deck gave 2.126 GHz on the schematic at tt (`signoff sim signoff/ring.toml ring_top --corner tt --schematic`), which no longer holds the estimated wire loads, so the drawn ring runs at 0.72 of its bare schematic. On the merged netlist it gave 1.537 GHz at tt, equal to Magic's extraction within 1e-5, in 17 s of CPU against 304 s for Magic's extraction and 31 s for the schematic (40 ns at a 10 ps step, one ngspice process each).
+The ring_top deck (`benches/ring_top.sp`) runs the drawn ring alone at its fastest code, with vctrl at vmid + 0.45 V through 1 kΩ, 20 µA drawn from iring by a copy of the bias block's sink mirror, and osc loaded by a kit inv_2 for the divider, an inv_1 for the output buffer and 10 fF. On Magic's extraction it gave 1.537, 1.243 and 1.958 GHz at tt, ss and ff (`signoff run signoff/ring.toml` at commit 7301374 with the wire loads already left out of the schematic), against 1.2 GHz. The same deck gave 2.126 GHz on the schematic at tt (`signoff sim signoff/ring.toml ring_top --corner tt --schematic`), which no longer holds the estimated wire loads, so the drawn ring runs at 0.72 of its bare schematic. On the merged netlist it gave 1.537 GHz at tt, equal to Magic's extraction within 1e-5, in 17 s of CPU against 304 s for Magic's extraction and 31 s for the schematic (40 ns at a 10 ps step, one ngspice process each).
