@@ -5,7 +5,6 @@ import argparse
 import os
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent

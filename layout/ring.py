@@ -2,7 +2,6 @@
 """Draws the ring oscillator with its banks, bias and line drivers as one flat cell."""
 
 import math
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -385,11 +384,7 @@ INPUTS = {"lf7": "fine7", "lf6": "fine6", "lf5": "fine5", "lf4": "fine4", "lf3":
           "lf1": "fine1", "lf0": "fine0", "ld2": "dith2", "ld1": "dith1", "ld0": "dith0"}
 
 
-def power_stack(cell, x, y, strap):
-    cell.via(x, y, "m1", "m4")
-
-
-def stage_row(cell, row, y, input_net, output_net, mid_blocks):
+def stage_row(cell, y, input_net, output_net, mid_blocks):
     parts = stage(cell, XS, y)
     ninv, pinv, nstarve, pstarve = parts["ninv"], parts["pinv"], parts["nstarve"], parts["pstarve"]
 
@@ -482,7 +477,7 @@ def stage_row(cell, row, y, input_net, output_net, mid_blocks):
     for line, start in starts.items():
         cell.hwire("m2", start - 0.13, right[line] + 0.185, y + LANES[line], 0.26)
         cell.via(right[line], y + LANES[line], "m2", "m3")
-    return right, x_end
+    return right
 
 
 def line_cell(cell, x, y, dummies):
@@ -660,10 +655,8 @@ def main():
 
     # stage rows, each with its own mid bank and mim units
     nets = ["s1", "s2", "s3"]
-    verticals = {}
     for number, y in enumerate(ROWS):
-        right, mid_end = stage_row(cell, number, y, nets[number - 1], nets[number], mid_blocks)
-        verticals = right
+        verticals = stage_row(cell, y, nets[number - 1], nets[number], mid_blocks)
     top = ROWS[-1] + 20.0
     for line, x in verticals.items():
         low = ROWS[0] + (LANES[line] if line in LANES else MID["tracks"][block_line_index(mid_blocks, line)])
