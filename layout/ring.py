@@ -19,7 +19,8 @@ TEXTS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 
 
 # contact row between gates and at the ends of a stripe
 ROW = 0.29
-# half pad of each metal at a via, by layer, and the cut between it and the next layer up
+# half size of a metal's pad at each cut, and the cut above each metal. A lone met3 pad is 0.5 um square, since
+# met3's minimum area is 0.24 um2.
 PAD = {("li", "mcon"): 0.165, ("m1", "mcon"): 0.145, ("m1", "via"): 0.16, ("m2", "via"): 0.16,
        ("m2", "via2"): 0.14, ("m3", "via2"): 0.25, ("m3", "via3"): 0.25, ("m4", "via3"): 0.19}
 CUT = {"li": ("mcon", 0.085), "m1": ("via", 0.075), "m2": ("via2", 0.1), "m3": ("via3", 0.1)}

@@ -67,6 +67,6 @@ Every mid and fine unit is a column 0.69 µm wide: an n stripe with the switch, 
 
 Devices that only need an area are drawn as few wide fingers, and LVS compares their total width: the starve pmos as 28 fingers of 10.25 µm and the starve nmos as 20 fingers of 10.25 µm, the inverter pmos as 8 fingers of 9 µm and nmos as 2 of 7.65 µm, the dummy pairs as fingers of at most 6 µm (9 fingers of 5.925 µm for 127 pairs), and each MIM switch as 2 fingers of 4 µm. The resistors are drawn as straight segments joined on local interconnect, 6.25 µm long for the MIM holds and about 17.8 to 19.6 µm long in the bias block.
 
-Magic's extraction of this layout holds 2,651 devices (1,152 nfet, 453 lvt nfet, 836 pfet, 91 lvt pfet, 110 resistor segments and 9 MIM capacitors) and 2,027 capacitors with 2,539 fF in total, against 328 device lines in the schematic. `layout/merge.py` merges identical devices on identical nets into 422 lines. The extracted load of s1 is 243 fF, of s2 106 fF and of s3 104 fF (each net's capacitors summed, couplings included), against 97, 27 and 31 fF in the estimate above.
+Magic's extraction of this layout holds 2,651 devices (1,152 nfet, 453 lvt nfet, 836 pfet, 91 lvt pfet, 110 resistor segments and 9 MIM capacitors) and 2,027 capacitors with 2,539 fF in total, against 326 device lines in the flattened schematic. `layout/merge.py` merges identical devices on identical nets into 422 lines. The extracted load of s1 is 243 fF, of s2 106 fF and of s3 104 fF (each net's capacitors summed, couplings included), against 97, 27 and 31 fF in the estimate above.
 
 The ring_top deck (`benches/ring_top.sp`) runs the drawn ring alone at its fastest code, with vctrl at vmid + 0.45 V through 1 kΩ, 20 µA drawn from iring by a copy of the bias block's sink mirror, and osc loaded by a kit inv_2 for the divider, an inv_1 for the output buffer and 10 fF. On Magic's extraction it gave 1.537, 1.243 and 1.958 GHz at tt, ss and ff (`signoff run signoff/ring.toml` at commit dc54855), against 1.2 GHz. The same deck gave 2.126 GHz on the schematic at tt (`signoff sim signoff/ring.toml ring_top --corner tt --schematic`), which no longer holds the estimated wire loads, so the drawn ring runs at 0.72 of its bare schematic. On the merged netlist it gave 1.537 GHz at tt, equal to Magic's extraction within 1e-5, in 17 s of CPU against 304 s for Magic's extraction and 31 s for the schematic (40 ns at a 10 ps step, one ngspice process each).
