@@ -532,10 +532,13 @@ def line_cell(cell, x, y, dummies):
     return {"input": n1["gate"], "line": (x - 0.5, y + 1.5), "right": right}
 
 
-# lanes of the bias block, between its resistors below and its devices above
-BIAS_LANES = {"vss": 33.2, "vref": 35.4, "vfol": 35.9, "vrefs": 36.4, "nbias": 36.9, "pbias": 37.4,
-              "iring": 37.9, "vdd": 38.65, "vctrl": 39.3}
-BIAS_BASE = 41.0
+# lanes of the bias block: the resistors' heads rise to the lower set and the devices drop to the upper set, so
+# the two never meet in one column. Nets on both sets are joined over the middle of the vdd-vref resistor.
+RESISTOR_LANES = {"vss": 33.15, "vref": 33.65, "vfol": 34.15, "vrefs": 34.65, "vdd": 35.15}
+BIAS_LANES = {"vss": 35.65, "vref": 36.15, "vfol": 36.65, "vrefs": 37.15, "nbias": 37.65, "iring": 38.15,
+              "vdd": 38.65, "pbias": 39.15, "vctrl": 39.65}
+BIAS_BASE = 41.5
+JOINS = {"vss": 122.5, "vref": 123.5, "vfol": 124.5, "vrefs": 125.5, "vdd": 126.5}
 
 
 def drop(cell, x, y, lane, width=0.3):
@@ -546,31 +549,43 @@ def drop(cell, x, y, lane, width=0.3):
 
 def bias(cell, verticals):
     """mirrors, the control pair and its resistors"""
+    heads = {name: [] for name in RESISTOR_LANES}
     pins = {name: [] for name in BIAS_LANES}
 
-    # resistors with both heads at the top
-    for x, length, segments, top_net, other_net in ((121.0, 213.79, 12, "vdd", "vref"),
-                                                     (134.5, 213.79, 12, "vref", "vss"),
-                                                     (148.0, 135.0, 8, "vfol", "vrefs"),
-                                                     (157.5, 39.29, 4, "vdd", "vrefs"),
-                                                     (163.0, 9.76, 2, "vdd", "vfol")):
-        first, last = resistor(cell, x, 12.0, length, segments, ends="top")
-        for (hx, hy), net in ((first, top_net), (last, other_net)):
-            cell.box("m1", hx - 0.145, hy, hx + 0.145, BIAS_LANES[net] + 0.16)
-            cell.via(hx, BIAS_LANES[net], "m1", "m2")
-            pins[net].append(hx)
+    # resistors with both heads at the top, parallel strings side by side
+    for x, length, segments, strings, top_net, other_net in ((121.0, 213.79, 12, 1, "vdd", "vref"),
+                                                              (134.5, 213.79, 12, 1, "vref", "vss"),
+                                                              (148.0, 135.0, 8, 4, "vfol", "vrefs"),
+                                                              (181.5, 39.29, 4, 4, "vdd", "vrefs"),
+                                                              (199.0, 9.76, 2, 4, "vdd", "vfol")):
+        for string in range(strings):
+            first, last = resistor(cell, x + string * segments, 12.0, length, segments, ends="top")
+            for (hx, hy), net in ((first, top_net), (last, other_net)):
+                cell.box("m1", hx - 0.145, hy, hx + 0.145, RESISTOR_LANES[net] + 0.16)
+                cell.via(hx, RESISTOR_LANES[net], "m1", "m2")
+                heads[net].append(hx)
+        if strings > 1:
+            unit = snap(length / segments)
+            longest = max(unit, round(length - unit * (segments - 1), 3))
+            cell.box("psdm", x - 0.285, 11.89, x + strings * segments - 0.715, 12.11 + 4.16 + longest)
 
     # devices: the vdd mirrors share a well, the control pair has one well per device on its source
     base = BIAS_BASE
     devices = [("pdiode", 168.0, 2.0, 1, 0.5, "p", "iring", "iring", "vdd"),
-               ("pmirror", 172.0, 2.0, 2, 0.5, "p", "iring", "nbias", "vdd"),
-               ("pdiode2", 176.0, 1.4, 2, 0.35, "p", "pbias", "pbias", "vdd"),
-               ("ndiode", 181.0, 1.0, 2, 0.25, "n", "nbias", "nbias", "vss"),
-               ("nmirror", 184.0, 1.0, 2, 0.25, "n", "nbias", "pbias", "vss"),
-               ("vsteer", 189.0, 10.0, 1, 0.35, "p", "vref", "nbias", "vrefs"),
-               ("vfollow", 202.5, 10.0, 1, 0.35, "p", "vctrl", "vss", "vfol")]
+               ("pmirror", 172.0, 2.0, 8, 0.5, "p", "iring", "nbias", "vdd"),
+               ("pdiode2", 176.0, 1.4, 8, 0.35, "p", "pbias", "pbias", "vdd"),
+               ("ndiode", 181.0, 1.0, 8, 0.25, "n", "nbias", "nbias", "vss"),
+               ("nmirror", 184.0, 1.0, 8, 0.25, "n", "nbias", "pbias", "vss"),
+               ("vsteer", 189.0, 10.0, 4, 0.35, "p", "vref", "nbias", "vrefs"),
+               ("vfollow", 202.5, 10.0, 4, 0.35, "p", "vctrl", "vss", "vfol")]
+    wells = [(["pdiode", "pmirror", "pdiode2"], "n", 167.0, 177.8),
+             (["ndiode", "nmirror"], "p", 179.5, 185.9),
+             (["vsteer"], "n", 188.0, 199.7),
+             (["vfollow"], "n", 201.5, 213.2)]
+    stacks = {}
     for name, x, width, fingers, length, kind, gate_net, drain_net, source_net in devices:
         stack = cell.stack(x, base, width, fingers, length, kind, lvt=kind == "p")
+        stacks[name] = stack
         gx, gy = stack["gate"]
         if gate_net == drain_net:
             cell.box("m1", stack["drain"] - 0.15, gy - 0.145, gx, stack["rows"][1])
@@ -581,27 +596,38 @@ def bias(cell, verticals):
         pins[drain_net].append(stack["drain"])
         drop(cell, stack["source"], base + 0.2, BIAS_LANES[source_net])
         pins[source_net].append(stack["source"])
-        cell.box("m1", stack["source"] - 0.15, base, stack["source"] + 0.15, base + 2.52)
-        cell.box("m1", stack["source"] - 1.0, base + 2.29, stack["source"] + 0.15, base + 2.52)
-    cell.box("nwell", 167.0, base - 0.8, 177.8, base + 2.95)
-    cell.tap("n", 167.5, 177.3, base + 2.2)
-    cell.tap("p", 180.0, 185.4, base + 2.2)
-    cell.box("nwell", 188.0, base - 0.8, 199.7, base + 2.95)
-    cell.tap("n", 188.5, 199.2, base + 2.2)
-    cell.box("nwell", 201.5, base - 0.8, 213.2, base + 2.95)
-    cell.tap("n", 202.0, 212.7, base + 2.2)
 
-    # lanes, the bias lines out to their verticals and the supplies to the row straps
+    # taps above the tallest stack of each well, reached by the source spines
+    for names, kind, left, right in wells:
+        tap = max(stacks[name]["top"] for name in names) + 0.33
+        for name in names:
+            source = stacks[name]["source"]
+            cell.box("m1", source - 0.15, base, source + 0.15, tap + 0.32)
+            cell.box("m1", source - 1.0, tap + 0.09, source + 0.15, tap + 0.32)
+        if kind == "n":
+            cell.box("nwell", left, base - 0.8, right, tap + 0.75)
+        cell.tap(kind, left + 0.5, right - 0.5, tap)
+
+    # lanes, the joins between the two sets, the bias lines out to their verticals and the supplies to the row
+    # straps
+    for net, x in JOINS.items():
+        cell.box("m1", x - 0.15, RESISTOR_LANES[net] - 0.16, x + 0.15, BIAS_LANES[net] + 0.16)
+        cell.via(x, RESISTOR_LANES[net], "m1", "m2")
+        cell.via(x, BIAS_LANES[net], "m1", "m2")
+        heads[net].append(x)
+        pins[net].append(x)
     pins["nbias"].append(verticals["nbias"])
     pins["pbias"].append(verticals["pbias"])
     cell.via(verticals["nbias"], BIAS_LANES["nbias"], "m2", "m3")
     cell.via(verticals["pbias"], BIAS_LANES["pbias"], "m2", "m3")
-    for net, y in (("vss", ROWS[1] - 0.8), ("vdd", ROWS[1] + 4.65)):
-        pins[net].append(117.0)
-        cell.via(117.0, y, "m2", "m4")
-    for net, xs in pins.items():
-        if xs:
-            cell.hwire("m2", min(xs) - 0.16, max(xs) + 0.16, BIAS_LANES[net], 0.26)
+    heads["vss"].append(117.0)
+    cell.via(117.0, RESISTOR_LANES["vss"], "m2", "m4")
+    pins["vdd"].append(117.0)
+    cell.via(117.0, BIAS_LANES["vdd"], "m2", "m4")
+    for lanes, nets in ((RESISTOR_LANES, heads), (BIAS_LANES, pins)):
+        for net, xs in nets.items():
+            if xs:
+                cell.hwire("m2", min(xs) - 0.16, max(xs) + 0.16, lanes[net], 0.26)
     cell.label("m2", pins["iring"][0], BIAS_LANES["iring"], "iring")
     cell.label("m2", pins["vctrl"][0], BIAS_LANES["vctrl"], "vctrl")
 
