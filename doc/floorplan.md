@@ -65,8 +65,10 @@ Every mid and fine unit is a column 0.69 µm wide: an n stripe with the switch, 
 | Code and fine lines | metal1 | metal2 tracks above the units, metal3 between rows |
 | Stage nodes | metal2 | metal2 tracks, metal3 between rows, MIM top plates on metal4 |
 
-Devices that only need an area are drawn as few wide fingers, and LVS compares their total width: the starve pmos as 28 fingers of 10.25 µm and the starve nmos as 20 fingers of 10.25 µm, the inverter pmos as 8 fingers of 9 µm and nmos as 2 of 7.65 µm, the dummy pairs as fingers of at most 6 µm (9 fingers of 5.925 µm for 127 pairs), and each MIM switch as 2 fingers of 4 µm. The resistors are drawn as straight segments joined on local interconnect, 6.25 µm long for the MIM holds and about 17.8 to 19.6 µm long in the bias block.
+Devices that only need an area are drawn as few wide fingers, and LVS compares their total width: the starve pmos as 28 fingers of 10.25 µm and the starve nmos as 20 fingers of 10.25 µm, the inverter pmos as 8 fingers of 9 µm and nmos as 2 of 7.65 µm, the dummy pairs as fingers of at most 6 µm (9 fingers of 5.925 µm for 127 pairs), and each MIM switch as 2 fingers of 4 µm. The resistors are drawn as straight segments joined on local interconnect, 6.25 µm long for the MIM holds and 4.9 to 17.8 µm long in the bias block.
 
-Magic's extraction of this layout holds 2,651 devices (1,152 nfet, 453 lvt nfet, 836 pfet, 91 lvt pfet, 110 resistor segments and 9 MIM capacitors) and 2,027 capacitors with 2,539 fF in total, against 326 device lines in the flattened schematic. `layout/merge.py` merges identical devices on identical nets into 422 lines. The extracted load of s1 is 243 fF, of s2 106 fF and of s3 104 fF (each net's capacitors summed, couplings included), against 97, 27 and 31 fF in the estimate above.
+The bias block draws each transistor as one stack of fingers of its schematic unit: 8 fingers for pmirror, pdiode2, ndiode and nmirror, and 4 fingers of 10 µm for vsteer and vfollow, each of which keeps its own well on its source. The mirror devices sit side by side in the same orientation, as do vsteer and vfollow. Each of rdegen, rrefs and rfol is drawn as four parallel strings, each with the schematic's length in 8, 4 and 2 segments, and the strings of one resistor abut at the segment pitch. The resistor heads rise to a lower set of metal2 lanes and the transistors drop to an upper set, so the two never share a metal1 column. Nets on both sets are joined over the middle of rtop.
 
-The ring_top deck (`benches/ring_top.sp`) runs the drawn ring alone at its fastest code, with vctrl at vmid + 0.45 V through 1 kΩ, 20 µA drawn from iring by a copy of the bias block's sink mirror, and osc loaded by a kit inv_2 for the divider, an inv_1 for the output buffer and 10 fF. On Magic's extraction it gave 1.537, 1.243 and 1.958 GHz at tt, ss and ff (`signoff run signoff/ring.toml` at commit dc54855), against 1.2 GHz. The same deck gave 2.126 GHz on the schematic at tt (`signoff sim signoff/ring.toml ring_top --corner tt --schematic`), which no longer holds the estimated wire loads, so the drawn ring runs at 0.72 of its bare schematic. On the merged netlist it gave 1.537 GHz at tt, equal to Magic's extraction within 1e-5, in 17 s of CPU against 304 s for Magic's extraction and 31 s for the schematic (40 ns at a 10 ps step, one ngspice process each).
+Magic's extraction of this layout holds 2,723 devices (1,164 nfet, 453 lvt nfet, 836 pfet, 109 lvt pfet, 152 resistor segments and 9 MIM capacitors) and 2,191 capacitors with 2,642 fF in total, against 326 device lines in the flattened schematic. `layout/merge.py` merges identical devices on identical nets into 464 lines. The extracted load of s1 is 243 fF, of s2 106 fF and of s3 104 fF (each net's capacitors summed, couplings included), against 97, 27 and 31 fF in the estimate above.
+
+The ring_top deck (`benches/ring_top.sp`) runs the drawn ring alone at its fastest code, with vctrl at vmid + 0.45 V through 1 kΩ, 20 µA drawn from iring by a copy of the bias block's sink mirror, and osc loaded by a kit inv_2 for the divider, an inv_1 for the output buffer and 10 fF. On Magic's extraction it gave 1.535, 1.242 and 1.957 GHz at tt, ss and ff (`signoff run signoff/ring.toml` at commit b7bdfb6, with the bias block at its present sizes), against 1.2 GHz. The same deck gave 2.124 GHz on the schematic at tt (`signoff sim signoff/ring.toml ring_top --corner tt --schematic` at the same commit), which no longer holds the estimated wire loads, so the drawn ring runs at 0.72 of its bare schematic. With the earlier bias block (commit dc54855), the merged netlist gave 1.537 GHz at tt, equal to Magic's extraction within 1e-5, in 17 s of CPU against 304 s for Magic's extraction and 31 s for the schematic (40 ns at a 10 ps step, one ngspice process each). ring_top has not been run on the merged netlist of the present layout.
