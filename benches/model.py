@@ -89,10 +89,17 @@ def main():
         return 1
     worst_step = fit.worst(steps.values())
     sideband_error, sideband, expected, step = figures.fine_sideband(params)
-    spur, spur_ratio, spur_offset, spur_mismatch, spur_line = figures.worst_spur(params)
-    corners = figures.loop_corners(params)
-    bandwidth_ratio, (bandwidth, _) = figures.worst_bandwidth(corners)
-    peaking_ratio, (_, peaking) = figures.worst_peaking(corners)
+
+    # a channel that no code reaches leaves the figures over its channel set unprinted, so their rows fail
+    try:
+        spur_found = figures.worst_spur(params)
+    except figures.OutOfReach as error:
+        spur_found = None
+        print(f"spur_dbc not printed: {error}", file=sys.stderr)
+    corners, unreached = figures.loop_corners(params)
+    for ratio in unreached:
+        print(f"bandwidth_mhz and peaking_db not printed: no code of the ring reaches N = {ratio:g} at vmid",
+              file=sys.stderr)
 
     try:
         times, missing, misses, logic_cpu = logic_run(folder / f"params_{params['corner']}.json", folder)
@@ -150,18 +157,24 @@ def main():
     print(f"sideband_expected_dbc = {expected:.3f}")
     print(f"sideband_step_hz = {step:.1f}")
     print(f"sideband_error_db = {sideband_error:.4f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"spur_channel = {spur_ratio:.6f}")
-    print(f"spur_offset_hz = {spur_offset:.0f}")
-    print(f"spur_mismatch_pct = {100 * spur_mismatch:+.1f}")
-    print(f"spur_is_line = {int(spur_line)}")
+    if spur_found is not None:
+        spur, spur_ratio, spur_offset, spur_mismatch, spur_line = spur_found
+        print(f"spur_dbc = {spur:.2f}")
+        print(f"spur_channel = {spur_ratio:.6f}")
+        print(f"spur_offset_hz = {spur_offset:.0f}")
+        print(f"spur_mismatch_pct = {100 * spur_mismatch:+.1f}")
+        print(f"spur_is_line = {int(spur_line)}")
     for ratio, (band, peak) in corners.items():
         print(f"bandwidth_mhz_n{ratio:g} = {band / 1e6:.4f}")
         print(f"peaking_db_n{ratio:g} = {peak:.4f}")
-    print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
-    print(f"bandwidth_channel = {bandwidth_ratio:g}")
-    print(f"peaking_db = {peaking:.4f}")
-    print(f"peaking_channel = {peaking_ratio:g}")
+    print(f"channels_out_of_reach = {len(unreached)}")
+    if not unreached:
+        bandwidth_ratio, (bandwidth, _) = figures.worst_bandwidth(corners)
+        peaking_ratio, (_, peaking) = figures.worst_peaking(corners)
+        print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+        print(f"bandwidth_channel = {bandwidth_ratio:g}")
+        print(f"peaking_db = {peaking:.4f}")
+        print(f"peaking_channel = {peaking_ratio:g}")
     for name, value in sorted(times.items()):
         print(f"{name} = {value:.3f}")
     print(f"lock_time_us = {max(times.values()):.3f}")

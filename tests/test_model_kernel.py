@@ -169,17 +169,26 @@ def test_worst_picks_in_either_order(order):
 
 
 def test_bandwidth_of_the_planned_loop():
-    corners = figures.loop_corners(synthetic(), channels=(10.0,))
+    corners, unreached = figures.loop_corners(synthetic(), channels=(10.0,))
     bandwidth, peaking = corners[10.0]
+    assert unreached == []
     assert 2.0e6 < bandwidth < 2.8e6
     assert 0.5 < peaking < 1.5
 
 
 def test_bandwidth_follows_the_pump_current():
     low = figures.loop_corners(synthetic(pump__up_a=[50e-6, 50e-6, 50e-6, 0.0],
-                                         pump__dn_a=[0.0, 50e-6, 50e-6, 50e-6]), channels=(10.0,))[10.0][0]
-    high = figures.loop_corners(synthetic(), channels=(10.0,))[10.0][0]
+                                         pump__dn_a=[0.0, 50e-6, 50e-6, 50e-6]), channels=(10.0,))[0][10.0][0]
+    high = figures.loop_corners(synthetic(), channels=(10.0,))[0][10.0][0]
     assert 1.5 < high / low < 2.5
+
+
+def test_channel_out_of_reach_is_listed():
+    corners, unreached = figures.loop_corners(synthetic(), channels=(10.0, 40.0))
+    assert list(corners) == [10.0]
+    assert unreached == [40.0]
+    with pytest.raises(figures.OutOfReach):
+        figures.worst_spur(synthetic(), channels=(40.0,))
 
 
 def test_sideband_of_the_model_matches_fm():

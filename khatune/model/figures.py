@@ -48,6 +48,10 @@ def effective_periods(analog):
     return codes, periods
 
 
+class OutOfReach(ValueError):
+    pass
+
+
 def channel_codes(analog, frequency_hz):
     """The coarse code and fine word that put the ring on frequency_hz with vctrl at vmid, the fine code
     nearest the middle of its range, as calibration and tracking would leave them."""
@@ -65,7 +69,7 @@ def channel_codes(analog, frequency_hz):
             if best is None or abs(code - 128) < abs(best[2] - 128):
                 best = (mim, mid, code)
     if best is None:
-        raise ValueError(f"no code of the ring reaches {frequency_hz / 1e9:.4f} GHz at vmid")
+        raise OutOfReach(f"no code of the ring reaches {frequency_hz / 1e9:.4f} GHz at vmid")
     mim, mid, code = best
     word = int(round(code * 256))
     return Codes(mim, mid, min(max(word, 256), 253 * 256 + 255))
@@ -265,5 +269,11 @@ def worst_magnitude(values):
 
 
 def loop_corners(params, channels=BANDWIDTH_CHANNELS):
-    """{ratio: (bandwidth Hz, peaking dB)} over the channels."""
-    return {ratio: spectrum.response_corners(*closed_loop(params, ratio)) for ratio in channels}
+    """({ratio: (bandwidth Hz, peaking dB)}, [ratios that no code reaches]) over the channels."""
+    corners, unreached = {}, []
+    for ratio in channels:
+        try:
+            corners[ratio] = spectrum.response_corners(*closed_loop(params, ratio))
+        except OutOfReach:
+            unreached.append(ratio)
+    return corners, unreached

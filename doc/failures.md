@@ -578,7 +578,19 @@ The fine runs started counting 20 ns after their operating point, and at tt band
 
 ### Flicker of the ring's bias mirror
 
-The first jitter estimate at tt read 33.65 ps against the 30 ps row (model bench at commit 70ef1ea, run folder jitter/model-tt-1, schematic). The ring gave 30.1 ps of it, and 97% of the ring's variance comes from xndiode and xnmirror, almost all of it their flicker noise. These are the two nmos devices that set nbias and mirror it to pbias. Each is two units of w = 1 µm and l = 0.25 µm, 0.5 µm² of gate in all, and their noise moves the starve current of all three stages together, so no change of sign over the cycle cancels it. The bias block's ring current mirror adds 10.8 ps the same way. The fix belongs in the ring's bias: a larger gate area for the nbias diode and its mirror, with the starve devices resized to keep the mirror ratio. Flicker power falls with the area, so sixteen times the area would take those two devices' part from about 29 to about 7 ps. It is not applied yet, because the ring is being redrawn, and the row stays unmet.
+The first jitter estimate at tt read 33.65 ps against the 30 ps row (model bench at commit 70ef1ea, run folder jitter/model-tt-1, schematic). The ring gave 30.1 ps of it, and 97% of the ring's variance comes from xndiode and xnmirror, almost all of it their flicker noise. These are the two nmos devices that set nbias and mirror it to pbias. Each is two units of w = 1 µm and l = 0.25 µm, 0.5 µm² of gate in all, and their noise moves the starve current of all three stages together, so no change of sign over the cycle cancels it. The bias block's ring current mirror adds 10.8 ps the same way. The fix belongs in the ring's bias: a larger gate area for the nbias diode and its mirror, with the starve devices resized to keep the mirror ratio. Flicker power falls with the area, so sixteen times the area would take those two devices' part from about 29 to about 7 ps. The three tries that follow took it to the fix now in the design.
+
+### Mirror lengthened with its starve devices
+
+The first try at the bias mirror's flicker doubled the length and width of xndiode, xnmirror and every xnstarve (w = 2 µm, l = 0.5 µm, the same W/L), so that the gate area grew four times at the same current density. The starve devices' gates then put four times the capacitance on nbias, and the model bench's first ring deck at tt stopped with the ring still 2113 ppm from settled at the end of its settling run (commit 727d058 with the change, schematic). The change was dropped.
+
+### Mirror lengthened without its starve devices
+
+The second try lengthened xndiode and xnmirror alone to w = 2 µm and l = 0.5 µm. The starve devices at l = 0.25 µm then no longer matched the diode, so the stage current fell and moved with temperature. At tt the range fell to 0.529 to 1.411 GHz, the drift rose from 2.8 to 18.6 %, the gain rose to 5.1 to 5.7 %/V, and the jitter estimate grew to 35.7 ps, because the wider loop gave the divider's modulator 20 ps (ring bench and model bench at tt on commit 727d058 with the change, schematic). The change was dropped.
+
+### Mirror widened by units
+
+The third try kept every unit as it was and gave the nbias diode, its mirror to pbias, the pmos diode of the starve mirror and the mirror from iring eight units each in place of two, with four times the current. The control pair and its three resistors were widened four times with it (m = 4), so the current that vctrl adds to nbias keeps its share and the gain stays near 3 %/V. The jitter estimate fell from 33.65 to 23.77 ps (ring 16.7, bias block 12.0, divider modulator 11.8 ps), and the ring's range, drift and gain at tt stayed within 3 % of their values (model bench and ring bench at tt on commit 727d058 with the change, schematic, run folders main/mirror-model-tt-3 and main/mirror-ring-tt-3). The ring draws about 0.35 mW more. This is the design now.
 
 ### Kick shifts lost in the ring's drift
 
