@@ -64,7 +64,7 @@ Findings on the plan
      - Coverage had no margin: 1.6 GHz × 0.75 = 1.20 GHz at ss and 0.7 GHz × 1.25 = 0.875 GHz at ff before wiring, and 5% of wiring fails range_high.
      - medium
      - Bands reach 0.65 to 1.75 GHz at tt, MIM centres about 26% apart, mid step 0.5 to 0.65%, MIM overlap at least 8%.
-     - Exists: the ring bench's range rows at every corner, with the floorplan's wire loads (0.622 to 1.813 GHz at tt, 0.480 to 1.457 GHz at ss, schematic). Pending: the same rows on the extracted ring (ring_layout).
+     - Exists: the ring bench's range rows at every corner on the drawn ring's extraction: 0.621 to 1.346 GHz at tt, 0.469 to 1.052 GHz at ss and 0.850 to 1.811 GHz at ff (signoff run of commit af75dbc, extracted). range_high and cover_gap miss at ss and stand in the pending list with three recorded sizings.
 
 Findings after the first loop
 -----------------------------
@@ -82,7 +82,7 @@ Findings after the first loop
      - The first ring locks 1.0 GHz at ss only on its fastest MIM band at mid 37, and its ss top is 1.393 GHz with 3 fF of wire on each stage node. An extracted ring at 0.45 to 0.8 of its schematic then tops out at 0.63 to 1.11 GHz, so range_high fails once the ring is drawn.
      - high
      - Every ring net carries a wire load from a floorplan, and with those loads the fastest code reaches at least 1.44 GHz at ss and the slowest at most 0.9 GHz at ff.
-     - Exists: the ring bench's range rows with the floorplan's wire loads. The resized ring of the band cover and fine reach (findings 19, 20, 25 to 27) gives 1.244 GHz at ss and 0.887 GHz at ff (benches/ring.py at commits 61b0ed3 and b97e5b1, schematic), so range_high is met but the 1.44 GHz that leaves room for layout is not (ring_top_margin). Pending: the row ring_top on the extracted ring (ring_layout).
+     - Exists: the ring bench's range rows with the floorplan's wire loads. The resized ring of the band cover and fine reach (findings 19, 20, 25 to 27) gives 1.244 GHz at ss and 0.887 GHz at ff (benches/ring.py at commits 61b0ed3 and b97e5b1, schematic), so range_high was met but the 1.44 GHz that leaves room for layout was not. The drawn ring meets ring_top (1.535, 1.242 and 1.957 GHz at tt, ss and ff, `signoff run signoff/ring.toml` at commit b7bdfb6, extracted), but in the ring bench, with its bias block at 125 °C and vctrl at vmid, its fastest code at ss runs at 1.052 GHz (signoff run of commit af75dbc, extracted), so the layout took what the margin was kept for and range_high is unmet (pending, ring_top_margin).
    * - 12
      - The ten-cycle transistor run restarted the divider's modulator from reset. At 10 + 1/128 its first overflow comes at cycle 16, so all ten cycles ask for a modulus of 10 and a late or stuck p passes. A correct loop given a small positive offset also ends with net dn charge, because the fraction alone moves each divider edge 7.8 ps earlier.
      - high
@@ -175,12 +175,12 @@ Findings on the landed logic, model and corners
      - A larger fine unit loads s1 even at mid code, and the top at ss falls toward 1.23 GHz before layout.
      - high
      - The stage grows with the units (205 starve devices, 72 µm pull-up). Three stronger stages reached 1.33 to 1.59 GHz at ss but took the slowest code at ff over 0.9 GHz.
-     - Exists: range_high at ss, 1.244 GHz (benches/ring.py at commit 61b0ed3, schematic), met against 1.2 GHz but not against the plan's 1.44 GHz. Pending: ring_top_margin, and the row on the extracted ring (ring_layout).
+     - Exists: range_high at ss, 1.244 GHz on the schematic (benches/ring.py at commit 61b0ed3) and 1.052 GHz on the extraction (signoff run of commit af75dbc). Pending: range_high, cover_gap and ring_top_margin, with three sizings on the schematic with the extraction's loads recorded in doc/failures.md.
    * - 28
      - The CPU budget per bench was far under the measured cost, the carry steps sat in two benches, and an unmerged extracted ring runs about ten times slower than the schematic.
      - high
      - Budgets from measured CPU, the carry and dither steps in the model bench alone, faults on short decks.
-     - Exists: .ci/run's CPU per bench run and in all. Pending: the extracted ring's device count and sweep time (ring_layout).
+     - Exists: .ci/run's CPU per bench run and in all. Magic's extraction of the drawn ring holds 2,723 devices, which `layout/merge.py` merges into 464 lines, and the benches simulate that netlist: ring_top at tt took 17 s of CPU on it against 304 s on Magic's flat netlist (commit dc54855). The ring bench on it took 902 to 1575 s of CPU a corner in a run shared with other work (signoff run of commit af75dbc).
    * - 29
      - A row asking that all of 0.9 to 1.2 GHz lie in two MIM bands can't pass at the range ends.
      - medium

@@ -95,7 +95,7 @@ def phase_noise(folder, output, run_name=None):
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
     title = (f"Phase noise at {estimate['carrier_hz'] / 1e9:.4f} GHz (N = 10 + 1/128), tt, model estimate\n"
-             "ring from its impulse sensitivity and .noise on the schematic, jitter integrated 10 kHz to 50 MHz")
+             "ring from its impulse sensitivity and .noise, jitter integrated 10 kHz to 50 MHz")
     axis.set_title(title + (f"\n{run_name}" if run_name else ""), fontsize=9)
     figure.tight_layout()
     return _save_small(figure, output, 256, Image.Quantize.FASTOCTREE)

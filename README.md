@@ -19,60 +19,77 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 ## Results
 
-Every figure below is from schematic simulation or from the edge-by-edge model fitted to it; nothing is extracted from a layout yet. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low. Unless the last column says otherwise, each figure comes from the whole `.ci/run` on a clean clone of commit 31fa483 with an empty HOME, run on 2026-12-22 ("CI"). Its tests took 31 s and its sign-off 1581 s of wall time and 136 CPU-minutes, and it printed SIGNOFF OPEN with the three planted faults caught. Three whole-loop runs (`make loop-full`) shared the eight-core machine with it.
+The ring is drawn (`layout/ring.py`, doc/floorplan.md) and every bench that uses it simulates its extraction, with identical devices on identical nets merged (`make ring-layout`). The other blocks are simulated as schematics, and the model is fitted to those runs at each corner. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low.
+
+Each cell gives the figure on the extracted ring first and on the schematic second. The extracted figures come from `signoff run signoff/khatune.toml` on a clean clone of commit af75dbc ("run A", 2026-12-22), except the model bench at tt and ss, which stopped there on a missing cell and on a channel out of reach and was run again with `signoff sim` on commit 65eedf3 ("run B"). The schematic figures come from the whole `.ci/run` on a clean clone of commit 31fa483 ("CI 31fa483"), whose ring carried the floorplan's wire estimates and the bias mirror at a quarter of its present size. The mirror's change alone moved the ring's range, gain and drift at tt by less than 3 % (doc/failures.md, "Mirror widened by units").
 
 | Figure | tt | ss | ff | Limit | Run, kind |
 |---|---|---|---|---|---|
-| Loop locked at N = 10 + 1/128 (settling run and both transistor runs) | 1 | 1 | 1 | 1 (lock_typical, lock_corners) | CI loop, schematic |
-| Static phase error, settling run, mean over the last two fraction patterns | −15.5 ps | −35.1 ps | −7.0 ps | ±150 ps | CI loop, schematic with fitted ring |
-| Supply power in lock, transistor run | 8.39 mW | 6.39 mW | 11.50 mW | ≤ 18 mW at tt | CI loop, schematic |
-| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 223 fC | 211 fC | 246 fC | > 0 | CI loop, schematic |
-| Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | CI loop, schematic |
-| Phase-step agreement over the first 2 µs, model against the settling run, relative to the run's own start error (about 950 ps) | 9.15 % | 7.57 % | 11.10 % | ≤ 20 % (step_agreement) | CI loop; model against schematic with fitted ring |
-| Codes (MIM, mid, fine word / 256) | 1, 31, 129.84 | 0, 25, 131.74 | 3, 35, 128.46 | | CI loop |
-| Kvco of the fit near 1.0 GHz | 2.98 %/V | 2.30 %/V | 3.47 %/V | | CI loop, schematic |
-| Lowest and highest coarse frequency, vctrl at vmid | 0.644, 1.602 GHz | 0.484, 1.244 GHz | 0.887, 2.199 GHz | ≤ 0.9, ≥ 1.2 GHz | CI ring, schematic |
-| Widest part of 0.9 to 1.2 GHz that no MIM band reaches, and of the span between neighbouring band centres not reached by both | 0, 0 % | 0, 0 % | 0, 0 % | 0 (cover_gap, retry_gap) | CI ring, schematic |
-| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 116.6 % | 114.2 % | 98.3 % | ≥ 25 % | CI ring, schematic |
-| Largest fine step (codes 1, 253 and every carry) | 1.693 MHz | 1.769 MHz | 1.655 MHz | ≤ 2.5 MHz | CI ring, schematic |
-| Ring drift from −40 to 125 °C with its bias block | 2.79 % | 8.41 % | 7.01 % | 9 % (plan) | CI ring, schematic |
-| Fine reach from mid code over that drift | 3.13 | 1.06 | 1.10 | ≥ 1 | CI ring, schematic |
-| Time step of a 127/128 carry crossing, mean over the ring's cycle, worst band in use | −13.56 ps (unmet) | −19.27 ps (unmet) | −6.35 ps (unmet) | ±1.37 ps (carry_crossing) | CI model, schematic |
-| Time step of one dither cell toggled at the reference rate | −0.333 ps | −0.398 ps | −0.319 ps | | CI model, schematic |
-| Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI pump, schematic |
-| Spread of the static offset, 30 mismatch samples | 16.6 ps sigma | | | ≤ 50 ps | CI pump, schematic |
-| Static phase error with mismatch, worst corner plus 3 sigma | 85.0 ps | | | ≤ 150 ps (goal) | CI loop and pump |
-| Model fine step against holds at codes the fit did not use, and the holds' own repeat | +3.48 % (unmet), 0.14 % | −0.89 %, 0.02 % | +2.99 % (unmet), 0.61 % | ±2 % | CI model against schematic |
-| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | CI model |
-| Largest spur over the plan's channels, 2 % pump mismatch added | −40.7 dBc | −39.7 dBc | −42.1 dBc | ≤ −35 dBc at tt | CI model |
-| Closed-loop bandwidth and peaking, worst channel | 2.78 MHz, 0.84 dB | 2.58 MHz, 0.95 dB | 2.65 MHz, 0.96 dB | 1.2 to 5 MHz, ≤ 3 dB | CI model |
-| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 µs | 89.0 µs | 89.0 µs | ≤ 100 µs | CI model with the RTL |
-| Logic cases that miss around the corner's fit | 0 of 18 | 0 of 18 | 0 of 18 | 0 (logic_misses) | CI model with the RTL |
-| Logic bench failures and cases | 0 of 18 | | | 0, ≥ 10 | CI logic, model with the RTL |
-| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 33.65 ps (unmet) | | | ≤ 30 ps, stretch 22 ps | model bench at tt, commit 4f89c3f, run folder jitter/model-tt-2; model estimate from the schematic ring |
+| Loop locked at N = 10 + 1/128 (settling run and both transistor runs) | 1 / 1 | 1 / 1 | 1 / 1 | 1 (lock_typical, lock_corners) | run A, CI 31fa483 |
+| Static phase error, settling run, mean over the last two fraction patterns | −15.8 / −15.5 ps | −35.7 / −35.1 ps | −7.4 / −7.0 ps | ±150 ps | run A, CI 31fa483, with the fitted ring |
+| Supply power in lock, transistor run | 9.50 / 8.39 mW | 7.28 / 6.39 mW | 12.97 / 11.50 mW | ≤ 18 mW at tt | run A, CI 31fa483 |
+| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 225 / 223 fC | 212 / 211 fC | 252 / 246 fC | > 0 | run A, CI 31fa483 |
+| Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | run A, CI 31fa483 |
+| Phase-step agreement over the first 2 µs, model against the settling run | 9.11 / 9.15 % | 8.07 / 7.57 % | 10.46 / 11.10 % | ≤ 20 % (step_agreement) | run A, CI 31fa483 |
+| Codes (MIM, mid, fine word / 256) | 0, 44, 128.57 / 1, 31, 129.84 | 0, 6, 135.55 / 0, 25, 131.74 | 3, 22, 128.03 / 3, 35, 128.46 | | run A, CI 31fa483 |
+| Kvco of the fit near 1.0 GHz | 2.64 / 2.98 %/V | 2.26 / 2.30 %/V | 3.04 / 3.47 %/V | | run A, CI 31fa483 |
+| Lowest and highest coarse frequency, vctrl at vmid | 0.621, 1.346 / 0.644, 1.602 GHz | 0.469, 1.052 (unmet) / 0.484, 1.244 GHz | 0.850, 1.811 / 0.887, 2.199 GHz | ≤ 0.9, ≥ 1.2 GHz | run A, CI 31fa483 |
+| Widest part of 0.9 to 1.2 GHz that no MIM band reaches, and of the span between band centres not reached by both | 0, 0 / 0, 0 % | 12.3 (unmet), 0 / 0, 0 % | 0, 0 / 0, 0 % | 0 (cover_gap, retry_gap) | run A, CI 31fa483 |
+| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 123.6 / 116.6 % | 119.8 / 114.2 % | 118.2 / 98.3 % | ≥ 25 % | run A, CI 31fa483 |
+| Largest fine step (codes 1, 253 and every carry) | 1.680 / 1.693 MHz | 1.525 / 1.769 MHz | 1.513 / 1.655 MHz | ≤ 2.5 MHz | run A, CI 31fa483 |
+| Ring drift from −40 to 125 °C with its bias block | 5.13 / 2.79 % | 4.12 / 8.41 % | 10.43 / 7.01 % | 9 % (plan) | run A, CI 31fa483 |
+| Fine reach from mid code over that drift | 1.53 / 3.13 | 1.97 / 1.06 | 0.69 (unmet) / 1.10 | ≥ 1 | run A, CI 31fa483 |
+| Fastest code of the drawn ring alone, vmid + 0.45 V, 20 µA bias | 1.535 GHz | 1.242 GHz | 1.957 GHz | ≥ 1.2 GHz (ring_top) | `signoff run signoff/ring.toml` at commit b7bdfb6, extracted |
+| Time step of a 127/128 carry crossing, mean over the ring's cycle, worst band in use | −9.09 / −13.56 ps (unmet) | −18.82 / −19.27 ps (unmet) | −6.51 / −6.35 ps (unmet) | ±1.37 ps (carry_crossing) | run B (tt, ss), run A (ff), CI 31fa483 |
+| Time step of one dither cell toggled at the reference rate | −0.345 / −0.333 ps | −0.661 / −0.398 ps | −0.411 / −0.319 ps | | run B, run A, CI 31fa483 |
+| Model fine step against holds at codes the fit did not use | −3.27 / +3.48 % (unmet) | −5.19 (unmet) / −0.89 % | +8.12 / +2.99 % (unmet) | ±2 % | run B, run A, CI 31fa483 |
+| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | run B, run A, model |
+| Largest spur over the plan's channels, 2 % pump mismatch added | −40.9 / −40.7 dBc | not reached | −41.7 / −42.1 dBc | ≤ −35 dBc at tt | run B, run A, CI 31fa483, model |
+| Closed-loop bandwidth and peaking, worst channel | 2.41 MHz, 0.84 dB / 2.78 MHz, 0.84 dB | no code reaches N = 12.0 (unmet) / 2.58 MHz, 0.95 dB | 2.23 MHz, 1.04 dB / 2.65 MHz, 0.96 dB | 1.2 to 5 MHz, ≤ 3 dB | run B, run A, CI 31fa483, model |
+| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 / 89.0 µs | 200 µs, cal_fail above 1.05 GHz (unmet) / 89.0 µs | 89.0 / 89.0 µs | ≤ 100 µs | run B, run A, CI 31fa483, model with the RTL |
+| Logic cases that miss around the corner's fit | 0 / 0 of 18 | 6 (unmet) / 0 of 18 | 0 / 0 of 18 | 0 (logic_misses) | run B, run A, CI 31fa483, model with the RTL |
+| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 23.24 ps | | | ≤ 30 ps, stretch 22 ps | run B, model estimate |
+| Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI 31fa483, schematic; run A gives the same worst figures (+0.50 %, +2.13 %) |
+| Spread of the static offset, 30 mismatch samples | 16.6 ps sigma | | | ≤ 50 ps | run A, schematic |
+| Static phase error with mismatch, worst corner plus 3 sigma | 85.6 ps | | | ≤ 150 ps (goal) | run A |
+| Logic bench failures and cases | 0 of 18 | | | 0, ≥ 10 | run A, model with the RTL |
 
-The ring was re-sized for band cover and drift. Bands are evenly spaced in period, so the mid unit is 2 µm long and the MIM unit 7.4 µm, which keeps each MIM step within half the mid bank's period range plus the control voltage's reach, and a retry on the neighbouring band can lock anywhere between two band centres. The ring current still falls by about 1900 ppm/K at every corner, but the stage's pull-up is now 72 µm and the MIM switches 8 µm, so the slow pull-up no longer sets the ring's speed at ss and the MIM switch no longer decouples its capacitor when hot. The fine unit is 1.5 µm, sized for reach, and the larger units took the top of the range at ss from 1.413 to 1.244 GHz, which meets range_high but not the 1.44 GHz that the plan keeps for layout (doc/failures.md, "Top of the range at ss"). The carry crossing misses at every corner, because a crossing late in the ring's cycle moves it by 10 to 25 ps, and the model's fine step misses at tt and ff by more than the repeat of its checks. The jitter estimate misses its row, as the next section shows. The temperature ramp and the logic's OpenROAD flow are not built yet, and every row that is unmet stands in `signoff/pending` with its reason.
+The extraction puts 243, 106 and 104 fF of wiring on the three stage nodes, against the floorplan's 97, 27 and 31 fF, so the drawn ring runs 15 % slower at ss than its schematic did. Its fastest code at ss then misses range_high and leaves the top of the band uncovered, and every channel above about 10.5 ends in cal_fail there, which the lock time, the logic cases, the bandwidth and the peaking at ss carry. At ff the drawn ring drifts 10.4 % against a fine reach of 7.2 %. Three sizings of the stage and banks are recorded in doc/failures.md ("Drawn ring"); none met both ends of the range, and the next step is less fixed load on the stage nodes in the layout. The carry crossing and the model's fine step also miss, as before. The bias mirror of the ring was widened four times by units, which took the jitter estimate from 33.65 ps to 23.24 ps. The temperature ramp and the logic's OpenROAD flow are not built yet, and every row that is unmet stands in `signoff/pending` with its reason.
 
-The CI run's costliest bench runs were the model bench at ff (1146 s of CPU, 1219 s of wall time), at tt (908 s) and at ss (862 s), and the ring bench at ff (895 s). The ring bench took 634 to 895 s a corner, the loop 409 to 536 s, the pump's 33 runs 20 s or less each, and the planted pump fault, which reruns the model bench at tt, 638 s. The lock transient at tt, drawn by `make plots` from the CI run's loop bench folder at tt:
+Run A was made beside other work on the eight-core machine, so its CPU times are high: the ring bench took 902 to 1575 s of CPU a corner and the model bench at ff 1528 s, against 634 to 895 s and 1146 s in CI 31fa483. Run B's model bench took 1085 s at tt, of which the jitter estimate took 152 s, and 829 s at ss. The lock transient at tt, drawn by `make plots` from run A's loop bench folder at tt:
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. The item must fail in that copy.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| pump_sink_unit_short | the pump's sink mirror one unit short | pump_match, pump bench |
+| pump_mirror_short | a pump mirror narrowed, so up and dn differ by several percent | spur, through the model's fit at tt |
+| gate_open_on_restart | the output gate left open during a restart | logic_failures, logic bench |
+| divider_p1_keeper_strong | the divider's p1 latch keeper drawn at minimum length, so p1 never reaches the divider | lock_typical, the loop bench's ten transistor cycles at tt |
+| ring_dither_cell_off_line | a missing via that cuts dither cell 0 off its code line in `layout/ring.py` | lvs of `signoff/ring.toml` |
+
+In run A the first, third and fourth were caught, and pump_mirror_short could not be judged because the model bench at tt had stopped. In run B the spur at tt was met again (−40.9 dBc), which the fault needs. The layout fault was caught by `signoff run signoff/ring.toml` at commit b7bdfb6.
+
 ### Jitter
 
-The jitter is a model estimate from the schematic ring, not a periodic noise analysis. The ring's impulse sensitivity comes from charge kicks in one transient, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points, and the modulators' quantisation from their twins, all shaped by the model's linear loop (doc/model.md, "Jitter"). The model bench at tt (commit 4f89c3f, run folder jitter/model-tt-2) gives these shares on the channel 10 + 1/128. Its jitter decks took 118.7 s of CPU.
+The jitter is a model estimate, not a periodic noise analysis. The ring's impulse sensitivity comes from charge kicks in one transient of the extracted ring, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points, and the modulators' quantisation from their twins, all shaped by the model's linear loop (doc/model.md, "Jitter"). The model bench at tt of run B gives these shares on the channel 10 + 1/128.
 
 | Source | Jitter | Share |
 |---|---|---|
-| ring | 30.14 ps | 80.2 % |
-| bias block's ring current | 10.82 ps | 10.3 % |
-| divider MASH | 10.05 ps | 8.9 % |
-| fine dither | 2.35 ps | 0.5 % |
-| pump | 0.64 ps | < 0.1 % |
+| ring | 17.71 ps | 58.1 % |
+| bias block's ring current | 11.10 ps | 22.8 % |
+| divider MASH | 9.92 ps | 18.2 % |
+| fine dither | 2.03 ps | 0.8 % |
+| pump | 0.63 ps | < 0.1 % |
 | reference buffer | 0.36 ps | < 0.1 % |
 | filter | 0.11 ps | < 0.1 % |
-| all sources, root sum | 33.65 ps | |
+| all sources, root sum | 23.24 ps | |
 
-The share is each source's part of the variance. The ring's part is almost all flicker noise of the two small nmos devices that set and mirror its nbias line (w = 1 µm, l = 0.25 µm, two units each), 26.2 and 13.9 ps, which modulate all three stages at once. The bias block's part is the flicker of its ring current mirror. The plot is drawn by `make phase-noise` from that run folder.
+The share is each source's part of the variance. Most of the ring's part is flicker noise of the nmos diode that sets nbias and of its mirror to pbias, which move all three stages together. With two units each they gave the ring 30.1 ps and the estimate 33.65 ps (schematic, doc/failures.md, "Flicker of the ring's bias mirror"), and with eight units at the same current density the estimate meets its row but not the stretch row's 22 ps.
 
 ![phase noise at tt](doc/phase_noise.png)
 

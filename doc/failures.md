@@ -574,6 +574,26 @@ The slowest band's ring at tt gave its first edge 10.6 ns after its operating po
 
 The fine runs started counting 20 ns after their operating point, and at tt band 2 mid 0 read 0.983384 GHz against 0.981358 GHz in the sweep, 2.07e-3 apart against the bench's 2e-3. They now start 30 ns in.
 
+## Drawn ring
+
+### Range of the extracted ring at ss
+
+The drawn ring's extraction puts 243, 106 and 104 fF of wiring on s1, s2 and s3, against the floorplan's estimate of 97, 27 and 31 fF. Most of s1's excess is coupling to the fine code lines, which cross the gate of every unit, and the poly and local interconnect of the 258 units. On the extraction, the ring bench at ss puts the fastest code at 1.052 GHz at vmid (range_high asks for 1.2 GHz) and leaves 12.3 % of the top of 0.9 to 1.2 GHz uncovered, while the slowest code at ff runs at 0.850 GHz (commit af75dbc, `signoff run` in a clean clone, extracted). The schematic with the floorplan's loads gave 1.244 and 0.887 GHz.
+
+Three sizings were tried on the schematic with the extraction's net loads written as capacitors to ground, in a deck that reads the fastest code at ss and the slowest at ff at vmid with the ring's own bias block. That deck reads 0.992 and 0.803 GHz for the drawn sizes, against 1.052 and 0.850 GHz on the extraction, so it is about 6 % slow at both ends.
+
+| Try | Stages | MIM area, mid length | Fastest at ss | Slowest at ff |
+|---|---|---|---|---|
+| 1 | 1.3 times (starve devices, pull-up and pull-down) | as drawn | 1.215 GHz | 1.018 GHz |
+| 2 | 1.3 times | 1.3 times | 1.166 GHz | 0.873 GHz |
+| 3 | 1.3 times | 1.5 times | 1.136 GHz | 0.799 GHz |
+
+The slowest code is set by the starve current, so stronger stages move both ends together, and only more bank capacitance widens the ratio between them. Try 3, scaled to the extraction, gives about 1.20 and 0.85 GHz, which leaves no margin at ss, and its 1.5 times larger banks cut the fine reach in proportion where fine_drift at ff is already short. The next step is less fixed load on the stage nodes in the layout (code lines moved off the unit gates, stage nodes on a higher metal), then the sizing. Neither was drawn, so range_high and cover_gap at ss stay unmet on the drawn ring.
+
+### Drift at ff on the extracted ring
+
+On the extraction the ring drifts by 10.4 % from −40 to 125 °C at ff, against 7.0 % on the schematic with the floorplan's loads and the same bias (ring bench at ff on commit 727d058 with the bias change, schematic). The fine reach from mid code is 7.2 %, so fine_drift reads 0.69 against 1.10 on the schematic (commit af75dbc, extracted). The slower ring locks the channels on other bands at ff than the schematic did, and the cause of the larger drift has not been traced yet. No change was tried for it here.
+
 ## Jitter estimate
 
 ### Flicker of the ring's bias mirror

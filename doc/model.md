@@ -98,6 +98,8 @@ Inputs that the fit does not measure are written in the file with their source: 
 | jitter_kick_linearity, jitter_held_kvco_ratio | the checks of the ring's sensitivity described under Jitter |
 | jitter_cpu_s | CPU of the jitter decks and their reading |
 
+Where no code of the ring reaches a channel of a figure's set at vmid, that figure is not printed, so its row fails at that corner. The per-channel bandwidths that can be computed are still printed, with channels_out_of_reach giving the count.
+
 A spur is a local maximum 6 dB over the median of 64 bins either side. When no bin qualifies, the largest bin is printed and spur_is_line is 0.
 
 ## Jitter
