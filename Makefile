@@ -78,7 +78,7 @@ endif
 
 
 # the drawn ring: its GDS, Magic's extraction and the merged netlist that the benches can simulate
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: ring-gds ring-layout ring-plot
 ring-gds:
 	$(KLAYOUT_PYTHON) layout/ring.py
