@@ -612,6 +612,13 @@ def paths(loop, carrier):
                  ring_cycles=high_pass / carrier ** 2)
 
 
+def shaped(inputs, transfer):
+    """{source: time density at the output} from each source's densities on the paths of transfer, as
+    {source: {path: density}} with the paths named as in Paths."""
+    return {source: sum(np.asarray(density, dtype=float) * getattr(transfer, path) for path, density in by_path.items())
+            for source, by_path in inputs.items()}
+
+
 def modulator_densities(loop, lock, reference_hz):
     """{mash, dither: time density at the output} from the modulators' twins: the divider's accumulated error in
     ring periods acts at the detector; the dither cells' frequency offset, held a reference period, acts on the
@@ -695,15 +702,16 @@ def estimate(params, run, cpu):
     bias_devices = {name: integrated_s(frequency, bias_rate ** 2 * log_interp(swept_bias, white ** 2 + flicker ** 2,
                                                                              frequency) * transfer.rate)
                     for name, (white, flicker) in bias_devices.items()}
-    densities = {
-        "ring": ring_rate * transfer.rate,
-        "pump": gated(*pump["pump"], duty) * transfer.pump + filt["pump"] * transfer.vctrl,
-        "filter": filt["filter"] * transfer.vctrl,
-        "bias": (bias_rate ** 2 * sum(bias["bias"]) * transfer.rate + gated(*pump["bias"], duty) * transfer.pump
-                 + filt["bias"] * transfer.vctrl),
-        "reference": reference_time_density(folder / "reference_noise.raw", folder / "reference_edge.raw", run.vdd,
-                                            params.reference_hz, frequency) * transfer.detector,
+    inputs = {
+        "ring": {"rate": ring_rate},
+        "pump": {"pump": gated(*pump["pump"], duty), "vctrl": filt["pump"]},
+        "filter": {"vctrl": filt["filter"]},
+        "bias": {"rate": bias_rate ** 2 * sum(bias["bias"]), "pump": gated(*pump["bias"], duty),
+                 "vctrl": filt["bias"]},
+        "reference": {"detector": reference_time_density(folder / "reference_noise.raw", folder / "reference_edge.raw",
+                                                         run.vdd, params.reference_hz, frequency)},
     }
+    densities = shaped(inputs, transfer)
     densities |= modulator_densities(loop, lock, params.reference_hz)
     jitter = {source: integrated_s(frequency, densities[source]) for source in SOURCES}
     total = float(np.sqrt(sum(value ** 2 for value in jitter.values())))
@@ -713,6 +721,8 @@ def estimate(params, run, cpu):
         "frequency_hz": frequency.tolist(), "carrier_hz": lock.frequency,
         "phase_noise_dbc": {source: phase_noise_dbc(densities[source], lock.frequency).tolist()
                             for source in SOURCES},
+        "source_inputs": {source: {path: np.asarray(density, dtype=float).tolist() for path, density in by_path.items()}
+                          for source, by_path in inputs.items()},
         "free_ring_dbc": phase_noise_dbc(free, lock.frequency).tolist(),
         "lock": dataclasses.asdict(lock) | {"vctrl": float(lock.vctrl), "kvco": float(lock.kvco)},
         "isf": {"phases": found.phases, "s_per_c": found.values, "linearity": found.linearity,
