@@ -86,8 +86,7 @@ def lock_figure(params, ratio, word):
     from khatune.model import startup
 
     sequence = logic.startup()
-    cycles = sequence["step"][[entry["name"] for entry in sequence["step"]].index("settle")]["cycles"]
-    cycles += 1 + sequence["acquire_limit"]
+    cycles = logic.step(sequence, "settle")["cycles"] + 1 + sequence["acquire_limit"]
     close = startup.close_run(params, ratio, word, cycles)
     found = logic.acquire(sequence, close.wide, close.slow_search)
     wide = np.flatnonzero(close.wide)

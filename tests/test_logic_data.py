@@ -152,7 +152,7 @@ def register_script(data):
     # read-only and write-1-to-clear fields on the lone regs, each driven from its own input
     for register in registers:
         offset = register["offset"]
-        others = sum(place(field, field["reset"]) for field in register["field"] if field["access"] in ("RW",))
+        others = sum(place(field, field["reset"]) for field in register["field"] if field["access"] == "RW")
         for field in register["field"]:
             if field["access"] not in ("RO", "W1C"):
                 continue
@@ -255,23 +255,17 @@ def boundaries(text):
             rows.append((int(cycle), int(state), int(step), int(locked)))
     assert write is not None and rows, text
 
-    def first(test, after=0):
+    def first(after=0, **wanted):
         for cycle, state, step, locked in rows:
-            if cycle > after and test(state, step, locked):
+            seen = {"state": state, "step": step, "locked": locked}
+            if cycle > after and all(seen[key] == value for key, value in wanted.items()):
                 return cycle
-        pytest.fail(f"the run never reached a step it should:\n{text}")
+        pytest.fail(f"the run never reached {wanted}:\n{text}")
 
-    found = {"write": write, "gate": first(lambda state, step, locked: state == 1),
-             "wait": first(lambda state, step, locked: state == 2), "search": first(lambda state, step, locked:
-                                                                                    state == 3),
-             "mim": first(lambda state, step, locked: step == 1), "aim": first(lambda state, step, locked: step == 3),
-             "mid": first(lambda state, step, locked: step == 5),
-             "nearest": first(lambda state, step, locked: step == 6)}
-    found["done"] = first(lambda state, step, locked: step == 0, found["nearest"])
-    found["close"] = first(lambda state, step, locked: state == 4)
-    found["settle"] = first(lambda state, step, locked: state == 5)
-    found["detect"] = first(lambda state, step, locked: state == 6)
-    found["locked"] = first(lambda state, step, locked: locked == 1)
+    found = {"write": write, "gate": first(state=1), "wait": first(state=2), "search": first(state=3),
+             "mim": first(step=1), "aim": first(step=3), "mid": first(step=5), "nearest": first(step=6)}
+    found["done"] = first(found["nearest"], step=0)
+    found |= {"close": first(state=4), "settle": first(state=5), "detect": first(state=6), "locked": first(locked=1)}
     return found
 
 

@@ -40,8 +40,10 @@ Software writes ratio and mode and then sets ctrl.enable. The sequencer then run
 
 | Step | Outputs | Cycles | Time |
 |---|---|---|---|
+| enable | ctrl.enable reaches the sequencer on the edge after its write | 1 | 0.01 µs |
 | gate | oen low | 4 | 0.04 µs |
 | bias and precharge wait | en high, hold and rst_pfd high, divider running at N_int, fine word parked | 500 | 5.0 µs |
+| search start | the search pulse reaches the band search | 1 | 0.01 µs |
 | MIM decision | two counts of M/8 | 2 × 80 | 1.60 µs |
 | reach check | one count of M/8 at the mid end code nearest the target | 73 | 0.73 µs |
 | mid search | six counts of M | 6 × 520 | 31.20 µs |
@@ -51,7 +53,7 @@ Software writes ratio and mode and then sets ctrl.enable. The sequencer then run
 | acquire | lock detector on, until the lock flag | at least 512 | 5.12 µs |
 | locked | oen high, tracking on | | |
 
-A count starts four cycles after the codes move, which covers the ring's settling and the synchroniser's latency. After each count the arithmetic takes four cycles, and eight more for the shift-and-add of a MIM decision, so that no multiplier or wide comparison has to settle within one cycle. A cold start thus reaches the lock flag about 47.8 µs after reset.
+A count starts four cycles after the codes move, which covers the ring's settling and the synchroniser's latency. After each count the arithmetic takes four cycles, and eight more for the shift-and-add of a MIM decision, so that no multiplier or wide comparison has to settle within one cycle. A cold start thus reaches the lock flag 4776 cycles (47.76 µs) after the edge that takes the ctrl.enable write, about 47.8 µs after reset. The package holds these steps and the register map below as data (khatune/data/startup.toml and registers.toml), and tests/test_logic_data.py holds both to the RTL in Icarus.
 
 rst_pfd is a flip-flop output that clears the detector's flip-flops asynchronously. It falls just after the loop-close edge, so that edge finds the detector still in reset, and the first comparison after the close is the divider's first edge followed by the next reference edge.
 
@@ -88,7 +90,7 @@ Registers are 32 bits wide at byte offsets. Any access to another offset ends wi
 | 0x08 | mode | RW | 0x00000001 | [0] fractional, [1] tracking frozen |
 | 0x0c | fine | RW, RO | 0x80008000 | [15:0] park word loaded at each restart (RW), [31:16] fine word in use (RO) |
 | 0x10 | cal | RW | 0x29334350 | [7:0] gap between bands 0 and 1, [15:8] bands 1 and 2, [23:16] bands 2 and 3, [27:24] log2 M (6 to 12), [31:28] log2 of the tracker interval (0 to 11) |
-| 0x14 | status | RO, W1C | 0x00000000 | see below |
+| 0x14 | status | RO, W1C | 0x00008000 | see below (mid reads 32 until the first search) |
 
 A ratio write outside 0x00090000 to 0x000c0000 (9.0 to 12.0), or with bits above 19 set, ends with pslverr and the old value is kept. A cal write with log2 M outside 6 to 12 or an interval above 11 is refused the same way. In integer mode the fraction is ignored.
 
