@@ -22,6 +22,12 @@ class InputError(ValueError):
     pass
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"khatune-model: error: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
 def ratio_value(text):
     try:
         ratio = Fraction(text)
@@ -64,10 +70,10 @@ def load_corner(corner):
 
 
 def parser():
-    found = argparse.ArgumentParser(
+    found = Parser(
         prog="khatune-model",
         description="Lock time, closed-loop bandwidth and peaking, largest spur and integrated jitter of one channel "
-                    "from the edge-by-edge model with a corner's fitted parameters. " + NOTE + ".")
+                    "from the edge-by-edge model with a corner's fitted parameters. " + NOTE[0].upper() + NOTE[1:] + ".")
     found.add_argument("--ratio", required=True, help="divider ratio N, 9.0 to 12.0 in steps of 2^-16")
     found.add_argument("--corner", default="tt", help="process corner of the fitted parameters (default tt)")
     found.add_argument("--fine", metavar="WORD", help="fine word parked at the start, 0x0100 to 0xfdff "
@@ -190,7 +196,7 @@ def main(argv=None, out=None):
         print(f"khatune-model: error: {error}", file=sys.stderr)
         return 2
 
-    from khatune.model import figures
+    from khatune.model import figures, jitter
 
     if word is None:
         fine = next(register for register in logic.registers()["register"] if register["name"] == "fine")
@@ -200,7 +206,7 @@ def main(argv=None, out=None):
         found = {"lock": lock_figure(params, float(ratio), word), "loop": loop_figure(params, float(ratio)),
                  "spur": spur_figure(params, float(ratio), spur_cycles),
                  "jitter": jitter_figure(params, float(ratio), arguments.corner), "spur_cycles": spur_cycles}
-    except (figures.OutOfReach, ValueError) as error:
+    except (ValueError, jitter.JitterError) as error:
         print(f"khatune-model: error: {error}", file=sys.stderr)
         return 1
 

@@ -87,6 +87,18 @@ def test_bad_input(argv, message, capsys):
     assert message in failure(argv, capsys)
 
 
+@pytest.mark.parametrize("argv, message", [
+    ([], "the following arguments are required: --ratio"),
+    (["--ratio", "10", "--spur-cycles", "many"], "invalid int value"),
+])
+def test_unparsed_input(argv, message, capsys):
+    with pytest.raises(SystemExit) as ended:
+        cli.main(argv)
+    assert ended.value.code == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("khatune-model: error: ") and message in lines[0], lines
+
+
 def test_missing_parameter_file(monkeypatch, capsys):
     monkeypatch.setattr(cli, "CORNERS", cli.CORNERS + ("nokit",))
     assert "no parameter file params_nokit.json for corner nokit" in failure(["--ratio", "10", "--corner", "nokit"],
