@@ -90,10 +90,11 @@ ring-layout: ring-gds
 ring-plot: ring-layout
 	$(KLAYOUT_PYTHON) layout/plot.py
 
-# the typical jitter estimate's noise sources ahead of the loop, for khatune-model, from a model bench run folder
-# at tt; NOISE_RUN_NAME goes into the file and should name the commit of the run
-NOISE_RUN ?= $(RUN)/model-tt
-NOISE_RUN_NAME ?= make model CORNER=tt, run folder $(NOISE_RUN), schematic
+# the typical jitter estimate's noise sources ahead of the loop, for khatune-model, from a model bench run folder at
+# tt (signoff sim's, on the drawn ring, or make model's build/run/model-tt, on the schematic); NOISE_RUN_NAME goes
+# into the file and should name the run's command and commit
+NOISE_RUN ?= build/signoff/khatune.sim.model/spec/model/tt
+NOISE_RUN_NAME ?= signoff sim signoff/khatune.toml model --corner tt, run folder $(NOISE_RUN), drawn ring from its extraction
 .PHONY: noise-sources
 noise-sources:
 	$(PYTHON) -m khatune.model.noise --folder $(NOISE_RUN) --run "$(NOISE_RUN_NAME)" --out khatune/model/noise_tt.json
