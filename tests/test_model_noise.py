@@ -17,7 +17,8 @@ def test_stored_sources_name_their_run():
     sources = stored()
     assert sources["generator"] == noise.GENERATOR
     assert sources["corner"] == "tt" and sources["ratio"] == jitter.RATIO
-    assert "make model" in sources["run"] and "commit" in sources["run"]
+    assert "model" in sources["run"] and "commit" in sources["run"]
+    assert "schematic" in sources["run"] or "extraction" in sources["run"], "the run names no view"
     assert set(sources["source_inputs"]) == set(jitter.SOURCES) - {"mash", "dither"}
     for by_path in sources["source_inputs"].values():
         for path, density in by_path.items():
