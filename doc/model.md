@@ -196,3 +196,56 @@ The fit's parameters against the previous bench's at tt (commit 5af6b38, run fol
 The time steps were checked against a longer run at tt (run folder carry-long-tt-3, schematic): the same deck with slots of about 10 ns, one a reference period, 32 crossings and 16 toggles at phases spread evenly and out of order, at band 1 mid 41 and band 2 mid 0, about 100 s of CPU each. It gave −3.70 and −7.61 ps a crossing and −0.156 and −0.232 ps a toggle, against −3.55 and −6.76 ps and −0.227 and −0.166 ps in the bench (model2/model-tt-3). The toggle's time step is a few tens of femtoseconds and still moves by about 0.1 ps between runs whose switches fall at slightly other phases.
 
 The fine step check is judged against its own scatter. The code 1 pair held again on a time step 0.07% finer moves its step by at most 0.38% at tt and 0.07% at ss, so the checks resolve a few tenths of a percent of one array step there. At ff the same repeat moves by up to 1.83%, so there the row's ±2% is still near the checks' own scatter. The bench costs most at ff, where every hold's operating point fails the dynamic gmin stepping and needs the true gmin stepping, about 0.8 s of CPU each for 26 holds a band and 13 checks (run folder model2/op-ff-1: six operating points in 16.8 s with about 12 s of the kit's loading). A fixed gmin ladder, with or without the direct iteration, took 18.1 and 20.5 s there and was not used. The holds also cost about a third more a time point at ff (holds1: 10918 points in 107 s at ff against 10935 in 80 s at tt, model-ff-2 and model-tt-10).
+
+## Package and command
+
+`pip install .` from a clone installs the package `khatune` with its data files and the command `khatune-model`. The command gives one channel's figures at one corner from the model with that corner's parameter file, in a few seconds and without ngspice. The RTL is not run: the start-up sequence enters as its cycle counts from the package's data, and the lock time is those counts plus the model's run from the loop close.
+
+```
+khatune-model --ratio 10.0078125 --corner tt
+```
+
+| Option | Meaning |
+|---|---|
+| --ratio | divider ratio N, 9.0 to 12.0 in steps of 2^−16, as the ratio register holds it |
+| --corner | corner of the parameter file khatune/model/params_CORNER.json (tt, ss or ff), tt by default |
+| --fine WORD | fine word parked at the start, 0x0100 to 0xfdff, by default the fine register's reset 0x8000 |
+| --spur-cycles | reference cycles of the spur record after 1500 of settling, 16384 by default as in the model bench |
+| --ramp EACH_WAY_S | runs the temperature ramp of `khatune.model.ramp` instead of the figures, and fails while that module is not built |
+| --json | the figures as JSON |
+
+A ratio outside 9.0 to 12.0 or off the register's 2^−16 grid, an unknown corner, a corner whose parameter file is not in the package, or a fine word outside 0x0100 to 0xfdff ends the command with a one-line error on stderr and exit code 2. Only params_tt.json is in the package at present.
+
+| Figure | Source |
+|---|---|
+| lock_time_us | from the edge that takes the ctrl.enable write to the lock flag: the start-up data's cycles up to the end of the loop close, then the model from the close until the lock detector has seen 512 cycles without wide after the settle, with the synchroniser's two cycles of latency |
+| bandwidth_mhz, peaking_db | `figures.closed_loop` at the channel's codes (`figures.channel_codes`) |
+| spur_dbc | the largest line of `figures.channel_spur` on the channel with the pump's dn current moved by +2% and by −2% of the mean, as the model bench takes it over its channel set |
+| jitter_ps | integrated from 10 kHz to 50 MHz: the stored noise sources of the typical jitter estimate through the model's linear loop at the channel, with the MASH and dither terms from the modulators' twins on the channel |
+| jitter_sources_ps | each source's share at the output |
+
+For the lock time the coarse code is the band that `fit.search_band` gives and the mid code on that band whose ring lies nearest the target at vmid with the parked word. The extra count of the nearest-code check is added when mid code 1 is still slower than the target. The period before the close holds the loop open with the detector and divider in reset, and from the close the modulators start from reset and the detector is released just after the close edge, as in the logic bench. A channel whose model run shows a loss indication or no lock within the acquire's 576 cycles prints lock_time_us = none and exits with code 1, since the retry on the neighbouring band is a step of the RTL that the command does not take.
+
+The noise sources are the ring, pump, filter, bias and reference densities of the estimate described under Jitter, each on its own path ahead of the loop. At another channel the loop, the pump current and the ring gain are the corner's, but the devices' noise stays that of the ring held at the estimate's codes at tt. At ss and ff the command says that the device noise is the typical corner's.
+
+| Data file | Contents | Made by |
+|---|---|---|
+| khatune/data/registers.toml | every register with its offset, access, reset value and legal range, and its fields with bits, access, reset and meaning | written from the RTL, held to it by tests/test_logic_data.py |
+| khatune/data/startup.toml | every start-up step with its cycles and time at 100 MHz, the detector's latency, loss window and acquire limit | written from the RTL, held to it by tests/test_logic_data.py |
+| khatune/model/params_tt.json | the model's typical parameters | `make model-params` |
+| khatune/model/noise_tt.json | the typical estimate's noise sources ahead of the loop, the run's lock point and figures, and the run's own parameters | `make noise-sources`, from a model bench run folder's jitter.json |
+
+tests/test_logic_data.py runs khatune_logic and a lone regs in Icarus. Every register is read after reset through the top and every writable field is written and read back at its ends or at all ones, 0x5555 and zero, with refused writes at each legal range's ends. The read-only and write-1-to-clear fields are driven from the lone regs' inputs. The start-up sequence runs four times with a divider held faster or slower than every target, once each with a wide sample at the 399th and 450th period after the close, and every step's length and the lock flag's cycle are compared with the data and with the command's own reading of the detector. The acquire limit and the loss window are read from the RTL's parameters. The noise generator shapes the sources again with the run's parameters and refuses a file that does not give the run's figures within 10^−6.
+
+At commit 52f3b0c the command above printed the lines below in 4.6 to 7.1 s of CPU over four runs on a loaded machine. The noise sources are from `signoff sim signoff/khatune.toml model --corner tt` at commit a9de455 (run folder build/signoff/khatune.sim.model/spec/model/tt, the drawn ring from its extraction), whose own estimate on its own fit was 23.24 ps (ring 17.71, bias 11.10, MASH 9.92 and dither 2.03 ps) on band 0 mid 44. The committed params_tt.json is an older fit (run folder ../runs/main/model-tt-1), made before the ring's bias mirror and control pair were widened, and its band centres lie 5 to 13% above those of that run's fit. Its loop therefore puts the same channel on other codes (band 0 mid 60) and reads 23.18 ps.
+
+```
+# model: khatune's edge-by-edge loop model at corner tt, parameters params_tt.json (python3 -m khatune.model.fit --corner tt, run folder ../runs/main/model-tt-1)
+# channel: N = 10.0078125 (ratio register 0x000a0200), 1000.7812 MHz, fine word 0x8000
+lock_time_us = 47.76  # from the ctrl.enable write to the lock flag: 38.64 us of start-up sequence to the loop close (package data, no extra count), then the model from the close on band 1 mid 31 until 512 cycles without wide after the settle (last wide sample 5 cycles after the close); the RTL is not run: the sequence's cycle counts come from the package's start-up data
+bandwidth_mhz = 2.440  # -3 dB of the model's linear closed loop at this channel's codes, band 0 mid 60 fine word 0x7e6c (figures.closed_loop)
+peaking_db = 0.837  # peaking of the same closed loop
+spur_dbc = -40.79  # largest line of the model's phase spectrum at 775.1 kHz, pump dn moved by +2% (worse of +2% and -2%), 16384 cycles after 1500 (figures.channel_spur)
+jitter_ps = 23.18  # integrated 10 kHz to 50 MHz, an estimate: the device noise sources of the model bench's typical jitter estimate (signoff sim signoff/khatune.toml model --corner tt at commit a9de455, run folder build/signoff/khatune.sim.model/spec/model/tt, drawn ring from its extraction; band 0 mid 44 at N = 10.0078125) through the model's linear loop at this channel, the modulators from their twins at this channel
+jitter_sources_ps = ring 17.55, pump 0.64, filter 0.11, bias 11.04, reference 0.36, mash 10.05, dither 2.35
+```
