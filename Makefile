@@ -89,3 +89,9 @@ ring-layout: ring-gds
 
 ring-plot: ring-layout
 	$(KLAYOUT_PYTHON) layout/plot.py
+
+# each block's shortest bench at the four crossings of the corners' ranges, two ngspice runs at once, each in its own
+# folder under build/crossings, and the generated table doc/crossings.md; run outside CI
+.PHONY: crossings
+crossings: setup ring-layout
+	$(PYTHON) -m khatune.crossings --out build/crossings --table doc/crossings.md

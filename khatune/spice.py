@@ -43,10 +43,38 @@ def pdk_root():
     return Path(root)
 
 
+# crossings of the corners' ranges: one corner's devices with some settings of another corner
+CROSSINGS = {
+    "ss_cold": ("ss", "ff", ("temp",)),
+    "ff_hot_low": ("ff", "ss", ("vdd", "temp")),
+    "ff_passives_high": ("ff", "ss", ("res", "cap")),
+    "ss_passives_low": ("ss", "ff", ("res", "cap")),
+}
+
+
 def corners():
     """The corners of the locked limits, by name."""
     table = tomllib.loads(LIMITS.read_text())
     return {entry["name"]: entry for entry in table["corner"]}
+
+
+def crossings():
+    """The crossings, each as a corner entry of its own."""
+    found = corners()
+    table = {}
+    for name, (devices, other, taken) in CROSSINGS.items():
+        entry = dict(found[devices], name=name)
+        entry.update({key: found[other][key] for key in taken})
+        table[name] = entry
+    return table
+
+
+def settings(name):
+    """A corner of the locked limits or a crossing, by name."""
+    table = corners() | crossings()
+    if name not in table:
+        raise SimulationError(f"no corner or crossing named {name}; known: {', '.join(table)}")
+    return table[name]
 
 
 def model_lines(process, res="typ", cap="typ"):
@@ -71,7 +99,7 @@ def model_lines(process, res="typ", cap="typ"):
 
 def header(corner, temp=None, vdd=None):
     """Models, temperature and the supply parameter of a named corner."""
-    entry = corners()[corner]
+    entry = settings(corner)
     lines = model_lines(entry["process"], entry.get("res", "typ"), entry.get("cap", "typ"))
     lines += [f".temp {entry['temp'] if temp is None else temp}", f".param vdd={entry['vdd'] if vdd is None else vdd}"]
     return "\n".join(lines) + "\n"
@@ -86,8 +114,9 @@ def expand(text):
     return text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", str(pdk_root()))
 
 
-def write_deck(deck, folder, corner, temp=None, vdd=None, cells=True):
-    """The deck with its title first, then the corner's header and the kit's cells, then its body."""
+def write_deck(deck, folder, corner, temp=None, vdd=None, cells=True, includes=()):
+    """The deck with its title first, then the corner's header, the kit's cells and any netlists that its body
+    instantiates without including them, then its body."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -96,6 +125,7 @@ def write_deck(deck, folder, corner, temp=None, vdd=None, cells=True):
     parts = [title, header(corner, temp, vdd)]
     if cells and "sky130_fd_sc_hd__" in body:
         parts.append(f'.include "{kit_cells()}"')
+    parts += [f'.include "{Path(path).resolve()}"' for path in includes]
     parts.append(body)
     path = folder / Path(deck).name
     path.write_text("\n".join(parts))
