@@ -53,47 +53,49 @@ def ring_top(crossing, found):
 
 BLOCKS = [
     Block("bias", "bias_startup.sp",
-          "starts the bias from a fast and a slow supply ramp and from en at the crossing's own temperature, which a DC "
-          "sweep can't show and bias_grid overrides with its own",
+          "It starts the bias block from a 1 us and a 100 us supply ramp and from en, at the crossing's own "
+          "temperature. No DC sweep shows the start-up, and bias_grid sets temperatures of its own.",
           [Check("ramp_start_us", "starts on the 1 us ramp (read)", unit="us"),
            Check("slow_ramp_start_us", "starts on the 100 us ramp (read)", unit="us"),
            Check("en_start_ns", "plan: the sequencer's 5 us bias wait", high=5000, unit="ns"),
            Check("ring_en_start_ns", "plan: the sequencer's 5 us bias wait", high=5000, unit="ns"),
            Check("own_power_mw", "plan: at most 0.4 mW", high=0.4, unit="mW")]),
     Block("ring", "ring_top.sp",
-          "the signed row of the drawn ring, run on its extraction",
+          "It holds the drawn ring's signed row ring_top.",
           [Check("f_high_ghz", "row ring_top", low=1.2, unit="GHz")],
           source="extracted", includes=(RING_NETLIST,)),
     Block("divider", "divider_fmax.sp",
-          "the highest clock that the divider counts every modulus at, against the drawn ring's top at the same "
-          "crossing; divider_count stops at 2.3 GHz and takes longer",
+          "It gives the highest clock at which the divider counts every modulus, judged against the drawn ring's top "
+          "at the same crossing. divider_count stops at 2.3 GHz and takes longer.",
           [Check("fmax_ghz", "plan: divides the ring's fastest code (ring_top at this crossing)", low=ring_top,
                  unit="GHz")]),
     Block("pfd", "pfd_wide.sp",
-          "the signed row of the detector, with the 2 ns errors that must not set wide",
+          "It holds the detector's signed row wide_flag and the 2 ns errors that must not set wide.",
           [Check("wide_held", "row wide_flag", low=1),
            Check("wide_seen_m2", "plan: no wide below about 3 ns", high=0),
            Check("wide_seen_p2", "plan: no wide below about 3 ns", high=0)]),
     Block("cp", "pump.sp",
-          "the signed rows of the pump, with its own bias block, so the bias current's spread reaches the match",
+          "It holds the pump's signed rows and takes the pump current from its own bias block, so the spread of that "
+          "current reaches the match.",
           [Check("mismatch_low_pct", "row pump_match", low=-3, high=3, unit="%"),
            Check("mismatch_mid_pct", "row pump_match_mid", low=-1, high=1, unit="%"),
            Check("mismatch_high_pct", "row pump_match", low=-3, high=3, unit="%"),
            Check("icp_ua", "shown, the bias block's pump current", unit="uA")]),
     Block("lpf", "lpf_hold.sp",
-          "the hold switches bring C1 and vctrl to vmid from the bias ladder with the real comparator on vc1; lpf_ac "
-          "gives passive values that the crossings share with the corners",
+          "It charges C1 and vctrl to vmid from the bias ladder through the hold switches, with the comparator on vc1. "
+          "The values that lpf_ac reads depend on the passives alone, which the crossings share with the corners.",
           [Check("hold_vc1_us", "plan: at vmid after the sequencer's 5 us wait", high=5, unit="us"),
            Check("hold_vctrl_us", "plan: at vmid after the sequencer's 5 us wait", high=5, unit="us"),
            Check("hi_held_v", "plan: vc1 held inside the window", high=half_supply, unit="V"),
            Check("lo_held_v", "plan: vc1 held inside the window", high=half_supply, unit="V")]),
     Block("wincomp", "wincomp_step.sp",
-          "both flags must trip on a 20 mV overdrive within the plan's 100 ns; wincomp_ramp reads the offset and "
-          "hysteresis, in the same time",
+          "Both flags must trip on a 20 mV overdrive within the plan's 100 ns. wincomp_ramp reads the offset and "
+          "hysteresis in about the same time.",
           [Check(f"delay_{side}_{edge}_ns", "plan: at most 100 ns", high=100, unit="ns")
            for side in ("hi", "lo") for edge in ("rise", "fall")]),
     Block("outbuf", "outbuf_enable.sp",
-          "the block's only deck: duty cycle over the channels and no runt pulse as en toggles at every phase",
+          "It is the block's only deck. It gives the duty cycle over the channels and counts runt pulses as en "
+          "toggles at every phase.",
           [Check("duty_900mhz_pct", "plan: 45 to 55 %", low=45, high=55, unit="%"),
            Check("duty_1000mhz_pct", "plan: 45 to 55 %", low=45, high=55, unit="%"),
            Check("duty_1200mhz_pct", "plan: 45 to 55 %", low=45, high=55, unit="%"),
@@ -213,7 +215,7 @@ def table(runs, blocks, crossings, started, revision, cpu, wall):
     misses = []
     for block in blocks:
         lines += ["", f"## {block.name}", "",
-                  f"Deck benches/{block.deck} ({block.source}), chosen because it gives {block.reason}.", "",
+                  f"Deck benches/{block.deck}, {block.source}. {block.reason}", "",
                   "| Figure | Held by | " + " | ".join(crossings) + " |",
                   "|---|---|" + "---|" * len(crossings)]
         for check in block.checks:
