@@ -623,3 +623,23 @@ The first reading took the transistors' vectors alone (onoise.m.NAME, mechanisms
 ### Noise plot named after earlier analyses
 
 The reference buffer's deck runs two DC sweeps before its `.noise`, and the noise plot was then not noise1, so `setplot noise1` failed. The deck now destroys the earlier plots before its `.noise`.
+
+## Crossings of the corners
+
+Every block's shortest bench was run once at the four crossings of the specification's ranges with `make crossings` (commit f520429, schematic blocks and the drawn ring's extraction). The generated table is doc/crossings.md. The bias block, the detector, the window comparator and the output buffer met their rows and plan figures at every crossing. The misses follow.
+
+### Drawn ring at ss and -40 C
+
+At ss devices, 1.71 V and -40 C with high passives, ring_top reads 1.125 GHz against its row's 1.2 GHz (extracted). At a fixed 20 uA bias this ring slows as it cools at ss, since ring_top gives 1.242 GHz at the ss corner at 125 C (extracted). The bias block itself gives the ring 22.1 uA at that point (bias_grid at ss devices and passives, -40 C and 1.71 V), and with that current in place of 20 uA ring_top reads 1.158 GHz (probe on a copy of the deck, extracted), so the real bias does not close the gap. The cause is the lack of speed at ss that range_high already shows at 125 C, and the fix is the same, less fixed load on the stage nodes in the layout and then the sizing. A ring current that rises faster as the ring cools would help here but works against the drift at ff.
+
+### Divider at ss and -40 C
+
+At ss devices, 1.71 V and -40 C the divider counts nothing. divider_fmax misses every count at every try from 2.5 down to 1.01 GHz, so its figure sits at the search's floor of 1 GHz, and divider_count finds no div edge at 650 MHz either (schematic). The first and second cells toggle. In the third cell the slave node state3b rises only to 0.67 V through its 0.42 um transmission gate against the 0.42/1 um NMOS keeper, which is below the trip point of the inverter that reads it, so state3 never falls and mod3 never rises. In probes on a copy of the netlist, slave passes of 0.84 um let state3b switch, after which the masters state3_m and mod3_m stall near 0.65 V in the same way. With all six 0.42 um passes of the third cell at 0.84 um the divider still failed 11 or 12 of the 15 checks of each try (14 counts and the first edge) from 1.19 GHz down, and with the third cell's NMOS keepers also lengthened to 2 um it failed 9 or 10. Every ratioed latch of the divider must therefore be checked at ss and -40 C, the p latches with their single NMOS passes included, and the fix is a resizing of the passes against the keepers that is then run at every corner and crossing, because it loads out1, out2 and their complements and moves the delay that the model fits.
+
+### Pump at ss with low passives
+
+At ss devices, 125 C and 1.71 V with low passives the bias block gives the pump 164 uA in place of 100 uA, and the up current falls 9.08 % below dn at vmid + 0.45 V against the 3 % of pump_match (schematic). The cause is the one of "Fast and hot at low supply" above. A low-resistance corner raises the bias block's currents, and at 1.71 V the source and its switch then need more than the 0.405 V left above vmid + 0.45 V. The crossing of ff devices at 125 C and 1.71 V gave -6.26 % with 161 uA in the same run. The other two crossings stay within 2.4 % with 66 and 69 uA. No small change is safe here. Wider switches load the detector's matched drivers, and the fix is a pump current that spreads less with the passives, or more headroom in the source.
+
+### Filter hold at ss and -40 C
+
+At ss devices, 1.71 V and -40 C with high passives, C1 comes within 10 mV of half the supply 5.56 us after hold rises and vctrl after 5.42 us, while the sequencer starts its first band count after a 5 us wait (schematic). A copy of lpf_hold that also prints the levels at the end of the wait gives 5.58 and 5.46 us at the ss corner, so the miss is not the crossing's own. Connecting the empty 25 pF of C1 pulls vmid down to 23 mV at this crossing, and the slow part is the bias ladder recharging vmid, whose high-resistance corner sets the time with the ss switches. The crossing of ff devices with high passives gives 4.80 us. At the end of the wait vmid is still 8.0 mV below half the supply and vctrl 4.9 mV below vmid, so vctrl sits about 13 mV low. At the plan's gain of 2.5 %/V that moves the ring by about 0.03 %, well inside the 0.2 % of a band count. The wait can't simply grow, because the slowest path to the lock flag already takes 99.5 us of the 100 us. Either the hold charges C1 from a lower-impedance copy of vmid, or the figure is set from what the band count needs (80 mV of vctrl moves the ring by a count's 0.2 %), which the deck does not print.
