@@ -98,3 +98,9 @@ NOISE_RUN_NAME ?= signoff sim signoff/khatune.toml model --corner tt, run folder
 .PHONY: noise-sources
 noise-sources:
 	$(PYTHON) -m khatune.model.noise --folder $(NOISE_RUN) --run "$(NOISE_RUN_NAME)" --out khatune/model/noise_tt.json
+
+# each block's shortest bench at the four crossings of the corners' ranges, two ngspice runs at once, each in its own
+# folder under build/crossings, and the generated table doc/crossings.md; run outside CI
+.PHONY: crossings
+crossings: setup ring-layout
+	$(PYTHON) -m khatune.crossings --out build/crossings --table doc/crossings.md
