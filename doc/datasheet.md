@@ -324,6 +324,8 @@ These parts are not built and their rows have no figure: the temperature ramp of
 
 The jitter is an estimate, not a periodic noise analysis, because ngspice has none and its devices are silent in a transient. It combines the ring's impulse sensitivity from charge kicks in one transient of the extracted ring, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points and the modulators' quantisation, all shaped by the model's linear loop, at tt only. It leaves out the divider's and output buffer's own noise, the supply, the time steps of the carry crossings and dither toggles and the tones of the pump's mismatch. No phase noise or jitter figure exists at ss or ff.
 
+Two targets of the design plan are not met, though no row of the specification holds them. The ring current still falls by about 1900 ppm/K at every corner, so the ring's drift with its bias block follows the process corner instead of being held to 5 %. The schematic ring reached 1.244 GHz at ss with the floorplan's wire estimates, against the 1.44 GHz that was to leave room for the layout, and the drawn ring then fell short of range_high.
+
 Only the ring is drawn and extracted. The bias block, divider, detector, pump, filter, window comparator and output buffer are schematics with junction areas, and the wiring between blocks is estimated. The area of the whole IP is not known.
 
 The closed loop is checked in sign-off by the two-run form, not by one run of the whole core on transistors. The whole loop on transistors (`make loop-full`) last locked at tt, ss and ff on the schematic ring before it was drawn (commit 5babd39). It has not been run on the extracted ring. Cold start, calibration and the lock-time rows come from the model with the RTL, not from transistors.
