@@ -89,3 +89,8 @@ ring-layout: ring-gds
 
 ring-plot: ring-layout
 	$(KLAYOUT_PYTHON) layout/plot.py
+
+# the logic's OpenROAD flow and its timing outside signoff, with its run folder kept
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py --out build/flow

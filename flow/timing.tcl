@@ -1,0 +1,37 @@
+# the routed logic at one library and one set of RC rules, in a session of its own
+foreach name {KHATUNE_LIBERTY KHATUNE_ODB KHATUNE_RCX KHATUNE_SDC KHATUNE_SPEF KHATUNE_FIGURES KHATUNE_CHECK} {
+    if {![info exists ::env($name)]} { error "$name is not set" }
+}
+
+read_liberty $::env(KHATUNE_LIBERTY)
+read_db $::env(KHATUNE_ODB)
+
+extract_parasitics -ext_model_file $::env(KHATUNE_RCX)
+write_spef $::env(KHATUNE_SPEF)
+read_spef $::env(KHATUNE_SPEF)
+
+set ::clock_tree_built 1
+source $::env(KHATUNE_SDC)
+set_propagated_clock [all_clocks]
+
+set figures [open $::env(KHATUNE_FIGURES) w]
+
+if {$::env(KHATUNE_CHECK) eq "timing"} {
+    report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -digits 3
+    report_checks -path_delay min -group_path_count 5 -digits 3
+    report_check_types -max_slew -max_capacitance -max_fanout -violators
+    check_setup -verbose
+
+    puts $figures "setup_slack_ns = [format %.4f [worst_slack -max]]"
+    puts $figures "hold_slack_ns = [format %.4f [worst_slack -min]]"
+    puts $figures "derate_pct = $derate_pct"
+    puts $figures "antenna_violations = [check_antennas]"
+} else {
+    # in lock the divider runs at the reference rate
+    create_clock -name div -period 10.0 [get_ports div]
+    set_propagated_clock [get_clocks div]
+    report_power -digits 4
+    lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
+    puts $figures "power_mw = [format %.4f [expr {$total * 1e3}]]"
+}
+close $figures
