@@ -1,4 +1,3 @@
-# the routed logic at one library and one set of RC rules, in a session of its own
 foreach name {KHATUNE_LIBERTY KHATUNE_ODB KHATUNE_RCX KHATUNE_SDC KHATUNE_SPEF KHATUNE_FIGURES KHATUNE_CHECK} {
     if {![info exists ::env($name)]} { error "$name is not set" }
 }

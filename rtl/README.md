@@ -111,7 +111,7 @@ The reset values of the three gaps (80, 67 and 51) are the ratios of neighbourin
 
 ## Synthesis and tests
 
-Every module and the top synthesise with Yosys through read_slang with no latch and no warning besides ABC's note. The top, `yosys -p 'read_slang rtl/*.sv; synth -top khatune_logic'`, gives 4379 cells, 835 of them flip-flops. tests/test_logic.py runs each synthesis and an Icarus reset test (tests/logic/tb_reset.sv) that fails on any unknown or floating output in reset, after it, and through the first 15 µs after enable. It also checks the bench's reading of its results file, the packing of the testbench's output vector, the detector release at the loop-close edge and the slowed ring of the failed calibration.
+Every module and the top synthesise with Yosys through read_slang with no latch and no warning besides ABC's note. The top, `yosys -p 'read_slang rtl/*.sv; synth -top khatune_logic'`, gives 4379 cells, 835 of them flip-flops. tests/test_logic.py runs each synthesis and an Icarus reset test (tests/logic/tb_reset.sv) that fails on any unknown or floating output in reset, after it, and through the first 15 µs after enable. It also checks the bench's reading of its results file, the packing of the testbench's output vector, the detector release at the loop-close edge and the slowed ring of the failed calibration. The kit's stock OpenROAD flow routes the top as it is, and it meets setup and hold with the slow and the fast library under a 5 % derate, as the Logic flow document describes.
 
 The logic bench (`benches/logic.py`, the command bench logic) runs the cocotb 2 cases of benches/logic/cases.py on Icarus. At each rising reference edge it reads the logic's outputs, advances the model (`khatune.model` of the same tree, parameters from khatune/model/params_tt.json or `--params`) by one reference period, plays the returned divider edges on div and drives wide, hi and lo. The model's detector is held in reset while rst_pfd is high and released just after the edge on which it falls, as on the chip. The bench prints each case as pass or MISS, the figures failures and cases, the lock times, and its CPU and wall time.
 
