@@ -104,3 +104,8 @@ noise-sources:
 .PHONY: crossings
 crossings: setup ring-layout
 	$(PYTHON) -m khatune.crossings --out build/crossings --table doc/crossings.md
+
+# the logic's OpenROAD flow and its timing outside signoff, with its run folder kept
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py --out build/flow
