@@ -86,12 +86,22 @@ def main():
     began = time.time()
     out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    for name in ("PDK_ROOT", "FLOW_HOME"):
+        if not os.environ.get(name):
+            raise FlowError(f"{name} is not set")
+    pdk = Path(os.environ["PDK_ROOT"])
+    flow_home = Path(os.environ["FLOW_HOME"])
     sdc = FLOW / f"{DESIGN}.sdc"
 
-    environment = dict(os.environ, KHATUNE_ROOT=str(ROOT), KHATUNE_SDC=str(sdc), FLOW_HOME=str(flow_home),
-                       PDK_ROOT=str(pdk), NUM_CORES=str(min(os.cpu_count() or 1, 2)), TMPDIR="/tmp")
+    # the port budgets use signoff's own helpers, which lie beside its command
+    command = shutil.which("signoff")
+    helpers = Path(command).resolve().parent.parent / "sdc.tcl" if command else None
+    if helpers is None or not helpers.is_file():
+        raise FlowError("signoff's sdc.tcl is not found beside the signoff command")
+
+    environment = dict(os.environ, KHATUNE_ROOT=str(ROOT), KHATUNE_SDC=str(sdc), KHATUNE_SDC_HELPERS=str(helpers),
+                       FLOW_HOME=str(flow_home), PDK_ROOT=str(pdk), NUM_CORES=str(min(os.cpu_count() or 1, 2)),
+                       TMPDIR="/tmp")
 
     # synthesis to detailed route, in the run folder
     for folder in ("logs", "objects", "reports", "results"):

@@ -19,7 +19,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # port budgets
-source /opt/signoff/sdc.tcl
+source $::env(KHATUNE_SDC_HELPERS)
 set outside [at_mean_arrival ref_clk]
 
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
