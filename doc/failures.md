@@ -250,6 +250,18 @@ The first netlist, with three p latches and a reset inverter, came to 111 device
 
 The count bench stopped at 138 ns of the 1 GHz run with "timestep too small" on a p source. Branch-current convergence at the default abstol of 1 pA failed at the tiny steps near a source breakpoint. The divider benches set abstol to 100 pA, and every source drives its kit cell through a resistor.
 
+### Ratioed keepers at ss and -40 C
+
+At ss devices, 1.71 V and -40 C the divider counted nothing, because the third cell's 0.42 µm passes could not write a one past the 0.42/1 µm NMOS keepers (see the crossings section below). Wider passes and longer keepers only moved the stall to the next latch. Every keeper of the second and third cells and of the p latches is now a clocked inverter, with a PMOS and an NMOS switch driven by the latch's own clock pair (out1, out2 or mod3 and their complements) that turn it off while its pass is open. No pass fights a keeper any more, so the keepers are at minimum length and the write no longer depends on a ratio. Each keeper has its own switches, to avoid the coupling described under Shared keeper switch. The first cell is unchanged, so the ring still sees the same load.
+
+| Figure (schematic, commit 0c55264) | tt | ss | ff | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
+|---|---|---|---|---|---|---|---|
+| divider_fmax before | 2.629 GHz | 2.102 GHz | 3.285 GHz | 1 GHz, every count missed | 3.051 GHz | 3.285 GHz | 2.102 GHz |
+| divider_fmax after | 3.051 GHz | 2.371 GHz | 3.859 GHz | 2.172 GHz | 3.332 GHz | 3.859 GHz | 2.371 GHz |
+| divider_count misses after | 0 | 0 | 0 | 35 at 2.3 GHz, 0 below | 0 | 0 | 0 |
+
+The figures before the change are from divider_fmax on the netlist of commit ab98ca8 at the three corners and from the crossings table of commit f520429. At tt the divider's power at 1 GHz fell from 139.8 to 118.8 µW and the clk to div delay from 610 to 467 ps (divider_count before and after), because no latch node fights a keeper while it switches.
+
 ## Phase detector
 
 ### Long-pulse timer spread over corners
@@ -634,7 +646,7 @@ At ss devices, 1.71 V and -40 C with high passives, ring_top reads 1.125 GHz aga
 
 ### Divider at ss and -40 C
 
-At ss devices, 1.71 V and -40 C the divider counts nothing. divider_fmax misses every count at every try from 2.5 down to 1.01 GHz, so its figure sits at the search's floor of 1 GHz, and divider_count finds no div edge at 650 MHz either (schematic). The first and second cells toggle. In the third cell the slave node state3b rises only to 0.67 V through its 0.42 um transmission gate against the 0.42/1 um NMOS keeper, which is below the trip point of the inverter that reads it, so state3 never falls and mod3 never rises. In probes on a copy of the netlist, slave passes of 0.84 um let state3b switch, after which the masters state3_m and mod3_m stall near 0.65 V in the same way. With all six 0.42 um passes of the third cell at 0.84 um the divider still failed 11 or 12 of the 15 checks of each try (14 counts and the first edge) from 1.19 GHz down, and with the third cell's NMOS keepers also lengthened to 2 um it failed 9 or 10. Every ratioed latch of the divider must therefore be checked at ss and -40 C, the p latches with their single NMOS passes included, and the fix is a resizing of the passes against the keepers that is then run at every corner and crossing, because it loads out1, out2 and their complements and moves the delay that the model fits.
+At ss devices, 1.71 V and -40 C the divider counts nothing. divider_fmax misses every count at every try from 2.5 down to 1.01 GHz, so its figure sits at the search's floor of 1 GHz, and divider_count finds no div edge at 650 MHz either (schematic). The first and second cells toggle. In the third cell the slave node state3b rises only to 0.67 V through its 0.42 um transmission gate against the 0.42/1 um NMOS keeper, which is below the trip point of the inverter that reads it, so state3 never falls and mod3 never rises. In probes on a copy of the netlist, slave passes of 0.84 um let state3b switch, after which the masters state3_m and mod3_m stall near 0.65 V in the same way. With all six 0.42 um passes of the third cell at 0.84 um the divider still failed 11 or 12 of the 15 checks of each try (14 counts and the first edge) from 1.19 GHz down, and with the third cell's NMOS keepers also lengthened to 2 um it failed 9 or 10. Every ratioed latch of the divider must therefore be checked at ss and -40 C, the p latches with their single NMOS passes included, and the fix is a resizing of the passes against the keepers that is then run at every corner and crossing, because it loads out1, out2 and their complements and moves the delay that the model fits. The fix that was built is a clocked keeper in every latch, described in the divider's section.
 
 ### Pump at ss with low passives
 
