@@ -2,7 +2,7 @@
 
 # Blocks at the crossings of the corners
 
-Run on 2026-12-22 15:10 UTC at commit f520429, by `make crossings`, in 1024 s of CPU (515 s of wall time, two ngspice runs at once). The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
+Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, in 1104 s of CPU (558 s of wall time, two ngspice runs at once). The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
 
 | Crossing | Devices | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ Deck benches/bias_startup.sp, schematic. It starts the bias block from a 1 us an
 | ring_en_start_ns | plan: the sequencer's 5 us bias wait | 262.5 ns, <= 5000: pass | 90.31 ns, <= 5000: pass | 75.06 ns, <= 5000: pass | 123.2 ns, <= 5000: pass |
 | own_power_mw | plan: at most 0.4 mW | 0.107 mW, <= 0.4: pass | 0.1386 mW, <= 0.4: pass | 0.1116 mW, <= 0.4: pass | 0.1491 mW, <= 0.4: pass |
 
-CPU time a run, in the order of the columns: 16, 18, 15, 15 s.
+CPU time a run, in the order of the columns: 14, 14, 15, 15 s.
 
 ## ring
 
@@ -33,7 +33,7 @@ Deck benches/ring_top.sp, extracted. It holds the drawn ring's signed row ring_t
 |---|---|---|---|---|---|
 | f_high_ghz | row ring_top | 1.125 GHz, >= 1.2: miss | 1.736 GHz, >= 1.2: pass | 1.913 GHz, >= 1.2: pass | 1.262 GHz, >= 1.2: pass |
 
-CPU time a run, in the order of the columns: 19, 23, 22, 21 s.
+CPU time a run, in the order of the columns: 28, 23, 27, 21 s.
 
 ## divider
 
@@ -41,9 +41,9 @@ Deck benches/divider_fmax.sp, schematic. It gives the highest clock at which the
 
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
-| fmax_ghz | plan: divides the ring's fastest code (ring_top at this crossing) | 1 GHz, >= 1.125: miss | 3.051 GHz, >= 1.736: pass | 3.285 GHz, >= 1.913: pass | 2.102 GHz, >= 1.262: pass |
+| fmax_ghz | plan: divides the ring's fastest code (ring_top at this crossing) | 2.172 GHz, >= 1.125: pass | 3.332 GHz, >= 1.736: pass | 3.859 GHz, >= 1.913: pass | 2.371 GHz, >= 1.262: pass |
 
-CPU time a run, in the order of the columns: 144, 77, 78, 98 s.
+CPU time a run, in the order of the columns: 119, 88, 86, 114 s.
 
 ## pfd
 
@@ -55,7 +55,7 @@ Deck benches/pfd_wide.sp, schematic. It holds the detector's signed row wide_fla
 | wide_seen_m2 | plan: no wide below about 3 ns | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass |
 | wide_seen_p2 | plan: no wide below about 3 ns | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass |
 
-CPU time a run, in the order of the columns: 44, 42, 56, 42 s.
+CPU time a run, in the order of the columns: 51, 48, 71, 56 s.
 
 ## cp
 
@@ -68,7 +68,7 @@ Deck benches/pump.sp, schematic. It holds the pump's signed rows and takes the p
 | mismatch_high_pct | row pump_match | -1.203 %, >= -3 and <= 3: pass | -6.26 %, >= -3 and <= 3: miss | -2.375 %, >= -3 and <= 3: pass | -9.083 %, >= -3 and <= 3: miss |
 | icp_ua | shown, the bias block's pump current | 66.28 uA, read: read | 161.2 uA, read: read | 69.2 uA, read: read | 164.1 uA, read: read |
 
-CPU time a run, in the order of the columns: 17, 20, 19, 17 s.
+CPU time a run, in the order of the columns: 17, 28, 21, 15 s.
 
 ## lpf
 
@@ -81,7 +81,7 @@ Deck benches/lpf_hold.sp, schematic. It charges C1 and vctrl to vmid from the bi
 | hi_held_v | plan: vc1 held inside the window | 6.009e-08 V, <= 0.855: pass | 0.0002314 V, <= 0.855: pass | 3.152e-07 V, <= 0.945: pass | 1.807e-05 V, <= 0.855: pass |
 | lo_held_v | plan: vc1 held inside the window | 0.006416 V, <= 0.855: pass | 0.04613 V, <= 0.855: pass | 0.006917 V, <= 0.945: pass | 0.04009 V, <= 0.855: pass |
 
-CPU time a run, in the order of the columns: 2, 2, 2, 3 s.
+CPU time a run, in the order of the columns: 2, 2, 2, 2 s.
 
 ## wincomp
 
@@ -94,7 +94,7 @@ Deck benches/wincomp_step.sp, schematic. Both flags must trip on a 20 mV overdri
 | delay_lo_rise_ns | plan: at most 100 ns | 56.29 ns, <= 100: pass | 44.59 ns, <= 100: pass | 52.97 ns, <= 100: pass | 55.52 ns, <= 100: pass |
 | delay_lo_fall_ns | plan: at most 100 ns | 34.13 ns, <= 100: pass | 38.8 ns, <= 100: pass | 29.48 ns, <= 100: pass | 40.97 ns, <= 100: pass |
 
-CPU time a run, in the order of the columns: 18, 18, 17, 17 s.
+CPU time a run, in the order of the columns: 16, 16, 17, 20 s.
 
 ## outbuf
 
@@ -107,14 +107,13 @@ Deck benches/outbuf_enable.sp, schematic. It is the block's only deck. It gives 
 | duty_1200mhz_pct | plan: 45 to 55 % | 49.62 %, >= 45 and <= 55: pass | 51.32 %, >= 45 and <= 55: pass | 50.33 %, >= 45 and <= 55: pass | 50.74 %, >= 45 and <= 55: pass |
 | runts | plan: glitch-free gate | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass |
 
-CPU time a run, in the order of the columns: 35, 35, 36, 35 s.
+CPU time a run, in the order of the columns: 40, 41, 39, 38 s.
 
 ## Misses
 
 | Block | Crossing | Figure | Value |
 |---|---|---|---|
 | ring | ss_cold | f_high_ghz | 1.125 |
-| divider | ss_cold | fmax_ghz | 1 |
 | cp | ff_hot_low | mismatch_high_pct | -6.26 |
 | cp | ss_passives_low | mismatch_high_pct | -9.083 |
 | lpf | ss_cold | hold_vc1_us | 5.562 |
