@@ -69,7 +69,7 @@ Each fault is a patch that signoff applies to a copy of the project, whose first
 | pump_sink_unit_short | the pump's sink mirror one unit short | pump_match, pump bench |
 | pump_mirror_short | a pump mirror narrowed, so up and dn differ by several percent | spur, through the model's fit at tt |
 | gate_open_on_restart | the output gate left open during a restart | logic_failures, logic bench |
-| divider_p1_keeper_strong | the divider's p1 latch keeper drawn at minimum length, so p1 never reaches the divider | lock_typical, the loop bench's ten transistor cycles at tt |
+| divider_p1_keeper_strong | the divider's p1 latch nmos keeper wired past its clock switch, so it fights the pass and p1 never reaches the divider | lock_typical, the loop bench's ten transistor cycles at tt |
 | ring_dither_cell_off_line | a missing via that cuts dither cell 0 off its code line in `layout/ring.py` | lvs of `signoff/ring.toml` |
 
 In run A the first, third and fourth were caught, and pump_mirror_short could not be judged because the model bench at tt had stopped. In run B the spur at tt was met again (−40.9 dBc), which the fault needs. The layout fault was caught by `signoff run signoff/ring.toml` at commit b7bdfb6.
