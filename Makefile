@@ -43,13 +43,15 @@ clean:
 logic: setup
 	$(PYTHON) benches/logic.py --out $(RUN)/logic
 
-# the model bench at one corner, with its block runs kept; the committed typical parameters come from model-params
+# the model bench at one corner, with its block runs kept; the committed parameters come from model-params
 .PHONY: model model-params
 model: setup
 	$(PYTHON) benches/model.py --corner $(CORNER) --out $(RUN)/model-$(CORNER)
 
+# the committed parameters of one corner; MODEL_REUSE=1 fits again from the block runs of an earlier make model there
 model-params: setup
-	$(PYTHON) -m khatune.model.fit --corner tt --folder $(RUN)/model-tt --out khatune/model/params_tt.json
+	$(PYTHON) -m khatune.model.fit --corner $(CORNER) --folder $(RUN)/model-$(CORNER) \
+		--out khatune/model/params_$(CORNER).json $(if $(MODEL_REUSE),--reuse)
 
 # the phase noise plot from a model bench's run folder at tt (make model's, or signoff's
 # build/signoff/khatune/spec/model/tt)
@@ -89,3 +91,11 @@ ring-layout: ring-gds
 
 ring-plot: ring-layout
 	$(KLAYOUT_PYTHON) layout/plot.py
+
+# the temperature ramp's plot from a model bench's run folder at ss or ff (make model's, or signoff's
+# build/signoff/khatune/spec/model/ff)
+.PHONY: ramp-plot
+ramp-plot: MODEL_RUN = $(RUN)/model-ff
+ramp-plot: MODEL_RUN_NAME = make model at ff
+ramp-plot:
+	$(PYTHON) -m khatune.plot ramp $(MODEL_RUN) doc/temperature_ramp.png --run "$(MODEL_RUN_NAME)"

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from khatune import measure, raw, spice  # noqa: E402
-from khatune.model import decks, figures, fit, jitter  # noqa: E402
+from khatune.model import decks, figures, fit, jitter, ramp  # noqa: E402
 from khatune.model.params import save_params  # noqa: E402
 
 LOCK_FIGURES = ("lock_time_us_", "gap_lock_time_us_", "retry_lock_time_us", "time_out_lock_time_us")
@@ -133,6 +133,24 @@ def main():
         print("largest ring sources: " + ", ".join(f"{name} {1e12 * seconds:.2f} ps" for name, seconds in largest),
               file=sys.stderr)
 
+    # the ramp's rows are held at ss and ff; at tt its drift curve is fitted all the same
+    ramp_found = None
+    if params["corner"] != "tt":
+        ramp_began = resource.getrusage(resource.RUSAGE_SELF)
+        try:
+            ramp_found, traces, notes = ramp.corner_figures(params)
+        except (ramp.RampError, figures.OutOfReach, ValueError) as error:
+            print(f"ramp rows not printed: {error}", file=sys.stderr)
+        else:
+            for note in notes:
+                print(note, file=sys.stderr)
+            np.savez_compressed(ROOT / folder / "ramp.npz", corner=params["corner"],
+                                **{f"{run}__{key}": value for run, trace in traces.items()
+                                   for key, value in trace.items()})
+            ramp_ended = resource.getrusage(resource.RUSAGE_SELF)
+            ramp_found["ramp_cpu_s"] = (ramp_ended.ru_utime + ramp_ended.ru_stime - ramp_began.ru_utime
+                                        - ramp_began.ru_stime)
+
     for case, error in steps.items():
         found = params["checks"]["steps"][case]
         print(f"fine_step_error_pct_{case}_mid{found['mid']} = {error:.4f}")
@@ -186,6 +204,16 @@ def main():
         print(f"jitter_kick_linearity = {estimate['isf']['linearity']:.4f}")
         print(f"jitter_held_kvco_ratio = {estimate['held_kvco_hz_per_v'] / estimate['lock']['kvco']:.4f}")
         print(f"jitter_cpu_s = {estimate['cpu_s']:.1f}")
+    for key, points in params["ring"]["drift_points"].items():
+        for temp, ratio in points.items():
+            print(f"ring_drift_pct_{key}_{temp.replace('-', 'm')}c = {100 * ratio:.4f}")
+    for mim, curve in enumerate(params["ring"]["drift_curve"]):
+        if curve is not None:
+            print(f"ring_drift_linear_ppm_per_c_band{mim} = {1e6 * curve[0]:.3f}")
+            print(f"ring_drift_quadratic_ppm_per_c2_band{mim} = {1e6 * curve[1]:.5f}")
+    if ramp_found is not None:
+        for name, value in ramp_found.items():
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     if logic_cpu is not None:
         print(f"logic_cpu_s = {logic_cpu:.1f}")
     for name, seconds in params["run"]["deck_cpu_s"].items():

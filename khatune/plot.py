@@ -101,14 +101,44 @@ def phase_noise(folder, output, run_name=None):
     return _save_small(figure, output, 256, Image.Quantize.FASTOCTREE)
 
 
+def temperature_ramp(folder, output, run_name=None):
+    """Temperature, vctrl, fine code and phase error against time over the 5 ms ramps of a model bench's run
+    folder, each of the ramp's channels in its own colour."""
+    try:
+        traces = np.load(Path(folder) / "ramp.npz")
+    except OSError as error:
+        raise SystemExit(f"error: {error}") from None
+    runs = sorted({key.split("__")[0] for key in traces.files if "__" in key and not key.startswith("fast_")})
+    if not runs:
+        raise SystemExit(f"error: {folder}/ramp.npz holds no 5 ms ramp")
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 7), dpi=100)
+    for run, colour in zip(runs, ("tab:blue", "tab:orange")):
+        time = traces[f"{run}__time_s"] * 1e3
+        name = "N = " + run[1:].replace("p", ".")
+        axes[0].plot(time, traces[f"{run}__temp_c"], color="black", linewidth=1.0)
+        axes[1].plot(time, traces[f"{run}__vctrl_v"], color=colour, linewidth=0.6, label=name)
+        axes[2].plot(time, traces[f"{run}__word"] / 256, color=colour, linewidth=0.8, label=name)
+        axes[3].plot(time, traces[f"{run}__phase_error_s"] * 1e12, ".", color=colour, markersize=0.8, label=name)
+    for axis, unit in zip(axes, ("temperature (°C)", "vctrl (V)", "fine code", "phase error (ps)")):
+        axis.set_ylabel(unit)
+        axis.grid(alpha=0.3)
+    axes[1].legend(fontsize=7, loc="lower right")
+    axes[3].set_xlabel("time from the start of the ramp (ms)")
+    title = (f"Temperature ramp, {traces['corner']}, -40 to 125 °C and back, 5 ms each way, model\n"
+             "drift tracking and lock detector as twins of the RTL, ring fitted to its extraction")
+    axes[0].set_title(title + (f"\n{run_name}" if run_name else ""), fontsize=9)
+    figure.tight_layout()
+    return _save_small(figure, output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw a documentation plot from a run folder")
-    parser.add_argument("kind", choices=["lock", "phase-noise"])
+    parser.add_argument("kind", choices=["lock", "phase-noise", "ramp"])
     parser.add_argument("folder")
     parser.add_argument("output")
     parser.add_argument("--run", help="the name of the run, printed under the title")
     arguments = parser.parse_args(argv)
-    draw = {"lock": lock_transient, "phase-noise": phase_noise}[arguments.kind]
+    draw = {"lock": lock_transient, "phase-noise": phase_noise, "ramp": temperature_ramp}[arguments.kind]
     draw(arguments.folder, arguments.output, arguments.run)
     return 0
 

@@ -50,7 +50,6 @@ class Analog:
         scalars = np.zeros(kernel.SCALAR_SIZE)
         scalars[kernel.S_TREF] = self.period
         scalars[kernel.S_VMID] = self.vmid
-        scalars[kernel.S_DRIFT] = ring["drift_per_c"]
         scalars[kernel.S_TEMP_FIT] = ring["temp_fit_c"]
         scalars[kernel.S_CARRY_STEP] = ring["carry_step_s"]
         scalars[kernel.S_DITHER_STEP] = ring["dither_toggle_step_s"]
@@ -78,6 +77,10 @@ class Analog:
         self.fine_weight = np.asarray(ring["fine_weight_s"], dtype=float)
         self.dith_weight = np.asarray(ring["dither_weight_s"], dtype=float)
         self.vctrl_gain = np.asarray(ring["vctrl_gain"], dtype=float)
+        # a band without a measured curve keeps zeros, and run refuses it away from the fit temperature
+        curve = np.array([[np.nan, np.nan] if row is None else row for row in ring["drift_curve"]], dtype=float)
+        self.drifting = np.all(np.isfinite(curve), axis=1)
+        self.drift = np.where(np.isfinite(curve), curve, 0.0)
         self.centre = np.asarray(ring["period_centre_s"], dtype=float)
         self.curvature = np.asarray(ring["period_curvature_per_s"], dtype=float)
         self.fine_curvature = np.asarray(ring["fine_curvature_per_s"], dtype=float)
@@ -98,6 +101,19 @@ class Analog:
                                      self.dith_weight, self.centre, self.curvature, self.fine_curvature,
                                      self.fine_cubic, self.coupling)
 
+    def drift_ratio(self, mim, temp_c):
+        """Ring frequency at temp_c against the fit temperature's, on band mim."""
+        self.check_drift([mim], [temp_c])
+        return kernel.drift_ratio(self.drift, int(mim), float(temp_c) - self.scalars[kernel.S_TEMP_FIT])
+
+    def check_drift(self, bands, temps):
+        away = np.asarray(temps, dtype=float) != self.scalars[kernel.S_TEMP_FIT]
+        if np.any(away):
+            missing = sorted({int(band) for band in np.asarray(bands)[away] if not self.drifting[int(band)]})
+            if missing:
+                raise ValueError(f"band {missing[0]} has no drift curve, so it cannot run away from "
+                                 f"{self.scalars[kernel.S_TEMP_FIT]:g} C")
+
     def set_voltages(self, vctrl, vc1, vin=None):
         self.state[kernel.VCTRL] = vctrl
         self.state[kernel.VC1] = vc1
@@ -111,10 +127,13 @@ class Analog:
             raise ValueError("codes need eight columns")
         count = len(codes)
         temps = np.full(count, self.temp_c) if temps is None else np.asarray(temps, dtype=float)
+        if temps.shape != (count,) or not np.all(np.isfinite(temps)):
+            raise ValueError("temps need one finite temperature a cycle")
+        self.check_drift(codes[:, kernel.MIM], temps)
         edges = np.full((count, kernel.EDGE_SLOTS), np.nan)
         out = np.zeros((count, kernel.OUT_SIZE))
         samples = np.zeros((count, self.samples_per_cycle))
-        kernel.run_cycles(self.state, codes, temps, self.scalars, self.base, self.mid_weight, self.fine_weight,
+        kernel.run_cycles(self.state, codes, temps, self.drift, self.scalars, self.base, self.mid_weight, self.fine_weight,
                           self.dith_weight, self.centre, self.curvature, self.fine_curvature, self.fine_cubic,
                           self.coupling,
                           self.vctrl_gain,

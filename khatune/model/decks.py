@@ -215,6 +215,48 @@ def hold_deck(run, mim, holds, period, name):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
+# the ring's drift, each code held from its own operating point with the whole deck at each temperature
+DRIFT_TEMPS_C = (-40.0, 27.0, 125.0)
+DRIFT_FINE = 127
+
+
+def drift_holds(codes, vmid):
+    """One hold a temperature for each (mim, mid) of codes, at array code 127 and one cell (the parked word)."""
+    holds = []
+    for mim, mid in codes:
+        for temp in DRIFT_TEMPS_C:
+            hold = Hold(mid, DRIFT_FINE, 1, vmid, f"band{mim}_mid{mid}_{temp:+.0f}c", slower=1.2)
+            holds.append((mim, temp, hold))
+    return holds
+
+
+def drift_deck(run, holds, periods, name):
+    """The drift holds, periods giving each code's period at the fit temperature by (mim, mid)."""
+    lines = netlist(run, "ring drift against temperature for the model") + [".control"]
+    previous = None
+    for index, (mim, temp, hold) in enumerate(holds):
+        levels = code_levels(mim, hold.mid, hold.fine, hold.dith)
+        lines += [f"option temp={temp:g}"] + alter_code(levels, run.vdd, previous)
+        lines.append(f"alter vvctrl dc = {hold.vctrl:.6g}")
+        period = periods[mim, hold.mid]
+        lines += run_lines(period / COARSE_POINTS, hold_stop(hold, period), f"{name}_{index:02d}.raw")
+        previous = levels
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def drift_periods(folder, name, holds, periods, vdd):
+    """{(mim, mid): {temperature: period}} of the drift holds."""
+    found = {}
+    for index, (mim, temp, hold) in enumerate(holds):
+        path = Path(folder) / f"{name}_{index:02d}.raw"
+        osc, _, _ = ring_edges(path, vdd, hold_stop(hold, periods[mim, hold.mid]))
+        try:
+            found.setdefault((mim, hold.mid), {})[temp] = ringmeasure.held_period(osc, HOLD_SKIP, hold_count(hold))
+        except measure.MeasureError as error:
+            raise DeckError(f"{path}: {error}") from None
+    return found
+
+
 @dataclasses.dataclass
 class Switching:
     """Switch times of the array's 127/128 carry, then of the second dither cell at array code 127. Each switch

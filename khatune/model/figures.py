@@ -38,13 +38,17 @@ def split_ratio(ratio):
     return n_int, fraction
 
 
-def effective_periods(analog):
-    """Ring period at vmid for every (mim, mid, effective fine code 1 to 253): array code - 1 and one cell."""
+def effective_periods(analog, temp_c=None):
+    """Ring period at vmid for every (mim, mid, effective fine code 1 to 253): array code - 1 and one cell, at
+    temp_c (default the fit temperature)."""
     codes = np.arange(1, 254)
     periods = np.empty((4, 64, len(codes)))
     for mim in range(4):
         for mid in range(64):
             periods[mim, mid] = [1 / analog.code_frequency(mim, mid, code - 1, 1) for code in codes]
+    if temp_c is not None and temp_c != analog.params["ring"]["temp_fit_c"]:
+        for mim in analog.params["ring"].get("bands", range(4)):
+            periods[mim] /= analog.drift_ratio(mim, temp_c)
     return codes, periods
 
 
@@ -52,10 +56,11 @@ class OutOfReach(ValueError):
     pass
 
 
-def channel_codes(analog, frequency_hz):
+def channel_codes(analog, frequency_hz, temp_c=None):
     """The coarse code and fine word that put the ring on frequency_hz with vctrl at vmid, the fine code
-    nearest the middle of its range, as calibration and tracking would leave them."""
-    codes, periods = effective_periods(analog)
+    nearest the middle of its range, as calibration and tracking would leave them; temp_c (default the fit
+    temperature) is the ring's temperature."""
+    codes, periods = effective_periods(analog, temp_c)
     target = 1 / frequency_hz
     best = None
     for mim in range(4):

@@ -1,6 +1,7 @@
 """Fit the model's parameters to block measurements at one corner."""
 
 import argparse
+import copy
 import os
 import sys
 import time
@@ -308,10 +309,92 @@ def blocks_fit(folder, log, vdd):
 
 def unfitted_ring(temp, carry_step_s, carry_source, dither_step_s, dither_source):
     """Ring inputs that the holds do not give: the control range, the drift and the time steps at switches."""
-    return {"vctrl_span_v": 0.45, "temp_fit_c": temp, "drift_per_c": 0.0,
-            "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
+    return {"vctrl_span_v": 0.45, "temp_fit_c": temp, "drift_curve": [None] * 4,
+            "drift_source": "not measured",
             "carry_step_s": carry_step_s, "carry_source": carry_source,
             "dither_toggle_step_s": dither_step_s, "dither_toggle_source": dither_source}
+
+
+# drift
+
+def drift_ratios(periods, temp_fit):
+    """{temperature: ring frequency over its frequency at the fit temperature, less one} from held periods."""
+    if temp_fit not in periods:
+        raise FitError(f"no drift hold at the fit temperature {temp_fit:g} C")
+    return {temp: periods[temp_fit] / period - 1 for temp, period in periods.items()}
+
+
+def drift_curve(temps, ratios, temp_fit):
+    """(linear, quadratic) coefficients of the quadratic through three (temperature, relative frequency) points,
+    in degrees from the fit temperature, which must be one of them."""
+    try:
+        temps = np.asarray(temps, dtype=float)
+        ratios = np.asarray(ratios, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError("drift points are not numbers") from None
+    if temps.shape != (3,) or ratios.shape != (3,) or not np.all(np.isfinite(temps) & np.isfinite(ratios)):
+        raise FitError(f"a drift curve needs three finite points, not {temps.tolist()} and {ratios.tolist()}")
+    if len(set(temps.tolist())) != 3 or temp_fit not in temps.tolist():
+        raise FitError(f"drift temperatures {temps.tolist()} are not three distinct ones with {temp_fit:g} C")
+    away = temps - temp_fit
+    constant, linear, quadratic = np.linalg.solve(np.vander(away, 3, increasing=True), ratios)
+    if abs(constant) > 1e-9:
+        raise FitError(f"the drift at the fit temperature is {constant:g}, not zero")
+    return float(linear), float(quadratic)
+
+
+def with_drift(params, curves):
+    """A copy of params with the drift curves {mim: (linear, quadratic)}."""
+    other = Params(copy.deepcopy(params))
+    other["ring"]["drift_curve"] = [list(curves[mim]) if mim in curves else None for mim in BANDS]
+    return other
+
+
+def drift_fit(run, params, simulate):
+    """Drift curves of every band, in two decks. The first holds each band at the code that one of the ramp's
+    channels uses at the fit temperature (mid 32 on a band that none uses); the second holds the codes that the
+    ramp's channels take at its start, on these curves, where they differ, and their curves replace their band's."""
+    from khatune.model import ramp
+
+    temp_fit = float(params["ring"]["temp_fit_c"])
+    if temp_fit not in decks.DRIFT_TEMPS_C:
+        raise FitError(f"the fit temperature {temp_fit:g} C is not one of the drift temperatures")
+    vmid = run.vdd / 2
+    curves, points, measured, sources = {}, {}, set(), {}
+
+    def measure(codes, name):
+        analog = Analog(params)
+        periods = {(mim, mid): 1 / analog.code_frequency(mim, mid, decks.DRIFT_FINE, 1) for mim, mid in codes}
+        holds = decks.drift_holds(codes, vmid)
+        simulate({name: decks.drift_deck(run, holds, periods, name)})
+        for (mim, mid), held in decks.drift_periods(run.folder, name, holds, periods, run.vdd).items():
+            ratios = drift_ratios(held, temp_fit)
+            curves[mim] = drift_curve(list(ratios), list(ratios.values()), temp_fit)
+            points[f"band{mim}_mid{mid}"] = {f"{temp:g}": ratio for temp, ratio in ratios.items()}
+            measured.add((mim, mid))
+            sources[f"band{mim}"] = f"band{mim}_mid{mid}"
+
+    try:
+        used = {codes.mim: codes.mid for _, codes, _ in ramp.channels(params, temp_fit)}
+        measure([(mim, used.get(mim, 32)) for mim in BANDS], "drift1")
+        start = ramp.channels(with_drift(params, curves), ramp.LOW_C)
+    except (ramp.RampError, ValueError) as error:
+        raise FitError(f"drift: {error}") from None
+    moved = sorted({(codes.mim, codes.mid) for _, codes, _ in start} - measured)
+    if len({mim for mim, _ in moved}) != len(moved):
+        raise FitError(f"the ramp's channels take two codes of one band at {ramp.LOW_C:g} C: {moved}")
+    if moved:
+        measure(moved, "drift2")
+    ring = params["ring"]
+    ring["drift_curve"] = [list(curves[mim]) for mim in BANDS]
+    ring["drift_points"] = points
+    ring["drift_codes"] = sources
+    ring["drift_source"] = (f"model bench at {run.corner}, decks drift1 and drift2: each code held at array code "
+                            f"{decks.DRIFT_FINE} and one cell with vctrl at vdd/2 at "
+                            f"{', '.join(f'{temp:g}' for temp in decks.DRIFT_TEMPS_C)} C, the whole deck at each "
+                            "temperature; a quadratic of relative frequency through the three, in degrees from the "
+                            "fit temperature, taken for the whole band from the code in drift_codes")
+    return params
 
 
 # one band
@@ -506,6 +589,8 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     params["checks"] = {"ring": ring_checks, **blocks["checks"], "steps": step_figures,
                         "step_repeats": repeats, "time_steps": steps,
                         "divider_delay_spread_s": float(np.ptp(delays))}
+    drift_fit(run, params, simulate)
+    print(f"drift round: {time.time() - began:.0f} s wall", file=log)
     params["run"] = {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began,
                      "deck_cpu_s": cpu}
     return params

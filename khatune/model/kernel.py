@@ -26,10 +26,10 @@ OUT_SIZE = 8
 EDGE_SLOTS = 4
 
 # scalars
-(S_TREF, S_VMID, S_DRIFT, S_TEMP_FIT, S_CARRY_STEP, S_DITHER_STEP, S_DIV_DELAY, S_FIRST_COUNT,
+(S_TREF, S_VMID, S_TEMP_FIT, S_CARRY_STEP, S_DITHER_STEP, S_DIV_DELAY, S_FIRST_COUNT,
  S_UP_OVERLAP, S_DN_OVERLAP, S_WIDE_UP, S_WIDE_DN, S_C2, S_C1, S_C3, S_RH1, S_RH3,
- S_WIN_HI, S_WIN_LO, S_HYSTERESIS, S_STEP_PUMP, S_STEP_IDLE, S_VCTRL_SPAN) = range(23)
-SCALAR_SIZE = 23
+ S_WIN_HI, S_WIN_LO, S_HYSTERESIS, S_STEP_PUMP, S_STEP_IDLE, S_VCTRL_SPAN) = range(22)
+SCALAR_SIZE = 22
 
 INF = np.inf
 
@@ -120,6 +120,12 @@ def code_frequency(mim, mid, fine, dith, base, mid_weight, fine_weight, dith_wei
 
 
 @njit(cache=True)
+def drift_ratio(drift, mim, away):
+    """Ring frequency against its own at the fit temperature, away degrees from it: the band's quadratic."""
+    return 1.0 + drift[mim, 0] * away + drift[mim, 1] * away * away
+
+
+@njit(cache=True)
 def _add_pending(state, time):
     if state[PEND1] == INF:
         state[PEND1] = time
@@ -154,7 +160,7 @@ def _divider_edge(state, time, scalars):
 
 
 @njit(cache=True)
-def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith_weight, centre, curvature,
+def run_cycles(state, codes, temps, drift, scalars, base, mid_weight, fine_weight, dith_weight, centre, curvature,
                fine_curvature, fine_cubic, coupling, vctrl_gain,
                pump_v, pump_up, pump_dn, rates, vectors, inverses, edges_out, out, samples_out):
     """Advance the state by one reference period for each row of codes, filling edges_out, out and samples_out."""
@@ -173,9 +179,9 @@ def run_cycles(state, codes, temps, scalars, base, mid_weight, fine_weight, dith
         enabled = codes[cycle, PFD_ENABLE] != 0
         falling = False
         divider_reset = codes[cycle, DIVIDER_RESET] != 0
-        drift = 1.0 + scalars[S_DRIFT] * (temps[cycle] - scalars[S_TEMP_FIT])
+        away = temps[cycle] - scalars[S_TEMP_FIT]
         code_f = code_frequency(mim, mid, fine, dith, base, mid_weight, fine_weight, dith_weight, centre,
-                                curvature, fine_curvature, fine_cubic, coupling) * drift
+                                curvature, fine_curvature, fine_cubic, coupling) * drift_ratio(drift, mim, away)
         gain1 = vctrl_gain[mim, 0]
         gain2 = vctrl_gain[mim, 1]
 

@@ -1,29 +1,45 @@
 """Python twins of the modulator RTL (mash11, divider_modulus, fine_dither), cycle for cycle."""
 
 import numpy as np
+from numba import njit
 
 SEED = 0x5AB3
+
+
+@njit(cache=True)
+def mash11_step(state, fraction, width):
+    """One rising edge of mash11 on state (lfsr, stage1, stage2, carry2_last); returns the registered output."""
+    mask = (1 << width) - 1
+    lfsr = state[0]
+    if fraction:
+        sum1 = state[1] + fraction + (lfsr & 1)
+        sum2 = state[2] + (sum1 & mask)
+        carry2 = sum2 >> width
+        out = (sum1 >> width) + carry2 - state[3]
+        state[1], state[2], state[3] = sum1 & mask, sum2 & mask, carry2
+    else:
+        state[1] = state[2] = state[3] = 0
+        out = 0
+    state[0] = ((lfsr << 1) & 0x7FFF) | (((lfsr >> 14) ^ (lfsr >> 13)) & 1)
+    return out
+
+
+def mash11_state():
+    return np.array([SEED, 0, 0, 0], dtype=np.int64)
+
+
+@njit(cache=True)
+def _mash11(state, fraction, width, cycles):
+    out = np.zeros(cycles, dtype=np.int64)
+    for cycle in range(cycles):
+        out[cycle] = mash11_step(state, fraction, width)
+    return out
 
 
 def mash11(fraction, width, cycles):
     """Output of mash11 at each falling reference edge after reset, the first value being the one registered
     at the first edge."""
-    mask = (1 << width) - 1
-    lfsr, stage1, stage2, carry2_last = SEED, 0, 0, 0
-    out = np.zeros(cycles, dtype=np.int64)
-    for cycle in range(cycles):
-        dither = lfsr & 1
-        if fraction:
-            sum1 = stage1 + fraction + dither
-            sum2 = stage2 + (sum1 & mask)
-            carry1, carry2 = sum1 >> width, sum2 >> width
-            out[cycle] = carry1 + carry2 - carry2_last
-            stage1, stage2, carry2_last = sum1 & mask, sum2 & mask, carry2
-        else:
-            stage1 = stage2 = carry2_last = 0
-            out[cycle] = 0
-        lfsr = ((lfsr << 1) & 0x7FFF) | (((lfsr >> 14) ^ (lfsr >> 13)) & 1)
-    return out
+    return _mash11(mash11_state(), int(fraction), int(width), int(cycles))
 
 
 def divider_moduli(n_int, fraction, cycles):

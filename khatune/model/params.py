@@ -10,7 +10,7 @@ REQUIRED = {
     "ring": ["vmid_v", "period_base_s", "mid_weight_s", "fine_weight_s", "dither_weight_s", "vctrl_gain",
              "period_centre_s", "period_curvature_per_s", "fine_curvature_per_s", "fine_cubic_per_s2",
              "fine_mid_coupling_per_s",
-             "temp_fit_c", "drift_per_c", "carry_step_s", "dither_toggle_step_s"],
+             "temp_fit_c", "drift_curve", "carry_step_s", "dither_toggle_step_s"],
     "divider": ["delay_s", "first_count"],
     "pfd": ["up_overlap_s", "dn_overlap_s", "wide_up_s", "wide_dn_s"],
     "pump": ["v", "up_a", "dn_a"],
@@ -71,6 +71,15 @@ def check(params):
             raise ParamsError(f"ring {key} is not an array of shape {shape}, finite on bands {bands}")
         if not np.all(np.isnan(value[unset])):
             raise ParamsError(f"ring {key} holds values for bands {unset}, which the fit does not name")
+    # the drift curve is measured on the bands that the ramp uses alone
+    try:
+        curve = np.asarray([[np.nan, np.nan] if row is None else row for row in ring["drift_curve"]], dtype=float)
+    except (TypeError, ValueError):
+        raise ParamsError("ring drift_curve is not an array of numbers") from None
+    if curve.shape != (4, 2) or not np.all(np.isfinite(curve) == np.isfinite(curve[:, :1])):
+        raise ParamsError("ring drift_curve is not four rows (linear, quadratic per degree), or null for a band")
+    if not isinstance(ring["temp_fit_c"], (int, float)) or not np.isfinite(ring["temp_fit_c"]):
+        raise ParamsError("ring temp_fit_c is not a temperature")
     if not np.all(np.asarray(ring["period_base_s"], dtype=float)[bands] > 0):
         raise ParamsError("ring periods must be positive")
     pump = params["pump"]

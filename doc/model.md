@@ -13,6 +13,7 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 | pump | measured up and dn currents against the filter input voltage, zero at the rail that each cannot source beyond |
 | filter | R1, C1, C2, R3, C3 fitted to the AC response of the filter subcircuit; hold connects C1 and vctrl to vmid through estimated resistances |
 | window comparator | vc1 against the bias ladder's vwin_hi and vwin_lo with 10.4 mV hysteresis |
+| temperature | the ring's frequency times its band's drift curve, a quadratic through the ring held at −40, 27 and 125 °C; every other block stays at the corner's temperature |
 
 ## Interface
 
@@ -39,7 +40,7 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 | frequency_hz | ring frequency at the end of the cycle |
 | phase_error_s | divider edge within half a period of this cycle's reference edge, minus that edge (nan when none); positive when the divider lags |
 
-`Analog.temp_c` may be changed between calls. The ring's drift against temperature is not fitted yet, so it has no effect.
+`Analog.temp_c` may be changed between calls, and `Analog.run(codes, temps)` takes one temperature a cycle. The ring's frequency is multiplied by its band's drift curve, 1 + a·ΔT + b·ΔT², ΔT being the temperature less the fit's. A band without a curve runs at the fit temperature alone, and `Analog.run` raises an error otherwise.
 
 `figures.phase_step_response(params, ratio, moduli, start_error_s, codes=None, vctrl=None, vc1=None, temp_c=None)` returns the phase error in seconds of each reference cycle. The run starts with the first divider edge start_error_s after a reference edge (within half a period either way), uses the divider moduli given for each reference cycle (8 to 15) and dithers the fine word with the fine modulator's twin. By default the codes are the channel's (`figures.channel_codes`), with vctrl and vc1 at vmid.
 
@@ -56,6 +57,7 @@ The fit runs three rounds of decks.
 | 1 | each band at mid 32, array code 128 and one cell, held 42, 56, 70 and 86 ns from its operating point on bands 0 to 3 (four divider counts and more at ss); the pump, detector and filter deck | the period that sets each band's time steps, and the ratio of the settled period to the period over the holds' edges |
 | 2 | each band's holds | base, mid and fine weights, cell weight, curvature, vctrl gain |
 | 3 | on the fastest and slowest bands in use, at the mid code that puts array code 127 nearest 10 + 1/128 (1.000781 GHz) | array and cell steps at codes the fit did not use, the code 1 step again on a shifted grid, the time steps at a carry and a cell switch, the divider's delay |
+| 4 | every band at −40, 27 and 125 °C, then the ramp's codes at −40 °C where they differ (see Temperature ramp) | each band's drift curve |
 
 The bands in use are those that the band search takes for some channel from 9.0 to 12.0 in the first fit: the band whose centre lies nearest the target in ratio, moved one band when the target lies beyond the nearer end of that band's mid codes. At tt they are bands 1 and 2, checked at mid 41 and mid 0.
 
