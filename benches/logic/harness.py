@@ -99,7 +99,8 @@ class Loop:
         self._sample = dut.sample
 
     def fresh_model(self):
-        return Analog(self.params, temp_c=27.0)
+        # the ring at the fit's own temperature, the corner's
+        return Analog(self.params)
 
     def detector_enable(self, rst_pfd):
         """The model's pfd_enable for the cycle that starts at this reference edge."""

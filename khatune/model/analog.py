@@ -39,9 +39,9 @@ def eigen(matrix):
 class Analog:
     """The ring, divider, detector, pump, filter and window comparator, advanced edge by edge."""
 
-    def __init__(self, params, temp_c=27.0, samples_per_cycle=0):
+    def __init__(self, params, temp_c=None, samples_per_cycle=0):
         self.params = params
-        self.temp_c = float(temp_c)
+        self.temp_c = float(params["ring"]["temp_fit_c"] if temp_c is None else temp_c)
         self.samples_per_cycle = samples_per_cycle
         ring, pfd, filt, window = params["ring"], params["pfd"], params["filter"], params["window"]
         self.period = 1 / params.reference_hz

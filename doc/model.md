@@ -17,7 +17,7 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 
 ## Interface
 
-`Analog(params, temp_c=27.0)` holds the state. `load_params(path)` reads a parameter file written by the fit.
+`Analog(params, temp_c=None)` holds the state, at the fit's temperature by default. `load_params(path)` reads a parameter file written by the fit.
 
 `Analog.cycle(mim, mid, fine, dith, p, hold=False, pfd_enable=True, divider_reset=False)` advances one reference period, from one reference rising edge to the next. Note that p takes effect at the falling reference edge in the middle of the call, where the modulus register changes, and the divider latches it at its own end of count. Every other input acts from the start of the call.
 
