@@ -48,9 +48,11 @@ logic: setup
 model: setup
 	$(PYTHON) benches/model.py --corner $(CORNER) --out $(RUN)/model-$(CORNER)
 
-# the committed parameters of one corner; MODEL_REUSE=1 fits again from the block runs of an earlier make model there
+# the committed parameters of one corner; MODEL_REUSE=1 fits again from the block runs already in MODEL_FOLDER (a
+# make model folder, or signoff's spec/model/CORNER folder for the drawn ring's extraction)
+MODEL_FOLDER ?= $(RUN)/model-$(CORNER)
 model-params: setup
-	$(PYTHON) -m khatune.model.fit --corner $(CORNER) --folder $(RUN)/model-$(CORNER) \
+	$(PYTHON) -m khatune.model.fit --corner $(CORNER) --folder $(MODEL_FOLDER) \
 		--out khatune/model/params_$(CORNER).json $(if $(MODEL_REUSE),--reuse)
 
 # the phase noise plot from a model bench's run folder at tt (make model's, or signoff's

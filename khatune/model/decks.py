@@ -37,13 +37,18 @@ class Setup:
     temp: float
 
 
-def setup(corner, folder=None):
-    """Under signoff the header, netlist and folder come from its environment; otherwise they are written here."""
+def setup(corner, folder=None, write=True):
+    """Under signoff the header, netlist and folder come from its environment; otherwise they are written here,
+    unless write is false (a folder read again keeps the files of the run that made it)."""
     if "SIGNOFF_DIR" in os.environ:
         return Setup(Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]),
                      Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
                      os.environ.get("SIGNOFF_CORNER", corner), float(os.environ.get("SIGNOFF_TEMP", "nan")))
     folder = Path(folder or ROOT / "build" / "run" / f"model-{corner}").resolve()
+    entry = spice.corners()[corner]
+    if not write:
+        return Setup(folder, folder / "header.spice", folder / "cells.spice", float(entry["vdd"]), corner,
+                     float(entry["temp"]))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
     header = folder / "header.spice"
@@ -51,7 +56,6 @@ def setup(corner, folder=None):
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join([f'.include "{spice.kit_cells()}"']
                                  + [f'.include "{ROOT}/circuits/{name}.spice"' for name in BLOCKS]) + "\n")
-    entry = spice.corners()[corner]
     return Setup(folder, header, netlist, float(entry["vdd"]), corner, float(entry["temp"]))
 
 

@@ -512,7 +512,7 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     from the centre's period; then the checks and time steps at the codes in use that the first fit gives.
     """
     began = time.time()
-    run = decks.setup(corner, folder)
+    run = decks.setup(corner, folder, write=not reuse)
     if not decks.ring_has_dither():
         raise FitError("the ring has no dither port")
     vmid = run.vdd / 2

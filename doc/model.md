@@ -99,10 +99,47 @@ Inputs that the fit does not measure are written in the file with their source: 
 | jitter_ring_ps, jitter_pump_ps, jitter_filter_ps, jitter_bias_ps, jitter_reference_ps, jitter_mash_ps, jitter_dither_ps | each source's share, at the output after the loop |
 | jitter_kick_linearity, jitter_held_kvco_ratio | the checks of the ring's sensitivity described under Jitter |
 | jitter_cpu_s | CPU of the jitter decks and their reading |
+| ring_drift_pct_bandB_midM_Tc | the ring's frequency at T against the fit temperature, each code held in the drift round |
+| ramp_slips, ramp_lock_losses | at ss and ff: cycle slips and losses of lock over the 5 ms ramp, worst of the two channels; not printed when a channel is not locked before its ramp. Per channel beside them (suffix nRATIO), with the code, fine reach, the word's lowest and highest value and whether it reached a limit |
+| ramp_fast_slips, ramp_fast_lock_losses | the same over the 2 ms ramp |
+| frozen_span_low_c, frozen_span_high_c | at ss and ff: the temperatures at which lock is lost with tracking frozen at lock at the fit temperature (frozen_at_c), ramping down and up, narrowest of the two channels; the end of the range where lock holds to it (frozen_span_low_held and frozen_span_high_held per channel) |
+| ramp_cpu_s | CPU of the ramps and frozen runs |
 
 Where no code of the ring reaches a channel of a figure's set at vmid, that figure is not printed, so its row fails at that corner. The per-channel bandwidths that can be computed are still printed, with channels_out_of_reach giving the count.
 
 A spur is a local maximum 6 dB over the median of 64 bins either side. When no bin qualifies, the largest bin is printed and spur_is_line is 0.
+
+## Temperature ramp
+
+### Drift
+
+The fit's fourth round holds the ring at −40, 27 and 125 °C with the whole ring deck at each temperature (ring, bias block, divider, output buffer and code-line drivers, by `option temp` before each transient), at the corner's process, supply and passives. Each code is held at array code 127 with one cell on and vctrl at vdd/2, from its own operating point, over two periods after the first two at period / 40, as the coarse holds are. Its frequency against the one at the fit temperature (tt 27, ss 125, ff −40 °C) gives the quadratic through the three points, 1 + a·ΔT + b·ΔT² with ΔT the temperature less the fit's, which the model applies to every code of that band. Deck drift1 holds every band, at the code that one of the ramp's channels uses at the fit temperature or at mid 32 on a band that none uses. Deck drift2 then holds the codes that the ramp's channels take at −40 °C on those curves, where they differ from drift1's, and each replaces its band's curve. Every other block of the model stays at the corner's temperature.
+
+The parameter file gives the curves (`drift_curve`, one row a band), the relative frequencies held (`drift_points`) and the code behind each band's curve (`drift_codes`).
+
+### Ramp
+
+`ramp.run(params, ratio, each_way_s=5e-3, low_c=-40.0, high_c=125.0, codes=None)` closes the loop on the channel with vctrl and vc1 at vmid, on the coarse code that the model's code search gives at −40 °C (`figures.channel_codes` with `temp_c`), with the word loaded from the park register's reset value (0x8000). The run holds −40 °C for 30000 reference cycles, then ramps linearly to 125 °C in each_way_s and back in each_way_s, one temperature a reference cycle. It returns the slips, the losses of lock, the word's range and whether it reached its limits over the ramp, with the record of every cycle.
+
+Each reference cycle runs the kernel and then the logic around it as the RTL does:
+
+| Part | Model |
+|---|---|
+| wide, hi, lo | from the kernel, through the two-flop synchroniser |
+| lock detector | twin of lockdet (512 clean cycles, 4 wide in 16 for a loss), enabled 400 cycles after the loop closes, as the sequencer's settle |
+| tracker | twin of track, interval_log2 at its reset value of 2, enabled the cycle after the first lock flag as the sequencer does, and frozen on request |
+| fine word | the word's falling-edge copy, whose high byte less one is the array code, and the fine modulator's twin on the copy's last value for the cells |
+| divider | moduli from the divider modulator's twin |
+
+A kernel row holds the array code and cells registered at that cycle's falling edge, as in the model's other runs, so the array moves half a reference period earlier than in the logic. Both twins are held equal to the RTL cycle for cycle by a test that runs Icarus on 60000 cycles of random load, park, enable, freeze, interval, hi, lo, detector enable, clear and wide, with a fixed seed, reaching both word limits, a lock and its loss.
+
+A cycle slip is a whole reference period gained or lost between the divider and reference edges. The divider's k-th edge, in reference periods from the start, less k, gives the phase record, and each move of a whole period from the level of the last slip (the last cycle before the ramp at first) counts one slip. A loss of lock is a pulse of lockdet's lost output, which marks a loss after a lock flag.
+
+The ramp runs on two channels: 10 + 1/128, and the channel of 9.0 to 12.0 (in steps of 0.05) whose coarse code at −40 °C has the least fine reach. The reach is the model's frequency at effective fine code 1 less that at code 253, over that at code 128, on the coarse code that the code search gives at −40 °C. Channels that no code reaches at −40 °C are left out, and their count goes to stderr.
+
+`ramp.frozen_span(params, ratio)` locks on the code search's codes at the fit temperature with the tracker frozen from the start, so the word stays parked, and after the same 30000 cycles ramps at the 5 ms ramp's rate (33 °C/ms) from the fit temperature to −40 °C, and in a second run to 125 °C. It gives the temperature of the first loss of lock each way. The fit temperature is an end of the range at ss and ff, so there one direction prints that end.
+
+`ramp.corner_figures(params)` runs all of these at one corner. `make ramp-plot MODEL_RUN=FOLDER` draws doc/temperature_ramp.png from a run folder's `ramp.npz`.
 
 ## Jitter
 
