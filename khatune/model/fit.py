@@ -353,47 +353,52 @@ def with_drift(params, curves):
 def drift_fit(run, params, simulate):
     """Drift curves of every band, in two decks. The first holds each band at the code that one of the ramp's
     channels uses at the fit temperature (mid 32 on a band that none uses); the second holds the codes that the
-    ramp's channels take at its start, on these curves, where they differ, and their curves replace their band's."""
+    ramp's channels take at its start, on these curves, where they differ. A band's curve comes from the second
+    deck's first code on it in the channels' order, else from the first deck, and every code's own curve is kept
+    for the ramp."""
     from khatune.model import ramp
 
     temp_fit = float(params["ring"]["temp_fit_c"])
     if temp_fit not in decks.DRIFT_TEMPS_C:
         raise FitError(f"the fit temperature {temp_fit:g} C is not one of the drift temperatures")
     vmid = run.vdd / 2
-    curves, points, measured, sources = {}, {}, set(), {}
+    found, points = {}, {}
 
     def measure(codes, name):
         analog = Analog(params)
         periods = {(mim, mid): 1 / analog.code_frequency(mim, mid, decks.DRIFT_FINE, 1) for mim, mid in codes}
         holds = decks.drift_holds(codes, vmid)
         simulate({name: decks.drift_deck(run, holds, periods, name)})
-        for (mim, mid), held in decks.drift_periods(run.folder, name, holds, periods, run.vdd).items():
+        for code, held in decks.drift_periods(run.folder, name, holds, periods, run.vdd).items():
             ratios = drift_ratios(held, temp_fit)
-            curves[mim] = drift_curve(list(ratios), list(ratios.values()), temp_fit)
-            points[f"band{mim}_mid{mid}"] = {f"{temp:g}": ratio for temp, ratio in ratios.items()}
-            measured.add((mim, mid))
-            sources[f"band{mim}"] = f"band{mim}_mid{mid}"
+            found[code] = drift_curve(list(ratios), list(ratios.values()), temp_fit)
+            points[f"band{code[0]}_mid{code[1]}"] = {f"{temp:g}": ratio for temp, ratio in ratios.items()}
 
     try:
         used = {codes.mim: codes.mid for _, codes, _ in ramp.channels(params, temp_fit)}
-        measure([(mim, used.get(mim, 32)) for mim in BANDS], "drift1")
-        start = ramp.channels(with_drift(params, curves), ramp.LOW_C)
+        first = [(mim, used.get(mim, 32)) for mim in BANDS]
+        measure(first, "drift1")
+        sources = dict(first)
+        start = [(codes.mim, codes.mid) for _, codes, _ in
+                 ramp.channels(with_drift(params, {mim: found[mim, mid] for mim, mid in first}), ramp.LOW_C)]
     except (ramp.RampError, ValueError) as error:
         raise FitError(f"drift: {error}") from None
-    moved = sorted({(codes.mim, codes.mid) for _, codes, _ in start} - measured)
-    if len({mim for mim, _ in moved}) != len(moved):
-        raise FitError(f"the ramp's channels take two codes of one band at {ramp.LOW_C:g} C: {moved}")
+    moved = [code for index, code in enumerate(start) if code not in found and code not in start[:index]]
     if moved:
         measure(moved, "drift2")
+        for mim, mid in reversed(moved):
+            sources[mim] = mid
     ring = params["ring"]
-    ring["drift_curve"] = [list(curves[mim]) for mim in BANDS]
+    ring["drift_curve"] = [list(found[mim, sources[mim]]) for mim in BANDS]
+    ring["drift_codes"] = {f"band{mim}": f"band{mim}_mid{sources[mim]}" for mim in BANDS}
+    ring["drift_code_curves"] = {f"band{mim}_mid{mid}": list(curve) for (mim, mid), curve in found.items()}
     ring["drift_points"] = points
-    ring["drift_codes"] = sources
     ring["drift_source"] = (f"model bench at {run.corner}, decks drift1 and drift2: each code held at array code "
                             f"{decks.DRIFT_FINE} and one cell with vctrl at vdd/2 at "
                             f"{', '.join(f'{temp:g}' for temp in decks.DRIFT_TEMPS_C)} C, the whole deck at each "
                             "temperature; a quadratic of relative frequency through the three, in degrees from the "
-                            "fit temperature, taken for the whole band from the code in drift_codes")
+                            "fit temperature, taken for the whole band from the code in drift_codes and for a code "
+                            "of drift_code_curves by the ramp")
     return params
 
 

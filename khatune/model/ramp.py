@@ -271,10 +271,16 @@ def closed_loop(params, ratio, codes, temps, freeze_from=None):
     n_int, fraction = figures.split_ratio(ratio)
     moduli = mash.divider_moduli(n_int, fraction, len(temps)) + 8
     record = np.zeros((len(temps), RECORD_SIZE))
+
+    # a code held in the drift round runs on its own curve
+    drift = analog.drift.copy()
+    own = params["ring"].get("drift_code_curves", {}).get(f"band{codes.mim}_mid{codes.mid}")
+    if own is not None:
+        drift[codes.mim] = own
     track = track_state()
     track_step(track, 1, PARK, 0, 0, INTERVAL_LOG2, 0, 0)
     _loop(analog.state, codes.mim, codes.mid, moduli, temps, len(temps) if freeze_from is None else freeze_from,
-          track, lockdet_state(), mash.mash11_state(), np.zeros(6, dtype=np.int64), PARK, 0, 0, analog.drift,
+          track, lockdet_state(), mash.mash11_state(), np.zeros(6, dtype=np.int64), PARK, 0, 0, drift,
           analog.scalars, analog.base, analog.mid_weight, analog.fine_weight, analog.dith_weight, analog.centre,
           analog.curvature, analog.fine_curvature, analog.fine_cubic, analog.coupling, analog.vctrl_gain,
           analog.pump_v, analog.pump_up, analog.pump_dn, analog.rates, analog.vectors, analog.inverses, record)
