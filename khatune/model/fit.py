@@ -596,6 +596,10 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
                         "divider_delay_spread_s": float(np.ptp(delays))}
     drift_fit(run, params, simulate)
     print(f"drift round: {time.time() - began:.0f} s wall", file=log)
+    if reuse:
+        params["generator"] = (f"python3 -m khatune.model.fit --corner {run.corner} --folder "
+                               f"{os.path.relpath(run.folder, decks.ROOT)} --reuse (do not edit), from the block runs "
+                               "already in that folder")
     params["run"] = {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began,
                      "deck_cpu_s": cpu}
     return params

@@ -113,9 +113,9 @@ A spur is a local maximum 6 dB over the median of 64 bins either side. When no b
 
 ### Drift
 
-The fit's fourth round holds the ring at −40, 27 and 125 °C with the whole ring deck at each temperature (ring, bias block, divider, output buffer and code-line drivers, by `option temp` before each transient), at the corner's process, supply and passives. Each code is held at array code 127 with one cell on and vctrl at vdd/2, from its own operating point, over two periods after the first two at period / 40, as the coarse holds are. Its frequency against the one at the fit temperature (tt 27, ss 125, ff −40 °C) gives the quadratic through the three points, 1 + a·ΔT + b·ΔT² with ΔT the temperature less the fit's, which the model applies to every code of that band. Deck drift1 holds every band, at the code that one of the ramp's channels uses at the fit temperature or at mid 32 on a band that none uses. Deck drift2 then holds the codes that the ramp's channels take at −40 °C on those curves, where they differ from drift1's, and each replaces its band's curve. Every other block of the model stays at the corner's temperature.
+The fit's fourth round holds the ring at −40, 27 and 125 °C with the whole ring deck at each temperature (ring, bias block, divider, output buffer and code-line drivers, by `option temp` before each transient), at the corner's process, supply and passives. Each code is held at array code 127 with one cell on and vctrl at vdd/2, from its own operating point, over two periods after the first two at period / 40, as the coarse holds are. Its frequency against the one at the fit temperature (tt 27, ss 125, ff −40 °C) gives the quadratic through the three points, 1 + a·ΔT + b·ΔT² with ΔT the temperature less the fit's, which the model applies to every code of that band. Deck drift1 holds every band, at the code that one of the ramp's channels uses at the fit temperature or at mid 32 on a band that none uses. Deck drift2 then holds the codes that the ramp's channels take at −40 °C on those curves, where they differ from drift1's. A band's curve comes from drift2's first code on it (10 + 1/128 first), else from drift1's, and every code held keeps its own curve, which the ramp uses when it runs on that code. Every other block of the model stays at the corner's temperature.
 
-The parameter file gives the curves (`drift_curve`, one row a band), the relative frequencies held (`drift_points`) and the code behind each band's curve (`drift_codes`).
+The parameter file gives the band curves (`drift_curve`, one row a band), the code behind each (`drift_codes`), every code's curve (`drift_code_curves`) and the relative frequencies held (`drift_points`).
 
 ### Ramp
 
