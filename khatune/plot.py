@@ -118,8 +118,10 @@ def temperature_ramp(folder, output, run_name=None):
         axes[0].plot(time, traces[f"{run}__temp_c"], color="black", linewidth=1.0)
         axes[1].plot(time, traces[f"{run}__vctrl_v"], color=colour, linewidth=0.6, label=name)
         axes[2].plot(time, traces[f"{run}__word"] / 256, color=colour, linewidth=0.8, label=name)
-        axes[3].plot(time, traces[f"{run}__phase_error_s"] * 1e12, ".", color=colour, markersize=0.8, label=name)
-    for axis, unit in zip(axes, ("temperature (°C)", "vctrl (V)", "fine code", "phase error (ps)")):
+        axes[3].fill_between(time, traces[f"{run}__phase_error_low_s"] * 1e12,
+                             traces[f"{run}__phase_error_high_s"] * 1e12, color=colour, alpha=0.5, linewidth=0,
+                             label=name)
+    for axis, unit in zip(axes, ("temperature (°C)", "vctrl (V)", "fine code", "phase error range (ps)")):
         axis.set_ylabel(unit)
         axis.grid(alpha=0.3)
     axes[1].legend(fontsize=7, loc="lower right")

@@ -255,11 +255,17 @@ class Result:
     start: int
 
     def traces(self, step=TRACE_STEP):
-        """Every step-th cycle from the ramp's start: time (s), temperature, vctrl, word, phase error (s)."""
-        rows = self.record[self.start::step]
-        time = (np.arange(len(rows)) * step) / 100e6
-        return {"time_s": time, "temp_c": rows[:, R_TEMP], "vctrl_v": rows[:, R_VCTRL],
-                "word": rows[:, R_WORD], "phase_error_s": rows[:, R_PHASE_ERROR]}
+        """Every step-th cycle from the ramp's start: time (s), temperature, vctrl, word, and the lowest and
+        highest phase error (s) of the step cycles that follow."""
+        ramp = self.record[self.start:]
+        count = len(ramp) // step
+        rows = ramp[:count * step:step]
+        # a fractional channel's pattern can repeat every step cycles, so a plain subsample of the phase error
+        # would alias
+        errors = ramp[:count * step, R_PHASE_ERROR].reshape(count, step)
+        return {"time_s": np.arange(count) * step / 100e6, "temp_c": rows[:, R_TEMP], "vctrl_v": rows[:, R_VCTRL],
+                "word": rows[:, R_WORD], "phase_error_low_s": np.nanmin(errors, axis=1),
+                "phase_error_high_s": np.nanmax(errors, axis=1)}
 
 
 def closed_loop(params, ratio, codes, temps, freeze_from=None):

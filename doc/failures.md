@@ -623,3 +623,13 @@ The first reading took the transistors' vectors alone (onoise.m.NAME, mechanisms
 ### Noise plot named after earlier analyses
 
 The reference buffer's deck runs two DC sweeps before its `.noise`, and the noise plot was then not noise1, so `setplot noise1` failed. The deck now destroys the earlier plots before its `.noise`.
+
+## Temperature ramp
+
+### Two ramp channels on one band
+
+The first model bench at ss on the drawn ring stopped in the drift round, because both of the ramp's channels took band 0 at −40 °C (mid 4 and mid 20) and the round allowed one code a band. The band's drift differs between those codes (−3.66% and −2.18% at −40 °C against 125 °C), so one curve for both would have run one channel on the other's drift. Every code held now keeps its own curve, which the ramp uses on that code, and the band's curve comes from the first channel's code.
+
+### Logic bench away from its corner's temperature
+
+The model took 27 °C when no temperature was given, which did not matter while the drift was zero. With the drift curves, the logic bench would have run the ss and ff rings at 27 °C instead of their corners' 125 and −40 °C. The model now runs at the fit's temperature unless it is given another.

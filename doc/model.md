@@ -100,6 +100,7 @@ Inputs that the fit does not measure are written in the file with their source: 
 | jitter_kick_linearity, jitter_held_kvco_ratio | the checks of the ring's sensitivity described under Jitter |
 | jitter_cpu_s | CPU of the jitter decks and their reading |
 | ring_drift_pct_bandB_midM_Tc | the ring's frequency at T against the fit temperature, each code held in the drift round |
+| ring_drift_linear_ppm_per_c_bandB, ring_drift_quadratic_ppm_per_c2_bandB | each band's curve, a and b |
 | ramp_slips, ramp_lock_losses | at ss and ff: cycle slips and losses of lock over the 5 ms ramp, worst of the two channels; not printed when a channel is not locked before its ramp. Per channel beside them (suffix nRATIO), with the code, fine reach, the word's lowest and highest value and whether it reached a limit |
 | ramp_fast_slips, ramp_fast_lock_losses | the same over the 2 ms ramp |
 | frozen_span_low_c, frozen_span_high_c | at ss and ff: the temperatures at which lock is lost with tracking frozen at lock at the fit temperature (frozen_at_c), ramping down and up, narrowest of the two channels; the end of the range where lock holds to it (frozen_span_low_held and frozen_span_high_held per channel) |
@@ -140,6 +141,39 @@ The ramp runs on two channels: 10 + 1/128, and the channel of 9.0 to 12.0 (in st
 `ramp.frozen_span(params, ratio)` locks on the code search's codes at the fit temperature with the tracker frozen from the start, so the word stays parked, and after the same 30000 cycles ramps at the 5 ms ramp's rate (33 °C/ms) from the fit temperature to −40 °C, and in a second run to 125 °C. It gives the temperature of the first loss of lock each way. The fit temperature is an end of the range at ss and ff, so there one direction prints that end.
 
 `ramp.corner_figures(params)` runs all of these at one corner. `make ramp-plot MODEL_RUN=FOLDER` draws doc/temperature_ramp.png from a run folder's `ramp.npz`.
+
+### Ramp at ss and ff
+
+These are model figures on the drawn ring's extraction, from `signoff sim signoff/khatune.toml model --corner ss` and `--corner ff` at commit 444cc4c (run folders build/run/signoff-model-ss and build/run/signoff-model-ff, two decks at a time). The ring's frequency against its own at the fit temperature was held as follows.
+
+| Corner | Code | −40 °C | 27 °C | 125 °C |
+|---|---|---|---|---|
+| ss | band 0 mid 4 (10 + 1/128 at −40 °C) | −3.66% | −2.04% | 0 |
+| ss | band 0 mid 20 (9.0 at −40 °C) | −2.18% | −1.24% | 0 |
+| ss | band 1 mid 32 | −0.47% | −0.14% | 0 |
+| ss | band 2 mid 32 | +0.01% | +0.15% | 0 |
+| ss | band 3 mid 32 | +0.33% | +0.38% | 0 |
+| ff | band 0 mid 32 | 0 | −2.76% | −7.84% |
+| ff | band 1 mid 63 (10.55) | 0 | −3.65% | −9.17% |
+| ff | band 2 mid 47 (10 + 1/128) | 0 | −3.31% | −8.46% |
+| ff | band 3 mid 32 | 0 | −2.98% | −7.78% |
+
+At ss the ring runs faster when hot on band 0 and drifts little on the slower bands, while at ff it slows by 8 to 9% from −40 to 125 °C on every band. Note that at ss the channels from 11.45 to 12.0 are out of reach at −40 °C, so the least fine reach is taken over 9.0 to 11.4 there.
+
+| Figure | ss | ff |
+|---|---|---|
+| channels | 10 + 1/128 (band 0 mid 2 at −40 °C, reach 20.6%), 9.0 (band 0 mid 17, reach 20.2%) | 10 + 1/128 (band 2 mid 47, reach 19.2%), 10.55 (band 1 mid 63, reach 17.3%) |
+| ramp_slips, ramp_lock_losses (5 ms) | 0, 0 | 0, 0 |
+| ramp_fast_slips, ramp_fast_lock_losses (2 ms) | 0, 0 | 0, 0 |
+| fine word used, 5 ms | 0x8000 to 0xb098 (10 + 1/128), 0x8000 to 0xb0c8 (9.0) | 0x17ae to 0x8000 (10 + 1/128), 0x02f0 to 0x8000 (10.55) |
+| word at a limit | never | never |
+| frozen_span_low_c, frozen_span_high_c | 75.0, 125 (frozen at 125 °C; 64.8 on 9.0) | −40, −18.5 (frozen at −40 °C; −13.9 on 10 + 1/128) |
+| drift decks CPU | 58.8 s (drift1 37.6, drift2 21.2) | 32.9 s (drift1) |
+| ramp_cpu_s | 21.0 | 21.9 |
+
+Every ramp holds lock without a slip, at both rates. At ff the word of 10.55 comes down to 0x02f0 at 125 °C, less than two array codes above its lower limit (0x0100), so the fine array's reach is nearly all used on that channel. With tracking frozen, vctrl alone holds lock over about 50 °C at ss and 21 °C at ff from the fit temperature.
+
+The drift round and the ramps added about 90 s of CPU at ss and 65 s at ff to benches of 821 s and 981 s: the decks above, the ramps, and some 11 s of the fit's code searches for the ramp's channels (timed apart, about 5.5 s a search). At tt the drift round runs, and the ramp does not.
 
 ## Jitter
 
