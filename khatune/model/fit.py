@@ -317,6 +317,9 @@ def unfitted_ring(temp, carry_step_s, carry_source, dither_step_s, dither_source
 
 # drift
 
+# drift decks at most, the first included
+DRIFT_ROUNDS = 3
+
 def drift_ratios(periods, temp_fit):
     """{temperature: ring frequency over its frequency at the fit temperature, less one} from held periods."""
     if temp_fit not in periods:
@@ -351,11 +354,11 @@ def with_drift(params, curves):
 
 
 def drift_fit(run, params, simulate):
-    """Drift curves of every band, in two decks. The first holds each band at the code that one of the ramp's
-    channels uses at the fit temperature (mid 32 on a band that none uses); the second holds the codes that the
-    ramp's channels take at its start, on these curves, where they differ. A band's curve comes from the second
-    deck's first code on it in the channels' order, else from the first deck, and every code's own curve is kept
-    for the ramp."""
+    """Drift curves of every band. Deck drift1 holds each band at the code that one of the ramp's channels uses at
+    the fit temperature (mid 32 on a band that none uses). Each later deck holds the codes that the ramp's channels
+    take at its start on the curves so far, where none of them was held yet, and a band's curve then comes from the
+    first such code on it in the channels' order. The rounds end when the channels' codes have all been held, or
+    after DRIFT_ROUNDS decks. Every code's own curve is kept for the ramp."""
     from khatune.model import ramp
 
     temp_fit = float(params["ring"]["temp_fit_c"])
@@ -374,26 +377,33 @@ def drift_fit(run, params, simulate):
             found[code] = drift_curve(list(ratios), list(ratios.values()), temp_fit)
             points[f"band{code[0]}_mid{code[1]}"] = {f"{temp:g}": ratio for temp, ratio in ratios.items()}
 
+    def start_codes():
+        trial = with_drift(params, {mim: found[mim, mid] for mim, mid in sources.items()})
+        return [(codes.mim, codes.mid) for _, codes, _ in ramp.channels(trial, ramp.LOW_C)]
+
     try:
         used = {codes.mim: codes.mid for _, codes, _ in ramp.channels(params, temp_fit)}
-        first = [(mim, used.get(mim, 32)) for mim in BANDS]
-        measure(first, "drift1")
-        sources = dict(first)
-        start = [(codes.mim, codes.mid) for _, codes, _ in
-                 ramp.channels(with_drift(params, {mim: found[mim, mid] for mim, mid in first}), ramp.LOW_C)]
+        sources = {mim: used.get(mim, 32) for mim in BANDS}
+        measure(list(sources.items()), "drift1")
+        start = start_codes()
+        for round_ in range(2, DRIFT_ROUNDS + 2):
+            moved = [code for index, code in enumerate(start) if code not in found and code not in start[:index]]
+            if not moved or round_ > DRIFT_ROUNDS:
+                break
+            measure(moved, f"drift{round_}")
+            for mim, mid in reversed(moved):
+                sources[mim] = mid
+            start = start_codes()
     except (ramp.RampError, ValueError) as error:
         raise FitError(f"drift: {error}") from None
-    moved = [code for index, code in enumerate(start) if code not in found and code not in start[:index]]
-    if moved:
-        measure(moved, "drift2")
-        for mim, mid in reversed(moved):
-            sources[mim] = mid
     ring = params["ring"]
     ring["drift_curve"] = [list(found[mim, sources[mim]]) for mim in BANDS]
     ring["drift_codes"] = {f"band{mim}": f"band{mim}_mid{sources[mim]}" for mim in BANDS}
     ring["drift_code_curves"] = {f"band{mim}_mid{mid}": list(curve) for (mim, mid), curve in found.items()}
     ring["drift_points"] = points
-    ring["drift_source"] = (f"model bench at {run.corner}, decks drift1 and drift2: each code held at array code "
+    # the ramp's own codes, and whether each was held
+    ring["drift_ramp_codes"] = {f"band{mim}_mid{mid}": (mim, mid) in found for mim, mid in start}
+    ring["drift_source"] = (f"model bench at {run.corner}, decks drift1 on: each code held at array code "
                             f"{decks.DRIFT_FINE} and one cell with vctrl at vdd/2 at "
                             f"{', '.join(f'{temp:g}' for temp in decks.DRIFT_TEMPS_C)} C, the whole deck at each "
                             "temperature; a quadratic of relative frequency through the three, in degrees from the "

@@ -74,7 +74,7 @@ The ring's time step at a switch is measured in one transient a band in round 3,
 
 The blocks deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load.
 
-`--reuse` fits again from the runs already in the folder, without ngspice.
+`--reuse` fits again from the runs already in the folder, without ngspice, and names that folder in the file's generator. `make model-params CORNER=ss` writes khatune/model/params_ss.json, and with MODEL_REUSE=1 it fits again from the runs in MODEL_FOLDER.
 
 The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the blocks deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes), a divider delay and the time steps that the caller gives (none when it gives none). Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
 
@@ -172,6 +172,12 @@ At ss the ring runs faster when hot on band 0 and drifts little on the slower ba
 | ramp_cpu_s | 21.0 | 21.9 |
 
 Every ramp holds lock without a slip, at both rates. At ff the word of 10.55 comes down to 0x02f0 at 125 °C, less than two array codes above its lower limit (0x0100), so the fine array's reach is nearly all used on that channel. With tracking frozen, vctrl alone holds lock over about 50 °C at ss and 21 °C at ff from the fit temperature.
+
+At tt (`signoff sim signoff/khatune.toml model --corner tt` at commit dcb9789, run folder build/run/signoff-model-tt) the ring runs 0.7 to 1.5% faster at −40 °C and 1.4 to 2.3% slower at 125 °C than at 27 °C, over the six codes held.
+
+doc/temperature_ramp.png shows the 5 ms ramp at ff. It was drawn from `benches/model.py --corner ff --reuse` at commit 01703ab on a copy of the ff run's block runs (build/run/model-ff-reuse), which prints the same figures, since the plot's phase error became a range over each trace step after the ff run.
+
+The committed parameter files khatune/model/params_tt.json, params_ss.json and params_ff.json are these three runs fitted again from their block runs (`make model-params CORNER=ss MODEL_REUSE=1 MODEL_FOLDER=build/run/signoff-model-ss/spec/model/ss`, and so on), so they hold the drawn ring's extraction and its drift curves. The logic bench gives 0 failures of its 18 cases on the new typical parameters (`make logic`).
 
 The drift round and the ramps added about 90 s of CPU at ss and 65 s at ff to benches of 821 s and 981 s: the decks above, the ramps, and some 11 s of the fit's code searches for the ramp's channels (timed apart, about 5.5 s a search). At tt the drift round runs, and the ramp does not.
 
