@@ -101,10 +101,27 @@ class Analog:
                                      self.dith_weight, self.centre, self.curvature, self.fine_curvature,
                                      self.fine_cubic, self.coupling)
 
-    def drift_ratio(self, mim, temp_c):
-        """Ring frequency at temp_c against the fit temperature's, on band mim."""
+    def code_drift(self, mim, mid):
+        """(linear, quadratic) drift of a coarse code: linear in the mid code between the codes of its band held in
+        the drift round, the nearest held code's beyond them, and the band's curve when none was held."""
+        held = []
+        for key, curve in self.params["ring"].get("drift_code_curves", {}).items():
+            band, code = (int(part) for part in key.removeprefix("band").split("_mid"))
+            if band == mim:
+                held.append((code, curve))
+        if not held:
+            return self.drift[mim].copy()
+        held.sort()
+        mids = [code for code, _ in held]
+        return np.array([np.interp(mid, mids, [curve[term] for _, curve in held]) for term in range(2)])
+
+    def drift_ratio(self, mim, temp_c, mid=None):
+        """Ring frequency at temp_c against the fit temperature's, on band mim (at mid, when given)."""
         self.check_drift([mim], [temp_c])
-        return kernel.drift_ratio(self.drift, int(mim), float(temp_c) - self.scalars[kernel.S_TEMP_FIT])
+        drift = self.drift.copy()
+        if mid is not None:
+            drift[mim] = self.code_drift(mim, mid)
+        return kernel.drift_ratio(drift, int(mim), float(temp_c) - self.scalars[kernel.S_TEMP_FIT])
 
     def check_drift(self, bands, temps):
         away = np.asarray(temps, dtype=float) != self.scalars[kernel.S_TEMP_FIT]

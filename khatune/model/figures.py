@@ -48,7 +48,8 @@ def effective_periods(analog, temp_c=None):
             periods[mim, mid] = [1 / analog.code_frequency(mim, mid, code - 1, 1) for code in codes]
     if temp_c is not None and temp_c != analog.params["ring"]["temp_fit_c"]:
         for mim in analog.params["ring"].get("bands", range(4)):
-            periods[mim] /= analog.drift_ratio(mim, temp_c)
+            for mid in range(64):
+                periods[mim, mid] /= analog.drift_ratio(mim, temp_c, mid)
     return codes, periods
 
 

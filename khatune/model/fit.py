@@ -379,6 +379,7 @@ def drift_fit(run, params, simulate):
 
     def start_codes():
         trial = with_drift(params, {mim: found[mim, mid] for mim, mid in sources.items()})
+        trial["ring"]["drift_code_curves"] = {f"band{mim}_mid{mid}": list(curve) for (mim, mid), curve in found.items()}
         return [(codes.mim, codes.mid) for _, codes, _ in ramp.channels(trial, ramp.LOW_C)]
 
     try:

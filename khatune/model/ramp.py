@@ -278,11 +278,9 @@ def closed_loop(params, ratio, codes, temps, freeze_from=None):
     moduli = mash.divider_moduli(n_int, fraction, len(temps)) + 8
     record = np.zeros((len(temps), RECORD_SIZE))
 
-    # a code held in the drift round runs on its own curve
+    # the code runs on its own curve, as the code search placed it
     drift = analog.drift.copy()
-    own = params["ring"].get("drift_code_curves", {}).get(f"band{codes.mim}_mid{codes.mid}")
-    if own is not None:
-        drift[codes.mim] = own
+    drift[codes.mim] = analog.code_drift(codes.mim, codes.mid)
     track = track_state()
     track_step(track, 1, PARK, 0, 0, INTERVAL_LOG2, 0, 0)
     _loop(analog.state, codes.mim, codes.mid, moduli, temps, len(temps) if freeze_from is None else freeze_from,

@@ -57,7 +57,7 @@ The fit runs three rounds of decks.
 | 1 | each band at mid 32, array code 128 and one cell, held 42, 56, 70 and 86 ns from its operating point on bands 0 to 3 (four divider counts and more at ss); the pump, detector and filter deck | the period that sets each band's time steps, and the ratio of the settled period to the period over the holds' edges |
 | 2 | each band's holds | base, mid and fine weights, cell weight, curvature, vctrl gain |
 | 3 | on the fastest and slowest bands in use, at the mid code that puts array code 127 nearest 10 + 1/128 (1.000781 GHz) | array and cell steps at codes the fit did not use, the code 1 step again on a shifted grid, the time steps at a carry and a cell switch, the divider's delay |
-| 4 | every band at −40, 27 and 125 °C, then the ramp's codes at −40 °C where they differ (see Temperature ramp) | each band's drift curve |
+| 4 | every band at −40, 27 and 125 °C, then the ramp's codes at −40 °C where they differ, up to three decks (see Temperature ramp) | each band's drift curve |
 
 The bands in use are those that the band search takes for some channel from 9.0 to 12.0 in the first fit: the band whose centre lies nearest the target in ratio, moved one band when the target lies beyond the nearer end of that band's mid codes. At tt they are bands 1 and 2, checked at mid 41 and mid 0.
 
@@ -114,7 +114,7 @@ A spur is a local maximum 6 dB over the median of 64 bins either side. When no b
 
 ### Drift
 
-The fit's fourth round holds the ring at −40, 27 and 125 °C with the whole ring deck at each temperature (ring, bias block, divider, output buffer and code-line drivers, by `option temp` before each transient), at the corner's process, supply and passives. Each code is held at array code 127 with one cell on and vctrl at vdd/2, from its own operating point, over two periods after the first two at period / 40, as the coarse holds are. Its frequency against the one at the fit temperature (tt 27, ss 125, ff −40 °C) gives the quadratic through the three points, 1 + a·ΔT + b·ΔT² with ΔT the temperature less the fit's, which the model applies to every code of that band. Deck drift1 holds every band, at the code that one of the ramp's channels uses at the fit temperature or at mid 32 on a band that none uses. Deck drift2 then holds the codes that the ramp's channels take at −40 °C on those curves, where they differ from drift1's. A band's curve comes from drift2's first code on it (10 + 1/128 first), else from drift1's, and every code held keeps its own curve, which the ramp uses when it runs on that code. Every other block of the model stays at the corner's temperature.
+The fit's fourth round holds the ring at −40, 27 and 125 °C with the whole ring deck at each temperature (ring, bias block, divider, output buffer and code-line drivers, by `option temp` before each transient), at the corner's process, supply and passives. Each code is held at array code 127 with one cell on and vctrl at vdd/2, from its own operating point, over two periods after the first two at period / 40, as the coarse holds are. Its frequency against the one at the fit temperature (tt 27, ss 125, ff −40 °C) gives the quadratic through the three points, 1 + a·ΔT + b·ΔT² with ΔT the temperature less the fit's, which the model applies to every code of that band. Deck drift1 holds every band, at the code that one of the ramp's channels uses at the fit temperature or at mid 32 on a band that none uses. Each later deck holds the codes that the ramp's channels take at −40 °C on the curves so far, where they have not been held yet, and a band's curve then comes from the first such code on it (10 + 1/128 first). The decks end when the channels' codes at −40 °C have all been held, or after three decks in all, and the parameter file says in `drift_ramp_codes` whether each was held. Every code held keeps its own curve, which the ramp uses when it runs on that code. Every other block of the model stays at the corner's temperature.
 
 The parameter file gives the band curves (`drift_curve`, one row a band), the code behind each (`drift_codes`), every code's curve (`drift_code_curves`) and the relative frequencies held (`drift_points`).
 
