@@ -71,7 +71,7 @@ def check(params):
             raise ParamsError(f"ring {key} is not an array of shape {shape}, finite on bands {bands}")
         if not np.all(np.isnan(value[unset])):
             raise ParamsError(f"ring {key} holds values for bands {unset}, which the fit does not name")
-    # the drift curve is measured on the bands that the ramp uses alone
+    # a band without a measured drift curve is null
     try:
         curve = np.asarray([[np.nan, np.nan] if row is None else row for row in ring["drift_curve"]], dtype=float)
     except (TypeError, ValueError):

@@ -633,3 +633,7 @@ The first model bench at ss on the drawn ring stopped in the drift round, becaus
 ### Logic bench away from its corner's temperature
 
 The model took 27 °C when no temperature was given, which did not matter while the drift was zero. With the drift curves, the logic bench would have run the ss and ff rings at 27 °C instead of their corners' 125 and −40 °C. The model now runs at the fit's temperature unless it is given another.
+
+### Code search and ramp on different curves
+
+With one curve a band in the code search and each held code's own curve in the ramp, the second run at ss put 9.0 on band 0 mid 17 from the band's curve (−3.84% at −40 °C, held at mid 2), while mid 17 itself drifts −2.48%. The ring then ran 1.4% faster than the search had placed it, vctrl could not pull it in with the word parked, and the channel never locked before its ramp (14120 slips counted). The band's drift changes by some 0.1% a mid code at ss, so the search and the ramp now both take a code's curve linearly in the mid code between the held codes of its band, and the drift decks repeat until the ramp's codes have all been held.

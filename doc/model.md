@@ -114,7 +114,7 @@ A spur is a local maximum 6 dB over the median of 64 bins either side. When no b
 
 ### Drift
 
-The fit's fourth round holds the ring at −40, 27 and 125 °C with the whole ring deck at each temperature (ring, bias block, divider, output buffer and code-line drivers, by `option temp` before each transient), at the corner's process, supply and passives. Each code is held at array code 127 with one cell on and vctrl at vdd/2, from its own operating point, over two periods after the first two at period / 40, as the coarse holds are. Its frequency against the one at the fit temperature (tt 27, ss 125, ff −40 °C) gives the quadratic through the three points, 1 + a·ΔT + b·ΔT² with ΔT the temperature less the fit's, which the model applies to every code of that band. Deck drift1 holds every band, at the code that one of the ramp's channels uses at the fit temperature or at mid 32 on a band that none uses. Each later deck holds the codes that the ramp's channels take at −40 °C on the curves so far, where they have not been held yet, and a band's curve then comes from the first such code on it (10 + 1/128 first). The decks end when the channels' codes at −40 °C have all been held, or after three decks in all, and the parameter file says in `drift_ramp_codes` whether each was held. Every code held keeps its own curve, which the ramp uses when it runs on that code. Every other block of the model stays at the corner's temperature.
+The fit's fourth round holds the ring at −40, 27 and 125 °C with the whole ring deck at each temperature (ring, bias block, divider, output buffer and code-line drivers, by `option temp` before each transient), at the corner's process, supply and passives. Each code is held at array code 127 with one cell on and vctrl at vdd/2, from its own operating point, over two periods after the first two at period / 40, as the coarse holds are. Its frequency against the one at the fit temperature (tt 27, ss 125, ff −40 °C) gives the quadratic through the three points, 1 + a·ΔT + b·ΔT² with ΔT the temperature less the fit's, which the model applies to every code of that band. Deck drift1 holds every band, at the code that one of the ramp's channels uses at the fit temperature or at mid 32 on a band that none uses. Each later deck holds the codes that the ramp's channels take at −40 °C on the curves so far, where they have not been held yet, and a band's curve then comes from the first such code on it (10 + 1/128 first). The decks end when the channels' codes at −40 °C have all been held, or after three decks in all, and the parameter file says in `drift_ramp_codes` whether each was held. Every code held keeps its own curve. Away from the fit temperature, the code search and the ramp take a code's curve linearly in the mid code between the held codes of its band, and the nearest held code's beyond them. Every other block of the model stays at the corner's temperature.
 
 The parameter file gives the band curves (`drift_curve`, one row a band), the code behind each (`drift_codes`), every code's curve (`drift_code_curves`) and the relative frequencies held (`drift_points`).
 
@@ -144,12 +144,15 @@ The ramp runs on two channels: 10 + 1/128, and the channel of 9.0 to 12.0 (in st
 
 ### Ramp at ss and ff
 
-These are model figures on the drawn ring's extraction, from `signoff sim signoff/khatune.toml model --corner ss` and `--corner ff` at commit 444cc4c (run folders build/run/signoff-model-ss and build/run/signoff-model-ff, two decks at a time). The ring's frequency against its own at the fit temperature was held as follows.
+These are model figures on the drawn ring's extraction, from `signoff sim signoff/khatune.toml model --corner ss` at commit 9241373 (run folder build/run/signoff-model-ss3) and `--corner ff` at commit 444cc4c (build/run/signoff-model-ff), two decks at a time. The ff run predates the drift of a code taken between held codes, which changes nothing at ff, where every code that the ramp uses was held. `benches/model.py --corner ff --reuse` at commit 9241373 on a copy of the ff run's block runs (build/run/model-ff-reuse2) prints the same ramp and frozen figures. The ring's frequency against its own at the fit temperature was held as follows.
 
 | Corner | Code | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|---|
-| ss | band 0 mid 4 (10 + 1/128 at −40 °C) | −3.66% | −2.04% | 0 |
-| ss | band 0 mid 20 (9.0 at −40 °C) | −2.18% | −1.24% | 0 |
+| ss | band 0 mid 2 (10 + 1/128 at −40 °C) | −3.84% | −2.14% | 0 |
+| ss | band 0 mid 4 | −3.66% | −2.04% | 0 |
+| ss | band 0 mid 19 (9.0 at −40 °C) | −2.28% | −1.29% | 0 |
+| ss | band 0 mid 20 | −2.18% | −1.24% | 0 |
+| ss | band 0 mid 23 (9.0 at 125 °C) | −1.86% | −1.07% | 0 |
 | ss | band 1 mid 32 | −0.47% | −0.14% | 0 |
 | ss | band 2 mid 32 | +0.01% | +0.15% | 0 |
 | ss | band 3 mid 32 | +0.33% | +0.38% | 0 |
@@ -158,28 +161,28 @@ These are model figures on the drawn ring's extraction, from `signoff sim signof
 | ff | band 2 mid 47 (10 + 1/128) | 0 | −3.31% | −8.46% |
 | ff | band 3 mid 32 | 0 | −2.98% | −7.78% |
 
-At ss the ring runs faster when hot on band 0 and drifts little on the slower bands, while at ff it slows by 8 to 9% from −40 to 125 °C on every band. Note that at ss the channels from 11.45 to 12.0 are out of reach at −40 °C, so the least fine reach is taken over 9.0 to 11.4 there.
+At ss the ring runs faster when hot on band 0 and drifts little on the slower bands, while at ff it slows by 8 to 9% from −40 to 125 °C on every band. The drift on band 0 at ss changes by some 0.1% a mid code, so a code between held ones takes its drift linearly in the mid code (see Drift). At ss the ramp's codes at −40 °C were held in the third drift deck. Note that at ss the channels from 11.45 to 12.0 are out of reach at −40 °C, so the least fine reach is taken over 9.0 to 11.4 there.
 
 | Figure | ss | ff |
 |---|---|---|
-| channels | 10 + 1/128 (band 0 mid 2 at −40 °C, reach 20.6%), 9.0 (band 0 mid 17, reach 20.2%) | 10 + 1/128 (band 2 mid 47, reach 19.2%), 10.55 (band 1 mid 63, reach 17.3%) |
+| channels | 10 + 1/128 (band 0 mid 2 at −40 °C, reach 20.6%), 9.0 (band 0 mid 19, reach 20.1%) | 10 + 1/128 (band 2 mid 47, reach 19.2%), 10.55 (band 1 mid 63, reach 17.3%) |
 | ramp_slips, ramp_lock_losses (5 ms) | 0, 0 | 0, 0 |
 | ramp_fast_slips, ramp_fast_lock_losses (2 ms) | 0, 0 | 0, 0 |
-| fine word used, 5 ms | 0x8000 to 0xb098 (10 + 1/128), 0x8000 to 0xb0c8 (9.0) | 0x17ae to 0x8000 (10 + 1/128), 0x02f0 to 0x8000 (10.55) |
+| fine word used, 5 ms | 0x7ed5 to 0xb0a3 (10 + 1/128), 0x8000 to 0x9e29 (9.0) | 0x17ae to 0x8000 (10 + 1/128), 0x02f0 to 0x8000 (10.55) |
 | word at a limit | never | never |
-| frozen_span_low_c, frozen_span_high_c | 75.0, 125 (frozen at 125 °C; 64.8 on 9.0) | −40, −18.5 (frozen at −40 °C; −13.9 on 10 + 1/128) |
-| drift decks CPU | 58.8 s (drift1 37.6, drift2 21.2) | 32.9 s (drift1) |
-| ramp_cpu_s | 21.0 | 21.9 |
+| frozen_span_low_c, frozen_span_high_c | 71.3, 125 (frozen at 125 °C; 64.8 on 9.0) | −40, −18.5 (frozen at −40 °C; −13.9 on 10 + 1/128) |
+| drift decks CPU | 87.4 s (drift1 46.2, drift2 21.3, drift3 19.9) | 32.9 s (drift1) |
+| ramp_cpu_s | 20.1 | 21.9 |
 
-Every ramp holds lock without a slip, at both rates. At ff the word of 10.55 comes down to 0x02f0 at 125 °C, less than two array codes above its lower limit (0x0100), so the fine array's reach is nearly all used on that channel. With tracking frozen, vctrl alone holds lock over about 50 °C at ss and 21 °C at ff from the fit temperature.
+Every ramp holds lock without a slip, at both rates. At ff the word of 10.55 comes down to 0x02f0 at 125 °C, less than two array codes above its lower limit (0x0100), so the fine array's reach is nearly all used on that channel. With tracking frozen, vctrl alone holds lock over about 54 °C at ss and 21 °C at ff from the fit temperature.
 
-At tt (`signoff sim signoff/khatune.toml model --corner tt` at commit dcb9789, run folder build/run/signoff-model-tt) the ring runs 0.7 to 1.5% faster at −40 °C and 1.4 to 2.3% slower at 125 °C than at 27 °C, over the six codes held.
+At tt (`signoff sim signoff/khatune.toml model --corner tt` at commit 9241373, run folder build/run/signoff-model-tt3) the ring runs 0.6 to 1.5% faster at −40 °C and 1.4 to 2.3% slower at 125 °C than at 27 °C, over the eight codes held in three decks (100.0 s of CPU), and the ramp's codes at −40 °C (band 1 mid 17 and mid 33) were held in the third.
 
-doc/temperature_ramp.png shows the 5 ms ramp at ff. It was drawn from `benches/model.py --corner ff --reuse` at commit 01703ab on a copy of the ff run's block runs (build/run/model-ff-reuse), which prints the same figures, since the plot's phase error became a range over each trace step after the ff run.
+doc/temperature_ramp.png shows the 5 ms ramp at ff, drawn from the reuse run above (build/run/model-ff-reuse2), since the plot's phase error became a range over each trace step after the ff run.
 
-The committed parameter files khatune/model/params_tt.json, params_ss.json and params_ff.json are these three runs fitted again from their block runs (`make model-params CORNER=ss MODEL_REUSE=1 MODEL_FOLDER=build/run/signoff-model-ss/spec/model/ss`, and so on), so they hold the drawn ring's extraction and its drift curves. The logic bench gives 0 failures of its 18 cases on the new typical parameters (`make logic`).
+The committed parameter files khatune/model/params_tt.json, params_ss.json and params_ff.json are the ss, ff and tt runs above fitted again from their block runs (`make model-params CORNER=ss MODEL_REUSE=1 MODEL_FOLDER=build/run/signoff-model-ss3/spec/model/ss`, and so on), so they hold the drawn ring's extraction and its drift curves. The logic bench gives 0 failures of its 18 cases on the new typical parameters (`make logic`).
 
-The drift round and the ramps added about 90 s of CPU at ss and 65 s at ff to benches of 821 s and 981 s: the decks above, the ramps, and some 11 s of the fit's code searches for the ramp's channels (timed apart, about 5.5 s a search). At tt the drift round runs, and the ramp does not.
+The drift round and the ramps added about 130 s of CPU at ss and 65 s at ff to benches of 960 s and 981 s: the decks above, the ramps, and the fit's code searches for the ramp's channels (about 6 s each, four at ss and two at ff, timed apart). At tt the drift round runs, and the ramp does not.
 
 ## Jitter
 
