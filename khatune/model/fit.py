@@ -1,6 +1,7 @@
 """Fit the model's parameters to block measurements at one corner."""
 
 import argparse
+import copy
 import os
 import sys
 import time
@@ -308,10 +309,108 @@ def blocks_fit(folder, log, vdd):
 
 def unfitted_ring(temp, carry_step_s, carry_source, dither_step_s, dither_source):
     """Ring inputs that the holds do not give: the control range, the drift and the time steps at switches."""
-    return {"vctrl_span_v": 0.45, "temp_fit_c": temp, "drift_per_c": 0.0,
-            "drift_source": "not fitted: ring drift against temperature needs the ring at -40, 27 and 125 C",
+    return {"vctrl_span_v": 0.45, "temp_fit_c": temp, "drift_curve": [None] * 4,
+            "drift_source": "not measured",
             "carry_step_s": carry_step_s, "carry_source": carry_source,
             "dither_toggle_step_s": dither_step_s, "dither_toggle_source": dither_source}
+
+
+# drift
+
+# drift decks at most, the first included
+DRIFT_ROUNDS = 3
+
+def drift_ratios(periods, temp_fit):
+    """{temperature: ring frequency over its frequency at the fit temperature, less one} from held periods."""
+    if temp_fit not in periods:
+        raise FitError(f"no drift hold at the fit temperature {temp_fit:g} C")
+    return {temp: periods[temp_fit] / period - 1 for temp, period in periods.items()}
+
+
+def drift_curve(temps, ratios, temp_fit):
+    """(linear, quadratic) coefficients of the quadratic through three (temperature, relative frequency) points,
+    in degrees from the fit temperature, which must be one of them."""
+    try:
+        temps = np.asarray(temps, dtype=float)
+        ratios = np.asarray(ratios, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError("drift points are not numbers") from None
+    if temps.shape != (3,) or ratios.shape != (3,) or not np.all(np.isfinite(temps) & np.isfinite(ratios)):
+        raise FitError(f"a drift curve needs three finite points, not {temps.tolist()} and {ratios.tolist()}")
+    if len(set(temps.tolist())) != 3 or temp_fit not in temps.tolist():
+        raise FitError(f"drift temperatures {temps.tolist()} are not three distinct ones with {temp_fit:g} C")
+    away = temps - temp_fit
+    constant, linear, quadratic = np.linalg.solve(np.vander(away, 3, increasing=True), ratios)
+    if abs(constant) > 1e-9:
+        raise FitError(f"the drift at the fit temperature is {constant:g}, not zero")
+    return float(linear), float(quadratic)
+
+
+def with_drift(params, curves):
+    """A copy of params with the drift curves {mim: (linear, quadratic)}."""
+    other = Params(copy.deepcopy(params))
+    other["ring"]["drift_curve"] = [list(curves[mim]) if mim in curves else None for mim in BANDS]
+    return other
+
+
+def drift_fit(run, params, simulate):
+    """Drift curves of every band. Deck drift1 holds each band at the code that one of the ramp's channels uses at
+    the fit temperature (mid 32 on a band that none uses). Each later deck holds the codes that the ramp's channels
+    take at its start on the curves so far, where none of them was held yet, and a band's curve then comes from the
+    first such code on it in the channels' order. The rounds end when the channels' codes have all been held, or
+    after DRIFT_ROUNDS decks. Every code's own curve is kept for the ramp."""
+    from khatune.model import ramp
+
+    temp_fit = float(params["ring"]["temp_fit_c"])
+    if temp_fit not in decks.DRIFT_TEMPS_C:
+        raise FitError(f"the fit temperature {temp_fit:g} C is not one of the drift temperatures")
+    vmid = run.vdd / 2
+    found, points = {}, {}
+
+    def measure(codes, name):
+        analog = Analog(params)
+        periods = {(mim, mid): 1 / analog.code_frequency(mim, mid, decks.DRIFT_FINE, 1) for mim, mid in codes}
+        holds = decks.drift_holds(codes, vmid)
+        simulate({name: decks.drift_deck(run, holds, periods, name)})
+        for code, held in decks.drift_periods(run.folder, name, holds, periods, run.vdd).items():
+            ratios = drift_ratios(held, temp_fit)
+            found[code] = drift_curve(list(ratios), list(ratios.values()), temp_fit)
+            points[f"band{code[0]}_mid{code[1]}"] = {f"{temp:g}": ratio for temp, ratio in ratios.items()}
+
+    def start_codes():
+        trial = with_drift(params, {mim: found[mim, mid] for mim, mid in sources.items()})
+        trial["ring"]["drift_code_curves"] = {f"band{mim}_mid{mid}": list(curve) for (mim, mid), curve in found.items()}
+        return [(codes.mim, codes.mid) for _, codes, _ in ramp.channels(trial, ramp.LOW_C)]
+
+    try:
+        used = {codes.mim: codes.mid for _, codes, _ in ramp.channels(params, temp_fit)}
+        sources = {mim: used.get(mim, 32) for mim in BANDS}
+        measure(list(sources.items()), "drift1")
+        start = start_codes()
+        for round_ in range(2, DRIFT_ROUNDS + 2):
+            moved = [code for index, code in enumerate(start) if code not in found and code not in start[:index]]
+            if not moved or round_ > DRIFT_ROUNDS:
+                break
+            measure(moved, f"drift{round_}")
+            for mim, mid in reversed(moved):
+                sources[mim] = mid
+            start = start_codes()
+    except (ramp.RampError, ValueError) as error:
+        raise FitError(f"drift: {error}") from None
+    ring = params["ring"]
+    ring["drift_curve"] = [list(found[mim, sources[mim]]) for mim in BANDS]
+    ring["drift_codes"] = {f"band{mim}": f"band{mim}_mid{sources[mim]}" for mim in BANDS}
+    ring["drift_code_curves"] = {f"band{mim}_mid{mid}": list(curve) for (mim, mid), curve in found.items()}
+    ring["drift_points"] = points
+    # the ramp's own codes, and whether each was held
+    ring["drift_ramp_codes"] = {f"band{mim}_mid{mid}": (mim, mid) in found for mim, mid in start}
+    ring["drift_source"] = (f"model bench at {run.corner}, decks drift1 on: each code held at array code "
+                            f"{decks.DRIFT_FINE} and one cell with vctrl at vdd/2 at "
+                            f"{', '.join(f'{temp:g}' for temp in decks.DRIFT_TEMPS_C)} C, the whole deck at each "
+                            "temperature; a quadratic of relative frequency through the three, in degrees from the "
+                            "fit temperature, taken for the whole band from the code in drift_codes and for a code "
+                            "of drift_code_curves by the ramp")
+    return params
 
 
 # one band
@@ -429,7 +528,7 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     from the centre's period; then the checks and time steps at the codes in use that the first fit gives.
     """
     began = time.time()
-    run = decks.setup(corner, folder)
+    run = decks.setup(corner, folder, write=not reuse)
     if not decks.ring_has_dither():
         raise FitError("the ring has no dither port")
     vmid = run.vdd / 2
@@ -506,6 +605,12 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     params["checks"] = {"ring": ring_checks, **blocks["checks"], "steps": step_figures,
                         "step_repeats": repeats, "time_steps": steps,
                         "divider_delay_spread_s": float(np.ptp(delays))}
+    drift_fit(run, params, simulate)
+    print(f"drift round: {time.time() - began:.0f} s wall", file=log)
+    if reuse:
+        params["generator"] = (f"python3 -m khatune.model.fit --corner {run.corner} --folder "
+                               f"{os.path.relpath(run.folder, decks.ROOT)} --reuse (do not edit), from the block runs "
+                               "already in that folder")
     params["run"] = {"folder": os.path.relpath(run.folder, decks.ROOT), "wall_s": time.time() - began,
                      "deck_cpu_s": cpu}
     return params

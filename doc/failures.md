@@ -655,3 +655,17 @@ At ss devices, 125 C and 1.71 V with low passives the bias block gives the pump 
 ### Filter hold at ss and -40 C
 
 At ss devices, 1.71 V and -40 C with high passives, C1 comes within 10 mV of half the supply 5.56 us after hold rises and vctrl after 5.42 us, while the sequencer starts its first band count after a 5 us wait (schematic). A copy of lpf_hold that also prints the levels at the end of the wait gives 5.58 and 5.46 us at the ss corner, so the miss is not the crossing's own. Connecting the empty 25 pF of C1 pulls vmid down to 23 mV at this crossing, and the slow part is the bias ladder recharging vmid, whose high-resistance corner sets the time with the ss switches. The crossing of ff devices with high passives gives 4.80 us. At the end of the wait vmid is still 8.0 mV below half the supply and vctrl 4.9 mV below vmid, so vctrl sits about 13 mV low. At the plan's gain of 2.5 %/V that moves the ring by about 0.03 %, well inside the 0.2 % of a band count. The wait can't simply grow, because the slowest path to the lock flag already takes 99.5 us of the 100 us. Either the hold charges C1 from a lower-impedance copy of vmid, or the figure is set from what the band count needs (80 mV of vctrl moves the ring by a count's 0.2 %), which the deck does not print.
+
+## Temperature ramp
+
+### Two ramp channels on one band
+
+The first model bench at ss on the drawn ring stopped in the drift round, because both of the ramp's channels took band 0 at −40 °C (mid 4 and mid 20) and the round allowed one code a band. The band's drift differs between those codes (−3.66% and −2.18% at −40 °C against 125 °C), so one curve for both would have run one channel on the other's drift. Every code held now keeps its own curve, which the ramp uses on that code, and the band's curve comes from the first channel's code.
+
+### Logic bench away from its corner's temperature
+
+The model took 27 °C when no temperature was given, which did not matter while the drift was zero. With the drift curves, the logic bench would have run the ss and ff rings at 27 °C instead of their corners' 125 and −40 °C. The model now runs at the fit's temperature unless it is given another.
+
+### Code search and ramp on different curves
+
+With one curve a band in the code search and each held code's own curve in the ramp, the second run at ss put 9.0 on band 0 mid 17 from the band's curve (−3.84% at −40 °C, held at mid 2), while mid 17 itself drifts −2.48%. The ring then ran 1.4% faster than the search had placed it, vctrl could not pull it in with the word parked, and the channel never locked before its ramp (14120 slips counted). The band's drift changes by some 0.1% a mid code at ss, so the search and the ramp now both take a code's curve linearly in the mid code between the held codes of its band, and the drift decks repeat until the ramp's codes have all been held.

@@ -13,10 +13,11 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 | pump | measured up and dn currents against the filter input voltage, zero at the rail that each cannot source beyond |
 | filter | R1, C1, C2, R3, C3 fitted to the AC response of the filter subcircuit; hold connects C1 and vctrl to vmid through estimated resistances |
 | window comparator | vc1 against the bias ladder's vwin_hi and vwin_lo with 10.4 mV hysteresis |
+| temperature | the ring's frequency times its band's drift curve, a quadratic through the ring held at −40, 27 and 125 °C; every other block stays at the corner's temperature |
 
 ## Interface
 
-`Analog(params, temp_c=27.0)` holds the state. `load_params(path)` reads a parameter file written by the fit.
+`Analog(params, temp_c=None)` holds the state, at the fit's temperature by default. `load_params(path)` reads a parameter file written by the fit.
 
 `Analog.cycle(mim, mid, fine, dith, p, hold=False, pfd_enable=True, divider_reset=False)` advances one reference period, from one reference rising edge to the next. Note that p takes effect at the falling reference edge in the middle of the call, where the modulus register changes, and the divider latches it at its own end of count. Every other input acts from the start of the call.
 
@@ -39,7 +40,7 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 | frequency_hz | ring frequency at the end of the cycle |
 | phase_error_s | divider edge within half a period of this cycle's reference edge, minus that edge (nan when none); positive when the divider lags |
 
-`Analog.temp_c` may be changed between calls. The ring's drift against temperature is not fitted yet, so it has no effect.
+`Analog.temp_c` may be changed between calls, and `Analog.run(codes, temps)` takes one temperature a cycle. The ring's frequency is multiplied by its band's drift curve, 1 + a·ΔT + b·ΔT², ΔT being the temperature less the fit's. A band without a curve runs at the fit temperature alone, and `Analog.run` raises an error otherwise.
 
 `figures.phase_step_response(params, ratio, moduli, start_error_s, codes=None, vctrl=None, vc1=None, temp_c=None)` returns the phase error in seconds of each reference cycle. The run starts with the first divider edge start_error_s after a reference edge (within half a period either way), uses the divider moduli given for each reference cycle (8 to 15) and dithers the fine word with the fine modulator's twin. By default the codes are the channel's (`figures.channel_codes`), with vctrl and vc1 at vmid.
 
@@ -56,6 +57,7 @@ The fit runs three rounds of decks.
 | 1 | each band at mid 32, array code 128 and one cell, held 42, 56, 70 and 86 ns from its operating point on bands 0 to 3 (four divider counts and more at ss); the pump, detector and filter deck | the period that sets each band's time steps, and the ratio of the settled period to the period over the holds' edges |
 | 2 | each band's holds | base, mid and fine weights, cell weight, curvature, vctrl gain |
 | 3 | on the fastest and slowest bands in use, at the mid code that puts array code 127 nearest 10 + 1/128 (1.000781 GHz) | array and cell steps at codes the fit did not use, the code 1 step again on a shifted grid, the time steps at a carry and a cell switch, the divider's delay |
+| 4 | every band at −40, 27 and 125 °C, then the ramp's codes at −40 °C where they differ, up to three decks (see Temperature ramp) | each band's drift curve |
 
 The bands in use are those that the band search takes for some channel from 9.0 to 12.0 in the first fit: the band whose centre lies nearest the target in ratio, moved one band when the target lies beyond the nearer end of that band's mid codes. At tt they are bands 1 and 2, checked at mid 41 and mid 0.
 
@@ -72,7 +74,7 @@ The ring's time step at a switch is measured in one transient a band in round 3,
 
 The blocks deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load.
 
-`--reuse` fits again from the runs already in the folder, without ngspice.
+`--reuse` fits again from the runs already in the folder, without ngspice, and names that folder in the file's generator. `make model-params CORNER=ss` writes khatune/model/params_ss.json, and with MODEL_REUSE=1 it fits again from the runs in MODEL_FOLDER.
 
 The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the blocks deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes), a divider delay and the time steps that the caller gives (none when it gives none). Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
 
@@ -97,10 +99,90 @@ Inputs that the fit does not measure are written in the file with their source: 
 | jitter_ring_ps, jitter_pump_ps, jitter_filter_ps, jitter_bias_ps, jitter_reference_ps, jitter_mash_ps, jitter_dither_ps | each source's share, at the output after the loop |
 | jitter_kick_linearity, jitter_held_kvco_ratio | the checks of the ring's sensitivity described under Jitter |
 | jitter_cpu_s | CPU of the jitter decks and their reading |
+| ring_drift_pct_bandB_midM_Tc | the ring's frequency at T against the fit temperature, each code held in the drift round |
+| ring_drift_linear_ppm_per_c_bandB, ring_drift_quadratic_ppm_per_c2_bandB | each band's curve, a and b |
+| ramp_slips, ramp_lock_losses | at ss and ff: cycle slips and losses of lock over the 5 ms ramp, worst of the two channels; not printed when a channel is not locked before its ramp. Per channel beside them (suffix nRATIO), with the code, fine reach, the word's lowest and highest value and whether it reached a limit |
+| ramp_fast_slips, ramp_fast_lock_losses | the same over the 2 ms ramp |
+| frozen_span_low_c, frozen_span_high_c | at ss and ff: the temperatures at which lock is lost with tracking frozen at lock at the fit temperature (frozen_at_c), ramping down and up, narrowest of the two channels; the end of the range where lock holds to it (frozen_span_low_held and frozen_span_high_held per channel) |
+| ramp_cpu_s | CPU of the ramps and frozen runs |
 
 Where no code of the ring reaches a channel of a figure's set at vmid, that figure is not printed, so its row fails at that corner. The per-channel bandwidths that can be computed are still printed, with channels_out_of_reach giving the count.
 
 A spur is a local maximum 6 dB over the median of 64 bins either side. When no bin qualifies, the largest bin is printed and spur_is_line is 0.
+
+## Temperature ramp
+
+### Drift
+
+The fit's fourth round holds the ring at −40, 27 and 125 °C with the whole ring deck at each temperature (ring, bias block, divider, output buffer and code-line drivers, by `option temp` before each transient), at the corner's process, supply and passives. Each code is held at array code 127 with one cell on and vctrl at vdd/2, from its own operating point, over two periods after the first two at period / 40, as the coarse holds are. Its frequency against the one at the fit temperature (tt 27, ss 125, ff −40 °C) gives the quadratic through the three points, 1 + a·ΔT + b·ΔT² with ΔT the temperature less the fit's, which the model applies to every code of that band. Deck drift1 holds every band, at the code that one of the ramp's channels uses at the fit temperature or at mid 32 on a band that none uses. Each later deck holds the codes that the ramp's channels take at −40 °C on the curves so far, where they have not been held yet, and a band's curve then comes from the first such code on it (10 + 1/128 first). The decks end when the channels' codes at −40 °C have all been held, or after three decks in all, and the parameter file says in `drift_ramp_codes` whether each was held. Every code held keeps its own curve. Away from the fit temperature, the code search and the ramp take a code's curve linearly in the mid code between the held codes of its band, and the nearest held code's beyond them. Every other block of the model stays at the corner's temperature.
+
+The parameter file gives the band curves (`drift_curve`, one row a band), the code behind each (`drift_codes`), every code's curve (`drift_code_curves`) and the relative frequencies held (`drift_points`).
+
+### Ramp
+
+`ramp.run(params, ratio, each_way_s=5e-3, low_c=-40.0, high_c=125.0, codes=None)` closes the loop on the channel with vctrl and vc1 at vmid, on the coarse code that the model's code search gives at −40 °C (`figures.channel_codes` with `temp_c`), with the word loaded from the park register's reset value (0x8000). The run holds −40 °C for 30000 reference cycles, then ramps linearly to 125 °C in each_way_s and back in each_way_s, one temperature a reference cycle. It returns the slips, the losses of lock, the word's range and whether it reached its limits over the ramp, with the record of every cycle.
+
+Each reference cycle runs the kernel and then the logic around it as the RTL does:
+
+| Part | Model |
+|---|---|
+| wide, hi, lo | from the kernel, through the two-flop synchroniser |
+| lock detector | twin of lockdet (512 clean cycles, 4 wide in 16 for a loss), enabled 400 cycles after the loop closes, as the sequencer's settle |
+| tracker | twin of track, interval_log2 at its reset value of 2, enabled the cycle after the first lock flag as the sequencer does, and frozen on request |
+| fine word | the word's falling-edge copy, whose high byte less one is the array code, and the fine modulator's twin on the copy's last value for the cells |
+| divider | moduli from the divider modulator's twin |
+
+A kernel row holds the array code and cells registered at that cycle's falling edge, as in the model's other runs, so the array moves half a reference period earlier than in the logic. Both twins are held equal to the RTL cycle for cycle by a test that runs Icarus on 60000 cycles of random load, park, enable, freeze, interval, hi, lo, detector enable, clear and wide, with a fixed seed, reaching both word limits, a lock and its loss.
+
+A cycle slip is a whole reference period gained or lost between the divider and reference edges. The divider's k-th edge, in reference periods from the start, less k, gives the phase record, and each move of a whole period from the level of the last slip (the last cycle before the ramp at first) counts one slip. A loss of lock is a pulse of lockdet's lost output, which marks a loss after a lock flag.
+
+The ramp runs on two channels: 10 + 1/128, and the channel of 9.0 to 12.0 (in steps of 0.05) whose coarse code at −40 °C has the least fine reach. The reach is the model's frequency at effective fine code 1 less that at code 253, over that at code 128, on the coarse code that the code search gives at −40 °C. Channels that no code reaches at −40 °C are left out, and their count goes to stderr.
+
+`ramp.frozen_span(params, ratio)` locks on the code search's codes at the fit temperature with the tracker frozen from the start, so the word stays parked, and after the same 30000 cycles ramps at the 5 ms ramp's rate (33 °C/ms) from the fit temperature to −40 °C, and in a second run to 125 °C. It gives the temperature of the first loss of lock each way. The fit temperature is an end of the range at ss and ff, so there one direction prints that end.
+
+`ramp.corner_figures(params)` runs all of these at one corner. `make ramp-plot MODEL_RUN=FOLDER` draws doc/temperature_ramp.png from a run folder's `ramp.npz`.
+
+### Ramp at ss and ff
+
+These are model figures on the drawn ring's extraction, from `signoff sim signoff/khatune.toml model --corner ss` at commit 9241373 (run folder build/run/signoff-model-ss3) and `--corner ff` at commit 444cc4c (build/run/signoff-model-ff), two decks at a time. The ff run predates the drift of a code taken between held codes, which changes nothing at ff, where every code that the ramp uses was held. `benches/model.py --corner ff --reuse` at commit 9241373 on a copy of the ff run's block runs (build/run/model-ff-reuse2) prints the same ramp and frozen figures. The ring's frequency against its own at the fit temperature was held as follows.
+
+| Corner | Code | −40 °C | 27 °C | 125 °C |
+|---|---|---|---|---|
+| ss | band 0 mid 2 (10 + 1/128 at −40 °C) | −3.84% | −2.14% | 0 |
+| ss | band 0 mid 4 | −3.66% | −2.04% | 0 |
+| ss | band 0 mid 19 (9.0 at −40 °C) | −2.28% | −1.29% | 0 |
+| ss | band 0 mid 20 | −2.18% | −1.24% | 0 |
+| ss | band 0 mid 23 (9.0 at 125 °C) | −1.86% | −1.07% | 0 |
+| ss | band 1 mid 32 | −0.47% | −0.14% | 0 |
+| ss | band 2 mid 32 | +0.01% | +0.15% | 0 |
+| ss | band 3 mid 32 | +0.33% | +0.38% | 0 |
+| ff | band 0 mid 32 | 0 | −2.76% | −7.84% |
+| ff | band 1 mid 63 (10.55) | 0 | −3.65% | −9.17% |
+| ff | band 2 mid 47 (10 + 1/128) | 0 | −3.31% | −8.46% |
+| ff | band 3 mid 32 | 0 | −2.98% | −7.78% |
+
+At ss the ring runs faster when hot on band 0 and drifts little on the slower bands, while at ff it slows by 8 to 9% from −40 to 125 °C on every band. The drift on band 0 at ss changes by some 0.1% a mid code, so a code between held ones takes its drift linearly in the mid code (see Drift). At ss the ramp's codes at −40 °C were held in the third drift deck. Note that at ss the channels from 11.45 to 12.0 are out of reach at −40 °C, so the least fine reach is taken over 9.0 to 11.4 there.
+
+| Figure | ss | ff |
+|---|---|---|
+| channels | 10 + 1/128 (band 0 mid 2 at −40 °C, reach 20.6%), 9.0 (band 0 mid 19, reach 20.1%) | 10 + 1/128 (band 2 mid 47, reach 19.2%), 10.55 (band 1 mid 63, reach 17.3%) |
+| ramp_slips, ramp_lock_losses (5 ms) | 0, 0 | 0, 0 |
+| ramp_fast_slips, ramp_fast_lock_losses (2 ms) | 0, 0 | 0, 0 |
+| fine word used, 5 ms | 0x7ed5 to 0xb0a3 (10 + 1/128), 0x8000 to 0x9e29 (9.0) | 0x17ae to 0x8000 (10 + 1/128), 0x02f0 to 0x8000 (10.55) |
+| word at a limit | never | never |
+| frozen_span_low_c, frozen_span_high_c | 71.3, 125 (frozen at 125 °C; 64.8 on 9.0) | −40, −18.5 (frozen at −40 °C; −13.9 on 10 + 1/128) |
+| drift decks CPU | 87.4 s (drift1 46.2, drift2 21.3, drift3 19.9) | 32.9 s (drift1) |
+| ramp_cpu_s | 20.1 | 21.9 |
+
+Every ramp holds lock without a slip, at both rates. At ff the word of 10.55 comes down to 0x02f0 at 125 °C, less than two array codes above its lower limit (0x0100), so the fine array's reach is nearly all used on that channel. With tracking frozen, vctrl alone holds lock over about 54 °C at ss and 21 °C at ff from the fit temperature.
+
+At tt (`signoff sim signoff/khatune.toml model --corner tt` at commit 9241373, run folder build/run/signoff-model-tt3) the ring runs 0.6 to 1.5% faster at −40 °C and 1.4 to 2.3% slower at 125 °C than at 27 °C, over the eight codes held in three decks (100.0 s of CPU), and the ramp's codes at −40 °C (band 1 mid 17 and mid 33) were held in the third.
+
+doc/temperature_ramp.png shows the 5 ms ramp at ff, drawn from the reuse run above (build/run/model-ff-reuse2), since the plot's phase error became a range over each trace step after the ff run.
+
+The committed parameter files khatune/model/params_tt.json, params_ss.json and params_ff.json are the ss, ff and tt runs above fitted again from their block runs (`make model-params CORNER=ss MODEL_REUSE=1 MODEL_FOLDER=build/run/signoff-model-ss3/spec/model/ss`, and so on), so they hold the drawn ring's extraction and its drift curves. The logic bench gives 0 failures of its 18 cases on the new typical parameters (`make logic`).
+
+The drift round and the ramps added about 130 s of CPU at ss and 65 s at ff to benches of 960 s and 981 s: the decks above, the ramps, and the fit's code searches for the ramp's channels (about 6 s each, four at ss and two at ff, timed apart). At tt the drift round runs, and the ramp does not.
 
 ## Jitter
 
