@@ -1,7 +1,6 @@
 """khatune-model: the model's figures on one channel at one corner."""
 
 import argparse
-import importlib
 import json
 import sys
 from fractions import Fraction
@@ -174,6 +173,28 @@ def report(figures, header, out):
     print("\n".join(lines), file=out)
 
 
+def ramp_report(params, name, corner, ratio, each_way_s, out):
+    from khatune.model import figures, ramp
+
+    try:
+        found = ramp.run(params, ratio, each_way_s)
+    except figures.OutOfReach as error:
+        print(f"khatune-model: error: {error}", file=sys.stderr)
+        return 1
+    lines = [f"# model: temperature ramp at corner {corner}, parameters {name}, {ramp.LOW_C:g} to {ramp.HIGH_C:g} C "
+             f"and back, {1e3 * each_way_s:g} ms each way, tracking on, from lock at {ramp.LOW_C:g} C",
+             f"# channel: N = {ratio:.10g}, band {found.mim} mid {found.mid}",
+             f"ramp_locked_at_start = {int(found.locked_at_start)}",
+             f"ramp_slips = {found.slips}",
+             f"ramp_lock_losses = {found.lock_losses}",
+             f"ramp_word_low = {found.word_low:#06x}",
+             f"ramp_word_high = {found.word_high:#06x}",
+             f"ramp_word_at_limit = {int(found.at_limit)}"]
+    print("\n".join(lines), file=out)
+    held = found.locked_at_start and not found.slips and not found.lock_losses
+    return 0 if held else 1
+
+
 def main(argv=None, out=None):
     out = out or sys.stdout
     arguments = parser().parse_args(argv)
@@ -183,18 +204,14 @@ def main(argv=None, out=None):
         if arguments.spur_cycles is not None and not arguments.spur_cycles >= 1024:
             raise InputError(f"a spur record of {arguments.spur_cycles} cycles is too short (1024 at least)")
         params, name = load_corner(arguments.corner)
-        if arguments.ramp is not None:
-            try:
-                ramp = importlib.import_module("khatune.model.ramp")
-            except ModuleNotFoundError as error:
-                if error.name != "khatune.model.ramp":
-                    raise
-                raise InputError("the temperature ramp is not built (no module khatune.model.ramp)") from None
-            ramp.run(params, float(ratio), arguments.ramp)
-            return 0
+        if arguments.ramp is not None and not 0 < arguments.ramp <= 0.1:
+            raise InputError(f"a ramp of {arguments.ramp:g} s each way is outside 0 to 0.1 s")
     except InputError as error:
         print(f"khatune-model: error: {error}", file=sys.stderr)
         return 2
+
+    if arguments.ramp is not None:
+        return ramp_report(params, name, arguments.corner, float(ratio), arguments.ramp, out)
 
     from khatune.model import figures, jitter
 

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import types
 from pathlib import Path
 
 import pytest
@@ -105,18 +104,21 @@ def test_missing_parameter_file(monkeypatch, capsys):
                                                                               capsys)
 
 
-def test_ramp_not_built(monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "khatune.model.ramp", None)
-    assert "the temperature ramp is not built" in failure(["--ratio", "10", "--ramp", "1e-3"], capsys)
+def test_ramp_bad_length(capsys):
+    assert "outside 0 to 0.1 s" in failure(["--ratio", "10", "--ramp", "0"], capsys)
 
 
-def test_ramp_hook(monkeypatch):
-    calls = []
-    ramp = types.ModuleType("khatune.model.ramp")
-    ramp.run = lambda params, ratio, each_way_s: calls.append((params["corner"], ratio, each_way_s))
-    monkeypatch.setitem(sys.modules, "khatune.model.ramp", ramp)
-    assert run(["--ratio", "10.5", "--ramp", "2e-3"]) == (0, "")
-    assert calls == [("tt", 10.5, 2e-3)]
+def test_ramp_held():
+    code, text = run(["--ratio", "10.0078125", "--ramp", "2e-3"])
+    assert code == 0, text
+    assert "ramp_slips = 0" in text and "ramp_lock_losses = 0" in text and "ramp_locked_at_start = 1" in text
+
+
+def test_ramp_too_fast_for_the_tracker():
+    # 165 C in 0.1 ms asks the ring to move far faster than one word step every four cycles can follow
+    code, text = run(["--ratio", "10.0078125", "--ramp", "1e-4"])
+    assert code == 1, text
+    assert "ramp_slips = 0" not in text
 
 
 def test_corners_are_the_limits():

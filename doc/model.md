@@ -293,7 +293,7 @@ khatune-model --ratio 10.0078125 --corner tt
 | --corner | corner of the parameter file khatune/model/params_CORNER.json (tt, ss or ff), tt by default |
 | --fine WORD | fine word parked at the start, 0x0100 to 0xfdff, by default the fine register's reset 0x8000 |
 | --spur-cycles | reference cycles of the spur record after 1500 of settling, 16384 by default as in the model bench |
-| --ramp EACH_WAY_S | runs the temperature ramp of `khatune.model.ramp` instead of the figures, and fails while that module is not built |
+| --ramp EACH_WAY_S | runs `ramp.run` on the channel instead of the figures, from lock at −40 °C to 125 °C and back in EACH_WAY_S seconds each way (at most 0.1 s), and prints the slips, the losses of lock and the fine word's range; it exits 1 when the loop slips, loses lock or does not lock before the ramp |
 | --json | the figures as JSON |
 
 A ratio outside 9.0 to 12.0 or off the register's 2^−16 grid, an unknown corner, a corner whose parameter file is not in the package, or a fine word outside 0x0100 to 0xfdff ends the command with a one-line error on stderr and exit code 2. Only params_tt.json is in the package at present.
