@@ -1,12 +1,13 @@
 import importlib.util
 import json
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from tools import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 MODULES = ["synchroniser", "edge_counter", "lockdet", "track", "regs", "band", "seq", "khatune_logic"]
@@ -17,12 +18,6 @@ SUMMARY = re.compile(r"^reset: (\d+) passed, (\d+) failed$", re.M)
 VERDICT = re.compile(r"^(PASS|FAIL) (.*)$", re.M)
 YOSYS_WARNING = re.compile(r"^(?!ABC: ).*\bwarning\b", re.M | re.I)
 
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 @pytest.mark.parametrize("top", MODULES)

@@ -1,11 +1,12 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from khatune import logic
+
+from tools import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -19,12 +20,6 @@ TOP, ALONE = 0, 1
 TRANSFER = re.compile(r"^(read|write) (\d) ([0-9a-f]{2}) ([0-9a-f]{8}) pslverr ([01x]) pready ([01x])$", re.M)
 STARTUP_LINE = re.compile(r"^cycle (\d+) (?:state (\d+) step (\d+) locked (\d)|write)", re.M)
 
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 def simulate(bench, top, tmp_path, *plusargs):

@@ -1,9 +1,10 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from tools import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in ("mash11.sv", "divider_modulus.sv", "fine_dither.sv")]
@@ -14,12 +15,6 @@ SUMMARY = re.compile(r"^mash: (\d+) passed, (\d+) failed$", re.M)
 VERDICT = re.compile(r"^(PASS|FAIL) (.*)$", re.M)
 YOSYS_WARNING = re.compile(r"^(?!ABC: ).*\bwarning\b", re.M | re.I)
 
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 def compile_image(image, top, sources, *options):
