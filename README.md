@@ -21,42 +21,64 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 The ring is drawn (`layout/ring.py`, doc/floorplan.md) and every bench that uses it simulates its extraction, with identical devices on identical nets merged (`make ring-layout`). The other blocks are simulated as schematics, and the model is fitted to those runs at each corner. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low.
 
-Each cell gives the figure on the extracted ring first and on the schematic second. The extracted figures come from `signoff run signoff/khatune.toml` on a clean clone of commit af75dbc ("run A", 2026-12-22), except the model bench at tt and ss, which stopped there on a missing cell and on a channel out of reach and was run again with `signoff sim` on commit 65eedf3 ("run B"). The schematic figures come from the whole `.ci/run` on a clean clone of commit 31fa483 ("CI 31fa483"), whose ring carried the floorplan's wire estimates and the bias mirror at a quarter of its present size. The mirror's change alone moved the ring's range, gain and drift at tt by less than 3 % (doc/failures.md, "Mirror widened by units").
+Each cell gives the figure on the extracted ring first and, where one is known, on the schematic second. The extracted figures come from the whole `.ci/run` on a clean clone of commit e306c9d with an empty HOME ("CI e306c9d", 2026-12-22). The schematic figures come from the whole `.ci/run` on a clean clone of commit 31fa483 ("CI 31fa483"), whose ring carried the floorplan's wire estimates and the bias mirror at a quarter of its present size, and whose divider still had ratioed keepers. The mirror's change alone moved the ring's range, gain and drift at tt by less than 3 % (doc/failures.md, "Mirror widened by units"). The divider's first cell, which the ring bench's figures depend on most, is the same in both.
 
 | Figure | tt | ss | ff | Limit | Run, kind |
 |---|---|---|---|---|---|
-| Loop locked at N = 10 + 1/128 (settling run and both transistor runs) | 1 / 1 | 1 / 1 | 1 / 1 | 1 (lock_typical, lock_corners) | run A, CI 31fa483 |
-| Static phase error, settling run, mean over the last two fraction patterns | −15.8 / −15.5 ps | −35.7 / −35.1 ps | −7.4 / −7.0 ps | ±150 ps | run A, CI 31fa483, with the fitted ring |
-| Supply power in lock, transistor run | 9.50 / 8.39 mW | 7.28 / 6.39 mW | 12.97 / 11.50 mW | ≤ 18 mW at tt | run A, CI 31fa483 |
-| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 225 / 223 fC | 212 / 211 fC | 252 / 246 fC | > 0 | run A, CI 31fa483 |
-| Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | run A, CI 31fa483 |
-| Phase-step agreement over the first 2 µs, model against the settling run | 9.11 / 9.15 % | 8.07 / 7.57 % | 10.46 / 11.10 % | ≤ 20 % (step_agreement) | run A, CI 31fa483 |
-| Codes (MIM, mid, fine word / 256) | 0, 44, 128.57 / 1, 31, 129.84 | 0, 6, 135.55 / 0, 25, 131.74 | 3, 22, 128.03 / 3, 35, 128.46 | | run A, CI 31fa483 |
-| Kvco of the fit near 1.0 GHz | 2.64 / 2.98 %/V | 2.26 / 2.30 %/V | 3.04 / 3.47 %/V | | run A, CI 31fa483 |
-| Lowest and highest coarse frequency, vctrl at vmid | 0.621, 1.346 / 0.644, 1.602 GHz | 0.469, 1.052 (unmet) / 0.484, 1.244 GHz | 0.850, 1.811 / 0.887, 2.199 GHz | ≤ 0.9, ≥ 1.2 GHz | run A, CI 31fa483 |
-| Widest part of 0.9 to 1.2 GHz that no MIM band reaches, and of the span between band centres not reached by both | 0, 0 / 0, 0 % | 12.3 (unmet), 0 / 0, 0 % | 0, 0 / 0, 0 % | 0 (cover_gap, retry_gap) | run A, CI 31fa483 |
-| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 123.6 / 116.6 % | 119.8 / 114.2 % | 118.2 / 98.3 % | ≥ 25 % | run A, CI 31fa483 |
-| Largest fine step (codes 1, 253 and every carry) | 1.680 / 1.693 MHz | 1.525 / 1.769 MHz | 1.513 / 1.655 MHz | ≤ 2.5 MHz | run A, CI 31fa483 |
-| Ring drift from −40 to 125 °C with its bias block | 5.13 / 2.79 % | 4.12 / 8.41 % | 10.43 / 7.01 % | 9 % (plan) | run A, CI 31fa483 |
-| Fine reach from mid code over that drift | 1.53 / 3.13 | 1.97 / 1.06 | 0.69 (unmet) / 1.10 | ≥ 1 | run A, CI 31fa483 |
+| Loop locked at N = 10 + 1/128 (settling run and both transistor runs) | 1 / 1 | 1 / 1 | 1 / 1 | 1 (lock_typical, lock_corners) | CI e306c9d, CI 31fa483 |
+| Static phase error, settling run, mean over the last two fraction patterns | −16.1 / −15.5 ps | −35.5 / −35.1 ps | −6.9 / −7.0 ps | ±150 ps | CI e306c9d, CI 31fa483, with the fitted ring |
+| Supply power in lock, transistor run | 9.45 / 8.39 mW | 7.24 / 6.39 mW | 12.96 / 11.50 mW | ≤ 18 mW at tt | CI e306c9d, CI 31fa483 |
+| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 226 / 223 fC | 211 / 211 fC | 252 / 246 fC | > 0 | CI e306c9d, CI 31fa483 |
+| Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | CI e306c9d, CI 31fa483 |
+| Phase-step agreement over the first 2 µs, model against the settling run | 8.84 / 9.15 % | 8.07 / 7.57 % | 10.75 / 11.10 % | ≤ 20 % (step_agreement) | CI e306c9d, CI 31fa483 |
+| Codes (MIM, mid, fine word / 256) | 0, 44, 128.59 / 1, 31, 129.84 | 0, 6, 135.54 / 0, 25, 131.74 | 3, 22, 128.02 / 3, 35, 128.46 | | CI e306c9d, CI 31fa483 |
+| Kvco of the fit near 1.0 GHz | 2.63 / 2.98 %/V | 2.26 / 2.30 %/V | 3.04 / 3.47 %/V | | CI e306c9d, CI 31fa483 |
+| Lowest and highest coarse frequency, vctrl at vmid | 0.621, 1.346 / 0.644, 1.602 GHz | 0.469, 1.052 (unmet) / 0.484, 1.244 GHz | 0.850, 1.811 / 0.887, 2.199 GHz | ≤ 0.9, ≥ 1.2 GHz | CI e306c9d, CI 31fa483 |
+| Widest part of 0.9 to 1.2 GHz that no MIM band reaches, and of the span between band centres not reached by both | 0, 0 / 0, 0 % | 12.3 (unmet), 0 / 0, 0 % | 0, 0 / 0, 0 % | 0 (cover_gap, retry_gap) | CI e306c9d, CI 31fa483 |
+| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 123.6 / 116.6 % | 119.8 / 114.2 % | 118.2 / 98.3 % | ≥ 25 % | CI e306c9d, CI 31fa483 |
+| Largest fine step (codes 1, 253 and every carry) | 1.680 / 1.693 MHz | 1.525 / 1.769 MHz | 1.513 / 1.655 MHz | ≤ 2.5 MHz | CI e306c9d, CI 31fa483 |
+| Ring drift from −40 to 125 °C with its bias block | 5.13 / 2.79 % | 4.12 / 8.41 % | 10.43 / 7.01 % | 9 % (plan) | CI e306c9d, CI 31fa483 |
+| Fine reach from mid code over that drift | 1.53 / 3.13 | 1.97 / 1.06 | 0.69 (unmet) / 1.10 | ≥ 1 | CI e306c9d, CI 31fa483 |
 | Fastest code of the drawn ring alone, vmid + 0.45 V, 20 µA bias | 1.535 GHz | 1.242 GHz | 1.957 GHz | ≥ 1.2 GHz (ring_top) | `signoff run signoff/ring.toml` at commit b7bdfb6, extracted |
-| Time step of a 127/128 carry crossing, mean over the ring's cycle, worst band in use | −9.09 / −13.56 ps (unmet) | −18.82 / −19.27 ps (unmet) | −6.51 / −6.35 ps (unmet) | ±1.37 ps (carry_crossing) | run B (tt, ss), run A (ff), CI 31fa483 |
-| Time step of one dither cell toggled at the reference rate | −0.345 / −0.333 ps | −0.661 / −0.398 ps | −0.411 / −0.319 ps | | run B, run A, CI 31fa483 |
-| Model fine step against holds at codes the fit did not use | −3.27 / +3.48 % (unmet) | −5.19 (unmet) / −0.89 % | +8.12 / +2.99 % (unmet) | ±2 % | run B, run A, CI 31fa483 |
-| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | run B, run A, model |
-| Largest spur over the plan's channels, 2 % pump mismatch added | −40.9 / −40.7 dBc | not reached | −41.7 / −42.1 dBc | ≤ −35 dBc at tt | run B, run A, CI 31fa483, model |
-| Closed-loop bandwidth and peaking, worst channel | 2.41 MHz, 0.84 dB / 2.78 MHz, 0.84 dB | no code reaches N = 12.0 (unmet) / 2.58 MHz, 0.95 dB | 2.23 MHz, 1.04 dB / 2.65 MHz, 0.96 dB | 1.2 to 5 MHz, ≤ 3 dB | run B, run A, CI 31fa483, model |
-| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 / 89.0 µs | 200 µs, cal_fail above 1.05 GHz (unmet) / 89.0 µs | 89.0 / 89.0 µs | ≤ 100 µs | run B, run A, CI 31fa483, model with the RTL |
-| Logic cases that miss around the corner's fit | 0 / 0 of 18 | 6 (unmet) / 0 of 18 | 0 / 0 of 18 | 0 (logic_misses) | run B, run A, CI 31fa483, model with the RTL |
-| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 23.24 ps | | | ≤ 30 ps, stretch 22 ps | run B, model estimate |
-| Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI 31fa483, schematic; run A gives the same worst figures (+0.50 %, +2.13 %) |
-| Spread of the static offset, 30 mismatch samples | 16.6 ps sigma | | | ≤ 50 ps | run A, schematic |
-| Static phase error with mismatch, worst corner plus 3 sigma | 85.6 ps | | | ≤ 150 ps (goal) | run A |
-| Logic bench failures and cases | 0 of 18 | | | 0, ≥ 10 | run A, model with the RTL |
+| Time step of a 127/128 carry crossing, mean over the ring's cycle, worst band in use | −9.06 / −13.56 ps (unmet) | −18.83 / −19.27 ps (unmet) | −6.19 / −6.35 ps (unmet) | ±1.37 ps (carry_crossing) | CI e306c9d, CI 31fa483 |
+| Time step of one dither cell toggled at the reference rate, worst band in use | −0.409 / −0.333 ps | −0.652 / −0.398 ps | −0.227 / −0.319 ps | | CI e306c9d, CI 31fa483 |
+| Model fine step against holds at codes the fit did not use | +3.12 / +3.48 % (unmet) | −5.25 (unmet) / −0.89 % | +8.09 / +2.99 % (unmet) | ±2 % | CI e306c9d, CI 31fa483 |
+| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | CI e306c9d, model |
+| Largest spur over the plan's channels, 2 % pump mismatch added | −38.06 / −40.7 dBc | not reached | −42.18 / −42.1 dBc | ≤ −35 dBc at tt | CI e306c9d, CI 31fa483, model |
+| Closed-loop bandwidth and peaking, worst channel | 2.41 MHz, 0.84 dB / 2.78 MHz, 0.84 dB | no code reaches N = 12.0 (unmet) / 2.58 MHz, 0.95 dB | 2.23 MHz, 1.04 dB / 2.65 MHz, 0.96 dB | 1.2 to 5 MHz, ≤ 3 dB | CI e306c9d, CI 31fa483, model |
+| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 / 89.0 µs | 200 µs, cal_fail above 1.05 GHz (unmet) / 89.0 µs | 89.0 / 89.0 µs | ≤ 100 µs | CI e306c9d, CI 31fa483, model with the RTL |
+| Logic cases that miss around the corner's fit | 0 / 0 of 18 | 6 (unmet) / 0 of 18 | 0 / 0 of 18 | 0 (logic_misses) | CI e306c9d, CI 31fa483, model with the RTL |
+| Cycle slips and losses of lock, −40 to 125 °C and back, 5 ms each way, both ramp channels | | 0, 0 | 0, 0 | 0, 0 (ramp_slips, ramp_lock_losses) | CI e306c9d, model |
+| The same ramp in 2 ms each way | | 0, 0 | 0, 0 | 0, 0 (stretch) | CI e306c9d, model |
+| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 23.24 ps | | | ≤ 30 ps, stretch 22 ps (stretch unmet) | CI e306c9d, model estimate |
+| Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI e306c9d, schematic |
+| Spread of the static offset, 30 mismatch samples | 16.6 ps sigma | | | ≤ 50 ps | CI e306c9d, schematic |
+| Static phase error with mismatch, worst corner plus 3 sigma | 85.4 ps | | | ≤ 150 ps (goal) | CI e306c9d |
+| Logic bench failures and cases | 0 of 18 | | | 0, ≥ 10 | CI e306c9d, model with the RTL |
+| Logic flow: route and antenna violations; setup and hold slack at the slow and at the fast library, 5 % derate | 0, 0; +0.066, +0.485 ns; +1.477, +0.110 ns | | | 0, 0; ≥ 0 | CI e306c9d, routed logic |
+| Power of the routed logic at 100 MHz, and the sum with the loop's power in lock | 7.41 mW, 16.85 mW | | | ≤ 18 mW (logic_power, power_total_mw) | CI e306c9d, flow estimate and transistor run |
 
-The extraction puts 243, 106 and 104 fF of wiring on the three stage nodes, against the floorplan's 97, 27 and 31 fF, so the drawn ring runs 15 % slower at ss than its schematic did. Its fastest code at ss then misses range_high and leaves the top of the band uncovered, and every channel above about 10.5 ends in cal_fail there, which the lock time, the logic cases, the bandwidth and the peaking at ss carry. At ff the drawn ring drifts 10.4 % against a fine reach of 7.2 %. Three sizings of the stage and banks are recorded in doc/failures.md ("Drawn ring"); none met both ends of the range, and the next step is less fixed load on the stage nodes in the layout. The carry crossing and the model's fine step also miss, as before. The bias mirror of the ring was widened four times by units, which took the jitter estimate from 33.65 ps to 23.24 ps. The temperature ramp and the logic's OpenROAD flow are not built yet, and every row that is unmet stands in `signoff/pending` with its reason.
+The extraction puts 243, 106 and 104 fF of wiring on the three stage nodes, against the floorplan's 97, 27 and 31 fF, so the drawn ring runs 15 % slower at ss than its schematic did. Its fastest code at ss then misses range_high and leaves the top of the band uncovered, and every channel above about 10.5 ends in cal_fail there, which the lock time, the logic cases, the bandwidth and the peaking at ss carry. At ff the drawn ring drifts 10.4 % against a fine reach of 7.2 %. Three sizings of the stage and banks are recorded in doc/failures.md ("Drawn ring"); none met both ends of the range, and the next step is less fixed load on the stage nodes in the layout. The carry crossing and the model's fine step also miss, as before. Every row that is unmet stands in `signoff/pending` with its reason and best figure.
 
-Run A was made beside other work on the eight-core machine, so its CPU times are high: the ring bench took 902 to 1575 s of CPU a corner and the model bench at ff 1528 s, against 634 to 895 s and 1146 s in CI 31fa483. Run B's model bench took 1085 s at tt, of which the jitter estimate took 152 s, and 829 s at ss. The lock transient at tt, drawn by `make plots` from run A's loop bench folder at tt:
+### Temperature ramp
+
+The model bench at ss and ff fits the drift of the ring with its bias block at −40, 27 and 125 °C as a curve through the three points, starts in lock at −40 °C, and ramps to 125 °C and back with the tracker and the lock detector as twins held cycle for cycle to the RTL (doc/model.md, "Temperature ramp"). It runs on 10 + 1/128 and on the channel whose coarse code has the least fine reach (9.0 at ss, 10.55 at ff). In CI e306c9d every ramp held lock without a slip, at 5 ms and at 2 ms each way. At ff the fine word of 10.55 came down to 0x0354 at 125 °C, three array codes above its lower limit, so the fine array's reach is nearly all used there, as fine_drift says. With tracking frozen at lock at the corner's temperature, vctrl alone held lock from 125 °C down to 72.0 °C at ss, and from −40 °C up to −17.9 °C at ff.
+
+![temperature ramp at ff](doc/temperature_ramp.png)
+
+### Logic flow
+
+`flow/flow.py` takes `khatune_logic` through the stock OpenROAD flow on sky130hd at 100 MHz and times the routed block with the slow and the fast library, each loaded alone, with a 5 % derate (doc/flow.md). The kit has no cell library at the specification's slow or fast corner, so the nearest (ss 1.60 V 100 °C and ff 1.95 V −40 °C) stand in. The slow setup slack of 0.066 ns is on port paths, which the SDC's budgets set, and the worst path between registers has about 0.55 ns. The clock tree and the flip-flops take most of the logic's 7.41 mW.
+
+### Crossings of the ranges
+
+`make crossings` runs each block's shortest bench, outside CI, at ss devices with 1.71 V and −40 °C, at ff devices with 1.71 V and 125 °C, and with the passives against the devices, and writes doc/crossings.md. The divider's ratioed keepers could not be written at ss and −40 °C, so every keeper is now switched off while its pass writes (doc/failures.md, "Ratioed keepers at ss and -40 C"). What still misses there is listed in `signoff/pending` under `crossings:`: the ring's top at ss and −40 °C, the pump's match at vmid + 0.45 V where the low resistors give it 161 to 164 µA at 1.71 V, and the filter's precharge at ss and −40 °C, which ends 0.4 to 0.6 µs after the sequencer's 5 µs wait.
+
+### CPU of the sign-off
+
+In CI e306c9d, on the eight-core machine, the khatune sign-off took 2556 s of wall time and 237 CPU-minutes of its whole process tree, the ring's own sign-off 258 s and the tests 53 s, and the whole `.ci/run` about 48 minutes. That is over the plan's 200 CPU-minutes for the whole CI and over 40 minutes of wall time, and on a two-core machine it would not end within 120 minutes. The model bench at tt (1638 s of CPU, with the jitter estimate and the drift round) and the fault pump_mirror_short, which runs that bench again once every other bench has ended (1095 s), make the longest chain. The flow bench alone takes about 20 CPU-minutes, most of it in detailed routing and in the pin access that the router repeats after its antenna repair.
+
+The lock transient at tt, drawn by `make plots` from a loop bench folder at tt, with its run in its title:
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
@@ -72,18 +94,18 @@ Each fault is a patch that signoff applies to a copy of the project, whose first
 | divider_p1_keeper_strong | the divider's p1 latch nmos keeper wired past its clock switch, so it fights the pass and p1 never reaches the divider | lock_typical, the loop bench's ten transistor cycles at tt |
 | ring_dither_cell_off_line | a missing via that cuts dither cell 0 off its code line in `layout/ring.py` | lvs of `signoff/ring.toml` |
 
-In run A the first, third and fourth were caught, and pump_mirror_short could not be judged because the model bench at tt had stopped. In run B the spur at tt was met again (−40.9 dBc), which the fault needs. The layout fault was caught by `signoff run signoff/ring.toml` at commit b7bdfb6.
+In CI e306c9d the sign-off caught all four of its faults, and `signoff run signoff/ring.toml` caught the layout fault by lvs.
 
 ### Jitter
 
-The jitter is a model estimate, not a periodic noise analysis. The ring's impulse sensitivity comes from charge kicks in one transient of the extracted ring, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points, and the modulators' quantisation from their twins, all shaped by the model's linear loop (doc/model.md, "Jitter"). The model bench at tt of run B gives these shares on the channel 10 + 1/128.
+The jitter is a model estimate, not a periodic noise analysis. The ring's impulse sensitivity comes from charge kicks in one transient of the extracted ring, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points, and the modulators' quantisation from their twins, all shaped by the model's linear loop (doc/model.md, "Jitter"). The model bench at tt of CI e306c9d gives these shares on the channel 10 + 1/128.
 
 | Source | Jitter | Share |
 |---|---|---|
-| ring | 17.71 ps | 58.1 % |
+| ring | 17.70 ps | 58.0 % |
 | bias block's ring current | 11.10 ps | 22.8 % |
 | divider MASH | 9.92 ps | 18.2 % |
-| fine dither | 2.03 ps | 0.8 % |
+| fine dither | 2.07 ps | 0.8 % |
 | pump | 0.63 ps | < 0.1 % |
 | reference buffer | 0.36 ps | < 0.1 % |
 | filter | 0.11 ps | < 0.1 % |
@@ -95,7 +117,7 @@ The share is each source's part of the variance. Most of the ring's part is flic
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with its `ivlng` co-simulation library, Icarus Verilog 13, Yosys with `read_slang`, and the sky130A PDK under `$PDK_ROOT`. The Python packages (numpy, scipy, numba, matplotlib, cocotb 2 and pytest) are installed by `make setup`.
+The project needs the sign-off command `signoff`, which judges every figure against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with its `ivlng` co-simulation library, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and Netgen for the ring's extraction, a Python with the KLayout module (`$PYTHON_EXE`), and the sky130A PDK under `$PDK_ROOT`. The Python packages (numpy, scipy, numba, matplotlib, cocotb 2 and pytest) are installed by `make setup`.
 
 Two commands cover normal use. The first sets up the Python packages and runs the main job, the loop at the typical corner in the two runs that sign-off uses, keeping its run folder in `build/run/loop-tt`:
 
@@ -107,7 +129,9 @@ The second passes the tests (the measurement functions, the raw-file reader, the
 
 `.ci/run` installs what it uses, runs `make test` and then `signoff run signoff/khatune.toml` whole, and fails on SIGNOFF FAIL or ERROR. It prints the wall time of each, the CPU time of the sign-off's whole process tree, the wall and CPU time of every bench run and their total, and `signoff/pending`. A bench run's wall time spans the files of its run folder, and its CPU time is sampled from `/proc` every half second over every process that works in that folder (its ngspice, Icarus and Python children included), so a process that lives less than that is missed. The ring and model benches start several ngspice runs of their own and take a quarter of the machine's cores each (`KHATUNE_RING_JOBS`, `KHATUNE_MODEL_JOBS`).
 
-Other targets: `make loop-full CORNER=tt` runs the whole loop on transistors (about 40 minutes of one core), `make ring`, `make model` and `make logic` run those benches outside sign-off, `make ring-check CORNER=tt` compares the ring bench with its full characterisation (`doc/ring_bench.md`), `make model-params` refits the typical parameters that the logic bench uses, and `make bench-NAME CORNER=tt` runs a block's sizing deck. `make loop` prints a line as each step of the loop bench starts and ends, with its CPU time.
+Other targets: `make loop-full CORNER=tt` runs the whole loop on transistors (about 40 minutes of one core), `make ring`, `make model` and `make logic` run those benches outside sign-off, `make ring-check CORNER=tt` compares the ring bench with its full characterisation (`doc/ring_bench.md`), `make model-params CORNER=tt` refits a corner's committed parameters (the logic bench uses the typical ones; `MODEL_REUSE=1 MODEL_FOLDER=...` fits again from a model bench's folder), and `make bench-NAME CORNER=tt` runs a block's sizing deck. `make flow` runs the logic's OpenROAD flow into build/flow, `make crossings` runs the blocks at the crossings of the ranges and writes doc/crossings.md, `make ramp-plot MODEL_RUN=...` draws the temperature ramp from a model bench's folder at ff, and `make noise-sources NOISE_RUN=...` stores the typical jitter estimate's noise sources for the packaged model.
+
+The model is also a Python package with a command for the chip team. `pip install .` in a clone installs `khatune-model`, which prints the lock time, bandwidth, peaking, largest spur and jitter of a channel from the committed parameters of a corner (`khatune-model --ratio 10.0078125 --corner tt`), or runs the temperature ramp (`--ramp 5e-3`). The register map and the start-up sequence ship with it as data (`khatune/data/`), held to the RTL by the tests. doc/model.md ("Package and command") describes it. `make loop` prints a line as each step of the loop bench starts and ends, with its CPU time.
 
 ## Blocks
 
@@ -149,7 +173,7 @@ The logic in `rtl/` is synthesisable SystemVerilog on the reference clock (`khat
 
 After software writes the ratio and mode and sets ctrl.enable, the sequencer shuts the output gate, enables the bias and waits 5 µs with the filter held at vmid, decides the MIM band with two counts of M/8 against the midpoints between band centres, checks the reach of the mid end code nearest the target, sets the mid code by successive approximation with counts of M = 512, closes the loop on a reference edge with the divider and its modulator restarted (the detector leaves reset just after that edge, so its first comparison is the divider's first edge), settles for 4 µs and then waits for 512 cycles without wide. The gate opens at lock. A failed acquire retries once on the neighbouring MIM band from the mid search, and a second failure sets cal_fail with the gate shut. A cold start reaches the lock flag about 48 µs after reset in the model. Only a ratio change or a change between integer and fractional mode restarts the sequence, and every restart shuts the gate before the coarse code moves. Freezing and releasing the tracker act at the next reference edge without a restart.
 
-With tracking frozen the control voltage alone holds the ring, over vmid ± 0.45 V, which moves it by about ±1.3, ±1.1 and ±1.6 % near 1.0 GHz at tt, ss and ff (control gain 2.98, 2.42 and 3.46 %/V). Against the measured drift of 2.8, 8.4 and 7.0 % over −40 to 125 °C (ring bench, schematic) that is about ±80, ±21 and ±37 °C at the drift's mean slope, so a frozen loop must be released well before the die moves by 20 °C at ss.
+With tracking frozen the control voltage alone holds the ring. In the model bench of CI e306c9d, frozen at lock at the corner's own temperature, lock held from 125 °C down to 72.0 °C at ss and from −40 °C up to −17.9 °C at ff, so a frozen loop must be released before the die moves by about 20 °C.
 
 | Offset | Register | Contents |
 |---|---|---|
@@ -202,5 +226,9 @@ The whole loop on transistors stays as `make loop-full`: the same core from a 1 
 - `doc/failures.md`: design failures met, with their causes and fixes.
 - `doc/floorplan.md`: the ring's floorplan and the wire load of each net.
 - `doc/ring_bench.md`: how the ring bench measures its rows, and its check against the full characterisation.
-- `doc/model.md`: the edge-by-edge model, its fit and its figures.
+- `doc/datasheet.md`: the datasheet, with pins, registers, the start-up sequence and every row of the specification.
+- `doc/model.md`: the edge-by-edge model, its fit, its figures, the temperature ramp and the packaged command.
+- `doc/flow.md`: the logic's OpenROAD flow, its constraints and its corners.
+- `doc/crossings.md`: the blocks at the crossings of the ranges, generated by `make crossings`.
+- `doc/temperature_ramp.png`: the 5 ms ramp at ff, drawn by `make ramp-plot`.
 - `doc/lock_transient_tt.png`: the lock transient at tt, drawn by `make plots LOOP_RUN=... RUN_NAME=...` (`khatune/plot.py`) from the settling run of the loop run named in its title.
