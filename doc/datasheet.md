@@ -6,16 +6,16 @@ The IP has these features:
 
 - ratio N from 9.0 to 12.0 as a 4-bit integer part and a 16-bit fraction, in fractional or integer mode
 - band calibration, loop close and lock detection in hardware, with one retry on the neighbouring band and a cal_fail flag
-- lock flag 47.81 µs after reset on a first-band lock (model with the RTL, sim 8c89d64), and within 100 µs on every path of the sequencer that locks
+- lock flag 47.81 µs after reset on a first-band lock (model with the RTL, CI e306c9d), and within 100 µs on every path of the sequencer that locks
 - drift tracking of the fine word, which software can freeze and release without a restart
 - output gated off until lock and on every restart, switched in the ring's low phase
 - APB3 registers on the reference clock
-- 9.50 mW from the supply in lock at 1.0 GHz at tt, the logic's cells not counted (transistor run, run A, extracted ring)
-- integrated jitter of 23.24 ps rms from 10 kHz to 50 MHz at 1.0008 GHz at tt (model estimate, run B, extracted ring)
+- 9.45 mW from the supply in lock at 1.0 GHz at tt without the logic's cells (transistor run, extracted ring), and 16.85 mW with the routed logic's 7.41 mW (flow estimate), both CI e306c9d
+- integrated jitter of 23.24 ps rms from 10 kHz to 50 MHz at 1.0008 GHz at tt (model estimate, CI e306c9d, extracted ring)
 
-The IP is delivered as two parts, which the chip's top level connects. The analog core `khatune_core` (`circuits/core.spice`) holds the ring, the divider, the phase detector, the charge pump, the filter, the window comparator, the bias block and the output buffer. The control logic `khatune_logic` (`rtl/`) is synthesisable SystemVerilog on the reference clock. Only the ring is drawn, and every other block is a schematic.
+The IP is delivered as two parts, which the chip's top level connects. The analog core `khatune_core` (`circuits/core.spice`) holds the ring, the divider, the phase detector, the charge pump, the filter, the window comparator, the bias block and the output buffer. The control logic `khatune_logic` (`rtl/`) is synthesisable SystemVerilog on the reference clock. Only the ring is drawn, and every other block of the core is a schematic. The logic is placed and routed by the kit's OpenROAD flow.
 
-At the slow corner the drawn ring's fastest code runs at 1.052 GHz (run A, extracted), and channels above about 10.5 end in cal_fail there. This and the other unmet rows are listed under "What is not verified".
+At the slow corner the drawn ring's fastest code runs at 1.052 GHz (CI e306c9d, extracted), and channels above about 10.5 end in cal_fail there. This and the other unmet rows are listed under "What is not verified".
 
 ## Block diagram
 
@@ -176,14 +176,14 @@ The cycle counts are set by the RTL and do not depend on the corner. The table b
 
 | Start | tt | ss | ff | Kind, run |
 |---|---|---|---|---|
-| cold start locked on the first band, N = 9.0, 10 + 1/128, 10.5, 11.99, 12.0 and two targets between band centres | 47.81 µs | | | model with the RTL, typical fit, sim 8c89d64 |
-| retry after a failed band | 83.30 µs | | | model with the RTL, typical fit, sim 8c89d64 |
-| retry after an acquire that times out | 88.99 µs | | | model with the RTL, typical fit, sim 8c89d64 |
-| calibration that cannot succeed, to cal_fail | 88.64 µs | | | model with the RTL, ring slowed by 1.89, sim 8c89d64 |
-| relock after a ratio change from 10.0 to 11.3 | 47.75 µs | | | model with the RTL, typical fit, sim 8c89d64 |
-| worst of the cold starts, band gaps and forced retries (lock_time) | 89.0 µs | 200 µs, cal_fail above 1.05 GHz (unmet) | 89.0 µs | model with the RTL, fitted to the extracted ring at each corner, run B (tt, ss) and run A (ff) |
+| cold start locked on the first band, N = 9.0, 10 + 1/128, 10.5, 11.99, 12.0 and two targets between band centres | 47.81 µs | | | model with the RTL, typical fit, CI e306c9d |
+| retry after a failed band | 83.30 µs | | | model with the RTL, typical fit, CI e306c9d |
+| retry after an acquire that times out | 88.99 µs | | | model with the RTL, typical fit, CI e306c9d |
+| calibration that cannot succeed, to cal_fail | 88.63 µs | | | model with the RTL, ring slowed by 1.89, CI e306c9d |
+| relock after a ratio change from 10.0 to 11.3 | 47.75 µs | | | model with the RTL, typical fit, CI e306c9d |
+| worst of the cold starts, band gaps and forced retries (lock_time) | 88.99 µs | 200 µs, cal_fail above 1.05 GHz (unmet) | 88.99 µs | model with the RTL, fitted to the extracted ring at each corner, CI e306c9d |
 
-The typical fit of the logic bench is the model's fit to the schematic ring at tt (commit 8fe3521). The 200 µs at ss is the bench's count for a start with no lock flag.
+The typical fit of the logic bench is the committed typical parameter file, fitted from the model bench on the drawn ring at commit 032da6c. The 200 µs at ss is the bench's count for a start with no lock flag.
 
 ### Lock, loss and restart
 
@@ -197,63 +197,67 @@ The tracker keeps the last 4 samples of hi and of lo and acts every 2^interval c
 
 Setting mode.freeze holds the word at the next reference edge, and clearing it releases the tracker at the next reference edge, without a restart. The fine modulator keeps dithering the held word. The lock flag, the gate and the coarse code are not disturbed, and the word tracks again within 8 cycles of the release (logic bench, case freeze_and_release, sim 8c89d64).
 
-With tracking frozen the control voltage alone holds the ring, over vmid ± 0.45 V. The static estimate below divides that reach (the fitted Kvco near 1.0 GHz times 0.45 V) by the ring's mean drift per kelvin over −40 to 125 °C, both from run A on the extracted ring. The span measured by the model's temperature ramp replaces it.
+With tracking frozen the control voltage alone holds the ring, over vmid ± 0.45 V. The span below is measured by the model's frozen ramp (Edge-by-edge model, Temperature ramp). It locks on the channel at the fit temperature with the word parked and the tracker frozen, ramps at the 5 ms ramp's rate (33 °C/ms) toward each end of the range, and gives the temperature at which lock is first lost each way. The fit temperature is an end of the range at ss (125 °C) and ff (−40 °C), so only one direction applies there.
 
-| Corner | Reach of vctrl | Ring drift, −40 to 125 °C | Static estimate of the frozen span | Frozen span in the temperature ramp (model) |
-|---|---|---|---|---|
-| tt | ±1.19 % | 5.13 % | ±38 °C | to be filled from the ramp run |
-| ss | ±1.02 % | 4.12 % | ±41 °C | to be filled from the ramp run |
-| ff | ±1.37 % | 10.43 % | ±22 °C | to be filled from the ramp run |
+| Corner | Channel | Coarse code | Frozen at | Lock held over | Kind | Run |
+|---|---|---|---|---|---|---|
+| tt | 10 + 1/128 | band 0, mid 44 | 27 °C | −27.4 to 80.8 °C | model | typical parameters |
+| ss | 10 + 1/128 | band 0, mid 7 | 125 °C | 72.0 to 125 °C | model | CI e306c9d |
+| ss | 9.0 | band 0, mid 23 | 125 °C | 64.7 to 125 °C | model | CI e306c9d |
+| ff | 10 + 1/128 | band 2, mid 47 | −40 °C | −40 to −14.1 °C | model | CI e306c9d |
+| ff | 10.55 | band 1, mid 63 | −40 °C | −40 to −17.9 °C | model | CI e306c9d |
+
+The model bench does not run the ramp at tt. The tt row is `ramp.frozen_span` on the committed typical parameters (khatune/model/params_tt.json, fitted from the model bench on the drawn ring at commit 032da6c), run with `python3 -c` at commit 535f970. At ff the loop holds frozen over about 22 °C from −40 °C, so software should keep tracking frozen only while the die's temperature is known to stay that close to where it was frozen.
 
 ## Electrical characteristics
 
-The table holds all rows of the specification and the project's additional rows. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Typ is the figure at tt, and min and max are taken over tt, ss and ff for a row held at every corner, with the corner in parentheses. A row held at one corner has its figure under typ alone.
+The table holds all rows of the specification and the project's additional rows. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Typ is the figure at tt, and min and max are taken over tt, ss and ff for a row held at every corner, with the corner in parentheses. A row held at one corner has its figure under typ alone, and a row held at ss and ff alone has no typ.
 
 | Row | Min | Typ | Max | Limit | Result | Kind | Run |
 |---|---|---|---|---|---|---|---|
-| range_low, slowest coarse code at vmid | 0.469 GHz (ss) | 0.621 GHz | 0.850 GHz (ff) | ≤ 0.9 GHz | met | extracted | run A |
-| range_high, fastest coarse code at vmid | 1.052 GHz (ss) | 1.346 GHz | 1.811 GHz (ff) | ≥ 1.2 GHz | unmet at ss | extracted | run A |
-| band_overlap, least overlap of neighbouring mid codes over vmid ± 0.45 V | 118.2 % (ff) | 123.6 % | 123.6 % (tt) | ≥ 25 % of a step | met | extracted | run A |
-| fine_step, largest fine step | 1.513 MHz (ff) | 1.680 MHz | 1.680 MHz (tt) | ≤ 2.5 MHz | met | extracted | run A |
-| fine_drift, fine reach from mid code over the drift from −40 to 125 °C | 0.69 (ff) | 1.53 | 1.97 (ss) | ≥ 1 | unmet at ff | extracted | run A |
-| cover_gap, widest part of 0.9 to 1.2 GHz that no code reaches | 0 % | 0 % | 12.3 % (ss) | 0 % | unmet at ss | extracted | run A |
-| retry_gap, widest span between band centres not reached by both bands | 0 % | 0 % | 0 % | 0 % | met | extracted | run A |
+| range_low, slowest coarse code at vmid | 0.469 GHz (ss) | 0.621 GHz | 0.850 GHz (ff) | ≤ 0.9 GHz | met | extracted | CI e306c9d |
+| range_high, fastest coarse code at vmid | 1.052 GHz (ss) | 1.346 GHz | 1.811 GHz (ff) | ≥ 1.2 GHz | unmet at ss | extracted | CI e306c9d |
+| band_overlap, least overlap of neighbouring mid codes over vmid ± 0.45 V | 118.2 % (ff) | 123.6 % | 123.6 % (tt) | ≥ 25 % of a step | met | extracted | CI e306c9d |
+| fine_step, largest fine step | 1.513 MHz (ff) | 1.680 MHz | 1.680 MHz (tt) | ≤ 2.5 MHz | met | extracted | CI e306c9d |
+| fine_drift, fine reach from mid code over the drift from −40 to 125 °C | 0.69 (ff) | 1.53 | 1.97 (ss) | ≥ 1 | unmet at ff | extracted | CI e306c9d |
+| cover_gap, widest part of 0.9 to 1.2 GHz that no code reaches | 0 % | 0 % | 12.3 % (ss) | 0 % | unmet at ss | extracted | CI e306c9d |
+| retry_gap, widest span between band centres not reached by both bands | 0 % | 0 % | 0 % | 0 % | met | extracted | CI e306c9d |
 | ring_top, drawn ring alone at its fastest code, vmid + 0.45 V, 20 µA bias | 1.242 GHz (ss) | 1.535 GHz | 1.957 GHz (ff) | ≥ 1.2 GHz | met | extracted | ring run b7bdfb6 |
-| carry_crossing, time step of a 127/128 carry crossing, worst band in use | −18.82 ps (ss) | −9.09 ps | −6.51 ps (ff) | ±1.37 ps | unmet at every corner | extracted | run B (tt, ss), run A (ff) |
-| model_fine_step, model fine step against holds the fit did not use | −5.19 % (ss) | −3.27 % | +8.12 % (ff) | ±2 % | unmet at every corner | model against extracted | run B (tt, ss), run A (ff) |
-| fine_sideband, one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | met | model | run B (tt, ss), run A (ff) |
-| lock_time, cold start to lock flag, worst start | 89.0 µs (tt, ff) | 89.0 µs | 200 µs (ss) | ≤ 100 µs | unmet at ss | model with the RTL | run B (tt, ss), run A (ff) |
-| logic_misses, logic bench cases that miss around the corner's fit | 0 | 0 | 6 of 18 (ss) | 0 | unmet at ss | model with the RTL | run B (tt, ss), run A (ff) |
-| ramp_slips, cycle slips from −40 to 125 °C and back, 5 ms each way, ss and ff | | | | 0 | not measured in the runs named here | model | |
-| ramp_lock_losses, losses of lock in the same ramp, ss and ff | | | | 0 | not measured in the runs named here | model | |
-| ramp_fast_slips, the same ramp in 2 ms each way, ss and ff (stretch) | | | | 0 | not measured in the runs named here | model | |
-| ramp_fast_lock_losses, the same ramp in 2 ms each way, ss and ff (stretch) | | | | 0 | not measured in the runs named here | model | |
-| jitter, integrated from 10 kHz to 50 MHz at 10 + 1/128, tt | | 23.24 ps | | ≤ 30 ps | met | model estimate | run B |
-| jitter_stretch, the same figure (stretch) | | 23.24 ps | | ≤ 22 ps | unmet, gates nothing | model estimate | run B |
-| spur, largest spur over the channels with 2 % pump mismatch, tt | | −40.9 dBc | | ≤ −35 dBc | met | model | run B |
-| bandwidth, closed-loop −3 dB bandwidth, worst channel | 2.23 MHz (ff) | 2.41 MHz | 2.41 MHz (tt) | 1.2 to 5 MHz | unmet at ss, not printed because no code reaches N = 12.0 | model | run B (tt, ss), run A (ff) |
-| peaking, closed-loop peaking, worst channel | 0.84 dB (tt) | 0.84 dB | 1.04 dB (ff) | ≤ 3 dB | unmet at ss, not printed because no code reaches N = 12.0 | model | run B (tt, ss), run A (ff) |
-| lock_typical, loop locks at N = 10 + 1/128, tt | | 1 | | 1 | met | extracted, two-run form | run A |
-| lock_corners, the same at every corner | 1 | 1 | 1 | 1 | met | extracted, two-run form | run A |
-| static_phase_error, mean over the last two fraction patterns | −35.7 ps (ss) | −15.8 ps | −7.4 ps (ff) | ±150 ps | met | settling run, ring fitted to the extraction | run A |
-| power, supply power in lock at 1.0 GHz, tt | | 9.50 mW | | ≤ 18 mW | met | extracted, transistor run | run A |
-| step_agreement, model against the settling run on a phase step | 8.07 % (ss) | 9.11 % | 10.46 % (ff) | ≤ 20 % | met | model against settling run | run A |
-| pump_offset_sigma, spread of the pump's static offset, 30 mismatch samples, tt | | 16.6 ps | | ≤ 50 ps | met | schematic | run A |
-| static_phase_error_with_mismatch (goal), worst static phase error plus 3 sigma | | 85.6 ps | | ≤ 150 ps | met | settling run and schematic | run A |
-| pump_match, worst up against dn current at vmid − 0.45 V, vmid and vmid + 0.45 V | +1.95 % (tt) | +1.95 % | +2.13 % (ss) | ±3 % | met | schematic | CI 31fa483 |
-| pump_match_mid, up against dn current at vmid | −0.23 % (ff) | +0.19 % | +0.50 % (ss) | ±1 % | met | schematic | CI 31fa483 |
-| wide_flag, wide set by a 4, 5, 7 or 9 ns error and held to the next reference rising edge | 1 | 1 | 1 | 1 | met | schematic | sim 8c89d64 |
-| logic_failures, failed checks of the logic bench, tt | | 0 | | 0 | met | model with the RTL, typical fit | run A, sim 8c89d64 |
-| logic_cases, cases run by the logic bench, tt | | 18 | | ≥ 10 | met | model with the RTL, typical fit | run A, sim 8c89d64 |
-| route_violations, detailed-route violations of the logic | | | | 0 | not measured in the runs named here | flow | |
-| antenna_violations, antenna violations of the routed logic | | | | 0 | not measured in the runs named here | flow | |
-| setup_slack_slow, worst setup slack, slow corner, 5 % derate | | | | ≥ 0 ns | not measured in the runs named here | flow | |
-| hold_slack_slow, worst hold slack, slow corner, 5 % derate | | | | ≥ 0 ns | not measured in the runs named here | flow | |
-| setup_slack_fast, worst setup slack, fast corner, 5 % derate | | | | ≥ 0 ns | not measured in the runs named here | flow | |
-| hold_slack_fast, worst hold slack, fast corner, 5 % derate | | | | ≥ 0 ns | not measured in the runs named here | flow | |
-| flow_derate, on-chip derate of the flow's timing | | | | ≥ 5 % | not measured in the runs named here | flow | |
-| logic_power, power of the routed logic at 100 MHz, tt | | | | ≤ 18 mW | not measured in the runs named here | flow estimate | |
-| power_total_mw (goal), power plus logic_power, tt | | | | ≤ 18 mW | not measured in the runs named here | transistor run and flow | |
+| carry_crossing, time step of a 127/128 carry crossing, worst band in use | −18.83 ps (ss) | −9.06 ps | −6.19 ps (ff) | ±1.37 ps | unmet at every corner | model on the extracted ring | CI e306c9d |
+| model_fine_step, model fine step against holds the fit did not use | −5.25 % (ss) | +3.12 % | +8.09 % (ff) | ±2 % | unmet at every corner | model against extracted | CI e306c9d |
+| fine_sideband, one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | met | model | CI e306c9d |
+| lock_time, cold start to lock flag, worst start | 88.99 µs (tt, ff) | 88.99 µs | 200 µs (ss) | ≤ 100 µs | unmet at ss | model with the RTL | CI e306c9d |
+| logic_misses, logic bench cases that miss around the corner's fit | 0 | 0 | 6 (ss) | 0 | unmet at ss | model with the RTL | CI e306c9d |
+| ramp_slips, cycle slips from −40 to 125 °C and back, 5 ms each way, ss and ff | 0 (ss, ff) | | 0 (ss, ff) | 0 | met | model | CI e306c9d |
+| ramp_lock_losses, losses of lock in the same ramp, ss and ff | 0 (ss, ff) | | 0 (ss, ff) | 0 | met | model | CI e306c9d |
+| ramp_fast_slips, the same ramp in 2 ms each way, ss and ff (stretch) | 0 (ss, ff) | | 0 (ss, ff) | 0 | met | model | CI e306c9d |
+| ramp_fast_lock_losses, the same ramp in 2 ms each way, ss and ff (stretch) | 0 (ss, ff) | | 0 (ss, ff) | 0 | met | model | CI e306c9d |
+| jitter, integrated from 10 kHz to 50 MHz at 10 + 1/128, tt | | 23.24 ps | | ≤ 30 ps | met | model estimate | CI e306c9d |
+| jitter_stretch, the same figure (stretch) | | 23.24 ps | | ≤ 22 ps | unmet, gates nothing | model estimate | CI e306c9d |
+| spur, largest spur over the channels with 2 % pump mismatch, tt | | −38.06 dBc | | ≤ −35 dBc | met | model | CI e306c9d |
+| bandwidth, closed-loop −3 dB bandwidth, worst channel | 2.23 MHz (ff) | 2.41 MHz | 2.41 MHz (tt) | 1.2 to 5 MHz | unmet at ss, not printed because no code reaches N = 12.0 | model | CI e306c9d |
+| peaking, closed-loop peaking, worst channel | 0.84 dB (tt) | 0.84 dB | 1.04 dB (ff) | ≤ 3 dB | unmet at ss, not printed because no code reaches N = 12.0 | model | CI e306c9d |
+| lock_typical, loop locks at N = 10 + 1/128, tt | | 1 | | 1 | met | extracted, two-run form | CI e306c9d |
+| lock_corners, the same at every corner | 1 | 1 | 1 | 1 | met | extracted, two-run form | CI e306c9d |
+| static_phase_error, mean over the last two fraction patterns | −35.5 ps (ss) | −16.1 ps | −6.9 ps (ff) | ±150 ps | met | settling run, ring fitted to the extraction | CI e306c9d |
+| power, supply power in lock at 1.0 GHz, tt | | 9.45 mW | | ≤ 18 mW | met | extracted, transistor run | CI e306c9d |
+| step_agreement, model against the settling run on a phase step | 8.07 % (ss) | 8.84 % | 10.75 % (ff) | ≤ 20 % | met | model against settling run | CI e306c9d |
+| pump_offset_sigma, spread of the pump's static offset, 30 mismatch samples, tt | | 16.6 ps | | ≤ 50 ps | met | schematic | CI e306c9d |
+| static_phase_error_with_mismatch (goal), worst static phase error plus 3 sigma | | 85.4 ps | | ≤ 150 ps | met | settling run and schematic | CI e306c9d |
+| pump_match, worst up against dn current at vmid − 0.45 V, vmid and vmid + 0.45 V | +1.95 % (tt) | +1.95 % | +2.13 % (ss) | ±3 % | met | schematic | CI e306c9d |
+| pump_match_mid, up against dn current at vmid | −0.23 % (ff) | +0.19 % | +0.50 % (ss) | ±1 % | met | schematic | CI e306c9d |
+| wide_flag, wide set by a 4, 5, 7 or 9 ns error and held to the next reference rising edge | 1 | 1 | 1 | 1 | met | schematic | CI e306c9d |
+| logic_failures, failed checks of the logic bench, tt | | 0 | | 0 | met | model with the RTL, typical fit | CI e306c9d |
+| logic_cases, cases run by the logic bench, tt | | 18 | | ≥ 10 | met | model with the RTL, typical fit | CI e306c9d |
+| route_violations, detailed-route violations of the logic | | 0 | | 0 | met | flow | CI e306c9d |
+| antenna_violations, antenna violations of the routed logic | | 0 | | 0 | met | flow | CI e306c9d |
+| setup_slack_slow, worst setup slack, slow library, 5 % derate | | 0.066 ns | | ≥ 0 ns | met | flow | CI e306c9d |
+| hold_slack_slow, worst hold slack, slow library, 5 % derate | | 0.485 ns | | ≥ 0 ns | met | flow | CI e306c9d |
+| setup_slack_fast, worst setup slack, fast library, 5 % derate | | 1.477 ns | | ≥ 0 ns | met | flow | CI e306c9d |
+| hold_slack_fast, worst hold slack, fast library, 5 % derate | | 0.110 ns | | ≥ 0 ns | met | flow | CI e306c9d |
+| flow_derate, on-chip derate of the flow's timing | | 5 % | | ≥ 5 % | met | flow | CI e306c9d |
+| logic_power, power of the routed logic at 100 MHz, typical library | | 7.41 mW | | ≤ 18 mW | met | flow estimate | CI e306c9d |
+| power_total_mw (goal), power plus logic_power, tt | | 16.85 mW | | ≤ 18 mW | met | transistor run and flow estimate | CI e306c9d |
 
 | Kind | Meaning |
 |---|---|
@@ -261,30 +265,33 @@ The table holds all rows of the specification and the project's additional rows.
 | schematic | the block's SPICE schematic with junction areas and no layout |
 | model | the edge-by-edge model fitted at that corner to runs of the extracted ring and the schematic blocks, with the logic as RTL in Icarus where the row says so |
 | two-run form | the settling run (detector, pump, filter, window comparator and bias on transistors, the ring and divider as a phase integrator fitted to the extracted ring, the modulators from the RTL) and ten reference cycles of the whole core on transistors, run twice with the first compared edges 150 ps apart in either direction |
+| flow | the logic routed once by the kit's OpenROAD flow and timed with the kit's nearest slow and fast libraries (Logic flow), with its power taken at the typical library |
 
 | Run | Command | Commit | Date |
 |---|---|---|---|
-| run A | `signoff run signoff/khatune.toml` on a clean clone | af75dbc | 2026-12-22 |
-| run B | `signoff sim signoff/khatune.toml model` at tt and ss, made because run A's model bench stopped at those corners on a missing cell and on a channel out of reach | 65eedf3 | 2026-12-22 |
+| CI e306c9d | the whole `.ci/run` on a clean clone with an empty home folder, the ring from its extraction and every other block of the core from its schematic | e306c9d | 2026-12-22 |
 | ring run b7bdfb6 | `signoff run signoff/ring.toml` | b7bdfb6 | 2026-12-22 |
-| CI 31fa483 | the whole `.ci/run` on a clean clone | 31fa483 | 2026-12-22 |
-| sim 8c89d64 | `signoff sim signoff/khatune.toml pfd_wide` at tt, ss and ff, and `signoff sim signoff/khatune.toml logic` | 8c89d64 | 2026-12-22 |
+| typical parameters | `ramp.frozen_span` with `python3 -c` on khatune/model/params_tt.json, fitted from the model bench on the drawn ring at commit 032da6c | 535f970 | 2026-12-22 |
+| run A | `signoff run signoff/khatune.toml` on a clean clone | af75dbc | 2026-12-22 |
+| run B | `signoff sim signoff/khatune.toml model` at tt | 65eedf3 | 2026-12-22 |
+| sim 8c89d64 | `signoff sim signoff/khatune.toml logic` | 8c89d64 | 2026-12-22 |
 
-The circuits, the ring's layout and the RTL are the same at commits b7bdfb6, af75dbc, 65eedf3 and 8c89d64, and these runs therefore describe one design. Commit 31fa483 differs in the ring alone, whose schematic then carried the floorplan's wire estimates and the bias mirror at a quarter of its present size. It is cited only for the pump, whose circuit is unchanged, and run A gives the same worst pump figures (+0.50 % and +2.13 %).
+CI e306c9d gives every row but ring_top, whose sign-off had not run in it when this table was filled. The ring's schematic and layout are the same at commits b7bdfb6 and e306c9d, which differ in the divider's clocked keepers alone, so ring_top is taken from the ring's own run at b7bdfb6. Runs A and B are cited only for the plots, and sim 8c89d64 only for the freeze case under "Tracking and freeze".
 
 The figures below complete the rows above. Those of the loop are on the channel 10 + 1/128 (1.000781 GHz).
 
 | Figure | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|
-| supply power in lock | 9.50 mW | 7.28 mW | 12.97 mW | extracted, transistor run | run A |
-| Kvco of the fit near 1.0 GHz | 2.64 %/V | 2.26 %/V | 3.04 %/V | extracted | run A |
-| ring drift from −40 to 125 °C with its bias block | 5.13 % | 4.12 % | 10.43 % | extracted | run A |
-| codes found for the channel (MIM, mid, fine word / 256) | 0, 44, 128.57 | 0, 6, 135.55 | 3, 22, 128.03 | extracted | run A |
-| time step of one dither cell toggled at the reference rate | −0.345 ps | −0.661 ps | −0.411 ps | extracted | run B (tt, ss), run A (ff) |
-| largest spur over the channels, 2 % pump mismatch | −40.9 dBc | no code reaches every channel | −41.7 dBc | model | run B (tt, ss), run A (ff) |
-| filter charge of the lagging run less the leading run, ten cycles | 225 fC | 212 fC | 252 fC | extracted, transistor run | run A |
+| supply power in lock | 9.45 mW | 7.24 mW | 12.96 mW | extracted, transistor run | CI e306c9d |
+| Kvco of the fit near 1.0 GHz | 2.63 %/V | 2.26 %/V | 3.04 %/V | extracted | CI e306c9d |
+| ring drift from −40 to 125 °C with its bias block | 5.13 % | 4.12 % | 10.43 % | extracted | CI e306c9d |
+| codes found for the channel (MIM, mid, fine word / 256) | 0, 44, 128.59 | 0, 6, 135.54 | 3, 22, 128.02 | extracted | CI e306c9d |
+| time step of one dither cell toggled at the reference rate, worst band in use | −0.409 ps | −0.652 ps | −0.227 ps | model on the extracted ring | CI e306c9d |
+| largest spur over the channels, 2 % pump mismatch | −38.06 dBc (N = 12.0) | not printed, no code reaches every channel | −42.18 dBc (N = 10 + 1/128) | model | CI e306c9d |
+| filter charge of the lagging run less the leading run, ten cycles | 226 fC | 211 fC | 252 fC | extracted, transistor run | CI e306c9d |
+| logic power, typical library, 100 MHz | 7.41 mW | | | flow estimate | CI e306c9d |
 
-The supply power is the mean over the ten transistor cycles, with the logic's line drivers counted and the clock load's supply not counted. The logic's own cells are not in it.
+The supply power is the mean over the ten transistor cycles, with the logic's line drivers counted and the clock load's supply not counted. The logic's own cells are not in it, and power_total_mw adds the flow's figure for them.
 
 ## Plots
 
@@ -300,29 +307,69 @@ Phase noise at 1.0008 GHz at tt by source, from run B's model bench (model estim
 
 The drawn ring (`layout/ring.py`, `make ring-plot` at commit af75dbc), 266.2 by 81.8 µm, the one block of the IP that is drawn. Its extraction holds 2,723 devices, which merge into 464 lines.
 
-The temperature ramp plot (`doc/temperature_ramp.png`) is to come from the ramp run.
+![temperature ramp at ff](temperature_ramp.png)
+
+The 5 ms temperature ramp at ff with tracking on, from the model on the drawn ring's extraction (`benches/model.py --corner ff --reuse` at commit 9241373, drawn by `make ramp-plot`).
+
+## Crossings of the ranges
+
+The sign-off corners pair the slow devices with the low supply and the hot end, and the fast devices with the high supply and the cold end. The specification's ranges also allow other combinations, so every block of the core was run at four crossings of them by `make crossings` at commit 1c03f44, whose circuits and layout are those of e306c9d: ss devices at 1.71 V and −40 °C with high passives (ss_cold), ff devices at 1.71 V and 125 °C with low passives (ff_hot_low), ff devices at 1.89 V and −40 °C with high passives (ff_passives_high), and ss devices at 1.71 V and 125 °C with low passives (ss_passives_low). The ring is simulated from its extraction there, and every other block from its schematic. The generated document "Blocks at the crossings of the corners" gives every figure. These misses remain:
+
+| Block | Crossing | Figure | Against |
+|---|---|---|---|
+| ring | ss_cold | ring_top 1.125 GHz (extracted) | ≥ 1.2 GHz |
+| pump | ff_hot_low | up against dn −6.26 % at vmid + 0.45 V (schematic) | ±3 % |
+| pump | ss_passives_low | up against dn −9.08 % at vmid + 0.45 V (schematic) | ±3 % |
+| filter | ss_cold | C1 and vctrl within 10 mV of vmid 5.56 and 5.42 µs after hold rises (schematic) | the sequencer's 5 µs bias and precharge wait |
+
+At ss_cold the ring is short of speed for the same reason as range_high. In both pump misses the bias block gives the pump about 160 µA, and the source and its switch need more than the 0.405 V left above vmid + 0.45 V. At the end of the filter's wait vctrl is about 13 mV low, 0.03 % of the ring's frequency, which is within the 0.2 % that a band count resolves.
+
+## Package
+
+The model is packaged with its command `khatune-model`, the register map and the start-up data (Edge-by-edge model, Package and command). It is installed with `pip install .` from a clone. The command gives one channel's lock time, bandwidth, peaking, largest spur and jitter at one corner from the model in a few seconds, without ngspice and without the RTL.
+
+```
+khatune-model --ratio 10.0078125 --corner tt
+```
+
+`--ramp EACH_WAY_S` runs the temperature ramp on the channel instead, from lock at −40 °C to 125 °C and back in EACH_WAY_S seconds each way, and prints the slips, the losses of lock and the range of the fine word. The command exits with code 1 when the loop slips, loses lock or does not lock before the ramp.
+
+At commit 535f970, installed into a virtual environment with `pip install -e .`, the command above printed these lines in 5.3 s of CPU:
+
+```
+# model: khatune's edge-by-edge loop model at corner tt, parameters params_tt.json (python3 -m khatune.model.fit --corner tt --folder build/sim-model-tt/spec/model/tt --reuse (do not edit), from the block runs already in that folder, run folder build/sim-model-tt/spec/model/tt)
+# channel: N = 10.0078125 (ratio register 0x000a0200), 1000.7812 MHz, fine word 0x8000
+lock_time_us = 47.76  # from the ctrl.enable write to the lock flag: 38.64 us of start-up sequence to the loop close (package data, no extra count), then the model from the close on band 0 mid 44 until 512 cycles without wide after the settle (last wide sample 6 cycles after the close); the RTL is not run: the sequence's cycle counts come from the package's start-up data
+bandwidth_mhz = 2.407  # -3 dB of the model's linear closed loop at this channel's codes, band 0 mid 44 fine word 0x8135 (figures.closed_loop)
+peaking_db = 0.842  # peaking of the same closed loop
+spur_dbc = -40.73  # largest line of the model's phase spectrum at 775.1 kHz, pump dn moved by +2% (worse of +2% and -2%), 16384 cycles after 1500 (figures.channel_spur)
+jitter_ps = 23.24  # integrated 10 kHz to 50 MHz, an estimate: the device noise sources of the model bench's typical jitter estimate (signoff sim signoff/khatune.toml model --corner tt at commit 032da6c, drawn ring from its extraction; band 0 mid 44 at N = 10.0078125) through the model's linear loop at this channel, the modulators from their twins at this channel
+jitter_sources_ps = ring 17.70, pump 0.63, filter 0.11, bias 11.10, reference 0.36, mash 9.92, dither 2.07
+```
+
+With `--ratio 10.0078125 --ramp 0.005` at tt it locked at −40 °C on band 1 mid 17 and printed no slip and no loss of lock, with the fine word between 0x64d9 and 0x8000, in 5.5 s of CPU. The logic bench gives 47.81 µs for the same start, with the RTL.
 
 ## What is not verified
 
-These rows of the specification are unmet on the drawn ring, each with its best figure:
+These rows of the specification are unmet on the drawn ring, each with its best figure from CI e306c9d:
 
-| Row | Best figure | Run |
-|---|---|---|
-| range_high | 1.052 GHz at ss against 1.2 GHz, because the extraction puts 243, 106 and 104 fF of wiring on the stage nodes against the floorplan's 97, 27 and 31 fF | run A |
-| cover_gap | 12.3 % at the top of the range at ss, from the same cause | run A |
-| fine_drift | 0.69 at ff (drift 10.4 % against a fine reach of 7.2 %), 1.53 at tt and 1.97 at ss | run A |
-| lock_time | 200 µs at ss, where the starts on 11.99 and 12.0, the retries and a gap case end in cal_fail, 88.99 µs at tt and ff | run B (ss) |
-| logic_misses | 6 of 18 cases at ss, every one on a channel above the ring's top at ss, 0 at tt and ff | run B (ss) |
-| bandwidth, peaking | not printed at ss, because no code reaches N = 12.0 there, 2.41 MHz and 0.84 dB at tt and 2.23 MHz and 1.04 dB at ff | run B, run A |
-| carry_crossing | −9.09, −18.82 and −6.51 ps at tt, ss and ff against ±1.37 ps | run B, run A |
-| model_fine_step | −3.27, −5.19 and +8.12 % at tt, ss and ff against ±2 % | run B, run A |
-| jitter_stretch | 23.24 ps against 22 ps (stretch, gates nothing) | run B |
+| Row | Best figure |
+|---|---|
+| range_high | 1.052 GHz at ss against 1.2 GHz, because the extraction puts 243, 106 and 104 fF of wiring on the stage nodes against the floorplan's 97, 27 and 31 fF |
+| cover_gap | 12.3 % at the top of the range at ss, from the same cause |
+| fine_drift | 0.69 at ff (drift 10.4 % against a fine reach of 7.07 %), 1.53 at tt and 1.97 at ss |
+| lock_time | 200 µs at ss, where the starts on 11.99 and 12.0 and both retries end in cal_fail, 88.99 µs at tt and ff |
+| logic_misses | 6 cases at ss, every one on a channel above the ring's top at ss, 0 at tt and ff |
+| bandwidth, peaking | not printed at ss, because no code reaches N = 12.0 there, 2.41 MHz and 0.84 dB at tt and 2.23 MHz and 1.04 dB at ff |
+| carry_crossing | −9.06, −18.83 and −6.19 ps at tt, ss and ff against ±1.37 ps |
+| model_fine_step | +3.12, −5.25 and +8.09 % at tt, ss and ff against ±2 % |
+| jitter_stretch | 23.24 ps against 22 ps (stretch, gates nothing) |
 
-Until range_high and cover_gap are met the IP makes 0.9 to 1.2 GHz at tt and ff, and only up to about 1.05 GHz at ss.
+Until range_high and cover_gap are met the IP makes 0.9 to 1.2 GHz at tt and ff, and only up to about 1.05 GHz at ss. The crossings' four misses are listed under "Crossings of the ranges".
 
-These parts are not built and their rows have no figure: the temperature ramp of the model (ramp_slips, ramp_lock_losses and their stretch rows), the logic's OpenROAD flow (routing, antenna, slack at the slow and fast corners, derate and logic power) and with it the total power. A synthesis of the logic against the slow library before placement still shows about −2.4 ns of setup slack in the logic and −1.5 ns inside the modulators, so timing at 100 MHz is not closed. The model has no ring drift against temperature yet, and no model run named here covers a temperature change.
+The model's temperature ramp and the logic's flow are built, and their rows are met in CI e306c9d. The ramp runs at ss and ff alone, as the specification states it, and its drift curves come from the ring deck held at −40, 27 and 125 °C while every other block of the model stays at the corner's temperature. The flow's setup slack at the slow library is 0.066 ns, a thin margin at 100 MHz. The kit has no standard-cell library at the specification's slow or fast corner, so the flow times the logic with the nearest ones (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95), whose supplies lie outside 1.71 to 1.89 V (Logic flow). Timing at the specification's own corners is therefore not known. The logic's power is the flow's estimate at the typical library.
 
-The jitter is an estimate, not a periodic noise analysis, because ngspice has none and its devices are silent in a transient. It combines the ring's impulse sensitivity from charge kicks in one transient of the extracted ring, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points and the modulators' quantisation, all shaped by the model's linear loop, at tt only. It leaves out the divider's and output buffer's own noise, the supply, the time steps of the carry crossings and dither toggles and the tones of the pump's mismatch. No phase noise or jitter figure exists at ss or ff.
+The jitter is an estimate, not a periodic noise analysis, because ngspice has none and its devices are silent in a transient. It combines the ring's impulse sensitivity from charge kicks in one transient of the extracted ring, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points and the modulators' quantisation, all shaped by the model's linear loop, at tt only. It leaves out the divider's and output buffer's own noise, the supply, the time steps of the carry crossings and dither toggles and the tones of the pump's mismatch. No phase noise or jitter figure exists at ss or ff. The packaged command's jitter at any channel and corner uses the device noise of the typical corner's estimate (band 0 mid 44), so at ss and ff only its loop and modulator terms belong to that corner.
 
 Two targets of the design plan are not met, though no row of the specification holds them. The ring current still falls by about 1900 ppm/K at every corner, so the ring's drift with its bias block follows the process corner instead of being held to 5 %. The schematic ring reached 1.244 GHz at ss with the floorplan's wire estimates, against the 1.44 GHz that was to leave room for the layout, and the drawn ring then fell short of range_high.
 
@@ -330,8 +377,8 @@ Only the ring is drawn and extracted. The bias block, divider, detector, pump, f
 
 The closed loop is checked in sign-off by the two-run form, not by one run of the whole core on transistors. The whole loop on transistors (`make loop-full`) last locked at tt, ss and ff on the schematic ring before it was drawn (commit 5babd39). It has not been run on the extracted ring. Cold start, calibration and the lock-time rows come from the model with the RTL, not from transistors.
 
-The corners are the three of the specification. Of the crossings that the specification's ranges allow, only the pump has been run, and at ff with 125 °C and 1.71 V it misses the 3 % match at vmid + 0.45 V (−6.3 %). The other blocks have not been run at the crossings. The pump mismatch is taken from 30 samples at tt alone.
+The sign-off corners are the three of the specification. The crossings run each block alone, and the closed loop and the model have not been run there. The pump mismatch is taken from 30 samples at tt alone.
 
-The stop of clk_out when ctrl.enable is cleared, which shuts the gate and the bias on the same edge, is not simulated. The logic bench of the rows logic_failures and logic_cases runs around the model's typical fit to the schematic ring. The model bench runs the same cases at each corner around that corner's fit to the extracted ring (logic_misses).
+The stop of clk_out when ctrl.enable is cleared, which shuts the gate and the bias on the same edge, is not simulated. The logic bench of the rows logic_failures and logic_cases runs around the committed typical parameters. The model bench runs the same cases at each corner around that corner's fit to the extracted ring (logic_misses).
 
 No silicon has been made, and every figure here comes from simulation.
