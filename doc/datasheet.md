@@ -222,7 +222,7 @@ The table holds all rows of the specification and the project's additional rows.
 | fine_drift, fine reach from mid code over the drift from −40 to 125 °C | 0.69 (ff) | 1.53 | 1.97 (ss) | ≥ 1 | unmet at ff | extracted | CI e306c9d |
 | cover_gap, widest part of 0.9 to 1.2 GHz that no code reaches | 0 % | 0 % | 12.3 % (ss) | 0 % | unmet at ss | extracted | CI e306c9d |
 | retry_gap, widest span between band centres not reached by both bands | 0 % | 0 % | 0 % | 0 % | met | extracted | CI e306c9d |
-| ring_top, drawn ring alone at its fastest code, vmid + 0.45 V, 20 µA bias | 1.242 GHz (ss) | 1.535 GHz | 1.957 GHz (ff) | ≥ 1.2 GHz | met | extracted | ring run b7bdfb6 |
+| ring_top, drawn ring alone at its fastest code, vmid + 0.45 V, 20 µA bias | 1.242 GHz (ss) | 1.535 GHz | 1.957 GHz (ff) | ≥ 1.2 GHz | met | extracted | CI e306c9d |
 | carry_crossing, time step of a 127/128 carry crossing, worst band in use | −18.83 ps (ss) | −9.06 ps | −6.19 ps (ff) | ±1.37 ps | unmet at every corner | model on the extracted ring | CI e306c9d |
 | model_fine_step, model fine step against holds the fit did not use | −5.25 % (ss) | +3.12 % | +8.09 % (ff) | ±2 % | unmet at every corner | model against extracted | CI e306c9d |
 | fine_sideband, one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | met | model | CI e306c9d |
@@ -269,14 +269,13 @@ The table holds all rows of the specification and the project's additional rows.
 
 | Run | Command | Commit | Date |
 |---|---|---|---|
-| CI e306c9d | the whole `.ci/run` on a clean clone with an empty home folder, the ring from its extraction and every other block of the core from its schematic | e306c9d | 2026-12-22 |
-| ring run b7bdfb6 | `signoff run signoff/ring.toml` | b7bdfb6 | 2026-12-22 |
+| CI e306c9d | the whole `.ci/run` on a clean clone with an empty home folder, with the sign-off of the core and then the drawn ring's own (ring_top), the ring from its extraction and every other block of the core from its schematic | e306c9d | 2026-12-22 |
 | typical parameters | `ramp.frozen_span` with `python3 -c` on khatune/model/params_tt.json, fitted from the model bench on the drawn ring at commit 032da6c | 535f970 | 2026-12-22 |
 | run A | `signoff run signoff/khatune.toml` on a clean clone | af75dbc | 2026-12-22 |
 | run B | `signoff sim signoff/khatune.toml model` at tt | 65eedf3 | 2026-12-22 |
 | sim 8c89d64 | `signoff sim signoff/khatune.toml logic` | 8c89d64 | 2026-12-22 |
 
-CI e306c9d gives every row but ring_top, whose sign-off had not run in it when this table was filled. The ring's schematic and layout are the same at commits b7bdfb6 and e306c9d, which differ in the divider's clocked keepers alone, so ring_top is taken from the ring's own run at b7bdfb6. Runs A and B are cited only for the plots, and sim 8c89d64 only for the freeze case under "Tracking and freeze".
+CI e306c9d gives every row of the table. Runs A and B are cited only for the plots, and sim 8c89d64 only for the freeze case under "Tracking and freeze".
 
 The figures below complete the rows above. Those of the loop are on the channel 10 + 1/128 (1.000781 GHz).
 
