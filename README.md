@@ -76,7 +76,7 @@ The model bench at ss and ff fits the drift of the ring with its bias block at â
 
 ### CPU of the sign-off
 
-In CI e306c9d, on the eight-core machine, the khatune sign-off took 2556 s of wall time and 237 CPU-minutes of its whole process tree, the ring's own sign-off 258 s and the tests 53 s, and the whole `.ci/run` about 48 minutes. That is over the plan's 200 CPU-minutes for the whole CI and over 40 minutes of wall time, and on a two-core machine it would not end within 120 minutes. The model bench at tt (1638 s of CPU, with the jitter estimate and the drift round) and the fault pump_mirror_short, which runs that bench again once every other bench has ended (1095 s), make the longest chain. The flow bench alone takes about 20 CPU-minutes, most of it in detailed routing and in the pin access that the router repeats after its antenna repair.
+In CI e306c9d, on the eight-core machine, the khatune sign-off took 2556 s of wall time and 237 CPU-minutes of its whole process tree, the ring's own sign-off 258 s and the tests 53 s, and the whole `.ci/run` about 48 minutes. That is over the plan's 200 CPU-minutes for the whole CI and over 40 minutes of wall time, and on a two-core machine it would not end within 120 minutes. A second whole `.ci/run`, on a clean clone of commit 830befe with the machine otherwise idle, took 41 minutes, with 185 CPU-minutes for the khatune sign-off and about 197 in all. So the first run's excess came mostly from other work sharing the machine. The model bench at tt (1638 s of CPU, with the jitter estimate and the drift round) and the fault pump_mirror_short, which runs that bench again once every other bench has ended (1095 s), make the longest chain. The flow bench alone takes about 20 CPU-minutes, most of it in detailed routing and in the pin access that the router repeats after its antenna repair.
 
 The lock transient at tt, drawn by `make plots` from a loop bench folder at tt, with its run in its title:
 
