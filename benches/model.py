@@ -164,13 +164,23 @@ def main():
             print(f"model_frequency_error_pct_{case[:-10]}_mid{found['mid']} = "
                   f"{100 * (found['model_hz'] / found['measured_hz'] - 1):.4f}")
     time_steps = params["checks"]["time_steps"]
+    worst_phase = []
     for mim, found in time_steps.items():
         print(f"carry_error_ps_band{mim}_mid{found['mid']} = {1e12 * found['carry_s']:.4f}")
+        order = np.argsort(found["carry_phases"])
+        for index, crossing in enumerate(order):
+            print(f"carry_step_ps_band{mim}_crossing{index}_phase{found['carry_phases'][crossing]:.3f} = "
+                  f"{1e12 * found['carry_each_s'][crossing]:.4f}")
+        worst = fit.worst(found["carry_each_s"])
+        worst_phase.append(worst)
+        print(f"carry_worst_phase_ps_band{mim} = {1e12 * worst:.4f}")
         print(f"carry_spread_ps_band{mim} = {1e12 * np.ptp(found['carry_each_s']):.4f}")
         print(f"dither_step_ps_band{mim}_mid{found['mid']} = {1e12 * found['dither_s']:.4f}")
         print(f"dither_spread_ps_band{mim} = {1e12 * np.ptp(found['dither_each_s']):.4f}")
     print(f"carry_error_ps = {1e12 * params['ring']['carry_step_s']:.4f}")
     print(f"dither_step_ps = {1e12 * params['ring']['dither_toggle_step_s']:.4f}")
+    if worst_phase:
+        print(f"carry_worst_phase_ps = {1e12 * fit.worst(worst_phase):.4f}")
     print(f"sideband_dbc = {sideband:.3f}")
     print(f"sideband_expected_dbc = {expected:.3f}")
     print(f"sideband_step_hz = {step:.1f}")

@@ -89,6 +89,7 @@ Inputs that the fit does not measure are written in the file with their source: 
 | fine_step_error_pct | the model's frequency step against the one measured in round 3, at array codes 1, 32, 64, 128 and 253 (the step from the code below) and for one cell, on the fastest and slowest bands in use; the worst case, with its sign |
 | fine_step_repeat_pct | the code 1 step held again in round 3 on a time step 0.07% finer, against the first, worst band checked; the checks' own scatter |
 | carry_error_ps | time step of one 127/128 crossing, worst band checked, with its sign; per band beside it |
+| carry_worst_phase_ps | the largest single crossing of the 16 spread over the ring's cycle, worst band, with its sign; each crossing beside it by band and phase (carry_step_ps_bandB_crossingK_phaseP), and the spread of the crossings and of the dither cell's toggles (carry_spread_ps_bandB, dither_spread_ps_bandB) |
 | dither_step_ps | time step of one dither cell toggle, worst band checked, with its sign |
 | sideband_error_db | sideband of the array code toggled by one step at 25 MHz, open loop, against 20·log(Δf/(π·f_t)) with the model's own step |
 | spur_dbc | largest line in the ring's phase spectrum over the channels 9.0, 10 + 1/256, 10 + 1/128, 10.02, 10.5 and 12.0, with the pump's dn current moved by ±2% of the mean, from 200 kHz to 800 MHz; 16384 reference cycles after 1500 of settling |
