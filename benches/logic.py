@@ -14,11 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "benches" / "logic"
 # the runner hands this process's path to the simulator's Python, so the cases take the model from this tree
 sys.path[:0] = [str(ROOT), str(CASES)]
-RTL = ["synchroniser", "edge_counter", "mash11", "divider_modulus", "fine_dither", "lockdet", "track", "regs", "band",
+RTL = ["clock_gate", "synchroniser", "edge_counter", "mash11", "divider_modulus", "fine_dither", "lockdet", "track", "regs", "band",
        "seq", "khatune_logic"]
 EXPECTED = ["reset_values", "cold_start_channel", "band_gaps", "retry_after_failed_band", "retry_after_time_out",
             "calibration_fails", "freeze_and_release", "ratio_change_after_lock", "cal_write_during_search",
-            "tracker_interval_write", "chattering_window", "wide_from_up_error", "illegal_ratio"]
+            "restart_at_search_end", "tracker_interval_write", "chattering_window", "wide_from_up_error",
+            "illegal_ratio"]
 
 
 class BenchError(Exception):

@@ -4,7 +4,7 @@ export DESIGN_NICKNAME = khatune_logic
 export PLATFORM        = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(addprefix $(KHATUNE_ROOT)/rtl/,synchroniser.sv edge_counter.sv mash11.sv \
+export VERILOG_FILES = $(addprefix $(KHATUNE_ROOT)/rtl/,clock_gate.sv synchroniser.sv edge_counter.sv mash11.sv \
 	divider_modulus.sv fine_dither.sv lockdet.sv track.sv regs.sv band.sv seq.sv khatune_logic.sv)
 export SDC_FILE = $(KHATUNE_SDC)
 

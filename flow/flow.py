@@ -26,6 +26,9 @@ CORNERS = {
     "typical": ("tt_025C_1v80", "nom"),
 }
 TIMING_FIGURES = ["setup_slack_ns", "hold_slack_ns", "derate_pct", "antenna_violations"]
+# the lines into the ring's fine array, whose arrivals the slow run reports
+LINES = [f"fine_{bit}" for bit in range(8)] + [f"dith_{bit}" for bit in range(3)]
+ARRIVAL_FIGURES = [f"{edge}_{line}_ns" for line in LINES for edge in ("late", "early")]
 POWER_FIGURES = ["power_mw"]
 
 
@@ -57,6 +60,17 @@ def read_figures(path, names):
     if missing:
         raise FlowError(f"{path} lacks {', '.join(missing)}")
     return {name: found[name] for name in names}
+
+
+def arrival_spread(found):
+    """Latest late arrival less earliest early arrival over the array and dither lines, in ns."""
+    missing = [name for name in ARRIVAL_FIGURES if name not in found]
+    if missing:
+        raise FlowError(f"no arrival for {', '.join(missing)}")
+    for line in LINES:
+        if found[f"early_{line}_ns"] > found[f"late_{line}_ns"]:
+            raise FlowError(f"{line} arrives early at {found[f'early_{line}_ns']:g} ns, after its late arrival")
+    return max(found[f"late_{line}_ns"] for line in LINES) - min(found[f"early_{line}_ns"] for line in LINES)
 
 
 def route_violations(log):
@@ -127,7 +141,9 @@ def main():
         if check == "power":
             figures.update(read_figures(report, POWER_FIGURES))
             continue
-        found = read_figures(report, TIMING_FIGURES)
+        found = read_figures(report, TIMING_FIGURES + ARRIVAL_FIGURES)
+        if corner == "slow":
+            figures["fine_spread_ns"] = round(arrival_spread(found), 4)
         figures[f"setup_slack_{corner}_ns"] = found["setup_slack_ns"]
         figures[f"hold_slack_{corner}_ns"] = found["hold_slack_ns"]
         figures["derate_pct"] = min(found["derate_pct"], figures.get("derate_pct", math.inf))

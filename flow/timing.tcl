@@ -25,6 +25,17 @@ if {$::env(KHATUNE_CHECK) eq "timing"} {
     puts $figures "hold_slack_ns = [format %.4f [worst_slack -min]]"
     puts $figures "derate_pct = $derate_pct"
     puts $figures "antenna_violations = [check_antennas]"
+
+    # latest and earliest arrival at each array and dither line
+    foreach port [get_ports {fine[*] dith[*]}] {
+        set name [string map {[ _ ] {}} [get_full_name $port]]
+        foreach {delay label} {max late min early} {
+            set ends [find_timing_paths -to $port -path_delay $delay]
+            if {[llength $ends] != 1} { error "[llength $ends] $delay paths to [get_full_name $port]" }
+            set arrival [get_property [lindex [get_property [lindex $ends 0] points] end] arrival]
+            puts $figures "${label}_${name}_ns = [format %.4f $arrival]"
+        }
+    }
 } else {
     # in lock the divider runs at the reference rate
     create_clock -name div -period 10.0 [get_ports div]

@@ -5,6 +5,7 @@ module band #(
     input  logic        reset_n,
     input  logic        search,
     input  logic        retry,
+    input  logic        abort,
     input  logic [1:0]  retry_mim,
     input  logic [19:0] ratio,
     input  logic [23:0] gaps,
@@ -59,10 +60,19 @@ module band #(
     logic [12:0] window;
     logic [7:0]  gap;
     logic [3:0]  short_log2;
+    logic        search_clk;
+
+    // The search's flops idle in lock, so their clock is gated. The start and abort pulses open the gate, and done
+    // keeps it open for the edge that clears done.
+    clock_gate gate (
+        .clk    (clk),
+        .enable (busy || done || search || retry || abort),
+        .gated  (search_clk)
+    );
 
     // the cal fields are taken at each search's start, so a register write cannot move a window or a
     // threshold under a running search
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge search_clk or negedge reset_n) begin
         if (!reset_n) begin
             window_used <= 4'd9;
             gaps_used   <= '0;
@@ -74,7 +84,7 @@ module band #(
 
     // the ratio over the long window, and the thresholds from it, follow the latched window within two
     // cycles, long before the first count ends
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge search_clk or negedge reset_n) begin
         if (!reset_n) begin
             base           <= '0;
             long_ceiling   <= '0;
@@ -111,7 +121,7 @@ module band #(
 
     assign busy = step != IDLE;
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge search_clk or negedge reset_n) begin
         if (!reset_n) begin
             step           <= IDLE;
             phase          <= GUARD;
@@ -144,7 +154,10 @@ module band #(
         end else begin
             done <= 1'b0;
 
-            if (search || retry) begin
+            if (abort) begin
+                step  <= IDLE;
+                phase <= GUARD;
+            end else if (search || retry) begin
                 phase      <= GUARD;
                 timer      <= 13'(GUARD_CYCLES - 1);
                 mid        <= 6'd32;

@@ -1,5 +1,8 @@
-module divider_modulus (
+module divider_modulus #(
+    parameter logic [3:0] N_INT_RESET = 4'd10
+) (
     input  logic        clk,
+    input  logic        reset_n,
     input  logic        start,
     input  logic [3:0]  n_int,
     input  logic [15:0] fraction,
@@ -8,6 +11,7 @@ module divider_modulus (
 
     logic signed [2:0] mash;
     logic signed [5:0] modulus;
+    logic [2:0]        modulated;
 
     // falling reference edge, half a period away from the phase comparison
     mash11 #(.WIDTH(16)) modulator (
@@ -17,13 +21,15 @@ module divider_modulus (
         .mash     (mash)
     );
 
-    // the divider counts 8 to 15 only
     assign modulus = $signed({2'b00, n_int}) + $signed({{3{mash[2]}}, mash});
 
-    logic [2:0] modulated;
-
-    always_ff @(negedge clk) begin
-        if (modulus < 6'sd8)
+    // held, the divider counts by n_int; the divider takes 8 to 15 only
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n)
+            modulated <= 3'(N_INT_RESET - 4'd8);
+        else if (!start)
+            modulated <= 3'(n_int - 4'd8);
+        else if (modulus < 6'sd8)
             modulated <= 3'd0;
         else if (modulus > 6'sd15)
             modulated <= 3'd7;
@@ -31,7 +37,6 @@ module divider_modulus (
             modulated <= modulus[2:0];
     end
 
-    // held, the divider sees the integer modulus from time zero, with no wait for a clock edge
-    assign p = start ? modulated : 3'(n_int - 4'd8);
+    assign p = modulated;
 
 endmodule

@@ -1,37 +1,54 @@
-module fine_dither (
+module fine_dither #(
+    parameter logic [15:0] WORD_RESET = 16'h8000
+) (
     input  logic        clk,
+    input  logic        reset_n,
     input  logic        start,
     input  logic [15:0] word,
     output logic [7:0]  fine,
     output logic [2:0]  dith
 );
 
+    logic [15:0]       held;
     logic signed [2:0] mash;
-    logic [2:0]        cells;
+
+    function automatic logic [7:0] array(input logic [7:0] code);
+        return (code == 8'd0) ? 8'd0 : code - 8'd1;
+    endfunction
+
+    // The word is copied on the falling edge, so the modulator's adders get a whole period. The array code is
+    // registered beside the copy, so all eight lines cross a carry on one clock edge.
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            held <= WORD_RESET;
+            fine <= array(WORD_RESET[15:8]);
+        end else begin
+            held <= word;
+            fine <= array(word[15:8]);
+        end
+    end
 
     // falling reference edge keeps the dither cells switching away from the pump
     mash11 #(.WIDTH(8)) modulator (
         .clk      (~clk),
         .reset    (~start),
-        .fraction (word[7:0]),
+        .fraction (held[7:0]),
         .mash     (mash)
     );
 
-    // the binary array moves only with the word, so its carries never see the reference rate
-    assign fine = (word[15:8] == 8'd0) ? 8'd0 : word[15:8] - 8'd1;
-
-    // mash + 1 dither cells, as a thermometer
-    always_ff @(negedge clk) begin
-        case (mash)
-            -3'sd1:  cells <= 3'b000;
-            3'sd0:   cells <= 3'b001;
-            3'sd1:   cells <= 3'b011;
-            3'sd2:   cells <= 3'b111;
-            default: cells <= 3'b001;
-        endcase
+    // mash + 1 cells as a thermometer, and one cell while held, so the ring shows its plain code
+    always_ff @(negedge clk or negedge start) begin
+        if (!start) begin
+            dith <= 3'b001;
+        end else begin
+            case (mash)
+                -3'sd1:  dith <= 3'b000;
+                3'sd0:   dith <= 3'b001;
+                3'sd1:   dith <= 3'b011;
+                3'sd2:   dith <= 3'b111;
+                default: dith <= 3'b001;
+            endcase
+        end
     end
-
-    // held, one cell is on, so the ring shows its plain code from time zero
-    assign dith = start ? cells : 3'b001;
 
 endmodule

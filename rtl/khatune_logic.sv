@@ -50,6 +50,7 @@ module khatune_logic #(
 
     logic        search;
     logic        retry;
+    logic        abort;
     logic [1:0]  retry_mim;
     logic [1:0]  neighbour;
     logic        band_busy;
@@ -167,6 +168,7 @@ module khatune_logic #(
         .oen        (oen),
         .search     (search),
         .retry      (retry),
+        .abort      (abort),
         .retry_mim  (retry_mim),
         .load       (load),
         .detect     (detect),
@@ -182,6 +184,7 @@ module khatune_logic #(
         .reset_n     (presetn),
         .search      (search),
         .retry       (retry),
+        .abort       (abort),
         .retry_mim   (retry_mim),
         .ratio       (channel),
         .gaps        (gaps),
@@ -220,35 +223,33 @@ module khatune_logic #(
         .at_limit      (at_limit)
     );
 
-    // the modulators take their inputs on the falling edge, so these copies keep their adders off a
-    // half-period path
+    // the divider's modulator takes the channel on the falling edge, so this copy keeps its adders off a
+    // half-period path; the fine word's copy is inside fine_dither
     logic [19:0] channel_falling;
-    logic [15:0] word_falling;
 
     always_ff @(negedge ref_clk or negedge presetn) begin
-        if (!presetn) begin
+        if (!presetn)
             channel_falling <= 20'ha0000;
-            word_falling    <= 16'h8000;
-        end else begin
+        else
             channel_falling <= channel;
-            word_falling    <= word;
-        end
     end
 
-    divider_modulus modulus (
+    divider_modulus #(.N_INT_RESET(4'd10)) modulus (
         .clk      (ref_clk),
+        .reset_n  (presetn),
         .start    (start),
         .n_int    (channel_falling[19:16]),
         .fraction (channel_falling[15:0]),
         .p        (p)
     );
 
-    fine_dither dither (
-        .clk   (ref_clk),
-        .start (start),
-        .word  (word_falling),
-        .fine  (fine),
-        .dith  (dith)
+    fine_dither #(.WORD_RESET(16'h8000)) dither (
+        .clk     (ref_clk),
+        .reset_n (presetn),
+        .start   (start),
+        .word    (word),
+        .fine    (fine),
+        .dith    (dith)
     );
 
 endmodule

@@ -88,10 +88,18 @@ module regs #(
         end
     end
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    logic settings_clk;
+
+    // the settings change only on a write, so their clock runs only for one
+    clock_gate gate (
+        .clk    (clk),
+        .enable (write),
+        .gated  (settings_clk)
+    );
+
+    always_ff @(posedge settings_clk or negedge reset_n) begin
         if (!reset_n) begin
             enable        <= 1'b0;
-            restart       <= 1'b0;
             ratio         <= 20'ha0000;
             fractional    <= 1'b1;
             freeze        <= 1'b0;
@@ -99,8 +107,34 @@ module regs #(
             gaps          <= {GAP_23, GAP_12, GAP_01};
             window_log2   <= 4'd9;
             interval_log2 <= 4'd2;
-            loss_sticky   <= 1'b0;
-            limit_sticky  <= 1'b0;
+        end else if (write) begin
+            case (paddr)
+                CTRL:
+                    enable <= pwdata[0];
+                RATIO:
+                    ratio <= pwdata[19:0];
+                MODE: begin
+                    fractional <= pwdata[0];
+                    freeze     <= pwdata[1];
+                end
+                FINE:
+                    park <= pwdata[15:0];
+                CAL: begin
+                    gaps          <= pwdata[23:0];
+                    window_log2   <= pwdata[27:24];
+                    interval_log2 <= pwdata[31:28];
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // the restart pulse and the sticky flags run on the reference itself
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            restart      <= 1'b0;
+            loss_sticky  <= 1'b0;
+            limit_sticky <= 1'b0;
         end else begin
             restart <= 1'b0;
 
@@ -111,26 +145,12 @@ module regs #(
 
             if (write) begin
                 case (paddr)
-                    CTRL: begin
-                        enable  <= pwdata[0];
+                    CTRL:
                         restart <= pwdata[1];
-                    end
-                    RATIO: begin
-                        ratio   <= pwdata[19:0];
+                    RATIO:
                         restart <= pwdata[19:0] != ratio;
-                    end
-                    MODE: begin
-                        fractional <= pwdata[0];
-                        freeze     <= pwdata[1];
-                        restart    <= pwdata[0] != fractional;
-                    end
-                    FINE:
-                        park <= pwdata[15:0];
-                    CAL: begin
-                        gaps          <= pwdata[23:0];
-                        window_log2   <= pwdata[27:24];
-                        interval_log2 <= pwdata[31:28];
-                    end
+                    MODE:
+                        restart <= pwdata[0] != fractional;
                     STATUS: begin
                         // sticky flags clear on a one
                         if (pwdata[1] && !lost)

@@ -22,6 +22,7 @@ module seq #(
     output logic       oen,
     output logic       search,
     output logic       retry,
+    output logic       abort,
     output logic [1:0] retry_mim,
     output logic       load,
     output logic       detect,
@@ -52,6 +53,7 @@ module seq #(
             oen       <= 1'b0;
             search    <= 1'b0;
             retry     <= 1'b0;
+            abort     <= 1'b0;
             retry_mim <= '0;
             load      <= 1'b0;
             detect    <= 1'b0;
@@ -61,9 +63,12 @@ module seq #(
         end else begin
             search <= 1'b0;
             retry  <= 1'b0;
+            abort  <= 1'b0;
             load   <= 1'b0;
 
+            // a disable or restart stops a running search, so its done can't close the next sequence's loop
             if (!enable) begin
+                abort    <= state != IDLE;
                 state    <= IDLE;
                 en       <= 1'b0;
                 hold     <= 1'b1;
@@ -82,6 +87,7 @@ module seq #(
                 tracking <= 1'b0;
                 cal_fail <= 1'b0;
                 retried  <= 1'b0;
+                abort    <= restart;
             end else begin
                 case (state)
                     GATE:

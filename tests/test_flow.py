@@ -78,3 +78,51 @@ def test_unrouted_nets_fail(tmp_path):
 def test_missing_route_log_fails(tmp_path):
     with pytest.raises(flow.FlowError, match="no router log"):
         flow.route_violations(tmp_path / "5_2_route.log")
+
+
+def arrivals(early, late):
+    """Figures with every line at the given early and late arrival."""
+    found = {}
+    for line in flow.LINES:
+        found[f"early_{line}_ns"] = early
+        found[f"late_{line}_ns"] = late
+    return found
+
+
+def test_arrival_spread_known_answer():
+    found = arrivals(6.0, 6.5)
+    found["late_fine_7_ns"] = 8.7
+    found["early_dith_0_ns"] = 5.9
+    assert flow.arrival_spread(found) == pytest.approx(2.8)
+
+
+@pytest.mark.parametrize("first, second", [("fine_0", "dith_2"), ("dith_2", "fine_0")])
+def test_arrival_spread_takes_latest_and_earliest_in_either_order(first, second):
+    found = arrivals(6.0, 6.2)
+    found[f"late_{first}_ns"] = 7.5
+    found[f"early_{second}_ns"] = 5.5
+    assert flow.arrival_spread(found) == pytest.approx(2.0)
+
+
+def test_arrival_spread_needs_every_line():
+    found = arrivals(6.0, 6.2)
+    del found["early_dith_1_ns"]
+    with pytest.raises(flow.FlowError, match="early_dith_1_ns"):
+        flow.arrival_spread(found)
+
+
+def test_arrival_spread_refuses_an_early_arrival_after_the_late_one():
+    found = arrivals(6.0, 6.2)
+    found["early_fine_3_ns"] = 6.4
+    with pytest.raises(flow.FlowError, match="fine_3"):
+        flow.arrival_spread(found)
+
+
+def test_arrivals_read_from_the_report(tmp_path):
+    lines = [f"{name} = 6.1000" for name in flow.ARRIVAL_FIGURES if name != "late_fine_5_ns"]
+    report = write(tmp_path, "slow.figures", "\n".join(lines) + "\nlate_fine_5_ns = 8.9000\n")
+    found = flow.read_figures(report, flow.ARRIVAL_FIGURES)
+    assert flow.arrival_spread(found) == pytest.approx(2.8)
+    report = write(tmp_path, "slow.figures", "\n".join(lines) + "\n")
+    with pytest.raises(flow.FlowError, match="lacks late_fine_5_ns"):
+        flow.read_figures(report, flow.ARRIVAL_FIGURES)

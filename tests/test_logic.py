@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import os
 import re
 import subprocess
 import sys
@@ -11,7 +12,7 @@ from tools import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 MODULES = ["synchroniser", "edge_counter", "lockdet", "track", "regs", "band", "seq", "khatune_logic"]
-RTL = [ROOT / "rtl" / f"{name}.sv" for name in ["mash11", "divider_modulus", "fine_dither", *MODULES]]
+RTL = [ROOT / "rtl" / f"{name}.sv" for name in ["clock_gate", "mash11", "divider_modulus", "fine_dither", *MODULES]]
 RESET_BENCH = ROOT / "tests" / "logic" / "tb_reset.sv"
 
 SUMMARY = re.compile(r"^reset: (\d+) passed, (\d+) failed$", re.M)
@@ -20,14 +21,34 @@ YOSYS_WARNING = re.compile(r"^(?!ABC: ).*\bwarning\b", re.M | re.I)
 
 
 
+def kit_cells():
+    """The kit's typical standard-cell library, from which synthesis takes the clock gate as a black box."""
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    if not path.is_file():
+        pytest.fail(f"no {path}")
+    return path
+
+
+# as the flow reads it: SYNTHESIS selects the kit's clock gate, which no latch of the RTL's own may stand beside
 @pytest.mark.parametrize("top", MODULES)
 def test_synthesis(top, tmp_path):
-    script = (f"read_slang {' '.join(map(str, RTL))} --top {top}; synth -top {top}; check -assert; "
+    script = (f"read_liberty -lib {kit_cells()}; read_slang -D SYNTHESIS {' '.join(map(str, RTL))} --top {top}; "
+              f"synth -top {top}; check -assert; "
               "select -assert-none t:$dlatch t:$adlatch t:$_DLATCH_* t:$_DLATCHSR_*; stat")
     done = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, timeout=600, cwd=tmp_path)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log[-3000:]
     assert not YOSYS_WARNING.findall(log), YOSYS_WARNING.findall(log)
+
+
+@pytest.mark.parametrize("top, gates", [("band", 1), ("regs", 1), ("khatune_logic", 2), ("seq", 0)])
+def test_clock_gates_are_kit_cells(top, gates, tmp_path):
+    script = (f"read_liberty -lib {kit_cells()}; read_slang -D SYNTHESIS {' '.join(map(str, RTL))} --top {top}; "
+              f"synth -top {top} -flatten; select -assert-count {gates} t:sky130_fd_sc_hd__dlclkp_1")
+    done = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, timeout=600, cwd=tmp_path)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):

@@ -12,7 +12,7 @@ IN_LOCK_CYCLES = 512
 # detector's wide threshold
 WIDE_S = 3e-9
 
-SEARCH, CLOSE, DETECT, LOCKED, FAILED = 3, 4, 6, 8, 9
+GATE, SEARCH, CLOSE, DETECT, LOCKED, FAILED = 1, 3, 4, 6, 8, 9
 
 
 # the model bench reads the lock times under these names
@@ -301,6 +301,57 @@ async def ratio_change_after_lock(dut):
         await loop.run(4)
         check(loop.now.oen, "gate open after the new lock")
         await in_lock(loop, check, 11.3, "new channel N = 11.3")
+    check.done()
+
+
+# the sequencer shows a restart this many cycles after the write's first bus cycle, and the next search this many
+# cycles after the restart
+RESTART_AFTER_WRITE = 2
+SEARCH_AFTER_RESTART = 504
+# the second channel lies near the first, so that a search left running on it would keep its length
+RESTART_RATIOS = (10.0, 10 + 1 / 128)
+search_ends = {}
+
+
+async def search_end(loop, ratio):
+    """The cycle on which a cold start's first search hands its done to the sequencer."""
+    if ratio not in search_ends:
+        await loop.start(ratio)
+        closed = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.state == CLOSE)
+        search_ends[ratio] = None if closed is None else closed.cycle
+    return search_ends[ratio]
+
+
+@cocotb.test()
+@cocotb.parametrize(lands=["restart", "next_search"], offset=[-3, -2, -1, 0, 1, 2, 3])
+async def restart_at_search_end(dut, lands, offset):
+    """A ratio write timed so that the restart, or the search that it starts, lands near the running search's end."""
+    loop = Loop(dut)
+    check = Checks(dut._log)
+    first, second = RESTART_RATIOS
+    end = await search_end(loop, first)
+    if not check(end is not None, f"N = {first:g}: the first search ended"):
+        check.done()
+    restart = end + offset - (SEARCH_AFTER_RESTART if lands == "next_search" else 0)
+    label = f"{lands} {offset:+d} cycles from the search's end at cycle {end}"
+
+    await loop.start(first)
+    loop.keep_history = True
+    await loop.run(restart - RESTART_AFTER_WRITE - loop.cycle)
+    check(await loop.write(RATIO, ratio_word(second)) == 0, f"{label}: ratio {second:g} written")
+    written = loop.cycle
+    locked = await loop.run(RUN_LIMIT_CYCLES, until=lambda now: now.locked and now.cycle > written + 8)
+    history = [now for now, _ in loop.history]
+    seen = next((now.cycle for previous, now in zip(history, history[1:])
+                 if now.cycle > written - 4 and now.state == GATE and previous.state != GATE), None)
+    check(seen == restart, f"{label}: restart at cycle {seen}, aimed at {restart}")
+    moved = [(previous.cycle, previous.coarse, now.coarse) for previous, now in zip(history, history[1:])
+             if not now.hold and now.coarse != previous.coarse]
+    check(not moved, f"{label}: mim and mid still while hold is low (moved {moved[:3]})")
+    if check(locked is not None, f"{label}: lock flag set on N = {second:g}"):
+        time_us = microseconds(locked.cycle - written)
+        check(time_us <= LOCK_LIMIT_US, f"{label}: lock {time_us:.2f} us after the write")
+        await in_lock(loop, check, second, label)
     check.done()
 
 

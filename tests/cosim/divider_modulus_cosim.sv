@@ -17,10 +17,14 @@ module divider_modulus_cosim (
         if ($value$plusargs("fraction=%d", value))
             fraction = value[15:0];
         $display("divider_modulus_cosim n_int %0d fraction %0d", n_int, fraction);
+
+        // with no reset here, p starts at its held value rather than unknown until the first falling edge
+        core.modulated = 3'(n_int - 4'd8);
     end
 
     divider_modulus core (
         .clk      (clk),
+        .reset_n  (1'b1),
         .start    (start),
         .n_int    (n_int),
         .fraction (fraction),

@@ -33,7 +33,7 @@ module modulators_cosim (
                             divider.core.modulator.lfsr, divider.core.modulated,
                             array.core.modulator.stage1, array.core.modulator.stage2,
                             array.core.modulator.carry2_last, array.core.modulator.mash,
-                            array.core.modulator.lfsr, array.core.cells);
+                            array.core.modulator.lfsr, array.core.dith);
             end
         end
     end
@@ -71,7 +71,7 @@ module modulators_cosim (
             array.core.modulator.carry2_last = fine_carry;
             array.core.modulator.mash = fine_mash;
             array.core.modulator.lfsr = fine_lfsr;
-            array.core.cells = fine_cells;
+            array.core.dith = fine_cells;
             $display("state loaded at %0d", $time);
         end
     end

@@ -100,7 +100,8 @@ module tb_mash #(
         int stray = 0;
         int history [HISTORY];
 
-        divider_modulus dut (.clk(clk), .start(start), .n_int(N_INT), .fraction(divider_fraction[i]), .p(p));
+        divider_modulus dut (.clk(clk), .reset_n(1'b1), .start(start), .n_int(N_INT), .fraction(divider_fraction[i]),
+                             .p(p));
 
         initial divider_fraction[i] = FRACTION;
 
@@ -178,7 +179,7 @@ module tb_mash #(
         int stray = 0;
         int history [HISTORY];
 
-        fine_dither dut (.clk(clk), .start(start), .word(word[i]), .fine(fine), .dith(dith));
+        fine_dither dut (.clk(clk), .reset_n(1'b1), .start(start), .word(word[i]), .fine(fine), .dith(dith));
 
         assign ones = dith[0] + dith[1] + dith[2];
 

@@ -12,8 +12,8 @@ module tb_sequence;
     logic [2:0]  dith;
     int          cycles;
 
-    divider_modulus modulus (.clk(clk), .start(start), .n_int(n_int), .fraction(fraction), .p(p));
-    fine_dither dither (.clk(clk), .start(start), .word(word), .fine(fine), .dith(dith));
+    divider_modulus modulus (.clk(clk), .reset_n(1'b1), .start(start), .n_int(n_int), .fraction(fraction), .p(p));
+    fine_dither dither (.clk(clk), .reset_n(1'b1), .start(start), .word(word), .fine(fine), .dith(dith));
 
     always #5 clk = ~clk;
 

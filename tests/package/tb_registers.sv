@@ -3,7 +3,8 @@
 module tb_registers;
 
     logic        ref_clk = 1'b0;
-    logic        presetn = 1'b0;
+    // high at first, so that the reset has a falling edge
+    logic        presetn = 1'b1;
     logic        psel_top = 1'b0;
     logic        psel_alone = 1'b0;
     logic        penable = 1'b0;

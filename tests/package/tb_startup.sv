@@ -3,7 +3,7 @@
 module tb_startup;
 
     logic        ref_clk = 1'b0;
-    logic        presetn = 1'b0;
+    logic        presetn = 1'b1;
     logic        div = 1'b0;
     logic        psel = 1'b0;
     logic        penable = 1'b0;
@@ -102,6 +102,9 @@ module tb_startup;
         penable = 1'b0;
         pwrite = 1'b0;
     endtask
+
+    // an edge on the reset, so that the asynchronous resets act before any clock
+    initial #1 presetn = 1'b0;
 
     initial begin
         repeat (3) @(negedge ref_clk);
