@@ -21,6 +21,12 @@ if {$::env(KHATUNE_CHECK) eq "timing"} {
     report_check_types -max_slew -max_capacitance -max_fanout -violators
     check_setup -verbose
 
+    # the kit's gate carries its own setup and hold on the enable, against the clock's rising edge
+    set gates [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*" *]
+    foreach gate $gates {
+        report_checks -path_delay min_max -to [get_pins [get_full_name $gate]/GATE] -digits 3
+    }
+
     puts $figures "setup_slack_ns = [format %.4f [worst_slack -max]]"
     puts $figures "hold_slack_ns = [format %.4f [worst_slack -min]]"
     puts $figures "derate_pct = $derate_pct"
@@ -40,6 +46,16 @@ if {$::env(KHATUNE_CHECK) eq "timing"} {
     # in lock the divider runs at the reference rate
     create_clock -name div -period 10.0 [get_ports div]
     set_propagated_clock [get_clocks div]
+    report_power -digits 4
+
+    # In lock the bus is idle and the band search has ended, so both clock gates stay shut. Left to itself OpenSTA
+    # would derive their enables' duty from the default input activity.
+    set gates [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*" *]
+    if {[llength $gates] != 2} { error "[llength $gates] clock gates in the routed block, 2 expected" }
+    set enables {}
+    foreach gate $gates { lappend enables [get_pins [get_full_name $gate]/GATE] }
+    set_power_activity -pins $enables -activity 0 -duty 0
+    puts "clock gates shut: [lmap gate $gates {get_full_name $gate}]"
     report_power -digits 4
     lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
     puts $figures "power_mw = [format %.4f [expr {$total * 1e3}]]"
