@@ -526,6 +526,18 @@ The case for a calibration that can't succeed held wide high for the whole case,
 
 cocotb's runner hands the bench's own sys.path to the simulator's Python and drops the PYTHONPATH that the bench gave it, so the cases imported khatune from the editable install, which pointed at another checkout. The bench now puts its own tree first on its sys.path, and the harness refuses to run with a model from outside that tree.
 
+### Array code through a decrement
+
+The array code was the word's high byte less one, formed after the falling-edge copy of the word with no register, and the dither lines passed a multiplexer from start. In the routed block at the slow library the eight array lines arrived between 7.73 and 9.52 ns after the reference's rising edge, so a carry passed through codes far from either side for up to 1.8 ns, and with the dither lines the spread was 5.57 ns, since start reached them from the rising edge (`python3 flow/flow.py` on commit a4c10e4 with the arrival report of the next commit, routed, OpenRCX extraction). The array code is now registered beside the word's copy, the cells' register is reset by start, and p is registered with its held value, so every line into the core leaves a flip-flop directly.
+
+### A search's done taken by the next sequence
+
+A restart or a disable left a running band search to finish. When the restart came 505 cycles before the search's end, the old search set done on the very edge on which the new sequence entered its search, and the sequencer closed the loop on the new search's start codes (2, 32) while the new search went on moving them with hold low. The logic bench's case restart_at_search_end found it at one offset of the fourteen (the search pulse one cycle before the old search's end), with no lock flag on the new channel. The sequencer now sends an abort pulse on a restart or a disable, which stops the search and clears its done, and the band search's clock gate opens for it.
+
+### Reset with no edge in two testbenches
+
+The package's start-up and register testbenches held presetn low from time zero. Icarus applies an asynchronous reset only on an edge of it, and before the clock gates the first rising clock edge in reset cleared the flip-flops anyway. With the settings' clock gated, no edge reached them in reset, so log2 M stayed unknown and the first count of the search never ended. Both testbenches now give presetn a falling edge, as the others do.
+
 ## Sign-off run
 
 ### Sign-off time

@@ -1,6 +1,6 @@
 # Logic RTL
 
-The control logic calibrates the ring at start-up, closes the loop, watches for lock and moves the fine word as the die drifts. It runs from the 100 MHz reference. The only other clock is the divider output, which drives a Gray-coded edge counter. The counter reaches the reference domain through a two-flop synchroniser, and so do the analog flags wide, hi and lo. The top module `khatune_logic` wires the parts below to the block ports of the core and to an APB3 slave. The reference enters on `ref_clk`, because `ref` is a SystemVerilog keyword. The modulators take the channel and the fine word from falling-edge copies, so that their adders have a whole reference period rather than half of one.
+The control logic calibrates the ring at start-up, closes the loop, watches for lock and moves the fine word as the die drifts. It runs from the 100 MHz reference. The only other clock is the divider output, which drives a Gray-coded edge counter. The counter reaches the reference domain through a two-flop synchroniser, and so do the analog flags wide, hi and lo. The top module `khatune_logic` wires the parts below to the block ports of the core and to an APB3 slave. The reference enters on `ref_clk`, because `ref` is a SystemVerilog keyword. The modulators take the channel and the fine word from falling-edge copies, so that their adders have a whole reference period rather than half of one. Every line into the core (mim, mid, fine, dith, p, rst_div, rst_pfd, hold, en, oen) is the output of a flip-flop with no logic after it, so the lines of one code change together. The band search and the register settings, idle in lock, run on gated copies of the reference.
 
 | Module | Function |
 |---|---|
@@ -12,6 +12,7 @@ The control logic calibrates the ring at start-up, closes the loop, watches for 
 | track | fine word tracking on hi and lo |
 | regs | APB3 registers |
 | divider_modulus, fine_dither | the two modulator uses, described under Modulators below |
+| clock_gate | the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) in synthesis, a latch and an AND gate in simulation |
 
 ## Ports
 
@@ -71,6 +72,10 @@ The reach check then counts M/8 cycles at mid 0 if the target lies above the cho
 
 With M = 512 one count is about 0.2% of the ring, at most half the smallest mid step.
 
+A restart or a disable sends the band search an abort pulse, which stops a running search and clears its done. Without it a search left running after a restart could end on the cycle that the new sequence enters its search, and the sequencer would take that done as its own and close the loop on the new search's start codes. The logic bench's case restart_at_search_end times a ratio write so that this happens, and it fails on the logic without the abort.
+
+The search's flip-flops are clocked through a clock gate whose enable is busy, done, the search and retry pulses and the abort pulse, so a start or an abort reaches an idle search, and done is cleared on the edge after it is set. While the gate is shut the thresholds derived from the channel are not recomputed. They follow the channel within two cycles of each search's start, long before its first comparison.
+
 Each search, the first one and the retry alike, takes log2 M and the three gaps from the cal register on its first cycle and keeps them to its end. A cal write during a search is accepted but acts only from the next search, so it can't change a count window or a threshold under the running search. Refusing such writes with pslverr was the alternative, but it would also refuse a tracker interval written while a calibration runs.
 
 ## Lock detection and tracking
@@ -94,6 +99,8 @@ Registers are 32 bits wide at byte offsets. Any access to another offset ends wi
 
 A ratio write outside 0x00090000 to 0x000c0000 (9.0 to 12.0), or with bits above 19 set, ends with pslverr and the old value is kept. A cal write with log2 M outside 6 to 12 or an interval above 11 is refused the same way. In integer mode the fraction is ignored.
 
+The settings (ctrl.enable, ratio, mode, the park word and cal) are clocked through a clock gate that opens only on the edge that takes an accepted write. Reads are combinational from the register outputs and need no clock. The restart pulse and the sticky loss and limit bits stay on the reference itself, since they change without a write.
+
 | Status bits | Name | Meaning |
 |---|---|---|
 | 0 | locked | lock flag |
@@ -113,29 +120,34 @@ The reset values of the three gaps (80, 67 and 51) are the ratios of neighbourin
 
 ## Synthesis and tests
 
-Every module and the top synthesise with Yosys through read_slang with no latch and no warning besides ABC's note. The top, `yosys -p 'read_slang rtl/*.sv; synth -top khatune_logic'`, gives 4379 cells, 835 of them flip-flops. tests/test_logic.py runs each synthesis and an Icarus reset test (tests/logic/tb_reset.sv) that fails on any unknown or floating output in reset, after it, and through the first 15 µs after enable. It also checks the bench's reading of its results file, the packing of the testbench's output vector, the detector release at the loop-close edge and the slowed ring of the failed calibration. The kit's stock OpenROAD flow routes the top as it is, and it meets setup and hold with the slow and the fast library under a 5 % derate, as the Logic flow document describes.
+Every module and the top synthesise with Yosys through read_slang with no latch and no warning besides ABC's note. Synthesis defines SYNTHESIS, as the flow does, so clock_gate becomes the kit's cell, which Yosys takes as a black box from the kit's Liberty. Without SYNTHESIS clock_gate is the behavioural latch, which is meant for Icarus only. The top, `yosys -p 'read_liberty -lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; read_slang -D SYNTHESIS rtl/*.sv --top khatune_logic; synth -top khatune_logic -flatten; stat'`, gives 4414 cells, 836 of them flip-flops, and the two clock gates. tests/test_logic.py runs each synthesis, checks that band, regs and the top hold their clock gates as kit cells, and runs an Icarus reset test (tests/logic/tb_reset.sv) that fails on any unknown or floating output in reset, after it, and through the first 15 µs after enable. It also checks the bench's reading of its results file, the packing of the testbench's output vector, the detector release at the loop-close edge and the slowed ring of the failed calibration. The kit's stock OpenROAD flow routes the top as it is, and it meets setup and hold with the slow and the fast library under a 5 % derate, as the Logic flow document describes.
+
+The settings' flip-flops see no clock edge while their gate is shut, and the gate is shut in reset. A testbench must therefore give presetn a falling edge, as the testbenches here do, because Icarus applies an asynchronous reset only on an edge of it, and a reset held low from time zero with no edge would leave the settings unknown in simulation (the chip's flip-flops reset on the level).
 
 The logic bench (`benches/logic.py`, the command bench logic) runs the cocotb 2 cases of benches/logic/cases.py on Icarus. At each rising reference edge it reads the logic's outputs, advances the model (`khatune.model` of the same tree, parameters from khatune/model/params_tt.json or `--params`) by one reference period, plays the returned divider edges on div and drives wide, hi and lo. The model's detector is held in reset while rst_pfd is high and released just after the edge on which it falls, as on the chip. The bench prints each case as pass or MISS, the figures failures and cases, the lock times, and its CPU and wall time.
 
-The figures below are from `python3 benches/logic.py --out DIR` with the model's typical fit, in 22 s of wall time and 21 s of CPU on one core. Every case passed (failures = 0, cases = 18).
+The figures below are from `signoff sim signoff/khatune.toml logic` on commit fc3902f with the model's typical fit (khatune/model/params_tt.json), in 105 s of wall time and 97 s of CPU on a loaded machine. Every case passed (failures = 0, cases = 32). The logic before the registered lines and the clock gates (commit a4c10e4) gave the same figures on the 18 cases it had, in 62 s of CPU.
 
 | Case | Checks | Result |
 |---|---|---|
 | reset_values | no unknown output in reset, 600 cycles after it and 1000 cycles after enable, and the register defaults | pass |
-| cold_start_channel, N = 9.0, 10 + 1/128, 10.5, 11.99, 12.0 | lock flag within 100 µs of reset, then over 512 cycles the ring within 0.2% of the channel, one divider edge a cycle and the phase error below the detector's 3 ns wide threshold | lock flag at 47.81 µs on each, codes (mim, mid) (2, 16), (1, 41), (1, 32), (1, 11) and (1, 11) |
-| band_gaps | a target halfway between each pair of neighbouring band centres that the channel range meets, clamped to 12.0 (N = 12.00000 and 9.42212), locked on the first band | 47.81 µs each |
-| retry_after_failed_band | wide held high through the first acquire at N = 12.0, then the retry on the neighbouring band starting at mid 32, its lock, and the gate shut until lock | band 1 then band 0, lock flag at 83.30 µs |
-| retry_after_time_out | one wide sample every 64 cycles through the first acquire at N = 9.42212, which neither locks nor shows a loss, so the acquire gives up after 576 cycles and the retry locks | gave up after 576 cycles, lock flag at 88.99 µs |
-| calibration_fails | N = 12.0 on a ring whose periods are all scaled by 1.89, so its fastest code runs at 0.96 GHz, with the model's own flags: both searches end on mid 0 (bands 0 and 1) after counting code 0, cal_fail after the retry, no lock flag, gate never open, loop held open, status shows cal_fail | cal_fail at 88.64 µs, each acquire ended by a loss indication (after 5 and 8 cycles) |
+| cold_start_channel, N = 9.0, 10 + 1/128, 10.5, 11.99, 12.0 | lock flag within 100 µs of reset, then over 512 cycles the ring within 0.2% of the channel, one divider edge a cycle and the phase error below the detector's 3 ns wide threshold | lock flag at 47.81 µs on each, codes (mim, mid) (1, 35), (1, 16), (0, 36), (0, 16) and (0, 16) |
+| band_gaps | a target halfway between each pair of neighbouring band centres that the channel range meets, clamped to the channel range (N = 9.96162 and 9.00000), locked on the first band | 47.81 µs each |
+| retry_after_failed_band | wide held high through the first acquire at N = 9.96162, then the retry on the neighbouring band starting at mid 32, its lock, and the gate shut until lock | band 1 then band 0, lock flag at 83.30 µs |
+| retry_after_time_out | one wide sample every 64 cycles through the first acquire at N = 9.0, which neither locks nor shows a loss, so the acquire gives up after 576 cycles and the retry locks | gave up after 576 cycles, lock flag at 88.99 µs |
+| calibration_fails | N = 12.0 on a ring whose periods are all scaled by 1.4067, so its fastest code runs at 0.96 GHz, with the model's own flags: both searches end on mid 0 (bands 0 and 1) after counting code 0, cal_fail after the retry, no lock flag, gate never open, loop held open, status shows cal_fail | cal_fail at 88.63 µs, each acquire ended by a loss indication (after 6 cycles each) |
 | freeze_and_release | locked at 10 + 1/128 with hi held: word held and dither cells running while frozen, tracking back within 8 cycles of the release, lock, gate and coarse code held throughout | pass |
 | ratio_change_after_lock | 10.0 to 11.3: gate shut before the coarse code moves, no rising edge on oen until the new lock, new channel locked | relock 47.75 µs after the write |
-| cal_write_during_search, during the MIM decision and during the mid search | N = 10.0 with cal written to log2 M = 10 and every gap 255 part way through a count: lock at the same cycle and on the same code as a start with no write, then (mid) a restart with the gaps put back, whose search takes the new M | pass, lock at cycle 4781 on (1, 41) in both, 6622 cycles of search after the restart |
+| cal_write_during_search, during the MIM decision and during the mid search | N = 10.0 with cal written to log2 M = 10 and every gap 255 part way through a count: lock at the same cycle and on the same code as a start with no write, then (mid) a restart with the gaps put back, whose search takes the new M | pass, lock at cycle 4781 on (1, 16) in both, 6622 cycles of search after the restart |
+| restart_at_search_end, 14 offsets | a cold start at N = 10.0 whose first search ends at cycle 3868, with a ratio write of 10 + 1/128 timed so that the restart (7 cases) or the restarted sequence's search pulse (7 cases) lands 3 cycles before to 3 cycles after that end: restart on the aimed cycle, mim and mid still on every cycle with hold low, then lock on the new channel within 100 µs of the write and within 0.2% of it over 512 cycles | pass, relock 47.75 µs after the write |
 | tracker_interval_write | locked at 10 + 1/128 with hi held: interval 2048 moves the word at most once in 1000 cycles, then interval 4 written part way through the long count moves it within 8 cycles and 100 LSB in 400 cycles | pass, first step on the cycle after the write |
 | chattering_window | hi and lo patterns of 2 in 4 leave the word alone, and 3 in 4 on hi or lo move it 100 LSB in 400 cycles | pass |
 | wide_from_up_error | wide samples as the detector holds them after a 4 ns up-leading error: 3 in 16 counted and lock held, 4 in 16 drop the lock flag within 4 cycles and set the loss bit, which clears on a one | pass |
 | illegal_ratio | 8.5, 12.5, one LSB outside each end and bit 20 refused with pslverr, the old value kept and no restart, then 9.0 and 12.0 accepted and an unmapped offset refused | pass |
 
 Both cal_write cases and tracker_interval_write fail on the logic as it was before the cal fields were latched and the tracker's compare became a less-than. With the search reading the cal register live the two cal writes end without a lock flag, and with the old compare the word does not move in the 400 cycles after the interval write.
+
+restart_at_search_end fails on the logic without the search's abort (commit a4c10e4) in one case, the search pulse one cycle before the old search's end: the loop closes on (2, 32), the codes move three times with hold low, and no lock flag follows within the run. The planted fault tests/faults/gate_open_on_restart.patch, applied to a copy of commit fc3902f, fails ratio_change_after_lock (failures = 1 of 32 cases).
 
 The wide case drives the held flag into the logic directly, because the model offers no way to shift the loop's phase by 4 ns. The detector's own bench shows the flag for such an error. The chattering case drives hi and lo the same way, with patterns of the ripple's period rather than the ripple itself. `make logic` runs the bench into build/run/logic.
 
@@ -182,28 +194,30 @@ The reset is asynchronous so that the modulator and its uses hold defined values
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | in | 1 | reference, falling edge |
+| reset_n | in | 1 | asynchronous reset, active low; p resets to N_INT_RESET − 8 |
 | start | in | 1 | low holds the modulator in reset; it runs from the first falling edge with start high |
 | n_int | in | 4 | integer part of N, 9 to 12 |
 | fraction | in | 16 | fractional part of N in units of 2^−16 |
 | p | out | 3 | modulus code, the divider divides by 8 + p |
 
-p is n_int + mash − 8, registered on the falling edge of the reference, so the modulus runs from 8 to 14 and p from 0 to 6. A value outside the divider's range saturates at 0 or 7. While start is low p shows n_int − 8 through a multiplexer, from time zero and with no wait for a clock edge, because the divider counts from its own reset before the loop closes. In lock the divider's rising edge coincides with the reference's rising edge, so p changes about 5 ns after it and is stable well before the divider's end of count. The modulus follows the modulator output with one reference period of latency.
+p is n_int + mash − 8, registered on the falling edge of the reference, so the modulus runs from 8 to 14 and p from 0 to 6. A value outside the divider's range saturates at 0 or 7. While start is low the same register takes n_int − 8 on every falling edge, and the reset sets it to N_INT_RESET − 8 (2 in the top, whose channel resets to 10), so p is known from reset on and leaves a flip-flop with nothing after it. A new n_int reaches p on the next falling edge, and p returns to n_int − 8 on the falling edge after start falls. In lock the divider's rising edge coincides with the reference's rising edge, so p changes about 5 ns after it and is stable well before the divider's end of count. The modulus follows the modulator output with one reference period of latency.
 
 ## fine_dither
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | in | 1 | reference, falling edge |
+| reset_n | in | 1 | asynchronous reset, active low, to the word WORD_RESET |
 | start | in | 1 | as for divider_modulus |
-| word | in | 16 | code in [15:8], held within 1 to 253 by the tracker, and fraction in [7:0] |
+| word | in | 16 | code in [15:8], held within 1 to 253 by the tracker, and fraction in [7:0], from the rising-edge domain |
 | fine | out | 8 | binary array code, word[15:8] − 1 |
 | dith | out | 3 | thermometer of the three dither cells, the modulator output plus one |
 
-The binary array holds fine = word[15:8] − 1 and moves only when the tracker moves the code, never at the reference rate, so its carries are crossed only at tracker steps. The modulator runs on the fraction word[7:0], and its output plus one (0 to 3) turns on that many dither cells as a thermometer (000, 001, 011, 111), registered on the falling edge. Each cell is one fine LSB, so the array and the cells together give word[15:8] + mash, within word[15:8] − 1 to word[15:8] + 2. The cells follow the modulator output one falling edge late.
+The word is copied on the falling edge, and the array code word[15:8] − 1 is registered on the same edge beside the copy, so all eight array lines change together on one clock edge and cross a carry without passing through intermediate codes. The array moves only when the tracker moves the code, never at the reference rate, so its carries are crossed only at tracker steps. The modulator runs on the copy's fraction, and its output plus one (0 to 3) turns on that many dither cells as a thermometer (000, 001, 011, 111), registered on the falling edge. Each cell is one fine LSB, so the array and the cells together give word[15:8] + mash, within word[15:8] − 1 to word[15:8] + 2. The cells follow the modulator output one falling edge late.
 
-While start is low dith shows 001 through a multiplexer from time zero, so the array and one cell hold the plain code word[15:8] before the loop closes. With the code held within 1 to 253 the array stays within 0 to 252 and the sum within 0 to 255. A word with code 0, which the tracker never produces, leaves the array at 0 rather than wrapping to 255.
+start low resets the cells' register to 001 at once, so the array and one cell hold the plain code word[15:8] before the loop closes, and dith too leaves a flip-flop directly. With the code held within 1 to 253 the array stays within 0 to 252 and the sum within 0 to 255. A word with code 0, which the tracker never produces, leaves the array at 0 rather than wrapping to 255.
 
-The falling edge is used so that the cells switch in the middle of the reference period. The array follows the falling-edge copy of the word in the top, so it moves there too. The phase detector and the pump act around the rising edge, and keeping the switching of the cells, the array and the modulator flops away from it keeps their supply and substrate disturbance out of the pump pulses. Both uses then share one clock edge and one timing path from start.
+The falling edge is used so that the cells switch in the middle of the reference period. The array is registered on the same edge, so it moves there too. The phase detector and the pump act around the rising edge, and keeping the switching of the cells, the array and the modulator flops away from it keeps their supply and substrate disturbance out of the pump pulses. Both uses then share one clock edge and one timing path from start.
 
 ## Synthesis
 
@@ -215,8 +229,10 @@ yosys -p "read_slang rtl/mash11.sv rtl/divider_modulus.sv rtl/fine_dither.sv --t
 
 | Top | Cells | Flip-flops |
 |---|---|---|
-| divider_modulus | 300 | 54 |
-| fine_dither | 186 | 38 |
+| divider_modulus | 305 | 54 |
+| fine_dither | 200 | 54 |
+
+The array register and the low byte of the word's copy account for the 16 flip-flops that fine_dither gained when the copy moved into it. The high byte of the copy feeds nothing but the array register's own input, and synthesis removes it.
 
 There are no latches and no warnings apart from ABC's note that the network is combinational. The clock inversion folds into falling-edge flip-flops and !start into an active-low asynchronous reset, so no logic sits in a clock path.
 
@@ -248,7 +264,7 @@ tests/cosim holds simulation-only shells that put the RTL into an ngspice deck t
 | fine_dither_cosim | clk start | fine[7:0] dith[2:0] | +fine_word (32768) |
 | modulators_cosim | clk start | p[2:0] fine[7:0] dith[2:0] | all of the above |
 
-The settings are decimal plusargs that ivlng passes to vvp from sim_args, so a channel is chosen per run without touching the RTL. The defaults are in parentheses.
+The settings are decimal plusargs that ivlng passes to vvp from sim_args, so a channel is chosen per run without touching the RTL. The defaults are in parentheses. A deck has no reset for the modules, so the shells tie reset_n high and set p, fine and dith to their held values at time zero, which the modules would otherwise show only from the first falling edge.
 
 libvvp runs one simulation a process and cannot be loaded twice, so a deck can hold only one ivlng instance. A deck that needs both uses takes modulators_cosim, whose output vector is p, then fine, then dith:
 
