@@ -18,6 +18,10 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# The stock port buffers are the kit's delay buffer (clkdlybuf4s15_1, about 0.45 ns each at the slow library), which
+# the APB read path from paddr to prdata crosses twice within its 4 ns budget.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.45
 
