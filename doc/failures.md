@@ -538,6 +538,10 @@ A restart or a disable left a running band search to finish. When the restart ca
 
 The package's start-up and register testbenches held presetn low from time zero. Icarus applies an asynchronous reset only on an edge of it, and before the clock gates the first rising clock edge in reset cleared the flip-flops anyway. With the settings' clock gated, no edge reached them in reset, so log2 M stayed unknown and the first count of the search never ended. Both testbenches now give presetn a falling edge, as the others do.
 
+### APB read path through the stock port buffers
+
+The first routed block with the clock gates (`signoff sim signoff/khatune.toml flow` on commit fc3902f) missed setup at the slow corner by 0.0105 ns on the read from paddr to prdata, a port-to-port path with a 4 ns budget that had 0.066 ns before. The RTL of the read is unchanged, and the placement moved enough to lose the margin. The stock flow buffers every port with the kit's delay buffer clkdlybuf4s15_1, and the path crossed one of about 0.45 ns at each end. The ports are now buffered with buf_2, and the same bench on commit 40f7632 gives 0.194 ns.
+
 ## Sign-off run
 
 ### Sign-off time
