@@ -291,3 +291,5 @@ python3 -m khatune.spice benches/cosim_smoke.sp --corner tt --out build/run/cosi
 ```
 
 It prints the mean modulus over 384 reference periods (n_mean), the range of p, and the mean, range and out-of-window count of the dithered code, the array code plus the cells that are on.
+
+The loop bench takes divider_modulus and fine_dither through these shells in its settling and transistor runs. With the registered lines it locked at tt with a static phase error of −16.1 ps and agreed with the model on the phase step within 8.84 % (`signoff sim signoff/khatune.toml loop --corner tt` on commit fc3902f, the ring from its merged extraction and the other blocks from their schematics), as the whole CI run of commit e306c9d had given −16.1 ps before the change.
