@@ -4,7 +4,7 @@ export DESIGN_NICKNAME = khatune_logic
 export PLATFORM        = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(addprefix $(KHATUNE_ROOT)/rtl/,synchroniser.sv edge_counter.sv mash11.sv \
+export VERILOG_FILES = $(addprefix $(KHATUNE_ROOT)/rtl/,clock_gate.sv synchroniser.sv edge_counter.sv mash11.sv \
 	divider_modulus.sv fine_dither.sv lockdet.sv track.sv regs.sv band.sv seq.sv khatune_logic.sv)
 export SDC_FILE = $(KHATUNE_SDC)
 
@@ -17,6 +17,10 @@ LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# The stock port buffers are the kit's delay buffer (clkdlybuf4s15_1, about 0.45 ns each at the slow library), which
+# the APB read path from paddr to prdata crosses twice within its 4 ns budget.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.45
