@@ -130,8 +130,9 @@ def main():
         (ROOT / folder / "jitter.json").write_text(json.dumps(estimate, indent=1) + "\n")
         print(jitter.NOTE, file=sys.stderr)
         largest = list(estimate["ring_devices_s"].items())[:3]
-        print("largest ring sources: " + ", ".join(f"{name} {1e12 * seconds:.2f} ps" for name, seconds in largest),
-              file=sys.stderr)
+        classes = estimate["ring_device_classes"]
+        print("largest ring sources: " + ", ".join(f"{name} ({classes[name]}) {1e12 * seconds:.2f} ps"
+                                                    for name, seconds in largest), file=sys.stderr)
 
     # the ramp's rows are held at ss and ff; at tt its drift curve is fitted all the same
     ramp_found = None
@@ -201,6 +202,10 @@ def main():
         print(f"jitter_ps = {1e12 * estimate['jitter_s']:.3f}")
         for source, seconds in estimate["source_s"].items():
             print(f"jitter_{source}_ps = {1e12 * seconds:.3f}")
+        for group, count in estimate["ring_device_counts"].items():
+            print(f"jitter_devices_{group} = {count}")
+        for group, seconds in estimate["ring_class_s"].items():
+            print(f"jitter_ring_{group}_ps = {1e12 * seconds:.3f}")
         print(f"jitter_kick_linearity = {estimate['isf']['linearity']:.4f}")
         print(f"jitter_held_kvco_ratio = {estimate['held_kvco_hz_per_v'] / estimate['lock']['kvco']:.4f}")
         print(f"jitter_cpu_s = {estimate['cpu_s']:.1f}")

@@ -1,11 +1,14 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from khatune.model import figures, jitter
+from khatune.model import figures, jitter, stages
 from khatune.raw import RawError
 from model_params import synthetic
 
 PERIOD_S = 1e-9
+ROOT = Path(__file__).resolve().parent.parent
 
 
 # kicks
@@ -149,12 +152,16 @@ def test_device_densities_refuse_a_plot_without_devices():
         jitter.device_densities({"onoise.m.x": np.ones(2)})
 
 
-def test_device_node():
-    assert jitter.device_node("m.xring.xstage2.xninv.msky130_fd_pr__nfet_01v8_lvt") == 1
-    assert jitter.device_node("m.xring.xmid5s3.xcap.msky130_fd_pr__nfet_01v8_lvt") == 2
-    assert jitter.device_node("r.xring.xmim1s1.xhold.rbody") == 0
-    assert jitter.device_node("m.xring.xfine7.xswitch.msky130_fd_pr__nfet_01v8") == 0
-    assert jitter.device_node("m.xring.xndiode.msky130_fd_pr__nfet_01v8") is None
+SCHEMATIC = stages.ring_map(ROOT / "circuits" / "ring.spice")
+
+
+def test_device_node_of_the_schematic():
+    assert SCHEMATIC.node("m.xring.xstage2.xninv.msky130_fd_pr__nfet_01v8_lvt") == 1
+    assert SCHEMATIC.node("m.xring.xmid5s3.xcap.msky130_fd_pr__nfet_01v8_lvt") == 2
+    assert SCHEMATIC.node("r.xring.xmim1s1.xhold.x0.rbody") == 0
+    assert SCHEMATIC.node("m.xring.xfine7.xswitch.msky130_fd_pr__nfet_01v8") == 0
+    assert SCHEMATIC.node("m.xring.xndiode.msky130_fd_pr__nfet_01v8") is None
+    assert SCHEMATIC.node("m.xdivider.xn1.msky130_fd_pr__nfet_01v8") is None
 
 
 def hajimiri(offset, isf, charge_max, white, flicker):
@@ -174,7 +181,8 @@ def test_known_isf_and_noise_give_hajimiri_and_lee(dc):
     sensitivity = isf / charge_max / (2 * np.pi * carrier)
     device = (np.abs(sensitivity)[:, None] * np.sqrt(white), np.abs(sensitivity)[:, None] * np.sqrt(flicker))
     name = "m.xring.xstage1.xninv.mn"
-    signs = jitter.device_signs({name: device}, np.column_stack([sensitivity, sensitivity, sensitivity]))
+    signs = jitter.device_signs({name: device}, np.column_stack([sensitivity, sensitivity, sensitivity]),
+                                 SCHEMATIC)
     rate_white, rate_flicker = jitter.cyclostationary_rate({name: device}, signs)
     offset = 1e6
     level = jitter.phase_noise_dbc((rate_white + rate_flicker) / (2 * np.pi * offset) ** 2, carrier)
@@ -188,7 +196,7 @@ def test_a_shared_device_speeds_both_edges_alike():
     sensitivity = np.column_stack([np.sin(2 * np.pi * (phases - node / 3)) for node in range(3)])
     density = np.abs(sensitivity[:, :1]) * np.ones((1, 2))
     devices = {"m.xring.xndiode.mn": (0 * density, density), "m.xring.xstage1.xpinv.mp": (0 * density, density)}
-    _, flicker = jitter.cyclostationary_rate(devices, jitter.device_signs(devices, sensitivity))
+    _, flicker = jitter.cyclostationary_rate(devices, jitter.device_signs(devices, sensitivity, SCHEMATIC))
     shared = np.mean(np.abs(sensitivity[:, 0])) ** 2
     assert flicker == pytest.approx([shared, shared], rel=1e-6)
 

@@ -1,13 +1,12 @@
 """Integrated jitter at tt, estimated from the ring's impulse sensitivity and the blocks' .noise."""
 
 import dataclasses
-import re
 
 import numpy as np
 from scipy import signal
 
 from khatune import measure, raw, ringmeasure, spice
-from khatune.model import decks, figures, mash
+from khatune.model import decks, figures, mash, stages
 from khatune.model.analog import Analog
 
 RATIO = 10 + 1 / 128
@@ -306,34 +305,7 @@ def device_densities(vectors):
     return vectors["frequency"], devices
 
 
-_STAGE = re.compile(r"\.xring\.x(?:stage(\d)|(?:mim|mid)\d+s(\d)|([pn]buf1)|(fine|dith|drive|dummy))")
-
-
-def device_node(name):
-    """The stage node a ring device feeds on its own, or None for a device shared by all stages."""
-    found = _STAGE.search("." + name)
-    if not found:
-        return None
-    stage, bank, buffer, fine = found.groups()
-    if stage or bank:
-        return int(stage or bank) - 1
-    return 1 if buffer else 0
-
-
 # combining
-
-def cyclostationary_rate(devices, signs):
-    """(white, flicker) power densities of the rate at which the noise moves the ring's edges (1/Hz), from each
-    device's density at each phase of a uniform grid: white powers average over the cycle; each flicker is one
-    slow process scaled by its density at the phase and signed by the sensitivity of the node it feeds, so its
-    signed mean over the cycle counts (the Γ_dc of Hajimiri and Lee)."""
-    white = flicker = 0.0
-    for name, (white_by_phase, flicker_by_phase) in devices.items():
-        white_by_phase, flicker_by_phase = np.asarray(white_by_phase), np.asarray(flicker_by_phase)
-        white = white + np.mean(white_by_phase ** 2, axis=0)
-        flicker = flicker + np.mean(signs[name][:, None] * flicker_by_phase, axis=0) ** 2
-    return white, flicker
-
 
 def ring_rates(folder, weights, log, phases=NOISE_PHASES):
     """(frequency, {device: (white by phase and frequency, flicker by phase and frequency)}, rate per volt of vctrl
@@ -361,13 +333,13 @@ def ring_rates(folder, weights, log, phases=NOISE_PHASES):
     return frequency, devices, vctrl, iring
 
 
-def device_signs(devices, weights):
+def device_signs(devices, weights, stage_map):
     """Sign of each device's flicker at each phase: that of the sensitivity of the node it feeds alone, or + for a
     device shared by all stages, which speeds both edges of every stage alike."""
     weights = np.asarray(weights, dtype=float)
     signs = {}
     for name in devices:
-        node = device_node(name)
+        node = stage_map.node(name)
         signs[name] = np.ones(len(weights)) if node is None else np.sign(weights[:, node])
     return signs
 
@@ -650,6 +622,7 @@ def estimate(params, run, cpu):
     folder = run.folder / "jitter"
     folder.mkdir(parents=True, exist_ok=True)
     run = dataclasses.replace(run, folder=folder)
+    stage_map = stages.ring_map(run.netlist)
     lock = lock_point(params)
     kicks = Kicks(1 / lock.frequency)
     decks.run_all(run, {"isf": isf_deck(run, lock, kicks), "pump_noise": pump_deck(run, lock),
@@ -675,9 +648,9 @@ def estimate(params, run, cpu):
     if not held_kvco > 0:
         raise JitterError(f"the held ring's vctrl gain is {held_kvco:g} Hz/V, not above zero")
     scale = lock.kvco / held_kvco
-    devices = {name: (pair if device_node(name) is not None else (scale * pair[0], scale * pair[1]))
+    devices = {name: (pair if stage_map.node(name) is not None else (scale * pair[0], scale * pair[1]))
                for name, pair in devices.items()}
-    signs = device_signs(devices, weights)
+    signs = device_signs(devices, weights, stage_map)
     white, flicker = cyclostationary_rate(devices, signs)
     ring_rate = log_interp(swept, white + flicker, frequency)
     bias_rate = scale * float(np.mean(iring_rates))
@@ -685,6 +658,10 @@ def estimate(params, run, cpu):
     for name, pair in devices.items():
         own = sum(cyclostationary_rate({name: pair}, {name: signs[name]}))
         ring_devices[name] = integrated_s(frequency, log_interp(swept, own, frequency) * transfer.rate)
+    by_class = {}
+    for name, seconds in ring_devices.items():
+        group = stage_map.device_class(name) or "outside"
+        by_class[group] = by_class.get(group, 0.0) + seconds ** 2
     above = np.flatnonzero(white >= flicker)
     corner = float(swept[above[0]]) if len(above) else float("nan")
 
@@ -729,6 +706,9 @@ def estimate(params, run, cpu):
                 "kick_charge_c": kicks.charge, "ring_hz": ring_hz},
         "held_kvco_hz_per_v": held_kvco,
         "ring_devices_s": largest(ring_devices), "bias_devices_s": largest(bias_devices),
+        "ring_device_classes": {name: stage_map.device_class(name) or "outside" for name in largest(ring_devices)},
+        "ring_device_counts": stage_map.counts(),
+        "ring_class_s": {group: float(np.sqrt(by_class.get(group, 0.0))) for group in (*stages.CLASSES, "outside")},
         "ring_flicker_corner_hz": corner,
         "isf_dc_over_rms": [float(np.mean(values) / np.sqrt(np.mean(values ** 2)))
                             for values in (found.at(node, np.arange(256) / 256) for node in range(3))],
