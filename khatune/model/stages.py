@@ -73,8 +73,10 @@ def subcircuits(lines):
         if head == ".subckt":
             if len(words) < 2:
                 raise StageError(f"{path}:{number}: a .subckt with no name")
-            current = (name := words[1].lower()) not in found and found.setdefault(
-                name, ([word.lower() for word in words[2:] if "=" not in word], []))
+            name = words[1].lower()
+            current = None if name in found else ([word.lower() for word in words[2:] if "=" not in word], [])
+            if current:
+                found[name] = current
         elif head.startswith(".ends"):
             current = None
         elif current and not head.startswith("."):
@@ -169,12 +171,13 @@ def classify(devices):
 
     found = {}
     for key, members in groups.items():
-        stages = set().union(*(touched_stages(device) for device in members))
+        touched = sorted(set().union(*(touched_stages(device) for device in members)))
         classes = {net_class(net) for device in members for net in device.nets}
-        if len(stages) > 1:
-            raise StageError(f"{members[0].name} and its group touch {', '.join(STAGE_NETS[s] for s in sorted(stages))}")
-        if stages:
-            found[key] = f"stage{stages.pop() + 1}"
+        if len(touched) > 1:
+            raise StageError(f"{members[0].name} and its group touch "
+                             f"{', '.join(STAGE_NETS[node] for node in touched)}")
+        if touched:
+            found[key] = f"stage{touched[0] + 1}"
         elif "bias" in classes:
             found[key] = SHARED
         elif "line" in classes:
