@@ -98,11 +98,11 @@ In CI e306c9d the sign-off caught all four of its faults, and `signoff run signo
 
 ### Jitter
 
-The jitter is a model estimate, not a periodic noise analysis. The ring's impulse sensitivity comes from charge kicks in one transient of the extracted ring, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points, and the modulators' quantisation from their twins, all shaped by the model's linear loop (doc/model.md, "Jitter"). The model bench at tt of CI e306c9d gives these shares on the channel 10 + 1/128.
+The jitter is a model estimate, not a periodic noise analysis. The ring's impulse sensitivity comes from charge kicks in one transient of the extracted ring, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points, and the modulators' quantisation from their twins, all shaped by the model's linear loop (doc/model.md, "Jitter"). Each device of the extraction is put on its stage, on the shared bias path or on the output by its nets. The model bench at tt on the drawn ring (`signoff sim signoff/khatune.toml model --corner tt`, commit f8db0c8, extracted ring) gives these shares on the channel 10 + 1/128.
 
 | Source | Jitter | Share |
 |---|---|---|
-| ring | 17.70 ps | 58.0 % |
+| ring | 17.71 ps | 58.1 % |
 | bias block's ring current | 11.10 ps | 22.8 % |
 | divider MASH | 9.92 ps | 18.2 % |
 | fine dither | 2.07 ps | 0.8 % |
@@ -111,7 +111,7 @@ The jitter is a model estimate, not a periodic noise analysis. The ring's impuls
 | filter | 0.11 ps | < 0.1 % |
 | all sources, root sum | 23.24 ps | |
 
-The share is each source's part of the variance. Most of the ring's part is flicker noise of the nmos diode that sets nbias and of its mirror to pbias, which move all three stages together. With two units each they gave the ring 30.1 ps and the estimate 33.65 ps (schematic, doc/failures.md, "Flicker of the ring's bias mirror"), and with eight units at the same current density the estimate meets its row but not the stretch row's 22 ps.
+The share is each source's part of the variance. Of the ring's 17.71 ps, its shared bias path (87 devices of the extraction) gives 17.65 ps, and the devices of stages 1, 2 and 3 (239, 69 and 67) give 0.74, 0.96 and 0.64 ps, since their flicker changes sign over the cycle and mostly cancels. The shared part is flicker noise of the nmos diode that sets nbias (13.5 ps) and of its mirror to pbias (10.4 ps), which move all three stages together. Read with every extracted device taken as shared, as before the mapping by nets, the same run gives the 17.70 and 23.24 ps of CI e306c9d, so that figure stands within 0.01 ps. With two units each they gave the ring 30.1 ps and the estimate 33.65 ps (schematic, doc/failures.md, "Flicker of the ring's bias mirror"), and with eight units at the same current density the estimate meets its row but not the stretch row's 22 ps.
 
 ![phase noise at tt](doc/phase_noise.png)
 

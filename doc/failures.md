@@ -632,6 +632,10 @@ The kicks were first fitted as the carry steps are, with a drift of degree 2 and
 
 The first reading took the transistors' vectors alone (onoise.m.NAME, mechanisms after a dot). ngspice names a resistor's or diode's vectors onoise_r.NAME and onoise_d.NAME, with the mechanisms after an underscore, so every resistor was left out and the filter read 0.001 ps. Both forms are read now, and the filter reads 0.11 ps.
 
+### Extracted devices mapped by schematic names
+
+The estimate first found a device's stage from its schematic instance name (xstage1, xmid5s3, xfine7 and so on). Magic names the extracted devices X0 to X463, so on the drawn ring every device fell to the shared path, and each stage device's flicker kept one sign over the cycle and was scaled by the control gain's factor. Devices are now mapped by their nets, and a ring device that no rule places stops the estimate. On the same run the ring moved from 17.70 to 17.71 ps (signoff sim of the model bench at tt, commit f8db0c8, extracted), because the ring's part comes from its shared bias devices.
+
 ### Noise plot named after earlier analyses
 
 The reference buffer's deck runs two DC sweeps before its `.noise`, and the noise plot was then not noise1, so `setplot noise1` failed. The deck now destroys the earlier plots before its `.noise`.

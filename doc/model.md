@@ -203,6 +203,15 @@ The edges of the isf run from 10 ns on, less those within 1.2 periods after a ki
 
 The device densities combine as in the general theory. White noise adds in power at each phase, so each device's white power is averaged over the cycle (Γ_rms). A device's flicker is one slow process whose size follows the phase, so its density is signed and averaged over the cycle first, and the square of that mean counts (Γ_dc). A device of one stage takes the sign of its node's sensitivity at the phase. The mirrors and the vctrl converter that bias all three stages keep one sign over the cycle, since a rise in their current speeds up both edges of every stage. The bias block's own devices are left out of the ring and counted from its own deck.
 
+The stage that a device feeds is read from the nets of the ring's netlist that the run simulates (`khatune.model.stages`), so the schematic and the extraction, whose devices Magic names X0 to X463, are mapped by the same rules. Devices that share a local net of the ring form a group. Every net is local except the rails, the stage nodes s1 to s3, the bias nets (nbias, pbias, iring, vctrl, vref, vrefs and vfol), the code pins, the fine and dither lines (lf0 to lf7, ld0 to ld2) and the output nets osc and oscb. A group belongs to the one stage node that its devices touch. A transistor's gate counts only when neither its drain nor its source sits on a stage node, so a stage's inverter belongs to the node it drives and a bank capacitor to the node on its gate. A group on no stage node belongs to the shared bias path when it touches a bias net, and to the stage of the bank units on its lines when it only drives or loads lines (the line drivers and the dummy switch pairs). The buffer's second inverter, on osc and oscb alone, is the output, whose noise reaches no stage node and which is treated as the shared devices are. The estimate stops on a device that fits none of these rules, a group on two stage nodes, lines that reach no bank unit or units of two stages, a line of the netlist that is not a kit transistor, resistor or capacitor with its terminals, and a ring device of the noise run that the netlist does not hold. The bench prints the devices of each kind (jitter_devices_stage1 to jitter_devices_stage3, jitter_devices_shared and jitter_devices_output) and the ring's jitter from each (jitter_ring_stage1_ps and so on, with jitter_ring_outside_ps for the divider, the output buffer and the code lines' kit drivers of the bench's netlist).
+
+| Ring netlist | Stage 1 | Stage 2 | Stage 3 | Shared | Output |
+|---|---|---|---|---|---|
+| schematic (kit devices) | 218 | 48 | 46 | 12 | 2 |
+| extraction, identical devices merged (464 devices) | 239 | 69 | 67 | 87 | 2 |
+
+Stage 1 holds the fine and dither array with its line drivers and dummies, and stage 2 the output buffer's first inverter. On the schematic every device falls where its instance name put it before the nets were used. In the extraction the shared path holds 80 segments of the bias resistors, and each stage 24 segments of its MIM units' hold resistors. Until the mapping by nets, the estimate took every device of the extraction as shared, so each stage device's flicker kept one sign over the cycle and was scaled as the bias lines are.
+
 Holding the stage nodes at fixed voltages misses the charge that the starve nodes carry through a transition, so the held ring's vctrl gain differs from the fit's. The devices shared by all stages and the bias block's ring current act on the ring through its bias lines as vctrl does, so their rates are scaled by the fit's Kvco over the held gain. The devices of single stages are not scaled. jitter_held_kvco_ratio prints the held gain over the fit's.
 
 | Source | Density | To the output |
@@ -221,20 +230,33 @@ G is the linear loop of the bandwidth figure (`figures.linear_loop`). The densit
 
 ### Jitter at tt
 
-The model bench at tt (`python3 benches/model.py --corner tt`, commit 4f89c3f, run folder jitter/model-tt-2, schematic, two decks at a time on a loaded machine) held the ring at band 0, mid 60 and array code 125 (fine word 126 + 108/256), with vctrl at 0.886 V. It gives an estimate of 33.65 ps, which misses the 30 ps row and the 22 ps stretch. The first run (commit 70ef1ea, jitter/model-tt-1) gave the same figures.
+The model bench at tt on the drawn ring (`signoff sim signoff/khatune.toml model --corner tt`, commit f8db0c8, run folder build/signoff/khatune.sim.model/spec/model/tt, the ring from its extraction with identical devices merged, two decks at a time on a loaded machine) held the ring at band 0, mid 44 and array code 128 (fine word 0x8135), with vctrl at 0.894 V. Its estimate of 23.24 ps meets the 30 ps row and misses the 22 ps stretch.
 
 | Source | Jitter (ps) | Share of the variance |
 |---|---|---|
-| ring | 30.14 | 80.2% |
-| bias block | 10.82 | 10.3% |
-| divider MASH | 10.05 | 8.9% |
-| fine dither | 2.35 | 0.49% |
-| pump | 0.64 | 0.04% |
-| reference buffer | 0.36 | 0.01% |
+| ring | 17.71 | 58.1% |
+| bias block | 11.10 | 22.8% |
+| divider MASH | 9.92 | 18.2% |
+| fine dither | 2.07 | 0.79% |
+| pump | 0.63 | 0.07% |
+| reference buffer | 0.36 | 0.02% |
 | filter | 0.11 | < 0.01% |
-| all (root sum) | 33.65 | |
+| all (root sum) | 23.24 | |
 
-The kicks' linearity read 1.011 and the held ring's vctrl gain 1.45 times the fit's (36.7 against 25.3 MHz/V), so the shared devices and the bias block were scaled by 0.69. Γ_dc over Γ_rms reads 0.007, 0.149 and 0.112 on s1, s2 and s3. The ring's free-running phase noise is −78.7 dBc/Hz at 1 MHz and −107.4 dBc/Hz at 10 MHz, and its flicker stays above its white noise up to 56 MHz. Of the ring's 30.14 ps, the flicker of the nmos diode that sets nbias (xndiode) gives 26.18 ps (75% of its variance) and the nmos that mirrors it to the pmos side (xnmirror) 13.85 ps (21%), both w = 1 µm and l = 0.25 µm with two units. A quasi-static check agrees for the largest of them: xndiode's noise on nbias from `.noise` of the held ring, over nbias's gain from vctrl, times the fit's Kvco, gives −79.9 dBc/Hz at 1 MHz (run folder jitter/qs-1, one deck of 3.9 s of CPU, not part of the bench), and its 75% of the ring's −78.7 dBc/Hz is −79.9 dBc/Hz. The pmos diode and mirror that take the bias current give 3.73 and 2.82 ps, and no stage device reaches 1 ps. Of the bias block's 10.82 ps, its ring current mirror (xmoring, xmnring, xmpring, xmpcopy) gives 6.35, 6.27, 4.03 and 2.91 ps. The jitter decks took 118.7 s of CPU (isf 79.2 s, noise 30.8 s, the four block decks 7.6 s, reading and the modulators 1.1 s), within a bench run of 718.5 s of CPU and 446 s of wall time; the first run's took 158.5 s on a busier machine.
+| Ring devices | Devices | Jitter (ps) | Share of the ring's variance |
+|---|---|---|---|
+| stage 1 | 239 | 0.74 | 0.18% |
+| stage 2 | 69 | 0.96 | 0.29% |
+| stage 3 | 67 | 0.64 | 0.13% |
+| shared bias path | 87 | 17.65 | 99.4% |
+| output | 2 | < 0.01 | < 0.01% |
+| outside the ring (divider, output buffer, code-line drivers) | | 0.05 | < 0.01% |
+
+The ring's part is the flicker of its shared bias devices: the nmos diode that sets nbias (X123, the schematic's xndiode) gives 13.49 ps, its mirror to pbias (X71, xnmirror) 10.40 ps, the pmos diode that takes the ring current (X198, xpdiode) 3.94 ps, and the pbias diode and the pmos mirror (X8 and X279) 1.49 ps each. The largest stage devices are the inverters' nmos, 0.84, 0.53 and 0.52 ps on stages 2, 1 and 3. Γ_dc over Γ_rms reads −0.089, 0.126 and 0.010 on s1, s2 and s3, so the stages' flicker mostly cancels over the cycle. The same run read again with every ring device taken as shared, as the estimate took the extraction before the mapping by nets, gives 17.70 ps for the ring and 23.24 ps in all, the figures of CI e306c9d to the last digit. The stage devices give 1.37 ps mapped and 1.27 ps taken as shared, since the shared scaling lowers them by the held gain's factor more than the lost sign change raises their flicker. The mapping therefore moves the estimate by 0.006 ps, and the ring's part can only be lowered at the shared bias devices. Of the bias block's 11.10 ps, its ring current mirror (xmoring, xmnring, xmpring, xmpcopy) gives 6.52, 6.44, 4.14 and 2.98 ps.
+
+The kicks' linearity read 1.004 and the held ring's vctrl gain 1.19 times the fit's (29.6 against 24.9 MHz/V), so the shared devices and the bias block were scaled by 0.84. The ring's free-running phase noise is −83.5 dBc/Hz at 1 MHz and −110.8 dBc/Hz at 10 MHz, and its flicker stays above its white noise up to about 32 MHz. The jitter decks took 487.3 s of CPU (isf 370.5 s, noise 104.4 s, the four block decks 9.9 s), within a bench run of 3821.8 s of CPU and 2653 s of wall time on a machine loaded about ten deep.
+
+On the schematic with the first bias mirror of two units, the estimate read 33.65 ps with the ring at 30.14 ps (commit 4f89c3f, run folder jitter/model-tt-2). A quasi-static check of that run's largest source (the nbias diode's noise on nbias over nbias's gain from vctrl, times the fit's Kvco) agreed with the estimate at 1 MHz within 0.1 dB. The design failures record that mirror and its fix (Design failures, "Flicker of the ring's bias mirror").
 
 ## Measured at tt
 
@@ -319,15 +341,15 @@ The noise sources are the ring, pump, filter, bias and reference densities of th
 
 tests/test_logic_data.py runs khatune_logic and a lone regs in Icarus. Every register is read after reset through the top and every writable field is written and read back at its ends or at all ones, 0x5555 and zero, with refused writes at each legal range's ends. The read-only and write-1-to-clear fields are driven from the lone regs' inputs. The start-up sequence runs four times with a divider held faster or slower than every target, once each with a wide sample at the 399th and 450th period after the close, and every step's length and the lock flag's cycle are compared with the data and with the command's own reading of the detector. The acquire limit and the loss window are read from the RTL's parameters. The noise generator shapes the sources again with the run's parameters and refuses a file that does not give the run's figures within 10^−6.
 
-At commit 52f3b0c the command above printed the lines below in 4.6 to 7.1 s of CPU over four runs on a loaded machine. The noise sources are from `signoff sim signoff/khatune.toml model --corner tt` at commit a9de455 (run folder build/signoff/khatune.sim.model/spec/model/tt, the drawn ring from its extraction), whose own estimate on its own fit was 23.24 ps (ring 17.71, bias 11.10, MASH 9.92 and dither 2.03 ps) on band 0 mid 44. The committed params_tt.json is an older fit (run folder ../runs/main/model-tt-1), made before the ring's bias mirror and control pair were widened, and its band centres lie 5 to 13% above those of that run's fit. Its loop therefore puts the same channel on other codes (band 0 mid 60) and reads 23.18 ps.
+At commit 3dd7616 the command above, run as `python3 -m khatune.cli` (its entry point) from the clone, printed the lines below in 11.3 s of CPU on a loaded machine. The noise sources are from `signoff sim signoff/khatune.toml model --corner tt` at commit f8db0c8 (run folder build/signoff/khatune.sim.model/spec/model/tt, the drawn ring from its extraction, its devices mapped to their stages by their nets), whose own estimate was 23.24 ps (ring 17.71, bias 11.10, MASH 9.92 and dither 2.07 ps) on band 0 mid 44. The committed params_tt.json puts the channel on the same codes, so the command reads the run's figure.
 
 ```
-# model: khatune's edge-by-edge loop model at corner tt, parameters params_tt.json (python3 -m khatune.model.fit --corner tt, run folder ../runs/main/model-tt-1)
+# model: khatune's edge-by-edge loop model at corner tt, parameters params_tt.json (python3 -m khatune.model.fit --corner tt --folder build/sim-model-tt/spec/model/tt --reuse (do not edit), from the block runs already in that folder, run folder build/sim-model-tt/spec/model/tt)
 # channel: N = 10.0078125 (ratio register 0x000a0200), 1000.7812 MHz, fine word 0x8000
-lock_time_us = 47.76  # from the ctrl.enable write to the lock flag: 38.64 us of start-up sequence to the loop close (package data, no extra count), then the model from the close on band 1 mid 31 until 512 cycles without wide after the settle (last wide sample 5 cycles after the close); the RTL is not run: the sequence's cycle counts come from the package's start-up data
-bandwidth_mhz = 2.440  # -3 dB of the model's linear closed loop at this channel's codes, band 0 mid 60 fine word 0x7e6c (figures.closed_loop)
-peaking_db = 0.837  # peaking of the same closed loop
-spur_dbc = -40.79  # largest line of the model's phase spectrum at 775.1 kHz, pump dn moved by +2% (worse of +2% and -2%), 16384 cycles after 1500 (figures.channel_spur)
-jitter_ps = 23.18  # integrated 10 kHz to 50 MHz, an estimate: the device noise sources of the model bench's typical jitter estimate (signoff sim signoff/khatune.toml model --corner tt at commit a9de455, run folder build/signoff/khatune.sim.model/spec/model/tt, drawn ring from its extraction; band 0 mid 44 at N = 10.0078125) through the model's linear loop at this channel, the modulators from their twins at this channel
-jitter_sources_ps = ring 17.55, pump 0.64, filter 0.11, bias 11.04, reference 0.36, mash 10.05, dither 2.35
+lock_time_us = 47.76  # from the ctrl.enable write to the lock flag: 38.64 us of start-up sequence to the loop close (package data, no extra count), then the model from the close on band 0 mid 44 until 512 cycles without wide after the settle (last wide sample 6 cycles after the close); the RTL is not run: the sequence's cycle counts come from the package's start-up data
+bandwidth_mhz = 2.407  # -3 dB of the model's linear closed loop at this channel's codes, band 0 mid 44 fine word 0x8135 (figures.closed_loop)
+peaking_db = 0.842  # peaking of the same closed loop
+spur_dbc = -40.73  # largest line of the model's phase spectrum at 775.1 kHz, pump dn moved by +2% (worse of +2% and -2%), 16384 cycles after 1500 (figures.channel_spur)
+jitter_ps = 23.24  # integrated 10 kHz to 50 MHz, an estimate: the device noise sources of the model bench's typical jitter estimate (signoff sim signoff/khatune.toml model --corner tt at commit f8db0c8, run folder build/signoff/khatune.sim.model/spec/model/tt, drawn ring from its extraction, ring devices mapped to their stages by their nets; band 0 mid 44 at N = 10.0078125) through the model's linear loop at this channel, the modulators from their twins at this channel
+jitter_sources_ps = ring 17.71, pump 0.63, filter 0.11, bias 11.10, reference 0.36, mash 9.92, dither 2.07
 ```
