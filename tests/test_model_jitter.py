@@ -442,3 +442,17 @@ def test_reference_time_density_from_input_noise_and_slews(tmp_path):
 def test_largest_keeps_the_largest_in_either_order(order):
     shares = dict(list({"a": 1e-12, "b": 5e-12, "c": 3e-12}.items())[::order])
     assert list(jitter.largest(shares, 2)) == ["b", "c"]
+
+
+def test_estimate_stops_on_an_unmapped_ring_device_before_its_decks(tmp_path):
+    from khatune.model import decks
+
+    netlist = tmp_path / "cells.spice"
+    text = (ROOT / "tests" / "cases" / "ring_extracted.spice").read_text()
+    netlist.write_text(text.replace("C0 s1", "X40 net_1_2_3_4 net_5_6_7_8 vss vss sky130_fd_pr__nfet_01v8\nC0 s1"))
+    run = decks.Setup(tmp_path, tmp_path / "header.spice", netlist, 1.8, "tt", 25.0)
+    cpu = {}
+    with pytest.raises(stages.StageError, match="x40"):
+        jitter.estimate(synthetic(), run, cpu)
+    assert cpu == {}
+    assert not any((tmp_path / "jitter").iterdir())
