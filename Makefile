@@ -121,3 +121,11 @@ ramp-plot: MODEL_RUN = $(RUN)/model-ff
 ramp-plot: MODEL_RUN_NAME = make model at ff
 ramp-plot:
 	$(PYTHON) -m khatune.plot ramp $(MODEL_RUN) doc/temperature_ramp.png --run "$(MODEL_RUN_NAME)"
+
+# the period model's runs at one corner, on the schematic with lumped wire on the stage nodes and on the corner's own
+# extraction (Magic's high-capacitance style at ss, low at ff, the nominal merged netlist at tt), and their fit
+.PHONY: period-fit
+period-fit: setup ring-layout
+	$(PYTHON) benches/period.py --corner $(CORNER) --out $(RUN)/period-$(CORNER)-schematic
+	$(PYTHON) benches/period.py --corner $(CORNER) --source extracted --out $(RUN)/period-$(CORNER)-extracted
+	$(PYTHON) -m khatune.period $(RUN)/period-$(CORNER)-schematic/periods.json $(RUN)/period-$(CORNER)-extracted/periods.json

@@ -1,0 +1,392 @@
+#!/usr/bin/env python3
+"""Periods of the ring at its end codes and each tier's bits, with lumped wire on the stage nodes, at one corner: the
+data of the period model."""
+
+import argparse
+import importlib.util
+import json
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from khatune import measure, period, raw, spice  # noqa: E402
+
+
+def load(name, path):
+    """A script of the project as a module; layout/ and benches/ both hold a ring.py."""
+    found = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(found)
+    sys.modules[name] = module
+    found.loader.exec_module(module)
+    return module
+
+
+merge = load("merge", ROOT / "layout" / "merge.py")
+ringbench = load("ringbench", ROOT / "benches" / "ring.py")
+
+EXTRACTED = ROOT / "build" / "extracted"
+GDS = ROOT / "build" / "layout" / "ring.gds"
+# Magic's capacitance style for each corner; the nominal one is the sign-off's own merged extraction
+STYLES = {"tt": None, "ss": "hrhc", "ff": "lrlc"}
+STAGE_NODES = ("s1", "s2", "s3")
+
+# lumped wire on each stage node, fF
+SCHEMATIC_WIRE_FF = (0.0, 200.0, 400.0)
+EXTRACTED_WIRE_FF = (0.0, 100.0)
+
+# rough periods at vmid with no wire, fine at mid, and wire's pull on them, to size the steps and windows
+FASTEST_GUESS_S = {"tt": 500e-12, "ss": 620e-12, "ff": 390e-12}
+EXTRACTED_GUESS_S = {"tt": 700e-12, "ss": 960e-12, "ff": 530e-12}
+WIRE_GUESS_S_PER_F = {"tt": 0.60e-12 / 1e-15, "ss": 0.85e-12 / 1e-15, "ff": 0.40e-12 / 1e-15}
+SLOW_SHARES = {"mid": 0.75, "mim": 0.65, "fine": 0.12}
+STEPS_PER_PERIOD = 45
+PAIRS = 2
+WINDOW_SPARE = 1.35
+START_S = 35e-9
+MIM_SETTLE_S = 5e-9
+FINE_SETTLE_S = 3e-9
+# the bias nodes pull the ring back by about 1.5 % of a step in frequency with a 9 ns time constant; 1e-3 of the
+# period is left after this wait
+SETTLE_LIMIT = 1e-3
+
+# (mim, mid, fine) in the order run: the fine array's ends, the mid bank's carries at mim 0, then the MIM bits at
+# both ends of the mid bank
+# codes read at both ends of the control voltage's range, after the same start
+REACH_CODES = [(0, 0, 127), (0, 63, 127), (3, 0, 127), (3, 63, 127)]
+CODES = ([(0, 0, 0), (0, 0, 255)]
+         + [(0, mid, 127) for mid in (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)]
+         + [(1, 63, 127), (3, 63, 127), (3, 0, 127), (2, 0, 127)])
+
+
+class PeriodError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def guess_share(code):
+    mim, mid, fine = code
+    return (1 + SLOW_SHARES["mid"] * mid / 63 + SLOW_SHARES["mim"] * mim / 3
+            + SLOW_SHARES["fine"] * (fine - 127) / 128)
+
+
+def segments(fastest, codes=CODES):
+    """The codes as the ring bench's segments, timed for a fastest period."""
+    found, previous = [], None
+    for code in codes:
+        mim, mid, fine = code
+        share = guess_share(code)
+        if previous is None:
+            settle = START_S
+        else:
+            step = abs(share / guess_share(previous) - 1)
+            settle = max(ringbench.flip_settle(previous[1], mid) if previous[1] != mid else 0.0,
+                         MIM_SETTLE_S if previous[0] != mim else 0.0,
+                         FINE_SETTLE_S if previous[2] != fine else 0.0,
+                         ringbench.SLOW_TAU_S * max(0.0, np.log(ringbench.SLOW_SHARE * step / SETTLE_LIMIT)))
+        count = (2 * PAIRS + 0.5) * fastest * share * WINDOW_SPARE
+        found.append(ringbench.Segment(mim, mid, fine, 0, settle, count, code, PAIRS))
+        previous = code
+    return found
+
+
+def wired(text, name):
+    """The ring's own subcircuit with a lumped capacitor from each stage node to vss, set by the parameter cwire."""
+    match = re.search(r"(?im)^\.subckt\s+ring\s.*?^\.ends\b", text, re.S)
+    if not match:
+        raise PeriodError(f"{name} holds no subcircuit ring")
+    body = match[0]
+    for node in STAGE_NODES:
+        if not re.search(rf"\s{node}(\s|$)", body):
+            raise PeriodError(f"{name}: the ring has no node {node}")
+    loads = "".join(f"cwire{node} {node} vss {{cwire}}\n" for node in STAGE_NODES)
+    cut = body.rfind("\n") + 1
+    return text[:match.start()] + body[:cut] + loads + body[cut:] + text[match.end():]
+
+
+def scaled(value, factor):
+    return f"{{{factor}*{value:.15g}}}"
+
+
+def deck(corner, entry, ring_netlist, wires_ff, fastest, folder, reach=False):
+    """One ngspice deck that runs every code once for each lumped wire load and, with reach, the reach codes at the
+    first load at both ends of the control voltage's range. The code edges, windows and time step stretch by the
+    parameter stretch, set for each load from its guessed pull."""
+    ports = ringbench.ring_ports()
+    dithers = ringbench.dither_lines(ports)
+    plan = segments(fastest)
+    windows = ringbench.timeline(plan)
+    # the reach codes run as the first codes of the plan's own pwl sources, so they take their own plan
+    if reach:
+        plan = segments(fastest, REACH_CODES + CODES)
+        windows = ringbench.timeline(plan)
+    divider, divider_ties, divider_text = ringbench.first_stage("divider", "clk", ["first cell"],
+                                                                list(ringbench.DIVIDER_TIES))
+    outbuf, _, outbuf_text = ringbench.first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
+    vdd = float(entry["vdd"])
+    lines = [f"period fit at {corner}", f'.include "{folder / "header.spice"}"',
+             f'.include "{spice.kit_cells()}"']
+    lines += [f'.include "{ROOT / "circuits" / name}.spice"' for name in ("bias", "divider", "outbuf")]
+    lines += [f'.include "{ring_netlist}"', ".param cwire=0 stretch=1", divider_text, outbuf_text]
+    lines += ["* supply and enable", f"vsupply vdd 0 {vdd:.6g}", "vground vss 0 0", f"ven en vss {vdd:.6g}"]
+    lines += ["* bias and ring", "xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias",
+              f"xring {' '.join(ports)} ring"]
+    lines += ["* first stages of the divider and output buffer",
+              f"xdivider vdd vss osc {' '.join(ringbench.DIVIDER_TIES[net] for net in divider_ties)} {divider}",
+              f"xoutbuf vdd vss osc {outbuf}"]
+    lines += ["* wires between blocks",
+              *ringbench.core_wires({"osc", "vctrl", "iring", "vmid", "icp_ref", "icomp", "vwin_lo", "vwin_hi"})]
+
+    lines += ["* code lines through kit buffers"]
+    levels = [ringbench.line_levels(segment, dithers) for segment in plan]
+    starts = [0.0] + [end for _, end in windows[:-1]]
+    for name in [port for port in ports if re.fullmatch(r"mim\d|mid\d|fine\d|dith\d", port)]:
+        points = [f"0 {levels[0][name] * vdd:.6g}"]
+        for index in range(1, len(plan)):
+            if levels[index][name] != levels[index - 1][name]:
+                points += [f"{scaled(starts[index], 'stretch')} {levels[index - 1][name] * vdd:.6g}",
+                           f"{scaled(starts[index] + ringbench.CODE_EDGE_S, 'stretch')} {levels[index][name] * vdd:.6g}"]
+        lines += [f"v{name} {name}_logic vss pwl({' '.join(points)})",
+                  f"xdrive{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1"]
+    lines += ["* control voltage through 1 kohm", f"vcontrol vcontrol vss dc {vdd / 2:.6g}",
+              f"rcontrol vcontrol vctrl {ringbench.SOURCE_OHMS}"]
+
+    control = [".control", "set num_threads=1"]
+    stretches = []
+    for index, wire in enumerate(wires_ff):
+        stretch = 1 + WIRE_GUESS_S_PER_F[corner] * 3 * wire * 1e-15 / fastest
+        stretches.append(stretch)
+        step = fastest * stretch / STEPS_PER_PERIOD
+        stop = windows[-1][1] * stretch
+        control += [f"alterparam cwire={wire * 1e-15:.6g}", f"alterparam stretch={stretch:.9g}", "reset",
+                    f"tran {step / 2:.6g} {stop:.15g} 0 {step:.6g}", f"write wire{index}.raw v(osc) i(vsupply)"]
+    if reach:
+        stop = windows[len(REACH_CODES) - 1][1] * stretches[0]
+        step = fastest * stretches[0] / STEPS_PER_PERIOD
+        control += [f"alterparam cwire={wires_ff[0] * 1e-15:.6g}", f"alterparam stretch={stretches[0]:.9g}", "reset"]
+        for side in (-1, 1):
+            control += [f"alter vcontrol dc = {vdd / 2 + side * period.VCTRL_REACH_V:.6g}",
+                        f"tran {step / 2:.6g} {stop:.15g} 0 {step:.6g}", f"write reach{side:+d}.raw v(osc) i(vsupply)"]
+    lines += [ringbench.OPTIONS, ".save v(osc) i(vsupply)", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n", plan, windows, stretches
+
+
+def periods(path, plan, windows, stretch, vdd):
+    """Each segment's period and the supply's mean current over its window."""
+    vectors = raw.read(path)
+    if "v(osc)" not in vectors:
+        raise PeriodError(f"{path}: the waveform holds no v(osc)")
+    stop = windows[-1][1] * stretch
+    if vectors["time"][-1] < stop * (1 - 1e-6):
+        raise PeriodError(f"{path}: the run ends at {vectors['time'][-1]:g} s, before {stop:g} s")
+    rising = measure.rising_edges(vectors["time"], vectors["v(osc)"], 0.3 * vdd, 0.7 * vdd)
+    falling = measure.rising_edges(vectors["time"], vdd - vectors["v(osc)"], 0.3 * vdd, 0.7 * vdd)
+    names = [name for name in vectors if "vsupply" in name]
+    if len(names) != 1:
+        raise PeriodError(f"{path}: the waveform holds no single supply current, only {sorted(vectors)}")
+    supply = vectors[names[0]]
+    found = []
+    for segment, (begin, end) in zip(plan, windows):
+        try:
+            # a load heavier than its guess leaves fewer pairs in the window; one pair reads within about 1e-4
+            frequency = ringbench.ringmeasure.either_edge_frequency(
+                rising, falling, begin * stretch, end * stretch, ringbench.PERIOD_MULTIPLE, ringbench.PERIOD_MULTIPLE)
+        except measure.MeasureError as error:
+            raise PeriodError(f"{path}, code {segment.label}: {error}") from None
+        inside = (vectors["time"] >= begin * stretch) & (vectors["time"] <= end * stretch)
+        current = -np.trapezoid(supply[inside], vectors["time"][inside]) / (end - begin) / stretch
+        found.append((1 / frequency, current))
+    return found
+
+
+def flat_nodes(flat, named):
+    """Magic's node names of a flat extraction mapped to the sign-off extraction's names, device by device. Both
+    come from the same drawing, so their devices run in the same order."""
+    mine, theirs = merge.parse(flat)[2], merge.parse(named)[2]
+    if len(mine) != len(theirs):
+        raise PeriodError(f"{len(mine)} devices against {len(theirs)} in the sign-off extraction")
+    names = {}
+    for index, ((nets, model, params), (other, model_named, params_named)) in enumerate(zip(mine, theirs)):
+        same = model == model_named and all(float(params.get(key, 0)) == float(params_named.get(key, 0)) for key in ("w", "l"))
+        if not same or len(nets) != len(other):
+            raise PeriodError(f"device {index} differs from the sign-off extraction: {model} {params}")
+        for net, name in zip(nets, other):
+            if names.setdefault(net, name) != name:
+                raise PeriodError(f"node {net} is both {names[net]} and {name} in the sign-off extraction")
+    if len(set(names.values())) != len(names):
+        raise PeriodError("two of Magic's nodes map to one node of the sign-off extraction")
+    return names
+
+
+def farads(word):
+    units = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+    match = re.fullmatch(r"([0-9.eE+-]+)([afpn]?)", word)
+    if not match:
+        raise PeriodError(f"capacitance {word} is not a number")
+    return float(match[1]) * units.get(match[2], 1.0)
+
+
+def corner_extraction(style, folder):
+    """Magic's flat extraction in a capacitance style, with the sign-off extraction's node names and the ring's
+    ports, capacitors summed for each pair of nets, identical devices merged."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "extract.tcl"
+    script.write_text("crashbackups stop\ndrc off\n"
+                      f"gds read {GDS}\nload ring\nselect top cell\nexpand\n"
+                      f"extract style ngspice({style})\nextract do local\nextract no resistance\nextract do aliases\n"
+                      "ext2spice lvs\next2spice hierarchy off\next2spice subcircuit top on\next2spice cthresh 0\n"
+                      "extract all\next2spice -o ring_flat.spice\nputs \"SCRIPT FINISHED\"\nquit -noprompt\n")
+    rcfile = spice.pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    with open(folder / "extract.log", "w") as log:
+        subprocess.run(["nice", "-n", "5", "magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],
+                       cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False)
+    if "SCRIPT FINISHED" not in (folder / "extract.log").read_text() or not (folder / "ring_flat.spice").exists():
+        raise PeriodError(f"Magic stopped early; see {folder / 'extract.log'}")
+
+    lines = [line.split("$")[0].rstrip() for line in (folder / "ring_flat.spice").read_text().split("\n")]
+    devices = [line for line in lines if line[:1] and line[0] in "Xx"]
+    capacitors = [line.split() for line in lines if line[:1] and line[0] in "Cc"]
+    flat = "\n".join([".subckt ring", *devices, ".ends"]) + "\n"
+    names = flat_nodes(flat, (EXTRACTED / "ring.spice").read_text())
+    own = {}
+
+    def name(node):
+        if node not in names:
+            names[node] = own.setdefault(node, "net_" + re.sub(r"\W", "_", node))
+        return names[node]
+
+    summed = {}
+    for words in capacitors:
+        if len(words) != 4:
+            raise PeriodError(f"unexpected capacitor {' '.join(words)}")
+        pair = tuple(sorted((name(words[1]), name(words[2]))))
+        if pair[0] != pair[1]:
+            summed[pair] = summed.get(pair, 0.0) + farads(words[3])
+    parsed = []
+    for line in devices:
+        words = line.split()
+        fields = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        parsed.append((tuple(name(net) for net in fields[:-1]), fields[-1], params))
+    ports = ringbench.ring_ports()
+    missing = [port for port in ports if port not in names.values()]
+    if missing:
+        raise PeriodError(f"the {style} extraction has no nets {missing}")
+    header = [f"* ring, extracted by Magic with style ngspice({style}), capacitance only"]
+    capacitor_lines = [f"Cw{index} {a} {b} {value:.6g}" for index, ((a, b), value) in enumerate(sorted(summed.items()))]
+    text = merge.write(header, f".subckt ring {' '.join(ports)}", merge.merge(parsed), capacitor_lines)
+    target = folder / "ring_merged.spice"
+    target.write_text(text)
+    return target
+
+
+def node_wiring(text, nodes=STAGE_NODES):
+    """Each node's capacitors summed, couplings included, fF."""
+    totals = {node: 0.0 for node in nodes}
+    for line in text.split("\n"):
+        words = line.split()
+        if line[:1] and line[0] in "Cc" and len(words) >= 4:
+            for node in set(words[1:3]) & set(nodes):
+                totals[node] += farads(words[3]) * 1e15
+    return totals
+
+
+def run_corner(corner, source, folder, sizes=None, wires_ff=None, reach=False):
+    entry = spice.corners()[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    (folder / "header.spice").write_text(spice.header(corner))
+    wiring = None
+    if source == "extracted":
+        style = STYLES[corner]
+        netlist = EXTRACTED / "ring_merged.spice" if style is None else corner_extraction(style, folder / "extract")
+        text = netlist.read_text()
+        wiring = node_wiring(text)
+        fastest = EXTRACTED_GUESS_S[corner]
+        wires_ff = EXTRACTED_WIRE_FF if wires_ff is None else wires_ff
+        name = str(netlist)
+    else:
+        text = (ROOT / "circuits" / "ring.spice").read_text()
+        if sizes:
+            text = period.resized(text, sizes)
+        fastest = FASTEST_GUESS_S[corner]
+        wires_ff = SCHEMATIC_WIRE_FF if wires_ff is None else wires_ff
+        name = "circuits/ring.spice"
+    ring_netlist = folder / "ring_wired.spice"
+    ring_netlist.write_text(wired(text, name))
+    text, plan, windows, stretches = deck(corner, entry, ring_netlist, wires_ff, fastest, folder, reach)
+    (folder / "period.sp").write_text(text)
+    began = cpu_seconds()
+    with open(folder / "period.log", "w") as log:
+        process = subprocess.run(["nice", "-n", "5", "ngspice", "-b", "period.sp"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT, check=False)
+    log_text = (folder / "period.log").read_text()
+    errors = [line.strip() for line in log_text.split("\n") if spice.ERROR.search(line)]
+    if process.returncode or errors:
+        raise PeriodError(f"ngspice failed at {corner}: exit code {process.returncode}, {errors[:3]}; "
+                          f"see {folder / 'period.log'}")
+    vdd = float(entry["vdd"])
+    own = sum(wiring.values()) if wiring else 0.0
+    records, supply, reaches = [], [], []
+    for index, (wire, stretch) in enumerate(zip(wires_ff, stretches)):
+        found = periods(folder / f"wire{index}.raw", plan, windows, stretch, vdd)
+        for number, (segment, (value, current)) in enumerate(zip(plan, found)):
+            mim, mid, fine = segment.label
+            if reach and number < len(REACH_CODES):
+                if index == 0:
+                    reaches.append({"code": [mim, mid, fine], "period_ps": {"0": value * 1e12}})
+                continue
+            records.append({"corner": corner, "source": source, "mim": mim, "mid": mid, "fine": fine,
+                            "wire_ff": 3 * wire + own, "period_ps": value * 1e12})
+            supply.append({"code": [mim, mid, fine], "wire_ff": 3 * wire + own, "supply_ua": current * 1e6})
+    if reach:
+        short, short_windows = plan[:len(REACH_CODES)], windows[:len(REACH_CODES)]
+        for side in (-1, 1):
+            found = periods(folder / f"reach{side:+d}.raw", short, short_windows, stretches[0], vdd)
+            for entry_, (value, _) in zip(reaches, found):
+                entry_["period_ps"][f"{side:+d}"] = value * 1e12
+    return {"corner": corner, "source": source, "netlist": name, "sizes": sizes or {}, "supply": supply,
+            "reach": reaches,
+            "stage_wiring_ff": wiring, "cpu_s": cpu_seconds() - began, "records": records}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", required=True, choices=sorted(STYLES))
+    parser.add_argument("--source", default="schematic", choices=("schematic", "extracted"))
+    parser.add_argument("--sizes", help="a candidate's sizes as JSON, schematic only")
+    parser.add_argument("--wire", type=float, nargs="*", help="lumped wire on each stage node, fF")
+    parser.add_argument("--reach", action="store_true",
+                        help="the reach codes at both ends of the control voltage's range, at the first wire load")
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+    sizes = json.loads(args.sizes) if args.sizes else None
+    if sizes and args.source != "schematic":
+        parser.error("--sizes applies to the schematic only")
+    began = time.time()
+    try:
+        result = run_corner(args.corner, args.source, args.out.resolve(), sizes, args.wire, args.reach)
+    except (PeriodError, merge.NetlistError, measure.MeasureError, raw.RawError, spice.SimulationError,
+            ringbench.BenchError, period.ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    result["wall_s"] = time.time() - began
+    (args.out / "periods.json").write_text(json.dumps(result, indent=1) + "\n")
+    print(f"{args.corner} {args.source}: {len(result['records'])} periods, {result['cpu_s']:.0f} s of CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
