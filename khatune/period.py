@@ -231,9 +231,9 @@ def tier_sizes(text):
 
 def resized(text, sizes):
     """The ring's netlist with a candidate's sizes: stage (the inverters and starve devices scaled together),
-    mid_length and fine_length (the mos capacitors' length, µm), mim_side (µm) and mid_lengths (one length for each
-    mid bit, bit 0 first)."""
-    known = {"stage", "mid_length", "mim_side", "fine_length", "mid_lengths"}
+    mid_length and fine_length (the mos capacitors' length, µm), mim_side (µm), mid_lengths (one length for each
+    mid bit, bit 0 first) and degeneration_length (µm of the control pair's resistor, which sets the control gain)."""
+    known = {"stage", "mid_length", "mim_side", "fine_length", "mid_lengths", "degeneration_length"}
     if set(sizes) - known:
         raise ModelError(f"unknown sizes {sorted(set(sizes) - known)}")
     out = text
@@ -262,6 +262,9 @@ def resized(text, sizes):
     if "mim_side" in sizes:
         side = float(sizes["mim_side"])
         sub(r"^(xcap stage bottom sky130_fd_pr__cap_mim_m3_1 )w=\S+ l=\S+", lambda match: f"{match[1]}w={side:.6g} l={side:.6g}")
+    if "degeneration_length" in sizes:
+        sub(r"^(xrdegen vfol vrefs vss sky130_fd_pr__res_high_po w=\S+ )l=\S+",
+            lambda match: f"{match[1]}l={float(sizes['degeneration_length']):.6g}")
     if "mid_lengths" in sizes:
         lengths = [float(value) for value in sizes["mid_lengths"]]
         if len(lengths) != 6:

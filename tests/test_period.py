@@ -152,6 +152,8 @@ def test_resized():
                                                           "fine_length": 1.2}
     lengths = period.resized(text, {"mid_lengths": [2.0, 2.0, 2.0, 2.0, 2.0, 1.9]})
     assert lengths.count("lcap=1.9") == 6 and lengths.count("lcap=2\n") == 28
+    assert "xrdegen vfol vrefs vss sky130_fd_pr__res_high_po w=0.35 l=110 m=4" in period.resized(
+        text, {"degeneration_length": 110})
     with pytest.raises(period.ModelError):
         period.resized(text, {"starve": 2})
     with pytest.raises(period.ModelError):
