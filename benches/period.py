@@ -57,10 +57,10 @@ FINE_SETTLE_S = 3e-9
 # period is left after this wait
 SETTLE_LIMIT = 1e-3
 
-# (mim, mid, fine) in the order run: the fine array's ends, the mid bank's carries at mim 0, then the MIM bits at
-# both ends of the mid bank
 # codes read at both ends of the control voltage's range, after the same start
 REACH_CODES = [(0, 0, 127), (0, 63, 127), (3, 0, 127), (3, 63, 127)]
+# (mim, mid, fine) in the order run: the fine array's ends, the mid bank's carries at mim 0, then the MIM bits at
+# both ends of the mid bank
 CODES = ([(0, 0, 0), (0, 0, 255)]
          + [(0, mid, 127) for mid in (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)]
          + [(1, 63, 127), (3, 63, 127), (3, 0, 127), (2, 0, 127)])
@@ -126,12 +126,9 @@ def deck(corner, entry, ring_netlist, wires_ff, fastest, folder, reach=False):
     parameter stretch, set for each load from its guessed pull."""
     ports = ringbench.ring_ports()
     dithers = ringbench.dither_lines(ports)
-    plan = segments(fastest)
+    # the reach runs take the plan's first codes from the same pwl sources, so they follow the same start
+    plan = segments(fastest, REACH_CODES + CODES if reach else CODES)
     windows = ringbench.timeline(plan)
-    # the reach codes run as the first codes of the plan's own pwl sources, so they take their own plan
-    if reach:
-        plan = segments(fastest, REACH_CODES + CODES)
-        windows = ringbench.timeline(plan)
     divider, divider_ties, divider_text = ringbench.first_stage("divider", "clk", ["first cell"],
                                                                 list(ringbench.DIVIDER_TIES))
     outbuf, _, outbuf_text = ringbench.first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
