@@ -58,7 +58,7 @@ Each cell gives the figure on the extracted ring first and, where one is known, 
 | Logic flow: route and antenna violations; setup and hold slack at the slow and at the fast library, 5 % derate | 0, 0; +0.066, +0.485 ns; +1.477, +0.110 ns | | | 0, 0; ≥ 0 | CI e306c9d, routed logic |
 | Power of the routed logic at 100 MHz, and the sum with the loop's power in lock | 7.41 mW, 16.85 mW | | | ≤ 18 mW (logic_power, power_total_mw) | CI e306c9d, flow estimate and transistor run |
 
-The extraction puts 243, 106 and 104 fF of wiring on the three stage nodes, against the floorplan's 97, 27 and 31 fF, so the drawn ring runs 15 % slower at ss than its schematic did. Its fastest code at ss then misses range_high and leaves the top of the band uncovered, and every channel above about 10.5 ends in cal_fail there, which the lock time, the logic cases, the bandwidth and the peaking at ss carry. At ff the drawn ring drifts 10.4 % against a fine reach of 7.2 %. Three sizings of the stage and banks are recorded in doc/failures.md ("Drawn ring"); none met both ends of the range, and the next step is less fixed load on the stage nodes in the layout. The carry crossing and the model's fine step also miss, as before. Every row that is unmet stands in `signoff/pending` with its reason and best figure.
+The extraction puts 243, 106 and 104 fF of wiring on the three stage nodes, against the floorplan's 97, 27 and 31 fF, so the drawn ring runs 15 % slower at ss than its schematic did. Its fastest code at ss then misses range_high and leaves the top of the band uncovered, and every channel above about 10.5 ends in cal_fail there, which the lock time, the logic cases, the bandwidth and the peaking at ss carry. At ff the drawn ring drifts 10.4 % against a fine reach of 7.2 %. Three sizings of the stage and banks are recorded in doc/failures.md ("Drawn ring"); none met both ends of the range, and the next step is less fixed load on the stage nodes in the layout. The ring's period model (doc/period_model.md), fitted to the schematic and to the extraction at each corner's capacitance, shows that the range needs a fastest-to-slowest ratio near 2.9 at ff against 2.2 today, which even mid steps within the band search's residual give only with about 1.16 times today's control gain; its sizing tries are in doc/failures.md ("Drawn ring: sizing from the period model"). The carry crossing and the model's fine step also miss, as before. Every row that is unmet stands in `signoff/pending` with its reason and best figure.
 
 ### Temperature ramp
 

@@ -606,6 +606,28 @@ The slowest code is set by the starve current, so stronger stages move both ends
 
 On the extraction the ring drifts by 10.4 % from −40 to 125 °C at ff, against 7.0 % on the schematic with the floorplan's loads and the same bias (ring bench at ff on commit 727d058 with the bias change, schematic). The fine reach from mid code is 7.2 %, so fine_drift reads 0.69 against 1.10 on the schematic (commit af75dbc, extracted). The slower ring locks the channels on other bands at ff than the schematic did, and the cause of the larger drift has not been traced yet. No change was tried for it here.
 
+### Drawn ring: sizing from the period model
+
+The period model (Ring period model) puts the drawn ring's fastest code at ss at 0.962 GHz and its slowest at ff at 0.869 GHz on the corner extractions, against at least 1.26 GHz and at most 0.86 GHz. Three sizings were chosen with it and run on the schematic, each at tt, ss and ff with lumped capacitance on s1, s2 and s3 for the wiring of a lighter layout, by `python3 benches/period.py --corner C --sizes SIZES --wire W --reach --out build/period/runs/NAME` at commit aca2794 (the third at d3382c7, whose bench writes the same decks). The lighter layout keeps 0.632 of each corner's extracted stage-node wiring: on the nominal extraction the stage's poly comes off the fine bank (55 fF on s1), two thirds of the code lines' coupling comes off the unit gates (45 fF on s1, 10 fF each on s2 and s3) and a third of the unit bottoms' (27 fF on s1, 10 fF each on s2 and s3), which leaves 287 of 454 fF, and the same share is taken of the high and low extractions. That is 95.4, 138.5 and 78.1 fF on each node at tt, ss and ff. The larger devices' own wiring is not added.
+
+With the same ΣC lumped to vss, the schematic runs slower than the extraction, so each code's schematic period is also given times the present ring's ratio of extracted to schematic period at that corner (model, 0.901 to 0.932 at tt, 0.862 to 0.928 at ss and 0.913 to 0.933 at ff from the fastest to the slowest code). The model's own prediction scales the extracted fit: k and the tiers divided by the stage's strength, the tiers times their unit capacitance, and half of T0 divided by the stage's strength. The reach and the mid steps in the table are the schematic's, and the residual, gaps and overlaps are taken after the extraction ratio. They take vctrl's two ends at MIM 0 and 3 and mid 0 and 63, interpolated between them, and the residual is judged at the fastest code at or below 1.2 GHz. The fine step is the mean LSB there, not the largest carry. The supply current is the deck's (ring, bias block, first stages of the divider and output buffer, code buffers) at the code nearest 1.0 GHz at tt, against 4.33 mA for the present ring on the schematic with the tt extraction's wiring lumped (`--corner tt --wire 151.4`, run a0-tt). Core power adds the difference at 1.8 V to the 9.45 mW measured in lock at tt (CI e306c9d).
+
+| Try | Sizes | Corner | Model, fastest and slowest | Schematic | Times the extraction ratio | Other figures |
+|---|---|---|---|---|---|---|
+| 1 | stage 1.15 times (starve m=236, inverters 82.8 and 17.6 µm), mid unit l=2.8 µm, MIM 8.6 µm | ss | 1.283, 0.444 GHz | 1.028, 0.418 GHz | 1.193, 0.450 GHz | reach −1.21/+1.01 %, residual 0.75 % against 0.71 %, steps 8.0 to 8.8 ps |
+| | | ff | 2.368, 0.847 GHz | 2.012, 0.793 GHz | 2.203, 0.850 GHz | residual 0.60 % against 0.98 % |
+| | | tt | 1.704, 0.609 GHz | 1.436, 0.572 GHz | 1.595, 0.613 GHz | residual 0.68 % against 0.84 %, core about 10.65 mW |
+| 2 | stage 1.15 times, banks as drawn | ss | 1.283, 0.539 GHz | 1.081, 0.504 GHz | 1.254, 0.543 GHz | reach −1.18/+0.99 %, residual 0.64 % against 0.70 %, steps 6.2 to 6.5 ps |
+| | | ff | 2.368, 1.026 GHz | 2.152, 0.967 GHz | 2.356, 1.037 GHz | residual 0.52 % against 1.00 %, cover gap 12.4 % |
+| | | tt | 1.704, 0.737 GHz | 1.524, 0.694 GHz | 1.692, 0.745 GHz | residual 0.58 % against 0.86 %, core about 10.58 mW |
+| 3 | stage 1.35 times (starve m=277, inverters 97.2 and 20.7 µm), mid unit l=3.4 µm, MIM 9.5 µm, degeneration l=100 µm | ss | 1.431, 0.448 GHz | 1.131, 0.432 GHz | 1.313, 0.465 GHz | reach −1.57/+1.29 %, residual 0.74 % against 0.93 %, steps 7.3 to 8.5 ps, retry gap 0.32 % |
+| | | ff | 2.613, 0.853 GHz | 2.175, 0.811 GHz | 2.381, 0.870 GHz | residual 0.60 % against 1.35 % |
+| | | tt | 1.887, 0.614 GHz | 1.565, 0.587 GHz | 1.737, 0.630 GHz | residual 0.67 % against 1.13 %, core about 11.9 mW |
+
+Every try meets the least overlap (86 % or more), the fine step (1.02 MHz or less) and the mid steps' evenness (within 0.14 of the mean at the carries) at every corner. The only cover and retry gaps are try 2's cover gap at ff and try 3's retry gap at ss.
+
+Try 1 gives the ratio (2.65 at ss and 2.59 at ff after the extraction ratio) and the ff bottom, but the ss top reaches only 1.19 GHz, and its 8.8 ps largest step at ss leaves the search's residual at 0.75 % against 0.71 % of the reach. The model expected 1.28 GHz, because it took the larger units' switched capacitance without their larger off-state load, which adds to T0. Try 2 keeps the banks, so its residual holds, and its top at ss comes to 1.25 GHz, but its ratio of 2.27 to 2.31 leaves the ff bottom at 1.04 GHz. Try 3 opens the ratio to 2.82 at ss and 2.74 at ff with a stronger stage and larger banks, and the shorter degeneration raises the reach at ss's band 0 from 1.10 to 1.29 %, so the residual holds at every corner. Its slowest code at ff still runs 1.1 % fast, and its MIM step at ss is larger than half the mid bank's range plus the reach, which leaves a retry gap of 0.32 %. By the model it would take about 13 ps more switched period at ff and 10 ps more half mid range at ss, so a mid unit of about l=3.6 µm with the MIM unchanged, whose larger step keeps the residual near 0.77 % against 0.93 %. A control gain that high also moves the loop's bandwidth and peaking, which the loop's rows must then show, and the stage's power at tt must be read again. None of the three was drawn, and circuits/ring.spice is unchanged.
+
 ## Jitter estimate
 
 ### Flicker of the ring's bias mirror
