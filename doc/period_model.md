@@ -44,7 +44,7 @@ All figures in this section are model fits to the runs above. The tiers are give
 | κ of the fine array (ps/fF) | +0.086 | +0.108 | +0.070 | +0.084 | +0.101 | +0.073 |
 | residual, rms and worst (ps) | 6.7, 14.7 | 8.3, 17.6 | 5.6, 12.3 | 2.6, 6.3 | 2.5, 6.5 | 2.3, 5.3 |
 
-The fine array is not linear in its code: codes 0 to 127 switch 103.9 ps and codes 127 to 255 switch 88.3 ps on the ss extraction (75.6 and 58.8 ps on the tt schematic with no wiring), so the linear fine term sits between the two halves and the reach from mid code is larger downwards than upwards. The banks' switched periods shrink slightly as the wiring grows, while the fine array's grows by about 0.1 ps/fF, so a lighter stage node also gives a smaller fine step. The schematic's residual comes mostly from the bend of T with ΣC, whose slope falls by about 8 % from the first to the second 600 fF. With the same ΣC lumped to vss, the schematic runs 10 to 14 % slower than the extraction at the fastest code and 7 % slower at the slowest (model at tt and ss), since its devices carry the schematic's own junction estimates, larger than the drawn ones, and part of the extraction's wiring couples to nodes that move with the stage node.
+The fine array is not linear in its code: codes 0 to 127 switch 103.9 ps and codes 127 to 255 switch 88.3 ps on the ss extraction (75.6 and 58.8 ps on the tt schematic with no wiring), so the linear fine term sits between the two halves and the reach from mid code is larger towards code 0 than towards code 255. The banks' switched periods shrink slightly as the wiring grows, while the fine array's grows by about 0.1 ps/fF, so a lighter stage node also gives a smaller fine step. The schematic's residual comes mostly from the bend of T with ΣC, whose slope falls by about 8 % from the first to the second 600 fF. With the same ΣC lumped to vss, the schematic runs 10 to 14 % slower than the extraction at the fastest code and 7 % slower at the slowest (model at tt and ss), since its devices carry the schematic's own junction estimates, larger than the drawn ones, and part of the extraction's wiring couples to nodes that move with the stage node.
 
 The k above is the period's slope with capacitance to vss added on the stage nodes. Between two extractions of the same layout at different styles every capacitor changes, couplings included, and the period moves less for each fF of ΣC.
 
