@@ -373,3 +373,98 @@ def retry_gap_pct(bands, start, stop, centre_code):
         missed = _union(_gaps(ranges[index], low, high) + _gaps(ranges[index + 1], low, high))
         widest = max(widest, _widest_pct(missed))
     return widest
+
+
+# the control path's response is followed on a grid this fine against the ring's period
+CONTROL_GRID = 40
+# a record must run on this many time constants after the drive's step
+CONTROL_RECORD_TAUS = 5
+CONTROL_TAU_BOUNDS_S = (1e-12, 1e-7)
+
+
+def first_order(time, drive, tau):
+    """Response of a first-order lag of time constant tau to a drive taken as linear between its samples, starting
+    settled on the first sample."""
+    response = np.empty_like(drive)
+    response[0] = drive[0]
+    steps = np.diff(time)
+    decay = np.exp(-steps / tau)
+    lag = tau / steps * (1 - decay)
+    for index in range(len(steps)):
+        change = drive[index + 1] - drive[index]
+        response[index + 1] = drive[index + 1] + decay[index] * (response[index] - drive[index]) - change * lag[index]
+    return response
+
+
+def control_tau(time, drive, edges, start, stop):
+    """(time constant in s, gain in Hz per unit of drive, rms residual in Hz) of the ring's frequency against a
+    stepped drive (vctrl) inside [start, stop].
+
+    Each period's frequency is set against the mean, over that period, of a first-order lag of the drive plus an
+    offset and a slope, which follows what is left of the ring's start. The time constant is the one whose lag fits
+    best, so the drive's own edge is not counted in it. A record that ends within CONTROL_RECORD_TAUS time constants
+    of the step, a drive that does not step or a ring that does not follow it fails."""
+    from scipy.optimize import minimize_scalar
+
+    time, drive = np.asarray(time, dtype=float), np.asarray(drive, dtype=float)
+    if time.ndim != 1 or time.shape != drive.shape or len(time) < 4:
+        raise MeasureError(f"time and drive differ in shape or are too short: {time.shape} and {drive.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(drive))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the drive's time does not rise, or it holds values that are not finite")
+    edges = _vector(edges, "edges", 2)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in time order")
+    if not (start < stop and time[0] <= start and stop <= time[-1] * (1 + 1e-9)):
+        raise MeasureError(f"the window {start:g} to {stop:g} s does not lie inside the drive's record")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 8:
+        raise MeasureError(f"{len(inside)} ring edges between {start:g} and {stop:g} s")
+    period = float(np.median(np.diff(inside)))
+
+    grid = np.arange(start, stop + period / CONTROL_GRID, period / CONTROL_GRID)
+    level = np.interp(grid, time, drive)
+    lead = level[grid < start + 2 * period]
+    tail = level[grid > stop - 2 * period]
+    change = float(np.mean(tail) - np.mean(lead))
+    if not abs(change) > 1e-3 * max(np.ptp(level), 1e-12) or abs(change) < 1e-6:
+        raise MeasureError(f"the drive moves by {change:g} between {start:g} and {stop:g} s, which is no step")
+    middle = float(grid[np.argmax((level - lead.mean()) / change >= 0.5)])
+    before = np.count_nonzero(inside < middle)
+    if before < 4:
+        raise MeasureError(f"{before} ring edges before the drive's step at {middle:g} s, 4 needed")
+
+    frequency = 1 / np.diff(inside)
+    centres = (inside[1:] + inside[:-1]) / 2
+    widths = np.diff(inside)
+
+    def design(tau):
+        lagged = first_order(grid, level, tau) - level[0]
+        area = np.concatenate([[0.0], np.cumsum((lagged[1:] + lagged[:-1]) / 2 * np.diff(grid))])
+        mean = np.diff(np.interp(inside, grid, area)) / widths
+        return np.column_stack([np.ones_like(mean), (centres - middle) / (stop - start), mean])
+
+    def residual(log_tau):
+        matrix = design(np.exp(log_tau))
+        coefficients, *_ = np.linalg.lstsq(matrix, frequency, rcond=None)
+        return float(np.sum((matrix @ coefficients - frequency) ** 2)), coefficients
+
+    low, high = np.log(CONTROL_TAU_BOUNDS_S)
+    trials = np.linspace(low, high, 81)
+    costs = [residual(value)[0] for value in trials]
+    best = int(np.argmin(costs))
+    bracket = (trials[max(best - 1, 0)], trials[min(best + 1, len(trials) - 1)])
+    found = minimize_scalar(lambda value: residual(value)[0], bounds=bracket, method="bounded",
+                            options={"xatol": 1e-4})
+    tau = float(np.exp(found.x))
+    cost, coefficients = residual(found.x)
+    gain = float(coefficients[2])
+    rms = float(np.sqrt(cost / len(frequency)))
+    if best == len(trials) - 1 or tau > 0.99 * CONTROL_TAU_BOUNDS_S[1]:
+        raise MeasureError(f"the ring's response has no time constant below {CONTROL_TAU_BOUNDS_S[1]:g} s")
+    if stop - middle < CONTROL_RECORD_TAUS * tau:
+        raise MeasureError(f"the record ends {stop - middle:.3g} s after the step, within {CONTROL_RECORD_TAUS} time "
+                           f"constants of {tau:.3g} s")
+    if not abs(gain * change) > 5 * rms:
+        raise MeasureError(f"the ring's frequency moves by {gain * change:.4g} Hz with the drive, against "
+                           f"{rms:.4g} Hz rms of residual")
+    return tau, gain, rms

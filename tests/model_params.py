@@ -21,7 +21,7 @@ def synthetic(**changes):
                  "fine_cubic_per_s2": [0.0] * 4,
                  "fine_mid_coupling_per_s": [0.0] * 4, "vctrl_gain": [[KVCO_PER_V, 0.0]] * 4, "vctrl_span_v": 0.45,
                  "dither_port": False, "temp_fit_c": 27.0, "drift_curve": [[0.0, 0.0]] * 4, "carry_step_s": 0.0,
-                 "dither_toggle_step_s": 0.0},
+                 "dither_toggle_step_s": 0.0, "control_tau_s": 0.0},
         "divider": {"delay_s": 300e-12, "first_count": 6},
         "pfd": {"up_overlap_s": 270e-12, "dn_overlap_s": 270e-12, "wide_up_s": 3.3e-9, "wide_dn_s": 3.3e-9},
         "pump": {"v": [0.0, 0.1, 1.7, 1.8], "up_a": [100e-6, 100e-6, 100e-6, 0.0], "dn_a": [0.0, 100e-6, 100e-6, 100e-6]},

@@ -19,13 +19,20 @@ class Cycle:
     phase_error_s: float
 
 
-def filter_matrix(section, hold):
-    """State matrix of (vin, vc1, vctrl) for the filter, hold switches on or off."""
+def filter_matrix(section, hold, control_tau=0.0):
+    """State matrix of (vin, vc1, vctrl) for the filter, hold switches on or off, and with a control pole of
+    control_tau the ring's lagged vctrl as a fourth state."""
     r1, c1, c2, r3, c3 = (section[key] for key in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"))
     g1, g3 = hold / section["hold_r1_ohm"], hold / section["hold_r3_ohm"]
-    return np.array([[-(1 / r1 + 1 / r3) / c2, 1 / (r1 * c2), 1 / (r3 * c2)],
-                     [1 / (r1 * c1), -(1 / r1 + g1) / c1, 0.0],
-                     [1 / (r3 * c3), 0.0, -(1 / r3 + g3) / c3]])
+    matrix = np.array([[-(1 / r1 + 1 / r3) / c2, 1 / (r1 * c2), 1 / (r3 * c2)],
+                       [1 / (r1 * c1), -(1 / r1 + g1) / c1, 0.0],
+                       [1 / (r3 * c3), 0.0, -(1 / r3 + g3) / c3]])
+    if not control_tau > 0:
+        return matrix
+    lagged = np.zeros((4, 4))
+    lagged[:3, :3] = matrix
+    lagged[3, 2], lagged[3, 3] = 1 / control_tau, -1 / control_tau
+    return lagged
 
 
 def eigen(matrix):
@@ -33,6 +40,9 @@ def eigen(matrix):
     if np.max(np.abs(rates.imag)) > 1e-9 * np.max(np.abs(rates.real)):
         raise ValueError("the filter's state matrix has complex eigenvalues")
     rates, vectors = rates.real, vectors.real
+    # a control pole on a filter pole leaves the matrix without a full set of eigenvectors
+    if np.linalg.cond(vectors) > 1e8:
+        raise ValueError("the control pole coincides with a pole of the filter")
     return rates, vectors, np.linalg.inv(vectors)
 
 
@@ -91,7 +101,8 @@ class Analog:
         self.pump_up = np.asarray(pump["up_a"], dtype=float)
         self.pump_dn = np.asarray(pump["dn_a"], dtype=float)
 
-        rates, vectors, inverses = zip(*(eigen(filter_matrix(filt, hold)) for hold in (0, 1)))
+        self.control_tau = float(ring["control_tau_s"])
+        rates, vectors, inverses = zip(*(eigen(filter_matrix(filt, hold, self.control_tau)) for hold in (0, 1)))
         self.rates, self.vectors, self.inverses = np.array(rates), np.array(vectors), np.array(inverses)
         self.state = kernel.initial_state(self.vmid)
 
@@ -132,7 +143,9 @@ class Analog:
                                  f"{self.scalars[kernel.S_TEMP_FIT]:g} C")
 
     def set_voltages(self, vctrl, vc1, vin=None):
+        """Filter voltages, the ring settled on vctrl."""
         self.state[kernel.VCTRL] = vctrl
+        self.state[kernel.VLAG] = vctrl
         self.state[kernel.VC1] = vc1
         self.state[kernel.VIN] = vctrl if vin is None else vin
 

@@ -154,9 +154,10 @@ def check_holds(mid, vmid):
     return holds + [Hold(mid, 128, 2, vmid, "cell", True, 1.05)]
 
 
-def netlist(run, title):
+def netlist(run, title, vctrl_source=None):
     """The ring with its bias block, loaded by the divider and output buffer, its code lines from kit buffers and
-    vctrl through the filter's output branch. Every code line is a PWL source that the control section rewrites."""
+    vctrl through the filter's output branch. Every code line is a PWL source that the control section rewrites.
+    vctrl_source replaces the source's dc value at vdd/2."""
     vdd = run.vdd
     lines = [title, f'.include "{run.header}"', f'.include "{run.netlist}"',
              "vdd vdd 0 {vdd}", "vss vss 0 0", "ven en vss {vdd}",
@@ -168,7 +169,7 @@ def netlist(run, title):
              "xloaddiv div vss vss vdd vdd div_load sky130_fd_sc_hd__inv_1",
              "cw_osc osc vss 10f", "cw_div div vss 5f", "cw_iring iring vss 5f", "cw_vmid vmid vss 5f",
              "", "* vctrl through the filter's output branch",
-             f"vvctrl vsource vss dc {vdd / 2:.6g}", "rvctrl vsource vctrl 5k", "cvctrl vctrl vss 0.6p",
+             f"vvctrl vsource vss {vctrl_source or f'dc {vdd / 2:.6g}'}", "rvctrl vsource vctrl 5k", "cvctrl vctrl vss 0.6p",
              "cw_vctrl vctrl vss 10f", "", "* logic drivers"]
     lines += [f"v{name} {name}_logic vss {{vdd*{DIVIDER_P >> bit & 1}}}"
               for name, bit in (("p2", 2), ("p1", 1), ("p0", 0))]
@@ -332,6 +333,71 @@ def check_deck(run, mim, mid, holds, period, switching, name):
         lines.append(f"alter @v{line}[pwl] = [ {' '.join(f'{when:.12g} {value:.6g}' for when, value in points)} ]")
     lines += run_lines(period / SWITCH_POINTS, switching.stop, f"{name}_switch.raw")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+# control path: vctrl stepped by CONTROL_STEP_V through the filter's output branch, up then down, with the divider
+# held in reset so that its load does not move the ring from cycle to cycle; the ring's start from its operating
+# point still drifts for some 30 ns (a time constant near 9 ns), and the fit's slope takes what is left
+CONTROL_STEP_V = 0.1
+CONTROL_UP_S = 40e-9
+CONTROL_DOWN_S = 75e-9
+CONTROL_STOP_S = 110e-9
+CONTROL_LEAD_S = 10e-9
+CONTROL_POINTS = 50
+
+
+def control_deck(run, mim, mid, period, name):
+    """The ring at one code with vctrl stepped up by CONTROL_STEP_V about vdd/2 and back, through the filter's output
+    branch, for the control path's time constant."""
+    low, high = run.vdd / 2 - CONTROL_STEP_V / 2, run.vdd / 2 + CONTROL_STEP_V / 2
+    points = [(0.0, low), (CONTROL_UP_S, low), (CONTROL_UP_S + EDGE_S, high), (CONTROL_DOWN_S, high),
+              (CONTROL_DOWN_S + EDGE_S, low)]
+    lines = netlist(run, f"ring band {mim} mid {mid} control path for the model", pwl(points))
+    lines.remove(".save v(osc) v(div) v(vmid)")
+    lines.append(".save v(osc) v(vctrl) v(vmid)")
+    lines += [".control", f"alter @vrst[pwl] = [ 0 {run.vdd:.6g} ]"]
+    lines += alter_code(code_levels(mim, mid, 127, 1), run.vdd)
+    step = period / CONTROL_POINTS
+    lines += [f"tran {step / 2:.6g} {CONTROL_STOP_S:.12g} 0 {step:.6g}", f"write {name}.raw v(osc) v(vctrl) v(vmid)",
+              "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+@dataclasses.dataclass
+class Control:
+    tau_up: float
+    tau_down: float
+    gain_up: float
+    gain_down: float
+    residual_up: float
+    residual_down: float
+    frequency: float
+
+    @property
+    def tau(self):
+        return (self.tau_up + self.tau_down) / 2
+
+
+def control_read(path, vdd):
+    """The control path's time constant from the up and the down step of one control_deck run."""
+    vectors = raw.read(path)
+    missing = [name for name in ("time", "v(osc)", "v(vctrl)") if name not in vectors]
+    if missing:
+        raise DeckError(f"{path} holds no {', '.join(missing)}")
+    time = vectors["time"]
+    if time[-1] < CONTROL_STOP_S * (1 - 1e-6):
+        raise DeckError(f"{path} ends at {time[-1]:.4g} s, before {CONTROL_STOP_S:.4g} s")
+    edges = refined_edges(time, vectors["v(osc)"], 0.3 * vdd, 0.7 * vdd)
+    found = []
+    try:
+        for start, stop in ((CONTROL_UP_S - CONTROL_LEAD_S, CONTROL_DOWN_S),
+                            (CONTROL_DOWN_S - CONTROL_LEAD_S, CONTROL_STOP_S)):
+            found.append(ringmeasure.control_tau(time, vectors["v(vctrl)"], edges, start, stop))
+    except measure.MeasureError as error:
+        raise DeckError(f"{path}: {error}") from None
+    (up, up_gain, up_residual), (down, down_gain, down_residual) = found
+    frequency = measure.frequency(edges[(edges > CONTROL_UP_S - CONTROL_LEAD_S) & (edges < CONTROL_UP_S)])
+    return Control(up, down, up_gain, down_gain, up_residual, down_residual, float(frequency))
 
 
 def pwl(points):

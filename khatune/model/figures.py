@@ -234,8 +234,8 @@ class Loop:
 
 
 def linear_loop(params, ratio, frequency=None):
-    """The loop at ratio: pump current at vmid, filter transimpedance, ring gain at the channel's codes, the
-    detector's half-period delay."""
+    """The loop at ratio: pump current at vmid, filter transimpedance, ring gain at the channel's codes behind the
+    ring's control pole, the detector's half-period delay."""
     analog = Analog(params)
     codes = channel_codes(analog, ratio * params.reference_hz)
     fine, dith = (codes.fine_word >> 8) - 1, 1
@@ -247,7 +247,8 @@ def linear_loop(params, ratio, frequency=None):
     s = 2j * np.pi * frequency
     zin = 1 / (s * filt["c2_f"] + 1 / (filt["r1_ohm"] + 1 / (s * filt["c1_f"])) + 1 / (filt["r3_ohm"] + 1 / (s * filt["c3_f"])))
     transimpedance = zin / (1 + s * filt["r3_ohm"] * filt["c3_f"])
-    open_loop = icp * transimpedance * kvco / (s * ratio) * np.exp(-s * analog.period / 2)
+    control = 1 / (1 + s * analog.control_tau)
+    open_loop = icp * transimpedance * control * kvco / (s * ratio) * np.exp(-s * analog.period / 2)
     return Loop(frequency, open_loop, float(kvco), float(icp), transimpedance, ratio)
 
 

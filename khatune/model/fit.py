@@ -2,6 +2,7 @@
 
 import argparse
 import copy
+import dataclasses
 import os
 import sys
 import time
@@ -172,6 +173,24 @@ def step_codes(params):
             for mim in sorted({used[0], used[-1]})}
 
 
+# the control path is measured on the ring near the middle of the channels
+CONTROL_HZ = 1.0e9
+
+
+def control_code(params, frequency_hz=CONTROL_HZ):
+    """(mim, mid) that the band search takes for frequency_hz, the mid code putting array code 127 nearest it."""
+    analog = Analog(params)
+    mim = search_band(analog, frequency_hz)
+    mid = int(np.argmin([abs(analog.code_frequency(mim, mid, 127, 1) - frequency_hz) for mid in range(64)]))
+    return mim, mid
+
+
+def control_source(found, where):
+    return (f"{where}: mean of the up and the down step of vctrl by {decks.CONTROL_STEP_V:g} V about vdd/2 through "
+            f"the filter's output branch, ring at {found.frequency / 1e9:.4f} GHz; first-order lag from vctrl to the "
+            f"ring's frequency, {1e9 * found.tau_up:.3f} ns up and {1e9 * found.tau_down:.3f} ns down")
+
+
 def step_checks(params, mim, mid, periods, scale):
     """Measured array and cell steps at codes the fit did not use, in Hz, with the model's."""
     analog = Analog(params)
@@ -307,12 +326,15 @@ def blocks_fit(folder, log, vdd):
     }
 
 
-def unfitted_ring(temp, carry_step_s, carry_source, dither_step_s, dither_source):
-    """Ring inputs that the holds do not give: the control range, the drift and the time steps at switches."""
+def unfitted_ring(temp, carry_step_s, carry_source, dither_step_s, dither_source, control_tau_s=0.0,
+                  control_source="not measured"):
+    """Ring inputs that the holds do not give: the control range, the drift, the time steps at switches and the
+    control path's time constant."""
     return {"vctrl_span_v": 0.45, "temp_fit_c": temp, "drift_curve": [None] * 4,
             "drift_source": "not measured",
             "carry_step_s": carry_step_s, "carry_source": carry_source,
-            "dither_toggle_step_s": dither_step_s, "dither_toggle_source": dither_source}
+            "dither_toggle_step_s": dither_step_s, "dither_toggle_source": dither_source,
+            "control_tau_s": control_tau_s, "control_source": control_source}
 
 
 # drift
@@ -415,14 +437,16 @@ def drift_fit(run, params, simulate):
 
 # one band
 
-def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator, carry_step_s=0.0, dither_step_s=0.0):
+def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator, carry_step_s=0.0, dither_step_s=0.0,
+                control_tau_s=0.0, control_source="given by the caller (none when it gives zero)"):
     """Parameters for the band in use alone, from blocks_fit's sections and a local fit of the ring.
 
     band holds the coarse code (mim, mid), the array code and cells on of the fit point (array, cells), the vctrl
     that the fit is taken about (vctrl_v), the frequency there (frequency_hz), its first and second derivatives
     in vctrl (slope_hz_per_v, curve_hz_per_v2), and the steps of one array code and one cell (array_step_hz,
     cell_step_hz). The other bands are left unset, so a run on them fails. The time steps at a carry and a cell
-    switch are the model bench's measurements; a caller that has none gives the model none.
+    switch are the model bench's measurements; a caller that has none gives the model none, and likewise the
+    control path's time constant.
     """
     mim = int(band["mim"])
     if mim not in BANDS:
@@ -471,7 +495,7 @@ def band_params(corner, vdd, temp, blocks, band, divider_delay_s, generator, car
             "source": f"band {mim} alone, fitted at mid {int(band['mid'])} around array code {int(band['array'])}; "
                       "the base holds that mid code, so no other mid code is fitted",
             **unfitted_ring(temp, carry_step_s, "given by the caller (none when it gives zero)", dither_step_s,
-                            "given by the caller (none when it gives zero)"),
+                            "given by the caller (none when it gives zero)", control_tau_s, control_source),
         },
         "divider": {"delay_s": float(divider_delay_s), "first_count": FIRST_COUNT,
                     "first_count_source": FIRST_COUNT_SOURCE},
@@ -487,8 +511,9 @@ def worst(values):
     return max(values, key=abs)
 
 
-def ring_params(run, bands, blocks, divider_delay, steps, source):
-    """The parameter tree from the fitted bands, the blocks' sections and the time steps."""
+def ring_params(run, bands, blocks, divider_delay, steps, source, control=None):
+    """The parameter tree from the fitted bands, the blocks' sections, the time steps and the control path's
+    decks.Control with the source line that names its run."""
     carry = worst([found["carry_s"] for found in steps.values()]) if steps else 0.0
     dither = worst([found["dither_s"] for found in steps.values()]) if steps else 0.0
     return Params({
@@ -513,7 +538,7 @@ def ring_params(run, bands, blocks, divider_delay, steps, source):
             "fine_mid_coupling_per_s": [band["coupling"] for band in bands],
             **unfitted_ring(run.temp, carry, f"{source}: worst time step of one 127/128 crossing over the codes "
                             "checked", dither, f"{source}: worst time step of one dither cell toggled, over the codes "
-                            "checked"),
+                            "checked", *((control[0].tau, control[1]) if control else ())),
         },
         "divider": {"delay_s": float(divider_delay), "first_count": FIRST_COUNT,
                     "first_count_source": FIRST_COUNT_SOURCE},
@@ -582,7 +607,13 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
         switching = decks.Switching(1 / analog.code_frequency(mim, mid, 127, 1))
         texts[f"checks{mim}"] = (holds, period, switching,
                                  decks.check_deck(run, mim, mid, holds, period, switching, f"checks{mim}"))
+    control_mim, control_mid = control_code(first)
+    control_period = 1 / analog.code_frequency(control_mim, control_mid, 127, 1)
+    texts["control"] = (decks.control_deck(run, control_mim, control_mid, control_period, "control"),)
     simulate({name: entry[-1] for name, entry in texts.items()})
+    held = decks.control_read(run.folder / "control.raw", run.vdd)
+    control = (held, control_source(held, f"model bench at {run.corner}, deck control at band {control_mim} mid "
+                                            f"{control_mid}"))
     steps, step_figures, repeats, delays = {}, {}, {}, []
     for mim, mid in codes.items():
         holds, period, switching, _ = texts[f"checks{mim}"]
@@ -601,10 +632,11 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     print(f"third round: {time.time() - began:.0f} s wall", file=log)
 
     source = f"model bench at {run.corner}, checks{'/'.join(str(mim) for mim in codes)}"
-    params = ring_params(run, bands, blocks, float(np.median(delays)), steps, source)
+    params = ring_params(run, bands, blocks, float(np.median(delays)), steps, source, control)
     params["checks"] = {"ring": ring_checks, **blocks["checks"], "steps": step_figures,
                         "step_repeats": repeats, "time_steps": steps,
-                        "divider_delay_spread_s": float(np.ptp(delays))}
+                        "divider_delay_spread_s": float(np.ptp(delays)),
+                        "control": {"mim": control_mim, "mid": control_mid, **dataclasses.asdict(held)}}
     drift_fit(run, params, simulate)
     print(f"drift round: {time.time() - began:.0f} s wall", file=log)
     if reuse:

@@ -12,7 +12,9 @@ DN, DN_START, DN_END, DN_WIDE_DONE = 8, 9, 10, 11
 WIDE, DIV_ACTIVE, DIV_TARGET, PEND1, PEND2 = 12, 13, 14, 15, 16
 HI, LO, PREV_FINE, PREV_DITH, PREV_RESET = 17, 18, 19, 20, 21
 LATE_EDGE, PHI_OFFSET, P_ACTIVE = 22, 23, 24
-STATE_SIZE = 25
+# vctrl through the ring's control pole, which sets the ring's frequency
+VLAG = 25
+STATE_SIZE = 26
 
 # pfd_enable 2 releases the detector just after the cycle's reference edge
 RELEASE_AFTER_REFERENCE = 2
@@ -36,7 +38,7 @@ INF = np.inf
 
 def initial_state(vmid):
     state = np.zeros(STATE_SIZE)
-    state[VIN] = state[VC1] = state[VCTRL] = vmid
+    state[VIN] = state[VC1] = state[VCTRL] = state[VLAG] = vmid
     for slot in (UP_END, DN_END, PEND1, PEND2):
         state[slot] = INF
     state[DIV_ACTIVE] = 1.0
@@ -65,28 +67,39 @@ def _psi(rate, h):
 
 @njit(cache=True)
 def _filter_step(state, h, current, hold, rates, vectors, inverses, scalars):
-    """Advance vin, vc1, vctrl exactly over h at a constant pump current; returns the integral of vctrl."""
+    """Advance vin, vc1, vctrl and the ring's lagged vctrl exactly over h at a constant pump current; returns them with
+    the integral of the lagged vctrl. Without a control pole (three states) the lagged vctrl is vctrl itself."""
+    size = rates.shape[1]
     vmid = scalars[S_VMID]
-    b0 = current / scalars[S_C2]
-    b1 = hold * vmid / (scalars[S_RH1] * scalars[S_C1])
-    b2 = hold * vmid / (scalars[S_RH3] * scalars[S_C3])
-    x0 = state[VIN]
-    x1 = state[VC1]
-    x2 = state[VCTRL]
-    y = np.empty(3)
-    area = np.empty(3)
-    for i in range(3):
-        y0 = inverses[hold, i, 0] * x0 + inverses[hold, i, 1] * x1 + inverses[hold, i, 2] * x2
-        c = inverses[hold, i, 0] * b0 + inverses[hold, i, 1] * b1 + inverses[hold, i, 2] * b2
+    b = np.zeros(size)
+    b[0] = current / scalars[S_C2]
+    b[1] = hold * vmid / (scalars[S_RH1] * scalars[S_C1])
+    b[2] = hold * vmid / (scalars[S_RH3] * scalars[S_C3])
+    x = np.empty(size)
+    x[0] = state[VIN]
+    x[1] = state[VC1]
+    x[2] = state[VCTRL]
+    if size == 4:
+        x[3] = state[VLAG]
+    y = np.empty(size)
+    area = np.empty(size)
+    for i in range(size):
+        y0 = 0.0
+        c = 0.0
+        for j in range(size):
+            y0 += inverses[hold, i, j] * x[j]
+            c += inverses[hold, i, j] * b[j]
         rate = rates[hold, i]
         p = _phi(rate, h)
         y[i] = math.exp(rate * h) * y0 + p * c
         area[i] = p * y0 + _psi(rate, h) * c
-    new = np.empty(3)
-    for i in range(3):
-        new[i] = vectors[hold, i, 0] * y[0] + vectors[hold, i, 1] * y[1] + vectors[hold, i, 2] * y[2]
-    integral = vectors[hold, 2, 0] * area[0] + vectors[hold, 2, 1] * area[1] + vectors[hold, 2, 2] * area[2]
-    return new[0], new[1], new[2], integral
+    new = np.zeros(size)
+    integral = 0.0
+    for i in range(size):
+        for j in range(size):
+            new[i] += vectors[hold, i, j] * y[j]
+        integral += vectors[hold, size - 1, i] * area[i]
+    return new[0], new[1], new[2], new[size - 1], integral
 
 
 @njit(cache=True)
@@ -187,7 +200,7 @@ def run_cycles(state, codes, temps, drift, scalars, base, mid_weight, fine_weigh
 
         # time steps of switched fine units: each crossing moves the ring's edges by the measured step
         span = scalars[S_VCTRL_SPAN]
-        dv0 = min(max(state[VCTRL] - vmid, -span), span)
+        dv0 = min(max(state[VLAG] - vmid, -span), span)
         f_now = code_f * (1.0 + gain1 * dv0 + gain2 * dv0 * dv0)
         if state[PREV_FINE] >= 0.0:
             changed = int(state[PREV_FINE]) ^ fine
@@ -252,18 +265,20 @@ def run_cycles(state, codes, temps, drift, scalars, base, mid_weight, fine_weigh
                 current -= _interp(state[VIN], pump_v, pump_dn)
 
             if h > 0.0:
-                vin, vc1, vctrl, area = _filter_step(state, h, current, hold, rates, vectors, inverses, scalars)
+                vin, vc1, vctrl, lag, area = _filter_step(state, h, current, hold, rates, vectors, inverses, scalars)
                 mean = min(max(area / h - vmid, -span), span)
                 dphi = code_f * (h + gain1 * mean * h + gain2 * mean * mean * h)
                 if state[DIV_ACTIVE] == 1.0 and state[PHI] + dphi >= state[DIV_TARGET]:
                     # end of count inside this step: redo the step up to it
                     h = h * (state[DIV_TARGET] - state[PHI]) / dphi
-                    vin, vc1, vctrl, area = _filter_step(state, h, current, hold, rates, vectors, inverses, scalars)
+                    vin, vc1, vctrl, lag, area = _filter_step(state, h, current, hold, rates, vectors, inverses,
+                                                              scalars)
                     t = t + h
                     state[PHI] = state[DIV_TARGET]
                     state[VIN] = vin
                     state[VC1] = vc1
                     state[VCTRL] = vctrl
+                    state[VLAG] = lag
                     _add_pending(state, t + scalars[S_DIV_DELAY])
                     state[DIV_TARGET] += 8 + state[P_ACTIVE]
                     continue
@@ -271,6 +286,7 @@ def run_cycles(state, codes, temps, drift, scalars, base, mid_weight, fine_weigh
                 state[VIN] = vin
                 state[VC1] = vc1
                 state[VCTRL] = vctrl
+                state[VLAG] = lag
             t = t_next
 
             # events due at t; p changes at the falling reference edge, as the modulus register does
@@ -327,7 +343,7 @@ def run_cycles(state, codes, temps, drift, scalars, base, mid_weight, fine_weigh
         elif state[LO] == 1.0 and vc1 > scalars[S_WIN_LO] + half:
             state[LO] = 0.0
 
-        dv = min(max(state[VCTRL] - vmid, -span), span)
+        dv = min(max(state[VLAG] - vmid, -span), span)
         out[cycle, OUT_WIDE] = state[WIDE]
         out[cycle, OUT_HI] = state[HI]
         out[cycle, OUT_LO] = state[LO]

@@ -10,7 +10,7 @@ REQUIRED = {
     "ring": ["vmid_v", "period_base_s", "mid_weight_s", "fine_weight_s", "dither_weight_s", "vctrl_gain",
              "period_centre_s", "period_curvature_per_s", "fine_curvature_per_s", "fine_cubic_per_s2",
              "fine_mid_coupling_per_s",
-             "temp_fit_c", "drift_curve", "carry_step_s", "dither_toggle_step_s"],
+             "temp_fit_c", "drift_curve", "carry_step_s", "dither_toggle_step_s", "control_tau_s"],
     "divider": ["delay_s", "first_count"],
     "pfd": ["up_overlap_s", "dn_overlap_s", "wide_up_s", "wide_dn_s"],
     "pump": ["v", "up_a", "dn_a"],
@@ -80,6 +80,9 @@ def check(params):
         raise ParamsError("ring drift_curve is not four rows (linear, quadratic per degree), or null for a band")
     if not isinstance(ring["temp_fit_c"], (int, float)) or not np.isfinite(ring["temp_fit_c"]):
         raise ParamsError("ring temp_fit_c is not a temperature")
+    tau = ring["control_tau_s"]
+    if not (isinstance(tau, (int, float)) and np.isfinite(tau) and 0 <= tau < 1e-6):
+        raise ParamsError(f"ring control_tau_s {tau!r} is not a time constant from 0 to 1 us")
     if not np.all(np.asarray(ring["period_base_s"], dtype=float)[bands] > 0):
         raise ParamsError("ring periods must be positive")
     pump = params["pump"]
