@@ -119,8 +119,9 @@ def setup(arguments):
     return Setup(folder, header, netlist, entry["vdd"], arguments.corner, float(entry["temp"]))
 
 
-STEP_NAMES = {"search": "code search", "blocks": "blocks deck", "settling": "settling run", "latency": "latency run",
-              "lagging": "transistor run lagging", "leading": "transistor run leading", "loop": "whole loop"}
+STEP_NAMES = {"search": "code search", "blocks": "blocks deck", "control": "control path deck",
+              "settling": "settling run", "latency": "latency run", "lagging": "transistor run lagging",
+              "leading": "transistor run leading", "loop": "whole loop"}
 
 
 def progress(step, seconds=None):
@@ -353,8 +354,9 @@ def fit_from(trials, vdd, target):
 # settling run
 
 
-def behavioural_ring(fit, vdd, phase, rate):
+def behavioural_ring(fit, vdd, phase, rate, control_tau):
     """Ring and divider as one phase integrator, counted in divider cycles, with its output edge through a kit buffer.
+    The ring reads vctrl through its control pole, a first-order lag of control_tau.
 
     The divider's edges come from a d_osc on the same rate, so each edge is an event at its own time and the analog
     step can stay long between edges. v(phase) keeps the integral, whose whole crossings give the divider delay.
@@ -362,7 +364,7 @@ def behavioural_ring(fit, vdd, phase, rate):
     array = "+".join(f"{1 << bit}*v(array{bit})" for bit in range(8))
     cells = "+".join(f"v(cell{bit})" for bit in range(3))
     modulus = f"(8+(4*v(modulus2)+2*v(modulus1)+v(modulus0))/{vdd:.6g})"
-    swing = f"(v(vctrl)-{fit.vmid:.6g})"
+    swing = f"(v(vlag)-{fit.vmid:.6g})"
     frequency = (f"({fit.frequency:.10g}+{fit.slope_v:.8g}*{swing}+{fit.curve_v:.8g}*{swing}*{swing}"
                  f"+{fit.array_step:.8g}*(({array})/{vdd:.6g}-{fit.array})+{fit.cell_step:.8g}*(({cells})/{vdd:.6g}-1))")
     # d_osc rises at a phase of one half, so its own phase leads v(phase) by a half cycle, and by the time to the
@@ -371,7 +373,8 @@ def behavioural_ring(fit, vdd, phase, rate):
     start = 360 * ((phase + 0.5 + lead) % 1)
     # the rate is held at its start value through the operating point, where the modulators' lines are still
     # unknown: d_osc takes its first edge from the rate at the operating point and would place it 250 ps early
-    return ["* behavioural ring and divider, fitted at this corner",
+    return ["* behavioural ring and divider, fitted at this corner, behind the ring's control pole",
+            "blag lag_drive vss v=v(vctrl)", "rlag lag_drive vlag 1k", f"clag vlag vss {control_tau / 1e3:.6g}",
             f"brate rate vss v=time<{RATE_HOLD_S:.6g} ? {rate / RATE_UNIT_HZ:.10g} : {frequency}/{modulus}/{RATE_UNIT_HZ:.6g}",
             "cphase phase vss 1n", "rphase phase vss 1e12", f"bphase vss phase i={1e-9 * RATE_UNIT_HZ:.6g}*v(rate)",
             "adivider rate divider_event divider_edges",
@@ -391,7 +394,7 @@ SETTLING_SAVED = ["v(ref)", "v(div)", "v(vctrl)", "v(vc1)", "v(xcontrol.cpout)",
                   "v(modulus2)", "v(modulus1)", "v(modulus0)"]
 
 
-def settling_deck(run, fit, stop):
+def settling_deck(run, fit, stop, control_tau):
     """The reference runs a period ahead of the first compared edge, so the modulus register has seen a falling edge
     before the loop closes; without one, p is unknown at close and the behavioural divider counts by 11.5."""
     vdd = run.vdd
@@ -410,7 +413,7 @@ def settling_deck(run, fit, stop):
              f"vhold hold_logic vss pwl(0 {{vdd}} {CLOSE_S:.6g} {{vdd}} {CLOSE_S + 50e-12:.6g} 0)",
              f"vstart start vss pwl(0 0 {CLOSE_S:.6g} 0 {CLOSE_S + 50e-12:.6g} {{vdd}})",
              *[f"xbuf{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1" for name in ("rst_pfd", "hold")],
-             *behavioural_ring(fit, vdd, phase, rate),
+             *behavioural_ring(fit, vdd, phase, rate, control_tau),
              "* modulators and the divider's modulus latch",
              "abridge [ref start] [ref_event start_event] sense",
              ".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
@@ -524,14 +527,18 @@ def choose_start(settle, vectors, stop):
 # the model on the phase step
 
 
-def band_params(run, fit, blocks, divider_delay):
-    """The model at this corner from the blocks run, the search's fit of the band in use and a divider delay."""
+def band_params(run, fit, blocks, divider_delay, control):
+    """The model at this corner from the blocks run, the search's fit of the band in use, a divider delay and the
+    control path's decks.Control."""
     band = {"mim": fit.mim, "mid": fit.mid, "array": fit.array, "cells": 1, "vctrl_v": fit.vmid,
             "frequency_hz": fit.frequency, "slope_hz_per_v": fit.slope_v, "curve_hz_per_v2": fit.curve_v,
             "array_step_hz": fit.array_step, "cell_step_hz": fit.cell_step}
     try:
         return model_fit.band_params(run.corner, run.vdd, run.temp, blocks, band, divider_delay,
-                                     f"benches/loop.py --corner {run.corner} (do not edit)")
+                                     f"benches/loop.py --corner {run.corner} (do not edit)", control_tau_s=control.tau,
+                                     control_source=model_fit.control_source(
+                                         control, f"loop bench at {run.corner}, deck control/control at band "
+                                                   f"{fit.mim} mid {fit.mid}"))
     except (model_fit.FitError, ParamsError) as error:
         raise BenchError(f"the model's parameters: {error}") from None
 
@@ -622,14 +629,14 @@ def step_record(agreement):
             "model_s": agreement.model.tolist()}
 
 
-def settling_step(run, fit, blocks, settle, vectors):
+def settling_step(run, fit, blocks, settle, vectors, control):
     """The settling run's phase step against the model with the ring of the search's fit and the divider delay of the
     settling run's behavioural divider."""
     time_axis = vectors["time"]
     low, high = 0.3 * run.vdd, 0.7 * run.vdd
     crossings = whole_crossings(time_axis, vectors["v(phase)"])
     delay = edge_delay(crossings, settle.divider, CLOSE_S, time_axis[-1])
-    params = band_params(run, fit, blocks, delay)
+    params = band_params(run, fit, blocks, delay, control)
     save_params(params, run.folder / "settling" / "model_params.json")
     first = settle.first_reference
     count = int(round(STEP_SPAN_S / PERIOD)) + 1
@@ -739,7 +746,7 @@ def ten_cycles(run, vectors, reference_edge, expected):
             "counts_right": counts == asked and asked == expected}
 
 
-def full_loop(run, fit, blocks, cpu):
+def full_loop(run, fit, blocks, cpu, control):
     """The whole loop on transistors from a 1 ns start error for SETTLE_RUN_S, filter held at vmid until close, and
     its phase step against the model with the ring of the search's fit and the transistor divider's delay."""
     folder = run.folder / "full"
@@ -752,10 +759,10 @@ def full_loop(run, fit, blocks, cpu):
     # the deck's stop, as written, since its last time point is that and not the unrounded sum
     stop = float(f"{close + SETTLE_RUN_S:.9g}")
     _, cpu["loop"] = ngspice(folder, transistor_deck(run, fit, delay, close, stop, "loop", hold=True), "loop")
-    return whole_loop_figures(run, fit, blocks, folder, reference_edge, close, stop, cpu)
+    return whole_loop_figures(run, fit, blocks, folder, reference_edge, close, stop, cpu, control)
 
 
-def whole_loop_figures(run, fit, blocks, folder, reference_edge, close, stop, cpu):
+def whole_loop_figures(run, fit, blocks, folder, reference_edge, close, stop, cpu, control):
     vectors = raw.read(folder / "loop.raw")
     check_operating_point(vectors, "v(xcore.xcontrol.vmid)", run, "whole loop")
     time_axis = vectors["time"]
@@ -776,7 +783,7 @@ def whole_loop_figures(run, fit, blocks, folder, reference_edge, close, stop, cp
     divider_delay = edge_delay(oscillator, divider, close, time_axis[-1])
     progress("model step")
     began_step = time.process_time()
-    params = band_params(run, fit, blocks, divider_delay)
+    params = band_params(run, fit, blocks, divider_delay, control)
     save_params(params, folder / "model_params.json")
     count = int(round(STEP_SPAN_S / PERIOD)) + 1
     moduli, cells = line_sequence(vectors, run.vdd, compared, count)
@@ -823,8 +830,14 @@ def main():
         fit = fit_from(parse_trials(text), run.vdd, target)
         blocks = model_fit.blocks_fit(blocks_folder, blocks_log, run.vdd)
 
+        # the control path's time constant at the code found, for the behavioural ring and the model
+        control_folder = run.folder / "control"
+        _, cpu["control"] = ngspice(control_folder, decks.control_deck(run, fit.mim, fit.mid, 1 / fit.frequency,
+                                                                       "control"), "control")
+        control = decks.control_read(control_folder / "control.raw", run.vdd)
+
         if arguments.full:
-            decision, values = full_loop(run, fit, blocks, cpu)
+            decision, values = full_loop(run, fit, blocks, cpu, control)
             if not decision.locked:
                 print(f"not locked: {'; '.join(decision.reasons())}", file=sys.stderr)
             (run.folder / "loop-full.json").write_text(json.dumps({"corner": run.corner, "fit": dataclasses.asdict(fit),
@@ -839,11 +852,11 @@ def main():
         stop = CLOSE_S + SETTLE_RUN_S
         (run.folder / "settling").mkdir(parents=True, exist_ok=True)
         (run.folder / "settling" / "settling.vvp").write_bytes((run.folder / "settling.vvp").read_bytes())
-        text, cpu["settling"] = ngspice(run.folder / "settling", settling_deck(run, fit, stop), "settling")
+        text, cpu["settling"] = ngspice(run.folder / "settling", settling_deck(run, fit, stop, control.tau), "settling")
         settle, vectors = settled(run, text, stop)
         progress("model step")
         began_step = time.process_time()
-        agreement, divider_delay = settling_step(run, fit, blocks, settle, vectors)
+        agreement, divider_delay = settling_step(run, fit, blocks, settle, vectors, control)
         cpu["model_step"] = time.process_time() - began_step
         progress("model step", cpu["model_step"])
         index, filter_state = choose_start(settle, vectors, stop)
@@ -891,7 +904,8 @@ def main():
 
     summary = {"corner": run.corner, "vdd": run.vdd, "ratio": RATIO, "reference_period": PERIOD, "close": CLOSE_S,
                "pattern_cycles": PATTERN_CYCLES,
-               "fit": dataclasses.asdict(fit), "settling": settle.values, "start_state": index,
+               "fit": dataclasses.asdict(fit), "control": dataclasses.asdict(control), "settling": settle.values,
+               "start_state": index,
                "transistor": {name: {key: value for key, value in result.items()} for name, result in results.items()},
                "step": step_record(agreement) | {"divider_delay_s": divider_delay}, "cpu_s": cpu}
     (run.folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
@@ -904,6 +918,9 @@ def main():
     print(f"fit_kvco_pct_per_v = {fit.slope_v / fit.frequency * 100:.4g}")
     print(f"fit_fine_step_khz = {-fit.array_step / 1e3:.4g}")
     print(f"fit_cell_step_khz = {-fit.cell_step / 1e3:.4g}")
+    print(f"control_tau_ns = {control.tau * 1e9:.4f}")
+    print(f"control_tau_up_ns = {control.tau_up * 1e9:.4f}")
+    print(f"control_tau_down_ns = {control.tau_down * 1e9:.4f}")
     print(f"locked = {int(locked)}")
     print(f"settling_locked = {int(settle.locked)}")
     for name, value in settle.values.items():

@@ -459,12 +459,12 @@ def control_tau(time, drive, edges, start, stop):
     cost, coefficients = residual(found.x)
     gain = float(coefficients[2])
     rms = float(np.sqrt(cost / len(frequency)))
+    if not abs(gain * change) > max(5 * rms, 1e-6 * np.mean(frequency)):
+        raise MeasureError(f"the ring's frequency moves by {gain * change:.4g} Hz with the drive, against "
+                           f"{rms:.4g} Hz rms of residual")
     if best == len(trials) - 1 or tau > 0.99 * CONTROL_TAU_BOUNDS_S[1]:
         raise MeasureError(f"the ring's response has no time constant below {CONTROL_TAU_BOUNDS_S[1]:g} s")
     if stop - middle < CONTROL_RECORD_TAUS * tau:
         raise MeasureError(f"the record ends {stop - middle:.3g} s after the step, within {CONTROL_RECORD_TAUS} time "
                            f"constants of {tau:.3g} s")
-    if not abs(gain * change) > 5 * rms:
-        raise MeasureError(f"the ring's frequency moves by {gain * change:.4g} Hz with the drive, against "
-                           f"{rms:.4g} Hz rms of residual")
     return tau, gain, rms

@@ -203,3 +203,56 @@ def test_spur_grows_with_pump_mismatch():
     clean = figures.channel_spur(params, 10 + 1 / 128, settle=800, cycles=4096)[1]
     skewed = figures.channel_spur(params.with_pump_mismatch(0.08), 10 + 1 / 128, settle=800, cycles=4096)[1]
     assert skewed > clean + 3
+
+
+# control pole
+
+def test_control_pole_lags_the_ring_behind_vctrl():
+    tau = 20e-9
+    analog = Analog(synthetic(ring__control_tau_s=tau))
+    analog.set_voltages(1.0, 1.0)
+    analog.state[kernel.VLAG] = 0.9
+    found = [result.frequency_hz for result in open_loop(analog, 3)]
+    lag = 0.1 * (1 - np.exp(-10e-9 * np.arange(1, 4) / tau))
+    assert found == pytest.approx(1e9 * (1 + 0.025 * lag), rel=1e-9)
+
+
+def test_control_pole_delays_the_ring_phase():
+    # the phase lost over a step is the lag's area, kvco * dv * tau (1 - exp(-t / tau)) cycles
+    tau = 20e-9
+    rows = np.zeros((5, 8), dtype=np.int64)
+    rows[:] = [CODES["mim"], CODES["mid"], CODES["fine"], CODES["dith"], 2, 0, 0, 0]
+    phase = {}
+    for name, value in (("lagged", tau), ("direct", 0.0)):
+        analog = Analog(synthetic(ring__control_tau_s=value), samples_per_cycle=1)
+        analog.set_voltages(1.0, 1.0)
+        analog.state[kernel.VLAG] = 0.9
+        _, _, samples = analog.run(rows)
+        phase[name] = samples[4, 0] - samples[0, 0]
+    lost = 1e9 * 0.025 * 0.1 * tau * (1 - np.exp(-40e-9 / tau))
+    # each end of count shortens its step on the rate at the step's start, a few fs off while the ring's rate moves
+    assert phase["direct"] - phase["lagged"] == pytest.approx(lost, rel=1e-4)
+
+
+def test_control_pole_in_the_linear_loop():
+    tau = 30e-9
+    frequency = np.logspace(5, 8, 301)
+    direct = figures.linear_loop(synthetic(), 10.0, frequency)
+    lagged = figures.linear_loop(synthetic(ring__control_tau_s=tau), 10.0, frequency)
+    assert lagged.open_loop == pytest.approx(direct.open_loop / (1 + 2j * np.pi * frequency * tau), rel=1e-9)
+    _, magnitude = figures.closed_loop(synthetic(ring__control_tau_s=tau), 10.0, frequency)
+    expected = lagged.open_loop / (1 + lagged.open_loop)
+    assert magnitude == pytest.approx(20 * np.log10(np.abs(expected)), abs=1e-9)
+    # a pole near the bandwidth takes phase margin, so the peaking grows
+    assert spectrum_peak(synthetic(ring__control_tau_s=tau)) > spectrum_peak(synthetic()) + 0.3
+
+
+def spectrum_peak(params):
+    return figures.spectrum.response_corners(*figures.closed_loop(params, 10.0))[1]
+
+
+def test_a_control_pole_on_a_filter_pole_is_refused():
+    params = synthetic()
+    rates = np.linalg.eigvals(filter_matrix(params["filter"], 0))
+    with pytest.raises(ValueError, match="coincides"):
+        Analog(synthetic(ring__control_tau_s=float(-1 / rates.real.min())))

@@ -532,3 +532,58 @@ def test_retry_gap_fails_on_garbled_input():
         ringmeasure.retry_gap_pct([fast, (slow[0], slow[1], slow[2] * np.nan)], 0.9e9, 1.2e9, 32)
     with pytest.raises(MeasureError):
         ringmeasure.retry_gap_pct([fast, (slow[0][:-1], slow[1][:-1], slow[2][:-1])], 0.9e9, 1.2e9, 64)
+
+
+# control path
+
+def control_record(tau, change=0.1, stop=45e-9, step_at=10e-9, source_tau=3e-9, gain=2.5e7, drift=2e12):
+    """Edges of a 1 GHz ring whose frequency lags a drive by tau; the drive is a step through an RC of source_tau."""
+    time = np.linspace(0, stop, 20001)
+    source = np.where(time < step_at, 0.0, np.minimum((time - step_at) / 100e-12, 1.0)) * change
+    drive = ringmeasure.first_order(time, source, source_tau)
+    frequency = 1e9 + gain * ringmeasure.first_order(time, drive, tau) + drift * time
+    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    return time, drive, edges
+
+
+@pytest.mark.parametrize("tau", [1e-9, 3e-9, 6e-9])
+def test_control_tau_of_a_known_lag(tau):
+    time, drive, edges = control_record(tau)
+    found, gain, _ = ringmeasure.control_tau(time, drive, edges, 0, 45e-9)
+    # the drive's own rc of 3 ns is not counted
+    assert found == pytest.approx(tau, rel=0.02)
+    assert gain == pytest.approx(2.5e7, rel=0.01)
+
+
+def test_control_tau_of_a_step_down():
+    time, drive, edges = control_record(3e-9, change=-0.1)
+    found, gain, _ = ringmeasure.control_tau(time, drive, edges, 0, 45e-9)
+    assert found == pytest.approx(3e-9, rel=0.02)
+    assert gain == pytest.approx(2.5e7, rel=0.01)
+
+
+def test_control_tau_of_a_truncated_record_fails():
+    time, drive, edges = control_record(3e-9, stop=16e-9)
+    with pytest.raises(MeasureError, match="time constants"):
+        ringmeasure.control_tau(time, drive, edges, 0, 16e-9)
+
+
+def test_control_tau_without_a_step_fails():
+    time, drive, edges = control_record(3e-9, change=0.0)
+    with pytest.raises(MeasureError, match="no step"):
+        ringmeasure.control_tau(time, drive, edges, 0, 45e-9)
+
+
+def test_control_tau_of_a_ring_that_does_not_follow_fails():
+    time, drive, edges = control_record(3e-9, gain=0.0)
+    with pytest.raises(MeasureError, match="residual"):
+        ringmeasure.control_tau(time, drive, edges, 0, 45e-9)
+
+
+def test_control_tau_of_garbled_edges_fails():
+    time, drive, edges = control_record(3e-9)
+    with pytest.raises(MeasureError):
+        ringmeasure.control_tau(time, drive, edges[::-1], 0, 45e-9)
+    with pytest.raises(MeasureError):
+        ringmeasure.control_tau(time, drive[:-1], edges, 0, 45e-9)

@@ -400,6 +400,12 @@ def control_read(path, vdd):
     return Control(up, down, up_gain, down_gain, up_residual, down_residual, float(frequency))
 
 
+def control_run(run, mim, mid, period, name="control"):
+    """decks.Control of one control_deck run in the run folder."""
+    ngspice(run, name, control_deck(run, mim, mid, period, name))
+    return control_read(run.folder / f"{name}.raw", run.vdd)
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.15g} {value:.6g}" for time, value in points) + ")"
 

@@ -3,6 +3,7 @@
 import argparse
 import copy
 import dataclasses
+import json
 import os
 import sys
 import time
@@ -14,7 +15,7 @@ from scipy.optimize import least_squares
 from khatune import measure, raw, spice
 from khatune.model import decks
 from khatune.model.analog import Analog
-from khatune.model.params import Params, save_params
+from khatune.model.params import Params, check, save_params
 
 BANDS = range(4)
 STEP_RATIO = 10 + 1 / 128
@@ -648,15 +649,52 @@ def run_fit(corner, folder=None, log=sys.stderr, reuse=False):
     return params
 
 
+def control_fit(corner, path, folder=None, ring=None):
+    """The parameter file at path with the control path measured again at the corner, at the code that its own ring
+    puts nearest CONTROL_HZ; ring names a ring netlist (an extraction) in place of the schematic."""
+    try:
+        params = Params(json.loads(Path(path).read_text()))
+    except (OSError, json.JSONDecodeError) as error:
+        raise FitError(f"{path}: {error}") from None
+    if params.get("corner") != corner:
+        raise FitError(f"{path} holds the corner {params.get('corner')!r}, not {corner}")
+    # a file written before the control path was measured has no time constant yet, which the code choice ignores
+    params["ring"].setdefault("control_tau_s", 0.0)
+    check(params)
+    run = decks.setup(corner, folder or decks.ROOT / "build" / "run" / f"control-{corner}")
+    if ring is not None:
+        text = run.netlist.read_text().replace(f'"{decks.ROOT}/circuits/ring.spice"', f'"{Path(ring).resolve()}"')
+        if str(Path(ring).resolve()) not in text:
+            raise FitError(f"{run.netlist} includes no schematic ring to replace with {ring}")
+        run.netlist.write_text(text)
+    mim, mid = control_code(params)
+    held = decks.control_run(run, mim, mid, 1 / Analog(params).code_frequency(mim, mid, 127, 1))
+    command = f"python3 -m khatune.model.fit --corner {corner} --control" + (f" --ring {ring}" if ring else "")
+    params["ring"]["control_tau_s"] = held.tau
+    params["ring"]["control_source"] = control_source(
+        held, f"{command}, run folder {os.path.relpath(run.folder, decks.ROOT)}, band {mim} mid {mid}, "
+              f"{'the ring ' + ring if ring else 'the schematic ring'}")
+    params.setdefault("checks", {})["control"] = {"mim": mim, "mid": mid, **dataclasses.asdict(held)}
+    return params
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="fit the model to block measurements at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True, help="parameter file to write")
     parser.add_argument("--folder", help="run folder (default build/run/model-CORNER)")
     parser.add_argument("--reuse", action="store_true", help="fit again from the runs already in the folder")
+    parser.add_argument("--control", action="store_true",
+                        help="measure the control path alone and write its time constant into the file at --out")
+    parser.add_argument("--ring", help="with --control, a ring netlist in place of the schematic")
     arguments = parser.parse_args(argv)
+    if arguments.ring and not arguments.control:
+        parser.error("--ring goes with --control")
     try:
-        params = run_fit(arguments.corner, arguments.folder, reuse=arguments.reuse)
+        if arguments.control:
+            params = control_fit(arguments.corner, arguments.out, arguments.folder, arguments.ring)
+        else:
+            params = run_fit(arguments.corner, arguments.folder, reuse=arguments.reuse)
     except (OSError, decks.DeckError, FitError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
