@@ -223,14 +223,15 @@ def worst_spur(params, channels=SPUR_CHANNELS, mismatch=SPUR_MISMATCH):
 
 @dataclasses.dataclass
 class Loop:
-    """The linear loop at a channel: open-loop gain, ring gain (Hz/V), pump current and the filter's transimpedance
-    from its input to vctrl, at each frequency."""
+    """The linear loop at a channel: open-loop gain, ring gain (Hz/V), pump current, the filter's transimpedance
+    from its input to vctrl and the ring's control pole from vctrl to its frequency, at each frequency."""
     frequency: np.ndarray
     open_loop: np.ndarray
     kvco: float
     icp: float
     transimpedance: np.ndarray
     ratio: float
+    control: np.ndarray
 
 
 def linear_loop(params, ratio, frequency=None):
@@ -249,7 +250,7 @@ def linear_loop(params, ratio, frequency=None):
     transimpedance = zin / (1 + s * filt["r3_ohm"] * filt["c3_f"])
     control = 1 / (1 + s * analog.control_tau)
     open_loop = icp * transimpedance * control * kvco / (s * ratio) * np.exp(-s * analog.period / 2)
-    return Loop(frequency, open_loop, float(kvco), float(icp), transimpedance, ratio)
+    return Loop(frequency, open_loop, float(kvco), float(icp), transimpedance, ratio, control)
 
 
 def closed_loop(params, ratio, frequency=None):

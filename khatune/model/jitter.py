@@ -594,7 +594,8 @@ def gated(white, flicker, duty):
 class Paths:
     """The transfers from each kind of noise to the output's time, in s²/Hz per unit density, on the loop's
     frequencies: a rate that moves the ring's edges (1/Hz), a current into the filter's input (A²/Hz), a vctrl
-    voltage with the loop open (V²/Hz), a time error at the detector (s²/Hz), and a ring phase in cycles."""
+    voltage with the loop open, through the ring's control pole (V²/Hz), a time error at the detector (s²/Hz),
+    and a ring phase in cycles."""
     rate: np.ndarray
     pump: np.ndarray
     vctrl: np.ndarray
@@ -608,7 +609,8 @@ def paths(loop, carrier):
     low_pass = np.abs(gain / (1 + gain)) ** 2
     high_pass = 1 / np.abs(1 + gain) ** 2
     return Paths(rate=high_pass / omega ** 2, pump=(loop.ratio / loop.icp / carrier) ** 2 * low_pass,
-                 vctrl=(loop.kvco / carrier) ** 2 * high_pass / omega ** 2, detector=low_pass,
+                 vctrl=(loop.kvco / carrier) ** 2 * np.abs(loop.control) ** 2 * high_pass / omega ** 2,
+                 detector=low_pass,
                  ring_cycles=high_pass / carrier ** 2)
 
 
