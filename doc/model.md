@@ -7,6 +7,7 @@ The model (`khatune/model/`) is the analog side of the loop advanced one referen
 | Block | Model |
 |---|---|
 | ring | linear period P = base(mim) + bank weights of the set mid and fine bits + one cell weight for each dither cell on, of which L is the array's and the cells' part and M the mid bits'; the code's frequency is 1/(P + c·(P − P_centre)² + k·(L − L_centre)² + h·(L − L_centre)³ + g·(L − L_centre)·(M − M_centre)), the centre being mid 32, array code 128 and one cell; vctrl scales that frequency by (1 + k1·dv + k2·dv²), with dv = vctrl − vmid held to ±0.45 V |
+| control path | the ring's frequency follows vctrl through one first-order pole of time constant control_tau_s, measured by the fit (see Control path) |
 | fine time steps | each switched fine unit moves the ring's edges by carry_step/255, each dither cell toggle by dither_toggle_step, both measured by the fit at its corner |
 | divider | end of count after 8 + p ring rising edges, p latched at its own end of count; edge after the measured delay; first edge on the sixth ring edge after reset |
 | detector | up from the reference edge, dn from the divider edge, both ended by the measured reset overlap after the later one; wide set when a pulse outlasts the measured threshold, sampled and cleared by the reference edge that ends the cycle |
@@ -56,7 +57,7 @@ The fit runs three rounds of decks.
 |---|---|---|
 | 1 | each band at mid 32, array code 128 and one cell, held 42, 56, 70 and 86 ns from its operating point on bands 0 to 3 (four divider counts and more at ss); the pump, detector and filter deck | the period that sets each band's time steps, and the ratio of the settled period to the period over the holds' edges |
 | 2 | each band's holds | base, mid and fine weights, cell weight, curvature, vctrl gain |
-| 3 | on the fastest and slowest bands in use, at the mid code that puts array code 127 nearest 10 + 1/128 (1.000781 GHz) | array and cell steps at codes the fit did not use, the code 1 step again on a shifted grid, the time steps at a carry and a cell switch, the divider's delay |
+| 3 | on the fastest and slowest bands in use, at the mid code that puts array code 127 nearest 10 + 1/128 (1.000781 GHz); the control deck at the code that the band search takes for 1.0 GHz | array and cell steps at codes the fit did not use, the code 1 step again on a shifted grid, the time steps at a carry and a cell switch, the divider's delay; the control path's time constant |
 | 4 | every band at −40, 27 and 125 °C, then the ramp's codes at −40 °C where they differ, up to three decks (see Temperature ramp) | each band's drift curve |
 
 The bands in use are those that the band search takes for some channel from 9.0 to 12.0 in the first fit: the band whose centre lies nearest the target in ratio, moved one band when the target lies beyond the nearer end of that band's mid codes. At tt they are bands 1 and 2, checked at mid 41 and mid 0.
@@ -72,11 +73,21 @@ Fine bits 0 to 5 are the steps from code 128 to 128 + 2^k, bit 6 comes from the 
 
 The ring's time step at a switch is measured in one transient a band in round 3, with the divider reset for the first 4 ns. From 20 ns on, the array crosses its 127/128 carry 16 times, and then the second dither cell toggles 8 times at array code 127. Each switch comes a whole number of ring periods (about 6 ns) and seven sixteenths (three eighths for the cell) of a period after the last, so the switches of each kind meet the ring at phases spread evenly over its cycle, each way at every other phase, in an order that does not follow the ring's slow drift. That spread matters, since one crossing moves the ring by anything from about −25 to +3 ps depending on where in its cycle the lines switch. A switch disturbs the ring for about one period. The edges from 12 ns on are fitted at once, from 1.5 ns after each switch to the next, with an offset for each slot, a period for each state, a term that alternates each cycle (the divider's first cell loads alternate cycles differently) and a slow drift of the period. The step at a switch is the difference of the neighbouring slots' lines there, in time, and a step above zero slows the ring. Each figure is the mean over the ring's cycle, taken as the trapezoid through the switches' steps around the circle of their phases (each measured from the ring's last rising edge), so that switches that bunch in phase do not weigh more, and the model takes the worst of the bands checked, with its sign.
 
+### Control path
+
+vctrl reaches the starve currents through the follower pair, which adds its current to nbias, and through the nmos mirror on to pbias. Both bias nodes carry the gates of every starve device, so the ring's frequency follows vctrl a few nanoseconds late. The model carries that as one first-order pole between vctrl and the ring's frequency, and its time constant is the ring's frequency against vctrl, not the time constant of nbias or pbias alone: the loop sees the frequency, and both nodes move it, each with its own time constant.
+
+The control deck holds the ring as the other ring decks do, at the mid code that puts array code 127 nearest 1.0 GHz on the band that the band search takes there, with one cell on and the divider held in reset, so that its load does not move the period from cycle to cycle. vctrl's source steps from vdd/2 − 50 mV to vdd/2 + 50 mV at 40 ns and back at 75 ns, each with a 100 ps edge, through the filter's 5 kΩ output branch and its 0.6 pF, and the run ends at 110 ns at period / 50. Each period's frequency, from the refined rising edges of osc, is fitted to the mean over that period of a first-order lag of vctrl as simulated at the ring's port, plus an offset and a slope that take what is left of the ring's start (`ringmeasure.control_tau`). Each step is fitted from 10 ns before it to the next step or the end of the run, and control_tau_s is the mean of the two. Because the lag acts on vctrl at the port, the 5 kΩ branch's own 3 ns, which the filter model already holds as R3 and C3, is not counted. The fit fails when a record ends within five time constants of its step, when vctrl does not step, or when the ring's frequency moves by less than five times the fit's rms residual. The deck costs about 100 s of CPU.
+
+In the kernel the lagged vctrl is a fourth state of the filter's linear system and is integrated exactly with the other three, so the ring's phase takes the lag's integral and its frequency the lagged voltage. The linear loop takes the ring gain as Kvco/(1 + sτ), and the jitter estimate takes the noise on vctrl through the same pole. A parameter file gives the time constant as `ring.control_tau_s`, with the run that measured it in `ring.control_source`; zero means no pole. A control pole within about 1 ppm of a filter pole is refused, since the state matrix then has no full set of eigenvectors.
+
+`python3 -m khatune.model.fit --corner C --control --out FILE [--ring NETLIST]` measures the control path alone at the code that the file's own ring puts nearest 1.0 GHz and writes the time constant into the file, with the ring named by NETLIST (an extraction) in place of the schematic.
+
 The blocks deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load.
 
 `--reuse` fits again from the runs already in the folder, without ngspice, and names that folder in the file's generator. `make model-params CORNER=ss` writes khatune/model/params_ss.json, and with MODEL_REUSE=1 it fits again from the runs in MODEL_FOLDER.
 
-The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the blocks deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes), a divider delay and the time steps that the caller gives (none when it gives none). Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
+The loop bench fits the band in use alone. `fit.blocks_fit(folder, log, vdd)` reads the pump, detector, filter and bias levels from a run of the blocks deck, and `fit.band_params` adds the ring of the loop bench's code search (frequency, its slope and curvature against vctrl, and the steps of one array code and one cell around the channel's codes), a divider delay, the time steps that the caller gives (none when it gives none) and the control path's time constant. The loop bench runs the control deck itself at the code that its search found and gives the time constant to the model of its phase-step comparison and to the settling run's behavioural ring, which reads vctrl through a 1 kΩ resistor and a capacitor of τ / 1 kΩ behind a voltage buffer. Such a file names its band under `ring.bands`, and every other band's ring rows are null, so the check refuses values there and the model gives no frequency on them. The base period holds the mid code in use, and the mid weights are zero. A file without `ring.bands` must hold all four bands.
 
 Inputs that the fit does not measure are written in the file with their source: the hold resistances and the comparator hysteresis.
 
@@ -89,10 +100,11 @@ Inputs that the fit does not measure are written in the file with their source: 
 | fine_step_error_pct | the model's frequency step against the one measured in round 3, at array codes 1, 32, 64, 128 and 253 (the step from the code below) and for one cell, on the fastest and slowest bands in use; the worst case, with its sign |
 | fine_step_repeat_pct | the code 1 step held again in round 3 on a time step 0.07% finer, against the first, worst band checked; the checks' own scatter |
 | carry_error_ps | time step of one 127/128 crossing, worst band checked, with its sign; per band beside it |
+| control_tau_ns | the control path's time constant, the mean of the up and down steps (control_tau_up_ns, control_tau_down_ns beside it), with the code held, its frequency and the ring gain that the steps give (control_kvco_mhz_per_v) |
 | dither_step_ps | time step of one dither cell toggle, worst band checked, with its sign |
 | sideband_error_db | sideband of the array code toggled by one step at 25 MHz, open loop, against 20·log(Δf/(π·f_t)) with the model's own step |
 | spur_dbc | largest line in the ring's phase spectrum over the channels 9.0, 10 + 1/256, 10 + 1/128, 10.02, 10.5 and 12.0, with the pump's dn current moved by ±2% of the mean, from 200 kHz to 800 MHz; 16384 reference cycles after 1500 of settling |
-| bandwidth_mhz, peaking_db | closed-loop −3 dB bandwidth and peaking of the linear loop (pump current at vmid, filter, ring gain at the channel's codes, half a reference period of delay) over 9.0, 10.0, 10.5 and 12.0, the channel furthest from the middle of the limits for bandwidth and the largest peaking |
+| bandwidth_mhz, peaking_db | closed-loop −3 dB bandwidth and peaking of the linear loop (pump current at vmid, filter, ring gain at the channel's codes behind the control pole, half a reference period of delay) over 9.0, 10.0, 10.5 and 12.0, the channel furthest from the middle of the limits for bandwidth and the largest peaking |
 | lock_time_us | worst time from reset to the lock flag in the logic bench's cold starts around the model with this corner's parameters: the channels 9.0, 10 + 1/128, 10.5, 11.99 and 12.0, a target in each gap between MIM band centres, and a start whose first acquire is forced to fail; a start with no lock flag counts as the bench's 200 µs limit |
 | logic_misses | cases of the logic bench, every one of them run around the model with this corner's parameters, that miss; their names go to stderr |
 | jitter_ps | at tt alone: integrated jitter from 10 kHz to 50 MHz on the channel 10 + 1/128, root sum of the sources below; an estimate, as its line on stderr says |
@@ -209,7 +221,7 @@ Holding the stage nodes at fixed voltages misses the charge that the starve node
 |---|---|---|
 | ring | the sum above, as a time density S/(2πf)² | 1/(1 + G) |
 | pump | output current during the reset overlap, white power times the duty d (the mean of the detector's up and dn overlaps over the reference period) and flicker times d²; the pump's off state from the filter deck | (N/Icp)·G/(1 + G) in ring periods; the off state as filter noise |
-| filter | open-loop vctrl | Kvco/(j2πf)/(1 + G) |
+| filter | open-loop vctrl | Kvco/(j2πf)/(1 + j2πfτ)/(1 + G) |
 | bias | ring current, times the held ring's gain from iring; the reference current through the pump and the filter deck as those paths | 1/(1 + G); as the pump and filter |
 | reference | slow noise referred to the buffer's input over the input's slew, and white output noise up to 25 GHz over the output's slew, sampled once a reference period | G/(1 + G) |
 | mash | the divider's accumulated error in ring periods, from the modulator's twin over 2^18 reference cycles (Welch, 2^15 a segment) | G/(1 + G) |

@@ -44,6 +44,7 @@ A unit that turns on must pull its bottom down from vdd through its switch while
 | carry_error_lsb_max, dither_match_pct | largest carry error in mean period steps, largest dither cell error against one mean step |
 | fine_reach_min_pct, drift_pct, fine_reach_over_drift | fine reach from mid code, drift over −40 to 125 °C from the quadratic through three runs, and their least ratio over the codes in use |
 | segment_settle_ppm_max | largest difference between the halves of a palindrome's count |
+| control_tau_ns, control_tau_up_ns, control_tau_down_ns | time constant of the ring's frequency against vctrl, mean of a 100 mV step up and down (and each), from the model's control deck after the sweeps, on the band whose centre lies nearest 1.0 GHz at the mid code nearest it (the edge-by-edge model's description gives the deck and the fit) |
 | bench_cpu_s, bench_wall_s | CPU of the bench and its ngspice runs, and wall time |
 
 The bench fails when a waveform is short, garbled or missing, when a window holds too few periods, when ngspice ran at another temperature than the one asked for, or when a fine run at the corner's temperature reads a code in use more than 0.2 % away from the sweep. `--full` measures both ends of the control range at every mid code, counts three pairs in the sweeps and three in the palindromes, and adds every 16th fine code and codes 254 and 255.
