@@ -337,11 +337,12 @@ def check_deck(run, mim, mid, holds, period, switching, name):
 
 # control path: vctrl stepped by CONTROL_STEP_V through the filter's output branch, up then down, with the divider
 # held in reset so that its load does not move the ring from cycle to cycle; the ring's start from its operating
-# point still drifts for some 30 ns (a time constant near 9 ns), and the fit's slope takes what is left
+# point still drifts for some 30 ns, and the fit's slope takes what is left. The drawn ring's control path settles
+# with about 9 ns at tt, so each step is followed for 90 ns, five time constants of up to 18 ns.
 CONTROL_STEP_V = 0.1
 CONTROL_UP_S = 40e-9
-CONTROL_DOWN_S = 75e-9
-CONTROL_STOP_S = 110e-9
+CONTROL_DOWN_S = 130e-9
+CONTROL_STOP_S = 220e-9
 CONTROL_LEAD_S = 10e-9
 CONTROL_POINTS = 50
 
