@@ -3,6 +3,7 @@ import copy
 import numpy as np
 import pytest
 
+from khatune import ringmeasure
 from khatune.model import decks, figures, fit
 from khatune.model.analog import Analog
 from khatune.model.params import Params, ParamsError, check, load_params, save_params
@@ -388,3 +389,48 @@ def test_step_repeat_gives_the_second_step_against_the_first():
     del periods["fine1_repeat"]
     with pytest.raises(KeyError):
         fit.step_repeat(periods)
+
+
+# control path
+
+def control_raw(path, tau, stop=decks.CONTROL_STOP_S, vdd=1.8):
+    """A control deck's record: vctrl stepped as the deck steps its source, through 5 kohm and 0.6 pF, and a ring at
+    1 GHz whose frequency lags vctrl by tau at 27 MHz/V."""
+    time = np.arange(0, stop, 10e-12)
+    low, high = vdd / 2 - decks.CONTROL_STEP_V / 2, vdd / 2 + decks.CONTROL_STEP_V / 2
+    source = np.interp(time, [0, decks.CONTROL_UP_S, decks.CONTROL_UP_S + decks.EDGE_S, decks.CONTROL_DOWN_S,
+                              decks.CONTROL_DOWN_S + decks.EDGE_S, 1], [low, low, high, high, low, low])
+    vctrl = ringmeasure.first_order(time, source, 3e-9)
+    frequency = 1e9 + 27e6 * (ringmeasure.first_order(time, vctrl, tau) - low)
+    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    table = np.column_stack([time, vdd / 2 * (1 + np.sin(2 * np.pi * phase)), vctrl, np.full_like(time, vdd / 2)])
+    header = (f"Title: control\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\n"
+              f"No. Points: {len(time)}\nVariables:\n\t0\ttime\ttime\n\t1\tv(osc)\tvoltage\n\t2\tv(vctrl)\tvoltage\n"
+              "\t3\tv(vmid)\tvoltage\nBinary:\n")
+    path.write_bytes(header.encode() + table.astype("<f8").tobytes())
+    return path
+
+
+def test_control_read_of_a_known_lag(tmp_path):
+    found = decks.control_read(control_raw(tmp_path / "control.raw", 9e-9), 1.8)
+    assert found.tau_up == pytest.approx(9e-9, rel=0.02) and found.tau_down == pytest.approx(9e-9, rel=0.02)
+    assert found.gain_up == pytest.approx(27e6, rel=0.02)
+    assert found.frequency == pytest.approx(1e9, rel=1e-4)
+
+
+def test_control_read_of_a_short_record_fails(tmp_path):
+    with pytest.raises(decks.DeckError, match="ends at"):
+        decks.control_read(control_raw(tmp_path / "control.raw", 3e-9, stop=150e-9), 1.8)
+
+
+def test_control_read_of_a_slow_path_fails(tmp_path):
+    # 30 ns outlasts the 90 ns after each step
+    with pytest.raises(decks.DeckError, match="time constants"):
+        decks.control_read(control_raw(tmp_path / "control.raw", 30e-9), 1.8)
+
+
+def test_control_deck_steps_vctrl_and_holds_the_divider(tmp_path):
+    run = decks.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, "tt", 27.0)
+    text = decks.control_deck(run, 1, 16, 1e-9, "control")
+    assert "vvctrl vsource vss pwl(0 0.85 4e-08 0.85 4.01e-08 0.95 1.3e-07 0.95 1.301e-07 0.85)" in text
+    assert "alter @vrst[pwl] = [ 0 1.8 ]" in text and "tran 1e-11 2.2e-07 0 2e-11" in text
