@@ -188,9 +188,9 @@ With tracking frozen the control voltage alone holds the ring. In the model benc
 
 `benches/loop.py` is the command bench `loop` of `signoff/khatune.toml`. The whole loop on transistors takes over half an hour of one core a corner, so sign-off runs it in the specification's two-run form, on the channel N = 10 + 512/65536 (1.000781 GHz). Each step prints a line to stderr when it starts and when it ends, with its CPU time, and the run ends with its figures on stdout.
 
-1. Code search and fit, in one ngspice process: the oscillator side (bias, ring, divider, output buffer and its load) with vctrl driven at vmid. The search is one transient that stops for each trial, changes the code lines and runs on, so the ring starts once (20 ns) and each later trial waits only 2 ns after its codes change, or 30 ns after vctrl changes. A trial counts one or two whole divider periods (10 or 20 ring cycles), in a window sized from the slowest frequency that its code can have. The MIM band is the one whose centre at mid 32 is nearest the target, the mid code is found by successive approximation, and the fine word by interpolation between array codes four apart around an estimate from codes 96 and 160. The same run then measures the ring with three dither cells on and at vmid ± 0.2 V, which gives the fit of frequency against vctrl, array code and dither cells around the channel. The model's blocks deck (pump, detector, filter and bias levels, see `doc/model.md`) runs beside it in its own ngspice process.
-2. Settling run: bias, detector, pump, filter and window comparator on transistors, the ring and divider as one phase integrator fitted in step 1, and both modulators from the RTL through `d_cosim`. The divider's edges are events of a `d_osc` on the integrator's rate, driven through a `dac_bridge` into a kit buffer, and the modulus is latched at each of them. The step is free up to 200 ps between edges with `trtol=1`, which stays within 8 ps of a 20 ps step over the first microsecond at tt, ss and ff. The loop closes with a 1 ns start error and runs 5 µs. It gives the lock decision and the static phase error, both over the last two fraction patterns (2 × 128 reference cycles), because the divider's phase error is a sawtooth of about ±1 ring period over each pattern.
-3. Model step: the edge-by-edge model of the band in use, with the blocks deck's pump, detector and filter, the ring fitted in step 1 and the divider delay of the settling run's behavioural divider. It starts from the settling run's first phase error and filter voltages and takes the settling run's moduli and dither cells, cycle for cycle. `step_agreement_pct` is the largest difference of the two phase-error trajectories over the first 2 µs, relative to the settling run's own first phase error (`step_start_ps`, about 950 ps).
+1. Code search and fit, in one ngspice process: the oscillator side (bias, ring, divider, output buffer and its load) with vctrl driven at vmid. The search is one transient that stops for each trial, changes the code lines and runs on, so the ring starts once (20 ns) and each later trial waits only 2 ns after its codes change, or 30 ns after vctrl changes. A trial counts one or two whole divider periods (10 or 20 ring cycles), in a window sized from the slowest frequency that its code can have. The MIM band is the one whose centre at mid 32 is nearest the target, the mid code is found by successive approximation, and the fine word by interpolation between array codes four apart around an estimate from codes 96 and 160. The same run then measures the ring with three dither cells on and at vmid ± 0.2 V, which gives the fit of frequency against vctrl, array code and dither cells around the channel. The model's blocks deck (pump, detector, filter and bias levels, see `doc/model.md`) runs beside it in its own ngspice process. The model's control deck then steps vctrl by 100 mV up and down at the code found and gives the time constant of the ring's control path (`doc/model.md`, Control path).
+2. Settling run: bias, detector, pump, filter and window comparator on transistors, the ring and divider as one phase integrator fitted in step 1 that reads vctrl through a first-order lag of the control path's time constant, and both modulators from the RTL through `d_cosim`. The divider's edges are events of a `d_osc` on the integrator's rate, driven through a `dac_bridge` into a kit buffer, and the modulus is latched at each of them. The step is free up to 200 ps between edges with `trtol=1`, which stays within 8 ps of a 20 ps step over the first microsecond at tt, ss and ff. The loop closes with a 1 ns start error and runs 5 µs. It gives the lock decision and the static phase error, both over the last two fraction patterns (2 × 128 reference cycles), because the divider's phase error is a sawtooth of about ±1 ring period over each pattern.
+3. Model step: the edge-by-edge model of the band in use, with the blocks deck's pump, detector and filter, the ring fitted in step 1 behind its control pole and the divider delay of the settling run's behavioural divider. It starts from the settling run's first phase error and filter voltages and takes the settling run's moduli and dither cells, cycle for cycle. `step_agreement_pct` is the largest difference of the two phase-error trajectories over the first 2 µs, relative to the settling run's own first phase error (`step_start_ps`, about 950 ps).
 4. Transistor run: the whole core on transistors, from the settling run's codes and filter voltages and with both modulators loaded with the settling run's state at a point where the next ten cycles ask for two moduli at least. An open-loop latency run places the reference, and the ten cycles are run twice, with the first compared edges 150 ps apart in either direction. Each divider period must hold exactly the modulus that p asked for (counted in ring edges), the sequence must equal the settling run's, and the filter must take more charge in the run where the divider lags. It gives the power.
 
 `locked` is 1 only when the settling run locks and both transistor runs count right with a correction of the right sign. The bench took 461, 424 and 519 s of CPU at tt, ss and ff at commit 8a0f790 (each run beside three whole-loop runs on an eight-core machine), against 724 s at tt before the settling run's step and the search were changed (commit e2cf324). In the CI run of commit 31fa483, on the resized ring, it took 420, 409 and 536 s.
@@ -218,6 +218,7 @@ The whole loop on transistors stays as `make loop-full`: the same core from a 1 
 | step_start_ps | settling | first phase error of the step, which the model starts from |
 | step_settling_Tus_ps, step_model_Tus_ps | settling and model | the two phase errors at T = 0.5, 1 and 2 µs after the first compared edge |
 | model_divider_delay_ps | settling | the behavioural divider's delay from its phase to the div edge, as the model takes it |
+| control_tau_ns, control_tau_up_ns, control_tau_down_ns | control deck | time constant of the ring's frequency against vctrl at the code found, the mean of a step up and down and each step's, which the behavioural ring and the model carry |
 | *_cpu_s, wall_s | | CPU time of each ngspice run and of the model step, and the bench's wall time |
 
 ## Documents
