@@ -83,6 +83,17 @@ In the kernel the lagged vctrl is a fourth state of the filter's linear system a
 
 `python3 -m khatune.model.fit --corner C --control --out FILE [--ring NETLIST]` measures the control path alone at the code that the file's own ring puts nearest 1.0 GHz and writes the time constant into the file, with the ring named by NETLIST (an extraction) in place of the schematic.
 
+The committed parameter files carry the time constant measured this way on the drawn ring, from its merged extraction at nominal capacitance at every corner (`python3 -m khatune.model.fit --corner C --control --ring build/extracted/ring_merged.spice --folder build/run/control-C` at commit ca908e8, each about 240 to 270 s of CPU). The schematic ring at the tt code gives less than half of the drawn ring's.
+
+| Corner | Ring | Code | Frequency (GHz) | Up (ns) | Down (ns) | control_tau_s (ns) | Gain (MHz/V) |
+|---|---|---|---|---|---|---|---|
+| tt | extracted | band 0 mid 44 | 1.0001 | 7.73 | 7.57 | 7.65 | 28.1 |
+| ss | extracted | band 0 mid 7 | 0.9988 | 10.08 | 10.16 | 10.12 | 25.2 |
+| ff | extracted | band 3 mid 23 | 0.9952 | 5.75 | 5.77 | 5.76 | 31.7 |
+| tt | schematic | band 0 mid 44 | 1.2068 | 2.96 | 3.46 | 3.21 | 35.9 |
+
+On the committed parameters the pole moves the linear loop's worst bandwidth and largest peaking (over 9.0, 10.0, 10.5 and 12.0) from 2.41 MHz and 0.84 dB to 2.62 MHz and 0.95 dB at tt, and from 2.23 MHz and 1.04 dB to 2.64 MHz and 1.10 dB at ff. At ss, where no code reaches 12.0, the three other channels go from 2.57 MHz and 0.95 dB to 2.70 MHz and 1.56 dB. These come from `figures.loop_corners` on the committed files with the time constant set to zero and to its value, not from a model bench run.
+
 The blocks deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load.
 
 `--reuse` fits again from the runs already in the folder, without ngspice, and names that folder in the file's generator. `make model-params CORNER=ss` writes khatune/model/params_ss.json, and with MODEL_REUSE=1 it fits again from the runs in MODEL_FOLDER.
