@@ -94,6 +94,17 @@ The committed parameter files carry the time constant measured this way on the d
 
 On the committed parameters the pole moves the linear loop's worst bandwidth and largest peaking (over 9.0, 10.0, 10.5 and 12.0) from 2.41 MHz and 0.84 dB to 2.62 MHz and 0.95 dB at tt, and from 2.23 MHz and 1.04 dB to 2.64 MHz and 1.10 dB at ff. At ss, where no code reaches 12.0, the three other channels go from 2.57 MHz and 0.95 dB to 2.70 MHz and 1.56 dB. These come from `figures.loop_corners` on the committed files with the time constant set to zero and to its value, not from a model bench run.
 
+The model bench at tt with the pole (`KHATUNE_MODEL_JOBS=1 nice -n 5 signoff sim signoff/khatune.toml model --corner tt` at commit 1851e2b, run folder build/signoff/khatune.sim.model/spec/model/tt, the drawn ring from its extraction) measured 7.65 ns at band 0 mid 44 (7.73 ns up, 7.57 ns down, 28.1 MHz/V), the same as the lone run above. With one deck at a time on a loaded machine it reached its 60-minute limit in the logic bench, after the whole fit (3528 s of wall time to the end of the drift round), so it printed no figures. The figures below are the bench's own functions (`figures.loop_corners`, `figures.worst_spur`, `figures.fine_sideband`) on that run's parameter file, with the time constant as fitted and set to zero. Without the pole they equal the whole CI run of commit e306c9d at tt. Lock time, logic misses and jitter were not computed.
+
+| Figure | With the pole | Without |
+|---|---|---|
+| bandwidth_mhz | 2.624 (N = 10.0) | 2.407 (N = 12.0) |
+| peaking_db | 0.952 (N = 10.0) | 0.842 (N = 12.0) |
+| spur_dbc | −37.44 (N = 12.0, 1.764 MHz, +2 % mismatch) | −38.06 |
+| sideband_error_db | 0.002 | |
+
+The loop bench at tt (`nice -n 5 signoff sim signoff/khatune.toml loop --corner tt` at commit 1851e2b, drawn ring from its extraction, the other blocks from their schematics) measured 7.64 ns at its own code (band 0 mid 44), locked (static phase error −16.17 ps, no cycle slip) and gave a step agreement of 9.63 % from a start error of 950.2 ps: 509.5, −850.4 and 439.4 ps in the settling run at 0.5, 1 and 2 µs against 536.8, −817.7 and 454.9 ps in the model. The control deck cost 256 s of CPU of the bench's 1648 s. The whole CI run of commit e306c9d, without the pole, gave −16.1 ps and 8.84 %.
+
 The blocks deck holds the pump against the bias block for DC sweeps of up and dn, an AC run of the filter alone, and a transient of the detector with its pump as load.
 
 `--reuse` fits again from the runs already in the folder, without ngspice, and names that folder in the file's generator. `make model-params CORNER=ss` writes khatune/model/params_ss.json, and with MODEL_REUSE=1 it fits again from the runs in MODEL_FOLDER.
