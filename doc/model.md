@@ -77,7 +77,7 @@ The ring's time step at a switch is measured in one transient a band in round 3,
 
 vctrl reaches the starve currents through the follower pair, which adds its current to nbias, and through the nmos mirror on to pbias. Both bias nodes carry the gates of every starve device, so the ring's frequency follows vctrl a few nanoseconds late. The model carries that as one first-order pole between vctrl and the ring's frequency, and its time constant is the ring's frequency against vctrl, not the time constant of nbias or pbias alone: the loop sees the frequency, and both nodes move it, each with its own time constant.
 
-The control deck holds the ring as the other ring decks do, at the mid code that puts array code 127 nearest 1.0 GHz on the band that the band search takes there, with one cell on and the divider held in reset, so that its load does not move the period from cycle to cycle. vctrl's source steps from vdd/2 − 50 mV to vdd/2 + 50 mV at 40 ns and back at 130 ns, each with a 100 ps edge, through the filter's 5 kΩ output branch and its 0.6 pF, and the run ends at 220 ns at period / 50, so that each step is followed for five time constants of up to 18 ns. Each period's frequency, from the refined rising edges of osc, is fitted to the mean over that period of a first-order lag of vctrl as simulated at the ring's port, plus an offset and a slope that take what is left of the ring's start (`ringmeasure.control_tau`). Each step is fitted from 10 ns before it to the next step or the end of the run, and control_tau_s is the mean of the two. Because the lag acts on vctrl at the port, the 5 kΩ branch's own 3 ns, which the filter model already holds as R3 and C3, is not counted. The fit fails when a record ends within five time constants of its step, when vctrl does not step, or when the ring's frequency moves by less than five times the fit's rms residual. The deck costs about 200 s of CPU.
+The control deck holds the ring as the other ring decks do, at the mid code that puts array code 127 nearest 1.0 GHz on the band that the band search takes there, with one cell on and the divider held in reset, so that its load does not move the period from cycle to cycle. vctrl's source steps from vdd/2 − 50 mV to vdd/2 + 50 mV at 40 ns and back at 130 ns, each with a 100 ps edge, through the filter's 5 kΩ output branch and its 0.6 pF, and the run ends at 220 ns at period / 50, so that each step is followed for five time constants of up to 18 ns. Each period's frequency, from the refined rising edges of osc, is fitted to the mean over that period of a first-order lag of vctrl as simulated at the ring's port, plus an offset and a slope that take what is left of the ring's start (`ringmeasure.control_tau`). Each step is fitted from 10 ns before it to the next step or the end of the run, and control_tau_s is the mean of the two. Because the lag acts on vctrl at the port, the 5 kΩ branch's own 3 ns, which the filter model already holds as R3 and C3, is not counted. The fit fails when a record ends within five time constants of its step, when vctrl does not step, or when the ring's frequency moves by less than five times the fit's rms residual. The deck costs about 250 s of CPU on the drawn ring.
 
 In the kernel the lagged vctrl is a fourth state of the filter's linear system and is integrated exactly with the other three, so the ring's phase takes the lag's integral and its frequency the lagged voltage. The linear loop takes the ring gain as Kvco/(1 + sτ), and the jitter estimate takes the noise on vctrl through the same pole. A parameter file gives the time constant as `ring.control_tau_s`, with the run that measured it in `ring.control_source`; zero means no pole. A control pole within about 1 ppm of a filter pole is refused, since the state matrix then has no full set of eigenvectors.
 
