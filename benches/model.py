@@ -179,6 +179,14 @@ def main():
         print(f"dither_step_ps_band{mim}_mid{found['mid']} = {1e12 * found['dither_s']:.4f}")
         print(f"dither_spread_ps_band{mim} = {1e12 * np.ptp(found['dither_each_s']):.4f}")
     print(f"carry_error_ps = {1e12 * params['ring']['carry_step_s']:.4f}")
+    control = params["checks"]["control"]
+    print(f"control_tau_ns = {1e9 * params['ring']['control_tau_s']:.4f}")
+    print(f"control_tau_up_ns = {1e9 * control['tau_up']:.4f}")
+    print(f"control_tau_down_ns = {1e9 * control['tau_down']:.4f}")
+    print(f"control_band = {control['mim']}")
+    print(f"control_mid = {control['mid']}")
+    print(f"control_frequency_ghz = {control['frequency'] / 1e9:.5f}")
+    print(f"control_kvco_mhz_per_v = {(control['gain_up'] + control['gain_down']) / 2e6:.4f}")
     print(f"dither_step_ps = {1e12 * params['ring']['dither_toggle_step_s']:.4f}")
     if worst_phase:
         print(f"carry_worst_phase_ps = {1e12 * fit.worst(worst_phase):.4f}")
