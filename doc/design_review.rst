@@ -224,3 +224,108 @@ Cases from a second reading
      - medium
      - Count M cycles at the mid end code nearest the target before the mid search, and change MIM band there if the target is out of reach.
      - Exists: the logic's reach check at the mid end code nearest the target, the logic bench's retry_after_failed_band case (83.3 µs) and the model bench's lock_time with the same start at every corner (89.0 µs worst).
+
+Findings on the drawn ring, the flow, the ramp and the package
+---------------------------------------------------------------
+
+These findings come from two further reviews: one of the landed drawn ring, flow, ramp and package, with two Magic extractions at the kit's corner styles, and one of the plan as changed after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - One nominal extraction of the drawn ring was simulated at every corner, so the ss corner's high capacitance never reached its wiring. With the kit's high style s1 carries 352 fF, not 243, and the fastest code at ss runs near 0.96 GHz.
+     - high
+     - ``make ring-layout`` extracts the ring at nominal capacitance for tt, in Magic's high style for ss and in its low style for ff, merges each, and every bench that holds the ring simulates its own corner's netlist (``build/extracted/CORNER/ring.spice``).
+     - Exists: the ring bench prints the wiring on s1, s2 and s3 read from the netlist it simulates. At ss it reads 352.3, 155.1 and 152.2 fF, the fastest code 0.959 GHz and cover_gap 21.4 % (``signoff sim signoff/khatune.toml ring --corner ss`` at commit 57f94af, extracted). The ss rows that fall with it stand in signoff/pending.
+   * - 31
+     - No layout of the present ring meets both ends of the range. Its fastest code runs 2.17 to 2.20 times its slowest at each corner, against about 2.9 that the ss top and ff bottom ask with each corner's wiring.
+     - high
+     - The range is set as a ratio of switched to fixed capacitance, sized from a period model fitted at each corner before the ring is drawn again.
+     - Exists: ``khatune/period.py`` and ``make period-fit``, with the fit and three sizing attempts in doc/period_model.md and doc/failures.md. The model puts the need at a control reach about 1.16 times today's with a stronger stage, and the best attempt missed the ff bottom by 1.1 %. Pending: the ring drawn again from it (range_high, cover_gap and the rows at ss that follow them).
+   * - 32
+     - The ring current falls by about 1,900 ppm/K at every corner, while the ring at a fixed current asks for 2,100 at tt, 3,550 at ss and 150 at ff, so the ring drifts 10.4 % at ff against a fine reach of 7.2 %.
+     - medium
+     - A ring current coefficient that follows the process by itself, and the fine reach evened over the bands in use.
+     - Pending: fine_drift at ff, and the drift at the crossings in ``make crossings``.
+   * - 33
+     - At the 127/128 carry the units turning off release through a weaker pull-up while the ones turning on pull down, and the fine code came from a decrement with no register, so the lines crossed a carry at different times.
+     - medium
+     - Every fine and dither line and p come straight from a flop. Each unit's bottom is to be released as fast as it is pulled down.
+     - Exists: the registered lines in ``rtl/fine_dither.sv`` and the flow bench's fine_spread_ns, 0.793 ns against 5.566 ns before (flow bench at commit 40f7632). Pending: the faster release in the ring, and carry_crossing.
+   * - 34
+     - The ring's flicker comes from the bias diode and mirror, copied into all three stages alike, so nothing cancels.
+     - medium
+     - Four times the gate area on the bias diode, mirror and starve devices, and a filter of 1 MHz or less on the ring current's mirror gate.
+     - Pending: the ring drawn again with them, and jitter_stretch.
+   * - 35
+     - The jitter estimate mapped ring devices to stages by schematic names, which the extraction does not have, so every stage device counted as shared.
+     - medium
+     - Devices are mapped to their stages by their nets, and an unmapped ring device stops the estimate.
+     - Exists: ``khatune/model/stages.py`` with tests on a netlist in the extraction's names. The model bench prints the devices of each stage (239, 69 and 67 on the stages, 87 shared) and 23.24 ps at tt, of which the ring gives 17.71 ps, 17.65 of it from the shared bias path (model bench at tt at commit f8db0c8, extracted).
+   * - 36
+     - model_fine_step misses at the carries, where the error follows the mid code in use, because the carries are held only at mid 32.
+     - medium
+     - Hold the carries at mid 0 and 63 as well, and fit each top bit's coupling to the mid code.
+     - Pending: model_fine_step.
+   * - 37
+     - The ramp's second channel was chosen by least fine reach on a grid, which ignores where the start word sits.
+     - low
+     - Choose it by least margin, scanned near the search's switch points.
+     - Pending: the ramp's channel choice.
+   * - 38
+     - logic_failures runs on the committed typical parameters, not on parameters that CI makes.
+     - low
+     - Take them from the same run, or say so in the row.
+     - Pending: the logic bench's parameters.
+   * - 39
+     - A restart on the last cycle of a running search let the sequencer take the old search's done, so the loop closed on the new search's start codes.
+     - medium
+     - A restart or a disable aborts the search and clears its done, and the search's clock gate opens on the start and abort pulses.
+     - Exists: the logic case restart_at_search_end, with the ratio written at every offset within ±3 cycles of the search's end and mim and mid held still while hold is low. It fails on the earlier RTL and passes now (logic bench at commit fc3902f, 32 cases).
+   * - 40
+     - The package's command took bandwidth, spur and jitter on other codes than the lock time, and the ff ramp on codes that the search does not choose.
+     - low
+     - Codes from the search's twin everywhere.
+     - Pending: the package's codes.
+   * - 41
+     - The logic burned 7.41 mW, most of it in the clock pins of idle flops and the clock tree.
+     - medium
+     - The band search and the registers are clock-gated with the kit's gate cell.
+     - Exists: the flow bench's power_mw, 3.29 mW with both gates shut as in lock (flow bench at commit 40f7632, routed logic).
+   * - 42
+     - Documents that disagree with the RTL or the runs, a cal field wider than the cold start allows, and a derate row that echoes the SDC.
+     - low
+     - Generate the register table, limit or state cal's range, and read the derate from the timing run.
+     - Pending: the documents and the derate row.
+   * - 43
+     - A ring current coefficient switched after the band search moves the ring 2.5 to 3.4 % off its code, beyond the control reach.
+     - high
+     - No coefficient changes after the first mid count.
+     - Pending: the ring current that follows the process. The present logic changes no coefficient at all.
+   * - 44
+     - The code found can't tell process from supply and temperature, so no digital choice from it can set the drift coefficient.
+     - high
+     - A coefficient that follows the process by itself.
+     - Pending: the drift at ff 1.71 V 125 °C and tt 1.89 V −40 °C in ``make crossings``.
+   * - 45
+     - A filter on the ring's bias lines would sit in vctrl's path, and no model or run saw the control path's pole.
+     - high
+     - The control path's time constant is measured at each corner and carried as a pole by the model and the settling run's behavioural ring. The filter goes on the ring current's mirror gate, ahead of vctrl's injection.
+     - Exists: the control deck, with tests on known poles, in the model bench (control_tau_ns), the loop bench and the ring bench. On the drawn ring it reads 7.65 ns at tt, against 3.21 ns on the schematic (model bench and ``khatune.model.fit --control`` at commit 1851e2b). Pending: the filter, and a control path at 3 ns or less.
+   * - 46
+     - A mid step enlarged to the overlap floor would put the search's residual at the whole control reach, and the binary mid bank's steps are uneven.
+     - medium
+     - Half the largest step plus one count plus 0.1 % at most 0.7 of the control reach, and each mid step within 0.2 of the mean.
+     - Exists: the ring bench's acquire_ratio, 0.777 at ss (commit 57f94af, extracted). Pending: even steps in the ring drawn again, and a model case with the target on the largest step's midpoint.
+   * - 47
+     - The carry row takes the mean of the step over the ring's cycle, but the lines switch on the reference clock, whose phase sweeps the cycle on a fractional channel.
+     - medium
+     - Print the step at the worst phase beside the mean, and let the model's ramp and spur take the step by phase.
+     - Exists: the model bench's carry_worst_phase_ps and each crossing by phase. Pending: the model's ramp and spur taking the step by phase.
