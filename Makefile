@@ -81,15 +81,23 @@ endif
 	$(PYTHON) -m khatune.ringcheck $(RING_REFERENCE) $(RUN)/ring-$(CORNER)
 
 
-# the drawn ring: its GDS, Magic's extraction and the merged netlist that the benches can simulate
+# the drawn ring: its GDS, Magic's extraction at each corner's capacitance (signoff's nominal one for tt, Magic's
+# high style for ss and low style for ff) and the merged netlists build/extracted/CORNER/ring.spice that the
+# benches simulate
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+EXTRACTED := build/extracted
 .PHONY: ring-gds ring-layout ring-plot
 ring-gds:
 	$(KLAYOUT_PYTHON) layout/ring.py
 
 ring-layout: ring-gds
 	signoff extract signoff/ring.toml
-	$(PYTHON) layout/merge.py
+	$(PYTHON) layout/extract.py run hrhc $(EXTRACTED)/ss/ring_extracted.spice
+	$(PYTHON) layout/extract.py run lrlc $(EXTRACTED)/ff/ring_extracted.spice
+	$(PYTHON) layout/merge.py $(EXTRACTED)/ring.spice $(EXTRACTED)/tt/ring.spice
+	$(PYTHON) layout/merge.py $(EXTRACTED)/ss/ring_extracted.spice $(EXTRACTED)/ss/ring.spice
+	$(PYTHON) layout/merge.py $(EXTRACTED)/ff/ring_extracted.spice $(EXTRACTED)/ff/ring.spice
+	$(PYTHON) layout/extract.py check $(EXTRACTED)/tt/ring.spice $(EXTRACTED)/ss/ring.spice $(EXTRACTED)/ff/ring.spice
 
 ring-plot: ring-layout
 	$(KLAYOUT_PYTHON) layout/plot.py

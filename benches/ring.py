@@ -20,7 +20,7 @@ from scipy import interpolate
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from khatune import measure, raw, ringmeasure, spice  # noqa: E402
+from khatune import measure, raw, ringmeasure, spice, wiring  # noqa: E402
 
 BANDS = 4
 MIDS = 64
@@ -95,6 +95,20 @@ FINE_LSB_SHARE = 5e-4
 REPEAT_LIMIT = 2e-3
 # the divider's first cell held out of reset, dividing by two with no swallow
 DIVIDER_TIES = {"rst": "vss", "mod2b": "vdd", "pheld0": "vss"}
+
+STAGE_NODES = ("s1", "s2", "s3")
+# supply sensitivity: the ring's own vdd this far either side of the corner's, with its current fixed as in ring_top
+# and vctrl held at vmid
+SUPPLY_STEP = 0.05
+RING_CURRENT = 20e-6
+SUPPLY_TARGET_HZ = 1.0e9
+SUPPLY_PERIODS = 8
+# the runs at both supplies start alike, so their ratio is settled to 1e-3 after 12 ns, where each code's own
+# frequency is still a few 1e-4 off
+SUPPLY_START_S = 12e-9
+# acquisition: one band-search count and a margin, in % of the frequency
+SEARCH_COUNT_PCT = 0.2
+ACQUIRE_MARGIN_PCT = 0.1
 
 REQUIRED_PORTS = (["vdd", "vss", "vctrl", "iring", "mim1", "mim0"] + [f"mid{bit}" for bit in reversed(range(6))]
                   + [f"fine{bit}" for bit in reversed(range(8))] + ["osc"])
@@ -291,6 +305,7 @@ class Job:
     runs: list = None
     process: subprocess.Popen = None
     slot: object = None
+    supply: dict = None
 
     def __post_init__(self):
         if self.runs is None:
@@ -302,6 +317,8 @@ def run_name(temperature):
 
 
 def deck(run, job):
+    if job.supply:
+        return supply_deck(run, job)
     ports = ring_ports()
     dithers = dither_lines(ports)
     segments = job.segments
@@ -602,6 +619,112 @@ def fine_job(run, band, carries, dithers):
     return Job(f"fine{band.mim}", segments, step, runs)
 
 
+def supply_job(run, bands):
+    """The fastest code and the code nearest 1.0 GHz, at vmid and fine mid, each with the ring's vdd below and above
+    the corner's, every run from its own operating point."""
+    fastest = max(bands, key=lambda band: band.centre.max())
+    target = min(bands, key=lambda band: np.abs(band.centre - SUPPLY_TARGET_HZ).min())
+    codes = {"fast": (fastest.mim, int(np.argmax(fastest.centre)), float(fastest.centre.max())),
+             "1ghz": (target.mim, nearest(target.centre, SUPPLY_TARGET_HZ),
+                      float(target.centre[nearest(target.centre, SUPPLY_TARGET_HZ)]))}
+    volts = {"low": run.vdd - SUPPLY_STEP, "high": run.vdd + SUPPLY_STEP}
+    distinct = sorted({code for code in codes.values()}, key=lambda code: -code[2])
+    runs, supply = [], {"codes": codes, "volts": volts, "runs": {}}
+    for mim, mid, frequency in distinct:
+        for side, value in volts.items():
+            name = f"b{mim}m{mid}_{side}"
+            runs.append(Run(None, 1, None, name))
+            step = 1 / (STEPS_PER_PERIOD * (1 + SIDE_SPREAD) * frequency)
+            supply["runs"][name] = (mim, mid, value, step, (SUPPLY_PERIODS + 1) / frequency * (1 + SIDE_SPREAD))
+    segment = Segment(fastest.mim, 0, FINE_MID, 0, SUPPLY_START_S, 0.0, ("supply",))
+    return Job("supply", [segment], 1 / (STEPS_PER_PERIOD * distinct[0][2]), runs, supply=supply)
+
+
+def supply_deck(run, job):
+    ports = ring_ports()
+    dithers = dither_lines(ports)
+    divider, divider_ties, divider_text = first_stage("divider", "clk", ["first cell"], list(DIVIDER_TIES))
+    outbuf, _, outbuf_text = first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
+    lines = [f"ring bench supply sensitivity at {run.corner}", f'.include "{run.header}"', f'.include "{run.netlist}"']
+    lines += [divider_text, outbuf_text]
+    lines += ["* supplies of the ring and of the other blocks", f"vsupply vdd 0 {run.vdd:.6g}",
+              f"vring vring 0 {run.vdd:.6g}", "vground vss 0 0"]
+    # the ring current comes from the bias block's sink mirror fed by a fixed reference, as in ring_top, so that it
+    # holds still while the ring's own supply moves
+    lines += ["* fixed ring current", f"iref vdd nref dc {RING_CURRENT:.6g}",
+              "xmref nref nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74",
+              "xmsink iring nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74"]
+    lines += ["* ring on its own supply", f"xring {' '.join('vring' if port == 'vdd' else port for port in ports)} ring"]
+    lines += ["* first stages of the divider and output buffer",
+              f"xdivider vdd vss osc {' '.join(DIVIDER_TIES[net] for net in divider_ties)} {divider}",
+              f"xoutbuf vdd vss osc {outbuf}"]
+    lines += ["* wires between blocks", *core_wires({"osc", "vctrl", "iring"})]
+    code_lines = [port for port in ports if re.fullmatch(r"mim\d|mid\d|fine\d|dith\d", port)]
+    lines += ["* code lines through kit buffers on the other blocks' supply"]
+    for name in code_lines:
+        lines += [f"v{name} {name}_logic vss dc 0",
+                  f"xdrive{name} {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1"]
+    lines += ["* control voltage at vmid through 1 kohm", f"vcontrol vcontrol vss dc {run.vdd / 2:.6g}",
+              f"rcontrol vcontrol vctrl {SOURCE_OHMS}"]
+    control = [".control"]
+    for item in job.runs:
+        mim, mid, volts, step, count = job.supply["runs"][item.name]
+        levels = line_levels(Segment(mim, mid, FINE_MID, 0, 0.0, 0.0), dithers)
+        control += [f"alter vring dc = {volts:.6g}"]
+        control += [f"alter v{name} dc = {levels[name] * run.vdd:.6g}" for name in code_lines]
+        control += [f"tran {step / 2:.6g} {SUPPLY_START_S + count:.6g} 0 {step:.6g}", f"write {item.name}.raw v(osc)"]
+    lines += [OPTIONS, ".save v(osc)", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def supply_figures(run, job):
+    """df/f per volt of the ring's vdd at each of the job's codes, and each run's frequency."""
+    found = {}
+    for item in job.runs:
+        path = run.folder / job.name / f"{item.name}.raw"
+        vectors = raw.read(path)
+        if "v(osc)" not in vectors:
+            raise BenchError(f"{path}: the waveform holds no v(osc)")
+        stop = SUPPLY_START_S + job.supply["runs"][item.name][4]
+        if vectors["time"][-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{path}: the run ends at {vectors['time'][-1]:g} s, before {stop:g} s")
+        edges = measure.rising_edges(vectors["time"], vectors["v(osc)"], 0.3 * run.vdd, 0.7 * run.vdd)
+        try:
+            found[item.name] = ringmeasure.segment_frequency(edges, SUPPLY_START_S, stop, SUPPLY_PERIODS - 2,
+                                                             PERIOD_MULTIPLE)
+        except measure.MeasureError as error:
+            raise BenchError(f"supply run {item.name}: {error}") from None
+    values = {}
+    volts = job.supply["volts"]
+    for label, (mim, mid, _) in job.supply["codes"].items():
+        low, high = found[f"b{mim}m{mid}_low"], found[f"b{mim}m{mid}_high"]
+        values[f"supply_{label}_pct_per_v"] = ringmeasure.supply_sensitivity(volts["low"], low, volts["high"], high)
+        values[f"supply_{label}_low_ghz"] = low / 1e9
+        values[f"supply_{label}_high_ghz"] = high / 1e9
+        values[f"supply_{label}_band"] = mim
+        values[f"supply_{label}_mid"] = mid
+    return values
+
+
+def acquire_figures(bands):
+    """The acquisition ratio of each band in use over its codes in 0.9 to 1.2 GHz and one code either side, and the
+    worst band's."""
+    worst = None
+    for band in bands:
+        inside = np.flatnonzero((band.centre >= CHANNEL_LOW_HZ) & (band.centre <= CHANNEL_HIGH_HZ))
+        codes = band.codes() if not len(inside) else [int(inside.min()), int(inside.max())]
+        first, last = max(min(codes) - 1, 0), min(max(codes) + 1, MIDS - 1)
+        span = slice(first, last + 1)
+        ratio, step, reach = ringmeasure.acquire_ratio(band.low[span], band.centre[span], band.high[span],
+                                                        SEARCH_COUNT_PCT, ACQUIRE_MARGIN_PCT)
+        if worst is None or ratio > worst[0]:
+            worst = (ratio, step, reach, band.mim)
+    if worst is None:
+        raise BenchError("no band in use for the acquisition ratio")
+    ratio, step, reach, mim = worst
+    return {"acquire_ratio": ratio, "acquire_step_max_pct": step, "acquire_reach_pct": reach, "acquire_band": mim}
+
+
 def stop(signal_number, frame):
     raise BenchError(f"stopped by signal {signal_number}")
 
@@ -631,7 +754,7 @@ def main():
     try:
         run = setup(arguments)
         values = bench(run)
-    except (BenchError, spice.SimulationError, measure.MeasureError, raw.RawError) as error:
+    except (BenchError, spice.SimulationError, measure.MeasureError, raw.RawError, wiring.WiringError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     values["bench_cpu_s"] = cpu_seconds()
@@ -644,6 +767,12 @@ def main():
 def bench(run, simulate=run_jobs):
     values = {}
     dithers = len(dither_lines(ring_ports()))
+    if wiring.holds_wiring(run.netlist):
+        loads = wiring.node_capacitance(run.netlist, STAGE_NODES)
+        values |= {f"wire_{node}_ff": farads * 1e15 for node, farads in loads.items()}
+    else:
+        print(f"ring: the ring in {run.netlist} holds no capacitor, so it is the schematic and no wiring is printed",
+              file=sys.stderr)
 
     probes = [probe_job(run, mim) for mim in range(BANDS)]
     stage(run, "end codes", probes, simulate)
@@ -668,7 +797,8 @@ def bench(run, simulate=run_jobs):
         raise BenchError("no MIM band reaches 0.9 to 1.2 GHz at vmid")
     edge_bands = {used[0].mim, used[-1].mim}
     fines = [fine_job(run, band, band.mim in edge_bands, dithers) for band in used]
-    stage(run, "fine codes and drift", fines, simulate)
+    supply = supply_job(run, bands)
+    stage(run, "fine codes, drift and supply", fines + [supply], simulate)
 
     values["f_low_ghz"] = min(band.centre.min() for band in bands) / 1e9
     values["f_high_ghz"] = max(band.centre.max() for band in bands) / 1e9
@@ -682,6 +812,8 @@ def bench(run, simulate=run_jobs):
         values[f"band{band.mim}_bottom_ghz"] = band.centre.min() / 1e9
         values[f"band{band.mim}_kvco_pct_per_v"] = float(np.median((band.high - band.low) / band.centre)) * 100 / (2 * VCTRL_SPAN)
     values["bands_in_use"] = len(used)
+    values |= acquire_figures(used)
+    values |= supply_figures(run, supply)
 
     record = {"corner": run.corner, "vdd": run.vdd, "temperature": run.temperature, "vctrl_span": VCTRL_SPAN,
               "full": run.full, "side_codes": side_codes(run.full),

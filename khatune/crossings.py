@@ -15,7 +15,10 @@ from pathlib import Path
 from khatune import spice
 
 ROOT = spice.ROOT
-RING_NETLIST = ROOT / "build" / "extracted" / "ring_merged.spice"
+# the drawn ring's extraction whose capacitance style matches the crossing's passives (make ring-layout)
+RING_NETLISTS = {"typ": ROOT / "build" / "extracted" / "tt" / "ring.spice",
+                 "high": ROOT / "build" / "extracted" / "ss" / "ring.spice",
+                 "low": ROOT / "build" / "extracted" / "ff" / "ring.spice"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 JOBS = 2
 
@@ -39,7 +42,18 @@ class Block:
     reason: str
     checks: list
     source: str = "schematic"
-    includes: tuple = ()
+    ring: bool = False
+
+    def includes(self, crossing):
+        return (ring_netlist(crossing),) if self.ring else ()
+
+
+def ring_netlist(crossing):
+    """the ring extracted with the style of the crossing's capacitors: high at ss, low at ff, nominal at tt"""
+    passives = spice.settings(crossing).get("cap", "typ")
+    if passives not in RING_NETLISTS:
+        raise spice.SimulationError(f"{crossing}: no extraction of the ring for {passives} capacitors")
+    return RING_NETLISTS[passives]
 
 
 def half_supply(crossing, found):
@@ -63,7 +77,7 @@ BLOCKS = [
     Block("ring", "ring_top.sp",
           "It holds the drawn ring's signed row ring_top.",
           [Check("f_high_ghz", "row ring_top", low=1.2, unit="GHz")],
-          source="extracted", includes=(RING_NETLIST,)),
+          source="extracted at the crossing's capacitance", ring=True),
     Block("divider", "divider_fmax.sp",
           "It gives the highest clock at which the divider counts every modulus, judged against the drawn ring's top "
           "at the same crossing. divider_count stops at 2.3 GHz and takes longer.",
@@ -126,7 +140,7 @@ def simulate(block, crossing, folder, minutes):
     """One deck at one crossing in its own folder, with the CPU time of its ngspice process."""
     run = Run(block.name, crossing, folder)
     try:
-        path = spice.write_deck(ROOT / "benches" / block.deck, folder, crossing, includes=block.includes)
+        path = spice.write_deck(ROOT / "benches" / block.deck, folder, crossing, includes=block.includes(crossing))
     except (spice.SimulationError, OSError) as error:
         run.error = str(error)
         return run
@@ -206,7 +220,9 @@ def table(runs, blocks, crossings, started, revision, cpu, wall):
              "# Blocks at the crossings of the corners", "",
              f"Run on {started:%Y-%m-%d %H:%M} UTC at commit {revision}, by `make crossings`, in {cpu:.0f} s of CPU "
              f"({wall:.0f} s of wall time, two ngspice runs at once). The ring is simulated from its extraction "
-             "(build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.",
+             "at the crossing's capacitance (Magic's high style, build/extracted/ss/ring.spice, with high passives "
+             "and its low style, build/extracted/ff/ring.spice, with low passives, from `make ring-layout`), "
+             "every other block from its schematic.",
              "", "| Crossing | Devices | Supply | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
     for name in crossings:
         entry = spice.settings(name)
@@ -259,8 +275,10 @@ def main(argv=None):
     for name in crossings:
         spice.settings(name)
     blocks = [block for block in BLOCKS if not arguments.block or block.name in arguments.block]
-    if not RING_NETLIST.is_file() and any(block.includes for block in blocks):
-        print(f"error: {RING_NETLIST} is missing; run make ring-layout", file=sys.stderr)
+    missing = sorted({str(path) for block in blocks for name in crossings for path in block.includes(name)
+                      if not path.is_file()})
+    if missing:
+        print(f"error: {', '.join(missing)} missing; run make ring-layout", file=sys.stderr)
         return 1
 
     started = datetime.datetime.now(datetime.timezone.utc)

@@ -373,3 +373,35 @@ def retry_gap_pct(bands, start, stop, centre_code):
         missed = _union(_gaps(ranges[index], low, high) + _gaps(ranges[index + 1], low, high))
         widest = max(widest, _widest_pct(missed))
     return widest
+
+
+def supply_sensitivity(low_volts, low_hz, high_volts, high_hz):
+    """Relative change of frequency per volt of supply, in %/V of the mean frequency of the two points."""
+    for name, value in (("low_hz", low_hz), ("high_hz", high_hz)):
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"the frequency {name} is {value}")
+    if not (np.isfinite(low_volts) and np.isfinite(high_volts)) or high_volts == low_volts:
+        raise MeasureError(f"supplies of {low_volts} and {high_volts} V give no slope")
+    return 100 * (high_hz - low_hz) / ((high_hz + low_hz) / 2) / (high_volts - low_volts)
+
+
+def acquire_ratio(low, centre, high, count_pct=0.2, margin_pct=0.1):
+    """(half the largest step between neighbouring codes + one count + the margin) over the least control reach of
+    the codes, every term in % of the frequency (a step's of the mean of its two codes); the reach of a code is the
+    nearer of its two ends.
+
+    Returns the ratio, the largest step and the least reach, both in %.
+    """
+    low, centre, high = (_vector(values, name, 2) for values, name in ((low, "low"), (centre, "centre"), (high, "high")))
+    if not len(low) == len(centre) == len(high):
+        raise MeasureError(f"{len(low)}, {len(centre)} and {len(high)} codes at the three control voltages")
+    if np.any(centre <= 0):
+        raise MeasureError("a centre frequency is not positive")
+    reach = 100 * np.minimum(high / centre - 1, 1 - low / centre)
+    if np.any(reach <= 0):
+        bad = int(np.flatnonzero(reach <= 0)[0])
+        raise MeasureError(f"code {bad} does not rise with the control voltage: {low[bad]:g}, {centre[bad]:g}, "
+                           f"{high[bad]:g} Hz")
+    step = 100 * np.max(np.abs(np.diff(centre)) / ((centre[1:] + centre[:-1]) / 2))
+    least = float(reach.min())
+    return (step / 2 + count_pct + margin_pct) / least, float(step), least

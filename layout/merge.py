@@ -7,9 +7,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "build" / "extracted" / "ring.spice"
-TARGET = ROOT / "build" / "extracted" / "ring_merged.spice"
-
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 # junction parameters of a mos, summed over the merged fingers and divided by m, so the m copies carry the
 # fingers' total junction area and perimeter
@@ -97,11 +94,12 @@ def write(header, subckt, devices, capacitors):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("source", nargs="?", type=Path, default=SOURCE)
-    parser.add_argument("target", nargs="?", type=Path, default=TARGET)
+    parser.add_argument("source", type=Path)
+    parser.add_argument("target", type=Path)
     args = parser.parse_args(argv)
     header, subckt, devices, capacitors = parse(args.source.read_text())
     merged = merge(devices)
+    args.target.parent.mkdir(parents=True, exist_ok=True)
     args.target.write_text(write(header, subckt, merged, capacitors))
     print(f"{args.target}: {len(devices)} devices merged into {len(merged)} lines, {len(capacitors)} capacitors kept")
 

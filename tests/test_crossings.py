@@ -65,3 +65,14 @@ def test_failed_measure_is_read():
     values, failed = crossings.parse("hold_vc1_us = 4.04629\nmeas tran t_on when v(x)=1 rise=1 failed!\n")
     assert values == {"hold_vc1_us": [4.04629]}
     assert failed == ["t_on"]
+
+
+def test_ring_netlist_follows_the_crossings_capacitors():
+    extracted = spice.ROOT / "build" / "extracted"
+    assert crossings.ring_netlist("ss_cold") == extracted / "ss" / "ring.spice"
+    assert crossings.ring_netlist("ff_passives_high") == extracted / "ss" / "ring.spice"
+    assert crossings.ring_netlist("ff_hot_low") == extracted / "ff" / "ring.spice"
+    assert crossings.ring_netlist("ss_passives_low") == extracted / "ff" / "ring.spice"
+    assert crossings.ring_netlist("tt") == extracted / "tt" / "ring.spice"
+    with pytest.raises(spice.SimulationError):
+        crossings.ring_netlist("nokit")

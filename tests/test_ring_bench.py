@@ -212,3 +212,47 @@ def test_expected_periods_run_straight_between_the_end_codes():
     periods = ring.expected_periods([2e9, 1e9])
     assert periods[0] == pytest.approx(0.5e-9) and periods[-1] == pytest.approx(1e-9)
     assert periods[21] == pytest.approx(0.5e-9 + 0.5e-9 * 21 / 63)
+
+
+def supply_bands():
+    fast = ring.Band(0, np.linspace(1.6e9, 1.1e9, 64), None, None)
+    slow = ring.Band(1, np.linspace(1.25e9, 0.97e9, 64), None, None)
+    return fast, slow
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_supply_job_runs_the_fastest_code_and_the_code_nearest_1ghz_at_both_supplies(flip):
+    bands = list(supply_bands())
+    job = ring.supply_job(make_run(), bands[::-1] if flip else bands)
+    mid = int(np.argmin(np.abs(bands[1].centre - 1e9)))
+    assert job.supply["codes"]["fast"][:2] == (0, 0)
+    assert job.supply["codes"]["1ghz"][:2] == (1, mid)
+    assert job.supply["volts"] == {"low": pytest.approx(1.75), "high": pytest.approx(1.85)}
+    assert [item.name for item in job.runs] == ["b0m0_low", "b0m0_high", f"b1m{mid}_low", f"b1m{mid}_high"]
+    text = ring.deck(make_run(), job)
+    assert re.findall(r"(?m)^alter vring dc = (\S+)$", text) == ["1.75", "1.85", "1.75", "1.85"]
+    assert re.search(r"(?m)^xring vring vss vctrl iring ", text)
+    assert "vcontrol vcontrol vss dc 0.9" in text and "rcontrol vcontrol vctrl 1000" in text
+    assert re.search(r"(?m)^iref vdd nref dc 2e-05$", text)
+    # mid code of the 1 GHz run, bit 0 first
+    levels = re.findall(r"(?m)^alter vmid(\d) dc = (\S+)$", text)[-6:]
+    assert {int(bit): float(value) > 0 for bit, value in levels} == {bit: bool(mid >> bit & 1) for bit in range(6)}
+
+
+def test_supply_job_at_one_code_runs_it_once():
+    band = ring.Band(0, np.linspace(0.99e9, 0.7e9, 64), None, None)
+    job = ring.supply_job(make_run(), [band])
+    assert job.supply["codes"]["fast"] == job.supply["codes"]["1ghz"]
+    assert [item.name for item in job.runs] == ["b0m0_low", "b0m0_high"]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_acquire_figures_take_the_worst_band(flip):
+    centre = np.linspace(1.25e9, 0.95e9, 64)
+    wide = ring.Band(0, centre, centre * 0.98, centre * 1.02)
+    narrow = ring.Band(1, centre, centre * 0.99, centre * 1.01)
+    found = ring.acquire_figures([narrow, wide] if flip else [wide, narrow])
+    assert found["acquire_band"] == 1
+    assert found["acquire_reach_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert found["acquire_step_max_pct"] == pytest.approx(100 * (centre[-2] - centre[-1]) / ((centre[-2] + centre[-1]) / 2), rel=1e-6)
+    assert found["acquire_ratio"] == pytest.approx(found["acquire_step_max_pct"] / 2 + 0.3, rel=1e-6)

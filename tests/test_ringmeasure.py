@@ -532,3 +532,39 @@ def test_retry_gap_fails_on_garbled_input():
         ringmeasure.retry_gap_pct([fast, (slow[0], slow[1], slow[2] * np.nan)], 0.9e9, 1.2e9, 32)
     with pytest.raises(MeasureError):
         ringmeasure.retry_gap_pct([fast, (slow[0][:-1], slow[1][:-1], slow[2][:-1])], 0.9e9, 1.2e9, 64)
+
+
+def test_supply_sensitivity_of_the_drawn_ring_at_tt():
+    # the drawn ring at tt, every code off, vctrl 0.9 V and a fixed 20 uA
+    assert ringmeasure.supply_sensitivity(1.75, 1.4539e9, 1.85, 1.5826e9) == pytest.approx(84.77, abs=0.01)
+    assert ringmeasure.supply_sensitivity(1.85, 1.5826e9, 1.75, 1.4539e9) == pytest.approx(84.77, abs=0.01)
+    assert ringmeasure.supply_sensitivity(1.75, 1.5826e9, 1.85, 1.4539e9) == pytest.approx(-84.77, abs=0.01)
+
+
+@pytest.mark.parametrize("arguments", [(1.8, 1e9, 1.8, 1.1e9), (1.75, 0.0, 1.85, 1e9), (1.75, float("nan"), 1.85, 1e9),
+                                       (1.75, 1e9, float("nan"), 1e9)])
+def test_supply_sensitivity_without_a_slope_fails(arguments):
+    with pytest.raises(MeasureError):
+        ringmeasure.supply_sensitivity(*arguments)
+
+
+def test_acquire_ratio_takes_the_largest_step_and_the_least_reach():
+    centre = np.array([1.00e9, 1.02e9, 1.03e9])
+    low = centre * np.array([0.99, 0.98, 0.98])
+    high = centre * np.array([1.02, 1.02, 1.005])
+    ratio, step, reach = ringmeasure.acquire_ratio(low, centre, high)
+    assert step == pytest.approx(100 * 0.02 / 1.01)
+    assert reach == pytest.approx(0.5)
+    assert ratio == pytest.approx((step / 2 + 0.2 + 0.1) / 0.5)
+    assert ringmeasure.acquire_ratio(low[::-1], centre[::-1], high[::-1]) == pytest.approx((ratio, step, reach))
+
+
+@pytest.mark.parametrize("low, centre, high", [
+    ([0.99e9], [1e9], [1.01e9]),
+    ([0.99e9, 1.0e9], [1e9, 1.01e9], [1.01e9]),
+    ([0.99e9, 1.02e9], [1e9, 1.01e9], [1.01e9, 1.02e9]),
+    ([0.99e9, float("nan")], [1e9, 1.01e9], [1.01e9, 1.02e9]),
+])
+def test_acquire_ratio_with_missing_or_garbled_codes_fails(low, centre, high):
+    with pytest.raises(MeasureError):
+        ringmeasure.acquire_ratio(low, centre, high)
