@@ -19,7 +19,7 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 ## Results
 
-The ring is drawn (`layout/ring.py`, doc/floorplan.md) and every bench that uses it simulates its extraction, with identical devices on identical nets merged (`make ring-layout`). The other blocks are simulated as schematics, and the model is fitted to those runs at each corner. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low.
+The ring is drawn (`layout/ring.py`, doc/floorplan.md) and every bench that uses it simulates its extraction at the corner's capacitance, with identical devices on identical nets merged (`make ring-layout`): the nominal extraction at tt, Magic's high-capacitance style at ss and its low style at ff. The other blocks are simulated as schematics, and the model is fitted to those runs at each corner. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low.
 
 Each cell gives the figure on the extracted ring first and, where one is known, on the schematic second. The extracted figures come from the whole `.ci/run` on a clean clone of commit e306c9d with an empty HOME ("CI e306c9d", 2026-12-22). The schematic figures come from the whole `.ci/run` on a clean clone of commit 31fa483 ("CI 31fa483"), whose ring carried the floorplan's wire estimates and the bias mirror at a quarter of its present size, and whose divider still had ratioed keepers. The mirror's change alone moved the ring's range, gain and drift at tt by less than 3 % (doc/failures.md, "Mirror widened by units"). The divider's first cell, which the ring bench's figures depend on most, is the same in both.
 

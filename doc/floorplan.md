@@ -71,4 +71,15 @@ The bias block draws each transistor as one stack of fingers of its schematic un
 
 Magic's extraction of this layout holds 2,723 devices (1,164 nfet, 453 lvt nfet, 836 pfet, 109 lvt pfet, 152 resistor segments and 9 MIM capacitors) and 2,191 capacitors with 2,642 fF in total, against 326 device lines in the flattened schematic. `layout/merge.py` merges identical devices on identical nets into 464 lines. The extracted load of s1 is 243 fF, of s2 106 fF and of s3 104 fF (each net's capacitors summed, couplings included), against 97, 27 and 31 fF in the estimate above.
 
+signoff extracts the wiring once, at nominal capacitance, and a corner's `cap` setting reaches only the kit's capacitor models. `make ring-layout` therefore extracts the ring three times. The nominal extraction from `signoff extract` serves tt, and `layout/extract.py` runs Magic on signoff's flattened cell with the kit's high style `ngspice(hrhc)` for ss and its low style `ngspice(lrlc)` for ff, with signoff's extraction commands, capacitance only. It takes signoff's net names from the nominal extraction device by device and fails unless the devices are identical. Each netlist is merged into build/extracted/CORNER/ring.spice, and every bench that holds the ring simulates its own corner's netlist. The three netlists hold the same 464 device lines, and the stage nodes carry the wiring below (`make ring-layout` at commit a69593d, extracted).
+
+| Node | ff, low style (fF) | tt, nominal (fF) | ss, high style (fF) |
+|---|---|---|---|
+| s1 | 198.2 | 243.4 | 352.3 |
+| s2 | 87.7 | 106.4 | 155.0 |
+| s3 | 85.8 | 104.3 | 152.2 |
+| Sum | 371.7 | 454.1 | 659.5 |
+
+The ring bench prints the same three figures (`wire_s1_ff`, `wire_s2_ff`, `wire_s3_ff`) from the netlist that it simulates at its corner.
+
 The ring_top deck (`benches/ring_top.sp`) runs the drawn ring alone at its fastest code, with vctrl at vmid + 0.45 V through 1 kΩ, 20 µA drawn from iring by a copy of the bias block's sink mirror, and osc loaded by a kit inv_2 for the divider, an inv_1 for the output buffer and 10 fF. On Magic's extraction it gave 1.535, 1.242 and 1.957 GHz at tt, ss and ff (`signoff run signoff/ring.toml` at commit b7bdfb6, with the bias block at its present sizes), against 1.2 GHz. The same deck gave 2.124 GHz on the schematic at tt (`signoff sim signoff/ring.toml ring_top --corner tt --schematic` at the same commit), which no longer holds the estimated wire loads, so the drawn ring runs at 0.72 of its bare schematic. With the earlier bias block (commit dc54855), the merged netlist gave 1.537 GHz at tt, equal to Magic's extraction within 1e-5, in 17 s of CPU against 304 s for Magic's extraction and 31 s for the schematic (40 ns at a 10 ps step, one ngspice process each). ring_top has not been run on the merged netlist of the present layout.

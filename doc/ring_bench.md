@@ -11,10 +11,13 @@ The bench runs in three stages, each as separate ngspice processes, at most `KHA
 | End codes | one a MIM band | mid 0 and mid 63 at vmid, from a 12 ns start, each counted over its last pair of periods |
 | Sweeps | one a MIM band | at vmid: the side codes 0, 16, 32, 48 and 63, then every mid code from 63 down; at vmid − 0.45 V and vmid + 0.45 V: the side codes alone, each from its own operating point |
 | Fine codes and drift | one a band in use | at the corner's temperature: the band's codes in use at fine mid, then the reach codes 2 and 252 at both, and at the faster one on the fastest and slowest bands in use the fine palindromes; at each other temperature of −40, 27 and 125 °C: the codes in use alone |
+| Supply, beside the fine codes | one | the fastest code and the code nearest 1.0 GHz at vmid and fine mid, each with the ring's own vdd 50 mV below and above the corner's, from a 12 ns start, counted over 8 periods |
 
 The end codes give each band's time step (45 steps a period of its fastest code) and the expected period of every mid code, taken straight between mid 0 and mid 63, which held every code within 0.8 % at tt, ss and ff. Each count window holds one pair of periods (two in the fine palindromes) of the expected period, with 4 % to spare and 3 % more at the ends of the control range.
 
 The ends of the control range are measured as ratios to the same side codes at vmid in the sweep's first transient, which has the same schedule, so the ring's slow settling after its start and after each jump between side codes drops out. The ratios are joined between the side codes by a monotone cubic and applied to every code's vmid frequency.
+
+The supply runs hold the ring current at 20 µA from a copy of the bias block's sink mirror fed by a fixed reference, as ring_top does, and vctrl at vmid through 1 kΩ, while the ring's own vdd moves. The divider, the output buffer and the code drivers stay on the corner's supply. Both supplies start alike from their operating points, so their ratio settles within 1e-3 after 12 ns. The deck of commit a69593d, run once outside the bench at tt on the drawn ring's extraction with every code off (fine code 0), gave 1.4530 GHz at 1.75 V and 1.5812 GHz at 1.85 V, 84.5 %/V, in 86 s of CPU for four runs.
 
 The fine palindromes are 0 1 2 3 4 3 2 1 0, each carry pair c − 1, c, c − 1 for c = 8, 16, 32 and 64, 128 with the dither cells stepped up to three and back down between its two visits to 127, and 252 253 252. Every entry of a palindrome has its mean time at the palindrome's middle, so a ring that drifts steadily through it gives its steps unchanged. The codes in use are those nearest 0.9 and 1.2 GHz, or the band's ends, at vmid.
 
@@ -35,6 +38,7 @@ A unit that turns on must pull its bottom down from vdd through its switch while
 
 | Figure | Meaning |
 |---|---|
+| wire_s1_ff, wire_s2_ff, wire_s3_ff | wiring on the stage nodes, every capacitor of the ring's netlist on the node summed, read from the netlist that the bench includes; left out, with a note, when the ring is its schematic, which holds no capacitor |
 | f_low_ghz, f_high_ghz | slowest and fastest mid code of all bands at vmid |
 | overlap_min_pct | least overlap of neighbouring mid codes' ranges over vmid ± 0.45 V, in % of their step, over every pair in every band |
 | cover_gap_pct | widest part of 0.9 to 1.2 GHz that no code of any band reaches over vmid ± 0.45 V, in % of the frequency at its centre |
@@ -44,6 +48,9 @@ A unit that turns on must pull its bottom down from vdd through its switch while
 | carry_error_lsb_max, dither_match_pct | largest carry error in mean period steps, largest dither cell error against one mean step |
 | fine_reach_min_pct, drift_pct, fine_reach_over_drift | fine reach from mid code, drift over −40 to 125 °C from the quadratic through three runs, and their least ratio over the codes in use |
 | segment_settle_ppm_max | largest difference between the halves of a palindrome's count |
+| acquire_ratio, acquire_step_max_pct, acquire_reach_pct, acquire_band | over each band in use, its codes inside 0.9 to 1.2 GHz and one either side: (half the largest step between neighbouring mid codes + one band-search count of 0.2 % + 0.1 %) over the least reach of vmid ± 0.45 V toward the nearer end, every term in % of the frequency; the band with the largest ratio, which the plan wants at most 0.7 |
+| supply_fast_pct_per_v, supply_1ghz_pct_per_v | df/f per volt of the ring's own vdd at the fastest code and at the code nearest 1.0 GHz, with the ring current and vctrl held |
+| supply_fast_low_ghz, supply_fast_high_ghz, supply_1ghz_low_ghz, supply_1ghz_high_ghz, supply_fast_band, supply_fast_mid, supply_1ghz_band, supply_1ghz_mid | the supply runs' frequencies and codes |
 | bench_cpu_s, bench_wall_s | CPU of the bench and its ngspice runs, and wall time |
 
 The bench fails when a waveform is short, garbled or missing, when a window holds too few periods, when ngspice ran at another temperature than the one asked for, or when a fine run at the corner's temperature reads a code in use more than 0.2 % away from the sweep. `--full` measures both ends of the control range at every mid code, counts three pairs in the sweeps and three in the palindromes, and adds every 16th fine code and codes 254 and 255.
