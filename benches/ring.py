@@ -672,7 +672,7 @@ def supply_deck(run, job):
         levels = line_levels(Segment(mim, mid, FINE_MID, 0, 0.0, 0.0), dithers)
         control += [f"alter vring dc = {volts:.6g}"]
         control += [f"alter v{name} dc = {levels[name] * run.vdd:.6g}" for name in code_lines]
-        control += [f"tran {step / 2:.6g} {SUPPLY_START_S + count:.6g} 0 {step:.6g}", f"write {item.name}.raw v(osc)"]
+        control += [f"tran {step / 2:.6g} {SUPPLY_START_S + count:.15g} 0 {step:.6g}", f"write {item.name}.raw v(osc)"]
     lines += [OPTIONS, ".save v(osc)", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

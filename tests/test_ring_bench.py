@@ -231,6 +231,10 @@ def test_supply_job_runs_the_fastest_code_and_the_code_nearest_1ghz_at_both_supp
     assert [item.name for item in job.runs] == ["b0m0_low", "b0m0_high", f"b1m{mid}_low", f"b1m{mid}_high"]
     text = ring.deck(make_run(), job)
     assert re.findall(r"(?m)^alter vring dc = (\S+)$", text) == ["1.75", "1.85", "1.75", "1.85"]
+    # each run's stop is written in full, since the reader wants the whole count window
+    stops = [float(value) for value in re.findall(r"(?m)^tran \S+ (\S+) 0 \S+$", text)]
+    wanted = [ring.SUPPLY_START_S + job.supply["runs"][item.name][4] for item in job.runs]
+    assert stops == pytest.approx(wanted, rel=1e-12, abs=0)
     assert re.search(r"(?m)^xring vring vss vctrl iring ", text)
     assert "vcontrol vcontrol vss dc 0.9" in text and "rcontrol vcontrol vctrl 1000" in text
     assert re.search(r"(?m)^iref vdd nref dc 2e-05$", text)
