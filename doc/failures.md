@@ -602,6 +602,10 @@ Three sizings were tried on the schematic with the extraction's net loads writte
 
 The slowest code is set by the starve current, so stronger stages move both ends together, and only more bank capacitance widens the ratio between them. Try 3, scaled to the extraction, gives about 1.20 and 0.85 GHz, which leaves no margin at ss, and its 1.5 times larger banks cut the fine reach in proportion where fine_drift at ff is already short. The next step is less fixed load on the stage nodes in the layout (code lines moved off the unit gates, stage nodes on a higher metal), then the sizing. Neither was drawn, so range_high and cover_gap at ss stay unmet on the drawn ring.
 
+### Wiring at nominal capacitance at every corner
+
+signoff extracts the drawn ring once, at nominal capacitance, and its corner settings reach only the kit's capacitor models, so every bench simulated the same wiring at tt, ss and ff. Magic's high style puts 352, 155 and 152 fF on s1, s2 and s3 against the nominal 243, 106 and 104 fF (`make ring-layout` at commit a69593d). The ring is now extracted at each corner's capacitance and every bench simulates its own corner's netlist. On its ss extraction the fastest code at ss runs at 0.959 GHz at vmid, against 1.052 GHz on the nominal extraction (CI e306c9d), and 21.4 % of 0.9 to 1.2 GHz is out of reach (`signoff sim signoff/khatune.toml ring --corner ss` at commit 57f94af, extracted). The fix corrects the figures, not the design, so range_high and cover_gap at ss are further from their limits than before.
+
 ### Drift at ff on the extracted ring
 
 On the extraction the ring drifts by 10.4 % from −40 to 125 °C at ff, against 7.0 % on the schematic with the floorplan's loads and the same bias (ring bench at ff on commit 727d058 with the bias change, schematic). The fine reach from mid code is 7.2 %, so fine_drift reads 0.69 against 1.10 on the schematic (commit af75dbc, extracted). The slower ring locks the channels on other bands at ff than the schematic did, and the cause of the larger drift has not been traced yet. No change was tried for it here.
