@@ -114,6 +114,10 @@ The coarse sweeps counted every mid code for 9 ns at vmid and at both ends of th
 
 The first run of the side sweeps stopped at ss with a time step of 2.5e-23 s at 1.017 µs. The code lines' edges were written to six significant digits, which is 10 ps at 1 µs, and once the windows followed each code's period the rounded edges of neighbouring lines no longer matched ngspice's breakpoints. The same deck with the times in full ran through. Every PWL time is now written to fifteen digits.
 
+### Supply runs' stop rounded to six digits
+
+The first ring bench at ss with the supply runs stopped after all its simulations, because the supply deck wrote each transient's stop time to six significant digits, a few 1e-6 short of the count window that the reader then checked (commit 14e890c, `signoff sim signoff/khatune.toml ring --corner ss`). The stop is now written to fifteen digits, as the other runs' are, and a test holds it.
+
 ### Drift with the ring's own bias block
 
 With iring from the bias block rather than a fixed 20 uA, the ring runs faster as it heats. At tt (ring bench, schematic, fixed codes at fine mid and vmid) it rose from 1.0788 to 1.2902 GHz between -40 and 125 C on band 1 at mid 11 and from 0.8774 to 1.0619 GHz on band 2 at mid 0, a spread of 21.0% at worst. The fine array reaches 6.42% from its mid code, so fine_reach_over_drift is 0.364 against 1. At ss the spread is 34.5% and the figure 0.234. The bias current's temperature coefficient must fall, towards the -1300 ppm/K that the constant-current drift runs called for (Temperature drift differs between bands), before the row can be met. The bias block now gives iring its own generator (Bias, Ring current that rose with temperature), which meets the row at tt but not at ss or ff.
