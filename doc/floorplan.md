@@ -80,6 +80,6 @@ signoff extracts the wiring once, at nominal capacitance, and a corner's `cap` s
 | s3 | 85.8 | 104.3 | 152.2 |
 | Sum | 371.7 | 454.1 | 659.5 |
 
-The ring bench prints the same three figures (`wire_s1_ff`, `wire_s2_ff`, `wire_s3_ff`) from the netlist that it simulates at its corner.
+The ring bench prints the same three figures (`wire_s1_ff`, `wire_s2_ff`, `wire_s3_ff`) from the netlist that it simulates at its corner, and read them back from the ss and ff netlists (`signoff sim signoff/khatune.toml ring --corner ss` and `--corner ff` at commit 57f94af, extracted). On its ss extraction the fastest code at ss runs at 0.959 GHz at vmid, against 1.052 GHz on the nominal extraction (CI e306c9d), and on its ff extraction the slowest code at ff runs at 0.873 GHz, against 0.850 GHz.
 
 The ring_top deck (`benches/ring_top.sp`) runs the drawn ring alone at its fastest code, with vctrl at vmid + 0.45 V through 1 kΩ, 20 µA drawn from iring by a copy of the bias block's sink mirror, and osc loaded by a kit inv_2 for the divider, an inv_1 for the output buffer and 10 fF. On Magic's extraction it gave 1.535, 1.242 and 1.957 GHz at tt, ss and ff (`signoff run signoff/ring.toml` at commit b7bdfb6, with the bias block at its present sizes), against 1.2 GHz. The same deck gave 2.124 GHz on the schematic at tt (`signoff sim signoff/ring.toml ring_top --corner tt --schematic` at the same commit), which no longer holds the estimated wire loads, so the drawn ring runs at 0.72 of its bare schematic. With the earlier bias block (commit dc54855), the merged netlist gave 1.537 GHz at tt, equal to Magic's extraction within 1e-5, in 17 s of CPU against 304 s for Magic's extraction and 31 s for the schematic (40 ns at a 10 ps step, one ngspice process each). ring_top has not been run on the merged netlist of the present layout.
