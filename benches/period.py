@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from khatune import measure, period, raw, spice  # noqa: E402
+from khatune import wiring as khatune_wiring  # noqa: E402
 
 
 def load(name, path):
@@ -29,13 +30,11 @@ def load(name, path):
     return module
 
 
-merge = load("merge", ROOT / "layout" / "merge.py")
 ringbench = load("ringbench", ROOT / "benches" / "ring.py")
 
 EXTRACTED = ROOT / "build" / "extracted"
-GDS = ROOT / "build" / "layout" / "ring.gds"
-# Magic's capacitance style for each corner; the nominal one is the sign-off's own merged extraction
-STYLES = {"tt": None, "ss": "hrhc", "ff": "lrlc"}
+# each corner's own extraction, from make ring-layout
+CORNERS = ("tt", "ss", "ff")
 STAGE_NODES = ("s1", "s2", "s3")
 
 # lumped wire on each stage node, fF
@@ -208,98 +207,6 @@ def periods(path, plan, windows, stretch, vdd):
     return found
 
 
-def flat_nodes(flat, named):
-    """Magic's node names of a flat extraction mapped to the sign-off extraction's names, device by device. Both
-    come from the same drawing, so their devices run in the same order."""
-    mine, theirs = merge.parse(flat)[2], merge.parse(named)[2]
-    if len(mine) != len(theirs):
-        raise PeriodError(f"{len(mine)} devices against {len(theirs)} in the sign-off extraction")
-    names = {}
-    for index, ((nets, model, params), (other, model_named, params_named)) in enumerate(zip(mine, theirs)):
-        same = model == model_named and all(float(params.get(key, 0)) == float(params_named.get(key, 0)) for key in ("w", "l"))
-        if not same or len(nets) != len(other):
-            raise PeriodError(f"device {index} differs from the sign-off extraction: {model} {params}")
-        for net, name in zip(nets, other):
-            if names.setdefault(net, name) != name:
-                raise PeriodError(f"node {net} is both {names[net]} and {name} in the sign-off extraction")
-    if len(set(names.values())) != len(names):
-        raise PeriodError("two of Magic's nodes map to one node of the sign-off extraction")
-    return names
-
-
-def farads(word):
-    units = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
-    match = re.fullmatch(r"([0-9.eE+-]+)([afpn]?)", word)
-    if not match:
-        raise PeriodError(f"capacitance {word} is not a number")
-    return float(match[1]) * units.get(match[2], 1.0)
-
-
-def corner_extraction(style, folder):
-    """Magic's flat extraction in a capacitance style, with the sign-off extraction's node names and the ring's
-    ports, capacitors summed for each pair of nets, identical devices merged."""
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "extract.tcl"
-    script.write_text("crashbackups stop\ndrc off\n"
-                      f"gds read {GDS}\nload ring\nselect top cell\nexpand\n"
-                      f"extract style ngspice({style})\nextract do local\nextract no resistance\nextract do aliases\n"
-                      "ext2spice lvs\next2spice hierarchy off\next2spice subcircuit top on\next2spice cthresh 0\n"
-                      "extract all\next2spice -o ring_flat.spice\nputs \"SCRIPT FINISHED\"\nquit -noprompt\n")
-    rcfile = spice.pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    with open(folder / "extract.log", "w") as log:
-        subprocess.run(["nice", "-n", "5", "magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],
-                       cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False)
-    if "SCRIPT FINISHED" not in (folder / "extract.log").read_text() or not (folder / "ring_flat.spice").exists():
-        raise PeriodError(f"Magic stopped early; see {folder / 'extract.log'}")
-
-    lines = [line.split("$")[0].rstrip() for line in (folder / "ring_flat.spice").read_text().split("\n")]
-    devices = [line for line in lines if line[:1] and line[0] in "Xx"]
-    capacitors = [line.split() for line in lines if line[:1] and line[0] in "Cc"]
-    flat = "\n".join([".subckt ring", *devices, ".ends"]) + "\n"
-    names = flat_nodes(flat, (EXTRACTED / "ring.spice").read_text())
-    own = {}
-
-    def name(node):
-        if node not in names:
-            names[node] = own.setdefault(node, "net_" + re.sub(r"\W", "_", node))
-        return names[node]
-
-    summed = {}
-    for words in capacitors:
-        if len(words) != 4:
-            raise PeriodError(f"unexpected capacitor {' '.join(words)}")
-        pair = tuple(sorted((name(words[1]), name(words[2]))))
-        if pair[0] != pair[1]:
-            summed[pair] = summed.get(pair, 0.0) + farads(words[3])
-    parsed = []
-    for line in devices:
-        words = line.split()
-        fields = [word for word in words[1:] if "=" not in word]
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        parsed.append((tuple(name(net) for net in fields[:-1]), fields[-1], params))
-    ports = ringbench.ring_ports()
-    missing = [port for port in ports if port not in names.values()]
-    if missing:
-        raise PeriodError(f"the {style} extraction has no nets {missing}")
-    header = [f"* ring, extracted by Magic with style ngspice({style}), capacitance only"]
-    capacitor_lines = [f"Cw{index} {a} {b} {value:.6g}" for index, ((a, b), value) in enumerate(sorted(summed.items()))]
-    text = merge.write(header, f".subckt ring {' '.join(ports)}", merge.merge(parsed), capacitor_lines)
-    target = folder / "ring_merged.spice"
-    target.write_text(text)
-    return target
-
-
-def node_wiring(text, nodes=STAGE_NODES):
-    """Each node's capacitors summed, couplings included, fF."""
-    totals = {node: 0.0 for node in nodes}
-    for line in text.split("\n"):
-        words = line.split()
-        if line[:1] and line[0] in "Cc" and len(words) >= 4:
-            for node in set(words[1:3]) & set(nodes):
-                totals[node] += farads(words[3]) * 1e15
-    return totals
-
-
 def run_corner(corner, source, folder, sizes=None, wires_ff=None, reach=False):
     entry = spice.corners()[corner]
     folder.mkdir(parents=True, exist_ok=True)
@@ -307,10 +214,9 @@ def run_corner(corner, source, folder, sizes=None, wires_ff=None, reach=False):
     (folder / "header.spice").write_text(spice.header(corner))
     wiring = None
     if source == "extracted":
-        style = STYLES[corner]
-        netlist = EXTRACTED / "ring_merged.spice" if style is None else corner_extraction(style, folder / "extract")
+        netlist = EXTRACTED / corner / "ring.spice"
         text = netlist.read_text()
-        wiring = node_wiring(text)
+        wiring = {node: farads * 1e15 for node, farads in khatune_wiring.node_capacitance(netlist, STAGE_NODES).items()}
         fastest = EXTRACTED_GUESS_S[corner]
         wires_ff = EXTRACTED_WIRE_FF if wires_ff is None else wires_ff
         name = str(netlist)
@@ -361,7 +267,7 @@ def run_corner(corner, source, folder, sizes=None, wires_ff=None, reach=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", required=True, choices=sorted(STYLES))
+    parser.add_argument("--corner", required=True, choices=CORNERS)
     parser.add_argument("--source", default="schematic", choices=("schematic", "extracted"))
     parser.add_argument("--sizes", help="a candidate's sizes as JSON, schematic only")
     parser.add_argument("--wire", type=float, nargs="*", help="lumped wire on each stage node, fF")
@@ -375,7 +281,7 @@ def main(argv=None):
     began = time.time()
     try:
         result = run_corner(args.corner, args.source, args.out.resolve(), sizes, args.wire, args.reach)
-    except (PeriodError, merge.NetlistError, measure.MeasureError, raw.RawError, spice.SimulationError,
+    except (PeriodError, khatune_wiring.WiringError, measure.MeasureError, raw.RawError, spice.SimulationError,
             ringbench.BenchError, period.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

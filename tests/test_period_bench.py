@@ -8,46 +8,6 @@ spec = importlib.util.spec_from_file_location("period_bench", ROOT / "benches" /
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-FLAT = """.subckt ring
-X0 a_1# a_2# vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
-X1 a_2# a_1# vdd vdd sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.84 l=0.15
-.ends
-"""
-NAMED = """.subckt ring vdd vss
-X0 s1 s2 vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
-X1 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.84 l=0.15
-.ends
-"""
-
-
-def test_farads():
-    assert bench.farads("12.5f") == pytest.approx(12.5e-15)
-    assert bench.farads("0.53p") == pytest.approx(0.53e-12)
-    assert bench.farads("3.8e-17") == pytest.approx(3.8e-17)
-    with pytest.raises(bench.PeriodError):
-        bench.farads("12.5ff")
-
-
-def test_node_wiring_sums_each_net_with_couplings():
-    text = "C0 s1 vss 100f\nC1 s1 s2 20f\nC2 s3 vdd 0.05p\nC3 s2 lf0 3e-15\nX0 s1 s2 vss vss nfet w=1\n"
-    wiring = bench.node_wiring(text)
-    assert wiring == pytest.approx({"s1": 120.0, "s2": 23.0, "s3": 50.0})
-
-
-def test_flat_nodes_follow_the_named_extraction():
-    assert bench.flat_nodes(FLAT, NAMED) == {"a_1#": "s1", "a_2#": "s2", "vss": "vss", "vdd": "vdd"}
-
-
-def test_flat_nodes_fail_on_another_drawing():
-    with pytest.raises(bench.PeriodError, match="differs"):
-        bench.flat_nodes(FLAT.replace("w=0.84", "w=1.68"), NAMED)
-    with pytest.raises(bench.PeriodError, match="devices"):
-        bench.flat_nodes(FLAT, NAMED.replace("X1 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 "
-                                             "w=0.84 l=0.15\n", ""))
-    with pytest.raises(bench.PeriodError, match="both"):
-        bench.flat_nodes(FLAT, NAMED.replace("X1 s2 s1", "X1 s3 s1"))
-
-
 def test_wired_adds_one_load_a_stage_node():
     text = ".subckt ring a b\nx1 s1 s2 s3 vss cell\n.ends ring\n.subckt other\n.ends other\n"
     out = bench.wired(text, "ring")

@@ -10,7 +10,7 @@ T = T0 + k·ΣC + Σ (ΔT_tier + κ_tier·ΣC), summed over the tiers that the c
 
 `benches/period.py` runs the ring with its own bias block, vctrl at vmid through 1 kΩ, the first stages of the divider and output buffer, the core's wires between blocks and every code line driven through a kit buffer, as the ring bench does. One ngspice process a corner steps through 18 codes in one transient: fine codes 0 and 255 at mid 0, the mid codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32 and 63 at MIM 0 and fine 127, then MIM 1 and 3 at mid 63 and MIM 3 and 2 at mid 0. Each code is counted over whole pairs of periods after the ring bench's settling, with the bias nodes' slow pull left below 1e-3 of the period. The same transient is repeated for each lumped wire load with `alterparam` and `reset`. Every run's fit holds each tier at least once on its own, so the fit is over-determined, and its residual is given below.
 
-The schematic runs add 0, 200 and 400 fF to each of s1, s2 and s3 (ΣC of 0, 600 and 1200 fF). The extracted runs take the drawn ring at its corner's capacitance and add 0 and 100 fF to each node. At tt that is the sign-off's nominal merged netlist (`make ring-layout`). At ss and ff the bench extracts the same GDS with Magic's `ngspice(hrhc)` and `ngspice(lrlc)` styles, capacitance only, names its nodes device by device after the nominal extraction, sums the capacitors of each pair of nets and merges identical devices as `layout/merge.py` does. A nominal extraction made the same way gives the same 2,642.3 fF in all as the sign-off's.
+The schematic runs add 0, 200 and 400 fF to each of s1, s2 and s3 (ΣC of 0, 600 and 1200 fF). The extracted runs take the drawn ring at its corner's capacitance, the merged netlists build/extracted/CORNER/ring.spice that `make ring-layout` makes (the nominal style at tt, Magic's `ngspice(hrhc)` at ss and `ngspice(lrlc)` at ff), and add 0 and 100 fF to each node. The runs below were made while the bench still extracted ss and ff itself in the same two styles, capacitance only, with its nodes named after the nominal extraction; its stage-node wiring equals that of `make ring-layout` (352.3, 155.1 and 152.2 fF at ss).
 
 `make period-fit CORNER=C` runs both sources at one corner into build/run and prints the fit (`python3 -m khatune.period FILE...`). The figures below come from `python3 benches/period.py --corner C [--source extracted] --out build/period/runs/C-SOURCE` with benches/period.py of commit c0dd167. The tt schematic and the tt and ss extractions ran on an earlier state of the script with shorter count windows and without the supply current, and neither changes the circuit or the codes. The tt schematic's last load left only one pair of periods in its first window, and its periods were read again from its waveforms with the one-pair count of c0dd167.
 
@@ -19,7 +19,7 @@ The schematic runs add 0, 200 and 400 fF to each of s1, s2 and s3 (ΣC of 0, 600
 | tt, schematic | circuits/ring.spice | lumped | lumped | lumped | 0, 600, 1200 | about 700 |
 | ss, schematic | circuits/ring.spice | lumped | lumped | lumped | 0, 600, 1200 | 548 |
 | ff, schematic | circuits/ring.spice | lumped | lumped | lumped | 0, 600, 1200 | 831 |
-| tt, extracted | nominal, sign-off's merged netlist | 243.4 | 106.4 | 104.3 | 454.1 | 423 |
+| tt, extracted | nominal | 243.4 | 106.4 | 104.3 | 454.1 | 423 |
 | ss, extracted | Magic ngspice(hrhc) | 352.3 | 155.0 | 152.2 | 659.5 | 395 |
 | ff, extracted | Magic ngspice(lrlc) | 198.2 | 87.7 | 85.8 | 371.7 | 567 |
 
