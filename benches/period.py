@@ -128,20 +128,16 @@ def deck(corner, entry, ring_netlist, wires_ff, fastest, folder, reach=False):
     # the reach runs take the plan's first codes from the same pwl sources, so they follow the same start
     plan = segments(fastest, REACH_CODES + CODES if reach else CODES)
     windows = ringbench.timeline(plan)
-    divider, divider_ties, divider_text = ringbench.first_stage("divider", "clk", ["first cell"],
-                                                                list(ringbench.DIVIDER_TIES))
-    outbuf, _, outbuf_text = ringbench.first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
+    subcircuits, loads = ringbench.block_loads()
     vdd = float(entry["vdd"])
     lines = [f"period fit at {corner}", f'.include "{folder / "header.spice"}"',
              f'.include "{spice.kit_cells()}"']
     lines += [f'.include "{ROOT / "circuits" / name}.spice"' for name in ("bias", "divider", "outbuf")]
-    lines += [f'.include "{ring_netlist}"', ".param cwire=0 stretch=1", divider_text, outbuf_text]
+    lines += [f'.include "{ring_netlist}"', ".param cwire=0 stretch=1", *subcircuits]
     lines += ["* supply and enable", f"vsupply vdd 0 {vdd:.6g}", "vground vss 0 0", f"ven en vss {vdd:.6g}"]
     lines += ["* bias and ring", "xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias",
               f"xring {' '.join(ports)} ring"]
-    lines += ["* first stages of the divider and output buffer",
-              f"xdivider vdd vss osc {' '.join(ringbench.DIVIDER_TIES[net] for net in divider_ties)} {divider}",
-              f"xoutbuf vdd vss osc {outbuf}"]
+    lines += loads
     lines += ["* wires between blocks",
               *ringbench.core_wires({"osc", "vctrl", "iring", "vmid", "icp_ref", "icomp", "vwin_lo", "vwin_hi"})]
 

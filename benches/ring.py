@@ -234,6 +234,16 @@ def first_stage(block, input_net, titles, ties):
     return name, tied, "\n".join(text)
 
 
+def block_loads():
+    """The divider's and output buffer's first stages on osc: their subcircuits, then their instances."""
+    divider, divider_ties, divider_text = first_stage("divider", "clk", ["first cell"], list(DIVIDER_TIES))
+    outbuf, _, outbuf_text = first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
+    instances = ["* first stages of the divider and output buffer",
+                 f"xdivider vdd vss osc {' '.join(DIVIDER_TIES[net] for net in divider_ties)} {divider}",
+                 f"xoutbuf vdd vss osc {outbuf}"]
+    return [divider_text, outbuf_text], instances
+
+
 @dataclasses.dataclass
 class Segment:
     mim: int
@@ -324,16 +334,13 @@ def deck(run, job):
     dithers = dither_lines(ports)
     segments = job.segments
     windows = timeline(segments)
-    divider, divider_ties, divider_text = first_stage("divider", "clk", ["first cell"], list(DIVIDER_TIES))
-    outbuf, _, outbuf_text = first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
+    subcircuits, loads = block_loads()
     lines = [f"ring bench {job.name} at {run.corner}", f'.include "{run.header}"', f'.include "{run.netlist}"']
-    lines += [divider_text, outbuf_text]
+    lines += subcircuits
     lines += ["* supply and enable", f"vsupply vdd 0 {run.vdd:.6g}", "vground vss 0 0", f"ven en vss {run.vdd:.6g}"]
     lines += ["* bias and ring", "xbias vdd vss en icp_ref iring icomp vmid vwin_lo vwin_hi bias",
               f"xring {' '.join(ports)} ring"]
-    lines += ["* first stages of the divider and output buffer",
-              f"xdivider vdd vss osc {' '.join(DIVIDER_TIES[net] for net in divider_ties)} {divider}",
-              f"xoutbuf vdd vss osc {outbuf}"]
+    lines += loads
     lines += ["* wires between blocks", *core_wires({"osc", "vctrl", "iring", "vmid", "icp_ref", "icomp", "vwin_lo", "vwin_hi"})]
 
     lines += ["* code lines through kit buffers"]
@@ -644,10 +651,9 @@ def supply_job(run, bands):
 def supply_deck(run, job):
     ports = ring_ports()
     dithers = dither_lines(ports)
-    divider, divider_ties, divider_text = first_stage("divider", "clk", ["first cell"], list(DIVIDER_TIES))
-    outbuf, _, outbuf_text = first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
+    subcircuits, loads = block_loads()
     lines = [f"ring bench supply sensitivity at {run.corner}", f'.include "{run.header}"', f'.include "{run.netlist}"']
-    lines += [divider_text, outbuf_text]
+    lines += subcircuits
     lines += ["* supplies of the ring and of the other blocks", f"vsupply vdd 0 {run.vdd:.6g}",
               f"vring vring 0 {run.vdd:.6g}", "vground vss 0 0"]
     # the ring current comes from the bias block's sink mirror fed by a fixed reference, as in ring_top, so that it
@@ -656,9 +662,7 @@ def supply_deck(run, job):
               "xmref nref nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74",
               "xmsink iring nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74"]
     lines += ["* ring on its own supply", f"xring {' '.join('vring' if port == 'vdd' else port for port in ports)} ring"]
-    lines += ["* first stages of the divider and output buffer",
-              f"xdivider vdd vss osc {' '.join(DIVIDER_TIES[net] for net in divider_ties)} {divider}",
-              f"xoutbuf vdd vss osc {outbuf}"]
+    lines += loads
     lines += ["* wires between blocks", *core_wires({"osc", "vctrl", "iring"})]
     code_lines = [port for port in ports if re.fullmatch(r"mim\d|mid\d|fine\d|dith\d", port)]
     lines += ["* code lines through kit buffers on the other blocks' supply"]

@@ -379,15 +379,21 @@ class Control:
         return (self.tau_up + self.tau_down) / 2
 
 
-def control_read(path, vdd):
-    """The control path's time constant from the up and the down step of one control_deck run."""
+def run_vectors(path, names, stop):
+    """The vectors of one transient; a missing vector or a run that ends before stop fails."""
     vectors = raw.read(path)
-    missing = [name for name in ("time", "v(osc)", "v(vctrl)") if name not in vectors]
+    missing = [name for name in ("time", *names) if name not in vectors]
     if missing:
         raise DeckError(f"{path} holds no {', '.join(missing)}")
+    if vectors["time"][-1] < stop * (1 - 1e-6):
+        raise DeckError(f"{path} ends at {vectors['time'][-1]:.4g} s, before {stop:.4g} s")
+    return vectors
+
+
+def control_read(path, vdd):
+    """The control path's time constant from the up and the down step of one control_deck run."""
+    vectors = run_vectors(path, ("v(osc)", "v(vctrl)"), CONTROL_STOP_S)
     time = vectors["time"]
-    if time[-1] < CONTROL_STOP_S * (1 - 1e-6):
-        raise DeckError(f"{path} ends at {time[-1]:.4g} s, before {CONTROL_STOP_S:.4g} s")
     edges = refined_edges(time, vectors["v(osc)"], 0.3 * vdd, 0.7 * vdd)
     found = []
     try:
@@ -433,13 +439,8 @@ def refined_edges(time, value, low, high):
 
 def ring_edges(path, vdd, stop):
     """Refined osc edges, the div edges and vmid at the start of one transient; a run that ends early fails."""
-    vectors = raw.read(path)
-    missing = [name for name in ("time", "v(osc)", "v(div)", "v(vmid)") if name not in vectors]
-    if missing:
-        raise DeckError(f"{path} holds no {', '.join(missing)}")
+    vectors = run_vectors(path, ("v(osc)", "v(div)", "v(vmid)"), stop)
     time = vectors["time"]
-    if time[-1] < stop * (1 - 1e-6):
-        raise DeckError(f"{path} ends at {time[-1]:.4g} s, before {stop:.4g} s")
     osc = refined_edges(time, vectors["v(osc)"], 0.3 * vdd, 0.7 * vdd)
     div = measure.rising_edges(time, vectors["v(div)"], 0.3 * vdd, 0.7 * vdd)
     return osc, div, float(vectors["v(vmid)"][0])
