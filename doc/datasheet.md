@@ -10,12 +10,12 @@ The IP has these features:
 - drift tracking of the fine word, which software can freeze and release without a restart
 - output gated off until lock and on every restart, switched in the ring's low phase
 - APB3 registers on the reference clock
-- 9.45 mW from the supply in lock at 1.0 GHz at tt without the logic's cells (transistor run, extracted ring), and 16.85 mW with the routed logic's 7.41 mW (flow estimate), both CI e306c9d
+- 9.45 mW from the supply in lock at 1.0 GHz at tt without the logic's cells (transistor run, extracted ring, CI ca7e236), and 12.74 mW with the routed logic's 3.29 mW with its clock gates shut (flow bench at commit 40f7632)
 - integrated jitter of 23.24 ps rms from 10 kHz to 50 MHz at 1.0008 GHz at tt (model estimate, CI e306c9d, extracted ring)
 
 The IP is delivered as two parts, which the chip's top level connects. The analog core `khatune_core` (`circuits/core.spice`) holds the ring, the divider, the phase detector, the charge pump, the filter, the window comparator, the bias block and the output buffer. The control logic `khatune_logic` (`rtl/`) is synthesisable SystemVerilog on the reference clock. Only the ring is drawn, and every other block of the core is a schematic. The logic is placed and routed by the kit's OpenROAD flow.
 
-At the slow corner the drawn ring's fastest code runs at 1.052 GHz (CI e306c9d, extracted), and channels above about 10.5 end in cal_fail there. This and the other unmet rows are listed under "What is not verified".
+At the slow corner the drawn ring's fastest code runs at 0.959 GHz on its extraction at that corner's high capacitance (CI ca7e236, extracted), and every channel above about 0.96 GHz ends in cal_fail there. This and the other unmet rows are listed under "What is not verified".
 
 ## Block diagram
 
@@ -215,49 +215,49 @@ The table holds all rows of the specification and the project's additional rows.
 
 | Row | Min | Typ | Max | Limit | Result | Kind | Run |
 |---|---|---|---|---|---|---|---|
-| range_low, slowest coarse code at vmid | 0.469 GHz (ss) | 0.621 GHz | 0.850 GHz (ff) | ≤ 0.9 GHz | met | extracted | CI e306c9d |
-| range_high, fastest coarse code at vmid | 1.052 GHz (ss) | 1.346 GHz | 1.811 GHz (ff) | ≥ 1.2 GHz | unmet at ss | extracted | CI e306c9d |
-| band_overlap, least overlap of neighbouring mid codes over vmid ± 0.45 V | 118.2 % (ff) | 123.6 % | 123.6 % (tt) | ≥ 25 % of a step | met | extracted | CI e306c9d |
-| fine_step, largest fine step | 1.513 MHz (ff) | 1.680 MHz | 1.680 MHz (tt) | ≤ 2.5 MHz | met | extracted | CI e306c9d |
-| fine_drift, fine reach from mid code over the drift from −40 to 125 °C | 0.69 (ff) | 1.53 | 1.97 (ss) | ≥ 1 | unmet at ff | extracted | CI e306c9d |
-| cover_gap, widest part of 0.9 to 1.2 GHz that no code reaches | 0 % | 0 % | 12.3 % (ss) | 0 % | unmet at ss | extracted | CI e306c9d |
-| retry_gap, widest span between band centres not reached by both bands | 0 % | 0 % | 0 % | 0 % | met | extracted | CI e306c9d |
-| ring_top, drawn ring alone at its fastest code, vmid + 0.45 V, 20 µA bias | 1.242 GHz (ss) | 1.535 GHz | 1.957 GHz (ff) | ≥ 1.2 GHz | met | extracted | CI e306c9d |
-| carry_crossing, time step of a 127/128 carry crossing, worst band in use | −18.83 ps (ss) | −9.06 ps | −6.19 ps (ff) | ±1.37 ps | unmet at every corner | model on the extracted ring | CI e306c9d |
-| model_fine_step, model fine step against holds the fit did not use | −5.25 % (ss) | +3.12 % | +8.09 % (ff) | ±2 % | unmet at every corner | model against extracted | CI e306c9d |
+| range_low, slowest coarse code at vmid | 0.444 GHz (ss) | 0.621 GHz | 0.873 GHz (ff) | ≤ 0.9 GHz | met | extracted at each corner's capacitance | CI ca7e236 |
+| range_high, fastest coarse code at vmid | 0.959 GHz (ss) | 1.346 GHz | 1.904 GHz (ff) | ≥ 1.2 GHz | unmet at ss | extracted at each corner's capacitance | CI ca7e236 |
+| band_overlap, least overlap of neighbouring mid codes over vmid ± 0.45 V | 116.1 % (ff) | 123.6 % | 141.5 % (ss) | ≥ 25 % of a step | met | extracted at each corner's capacitance | CI ca7e236 |
+| fine_step, largest fine step | 1.351 MHz (ss) | 1.680 MHz | 1.680 MHz (tt) | ≤ 2.5 MHz | met | extracted at each corner's capacitance | CI ca7e236 |
+| fine_drift, fine reach from mid code over the drift from −40 to 125 °C | 0.71 (ff) | 1.53 | 1.96 (ss) | ≥ 1 | unmet at ff | extracted at each corner's capacitance | CI ca7e236 |
+| cover_gap, widest part of 0.9 to 1.2 GHz that no code reaches | 0 % | 0 % | 21.4 % (ss) | 0 % | unmet at ss | extracted at each corner's capacitance | CI ca7e236 |
+| retry_gap, widest span between band centres not reached by both bands | 0 % | 0 % | 0 % | 0 % | met | extracted at each corner's capacitance | CI ca7e236 |
+| ring_top, drawn ring alone at its fastest code, vmid + 0.45 V, 20 µA bias | 1.242 GHz (ss, nominal extraction); 1.123 GHz on the ss extraction | 1.535 GHz | 1.957 GHz (ff) | ≥ 1.2 GHz | met by signoff/ring.toml on the nominal extraction, unmet on the ss extraction (tool: note under What is not verified) | extracted | CI e306c9d; ring_top at ss on the ss extraction at commit ca7e236 |
+| carry_crossing, time step of a 127/128 carry crossing, worst band in use | −21.39 ps (ss) | −9.06 ps | −6.19 ps (ff) | ±1.37 ps | unmet at every corner | model on the extracted ring | CI e306c9d at tt and ff, CI ca7e236 at ss |
+| model_fine_step, model fine step against holds the fit did not use | −7.06 % (ss) | +3.12 % | +8.09 % (ff) | ±2 % | unmet at every corner | model against extracted | CI e306c9d at tt and ff, CI ca7e236 at ss |
 | fine_sideband, one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | met | model | CI e306c9d |
-| lock_time, cold start to lock flag, worst start | 88.99 µs (tt, ff) | 88.99 µs | 200 µs (ss) | ≤ 100 µs | unmet at ss | model with the RTL | CI e306c9d |
-| logic_misses, logic bench cases that miss around the corner's fit | 0 | 0 | 6 (ss) | 0 | unmet at ss | model with the RTL | CI e306c9d |
-| ramp_slips, cycle slips from −40 to 125 °C and back, 5 ms each way, ss and ff | 0 (ss, ff) | | 0 (ss, ff) | 0 | met | model | CI e306c9d |
-| ramp_lock_losses, losses of lock in the same ramp, ss and ff | 0 (ss, ff) | | 0 (ss, ff) | 0 | met | model | CI e306c9d |
-| ramp_fast_slips, the same ramp in 2 ms each way, ss and ff (stretch) | 0 (ss, ff) | | 0 (ss, ff) | 0 | met | model | CI e306c9d |
-| ramp_fast_lock_losses, the same ramp in 2 ms each way, ss and ff (stretch) | 0 (ss, ff) | | 0 (ss, ff) | 0 | met | model | CI e306c9d |
+| lock_time, cold start to lock flag, worst start | 88.99 µs (tt, ff) | 88.99 µs | 200 µs (ss) | ≤ 100 µs | unmet at ss | model with the RTL | CI e306c9d at tt and ff, CI ca7e236 at ss |
+| logic_misses, logic bench cases that miss around the corner's fit | 0 | 0 | 28 of 32 (ss) | 0 | unmet at ss | model with the RTL | CI e306c9d at tt and ff (18 cases), CI ca7e236 at ss |
+| ramp_slips, cycle slips from −40 to 125 °C and back, 5 ms each way, ss and ff | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
+| ramp_lock_losses, losses of lock in the same ramp, ss and ff | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
+| ramp_fast_slips, the same ramp in 2 ms each way, ss and ff (stretch) | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
+| ramp_fast_lock_losses, the same ramp in 2 ms each way, ss and ff (stretch) | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
 | jitter, integrated from 10 kHz to 50 MHz at 10 + 1/128, tt | | 23.24 ps | | ≤ 30 ps | met | model estimate | CI e306c9d |
 | jitter_stretch, the same figure (stretch) | | 23.24 ps | | ≤ 22 ps | unmet, gates nothing | model estimate | CI e306c9d |
 | spur, largest spur over the channels with 2 % pump mismatch, tt | | −38.06 dBc | | ≤ −35 dBc | met | model | CI e306c9d |
 | bandwidth, closed-loop −3 dB bandwidth, worst channel | 2.23 MHz (ff) | 2.41 MHz | 2.41 MHz (tt) | 1.2 to 5 MHz | unmet at ss, not printed because no code reaches N = 12.0 | model | CI e306c9d |
 | peaking, closed-loop peaking, worst channel | 0.84 dB (tt) | 0.84 dB | 1.04 dB (ff) | ≤ 3 dB | unmet at ss, not printed because no code reaches N = 12.0 | model | CI e306c9d |
 | lock_typical, loop locks at N = 10 + 1/128, tt | | 1 | | 1 | met | extracted, two-run form | CI e306c9d |
-| lock_corners, the same at every corner | 1 | 1 | 1 | 1 | met | extracted, two-run form | CI e306c9d |
-| static_phase_error, mean over the last two fraction patterns | −35.5 ps (ss) | −16.1 ps | −6.9 ps (ff) | ±150 ps | met | settling run, ring fitted to the extraction | CI e306c9d |
-| power, supply power in lock at 1.0 GHz, tt | | 9.45 mW | | ≤ 18 mW | met | extracted, transistor run | CI e306c9d |
-| step_agreement, model against the settling run on a phase step | 8.07 % (ss) | 8.84 % | 10.75 % (ff) | ≤ 20 % | met | model against settling run | CI e306c9d |
+| lock_corners, the same at every corner | 1 | 1 | 1 | 1 | met | extracted at each corner's capacitance, two-run form | CI ca7e236 |
+| static_phase_error, mean over the last two fraction patterns | −35.7 ps (ss) | −16.2 ps | −7.6 ps (ff) | ±150 ps | met | settling run, ring fitted to the extraction with its control pole | CI ca7e236 |
+| power, supply power in lock at 1.0 GHz, tt | | 9.45 mW | | ≤ 18 mW | met | extracted, transistor run | CI ca7e236 |
+| step_agreement, model against the settling run on a phase step | 9.63 % (tt) | 9.63 % | 10.37 % (ff) | ≤ 20 % | met | model against settling run, both with the control pole | CI ca7e236 |
 | pump_offset_sigma, spread of the pump's static offset, 30 mismatch samples, tt | | 16.6 ps | | ≤ 50 ps | met | schematic | CI e306c9d |
 | static_phase_error_with_mismatch (goal), worst static phase error plus 3 sigma | | 85.4 ps | | ≤ 150 ps | met | settling run and schematic | CI e306c9d |
 | pump_match, worst up against dn current at vmid − 0.45 V, vmid and vmid + 0.45 V | +1.95 % (tt) | +1.95 % | +2.13 % (ss) | ±3 % | met | schematic | CI e306c9d |
 | pump_match_mid, up against dn current at vmid | −0.23 % (ff) | +0.19 % | +0.50 % (ss) | ±1 % | met | schematic | CI e306c9d |
 | wide_flag, wide set by a 4, 5, 7 or 9 ns error and held to the next reference rising edge | 1 | 1 | 1 | 1 | met | schematic | CI e306c9d |
-| logic_failures, failed checks of the logic bench, tt | | 0 | | 0 | met | model with the RTL, typical fit | CI e306c9d |
-| logic_cases, cases run by the logic bench, tt | | 18 | | ≥ 10 | met | model with the RTL, typical fit | CI e306c9d |
+| logic_failures, failed checks of the logic bench, tt | | 0 | | 0 | met | model with the RTL, committed typical fit | CI ca7e236 |
+| logic_cases, cases run by the logic bench, tt | | 32 | | ≥ 10 | met | model with the RTL, committed typical fit | CI ca7e236 |
 | route_violations, detailed-route violations of the logic | | 0 | | 0 | met | flow | CI e306c9d |
 | antenna_violations, antenna violations of the routed logic | | 0 | | 0 | met | flow | CI e306c9d |
-| setup_slack_slow, worst setup slack, slow library, 5 % derate | | 0.066 ns | | ≥ 0 ns | met | flow | CI e306c9d |
-| hold_slack_slow, worst hold slack, slow library, 5 % derate | | 0.485 ns | | ≥ 0 ns | met | flow | CI e306c9d |
-| setup_slack_fast, worst setup slack, fast library, 5 % derate | | 1.477 ns | | ≥ 0 ns | met | flow | CI e306c9d |
-| hold_slack_fast, worst hold slack, fast library, 5 % derate | | 0.110 ns | | ≥ 0 ns | met | flow | CI e306c9d |
+| setup_slack_slow, worst setup slack, slow library, 5 % derate | | 0.194 ns | | ≥ 0 ns | met | flow | flow bench at commit 40f7632 |
+| hold_slack_slow, worst hold slack, slow library, 5 % derate | | 0.481 ns | | ≥ 0 ns | met | flow | flow bench at commit 40f7632 |
+| setup_slack_fast, worst setup slack, fast library, 5 % derate | | 1.438 ns | | ≥ 0 ns | met | flow | flow bench at commit 40f7632 |
+| hold_slack_fast, worst hold slack, fast library, 5 % derate | | 0.107 ns | | ≥ 0 ns | met | flow | flow bench at commit 40f7632 |
 | flow_derate, on-chip derate of the flow's timing | | 5 % | | ≥ 5 % | met | flow | CI e306c9d |
-| logic_power, power of the routed logic at 100 MHz, typical library | | 7.41 mW | | ≤ 18 mW | met | flow estimate | CI e306c9d |
-| power_total_mw (goal), power plus logic_power, tt | | 16.85 mW | | ≤ 18 mW | met | transistor run and flow estimate | CI e306c9d |
+| logic_power, power of the routed logic at 100 MHz, typical library, clock gates shut as in lock | | 3.29 mW | | ≤ 18 mW | met | flow estimate | flow bench at commit 40f7632 |
+| power_total_mw (goal), power plus logic_power, tt | | 12.74 mW | | ≤ 18 mW | met | transistor run and flow estimate | CI ca7e236 and flow bench at commit 40f7632 |
 
 | Kind | Meaning |
 |---|---|
@@ -350,23 +350,26 @@ With `--ratio 10.0078125 --ramp 0.005` at tt it locked at −40 °C on band 1 mi
 
 ## What is not verified
 
-These rows of the specification are unmet on the drawn ring, each with its best figure from CI e306c9d:
+These rows of the specification are unmet on the drawn ring, each with its best figure. The ring, loop and logic figures and the model's at ss come from the whole `.ci/run` of commit ca7e236 ("CI ca7e236"), in which every corner simulates the ring extracted at its own capacitance; the model's at tt and ff come from CI e306c9d, because the model bench at tt and ff ran past its time-out in CI ca7e236.
 
 | Row | Best figure |
 |---|---|
-| range_high | 1.052 GHz at ss against 1.2 GHz, because the extraction puts 243, 106 and 104 fF of wiring on the stage nodes against the floorplan's 97, 27 and 31 fF |
-| cover_gap | 12.3 % at the top of the range at ss, from the same cause |
-| fine_drift | 0.69 at ff (drift 10.4 % against a fine reach of 7.07 %), 1.53 at tt and 1.97 at ss |
-| lock_time | 200 µs at ss, where the starts on 11.99 and 12.0 and both retries end in cal_fail, 88.99 µs at tt and ff |
-| logic_misses | 6 cases at ss, every one on a channel above the ring's top at ss, 0 at tt and ff |
-| bandwidth, peaking | not printed at ss, because no code reaches N = 12.0 there, 2.41 MHz and 0.84 dB at tt and 2.23 MHz and 1.04 dB at ff |
-| carry_crossing | −9.06, −18.83 and −6.19 ps at tt, ss and ff against ±1.37 ps |
-| model_fine_step | +3.12, −5.25 and +8.09 % at tt, ss and ff against ±2 % |
+| range_high | 0.959 GHz at ss against 1.2 GHz, on the extraction at ss's high capacitance, which puts 352, 155 and 152 fF of wiring on the stage nodes |
+| cover_gap | 21.4 % at the top of the range at ss, from the same cause |
+| fine_drift | 0.71 at ff (drift 10.3 % against a fine reach of 7.3 %), 1.53 at tt and 1.96 at ss |
+| lock_time | 200 µs at ss, where every start above about 0.96 GHz ends in cal_fail, 88.99 µs at tt and ff |
+| logic_misses | 28 of 32 cases at ss, every one on a channel above the ring's top at ss, 0 at tt and ff |
+| bandwidth, peaking | not printed at ss, because no code reaches N = 12.0 there (2.57 MHz and 0.94 dB over 9.0 to 10.5), 2.41 MHz and 0.84 dB at tt and 2.23 MHz and 1.04 dB at ff |
+| ramp_slips, ramp_lock_losses and their 2 ms stretch rows | not printed at ss, because 10 + 1/128 is out of reach there; the second channel, 9.0, holds with no slip and no loss |
+| carry_crossing | −9.06, −21.39 and −6.19 ps at tt, ss and ff against ±1.37 ps; the worst single crossing at ss moves the ring by −66.2 ps |
+| model_fine_step | +3.12, −7.06 and +8.09 % at tt, ss and ff against ±2 % |
 | jitter_stretch | 23.24 ps against 22 ps (stretch, gates nothing) |
 
-Until range_high and cover_gap are met the IP makes 0.9 to 1.2 GHz at tt and ff, and only up to about 1.05 GHz at ss. The crossings' four misses are listed under "Crossings of the ranges".
+Until range_high and cover_gap are met the IP makes 0.9 to 1.2 GHz at tt and ff, and only up to about 0.96 GHz at ss. The crossings' four misses are listed under "Crossings of the ranges".
 
-The model's temperature ramp and the logic's flow are built, and their rows are met in CI e306c9d. The ramp runs at ss and ff alone, as the specification states it, and its drift curves come from the ring deck held at −40, 27 and 125 °C while every other block of the model stays at the corner's temperature. The flow's setup slack at the slow library is 0.066 ns, a thin margin at 100 MHz. The kit has no standard-cell library at the specification's slow or fast corner, so the flow times the logic with the nearest ones (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95), whose supplies lie outside 1.71 to 1.89 V (Logic flow). Timing at the specification's own corners is therefore not known. The logic's power is the flow's estimate at the typical library.
+tool: `signoff run signoff/ring.toml` extracts the drawn ring once at nominal capacitance and simulates that netlist at every corner, so its row ring_top reads 1.242 GHz at ss and passes. The same deck on the ring extracted at ss's high capacitance reads 1.123 GHz against 1.2 GHz (`khatune.crossings.simulate` of benches/ring_top.sp at ss on build/extracted/ss/ring.spice, commit ca7e236, 52 s of CPU). The ring bench's range_high at ss, on that extraction, is the figure that counts, and it is listed above.
+
+The model's temperature ramp and the logic's flow are built, and their rows are met in CI e306c9d. The ramp runs at ss and ff alone, as the specification states it, and its drift curves come from the ring deck held at −40, 27 and 125 °C while every other block of the model stays at the corner's temperature. The flow's setup slack at the slow library is 0.194 ns (flow bench at commit 40f7632). The kit has no standard-cell library at the specification's slow or fast corner, so the flow times the logic with the nearest ones (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95), whose supplies lie outside 1.71 to 1.89 V (Logic flow). Timing at the specification's own corners is therefore not known. The logic's power is the flow's estimate at the typical library.
 
 The jitter is an estimate, not a periodic noise analysis, because ngspice has none and its devices are silent in a transient. It combines the ring's impulse sensitivity from charge kicks in one transient of the extracted ring, each device's noise from `.noise` at 16 points of the ring's cycle, the other blocks' noise from `.noise` at their lock points and the modulators' quantisation, all shaped by the model's linear loop, at tt only. It leaves out the divider's and output buffer's own noise, the supply, the time steps of the carry crossings and dither toggles and the tones of the pump's mismatch. No phase noise or jitter figure exists at ss or ff. The packaged command's jitter at any channel and corner uses the device noise of the typical corner's estimate (band 0 mid 44), so at ss and ff only its loop and modulator terms belong to that corner.
 
