@@ -562,6 +562,10 @@ The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, 
 - Each ngspice run of the kit's models holds about 350 to 450 MB. With the ring bench at six runs a corner beside the model's nine decks a corner, and a whole-loop run of 4.5 GB on the same machine, the machine ran out of its 23 GB during a CI run and the kernel stopped the whole-loop runs. The ring bench now keeps only v(osc) in memory and takes four runs a corner in CI.
 - Raising the ring bench's sweep step from 20 to 40 ps moved the frequency at band 0 by up to 1 % and a mid step by up to 22 %, and device bypass moved it by 0.27 %, so both were dropped. Static code lines driven through 1 kΩ in place of kit buffers saved only 15 % of a sweep's time and were dropped as well.
 
+### Model bench past its time-out
+
+In the clean-clone `.ci/run` of commit ca7e236 the model bench at tt and at ff ran past its 60-minute time-out and printed nothing, so every model row at those corners failed there. Its rounds took 425, 1467, 1173 and 478 s of wall time at tt with the load near 14 on eight cores, and the run at ss, which has no jitter estimate, ended at 3160 s. On that machine one ngspice run of the ring_top deck took 52 s of CPU with the machine nearly idle, against 17 s recorded for the same deck earlier, and the model, loop and ring benches had each gained a control deck of about 270 to 310 s of CPU. The time-out is now 90 minutes. That does not bring the whole run within its 120 minutes on such a machine, because the fault pump_mirror_short reruns the model bench at tt once every other bench has ended. A cheaper model bench, or a model row that a shorter bench can move, is still needed.
+
 ### Loop bench time
 
 The loop bench took about 25 CPU-minutes a corner in the clean-clone CI run, and 724 s of CPU at tt on a loaded eight-core machine (commit e2cf324, schematic), of which the settling run took 404 s and the code search 120 s. The settling run held its step at 20 ps for the whole 5 µs, although it has no node faster than the 100 MHz reference. A longer step alone failed. The behavioural divider's edge was a tanh of the phase integrator, which ngspice evaluates only at its time points, so with a 200 ps maximum step each divider edge fell on whichever point came after the phase crossing, and the per-cycle phase error of the first microsecond moved by up to 470 ps. A 1 pF capacitor on the edge's node did not make the truncation-error control shorten the step there. The detector's and the buffers' node charges lie below the default chgtol as well, and with chgtol at 1e-16 the error still came to 46 ps rms.
