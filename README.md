@@ -133,7 +133,7 @@ The second passes the tests (the measurement functions, the raw-file reader, the
 
     make test
 
-`.ci/run` installs what it uses, runs `make test` and then `signoff run signoff/khatune.toml` whole, and fails on SIGNOFF FAIL or ERROR. It prints the wall time of each, the CPU time of the sign-off's whole process tree, the wall and CPU time of every bench run and their total, and `signoff/pending`. A bench run's wall time spans the files of its run folder, and its CPU time is sampled from `/proc` every half second over every process that works in that folder (its ngspice, Icarus and Python children included), so a process that lives less than that is missed. The ring and model benches start several ngspice runs of their own and take a quarter of the machine's cores each (`KHATUNE_RING_JOBS`, `KHATUNE_MODEL_JOBS`).
+`.ci/run` installs what it uses, runs `make test` and then `signoff run signoff/khatune.toml` whole, and fails on SIGNOFF FAIL or ERROR. It prints the wall time of each, the CPU time of the sign-off's whole process tree, the wall and CPU time of every bench run and their total, and `signoff/pending`. A bench run's wall time spans the files of its run folder, and its CPU time is sampled from `/proc` every half second over every process that works in that folder (its ngspice, Icarus and Python children included), so a process that lives less than that is missed. The ring and model benches start several ngspice runs of their own and take a quarter and a half of the machine's cores each (`KHATUNE_RING_JOBS`, `KHATUNE_MODEL_JOBS`).
 
 Other targets: `make loop-full CORNER=tt` runs the whole loop on transistors (about 40 minutes of one core), `make ring`, `make model` and `make logic` run those benches outside sign-off, `make ring-check CORNER=tt` compares the ring bench with its full characterisation (`doc/ring_bench.md`), `make model-params CORNER=tt` refits a corner's committed parameters (the logic bench uses the typical ones; `MODEL_REUSE=1 MODEL_FOLDER=...` fits again from a model bench's folder), and `make bench-NAME CORNER=tt` runs a block's sizing deck. `make flow` runs the logic's OpenROAD flow into build/flow, `make crossings` runs the blocks at the crossings of the ranges and writes doc/crossings.md, `make ramp-plot MODEL_RUN=...` draws the temperature ramp from a model bench's folder at ff, and `make noise-sources NOISE_RUN=...` stores the typical jitter estimate's noise sources for the packaged model.
 

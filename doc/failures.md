@@ -564,7 +564,7 @@ The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, 
 
 ### Model bench past its time-out
 
-In the clean-clone `.ci/run` of commit ca7e236 the model bench at tt and at ff ran past its 60-minute time-out and printed nothing, so every model row at those corners failed there. Its rounds took 425, 1467, 1173 and 478 s of wall time at tt with the load near 14 on eight cores, and the run at ss, which has no jitter estimate, ended at 3160 s. On that machine one ngspice run of the ring_top deck took 52 s of CPU with the machine nearly idle, against 17 s recorded for the same deck earlier, and the model, loop and ring benches had each gained a control deck of about 270 to 310 s of CPU. The time-out is now 90 minutes. That does not bring the whole run within its 120 minutes on such a machine, because the fault pump_mirror_short reruns the model bench at tt once every other bench has ended. A cheaper model bench, or a model row that a shorter bench can move, is still needed.
+In the clean-clone `.ci/run` of commit ca7e236 the model bench at tt and at ff ran past its 60-minute time-out and printed nothing, so every model row at those corners failed there. Its rounds took 425, 1467, 1173 and 478 s of wall time at tt with the load near 14 on eight cores, and the run at ss, which has no jitter estimate, ended at 3160 s. On that machine one ngspice run of the ring_top deck took 52 s of CPU with the machine nearly idle, against 17 s recorded for the same deck earlier, and the model, loop and ring benches had each gained a control deck of about 270 to 310 s of CPU. The time-out is now 90 minutes, and `.ci/run` gives the model bench half the cores in place of a quarter, so that its four holds decks run at once, which has not been tried in a whole run. That does not bring the whole run within its 120 minutes on such a machine, because the fault pump_mirror_short reruns the model bench at tt once every other bench has ended. A cheaper model bench, or a model row that a shorter bench can move, is still needed.
 
 ### Loop bench time
 
