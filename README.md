@@ -21,7 +21,7 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 The ring is drawn (`layout/ring.py`, doc/floorplan.md) and every bench that uses it simulates its extraction at the corner's capacitance, with identical devices on identical nets merged (`make ring-layout`): the nominal extraction at tt, Magic's high-capacitance style at ss and its low style at ff. The other blocks are simulated as schematics, and the model is fitted to those runs at each corner. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low.
 
-Each cell gives the figure on the extracted ring first and, where one is known, on the schematic second. The extracted figures of the ring, loop and logic benches, and those of the model at ss, come from the whole `.ci/run` on a clean clone of commit ca7e236 with an empty HOME ("CI ca7e236", 2026-12-23), the first run in which each corner simulates its own extraction. That run did not pass: the model bench at tt and at ff ran past its 60-minute time-out beside the other benches, so it printed nothing there, and its time-out is now 90 minutes. The model's figures at tt and ff therefore still come from the whole `.ci/run` of commit e306c9d ("CI e306c9d", 2026-12-22), whose tt netlist is the same nominal extraction and whose ff netlist was the nominal one, before the control pole, the registered lines and the restart cases. The schematic figures come from the whole `.ci/run` on a clean clone of commit 31fa483 ("CI 31fa483"), whose ring carried the floorplan's wire estimates and the bias mirror at a quarter of its present size, and whose divider still had ratioed keepers. The mirror's change alone moved the ring's range, gain and drift at tt by less than 3 % (doc/failures.md, "Mirror widened by units"). The divider's first cell, which the ring bench's figures depend on most, is the same in both.
+Each cell gives the figure on the extracted ring first and, where one is known, on the schematic second. The extracted figures of the ring, loop and logic benches, and those of the model at ss, come from the whole `.ci/run` on a clean clone of commit ca7e236 with an empty HOME ("CI ca7e236", 2026-12-23), the first run in which each corner simulates its own extraction. That run did not pass: the model bench at tt and at ff ran past its 60-minute time-out beside the other benches, so it printed nothing there, and its time-out is now 90 minutes. The model's figures at tt and ff come from `signoff sim signoff/khatune.toml model` at commit d128b68, one corner each, the two side by side with four decks at once (about 1500 s of wall time and 3200 to 3400 s of CPU each), on the same corner extractions. The schematic figures come from the whole `.ci/run` on a clean clone of commit 31fa483 ("CI 31fa483"), whose ring carried the floorplan's wire estimates and the bias mirror at a quarter of its present size, and whose divider still had ratioed keepers. The mirror's change alone moved the ring's range, gain and drift at tt by less than 3 % (doc/failures.md, "Mirror widened by units"). The divider's first cell, which the ring bench's figures depend on most, is the same in both.
 
 | Figure | tt | ss | ff | Limit | Run, kind |
 |---|---|---|---|---|---|
@@ -44,17 +44,17 @@ Each cell gives the figure on the extracted ring first and, where one is known, 
 | Control path time constant, vctrl step, ring bench | 7.65 ns | 11.33 ns | 5.88 ns | 3 ns (plan) | CI ca7e236, extracted |
 | Supply sensitivity, fastest code and code nearest 1.0 GHz, ring current and vctrl held | 87.5, 77.8 %/V | 91.2, 91.2 %/V (no code reaches 1.0 GHz) | 78.9, 60.8 %/V | | CI ca7e236, extracted |
 | Acquisition ratio, worst band in use (half the largest mid step + one count + 0.1 %, over vctrl's reach) | 0.726 | 0.777 | 0.547 | ≤ 0.7 (plan) | CI ca7e236, extracted |
-| Time step of a 127/128 carry crossing, mean over the ring's cycle, worst band in use | −9.06 / −13.56 ps (unmet) | −21.39 (worst phase −66.2) / −19.27 ps (unmet) | −6.19 / −6.35 ps (unmet) | ±1.37 ps (carry_crossing) | CI e306c9d at tt and ff, CI ca7e236 at ss, CI 31fa483 |
-| Time step of one dither cell toggled at the reference rate, worst band in use | −0.409 / −0.333 ps | −0.319 / −0.398 ps | −0.227 / −0.319 ps |  | CI e306c9d at tt and ff, CI ca7e236 at ss, CI 31fa483 |
-| Model fine step against holds at codes the fit did not use | +3.12 / +3.48 % (unmet) | −7.06 (unmet) / −0.89 % | +8.09 / +2.99 % (unmet) | ±2 % | CI e306c9d at tt and ff, CI ca7e236 at ss, CI 31fa483 |
-| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | CI e306c9d at tt and ff, CI ca7e236 at ss, model |
-| Largest spur over the plan's channels, 2 % pump mismatch added | −38.06 / −40.7 dBc | not reached | −42.18 / −42.1 dBc | ≤ −35 dBc at tt | CI e306c9d, CI 31fa483, model |
-| Closed-loop bandwidth and peaking, worst channel | 2.41 MHz, 0.84 dB / 2.78 MHz, 0.84 dB | no code reaches N = 12.0 (unmet), 2.57 MHz and 0.94 dB over 9.0 to 10.5 / 2.58 MHz, 0.95 dB | 2.23 MHz, 1.04 dB / 2.65 MHz, 0.96 dB | 1.2 to 5 MHz, ≤ 3 dB | CI e306c9d at tt and ff, CI ca7e236 at ss, CI 31fa483, model |
-| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 / 89.0 µs | 200 µs, cal_fail above 0.96 GHz (unmet) / 89.0 µs | 89.0 / 89.0 µs | ≤ 100 µs | CI e306c9d at tt and ff, CI ca7e236 at ss, CI 31fa483, model with the RTL |
-| Logic cases that miss around the corner's fit | 0 / 0 of 18 | 28 of 32 (unmet) / 0 of 18 | 0 / 0 of 18 | 0 (logic_misses) | CI e306c9d at tt and ff, CI ca7e236 at ss, CI 31fa483, model with the RTL |
-| Cycle slips and losses of lock, −40 to 125 °C and back, 5 ms each way, both ramp channels |  | not printed, 10 + 1/128 out of reach (unmet); 0, 0 on 9.0 | 0, 0 | 0, 0 (ramp_slips, ramp_lock_losses) | CI ca7e236 at ss, CI e306c9d at ff, model |
-| The same ramp in 2 ms each way |  | not printed (unmet); 0, 0 on 9.0 | 0, 0 | 0, 0 (stretch) | CI ca7e236 at ss, CI e306c9d at ff, model |
-| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 23.24 ps |  |  | ≤ 30 ps, stretch 22 ps (stretch unmet) | model bench at tt at commit f8db0c8 (`signoff sim`), model estimate; CI e306c9d gave the same |
+| Time step of a 127/128 carry crossing, mean over the ring's cycle, worst band in use | −9.06 (worst phase −25.1) / −13.56 ps (unmet) | −21.39 (worst phase −66.2) / −19.27 ps (unmet) | −6.82 (worst phase −15.6) / −6.35 ps (unmet) | ±1.37 ps (carry_crossing) | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483 |
+| Time step of one dither cell toggled at the reference rate, worst band in use | −0.409 / −0.333 ps | −0.319 / −0.398 ps | −0.157 / −0.319 ps |  | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483 |
+| Model fine step against holds at codes the fit did not use | +3.12 / +3.48 % (unmet) | −7.06 (unmet) / −0.89 % | +10.02 / +2.99 % (unmet) | ±2 % | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483 |
+| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, model |
+| Largest spur over the plan's channels, 2 % pump mismatch added | −37.44 / −40.7 dBc | not reached | −41.53 / −42.1 dBc | ≤ −35 dBc at tt | model bench at tt and ff at commit d128b68, CI 31fa483, model |
+| Closed-loop bandwidth and peaking, worst channel | 2.62 MHz, 0.95 dB / 2.78 MHz, 0.84 dB | no code reaches N = 12.0 (unmet), 2.57 MHz and 0.94 dB over 9.0 to 10.5 / 2.58 MHz, 0.95 dB | 2.64 MHz, 1.06 dB / 2.65 MHz, 0.96 dB | 1.2 to 5 MHz, ≤ 3 dB | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483, model with the control pole |
+| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 / 89.0 µs | 200 µs, cal_fail above 0.96 GHz (unmet) / 89.0 µs | 89.0 / 89.0 µs | ≤ 100 µs | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483, model with the RTL |
+| Logic cases that miss around the corner's fit | 0 of 32 / 0 of 18 | 28 of 32 (unmet) / 0 of 18 | 0 of 32 / 0 of 18 | 0 (logic_misses) | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483, model with the RTL |
+| Cycle slips and losses of lock, −40 to 125 °C and back, 5 ms each way, both ramp channels |  | not printed, 10 + 1/128 out of reach (unmet); 0, 0 on 9.0 | 0, 0 | 0, 0 (ramp_slips, ramp_lock_losses) | CI ca7e236 at ss, model bench at ff at commit d128b68, model |
+| The same ramp in 2 ms each way |  | not printed (unmet); 0, 0 on 9.0 | 0, 0 | 0, 0 (stretch) | CI ca7e236 at ss, model bench at ff at commit d128b68, model |
+| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 23.85 ps |  |  | ≤ 30 ps, stretch 22 ps (stretch unmet) | model bench at tt at commit d128b68, model estimate with the control pole |
 | Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI e306c9d, schematic |
 | Spread of the static offset, 30 mismatch samples | 16.6 ps sigma | | | ≤ 50 ps | CI e306c9d, schematic |
 | Static phase error with mismatch, worst corner plus 3 sigma | 85.4 ps | | | ≤ 150 ps (goal) | CI e306c9d |
@@ -116,6 +116,8 @@ The jitter is a model estimate, not a periodic noise analysis. The ring's impuls
 | reference buffer | 0.36 ps | < 0.1 % |
 | filter | 0.11 ps | < 0.1 % |
 | all sources, root sum | 23.24 ps | |
+
+With the ring's control pole in the loop, which also carries the filter's and the bias block's noise on vctrl, the model bench at tt at commit d128b68 gives 23.85 ps in all, the ring 18.29 ps (18.23 ps of it from the shared bias path), the bias block 11.57 ps and the divider MASH 9.79 ps.
 
 The share is each source's part of the variance. Of the ring's 17.71 ps, its shared bias path (87 devices of the extraction) gives 17.65 ps, and the devices of stages 1, 2 and 3 (239, 69 and 67) give 0.74, 0.96 and 0.64 ps, since their flicker changes sign over the cycle and mostly cancels. The shared part is flicker noise of the nmos diode that sets nbias (13.5 ps) and of its mirror to pbias (10.4 ps), which move all three stages together. Read with every extracted device taken as shared, as before the mapping by nets, the same run gives the 17.70 and 23.24 ps of CI e306c9d, so that figure stands within 0.01 ps. With two units each they gave the ring 30.1 ps and the estimate 33.65 ps (schematic, doc/failures.md, "Flicker of the ring's bias mirror"), and with eight units at the same current density the estimate meets its row but not the stretch row's 22 ps.
 

@@ -11,7 +11,7 @@ The IP has these features:
 - output gated off until lock and on every restart, switched in the ring's low phase
 - APB3 registers on the reference clock
 - 9.45 mW from the supply in lock at 1.0 GHz at tt without the logic's cells (transistor run, extracted ring, CI ca7e236), and 12.74 mW with the routed logic's 3.29 mW with its clock gates shut (flow bench at commit 40f7632)
-- integrated jitter of 23.24 ps rms from 10 kHz to 50 MHz at 1.0008 GHz at tt (model estimate, CI e306c9d, extracted ring)
+- integrated jitter of 23.85 ps rms from 10 kHz to 50 MHz at 1.0008 GHz at tt (model estimate with the ring's control pole, model bench at tt at commit d128b68, extracted ring)
 
 The IP is delivered as two parts, which the chip's top level connects. The analog core `khatune_core` (`circuits/core.spice`) holds the ring, the divider, the phase detector, the charge pump, the filter, the window comparator, the bias block and the output buffer. The control logic `khatune_logic` (`rtl/`) is synthesisable SystemVerilog on the reference clock. Only the ring is drawn, and every other block of the core is a schematic. The logic is placed and routed by the kit's OpenROAD flow.
 
@@ -223,20 +223,20 @@ The table holds all rows of the specification and the project's additional rows.
 | cover_gap, widest part of 0.9 to 1.2 GHz that no code reaches | 0 % | 0 % | 21.4 % (ss) | 0 % | unmet at ss | extracted at each corner's capacitance | CI ca7e236 |
 | retry_gap, widest span between band centres not reached by both bands | 0 % | 0 % | 0 % | 0 % | met | extracted at each corner's capacitance | CI ca7e236 |
 | ring_top, drawn ring alone at its fastest code, vmid + 0.45 V, 20 µA bias | 1.242 GHz (ss, nominal extraction); 1.123 GHz on the ss extraction | 1.535 GHz | 1.957 GHz (ff) | ≥ 1.2 GHz | met by signoff/ring.toml on the nominal extraction, unmet on the ss extraction (tool: note under What is not verified) | extracted | CI e306c9d; ring_top at ss on the ss extraction at commit ca7e236 |
-| carry_crossing, time step of a 127/128 carry crossing, worst band in use | −21.39 ps (ss) | −9.06 ps | −6.19 ps (ff) | ±1.37 ps | unmet at every corner | model on the extracted ring | CI e306c9d at tt and ff, CI ca7e236 at ss |
-| model_fine_step, model fine step against holds the fit did not use | −7.06 % (ss) | +3.12 % | +8.09 % (ff) | ±2 % | unmet at every corner | model against extracted | CI e306c9d at tt and ff, CI ca7e236 at ss |
+| carry_crossing, time step of a 127/128 carry crossing, worst band in use | −21.39 ps (ss) | −9.06 ps | −6.82 ps (ff) | ±1.37 ps | unmet at every corner | model on the extracted ring | model bench at tt and ff at commit d128b68, CI ca7e236 at ss |
+| model_fine_step, model fine step against holds the fit did not use | −7.06 % (ss) | +3.12 % | +10.02 % (ff) | ±2 % | unmet at every corner | model against extracted | model bench at tt and ff at commit d128b68, CI ca7e236 at ss |
 | fine_sideband, one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | met | model | CI e306c9d |
-| lock_time, cold start to lock flag, worst start | 88.99 µs (tt, ff) | 88.99 µs | 200 µs (ss) | ≤ 100 µs | unmet at ss | model with the RTL | CI e306c9d at tt and ff, CI ca7e236 at ss |
-| logic_misses, logic bench cases that miss around the corner's fit | 0 | 0 | 28 of 32 (ss) | 0 | unmet at ss | model with the RTL | CI e306c9d at tt and ff (18 cases), CI ca7e236 at ss |
+| lock_time, cold start to lock flag, worst start | 88.99 µs (tt, ff) | 88.99 µs | 200 µs (ss) | ≤ 100 µs | unmet at ss | model with the RTL | model bench at tt and ff at commit d128b68, CI ca7e236 at ss |
+| logic_misses, logic bench cases that miss around the corner's fit | 0 | 0 | 28 of 32 (ss) | 0 | unmet at ss | model with the RTL | model bench at tt and ff at commit d128b68, CI ca7e236 at ss |
 | ramp_slips, cycle slips from −40 to 125 °C and back, 5 ms each way, ss and ff | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
 | ramp_lock_losses, losses of lock in the same ramp, ss and ff | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
 | ramp_fast_slips, the same ramp in 2 ms each way, ss and ff (stretch) | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
 | ramp_fast_lock_losses, the same ramp in 2 ms each way, ss and ff (stretch) | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
-| jitter, integrated from 10 kHz to 50 MHz at 10 + 1/128, tt | | 23.24 ps | | ≤ 30 ps | met | model estimate | CI e306c9d |
-| jitter_stretch, the same figure (stretch) | | 23.24 ps | | ≤ 22 ps | unmet, gates nothing | model estimate | CI e306c9d |
-| spur, largest spur over the channels with 2 % pump mismatch, tt | | −38.06 dBc | | ≤ −35 dBc | met | model | CI e306c9d |
-| bandwidth, closed-loop −3 dB bandwidth, worst channel | 2.23 MHz (ff) | 2.41 MHz | 2.41 MHz (tt) | 1.2 to 5 MHz | unmet at ss, not printed because no code reaches N = 12.0 | model | CI e306c9d |
-| peaking, closed-loop peaking, worst channel | 0.84 dB (tt) | 0.84 dB | 1.04 dB (ff) | ≤ 3 dB | unmet at ss, not printed because no code reaches N = 12.0 | model | CI e306c9d |
+| jitter, integrated from 10 kHz to 50 MHz at 10 + 1/128, tt | | 23.85 ps | | ≤ 30 ps | met | model estimate with the control pole | model bench at tt at commit d128b68 |
+| jitter_stretch, the same figure (stretch) | | 23.85 ps | | ≤ 22 ps | unmet, gates nothing | model estimate | model bench at tt at commit d128b68 |
+| spur, largest spur over the channels with 2 % pump mismatch, tt | | −37.44 dBc | | ≤ −35 dBc | met | model | model bench at tt at commit d128b68 |
+| bandwidth, closed-loop −3 dB bandwidth, worst channel | 2.62 MHz (tt) | 2.62 MHz | 2.64 MHz (ff) | 1.2 to 5 MHz | unmet at ss, not printed because no code reaches N = 12.0 | model with the control pole | model bench at tt and ff at commit d128b68, CI ca7e236 at ss |
+| peaking, closed-loop peaking, worst channel | 0.95 dB (tt) | 0.95 dB | 1.06 dB (ff) | ≤ 3 dB | unmet at ss, not printed because no code reaches N = 12.0 | model with the control pole | model bench at tt and ff at commit d128b68, CI ca7e236 at ss |
 | lock_typical, loop locks at N = 10 + 1/128, tt | | 1 | | 1 | met | extracted, two-run form | CI e306c9d |
 | lock_corners, the same at every corner | 1 | 1 | 1 | 1 | met | extracted at each corner's capacitance, two-run form | CI ca7e236 |
 | static_phase_error, mean over the last two fraction patterns | −35.7 ps (ss) | −16.2 ps | −7.6 ps (ff) | ±150 ps | met | settling run, ring fitted to the extraction with its control pole | CI ca7e236 |
@@ -350,7 +350,7 @@ With `--ratio 10.0078125 --ramp 0.005` at tt it locked at −40 °C on band 1 mi
 
 ## What is not verified
 
-These rows of the specification are unmet on the drawn ring, each with its best figure. The ring, loop and logic figures and the model's at ss come from the whole `.ci/run` of commit ca7e236 ("CI ca7e236"), in which every corner simulates the ring extracted at its own capacitance; the model's at tt and ff come from CI e306c9d, because the model bench at tt and ff ran past its time-out in CI ca7e236.
+These rows of the specification are unmet on the drawn ring, each with its best figure. The ring, loop and logic figures and the model's at ss come from the whole `.ci/run` of commit ca7e236 ("CI ca7e236"), in which every corner simulates the ring extracted at its own capacitance; the model's at tt and ff come from `signoff sim signoff/khatune.toml model` at commit d128b68, because the model bench at tt and ff ran past its time-out in CI ca7e236.
 
 | Row | Best figure |
 |---|---|
@@ -359,11 +359,11 @@ These rows of the specification are unmet on the drawn ring, each with its best 
 | fine_drift | 0.71 at ff (drift 10.3 % against a fine reach of 7.3 %), 1.53 at tt and 1.96 at ss |
 | lock_time | 200 µs at ss, where every start above about 0.96 GHz ends in cal_fail, 88.99 µs at tt and ff |
 | logic_misses | 28 of 32 cases at ss, every one on a channel above the ring's top at ss, 0 at tt and ff |
-| bandwidth, peaking | not printed at ss, because no code reaches N = 12.0 there (2.57 MHz and 0.94 dB over 9.0 to 10.5), 2.41 MHz and 0.84 dB at tt and 2.23 MHz and 1.04 dB at ff |
+| bandwidth, peaking | not printed at ss, because no code reaches N = 12.0 there (2.57 MHz and 0.94 dB over 9.0 to 10.5), 2.62 MHz and 0.95 dB at tt and 2.64 MHz and 1.06 dB at ff |
 | ramp_slips, ramp_lock_losses and their 2 ms stretch rows | not printed at ss, because 10 + 1/128 is out of reach there; the second channel, 9.0, holds with no slip and no loss |
-| carry_crossing | −9.06, −21.39 and −6.19 ps at tt, ss and ff against ±1.37 ps; the worst single crossing at ss moves the ring by −66.2 ps |
-| model_fine_step | +3.12, −7.06 and +8.09 % at tt, ss and ff against ±2 % |
-| jitter_stretch | 23.24 ps against 22 ps (stretch, gates nothing) |
+| carry_crossing | −9.06, −21.39 and −6.82 ps at tt, ss and ff against ±1.37 ps; the worst single crossing moves the ring by −25.1, −66.2 and −15.6 ps |
+| model_fine_step | +3.12, −7.06 and +10.02 % at tt, ss and ff against ±2 % |
+| jitter_stretch | 23.85 ps against 22 ps (stretch, gates nothing) |
 
 Until range_high and cover_gap are met the IP makes 0.9 to 1.2 GHz at tt and ff, and only up to about 0.96 GHz at ss. The crossings' four misses are listed under "Crossings of the ranges".
 
