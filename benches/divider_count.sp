@@ -1,4 +1,6 @@
-divider counting: every modulus, then a modulus that changes every count
+divider counting: every modulus, then a modulus that changes every count, at 1 and 1.75 GHz
+* 1 GHz is the middle of the output range, where the loop runs it; 1.75 GHz lies above the ring's top at every
+* corner but ff's fastest codes. The highest clock that still counts is divider_fmax's, so this deck stops at two runs.
 .include $ROOT/circuits/divider.spice
 .param tclk=1n
 
@@ -100,7 +102,7 @@ compose nseq values 8 8 8 9 9 9 10 10 10 11 11 11 12 12 12 13 13 13 14 14 14 15 
 let ncount = length(nseq)
 let total = 0
 let fi = 0
-foreach tc 1.5385n 1n 0.5714n 0.4348n
+foreach tc 1n 0.5714n
   alterparam tclk = $tc
   reset
   let tcv = $tc
@@ -148,7 +150,7 @@ foreach tc 1.5385n 1n 0.5714n 0.4348n
   let total = total + fails
 
   if fi = 0
-    echo fail_650mhz = $&fails
+    echo fail_1000mhz = $&fails
     * reset release to first div edge, counted in clk rising edges
     meas tran trst when v(rst)=$&vh fall=1
     meas tran tclk1 when v(clk)=$&vh rise=1 td=$&trst
@@ -156,19 +158,13 @@ foreach tc 1.5385n 1n 0.5714n 0.4348n
     let delay_ps = (tfirst - tclk1 - (latency - 1)*tcv)/1p
     echo reset_latency_cycles = $&latency
     echo clk_to_div_ps = $&delay_ps
-  end
-  if fi = 1
-    echo fail_1000mhz = $&fails
     * power over three counts of 10
     meas tran idd avg i(vdiv) from=$&tpow0 to=$&tpow1
     let power_uw = -idd*v(vdd)[0]/1u
     echo power_1ghz_uw = $&power_uw
   end
-  if fi = 2
+  if fi = 1
     echo fail_1750mhz = $&fails
-  end
-  if fi = 3
-    echo fail_2300mhz = $&fails
   end
   let fi = fi + 1
 end

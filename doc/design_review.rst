@@ -87,7 +87,7 @@ Findings after the first loop
      - The ten-cycle transistor run restarted the divider's modulator from reset. At 10 + 1/128 its first overflow comes at cycle 16, so all ten cycles ask for a modulus of 10 and a late or stuck p passes. A correct loop given a small positive offset also ends with net dn charge, because the fraction alone moves each divider edge 7.8 ps earlier.
      - high
      - The transistor run starts from a state of the settling run's modulators at which the ten cycles ask for two moduli at least, prints the sequence, and judges the correction by the difference between runs with offsets of +150 ps and −150 ps from the same state.
-     - Exists: the loop bench's transistor run, which loads both modulators with the settling run's state, prints the moduli of its ten cycles, counts the ring edges of every divider period against p, and compares the filter charge of the +150 and -150 ps runs. The planted fault divider_p1_keeper_strong (the p1 latch's keeper at minimum length, so p1 never reaches the divider) fails that run at tt: its counts came to 8 and 9 where 10 and 11 were asked for, and lock_typical read 0 (`signoff sim signoff/khatune.toml loop --corner tt` on a patched copy of commit 1f17673, schematic).
+     - Exists: the loop bench's transistor run, which loads both modulators with the settling run's state, prints the moduli of its ten cycles, counts the ring edges of every divider period against p, and compares the filter charge of the +150 and -150 ps runs. The planted fault divider_p1_keeper_strong (the p1 latch's keeper at minimum length, so p1 never reaches the divider) fails that run at tt: its counts came to 8 and 9 where 10 and 11 were asked for, and lock_typical read 0 (`signoff sim signoff/khatune.toml loop --corner tt` on a patched copy of commit 1f17673, schematic). The fault is now aimed at the divider bench, the shortest that catches it: its divider_counts row read 37 wrong counts of 48 at 1.75 GHz at tt (`signoff sim signoff/khatune.toml divider --corner tt` on a patched copy of commit 7ce1eae, schematic), in 2.5 CPU-minutes against about 30 for the loop bench.
    * - 13
      - A retry after a failed acquire started after the whole first attempt and repeated the mid search, settle and lock detection, so lock came at 113 µs or later.
      - medium

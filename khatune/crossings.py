@@ -80,7 +80,7 @@ BLOCKS = [
           source="extracted at the crossing's capacitance", ring=True),
     Block("divider", "divider_fmax.sp",
           "It gives the highest clock at which the divider counts every modulus, judged against the drawn ring's top "
-          "at the same crossing. divider_count stops at 2.3 GHz and takes longer.",
+          "at the same crossing. divider_count counts at 1 and 1.75 GHz only.",
           [Check("fmax_ghz", "plan: divides the ring's fastest code (ring_top at this crossing)", low=ring_top,
                  unit="GHz")]),
     Block("pfd", "pfd_wide.sp",

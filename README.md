@@ -95,9 +95,9 @@ Each fault is a patch that signoff applies to a copy of the project, whose first
 | Fault | Slip | Caught by |
 |---|---|---|
 | pump_sink_unit_short | the pump's sink mirror one unit short | pump_match, pump bench |
-| pump_mirror_short | a pump mirror narrowed, so up and dn differ by several percent | spur, through the model's fit at tt |
+| pump_mirror_short | a pump mirror narrowed, so up and dn differ by several percent | pump_match_mid, pump bench: 5.04 % at tt against 1 % (`signoff sim signoff/khatune.toml pump --corner tt --samples 0` on a patched copy of commit 7ce1eae, schematic); it was aimed at the spur row through the model's fit, which reran the whole model bench at tt |
 | gate_open_on_restart | the output gate left open during a restart | logic_failures, logic bench |
-| divider_p1_keeper_strong | the divider's p1 latch nmos keeper wired past its clock switch, so it fights the pass and p1 never reaches the divider | lock_typical, the loop bench's ten transistor cycles at tt |
+| divider_p1_keeper_strong | the divider's p1 latch nmos keeper wired past its clock switch, so it fights the pass and p1 never reaches the divider | divider_counts, divider bench: 37 of 48 counts wrong at 1.75 GHz at tt (`signoff sim signoff/khatune.toml divider --corner tt` on a patched copy of commit 7ce1eae, schematic); it was aimed at lock_typical, which reran the loop bench at tt |
 | ring_dither_cell_off_line | a missing via that cuts dither cell 0 off its code line in `layout/ring.py` | lvs of `signoff/ring.toml` |
 
 In CI e306c9d the sign-off caught all four of its faults, and `signoff run signoff/ring.toml` caught the layout fault by lvs.
@@ -149,7 +149,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. `circuits/core.s
 |---|---|---|---|
 | bias | vdd vss en → icp_ref iring icomp vmid vwin_lo vwin_hi | | bias_grid, bias_startup |
 | ring | vdd vss vctrl iring mim[1:0] mid[5:0] fine[7:0] dith[2:0] → osc | ring, model | ring_reach, ring_bias_reach, ring_bias_drift, ring_settle, ring_current_sweep |
-| divider | vdd vss clk p[2:0] rst → div | | divider_count, divider_fmax |
+| divider | vdd vss clk p[2:0] rst → div | divider (the deck divider_count) | divider_fmax |
 | pfd | vdd vss ref div rst → up upb dn dnb wide | pfd_wide | pfd_gain |
 | cp | vdd vss up upb dn dnb icp_ref en → out | pump | cp_match, cp_lock |
 | lpf | vss in hold vmid → vctrl vc1 | | lpf_ac, lpf_hold |

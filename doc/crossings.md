@@ -37,7 +37,7 @@ CPU time a run, in the order of the columns: 28, 23, 27, 21 s.
 
 ## divider
 
-Deck benches/divider_fmax.sp, schematic. It gives the highest clock at which the divider counts every modulus, judged against the drawn ring's top at the same crossing. divider_count stops at 2.3 GHz and takes longer.
+Deck benches/divider_fmax.sp, schematic. It gives the highest clock at which the divider counts every modulus, judged against the drawn ring's top at the same crossing. divider_count counts at 1 and 1.75 GHz only.
 
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|

@@ -246,6 +246,7 @@ The table holds all rows of the specification and the project's additional rows.
 | static_phase_error_with_mismatch (goal), worst static phase error plus 3 sigma | | 85.4 ps | | ≤ 150 ps | met | settling run and schematic | CI e306c9d |
 | pump_match, worst up against dn current at vmid − 0.45 V, vmid and vmid + 0.45 V | +1.95 % (tt) | +1.95 % | +2.13 % (ss) | ±3 % | met | schematic | CI e306c9d |
 | pump_match_mid, up against dn current at vmid | −0.23 % (ff) | +0.19 % | +0.50 % (ss) | ±1 % | met | schematic | CI e306c9d |
+| divider_counts, counts that differ from their modulus, 48 counts of 8 to 15 clocked at 1.75 GHz | 0 | 0 | 0 | 0 | met | schematic | signoff sim signoff/khatune.toml divider at commit 7ce1eae with the deck cut to 1 and 1.75 GHz |
 | wide_flag, wide set by a 4, 5, 7 or 9 ns error and held to the next reference rising edge | 1 | 1 | 1 | 1 | met | schematic | CI e306c9d |
 | logic_failures, failed checks of the logic bench, tt | | 0 | | 0 | met | model with the RTL, committed typical fit | CI ca7e236 |
 | logic_cases, cases run by the logic bench, tt | | 32 | | ≥ 10 | met | model with the RTL, committed typical fit | CI ca7e236 |
