@@ -21,7 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from khatune import measure, raw, ringmeasure, spice, wiring  # noqa: E402
-from khatune.model import decks  # noqa: E402
 
 BANDS = 4
 MIDS = 64
@@ -759,8 +758,7 @@ def main():
     try:
         run = setup(arguments)
         values = bench(run)
-    except (BenchError, spice.SimulationError, measure.MeasureError, raw.RawError, decks.DeckError,
-            wiring.WiringError) as error:
+    except (BenchError, spice.SimulationError, measure.MeasureError, raw.RawError, wiring.WiringError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     values["bench_cpu_s"] = cpu_seconds()
@@ -797,14 +795,6 @@ def bench(run, simulate=run_jobs):
         bands.append(Band(mim, centre, sides(found["low"] / reference, centre, codes),
                           sides(found["high"] / reference, centre, codes)))
         measured_sides[mim] = {"vmid": reference.tolist(), "low": found["low"].tolist(), "high": found["high"].tolist()}
-
-    # the control path's time constant, on the band whose centre lies nearest 1.0 GHz, as the model bench takes it
-    control_band = min(bands, key=lambda band: abs(np.log(band.centre[CENTRE_MID] / 1e9)))
-    control_mid = int(np.argmin(np.abs(control_band.centre - 1e9)))
-    control = decks.control_run(run, control_band.mim, control_mid, 1 / control_band.centre[control_mid])
-    values["control_tau_ns"] = control.tau * 1e9
-    values["control_tau_up_ns"] = control.tau_up * 1e9
-    values["control_tau_down_ns"] = control.tau_down * 1e9
 
     used = [band for band in bands if band.in_use]
     if not used:

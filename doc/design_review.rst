@@ -318,7 +318,7 @@ These findings come from two further reviews: one of the landed drawn ring, flow
      - A filter on the ring's bias lines would sit in vctrl's path, and no model or run saw the control path's pole.
      - high
      - The control path's time constant is measured at each corner and carried as a pole by the model and the settling run's behavioural ring. The filter goes on the ring current's mirror gate, ahead of vctrl's injection.
-     - Exists: the control deck, with tests on known poles, in the model bench (control_tau_ns), the loop bench and the ring bench. On the drawn ring it reads 7.65 ns at tt, against 3.21 ns on the schematic (model bench and ``khatune.model.fit --control`` at commit 1851e2b). Pending: the filter, and a control path at 3 ns or less.
+     - Exists: the control deck, with tests on known poles, in the model bench (control_tau_ns) and the loop bench. On the drawn ring it reads 7.65 ns at tt, against 3.21 ns on the schematic (model bench and ``khatune.model.fit --control`` at commit 1851e2b). Pending: the filter, and a control path at 3 ns or less.
    * - 46
      - A mid step enlarged to the overlap floor would put the search's residual at the whole control reach, and the binary mid bank's steps are uneven.
      - medium

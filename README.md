@@ -41,7 +41,7 @@ Each cell gives the figure on the extracted ring first and, where one is known, 
 | Fine reach from mid code over that drift | 1.53 / 3.13 | 1.96 / 1.06 | 0.71 (unmet) / 1.10 | ≥ 1 | CI ca7e236, CI 31fa483 |
 | Fastest code of the drawn ring alone, vmid + 0.45 V, 20 µA bias | 1.535 GHz | 1.242 GHz on the nominal extraction, 1.123 GHz (unmet) on the ss extraction | 1.957 GHz | ≥ 1.2 GHz (ring_top) | `signoff run signoff/ring.toml` at commit b7bdfb6 (nominal extraction at every corner); the deck at ss on the ss extraction by `khatune.crossings.simulate` at commit ca7e236 |
 | Wiring on the stage nodes s1, s2, s3 of the extraction the corner simulates | 243.4, 106.4, 104.3 fF | 352.3, 155.0, 152.2 fF | 198.2, 87.7, 85.8 fF | | CI ca7e236, extracted |
-| Control path time constant, vctrl step, ring bench | 7.65 ns | 11.33 ns | 5.88 ns | 3 ns (plan) | CI ca7e236, extracted |
+| Control path time constant, vctrl step, control deck | 7.65 ns | 11.33 ns | 5.88 ns | 3 ns (plan) | CI ca7e236 (ring bench, which has since left the deck to the model bench), extracted |
 | Supply sensitivity, fastest code and code nearest 1.0 GHz, ring current and vctrl held | 87.5, 77.8 %/V | 91.2, 91.2 %/V (no code reaches 1.0 GHz) | 78.9, 60.8 %/V | | CI ca7e236, extracted |
 | Acquisition ratio, worst band in use (half the largest mid step + one count + 0.1 %, over vctrl's reach) | 0.726 | 0.777 | 0.547 | ≤ 0.7 (plan) | CI ca7e236, extracted |
 | Time step of a 127/128 carry crossing, mean over the ring's cycle, worst band in use | −9.06 (worst phase −25.1) / −13.56 ps (unmet) | −21.39 (worst phase −66.2) / −19.27 ps (unmet) | −6.82 (worst phase −15.6) / −6.35 ps (unmet) | ±1.37 ps (carry_crossing) | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483 |

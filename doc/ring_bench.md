@@ -13,6 +13,8 @@ The bench runs in three stages, each as separate ngspice processes, at most `KHA
 | Fine codes and drift | one a band in use | at the corner's temperature: the band's codes in use at fine mid, then the reach codes 2 and 252 at both, and at the faster one on the fastest and slowest bands in use the fine palindromes; at each other temperature of −40, 27 and 125 °C: the codes in use alone |
 | Supply, beside the fine codes | one | the fastest code and the code nearest 1.0 GHz at vmid and fine mid, each with the ring's own vdd 50 mV below and above the corner's, from a 12 ns start, counted over 8 periods |
 
+The bench runs no control deck. The control path's time constant comes from the model bench, whose control deck holds the same band and mid code (the band search's choice for 1.0 GHz) and steps vctrl in the same way, and which needs it for its own fit.
+
 The end codes give each band's time step (45 steps a period of its fastest code) and the expected period of every mid code, taken straight between mid 0 and mid 63, which held every code within 0.8 % at tt, ss and ff. Each count window holds one pair of periods (two in the fine palindromes) of the expected period, with 4 % to spare and 3 % more at the ends of the control range.
 
 The ends of the control range are measured as ratios to the same side codes at vmid in the sweep's first transient, which has the same schedule, so the ring's slow settling after its start and after each jump between side codes drops out. The ratios are joined between the side codes by a monotone cubic and applied to every code's vmid frequency.
@@ -48,7 +50,6 @@ A unit that turns on must pull its bottom down from vdd through its switch while
 | carry_error_lsb_max, dither_match_pct | largest carry error in mean period steps, largest dither cell error against one mean step |
 | fine_reach_min_pct, drift_pct, fine_reach_over_drift | fine reach from mid code, drift over −40 to 125 °C from the quadratic through three runs, and their least ratio over the codes in use |
 | segment_settle_ppm_max | largest difference between the halves of a palindrome's count |
-| control_tau_ns, control_tau_up_ns, control_tau_down_ns | time constant of the ring's frequency against vctrl, mean of a 100 mV step up and down (and each), from the model's control deck after the sweeps, on the band whose centre lies nearest 1.0 GHz at the mid code nearest it (the edge-by-edge model's description gives the deck and the fit) |
 | acquire_ratio, acquire_step_max_pct, acquire_reach_pct, acquire_band | over each band in use, its codes inside 0.9 to 1.2 GHz and one either side: (half the largest step between neighbouring mid codes + one band-search count of 0.2 % + 0.1 %) over the least reach of vmid ± 0.45 V toward the nearer end, every term in % of the frequency; the band with the largest ratio, which the plan wants at most 0.7 |
 | supply_fast_pct_per_v, supply_1ghz_pct_per_v | df/f per volt of the ring's own vdd at the fastest code and at the code nearest 1.0 GHz, with the ring current and vctrl held |
 | supply_fast_low_ghz, supply_fast_high_ghz, supply_1ghz_low_ghz, supply_1ghz_high_ghz, supply_fast_band, supply_fast_mid, supply_1ghz_band, supply_1ghz_mid | the supply runs' frequencies and codes |
