@@ -82,7 +82,7 @@ The model bench at ss and ff fits the drift of the ring with its bias block at â
 
 In CI e306c9d, on the eight-core machine, the khatune sign-off took 2556 s of wall time and 237 CPU-minutes of its whole process tree, the ring's own sign-off 258 s and the tests 53 s, and the whole `.ci/run` about 48 minutes. That is over the plan's 200 CPU-minutes for the whole CI and over 40 minutes of wall time, and on a two-core machine it would not end within 120 minutes. A second whole `.ci/run`, on a clean clone of commit 830befe with the machine otherwise idle, took 41 minutes, with 185 CPU-minutes for the khatune sign-off and about 197 in all. So the first run's excess came mostly from other work sharing the machine. The model bench at tt (1638 s of CPU, with the jitter estimate and the drift round) and the fault pump_mirror_short, which runs that bench again once every other bench has ended (1095 s), make the longest chain. The flow bench alone takes about 20 CPU-minutes, most of it in detailed routing and in the pin access that the router repeats after its antenna repair.
 
-CI ca7e236 ran on a machine where one ngspice run of the ring_top deck at tt took 52 s of CPU with the machine nearly idle, against 17 s recorded for the same deck and netlist earlier (doc/floorplan.md), so each bench there cost two to three times its earlier CPU. With every bench started together the load stood near 14 on eight cores for an hour. The ring bench took 3263, 2229 and 3742 s of CPU at tt, ss and ff, the loop bench 1657, 1603 and 1786 s of wall time, and the model bench at ss 2947 s of CPU and 3160 s of wall time, while the model bench at tt and ff passed the 60-minute time-out (tt had reached its drift round at 3543 s). The flow bench started only after 58 minutes, when a core came free. The whole run would not have ended within the 120-minute limit on that machine, and the plan's 200 CPU-minutes and 30-minute critical path are not met. The control decks that the model, loop and ring benches gained cost about 270 to 310 s of CPU each a corner.
+CI ca7e236 ran on a machine where one ngspice run of the ring_top deck at tt took 52 s of CPU with the machine nearly idle, against 17 s recorded for the same deck and netlist earlier (doc/floorplan.md), so each bench there cost two to three times its earlier CPU. With every bench started together the load stood near 14 on eight cores for an hour. The ring bench took 3263, 2229 and 3742 s of CPU at tt, ss and ff, the loop bench 1657, 1603 and 1786 s of wall time, and the model bench at ss 2947 s of CPU and 3160 s of wall time, while the model bench at tt and ff passed the 60-minute time-out (tt had reached its drift round at 3543 s). The flow bench started only after 58 minutes, when a core came free. The whole run would not have ended within the 120-minute limit on that machine, and the plan's 200 CPU-minutes and 30-minute critical path are not met. The control decks that the model, loop and ring benches gained cost about 270 to 310 s of CPU each a corner. The ring bench ran the same deck at the same code as the model bench, which needs it for its fit, so it now leaves the deck to the model bench. Without it the ring bench at tt took 2931 s of CPU and 1486 s of wall time (`signoff sim signoff/khatune.toml ring --corner tt` at commit 3ba3a42, two ngspice runs at once on a machine shared with other work, extracted ring), and printed every other figure, and every code's frequency in its ring.json, exactly as in CI ca7e236. The deck had cost 273, 224 and 320 s of CPU at tt, ss and ff in CI ca7e236, with one core idle while it ran.
 
 The lock transient at tt, drawn by `make plots` from a loop bench folder at tt, with its run in its title:
 
