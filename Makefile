@@ -111,7 +111,8 @@ NOISE_RUN_NAME ?= signoff sim signoff/khatune.toml model --corner tt, run folder
 noise-sources:
 	$(PYTHON) -m khatune.model.noise --folder $(NOISE_RUN) --run "$(NOISE_RUN_NAME)" --out khatune/model/noise_tt.json
 
-# each block's shortest bench at the four crossings of the corners' ranges, two ngspice runs at once, each in its own
+# each block's shortest bench at the crossings of the corners' ranges, the ring's drift where the band search's code
+# can't tell process from supply and temperature and the model's ramp started hot, two runs at once, each in its own
 # folder under build/crossings, and the generated table doc/crossings.md; run outside CI
 .PHONY: crossings
 crossings: setup ring-layout

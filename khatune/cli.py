@@ -83,6 +83,8 @@ def parser():
     found.add_argument("--ramp", type=float, metavar="EACH_WAY_S",
                        help="run the temperature ramp (khatune.model.ramp), EACH_WAY_S seconds each way, instead of "
                             "the figures")
+    found.add_argument("--hot", action="store_true",
+                       help="start the ramp locked at 125 C and cool it to -40 C and back (default: from -40 C)")
     found.add_argument("--json", action="store_true", help="print the figures as JSON")
     return found
 
@@ -173,22 +175,25 @@ def report(figures, header, out):
     print("\n".join(lines), file=out)
 
 
-def ramp_report(params, name, corner, ratio, each_way_s, out):
+def ramp_report(params, name, corner, ratio, each_way_s, out, hot=False):
     from khatune.model import figures, ramp
 
     try:
-        found = ramp.run(params, ratio, each_way_s)
+        found = ramp.run(params, ratio, each_way_s, hot=hot)
     except figures.OutOfReach as error:
         print(f"khatune-model: error: {error}", file=sys.stderr)
         return 1
-    lines = [f"# model: temperature ramp at corner {corner}, parameters {name}, {ramp.LOW_C:g} to {ramp.HIGH_C:g} C "
-             f"and back, {1e3 * each_way_s:g} ms each way, tracking on, from lock at {ramp.LOW_C:g} C",
+    start, far = (ramp.HIGH_C, ramp.LOW_C) if hot else (ramp.LOW_C, ramp.HIGH_C)
+    lines = [f"# model: temperature ramp at corner {corner}, parameters {name}, {start:g} to {far:g} C "
+             f"and back, {1e3 * each_way_s:g} ms each way, tracking on, from lock at {start:g} C",
              f"# channel: N = {ratio:.10g}, band {found.mim} mid {found.mid}",
              f"ramp_locked_at_start = {int(found.locked_at_start)}",
              f"ramp_slips = {found.slips}",
              f"ramp_lock_losses = {found.lock_losses}",
              f"ramp_word_low = {found.word_low:#06x}",
              f"ramp_word_high = {found.word_high:#06x}",
+             f"ramp_word_far = {found.word_far:#06x}  # at {far:g} C",
+             f"ramp_word_end = {found.word_end:#06x}  # back at {start:g} C",
              f"ramp_word_at_limit = {int(found.at_limit)}"]
     print("\n".join(lines), file=out)
     held = found.locked_at_start and not found.slips and not found.lock_losses
@@ -206,12 +211,14 @@ def main(argv=None, out=None):
         params, name = load_corner(arguments.corner)
         if arguments.ramp is not None and not 0 < arguments.ramp <= 0.1:
             raise InputError(f"a ramp of {arguments.ramp:g} s each way is outside 0 to 0.1 s")
+        if arguments.hot and arguments.ramp is None:
+            raise InputError("--hot starts a temperature ramp, so it needs --ramp")
     except InputError as error:
         print(f"khatune-model: error: {error}", file=sys.stderr)
         return 2
 
     if arguments.ramp is not None:
-        return ramp_report(params, name, arguments.corner, float(ratio), arguments.ramp, out)
+        return ramp_report(params, name, arguments.corner, float(ratio), arguments.ramp, out, arguments.hot)
 
     from khatune.model import figures, jitter
 

@@ -20,7 +20,16 @@ RING_NETLISTS = {"typ": ROOT / "build" / "extracted" / "tt" / "ring.spice",
                  "high": ROOT / "build" / "extracted" / "ss" / "ring.spice",
                  "low": ROOT / "build" / "extracted" / "ff" / "ring.spice"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+WORD = r"0x[0-9a-fA-F]+"
+SCRIPT_ERROR = re.compile(r"^[\w-]+: error: ")
 JOBS = 2
+MAKE_WORDS = ["--out", "build/crossings", "--table", "doc/crossings.md"]
+# the crossings of the slow and fast corners' ranges, which every block runs; the drift runs where the band search's
+# code can't tell process from supply and temperature
+SPREAD = ("ss_cold", "ff_hot_low", "ff_passives_high", "ss_passives_low")
+LOOKALIKES = ("ff_hot_low", "tt_cold_high")
+RAMP_RATIO = "10.0078125"
+RAMP_EACH_WAY_S = "5e-3"
 
 
 @dataclasses.dataclass
@@ -30,6 +39,7 @@ class Check:
     low: object = None
     high: object = None
     unit: str = ""
+    word: bool = False
 
     def limit(self, bound, crossing, found):
         return bound(crossing, found) if callable(bound) else bound
@@ -43,6 +53,9 @@ class Block:
     checks: list
     source: str = "schematic"
     ring: bool = False
+    at: tuple = SPREAD
+    command: object = None
+    exits: tuple = (0,)
 
     def includes(self, crossing):
         return (ring_netlist(crossing),) if self.ring else ()
@@ -63,6 +76,16 @@ def half_supply(crossing, found):
 def ring_top(crossing, found):
     values = found.get("ring", {}).get("f_high_ghz")
     return values[0] if values else None
+
+
+def drift_command(crossing, folder):
+    return [sys.executable, str(ROOT / "benches" / "ring_drift.py"), "--crossing", crossing, "--ring",
+            str(ring_netlist(crossing)), "--out", str(folder)]
+
+
+def ramp_command(crossing, folder):
+    return [sys.executable, "-m", "khatune.cli", "--ratio", RAMP_RATIO, "--corner", spice.settings(crossing)["process"],
+            "--ramp", RAMP_EACH_WAY_S, "--hot"]
 
 
 BLOCKS = [
@@ -114,6 +137,33 @@ BLOCKS = [
            Check("duty_1000mhz_pct", "plan: 45 to 55 %", low=45, high=55, unit="%"),
            Check("duty_1200mhz_pct", "plan: 45 to 55 %", low=45, high=55, unit="%"),
            Check("runts", "plan: glitch-free gate", high=0)]),
+    Block("drift", "benches/ring_drift.py",
+          "The ring with its own bias block, supply held at the crossing's, vctrl at vmid, on the code of the four "
+          "bands whose frequency at fine mid lies nearest 1.0 GHz at the crossing's temperature (the code that the "
+          "band search's count puts nearest N = 10 there, found from each band's end codes and one code either side). "
+          "Drift is the spread of the curve through -40, 27 and 125 C, and the fine reach runs from mid code 127 to "
+          "codes 2 and 252 at the crossing's temperature, as in the ring bench.",
+          [Check("drift_band", "shown, the band in use", unit=""),
+           Check("drift_mid", "shown, the mid code in use"),
+           Check("code_ghz", "shown, at the crossing's temperature", unit="GHz"),
+           Check("f_m40_ghz", "shown, at -40 C", unit="GHz"),
+           Check("f_p27_ghz", "shown, at 27 C", unit="GHz"),
+           Check("f_p125_ghz", "shown, at 125 C", unit="GHz"),
+           Check("drift_pct", "plan: at most 6 % at the crossings", high=6, unit="%"),
+           Check("fine_reach_pct", "shown, the smaller way from mid code", unit="%"),
+           Check("fine_reach_over_drift", "plan: at least 1.2 times the drift", low=1.2)],
+          source="extracted at the crossing's capacitance", ring=True, at=LOOKALIKES, command=drift_command),
+    Block("ramp", "khatune-model --ratio 10.0078125 --ramp 5e-3 --hot",
+          "The model fitted at the crossing's devices (its parameters carry that corner's supply, since the model has "
+          "no supply of its own), locked at 125 C on the codes of its code search there, the word parked, cooled to "
+          "-40 C in 5 ms and warmed back in 5 ms with tracking on.",
+          [Check("ramp_locked_at_start", "plan: locked before the ramp", low=1),
+           Check("ramp_slips", "plan: no slip, as row ramp_slips", high=0),
+           Check("ramp_lock_losses", "plan: no loss of lock, as row ramp_lock_losses", high=0),
+           Check("ramp_word_far", "shown, the fine word at -40 C", word=True),
+           Check("ramp_word_end", "shown, the fine word back at 125 C", word=True),
+           Check("ramp_word_at_limit", "plan: the fine reach covers the drift from either end", high=0)],
+          source="model", at=("ff_hot_low",), command=ramp_command, exits=(0, 1)),
 ]
 
 
@@ -128,33 +178,52 @@ class Run:
 
 
 def parse(text):
-    """Every value printed as 'name = number', by name, and the measures that failed."""
+    """Every value printed as 'name = number' (a word in hex too), by name, and the measures that failed."""
     values = {}
-    for name, number in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)", text):
-        values.setdefault(name.lower(), []).append(float(number))
+    for name, number in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({WORD}|{NUMBER})(?=\s|$)", text):
+        value = int(number, 16) if number.lower().startswith("0x") else float(number)
+        values.setdefault(name.lower(), []).append(float(value))
     failed = [name.lower() for name in spice.FAILED_MEASURE.findall(text)]
     return values, failed
 
 
+def stop(process, grace=30):
+    """Ends a run that is out of time. A script is asked first, so that it stops the ngspice runs it started."""
+    process.terminate()
+    for _ in range(int(grace / 0.2)):
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            return pid, status, usage
+        time.sleep(0.2)
+    process.kill()
+    return os.wait4(process.pid, 0)
+
+
 def simulate(block, crossing, folder, minutes):
-    """One deck at one crossing in its own folder, with the CPU time of its ngspice process."""
+    """One deck or script at one crossing in its own folder, with the CPU time of its process and its children."""
     run = Run(block.name, crossing, folder)
     try:
-        path = spice.write_deck(ROOT / "benches" / block.deck, folder, crossing, includes=block.includes(crossing))
+        if block.command:
+            folder.mkdir(parents=True, exist_ok=True)
+            command, log = block.command(crossing, folder), folder / "run.log"
+        else:
+            path = spice.write_deck(ROOT / "benches" / block.deck, folder, crossing, includes=block.includes(crossing))
+            command, log = ["ngspice", "-b", path.name], path.with_suffix(".log")
     except (spice.SimulationError, OSError) as error:
         run.error = str(error)
         return run
-    log = path.with_suffix(".log")
+    # a script's own ngspice runs take one core, since two runs of this table go side by side
+    environment = dict(os.environ, KHATUNE_RING_JOBS="1", PYTHONPATH=str(ROOT))
     with log.open("w") as output:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(command, cwd=folder if not block.command else ROOT, stdout=output,
+                                   stderr=subprocess.STDOUT, env=environment)
         deadline = time.monotonic() + minutes * 60
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
                 break
             if time.monotonic() > deadline:
-                process.kill()
-                pid, status, usage = os.wait4(process.pid, 0)
+                pid, status, usage = stop(process)
                 run.error = f"not finished after {minutes} minutes"
                 break
             time.sleep(0.2)
@@ -162,8 +231,8 @@ def simulate(block, crossing, folder, minutes):
     run.cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     run.values, failed = parse(text)
-    errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line)]
-    if not run.error and (process.returncode or errors):
+    errors = [line.strip() for line in text.split("\n") if spice.ERROR.search(line) or SCRIPT_ERROR.search(line)]
+    if not run.error and (process.returncode not in block.exits or errors):
         run.error = f"exit code {process.returncode}; {'; '.join(errors[:2])}"
     if failed:
         run.error = (run.error + "; " if run.error else "") + f"failed measures: {', '.join(failed)}"
@@ -182,7 +251,8 @@ def judge(check, values, crossing, found):
         worst = max(values)
     else:
         worst = min(values)
-    shown = f"{worst:.4g}" if len(values) == 1 else f"{worst:.4g} (worst of {len(values)})"
+    text = f"{int(worst):#06x}" if check.word else f"{worst:.4g}"
+    shown = text if len(values) == 1 else f"{text} (worst of {len(values)})"
     if (check.low is not None and low is None) or (check.high is not None and high is None):
         return shown, "miss (no limit read)"
     if check.low is None and check.high is None:
@@ -212,47 +282,107 @@ def commit():
     return head + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else "")
 
 
-def table(runs, blocks, crossings, started, revision, cpu, wall):
-    """The generated document."""
+HEAD = ["<!-- generated by `make crossings` (khatune/crossings.py); edit the generator, not this file -->", "",
+        "# Blocks at the crossings of the corners", "",
+        "Each block runs its shortest bench at the crossings of the corners' ranges, and each section names the run "
+        "that made its figures. The ring is simulated from its extraction at the crossing's capacitance (Magic's "
+        "high style, build/extracted/ss/ring.spice, with high passives, its low style, "
+        "build/extracted/ff/ring.spice, with low passives and its nominal style, build/extracted/tt/ring.spice, "
+        "with typical passives, from `make ring-layout`), every other block from its schematic, and the temperature "
+        "ramp from the model. A run of some blocks only rewrites their sections and keeps the others."]
+STAMP = re.compile(r"(?m)^Run on (\d{4}-\d\d-\d\d \d\d:\d\d) UTC at commit ([^,]+), by `([^`]+)`")
+
+
+def section(block, columns, by_key, found, stamp):
+    """A block's section and its misses as (block, crossing, figure, value)."""
+    source = block.deck if block.command else f"benches/{block.deck}"
+    lines = [f"## {block.name}", "", f"{'Run' if block.command else 'Deck'} {source}, {block.source}. {block.reason}",
+             "", stamp, "", "| Figure | Held by | " + " | ".join(columns) + " |", "|---|---|" + "---|" * len(columns)]
+    for check in block.checks:
+        cells = []
+        for name in columns:
+            run = by_key[(block.name, name)]
+            values = run.values.get(check.figure, [])
+            entry = spice.settings(name)
+            shown, verdict = judge(check, values, entry, found[name])
+            if run.error and verdict != "miss":
+                verdict = "miss (run failed)"
+            unit = f" {check.unit}" if check.unit and values else ""
+            cells.append(f"{shown}{unit}, {limit_text(check, entry, found[name])}: {verdict}")
+        lines.append(f"| {check.figure} | {check.held_by} | " + " | ".join(cells) + " |")
+    failed = [run for run in (by_key[(block.name, name)] for name in columns) if run.error]
+    for run in failed:
+        lines += ["", f"The run at {run.crossing} failed: {run.error}."]
+    times = ", ".join(f"{by_key[(block.name, name)].cpu:.0f}" for name in columns)
+    lines += ["", f"CPU time a run, in the order of the columns: {times} s."]
+    return "\n".join(lines)
+
+
+def kept_sections(text):
+    """The block sections of an earlier document by name. A section of a document that gave one run for every
+    block gets that run's line, so that it still names its run once the other sections move on."""
+    head, *parts = re.split(r"(?m)^## ", text)
+    whole = STAMP.search(head)
+    found = {}
+    for part in parts:
+        name = part.split("\n", 1)[0].strip()
+        if name == "Misses":
+            continue
+        body = "## " + part.strip("\n")
+        if not STAMP.search(body):
+            if not whole:
+                raise ValueError(f"the section {name} of the earlier table names no run")
+            paragraphs = body.split("\n\n")
+            line = f"Run on {whole[1]} UTC at commit {whole[2]}, by `{whole[3]}`, with every block."
+            body = "\n\n".join(paragraphs[:2] + [line] + paragraphs[2:])
+        found[name] = body
+    return found
+
+
+def section_misses(name, body):
+    """(block, crossing, figure, value) of every cell of a section's table whose verdict is a miss."""
+    rows = [line for line in body.split("\n") if line.startswith("| ")]
+    if not rows:
+        return []
+    columns = [cell.strip() for cell in rows[0].strip("|").split("|")][2:]
+    misses = []
+    for row in rows[1:]:
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        for crossing, cell in zip(columns, cells[2:]):
+            if cell.rsplit(": ", 1)[-1].startswith("miss"):
+                misses.append((name, crossing, cells[0], cell.split(", ", 1)[0]))
+    return misses
+
+
+def table(runs, blocks, crossings, started, revision, command="make crossings", previous=None):
+    """The generated document: the sections of the blocks run here, in their order, and those of an earlier
+    document (previous, its text) for the others, each with the run that made it."""
     found = {name: {run.block: run.values for run in runs if run.crossing == name} for name in crossings}
     by_key = {(run.block, run.crossing): run for run in runs}
-    lines = ["<!-- generated by `make crossings` (khatune/crossings.py); edit the generator, not this file -->", "",
-             "# Blocks at the crossings of the corners", "",
-             f"Run on {started:%Y-%m-%d %H:%M} UTC at commit {revision}, by `make crossings`, in {cpu:.0f} s of CPU "
-             f"({wall:.0f} s of wall time, two ngspice runs at once). The ring is simulated from its extraction "
-             "at the crossing's capacitance (Magic's high style, build/extracted/ss/ring.spice, with high passives "
-             "and its low style, build/extracted/ff/ring.spice, with low passives, from `make ring-layout`), "
-             "every other block from its schematic.",
-             "", "| Crossing | Devices | Supply | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
-    for name in crossings:
+    ran = {run.block for run in runs}
+    kept = kept_sections(previous) if previous else {}
+    sections = {}
+    for block in BLOCKS:
+        columns = [name for name in crossings if name in block.at and (block.name, name) in by_key]
+        earlier = kept.pop(block.name, None)
+        if block.name in ran and columns:
+            cpu = sum(by_key[(block.name, name)].cpu for name in columns)
+            stamp = (f"Run on {started:%Y-%m-%d %H:%M} UTC at commit {revision}, by `{command}`, in {cpu:.0f} s of "
+                     "CPU.")
+            sections[block.name] = section(block, columns, by_key, found, stamp)
+        elif earlier:
+            sections[block.name] = earlier
+    sections |= kept
+
+    lines = HEAD + ["", "| Crossing | Devices | Supply | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
+    for name in spice.CROSSINGS:
         entry = spice.settings(name)
         lines.append(f"| {name} | {entry['process']} | {entry['vdd']} V | {entry['temp']} C | "
                      f"{entry.get('res', 'typ')} |")
     misses = []
-    for block in blocks:
-        lines += ["", f"## {block.name}", "",
-                  f"Deck benches/{block.deck}, {block.source}. {block.reason}", "",
-                  "| Figure | Held by | " + " | ".join(crossings) + " |",
-                  "|---|---|" + "---|" * len(crossings)]
-        for check in block.checks:
-            cells = []
-            for name in crossings:
-                run = by_key[(block.name, name)]
-                values = run.values.get(check.figure, [])
-                entry = spice.settings(name)
-                shown, verdict = judge(check, values, entry, found[name])
-                if run.error and verdict != "miss":
-                    verdict = "miss (run failed)"
-                unit = f" {check.unit}" if check.unit and values else ""
-                cells.append(f"{shown}{unit}, {limit_text(check, entry, found[name])}: {verdict}")
-                if verdict.startswith("miss"):
-                    misses.append((block.name, name, check.figure, shown))
-            lines.append(f"| {check.figure} | {check.held_by} | " + " | ".join(cells) + " |")
-        failed = [run for run in (by_key[(block.name, name)] for name in crossings) if run.error]
-        for run in failed:
-            lines += ["", f"The run at {run.crossing} failed: {run.error}."]
-        times = ", ".join(f"{by_key[(block.name, name)].cpu:.0f}" for name in crossings)
-        lines += ["", f"CPU time a run, in the order of the columns: {times} s."]
+    for name, body in sections.items():
+        lines += ["", body]
+        misses += section_misses(name, body)
     lines += ["", "## Misses", ""]
     if misses:
         lines += ["| Block | Crossing | Figure | Value |", "|---|---|---|---|"]
@@ -269,23 +399,29 @@ def main(argv=None):
     parser.add_argument("--crossing", action="append", help="one crossing (default: all)")
     parser.add_argument("--block", action="append", help="one block (default: all)")
     parser.add_argument("--minutes", type=float, default=30, help="time-out of one run (default 30)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at once (default {JOBS})")
     arguments = parser.parse_args(argv)
 
     crossings = arguments.crossing or list(spice.CROSSINGS)
     for name in crossings:
         spice.settings(name)
     blocks = [block for block in BLOCKS if not arguments.block or block.name in arguments.block]
-    missing = sorted({str(path) for block in blocks for name in crossings for path in block.includes(name)
-                      if not path.is_file()})
+    unknown = sorted(set(arguments.block or ()) - {block.name for block in BLOCKS})
+    if unknown:
+        print(f"error: no block named {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    jobs = [(block, name) for block in blocks for name in crossings if name in block.at]
+    if not jobs:
+        print("error: none of these blocks runs at these crossings", file=sys.stderr)
+        return 1
+    missing = sorted({str(path) for block, name in jobs for path in block.includes(name) if not path.is_file()})
     if missing:
         print(f"error: {', '.join(missing)} missing; run make ring-layout", file=sys.stderr)
         return 1
 
     started = datetime.datetime.now(datetime.timezone.utc)
     revision = commit()
-    clock = time.monotonic()
-    jobs = [(block, name) for block in blocks for name in crossings]
-    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max(arguments.jobs, 1)) as pool:
         futures = [pool.submit(simulate, block, name, Path(arguments.out) / f"{block.name}-{name}", arguments.minutes)
                    for block, name in jobs]
         runs = [future.result() for future in futures]
@@ -294,8 +430,14 @@ def main(argv=None):
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = sum(run.cpu for run in runs) + own.ru_utime + own.ru_stime
-    wall = time.monotonic() - clock
-    text, misses = table(runs, blocks, crossings, started, revision, cpu, wall)
+    words = argv if argv is not None else sys.argv[1:]
+    command = "make crossings" if words == MAKE_WORDS else "python3 -m khatune.crossings " + " ".join(words)
+    previous = Path(arguments.table).read_text() if Path(arguments.table).is_file() else None
+    try:
+        text, misses = table(runs, blocks, crossings, started, revision, command, previous)
+    except ValueError as error:
+        print(f"error: {arguments.table}: {error}", file=sys.stderr)
+        return 1
     Path(arguments.table).write_text(text)
     print(f"{len(misses)} misses; {cpu:.0f} s of CPU; wrote {arguments.table}")
     return 0

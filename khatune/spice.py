@@ -49,6 +49,7 @@ CROSSINGS = {
     "ff_hot_low": ("ff", "ss", ("vdd", "temp")),
     "ff_passives_high": ("ff", "ss", ("res", "cap")),
     "ss_passives_low": ("ss", "ff", ("res", "cap")),
+    "tt_cold_high": ("tt", "ff", ("vdd", "temp")),
 }
 
 

@@ -123,3 +123,17 @@ def test_ramp_too_fast_for_the_tracker():
 
 def test_corners_are_the_limits():
     assert set(cli.CORNERS) == set(spice.corners())
+
+
+def test_ramp_started_hot():
+    code, text = run(["--ratio", "10.0078125", "--ramp", "2e-3", "--hot"])
+    assert code in (0, 1), text
+    assert "from lock at 125 C" in text and "125 to -40 C and back" in text
+    words = dict(re.findall(r"^(ramp_word_\w+) = (0x[0-9a-f]{4})", text, re.M))
+    assert set(words) == {"ramp_word_low", "ramp_word_high", "ramp_word_far", "ramp_word_end"}, text
+    assert int(words["ramp_word_low"], 16) <= int(words["ramp_word_far"], 16) <= int(words["ramp_word_high"], 16)
+    assert "ramp_locked_at_start = 1" in text
+
+
+def test_hot_needs_a_ramp(capsys):
+    assert "--hot starts a temperature ramp" in failure(["--ratio", "10", "--hot"], capsys)

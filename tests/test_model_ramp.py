@@ -200,3 +200,28 @@ def test_ramp_without_tracking_range_slips():
     params = synthetic(ring__drift_curve=[[-2e-3, 0.0]] * 4)
     result = ramp.run(params, ramp.RATIO, 1e-3)
     assert result.slips > 0 and result.lock_losses > 0 and result.at_limit
+
+
+def test_ramp_started_hot_moves_the_word_the_other_way():
+    params = synthetic(ring__drift_curve=[[-2e-4, 0.0]] * 4)
+    cold = ramp.run(params, ramp.RATIO, 1e-3)
+    hot = ramp.run(params, ramp.RATIO, 1e-3, hot=True)
+    assert (cold.start_c, hot.start_c) == (ramp.LOW_C, ramp.HIGH_C)
+    assert hot.locked_at_start and (hot.slips, hot.lock_losses) == (0, 0) and not hot.at_limit
+    assert hot.record[hot.start, ramp.R_TEMP] < ramp.HIGH_C
+    assert hot.record[hot.start + 100000 - 1, ramp.R_TEMP] == ramp.LOW_C
+    assert hot.record[-1, ramp.R_TEMP] == ramp.HIGH_C
+    # cooling a ring that slows as it warms asks for the opposite word, by about as much as warming
+    assert cold.word_far < ramp.PARK < hot.word_far
+    # the tracker lags the ramp, so the word's extreme comes just after the turn
+    assert hot.word_high - hot.word_far < 0.02 * (hot.word_high - ramp.PARK)
+    assert cold.word_far - cold.word_low < 0.02 * (ramp.PARK - cold.word_low)
+    assert hot.word_far - ramp.PARK == pytest.approx(ramp.PARK - cold.word_far, rel=0.25)
+    assert abs(hot.word_end - ramp.PARK) < 0.2 * (hot.word_far - ramp.PARK)
+
+
+def test_ramp_started_hot_without_tracking_range_slips():
+    params = synthetic(ring__drift_curve=[[-2e-3, 0.0]] * 4)
+    result = ramp.run(params, ramp.RATIO, 1e-3, hot=True)
+    assert result.slips > 0 and result.lock_losses > 0 and result.at_limit
+    assert result.word_high == ramp.HIGHEST

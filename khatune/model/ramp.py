@@ -253,6 +253,9 @@ class Result:
     at_limit: bool
     record: np.ndarray
     start: int
+    word_far: int = None
+    word_end: int = None
+    start_c: float = LOW_C
 
     def traces(self, step=TRACE_STEP):
         """Every step-th cycle from the ramp's start: time (s), temperature, vctrl, word, and the lowest and
@@ -293,25 +296,29 @@ def closed_loop(params, ratio, codes, temps, freeze_from=None):
     return record
 
 
-def run(params, ratio, each_way_s=EACH_WAY_S, low_c=LOW_C, high_c=HIGH_C, codes=None):
-    """The loop locked at low_c on the codes of the code search there, the word parked, settled, then ramped
-    linearly to high_c in each_way_s and back in each_way_s with tracking on. Slips and lock losses are counted
-    over the ramp."""
+def run(params, ratio, each_way_s=EACH_WAY_S, low_c=LOW_C, high_c=HIGH_C, codes=None, hot=False):
+    """The loop locked at low_c (at high_c when hot) on the codes of the code search there, the word parked,
+    settled, then ramped linearly to the other end in each_way_s and back in each_way_s with tracking on. Slips and
+    lock losses are counted over the ramp."""
     analog = Analog(params)
-    codes = codes or codes_at(analog, ratio, low_c)
+    start_c, far_c = (high_c, low_c) if hot else (low_c, high_c)
+    codes = codes or codes_at(analog, ratio, start_c)
     ramp = int(round(each_way_s * params.reference_hz))
-    up = np.linspace(low_c, high_c, ramp + 1)
-    temps = np.concatenate([np.full(SETTLE_CYCLES, low_c), up[1:], up[::-1][1:]])
+    out = np.linspace(start_c, far_c, ramp + 1)
+    temps = np.concatenate([np.full(SETTLE_CYCLES, start_c), out[1:], out[::-1][1:]])
     record = closed_loop(params, ratio, codes, temps)
-    return summary(ratio, codes, record, SETTLE_CYCLES)
+    return summary(ratio, codes, record, SETTLE_CYCLES, SETTLE_CYCLES + ramp - 1, start_c)
 
 
-def summary(ratio, codes, record, start):
+def summary(ratio, codes, record, start, far=None, start_c=LOW_C):
+    """The ramp's counts from cycle start on; far is the cycle at the far end of the temperature range."""
     ramp = record[start:]
     words = ramp[:, R_WORD].astype(int)
+    far = len(record) - 1 if far is None else far
     return Result(float(ratio), codes.mim, codes.mid, count_slips(record[start - 1:, R_PHASE]),
                   events(np.concatenate([[0], ramp[:, R_LOST]])), bool(record[start - 1, R_LOCKED]),
-                  int(words.min()), int(words.max()), bool(np.any(ramp[:, R_LIMIT])), record, start)
+                  int(words.min()), int(words.max()), bool(np.any(ramp[:, R_LIMIT])), record, start,
+                  int(record[far, R_WORD]), int(words[-1]), float(start_c))
 
 
 def frozen_span(params, ratio, each_way_s=EACH_WAY_S, low_c=LOW_C, high_c=HIGH_C):
