@@ -107,7 +107,7 @@ EARLIER = """<!-- generated -->
 
 # Blocks at the crossings of the corners
 
-Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, in 1104 s of CPU.
+Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, in 1104 s of CPU (558 s of wall time). The ring is simulated from its extraction (build/extracted/ring_merged.spice).
 
 ## ring
 
@@ -142,7 +142,8 @@ def test_a_run_of_one_block_keeps_the_others_with_their_run(tmp_path):
     started = datetime.datetime(2026, 12, 23, 6, 0, tzinfo=datetime.timezone.utc)
     text, misses = crossings.table(runs, drift, list(spice.CROSSINGS), started, "abc1234", "make crossings", EARLIER)
     ring, drift_text = text.split("## Misses")[0].split("## ring")[1].split("## drift")
-    assert "Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block." in ring
+    assert ("Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block. The ring is "
+            "simulated from its extraction (build/extracted/ring_merged.spice).") in ring
     assert "| f_high_ghz | row ring_top | 1.125 GHz, >= 1.2: miss | 1.736 GHz, >= 1.2: pass |" in ring
     assert "Run on 2026-12-23 06:00 UTC at commit abc1234, by `make crossings`, in 20 s of CPU." in drift_text
     assert "| ff_hot_low | tt_cold_high |" in drift_text and "ss_cold" not in drift_text
@@ -161,8 +162,7 @@ def test_a_run_of_one_block_keeps_the_others_with_their_run(tmp_path):
 
 
 def test_an_earlier_section_that_names_no_run_fails():
-    earlier = EARLIER.replace("Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, in 1104 s of CPU.",
-                              "")
+    earlier = EARLIER.replace("Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`", "Run")
     with pytest.raises(ValueError):
         crossings.table([], [], list(spice.CROSSINGS), None, "abc1234", "make crossings", earlier)
 
