@@ -76,7 +76,7 @@ The model bench at ss and ff fits the drift of the ring with its bias block at �
 
 ### Crossings of the ranges
 
-`make crossings` runs each block's shortest bench, outside CI, at ss devices with 1.71 V and −40 °C, at ff devices with 1.71 V and 125 °C, and with the passives against the devices, and writes doc/crossings.md. The divider's ratioed keepers could not be written at ss and −40 °C, so every keeper is now switched off while its pass writes (doc/failures.md, "Ratioed keepers at ss and -40 C"). What still misses there is listed in `signoff/pending` under `crossings:`: the ring's top at ss and −40 °C, the pump's match at vmid + 0.45 V where the low resistors give it 161 to 164 µA at 1.71 V, and the filter's precharge at ss and −40 °C, which ends 0.4 to 0.6 µs after the sequencer's 5 µs wait.
+`make crossings` runs each block's shortest bench, outside CI, at ss devices with 1.71 V and −40 °C, at ff devices with 1.71 V and 125 °C, and with the passives against the devices, and writes doc/crossings.md. The divider's ratioed keepers could not be written at ss and −40 °C, so every keeper is now switched off while its pass writes (doc/failures.md, "Ratioed keepers at ss and -40 C"). What still misses there is listed in `signoff/pending` under `crossings:`: the ring's top at ss and −40 °C, the pump's match at vmid + 0.45 V where the low resistors give it 161 to 164 µA at 1.71 V, and the filter's precharge at ss and −40 °C, which ends 0.4 to 0.6 µs after the sequencer's 5 µs wait. The crossings also give the drawn ring's drift at ff devices with 1.71 V and 125 °C and at tt devices with 1.89 V and −40 °C, which the band search's code can't tell apart, and the model's temperature ramp at ff started hot. At tt, 1.89 V and −40 °C the ring drifts 7.16 % with a fine reach of 1.12 times that, and the ramp started hot holds lock with its fine word at its limit, so both stand in `signoff/pending` too.
 
 ### CPU of the sign-off
 

@@ -2,7 +2,7 @@
 
 # Blocks at the crossings of the corners
 
-Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, in 1104 s of CPU (558 s of wall time, two ngspice runs at once). The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
+Each block runs its shortest bench at the crossings of the corners' ranges, and each section names the run that made its figures. A run of some blocks rewrites their sections and keeps the others. The present generator simulates the ring from its extraction at the crossing's capacitance (Magic's high style, build/extracted/ss/ring.spice, with high passives, its low style, build/extracted/ff/ring.spice, with low passives and its nominal style, build/extracted/tt/ring.spice, with typical passives, from `make ring-layout`), every other block from its schematic, and the temperature ramp from the model. A section kept from an earlier run says where its netlists came from.
 
 | Crossing | Devices | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -10,10 +10,13 @@ Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, in 1104 s of
 | ff_hot_low | ff | 1.71 V | 125 C | low |
 | ff_passives_high | ff | 1.89 V | -40 C | high |
 | ss_passives_low | ss | 1.71 V | 125 C | low |
+| tt_cold_high | tt | 1.89 V | -40 C | typ |
 
 ## bias
 
 Deck benches/bias_startup.sp, schematic. It starts the bias block from a 1 us and a 100 us supply ramp and from en, at the crossing's own temperature. No DC sweep shows the start-up, and bias_grid sets temperatures of its own.
+
+Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block. The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
 
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
@@ -29,6 +32,8 @@ CPU time a run, in the order of the columns: 14, 14, 15, 15 s.
 
 Deck benches/ring_top.sp, extracted. It holds the drawn ring's signed row ring_top.
 
+Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block. The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
+
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
 | f_high_ghz | row ring_top | 1.125 GHz, >= 1.2: miss | 1.736 GHz, >= 1.2: pass | 1.913 GHz, >= 1.2: pass | 1.262 GHz, >= 1.2: pass |
@@ -39,6 +44,8 @@ CPU time a run, in the order of the columns: 28, 23, 27, 21 s.
 
 Deck benches/divider_fmax.sp, schematic. It gives the highest clock at which the divider counts every modulus, judged against the drawn ring's top at the same crossing. divider_count counts at 1 and 1.75 GHz only.
 
+Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block. The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
+
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
 | fmax_ghz | plan: divides the ring's fastest code (ring_top at this crossing) | 2.172 GHz, >= 1.125: pass | 3.332 GHz, >= 1.736: pass | 3.859 GHz, >= 1.913: pass | 2.371 GHz, >= 1.262: pass |
@@ -48,6 +55,8 @@ CPU time a run, in the order of the columns: 119, 88, 86, 114 s.
 ## pfd
 
 Deck benches/pfd_wide.sp, schematic. It holds the detector's signed row wide_flag and the 2 ns errors that must not set wide.
+
+Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block. The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
 
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
@@ -60,6 +69,8 @@ CPU time a run, in the order of the columns: 51, 48, 71, 56 s.
 ## cp
 
 Deck benches/pump.sp, schematic. It holds the pump's signed rows and takes the pump current from its own bias block, so the spread of that current reaches the match.
+
+Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block. The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
 
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
@@ -74,6 +85,8 @@ CPU time a run, in the order of the columns: 17, 28, 21, 15 s.
 
 Deck benches/lpf_hold.sp, schematic. It charges C1 and vctrl to vmid from the bias ladder through the hold switches, with the comparator on vc1. The values that lpf_ac reads depend on the passives alone, which the crossings share with the corners.
 
+Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block. The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
+
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
 | hold_vc1_us | plan: at vmid after the sequencer's 5 us wait | 5.562 us, <= 5: miss | 3.351 us, <= 5: pass | 4.796 us, <= 5: pass | 3.508 us, <= 5: pass |
@@ -86,6 +99,8 @@ CPU time a run, in the order of the columns: 2, 2, 2, 2 s.
 ## wincomp
 
 Deck benches/wincomp_step.sp, schematic. Both flags must trip on a 20 mV overdrive within the plan's 100 ns. wincomp_ramp reads the offset and hysteresis in about the same time.
+
+Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block. The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
 
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
@@ -100,6 +115,8 @@ CPU time a run, in the order of the columns: 16, 16, 17, 20 s.
 
 Deck benches/outbuf_enable.sp, schematic. It is the block's only deck. It gives the duty cycle over the channels and counts runt pulses as en toggles at every phase.
 
+Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block. The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
+
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
 | duty_900mhz_pct | plan: 45 to 55 % | 49.61 %, >= 45 and <= 55: pass | 50.99 %, >= 45 and <= 55: pass | 50.25 %, >= 45 and <= 55: pass | 50.5 %, >= 45 and <= 55: pass |
@@ -109,12 +126,54 @@ Deck benches/outbuf_enable.sp, schematic. It is the block's only deck. It gives 
 
 CPU time a run, in the order of the columns: 40, 41, 39, 38 s.
 
+## drift
+
+Run benches/ring_drift.py, extracted at the crossing's capacitance. The ring with its own bias block, supply held at the crossing's, vctrl at vmid, on the code of the four bands whose frequency at fine mid lies nearest 1.0 GHz at the crossing's temperature (the code that the band search's count puts nearest N = 10 there, found from each band's end codes and one code either side). Drift is the spread of the curve through -40, 27 and 125 C, and the fine reach runs from mid code 127 to codes 2 and 252 at the crossing's temperature, as in the ring bench.
+
+Run on 2026-12-23 05:59 UTC at commit 35b4f4f, by `python3 -m khatune.crossings --out build/crossings --table doc/crossings.md --block drift --block ramp --jobs 1`, in 540 s of CPU.
+
+| Figure | Held by | ff_hot_low | tt_cold_high |
+|---|---|---|---|
+| drift_band | shown, the band in use | 1, read: read | 0, read: read |
+| drift_mid | shown, the mid code in use | 43, read: read | 61, read: read |
+| code_ghz | shown, at the crossing's temperature | 1 GHz, read: read | 1.001 GHz, read: read |
+| f_m40_ghz | shown, at -40 C | 1.043 GHz, read: read | 1.001 GHz, read: read |
+| f_p27_ghz | shown, at 27 C | 1.03 GHz, read: read | 0.9732 GHz, read: read |
+| f_p125_ghz | shown, at 125 C | 1 GHz, read: read | 0.9343 GHz, read: read |
+| drift_pct | plan: at most 6 % at the crossings | 4.259 %, <= 6: pass | 7.155 %, <= 6: miss |
+| fine_reach_pct | shown, the smaller way from mid code | 7.319 %, read: read | 8.006 %, read: read |
+| fine_reach_over_drift | plan: at least 1.2 times the drift | 1.719, >= 1.2: pass | 1.119, >= 1.2: miss |
+
+CPU time a run, in the order of the columns: 268, 273 s.
+
+## ramp
+
+Run khatune-model --ratio 10.0078125 --ramp 5e-3 --hot, model. The model fitted at the crossing's devices (its parameters carry that corner's supply, since the model has no supply of its own), locked at 125 C on the codes of its code search there, the word parked, cooled to -40 C in 5 ms and warmed back in 5 ms with tracking on.
+
+Run on 2026-12-23 05:59 UTC at commit 35b4f4f, by `python3 -m khatune.crossings --out build/crossings --table doc/crossings.md --block drift --block ramp --jobs 1`, in 15 s of CPU.
+
+| Figure | Held by | ff_hot_low |
+|---|---|---|
+| ramp_locked_at_start | plan: locked before the ramp | 1, >= 1: pass |
+| ramp_slips | plan: no slip, as row ramp_slips | 0, <= 0: pass |
+| ramp_lock_losses | plan: no loss of lock, as row ramp_lock_losses | 0, <= 0: pass |
+| ramp_word_low | shown, the lowest fine word of the ramp | 0x8000, read: read |
+| ramp_word_high | shown, the highest fine word of the ramp | 0xfdff, read: read |
+| ramp_word_far | shown, the fine word at -40 C | 0xfdff, read: read |
+| ramp_word_end | shown, the fine word back at 125 C | 0x825a, read: read |
+| ramp_word_at_limit | plan: the fine reach covers the drift from either end | 1, <= 0: miss |
+
+CPU time a run, in the order of the columns: 15 s.
+
 ## Misses
 
 | Block | Crossing | Figure | Value |
 |---|---|---|---|
-| ring | ss_cold | f_high_ghz | 1.125 |
-| cp | ff_hot_low | mismatch_high_pct | -6.26 |
-| cp | ss_passives_low | mismatch_high_pct | -9.083 |
-| lpf | ss_cold | hold_vc1_us | 5.562 |
-| lpf | ss_cold | hold_vctrl_us | 5.424 |
+| ring | ss_cold | f_high_ghz | 1.125 GHz |
+| cp | ff_hot_low | mismatch_high_pct | -6.26 % |
+| cp | ss_passives_low | mismatch_high_pct | -9.083 % |
+| lpf | ss_cold | hold_vc1_us | 5.562 us |
+| lpf | ss_cold | hold_vctrl_us | 5.424 us |
+| drift | tt_cold_high | drift_pct | 7.155 % |
+| drift | tt_cold_high | fine_reach_over_drift | 1.119 |
+| ramp | ff_hot_low | ramp_word_at_limit | 1 |

@@ -324,6 +324,15 @@ The sign-off corners pair the slow devices with the low supply and the hot end, 
 
 At ss_cold the ring is short of speed for the same reason as range_high. In both pump misses the bias block gives the pump about 160 µA, and the source and its switch need more than the 0.405 V left above vmid + 0.45 V. At the end of the filter's wait vctrl is about 13 mV low, 0.03 % of the ring's frequency, which is within the 0.2 % that a band count resolves.
 
+The band search's code can't tell process from supply and temperature, so the ring's drift is also taken where a ring of one process runs like another, at ff devices with 1.71 V and 125 °C and at tt devices with 1.89 V and −40 °C (tt_cold_high, typical passives). The ring with its bias block is held on the code nearest 1.0 GHz at vmid at the crossing's temperature, with the supply held, on the extraction at the crossing's capacitance (`python3 -m khatune.crossings --block drift --block ramp --jobs 1` at commit 35b4f4f):
+
+| Crossing | Code | −40 °C | 27 °C | 125 °C | Drift | Fine reach | Reach over drift |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | band 1, mid 43 | 1.043 GHz | 1.030 GHz | 1.000 GHz | 4.26 % | 7.32 % | 1.72 |
+| tt_cold_high | band 0, mid 61 | 1.001 GHz | 0.973 GHz | 0.934 GHz | 7.16 % | 8.01 % | 1.12 |
+
+The plan asks for a drift of at most 6 % with a fine reach of at least 1.2 times it, so tt_cold_high misses both. In the same run the model fitted at ff, locked at 125 °C on N = 10 + 1/128 and cooled to −40 °C in 5 ms and back, held lock with no slip, but its fine word ran into its limit 0xfdff on the way down and came back to 0x825a. That model carries the ff corner's 1.89 V, since the model has no supply of its own, and its committed parameters were fitted on the nominal extraction at commit 032da6c.
+
 ## Package
 
 The model is packaged with its command `khatune-model`, the register map and the start-up data (Edge-by-edge model, Package and command). It is installed with `pip install .` from a clone. The command gives one channel's lock time, bandwidth, peaking, largest spur and jitter at one corner from the model in a few seconds, without ngspice and without the RTL.
@@ -332,7 +341,7 @@ The model is packaged with its command `khatune-model`, the register map and the
 khatune-model --ratio 10.0078125 --corner tt
 ```
 
-`--ramp EACH_WAY_S` runs the temperature ramp on the channel instead, from lock at −40 °C to 125 °C and back in EACH_WAY_S seconds each way, and prints the slips, the losses of lock and the range of the fine word. The command exits with code 1 when the loop slips, loses lock or does not lock before the ramp.
+`--ramp EACH_WAY_S` runs the temperature ramp on the channel instead, from lock at −40 °C to 125 °C and back in EACH_WAY_S seconds each way, and prints the slips, the losses of lock, the range of the fine word and its values at the far end and back at the start. With `--hot` the ramp starts locked at 125 °C and cools to −40 °C and back. The command exits with code 1 when the loop slips, loses lock or does not lock before the ramp.
 
 At commit 535f970, installed into a virtual environment with `pip install -e .`, the command above printed these lines in 5.3 s of CPU:
 

@@ -714,6 +714,14 @@ At ss devices, 125 C and 1.71 V with low passives the bias block gives the pump 
 
 At ss devices, 1.71 V and -40 C with high passives, C1 comes within 10 mV of half the supply 5.56 us after hold rises and vctrl after 5.42 us, while the sequencer starts its first band count after a 5 us wait (schematic). A copy of lpf_hold that also prints the levels at the end of the wait gives 5.58 and 5.46 us at the ss corner, so the miss is not the crossing's own. Connecting the empty 25 pF of C1 pulls vmid down to 23 mV at this crossing, and the slow part is the bias ladder recharging vmid, whose high-resistance corner sets the time with the ss switches. The crossing of ff devices with high passives gives 4.80 us. At the end of the wait vmid is still 8.0 mV below half the supply and vctrl 4.9 mV below vmid, so vctrl sits about 13 mV low. At the plan's gain of 2.5 %/V that moves the ring by about 0.03 %, well inside the 0.2 % of a band count. The wait can't simply grow, because the slowest path to the lock flag already takes 99.5 us of the 100 us. Either the hold charges C1 from a lower-impedance copy of vmid, or the figure is set from what the band count needs (80 mV of vctrl moves the ring by a count's 0.2 %), which the deck does not print.
 
+### Drift at tt, 1.89 V and -40 C
+
+At tt devices, 1.89 V and -40 C with typical passives, the code nearest 1.0 GHz at vmid is band 0, mid 61 (1.001 GHz). With the supply held it falls to 0.973 GHz at 27 C and 0.934 GHz at 125 C, a drift of 7.16 % against the plan's 6 %, and the fine reach of 8.01 % from mid code covers 1.12 times that against 1.2 (`python3 -m khatune.crossings --block drift --block ramp --jobs 1` on commit 35b4f4f, extracted ring at nominal capacitance with the bias block's schematic). At ff devices, 1.71 V and 125 C the same run puts band 1, mid 43 nearest 1.0 GHz, which drifts 4.26 % and is covered 1.72 times. The cause is the one of "Ring drift at a fixed current differs between corners". The ring current falls by about 1,900 ppm/K at every process, while the tt ring asks for more. A coefficient picked after the band search can't help, since the search's code does not tell these two points apart. The fix is the one that fine_drift needs, a coefficient that follows the process by itself (a stage whose drift depends less on corner, or a ring current from a replica of the stage's devices). No change was tried here.
+
+### Ramp started hot at ff
+
+The model fitted at ff, locked at 125 C on N = 10 + 1/128 (band 2, mid 28, from the code search at 125 C) and cooled to -40 C in 5 ms and back in 5 ms, holds lock with no slip, but its fine word climbs from 0x8000 to its limit 0xfdff on the way down and vctrl takes the rest. It ends at 0x825a back at 125 C (same run, model, with the committed parameters fitted on the nominal extraction at commit 032da6c). Started cold, the same channel's word only comes down to 0x1755 (`khatune-model --ratio 10.0078125 --corner ff --ramp 5e-3` on commit 35b4f4f, model). The ring speeds up as it cools, and the fine array reaches less far towards the slow end than towards the fast end (7.3 against 10.6 % at ff, 1.71 V and 125 C on the extraction), so a die calibrated hot uses up its smaller reach. The model carries the ff corner's 1.89 V, at which the ring bench gives a drift of 10.3 % against a reach of 7.3 %, and not the crossing's 1.71 V. The fix is that of fine_drift at ff.
+
 ## Temperature ramp
 
 ### Two ramp channels on one band
