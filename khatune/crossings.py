@@ -426,6 +426,14 @@ def main(argv=None):
         print(f"error: {', '.join(missing)} missing; run make ring-layout", file=sys.stderr)
         return 1
 
+    # the earlier table is read before the runs, so that a table that can't be kept costs no simulation
+    previous = Path(arguments.table).read_text() if Path(arguments.table).is_file() else None
+    try:
+        kept_sections(previous or "")
+    except ValueError as error:
+        print(f"error: {arguments.table}: {error}", file=sys.stderr)
+        return 1
+
     started = datetime.datetime.now(datetime.timezone.utc)
     revision = commit()
     with concurrent.futures.ThreadPoolExecutor(max(arguments.jobs, 1)) as pool:
@@ -439,12 +447,7 @@ def main(argv=None):
     cpu = sum(run.cpu for run in runs) + own.ru_utime + own.ru_stime
     words = argv if argv is not None else sys.argv[1:]
     command = "make crossings" if words == MAKE_WORDS else "python3 -m khatune.crossings " + " ".join(words)
-    previous = Path(arguments.table).read_text() if Path(arguments.table).is_file() else None
-    try:
-        text, misses = table(runs, blocks, crossings, started, revision, command, previous)
-    except ValueError as error:
-        print(f"error: {arguments.table}: {error}", file=sys.stderr)
-        return 1
+    text, misses = table(runs, blocks, crossings, started, revision, command, previous)
     Path(arguments.table).write_text(text)
     print(f"{len(misses)} misses; {cpu:.0f} s of CPU; wrote {arguments.table}")
     return 0

@@ -195,3 +195,11 @@ def test_script_exit_code_outside_its_own_fails(tmp_path):
 def test_script_out_of_time_is_stopped(tmp_path):
     run = crossings.simulate(script_block("import time; time.sleep(60)"), "ff_hot_low", tmp_path / "run", 0.02)
     assert "not finished" in run.error
+
+
+def test_an_earlier_table_that_cant_be_kept_stops_before_any_run(tmp_path, capsys, monkeypatch):
+    table = tmp_path / "crossings.md"
+    table.write_text(EARLIER.replace("Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`", "Run"))
+    monkeypatch.setattr(crossings, "simulate", lambda *arguments: pytest.fail("a run was started"))
+    assert crossings.main(["--block", "ramp", "--table", str(table), "--out", str(tmp_path / "runs")]) == 1
+    assert "names no run" in capsys.readouterr().err
