@@ -25,19 +25,25 @@ xmnsw vdd en vs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 * 1400 ppm/k, so iring falls about 1900 ppm/k against the ring's own speed-up
 * when hot. fed from the core, the loop has no zero state and needs no start-up
 * of its own.
-xmpsense vfollow vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua, half of xmpd
-xmnsense vfollow vres vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ moderate inversion, wider would steepen the fall of iring
-xmnfollow vpring vfollow vres vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom, vfollow reaches 1.33 v at ss, -40 c
-xrring vres vss vss sky130_fd_pr__res_generic_nd w=1 l=457 $ 55 kohm, 10 ua at tt and 27 c, half the corner spread of res_high_po
-xmpring vpring vpring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ takes the resistor current
-xmpcopy vbring vpring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice xmpring, 20 ua
-xmnring vbring vbring vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four unit fingers, as xmoring
+xmpsense vfollow vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 5 ua, half of xmpd's w/l at four times its area
+xmnsense vfollow vres vss vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.5 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ moderate inversion, wider would steepen the fall of iring
+xmnfollow vpring vfollow vres vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt for headroom, vfollow reaches 1.33 v at ss, -40 c
+xrring vres vss vss sky130_fd_pr__res_generic_nd w=1 l=452 $ 55 kohm, 10 ua at tt and 27 c, half the corner spread of res_high_po
+xmpring vpring vpring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ takes the resistor current
+xmpcopy vbring vpring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ twice xmpring, 20 ua
+xmnring vbring vbring vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight fingers, as xmoring
 xmnfoff vfollow enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the follower off when off
 xmnroff vbring enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds vbring at ground when off
 
+* ring current filter
+* the pole sits outside the loop, since vctrl's current joins iring inside the ring.
+xrfilt vbring vbgate vss sky130_fd_pr__res_high_po w=0.35 l=26 $ 26 kohm, with xcfilt and the gate a pole near 500 khz that settles within the 5 us bias wait
+xcfilt vbgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pf, the resistor's own noise near the loop bandwidth falls as this grows at a fixed pole
+xmngoff vbgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds vbgate at ground when off
+
 * outputs
 xmoicp icp_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 ua, two unit fingers
-xmoring iring vbring vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 ua, mirrors xmnring
+xmoring iring vbgate vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 20 ua, mirrors xmnring through the filter, l=8 for its flicker
 xmocomp icomp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua, one unit finger
 
 * reference ladder
@@ -83,5 +89,5 @@ cw_vmid vmid vss 5f $ to the filter switches
 cw_vwin_lo vwin_lo vss 4f $ to the comparator
 cw_vwin_hi vwin_hi vss 4f $ to the comparator
 cw_vbn vbn vss 2f $ across the mirror row
-cw_vbring vbring vss 1f $ to xmoring
+cw_vbring vbring vss 1f $ to xrfilt
 .ends bias
