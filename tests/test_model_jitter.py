@@ -423,6 +423,42 @@ def test_block_densities_group_devices(tmp_path):
     assert found["rest"][0] == pytest.approx(np.full(17, 4.0))
 
 
+BIAS_NAMES = jitter.bias_names(ROOT / "circuits" / "bias.spice")
+
+
+def bias_densities(names):
+    """One transistor or resistor vector for each device, as device_densities keys them."""
+    return {("r." if name.split(".")[1].startswith("xr") else "m.") + name + ".m": (np.ones(3), np.zeros(3))
+            for name in names}
+
+
+def test_bias_names_hold_the_filter_and_leave_its_capacitor_out():
+    assert {"xbias.xmoring", "xbias.xmnring", "xbias.xrfilt", "xbias.xrring", "xbias.xmngoff"} <= set(BIAS_NAMES)
+    assert "xbias.xcfilt" not in BIAS_NAMES
+    assert not any(name.startswith("xbias.cw_") for name in BIAS_NAMES)
+
+
+def test_every_bias_device_needs_its_density():
+    densities = bias_densities(BIAS_NAMES) | {"m.xcp.xmn_ref.m": (np.ones(3), np.zeros(3))}
+    jitter.check_bias_devices(BIAS_NAMES, densities)
+    del densities["r.xbias.xrfilt.m"]
+    with pytest.raises(jitter.JitterError, match="xbias.xrfilt"):
+        jitter.check_bias_devices(BIAS_NAMES, densities)
+
+
+def test_a_bias_density_of_no_known_device_fails():
+    densities = bias_densities(BIAS_NAMES) | {"m.xbias.xmnringx.m": (np.ones(3), np.zeros(3))}
+    with pytest.raises(jitter.JitterError, match="xmnringx"):
+        jitter.check_bias_devices(BIAS_NAMES, densities)
+
+
+def test_a_netlist_without_the_bias_block_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text((ROOT / "circuits" / "bias.spice").read_text().replace(".subckt bias ", ".subckt biasx "))
+    with pytest.raises(stages.StageError, match="no subcircuit bias"):
+        jitter.bias_names(path)
+
+
 def test_reference_time_density_from_input_noise_and_slews(tmp_path):
     frequency = np.logspace(4, 10, 31)
     devices = {"m.xbufref.x5.mn": (np.full(31, 1e-8), 1e-5 / np.sqrt(frequency))}

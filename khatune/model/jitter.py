@@ -305,6 +305,28 @@ def device_densities(vectors):
     return vectors["frequency"], devices
 
 
+def bias_names(netlist):
+    """Each transistor and resistor of the bias block as its noise vectors name it (xbias.xmoring); its capacitors
+    are silent."""
+    devices = stages.flatten(stages.subcircuits(stages.read_lines(netlist)), "bias")
+    return sorted(".".join(("xbias", *device.path)) for device in devices if device.kind != "cap")
+
+
+def check_bias_devices(names, densities):
+    """Fails unless every device in names has a density in densities (keyed m.xbias.xmoring.m.. as device_densities
+    gives them) and every density of the bias block belongs to one of them."""
+    owned = set()
+    for vector in densities:
+        path = vector.split(".", 1)[-1]
+        owner = next((name for name in names if path.startswith(name + ".")), None)
+        if owner is None and path.startswith("xbias."):
+            raise JitterError(f"{vector} is no device of the bias block's netlist")
+        owned.add(owner)
+    missing = [name for name in names if name not in owned]
+    if missing:
+        raise JitterError(f"the bias block's noise run holds no density of {', '.join(missing)}")
+
+
 # combining
 
 def ring_rates(folder, weights, log, phases=NOISE_PHASES):
@@ -625,6 +647,7 @@ def estimate(params, run, cpu):
     folder.mkdir(parents=True, exist_ok=True)
     run = dataclasses.replace(run, folder=folder)
     stage_map = stages.ring_map(run.netlist)
+    bias_devices_named = bias_names(run.netlist)
     lock = lock_point(params)
     kicks = Kicks(1 / lock.frequency)
     decks.run_all(run, {"isf": isf_deck(run, lock, kicks), "pump_noise": pump_deck(run, lock),
@@ -678,6 +701,7 @@ def estimate(params, run, cpu):
     filt = block("filter", [("bias", ".xbias."), ("pump", ".xcp."), ("filter", None)])
     bias = block("bias", [("bias", None)])
     swept_bias, bias_devices = device_densities(raw.read(folder / "bias_noise.raw"))
+    check_bias_devices(bias_devices_named, bias_devices)
     bias_devices = {name: integrated_s(frequency, bias_rate ** 2 * log_interp(swept_bias, white ** 2 + flicker ** 2,
                                                                              frequency) * transfer.rate)
                     for name, (white, flicker) in bias_devices.items()}
