@@ -54,7 +54,7 @@ Each cell gives the figure on the extracted ring first and, where one is known, 
 | Logic cases that miss around the corner's fit | 0 of 32 / 0 of 18 | 28 of 32 (unmet) / 0 of 18 | 0 of 32 / 0 of 18 | 0 (logic_misses) | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483, model with the RTL |
 | Cycle slips and losses of lock, −40 to 125 °C and back, 5 ms each way, both ramp channels |  | not printed, 10 + 1/128 out of reach (unmet); 0, 0 on 9.0 | 0, 0 | 0, 0 (ramp_slips, ramp_lock_losses) | CI ca7e236 at ss, model bench at ff at commit d128b68, model |
 | The same ramp in 2 ms each way |  | not printed (unmet); 0, 0 on 9.0 | 0, 0 | 0, 0 (stretch) | CI ca7e236 at ss, model bench at ff at commit d128b68, model |
-| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 23.85 ps |  |  | ≤ 30 ps, stretch 22 ps (stretch unmet) | model bench at tt at commit d128b68, model estimate with the control pole |
+| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 22.44 ps |  |  | ≤ 30 ps, stretch 22 ps (stretch unmet) | model bench at tt at commit 41788fc, model estimate with the control pole |
 | Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI e306c9d, schematic |
 | Spread of the static offset, 30 mismatch samples | 16.6 ps sigma | | | ≤ 50 ps | CI e306c9d, schematic |
 | Static phase error with mismatch, worst corner plus 3 sigma | 85.4 ps | | | ≤ 150 ps (goal) | CI e306c9d |
@@ -117,7 +117,7 @@ The jitter is a model estimate, not a periodic noise analysis. The ring's impuls
 | filter | 0.11 ps | < 0.1 % |
 | all sources, root sum | 23.24 ps | |
 
-With the ring's control pole in the loop, which also carries the filter's and the bias block's noise on vctrl, the model bench at tt at commit d128b68 gives 23.85 ps in all, the ring 18.29 ps (18.23 ps of it from the shared bias path), the bias block 11.57 ps and the divider MASH 9.79 ps.
+With the ring's control pole in the loop, which also carries the filter's and the bias block's noise on vctrl, the model bench at tt at commit d128b68 gave 23.85 ps in all, the ring 18.29 ps (18.23 ps of it from the shared bias path), the bias block 11.57 ps and the divider MASH 9.79 ps. With the ring current's mirror at four times its gate area and filtered at its gate (doc/failures.md, "Noise of the bias block's ring current"), the same bench at commit 41788fc gives 22.44 ps in all, the ring 18.39 ps, the bias block 7.97 ps and the divider MASH 9.83 ps (`signoff sim signoff/khatune.toml model --corner tt`, extracted ring).
 
 The share is each source's part of the variance. Of the ring's 17.71 ps, its shared bias path (87 devices of the extraction) gives 17.65 ps, and the devices of stages 1, 2 and 3 (239, 69 and 67) give 0.74, 0.96 and 0.64 ps, since their flicker changes sign over the cycle and mostly cancels. The shared part is flicker noise of the nmos diode that sets nbias (13.5 ps) and of its mirror to pbias (10.4 ps), which move all three stages together. Read with every extracted device taken as shared, as before the mapping by nets, the same run gives the 17.70 and 23.24 ps of CI e306c9d, so that figure stands within 0.01 ps. With two units each they gave the ring 30.1 ps and the estimate 33.65 ps (schematic, doc/failures.md, "Flicker of the ring's bias mirror"), and with eight units at the same current density the estimate meets its row but not the stretch row's 22 ps.
 

@@ -11,7 +11,7 @@ The IP has these features:
 - output gated off until lock and on every restart, switched in the ring's low phase
 - APB3 registers on the reference clock
 - 9.45 mW from the supply in lock at 1.0 GHz at tt without the logic's cells (transistor run, extracted ring, CI ca7e236), and 12.74 mW with the routed logic's 3.29 mW with its clock gates shut (flow bench at commit 40f7632)
-- integrated jitter of 23.85 ps rms from 10 kHz to 50 MHz at 1.0008 GHz at tt (model estimate with the ring's control pole, model bench at tt at commit d128b68, extracted ring)
+- integrated jitter of 22.44 ps rms from 10 kHz to 50 MHz at 1.0008 GHz at tt (model estimate with the ring's control pole, model bench at tt at commit 41788fc, extracted ring)
 
 The IP is delivered as two parts, which the chip's top level connects. The analog core `khatune_core` (`circuits/core.spice`) holds the ring, the divider, the phase detector, the charge pump, the filter, the window comparator, the bias block and the output buffer. The control logic `khatune_logic` (`rtl/`) is synthesisable SystemVerilog on the reference clock. Only the ring is drawn, and every other block of the core is a schematic. The logic is placed and routed by the kit's OpenROAD flow.
 
@@ -232,8 +232,8 @@ The table holds all rows of the specification and the project's additional rows.
 | ramp_lock_losses, losses of lock in the same ramp, ss and ff | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
 | ramp_fast_slips, the same ramp in 2 ms each way, ss and ff (stretch) | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
 | ramp_fast_lock_losses, the same ramp in 2 ms each way, ss and ff (stretch) | 0 (ff) |  | not printed at ss, 10 + 1/128 out of reach; 0 on 9.0 | 0 | unmet at ss | model | CI e306c9d at ff, CI ca7e236 at ss |
-| jitter, integrated from 10 kHz to 50 MHz at 10 + 1/128, tt | | 23.85 ps | | ≤ 30 ps | met | model estimate with the control pole | model bench at tt at commit d128b68 |
-| jitter_stretch, the same figure (stretch) | | 23.85 ps | | ≤ 22 ps | unmet, gates nothing | model estimate | model bench at tt at commit d128b68 |
+| jitter, integrated from 10 kHz to 50 MHz at 10 + 1/128, tt | | 22.44 ps | | ≤ 30 ps | met | model estimate with the control pole | model bench at tt at commit 41788fc |
+| jitter_stretch, the same figure (stretch) | | 22.44 ps | | ≤ 22 ps | unmet, gates nothing | model estimate | model bench at tt at commit 41788fc |
 | spur, largest spur over the channels with 2 % pump mismatch, tt | | −37.44 dBc | | ≤ −35 dBc | met | model | model bench at tt at commit d128b68 |
 | bandwidth, closed-loop −3 dB bandwidth, worst channel | 2.62 MHz (tt) | 2.62 MHz | 2.64 MHz (ff) | 1.2 to 5 MHz | unmet at ss, not printed because no code reaches N = 12.0 | model with the control pole | model bench at tt and ff at commit d128b68, CI ca7e236 at ss |
 | peaking, closed-loop peaking, worst channel | 0.95 dB (tt) | 0.95 dB | 1.06 dB (ff) | ≤ 3 dB | unmet at ss, not printed because no code reaches N = 12.0 | model with the control pole | model bench at tt and ff at commit d128b68, CI ca7e236 at ss |
@@ -364,7 +364,7 @@ These rows of the specification are unmet on the drawn ring, each with its best 
 | ramp_slips, ramp_lock_losses and their 2 ms stretch rows | not printed at ss, because 10 + 1/128 is out of reach there; the second channel, 9.0, holds with no slip and no loss |
 | carry_crossing | −9.06, −21.39 and −6.82 ps at tt, ss and ff against ±1.37 ps; the worst single crossing moves the ring by −25.1, −66.2 and −15.6 ps |
 | model_fine_step | +3.12, −7.06 and +10.02 % at tt, ss and ff against ±2 % |
-| jitter_stretch | 23.85 ps against 22 ps (stretch, gates nothing) |
+| jitter_stretch | 22.44 ps against 22 ps (stretch, gates nothing) |
 
 Until range_high and cover_gap are met the IP makes 0.9 to 1.2 GHz at tt and ff, and only up to about 0.96 GHz at ss. The crossings' four misses are listed under "Crossings of the ranges".
 

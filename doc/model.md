@@ -287,7 +287,7 @@ The model bench at tt on the drawn ring (`signoff sim signoff/khatune.toml model
 | output | 2 | < 0.01 | < 0.01% |
 | outside the ring (divider, output buffer, code-line drivers) | | 0.05 | < 0.01% |
 
-The ring's part is the flicker of its shared bias devices: the nmos diode that sets nbias (X123, the schematic's xndiode) gives 13.49 ps, its mirror to pbias (X71, xnmirror) 10.40 ps, the pmos diode that takes the ring current (X198, xpdiode) 3.94 ps, and the pbias diode and the pmos mirror (X8 and X279) 1.49 ps each. The largest stage devices are the inverters' nmos, 0.84, 0.53 and 0.52 ps on stages 2, 1 and 3. Γ_dc over Γ_rms reads −0.089, 0.126 and 0.010 on s1, s2 and s3, so the stages' flicker mostly cancels over the cycle. The same run read again with every ring device taken as shared, as the estimate took the extraction before the mapping by nets, gives 17.70 ps for the ring and 23.24 ps in all, the figures of CI e306c9d to the last digit. The stage devices give 1.37 ps mapped and 1.27 ps taken as shared, since the shared scaling lowers them by the held gain's factor more than the lost sign change raises their flicker. The mapping therefore moves the estimate by 0.006 ps, and the ring's part can only be lowered at the shared bias devices. Of the bias block's 11.10 ps, its ring current mirror (xmoring, xmnring, xmpring, xmpcopy) gives 6.52, 6.44, 4.14 and 2.98 ps.
+The ring's part is the flicker of its shared bias devices: the nmos diode that sets nbias (X123, the schematic's xndiode) gives 13.49 ps, its mirror to pbias (X71, xnmirror) 10.40 ps, the pmos diode that takes the ring current (X198, xpdiode) 3.94 ps, and the pbias diode and the pmos mirror (X8 and X279) 1.49 ps each. The largest stage devices are the inverters' nmos, 0.84, 0.53 and 0.52 ps on stages 2, 1 and 3. Γ_dc over Γ_rms reads −0.089, 0.126 and 0.010 on s1, s2 and s3, so the stages' flicker mostly cancels over the cycle. The same run read again with every ring device taken as shared, as the estimate took the extraction before the mapping by nets, gives 17.70 ps for the ring and 23.24 ps in all, the figures of CI e306c9d to the last digit. The stage devices give 1.37 ps mapped and 1.27 ps taken as shared, since the shared scaling lowers them by the held gain's factor more than the lost sign change raises their flicker. The mapping therefore moves the estimate by 0.006 ps, and the ring's part can only be lowered at the shared bias devices. Of the bias block's 11.10 ps, its ring current mirror (xmoring, xmnring, xmpring, xmpcopy) gives 6.52, 6.44, 4.14 and 2.98 ps. With that path at four times its gate area and a filter on the gate of xmoring (commit 41788fc, the same command), the bias block gives 7.97 ps, of which xmoring gives 6.29 ps, mostly its thermal noise, the filter's resistor 3.35 ps, and xmnring, xmpring and xmpcopy 2.36, 1.57 and 1.12 ps. The estimate stops when the bias deck's noise holds no density for a transistor or resistor of the bias block's netlist, or a density of a device that the netlist does not hold, so a silent model such as a behavioural resistor can't drop out of the sum.
 
 The kicks' linearity read 1.004 and the held ring's vctrl gain 1.19 times the fit's (29.6 against 24.9 MHz/V), so the shared devices and the bias block were scaled by 0.84. The ring's free-running phase noise is −83.5 dBc/Hz at 1 MHz and −110.8 dBc/Hz at 10 MHz, and its flicker stays above its white noise up to about 32 MHz. The jitter decks took 487.3 s of CPU (isf 370.5 s, noise 104.4 s, the four block decks 9.9 s), within a bench run of 3821.8 s of CPU and 2653 s of wall time on a machine loaded about ten deep.
 
