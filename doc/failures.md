@@ -696,7 +696,7 @@ The reference buffer's deck runs two DC sweeps before its `.noise`, and the nois
 
 ### Noise of the bias block's ring current
 
-The bias block gave 11.57 ps of the 23.85 ps estimate (model bench at tt at commit d128b68, extracted ring), against about 4 ps in the plan. Its ring current came from xmoring, a mirror of xmnring, and every device from the sense device to xmnring reached iring unfiltered, with the output mirror pair giving 6.5 ps each. More than half of each device's part was thermal noise near the loop bandwidth, not flicker. The path from xmpsense to xmoring now has four times its gate area at the same W/L, and xmoring's gate is fed from vbring through 26 kΩ (res_high_po) with 10 pF (cap_mim_m3_1) to ground, a pole near 500 kHz outside the loop. A res_xhigh_po was not used, because its body is a behavioural resistor that the kit's model leaves silent in `.noise`. The longer sense device at the same W/L took iring's coefficient from −1919 to −2072 ppm/K, so it is now 9.6 µm by 2.5 µm and the diffusion resistor 452 µm, which gives 20.00 µA and −1920 ppm/K at tt (bias_grid, schematic). The bias block now gives 7.97 ps and the estimate 22.44 ps (`signoff sim signoff/khatune.toml model --corner tt` at commit 41788fc, extracted ring). What is left is mostly xmoring's own thermal noise (6.29 ps) and the filter resistor's (3.35 ps). A probe of the bias deck with xmnring and xmoring at W/L = 1 (16 µm by 16 µm) put the bias block near 4.8 ps, at the cost of about 0.23 V more on vbring, which eats into the headroom of xmpcopy and xmoring at 1.71 V, so it was not taken.
+The bias block gave 11.57 ps of the 23.85 ps estimate (model bench at tt at commit d128b68, extracted ring), against about 4 ps in the plan. Its ring current came from xmoring, a mirror of xmnring, and every device from the sense device to xmnring reached iring unfiltered, with the output mirror pair giving 6.5 ps each. More than half of each device's part was thermal noise near the loop bandwidth, not flicker. The path from xmpsense to xmoring now has four times its gate area at the same W/L, and xmoring's gate is fed from vbring through 26 kΩ (res_high_po) with 10 pF (cap_mim_m3_1) to ground, a pole outside the loop at 527 kHz at tt, 410 kHz at ss and 678 kHz at ff with xmoring's gate capacitance (AC of the bias block alone at each corner's own temperature, schematic). A res_xhigh_po was not used, because its body is a behavioural resistor that the kit's model leaves silent in `.noise`. The longer sense device at the same W/L took iring's coefficient from −1919 to −2072 ppm/K, so it is now 9.6 µm by 2.5 µm and the diffusion resistor 452 µm, which gives 20.00 µA and −1920 ppm/K at tt (bias_grid, schematic). The bias block now gives 7.97 ps and the estimate 22.44 ps (`signoff sim signoff/khatune.toml model --corner tt` at commit 41788fc, extracted ring). What is left is mostly xmoring's own thermal noise (6.29 ps) and the filter resistor's (3.35 ps). A probe of the bias deck with xmnring and xmoring at W/L = 1 (16 µm by 16 µm) put the bias block near 4.8 ps, at the cost of about 0.23 V more on vbring, which eats into the headroom of xmpcopy and xmoring at 1.71 V, so it was not taken.
 
 The filter slows iring's start from en: it reaches 90 % after 1.69, 2.17 and 1.32 µs at tt, ss and ff against 95, 128 and 74 ns before, and is within 0.02 % of its final value 5 µs after en at each of them (bias_startup, schematic), inside the sequencer's 5 µs bias wait. At the four crossings it reaches 90 % after 1.41 to 2.35 µs (`python3 -m khatune.crossings --block bias` at commit 41788fc, schematic). The larger xmpsense on vbp also slows the core's own start from en, from 184 to 224 ns at tt and from 433 to 669 ns at ss_cold.
 
