@@ -660,6 +660,23 @@ Every try meets the least overlap (86 % or more), the fine step (1.02 MHz or les
 
 Try 1 gives the ratio (2.65 at ss and 2.59 at ff after the extraction ratio) and the ff bottom, but the ss top reaches only 1.19 GHz, and its 8.8 ps largest step at ss leaves the search's residual at 0.75 % against 0.71 % of the reach. The model expected 1.28 GHz, because it took the larger units' switched capacitance without their larger off-state load, which adds to T0. Try 2 keeps the banks, so its residual holds, and its top at ss comes to 1.25 GHz, but its ratio of 2.27 to 2.31 leaves the ff bottom at 1.04 GHz. Try 3 opens the ratio to 2.82 at ss and 2.74 at ff with a stronger stage and larger banks, and the shorter degeneration raises the reach at ss's band 0 from 1.10 to 1.29 %, so the residual holds at every corner. Its slowest code at ff still runs 1.1 % fast, and its MIM step at ss is larger than half the mid bank's range plus the reach, which leaves a retry gap of 0.32 %. By the model it would take about 13 ps more switched period at ff and 10 ps more half mid range at ss, so a mid unit of about l=3.6 µm with the MIM unchanged, whose larger step keeps the residual near 0.77 % against 0.93 %. A control gain that high also moves the loop's bandwidth and peaking, which the loop's rows must then show, and the stage's power at tt must be read again. None of the three was drawn, and circuits/ring.spice is unchanged.
 
+A second round held each corner's full extracted wiring in place of the lighter layout's. The mean of the corner's stage-node wiring was lumped on each of s1, s2 and s3 (151.4, 219.8 and 123.9 fF at tt, ss and ff, from build/extracted/CORNER/ring.spice of `make ring-layout` at commit 1bd32c5). Each run is the deck of `python3 benches/period.py --corner C --wire W --reach` at commit 1bd32c5, schematic, with the candidate's netlist in place of circuits/ring.spice. The candidates were written from circuits/ring.spice by a script kept outside the repository, which also scales every resized device's junction areas and perimeters with its width (khatune.period's `resized` keeps them). No extraction ratio is applied. The mid steps are the carries measured at ss on band 0 (0 to 1, 1 to 2, 2 to 3, 3 to 4, 7 to 8, 15 to 16 and 31 to 32), the mean step is band 0's mid range over 63, and the spread is the largest distance of any of the 63 steps from the mean, from bits fitted to band 0's twelve mid codes. Cover gap, retry gap, least overlap and the acquisition ratio are estimates over 0.9 to 1.2 GHz from those bits, with the other bands set by their measured end codes and the reach interpolated between the four reach codes. The fine step is the mean LSB between fine codes 0 and 255 at MIM 0 and mid 0, taken at 1.2 GHz or at the fastest code where that is slower, and not the largest carry. The current is the deck's supply at the code nearest 1.0 GHz at tt, against 4.33 mA for the present ring (run a0-tt above).
+
+The present sizes already give even mid steps on the schematic. With the ss wiring lumped the carries run from 7.00 to 7.66 ps and every step lies within 0.09 of the mean of 7.42 ps (try 0). The spread that the ring bench reads on the ss extraction, 4.8 to 10.0 ps on band 0 (CI ca7e236, extracted), therefore comes from the drawn bank and not from the unit, switch or bit sizes. On that extraction the bottoms of bits 0 and 1 carry 0.86 fF of wire a unit against 0.71, 0.63, 0.57 and 0.55 fF for bits 2 to 5 (0.39 against 0.31 fF of it to the stage node), and the lines mid3 and mid4 couple 6.2 and 7.2 fF to each stage node against 0.4 to 2.3 fF for the other lines (capacitors of build/extracted/ss/ring.spice summed by net, `make ring-layout` at commit 1bd32c5). The extraction's period model puts bits 0 and 1 at 7.08 and 7.72 ps a unit against 7.28 to 7.30 ps for bits 2 to 5. Which of these differences sets the steps was not separated, and the fix belongs in the layout, which this round does not redraw. Longer units break the evenness on the schematic too: try A's units of l = 3.35 µm switch more as the code slows the ring (carries 8.51 to 9.75 ps at ss, spread 0.35), while units widened at l = 2 µm keep it (tries B and D).
+
+| Try | Sizes | ss: fastest, ratio | ss: mid steps, mean, spread | ff: slowest, ratio | Fine step at ss and ff | Supply at tt | Gaps, overlap, acquisition |
+|---|---|---|---|---|---|---|---|
+| 0 | as drawn | 0.819 GHz, 1.99 | 7.00 to 7.66 ps, 7.42 ps, 0.09 | 0.813 GHz, 2.11 | 0.68, 0.69 MHz | not run | cover gap 28.6 % at ss |
+| A | stage 2.2 times (starve m=451, inverters 158.4 and 33.66 µm), mid unit w=0.70 l=3.35 µm with a 0.70 µm switch, MIM 11.93 µm with a 12.8 µm switch, fine unit l=3.3 µm and extension l=0.84 µm, degeneration l=70 µm | 1.081 GHz, 2.63 | 8.51 to 9.75 ps, 9.70 ps, 0.35 | 0.769 GHz, 2.70 | 0.86, 0.51 MHz | 8.87 mA | cover gap 8.2 % at ss, overlap 219 % or more, acquisition 0.50 |
+| B | stage 2.4 times (starve m=492, inverters 172.8 and 36.72 µm), mid unit w=1.18 l=2 µm with a 1.18 µm switch, MIM 11.93 µm with the 8 µm switch, fine unit l=2.25 µm and extension l=0.57 µm, degeneration l=70 µm | 1.231 GHz, 2.66 | 9.12 to 9.77 ps, 9.58 ps, 0.15 | 0.859 GHz, 2.74 | 0.85, 0.44 MHz | 9.38 mA | no gaps, overlap 208 % or more, acquisition 0.53 |
+| C | as B, but starve m=451 and inverters only 1.1 times (79.2 and 16.83 µm) | 0.865 GHz, 3.04 | 16.74 to 16.92 ps, 16.86 ps, 0.03 | not run | 0.78 MHz at ss | not run | cover gap 28.6 % at ss, overlap 35.8 % |
+| D | stage 2.6 times (starve m=533, inverters 187.2 and 39.78 µm), mid unit w=1.386 l=2 µm with a 1.386 µm switch, MIM 13.03 µm with the 8 µm switch, fine unit and degeneration as B | 1.253 GHz, 2.83 | 9.82 to 10.51 ps, 10.44 ps, 0.15 | 0.817 GHz, 2.90 | 0.80, 0.42 MHz | 10.62 mA | no gaps, overlap 175 % or more, acquisition 0.56 |
+| E | stage 2.7 times (starve m=554, inverters 194.4 and 41.31 µm), MIM 12.6 µm with the 8 µm switch, mid unit, fine unit and degeneration as D | 1.287 GHz, 2.74 | 9.54 to 10.06 ps, 10.02 ps, 0.15 | 0.864 GHz, 2.81 | 0.77, 0.41 MHz | not run | no gaps, overlap 176 % or more, acquisition 0.55 |
+
+The runs took 446 and 586 s of CPU for try 0 at ss and ff, 435, 629 and 456 s for try A at ss, ff and tt, 451, 457 and 392 s for try B, 411 s for try C at ss, 351, 465 and 289 s for try D and 331 and 461 s for try E at ss and ff. Try 0 at tt was stopped before its end, so the present ring's current is that of run a0-tt. The degeneration at l = 70 µm raises the reach at ss on band 0's fastest code from −1.30/+1.07 % to about −2.1/+1.7 % (tries A, B, D and E), about 1.6 times the control gain.
+
+Try C shows that the ring's speed is set by its inverters and not by its starve devices, since the starve current of try A with inverters only 1.1 times wider ran the ring at 0.865 GHz at ss. A faster ring at ss therefore costs supply current in proportion. Try A differs from try B in several sizes at once (stage, unit shapes, MIM switch and fine units), so its slower top at ss was not split between them. Try B meets the slowest code at ff, the gaps, the overlap and the acquisition ratio at ss and ff, and misses the fastest code at ss by 2.3 %. Try D misses it by 0.6 % with a ratio of 2.83 at ss and 2.90 at ff. Try E meets the fastest code at ss and misses the slowest at ff by 0.4 %, so a size between D and E (a stage near 2.7 times with the MIM of D) may meet both on the schematic, which was not run. Against the present ring's 4.33 mA, try A adds 4.54 mA, try B 5.05 mA and try D 6.29 mA at tt (try E, not run, would add more), or 8.2, 9.1 and 11.3 mW at 1.8 V. Added to the 9.45 mW in lock at tt (Datasheet, CI ca7e236, extracted), that puts the power row near 17.6, 18.5 and 20.8 mW against 18 mW, and every try over the 18 mW goal with the logic's 3.29 mW. With the present layout's wiring the range and the power can't both be met by the schematic's sizes, and the stage-node wiring must come down first, as in the earlier round. The schematic also runs slower than the extraction with the same wiring (10 to 14 % at the fastest code, Ring period model), so a drawn candidate must be judged on its own extraction. The higher control gain moves the loop's bandwidth and peaking, and the drift, fine reach and largest fine carry at the new sizes were not run. circuits/ring.spice is unchanged.
+
 ## Jitter estimate
 
 ### Flicker of the ring's bias mirror
