@@ -21,48 +21,48 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 The ring is drawn (`layout/ring.py`, doc/floorplan.md) and every bench that uses it simulates its extraction at the corner's capacitance, with identical devices on identical nets merged (`make ring-layout`): the nominal extraction at tt, Magic's high-capacitance style at ss and its low style at ff. The other blocks are simulated as schematics, and the model is fitted to those runs at each corner. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low.
 
-Each cell gives the figure on the extracted ring first and, where one is known, on the schematic second. The extracted figures of the ring, loop and logic benches, and those of the model at ss, come from the whole `.ci/run` on a clean clone of commit ca7e236 with an empty HOME ("CI ca7e236", 2026-12-23), the first run in which each corner simulates its own extraction. That run did not pass: the model bench at tt and at ff ran past its 60-minute time-out beside the other benches, so it printed nothing there, and its time-out is now 90 minutes. The model's figures at tt and ff come from `signoff sim signoff/khatune.toml model` at commit d128b68, one corner each, the two side by side with four decks at once (about 1500 s of wall time and 3200 to 3400 s of CPU each), on the same corner extractions. The schematic figures come from the whole `.ci/run` on a clean clone of commit 31fa483 ("CI 31fa483"), whose ring carried the floorplan's wire estimates and the bias mirror at a quarter of its present size, and whose divider still had ratioed keepers. The mirror's change alone moved the ring's range, gain and drift at tt by less than 3 % (doc/failures.md, "Mirror widened by units"). The divider's first cell, which the ring bench's figures depend on most, is the same in both.
+Each cell gives the figure on the extracted ring first and, where one is known, on the schematic second. The extracted figures come from the whole `.ci/run` on a clean clone of commit f4731c0 with an empty HOME ("CI f4731c0", 2026-12-23, 83 minutes on the eight-core machine with nothing else running), which ended SIGNOFF OPEN with every miss on the pending list, and in which the drawn ring's own sign-off passed. Its bias block has the ring current path at four times its earlier gate area with a filter on the mirror gate of iring. The schematic figures come from the whole `.ci/run` on a clean clone of commit 31fa483 ("CI 31fa483"), whose ring carried the floorplan's wire estimates and the bias mirror at a quarter of its later size, and whose divider still had ratioed keepers. The mirror's change alone moved the ring's range, gain and drift at tt by less than 3 % (doc/failures.md, "Mirror widened by units"). The divider's first cell, which the ring bench's figures depend on most, is the same in both.
 
 | Figure | tt | ss | ff | Limit | Run, kind |
 |---|---|---|---|---|---|
-| Loop locked at N = 10 + 1/128 (settling run and both transistor runs) | 1 / 1 | 1 / 1 | 1 / 1 | 1 (lock_typical, lock_corners) | CI ca7e236, CI 31fa483 |
-| Static phase error, settling run, mean over the last two fraction patterns | −16.2 / −15.5 ps | −35.7 / −35.1 ps | −7.6 / −7.0 ps | ±150 ps | CI ca7e236, CI 31fa483, with the fitted ring and its control pole |
-| Supply power in lock, transistor run | 9.45 / 8.39 mW | 7.28 / 6.39 mW | 12.92 / 11.50 mW | ≤ 18 mW at tt | CI ca7e236, CI 31fa483 |
-| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 226 / 223 fC | 211 / 211 fC | 252 / 246 fC | > 0 | CI ca7e236, CI 31fa483 |
-| Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | CI ca7e236, CI 31fa483 |
-| Phase-step agreement over the first 2 µs, model against the settling run | 9.63 / 9.15 % | 9.89 / 7.57 % | 10.37 / 11.10 % | ≤ 20 % (step_agreement) | CI ca7e236, CI 31fa483 |
-| Codes (MIM, mid, fine word / 256) | 0, 44, 128.59 / 1, 31, 129.84 | 0, 0, 71.78 / 0, 25, 131.74 | 3, 28, 132.81 / 3, 35, 128.46 |  | CI ca7e236, CI 31fa483 |
-| Kvco of the fit near 1.0 GHz | 2.63 / 2.98 %/V | 2.29 / 2.30 %/V | 3.03 / 3.47 %/V |  | CI ca7e236, CI 31fa483 |
-| Lowest and highest coarse frequency, vctrl at vmid | 0.621, 1.346 / 0.644, 1.602 GHz | 0.444, 0.959 (unmet) / 0.484, 1.244 GHz | 0.873, 1.904 / 0.887, 2.199 GHz | ≤ 0.9, ≥ 1.2 GHz | CI ca7e236, CI 31fa483 |
-| Widest part of 0.9 to 1.2 GHz that no MIM band reaches, and of the span between band centres not reached by both | 0, 0 / 0, 0 % | 21.4 (unmet), 0 / 0, 0 % | 0, 0 / 0, 0 % | 0 (cover_gap, retry_gap) | CI ca7e236, CI 31fa483 |
-| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 123.6 / 116.6 % | 141.5 / 114.2 % | 116.1 / 98.3 % | ≥ 25 % | CI ca7e236, CI 31fa483 |
-| Largest fine step (codes 1, 253 and every carry) | 1.680 / 1.693 MHz | 1.351 / 1.769 MHz | 1.520 / 1.655 MHz | ≤ 2.5 MHz | CI ca7e236, CI 31fa483 |
-| Ring drift from −40 to 125 °C with its bias block | 5.13 / 2.79 % | 3.91 / 8.41 % | 10.31 / 7.01 % | 9 % (plan) | CI ca7e236, CI 31fa483 |
-| Fine reach from mid code over that drift | 1.53 / 3.13 | 1.96 / 1.06 | 0.71 (unmet) / 1.10 | ≥ 1 | CI ca7e236, CI 31fa483 |
+| Loop locked at N = 10 + 1/128 (settling run and both transistor runs) | 1 / 1 | 1 / 1 | 1 / 1 | 1 (lock_typical, lock_corners) | CI f4731c0, CI 31fa483 |
+| Static phase error, settling run, mean over the last two fraction patterns | −16.1 / −15.5 ps | −35.9 / −35.1 ps | −7.1 / −7.0 ps | ±150 ps | CI f4731c0, CI 31fa483, with the fitted ring and its control pole |
+| Supply power in lock, transistor run | 9.43 / 8.39 mW | 7.28 / 6.39 mW | 12.92 / 11.50 mW | ≤ 18 mW at tt | CI f4731c0, CI 31fa483 |
+| Filter charge of the lagging run less the leading run (±150 ps), ten cycles | 226 / 223 fC | 211 / 211 fC | 253 / 246 fC | > 0 | CI f4731c0, CI 31fa483 |
+| Moduli asked for and counted in the ten cycles (p) | 2132222213 | 2132222213 | 2132222213 | every period right | CI f4731c0, CI 31fa483 |
+| Phase-step agreement over the first 2 µs, model against the settling run | 10.13 / 9.15 % | 9.73 / 7.57 % | 10.76 / 11.10 % | ≤ 20 % (step_agreement) | CI f4731c0, CI 31fa483 |
+| Codes (MIM, mid, fine word / 256) | 0, 44, 128.13 / 1, 31, 129.84 | 0, 0, 71.50 / 0, 25, 131.74 | 3, 28, 132.08 / 3, 35, 128.46 |  | CI f4731c0, CI 31fa483 |
+| Kvco of the fit near 1.0 GHz | 2.64 / 2.98 %/V | 2.26 / 2.30 %/V | 3.05 / 3.47 %/V |  | CI f4731c0, CI 31fa483 |
+| Lowest and highest coarse frequency, vctrl at vmid | 0.621, 1.346 / 0.644, 1.602 GHz | 0.444, 0.959 (unmet) / 0.484, 1.244 GHz | 0.872, 1.903 / 0.887, 2.199 GHz | ≤ 0.9, ≥ 1.2 GHz | CI f4731c0, CI 31fa483 |
+| Widest part of 0.9 to 1.2 GHz that no MIM band reaches, and of the span between band centres not reached by both | 0, 0 / 0, 0 % | 21.4 (unmet), 0 / 0, 0 % | 0, 0 / 0, 0 % | 0 (cover_gap, retry_gap) | CI f4731c0, CI 31fa483 |
+| Least overlap of neighbouring mid codes over vmid ± 0.45 V | 124.2 / 116.6 % | 142.9 / 114.2 % | 117.1 / 98.3 % | ≥ 25 % | CI f4731c0, CI 31fa483 |
+| Largest fine step (codes 1, 253 and every carry) | 1.717 / 1.693 MHz | 1.289 / 1.769 MHz | 1.607 / 1.655 MHz | ≤ 2.5 MHz | CI f4731c0, CI 31fa483 |
+| Ring drift from −40 to 125 °C with its bias block | 5.12 / 2.79 % | 3.86 / 8.41 % | 10.26 / 7.01 % | 9 % (plan) | CI f4731c0, CI 31fa483 |
+| Fine reach from mid code over that drift | 1.53 / 3.13 | 1.98 / 1.06 | 0.71 (unmet) / 1.10 | ≥ 1 | CI f4731c0, CI 31fa483 |
 | Fastest code of the drawn ring alone, vmid + 0.45 V, 20 µA bias | 1.535 GHz | 1.242 GHz on the nominal extraction, 1.123 GHz (unmet) on the ss extraction | 1.957 GHz | ≥ 1.2 GHz (ring_top) | `signoff run signoff/ring.toml` at commit b7bdfb6 (nominal extraction at every corner); the deck at ss on the ss extraction by `khatune.crossings.simulate` at commit ca7e236 |
-| Wiring on the stage nodes s1, s2, s3 of the extraction the corner simulates | 243.4, 106.4, 104.3 fF | 352.3, 155.0, 152.2 fF | 198.2, 87.7, 85.8 fF | | CI ca7e236, extracted |
-| Control path time constant, vctrl step, control deck | 7.65 ns | 11.33 ns | 5.88 ns | 3 ns (plan) | CI ca7e236 (ring bench, which has since left the deck to the model bench), extracted |
-| Supply sensitivity, fastest code and code nearest 1.0 GHz, ring current and vctrl held | 87.5, 77.8 %/V | 91.2, 91.2 %/V (no code reaches 1.0 GHz) | 78.9, 60.8 %/V | | CI ca7e236, extracted |
-| Acquisition ratio, worst band in use (half the largest mid step + one count + 0.1 %, over vctrl's reach) | 0.726 | 0.777 | 0.547 | ≤ 0.7 (plan) | CI ca7e236, extracted |
-| Time step of a 127/128 carry crossing, mean over the ring's cycle, worst band in use | −9.06 (worst phase −25.1) / −13.56 ps (unmet) | −21.39 (worst phase −66.2) / −19.27 ps (unmet) | −6.82 (worst phase −15.6) / −6.35 ps (unmet) | ±1.37 ps (carry_crossing) | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483 |
-| Time step of one dither cell toggled at the reference rate, worst band in use | −0.409 / −0.333 ps | −0.319 / −0.398 ps | −0.157 / −0.319 ps |  | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483 |
-| Model fine step against holds at codes the fit did not use | +3.12 / +3.48 % (unmet) | −7.06 (unmet) / −0.89 % | +10.02 / +2.99 % (unmet) | ±2 % | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483 |
-| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, model |
-| Largest spur over the plan's channels, 2 % pump mismatch added | −37.44 / −40.7 dBc | not reached | −41.53 / −42.1 dBc | ≤ −35 dBc at tt | model bench at tt and ff at commit d128b68, CI 31fa483, model |
-| Closed-loop bandwidth and peaking, worst channel | 2.62 MHz, 0.95 dB / 2.78 MHz, 0.84 dB | no code reaches N = 12.0 (unmet), 2.57 MHz and 0.94 dB over 9.0 to 10.5 / 2.58 MHz, 0.95 dB | 2.64 MHz, 1.06 dB / 2.65 MHz, 0.96 dB | 1.2 to 5 MHz, ≤ 3 dB | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483, model with the control pole |
-| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 / 89.0 µs | 200 µs, cal_fail above 0.96 GHz (unmet) / 89.0 µs | 89.0 / 89.0 µs | ≤ 100 µs | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483, model with the RTL |
-| Logic cases that miss around the corner's fit | 0 of 32 / 0 of 18 | 28 of 32 (unmet) / 0 of 18 | 0 of 32 / 0 of 18 | 0 (logic_misses) | model bench at tt and ff at commit d128b68, CI ca7e236 at ss, CI 31fa483, model with the RTL |
-| Cycle slips and losses of lock, −40 to 125 °C and back, 5 ms each way, both ramp channels |  | not printed, 10 + 1/128 out of reach (unmet); 0, 0 on 9.0 | 0, 0 | 0, 0 (ramp_slips, ramp_lock_losses) | CI ca7e236 at ss, model bench at ff at commit d128b68, model |
-| The same ramp in 2 ms each way |  | not printed (unmet); 0, 0 on 9.0 | 0, 0 | 0, 0 (stretch) | CI ca7e236 at ss, model bench at ff at commit d128b68, model |
-| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 22.44 ps |  |  | ≤ 30 ps, stretch 22 ps (stretch unmet) | model bench at tt at commit 41788fc, model estimate with the control pole |
-| Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI e306c9d, schematic |
-| Spread of the static offset, 30 mismatch samples | 16.6 ps sigma | | | ≤ 50 ps | CI e306c9d, schematic |
-| Static phase error with mismatch, worst corner plus 3 sigma | 85.4 ps | | | ≤ 150 ps (goal) | CI e306c9d |
-| Logic bench failures and cases | 0 of 32 |  |  | 0, ≥ 10 | CI ca7e236, model with the RTL |
-| Logic flow: route and antenna violations; setup and hold slack at the slow and at the fast library, 5 % derate | 0, 0; +0.194, +0.481 ns; +1.438, +0.107 ns |  |  | 0, 0; ≥ 0 | `signoff sim signoff/khatune.toml flow` at commit 40f7632, routed logic |
-| Power of the routed logic at 100 MHz, and the sum with the loop's power in lock | 3.29 mW with both clock gates shut, 12.74 mW with the loop's 9.45 mW |  |  | ≤ 18 mW (logic_power, power_total_mw) | flow bench at commit 40f7632 and CI ca7e236's transistor run at tt |
+| Wiring on the stage nodes s1, s2, s3 of the extraction the corner simulates | 243.4, 106.4, 104.3 fF | 352.3, 155.0, 152.2 fF | 198.2, 87.7, 85.8 fF | | CI f4731c0, extracted |
+| Control path time constant, vctrl step, control deck of the model bench | 7.66 ns | 11.46 ns | 5.83 ns | 3 ns (plan) | CI f4731c0, extracted |
+| Supply sensitivity, fastest code and code nearest 1.0 GHz, ring current and vctrl held | 87.4, 77.9 %/V | 91.2, 91.2 %/V (no code reaches 1.0 GHz) | 78.9, 63.4 %/V | | CI f4731c0, extracted |
+| Acquisition ratio, worst band in use (half the largest mid step + one count + 0.1 %, over vctrl's reach) | 0.731 | 0.773 | 0.550 | ≤ 0.7 (plan) | CI f4731c0, extracted |
+| Time step of a 127/128 carry crossing, mean over the ring's cycle, worst band in use | −8.97 (worst phase −24.4) / −13.56 ps (unmet) | −21.42 (worst phase −65.4) / −19.27 ps (unmet) | −6.17 (worst phase −15.7) / −6.35 ps (unmet) | ±1.37 ps (carry_crossing) | CI f4731c0, CI 31fa483 |
+| Time step of one dither cell toggled at the reference rate, worst band in use | −0.300 / −0.333 ps | −0.330 / −0.398 ps | −0.251 / −0.319 ps |  | CI f4731c0, CI 31fa483 |
+| Model fine step against holds at codes the fit did not use | +3.42 / +3.48 % (unmet) | −7.14 (unmet) / −0.89 % | +10.23 / +2.99 % (unmet) | ±2 % | CI f4731c0, CI 31fa483 |
+| Sideband of a one-step fine toggle at 25 MHz against 20 log(Δf/(π f_t)) | 0.002 dB | 0.002 dB | 0.002 dB | ±1 dB | CI f4731c0, model |
+| Largest spur over the plan's channels, 2 % pump mismatch added | −39.99 / −40.7 dBc | not reached | −41.10 / −42.1 dBc | ≤ −35 dBc at tt | CI f4731c0, CI 31fa483, model |
+| Closed-loop bandwidth and peaking, worst channel | 2.64 MHz, 0.95 dB / 2.78 MHz, 0.84 dB | no code reaches N = 12.0 (unmet) / 2.58 MHz, 0.95 dB | 2.65 MHz, 1.06 dB / 2.65 MHz, 0.96 dB | 1.2 to 5 MHz, ≤ 3 dB | CI f4731c0, CI 31fa483, model with the control pole |
+| Cold start to lock flag, worst of the channels, gaps and retries | 89.0 / 89.0 µs | 200 µs, cal_fail above 0.96 GHz (unmet) / 89.0 µs | 89.0 / 89.0 µs | ≤ 100 µs | CI f4731c0, CI 31fa483, model with the RTL |
+| Logic cases that miss around the corner's fit | 0 of 32 / 0 of 18 | 28 of 32 (unmet) / 0 of 18 | 0 of 32 / 0 of 18 | 0 (logic_misses) | CI f4731c0, CI 31fa483, model with the RTL |
+| Cycle slips and losses of lock, −40 to 125 °C and back, 5 ms each way, both ramp channels |  | not printed, 10 + 1/128 out of reach (unmet); 0, 0 on 9.0 | 0, 0 | 0, 0 (ramp_slips, ramp_lock_losses) | CI f4731c0, model |
+| The same ramp in 2 ms each way |  | not printed (unmet); 0, 0 on 9.0 | 0, 0 | 0, 0 (stretch) | CI f4731c0, model |
+| Integrated jitter, 10 kHz to 50 MHz at 10 + 1/128 | 22.44 ps |  |  | ≤ 30 ps, stretch 22 ps (stretch unmet) | CI f4731c0, model estimate with the control pole |
+| Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI f4731c0, schematic |
+| Spread of the static offset, 30 mismatch samples | 20.1 ps sigma | | | ≤ 50 ps | CI f4731c0, schematic |
+| Static phase error with mismatch, worst corner plus 3 sigma | 96.3 ps | | | ≤ 150 ps (goal) | CI f4731c0 |
+| Logic bench failures and cases | 0 of 32 |  |  | 0, ≥ 10 | CI f4731c0, model with the RTL |
+| Logic flow: route and antenna violations; setup and hold slack at the slow and at the fast library, 5 % derate | 0, 0; +0.194, +0.481 ns; +1.438, +0.107 ns |  |  | 0, 0; ≥ 0 | CI f4731c0, routed logic |
+| Power of the routed logic at 100 MHz, and the sum with the loop's power in lock | 3.29 mW with both clock gates shut, 12.72 mW with the loop's 9.43 mW |  |  | ≤ 18 mW (logic_power, power_total_mw) | CI f4731c0 |
 
-Extracted at each corner's capacitance, the drawn ring carries 243, 106 and 104 fF of wiring on its stage nodes at tt, 352, 155 and 152 fF at ss and 198, 88 and 86 fF at ff, against the floorplan's 97, 27 and 31 fF. At ss its fastest code then runs at 0.959 GHz, so range_high and cover_gap miss there, every channel above about 0.96 GHz ends in cal_fail, and the lock time, the logic cases, the bandwidth, the peaking and both temperature ramps at ss carry it. The loop bench still locks 10 + 1/128 at ss, because its own code search reaches the channel with the fine array (fine word 71.78 of 256), which the band search does not use. At ff the drawn ring drifts 10.3 % against a fine reach of 7.3 %. ring_top, which `signoff/ring.toml` runs on signoff's own nominal extraction at every corner, reads 1.242 GHz at ss there and passes, while the same deck on the ss extraction reads 1.123 GHz. The ring's period model (doc/period_model.md), fitted to the schematic and to the extraction at each corner's capacitance, shows that the range needs a fastest-to-slowest ratio near 2.9 at ff against 2.2 today, which even mid steps within the band search's residual give only with about 1.16 times today's control gain; its three sizing tries are in doc/failures.md ("Drawn ring: sizing from the period model"), and none is drawn yet. The ring's control path, which the model and the settling run now carry as a pole, settles with 7.65 ns at tt, 11.33 ns at ss and 5.88 ns at ff on the extraction against 3.21 ns on the schematic and the plan's 3 ns. The carry crossing and the model's fine step also miss, as before. Every row that is unmet stands in `signoff/pending` with its reason and best figure.
+Extracted at each corner's capacitance, the drawn ring carries 243, 106 and 104 fF of wiring on its stage nodes at tt, 352, 155 and 152 fF at ss and 198, 88 and 86 fF at ff, against the floorplan's 97, 27 and 31 fF. At ss its fastest code then runs at 0.959 GHz, so range_high and cover_gap miss there, every channel above about 0.96 GHz ends in cal_fail, and the lock time, the logic cases, the bandwidth, the peaking and both temperature ramps at ss carry it. The loop bench still locks 10 + 1/128 at ss, because its own code search reaches the channel with the fine array (fine word 71.78 of 256), which the band search does not use. At ff the drawn ring drifts 10.3 % against a fine reach of 7.3 %. ring_top, which `signoff/ring.toml` runs on signoff's own nominal extraction at every corner, reads 1.242 GHz at ss there and passes, while the same deck on the ss extraction reads 1.123 GHz. The ring's period model (doc/period_model.md), fitted to the schematic and to the extraction at each corner's capacitance, shows that the range needs a fastest-to-slowest ratio near 2.9 at ff against 2.2 today, which even mid steps within the band search's residual give only with about 1.16 times today's control gain; its three sizing tries are in doc/failures.md ("Drawn ring: sizing from the period model"), and none is drawn yet. The ring's control path, which the model and the settling run now carry as a pole, settles with 7.66 ns at tt, 11.46 ns at ss and 5.83 ns at ff on the extraction (CI f4731c0) against 3.21 ns on the schematic and the plan's 3 ns. The carry crossing and the model's fine step also miss, as before. Every row that is unmet stands in `signoff/pending` with its reason and best figure.
 
 ### Temperature ramp
 
@@ -84,6 +84,8 @@ In CI e306c9d, on the eight-core machine, the khatune sign-off took 2556 s of wa
 
 CI ca7e236 ran on a machine where one ngspice run of the ring_top deck at tt took 52 s of CPU with the machine nearly idle, against 17 s recorded for the same deck and netlist earlier (doc/floorplan.md), so each bench there cost two to three times its earlier CPU. With every bench started together the load stood near 14 on eight cores for an hour. The ring bench took 3263, 2229 and 3742 s of CPU at tt, ss and ff, the loop bench 1657, 1603 and 1786 s of wall time, and the model bench at ss 2947 s of CPU and 3160 s of wall time, while the model bench at tt and ff passed the 60-minute time-out (tt had reached its drift round at 3543 s). The flow bench started only after 58 minutes, when a core came free. The whole run would not have ended within the 120-minute limit on that machine, and the plan's 200 CPU-minutes and 30-minute critical path are not met. The control decks that the model, loop and ring benches gained cost about 270 to 310 s of CPU each a corner. The ring bench ran the same deck at the same code as the model bench, which needs it for its fit, so it now leaves the deck to the model bench. Without it the ring bench at tt took 2931 s of CPU and 1486 s of wall time (`signoff sim signoff/khatune.toml ring --corner tt` at commit 3ba3a42, two ngspice runs at once on a machine shared with other work, extracted ring), and printed every other figure, and every code's frequency in its ring.json, exactly as in CI ca7e236. The deck had cost 273, 224 and 320 s of CPU at tt, ss and ff in CI ca7e236, with one core idle while it ran.
 
+CI f4731c0, with the machine otherwise idle, took 83 minutes for the whole `.ci/run`: 105 s of tests, 4371 s of khatune sign-off and 492 s for the drawn ring's own sign-off. The khatune sign-off's whole process tree used 489 CPU-minutes (29,374 s), and the sampled bench runs 488. By bench, in CPU seconds at tt, ss and ff: ring 2785, 1908 and 3274; model 3621, 2831 and 4086; loop 1804, 1757 and 1970; divider 127, 143 and 165; detector 102, 83 and 91. The flow took 2054 s, the logic bench 85 s, the pump's 30 mismatch samples and three corners about 1650 s, and the four faults 720 s together, since each now reruns a short deck (the divider and pump benches and the logic bench) instead of the loop and model benches. The longest benches, the ring at ff (3601 s of wall time) and the model at tt (3500 s), make the critical path, about twice the plan's 30 minutes. The whole run is about 2.4 times the plan's 200 CPU-minutes, so on a two-core machine it would not end within 120 minutes. The ring, model and loop benches each characterise the ring's codes on their own, and that duplication, with the extraction's 464 device lines at a step of about 8 ps, is where the CPU goes.
+
 The lock transient at tt, drawn by `make plots` from a loop bench folder at tt, with its run in its title:
 
 ![lock transient at tt](doc/lock_transient_tt.png)
@@ -100,7 +102,7 @@ Each fault is a patch that signoff applies to a copy of the project, whose first
 | divider_p1_keeper_strong | the divider's p1 latch nmos keeper wired past its clock switch, so it fights the pass and p1 never reaches the divider | divider_counts, divider bench: 37 of 48 counts wrong at 1.75 GHz at tt (`signoff sim signoff/khatune.toml divider --corner tt` on a patched copy of commit 7ce1eae, schematic); it was aimed at lock_typical, which reran the loop bench at tt |
 | ring_dither_cell_off_line | a missing via that cuts dither cell 0 off its code line in `layout/ring.py` | lvs of `signoff/ring.toml` |
 
-In CI e306c9d the sign-off caught all four of its faults, and `signoff run signoff/ring.toml` caught the layout fault by lvs.
+In CI f4731c0 the sign-off caught all four of its faults in 269 s, and `signoff run signoff/ring.toml` caught the layout fault by lvs.
 
 ### Jitter
 
