@@ -3,7 +3,6 @@
 data of the period model."""
 
 import argparse
-import importlib.util
 import json
 import re
 import resource
@@ -17,20 +16,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from khatune import measure, period, raw, spice  # noqa: E402
+from khatune import measure, period, raw, scripts, spice  # noqa: E402
 from khatune import wiring as khatune_wiring  # noqa: E402
 
 
-def load(name, path):
-    """A script of the project as a module; layout/ and benches/ both hold a ring.py."""
-    found = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(found)
-    sys.modules[name] = module
-    found.loader.exec_module(module)
-    return module
-
-
-ringbench = load("ringbench", ROOT / "benches" / "ring.py")
+ringbench = scripts.ring_bench()
 
 EXTRACTED = ROOT / "build" / "extracted"
 # each corner's own extraction, from make ring-layout

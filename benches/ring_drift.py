@@ -2,7 +2,6 @@
 """The drawn ring's drift and fine reach at one crossing of the corners, on its code nearest 1.0 GHz."""
 
 import argparse
-import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -12,19 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from khatune import measure, raw, ringmeasure, spice  # noqa: E402
+from khatune import measure, raw, ringmeasure, scripts, spice  # noqa: E402
 
 
-def load(name, path):
-    """A script of the project as a module; layout/ and benches/ both hold a ring.py."""
-    found = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(found)
-    sys.modules[name] = module
-    found.loader.exec_module(module)
-    return module
-
-
-ringbench = load("ringbench", ROOT / "benches" / "ring.py")
+ringbench = scripts.ring_bench()
 
 TARGET_HZ = 1.0e9
 # the code the probes put nearest the target, and one either side, since the probes draw each band as a straight
