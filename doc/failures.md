@@ -566,6 +566,14 @@ The clean-clone `.ci/run` of commit d067cf8 took 6716 s for the sign-off alone, 
 
 In the clean-clone `.ci/run` of commit ca7e236 the model bench at tt and at ff ran past its 60-minute time-out and printed nothing, so every model row at those corners failed there. Its rounds took 425, 1467, 1173 and 478 s of wall time at tt with the load near 14 on eight cores, and the run at ss, which has no jitter estimate, ended at 3160 s. On that machine one ngspice run of the ring_top deck took 52 s of CPU with the machine nearly idle, against 17 s recorded for the same deck earlier, and the model, loop and ring benches had each gained a control deck of about 270 to 310 s of CPU. The time-out is now 90 minutes, and `.ci/run` gives the model bench half the cores in place of a quarter, so that its four holds decks run at once, which has not been tried in a whole run. That does not bring the whole run within its 120 minutes on such a machine, because the fault pump_mirror_short reruns the model bench at tt once every other bench has ended. A cheaper model bench, or a model row that a shorter bench can move, is still needed.
 
+### Pending rows under stretch rows
+
+The project's CI run of commit 7ce1eae failed after 6562 s on one item only. At ss the ramp's channel 10 + 1/128 is out of the drawn ring's reach, so neither the 5 ms nor the 2 ms ramp printed its slips there, and both pairs of rows had pending rows. The 2 ms rows are stretch rows, which fail nothing when they miss or print nothing, so signoff found nothing failing under their pending rows and failed the run. Their pending rows are removed, and the text of the 5 ms rows says that the 2 ms ramp misses for the same cause. The whole `.ci/run` of commit f4731c0 then ended SIGNOFF OPEN.
+
+### Faults that reran the longest benches
+
+The fault pump_mirror_short reran the whole model bench at tt through the spur row, and divider_p1_keeper_strong reran the loop bench at tt through lock_typical, each after every other bench had ended. The first is now aimed at the pump bench's pump_match_mid, which reads 5.04 % on the patched copy at tt, and the second at the divider bench's divider_counts, with 37 wrong counts of 48 at 1.75 GHz. In the whole `.ci/run` of commit f4731c0 the four faults took 720 s of CPU together, and the sign-off ended after 4371 s, against 6562 s for the project's run of commit 7ce1eae.
+
 ### Loop bench time
 
 The loop bench took about 25 CPU-minutes a corner in the clean-clone CI run, and 724 s of CPU at tt on a loaded eight-core machine (commit e2cf324, schematic), of which the settling run took 404 s and the code search 120 s. The settling run held its step at 20 ps for the whole 5 µs, although it has no node faster than the 100 MHz reference. A longer step alone failed. The behavioural divider's edge was a tanh of the phase integrator, which ngspice evaluates only at its time points, so with a 200 ps maximum step each divider edge fell on whichever point came after the phase crossing, and the per-cycle phase error of the first microsecond moved by up to 470 ps. A 1 pF capacitor on the edge's node did not make the truncation-error control shorten the step there. The detector's and the buffers' node charges lie below the default chgtol as well, and with chgtol at 1e-16 the error still came to 46 ps rms.
