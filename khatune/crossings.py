@@ -137,6 +137,15 @@ BLOCKS = [
            Check("duty_1000mhz_pct", "plan: 45 to 55 %", low=45, high=55, unit="%"),
            Check("duty_1200mhz_pct", "plan: 45 to 55 %", low=45, high=55, unit="%"),
            Check("runts", "plan: glitch-free gate", high=0)]),
+    Block("outbuf_gate", "outbuf_gate.sp",
+          "It holds the gate's rows at 1.2 GHz, with osc high for 52 % of the period as the drawn ring's and en "
+          "toggled at 50 phases of osc.",
+          [Check("shut_edges", "row gate_shut", high=0),
+           Check("open_short", "row gate_open", high=0),
+           Check("runts", "row gate_runts", high=0),
+           Check("min_high_periods", "row gate_pulse_high", low=0.4),
+           Check("min_low_periods", "row gate_pulse_low", low=0.4),
+           Check("osc_high_pct", "shown, the high fraction at osc", unit="%")]),
     Block("drift", "benches/ring_drift.py",
           "The ring with its own bias block, supply held at the crossing's, vctrl at vmid, on the code of the four "
           "bands whose frequency at fine mid lies nearest 1.0 GHz at the crossing's temperature (the code that the "
