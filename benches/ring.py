@@ -236,7 +236,7 @@ def first_stage(block, input_net, titles, ties):
 def block_loads():
     """The divider's and output buffer's first stages on osc: their subcircuits, then their instances."""
     divider, divider_ties, divider_text = first_stage("divider", "clk", ["first cell"], list(DIVIDER_TIES))
-    outbuf, _, outbuf_text = first_stage("outbuf", "osc", ["osc delay line", "second latch enable"], [])
+    outbuf, _, outbuf_text = first_stage("outbuf", "osc", ["osc delay line"], [])
     instances = ["* first stages of the divider and output buffer",
                  f"xdivider vdd vss osc {' '.join(DIVIDER_TIES[net] for net in divider_ties)} {divider}",
                  f"xoutbuf vdd vss osc {outbuf}"]

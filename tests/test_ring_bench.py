@@ -18,7 +18,7 @@ def gated_by(block, net):
 
 @pytest.mark.parametrize("block, net, titles, ties", [
     ("divider", "clk", ["first cell"], list(ring.DIVIDER_TIES)),
-    ("outbuf", "osc", ["osc delay line", "second latch enable"], []),
+    ("outbuf", "osc", ["osc delay line"], []),
 ])
 def test_first_stage_keeps_every_gate_on_the_input(block, net, titles, ties):
     name, _, text = ring.first_stage(block, net, titles, ties)
