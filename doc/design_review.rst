@@ -329,3 +329,8 @@ These findings come from two further reviews: one of the landed drawn ring, flow
      - medium
      - Print the step at the worst phase beside the mean, and let the model's ramp and spur take the step by phase.
      - Exists: the model bench's carry_worst_phase_ps and each crossing by phase. Pending: the model's ramp and spur taking the step by phase.
+   * - 48
+     - At ss and 1.2 GHz the gate's second latch, open only while osc and osc_4 were low, stayed shut, so clk_out ran with oen low.
+     - high
+     - It opens from the osc_4 fall to the osc_2 rise.
+     - Exists: the outbuf bench.

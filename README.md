@@ -58,6 +58,7 @@ Each cell gives the figure on the extracted ring first and, where one is known, 
 | Pump up/dn mismatch at vmid, and worst of vmid − 0.45 V, vmid, vmid + 0.45 V | +0.19 %, +1.95 % | +0.50 %, +2.13 % | −0.23 %, +1.97 % | ±1 % at vmid, ±3 % | CI f4731c0, schematic |
 | Spread of the static offset, 30 mismatch samples | 20.1 ps sigma | | | ≤ 50 ps | CI f4731c0, schematic |
 | Static phase error with mismatch, worst corner plus 3 sigma | 96.3 ps | | | ≤ 150 ps (goal) | CI f4731c0 |
+| Output gate at 1.2 GHz, osc high for 52 %, oen at 50 phases: clk_out edges while oen low, shortest high and low pulse | 0, 0.538, 0.458 periods | 0, 0.527, 0.467 periods | 0, 0.541, 0.456 periods | 0 (gate_shut), ≥ 0.4 periods (gate_pulse_high, gate_pulse_low) | `signoff sim signoff/khatune.toml outbuf` at commit dca5749, schematic |
 | Logic bench failures and cases | 0 of 32 |  |  | 0, ≥ 10 | CI f4731c0, model with the RTL |
 | Logic flow: route and antenna violations; setup and hold slack at the slow and at the fast library, 5 % derate | 0, 0; +0.194, +0.481 ns; +1.438, +0.107 ns |  |  | 0, 0; ≥ 0 | CI f4731c0, routed logic |
 | Power of the routed logic at 100 MHz, and the sum with the loop's power in lock | 3.29 mW with both clock gates shut, 12.72 mW with the loop's 9.43 mW |  |  | ≤ 18 mW (logic_power, power_total_mw) | CI f4731c0 |
@@ -156,7 +157,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. `circuits/core.s
 | cp | vdd vss up upb dn dnb icp_ref en → out | pump | cp_match, cp_lock |
 | lpf | vss in hold vmid → vctrl vc1 | | lpf_ac, lpf_hold |
 | wincomp | vdd vss vc1 vwin_lo vwin_hi icomp → hi lo | | wincomp_ramp, wincomp_step |
-| outbuf | vdd vss osc en → clk_out | | outbuf_enable |
+| outbuf | vdd vss osc en → clk_out | outbuf (the deck outbuf_gate) | outbuf_enable |
 
 ### Pins of khatune_core
 

@@ -115,16 +115,33 @@ CPU time a run, in the order of the columns: 16, 16, 17, 20 s.
 
 Deck benches/outbuf_enable.sp, schematic. It is the block's only deck. It gives the duty cycle over the channels and counts runt pulses as en toggles at every phase.
 
-Run on 2026-12-22 16:08 UTC at commit 1c03f44, by `make crossings`, with every block. The ring is simulated from its extraction (build/extracted/ring_merged.spice, from `make ring-layout`), every other block from its schematic.
+Run on 2026-12-23 20:48 UTC at commit dca5749, by `python3 -m khatune.crossings --block outbuf --block outbuf_gate --jobs 4`, in 206 s of CPU.
 
 | Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
-| duty_900mhz_pct | plan: 45 to 55 % | 49.61 %, >= 45 and <= 55: pass | 50.99 %, >= 45 and <= 55: pass | 50.25 %, >= 45 and <= 55: pass | 50.5 %, >= 45 and <= 55: pass |
-| duty_1000mhz_pct | plan: 45 to 55 % | 49.59 %, >= 45 and <= 55: pass | 51.1 %, >= 45 and <= 55: pass | 50.27 %, >= 45 and <= 55: pass | 50.57 %, >= 45 and <= 55: pass |
-| duty_1200mhz_pct | plan: 45 to 55 % | 49.62 %, >= 45 and <= 55: pass | 51.32 %, >= 45 and <= 55: pass | 50.33 %, >= 45 and <= 55: pass | 50.74 %, >= 45 and <= 55: pass |
+| duty_900mhz_pct | plan: 45 to 55 % | 50.11 %, >= 45 and <= 55: pass | 51.31 %, >= 45 and <= 55: pass | 50.36 %, >= 45 and <= 55: pass | 50.59 %, >= 45 and <= 55: pass |
+| duty_1000mhz_pct | plan: 45 to 55 % | 50.13 %, >= 45 and <= 55: pass | 51.45 %, >= 45 and <= 55: pass | 50.4 %, >= 45 and <= 55: pass | 50.65 %, >= 45 and <= 55: pass |
+| duty_1200mhz_pct | plan: 45 to 55 % | 50.15 %, >= 45 and <= 55: pass | 51.74 %, >= 45 and <= 55: pass | 50.48 %, >= 45 and <= 55: pass | 50.77 %, >= 45 and <= 55: pass |
 | runts | plan: glitch-free gate | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass |
 
-CPU time a run, in the order of the columns: 40, 41, 39, 38 s.
+CPU time a run, in the order of the columns: 50, 50, 59, 47 s.
+
+## outbuf_gate
+
+Deck benches/outbuf_gate.sp, schematic. It holds the gate's rows at 1.2 GHz, with osc high for 52 % of the period as the drawn ring's and en toggled at 50 phases of osc.
+
+Run on 2026-12-23 20:48 UTC at commit dca5749, by `python3 -m khatune.crossings --block outbuf --block outbuf_gate --jobs 4`, in 478 s of CPU.
+
+| Figure | Held by | ss_cold | ff_hot_low | ff_passives_high | ss_passives_low |
+|---|---|---|---|---|---|
+| shut_edges | row gate_shut | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass |
+| open_short | row gate_open | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass |
+| runts | row gate_runts | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass | 0, <= 0: pass |
+| min_high_periods | row gate_pulse_high | 0.532, >= 0.4: pass | 0.5435, >= 0.4: pass | 0.5406, >= 0.4: pass | 0.5272, >= 0.4: pass |
+| min_low_periods | row gate_pulse_low | 0.4622, >= 0.4: pass | 0.4519, >= 0.4: pass | 0.4556, >= 0.4: pass | 0.467, >= 0.4: pass |
+| osc_high_pct | shown, the high fraction at osc | 51.99 %, read: read | 52 %, read: read | 52 %, read: read | 52 %, read: read |
+
+CPU time a run, in the order of the columns: 122, 118, 130, 108 s.
 
 ## drift
 

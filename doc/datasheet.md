@@ -248,6 +248,11 @@ The table holds all rows of the specification and the project's additional rows.
 | pump_match_mid, up against dn current at vmid | −0.23 % (ff) | +0.19 % | +0.50 % (ss) | ±1 % | met | schematic | CI e306c9d |
 | divider_counts, counts that differ from their modulus, 48 counts of 8 to 15 clocked at 1.75 GHz | 0 | 0 | 0 | 0 | met | schematic | signoff sim signoff/khatune.toml divider at commit 7ce1eae with the deck cut to 1 and 1.75 GHz |
 | wide_flag, wide set by a 4, 5, 7 or 9 ns error and held to the next reference rising edge | 1 | 1 | 1 | 1 | met | schematic | CI e306c9d |
+| gate_shut, clk_out edges while oen has been low for four ring periods, osc at 1.2 GHz and high for 52 %, oen at 50 phases | 0 | 0 | 0 | 0 | met | schematic | sim dca5749 |
+| gate_open, windows of oen high that hold fewer than three clk_out edges, same run | 0 | 0 | 0 | 0 | met | schematic | sim dca5749 |
+| gate_runts, clk_out pulses past 20 % of the supply and not 80 %, same run | 0 | 0 | 0 | 0 | met | schematic | sim dca5749 |
+| gate_pulse_high, shortest clk_out high pulse, same run | 0.527 periods (ss) | 0.538 periods | 0.541 periods (ff) | ≥ 0.4 periods | met | schematic | sim dca5749 |
+| gate_pulse_low, shortest clk_out low time between pulses, same run | 0.456 periods (ff) | 0.458 periods | 0.467 periods (ss) | ≥ 0.4 periods | met | schematic | sim dca5749 |
 | logic_failures, failed checks of the logic bench, tt | | 0 | | 0 | met | model with the RTL, committed typical fit | CI ca7e236 |
 | logic_cases, cases run by the logic bench, tt | | 32 | | ≥ 10 | met | model with the RTL, committed typical fit | CI ca7e236 |
 | route_violations, detailed-route violations of the logic | | 0 | | 0 | met | flow | CI e306c9d |
@@ -275,8 +280,10 @@ The table holds all rows of the specification and the project's additional rows.
 | run A | `signoff run signoff/khatune.toml` on a clean clone | af75dbc | 2026-12-22 |
 | run B | `signoff sim signoff/khatune.toml model` at tt | 65eedf3 | 2026-12-22 |
 | sim 8c89d64 | `signoff sim signoff/khatune.toml logic` | 8c89d64 | 2026-12-22 |
+| sim dca5749 | `signoff sim signoff/khatune.toml outbuf` | dca5749 | 2026-12-23 |
+| outbuf_enable dca5749 | `python3 -m khatune.spice benches/outbuf_enable.sp --corner CORNER` | dca5749 | 2026-12-23 |
 
-CI e306c9d gives every row of the table. Runs A and B are cited only for the plots, and sim 8c89d64 only for the freeze case under "Tracking and freeze".
+CI e306c9d gives every row of the table but the gate rows, which sim dca5749 gives. Runs A and B are cited only for the plots, and sim 8c89d64 only for the freeze case under "Tracking and freeze".
 
 The figures below complete the rows above. Those of the loop are on the channel 10 + 1/128 (1.000781 GHz).
 
@@ -290,6 +297,9 @@ The figures below complete the rows above. Those of the loop are on the channel 
 | largest spur over the channels, 2 % pump mismatch | −38.06 dBc (N = 12.0) | not printed, no code reaches every channel | −42.18 dBc (N = 10 + 1/128) | model | CI e306c9d |
 | filter charge of the lagging run less the leading run, ten cycles | 226 fC | 211 fC | 252 fC | extracted, transistor run | CI e306c9d |
 | logic power, typical library, 100 MHz | 7.41 mW | | | flow estimate | CI e306c9d |
+| output buffer duty at 0.9, 1.0 and 1.2 GHz, oen high | 50.72, 50.80, 50.96 % | 50.59, 50.65, 50.77 % | 50.36, 50.40, 50.48 % | schematic | outbuf_enable dca5749 |
+| osc to clk_out delay at 1.0 GHz | 271.7 ps | 357.6 ps | 215.1 ps | schematic | outbuf_enable dca5749 |
+| output buffer supply power at 1.0 GHz, oen high | 0.676 mW | 0.621 mW | 0.736 mW | schematic | outbuf_enable dca5749 |
 
 The supply power is the mean over the ten transistor cycles, with the logic's line drivers counted and the clock load's supply not counted. The logic's own cells are not in it, and power_total_mw adds the flow's figure for them.
 
@@ -323,6 +333,8 @@ The sign-off corners pair the slow devices with the low supply and the hot end, 
 | filter | ss_cold | C1 and vctrl within 10 mV of vmid 5.56 and 5.42 µs after hold rises (schematic) | the sequencer's 5 µs bias and precharge wait |
 
 At ss_cold the ring is short of speed for the same reason as range_high. In both pump misses the bias block gives the pump about 160 µA, and the source and its switch need more than the 0.405 V left above vmid + 0.45 V. At the end of the filter's wait vctrl is about 13 mV low, 0.03 % of the ring's frequency, which is within the 0.2 % that a band count resolves.
+
+The output gate's bench at 1.2 GHz, added after that run, met every gate row at the four crossings (`python3 -m khatune.crossings --block outbuf --block outbuf_gate` at commit dca5749, schematic), as did outbuf_enable's duty cycle and runt count.
 
 The band search's code can't tell process from supply and temperature, so the ring's drift is also taken where a ring of one process runs like another, at ff devices with 1.71 V and 125 °C and at tt devices with 1.89 V and −40 °C (tt_cold_high, typical passives). The ring with its bias block is held on the code nearest 1.0 GHz at vmid at the crossing's temperature, with the supply held, on the extraction at the crossing's capacitance (`python3 -m khatune.crossings --block drift --block ramp --jobs 1` at commit 35b4f4f):
 

@@ -356,6 +356,14 @@ The first enable latch held its node with a weak 0.42/1 µm inverter. Against mi
 
 With a single latch, open while osc and osc_4 were both low, an en edge that arrived with the osc rise left the latch node at mid level when the latch shut. The feedback loop resolved it only as the gate opened, and the first pulse was 45% of the period instead of 50%. A first latch now samples en as osc_4 falls and has the whole low half period to settle. The second latch passes it to the gate only while the gate is shut.
 
+### Second latch shut at ss near 1.2 GHz
+
+The second latch of the gate took en only while osc and osc_4 were both low. At ss the four stages from osc to osc_4 take nearly all of osc's low phase at 1.2 GHz, and the drawn ring's osc, high for 51 to 52 % of its cycle, shortens that phase further. The latch's enable was then above half the supply for only 163 ps of each cycle, too short for the pass into hold to flip the latch against its feedback, so en_gate kept its state and clk_out ran rail to rail with en low (the copy of the gate's bench below, at commit 1e0b029). In the gate's bench (osc at 1.2 GHz and high for 52 % of the period, en toggled at 50 phases) 80 clk_out edges fell where en had been low for four periods, at ss, against none at tt and ff (`signoff sim signoff/khatune.toml outbuf --corner ss` at commit 73e30e7, schematic). The bench that the buffer had, outbuf_enable, toggled en only at 1 GHz and ran only at the crossings.
+
+The second latch now opens after osc_4 falls and shuts as osc_2 rises, two stages before osc_4 rises. The first latch's pmos pass and feedback pass take a new inverter of osc_4 in place of osc_3, so the first latch opens only after osc_4 rises, when the second is shut. At ss and 1.2 GHz the enable is now above half the supply for 293 ps of the 422 ps for which osc_4 is low, and falls 51 ps before osc_4 rises (a copy of the gate's bench that also measures the enable, at commit dca5749, schematic). osc now carries only the first inverter of the delay line, 0.42/0.84 um, where it also carried the nor's 0.6 um nmos and 0.84 um pmos.
+
+The first sizing kept the nor's series pmos at 1.68 um each and the second stage at 0.42/0.84 um. It met the gate's rows, but the larger load on osc_2 raised the osc to clk_out delay of outbuf_enable by 10 % at tt (266.0 to 292.6 ps) and 9 to 11 % at ss and ff (outbuf_enable on that sizing before it was committed, schematic). With the pmos back at 0.84 um and the second stage at 0.6/1.2 um the delay is 271.7, 357.6 and 215.1 ps at tt, ss and ff against 266.0, 351.3 and 208.5 ps before, and the power at 1 GHz 0.676, 0.621 and 0.736 mW against 0.657, 0.604 and 0.716 mW (`python3 -m khatune.spice benches/outbuf_enable.sp` at commits 1e0b029 and dca5749, schematic). The gate's rows hold at tt, ss and ff (`signoff sim signoff/khatune.toml outbuf` at commit dca5749, schematic). Copies of the gate's bench with the clock changed met every row at 1.45 and 1.6 GHz at ss, 1.8 GHz at tt and 2.2 GHz at ff, above the drawn ring's fastest code at each corner. At ss and 1.6 GHz the shortest high pulse is 0.465 of a period, against 0.527 at 1.2 GHz.
+
 ## Modulator RTL and co-simulation
 
 ### Two ivlng instances in one deck
