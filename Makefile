@@ -81,16 +81,19 @@ endif
 	$(PYTHON) -m khatune.ringcheck $(RING_REFERENCE) $(RUN)/ring-$(CORNER)
 
 
-# the drawn ring: its GDS, Magic's extraction at each corner's capacitance (signoff's nominal one for tt, Magic's
+# the drawn ring: its GDS, checked for the kit's rule licon.15, which signoff's DRC deck leaves out (layout/rules.py),
+# Magic's extraction at each corner's capacitance (signoff's nominal one for tt, Magic's
 # high style for ss and low style for ff) and the merged netlists build/extracted/CORNER/ring.spice that the
 # benches simulate
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 EXTRACTED := build/extracted
+RING_GDS := build/layout/ring.gds
 .PHONY: ring-gds ring-layout ring-plot
 ring-gds:
-	$(KLAYOUT_PYTHON) layout/ring.py
+	$(KLAYOUT_PYTHON) layout/ring.py $(RING_GDS)
 
 ring-layout: ring-gds
+	$(KLAYOUT_PYTHON) layout/rules.py $(RING_GDS)
 	signoff extract signoff/ring.toml
 	$(PYTHON) layout/extract.py run hrhc $(EXTRACTED)/ss/ring_extracted.spice
 	$(PYTHON) layout/extract.py run lrlc $(EXTRACTED)/ff/ring_extracted.spice

@@ -334,3 +334,8 @@ These findings come from two further reviews: one of the landed drawn ring, flow
      - high
      - It opens from the osc_4 fall to the osc_2 rise.
      - Exists: the outbuf bench.
+   * - 49
+     - The upper head of each poly resistor segment had its contact at the poly's end, inside the nitride poly cut by 0.095 µm against licon.15's 0.1 µm, and signoff's DRC does not hold that rule.
+     - medium
+     - Both heads place the contact 0.08 µm inside 2.16 µm of poly, as Magic's resistor contact does, and the project checks licon.15 on the drawn GDS.
+     - Exists: ``layout/rules.py`` in ``make ring-layout``, and a planted resistor head in ``make test``.

@@ -2,6 +2,7 @@
 """Draws the ring oscillator with its banks, bias and line drivers as one flat cell."""
 
 import math
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -317,7 +318,9 @@ def resistor(cell, x, y, length, segments, ends="bottom"):
         cell.box("poly", cx - 0.175, y, cx + 0.175, upper)
         cell.box("npc", cx - 0.27, y - 0.095, cx + 0.27, upper + 0.095)
         cell.box("polyres", cx - 0.175, y + 2.08, cx + 0.175, y + 2.08 + size)
-        for low in (y, upper - 2.08):
+        # each head is Magic's poly resistor contact: 2.16 um of poly with the 2.0 um cut 0.08 in from its ends,
+        # and nitride cut 0.095 beyond the poly, 0.175 around the cut (licon.15 asks 0.1)
+        for low in (y, upper - 2.16):
             cell.box("licon", cx - 0.095, low + 0.08, cx + 0.095, low + 2.08)
             cell.box("li", cx - 0.175, low, cx + 0.175, low + 2.16)
         heads.append(((cx, y + 1.08), (cx, upper - 1.08)))
@@ -663,7 +666,7 @@ def output_buffer(cell, climb):
     return lanes["vdd"]
 
 
-def main():
+def main(out=OUT):
     cell = Cell()
     fine_blocks = halves([("lf7", 128), ("lf6", 64), ("lf5", 32), ("lf4", 16), ("lf3", 8), ("lf2", 4), ("lf1", 2)],
                          [("ld2", 1), ("ld1", 1), ("lf0", 1), ("ld0", 1)])
@@ -745,9 +748,9 @@ def main():
     cell.via(x_cells + 0.4, -0.3, "m3", "m4")
     cell.via(parts["right"] + 0.4, 6.5, "m3", "m4")
 
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    cell.layout.write(str(OUT))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    cell.layout.write(str(out))
 
 
 if __name__ == "__main__":
-    main()
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else OUT)

@@ -19,7 +19,7 @@ khatune is a fractional-N clock generator IP for the clock tree of a system on c
 
 ## Results
 
-The ring is drawn (`layout/ring.py`, doc/floorplan.md) and every bench that uses it simulates its extraction at the corner's capacitance, with identical devices on identical nets merged (`make ring-layout`): the nominal extraction at tt, Magic's high-capacitance style at ss and its low style at ff. The other blocks are simulated as schematics, and the model is fitted to those runs at each corner. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low.
+The ring is drawn (`layout/ring.py`, doc/floorplan.md) and every bench that uses it simulates its extraction at the corner's capacitance, with identical devices on identical nets merged (`make ring-layout`): the nominal extraction at tt, Magic's high-capacitance style at ss and its low style at ff. The DRC that signoff runs on it does not hold the kit's rule licon.15 (nitride poly cut around each contact on poly by 0.1 µm or more), so `make ring-layout` checks that rule on the drawn GDS with `layout/rules.py` and stops on a miss. The other blocks are simulated as schematics, and the model is fitted to those runs at each corner. The corners are those of the specification: tt 1.8 V 27 °C, ss 1.71 V 125 °C with resistors and capacitors high, ff 1.89 V −40 °C with them low.
 
 Each cell gives the figure on the extracted ring first and, where one is known, on the schematic second. The extracted figures come from the whole `.ci/run` on a clean clone of commit f4731c0 with an empty HOME ("CI f4731c0", 2026-12-23, 83 minutes on the eight-core machine with nothing else running), which ended SIGNOFF OPEN with every miss on the pending list, and in which the drawn ring's own sign-off passed. Its bias block has the ring current path at four times its earlier gate area with a filter on the mirror gate of iring. The schematic figures come from the whole `.ci/run` on a clean clone of commit 31fa483 ("CI 31fa483"), whose ring carried the floorplan's wire estimates and the bias mirror at a quarter of its later size, and whose divider still had ratioed keepers. The mirror's change alone moved the ring's range, gain and drift at tt by less than 3 % (doc/failures.md, "Mirror widened by units"). The divider's first cell, which the ring bench's figures depend on most, is the same in both.
 
@@ -104,6 +104,8 @@ Each fault is a patch that signoff applies to a copy of the project, whose first
 | ring_dither_cell_off_line | a missing via that cuts dither cell 0 off its code line in `layout/ring.py` | lvs of `signoff/ring.toml` |
 
 In CI f4731c0 the sign-off caught all four of its faults in 269 s, and `signoff run signoff/ring.toml` caught the layout fault by lvs.
+
+One more patch, ring_resistor_head_at_poly_end, is the project's own, since signoff's DRC does not hold the rule it breaks: it draws the upper cut of each resistor segment in `layout/ring.py` flush with the end of its poly, where the nitride poly cut encloses it by 0.095 µm. `tests/test_rules.py`, in `make test`, applies it to a copy of `layout/ring.py`, draws the copy, and asks that `layout/rules.py` report one miss of licon.15 for each resistor segment, 152 in all.
 
 ### Jitter
 

@@ -315,7 +315,7 @@ Phase noise at 1.0008 GHz at tt by source, from run B's model bench (model estim
 
 ![drawn ring](ring_layout.png)
 
-The drawn ring (`layout/ring.py`, `make ring-plot` at commit af75dbc), 266.2 by 81.8 µm, the one block of the IP that is drawn. Its extraction holds 2,723 devices, which merge into 464 lines.
+The drawn ring (`layout/ring.py`, `make ring-plot` at commit af75dbc), 266.2 by 81.8 µm, the one block of the IP that is drawn. Its extraction holds 2,723 devices, which merge into 464 lines. Each head of its poly resistors is Magic's resistor contact, 2.16 µm of poly with the 2.0 µm cut 0.08 µm in from its ends, and the nitride poly cut stands 0.095 µm beyond the poly, 0.175 µm around the cut. The DRC that signoff runs does not hold the kit's rule licon.15 (nitride poly cut around each contact on poly by 0.1 µm or more), so `make ring-layout` checks it on the drawn GDS with `layout/rules.py` and stops on a miss.
 
 ![temperature ramp at ff](temperature_ramp.png)
 

@@ -198,6 +198,10 @@ The lowest line driver first sat beside the fine bank's tracks, and its output r
 
 The control pair's pmos devices each sit in their own well tied to their source. The tap strips first stopped short of the source spines, so both wells floated and LVS found the body of the follower and the steering device open. A short metal1 strap now joins each tap to its spine.
 
+### Drawn ring: upper resistor heads at the poly's end
+
+The upper contact of each poly resistor segment was drawn 0.08 µm too high, flush with the end of its poly, so the nitride poly cut enclosed it by 0.095 µm against the kit's 0.1 µm (licon.15), at all 152 segments. Signoff's DRC, the kit's KLayout deck that it runs and Magic's rules, does not hold that rule and passed it. Both heads now place the cut 0.08 µm inside 2.16 µm of poly, as Magic's own resistor contact does, and `make ring-layout` checks licon.15 with `layout/rules.py`. The resistors' extracted lengths did not change, and the wiring on the stage nodes moved by less than 0.1 fF at every corner's extraction.
+
 ### Drawn ring: control path pole
 
 The control path was sized for a time constant of about 3 ns, and the schematic still gives 3.21 ns (a 100 mV step of vctrl up and down through the filter's output branch at band 0 mid 44, 1.207 GHz, tt, `python3 -m khatune.model.fit --corner tt --control` at commit ca908e8). The drawn ring, simulated from its merged extraction at the same code, gives 7.65 ns at tt (1.000 GHz), 10.12 ns at ss (band 0 mid 7) and 5.76 ns at ff (band 3 mid 23), the nominal extraction at every corner (`--ring build/extracted/ring_merged.spice`, same commit, written into the committed parameter files). The loop bench's own deck gave 7.64 ns at tt. The extraction adds only about 125 fF of wiring to nbias and 139 fF to pbias, against some 1.3 and 2.6 pF of starve gates, so the wiring's load alone does not explain the change. The pole is now carried by the model, the behavioural ring and the phase-step comparison, and at these values the loop holds its rows (model bench at tt: see the edge-by-edge model's figures), but the plan's 3 ns is not met. The next step is a deck that records nbias and pbias beside the ring's frequency on the extraction, to split the two poles and find the node that slowed, before the diodes are widened.
